@@ -1,0 +1,361 @@
+# lane.tcl: the lane bench. One DQ bit and the strobe path on transistors, PRBS7 at
+# 2 Gb/s from the DRAM bench model through the channel ladder, bits compared at the
+# deserialiser's outputs.
+#
+#   tclsh benches/lane.tcl          (from the project's root; signoff runs it so)
+#
+# It reads the corner from signoff: $SIGNOFF_HEADER (models, temperature, vdd, vddq),
+# $SIGNOFF_NETLIST (the leaf cells), $SIGNOFF_DIR (its run folder), $SIGNOFF_VDDQ.
+# Three ngspice runs, each a plain deck written here into $SIGNOFF_DIR:
+#   1. strobe: the strobe path alone (route, odt40 x2, dqs_rx, dqs_dly, bias_gen) with
+#      every delay code in turn; gives the time of the clke rising edge for each code.
+#   2. pulse:  the whole lane with one 1 among 0s, taps at code 0; gives the pulse
+#      response at the summing node (cursor time, p0, p1, p2) and, from it, the h1 and
+#      h2 codes and the strobe code that puts the clke edge on the cursor. Until the
+#      logic exists these codes come from this run, and the trims stay at code 0.
+#   3. prbs:   the whole lane, PRBS7 on the victim, other seeds on the two neighbours,
+#      the strobe forwarded edge-aligned; 40 settling bits, then the bits at the
+#      deserialiser's outputs against those sent.
+# Prints: errors, bits, inner_eye_mv, energy_pj_per_bit (and lines with no '=' that
+# say what it found). On any ngspice error, missing file or unparsed line it prints no
+# figure and exits 1.
+
+set root [pwd]
+source [file join $root scripts ngspice.tcl]
+source [file join $root scripts lanemeas.tcl]
+source [file join $root scripts prbs.tcl]
+
+namespace eval lane {
+    # The bit period, the DRAM's edges, and the run's framing.
+    variable ui 500e-12
+    variable tr 60e-12
+    variable t0 2e-9            ;# start of bit 0 at the DRAM
+    variable settle 40          ;# bits let settle before any is compared
+    variable ncompare 254       ;# bits compared at least (the row asks 254)
+    variable latmin 4           ;# latency window searched, in bits
+    variable latmax 60
+    # Seeds of the PRBS7 streams: victim and the two neighbours.
+    variable seed_v 0x01
+    variable seed_a1 0x55
+    variable seed_a2 0x2A
+    # VREF = VDDQ x (0.600 + 0.0045 x code); code 31 is 0.887 V at 1.2 V.
+    variable vref_code 31
+    # Tap steps used to turn the pulse response into codes (design values of the
+    # blocks, schematic, typical corner; see circuits/tap_dac.spice and
+    # circuits/dfe_core.spice): the h2 step at the summing node and the h1 step
+    # referred to the slicer input, in volts a code.
+    variable lsb_h2 2.5e-3
+    variable lsb_h1 5.0e-3
+    # Where in the clock edge the StrongARM takes its sample: the summing voltage is
+    # read, and the strobe is aimed, this long after the 50% crossing of the clock at
+    # the slicers (an estimate of the slicer's aperture centre).
+    variable aperture 15e-12
+}
+
+proc lane::fail {msg} {
+    puts stderr "lane: $msg"
+    exit 1
+}
+
+proc lane::env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} { lane::fail "\$$name is not set (run the lane through signoff)" }
+    return $env($name)
+}
+
+proc lane::fmt {x} { return [format %.6g $x] }
+
+# A PWL source line from a list of time-value pairs.
+proc lane::pwl_line {name node pts} {
+    set body {}
+    foreach {t v} $pts { lappend body "[lane::fmt $t] [lane::fmt $v]" }
+    return "$name $node 0 PWL([join $body { }])"
+}
+
+# Static CMOS control: a bench source through 1 kohm.
+proc lane::ctl {name node level} {
+    return "v$name ${node}_s 0 [expr {$level ? {{vdd}} : 0}]\nr$name ${node}_s $node 1k"
+}
+
+proc lane::bits_of {code n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [expr {($code >> $i) & 1}] }
+    return $out
+}
+
+# The deck's fixed part: header, cells, levels above, channel, DRAM, supplies, bias.
+proc lane::deck_head {title} {
+    variable ::root
+    set h [lane::env SIGNOFF_HEADER]
+    set n [lane::env SIGNOFF_NETLIST]
+    foreach f [list $h $n] { if {![file readable $f]} { lane::fail "missing file $f" } }
+    set lines [list "* $title (written by benches/lane.tcl; corner [lane::env SIGNOFF_CORNER])"]
+    lappend lines ".include $h" ".include $n"
+    foreach f {circuits/dq_bit.spice circuits/dqs_path.spice channel/route_dq.spice channel/route_dqs.spice benches/dram_model.spice} {
+        set p [file join $::root $f]
+        if {![file readable $p]} { lane::fail "missing file $f" }
+        lappend lines ".include $p"
+    }
+    lappend lines ".option interp"
+    return $lines
+}
+
+# The strobe path with its sources; DQS edge-aligned with bit 0 at t0.
+proc lane::strobe_src {nbits} {
+    variable ui; variable tr; variable t0
+    set vq [lane::env SIGNOFF_VDDQ]
+    set pt [strobe_pwl $nbits $ui $tr 0 $vq $t0]
+    set pc [strobe_pwl $nbits $ui $tr $vq 0 $t0]
+    set l {}
+    lappend l [lane::pwl_line vdqst sdt $pt] [lane::pwl_line vdqsc sdc $pc]
+    lappend l "xdrvt drv_t sdt vddq_dram 0 dram_pod" "xdrvc drv_c sdc vddq_dram 0 dram_pod"
+    lappend l "xchs dqs_t dqs_c drv_t drv_c vddq_dram 0 route_dqs"
+    return $l
+}
+
+proc lane::supplies {} {
+    return [list \
+        "vvdd_dq vdd_dq 0 {vdd}" "vvdd_dqs vdd_dqs 0 {vdd}" "vvddq_io vddq_io 0 {vddq}" \
+        "vvddq_odt vddq_odt 0 {vddq}" "vvddq_dram vddq_dram 0 {vddq}" \
+        "* reference current: 20 uA with 1 Mohm beside it (docs/blocks.md)" \
+        "iiref 0 iref 20u" "riref iref 0 1meg"]
+}
+
+proc lane::dqs_inst {dcode} {
+    set l {}
+    set d [lane::bits_of $dcode 6]
+    for {set i 0} {$i < 6} {incr i} { lappend l [lane::ctl d$i sd$i [lindex $d $i]] }
+    lappend l [lane::ctl odten odt_en 1]
+    lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke clko ib_gm ib_h1 ib_h2 ib_trim ib_core vdd_dqs vddq_odt 0 dqs_path"
+    return $l
+}
+
+# The DQ bit with its controls, the victim's and the neighbours' DRAM drivers and route.
+proc lane::dq_inst {vbits a1bits a2bits h1 h2} {
+    variable ui; variable tr; variable t0; variable vref_code
+    set vq [lane::env SIGNOFF_VDDQ]
+    set l {}
+    lappend l [lane::pwl_line vdv sdv [nrz_pwl $vbits $ui $tr 0 $vq $t0]]
+    lappend l [lane::pwl_line vda1 sda1 [nrz_pwl $a1bits $ui $tr 0 $vq $t0]]
+    lappend l [lane::pwl_line vda2 sda2 [nrz_pwl $a2bits $ui $tr 0 $vq $t0]]
+    lappend l "xdrvv drv_v sdv vddq_dram 0 dram_pod" "xdrva1 drv_a1 sda1 vddq_dram 0 dram_pod" "xdrva2 drv_a2 sda2 vddq_dram 0 dram_pod"
+    lappend l "xch pad_a1 pad pad_a2 drv_a1 drv_v drv_a2 vddq_dram 0 route_dq"
+    lappend l "* the neighbours' pads end in 40 ohm to VDDQ at the controller (bench)"
+    lappend l "rta1 pad_a1 vddq_dram 40" "rta2 pad_a2 vddq_dram 40"
+    lappend l "* VREF from its 6-bit code, through 200 ohm, with 2 pF of bench decoupling"
+    lappend l "vvref vref_s 0 {vddq*(0.600+0.0045*$vref_code)}" "rvref vref_s vref 200" "cvref vref 0 2p"
+    set c1 [lane::bits_of $h1 5]; set c2 [lane::bits_of $h2 5]
+    for {set i 0} {$i < 5} {incr i} {
+        lappend l [lane::ctl h1c$i h1c$i [lindex $c1 $i]] [lane::ctl h2c$i h2c$i [lindex $c2 $i]]
+    }
+    set tports {}
+    foreach k {0 1 2 3} {
+        lappend l [lane::ctl t${k}s t${k}s 0]
+        lappend tports t${k}s
+        for {set i 0} {$i < 5} {incr i} { lappend l [lane::ctl t${k}c$i t${k}c$i 0]; lappend tports t${k}c$i }
+    }
+    foreach {n v} {wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0} { lappend l [lane::ctl $n $n $v] }
+    lappend l "vrstb rstb_s 0 PWL(0 0 [lane::fmt [expr {$t0 + 4e-9}]] 0 [lane::fmt [expr {$t0 + 4.1e-9}]] {vdd})" "rrstb rstb_s rstb 1k"
+    lappend l "xdq pad vref clke clko h1c0 h1c1 h1c2 h1c3 h1c4 h2c0 h2c1 h2c2 h2c3 h2c4 [join $tports { }] odt_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd_dq vddq_io vddq_odt 0 dq_bit"
+    lappend l "* the logic's inputs load the word outputs: about 5 fF each"
+    foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
+    return $l
+}
+
+proc lane::write {file lines} {
+    set f [open $file w]; puts $f [join $lines \n]; close $f
+}
+
+proc lane::control {tstop tstep vecs table} {
+    return [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+        "tran [lane::fmt $tstep] [lane::fmt $tstop]" "wrdata $table [join $vecs { }]" ".endc" ".end"]
+}
+
+# --- 1. strobe: time of the clke rising edge for each delay code -----------------
+proc lane::strobe_table {dir} {
+    variable ui; variable t0
+    set table {}
+    set lines [lane::deck_head "lane strobe table"]
+    lappend lines {*}[lane::supplies] {*}[lane::strobe_src 16]
+    # Codes are stepped by alter inside one run; the strobe path's load stands in for
+    # the DQ bit's clock inputs: 60 fF of MIM on each clock (estimate).
+    lappend lines {*}[lane::dqs_inst 0]
+    lappend lines "xclde clke 0 cap_cmim w=6.3u l=6.3u" "xcldo clko 0 cap_cmim w=6.3u l=6.3u"
+    # a dummy DQ bias load: the bias outputs end in diodes in the DQ bit; here in rppd
+    foreach b {ib_gm ib_h1 ib_h2 ib_trim ib_core} { lappend lines "xrl_$b $b 0 0 rppd w=1u l=20u b=0 m=1" }
+    set ctl [list ".control" "set num_threads=1"]
+    for {set code 0} {$code < 64} {incr code} {
+        set d [lane::bits_of $code 6]
+        for {set i 0} {$i < 6} {incr i} { lappend ctl "alter vd$i dc = [expr {[lindex $d $i] ? [lane::env SIGNOFF_VDD] : 0}]" }
+        lappend ctl "tran 2p [lane::fmt [expr {$t0 + 8 * $ui}]]"
+        # the clke rising edge after the DQS rising edge of bit 4 at the DRAM
+        lappend ctl "meas tran tc$code when v(clke)=[expr {[lane::env SIGNOFF_VDD] / 2.0}] rise=1 from=[lane::fmt [expr {$t0 + 4 * $ui}]]"
+        lappend ctl "echo strobe_code $code \$&tc$code"
+    }
+    lappend ctl ".endc" ".end"
+    lappend lines {*}$ctl
+    set deck [file join $dir strobe.sp]
+    lane::write $deck $lines
+    set log [ngs::run $deck $dir strobe.log]
+    set f [open $log r]; set text [read $f]; close $f
+    set out {}
+    foreach code [lane::_range 0 63] {
+        if {![regexp -line "^strobe_code $code (\\S+)\\s*\$" $text -> t] || ![string is double -strict $t]} {
+            lane::fail "strobe table: no clke edge for code $code (see $log)"
+        }
+        # delay from the DQS edge at the DRAM (bit 4 starts at t0 + 4 UI)
+        lappend out [expr {$t - ($t0 + 4 * $ui)}]
+    }
+    return $out
+}
+
+proc lane::_range {a b} { set r {}; for {set i $a} {$i <= $b} {incr i} { lappend r $i }; return $r }
+
+# --- 2. pulse: the front end's pulse response ---------------------------------------
+proc lane::pulse {dir dcode} {
+    variable ui; variable t0
+    set nb 40; set kb 24
+    set vbits [lrepeat $nb 0]; lset vbits $kb 1
+    set quiet [lrepeat $nb 0]
+    set lines [lane::deck_head "lane pulse response"]
+    lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nb] {*}[lane::dqs_inst $dcode] {*}[lane::dq_inst $vbits $quiet $quiet 0 0]
+    set table [file join $dir pulse.txt]
+    set tstop [expr {$t0 + $nb * $ui}]
+    lappend lines {*}[lane::control $tstop 2e-12 {v(xdq.sump) v(xdq.sumn) v(clke)} $table]
+    set deck [file join $dir pulse.sp]
+    lane::write $deck $lines
+    ngs::run $deck $dir pulse.log
+    set d [ngs::read_table $table {time v(xdq.sump) v(xdq.sumn) v(clke)}]
+    set t [dict get $d time]
+    set vd [lmap a [dict get $d v(xdq.sump)] b [dict get $d v(xdq.sumn)] {expr {$a - $b}}]
+    set tbit [expr {$t0 + $kb * $ui}]
+    # base: eight UI (four clock periods) earlier, in the run of 0s
+    lassign [meas::pulse $t $vd $tbit $ui 3 [expr {8 * $ui}] 3e-9] tc p0 p1 p2 p3
+    # the clke rising edge nearest before the cursor at this strobe code, for the
+    # difference between the strobe table's load and the DQ bit's
+    set edges [meas::crossings $t [dict get $d v(clke)] [expr {[lane::env SIGNOFF_VDD] / 2.0}] rise]
+    set k [lsearch -real -sorted -bisect $edges $tc]
+    if {$k < 0} { lane::fail "pulse run: no clke edge before the cursor" }
+    set ek [lindex $edges $k]
+    # delay of that edge from the DQS edge at the DRAM that starts its even bit
+    set m [expr {round(floor(($ek - $t0) / (2 * $ui)))}]
+    set edelay [expr {$ek - ($t0 + 2 * $m * $ui)}]
+    return [list [expr {$tc - $tbit}] $p0 $p1 $p2 $p3 $edelay]
+}
+
+# --- 3. prbs ------------------------------------------------------------------------
+proc lane::prbs {dir dcode h1 h2 delta} {
+    variable ui; variable t0; variable settle; variable ncompare; variable latmin; variable latmax
+    variable seed_v; variable seed_a1; variable seed_a2; variable aperture
+    # 36 bits more than settle and compare: the latency (about 20 bits) and a word
+    set nb [expr {$settle + $ncompare + 36}]
+    set vbits [prbs7_bits $seed_v $nb]
+    set a1 [prbs7_bits $seed_a1 $nb]
+    set a2 [prbs7_bits $seed_a2 $nb]
+    set lines [lane::deck_head "lane PRBS7 at 2 Gb/s"]
+    lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nb] {*}[lane::dqs_inst $dcode] {*}[lane::dq_inst $vbits $a1 $a2 $h1 $h2]
+    set table [file join $dir prbs.txt]
+    set tstop [expr {$t0 + $nb * $ui}]
+    set vecs {v(xdq.sump) v(xdq.sumn) v(clke) v(clko) v(wclk) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) i(vvdd_dq) i(vvdd_dqs) i(vvddq_io)}
+    lappend lines {*}[lane::control $tstop 4e-12 $vecs $table]
+    set deck [file join $dir prbs.sp]
+    lane::write $deck $lines
+    ngs::run $deck $dir prbs.log
+    set d [ngs::read_table $table [linsert $vecs 0 time]]
+    set t [dict get $d time]
+    set half [expr {[lane::env SIGNOFF_VDD] / 2.0}]
+
+    # bits at the deserialiser's outputs against those sent
+    set q {}
+    foreach i {0 1 2 3 4 5 6 7} { lappend q [dict get $d v(dq$i)] }
+    set words [meas::word_bits $t [dict get $d v(wclk)] $q $half]
+    # words from the third after reset (the divider and the registers have filled)
+    set trst [expr {$t0 + 4.1e-9}]
+    set rx {}; set first {}
+    foreach w $words {
+        lassign $w tw bits
+        if {$tw < $trst + 8e-9} continue
+        if {$first eq ""} { set first [expr {int(floor(($tw - $t0) / $ui))}] }
+        lappend rx {*}$bits
+    }
+    if {$first eq ""} { lane::fail "prbs run: no word after reset" }
+    lassign [meas::align $vbits $rx $latmin $latmax $first $settle] errors nbits lat
+
+    # conditioned inner eye at the slicer inputs, at each sampling edge
+    set te [lsort -real [concat [meas::crossings $t [dict get $d v(clke)] $half rise] [meas::crossings $t [dict get $d v(clko)] $half rise]]]
+    set ts {}; set idx {}
+    foreach e $te {
+        set x [expr {$e + $aperture}]
+        set n [expr {round(($x - $t0 - $delta) / $ui)}]
+        if {$n < $settle || $n >= $nb || $x > [lindex $t end]} continue
+        lappend ts $x; lappend idx $n
+    }
+    if {[llength $idx] < 2} { lane::fail "prbs run: too few sampling edges" }
+    for {set j 1} {$j < [llength $idx]} {incr j} {
+        if {[lindex $idx $j] != [lindex $idx [expr {$j - 1}]] + 1} {
+            lane::fail "prbs run: sampling edges do not fall one a bit (bit [lindex $idx $j] after [lindex $idx [expr {$j - 1}]])"
+        }
+    }
+    set vd [lmap a [dict get $d v(xdq.sump)] b [dict get $d v(xdq.sumn)] {expr {$a - $b}}]
+    set vs [meas::at $t $vd $ts]
+    set sent [lrange $vbits [lindex $idx 0] [lindex $idx end]]
+    lassign [meas::inner_eye $vs $sent 0] eye eye0 eye1
+
+    # read energy: the DQ bit (core and write driver supplies) and the strobe path,
+    # termination excluded (its vddq pin has a source of its own), over the compared run
+    set ta [expr {$t0 + $settle * $ui}]
+    set vdd [lane::env SIGNOFF_VDD]; set vddq [lane::env SIGNOFF_VDDQ]
+    set p 0.0
+    foreach {src v} [list i(vvdd_dq) $vdd i(vvdd_dqs) $vdd i(vvddq_io) $vddq] {
+        set p [expr {$p - $v * [meas::average $t [dict get $d $src] $ta [lindex $t end]]}]
+    }
+    # the eye's samples, for the plot (scripts/plot_eye.py)
+    set f [open [file join $dir eye_samples.txt] w]
+    puts $f "# written by benches/lane.tcl: time_s vdiff_V bit prev_bit"
+    foreach x $ts v $vs n $idx { puts $f "$x $v [lindex $vbits $n] [lindex $vbits [expr {$n - 1}]]" }
+    close $f
+    return [list $errors $nbits $lat $eye $eye0 $eye1 [expr {$p * $ui}] $p]
+}
+
+proc lane::wrap {x} {
+    variable ui
+    set p [expr {2 * $ui}]
+    set y [expr {fmod($x, $p)}]
+    if {$y >= $ui} { set y [expr {$y - $p}] }
+    if {$y < -$ui} { set y [expr {$y + $p}] }
+    return $y
+}
+
+proc lane::clamp_code {x n} { return [expr {max(0, min((1 << $n) - 1, int(round($x))))}] }
+
+proc lane::main {} {
+    variable ui; variable aperture; variable lsb_h1; variable lsb_h2
+    set dir [lane::env SIGNOFF_DIR]
+    file mkdir $dir
+    set rc [catch {
+        set table [lane::strobe_table $dir]
+        lassign [lane::pulse $dir 0] delta p0 p1 p2 p3 edelay0
+        # the strobe table's clock load differs from the DQ bit's: correct by code 0
+        set corr [lane::wrap [expr {$edelay0 - [lindex $table 0]}]]
+        set target [expr {$delta - $aperture}]
+        set best {}; set bestd {}
+        foreach c [lane::_range 0 63] {
+            set dd [expr {abs([lane::wrap [expr {[lindex $table $c] + $corr - $target}]])}]
+            if {$bestd eq "" || $dd < $bestd} { set best $c; set bestd $dd }
+        }
+        set h1 [lane::clamp_code [expr {$p1 / 2.0 / $lsb_h1}] 5]
+        set h2 [lane::clamp_code [expr {$p2 / 2.0 / $lsb_h2}] 5]
+        puts "lane: strobe delay [format %.1f [expr {[lindex $table 0] * 1e12}]] ps at code 0, [format %.1f [expr {[lindex $table 63] * 1e12}]] ps at code 63 (strobe table, this corner)"
+        puts "lane: pulse response at the summing node: cursor [format %.1f [expr {$delta * 1e12}]] ps after the bit leaves the DRAM, p0 [format %.1f [expr {$p0 * 1e3}]] mV, p1 [format %.1f [expr {$p1 * 1e3}]] mV, p2 [format %.1f [expr {$p2 * 1e3}]] mV, p3 [format %.1f [expr {$p3 * 1e3}]] mV"
+        puts "lane: codes from the pulse run: strobe $best (aim off by [format %.1f [expr {$bestd * 1e12}]] ps), h1 $h1, h2 $h2; trims at 0"
+        lassign [lane::prbs $dir $best $h1 $h2 $delta] errors nbits lat eye eye0 eye1 epb p
+        puts "lane: latency $lat bits (window 4 to 60); conditioned eye [format %.1f [expr {$eye0 * 1e3}]] mV after a 0, [format %.1f [expr {$eye1 * 1e3}]] mV after a 1; read power [format %.2f [expr {$p * 1e3}]] mW"
+    } msg]
+    if {$rc} { lane::fail $msg }
+    puts "errors = $errors"
+    puts "bits = $nbits"
+    puts "inner_eye_mv = [format %.2f [expr {$eye * 1e3}]]"
+    puts "energy_pj_per_bit = [format %.3f [expr {$epb * 1e12}]]"
+}
+
+lane::main

@@ -1,0 +1,79 @@
+# ngspice.tcl: the procs that every simulation script of the project uses to run ngspice.
+#   source scripts/ngspice.tcl
+#   ngs::prepare RUNDIR        ;# RUNDIR/.spiceinit: the kit's OSDI loads and model path, one thread
+#   ngs::run DECK RUNDIR       ;# ngspice -b DECK in RUNDIR; error unless it ran clean
+#   ngs::read_table FILE NAMES ;# a wrdata file written with wr_singlescale and wr_vecnames
+# A run fails on any line of the log that ngspice marks as an error, on a failed
+# measure, and on a missing output; the caller then prints no figure.
+namespace eval ngs {}
+
+proc ngs::prepare {rundir} {
+    global env
+    file mkdir $rundir
+    # This machine's environment names another kit in PDK; the kit's .spiceinit builds
+    # its paths from PDK, so it is set here for every run.
+    set env(PDK) ihp-sg13g2
+    set kitinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+    if {![file readable $kitinit]} { error "ngspice: no kit .spiceinit at $kitinit" }
+    set f [open $kitinit r]; set init [read $f]; close $f
+    set f [open [file join $rundir .spiceinit] w]
+    puts $f $init
+    puts $f "set num_threads=1"
+    close $f
+}
+
+proc ngs::run {deck rundir {log run.log}} {
+    ngs::prepare $rundir
+    set deck [file normalize $deck]
+    if {![file readable $deck]} { error "ngspice: no deck $deck" }
+    set here [pwd]
+    cd $rundir
+    set rc [catch {exec ngspice -b $deck >& $log} msg]
+    set f [open $log r]; set text [read $f]; close $f
+    cd $here
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)|\merror:|failed!|aborted|timestep too small|singular matrix} $line]} {
+            lappend bad $line
+        }
+    }
+    if {$rc || [llength $bad]} {
+        error "ngspice failed on [file tail $deck] (exit [expr {$rc ? {non-zero} : 0}]): [join [lrange $bad 0 4] { | }] (log [file join $rundir $log])"
+    }
+    return [file join $rundir $log]
+}
+
+# Reads a wrdata table (first line: vector names, then one row of numbers a time step).
+# Returns a dict: name -> list of values. Every name asked for must be present and every
+# row complete and numeric, or it is an error.
+proc ngs::read_table {file names} {
+    if {![file readable $file]} { error "ngspice: no output table $file" }
+    set f [open $file r]
+    set head [gets $f]
+    set cols [regexp -all -inline {\S+} $head]
+    set idx {}
+    foreach n $names {
+        set i [lsearch -exact $cols $n]
+        if {$i < 0} { close $f; error "ngspice: column $n missing from $file (has: $cols)" }
+        lappend idx $i
+    }
+    set ncol [llength $cols]
+    foreach n $names { set data($n) {} }
+    set row 1
+    while {[gets $f line] >= 0} {
+        incr row
+        set vals [regexp -all -inline {\S+} $line]
+        if {![llength $vals]} continue
+        if {[llength $vals] != $ncol} { close $f; error "ngspice: row $row of $file has [llength $vals] fields, not $ncol" }
+        foreach n $names i $idx {
+            set v [lindex $vals $i]
+            if {![string is double -strict $v]} { close $f; error "ngspice: row $row of $file: '$v' is not a number" }
+            lappend data($n) $v
+        }
+    }
+    close $f
+    if {$row < 3} { error "ngspice: $file holds no data rows" }
+    set out {}
+    foreach n $names { dict set out $n $data($n) }
+    return $out
+}

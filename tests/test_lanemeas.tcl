@@ -1,0 +1,125 @@
+# test_lanemeas.tcl: known answers for the lane's measurements (scripts/lanemeas.tcl)
+# and for reading ngspice's tables (scripts/ngspice.tcl).
+#   tclsh tests/test_lanemeas.tcl
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here harness.tcl]
+source [file join $root scripts lanemeas.tcl]
+source [file join $root scripts ngspice.tcl]
+
+proc lin {a b n} { set o {}; for {set i 0} {$i < $n} {incr i} { lappend o [expr {$a + ($b - $a) * $i / double($n - 1)}] }; return $o }
+
+# --- crossings: a triangle 0 -> 1 -> 0 over 0..2 s crosses 0.25 rising at 0.25, falling at 1.75
+set t [lin 0 2 201]
+set v [lmap x $t {expr {$x <= 1 ? $x : 2 - $x}}]
+near "rising crossing time" {lindex [meas::crossings $t $v 0.25 rise] 0} 0.25 1e-9
+near "falling crossing time" {lindex [meas::crossings $t $v 0.25 fall] 0} 1.75 1e-9
+check "one crossing each way" {list [llength [meas::crossings $t $v 0.25 rise]] [llength [meas::crossings $t $v 0.25 fall]]} {1 1}
+fails "unknown direction" {meas::crossings $t $v 0.5 up} "*rise or fall*"
+fails "unequal lengths" {meas::crossings $t [lrange $v 1 end] 0.5 rise} "*against*"
+
+# --- interpolation and average
+near "interpolated value" {lindex [meas::at {0 1 2} {0 10 30} {1.5}] 0} 20.0 1e-9
+fails "time outside the waveform" {meas::at {0 1 2} {0 10 30} {3}} "*outside*"
+near "average of a ramp" {meas::average $t $t 0.0 2.0} 1.0 1e-9
+near "average over part of a ramp" {meas::average $t $t 0.5 1.0} 0.75 1e-9
+near "average of the triangle" {meas::average $t $v 0.0 2.0} 0.5 1e-4
+fails "empty window" {meas::average $t $t 1.0 1.0} "*empty*"
+
+# --- words: wclk rises at 0.1, 4.1, 8.1, 12.1 ns; word k changes 50 ps after edge k; q0 first
+set ts [lin 0 16e-9 1601]
+set wbits {{1 0 0 0 1 1 0 1} {0 1 1 1 0 0 1 0} {1 1 0 0 1 0 1 1}}
+set wclk [lmap x $ts {expr {$x >= 1e-10 && fmod($x - 1e-10, 4e-9) < 2e-9 ? 1.2 : 0.0}}]
+set q {}
+foreach i {0 1 2 3 4 5 6 7} {
+    lappend q [lmap x $ts {
+        set k [expr {int(floor(($x - 1.5e-10) / 4e-9))}]
+        expr {$k >= 0 && $k < 3 ? 1.2 * [lindex $wbits $k $i] : 0.0}
+    }]
+}
+set w [meas::word_bits $ts $wclk $q 0.6]
+check "three whole words read" {llength $w} 3
+check "bits of the first word in q0..q7 order" {lindex $w 0 1} {1 0 0 0 1 1 0 1}
+check "bits of the third word" {lindex $w 2 1} {1 1 0 0 1 0 1 1}
+near "word edge time" {lindex $w 1 0} 4.1e-9 2e-11
+fails "seven outputs" {meas::word_bits $ts $wclk [lrange $q 0 6] 0.6} "*eight*"
+
+# --- alignment: rx is tx delayed by 17 bits with three bits flipped past settling
+set tx {}
+set s 0x5A
+for {set i 0} {$i < 300} {incr i} {
+    set b [expr {(($s >> 6) ^ ($s >> 5)) & 1}]
+    set s [expr {(($s << 1) | $b) & 0x7F}]
+    lappend tx $b
+}
+set first 30
+set lat 17
+set rx {}
+for {set j 0} {$j < 250} {incr j} { lappend rx [lindex $tx [expr {$j + $first - $lat}]] }
+foreach j {60 100 101} { lset rx $j [expr {1 - [lindex $rx $j]}] }
+check "latency, errors and bits" {meas::align $tx $rx 4 60 $first 40} [list 3 [expr {250 - (40 - 13)}] 17]
+# a flip before the settling bits does not count
+set rx2 $rx; lset rx2 5 [expr {1 - [lindex $rx2 5]}]
+check "flips before settling not counted" {lindex [meas::align $tx $rx2 4 60 $first 40] 0} 3
+fails "empty stream" {meas::align $tx {} 4 60 $first 40} "*empty*"
+fails "garbled bit" {meas::align $tx [lreplace $rx 70 70 x] 4 60 $first 40} "*not 0 or 1*"
+fails "latency ambiguous in a constant stream" {meas::align [lrepeat 300 1] [lrepeat 250 1] 4 60 $first 40} "*ambiguous*"
+
+# --- conditioned inner eye: v = a (2b - 1) + h (2p - 1) + the group's own spread
+proc eye_case {a h e0 e1} {
+    # after a 0 the 1s sit lowest at a - h - e0/... : build so that eye after 0 is e0, after 1 is e1
+    set v {}; set bits {}
+    set pat {0 1 1 0 1 0 0 1 1 1 0 0 0 1 0 1}
+    foreach b $pat { lappend bits $b }
+    for {set n 0} {$n < [llength $bits]} {incr n} {
+        set b [lindex $bits $n]
+        set p [expr {$n ? [lindex $bits [expr {$n - 1}]] : 0}]
+        set e [expr {$p ? $e1 : $e0}]
+        lappend v [expr {$h * (2 * $p - 1) + ($b ? $e / 2.0 : -$e / 2.0)}]
+    }
+    return [meas::inner_eye $v $bits 1]
+}
+check "inner eye: the smaller group wins (after 0)" {eye_case 0.1 0.03 0.15 0.2} {0.15 0.15 0.2}
+check "inner eye: the smaller group wins (after 1)" {eye_case 0.1 0.03 0.2 0.15} {0.15 0.2 0.15}
+check "inner eye: closed eye is negative" {lindex [meas::inner_eye {0 0.1 -0.1 0.05 -0.2 0.3} {0 0 1 1 0 1} 1] 0} -0.2
+fails "inner eye: a group without both bits" {meas::inner_eye {0 0.1 0.1 0.1} {0 1 1 1} 1} "*never precedes*"
+fails "inner eye: unequal lengths" {meas::inner_eye {0 0.1} {0} 0} "*against*"
+
+# --- pulse response: ripple of period 1 ns plus a pulse with cursor at 13.2 ns
+set tp [lin 0 20e-9 10001]
+set vp [lmap x $tp {
+    set r [expr {0.01 * sin(2 * 3.14159265358979 * $x / 1e-9)}]
+    set u [expr {($x - 13.2e-9) / 0.5e-9}]
+    set p [expr {$u < -1 ? 0 : ($u < 0 ? 0.2 * (1 + $u) : ($u < 1 ? 0.2 - 0.12 * $u : ($u < 2 ? 0.08 - 0.05 * ($u - 1) : ($u < 3 ? 0.03 * (3 - $u) : 0))))}]
+    expr {$r + $p}
+}]
+set pr [meas::pulse $tp $vp 12e-9 0.5e-9 3 4e-9 3e-9]
+near "cursor time" {lindex $pr 0} 13.2e-9 5e-12
+near "p0" {lindex $pr 1} 0.2 1e-3
+near "p1" {lindex $pr 2} 0.08 1e-3
+near "p2" {lindex $pr 3} 0.03 1e-3
+near "p3" {lindex $pr 4} 0.0 1e-3
+fails "no samples in the window" {meas::pulse $tp $vp 30e-9 0.5e-9 3 4e-9 3e-9} "*no samples*"
+
+# --- ngspice tables: good, garbled, short, missing
+set dir [file join $root build tests lanemeas]
+file mkdir $dir
+set f [open $dir/good.txt w]; puts $f " time v(a) v(b)"; puts $f " 0 1 2"; puts $f " 1e-9 3 4"; close $f
+check "table read" {dict get [ngs::read_table $dir/good.txt {time v(b)}] v(b)} {2 4}
+set f [open $dir/garbled.txt w]; puts $f " time v(a)"; puts $f " 0 1"; puts $f " 1e-9 nan?"; close $f
+fails "garbled value" {ngs::read_table $dir/garbled.txt {time v(a)}} "*not a number*"
+set f [open $dir/short.txt w]; puts $f " time v(a)"; puts $f " 0 1"; puts $f " 1e-9"; close $f
+fails "short row" {ngs::read_table $dir/short.txt {time v(a)}} "*fields*"
+fails "missing column" {ngs::read_table $dir/good.txt {time v(c)}} "*missing*"
+fails "missing file" {ngs::read_table $dir/none.txt {time}} "*no output table*"
+set f [open $dir/empty.txt w]; puts $f " time v(a)"; close $f
+fails "no rows" {ngs::read_table $dir/empty.txt {time v(a)}} "*no data rows*"
+
+# --- ngspice runs: an error in the deck must fail the run
+set f [open $dir/bad.sp w]; puts $f "bad deck"; puts $f "r1 1 0 1k"; puts $f "x1 1 0 nosuchcell"; puts $f ".control"; puts $f "op"; puts $f ".endc"; puts $f ".end"; close $f
+fails "ngspice error fails the run" {ngs::run $dir/bad.sp $dir/run_bad} "*ngspice failed*"
+set f [open $dir/meas.sp w]; puts $f "failing measure"; puts $f "v1 1 0 pulse(0 1 1n 1n 1n 1n 4n)"; puts $f "r1 1 0 1k"; puts $f ".control"; puts $f "tran 0.1n 3n"; puts $f "meas tran tx when v(1)=0.5 rise=5"; puts $f ".endc"; puts $f ".end"; close $f
+fails "a failed measure fails the run" {ngs::run $dir/meas.sp $dir/run_meas} "*ngspice failed*"
+fails "a missing deck fails" {ngs::run $dir/none.sp $dir/run_none} "*no deck*"
+
+done

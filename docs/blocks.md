@@ -1,0 +1,105 @@
+# Blocks and ports of the read-DFE lane
+
+One DQ bit is built at transistor level; the byte lane (eight DQ, one DQS) is served by the logic and the model. Leaf blocks are one file each, `circuits/NAME.spice`, one `.subckt NAME` with these ports in this order (buses as numbered scalar ports, LSB first: `h1c0 h1c1 ...`). A port list may grow where the circuit needs it; the change and its reason go into the project's own copy of this page, `docs/blocks.md`. A leaf may be built of private subcircuits (the StrongARM slicer inside `dfe_core`, a current cell inside `tap_dac`), each in a file of its own that the leaf's `schematic` list names. Only leaves are signoff cells; the levels above (`dq_bit`, `dqs_path`) are plain netlists that decks `.include`.
+
+```
+ bench: DRAM model          bench: channel             IP: dq_bit (one DQ)                                    logic: rx_byte
+ 34 ohm POD, 60 ps edges -- pkg 25 mm, board 90 mm, -- PAD(200 fF) -+- odt40 ---- VDDQ
+ PRBS7 on DQ, DQS forwarded  stub 3 mm, connector,      |           +- pod_wdrv   (high impedance in reads)
+ edge-aligned; aggressors    2 x 15 mm, 1 pF, 240 ohm   |           +- gm_deg(pad, VREF) ==I==> dfe_core: summing nodes <== tap_dac (h2, sign d[n-2])
+ VREF = f(6-bit code)        (coupled RLGC ladder)      |                                       4 StrongARM: +h1/-h1 even, +h1/-h1 odd
+                                                        |                                       <== tap_dac (h1) x4, trim_dac x4
+                                                        |           unroll_mux --de,do--> deser28 --8 b @ 250 MHz--> gearbox 8:16, PRBS7 check,
+ DQS_t/DQS_c ---- same channel ---------------------- 2 PADs, odt40 x2 -> dqs_rx -> dqs_dly(code) -> clke, clko    offset cal, tap training, margin scan
+                                                        bias_gen: one reference current in, every block's bias out
+```
+
+## Conventions
+- Supplies: `vdd` 1.2 V core, `vddq` 1.2 V I/O (termination, write driver, pads), `vss`. Corner values come from `{vdd}` and `{vddq}`.
+- Controls are CMOS levels, 0 or vdd. Codes are unsigned binary unless a port says sign.
+- DQS runs at 1 GHz for 2 Gb/s. `clke` (delayed DQS rising edge) samples even bits, `clko` (falling edge) odd bits.
+- VREF (bench source): VREF = VDDQ x (0.600 + 0.0045 x code), code 0 to 63; code 31 gives 0.887 V at 1.2 V.
+- Bias: `bias_gen` takes one reference current `iref` (bench, 20 uA into a real source impedance) and gives each block its own current input `ib*`; no ideal source sits between blocks.
+
+## Leaf blocks (circuits)
+| block | function | ports |
+|---|---|---|
+| odt40 | 40 ohm rppd termination to VDDQ, switched | pad vddq vss en |
+| pod_wdrv | two-segment pseudo-open-drain write driver; high impedance while oe = 0 | pad vddq vss d oe seg0 seg1 |
+| gm_deg | source-degenerated NMOS transconductor: pad against VREF into differential current | inp inn outp outn ib vdd vss |
+| dfe_core | the summer (summing-node loads) and four StrongARM slicers with their output latches; the block to be drawn | sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ib vdd vss |
+| tap_dac | binary cascoded current-steering DAC, low-swing positive-feedback switch drivers; sign from `sg`/`sgb` | sg sgb c0 .. cN outp outn ib vdd vss |
+| trim_dac | offset trim DAC of one slicer, sign and magnitude | s c0 .. cM outp outn ib vdd vss |
+| unroll_mux | per phase, picks the +h1 or -h1 slicer by the previous decision; gives the h2 sign d[n-2]; `fsel`/`fval` force the pick for calibration | q0 q1 q2 q3 clke clko fsel fval de do dh2 dh2b vdd vss |
+| dqs_rx | differential DQS receiver to CMOS | inp inn out outb ib vdd vss |
+| dqs_dly | switched-load delay line into the half-rate clocks | in d0 .. dK clke clko vdd vss |
+| deser28 | 2:8 deserialiser, word clock 250 MHz | de do clke clko rstb q0 .. q7 wclk vdd vss |
+| bias_gen | bias distribution from one reference current | iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd vss |
+
+Slicer k of `dfe_core`: 0 = even +h1, 1 = even -h1, 2 = odd +h1, 3 = odd -h1; `jkp/jkn` take its h1 and trim currents. Widths N, M, K are the design's, chosen so the rows hold at every corner (15 steps of 8 mV give exactly 120 mV: a 4-bit first tap has no room).
+
+Levels above (not cells): `dq_bit` (odt40, pod_wdrv, gm_deg, dfe_core, five tap_dac, four trim_dac, unroll_mux, deser28) and `dqs_path` (two odt40, dqs_rx, dqs_dly, bias_gen).
+
+## Logic (SystemVerilog, rtl/)
+| module | function |
+|---|---|
+| rx_byte | top: eight pins and one DQS; register bus at 125 MHz |
+| gearbox | 8:16 per pin, 250 MHz words in, 125 MHz words out |
+| prbs7_gen, prbs7_chk | PRBS7 on 16-bit words; the checker locks and counts errors |
+| offset_cal | per slicer: force the pick, step the trim code to the decision's change, with a time-out and a failure flag |
+| tap_train | h1 and h2 per pin by code search on the checker's errors |
+| margin_scan | steps the VREF code and the strobe delay, records the error count at each point |
+| regs | codes, modes, status and scan results |
+
+rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin 0 in the low byte); out, for each pin, the trim codes of its four slicers, its h1, h2 and VREF codes, and for the byte the strobe delay code and the modes `cal_en odt_en wr_oe fsel fval`; the register bus `reg_addr[7:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`; status `cal_done cal_timeout train_done`. Outputs are packed vectors, pin 0 lowest.
+
+## Model (model/)
+NumPy statistical eye from pulse responses of the same channel ladder in scikit-rf, with front-end gain, bandwidth, tap steps, slicer offset and delay steps fitted to block simulations at the corner; 1 mV rms noise and 8 ps rms strobe jitter at the slicer; margin maps (VREF code by strobe delay) for the eight pins and the byte's common window.
+
+# The project's choices (added to the page above)
+
+These fix the widths, polarities, bias currents and timing that the blocks agree on. A block that needs
+another port or level changes this section first, with the reason.
+
+## Widths
+- `tap_dac`: N = 4, so codes `c0 .. c4` (5 bits, 0 to 31). Both taps use it: a 5-bit first tap has the room
+  that a 4-bit one lacks (31 steps of a nominal 5 mV give about 155 mV for the 120 mV row, with steps under 8 mV);
+  the second tap has 31 steps of a nominal 2.5 mV (about 77 mV for the 60 mV row).
+- `trim_dac`: sign `s` and M = 4, so magnitude `c0 .. c4` (5 bits): +-31 steps of about 1.5 mV at the slicer input.
+- `dqs_dly`: K = 5, so codes `d0 .. d5` (6 bits): 63 steps of about 12 ps at the typical corner. Five bits cannot
+  serve both strobe rows: 550 ps at the fast corner needs steps of at least 17.7 ps over 31 codes, and the
+  slow corner's steps, about 1.7 times longer, would then break the 30 ps step row.
+
+## Bias (`bias_gen` and every `ib*` port)
+- The bench feeds `iref` = 20 uA into `bias_gen` through a real source impedance (1 Mohm in parallel).
+- Every `ib*` port is a current that flows INTO the block from a PMOS mirror output of `bias_gen`; the block
+  ends it in a diode-connected NMOS of its own to `vss` and mirrors from there. Nominal 20 uA for each instance.
+- A port that serves several instances carries their sum: `ib_h1` 80 uA (four `tap_dac`), `ib_trim` 80 uA
+  (four `trim_dac`); `ib_gm`, `ib_h2`, `ib_core`, `ib_dqs` 20 uA each. The diodes of the sharing instances
+  stand in parallel and split it.
+
+## Polarities
+- `gm_deg`: `outp` and `outn` are named by the voltage they make across the summing loads: v(outp) - v(outn)
+  rises with v(inp) - v(inn). So `outp` is the drain on the `inn` side.
+- `dfe_core`: `sump`/`sumn` are the summing nodes, loads inside. Slicer k gives `qk` = 1 when
+  v(sump) - v(sumn) > Vth_k. A current sunk from `jkp` lowers Vth_k (it acts as a positive input);
+  a current sunk from `jkn` raises it.
+- `tap_dac`: code bit ci = 1 enables cell i of weight 2^i. With `sg` = 1 (`sgb` = 0) the enabled current is sunk
+  from `outp`, with `sg` = 0 from `outn`. LSB current = ib / 4 (5 uA at 20 uA).
+- `trim_dac`: with `s` = 1 the current is sunk from `outp`, with `s` = 0 from `outn`; LSB current = ib / 16.
+- h1 wiring in `dq_bit`: slicer 0 and 2 (+h1) get their `tap_dac` current on `jkn` (threshold up), slicers
+  1 and 3 (-h1) on `jkp` (threshold down); the h1 DACs' `sg`/`sgb` are tied.
+- h2 wiring: `tap_dac` `outp` to `sump`, `outn` to `sumn`, `sg` = `dh2`, `sgb` = `dh2b`: a previous-but-one
+  decision of 1 takes h2 off v(sump) - v(sumn).
+
+## Timing (DQS at 1 GHz, UI 500 ps)
+- `clke` rises to sample even bits, `clko` (its complement) rises to sample odd bits. Slicers 0 and 1 evaluate
+  while `clke` is high, slicers 2 and 3 while `clko` is high; each `qk` holds its decision until its clock's next
+  rising edge plus the resolution time.
+- `unroll_mux`: `de` = (`do` ? `q0` : `q1`) through a latch transparent while `clke` is high; `do` =
+  (`de` ? `q2` : `q3`) through a latch transparent while `clko` is high. With `fsel` = 1 the pick is `fval`
+  instead of the previous decision. `dh2` = (`clko` ? `de` : `do`): at each sampling edge it holds the decision
+  two bits back. `dh2b` is its complement.
+- `deser28`: samples `de` on the rising edge of `clko` and `do` on the rising edge of `clke`; `wclk` = `clke`/4
+  (250 MHz) after `rstb` (active low) is released; `q0 .. q7` change on the rising edge of `wclk` and hold for
+  4 ns; within a word `q0` is the earliest bit (even, odd, even, ...).
