@@ -45,7 +45,7 @@ namespace eval lane {
     # circuits/dfe_core.spice): the h2 step at the summing node and the h1 step
     # referred to the slicer input, in volts a code.
     variable lsb_h2 2.5e-3
-    variable lsb_h1 5.0e-3
+    variable lsb_h1 5.5e-3
     # Where in the clock edge the StrongARM takes its sample: the summing voltage is
     # read, and the strobe is aimed, this long after the 50% crossing of the clock at
     # the slicers (an estimate of the slicer's aperture centre).
@@ -166,9 +166,11 @@ proc lane::write {file lines} {
     set f [open $file w]; puts $f [join $lines \n]; close $f
 }
 
+# The largest internal step is 2 ps: on the pulse deck with every block, 2 ps ran in
+# 86 CPU s against 128 s at 10 ps (more rejected steps) and 211 s at 1 ps.
 proc lane::control {tstop tstep vecs table} {
     return [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran [lane::fmt $tstep] [lane::fmt $tstop]" "wrdata $table [join $vecs { }]" ".endc" ".end"]
+        "tran [lane::fmt $tstep] [lane::fmt $tstop] 0 2e-12" "wrdata $table [join $vecs { }]" ".endc" ".end"]
 }
 
 # --- 1. strobe: time of the clke rising edge for each delay code -----------------

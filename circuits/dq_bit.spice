@@ -20,8 +20,8 @@
 * Estimated wire loads between blocks (0.2 fF/um, lower metal):
 *   pad to odt40, pod_wdrv and gm_deg: 60 um -> 12 fF; the summing nodes run 40 um from
 *   gm_deg and the h2 DAC into dfe_core -> 8 fF each (dfe_core carries its own inner
-*   wiring); j nets 15 um -> 3 fF; q0..q3 to unroll_mux 25 um -> 5 fF; de, do to
-*   deser28 and back 30 um -> 6 fF; dh2/dh2b 20 um -> 4 fF.
+*   wiring); j nets 15 um -> 3 fF; q0..q3 to unroll_mux 25 um -> 5 fF. The wires of de, do
+*   (to deser28 and back) and dh2/dh2b (to the h2 DAC) are in circuits/unroll_mux.spice.
 .subckt dq_bit pad vref clke clko
 + h1c0 h1c1 h1c2 h1c3 h1c4 h2c0 h2c1 h2c2 h2c3 h2c4
 + t0s t0c0 t0c1 t0c2 t0c3 t0c4 t1s t1c0 t1c1 t1c2 t1c3 t1c4
@@ -60,8 +60,4 @@ cw_s0 s0 vss 5f
 cw_s1 s1 vss 5f
 cw_s2 s2 vss 5f
 cw_s3 s3 vss 5f
-cw_de de vss 6f
-cw_do do vss 6f
-cw_dh2 dh2 vss 4f
-cw_dh2b dh2b vss 4f
 .ends dq_bit

@@ -33,7 +33,7 @@ proc ngs::run {deck rundir {log run.log}} {
     cd $here
     set bad {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)|\merror:|failed!|aborted|timestep too small|singular matrix} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|failed!|aborted|timestep too small|singular matrix} $line]} {
             lappend bad $line
         }
     }
