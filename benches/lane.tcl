@@ -96,7 +96,6 @@ proc lane::deck_head {title} {
         if {![file readable $p]} { lane::fail "missing file $f" }
         lappend lines ".include $p"
     }
-    lappend lines ".option interp"
     return $lines
 }
 
@@ -166,17 +165,21 @@ proc lane::write {file lines} {
     set f [open $file w]; puts $f [join $lines \n]; close $f
 }
 
-# The largest internal step is 2 ps: on the pulse deck with every block, 2 ps ran in
-# 86 CPU s against 128 s at 10 ps (more rejected steps) and 211 s at 1 ps.
+# Steps: output at the simulator's own time points (no .option interp: in ngspice 45,
+# interp with a largest step above the output step wrote rows with wrong times), a
+# largest internal step of 10 ps. On the pulse deck with every block on transistors this
+# ran in 110 CPU s against 342 s at 2 ps, within 0.7 mV rms (6.6 mV at the worst edge)
+# of the summing voltage and 2.1 ps of the clock edges (design notes).
 proc lane::control {tstop tstep vecs table} {
     return [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran [lane::fmt $tstep] [lane::fmt $tstop] 0 2e-12" "wrdata $table [join $vecs { }]" ".endc" ".end"]
+        "tran [lane::fmt $tstep] [lane::fmt $tstop] 0 10e-12" "wrdata $table [join $vecs { }]" ".endc" ".end"]
 }
 
-# --- 1. strobe: time of the clke rising edge for each delay code -----------------
-proc lane::strobe_table {dir} {
+# --- 1. strobe: time of the clke rising edge for the delay codes asked --------------
+# Returns a dict code -> delay of the clke rising edge from the DQS rising edge at the
+# DRAM (modulo nothing: the edge after the DQS edge of bit 4).
+proc lane::strobe_table {dir codes tag} {
     variable ui; variable t0
-    set table {}
     set lines [lane::deck_head "lane strobe table"]
     lappend lines {*}[lane::supplies] {*}[lane::strobe_src 16]
     # Codes are stepped by alter inside one run; the strobe path's load stands in for
@@ -186,29 +189,51 @@ proc lane::strobe_table {dir} {
     # a dummy DQ bias load: the bias outputs end in diodes in the DQ bit; here in rppd
     foreach b {ib_gm ib_h1 ib_h2 ib_trim ib_core} { lappend lines "xrl_$b $b 0 0 rppd w=1u l=20u b=0 m=1" }
     set ctl [list ".control" "set num_threads=1"]
-    for {set code 0} {$code < 64} {incr code} {
+    foreach code $codes {
         set d [lane::bits_of $code 6]
         for {set i 0} {$i < 6} {incr i} { lappend ctl "alter vd$i dc = [expr {[lindex $d $i] ? [lane::env SIGNOFF_VDD] : 0}]" }
-        lappend ctl "tran 2p [lane::fmt [expr {$t0 + 8 * $ui}]]"
+        lappend ctl "tran 5p [lane::fmt [expr {$t0 + 8 * $ui}]] 0 10p"
         # the clke rising edge after the DQS rising edge of bit 4 at the DRAM
         lappend ctl "meas tran tc$code when v(clke)=[expr {[lane::env SIGNOFF_VDD] / 2.0}] rise=1 from=[lane::fmt [expr {$t0 + 4 * $ui}]]"
         lappend ctl "echo strobe_code $code \$&tc$code"
     }
     lappend ctl ".endc" ".end"
     lappend lines {*}$ctl
-    set deck [file join $dir strobe.sp]
+    set deck [file join $dir strobe_$tag.sp]
     lane::write $deck $lines
-    set log [ngs::run $deck $dir strobe.log]
+    set log [ngs::run $deck $dir strobe_$tag.log]
     set f [open $log r]; set text [read $f]; close $f
     set out {}
-    foreach code [lane::_range 0 63] {
+    foreach code $codes {
         if {![regexp -line "^strobe_code $code (\\S+)\\s*\$" $text -> t] || ![string is double -strict $t]} {
             lane::fail "strobe table: no clke edge for code $code (see $log)"
         }
-        # delay from the DQS edge at the DRAM (bit 4 starts at t0 + 4 UI)
-        lappend out [expr {$t - ($t0 + 4 * $ui)}]
+        dict set out $code [expr {$t - ($t0 + 4 * $ui)}]
     }
     return $out
+}
+
+# The code whose clke edge, corrected by CORR, lies nearest TARGET modulo the clock period:
+# a coarse pass over every eighth code, then every code within eight of the best.
+proc lane::strobe_pick {dir target corr0} {
+    set coarse {0 8 16 24 32 40 48 56 63}
+    set tab [lane::strobe_table $dir $coarse coarse]
+    set corr [lane::wrap [expr {$corr0 - [dict get $tab 0]}]]
+    lassign [lane::nearest $tab $target $corr] c
+    set fine {}
+    foreach k [lane::_range [expr {max(0, $c - 8)}] [expr {min(63, $c + 8)}]] { if {![dict exists $tab $k]} { lappend fine $k } }
+    if {[llength $fine]} { set tab [dict merge $tab [lane::strobe_table $dir $fine fine]] }
+    lassign [lane::nearest $tab $target $corr] c dd
+    return [list $c $dd $tab $corr]
+}
+
+proc lane::nearest {tab target corr} {
+    set best {}; set bestd {}
+    foreach c [lsort -integer [dict keys $tab]] {
+        set dd [expr {abs([lane::wrap [expr {[dict get $tab $c] + $corr - $target}]])}]
+        if {$bestd eq "" || $dd < $bestd} { set best $c; set bestd $dd }
+    }
+    return [list $best $bestd]
 }
 
 proc lane::_range {a b} { set r {}; for {set i $a} {$i <= $b} {incr i} { lappend r $i }; return $r }
@@ -223,7 +248,7 @@ proc lane::pulse {dir dcode} {
     lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nb] {*}[lane::dqs_inst $dcode] {*}[lane::dq_inst $vbits $quiet $quiet 0 0]
     set table [file join $dir pulse.txt]
     set tstop [expr {$t0 + $nb * $ui}]
-    lappend lines {*}[lane::control $tstop 2e-12 {v(xdq.sump) v(xdq.sumn) v(clke)} $table]
+    lappend lines {*}[lane::control $tstop 5e-12 {v(xdq.sump) v(xdq.sumn) v(clke)} $table]
     set deck [file join $dir pulse.sp]
     lane::write $deck $lines
     ngs::run $deck $dir pulse.log
@@ -259,7 +284,7 @@ proc lane::prbs {dir dcode h1 h2 delta} {
     set table [file join $dir prbs.txt]
     set tstop [expr {$t0 + $nb * $ui}]
     set vecs {v(xdq.sump) v(xdq.sumn) v(clke) v(clko) v(wclk) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) i(vvdd_dq) i(vvdd_dqs) i(vvddq_io)}
-    lappend lines {*}[lane::control $tstop 4e-12 $vecs $table]
+    lappend lines {*}[lane::control $tstop 5e-12 $vecs $table]
     set deck [file join $dir prbs.sp]
     lane::write $deck $lines
     ngs::run $deck $dir prbs.log
@@ -335,19 +360,14 @@ proc lane::main {} {
     set dir [lane::env SIGNOFF_DIR]
     file mkdir $dir
     set rc [catch {
-        set table [lane::strobe_table $dir]
         lassign [lane::pulse $dir 0] delta p0 p1 p2 p3 edelay0
-        # the strobe table's clock load differs from the DQ bit's: correct by code 0
-        set corr [lane::wrap [expr {$edelay0 - [lindex $table 0]}]]
+        # aim the clke edge (plus the slicer's aperture) at the cursor; the strobe
+        # table's clock load differs from the DQ bit's, so it is corrected at code 0
         set target [expr {$delta - $aperture}]
-        set best {}; set bestd {}
-        foreach c [lane::_range 0 63] {
-            set dd [expr {abs([lane::wrap [expr {[lindex $table $c] + $corr - $target}]])}]
-            if {$bestd eq "" || $dd < $bestd} { set best $c; set bestd $dd }
-        }
+        lassign [lane::strobe_pick $dir $target $edelay0] best bestd table corr
         set h1 [lane::clamp_code [expr {$p1 / 2.0 / $lsb_h1}] 5]
         set h2 [lane::clamp_code [expr {$p2 / 2.0 / $lsb_h2}] 5]
-        puts "lane: strobe delay [format %.1f [expr {[lindex $table 0] * 1e12}]] ps at code 0, [format %.1f [expr {[lindex $table 63] * 1e12}]] ps at code 63 (strobe table, this corner)"
+        puts "lane: strobe delay [format %.1f [expr {[dict get $table 0] * 1e12}]] ps at code 0, [format %.1f [expr {[dict get $table 63] * 1e12}]] ps at code 63 (strobe table, this corner; [dict size $table] codes run)"
         puts "lane: pulse response at the summing node: cursor [format %.1f [expr {$delta * 1e12}]] ps after the bit leaves the DRAM, p0 [format %.1f [expr {$p0 * 1e3}]] mV, p1 [format %.1f [expr {$p1 * 1e3}]] mV, p2 [format %.1f [expr {$p2 * 1e3}]] mV, p3 [format %.1f [expr {$p3 * 1e3}]] mV"
         puts "lane: codes from the pulse run: strobe $best (aim off by [format %.1f [expr {$bestd * 1e12}]] ps), h1 $h1, h2 $h2; trims at 0"
         lassign [lane::prbs $dir $best $h1 $h2 $delta] errors nbits lat eye eye0 eye1 epb p

@@ -20,3 +20,65 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - The lane was first closed with behavioural stand-ins of every leaf (dev/standins.spice, development only,
   never a signoff cell): zero errors in 272 bits with the channel ladder, which brought up the deck writer,
   the strobe table, the pulse run and the bit comparison before any transistor block was in.
+- With tap_dac, trim_dac and bias_gen swapped in (the rest stand-ins), the lane still gave zero errors in 272
+  bits, but ran in 11 minutes against 2 with stand-ins alone.
+- Lane speed. The first transistor lanes ran at 11 to 15 CPU s per ns with `.option interp` and a largest
+  step equal to the 2 to 4 ps output step. Trying larger steps with interp kept, and gear integration,
+  gave summing voltages of tens of volts from about 1 ns on. Cause: in ngspice 45, `interp` with a largest
+  step above the output step writes one row per time point at the output step's times (4,645 rows ending at
+  9.3 ns for a 22 ns run, none rejected): the rows, not the circuit, were wrong. Fix: no interp; output at the
+  simulator's time points (the measurements interpolate), output step 5 ps, largest step 10 ps,
+  trapezoidal. On the pulse deck with every block on transistors: 110 CPU s against 342 s at 2 ps, within
+  0.7 mV rms (6.6 mV at the worst edge) of the summing voltage and 2.1 ps of the clock edges. Gear at 10 ps
+  was slower (131 s) and further off (1.8 mV rms).
+
+## tap_dac, trim_dac, bias_gen (benches/blocks/tap_dac_tb.sp, trim_dac_tb.sp, bias_gen_tb.sp)
+- A slow resistive-load switch driver let the steering pair's common source follow the slowly rising gate;
+  the current overshot about 7 % and took 430 ps to settle. Fix: PMOS pull-ups driven by the CMOS sign inputs
+  give a high crossing point, with a 164 uA driver tail.
+- Diode PMOS loads at 40 uA gave slow edges and a low crossing; the cascode node dipped to 0.2 V and the
+  current overshot 60 %. Fix: rppd loads and a larger tail.
+- The cascode gate behind its code switch was kicked through the cascode's gate-source capacitance and took
+  about 1 ns to recover. Fix: the high crossing point (the node no longer dips), and the cascode drain shares
+  fingers (ng = 2) to halve its capacitance.
+- bias_gen's NMOS mirror had 0.29 V across it against 0.47 V on its input diode (-4 %). Fix: a cascoded
+  mirror, wider PMOS and a smaller rppd (-1.6 % left at the slow corner).
+- trim_dac's 10 uA cell with a 0.15 um switch lost 4 % of a step at the slow corner. Fix: cells 3 and 4
+  widened to 0.3 and 0.6 um.
+- Open: at the slow corner the tap_dac output moves -1.3 % at 0.5 V (aim 1 %), and its output capacitance is
+  11.0 fF (aim about 10). Each of the four h1 DACs burns its 164 uA driver for a static sign (0.66 mA in all).
+
+## gm_deg, dfe_core (benches/blocks/gm_deg_tb.sp, dfe_core_tb.sp, dfe_core_res_tb.sp)
+- A NAND SR latch fed straight from the StrongARM outputs gave 8.6 mV of threshold hysteresis: its stacked
+  NMOS loaded the two outputs differently with the state it held. Fix: each output drives one small inverter,
+  and the latch has no stacked gates; thresholds back within +-0.5 mV of zero.
+- A NOR latch made q fall 85 ps later than it rose. Fix: the latch drives each side directly with a weak
+  keeper; resolution at 5 mV went from 371/457 ps to 304/336 ps.
+- gm_deg's gain expanded 11 % at -0.35 V with inn held at VREF: the inp-side source fell to about 0.08 V and
+  its tail left saturation. Fix: tails of W/L = 360 and a 60 um input pair (+4.4 %).
+- The first slicer (2 um input pair) gave about 1.35 mV a uA of injected current. Fix: 3 um pair and 6 um
+  tail, about 1.1 mV/uA, so the h1 DAC's 5 uA step is about 5.5 mV at the slicer input.
+- Taking the flip time less a fixed delay as the sampling instant made the bench's threshold depend on the
+  resolution time. Fix: the bench finds the sampling edge and takes the midpoint between the last 0 and the
+  first 1.
+- Open: the threshold shift per uA differs by about 13 % between jkp and jkn at 20 uA; it rises about 25 %
+  from 25 C to 105 C; the slicers resolve a 5 mV input in 304 to 336 ps, which leaves about 160 ps of the
+  500 ps clock phase for the mux.
+
+## unroll_mux, deser28 (benches/blocks/unroll_mux_tb.sp, deser28_tb.sp)
+- A mux, then a transmission-gate latch, then an inverter took 140 to 190 ps from q to de (the kit's FO4 is
+  66 ps). Fix: the mux and latch merged, with clock-gated enables: 100 to 116 ps.
+- The select force as a mux and an inverter put two more stages in the loop (q to select 320 to 350 ps).
+  Fix: transmission-gate select muxes: 141 to 208 ps.
+- A changed fval settled in over 250 ps (over 400 ps at the slow corner). Fix: its inverter upsized; fval is
+  static in use.
+- The h2 sign's transmission gates at 1u/1u passed the rising edge slowly (120 ps against 80 ps). Fix: PMOS
+  widened to 2 um.
+- A word clock taken from clke raced the odd sampler, which also runs on clke. Fix: the odd bit is retimed
+  into the clko domain and the word register reads only clko-domain bits.
+- The word check at T + 0.7 ns failed at the slow corner, where the word changes at T + 0.74 ns. Fix: checks
+  at T + 1.0 ns and T + 4.3 ns.
+- ngspice's control language takes `>` and `<` in `let` and `while` as redirections: use gt, lt.
+- `scripts/ngspice.tcl` took the bench line `errors = 0` for an ngspice error (pattern `^\s*error`). Fix:
+  the pattern needs a whole word (`error\M`).
+- Open: q to de is 102 to 116 ps and clock to de 137 to 150 ps at the typical corner, against an aim of 100.
