@@ -65,27 +65,34 @@ another port or level changes this section first, with the reason.
 - `tap_dac`: N = 4, so codes `c0 .. c4` (5 bits, 0 to 31). Both taps use it: a 5-bit first tap has the room
   that a 4-bit one lacks (31 steps of a nominal 5 mV give about 155 mV for the 120 mV row, with steps under 8 mV);
   the second tap has 31 steps of a nominal 2.5 mV (about 77 mV for the 60 mV row).
-- `trim_dac`: sign `s` and M = 4, so magnitude `c0 .. c4` (5 bits): +-31 steps of about 1.5 mV at the slicer input.
-- `dqs_dly`: K = 5, so codes `d0 .. d5` (6 bits): 63 steps of about 12 ps at the typical corner. Five bits cannot
+- `trim_dac`: sign `s` and M = 4, so magnitude `c0 .. c4` (5 bits): +-31 steps of about 1.3 mV at the slicer input
+  (1.25 uA a step at about 1.1 mV/uA, dfe_core_tb at the typical corner).
+- `dqs_dly`: K = 5, so codes `d0 .. d5` (6 bits): 63 steps of about 15.5 ps at the typical corner (the fast
+  corner's steps are about 0.63 times as long, so 12 ps would give only about 480 ps there). Five bits cannot
   serve both strobe rows: 550 ps at the fast corner needs steps of at least 17.7 ps over 31 codes, and the
-  slow corner's steps, about 1.7 times longer, would then break the 30 ps step row.
+  slow corner's steps, about 1.6 times longer, would then break the 30 ps step row. The delay at code 0 is
+  about 1 ns (0.7 to 1.4 ns over the corners), longer than a UI: the strobe's timing is offset plus code x
+  step, modulo the 1 ns strobe period.
 
 ## Bias (`bias_gen` and every `ib*` port)
 - The bench feeds `iref` = 20 uA into `bias_gen` through a real source impedance (1 Mohm in parallel).
 - Every `ib*` port is a current that flows INTO the block from a PMOS mirror output of `bias_gen`; the block
-  ends it in a diode-connected NMOS of its own to `vss` and mirrors from there. Nominal 20 uA for each instance.
+  ends it in a diode-connected NMOS (or a cascode reference stack) of its own to `vss` and mirrors from there,
+  the pin at 0.4 to 0.8 V. Nominal 20 uA for each instance.
 - A port that serves several instances carries their sum: `ib_h1` 80 uA (four `tap_dac`), `ib_trim` 80 uA
   (four `trim_dac`); `ib_gm`, `ib_h2`, `ib_core`, `ib_dqs` 20 uA each. The diodes of the sharing instances
   stand in parallel and split it.
 
 ## Polarities
-- `gm_deg`: `outp` and `outn` are named by the voltage they make across the summing loads: v(outp) - v(outn)
+- `gm_deg`: its `vdd` is not connected inside in this cut (NMOS only; its DC current comes through the
+  summing loads of dfe_core). `outp` and `outn` are named by the voltage they make across the summing loads: v(outp) - v(outn)
   rises with v(inp) - v(inn). So `outp` is the drain on the `inn` side.
 - `dfe_core`: `sump`/`sumn` are the summing nodes, loads inside. Slicer k gives `qk` = 1 when
   v(sump) - v(sumn) > Vth_k. A current sunk from `jkp` lowers Vth_k (it acts as a positive input);
   a current sunk from `jkn` raises it.
 - `tap_dac`: code bit ci = 1 enables cell i of weight 2^i. With `sg` = 1 (`sgb` = 0) the enabled current is sunk
-  from `outp`, with `sg` = 0 from `outn`. LSB current = ib / 4 (5 uA at 20 uA).
+  from `outp`, with `sg` = 0 from `outn`. LSB current = ib / 4 (5 uA at 20 uA): 2.5 mV at the 500 ohm summing loads (h2), about 5.5 mV at the slicer
+  input through a slicer's jk port (h1, about 1.1 mV/uA at the typical corner, 1.3 at 105 C).
 - `trim_dac`: with `s` = 1 the current is sunk from `outp`, with `s` = 0 from `outn`; LSB current = ib / 16.
 - h1 wiring in `dq_bit`: slicer 0 and 2 (+h1) get their `tap_dac` current on `jkn` (threshold up), slicers
   1 and 3 (-h1) on `jkp` (threshold down); the h1 DACs' `sg`/`sgb` are tied.
@@ -103,3 +110,11 @@ another port or level changes this section first, with the reason.
 - `deser28`: samples `de` on the rising edge of `clko` and `do` on the rising edge of `clke`; `wclk` = `clke`/4
   (250 MHz) after `rstb` (active low) is released; `q0 .. q7` change on the rising edge of `wclk` and hold for
   4 ns; within a word `q0` is the earliest bit (even, odd, even, ...).
+
+## Bench-side interfaces
+- `route_dq pad_a1 pad_v pad_a2 dram_a1 dram_v dram_a2 vddq vss` and `route_dqs pad_t pad_c dram_t dram_c vddq
+  vss` (channel/, generated): the two-rank route with the DRAM pin and idle-rank loads and the controller's
+  200 fF inside.
+- `dram_pod out vin vddq vss` (benches/dram_model.spice): 34 ohm from the bench's PWL `vin` (0 or VDDQ).
+- PRBS7 (scripts/prbs.tcl): b[n] = b[n-7] xor b[n-6]; the seed is the register before the first bit;
+  seed 0x7F starts 0000001000001100. PWL edges are linear ramps of tr from the bit boundary.

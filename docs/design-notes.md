@@ -82,3 +82,19 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - `scripts/ngspice.tcl` took the bench line `errors = 0` for an ngspice error (pattern `^\s*error`). Fix:
   the pattern needs a whole word (`error\M`).
 - Open: q to de is 102 to 116 ps and clock to de 137 to 150 ps at the typical corner, against an aim of 100.
+
+## dqs_dly, dqs_rx, odt40, pod_wdrv (benches/blocks/dqs_dly_tb.sp, dqs_rx_tb.sp, odt40_tb.sp, pod_wdrv_tb.sp)
+- The switched capacitor nodes of dqs_dly floated while their switch was off, and the operating point failed
+  (NaN) with 8 or more stages. Fix: a keeper on each bank, driven by the inverted code bit.
+- With the switch between the stage output and its capacitor, it passed only up to vdd - Vt; the charge then
+  depended on the previous cycle, so the first pulse after a pause narrowed at every stage and was lost at
+  codes of 56 and above. Fix: the switch on the capacitor's ground side (full gate drive on both edges).
+- With 12 weaker stages the edges were too slow at the slow corner and the first pulse was lost at codes of
+  56 and above. Fix: 16 stronger stages.
+- The hand estimate of 0.69 RC a stage came out about 2 times low (it ignores the slow input edges in the
+  chain). Fix: sized from the bench.
+- The write driver's NMOS resistance climbed with drain voltage (36 to 50 ohm from 0.55 to 1.2 V). Fix:
+  larger devices and a trimmed series rppd; still 43 ohm at 1.2 V, 33.4 ohm at the 0.55 V low level.
+- Open: odt40 is 43.4 ohm at res_wcs and 36.9 ohm at res_bcs (untrimmed rppd); its pad capacitance is
+  200 fF with the termination off (the switch's drains seen through the resistor); no mismatch run on
+  dqs_rx or dqs_dly; dqs_dly draws 2.2 to 4.3 mA.
