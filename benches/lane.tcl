@@ -6,16 +6,20 @@
 #
 # It reads the corner from signoff: $SIGNOFF_HEADER (models, temperature, vdd, vddq),
 # $SIGNOFF_NETLIST (the leaf cells), $SIGNOFF_DIR (its run folder), $SIGNOFF_VDDQ.
-# Three ngspice runs, each a plain deck written here into $SIGNOFF_DIR:
-#   1. strobe: the strobe path alone (route, odt40 x2, dqs_rx, dqs_dly, bias_gen) with
-#      every delay code in turn; gives the time of the clke rising edge for each code.
-#   2. pulse:  the whole lane with one 1 among 0s, taps at code 0; gives the pulse
-#      response at the summing node (cursor time, p0, p1, p2) and, from it, the h1 and
-#      h2 codes and the strobe code that puts the clke edge on the cursor. Until the
-#      logic exists these codes come from this run, and the trims stay at code 0.
-#   3. prbs:   the whole lane, PRBS7 on the victim, other seeds on the two neighbours,
-#      the strobe forwarded edge-aligned; 40 settling bits, then the bits at the
-#      deserialiser's outputs against those sent.
+# Plain decks written here, each run by ngspice in a folder of its own under $SIGNOFF_DIR:
+#   1. pulse (pulse/): the whole lane with one 1 among 0s, taps at code 0; gives the pulse
+#      response at the summing node (cursor time at the middle of its half-height width,
+#      p0 to p3 there and one, two, three UI later) and, from it, the h1 and h2
+#      codes. Until the logic exists these codes come from this run, and the trims stay
+#      at code 0. Beside it, the strobe table's coarse pass (strobe_coarse/): the strobe
+#      path alone (route, odt40 x2, dqs_rx, dqs_dly, bias_gen) at every eighth delay code,
+#      the time of the clke rising edge at each.
+#   2. strobe_fine/: every code within four of the best coarse code; the strobe code
+#      picked puts the clke edge (plus the slicer's aperture) on the pulse's cursor.
+#   3. prbs0/ to prbs2/: the whole lane, PRBS7 on the victim, other seeds on the two
+#      neighbours, the strobe forwarded edge-aligned; the run is cut into three segments
+#      simulated side by side (see lane::prbs_deck), each with 40 settling bits and 86
+#      bits compared at the deserialiser's outputs, 258 in all.
 # Prints: errors, bits, inner_eye_mv, energy_pj_per_bit (and lines with no '=' that
 # say what it found). On any ngspice error, missing file or unparsed line it prints no
 # figure and exits 1.
@@ -45,11 +49,14 @@ namespace eval lane {
     # circuits/dfe_core.spice): the h2 step at the summing node and the h1 step
     # referred to the slicer input, in volts a code.
     variable lsb_h2 2.5e-3
-    variable lsb_h1 5.5e-3
+    variable lsb_h1 7.2e-3
     # Where in the clock edge the StrongARM takes its sample: the summing voltage is
     # read, and the strobe is aimed, this long after the 50% crossing of the clock at
-    # the slicers (an estimate of the slicer's aperture centre).
-    variable aperture 15e-12
+    # the slicers. Measured (schematic, typical corner, 2026-12-19) with
+    # benches/blocks/dfe_core_aperture_tb.sp: a full-swing step at the summing nodes is
+    # seen when it crosses zero up to 30 to 35 ps (falling) or 38 to 43 ps (rising) after
+    # the edge; 37 ps is the middle.
+    variable aperture 37e-12
 }
 
 proc lane::fail {msg} {
@@ -176,14 +183,14 @@ proc lane::control {tstop tstep vecs table} {
 }
 
 # --- 1. strobe: time of the clke rising edge for the delay codes asked --------------
-# Returns a dict code -> delay of the clke rising edge from the DQS rising edge at the
-# DRAM (modulo nothing: the edge after the DQS edge of bit 4).
-proc lane::strobe_table {dir codes tag} {
+# The deck steps through CODES by alter inside one run; its table gives, for each code,
+# the delay of the clke rising edge from the DQS rising edge of bit 4 at the DRAM.
+proc lane::strobe_deck {dir codes tag} {
     variable ui; variable t0
     set lines [lane::deck_head "lane strobe table"]
     lappend lines {*}[lane::supplies] {*}[lane::strobe_src 16]
-    # Codes are stepped by alter inside one run; the strobe path's load stands in for
-    # the DQ bit's clock inputs: 60 fF of MIM on each clock (estimate).
+    # The strobe path's load stands in for the DQ bit's clock inputs: 60 fF of MIM on
+    # each clock (estimate; the pulse run's edge at code 0 corrects for the difference).
     lappend lines {*}[lane::dqs_inst 0]
     lappend lines "xclde clke 0 cap_cmim w=6.3u l=6.3u" "xcldo clko 0 cap_cmim w=6.3u l=6.3u"
     # a dummy DQ bias load: the bias outputs end in diodes in the DQ bit; here in rppd
@@ -199,9 +206,15 @@ proc lane::strobe_table {dir codes tag} {
     }
     lappend ctl ".endc" ".end"
     lappend lines {*}$ctl
-    set deck [file join $dir strobe_$tag.sp]
+    set run [file join $dir strobe_$tag]
+    file mkdir $run
+    set deck [file join $run strobe_$tag.sp]
     lane::write $deck $lines
-    set log [ngs::run $deck $dir strobe_$tag.log]
+    return [list $deck $run strobe_$tag.log]
+}
+
+proc lane::strobe_parse {log codes} {
+    variable ui; variable t0
     set f [open $log r]; set text [read $f]; close $f
     set out {}
     foreach code $codes {
@@ -213,16 +226,23 @@ proc lane::strobe_table {dir codes tag} {
     return $out
 }
 
+# The codes of the coarse pass: every eighth code and the last.
+variable lane::coarse {0 8 16 24 32 40 48 56 63}
+
 # The code whose clke edge, corrected by CORR, lies nearest TARGET modulo the clock period:
-# a coarse pass over every eighth code, then every code within eight of the best.
-proc lane::strobe_pick {dir target corr0} {
-    set coarse {0 8 16 24 32 40 48 56 63}
-    set tab [lane::strobe_table $dir $coarse coarse]
+# TAB holds the coarse pass; every code within four of its best is then run (on a
+# straight line the best code lies within four, half a coarse step, of the nearest coarse
+# code; a bent line can put it further, and the bench prints how far off its aim it is).
+proc lane::strobe_pick {dir tab target corr0} {
     set corr [lane::wrap [expr {$corr0 - [dict get $tab 0]}]]
     lassign [lane::nearest $tab $target $corr] c
     set fine {}
-    foreach k [lane::_range [expr {max(0, $c - 8)}] [expr {min(63, $c + 8)}]] { if {![dict exists $tab $k]} { lappend fine $k } }
-    if {[llength $fine]} { set tab [dict merge $tab [lane::strobe_table $dir $fine fine]] }
+    foreach k [lane::_range [expr {max(0, $c - 4)}] [expr {min(63, $c + 4)}]] { if {![dict exists $tab $k]} { lappend fine $k } }
+    if {[llength $fine]} {
+        set job [lane::strobe_deck $dir $fine fine]
+        set log [lindex [ngs::run_parallel [list $job]] 0]
+        set tab [dict merge $tab [lane::strobe_parse $log $fine]]
+    }
     lassign [lane::nearest $tab $target $corr] c dd
     return [list $c $dd $tab $corr]
 }
@@ -239,25 +259,43 @@ proc lane::nearest {tab target corr} {
 proc lane::_range {a b} { set r {}; for {set i $a} {$i <= $b} {incr i} { lappend r $i }; return $r }
 
 # --- 2. pulse: the front end's pulse response ---------------------------------------
-proc lane::pulse {dir dcode} {
-    variable ui; variable t0
-    set nb 40; set kb 24
-    set vbits [lrepeat $nb 0]; lset vbits $kb 1
+# One 1 at bit 24 among 0s, taps at code 0, the strobe at code DCODE; 32 bits in all, the
+# last 8 after the 1 (its cursor and three post-cursors lie within 3 ns of it).
+variable lane::pulse_nb 32
+variable lane::pulse_kb 24
+
+proc lane::pulse_deck {dir dcode} {
+    variable ui; variable t0; variable pulse_nb; variable pulse_kb
+    set nb $pulse_nb
+    set vbits [lrepeat $nb 0]; lset vbits $pulse_kb 1
     set quiet [lrepeat $nb 0]
     set lines [lane::deck_head "lane pulse response"]
     lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nb] {*}[lane::dqs_inst $dcode] {*}[lane::dq_inst $vbits $quiet $quiet 0 0]
-    set table [file join $dir pulse.txt]
+    set run [file join $dir pulse]
+    set table [file join $run pulse.txt]
     set tstop [expr {$t0 + $nb * $ui}]
     lappend lines {*}[lane::control $tstop 5e-12 {v(xdq.sump) v(xdq.sumn) v(clke)} $table]
-    set deck [file join $dir pulse.sp]
+    file mkdir $run
+    set deck [file join $run pulse.sp]
     lane::write $deck $lines
-    ngs::run $deck $dir pulse.log
-    set d [ngs::read_table $table {time v(xdq.sump) v(xdq.sumn) v(clke)}]
+    return [list $deck $run pulse.log]
+}
+
+# Returns: cursor time from the bit's start at the DRAM, p0 to p3 (differential, at the
+# summing node), and the delay of the clke edge before the cursor from its DQS edge.
+proc lane::pulse_measure {dir} {
+    variable ui; variable t0; variable pulse_kb
+    set d [ngs::read_table [file join $dir pulse pulse.txt] {time v(xdq.sump) v(xdq.sumn) v(clke)}]
     set t [dict get $d time]
     set vd [lmap a [dict get $d v(xdq.sump)] b [dict get $d v(xdq.sumn)] {expr {$a - $b}}]
-    set tbit [expr {$t0 + $kb * $ui}]
-    # base: eight UI (four clock periods) earlier, in the run of 0s
-    lassign [meas::pulse $t $vd $tbit $ui 3 [expr {8 * $ui}] 3e-9] tc p0 p1 p2 p3
+    set tbit [expr {$t0 + $pulse_kb * $ui}]
+    # base: eight UI (four clock periods) earlier, in the run of 0s. The cursor is the
+    # middle of the pulse's half-height width, not its peak: the pulse rises in two steps
+    # about 150 ps apart (seen in the eye at the typical corner; a reflection, as the two
+    # 15 mm rank branches are about 200 ps there and back), so its peak comes late in the
+    # eye: aimed at the peak, the typical corner's eye crossed zero 400 ps before and
+    # 100 ps after its sampling point.
+    lassign [meas::pulse $t $vd $tbit $ui 3 [expr {8 * $ui}] 3e-9 centre] tc p0 p1 p2 p3
     # the clke rising edge nearest before the cursor at this strobe code, for the
     # difference between the strobe table's load and the DQ bit's
     set edges [meas::crossings $t [dict get $d v(clke)] [expr {[lane::env SIGNOFF_VDD] / 2.0}] rise]
@@ -271,24 +309,50 @@ proc lane::pulse {dir dcode} {
 }
 
 # --- 3. prbs ------------------------------------------------------------------------
-proc lane::prbs {dir dcode h1 h2 delta} {
-    variable ui; variable t0; variable settle; variable ncompare; variable latmin; variable latmax
-    variable seed_v; variable seed_a1; variable seed_a2; variable aperture
-    # 36 bits more than settle and compare: the latency (about 20 bits) and a word
-    set nb [expr {$settle + $ncompare + 36}]
-    set vbits [prbs7_bits $seed_v $nb]
-    set a1 [prbs7_bits $seed_a1 $nb]
-    set a2 [prbs7_bits $seed_a2 $nb]
-    set lines [lane::deck_head "lane PRBS7 at 2 Gb/s"]
+# The PRBS run is cut into NSEG segments simulated side by side, one ngspice each. The
+# three streams (victim and neighbours) are each one long PRBS7 stream; segment k sends
+# the stream's bits from position k x SEGBITS on, starting from power-up: its first 40
+# bits, which settle the lane, are the very bits that precede its compared bits in the
+# stream, so each compared bit sees the same history as in one long run. Segment k
+# compares its bits 40 to 40 + SEGBITS - 1 (stream positions 40 + k x SEGBITS on), and
+# runs TAIL bits more so that they come out of the deserialiser. SEGBITS is even, so a
+# stream bit meets the same half-rate phase in every segment.
+variable lane::nseg 3
+variable lane::segbits 86       ;# 3 x 86 = 258 bits compared, at least the 254 asked
+variable lane::tail 32          ;# the latency (found: see the run's latency line) and a word
+
+proc lane::prbs_deck {dir k dcode h1 h2} {
+    variable ui; variable t0; variable settle; variable segbits; variable tail
+    variable seed_v; variable seed_a1; variable seed_a2
+    set nb [expr {$settle + $segbits + $tail}]
+    set o [expr {$k * $segbits}]
+    set n [expr {$o + $nb}]
+    set vbits [lrange [prbs7_bits $seed_v $n] $o end]
+    set a1 [lrange [prbs7_bits $seed_a1 $n] $o end]
+    set a2 [lrange [prbs7_bits $seed_a2 $n] $o end]
+    set lines [lane::deck_head "lane PRBS7 at 2 Gb/s, segment $k (stream bits $o to [expr {$n - 1}])"]
     lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nb] {*}[lane::dqs_inst $dcode] {*}[lane::dq_inst $vbits $a1 $a2 $h1 $h2]
-    set table [file join $dir prbs.txt]
-    set tstop [expr {$t0 + $nb * $ui}]
-    set vecs {v(xdq.sump) v(xdq.sumn) v(clke) v(clko) v(wclk) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) i(vvdd_dq) i(vvdd_dqs) i(vvddq_io)}
-    lappend lines {*}[lane::control $tstop 5e-12 $vecs $table]
-    set deck [file join $dir prbs.sp]
+    set run [file join $dir prbs$k]
+    file mkdir $run
+    lappend lines {*}[lane::control [expr {$t0 + $nb * $ui}] 5e-12 [lane::prbs_vecs] [file join $run prbs.txt]]
+    set deck [file join $run prbs.sp]
     lane::write $deck $lines
-    ngs::run $deck $dir prbs.log
-    set d [ngs::read_table $table [linsert $vecs 0 time]]
+    return [list [list $deck $run prbs.log] $vbits]
+}
+
+proc lane::prbs_vecs {} {
+    return {v(xdq.sump) v(xdq.sumn) v(clke) v(clko) v(wclk) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) i(vvdd_dq) i(vvdd_dqs) i(vvddq_io)}
+}
+
+# One segment's figures: errors, bits compared, latency, the differential slicer input
+# at each compared bit's sampling edge (bits 40 to 40 + SEGBITS - 1, in order), and
+# the read power over those bits.
+proc lane::prbs_measure {dir k vbits delta} {
+    variable ui; variable t0; variable settle; variable segbits; variable latmin; variable latmax
+    variable aperture
+    set nb [llength $vbits]
+    set stop [expr {$settle + $segbits}]
+    set d [ngs::read_table [file join $dir prbs$k prbs.txt] [linsert [lane::prbs_vecs] 0 time]]
     set t [dict get $d time]
     set half [expr {[lane::env SIGNOFF_VDD] / 2.0}]
 
@@ -305,43 +369,67 @@ proc lane::prbs {dir dcode h1 h2 delta} {
         if {$first eq ""} { set first [expr {int(floor(($tw - $t0) / $ui))}] }
         lappend rx {*}$bits
     }
-    if {$first eq ""} { lane::fail "prbs run: no word after reset" }
-    lassign [meas::align $vbits $rx $latmin $latmax $first $settle] errors nbits lat
+    if {$first eq ""} { lane::fail "prbs segment $k: no word after reset" }
+    lassign [meas::align $vbits $rx $latmin $latmax $first $settle $stop] errors nbits lat
 
-    # conditioned inner eye at the slicer inputs, at each sampling edge
+    # the differential slicer input at each sampling edge of a compared bit
     set te [lsort -real [concat [meas::crossings $t [dict get $d v(clke)] $half rise] [meas::crossings $t [dict get $d v(clko)] $half rise]]]
     set ts {}; set idx {}
     foreach e $te {
         set x [expr {$e + $aperture}]
         set n [expr {round(($x - $t0 - $delta) / $ui)}]
-        if {$n < $settle || $n >= $nb || $x > [lindex $t end]} continue
+        if {$n < $settle || $n >= $stop || $x > [lindex $t end]} continue
         lappend ts $x; lappend idx $n
     }
-    if {[llength $idx] < 2} { lane::fail "prbs run: too few sampling edges" }
-    for {set j 1} {$j < [llength $idx]} {incr j} {
-        if {[lindex $idx $j] != [lindex $idx [expr {$j - 1}]] + 1} {
-            lane::fail "prbs run: sampling edges do not fall one a bit (bit [lindex $idx $j] after [lindex $idx [expr {$j - 1}]])"
-        }
+    if {$idx ne [lane::_range $settle [expr {$stop - 1}]]} {
+        lane::fail "prbs segment $k: the sampling edges do not fall one a compared bit ([llength $idx] edges for $segbits bits)"
     }
     set vd [lmap a [dict get $d v(xdq.sump)] b [dict get $d v(xdq.sumn)] {expr {$a - $b}}]
     set vs [meas::at $t $vd $ts]
-    set sent [lrange $vbits [lindex $idx 0] [lindex $idx end]]
-    lassign [meas::inner_eye $vs $sent 0] eye eye0 eye1
 
-    # read energy: the DQ bit (core and write driver supplies) and the strobe path,
-    # termination excluded (its vddq pin has a source of its own), over the compared run
+    # read power: the DQ bit (core and write driver supplies) and the strobe path,
+    # termination excluded (its vddq pin has a source of its own), over the compared bits
     set ta [expr {$t0 + $settle * $ui}]
+    set tb [expr {$t0 + $stop * $ui}]
+    if {$tb > [lindex $t end]} { lane::fail "prbs segment $k: the run ends before its compared bits do" }
     set vdd [lane::env SIGNOFF_VDD]; set vddq [lane::env SIGNOFF_VDDQ]
     set p 0.0
     foreach {src v} [list i(vvdd_dq) $vdd i(vvdd_dqs) $vdd i(vvddq_io) $vddq] {
-        set p [expr {$p - $v * [meas::average $t [dict get $d $src] $ta [lindex $t end]]}]
+        set p [expr {$p - $v * [meas::average $t [dict get $d $src] $ta $tb]}]
     }
+    return [list $errors $nbits $lat $ts $vs $p]
+}
+
+# Returns: errors, bits, latency, inner eye, the eyes after a 0 and after a 1, energy a
+# bit, read power.
+proc lane::prbs {dir dcode h1 h2 delta} {
+    variable ui; variable settle; variable nseg; variable segbits; variable seed_v
+    set jobs {}; set streams {}
+    for {set k 0} {$k < $nseg} {incr k} {
+        lassign [lane::prbs_deck $dir $k $dcode $h1 $h2] job vbits
+        lappend jobs $job; lappend streams $vbits
+    }
+    ngs::run_parallel $jobs
+    set errors 0; set nbits 0; set lats {}; set ts {}; set vs {}; set ps {}; set segs {}
+    for {set k 0} {$k < $nseg} {incr k} {
+        lassign [lane::prbs_measure $dir $k [lindex $streams $k] $delta] e n lat tk vk p
+        incr errors $e; incr nbits $n; lappend lats $lat; lappend ps $p
+        lappend ts {*}$tk; lappend vs {*}$vk; lappend segs {*}[lrepeat [llength $tk] $k]
+    }
+    if {[llength [lsort -unique $lats]] != 1} { lane::fail "prbs: the segments found different latencies ($lats bits)" }
+    # conditioned inner eye over the compared bits of all segments, which are stream
+    # positions 40 to 40 + NSEG x SEGBITS - 1 in order; each sample's previous bit is the
+    # stream's bit before it
+    set stream [prbs7_bits $seed_v [expr {$settle + $nseg * $segbits}]]
+    set bits [lrange $stream [expr {$settle - 1}] end]
+    lassign [meas::inner_eye [linsert $vs 0 0.0] $bits 1] eye eye0 eye1
+    set p [expr {[tcl::mathop::+ {*}$ps] / $nseg}]
     # the eye's samples, for the plot (scripts/plot_eye.py)
     set f [open [file join $dir eye_samples.txt] w]
-    puts $f "# written by benches/lane.tcl: time_s vdiff_V bit prev_bit"
-    foreach x $ts v $vs n $idx { puts $f "$x $v [lindex $vbits $n] [lindex $vbits [expr {$n - 1}]]" }
+    puts $f "# written by benches/lane.tcl: time_s vdiff_V bit prev_bit segment (time within the segment's run, prbsK/prbs.txt)"
+    foreach x $ts v $vs b [lrange $bits 1 end] pb [lrange $bits 0 end-1] k $segs { puts $f "$x $v $b $pb $k" }
     close $f
-    return [list $errors $nbits $lat $eye $eye0 $eye1 [expr {$p * $ui}] $p]
+    return [list $errors $nbits [lindex $lats 0] $eye $eye0 $eye1 [expr {$p * $ui}] $p]
 }
 
 proc lane::wrap {x} {
@@ -356,22 +444,29 @@ proc lane::wrap {x} {
 proc lane::clamp_code {x n} { return [expr {max(0, min((1 << $n) - 1, int(round($x))))}] }
 
 proc lane::main {} {
-    variable ui; variable aperture; variable lsb_h1; variable lsb_h2
+    variable ui; variable aperture; variable lsb_h1; variable lsb_h2; variable coarse
+    variable latmin; variable latmax; variable nseg; variable segbits
+    variable ncompare
     set dir [lane::env SIGNOFF_DIR]
     file mkdir $dir
+    if {$nseg * $segbits < $ncompare} { lane::fail "the segments compare [expr {$nseg * $segbits}] bits, fewer than $ncompare" }
+    if {$segbits % 2} { lane::fail "segbits must be even" }
     set rc [catch {
-        lassign [lane::pulse $dir 0] delta p0 p1 p2 p3 edelay0
+        # the pulse run and the strobe table's coarse pass side by side
+        set logs [ngs::run_parallel [list [lane::pulse_deck $dir 0] [lane::strobe_deck $dir $coarse coarse]]]
+        lassign [lane::pulse_measure $dir] delta p0 p1 p2 p3 edelay0
+        set tab [lane::strobe_parse [lindex $logs 1] $coarse]
         # aim the clke edge (plus the slicer's aperture) at the cursor; the strobe
         # table's clock load differs from the DQ bit's, so it is corrected at code 0
         set target [expr {$delta - $aperture}]
-        lassign [lane::strobe_pick $dir $target $edelay0] best bestd table corr
+        lassign [lane::strobe_pick $dir $tab $target $edelay0] best bestd table corr
         set h1 [lane::clamp_code [expr {$p1 / 2.0 / $lsb_h1}] 5]
         set h2 [lane::clamp_code [expr {$p2 / 2.0 / $lsb_h2}] 5]
         puts "lane: strobe delay [format %.1f [expr {[dict get $table 0] * 1e12}]] ps at code 0, [format %.1f [expr {[dict get $table 63] * 1e12}]] ps at code 63 (strobe table, this corner; [dict size $table] codes run)"
         puts "lane: pulse response at the summing node: cursor [format %.1f [expr {$delta * 1e12}]] ps after the bit leaves the DRAM, p0 [format %.1f [expr {$p0 * 1e3}]] mV, p1 [format %.1f [expr {$p1 * 1e3}]] mV, p2 [format %.1f [expr {$p2 * 1e3}]] mV, p3 [format %.1f [expr {$p3 * 1e3}]] mV"
         puts "lane: codes from the pulse run: strobe $best (aim off by [format %.1f [expr {$bestd * 1e12}]] ps), h1 $h1, h2 $h2; trims at 0"
         lassign [lane::prbs $dir $best $h1 $h2 $delta] errors nbits lat eye eye0 eye1 epb p
-        puts "lane: latency $lat bits (window 4 to 60); conditioned eye [format %.1f [expr {$eye0 * 1e3}]] mV after a 0, [format %.1f [expr {$eye1 * 1e3}]] mV after a 1; read power [format %.2f [expr {$p * 1e3}]] mW"
+        puts "lane: $nseg segments of $segbits compared bits; latency $lat bits in each (window $latmin to $latmax); conditioned eye [format %.1f [expr {$eye0 * 1e3}]] mV after a 0, [format %.1f [expr {$eye1 * 1e3}]] mV after a 1; read power [format %.2f [expr {$p * 1e3}]] mW"
     } msg]
     if {$rc} { lane::fail $msg }
     puts "errors = $errors"

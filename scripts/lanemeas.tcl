@@ -88,10 +88,13 @@ proc meas::word_bits {t wclk q level} {
 # RX is the received bit stream, RX(j) for j = 0.. ; it should equal TX(j - lat + FIRST...)
 # Precisely: RX(j) is compared with TX(j + FIRST - lat) for each lat in LATMIN..LATMAX,
 # where FIRST is the index of the transmitted bit that was sent when RX(0) was written,
-# so lat counts bits between sending and receiving. Only TX indices >= SETTLE count.
+# so lat counts bits between sending and receiving. Only TX indices >= SETTLE (and below
+# STOP, when given) count.
 # Returns {errors bits lat}: the lat with fewest errors. A tie between two lats, or no
 # lat with any bit to compare, is an error.
-proc meas::align {tx rx latmin latmax first settle} {
+proc meas::align {tx rx latmin latmax first settle {stop {}}} {
+    if {$stop eq ""} { set stop [llength $tx] }
+    if {$stop > [llength $tx]} { error "meas: stop $stop is past the [llength $tx] bits sent" }
     if {![llength $tx] || ![llength $rx]} { error "meas: empty bit stream" }
     if {$latmax < $latmin} { error "meas: empty latency window" }
     set best {}
@@ -101,7 +104,7 @@ proc meas::align {tx rx latmin latmax first settle} {
         foreach r $rx {
             set i [expr {$j + $first - $lat}]
             incr j
-            if {$i < $settle || $i >= [llength $tx]} continue
+            if {$i < $settle || $i >= $stop} continue
             if {$r ni {0 1}} { error "meas: received bit '$r' is not 0 or 1" }
             incr n
             if {$r != [lindex $tx $i]} { incr e }
@@ -143,21 +146,49 @@ proc meas::inner_eye {v bits first} {
 }
 
 # Pulse response P(t) = V(t) - V(t - BASE) where BASE is a whole number of clock
-# periods (the run before the pulse repeats itself, so clock ripple cancels). The cursor
-# is the largest P in [TBIT, TBIT + WINDOW]; returns {tcursor p0 p1 ... pNPOST}, the
-# response at the cursor and at each later UI.
-proc meas::pulse {t v tbit ui npost base window} {
+# periods (the run before the pulse repeats itself, so clock ripple cancels). The peak is
+# the largest P in [TBIT, TBIT + WINDOW]. AIM says where the cursor is: "peak" there;
+# "centre" half way between the crossings of half the peak before and after it (the
+# middle of the pulse's half-height width: before the peak on a pulse that rises slowly,
+# after it on one that falls slowly). Returns {tcursor p0 p1 ... pNPOST}, the response at the cursor and at each
+# later UI. Both half-height crossings must lie in the window.
+proc meas::pulse {t v tbit ui npost base window {aim peak}} {
     meas::_check $t $v
-    set tp {}; set pp {}
-    set i 0
+    if {$aim ni {peak centre}} { error "meas: aim '$aim' is neither peak nor centre" }
+    set tp {}
     foreach x $t { if {$x >= $tbit && $x <= $tbit + $window} { lappend tp $x } }
     if {[llength $tp] < 3} { error "meas: no samples in the pulse window" }
     set vb [meas::at $t $v [lmap x $tp {expr {$x - $base}}]]
     set va [meas::at $t $v $tp]
-    set pk -1e99; set tk {}
-    foreach x $tp a $va b $vb {
-        set p [expr {$a - $b}]
-        if {$p > $pk} { set pk $p; set tk $x }
+    set pp [lmap a $va b $vb {expr {$a - $b}}]
+    set pk -1e99; set ik -1; set i 0
+    foreach p $pp {
+        if {$p > $pk} { set pk $p; set ik $i }
+        incr i
+    }
+    set tk [lindex $tp $ik]
+    if {$aim eq "centre"} {
+        if {$pk <= 0} { error "meas: the pulse has no positive peak" }
+        set h [expr {$pk / 2.0}]
+        set tlo {}; set thi {}
+        for {set i $ik} {$i > 0} {incr i -1} {
+            set p1 [lindex $pp $i]; set p0 [lindex $pp [expr {$i - 1}]]
+            if {$p0 < $h && $p1 >= $h} {
+                set x0 [lindex $tp [expr {$i - 1}]]; set x1 [lindex $tp $i]
+                set tlo [expr {$x0 + ($h - $p0) / ($p1 - $p0) * ($x1 - $x0)}]
+                break
+            }
+        }
+        for {set i $ik} {$i < [llength $pp] - 1} {incr i} {
+            set p0 [lindex $pp $i]; set p1 [lindex $pp [expr {$i + 1}]]
+            if {$p0 >= $h && $p1 < $h} {
+                set x0 [lindex $tp $i]; set x1 [lindex $tp [expr {$i + 1}]]
+                set thi [expr {$x0 + ($p0 - $h) / ($p0 - $p1) * ($x1 - $x0)}]
+                break
+            }
+        }
+        if {$tlo eq "" || $thi eq ""} { error "meas: the pulse does not cross half its peak on both sides within the window" }
+        set tk [expr {($tlo + $thi) / 2.0}]
     }
     set times {}
     for {set k 0} {$k <= $npost} {incr k} { lappend times [expr {$tk + $k * $ui}] }

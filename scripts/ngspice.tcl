@@ -2,6 +2,7 @@
 #   source scripts/ngspice.tcl
 #   ngs::prepare RUNDIR        ;# RUNDIR/.spiceinit: the kit's OSDI loads and model path, one thread
 #   ngs::run DECK RUNDIR       ;# ngspice -b DECK in RUNDIR; error unless it ran clean
+#   ngs::run_parallel JOBS     ;# several decks side by side, each in its own folder
 #   ngs::read_table FILE NAMES ;# a wrdata file written with wr_singlescale and wr_vecnames
 # A run fails on any line of the log that ngspice marks as an error, on a failed
 # measure, and on a missing output; the caller then prints no figure.
@@ -23,24 +24,57 @@ proc ngs::prepare {rundir} {
 }
 
 proc ngs::run {deck rundir {log run.log}} {
-    ngs::prepare $rundir
-    set deck [file normalize $deck]
-    if {![file readable $deck]} { error "ngspice: no deck $deck" }
-    set here [pwd]
-    cd $rundir
-    set rc [catch {exec ngspice -b $deck >& $log} msg]
+    return [lindex [ngs::run_parallel [list [list $deck $rundir $log]]] 0]
+}
+
+# Runs several decks side by side, each `ngspice -b DECK` in its own RUNDIR (one thread
+# each), and waits for all of them. JOBS is a list of {deck rundir log}. Error unless
+# every one ran clean; returns the logs' paths.
+proc ngs::run_parallel {jobs} {
+    foreach job $jobs {
+        set deck [file normalize [lindex $job 0]]
+        if {![file readable $deck]} { error "ngspice: no deck $deck" }
+    }
+    set pipes {}
+    foreach job $jobs {
+        lassign $job deck rundir log
+        ngs::prepare $rundir
+        set deck [file normalize $deck]
+        set logp [file join [file normalize $rundir] $log]
+        set here [pwd]
+        cd $rundir
+        # a pipeline opened for writing (ngspice reads no input in batch mode), so
+        # that its output can go to the log; close waits for it and reports its exit
+        set ch [open [list | ngspice -b $deck >& $logp] w]
+        cd $here
+        lappend pipes [list $ch $deck $logp]
+    }
+    set errs {}; set logs {}
+    foreach p $pipes {
+        lassign $p ch deck logp
+        fconfigure $ch -blocking 1
+        set rc [catch {close $ch}]
+        lappend logs $logp
+        set bad [ngs::bad_lines $logp]
+        if {$rc || [llength $bad]} {
+            lappend errs "ngspice failed on [file tail $deck] (exit [expr {$rc ? {non-zero} : 0}]): [join [lrange $bad 0 4] { | }] (log $logp)"
+        }
+    }
+    if {[llength $errs]} { error [join $errs "; "] }
+    return $logs
+}
+
+# The lines of a log that ngspice marks as an error (a missing log is one).
+proc ngs::bad_lines {log} {
+    if {![file readable $log]} { return [list "no log $log"] }
     set f [open $log r]; set text [read $f]; close $f
-    cd $here
     set bad {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|failed!|aborted|timestep too small|singular matrix} $line]} {
             lappend bad $line
         }
     }
-    if {$rc || [llength $bad]} {
-        error "ngspice failed on [file tail $deck] (exit [expr {$rc ? {non-zero} : 0}]): [join [lrange $bad 0 4] { | }] (log [file join $rundir $log])"
-    }
-    return [file join $rundir $log]
+    return $bad
 }
 
 # Reads a wrdata table (first line: vector names, then one row of numbers a time step).

@@ -2,9 +2,9 @@
 
     python3 scripts/plot_eye.py EYE_SAMPLES OUT.png
 
-EYE_SAMPLES is eye_samples.txt that benches/lane.tcl writes in its run folder, beside
-prbs.txt (the run's waveform table). The plot folds v(sump) - v(sumn) from prbs.txt on
-two UI around the sampling edges, coloured by the previous bit (the loop-unrolled slicer
+EYE_SAMPLES is eye_samples.txt that benches/lane.tcl writes in its run folder; each row
+names the PRBS segment K whose waveform table is prbsK/prbs.txt beside it. The plot folds
+v(sump) - v(sumn) of each segment on two UI around its sampling edges, coloured by the previous bit (the loop-unrolled slicer
 that the mux keeps), and marks the sampled values. Needs numpy and matplotlib; exits
 non-zero on a missing or garbled input.
 """
@@ -18,7 +18,7 @@ UI = 500e-12
 
 def read_samples(path):
     rows = [ln.split() for ln in Path(path).read_text().splitlines() if ln.strip() and not ln.startswith("#")]
-    if len(rows) < 10 or any(len(r) != 4 for r in rows):
+    if len(rows) < 10 or any(len(r) != 5 for r in rows):
         raise ValueError(f"{path}: too few rows or rows of the wrong width")
     a = np.array(rows, dtype=float)
     if not np.all(np.isfinite(a)):
@@ -41,12 +41,13 @@ def main(argv):
         print(__doc__)
         return 2
     samples = read_samples(argv[1])
-    t, vd = read_wave(Path(argv[1]).with_name("prbs.txt"))
+    waves = {int(k): read_wave(Path(argv[1]).parent / f"prbs{int(k)}" / "prbs.txt") for k in np.unique(samples[:, 4])}
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    for ts, _v, _b, prev in samples:
+    for ts, _v, _b, prev, k in samples:
+        t, vd = waves[int(k)]
         m = (t >= ts - UI) & (t <= ts + UI)
         ax.plot((t[m] - ts) * 1e12, vd[m] * 1e3, color="tab:blue" if prev > 0.5 else "tab:orange", lw=0.4, alpha=0.35)
     for prev, colour, label in ((1, "tab:blue", "after a 1 (+h1 slicer)"), (0, "tab:orange", "after a 0 (-h1 slicer)")):

@@ -61,6 +61,10 @@ check "latency, errors and bits" {meas::align $tx $rx 4 60 $first 40} [list 3 [e
 # a flip before the settling bits does not count
 set rx2 $rx; lset rx2 5 [expr {1 - [lindex $rx2 5]}]
 check "flips before settling not counted" {lindex [meas::align $tx $rx2 4 60 $first 40] 0} 3
+# with STOP, only sent bits 40 to STOP - 1 count: the flips sit at sent bits 73, 113, 114
+check "stop at 114 counts sent bits 40 to 113" {meas::align $tx $rx 4 60 $first 40 114} [list 2 74 17]
+check "stop at 110 counts sent bits 40 to 109" {meas::align $tx $rx 4 60 $first 40 110} [list 1 70 17]
+fails "stop past the bits sent" {meas::align $tx $rx 4 60 $first 40 301} "*past*"
 fails "empty stream" {meas::align $tx {} 4 60 $first 40} "*empty*"
 fails "garbled bit" {meas::align $tx [lreplace $rx 70 70 x] 4 60 $first 40} "*not 0 or 1*"
 fails "latency ambiguous in a constant stream" {meas::align [lrepeat 300 1] [lrepeat 250 1] 4 60 $first 40} "*ambiguous*"
@@ -100,6 +104,24 @@ near "p1" {lindex $pr 2} 0.08 1e-3
 near "p2" {lindex $pr 3} 0.03 1e-3
 near "p3" {lindex $pr 4} 0.0 1e-3
 fails "no samples in the window" {meas::pulse $tp $vp 30e-9 0.5e-9 3 4e-9 3e-9} "*no samples*"
+# centre aim: a fast rise and a slow fall; half height 0.1 is crossed at u = -0.5 and u = 5/6,
+# so the cursor is at u = 1/6 (13.2833 ns, after the peak), where p0 = 0.18, p1 = 0.07167, p2 = 0.025, p3 = 0
+set pc [meas::pulse $tp $vp 12e-9 0.5e-9 3 4e-9 3e-9 centre]
+near "centre: cursor time" {lindex $pc 0} 13.28333e-9 5e-12
+near "centre: p0" {lindex $pc 1} 0.18 1e-3
+near "centre: p1" {lindex $pc 2} 0.07167 1e-3
+near "centre: p2" {lindex $pc 3} 0.025 1e-3
+# the same pulse mirrored in time (slow rise, fast fall): crossings at 12.7833 and 13.45 ns,
+# the centre at 13.1167 ns, before the peak
+set vm [lmap x $tp {
+    set r [expr {0.01 * sin(2 * 3.14159265358979 * $x / 1e-9)}]
+    set u [expr {(13.2e-9 - $x) / 0.5e-9}]
+    set p [expr {$u < -1 ? 0 : ($u < 0 ? 0.2 * (1 + $u) : ($u < 1 ? 0.2 - 0.12 * $u : ($u < 2 ? 0.08 - 0.05 * ($u - 1) : ($u < 3 ? 0.03 * (3 - $u) : 0))))}]
+    expr {$r + $p}
+}]
+near "centre of the mirrored pulse" {lindex [meas::pulse $tp $vm 10e-9 0.5e-9 0 4e-9 5e-9 centre] 0} 13.11667e-9 5e-12
+fails "centre: the window ends before the pulse falls to half" {meas::pulse $tp $vp 12e-9 0.5e-9 3 4e-9 1.5e-9 centre} "*half its peak*"
+fails "an unknown aim" {meas::pulse $tp $vp 12e-9 0.5e-9 3 4e-9 3e-9 middle} "*neither*"
 
 # --- ngspice tables: good, garbled, short, missing
 set dir [file join $root build tests lanemeas]
@@ -121,5 +143,16 @@ fails "ngspice error fails the run" {ngs::run $dir/bad.sp $dir/run_bad} "*ngspic
 set f [open $dir/meas.sp w]; puts $f "failing measure"; puts $f "v1 1 0 pulse(0 1 1n 1n 1n 1n 4n)"; puts $f "r1 1 0 1k"; puts $f ".control"; puts $f "tran 0.1n 3n"; puts $f "meas tran tx when v(1)=0.5 rise=5"; puts $f ".endc"; puts $f ".end"; close $f
 fails "a failed measure fails the run" {ngs::run $dir/meas.sp $dir/run_meas} "*ngspice failed*"
 fails "a missing deck fails" {ngs::run $dir/none.sp $dir/run_none} "*no deck*"
+# side by side: two clean decks give their two logs; one bad deck among clean ones fails
+# the lot and is named
+set f [open $dir/good.sp w]; puts $f "clean deck"; puts $f "v1 1 0 1"; puts $f "r1 1 0 1k"; puts $f ".control"; puts $f "op"; puts $f "echo clean_run_done"; puts $f ".endc"; puts $f ".end"; close $f
+check "two clean decks side by side" {
+    set logs [ngs::run_parallel [list [list $dir/good.sp $dir/par_a a.log] [list $dir/good.sp $dir/par_b b.log]]]
+    set n 0
+    foreach l $logs { set f [open $l r]; if {[string match "*clean_run_done*" [read $f]]} { incr n }; close $f }
+    list [llength $logs] $n
+} {2 2}
+fails "a bad deck among clean ones fails and is named" {ngs::run_parallel [list [list $dir/good.sp $dir/par_c c.log] [list $dir/bad.sp $dir/par_d d.log]]} "*failed on bad.sp*"
+fails "a missing deck among clean ones fails" {ngs::run_parallel [list [list $dir/good.sp $dir/par_e e.log] [list $dir/none.sp $dir/par_f f.log]]} "*no deck*"
 
 done

@@ -89,10 +89,12 @@ another port or level changes this section first, with the reason.
   rises with v(inp) - v(inn). So `outp` is the drain on the `inn` side.
 - `dfe_core`: `sump`/`sumn` are the summing nodes, loads inside. Slicer k gives `qk` = 1 when
   v(sump) - v(sumn) > Vth_k. A current sunk from `jkp` lowers Vth_k (it acts as a positive input);
-  a current sunk from `jkn` raises it.
+  a current sunk from `jkn` raises it. The jk ports are the sources of isolation cascodes (gates at vdd)
+  over the slicer's integration nodes; they sit at about 0.6 to 0.8 V, and the DACs' capacitance does not
+  reach the integration nodes.
 - `tap_dac`: code bit ci = 1 enables cell i of weight 2^i. With `sg` = 1 (`sgb` = 0) the enabled current is sunk
-  from `outp`, with `sg` = 0 from `outn`. LSB current = ib / 4 (5 uA at 20 uA): 2.5 mV at the 500 ohm summing loads (h2), about 5.5 mV at the slicer
-  input through a slicer's jk port (h1, about 1.1 mV/uA at the typical corner, 1.3 at 105 C).
+  from `outp`, with `sg` = 0 from `outn`. LSB current = ib / 4 (5 uA at 20 uA): 2.5 mV at the 500 ohm summing loads (h2), about 7.2 mV at the slicer
+  input through a slicer's jk port (h1, about 1.45 mV/uA at the typical corner with the isolation cascodes).
 - `trim_dac`: with `s` = 1 the current is sunk from `outp`, with `s` = 0 from `outn`; LSB current = ib / 16.
 - h1 wiring in `dq_bit`: slicer 0 and 2 (+h1) get their `tap_dac` current on `jkn` (threshold up), slicers
   1 and 3 (-h1) on `jkp` (threshold down); the h1 DACs' `sg`/`sgb` are tied.

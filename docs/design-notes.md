@@ -31,6 +31,38 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   trapezoidal. On the pulse deck with every block on transistors: 110 CPU s against 342 s at 2 ps, within
   0.7 mV rms (6.6 mV at the worst edge) of the summing voltage and 2.1 ps of the clock edges. Gear at 10 ps
   was slower (131 s) and further off (1.8 mV rms).
+- Lane time-out. The first run of the lane bench with every leaf on transistors (`signoff sim
+  signoff/lane.toml lane --corner typ_1p20V_25C`, 2026-12-18) did not finish in the bench's 30 minutes: its
+  one PRBS deck of 330 bits ran at about 14 CPU s per simulated ns (about 7 s a bit) and was at 77 ns of
+  167 when it was stopped. `rusage all` on the first 5 ns of that deck: 7,657 equations (1,464 PSP MOS,
+  96 MIM, 29 rppd beside the channel ladders), 78 % of the transient time in device load, about 125 time
+  points per ns at 2.6 iterations each. On its first 12 ns: reltol 2e-3 gained 8 %, trtol 15 8 %, both 14 %,
+  KLU and a 20 ps largest step each lost 5 %, gear 20 %; no tolerance was loosened. Fix: the PRBS run cut
+  into three segments simulated side by side, one ngspice each, each from power-up with the stream's own
+  40 bits before its compared bits as its settling bits (so every compared bit follows the same bits as in
+  one long run); the pulse run shortened to 32 bits and run beside the strobe table's coarse pass; the
+  fine pass within four codes of the coarse pick.
+- 28 errors in 258 bits with a 260 mV eye. The first complete lane run at the typical corner (three
+  segments, 2026-12-19) gave errors = 28, bits = 258, inner_eye_mv = 259.69. Every error was a 0 read as 1
+  with a 1 on both sides of it; a rerun of the first 54 bits with the slicer outputs saved showed the +h1
+  slicers (0 and 2) reading 1 at -100 to -110 mV and the -h1 slicers right. Cause: the h1 and trim DACs
+  sink their currents straight from the StrongARM integration nodes, and a tap_dac's conducting side
+  carries 9.8 fF against 5.1 fF on its off side, on nodes of about 10 fF of their own; dfe_core_tb had
+  loaded each jk port with equal capacitance and so never saw it. With the DACs wired and coded as in
+  the lane (benches/blocks/dfe_core_dacload_tb.sp, every code 0) the four thresholds were -114, +34, -117
+  and +37 mV, beyond the trim's +-43 mV. Fix: an isolation cascode (NMOS 2u, gate at vdd) between each
+  integration node and its jk port; the same bench then gave -6.0, -1.1, -3.3 and -3.3 mV (+-2.5 mV).
+- The lane's aperture figure (the time after the clock's 50 % crossing at which the slicer takes its
+  sample) was a 15 ps estimate. Measured with benches/blocks/dfe_core_aperture_tb.sp (a full-swing step
+  swept across the clke edge, 5 ps apart): the decision flips when the summing voltage crosses zero 47 ps
+  (falling) and 50 ps (rising) after the edge, before the cascodes were added; the lane now uses the
+  figure measured with them.
+- Strobe aimed late in the eye. With the cascodes in, the typical corner gave 0 errors in 258 bits and a
+  231 mV inner eye, but its eye plot showed the data crossing zero 400 ps before and 100 ps after the
+  sampling point: the strobe was aimed at the pulse response's peak, and the pulse rises in two steps
+  about 150 ps apart, so its peak comes late. Fix: the cursor is the middle of the pulse's half-height
+  width (meas::pulse ... centre), 116 ps before the peak at the typical corner; there p1 is 28 mV and p2
+  10 mV of a 249 mV p0 (against 0.8 and 0 mV at the peak), so the taps now take codes of their own.
 
 ## tap_dac, trim_dac, bias_gen (benches/blocks/tap_dac_tb.sp, trim_dac_tb.sp, bias_gen_tb.sp)
 - A slow resistive-load switch driver let the steering pair's common source follow the slowly rising gate;
