@@ -13,7 +13,7 @@ help:
 	@echo "make test     the own tests, then signoff run on each signoff/*.toml (what CI runs)"
 	@echo "make tests    the own tests alone (measurement code, PRBS source, channel loss)"
 	@echo "make signoff  signoff run, whole, on each signoff/*.toml"
-	@echo "make lane     the lane bench at one corner: CORNER=$(CORNER) (about 6 CPU minutes)"
+	@echo "make lane     the lane bench at one corner: CORNER=$(CORNER) (about 70 CPU minutes, 3 cores)"
 	@echo "make sim      any bench at one corner: BENCH=$(BENCH) CORNER=$(CORNER)"
 	@echo "make channel  regenerate channel/route_dq.spice and channel/route_dqs.spice"
 	@echo "make plots    the PNGs of docs/img (channel loss; eye from the last 'make lane' run)"

@@ -184,7 +184,10 @@ proc lane::control {tstop tstep vecs table} {
 
 # --- 1. strobe: time of the clke rising edge for the delay codes asked --------------
 # The deck steps through CODES by alter inside one run; its table gives, for each code,
-# the delay of the clke rising edge from the DQS rising edge of bit 4 at the DRAM.
+# the delay of the clke rising edge from the DQS rising edge of bit 8 at the DRAM (only
+# its value modulo the 1 ns clock period is used). The run is 12 UI long: at the slow
+# corner the first clke edge at the high codes comes over 3 ns after the first DQS edge,
+# and an 8 UI run (measuring after bit 4) ended before it at codes 56 and 63.
 proc lane::strobe_deck {dir codes tag} {
     variable ui; variable t0
     set lines [lane::deck_head "lane strobe table"]
@@ -199,9 +202,9 @@ proc lane::strobe_deck {dir codes tag} {
     foreach code $codes {
         set d [lane::bits_of $code 6]
         for {set i 0} {$i < 6} {incr i} { lappend ctl "alter vd$i dc = [expr {[lindex $d $i] ? [lane::env SIGNOFF_VDD] : 0}]" }
-        lappend ctl "tran 5p [lane::fmt [expr {$t0 + 8 * $ui}]] 0 10p"
-        # the clke rising edge after the DQS rising edge of bit 4 at the DRAM
-        lappend ctl "meas tran tc$code when v(clke)=[expr {[lane::env SIGNOFF_VDD] / 2.0}] rise=1 from=[lane::fmt [expr {$t0 + 4 * $ui}]]"
+        lappend ctl "tran 5p [lane::fmt [expr {$t0 + 12 * $ui}]] 0 10p"
+        # the clke rising edge after the DQS rising edge of bit 8 at the DRAM
+        lappend ctl "meas tran tc$code when v(clke)=[expr {[lane::env SIGNOFF_VDD] / 2.0}] rise=1 from=[lane::fmt [expr {$t0 + 8 * $ui}]]"
         lappend ctl "echo strobe_code $code \$&tc$code"
     }
     lappend ctl ".endc" ".end"
@@ -221,7 +224,7 @@ proc lane::strobe_parse {log codes} {
         if {![regexp -line "^strobe_code $code (\\S+)\\s*\$" $text -> t] || ![string is double -strict $t]} {
             lane::fail "strobe table: no clke edge for code $code (see $log)"
         }
-        dict set out $code [expr {$t - ($t0 + 4 * $ui)}]
+        dict set out $code [expr {$t - ($t0 + 8 * $ui)}]
     }
     return $out
 }

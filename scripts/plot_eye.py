@@ -45,7 +45,7 @@ def main(argv):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=80)
     for ts, _v, _b, prev, k in samples:
         t, vd = waves[int(k)]
         m = (t >= ts - UI) & (t <= ts + UI)

@@ -32,7 +32,56 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 
 ## Results
 
-<!-- results table: filled from the runs named in each row -->
+Every figure below is from the schematic (no block is drawn yet, so nothing is extracted) and none
+from a model (the statistical model is not built yet). The lane figures are printed by the `lane` bench
+(`benches/lane.tcl`) under `signoff`; their run is named in each row.
+
+| figure | typical | slow | fast | limit (specification) | source and run |
+|---|---|---|---|---|---|
+| PRBS7 errors at 2 Gb/s, bits compared | 0 of 258 | 0 of 258 | 0 of 258 | 0 errors; at least 254 bits after 40 settling bits | schematic, lane bench, run A |
+| conditioned inner eye at the slicer inputs, differential | 224.9 mV | 214.0 mV | 205.6 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run A |
+| read energy, termination excluded | 3.42 pJ/bit | 3.48 pJ/bit | 4.40 pJ/bit | at most 9 pJ/bit at the typical corner | schematic, lane bench, run A |
+| pulse response at the summing node (p0, p1, p2 at the cursor) | 248.8, 28.1, 10.3 mV | 253.3, 37.2, 14.1 mV | 257.2, 26.1, 9.6 mV | (none; gives the tap codes) | schematic, the lane's pulse run, run A |
+| tap codes from the pulse run (h1, h2), strobe code | 2, 2; 0 (aim off by 15.6 ps) | 3, 3; 21 (10.7 ps) | 2, 2; 26 (8.2 ps) | (none; trims stay at code 0) | the same run |
+| route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
+
+Run A, 2026-12-19: `signoff sim signoff/lane.toml lane --corner typ_1p20V_25C,slow_1p14V_105C,fast_1p26V_0C`
+at commit 4b5fdf0 gave the typical and fast columns; its slow run stopped in the strobe table (its 8 UI
+runs ended before the first clock edge at codes 56 and 63, design notes), and the slow column is
+`signoff sim signoff/lane.toml lane --corner slow_1p14V_105C` with the 12 UI strobe table of the commit
+after it (the same circuits; the strobe delays are used modulo the clock period, so the table's length
+does not change a pick). CI's `signoff run` repeats all three at every landing. A run of 258 bits shows
+the lane working; it proves no error rate.
+
+The lane's cost, measured: 15.9 CPU seconds per compared bit at the typical corner (`/usr/bin/time -v
+signoff sim signoff/lane.toml lane --corner typ_1p20V_25C` on 2026-12-19 at the working tree just before
+commit 4b5fdf0, whose decks differed only in the strobe aim: user time 4,113 s for the pulse run, the
+strobe table and three PRBS segments; 258 bits compared and 506 lane bits simulated in all, about 8.1 CPU
+s per simulated bit; 27 minutes on the wall clock with the segments side by side). The strobe table's
+runs are 12 UI long since, not 8, about 2 % more.
+
+![route loss](docs/img/channel_loss.png) ![eye at the slicer inputs, typical corner](docs/img/eye_typ_1p20V_25C.png)
+
+The route is mild for a DDR5-style read (4.28 dB at 1 GHz): at the typical corner the pulse response's
+first post-cursor is 11 % of its cursor and the second 4 %, so the taps take codes 2 and 2 of 31. The eye
+(from the typical corner's run in run A, `scripts/plot_eye.py`) is folded on the sampling edges plus the
+slicer's 37 ps aperture, coloured by the previous bit; the pulse rises in two steps about 150 ps apart.
+
+Block figures at the typical corner (schematic, their block benches in `benches/blocks/`, 2026-12-18 and
+19; each block's header has the rest and the slow and fast figures where they were run):
+
+| block | figure |
+|---|---|
+| `odt40` | 40.15 ohm at 0.55 V, 40.04 ohm at 0.88 V (pad to VDDQ); 9.1 fF at the pad |
+| `gm_deg` | Gm 1.014 mS; 0.507 V/V into the summing loads |
+| `dfe_core` | thresholds at code 0 with the lane's DAC wiring -6.0 to -1.1 mV; 1.39 to 1.50 mV/uA at the jk ports; resolution 220 to 245 ps at 50 mV; aperture 30 to 43 ps after the clock edge |
+| `tap_dac` | LSB 5.12 uA (ib/4), full code 158.8 uA, DNL within 0.001 LSB (no mismatch) |
+| `trim_dac` | LSB 1.285 uA (ib/16), full code 39.8 uA |
+| `dqs_rx` | 233 / 242 ps from the pad crossing, duty cycle 50.96 % |
+| `dqs_dly` | range 975 ps over 64 codes, steps 14.9 to 15.7 ps, monotonic; slow 1541 ps (steps to 25.4 ps), fast 616 ps |
+| `unroll_mux` | q to de 102 to 116 ps (target under 100 ps: missed) |
+| `deser28` | clke to wclk 404 ps, wclk to word 120 ps; 0 errors over 16 words |
+| `pod_wdrv` | pull-down 33.4 / 37.0 ohm at 0.55 / 0.88 V; in high impedance 2.1 nA and 147 fF at the pad |
 
 ## Sign-off
 
@@ -44,7 +93,12 @@ rows) and names every leaf block as a cell with its schematic, and the bench `la
 
 Until the logic exists, the lane's tap codes come from a pulse-response run of the lane's own front end at
 the same corner, and the strobe delay code from its own strobe-table run; the four trims stay at code 0.
-The specification's row `prbs_errors` asks for the codes that the logic found; that row stays pending.
+`signoff` judges the row `prbs_errors` by its figure, which is 0 at every corner with those codes, so the
+row shows as met, and a pending row under it would itself be a failure. The specification asks for the
+codes that the logic found, so the row is met only with the pulse run's codes: `signoff/pending` says so
+under the project's key `prbs_errors_with_logic_codes` until the logic trains the lane. Likewise
+`inner_eye` is met on the schematic (214.0 mV at the slow corner, run A), while the specification asks for
+the summer and slicers extracted from a layout; the key `inner_eye_extracted` stands for what is left.
 
 ## Use
 
@@ -53,7 +107,8 @@ Set-up on a fresh machine of this kind (ngspice 45, the kit under `$PDK_ROOT` an
     git clone <this repository> lane && cd lane
     bash .ci/setup --plots
 
-The lane at the typical corner (one bench, one corner, about 25 CPU minutes):
+The lane at the typical corner (one bench, one corner: about 70 CPU minutes, 27 minutes on the wall clock
+with three cores):
 
     make lane CORNER=typ_1p20V_25C
 

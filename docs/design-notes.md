@@ -63,6 +63,14 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   about 150 ps apart, so its peak comes late. Fix: the cursor is the middle of the pulse's half-height
   width (meas::pulse ... centre), 116 ps before the peak at the typical corner; there p1 is 28 mV and p2
   10 mV of a 249 mV p0 (against 0.8 and 0 mV at the peak), so the taps now take codes of their own.
+- Strobe table too short at the slow corner. In run A (README) the slow corner's lane stopped in the strobe
+  table: at codes 56 and 63 no clke edge came between bit 4 and the end of its 8 UI run. Cause: at the slow
+  corner the first clke edge comes 2.7 ns after the first DQS edge at code 0 and 1.3 ns later at code
+  56. Fix: 12 UI runs, the edge taken after bit 8 (the delays are used modulo the clock period).
+- Typical corner, strobe at the gap of the delay line: the aim falls 15.6 ps before code 0's edge, in the
+  42 ps of the 1 ns period that the 958 ps from code 0 to code 63 (the lane's strobe table) do not reach;
+  the lane takes code 0. A range of a
+  full period at the typical corner is for the strobe bench's issue (its rows are pending).
 
 ## tap_dac, trim_dac, bias_gen (benches/blocks/tap_dac_tb.sp, trim_dac_tb.sp, bias_gen_tb.sp)
 - A slow resistive-load switch driver let the steering pair's common source follow the slowly rising gate;
