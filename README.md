@@ -21,7 +21,7 @@ and the layout are not built yet: `signoff/pending` lists them, and every row no
  PRBS7 on DQ (seeded PWL),   via stub 3 mm, connector,    |          +- pod_wdrv (high impedance)
  two aggressors, DQS         2 x 15 mm, 1 pF, idle        |          +- gm_deg(pad, VREF) ==I==> dfe_core summing nodes <== tap_dac h2 (sign d[n-2])
  forwarded edge-aligned      rank at 240 ohm              |                                     4 StrongARM: +h1/-h1 even, +h1/-h1 odd
- VREF = f(6-bit code)        (coupled RLGC, skin and      |                                     <== tap_dac h1 x4, trim_dac x4
+ VREF = f(6-bit code)        (coupled RLGC, skin and      |                                     <== tap_dac h1 x4, trim_dac x4 (via isolation cascodes)
                               dielectric branches)        |          unroll_mux --de,do--> deser28 --8 bits, wclk 250 MHz--> (logic: not built)
  DQS_t/DQS_c ---- own copy of the route ------------- 2 PADs, odt40 x2 -> dqs_rx -> dqs_dly(6-bit code) -> clke, clko   (circuits/dqs_path.spice)
                                                            bias_gen: one 20 uA reference in, every block's bias out
@@ -48,8 +48,8 @@ from a model (the statistical model is not built yet). The lane figures are prin
 Run A, 2026-12-19: `signoff sim signoff/lane.toml lane --corner typ_1p20V_25C,slow_1p14V_105C,fast_1p26V_0C`
 at commit 4b5fdf0 gave the typical and fast columns; its slow run stopped in the strobe table (its 8 UI
 runs ended before the first clock edge at codes 56 and 63, design notes), and the slow column is
-`signoff sim signoff/lane.toml lane --corner slow_1p14V_105C` with the 12 UI strobe table of the commit
-after it (the same circuits; the strobe delays are used modulo the clock period, so the table's length
+`signoff sim signoff/lane.toml lane --corner slow_1p14V_105C` with the 12 UI strobe table of commit
+3a8a019 (the same circuits; the strobe delays are used modulo the clock period, so the table's length
 does not change a pick). CI's `signoff run` repeats all three at every landing. A run of 258 bits shows
 the lane working; it proves no error rate.
 
