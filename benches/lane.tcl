@@ -127,10 +127,17 @@ proc lane::supplies {} {
         "iiref 0 iref 20u" "riref iref 0 1meg"]
 }
 
+# DCODE is the strobe delay code, or "param": then bit i of the code is the parameter
+# sdv$i (volts), for the strobe table's alterparam steps.
 proc lane::dqs_inst {dcode} {
     set l {}
-    set d [lane::bits_of $dcode 6]
-    for {set i 0} {$i < 6} {incr i} { lappend l [lane::ctl d$i sd$i [lindex $d $i]] }
+    if {$dcode eq "param"} {
+        for {set i 0} {$i < 6} {incr i} { lappend l "vd$i sd${i}_s 0 {sdv$i}" "rd$i sd${i}_s sd$i 1k" }
+        lappend l ".param [join [lmap i {0 1 2 3 4 5} {set x sdv$i=0}] { }]"
+    } else {
+        set d [lane::bits_of $dcode 6]
+        for {set i 0} {$i < 6} {incr i} { lappend l [lane::ctl d$i sd$i [lindex $d $i]] }
+    }
     lappend l [lane::ctl odten odt_en 1]
     lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke clko ib_gm ib_h1 ib_h2 ib_trim ib_core vdd_dqs vddq_odt 0 dqs_path"
     return $l
@@ -183,7 +190,7 @@ proc lane::control {tstop tstep vecs table} {
 }
 
 # --- 1. strobe: time of the clke rising edge for the delay codes asked --------------
-# The deck steps through CODES by alter inside one run; its table gives, for each code,
+# The deck steps through CODES by alterparam inside one run; its table gives, for each code,
 # the delay of the clke rising edge from the DQS rising edge of bit 8 at the DRAM (only
 # its value modulo the 1 ns clock period is used). The run is 12 UI long: at the slow
 # corner the first clke edge at the high codes comes over 3 ns after the first DQS edge,
@@ -194,14 +201,18 @@ proc lane::strobe_deck {dir codes tag} {
     lappend lines {*}[lane::supplies] {*}[lane::strobe_src 16]
     # The strobe path's load stands in for the DQ bit's clock inputs: 60 fF of MIM on
     # each clock (estimate; the pulse run's edge at code 0 corrects for the difference).
-    lappend lines {*}[lane::dqs_inst 0]
+    lappend lines {*}[lane::dqs_inst param]
     lappend lines "xclde clke 0 cap_cmim w=6.3u l=6.3u" "xcldo clko 0 cap_cmim w=6.3u l=6.3u"
     # a dummy DQ bias load: the bias outputs end in diodes in the DQ bit; here in rppd
     foreach b {ib_gm ib_h1 ib_h2 ib_trim ib_core} { lappend lines "xrl_$b $b 0 0 rppd w=1u l=20u b=0 m=1" }
     set ctl [list ".control" "set num_threads=1"]
     foreach code $codes {
         set d [lane::bits_of $code 6]
-        for {set i 0} {$i < 6} {incr i} { lappend ctl "alter vd$i dc = [expr {[lindex $d $i] ? [lane::env SIGNOFF_VDD] : 0}]" }
+        # each code from a fresh operating point: alterparam, then reset (at the fast
+        # corner, code 48's operating point started from code 40's last time point failed
+        # to converge)
+        for {set i 0} {$i < 6} {incr i} { lappend ctl "alterparam sdv$i = [expr {[lindex $d $i] ? [lane::env SIGNOFF_VDD] : 0}]" }
+        lappend ctl "reset"
         lappend ctl "tran 5p [lane::fmt [expr {$t0 + 12 * $ui}]] 0 10p"
         # the clke rising edge after the DQS rising edge of bit 8 at the DRAM
         lappend ctl "meas tran tc$code when v(clke)=[expr {[lane::env SIGNOFF_VDD] / 2.0}] rise=1 from=[lane::fmt [expr {$t0 + 8 * $ui}]]"

@@ -49,9 +49,10 @@ Run A, 2026-12-19: `signoff sim signoff/lane.toml lane --corner typ_1p20V_25C,sl
 at commit 4b5fdf0 gave the typical and fast columns; its slow run stopped in the strobe table (its 8 UI
 runs ended before the first clock edge at codes 56 and 63, design notes), and the slow column is
 `signoff sim signoff/lane.toml lane --corner slow_1p14V_105C` with the 12 UI strobe table of commit
-3a8a019 (the same circuits; the strobe delays are used modulo the clock period, so the table's length
-does not change a pick). CI's `signoff run` repeats all three at every landing. A run of 258 bits shows
-the lane working; it proves no error rate.
+3a8a019 (the same circuits). The table's length moved the typical corner's strobe pick from code 0 to
+code 63, either side of the delay line's gap (design notes); CI's `signoff run` repeats all three corners
+at every landing with the table as it is now: see "CI run" below. A run of 258 bits shows the lane
+working; it proves no error rate.
 
 The lane's cost, measured: 15.9 CPU seconds per compared bit at the typical corner (`/usr/bin/time -v
 signoff sim signoff/lane.toml lane --corner typ_1p20V_25C` on 2026-12-19 at the working tree just before

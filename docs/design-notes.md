@@ -71,6 +71,16 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   42 ps of the 1 ns period that the 958 ps from code 0 to code 63 (the lane's strobe table) do not reach;
   the lane takes code 0. A range of a
   full period at the typical corner is for the strobe bench's issue (its rows are pending).
+- Strobe table at the fast corner: in the first CI run (fresh clone, 2026-12-19) the fast corner's strobe
+  table stopped at code 48: its operating point, which ngspice started from code 40's last time point
+  after `alter`, failed to converge (gmin and source stepping failed). With 8 UI runs the same codes had
+  converged. Fix: each code's sources are parameters, set by `alterparam` and followed by `reset`, so
+  every code starts from a fresh operating point, as the first one did; the fast table then ran clean.
+- The strobe table's length does move its picks a little: at the typical corner, code 0's edge came 40 ps
+  earlier after bit 8 than after bit 4 (the strobe path was still settling in its first 4 ns), and the
+  pick moved from code 0 to code 63, the other side of the delay line's gap (both about 15 ps off the aim).
+  The read energy follows the strobe code: 3.42 pJ/bit at code 0 and 4.72 pJ/bit at code 63 (dqs_dly's
+  switched loads).
 
 ## tap_dac, trim_dac, bias_gen (benches/blocks/tap_dac_tb.sp, trim_dac_tb.sp, bias_gen_tb.sp)
 - A slow resistive-load switch driver let the steering pair's common source follow the slowly rising gate;
