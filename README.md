@@ -54,6 +54,22 @@ code 63, either side of the delay line's gap (design notes); CI's `signoff run` 
 at every landing with the table as it is now: see "CI run" below. A run of 258 bits shows the lane
 working; it proves no error rate.
 
+CI run, 2026-12-19: `.ci/run` on a fresh clone with an empty HOME at commit 2892ccf (the circuits and
+benches of this commit; what came after it changed the pending list and the docs), `signoff run
+signoff/lane.toml` with every leaf on transistors, schematic figures:
+
+| corner | errors / bits | inner eye | read energy | codes h1, h2; strobe (aim off) |
+|---|---|---|---|---|
+| typ_1p20V_25C | 0 / 258 | 208.4 mV | 4.715 pJ/bit | 2, 2; 63 (10.1 ps) |
+| slow_1p14V_105C | 0 / 258 | 182.0 mV | 4.248 pJ/bit | 3, 3; 60 (13.3 ps) |
+| fast_1p26V_0C | 0 / 258 | 219.2 mV | 4.438 pJ/bit | 2, 2; 28 (0.4 ps) |
+
+The strobe picks differ from run A's (typical 63 against 0, slow 60 against 21): the strobe table now
+starts every code from a fresh operating point, and at the slow corner, where the delay line spans more
+than a clock period, two codes reach the aim a period apart. The read energy follows the strobe code
+(dqs_dly's switched loads): 3.42 pJ/bit at code 0 and 4.72 pJ/bit at code 63 at the typical corner. The
+whole CI run took 31 minutes on the wall clock on 8 cores.
+
 The lane's cost, measured: 15.9 CPU seconds per compared bit at the typical corner (`/usr/bin/time -v
 signoff sim signoff/lane.toml lane --corner typ_1p20V_25C` on 2026-12-19 at the working tree just before
 commit 4b5fdf0, whose decks differed only in the strobe aim: user time 4,113 s for the pulse run, the

@@ -70,7 +70,7 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - Typical corner, strobe at the gap of the delay line: the aim falls 15.6 ps before code 0's edge, in the
   42 ps of the 1 ns period that the 958 ps from code 0 to code 63 (the lane's strobe table) do not reach;
   the lane takes code 0. A range of a
-  full period at the typical corner is for the strobe bench's issue (its rows are pending).
+  full period at the typical corner is left to the strobe bench's work (its rows are pending).
 - Strobe table at the fast corner: in the first CI run (fresh clone, 2026-12-19) the fast corner's strobe
   table stopped at code 48: its operating point, which ngspice started from code 40's last time point
   after `alter`, failed to converge (gmin and source stepping failed). With 8 UI runs the same codes had
