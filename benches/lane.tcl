@@ -327,13 +327,16 @@ proc lane::pulse_measure {dir} {
 # three streams (victim and neighbours) are each one long PRBS7 stream; segment k sends
 # the stream's bits from position k x SEGBITS on, starting from power-up: its first 40
 # bits, which settle the lane, are the very bits that precede its compared bits in the
-# stream, so each compared bit sees the same history as in one long run. Segment k
+# stream, so each compared bit follows the same bits as in one long run (the circuit's
+# state after 40 bits from power-up is taken as settled, as in one long run). Segment k
 # compares its bits 40 to 40 + SEGBITS - 1 (stream positions 40 + k x SEGBITS on), and
 # runs TAIL bits more so that they come out of the deserialiser. SEGBITS is even, so a
 # stream bit meets the same half-rate phase in every segment.
 variable lane::nseg 3
 variable lane::segbits 86       ;# 3 x 86 = 258 bits compared, at least the 254 asked
-variable lane::tail 32          ;# the latency (found: see the run's latency line) and a word
+# TAIL covers a latency up to 24 bits and a word; a longer latency leaves compared bits
+# unread, and the bits figure then falls short of 258.
+variable lane::tail 32
 
 proc lane::prbs_deck {dir k dcode h1 h2} {
     variable ui; variable t0; variable settle; variable segbits; variable tail
@@ -364,7 +367,6 @@ proc lane::prbs_vecs {} {
 proc lane::prbs_measure {dir k vbits delta} {
     variable ui; variable t0; variable settle; variable segbits; variable latmin; variable latmax
     variable aperture
-    set nb [llength $vbits]
     set stop [expr {$settle + $segbits}]
     set d [ngs::read_table [file join $dir prbs$k prbs.txt] [linsert [lane::prbs_vecs] 0 time]]
     set t [dict get $d time]

@@ -4,8 +4,8 @@
 * the integration nodes, cross-coupled inverters (xm3..xm6) on ap/an, four reset PMOS (xr1..xr4) that
 * pull xpi, xni, ap, an to vdd while clk is low. The ports xp/xn, where the h1 and trim DACs sink their
 * currents, reach the integration nodes through common-gate NMOS (xc1, xc2, gates at vdd), so that the
-* DACs' capacitance, which differs with their sign, stays off the integration nodes. Each of ap/an drives one small
-* inverter (bp, bn) and one PMOS gate; the SR latch (s, sb) is driven on both sides without stacked
+* DACs' capacitance, which differs with their sign, stays off the integration nodes.
+* Each of ap/an drives one small inverter (bp, bn) and one PMOS gate; the SR latch (s, sb) is driven on both sides without stacked
 * gates: s is pulled up while ap is low and pulled down while bn is high, sb the mirror image, and a weak
 * cross-coupled keeper holds s/sb through the reset. q = not sb; a dummy inverter on s equals the loads.
 * Decision: inp > inn drains xp faster, ap falls, s goes high, q = 1.
@@ -49,7 +49,7 @@
 .subckt dfe_core_strongarm inp inn xp xn clk q vdd vss
 * clocked tail
 xmt t clk vss vss sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-* input pair: xp is the drain of the inp device
+* input pair: xpi is the drain of the inp device; isolation cascodes from the ports xp/xn
 xm1 xpi inp t vss sg13_lv_nmos w=3u l=0.15u ng=1 m=1
 xm2 xni inn t vss sg13_lv_nmos w=3u l=0.15u ng=1 m=1
 xc1 xpi vdd xp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1

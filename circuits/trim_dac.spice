@@ -5,8 +5,9 @@
 * to vbn, a 16-unit cascode over a 16-unit long-L source), five cells of k = 1, 2, 4, 8, 16 units copy ib/16
 * per unit; the sign is static, so the steering gates take full CMOS levels from two inverters (gp = s,
 * gn = not s) and need no positive-feedback driver.
-* Cascoded: the slicer's jkp/jkn nodes fall from vdd during the evaluation, and the cascode keeps the trim
-* current flat while they fall (it also lets the cell be the tap_dac one unchanged).
+* Cascoded: the slicer's jkp/jkn ports (sources of dfe_core's isolation cascodes, 0.6 to 0.8 V) move during
+* the evaluation, and the cascode keeps the trim current flat while they move (it also lets the cell be the
+* tap_dac one unchanged).
 * Ports: s        in, sign, CMOS level, static: s = 1 sinks from outp, s = 0 from outn
 *        c0..c4   in, magnitude (c0 = LSB), CMOS levels, static
 *        outp, outn out, currents sunk (analog; slicer nodes jkp/jkn)

@@ -150,8 +150,8 @@ proc meas::inner_eye {v bits first} {
 # the largest P in [TBIT, TBIT + WINDOW]. AIM says where the cursor is: "peak" there;
 # "centre" half way between the crossings of half the peak before and after it (the
 # middle of the pulse's half-height width: before the peak on a pulse that rises slowly,
-# after it on one that falls slowly). Returns {tcursor p0 p1 ... pNPOST}, the response at the cursor and at each
-# later UI. Both half-height crossings must lie in the window.
+# after it on one that falls slowly). Returns {tcursor p0 p1 ... pNPOST}, the response at
+# the cursor and at each later UI. Both half-height crossings must lie in the window.
 proc meas::pulse {t v tbit ui npost base window {aim peak}} {
     meas::_check $t $v
     if {$aim ni {peak centre}} { error "meas: aim '$aim' is neither peak nor centre" }

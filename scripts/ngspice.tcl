@@ -45,8 +45,9 @@ proc ngs::run_parallel {jobs} {
         cd $rundir
         # a pipeline opened for writing (ngspice reads no input in batch mode), so
         # that its output can go to the log; close waits for it and reports its exit
-        set ch [open [list | ngspice -b $deck >& $logp] w]
+        set rc [catch {open [list | ngspice -b $deck >& $logp] w} ch]
         cd $here
+        if {$rc} { error "ngspice: could not start on $deck: $ch" }
         lappend pipes [list $ch $deck $logp]
     }
     set errs {}; set logs {}

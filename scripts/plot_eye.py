@@ -4,8 +4,8 @@
 
 EYE_SAMPLES is eye_samples.txt that benches/lane.tcl writes in its run folder; each row
 names the PRBS segment K whose waveform table is prbsK/prbs.txt beside it. The plot folds
-v(sump) - v(sumn) of each segment on two UI around its sampling edges, coloured by the previous bit (the loop-unrolled slicer
-that the mux keeps), and marks the sampled values. Needs numpy and matplotlib; exits
+v(sump) - v(sumn) of each segment on two UI around its sampling edges, coloured by the
+previous bit (the loop-unrolled slicer that the mux keeps), and marks the sampled values. Needs numpy and matplotlib; exits
 non-zero on a missing or garbled input.
 """
 import sys

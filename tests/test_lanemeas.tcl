@@ -90,13 +90,18 @@ fails "inner eye: a group without both bits" {meas::inner_eye {0 0.1 0.1 0.1} {0
 fails "inner eye: unequal lengths" {meas::inner_eye {0 0.1} {0} 0} "*against*"
 
 # --- pulse response: ripple of period 1 ns plus a pulse with cursor at 13.2 ns
+# The pulse in UI U from its cursor: rises from 0 at U = -1 to 0.2 at 0, then 0.08, 0.03 and
+# 0 one, two and three UI on. SIGN = -1 mirrors it in time.
+proc pulse_wave {ts sign} {
+    lmap x $ts {
+        set r [expr {0.01 * sin(2 * 3.14159265358979 * $x / 1e-9)}]
+        set u [expr {$sign * ($x - 13.2e-9) / 0.5e-9}]
+        set p [expr {$u < -1 ? 0 : ($u < 0 ? 0.2 * (1 + $u) : ($u < 1 ? 0.2 - 0.12 * $u : ($u < 2 ? 0.08 - 0.05 * ($u - 1) : ($u < 3 ? 0.03 * (3 - $u) : 0))))}]
+        expr {$r + $p}
+    }
+}
 set tp [lin 0 20e-9 10001]
-set vp [lmap x $tp {
-    set r [expr {0.01 * sin(2 * 3.14159265358979 * $x / 1e-9)}]
-    set u [expr {($x - 13.2e-9) / 0.5e-9}]
-    set p [expr {$u < -1 ? 0 : ($u < 0 ? 0.2 * (1 + $u) : ($u < 1 ? 0.2 - 0.12 * $u : ($u < 2 ? 0.08 - 0.05 * ($u - 1) : ($u < 3 ? 0.03 * (3 - $u) : 0))))}]
-    expr {$r + $p}
-}]
+set vp [pulse_wave $tp 1]
 set pr [meas::pulse $tp $vp 12e-9 0.5e-9 3 4e-9 3e-9]
 near "cursor time" {lindex $pr 0} 13.2e-9 5e-12
 near "p0" {lindex $pr 1} 0.2 1e-3
@@ -105,7 +110,8 @@ near "p2" {lindex $pr 3} 0.03 1e-3
 near "p3" {lindex $pr 4} 0.0 1e-3
 fails "no samples in the window" {meas::pulse $tp $vp 30e-9 0.5e-9 3 4e-9 3e-9} "*no samples*"
 # centre aim: a fast rise and a slow fall; half height 0.1 is crossed at u = -0.5 and u = 5/6,
-# so the cursor is at u = 1/6 (13.2833 ns, after the peak), where p0 = 0.18, p1 = 0.07167, p2 = 0.025, p3 = 0
+# so the cursor is at u = 1/6 (13.2833 ns, after the peak), where p0 = 0.18, p1 = 0.07167,
+# p2 = 0.025, p3 = 0
 set pc [meas::pulse $tp $vp 12e-9 0.5e-9 3 4e-9 3e-9 centre]
 near "centre: cursor time" {lindex $pc 0} 13.28333e-9 5e-12
 near "centre: p0" {lindex $pc 1} 0.18 1e-3
@@ -113,12 +119,7 @@ near "centre: p1" {lindex $pc 2} 0.07167 1e-3
 near "centre: p2" {lindex $pc 3} 0.025 1e-3
 # the same pulse mirrored in time (slow rise, fast fall): crossings at 12.7833 and 13.45 ns,
 # the centre at 13.1167 ns, before the peak
-set vm [lmap x $tp {
-    set r [expr {0.01 * sin(2 * 3.14159265358979 * $x / 1e-9)}]
-    set u [expr {(13.2e-9 - $x) / 0.5e-9}]
-    set p [expr {$u < -1 ? 0 : ($u < 0 ? 0.2 * (1 + $u) : ($u < 1 ? 0.2 - 0.12 * $u : ($u < 2 ? 0.08 - 0.05 * ($u - 1) : ($u < 3 ? 0.03 * (3 - $u) : 0))))}]
-    expr {$r + $p}
-}]
+set vm [pulse_wave $tp -1]
 near "centre of the mirrored pulse" {lindex [meas::pulse $tp $vm 10e-9 0.5e-9 0 4e-9 5e-9 centre] 0} 13.11667e-9 5e-12
 fails "centre: the window ends before the pulse falls to half" {meas::pulse $tp $vp 12e-9 0.5e-9 3 4e-9 1.5e-9 centre} "*half its peak*"
 fails "an unknown aim" {meas::pulse $tp $vp 12e-9 0.5e-9 3 4e-9 3e-9 middle} "*neither*"
