@@ -2,7 +2,7 @@
 #
 #   tclsh channel/gen_channel.tcl ?-board_mm 90? ?-outdir channel?
 #
-# Reads every value from channel/rlgc.tcl and writes two subcircuits:
+# Reads every value from channel/rlgc.txt (through channel/rlgc.tcl) and writes two subcircuits:
 #   route_dq.spice   .subckt route_dq pad_a1 pad_v pad_a2 dram_a1 dram_v dram_a2 vddq vss
 #                    three coupled lines (aggressor 1, victim, aggressor 2; the victim in the middle)
 #   route_dqs.spice  .subckt route_dqs pad_t pad_c dram_t dram_c vddq vss
@@ -116,8 +116,8 @@ proc fit_skin {d} {
     set fs [logspace $fa $fb 31]
     set rdc [dict get $d rdc]
     set best {}
-    foreach f1 {15e6 20e6 30e6 40e6 50e6 70e6 100e6} {
-        foreach ratio {4 5 6 7 8 10 12 15} {
+    foreach f1 $rlgc::skin_f1 {
+        foreach ratio $rlgc::skin_ratio {
             set fk {}
             for {set k 0} {$k < $rlgc::skin_nsec} {incr k} { lappend fk [expr {$f1 * $ratio ** $k}] }
             set A {}; set b {}

@@ -1,11 +1,13 @@
-# channel/rlgc.tcl: every per-unit-length and lumped value of the DRAM read channel, with its source.
+# channel/rlgc.tcl: the formulas of the DRAM read channel's per-unit-length values.
 #
-# Sourced by channel/gen_channel.tcl. Values are SI (ohm/m, H/m, F/m, m). The channel is the project's
+# Sourced by channel/gen_channel.tcl. Every number (lengths, stackups, lumped values, fitting bands)
+# is read from channel/rlgc.txt, with its source there; model/rlgc.py reads the same file and
+# applies the same formulas. Values are SI (ohm/m, H/m, F/m, m). The channel is the project's
 # own model of the specification's route (40 ohm trace; 25 mm of controller package, 90 mm of board,
 # a 3 mm via stub, a connector, a 15 mm branch to each of two ranks with 1 pF of DRAM pin capacitance,
 # the idle rank parked at 240 ohm, 200 fF of controller pad and ESD). No field solver was run: the
-# geometry below is an assumed stackup, and each figure is either a closed-form formula from it or an
-# assumed material value, as its comment says. No compliance with any standard is claimed.
+# geometry in channel/rlgc.txt is an assumed stackup, and each figure is either a closed-form formula
+# from it or an assumed material value, as its comment there says. No compliance with any standard is claimed.
 #
 # Formulas used (all evaluated in this file, so a changed input changes every figure that follows):
 #   L = Z0 sqrt(eps_eff) / c0,  C = sqrt(eps_eff) / (Z0 c0)     (lossless-line relations)
@@ -37,58 +39,63 @@
 # and board vias other than the 3 mm stub.
 
 namespace eval rlgc {
-    variable c0  299792458.0
-    variable mu0 [expr {4.0e-7 * acos(-1)}]
-    variable rho_cu 1.72e-8        ;# annealed copper at 20 C, ohm m
     variable pi [expr {acos(-1)}]
-
-    # ---- lumped values of the specification ---------------------------------------------------
-    variable c_pad    200e-15      ;# the specification's controller pad and ESD figure (200 fF)
-    variable c_dram   1e-12        ;# the specification's DRAM pin capacitance, each rank (1 pF)
-    variable r_idle   240.0        ;# the specification's idle-rank parking, to VDDQ (240 ohm)
-
-    # ---- lengths (m) ------------------------------------------------------------------------------
-    variable len_pkg    25e-3      ;# the specification's controller package length
-    variable len_board  90e-3      ;# the specification's board length; gen_channel.tcl takes 89..91 mm
-    variable len_stub   3e-3       ;# the specification's via stub
-    variable len_con    4e-3       ;# connector, assumed: a 4 mm pin section (about 1.3 nH, 0.4 pF)
-    variable len_branch 15e-3      ;# the specification's branch to each rank
-    variable seg_max    2e-3       ;# longest ladder segment: 13.9 ps on the board, a 60 ps edge spans 4
-
-    # ---- section stackups -------------------------------------------------------------------------
-    # Each section: z0 (ohm), eps (effective permittivity), w t (trace width and thickness, m),
-    # rq (rms copper roughness, m), tand (loss tangent), kl kc (coupling to each adjacent line),
-    # stripline 1 when Pozar's stripline formula gives the skin resistance, else rskin_1g is given.
-    variable sec
-    # Controller package: stripline in a build-up substrate. er 3.4 and tan d 0.012 are assumed values
-    # for an epoxy build-up film (published grades span about 0.005 to 0.02); 33 um x 15 um copper is
-    # what a 40 ohm stripline needs between planes about 75 um apart (b derived below); semi-additive
-    # plated copper is smooth (Rq 0.4 um, assumed). Package pitch is tight: kl 0.10, kc 0.07 (assumed).
-    dict set sec pkg {z0 40.0 eps 3.4 w 33e-6 t 15e-6 rq 0.4e-6 tand 0.012 kl 0.10 kc 0.07 stripline 1}
-    # Board and the two rank branches: FR-4 stripline. er 4.3 and tan d 0.020 at 1 GHz are the usual
-    # figures for plain FR-4 (assumed); 100 um (4 mil) wide, 17.5 um (half-ounce) copper; standard
-    # electrodeposited foil, Rq 2.0 um (assumed). Spacing 2w to each neighbour: kl = kc = 0.04 (assumed).
-    dict set sec brd {z0 40.0 eps 4.3 w 100e-6 t 17.5e-6 rq 2.0e-6 tand 0.020 kl 0.04 kc 0.04 stripline 1}
-    # Via stub: the unused 3 mm of a plated through-hole, 0.25 mm drill, 25 um plating, as a 45 ohm
-    # line (a typical barrel-to-antipad figure, assumed) in FR-4 (er 4.3, tan d 0.020). R_dc from the
-    # plating ring; skin: Rs / (pi d) for the barrel, doubled for the return path (assumed). Adjacent
-    # vias: kl 0.05, kc 0.03 (assumed).
-    dict set sec via {z0 45.0 eps 4.3 w 0 t 0 rq 0 tand 0.020 kl 0.05 kc 0.03 stripline 0
-                      d 0.25e-3 plating 25e-6}
-    # Connector: a 4 mm pin as a 55 ohm short line, eps_eff 3.0 (pin in a plastic housing, partly air),
-    # so about 1.3 nH and 0.4 pF (typical of a memory-module connector pin, assumed). Pin alloy about
-    # 7e-8 ohm m over a 0.3 mm x 0.2 mm section; skin Rs / perimeter, doubled for the return; housing
-    # tan d 0.005. Pins couple more than traces: kl 0.15, kc 0.08 (assumed).
-    dict set sec con {z0 55.0 eps 3.0 w 0.3e-3 t 0.2e-3 rq 0 tand 0.005 kl 0.15 kc 0.08 stripline 0
-                      rho 7e-8}
-
-    # Fitting bands (Hz) for gen_channel.tcl.
-    variable skin_band {10e6 10e9}
-    variable diel_band {100e6 10e9}
-    variable diel_poles {100e6 1e9 10e9}   ;# corner frequencies of the dielectric R-C branches
-    variable skin_nsec 3                   ;# parallel R-L sections in each loss cell's series branch
-    variable loss_every 3                  ;# segments per loss cell (6 mm at most: 0.1 dB at 1 GHz)
+    variable mu0 [expr {4.0e-7 * acos(-1)}]   ;# permeability of vacuum (the classical definition)
+    variable sec [dict create]
 }
+
+# Reads channel/rlgc.txt (or FILE) into the namespace: each "NAME VALUE ..." line sets variable NAME
+# (a scalar for one value, a list for several), each "section NAME key value ..." line adds a section
+# dict to rlgc::sec in file order. Every value must be a number, every name appear once, and every
+# name the generator uses be present, or it is an error.
+proc rlgc::load {{file {}}} {
+    variable sec
+    if {$file eq {}} { set file [file join [file dirname [file normalize [info script]]] rlgc.txt] }
+    if {![file readable $file]} { error "rlgc: cannot read $file" }
+    set f [open $file r]; set text [read $f]; close $f
+    set sec [dict create]
+    set seen {}
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set i [string first # $line]
+        if {$i >= 0} { set line [string range $line 0 [expr {$i - 1}]] }
+        set w [regexp -all -inline {\S+} $line]
+        if {![llength $w]} continue
+        if {[lindex $w 0] eq "section"} {
+            set name [lindex $w 1]
+            set kv [lrange $w 2 end]
+            if {$name eq {} || [llength $kv] % 2} { error "rlgc: line $n of $file: a section needs a name and key value pairs" }
+            if {[dict exists $sec $name]} { error "rlgc: line $n of $file: section $name given twice" }
+            set d [dict create]
+            foreach {k v} $kv {
+                if {![string is double -strict $v]} { error "rlgc: line $n of $file: $name $k is not a number: '$v'" }
+                if {[dict exists $d $k]} { error "rlgc: line $n of $file: $name $k given twice" }
+                dict set d $k $v
+            }
+            dict set sec $name $d
+            continue
+        }
+        set name [lindex $w 0]
+        set vals [lrange $w 1 end]
+        if {![llength $vals]} { error "rlgc: line $n of $file: $name has no value" }
+        foreach v $vals {
+            if {![string is double -strict $v]} { error "rlgc: line $n of $file: $name is not a number: '$v'" }
+        }
+        if {$name in $seen} { error "rlgc: line $n of $file: $name given twice" }
+        lappend seen $name
+        variable $name
+        set $name [expr {[llength $vals] == 1 ? [lindex $vals 0] : $vals}]
+    }
+    foreach name {c0 rho_cu c_pad c_dram r_idle len_pkg len_board len_stub len_con len_branch seg_max
+                  skin_band diel_band diel_poles skin_nsec loss_every skin_f1 skin_ratio} {
+        if {$name ni $seen} { error "rlgc: $file lacks $name" }
+    }
+    foreach s {pkg brd via con} {
+        if {![dict exists $sec $s]} { error "rlgc: $file lacks section $s" }
+    }
+}
+rlgc::load
 
 # Skin depth in copper (m).
 proc rlgc::delta {f {rho {}}} {

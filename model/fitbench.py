@@ -1,0 +1,336 @@
+"""The model bench's fit: front-end parameters from the block simulations of benches/model.tcl
+(scripts/modelbench.tcl writes them as JSON), then the statistical eye with the model's best taps.
+Every figure it prints is a model estimate.
+
+    python3 -m model.fitbench --blocks BLOCKS.json [--base PARAMS.json] [--out PARAMS.json]
+
+BLOCKS (SI units): corner, vddq_v, tap_bits, trim_bits;
+  fe_ac      {f, hre, him}: (v(sump) - v(sumn)) / v(pad) of the .ac run;
+  pad_y      {f, yre, yim}: the DQ bit's admittance at the pad (the bench's 200 fF taken out);
+  dcpad      {vg, vpad, vsum}: the generator's dc sweep: pad less VREF and the summing-node
+             differential;
+  h2         {code, sign, vsum}: the h2 sweep, sign 0 or vdd (the forced dh2), vsum as above;
+  thresholds {code: [0, C], gen0: [4 generator levels], genc: [4], sum0: [4 slicer inputs, V],
+             sumc: [4]}: the four slicers' thresholds at h1 codes 0 and C.
+The fits (each with its sanity bounds; a fit outside them is an error, and no figure is printed):
+  front end: H(s) = G (1 + s/wz) / (1 + 2 zeta s/wn + (s/wn)^2) fitted to fe_ac below FE_FMAX
+             by iterated linear least squares on the complex data (Sanathanan-Koerner): a real
+             zero and a pole pair (real for zeta >= 1, complex below; the front end peaks about
+             1.4 dB near 3 GHz at the typical corner, which two real poles cannot give); G must
+             agree with the dc sweep's slope at VREF within 5 %;
+  pad load:  Y = 1/R + j w C over PAD_FMIN .. PAD_FMAX (least squares on Im(Y)/w and Re(Y));
+             pad_extra_ff = C; R is the termination as the pad sees it (reported);
+  h2:        the tap's value at code c is half the change of vsum between its signs (dh2 = 1
+             takes h2 off v(sump) - v(sumn)); the step per code is the line through code 0's
+             value (frontend.fit's line, monotonic);
+  h1:        the +h1 slicers' (0, 2) threshold rise and the -h1 slicers' (1, 3) fall from code 0
+             to C, per code, each pair's mean; offsets: minus the code-0 thresholds;
+  trim:      not simulated: taken equal to the h1 steps (the same 1.25 uA LSB on the same jk
+             ports, from the circuits' headers): lowering (jkp) = the -h1 step, raising (jkn) =
+             the +h1 step.
+Not fitted here (the base set's values stand): aperture_width_ps, strobe_step_ps, strobe_t0_ps
+(the eye is over the sampling phase; the strobe codes do not enter it), noise and jitter (the
+specification's 1 mV and 8 ps, checked).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import sys
+import time
+
+import numpy as np
+
+from . import frontend, stateye
+
+FE_FMAX = 20e9      # the front-end fit's band (Hz): the bit's spectrum is small beyond
+PAD_FMIN = 0.1e9
+PAD_FMAX = 5e9
+BOUNDS = {
+    "gm_gain": (0.2, 1.5),
+    "pole_ghz": (1.0, 500.0),
+    "fe_zeta": (0.4, 20.0),
+    "fe_zero_ghz": (0.05, 500.0),
+    "fe_rms_rel": (0.0, 0.03),        # rms misfit of the front end, relative to G
+    "dc_gain_rel": (0.0, 0.05),       # |G / dc slope - 1|
+    "pad_extra_ff": (10.0, 1000.0),
+    "odt_ohm": (30.0, 60.0),
+    "pad_rms_rel": (0.0, 0.10),
+    "h2_step_mv": (0.1, 5.0),
+    "h1_step_mv": (0.3, 10.0),
+    "h1_pair_ratio": (0.67, 1.5),     # +h1 step against -h1 step
+    "offset_mv": (-30.0, 30.0),
+}
+
+
+class FitError(ValueError):
+    pass
+
+
+def _bound(name, v, key=None):
+    lo, hi = BOUNDS[key or name]
+    if not (isinstance(v, (int, float)) and math.isfinite(v)) or not (lo <= v <= hi):
+        raise FitError(f"fit: {name} = {v!r} is outside its sanity bounds {lo} .. {hi}")
+    return v
+
+
+def _arr(d, k, who, n=None):
+    if not isinstance(d, dict) or k not in d:
+        raise FitError(f"fit: {who}: {k} missing")
+    a = np.asarray(d[k], float)
+    if a.ndim != 1 or a.size < 2 or not np.all(np.isfinite(a)):
+        raise FitError(f"fit: {who}: {k} must be a finite array of 2 or more numbers")
+    if n is not None and a.size != n:
+        raise FitError(f"fit: {who}: {k} has {a.size} values, not {n}")
+    return a
+
+
+def fit_frontend(f, h):
+    """G, f_z, f_n (Hz), zeta, the rms misfit relative to G and the delay tau (s) of
+    H = G (1 + s/w_z) / (1 + 2 zeta s/w_n + (s/w_n)^2) exp(-s tau), from complex H(f) below
+    FE_FMAX: tau on a grid of 1 ps from 0 to 40 ps, then 0.1 ps about the best, the rational
+    part fitted at each (fit_rational), the least misfit taken. The delay is left out of the
+    model (its eye runs over the sampling phase)."""
+    f = np.asarray(f, float); h = np.asarray(h, complex)
+    if f.shape != h.shape or f.ndim != 1 or not np.all(np.isfinite(f)) or not np.all(np.isfinite(h)):
+        raise FitError("fit: fe_ac: frequencies and response must be finite arrays of one length")
+    best, err = None, None
+    for grid in (np.arange(0.0, 40.5e-12, 1e-12), None):
+        if grid is None:
+            if best is None:
+                break
+            grid = best[5] + np.arange(-1e-12, 1.05e-12, 0.1e-12)
+        for tau in grid:
+            try:
+                r = fit_rational(f, h * np.exp(2j * math.pi * f * tau)) + (float(tau),)
+            except FitError as e:
+                err = e
+                continue
+            if best is None or r[4] < best[4]:
+                best = r
+    if best is None:
+        raise err if err is not None else FitError("fit: fe_ac: no fit")
+    return best
+
+
+def fit_rational(f, h):
+    """G, f_z, f_n (Hz), zeta and the rms misfit relative to G of
+    H = G (1 + s/w_z) / (1 + 2 zeta s/w_n + (s/w_n)^2), from complex H(f) below FE_FMAX."""
+    f = np.asarray(f, float); h = np.asarray(h, complex)
+    if f.shape != h.shape or f.ndim != 1 or not np.all(np.isfinite(f)) or not np.all(np.isfinite(h)):
+        raise FitError("fit: fe_ac: frequencies and response must be finite arrays of one length")
+    sel = f <= FE_FMAX
+    if sel.sum() < 8:
+        raise FitError("fit: fe_ac: fewer than 8 points below the fit's band edge")
+    s = 1j * f[sel] / 1e9          # in units of j GHz
+    y = h[sel]
+    wgt = np.ones(len(s))
+    coef = None
+    for _ in range(12):
+        # N(s) - y D(s) = 0 with N = b0 + b1 s, D = 1 + a1 s + a2 s^2: linear in (b0, b1, a1, a2);
+        # each pass weighted by 1/|D| of the last (Sanathanan-Koerner)
+        A = np.stack([np.ones_like(s), s, -y * s, -y * s * s], axis=1) * wgt[:, None]
+        rhs = y * wgt
+        Ar = np.concatenate([A.real, A.imag]); br = np.concatenate([rhs.real, rhs.imag])
+        coef = np.linalg.lstsq(Ar, br, rcond=None)[0]
+        wgt = 1.0 / np.abs(1 + coef[2] * s + coef[3] * s * s)
+    b0, b1, a1, a2 = (float(x) for x in coef)
+    if not all(math.isfinite(x) for x in coef) or b0 <= 0 or a2 <= 0 or a1 <= 0:
+        raise FitError(f"fit: fe_ac: no stable fit (coefficients {coef})")
+    if b1 <= 0:
+        raise FitError(f"fit: fe_ac: the fitted zero is not a left-half-plane real zero (b1 {b1:.4g})")
+    fn = 1.0 / math.sqrt(a2)
+    zeta = a1 * fn / 2
+    fz = b0 / b1
+    model = (b0 + b1 * s) / (1 + a1 * s + a2 * s * s)
+    rms = float(np.sqrt(np.mean(np.abs(model - y) ** 2)) / b0)
+    return b0, fz * 1e9, fn * 1e9, zeta, rms
+
+
+def fit_pad(f, y):
+    """(R, C, rms misfit relative to |Y|) of Y = 1/R + j w C over PAD_FMIN .. PAD_FMAX."""
+    f = np.asarray(f, float); y = np.asarray(y, complex)
+    sel = (f >= PAD_FMIN) & (f <= PAD_FMAX)
+    if sel.sum() < 4:
+        raise FitError("fit: pad_y: fewer than 4 points in the pad fit's band")
+    w = 2 * math.pi * f[sel]
+    g = float(np.mean(y[sel].real))
+    c = float(np.sum(w * y[sel].imag) / np.sum(w * w))
+    if g <= 0:
+        raise FitError(f"fit: pad_y: the pad's conductance {g:.4g} S is not positive")
+    model = g + 1j * w * c
+    rms = float(np.sqrt(np.mean(np.abs(model - y[sel]) ** 2)) / np.sqrt(np.mean(np.abs(y[sel]) ** 2)))
+    return 1.0 / g, c, rms
+
+
+def dc_slope(dcpad):
+    """d vsum / d vpad at vpad = 0 (least squares over |vpad| <= 20 mV) and vsum there."""
+    vp = _arr(dcpad, "vpad", "dcpad"); vs = _arr(dcpad, "vsum", "dcpad", vp.size)
+    sel = np.abs(vp) <= 0.02
+    if sel.sum() < 3:
+        raise FitError("fit: dcpad: fewer than 3 points within 20 mV of VREF")
+    k, c = np.polyfit(vp[sel], vs[sel], 1)
+    return float(k), float(c)
+
+
+def h2_values(h2, nbits):
+    """Codes (sorted, code 0 first) and the h2 tap's value (mV at the slicer input) at each."""
+    code = _arr(h2, "code", "h2"); sign = _arr(h2, "sign", "h2", code.size); vs = _arr(h2, "vsum", "h2", code.size)
+    hi = sign > 0.5 * sign.max()
+    codes = np.unique(np.round(code).astype(int))
+    if codes[0] != 0 or codes.size < 3 or codes[-1] > (1 << nbits) - 1:
+        raise FitError(f"fit: h2: codes {codes.tolist()} must start at 0, hold 3 or more and stay within {nbits} bits")
+    out = []
+    for c in codes:
+        a = vs[(np.abs(code - c) < 0.25) & hi]
+        b = vs[(np.abs(code - c) < 0.25) & ~hi]
+        if a.size != 1 or b.size != 1:
+            raise FitError(f"fit: h2: code {c} has {a.size} and {b.size} points at the two signs, not one each")
+        out.append(0.5 * (b[0] - a[0]) * 1e3)
+    return codes, np.array(out)
+
+
+def line0(x, y, name):
+    x = np.asarray(x, float); y = np.asarray(y, float)
+    order = np.argsort(x)
+    if np.any(np.diff(y[order]) <= 0):
+        raise FitError(f"fit: {name}: not monotonic in code")
+    return float(np.sum(x * y) / np.sum(x * x))
+
+
+def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
+    """The parameter set at the bench's corner and the lines (no '=') that say what was fitted."""
+    if not isinstance(blocks, dict):
+        raise FitError("fit: the block results are not a JSON object")
+    for k in ("corner", "vddq_v", "tap_bits", "trim_bits", "fe_ac", "pad_y", "dcpad", "h2", "thresholds"):
+        if k not in blocks:
+            raise FitError(f"fit: block results: {k} missing")
+    p = dict(base)
+    notes = []
+    p["corner"] = str(blocks["corner"])
+    p["vddq_v"] = float(blocks["vddq_v"])
+    nt, nm = blocks["tap_bits"], blocks["trim_bits"]
+    if not (isinstance(nt, int) and isinstance(nm, int)):
+        raise FitError("fit: tap_bits and trim_bits must be integers")
+    p["h1_bits"] = p["h2_bits"] = nt
+    p["trim_bits"] = nm
+
+    fa = blocks["fe_ac"]
+    f = _arr(fa, "f", "fe_ac")
+    h = _arr(fa, "hre", "fe_ac", f.size) + 1j * _arr(fa, "him", "fe_ac", f.size)
+    G, fz, fn, zeta, rms, tau = fit_frontend(f, h)
+    _bound("gm_gain", G)
+    _bound("fe_zero_ghz", fz / 1e9)
+    _bound("the front end's pole frequency (GHz)", fn / 1e9, "pole_ghz")
+    _bound("the front end's pole damping", zeta, "fe_zeta")
+    _bound("front-end rms misfit", rms, "fe_rms_rel")
+    k_dc, off_dc = dc_slope(blocks["dcpad"])
+    _bound("front-end gain against the dc sweep's slope", abs(G / k_dc - 1), "dc_gain_rel")
+    p.update(gm_gain=G, fe_zero_ghz=fz / 1e9)
+    if zeta >= 1:
+        # two real poles: the model's own form
+        r = math.sqrt(zeta * zeta - 1)
+        p.update(gm_pole_ghz=fn * (zeta - r) / 1e9, sum_pole_ghz=fn * (zeta + r) / 1e9)
+        p.pop("fe_zeta", None)
+        poles = f"real poles {p['gm_pole_ghz']:.3g} and {p['sum_pole_ghz']:.3g} GHz"
+    else:
+        p.update(gm_pole_ghz=fn / 1e9, sum_pole_ghz=fn / 1e9, fe_zeta=zeta)
+        poles = f"a complex pole pair at {fn / 1e9:.3g} GHz, damping {zeta:.3f}"
+    notes.append(f"front end (ac, pad to summing nodes): gain {G:.4f} V/V (dc sweep's slope {k_dc:.4f}), zero "
+                 f"{fz / 1e9:.3g} GHz, {poles}, delay {tau * 1e12:.1f} ps (left out), rms misfit "
+                 f"{100 * rms:.2f} % of the gain below {FE_FMAX / 1e9:g} GHz; summing-node offset at VREF {off_dc * 1e3:.2f} mV")
+
+    pa = blocks["pad_y"]
+    f = _arr(pa, "f", "pad_y")
+    y = _arr(pa, "yre", "pad_y", f.size) + 1j * _arr(pa, "yim", "pad_y", f.size)
+    R, C, prms = fit_pad(f, y)
+    _bound("odt_ohm", R)
+    _bound("pad_extra_ff", C * 1e15)
+    _bound("pad rms misfit", prms, "pad_rms_rel")
+    p["pad_extra_ff"] = C * 1e15
+    notes.append(f"DQ bit at the pad (ac, {PAD_FMIN / 1e9:g} to {PAD_FMAX / 1e9:g} GHz): {R:.2f} ohm (the termination; "
+                 f"the model's channel keeps its 40 ohm) and {C * 1e15:.1f} fF beside the 200 fF of pad and ESD, "
+                 f"rms misfit {100 * prms:.1f} %")
+
+    codes, v = h2_values(blocks["h2"], nt)
+    step2 = line0(codes[1:], v[1:] - v[0], "h2")
+    _bound("h2_step_mv", step2)
+    p["h2_step_mv"] = step2
+    notes.append(f"h2 (dc, codes {' '.join(str(c) for c in codes)}, both signs): {step2:.4f} mV a code at the slicer input, "
+                 f"{step2 / G:.4f} mV input-referred; {v[0]:.3f} mV at code 0, {v[-1]:.2f} mV at code {codes[-1]}")
+
+    th = blocks["thresholds"]
+    cs = th.get("code") if isinstance(th, dict) else None
+    if not (isinstance(cs, list) and len(cs) == 2 and cs[0] == 0 and isinstance(cs[1], int) and cs[1] > 0):
+        raise FitError("fit: thresholds: code must be [0, C] with C > 0")
+    C1 = cs[1]
+    s0 = _arr(th, "sum0", "thresholds", 4) * 1e3
+    sc = _arr(th, "sumc", "thresholds", 4) * 1e3
+    for k in range(4):
+        _bound(f"slicer {k} threshold at code 0 (mV)", float(s0[k]), "offset_mv")
+    d = (sc - s0) / C1
+    plus = float((d[0] + d[2]) / 2)
+    minus = float(-(d[1] + d[3]) / 2)
+    for k, x in ((0, d[0]), (2, d[2])):
+        _bound(f"slicer {k}'s h1 step (mV a code)", float(x), "h1_step_mv")
+    for k, x in ((1, -d[1]), (3, -d[3])):
+        _bound(f"slicer {k}'s h1 step (mV a code)", float(x), "h1_step_mv")
+    _bound("h1 step, +h1 against -h1", plus / minus, "h1_pair_ratio")
+    p["h1_step_mv"] = [plus, minus]
+    p["slicer_offset_mv"] = [float(-x) for x in s0]
+    p["trim_step_mv"] = [minus, plus]
+    notes.append(f"h1 (clocked thresholds at codes 0 and {C1}): +h1 {plus:.4f} mV a code (slicers 0, 2: "
+                 f"{d[0]:.4f}, {d[2]:.4f}), -h1 {minus:.4f} (slicers 1, 3: {-d[1]:.4f}, {-d[3]:.4f}) at the slicer input; "
+                 f"input-referred {plus / G:.4f} and {minus / G:.4f} mV a code")
+    notes.append("slicer thresholds at code 0 (systematic, no mismatch), mV at the slicer input: "
+                 + " ".join(f"{x:.3f}" for x in s0))
+    notes.append(f"trim steps taken equal to the h1 steps (not simulated): lower {minus:.4f}, raise {plus:.4f} mV a code")
+    for k, want in (("noise_mv_rms", 1.0), ("jitter_ps_rms", 8.0)):
+        if p[k] != want:
+            raise FitError(f"fit: {k} is {p[k]} in the base set, not the specification's {want}")
+    notes.append(f"kept from the base set (not simulated here): aperture_width_ps {p['aperture_width_ps']:g}, "
+                 f"strobe_step_ps {p['strobe_step_ps']:g}, strobe_t0_ps {p['strobe_t0_ps']:g} (the eye is over the sampling phase)")
+    p = frontend.check(p)
+    p["_fit"] = {"source": "benches/model.tcl block simulations at " + p["corner"]}
+    return p, notes
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="the model bench's fit and statistical eye (model estimate)")
+    ap.add_argument("--blocks", required=True)
+    ap.add_argument("--base", default=frontend.DEFAULT)
+    ap.add_argument("--out", default=None)
+    a = ap.parse_args(argv)
+    t0 = time.process_time()
+    try:
+        with open(a.blocks) as f:
+            blocks = json.load(f)
+        p, notes = fit_blocks(blocks, frontend.load(a.base))
+        eye = stateye.Eye(p)
+        h1, h2 = eye.best_taps()
+        se = eye.stateye(h1, h2)
+        w, hgt = se["width_ui"], se["height_mv"]
+        if not (math.isfinite(w) and math.isfinite(hgt)):
+            raise FitError(f"stateye: a figure is not finite (width {w}, height {hgt})")
+        if a.out:
+            with open(a.out, "w") as f:
+                json.dump(p, f, indent=1)
+    except (OSError, json.JSONDecodeError, FitError, frontend.ParamError, ValueError) as e:
+        print(f"fitbench: {e}", file=sys.stderr)
+        return 2
+    for n in notes:
+        print(f"model: {n.replace('=', ' ')}")
+    pair = se["pairs"][se["worst"]]
+    print(f"model: {stateye.ESTIMATE}".replace("=", " ").replace("schematic-typed parameters",
+                                                                 "parameters fitted to block simulations at the corner"))
+    print(f"model: corner {p['corner']}, board {eye.board_mm:g} mm, best taps h1 {h1} h2 {h2} (model), trims calibrated, "
+          f"worst pair {se['worst']}, best phase {pair['phase_ps']:+.1f} ps from the pulse centre; "
+          f"model run {time.process_time() - t0:.1f} CPU s")
+    print(f"stateye_width_ui = {w:.4f}")
+    print(f"stateye_height_mv = {hgt:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

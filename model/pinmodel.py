@@ -1,0 +1,190 @@
+"""One DQ pin of the byte on the statistical model: what its deserialiser would give the logic.
+
+Model figures (an estimate): the channel's pulse for the pin's board length through the front end
+(model/stateye.py, model/frontend.py), decided bit by bit as the circuit does:
+  y[n] = 1000 G (V_low - VREF) + sum_k c_k b[n-k] - H2 (2 d[n-2] - 1) + noise[n]
+  d[n] = 1 when y[n] + offset_k + trim_k > thr_tap(k)
+where k is the slicer that the previous decision picks (even bits: slicer 0 after a 1, 1 after a 0;
+odd bits: 2 and 3), thr_tap = +h1 x step+ for slicers 0 and 2 and -h1 x step- for 1 and 3, and c_k
+the cursors of the pulse at the strobe code's sampling phase. The noise is Gaussian, params
+"noise_mv_rms" (1 mV), from numpy's Generator seeded by SEED. Strobe jitter is not in word8 (it is in
+the statistical eye and margin_map).
+
+Conventions: VREF = VDDQ x (0.600 + 0.0045 x code); strobe code s samples at strobe_t0_ps + s x
+strobe_step_ps after the pulse's centre (modulo the UI); trim sign 1 lowers the threshold (the
+slicer says 1 more readily), sign 0 raises it; offset_mv(k) is the input-referred offset: the slicer
+decides 1 when v + offset_k + trim_k exceeds its tap threshold, so with the pad held at VREF
+(cal_en = 1) it decides sign(offset_k + trim_k + noise). Bit 0 of a word is the earliest and even.
+"idle": the DRAM's driver is off, the pad rests at VDDQ, which reads as 1s.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from . import frontend, stateye
+
+
+class PinModel:
+    """One DQ pin of the byte on the statistical model: what its deserialiser would give the logic."""
+
+    def __init__(self, params: dict, pin: int, seed: int):
+        if not isinstance(pin, (int, np.integer)) or isinstance(pin, bool) or not 0 <= int(pin) <= 7:
+            raise ValueError(f"PinModel: pin must be 0..7, got {pin!r}")
+        pin = int(pin)
+        self.p = frontend.check(params)
+        self.pin = pin
+        self.eye = stateye.Eye(self.p, board_mm=self.p["pin_board_mm"][pin])
+        self.rng = np.random.default_rng(seed)
+        self.npre = int(max(0, -self.eye.ks.min()))
+        self.npost = int(self.eye.ks.max())
+        self._offsets = list(self.p["slicer_offset_mv"])
+        self._stuck: dict[int, int] = {}
+        self._flips: set[int] = set()
+        self._count = 0                       # bits returned so far
+        self._prbs = 0x7F
+        self.kind = "prbs7"
+        # bits sent: history (oldest first) and look-ahead for the pre-cursors
+        self._sent: list[int] = [0] * (self.npost + 1)
+        self._ahead: list[int] = []
+        self._dec = [0, 0]                    # the last two decisions (d[n-2], d[n-1])
+        self.set_codes(vref=31, strobe=0, h1=0, h2=0, trim_sign=[0, 0, 0, 0], trim_mag=[0, 0, 0, 0],
+                       fsel=0, fval=0, cal_en=0)
+
+    # ---- controls ----------------------------------------------------------------------------------
+    def set_codes(self, *, vref: int, strobe: int, h1: int, h2: int,
+                  trim_sign: list[int], trim_mag: list[int],
+                  fsel: int, fval: int, cal_en: int) -> None:
+        p = self.p
+
+        def code(name, v, n):
+            if not isinstance(v, (int, np.integer)) or isinstance(v, bool) or not 0 <= int(v) < (1 << n):
+                raise ValueError(f"PinModel.set_codes: {name} must be 0..{(1 << n) - 1}, got {v!r}")
+            return int(v)
+
+        vref = code("vref", vref, 6)
+        strobe = code("strobe", strobe, 6)
+        h1 = code("h1", h1, p["h1_bits"])
+        h2 = code("h2", h2, p["h2_bits"])
+        if len(trim_sign) != 4 or len(trim_mag) != 4:
+            raise ValueError("PinModel.set_codes: trim_sign and trim_mag need four entries")
+        ts = [code(f"trim_sign[{k}]", s, 1) for k, s in enumerate(trim_sign)]
+        tm = [code(f"trim_mag[{k}]", m, p["trim_bits"]) for k, m in enumerate(trim_mag)]
+        fsel, fval, cal_en = code("fsel", fsel, 1), code("fval", fval, 1), code("cal_en", cal_en, 1)
+        self.codes = dict(vref=vref, strobe=strobe, h1=h1, h2=h2, trim_sign=ts, trim_mag=tm,
+                          fsel=fsel, fval=fval, cal_en=cal_en)
+        self._phase = self.eye.strobe_phase(strobe)
+        c = self.eye.cursors([self._phase])[0]
+        self._c = {int(k): float(v) for k, v in zip(self.eye.ks, c)}
+        self._ydc = float(self.eye.y_dc(vref))
+        self._H2 = h2 * p["h2_step_mv"]
+        self._update_thresholds()
+
+    def _update_thresholds(self):
+        c = self.codes
+        self._thr = self.eye.thresholds(c["h1"], c["trim_sign"], c["trim_mag"], self._offsets)
+        # the tap threshold alone, and offset + trim, per slicer
+        p = self.p
+        self._tap = [c["h1"] * p["h1_step_mv"][0] if k in (0, 2) else -c["h1"] * p["h1_step_mv"][1] for k in range(4)]
+
+    def set_source(self, kind: str) -> None:
+        if kind not in ("prbs7", "idle"):
+            raise ValueError(f"PinModel.set_source: kind must be 'prbs7' or 'idle', got {kind!r}")
+        self.kind = kind
+
+    def inject_errors(self, positions: list[int]) -> None:
+        for q in positions:
+            if not isinstance(q, (int, np.integer)) or q < 0:
+                raise ValueError(f"PinModel.inject_errors: positions must be non-negative integers, got {q!r}")
+            self._flips.add(self._count + int(q))
+
+    def set_fault(self, *, offset_mv: list[float] | None = None, stuck: dict[int, int] | None = None) -> None:
+        """Sets the whole fault state: offset_mv (four offsets, mV, replacing the model's) or None for
+        the model's own; stuck {slicer: 0/1} or None for none."""
+        if offset_mv is None:
+            self._offsets = list(self.p["slicer_offset_mv"])
+        else:
+            if len(offset_mv) != 4 or not all(isinstance(x, (int, float)) and np.isfinite(x) for x in offset_mv):
+                raise ValueError("PinModel.set_fault: offset_mv needs four finite numbers")
+            self._offsets = [float(x) for x in offset_mv]
+        st = {} if stuck is None else dict(stuck)
+        for k, v in st.items():
+            if k not in (0, 1, 2, 3) or v not in (0, 1):
+                raise ValueError(f"PinModel.set_fault: stuck needs slicer 0..3 -> 0/1, got {k!r}: {v!r}")
+        self._stuck = st
+        self._update_thresholds()
+
+    # ---- the bits ----------------------------------------------------------------------------------
+    def _next_sent(self) -> int:
+        if self.kind == "idle":
+            return 1
+        r = self._prbs
+        b = ((r >> 6) ^ (r >> 5)) & 1
+        self._prbs = ((r << 1) | b) & 0x7F
+        return b
+
+    def word8(self) -> int:
+        """The next 8 bits at the deserialiser's output, bit 0 the earliest (a model estimate)."""
+        c = self.codes
+        word = 0
+        noise = self.rng.normal(0.0, self.p["noise_mv_rms"], 8)
+        for i in range(8):
+            while len(self._ahead) < self.npre + 1:
+                self._ahead.append(self._next_sent())
+            b_now = self._ahead.pop(0)
+            self._sent.append(b_now)
+            if len(self._sent) > self.npost + 1:
+                self._sent.pop(0)
+            n = self._count
+            even = (n % 2) == 0
+            d1 = self._dec[1]
+            pick = c["fval"] if c["fsel"] else d1
+            k = (0 if pick else 1) if even else (2 if pick else 3)
+            if c["cal_en"]:
+                # the pad held at VREF: zero input at the transconductor
+                v = noise[i]
+                dec = int(v + self._offsets[k] + self._trim(k) > 0.0)
+            else:
+                y = self._ydc
+                # post-cursors and the cursor: sent[-1] is b[n], sent[-1-j] is b[n-j]
+                for j in range(0, min(self.npost, len(self._sent) - 1) + 1):
+                    if self._sent[-1 - j]:
+                        y += self._c.get(j, 0.0)
+                for j in range(1, self.npre + 1):
+                    if self._ahead[j - 1]:
+                        y += self._c.get(-j, 0.0)
+                y -= self._H2 * (2 * self._dec[0] - 1)
+                y += noise[i]
+                dec = int(y > self._thr[k])
+            if k in self._stuck:
+                dec = self._stuck[k]
+            self._dec = [self._dec[1], dec]
+            out = dec ^ (1 if n in self._flips else 0)
+            self._flips.discard(n)
+            word |= out << i
+            self._count += 1
+        return word
+
+    def _trim(self, k: int) -> float:
+        c = self.codes
+        p = self.p
+        return c["trim_mag"][k] * p["trim_step_mv"][0] if c["trim_sign"][k] else -c["trim_mag"][k] * p["trim_step_mv"][1]
+
+    # ---- figures for the checks ----------------------------------------------------------------------
+    def offset_mv(self, k: int) -> float:
+        """The model's input-referred offset of slicer k (mV at the slicer input; a fault overrides)."""
+        if k not in (0, 1, 2, 3):
+            raise ValueError(f"PinModel.offset_mv: k must be 0..3, got {k!r}")
+        return float(self._offsets[k])
+
+    def best_taps(self) -> tuple[int, int]:
+        """(h1, h2) codes that maximise the model's eye height at the current strobe code's phase,
+        with the current trims and offsets (a model estimate)."""
+        c = self.codes
+        return self.eye.best_taps(self._phase, trim_sign=c["trim_sign"], trim_mag=c["trim_mag"], offsets=self._offsets)
+
+    def margin_map(self) -> np.ndarray:
+        """Margin (mV at the slicer input, at the parameters' BER contour, 1e-12) over VREF code (rows
+        0..63) by strobe code (columns 0..63), with the current taps, trims and offsets; positive
+        where the point passes. A model estimate (noise and jitter as in the statistical eye)."""
+        c = self.codes
+        return self.eye.margin_map(c["h1"], c["h2"], c["trim_sign"], c["trim_mag"], self._offsets)

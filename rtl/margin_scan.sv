@@ -1,0 +1,216 @@
+// margin_scan: the byte's margin map, VREF code (0..63) by strobe code (0..63), from the PRBS7 checkers' errors.
+//
+// What it does. The checkers first lock at the register codes (relock, then LOCK_WAIT cycles). Then one point a
+// cycle, VREF inner and strobe outer: every pin takes the same VREF code v and the byte the strobe code s; the
+// error count of the word that point gives (lat cycles later: the loop from a code to the checker) is summed
+// over the pins in mask. A point passes when that sum is 0. One word a point, 16 bits a pin, so the whole map
+// takes 4096 cycles (32.8 us at 125 MHz) plus the loop and the lock. It records, for each strobe code, the
+// eye's window: the longest run of consecutive passing VREF codes (its lowest and highest code; with 16 bits a
+// point, a point near the eye's edge where a few percent of the bits fail passes now and then, and the longest
+// run is not moved by such a stray pass outside the eye), and the number of passing VREF codes in the row (n,
+// at least the run's length; a row with no passing point has lo = 63, hi = 0, n = 0); the strobe row with the
+// longest window (the middle of the first run of such rows), and the total error count of the scan. A single
+// pin in mask gives that pin's map; all eight give the byte's common window. At the end the codes go back to
+// the registers' values and done = 1. Rows are read through sel.
+// Storage: per row 6 + 6 + 7 bits, 64 rows (1,216 flip-flops); a full map of error counts (4096 points x 8
+// pins) would be some 160,000 and is the model's to give.
+// Widths: VREF and strobe codes are 6 bits; n is 0 to 64 (7 bits); the total 16 bits, saturating.
+module margin_scan #(
+    parameter int LOCK_WAIT = 24
+) (
+    input  logic        clk,
+    input  logic        rst_n,       // synchronous, active low
+    input  logic        start,       // one-cycle pulse
+    input  logic [3:0]  lat,
+    input  logic [7:0]  mask,        // pins that count
+    input  logic [39:0] errw,        // the checkers' errors of the last word, pin p at [5p +: 5]
+    input  logic [5:0]  sel,         // the row read out
+    output logic        busy,
+    output logic        done,        // set at the end, cleared by start
+    output logic        relock,
+    output logic        drive,       // the scan drives vref and strobe (the registers' values otherwise)
+    output logic [5:0]  vref,        // the VREF code driven on every pin while busy
+    output logic [5:0]  strobe,      // the strobe code driven while busy
+    output logic [5:0]  row_lo,      // row sel: the window's lowest VREF code
+    output logic [5:0]  row_hi,      //          the window's highest VREF code
+    output logic [6:0]  row_n,       //          passing points in the row
+    output logic [5:0]  best_row,    // strobe row with the longest window
+    output logic [6:0]  best_n,      // that window's length
+    output logic [15:0] total        // errors over the scan (masked pins)
+);
+    typedef enum logic [1:0] {S_IDLE, S_LOCK, S_SWEEP, S_FINISH} state_t;
+    state_t st;
+
+    logic [5:0]  dv, ds, rv, rs;
+    logic        rec_on, drv_end;
+    logic [4:0]  wcnt;
+    logic [5:0]  lo_m [64];
+    logic [5:0]  hi_m [64];
+    logic [6:0]  n_m  [64];
+    logic [5:0]  run_st;                 // the row being recorded: start and length of the present run,
+    logic [6:0]  run_len;                //   start and length of its longest run, passing points
+    logic [5:0]  win_lo;
+    logic [6:0]  win_len;
+    logic [6:0]  cur_n;
+    logic        in_best;                // still in the first run of best rows
+    logic [5:0]  run_lo;
+
+    assign drive  = (st == S_SWEEP);
+    assign vref   = dv;
+    assign strobe = ds;
+    assign row_lo = lo_m[sel];
+    assign row_hi = hi_m[sel];
+    assign row_n  = n_m[sel];
+
+    logic [8:0] esum;
+    always_comb begin
+        esum = 9'd0;
+        for (int p = 0; p < 8; p++)
+            if (mask[p]) esum = esum + 9'(errw[5*p +: 5]);
+    end
+    logic pass;
+    assign pass = (esum == 9'd0);
+
+    // the row's record including the present point
+    logic [5:0] nst, nwlo;
+    logic [6:0] nlen, nwlen, nn;
+    always_comb begin
+        nst   = run_st;
+        nlen  = 7'd0;
+        nwlo  = win_lo;
+        nwlen = win_len;
+        nn    = cur_n;
+        if (pass) begin
+            nst  = (run_len == 7'd0) ? rv : run_st;
+            nlen = run_len + 7'd1;
+            nn   = cur_n + 7'd1;
+            if (nlen > win_len) begin
+                nwlo  = nst;
+                nwlen = nlen;
+            end
+        end
+    end
+    logic [5:0] nwhi;
+    assign nwhi = 6'(7'(nwlo) + nwlen - 7'd1);
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            st       <= S_IDLE;
+            dv       <= 6'd0;
+            ds       <= 6'd0;
+            rv       <= 6'd0;
+            rs       <= 6'd0;
+            rec_on   <= 1'b0;
+            drv_end  <= 1'b0;
+            wcnt     <= 5'd0;
+            busy     <= 1'b0;
+            done     <= 1'b0;
+            relock   <= 1'b0;
+            run_st   <= 6'd0;
+            run_len  <= 7'd0;
+            win_lo   <= 6'd0;
+            win_len  <= 7'd0;
+            cur_n    <= 7'd0;
+            best_row <= 6'd0;
+            best_n   <= 7'd0;
+            in_best  <= 1'b0;
+            run_lo   <= 6'd0;
+            total    <= 16'd0;
+            for (int i = 0; i < 64; i++) begin
+                lo_m[i] <= 6'd63;
+                hi_m[i] <= 6'd0;
+                n_m[i]  <= 7'd0;
+            end
+        end else begin
+            relock <= 1'b0;
+            case (st)
+                S_IDLE: if (start) begin
+                    busy   <= 1'b1;
+                    done   <= 1'b0;
+                    relock <= 1'b1;
+                    wcnt   <= 5'd0;
+                    st     <= S_LOCK;
+                end
+                S_LOCK: begin
+                    if (wcnt == 5'(LOCK_WAIT)) begin
+                        wcnt     <= 5'd0;
+                        dv       <= 6'd0;
+                        ds       <= 6'd0;
+                        rv       <= 6'd0;
+                        rs       <= 6'd0;
+                        rec_on   <= 1'b0;
+                        drv_end  <= 1'b0;
+                        run_st   <= 6'd0;
+                        run_len  <= 7'd0;
+                        win_lo   <= 6'd0;
+                        win_len  <= 7'd0;
+                        cur_n    <= 7'd0;
+                        best_row <= 6'd0;
+                        best_n   <= 7'd0;
+                        in_best  <= 1'b0;
+                        total    <= 16'd0;
+                        st       <= S_SWEEP;
+                    end else wcnt <= wcnt + 5'd1;
+                end
+                S_SWEEP: begin
+                    if (!drv_end) begin
+                        if (dv == 6'd63) begin
+                            if (ds == 6'd63) drv_end <= 1'b1;
+                            else begin
+                                ds <= ds + 6'd1;
+                                dv <= 6'd0;
+                            end
+                        end else dv <= dv + 6'd1;
+                    end
+                    if (!rec_on) begin
+                        if (wcnt + 5'd1 >= 5'(lat)) rec_on <= 1'b1;
+                        wcnt <= wcnt + 5'd1;
+                    end
+                    if (rec_on) begin
+                        if (total > 16'hFFFF - 16'(esum)) total <= 16'hFFFF;
+                        else total <= total + 16'(esum);
+                        if (rv == 6'd63) begin
+                            lo_m[rs] <= (nn == 7'd0) ? 6'd63 : nwlo;
+                            hi_m[rs] <= (nn == 7'd0) ? 6'd0  : nwhi;
+                            n_m[rs]  <= nn;
+                            // best row: the middle of the first run of rows with the longest window
+                            if (nwlen > best_n) begin
+                                best_n   <= nwlen;
+                                best_row <= rs;
+                                run_lo   <= rs;
+                                in_best  <= 1'b1;
+                            end else if (nwlen == best_n && in_best && nwlen != 7'd0) begin
+                                best_row <= 6'((7'(run_lo) + 7'(rs)) >> 1);
+                            end else begin
+                                in_best  <= 1'b0;
+                            end
+                            run_st  <= 6'd0;
+                            run_len <= 7'd0;
+                            win_lo  <= 6'd0;
+                            win_len <= 7'd0;
+                            cur_n   <= 7'd0;
+                            if (rs == 6'd63) st <= S_FINISH;
+                            else begin
+                                rs <= rs + 6'd1;
+                                rv <= 6'd0;
+                            end
+                        end else begin
+                            run_st  <= nst;
+                            run_len <= nlen;
+                            win_lo  <= nwlo;
+                            win_len <= nwlen;
+                            cur_n   <= nn;
+                            rv      <= rv + 6'd1;
+                        end
+                    end
+                end
+                S_FINISH: begin
+                    busy <= 1'b0;
+                    done <= 1'b1;
+                    st   <= S_IDLE;
+                end
+                default: st <= S_IDLE;
+            endcase
+        end
+    end
+endmodule

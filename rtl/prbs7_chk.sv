@@ -1,0 +1,102 @@
+// prbs7_chk: PRBS7 checker on one pin's 16-bit words at 125 MHz; it locks, then counts errors.
+//
+// Unlocked, it predicts every received bit from the seven received before it (b[n] = b[n-7] xor b[n-6], the
+// convention of prbs7_gen) and locks after LOCK_WORDS words in a row with no mispredicted bit and a nonzero
+// history (an idle, all-zero stream satisfies the recurrence and must not lock). On locking, its prbs7_gen takes
+// the last seven received bits as its state and from then on gives the expected word on its own, so an error
+// in the received stream counts once (a self-synchronising check would count it three times) and a bad stretch
+// does not disturb the count after it. It stays locked until relock (the engines ask for it at their start).
+// err_word: the errors of the last word (0 to 16); a word seen unlocked counts as 16, so that a pin that never
+// locked never passes a search or a scan. err_total: errors counted while locked since the last clear or
+// relock, saturating at 16'hFFFF.
+// Widths: 5 bits hold 0 to 16 errors a word; 16 bits of total serve the exact-count check and a long window.
+module prbs7_chk #(
+    parameter int LOCK_WORDS = 2
+) (
+    input  logic        clk,
+    input  logic        rst_n,     // synchronous, active low
+    input  logic [15:0] din,       // the gearbox's word, bit 0 the earliest
+    input  logic        relock,    // drop lock and search again
+    input  logic        clr,       // clear err_total
+    output logic        locked,
+    output logic [4:0]  err_word,
+    output logic [15:0] err_total
+);
+    logic [6:0]  hist, hist_next;   // the last seven received bits, hist[6] the oldest
+    logic [4:0]  mispredict;        // self-synchronising mispredictions in din
+    logic [1:0]  good;              // words in a row with none
+    logic [15:0] expected;
+    logic [4:0]  errs;
+    logic        lock_now;
+
+    // self-synchronising check of word d after history r: {history after d, mispredicted bits}
+    function automatic logic [11:0] selfsync(input logic [6:0] r, input logic [15:0] d);
+        logic [6:0] h;
+        logic [4:0] m;
+        h = r;
+        m = 5'd0;
+        for (int i = 0; i < 16; i++) begin
+            if (d[i] != (h[6] ^ h[5])) m = m + 5'd1;
+            h = {h[5:0], d[i]};
+        end
+        return {h, m};
+    endfunction
+
+    assign {hist_next, mispredict} = selfsync(hist, din);
+
+    always_comb begin
+        errs = 5'd0;
+        for (int i = 0; i < 16; i++)
+            if (din[i] != expected[i]) errs = errs + 5'd1;
+    end
+
+    assign lock_now = !locked && (mispredict == 5'd0) && (hist_next != 7'd0)
+                      && (good == 2'(LOCK_WORDS - 1));
+
+    prbs7_gen u_gen (
+        .clk  (clk),
+        .rst_n(rst_n),
+        .load (lock_now),
+        .seed (hist_next),
+        .adv  (locked),
+        .word (expected),
+        .state()
+    );
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            hist      <= 7'd0;
+            good      <= 2'd0;
+            locked    <= 1'b0;
+            err_word  <= 5'd16;
+            err_total <= 16'd0;
+        end else begin
+            hist <= hist_next;
+            if (relock) begin
+                locked    <= 1'b0;
+                good      <= 2'd0;
+                err_word  <= 5'd16;
+                err_total <= 16'd0;
+            end else if (!locked) begin
+                err_word <= 5'd16;
+                if (lock_now) begin
+                    locked <= 1'b1;
+                    good   <= 2'd0;
+                end else if (mispredict == 5'd0 && hist_next != 7'd0) begin
+                    good <= good + 2'd1;
+                end else begin
+                    good <= 2'd0;
+                end
+                if (clr) err_total <= 16'd0;
+            end else begin
+                err_word <= errs;
+                if (clr)
+                    err_total <= 16'd0;
+                else if (err_total > 16'hFFFF - 16'(errs))
+                    err_total <= 16'hFFFF;
+                else
+                    err_total <= err_total + 16'(errs);
+            end
+        end
+    end
+endmodule

@@ -1,0 +1,214 @@
+// regs: the byte lane's registers on the register bus (125 MHz): codes, modes, status and scan results.
+//
+// Bus: reg_we = 1 writes reg_wdata at reg_addr at the clock edge; reg_rdata gives the register at reg_addr one
+// cycle later (registered). Unused addresses read 0; read-only registers ignore writes.
+// Map (reset values in brackets; p = pin 0..7, k = slicer 0..3):
+//   0x00 ID           16'h4C42, read only
+//   0x01 CTRL         write 1 to start: [0] train_go (tap training), [1] cal_go (offset calibration),
+//                     [2] scan_go (margin scan), [3] relock (the checkers), [4] err_clear (the checkers' totals);
+//                     reads 0. A start while an engine runs is ignored.
+//   0x02 MODE         [0] cal_after_train [1]: offset calibration starts when tap training ends;
+//                     [1] odt_en [1]; [2] wr_oe [0] (the write driver stays in high impedance in reads)
+//   0x03 STATUS       [0] cal_done [1] cal_timeout [2] train_done [3] scan_done [4] cal busy [5] train busy
+//                     [6] scan busy [15:8] checker locked, pin p at bit 8+p; read only
+//   0x04 CAL_TIMEOUT  cycles a calibration phase may take [2048]
+//   0x05 LOOP_LAT     [3:0] cycles from a code change to the error count of its first word [LAT_RESET]
+//   0x06 CAL_WORDS    [2:0] words counted a trim step [2]
+//   0x07 STROBE       [5:0] the byte's strobe delay code [0]
+//   0x08 CAL_FAIL_LO  slicers not calibrated, bit 4p+k for pins 0..3; read only
+//   0x09 CAL_FAIL_HI  the same for pins 4..7 (bit 4(p-4)+k); read only
+//   0x0A SCAN_MASK    [7:0] pins the margin scan counts [8'hFF]
+//   0x0B SCAN_SEL     [5:0] the strobe row read at 0x0C, 0x0D [0]
+//   0x0C SCAN_LOHI    [5:0] lowest, [13:8] highest VREF code of row SCAN_SEL's window (its longest run of
+//                     passing VREF codes); read only
+//   0x0D SCAN_N       [6:0] passing points of row SCAN_SEL; read only
+//   0x0E SCAN_BEST    [5:0] the strobe row with the longest window, [14:8] its length; read only
+//   0x0F SCAN_ERRS    errors over the last scan, saturating; read only
+//   0x10+p VREF       [5:0] [31] (0.887 V at VDDQ = 1.2 V)
+//   0x18+p H1         [H1_BITS-1:0] [0]
+//   0x20+p H2         [H2_BITS-1:0] [0]
+//   0x28+4p+k TRIM    [5] sign, [4:0] magnitude [0, 0]
+//   0x48+p ERRCNT     the checker's error total of pin p since its last clear or relock; read only
+//   0x50 TRAIN_VLO    [5:0] lowest VREF code of the tap search [0]
+//   0x51 TRAIN_VHI    [5:0] highest VREF code of the tap search [63]
+// The engines' results come in through the load inputs: offset_cal's trims and fail flags, tap_train's h1
+// and h2. train_go clears the trims to their reset value, so that tap training always runs with untrimmed
+// slicers and the calibration follows it (the order offset_cal's header gives).
+// Widths: addresses 8 bits (0x00 .. 0x51 used), data 16 bits; each field's width is that of the code it holds.
+module regs #(
+    parameter int H1_BITS   = 5,
+    parameter int H2_BITS   = 5,
+    parameter int LAT_RESET = 4
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic [7:0]           reg_addr,
+    input  logic [15:0]          reg_wdata,
+    input  logic                 reg_we,
+    output logic [15:0]          reg_rdata,
+    // engine control
+    output logic                 train_go,
+    output logic                 cal_go,
+    output logic                 scan_go,
+    output logic                 relock,
+    output logic                 err_clear,
+    input  logic                 busy_any,
+    // registers out
+    output logic                 mode_cal_after_train,
+    output logic                 odt_en,
+    output logic                 wr_oe,
+    output logic [15:0]          cal_timeout_lim,
+    output logic [3:0]           loop_lat,
+    output logic [2:0]           cal_words,
+    output logic [5:0]           strobe_r,
+    output logic [7:0]           scan_mask,
+    output logic [5:0]           scan_sel,
+    output logic [5:0]           train_vlo,
+    output logic [5:0]           train_vhi,
+    output logic [47:0]          vref_r,
+    output logic [8*H1_BITS-1:0] h1_r,
+    output logic [8*H2_BITS-1:0] h2_r,
+    output logic [31:0]          trim_sign_r,
+    output logic [159:0]         trim_mag_r,
+    // engine results
+    input  logic                 cal_load,
+    input  logic [31:0]          cal_sign,
+    input  logic [159:0]         cal_mag,
+    input  logic                 train_load,
+    input  logic [8*H1_BITS-1:0] train_h1,
+    input  logic [8*H2_BITS-1:0] train_h2,
+    // status and results in
+    input  logic [15:0]          status,
+    input  logic [31:0]          cal_fail,
+    input  logic [5:0]           scan_lo,
+    input  logic [5:0]           scan_hi,
+    input  logic [6:0]           scan_n,
+    input  logic [5:0]           scan_best,
+    input  logic [6:0]           scan_best_n,
+    input  logic [15:0]          scan_errs,
+    input  logic [127:0]         errcnt      // pin p at [16p +: 16]
+);
+    logic wr;
+    assign wr = reg_we;
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            train_go  <= 1'b0;
+            cal_go    <= 1'b0;
+            scan_go   <= 1'b0;
+            relock    <= 1'b0;
+            err_clear <= 1'b0;
+        end else begin
+            train_go  <= wr && reg_addr == 8'h01 && reg_wdata[0] && !busy_any;
+            cal_go    <= wr && reg_addr == 8'h01 && reg_wdata[1] && !busy_any;
+            scan_go   <= wr && reg_addr == 8'h01 && reg_wdata[2] && !busy_any;
+            relock    <= wr && reg_addr == 8'h01 && reg_wdata[3];
+            err_clear <= wr && reg_addr == 8'h01 && reg_wdata[4];
+        end
+    end
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            mode_cal_after_train <= 1'b1;
+            odt_en          <= 1'b1;
+            wr_oe           <= 1'b0;
+            cal_timeout_lim <= 16'd2048;
+            loop_lat        <= 4'(LAT_RESET);
+            cal_words       <= 3'd2;
+            strobe_r        <= 6'd0;
+            scan_mask       <= 8'hFF;
+            scan_sel        <= 6'd0;
+            train_vlo       <= 6'd0;
+            train_vhi       <= 6'd63;
+            vref_r          <= {8{6'd31}};
+            h1_r            <= '0;
+            h2_r            <= '0;
+            trim_sign_r     <= 32'd0;
+            trim_mag_r      <= 160'd0;
+        end else begin
+            if (wr) begin
+                case (reg_addr)
+                    8'h02: begin
+                        mode_cal_after_train <= reg_wdata[0];
+                        odt_en <= reg_wdata[1];
+                        wr_oe  <= reg_wdata[2];
+                    end
+                    8'h04: cal_timeout_lim <= reg_wdata;
+                    8'h05: loop_lat  <= reg_wdata[3:0];
+                    8'h06: cal_words <= reg_wdata[2:0];
+                    8'h07: strobe_r  <= reg_wdata[5:0];
+                    8'h0A: scan_mask <= reg_wdata[7:0];
+                    8'h0B: scan_sel  <= reg_wdata[5:0];
+                    8'h50: train_vlo <= reg_wdata[5:0];
+                    8'h51: train_vhi <= reg_wdata[5:0];
+                    default: ;
+                endcase
+                for (int p = 0; p < 8; p++) begin
+                    if (reg_addr == 8'(8'h10 + p)) vref_r[6*p +: 6] <= reg_wdata[5:0];
+                    if (reg_addr == 8'(8'h18 + p)) h1_r[H1_BITS*p +: H1_BITS] <= reg_wdata[H1_BITS-1:0];
+                    if (reg_addr == 8'(8'h20 + p)) h2_r[H2_BITS*p +: H2_BITS] <= reg_wdata[H2_BITS-1:0];
+                end
+                for (int j = 0; j < 32; j++) begin
+                    if (reg_addr == 8'(8'h28 + j)) begin
+                        trim_sign_r[j]       <= reg_wdata[5];
+                        trim_mag_r[5*j +: 5] <= reg_wdata[4:0];
+                    end
+                end
+            end
+            // engine results and the order's reset of the trims (after the bus, so that they win)
+            if (train_go) begin
+                trim_sign_r <= 32'd0;
+                trim_mag_r  <= 160'd0;
+            end
+            if (cal_load) begin
+                trim_sign_r <= cal_sign;
+                trim_mag_r  <= cal_mag;
+            end
+            if (train_load) begin
+                h1_r <= train_h1;
+                h2_r <= train_h2;
+            end
+        end
+    end
+
+    // read mux, registered
+    logic [15:0] rd, fail_lo, fail_hi;
+    assign fail_lo = cal_fail[15:0];
+    assign fail_hi = cal_fail[31:16];
+    always_comb begin
+        rd = 16'd0;
+        case (reg_addr)
+            8'h00: rd = 16'h4C42;
+            8'h02: rd = {13'd0, wr_oe, odt_en, mode_cal_after_train};
+            8'h03: rd = status;
+            8'h04: rd = cal_timeout_lim;
+            8'h05: rd = {12'd0, loop_lat};
+            8'h06: rd = {13'd0, cal_words};
+            8'h07: rd = {10'd0, strobe_r};
+            8'h08: rd = fail_lo;
+            8'h09: rd = fail_hi;
+            8'h0A: rd = {8'd0, scan_mask};
+            8'h0B: rd = {10'd0, scan_sel};
+            8'h0C: rd = {2'd0, scan_hi, 2'd0, scan_lo};
+            8'h0D: rd = {9'd0, scan_n};
+            8'h0E: rd = {1'b0, scan_best_n, 2'd0, scan_best};
+            8'h0F: rd = scan_errs;
+            8'h50: rd = {10'd0, train_vlo};
+            8'h51: rd = {10'd0, train_vhi};
+            default: ;
+        endcase
+        for (int p = 0; p < 8; p++) begin
+            if (reg_addr == 8'(8'h10 + p)) rd = {10'd0, vref_r[6*p +: 6]};
+            if (reg_addr == 8'(8'h18 + p)) rd = 16'(h1_r[H1_BITS*p +: H1_BITS]);
+            if (reg_addr == 8'(8'h20 + p)) rd = 16'(h2_r[H2_BITS*p +: H2_BITS]);
+            if (reg_addr == 8'(8'h48 + p)) rd = errcnt[16*p +: 16];
+        end
+        for (int j = 0; j < 32; j++)
+            if (reg_addr == 8'(8'h28 + j)) rd = {10'd0, trim_sign_r[j], trim_mag_r[5*j +: 5]};
+    end
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) reg_rdata <= 16'd0;
+        else        reg_rdata <= rd;
+    end
+endmodule

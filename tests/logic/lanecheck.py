@@ -1,0 +1,125 @@
+"""The logic bench's arithmetic (tests/logic/logic_bench.py), kept apart so that it has tests of its own
+(tests/logic/test_lanecheck.py): trim residuals, pass maps, strobe picks and the scan's comparison with the
+model's map."""
+import numpy as np
+
+
+def trim_steps_mv(params, model=None):
+    """The trim's steps in mV at the slicer input, (with sign 1, with sign 0), from the model's parameters
+    (trim_step_mv: one number for both signs or a pair); no default: missing or garbled fails."""
+    if model is not None and hasattr(model, "trim_step_mv") and callable(model.trim_step_mv):
+        v = model.trim_step_mv()
+    else:
+        if "trim_step_mv" not in params:
+            raise KeyError("the model's parameters give no trim step (trim_step_mv)")
+        v = params["trim_step_mv"]
+    pair = [v, v] if isinstance(v, (int, float)) else list(v)
+    if len(pair) != 2:
+        raise ValueError(f"trim step {v!r}: one number or a pair expected")
+    out = tuple(float(x) for x in pair)
+    if not all(x > 0.0 and np.isfinite(x) for x in out):
+        raise ValueError(f"trim step {v!r} mV is not positive")
+    return out
+
+
+def residual_mv(offset_mv, sign, mag, steps_mv):
+    """The slicer's offset left after its trim: offset + trim, the trim +mag steps (of the sign-1 step) with
+    sign = 1 (it lowers the threshold, acting as a positive input) and -mag steps (of the sign-0 step) with
+    sign = 0. steps_mv: (with sign 1, with sign 0)."""
+    if sign not in (0, 1) or not (0 <= mag <= 31):
+        raise ValueError(f"trim code sign {sign} magnitude {mag} out of range")
+    up, down = steps_mv
+    return float(offset_mv) + (mag * float(up) if sign else -mag * float(down))
+
+
+def pass_map(m):
+    """Boolean [VREF code, strobe code] map of the points that pass, from the model's margin map (eye opening in
+    mV: a point passes where it is above zero)."""
+    a = np.asarray(m, dtype=float)
+    if a.shape != (64, 64):
+        raise ValueError(f"margin map of shape {a.shape}, expected (64, 64) VREF x strobe")
+    if not np.all(np.isfinite(a)):
+        raise ValueError("margin map holds NaN or inf")
+    return a > 0.0
+
+
+def _runs(row):
+    """(start, length) of each run of True in a 1-D boolean array."""
+    out = []
+    i = 0
+    n = len(row)
+    while i < n:
+        if row[i]:
+            j = i
+            while j < n and row[j]:
+                j += 1
+            out.append((i, j - i))
+            i = j
+        else:
+            i += 1
+    return out
+
+
+def _middle_of_longest(row):
+    runs = _runs(row)
+    if not runs:
+        return None
+    start, length = max(runs, key=lambda r: (r[1], -r[0]))
+    return start + (length - 1) // 2
+
+
+def best_strobe(common, vref):
+    """The strobe code in the middle of the longest run of passing strobe codes at VREF code vref."""
+    s = _middle_of_longest(np.asarray(common, dtype=bool)[vref, :])
+    if s is None:
+        raise ValueError(f"no strobe code passes at VREF code {vref}")
+    return s
+
+
+def worst_strobe(common_fail, vref):
+    """The strobe code in the middle of the longest run where every pin fails at VREF code vref, or None."""
+    return _middle_of_longest(np.asarray(common_fail, dtype=bool)[vref, :])
+
+
+def early_columns(pm, vref):
+    """The strobe codes of the first half of each run of passing codes at VREF code vref (sampling early in the
+    eye, where the next bit's cursor is largest)."""
+    out = []
+    for start, length in _runs(np.asarray(pm, dtype=bool)[vref, :]):
+        out.extend(range(start, start + (length + 1) // 2))
+    return out
+
+
+def rows_to_map(rows):
+    """The scan's rows (lo, hi, n for each strobe code: the window, the longest run of passing VREF codes, and
+    the row's passing points) as a boolean [VREF, strobe] map of the windows, and the number of rows whose
+    three numbers cannot be (n below the window's length, lo above hi, an empty row not at 63, 0)."""
+    if len(rows) != 64:
+        raise ValueError(f"{len(rows)} rows, expected 64")
+    m = np.zeros((64, 64), dtype=bool)
+    bad = 0
+    for s, (lo, hi, n) in enumerate(rows):
+        if n == 0:
+            if (lo, hi) != (63, 0):
+                bad += 1
+            continue
+        if not (0 <= lo <= hi <= 63) or n < hi - lo + 1 or n > 64:
+            bad += 1
+            continue
+        m[lo:hi + 1, s] = True
+    return m, bad
+
+
+def compare_rows(rows, model, tol=2):
+    """Points where the scan and the model's pass map differ, counting only those with no model edge within tol
+    codes (in VREF and in strobe); and the scan's inconsistent rows."""
+    logic, bad_rows = rows_to_map(rows)
+    mod = np.asarray(model, dtype=bool)
+    if mod.shape != (64, 64):
+        raise ValueError(f"model map of shape {mod.shape}, expected (64, 64)")
+    off = 0
+    for v, s in zip(*np.nonzero(logic != mod)):
+        nb = mod[max(0, v - tol):v + tol + 1, max(0, s - tol):s + tol + 1]
+        if nb.all() or not nb.any():
+            off += 1
+    return off, bad_rows

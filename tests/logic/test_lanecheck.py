@@ -1,0 +1,89 @@
+"""Own tests of the logic bench's arithmetic (tests/logic/lanecheck.py), with known answers.
+    python3 tests/logic/test_lanecheck.py      prints "N passed, N failed", exits 1 on a failure"""
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import lanecheck as lc  # noqa: E402
+
+passed = 0
+failed = 0
+
+
+def check(name, fn, expected=None, raises=None):
+    global passed, failed
+    try:
+        got = fn()
+    except Exception as e:  # noqa: BLE001
+        ok = raises is not None and isinstance(e, raises)
+        detail = f"raised {type(e).__name__}: {e}"
+    else:
+        ok = raises is None and (np.array_equal(got, expected) if isinstance(expected, np.ndarray)
+                                 else got == expected)
+        detail = f"got {got!r}, expected {expected!r}" if raises is None else "did not raise"
+    if ok:
+        passed += 1
+        print(f"ok   {name}")
+    else:
+        failed += 1
+        print(f"FAIL {name}: {detail}")
+
+
+# residual: sign 1 adds its step, sign 0 subtracts its own
+check("residual, sign 1 adds", lambda: lc.residual_mv(-10.0, 1, 7, (1.5, 1.0)), 0.5)
+check("residual, sign 0 subtracts", lambda: lc.residual_mv(10.0, 0, 7, (1.0, 1.5)), -0.5)
+check("residual, the steps not swapped", lambda: lc.residual_mv(0.0, 1, 4, (2.0, 3.0)), 8.0)
+check("residual, step counts once (a factor of 2 fails)", lambda: lc.residual_mv(0.0, 0, 4, (2.0, 3.0)), -12.0)
+check("residual, magnitude 32 out of range", lambda: lc.residual_mv(0.0, 1, 32, (1.0, 1.0)), raises=ValueError)
+check("trim steps from a pair", lambda: lc.trim_steps_mv({"trim_step_mv": [1.93, 1.79]}), (1.93, 1.79))
+check("trim steps from one number", lambda: lc.trim_steps_mv({"trim_step_mv": 1.25}), (1.25, 1.25))
+check("trim step missing fails", lambda: lc.trim_steps_mv({"h1_bits": 5}), raises=KeyError)
+check("trim step garbled fails", lambda: lc.trim_steps_mv({"trim_step_mv": float("nan")}), raises=ValueError)
+check("trim step negative fails", lambda: lc.trim_steps_mv({"trim_step_mv": [1.0, -1.0]}), raises=ValueError)
+check("trim step of three fails", lambda: lc.trim_steps_mv({"trim_step_mv": [1.0, 1.0, 1.0]}), raises=ValueError)
+
+# pass map
+m = np.full((64, 64), -1.0)
+m[20:40, 10:30] = 3.0
+check("pass map: opening above zero passes", lambda: int(lc.pass_map(m).sum()), 400)
+check("pass map: zero opening fails", lambda: bool(lc.pass_map(np.zeros((64, 64))).any()), False)
+check("pass map: wrong shape fails", lambda: lc.pass_map(np.zeros((64, 63))), raises=ValueError)
+bad = m.copy(); bad[3, 3] = np.nan
+check("pass map: NaN fails", lambda: lc.pass_map(bad), raises=ValueError)
+
+# strobe picks: the longest run wins in either order
+pm = np.zeros((64, 64), dtype=bool)
+pm[31, 2:6] = True          # run of 4
+pm[31, 40:50] = True        # run of 10
+check("best strobe: longer run second", lambda: lc.best_strobe(pm, 31), 44)
+pm2 = np.zeros((64, 64), dtype=bool)
+pm2[31, 2:12] = True
+pm2[31, 40:44] = True
+check("best strobe: longer run first", lambda: lc.best_strobe(pm2, 31), 6)
+check("best strobe: none passes fails", lambda: lc.best_strobe(np.zeros((64, 64), bool), 31), raises=ValueError)
+check("early columns: first half of each run", lambda: lc.early_columns(pm, 31), [2, 3, 40, 41, 42, 43, 44])
+check("worst strobe: none fails gives None", lambda: lc.worst_strobe(np.zeros((64, 64), bool), 31), None)
+
+# scan rows against a model map
+model = np.zeros((64, 64), dtype=bool)
+model[20:40, 10:30] = True
+rows = [(20, 39, 20) if 10 <= s < 30 else (63, 0, 0) for s in range(64)]
+check("scan equal to the model", lambda: lc.compare_rows(rows, model), (0, 0))
+rows1 = [(21, 40, 20) if 10 <= s < 30 else (63, 0, 0) for s in range(64)]
+check("scan one code off, within tolerance", lambda: lc.compare_rows(rows1, model, tol=2), (0, 0))
+rows4 = [(24, 43, 20) if 10 <= s < 30 else (63, 0, 0) for s in range(64)]
+check("scan four codes off, beyond tolerance", lambda: lc.compare_rows(rows4, model, tol=2)[0] > 0, True)
+rows_s = [(20, 39, 20) if 14 <= s < 34 else (63, 0, 0) for s in range(64)]
+check("scan four strobe codes off, beyond tolerance", lambda: lc.compare_rows(rows_s, model, tol=2)[0] > 0, True)
+rows_bad = list(rows); rows_bad[15] = (20, 39, 7)
+check("inconsistent row counted", lambda: lc.compare_rows(rows_bad, model)[1], 1)
+rows_holes = list(rows); rows_holes[15] = (20, 39, 23)
+check("a row with passes outside its window is consistent", lambda: lc.compare_rows(rows_holes, model), (0, 0))
+rows_bad2 = list(rows); rows_bad2[0] = (0, 0, 0)
+check("empty row with lo, hi not at 63, 0 counted", lambda: lc.compare_rows(rows_bad2, model)[1], 1)
+check("too few rows fails", lambda: lc.compare_rows(rows[:63], model), raises=ValueError)
+
+print(f"{passed} passed, {failed} failed")
+sys.exit(1 if failed else 0)
