@@ -4,16 +4,18 @@
 CORNER ?= typ_1p20V_25C
 BENCH  ?= lane
 PYTHON ?= python3
-TESTS  := tests/test_lanemeas.tcl tests/test_prbs.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl
+PYTESTS := tests/test_model.py tests/test_model_channel.py tests/test_model_fitbench.py tests/logic/test_lanecheck.py
+LOGICTESTS := tests/logic/test_synth.tcl tests/logic/test_reset.tcl
+TESTS  := tests/test_lanemeas.tcl tests/test_lanecalc.tcl tests/test_prbs.tcl tests/test_lane_streams.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl tests/test_modelbench.tcl tests/test_pad_ac.tcl tests/test_strobe.tcl tests/test_threshold.tcl
 
 .PHONY: help setup test tests signoff lane sim channel plots clean
 
 help:
 	@echo "make setup    install what the project uses (apt and pip, pinned; as .ci/run does)"
 	@echo "make test     the own tests, then signoff run on each signoff/*.toml (what CI runs)"
-	@echo "make tests    the own tests alone (measurement code, PRBS source, channel loss)"
+	@echo "make tests    the own tests alone (measurement code, PRBS source, channel loss, the model)"
 	@echo "make signoff  signoff run, whole, on each signoff/*.toml"
-	@echo "make lane     the lane bench at one corner: CORNER=$(CORNER) (about 70 CPU minutes, 3 cores)"
+	@echo "make lane     the lane bench at one corner: CORNER=$(CORNER) (about 35 CPU minutes, 2 cores)"
 	@echo "make sim      any bench at one corner: BENCH=$(BENCH) CORNER=$(CORNER)"
 	@echo "make channel  regenerate channel/route_dq.spice and channel/route_dqs.spice"
 	@echo "make plots    the PNGs of docs/img (channel loss; eye from the last 'make lane' run)"
@@ -24,8 +26,11 @@ setup:
 	bash .ci/setup
 
 tests:
-	@pass=0; fail=0; for t in $(TESTS); do \
+	@pass=0; fail=0; for t in $(TESTS) $(LOGICTESTS); do \
 	  if tclsh $$t; then pass=$$((pass+1)); else fail=$$((fail+1)); echo "FAILED: $$t"; fi; \
+	done; \
+	for t in $(PYTESTS); do \
+	  if $(PYTHON) $$t; then pass=$$((pass+1)); else fail=$$((fail+1)); echo "FAILED: $$t"; fi; \
 	done; echo "test files: $$pass passed, $$fail failed"; test $$fail -eq 0
 
 signoff:

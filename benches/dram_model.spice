@@ -1,7 +1,10 @@
 * dram_model.spice: bench model of the DRAM's pseudo-open-drain (POD) output driver.
 * .subckt dram_pod out vin vddq vss
 *   out   : the DRAM pin (connect to dram_* of channel/route_dq or route_dqs)
-*   vin   : the bench's PWL data voltage, 0 (driving low) or vddq (high), with 60 ps edges
+*   vin   : the bench's PWL data voltage, 0 (driving low) or vddq (high); its edges are linear
+*           ramps of 60 ps from 0 to 100 % (48 ps from 10 to 90 %) from the bit boundary, the
+*           specification's 60 ps edges read as 0 to 100 % (benches/lane.tcl, scripts/prbs.tcl);
+*           the edge at the DRAM pin is slower, 34 ohm into the route's 1 pF of pin capacitance
 *   vddq, vss: I/O supply and ground; unused by the Thevenin form, kept for a later driver model
 * Model: a Thevenin source, the bench voltage through 34 ohm (the specification's driver). Into the
 * controller's 40 ohm to VDDQ the pad then settles at vddq * 40 / 74 = 0.649 V below VDDQ low, that

@@ -3,10 +3,16 @@
 # deserialiser's outputs.
 #
 #   tclsh benches/lane.tcl          (from the project's root; signoff runs it so)
+#   tclsh benches/lane.tcl model    the model bench: the procs of scripts/modelbench.tcl
+#                                   (block simulations at the corner, the fit, the eye)
 #
 # It reads the corner from signoff: $SIGNOFF_HEADER (models, temperature, vdd, vddq),
 # $SIGNOFF_NETLIST (the leaf cells), $SIGNOFF_DIR (its run folder), $SIGNOFF_VDDQ.
-# Plain decks written here, each run by ngspice in a folder of its own under $SIGNOFF_DIR:
+# Every deck is a read burst: the strobe toggles for a preamble of NPRE clock periods
+# (8, 8 ns) before the first data bit, as a DDR5 read's DQS preamble does, so that the
+# strobe path has settled when the first data bit arrives (lane::npre). Plain decks
+# written here, each run by ngspice (KLU, one thread) in a folder of its own under
+# $SIGNOFF_DIR:
 #   1. pulse (pulse/): the whole lane with one 1 among 0s, taps at code 0; gives the pulse
 #      response at the summing node (cursor time at the middle of its half-height width,
 #      p0 to p3 there and one, two, three UI later) and, from it, the h1 and h2
@@ -14,42 +20,81 @@
 #      at code 0. Beside it, the strobe table's coarse pass (strobe_coarse/): the strobe
 #      path alone (route, odt40 x2, dqs_rx, dqs_dly, bias_gen) at every eighth delay code,
 #      the time of the clke rising edge at each.
-#   2. strobe_fine/: every code within four of the best coarse code; the strobe code
-#      picked puts the clke edge (plus the slicer's aperture) on the pulse's cursor.
-#   3. prbs0/ to prbs2/: the whole lane, PRBS7 on the victim, other seeds on the two
-#      neighbours, the strobe forwarded edge-aligned; the run is cut into three segments
-#      simulated side by side (see lane::prbs_deck), each with 40 settling bits and 86
-#      bits compared at the deserialiser's outputs, 258 in all.
+#   2. strobe_fine/: the code that the coarse pass, interpolated, puts nearest the aim,
+#      and its two neighbours; the strobe code picked, the nearest of all codes run, puts
+#      the clke edge (plus the slicer's aperture) on the pulse's cursor.
+#   3. prbs0/, prbs1/: the whole lane, PRBS7 on the victim, PRBS9 and PRBS11 on the
+#      two neighbours, the strobe forwarded edge-aligned; the run is cut into two
+#      segments simulated side by side (lane::segbits), each with 40 settling bits, 128
+#      and 126 bits compared at the deserialiser's outputs, 254 in all, at the latency
+#      that the pipeline gives (lane::depth), not one searched for.
 # Prints: errors, bits, inner_eye_mv, energy_pj_per_bit (and lines with no '=' that
-# say what it found). On any ngspice error, missing file or unparsed line it prints no
-# figure and exits 1.
+# say what it found). On any ngspice error, missing file, unparsed line or non-finite
+# value it prints no figure and exits 1.
+#
+# Library use: with ::lane_library set before `source benches/lane.tcl`, the procs are
+# defined and nothing runs (tests/test_lane_streams.tcl).
 
 set root [pwd]
 source [file join $root scripts ngspice.tcl]
 source [file join $root scripts lanemeas.tcl]
 source [file join $root scripts prbs.tcl]
+source [file join $root scripts lanecalc.tcl]
+source [file join $root scripts modelbench.tcl]
 
 namespace eval lane {
-    # The bit period, the DRAM's edges, and the run's framing.
+    # The bit period and the DRAM's edges. TR is the bench source's PWL ramp, 60 ps from
+    # 0 to 100 % (48 ps from 10 to 90 %), linear, starting at the bit boundary (the
+    # specification's 60 ps edges, read as 0 to 100 %); the edge at the DRAM pin is
+    # slower, as the 34 ohm driver charges the route's 1 pF of pin capacitance.
     variable ui 500e-12
     variable tr 60e-12
-    variable t0 2e-9            ;# start of bit 0 at the DRAM
+    # The run's framing: the strobe starts toggling at TSTART (the supplies and bias have
+    # come up from the operating point at time 0), NPRE clock periods (toggles, each a
+    # rise and a fall, two UI) of preamble, then bit 0 of the data at T0. During the
+    # preamble the data rest at their first bit's level. The deserialiser's reset is
+    # released 4 ns after TSTART, inside the preamble.
+    # Eight toggles: the clke edge moves 44 to 47 ps between the first toggle and the
+    # second, then creeps (code 0 and code 63, typical corner, schematic, 2026-12-19): it
+    # is 2.2 to 2.5 ps from its settled value after 4 toggles and 0.7 ps after 8.
+    variable tstart 2e-9
+    variable npre 8
+    variable t0 [expr {$tstart + 2 * $npre * $ui}]
+    variable trst [expr {$tstart + 4e-9}]
     variable settle 40          ;# bits let settle before any is compared
     variable ncompare 254       ;# bits compared at least (the row asks 254)
-    variable latmin 4           ;# latency window searched, in bits
-    variable latmax 60
-    # Seeds of the PRBS7 streams: victim and the two neighbours.
-    variable seed_v 0x01
-    variable seed_a1 0x55
-    variable seed_a2 0x2A
+    # The pipeline's latency (docs/blocks.md, timing; circuits/deser28.spice): the word
+    # clock edge that follows clke edge T holds, in q0, the even bit that the clke edge
+    # DEPTH = 6 periods before T sampled (the slicer in its clock's high phase, then
+    # unroll_mux's latch, transparent in the next half period; deser28 takes de at that
+    # latch's opening one period after the bit's own half period, then a1 to a4, one
+    # clock period each, read by the word register on the wclk edge 0.30 to 0.57 ns
+    # after T; it was 5 before unroll_mux's latches moved to the half period after their
+    # slicers' evaluation, design notes). WGAP:
+    # where the wclk edge must lie after its clke edge for that edge to be clear. The
+    # errors are counted at that latency alone (a window of zero); the latencies within
+    # LATCHECK bits of it (two words either way) must give at least a quarter of their
+    # bits more errors (meas::align), or the bench fails.
+    variable depth 6
+    variable wgap {0.1e-9 0.9e-9}
+    variable latcheck 16
+    # The streams: PRBS7 on the victim, PRBS9 and PRBS11 on the two neighbours: other
+    # polynomials, so no neighbour repeats the victim's pattern at any shift, and over
+    # the compared bits all eight combinations of victim, neighbour 1 and neighbour 2
+    # switching at one bit boundary occur (lane::check_streams; tests/test_lane_streams.tcl).
+    variable stream_v  {7 0x01}
+    variable stream_a1 {9 0x1FF}
+    variable stream_a2 {11 0x2AA}
     # VREF = VDDQ x (0.600 + 0.0045 x code); code 31 is 0.887 V at 1.2 V.
     variable vref_code 31
     # Tap steps used to turn the pulse response into codes (design values of the
     # blocks, schematic, typical corner; see circuits/tap_dac.spice and
-    # circuits/dfe_core.spice): the h2 step at the summing node and the h1 step
-    # referred to the slicer input, in volts a code.
-    variable lsb_h2 2.5e-3
-    variable lsb_h1 7.2e-3
+    # circuits/dfe_core.spice): the h2 step at the summing node (1.25 uA at the 500 ohm
+    # loads) and the h1 step referred to the slicer input (1.25 uA at about 1.45 mV/uA),
+    # in volts a code; both codes are 6 bits (dq_bit's ports h1c0..h1c5, h2c0..h2c5).
+    variable lsb_h2 0.625e-3
+    variable lsb_h1 1.8e-3
+    variable tapbits 6
     # Where in the clock edge the StrongARM takes its sample: the summing voltage is
     # read, and the strobe is aimed, this long after the 50% crossing of the clock at
     # the slicers. Measured (schematic, typical corner, 2026-12-19) with
@@ -106,12 +151,13 @@ proc lane::deck_head {title} {
     return $lines
 }
 
-# The strobe path with its sources; DQS edge-aligned with bit 0 at t0.
+# The strobe path with its sources; DQS edge-aligned with bit 0 at t0, after the
+# preamble of NPRE toggles.
 proc lane::strobe_src {nbits} {
-    variable ui; variable tr; variable t0
+    variable ui; variable tr; variable t0; variable npre
     set vq [lane::env SIGNOFF_VDDQ]
-    set pt [strobe_pwl $nbits $ui $tr 0 $vq $t0]
-    set pc [strobe_pwl $nbits $ui $tr $vq 0 $t0]
+    set pt [strobe_pwl $nbits $ui $tr 0 $vq $t0 $npre]
+    set pc [strobe_pwl $nbits $ui $tr $vq 0 $t0 $npre]
     set l {}
     lappend l [lane::pwl_line vdqst sdt $pt] [lane::pwl_line vdqsc sdc $pc]
     lappend l "xdrvt drv_t sdt vddq_dram 0 dram_pod" "xdrvc drv_c sdc vddq_dram 0 dram_pod"
@@ -145,7 +191,7 @@ proc lane::dqs_inst {dcode} {
 
 # The DQ bit with its controls, the victim's and the neighbours' DRAM drivers and route.
 proc lane::dq_inst {vbits a1bits a2bits h1 h2} {
-    variable ui; variable tr; variable t0; variable vref_code
+    variable ui; variable tr; variable t0; variable vref_code; variable trst
     set vq [lane::env SIGNOFF_VDDQ]
     set l {}
     lappend l [lane::pwl_line vdv sdv [nrz_pwl $vbits $ui $tr 0 $vq $t0]]
@@ -157,10 +203,17 @@ proc lane::dq_inst {vbits a1bits a2bits h1 h2} {
     lappend l "rta1 pad_a1 vddq_dram 40" "rta2 pad_a2 vddq_dram 40"
     lappend l "* VREF from its 6-bit code, through 200 ohm, with 2 pF of bench decoupling"
     lappend l "vvref vref_s 0 {vddq*(0.600+0.0045*$vref_code)}" "rvref vref_s vref 200" "cvref vref 0 2p"
-    set c1 [lane::bits_of $h1 5]; set c2 [lane::bits_of $h2 5]
-    for {set i 0} {$i < 5} {incr i} {
+    variable tapbits
+    set c1 [lane::bits_of $h1 $tapbits]; set c2 [lane::bits_of $h2 $tapbits]
+    set hports {}; set h2ports {}
+    for {set i 0} {$i < $tapbits} {incr i} {
         lappend l [lane::ctl h1c$i h1c$i [lindex $c1 $i]] [lane::ctl h2c$i h2c$i [lindex $c2 $i]]
+        lappend hports h1c$i; lappend h2ports h2c$i
     }
+    # the h1 sign in use: h1s = 1, h1sb = 0 (h1s = 0 swaps every slicer's h1, for the
+    # offset calibration)
+    lappend l [lane::ctl h1s h1s 1] [lane::ctl h1sb h1sb 0]
+    lappend hports h1s h1sb {*}$h2ports
     set tports {}
     foreach k {0 1 2 3} {
         lappend l [lane::ctl t${k}s t${k}s 0]
@@ -168,8 +221,8 @@ proc lane::dq_inst {vbits a1bits a2bits h1 h2} {
         for {set i 0} {$i < 5} {incr i} { lappend l [lane::ctl t${k}c$i t${k}c$i 0]; lappend tports t${k}c$i }
     }
     foreach {n v} {wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0} { lappend l [lane::ctl $n $n $v] }
-    lappend l "vrstb rstb_s 0 PWL(0 0 [lane::fmt [expr {$t0 + 4e-9}]] 0 [lane::fmt [expr {$t0 + 4.1e-9}]] {vdd})" "rrstb rstb_s rstb 1k"
-    lappend l "xdq pad vref clke clko h1c0 h1c1 h1c2 h1c3 h1c4 h2c0 h2c1 h2c2 h2c3 h2c4 [join $tports { }] odt_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd_dq vddq_io vddq_odt 0 dq_bit"
+    lappend l "vrstb rstb_s 0 PWL(0 0 [lane::fmt $trst] 0 [lane::fmt [expr {$trst + 0.1e-9}]] {vdd})" "rrstb rstb_s rstb 1k"
+    lappend l "xdq pad vref clke clko [join $hports { }] [join $tports { }] odt_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd_dq vddq_io vddq_odt 0 dq_bit"
     lappend l "* the logic's inputs load the word outputs: about 5 fF each"
     foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
     return $l
@@ -183,28 +236,40 @@ proc lane::write {file lines} {
 # interp with a largest step above the output step wrote rows with wrong times), a
 # largest internal step of 10 ps. On the pulse deck with every block on transistors this
 # ran in 110 CPU s against 342 s at 2 ps, within 0.7 mV rms (6.6 mV at the worst edge)
-# of the summing voltage and 2.1 ps of the clock edges (design notes).
+# of the summing voltage and 2.1 ps of the clock edges (design notes). The KLU solver
+# (lane::solver) gave the same figures as Sparse 1.3 on the pulse deck (typical corner,
+# 2026-12-19: cursor, p0 to p3 and the clke edge equal to 5 digits, the summing voltage
+# within 1.2 mV at its worst point and 72 uV rms, the clock edges within 0.02 ps) in
+# 132 CPU s against 168 s; no HBT is in the lane, whose operating point can fail under KLU.
+# noopiter: the operating point starts with gmin stepping. Under KLU the first plain
+# Newton pass of the operating point hit a singular matrix on the pulse deck and the
+# strobe table (at a PSP noise node and at odt40's switch node; gmin stepping then
+# converged), which the bench counts as a failure; with noopiter neither deck meets it.
+proc lane::solver {} { return ".option klu noopiter" }
+
 proc lane::control {tstop tstep vecs table} {
-    return [list ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
+    return [list [lane::solver] ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
         "tran [lane::fmt $tstep] [lane::fmt $tstop] 0 10e-12" "wrdata $table [join $vecs { }]" ".endc" ".end"]
 }
 
 # --- 1. strobe: time of the clke rising edge for the delay codes asked --------------
 # The deck steps through CODES by alterparam inside one run; its table gives, for each code,
-# the delay of the clke rising edge from the DQS rising edge of bit 8 at the DRAM (only
-# its value modulo the 1 ns clock period is used). The run is 12 UI long: at the slow
-# corner the first clke edge at the high codes comes over 3 ns after the first DQS edge,
-# and an 8 UI run (measuring after bit 4) ended before it at codes 56 and 63.
+# the delay of the clke rising edge from the DQS rising edge of data bit 8 at the DRAM
+# (only its value modulo the 1 ns clock period is used). Each run has the preamble and
+# 12 UI of data: the edge is taken after bit 8, as in the pulse run, whose cursor lies
+# near bit 10 (at the slow corner the clke edge comes up to 4 ns after its DQS edge, so
+# the table reads an edge well inside the strobe's steady toggling).
 proc lane::strobe_deck {dir codes tag} {
-    variable ui; variable t0
+    variable ui; variable t0; variable npre
     set lines [lane::deck_head "lane strobe table"]
-    lappend lines {*}[lane::supplies] {*}[lane::strobe_src 16]
+    lappend lines {*}[lane::supplies] {*}[lane::strobe_src 12]
     # The strobe path's load stands in for the DQ bit's clock inputs: 60 fF of MIM on
     # each clock (estimate; the pulse run's edge at code 0 corrects for the difference).
     lappend lines {*}[lane::dqs_inst param]
     lappend lines "xclde clke 0 cap_cmim w=6.3u l=6.3u" "xcldo clko 0 cap_cmim w=6.3u l=6.3u"
     # a dummy DQ bias load: the bias outputs end in diodes in the DQ bit; here in rppd
     foreach b {ib_gm ib_h1 ib_h2 ib_trim ib_core} { lappend lines "xrl_$b $b 0 0 rppd w=1u l=20u b=0 m=1" }
+    lappend lines [lane::solver]
     set ctl [list ".control" "set num_threads=1"]
     foreach code $codes {
         set d [lane::bits_of $code 6]
@@ -232,7 +297,7 @@ proc lane::strobe_parse {log codes} {
     set f [open $log r]; set text [read $f]; close $f
     set out {}
     foreach code $codes {
-        if {![regexp -line "^strobe_code $code (\\S+)\\s*\$" $text -> t] || ![string is double -strict $t]} {
+        if {![regexp -line "^strobe_code $code (\\S+)\\s*\$" $text -> t] || ![ngs::finite $t]} {
             lane::fail "strobe table: no clke edge for code $code (see $log)"
         }
         dict set out $code [expr {$t - ($t0 + 8 * $ui)}]
@@ -243,40 +308,39 @@ proc lane::strobe_parse {log codes} {
 # The codes of the coarse pass: every eighth code and the last.
 variable lane::coarse {0 8 16 24 32 40 48 56 63}
 
-# The code whose clke edge, corrected by CORR, lies nearest TARGET modulo the clock period:
-# TAB holds the coarse pass; every code within four of its best is then run (on a
-# straight line the best code lies within four, half a coarse step, of the nearest coarse
-# code; a bent line can put it further, and the bench prints how far off its aim it is).
+# The code whose clke edge, corrected by CORR, lies nearest TARGET modulo the clock period.
+# TAB holds the coarse pass (every eighth code and the last), delays modulo the period;
+# unwrapped (lanecalc::unwrap), the codes between are interpolated linearly
+# (lanecalc::interpolate: the delay line's steps are nearly equal,
+# so the line strays from the straight one by under 2 ps between coarse codes at the
+# typical corner), the interpolated pick and its two neighbours are run, and the code
+# picked is the nearest of all the codes run (their measured delays, not interpolated
+# ones). The bench prints how far off its aim the pick is.
 proc lane::strobe_pick {dir tab target corr0} {
-    set corr [lane::wrap [expr {$corr0 - [dict get $tab 0]}]]
-    lassign [lane::nearest $tab $target $corr] c
+    variable ui
+    set per [expr {2 * $ui}]
+    set corr [lanecalc::wrap [expr {$corr0 - [dict get $tab 0]}] $per]
+    lassign [lanecalc::nearest [lanecalc::interpolate [lanecalc::unwrap $tab $per] 0 63] $target $corr $per] c
     set fine {}
-    foreach k [lane::_range [expr {max(0, $c - 4)}] [expr {min(63, $c + 4)}]] { if {![dict exists $tab $k]} { lappend fine $k } }
+    foreach k [lane::_range [expr {max(0, $c - 1)}] [expr {min(63, $c + 1)}]] { if {![dict exists $tab $k]} { lappend fine $k } }
     if {[llength $fine]} {
         set job [lane::strobe_deck $dir $fine fine]
         set log [lindex [ngs::run_parallel [list $job]] 0]
         set tab [dict merge $tab [lane::strobe_parse $log $fine]]
     }
-    lassign [lane::nearest $tab $target $corr] c dd
-    return [list $c $dd $tab $corr]
-}
-
-proc lane::nearest {tab target corr} {
-    set best {}; set bestd {}
-    foreach c [lsort -integer [dict keys $tab]] {
-        set dd [expr {abs([lane::wrap [expr {[dict get $tab $c] + $corr - $target}]])}]
-        if {$bestd eq "" || $dd < $bestd} { set best $c; set bestd $dd }
-    }
-    return [list $best $bestd]
+    lassign [lanecalc::nearest $tab $target $corr $per] best dd
+    return [list $best $dd $tab $corr $c]
 }
 
 proc lane::_range {a b} { set r {}; for {set i $a} {$i <= $b} {incr i} { lappend r $i }; return $r }
 
 # --- 2. pulse: the front end's pulse response ---------------------------------------
-# One 1 at bit 24 among 0s, taps at code 0, the strobe at code DCODE; 32 bits in all, the
-# last 8 after the 1 (its cursor and three post-cursors lie within 3 ns of it).
-variable lane::pulse_nb 32
-variable lane::pulse_kb 24
+# After the preamble, one 1 at bit 8 among 0s, taps at code 0, the strobe at code DCODE;
+# 16 bits in all, the last 8 after the 1 (its cursor and three post-cursors lie within
+# 3 ns of it). The base of the pulse response is 8 UI (four clock periods) earlier, in
+# the 0s after the preamble.
+variable lane::pulse_nb 16
+variable lane::pulse_kb 8
 
 proc lane::pulse_deck {dir dcode} {
     variable ui; variable t0; variable pulse_nb; variable pulse_kb
@@ -323,30 +387,90 @@ proc lane::pulse_measure {dir} {
 }
 
 # --- 3. prbs ------------------------------------------------------------------------
-# The PRBS run is cut into NSEG segments simulated side by side, one ngspice each. The
-# three streams (victim and neighbours) are each one long PRBS7 stream; segment k sends
-# the stream's bits from position k x SEGBITS on, starting from power-up: its first 40
-# bits, which settle the lane, are the very bits that precede its compared bits in the
-# stream, so each compared bit follows the same bits as in one long run (the circuit's
-# state after 40 bits from power-up is taken as settled, as in one long run). Segment k
-# compares its bits 40 to 40 + SEGBITS - 1 (stream positions 40 + k x SEGBITS on), and
-# runs TAIL bits more so that they come out of the deserialiser. SEGBITS is even, so a
-# stream bit meets the same half-rate phase in every segment.
-variable lane::nseg 3
-variable lane::segbits 86       ;# 3 x 86 = 258 bits compared, at least the 254 asked
-# TAIL covers a latency up to 24 bits and a word; a longer latency leaves compared bits
-# unread, and the bits figure then falls short of 258.
-variable lane::tail 32
+# The PRBS run may be cut into segments simulated side by side, one ngspice each
+# (SEGBITS, the bits each compares). The three streams (victim and neighbours) are each
+# one long stream; segment k sends the streams' bits from position O_k (the sum of the
+# SEGBITS before it) on, after the preamble: its first 40 bits, which settle the lane,
+# are the very bits that precede its compared bits in the stream, so each compared bit
+# follows the same bits as in one long run (the circuit's state after the preamble and
+# 40 bits from power-up is taken as settled, as in one long run). Segment k compares its
+# bits 40 to 40 + SEGBITS_k - 1 (stream positions 40 + O_k on), and runs a tail of bits
+# more so that they come out of the deserialiser (lane::tail). Every O_k must be even,
+# so that a stream bit meets the same half-rate phase as in one long run (the victim's
+# PRBS7 has a period of 127: two segments of 127 would show its pattern twice on one
+# phase, where one long run shows it once on each).
+# Two segments of 128 and 126 compared bits, side by side. Each segment repeats the
+# preamble, its 40 settling bits and the tail (about 80 UI): one run of 338 UI would cost
+# about a fifth less CPU, but take about 26 minutes of wall time for the lane at the
+# typical corner (estimated from the two segments' 13 minutes for 212 UI each, on the
+# machine as loaded then), near the 30 minutes asked; the lane with two segments took
+# 18.2 minutes and 8.3 CPU s a compared bit (typical corner, 2026-12-19, README).
+variable lane::segbits {128 126}   ;# 254 bits compared, the 254 asked
 
-proc lane::prbs_deck {dir k dcode h1 h2} {
-    variable ui; variable t0; variable settle; variable segbits; variable tail
-    variable seed_v; variable seed_a1; variable seed_a2
-    set nb [expr {$settle + $segbits + $tail}]
-    set o [expr {$k * $segbits}]
+proc lane::offsets {} {
+    variable segbits
+    set o 0; set out {}
+    foreach n $segbits { lappend out $o; incr o $n }
+    return $out
+}
+
+# Bits run after the last compared one. That bit may be q0 of its word, which is loaded
+# on the word clock edge DEPTH clock periods (2 DEPTH UI) after the clke edge that sampled
+# it plus up to the top of WGAP, and read half way to the next word clock edge, 8 UI on;
+# its sampling edge comes DELTA after the bit leaves the DRAM. So the tail is
+# 2 DEPTH + 8 + ceil((DELTA + WGAP top) / UI) bits, and one more for the last time point.
+# (The latency check's later shifts then reach fewer bits; meas::align counts each on at
+# least half the compared bits.)
+proc lane::tail {delta} {
+    variable ui; variable depth; variable wgap
+    lanecalc::_num tail $delta
+    return [expr {2 * $depth + 8 + int(ceil(($delta + [lindex $wgap 1]) / $ui)) + 1}]
+}
+
+# The three streams, each N bits from stream position 0.
+proc lane::streams {n} {
+    variable stream_v; variable stream_a1; variable stream_a2
+    set out {}
+    foreach s [list $stream_v $stream_a1 $stream_a2] { lappend out [prbs_bits {*}$s $n] }
+    return $out
+}
+
+# The stream positions of the compared bits, in order.
+proc lane::compared_positions {} {
+    variable settle; variable segbits
+    return [lane::_range $settle [expr {$settle + [tcl::mathop::+ {*}$segbits] - 1}]]
+}
+
+# The streams' checks, before any simulation: over the compared bits, every one of the
+# eight combinations of victim, neighbour 1 and neighbour 2 switching at one bit boundary
+# occurs; no neighbour's stream lies within a quarter of the compared bits of the
+# victim's shifted by any latency in reach of the latency check (the pipeline's latency
+# is under 40 bits, so shifts -80 to 80 are covered). Returns the combinations' counts.
+proc lane::check_streams {} {
+    variable settle
+    set pos [lane::compared_positions]
+    lassign [lane::streams [expr {[lindex $pos end] + 81}]] v a1 a2
+    set tr [lanecalc::transitions $v $a1 $a2 $pos]
+    dict for {k c} $tr { if {$c < 1} { error "streams: the combination $k (victim, neighbour 1, neighbour 2) never occurs in the compared bits" } }
+    # shifts -80 to 80, as far as the stream's start allows (n - s >= 0)
+    set shifts [lane::_range -80 [expr {min(80, [lindex $pos 0])}]]
+    set need [expr {[llength $pos] / 4.0}]
+    foreach a [list $a1 $a2] name {1 2} {
+        lassign [lanecalc::shift_distance $a $v $pos $shifts] d s
+        if {$d < $need} { error "streams: neighbour $name differs from the victim shifted by $s bits in only $d of [llength $pos] compared bits" }
+    }
+    return $tr
+}
+
+proc lane::prbs_deck {dir k dcode h1 h2 tail} {
+    variable ui; variable t0; variable settle; variable segbits
+    set nb [expr {$settle + [lindex $segbits $k] + $tail}]
+    set o [lindex [lane::offsets] $k]
     set n [expr {$o + $nb}]
-    set vbits [lrange [prbs7_bits $seed_v $n] $o end]
-    set a1 [lrange [prbs7_bits $seed_a1 $n] $o end]
-    set a2 [lrange [prbs7_bits $seed_a2 $n] $o end]
+    lassign [lane::streams $n] sv s1 s2
+    set vbits [lrange $sv $o end]
+    set a1 [lrange $s1 $o end]
+    set a2 [lrange $s2 $o end]
     set lines [lane::deck_head "lane PRBS7 at 2 Gb/s, segment $k (stream bits $o to [expr {$n - 1}])"]
     lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nb] {*}[lane::dqs_inst $dcode] {*}[lane::dq_inst $vbits $a1 $a2 $h1 $h2]
     set run [file join $dir prbs$k]
@@ -361,45 +485,53 @@ proc lane::prbs_vecs {} {
     return {v(xdq.sump) v(xdq.sumn) v(clke) v(clko) v(wclk) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) i(vvdd_dq) i(vvdd_dqs) i(vvddq_io)}
 }
 
+# The received bits: the words from the third after reset (the divider and the registers
+# have filled), each placed by the pipeline (lanecalc::word_bases). Returns {rx first
+# lat}: the bits in order, the bit being sent when the first word was loaded, and the
+# latency in bits (meas::align's terms).
+proc lane::received {t d delta} {
+    variable ui; variable t0; variable trst; variable depth; variable wgap; variable aperture
+    set half [expr {[lane::env SIGNOFF_VDD] / 2.0}]
+    set q {}
+    foreach i {0 1 2 3 4 5 6 7} { lappend q [dict get $d v(dq$i)] }
+    set words {}
+    foreach w [meas::word_bits $t [dict get $d v(wclk)] $q $half] {
+        if {[lindex $w 0] >= $trst + 8e-9} { lappend words $w }
+    }
+    if {![llength $words]} { error "no word after reset" }
+    set clke [meas::crossings $t [dict get $d v(clke)] $half rise]
+    set bases [lanecalc::word_bases $clke [lmap w $words {lindex $w 0}] $aperture $t0 $delta $ui $depth $wgap]
+    # the words that word_bases placed are the last ones (it leaves out only early words)
+    set words [lrange $words end-[expr {[llength $bases] - 1}] end]
+    set rx {}
+    foreach w $words { lappend rx {*}[lindex $w 1] }
+    lassign [lindex $bases 0] tw n0
+    set first [expr {int(floor(($tw - $t0) / $ui))}]
+    return [list $rx $first [expr {$first - $n0}]]
+}
+
 # One segment's figures: errors, bits compared, latency, the differential slicer input
-# at each compared bit's sampling edge (bits 40 to 40 + SEGBITS - 1, in order), and
-# the read power over those bits.
+# at each compared bit's sampling edge (bits 40 to 40 + SEGBITS_k - 1, in order), the
+# read power over those bits, and the latency check's closest other latency.
 proc lane::prbs_measure {dir k vbits delta} {
-    variable ui; variable t0; variable settle; variable segbits; variable latmin; variable latmax
+    variable ui; variable t0; variable settle; variable segbits; variable latcheck
     variable aperture
-    set stop [expr {$settle + $segbits}]
+    set stop [expr {$settle + [lindex $segbits $k]}]
     set d [ngs::read_table [file join $dir prbs$k prbs.txt] [linsert [lane::prbs_vecs] 0 time]]
     set t [dict get $d time]
     set half [expr {[lane::env SIGNOFF_VDD] / 2.0}]
 
-    # bits at the deserialiser's outputs against those sent
-    set q {}
-    foreach i {0 1 2 3 4 5 6 7} { lappend q [dict get $d v(dq$i)] }
-    set words [meas::word_bits $t [dict get $d v(wclk)] $q $half]
-    # words from the third after reset (the divider and the registers have filled)
-    set trst [expr {$t0 + 4.1e-9}]
-    set rx {}; set first {}
-    foreach w $words {
-        lassign $w tw bits
-        if {$tw < $trst + 8e-9} continue
-        if {$first eq ""} { set first [expr {int(floor(($tw - $t0) / $ui))}] }
-        lappend rx {*}$bits
-    }
-    if {$first eq ""} { lane::fail "prbs segment $k: no word after reset" }
-    lassign [meas::align $vbits $rx $latmin $latmax $first $settle $stop] errors nbits lat
+    # bits at the deserialiser's outputs against those sent, at the pipeline's latency
+    if {[catch {lane::received $t $d $delta} r]} { error "prbs segment $k: $r" }
+    lassign $r rx first lat
+    if {[catch {meas::align $vbits $rx $lat $first $settle $stop $latcheck} r]} { error "prbs segment $k: $r" }
+    lassign $r errors nbits lat lat2 errors2 nbits2
 
     # the differential slicer input at each sampling edge of a compared bit
-    set te [lsort -real [concat [meas::crossings $t [dict get $d v(clke)] $half rise] [meas::crossings $t [dict get $d v(clko)] $half rise]]]
-    set ts {}; set idx {}
-    foreach e $te {
-        set x [expr {$e + $aperture}]
-        set n [expr {round(($x - $t0 - $delta) / $ui)}]
-        if {$n < $settle || $n >= $stop || $x > [lindex $t end]} continue
-        lappend ts $x; lappend idx $n
-    }
-    if {$idx ne [lane::_range $settle [expr {$stop - 1}]]} {
-        lane::fail "prbs segment $k: the sampling edges do not fall one a compared bit ([llength $idx] edges for $segbits bits)"
-    }
+    set te [concat [meas::crossings $t [dict get $d v(clke)] $half rise] [meas::crossings $t [dict get $d v(clko)] $half rise]]
+    if {[catch {lanecalc::sample_times $te $aperture $t0 $delta $ui $settle $stop} r]} { error "prbs segment $k: $r" }
+    lassign $r ts idx
+    if {[lindex $ts end] > [lindex $t end]} { error "prbs segment $k: the run ends before its last sampling edge" }
     set vd [lmap a [dict get $d v(xdq.sump)] b [dict get $d v(xdq.sumn)] {expr {$a - $b}}]
     set vs [meas::at $t $vd $ts]
 
@@ -407,67 +539,64 @@ proc lane::prbs_measure {dir k vbits delta} {
     # termination excluded (its vddq pin has a source of its own), over the compared bits
     set ta [expr {$t0 + $settle * $ui}]
     set tb [expr {$t0 + $stop * $ui}]
-    if {$tb > [lindex $t end]} { lane::fail "prbs segment $k: the run ends before its compared bits do" }
+    if {$tb > [lindex $t end]} { error "prbs segment $k: the run ends before its compared bits do" }
     set vdd [lane::env SIGNOFF_VDD]; set vddq [lane::env SIGNOFF_VDDQ]
-    set p 0.0
-    foreach {src v} [list i(vvdd_dq) $vdd i(vvdd_dqs) $vdd i(vvddq_io) $vddq] {
-        set p [expr {$p - $v * [meas::average $t [dict get $d $src] $ta $tb]}]
-    }
-    return [list $errors $nbits $lat $ts $vs $p]
+    set cur {}
+    foreach src {i(vvdd_dq) i(vvdd_dqs) i(vvddq_io)} { dict set cur $src [dict get $d $src] }
+    set p [lanecalc::read_power $t $cur [dict create i(vvdd_dq) $vdd i(vvdd_dqs) $vdd i(vvddq_io) $vddq] $ta $tb]
+    return [list $errors $nbits $lat $ts $vs $p $lat2 $errors2 $nbits2]
 }
 
 # Returns: errors, bits, latency, inner eye, the eyes after a 0 and after a 1, energy a
-# bit, read power.
+# bit, read power, and the latency check's closest other latency {lat errors bits}.
 proc lane::prbs {dir dcode h1 h2 delta} {
-    variable ui; variable settle; variable nseg; variable segbits; variable seed_v
+    variable ui; variable settle; variable segbits
+    set nseg [llength $segbits]
+    set tail [lane::tail $delta]
     set jobs {}; set streams {}
     for {set k 0} {$k < $nseg} {incr k} {
-        lassign [lane::prbs_deck $dir $k $dcode $h1 $h2] job vbits
+        lassign [lane::prbs_deck $dir $k $dcode $h1 $h2 $tail] job vbits
         lappend jobs $job; lappend streams $vbits
     }
     ngs::run_parallel $jobs
-    set errors 0; set nbits 0; set lats {}; set ts {}; set vs {}; set ps {}; set segs {}
+    set errors 0; set nbits 0; set lats {}; set ts {}; set vs {}; set ps {}; set segs {}; set near {}
     for {set k 0} {$k < $nseg} {incr k} {
-        lassign [lane::prbs_measure $dir $k [lindex $streams $k] $delta] e n lat tk vk p
+        lassign [lane::prbs_measure $dir $k [lindex $streams $k] $delta] e n lat tk vk p l2 e2 n2
         incr errors $e; incr nbits $n; lappend lats $lat; lappend ps $p
         lappend ts {*}$tk; lappend vs {*}$vk; lappend segs {*}[lrepeat [llength $tk] $k]
+        if {$near eq "" || $e2 - $e < [lindex $near 1] - [lindex $near 3]} { set near [list $l2 $e2 $n2 $e $k] }
     }
-    if {[llength [lsort -unique $lats]] != 1} { lane::fail "prbs: the segments found different latencies ($lats bits)" }
+    if {[llength [lsort -unique $lats]] != 1} { error "prbs: the segments' pipelines give different latencies ($lats bits)" }
+    set total [tcl::mathop::+ {*}$segbits]
+    if {$nbits != $total} { error "prbs: $nbits bits compared, not $total" }
     # conditioned inner eye over the compared bits of all segments, which are stream
-    # positions 40 to 40 + NSEG x SEGBITS - 1 in order; each sample's previous bit is the
-    # stream's bit before it
-    set stream [prbs7_bits $seed_v [expr {$settle + $nseg * $segbits}]]
+    # positions 40 to 40 + 254 - 1 in order; each sample's previous bit is the stream's
+    # bit before it
+    set stream [lindex [lane::streams [expr {$settle + $total}]] 0]
     set bits [lrange $stream [expr {$settle - 1}] end]
     lassign [meas::inner_eye [linsert $vs 0 0.0] $bits 1] eye eye0 eye1
-    set p [expr {[tcl::mathop::+ {*}$ps] / $nseg}]
+    # the read power over all compared bits: each segment's weighted by its bits
+    set p [expr {[tcl::mathop::+ {*}[lmap x $ps n $segbits {expr {$x * $n}}]] / double($total)}]
     # the eye's samples, for the plot (scripts/plot_eye.py)
     set f [open [file join $dir eye_samples.txt] w]
     puts $f "# written by benches/lane.tcl: time_s vdiff_V bit prev_bit segment (time within the segment's run, prbsK/prbs.txt)"
     foreach x $ts v $vs b [lrange $bits 1 end] pb [lrange $bits 0 end-1] k $segs { puts $f "$x $v $b $pb $k" }
     close $f
-    return [list $errors $nbits [lindex $lats 0] $eye $eye0 $eye1 [expr {$p * $ui}] $p]
+    return [list $errors $nbits [lindex $lats 0] $eye $eye0 $eye1 [expr {$p * $ui}] $p $near $tail]
 }
-
-proc lane::wrap {x} {
-    variable ui
-    set p [expr {2 * $ui}]
-    set y [expr {fmod($x, $p)}]
-    if {$y >= $ui} { set y [expr {$y - $p}] }
-    if {$y < -$ui} { set y [expr {$y + $p}] }
-    return $y
-}
-
-proc lane::clamp_code {x n} { return [expr {max(0, min((1 << $n) - 1, int(round($x))))}] }
 
 proc lane::main {} {
     variable ui; variable aperture; variable lsb_h1; variable lsb_h2; variable coarse
-    variable latmin; variable latmax; variable nseg; variable segbits
+    variable segbits; variable latcheck; variable npre; variable tapbits
     variable ncompare
     set dir [lane::env SIGNOFF_DIR]
     file mkdir $dir
-    if {$nseg * $segbits < $ncompare} { lane::fail "the segments compare [expr {$nseg * $segbits}] bits, fewer than $ncompare" }
-    if {$segbits % 2} { lane::fail "segbits must be even" }
+    set total [tcl::mathop::+ {*}$segbits]
+    if {$total < $ncompare} { lane::fail "the segments compare $total bits, fewer than $ncompare" }
+    foreach o [lane::offsets] { if {$o % 2} { lane::fail "segment offset $o is odd: its bits would meet the other half-rate phase" } }
     set rc [catch {
+        set tr [lane::check_streams]
+        puts "lane: streams PRBS7 (victim), PRBS9, PRBS11 (neighbours); all three switching at one boundary over the compared bits (victim, neighbour 1, neighbour 2 rising r or falling f): [join [lmap {k c} $tr {set x "$k $c"}] {, }]"
         # the pulse run and the strobe table's coarse pass side by side
         set logs [ngs::run_parallel [list [lane::pulse_deck $dir 0] [lane::strobe_deck $dir $coarse coarse]]]
         lassign [lane::pulse_measure $dir] delta p0 p1 p2 p3 edelay0
@@ -475,14 +604,16 @@ proc lane::main {} {
         # aim the clke edge (plus the slicer's aperture) at the cursor; the strobe
         # table's clock load differs from the DQ bit's, so it is corrected at code 0
         set target [expr {$delta - $aperture}]
-        lassign [lane::strobe_pick $dir $tab $target $edelay0] best bestd table corr
-        set h1 [lane::clamp_code [expr {$p1 / 2.0 / $lsb_h1}] 5]
-        set h2 [lane::clamp_code [expr {$p2 / 2.0 / $lsb_h2}] 5]
-        puts "lane: strobe delay [format %.1f [expr {[dict get $table 0] * 1e12}]] ps at code 0, [format %.1f [expr {[dict get $table 63] * 1e12}]] ps at code 63 (strobe table, this corner; [dict size $table] codes run)"
+        lassign [lane::strobe_pick $dir $tab $target $edelay0] best bestd table corr ipick
+        set h1 [lanecalc::tap_code $p1 $lsb_h1 $tapbits]
+        set h2 [lanecalc::tap_code $p2 $lsb_h2 $tapbits]
+        set untab [lanecalc::unwrap $table [expr {2 * $ui}]]
+        puts "lane: strobe delay [format %.1f [expr {[dict get $table 0] * 1e12}]] ps at code 0 (modulo the 1 ns period), [format %.1f [expr {([dict get $untab 63] - [dict get $untab 0]) * 1e12}]] ps more at code 63 (strobe table, this corner, preamble of $npre toggles; [dict size $table] codes run)"
         puts "lane: pulse response at the summing node: cursor [format %.1f [expr {$delta * 1e12}]] ps after the bit leaves the DRAM, p0 [format %.1f [expr {$p0 * 1e3}]] mV, p1 [format %.1f [expr {$p1 * 1e3}]] mV, p2 [format %.1f [expr {$p2 * 1e3}]] mV, p3 [format %.1f [expr {$p3 * 1e3}]] mV"
-        puts "lane: codes from the pulse run: strobe $best (aim off by [format %.1f [expr {$bestd * 1e12}]] ps), h1 $h1, h2 $h2; trims at 0"
-        lassign [lane::prbs $dir $best $h1 $h2 $delta] errors nbits lat eye eye0 eye1 epb p
-        puts "lane: $nseg segments of $segbits compared bits; latency $lat bits in each (window $latmin to $latmax); conditioned eye [format %.1f [expr {$eye0 * 1e3}]] mV after a 0, [format %.1f [expr {$eye1 * 1e3}]] mV after a 1; read power [format %.2f [expr {$p * 1e3}]] mW"
+        puts "lane: codes from the pulse run: strobe $best (aim off by [format %.1f [expr {$bestd * 1e12}]] ps; interpolated pick $ipick), h1 $h1, h2 $h2; trims at 0"
+        lassign [lane::prbs $dir $best $h1 $h2 $delta] errors nbits lat eye eye0 eye1 epb p near tail
+        lassign $near l2 e2 n2 e2k k2
+        puts "lane: [llength $segbits] segments of [join $segbits { and }] compared bits ($tail bits of tail); latency $lat bits in each, the pipeline's; the closest other latency within $latcheck: $l2 bits, $e2 errors in $n2 bits (segment $k2, $e2k at the pipeline's); conditioned eye [format %.1f [expr {$eye0 * 1e3}]] mV after a 0, [format %.1f [expr {$eye1 * 1e3}]] mV after a 1; read power [format %.2f [expr {$p * 1e3}]] mW"
     } msg]
     if {$rc} { lane::fail $msg }
     puts "errors = $errors"
@@ -491,4 +622,12 @@ proc lane::main {} {
     puts "energy_pj_per_bit = [format %.3f [expr {$epb * 1e12}]]"
 }
 
-lane::main
+# `tclsh benches/lane.tcl model` is the model bench (scripts/modelbench.tcl: block simulations
+# at the corner, the fit, the statistical eye); with no argument, the lane bench.
+if {![info exists ::lane_library]} {
+    switch -- [lindex $argv 0] {
+        model   { mb::bench $root }
+        ""      { lane::main }
+        default { lane::fail "unknown mode '[lindex $argv 0]' (none for the lane, or model)" }
+    }
+}

@@ -4,20 +4,23 @@
 * tap_dac (outputs) pull on; four dfe_core_strongarm slicers share the summing nodes as inputs.
 * Slicers 0 (even, +h1) and 1 (even, -h1) evaluate while clke is high, 2 (odd, +h1) and 3 (odd, -h1)
 * while clko is high. The first tap is loop-unrolled: the h1 and trim currents are sunk from each
-* slicer's integration nodes (drains of its input pair) through an isolation cascode each, at the ports
-* jkp/jkn, not from the summing nodes.
+* slicer's jk ports, which end in diode-connected PMOS inside the slicer (DC nodes); a 1:1 mirror pair
+* copies each port's current out of the slicer's integration node (drain of its input pair), so the
+* DACs neither see the evaluation nor load the integration nodes.
 * ib ends in an NMOS diode: no block inside needs a bias in this cut (the summing common mode sits at
 * 0.98 V with the loads alone, so no PMOS current source beside the loads is needed).
 *
 * Ports
 *   sump, sumn  inout  analog, summing nodes (loads inside, about 0.98 V common mode at 0.88 mA of
 *               gm_deg current); slicer k gives qk = 1 when v(sump) - v(sumn) > Vth_k
-*   jkp, jkn    inout  analog (k = 0..3), slicer k's isolation-cascode sources, for the h1 tap_dac and
-*               trim_dac outputs (current sinks), at about 0.6 to 0.8 V; a current sunk from jkp lowers
-*               Vth_k, from jkn raises it
-*   clke, clko  in   CMOS 1 GHz complements; clke rising samples the even bits, clko rising the odd bits
+*   jkp, jkn    inout  analog (k = 0..3), slicer k's DC ports for the h1 tap_dac and trim_dac outputs
+*               (current sinks): about vdd - |Vtp| with no current, 0.61 V at the slow corner with
+*               75 uA; a current sunk from jkp lowers Vth_k, from jkn raises it
+*   clke, clko  in   CMOS 1 GHz complements; clke rising samples the even bits, clko rising the odd bits;
+*               each clock drives two slicers' tails (12u) and reset PMOS (2 x 3u + 2 x 1.5u): about
+*               55 fF of gate a clock (estimate; the previous cut about 31 fF)
 *   q0 .. q3    out  CMOS slicer decisions, each held from its clock's rising edge plus the resolution
-*               time to the next; loaded by unroll_mux (about 5 fF each)
+*               time to the next; loaded by unroll_mux (about 8 fF each)
 *   ib          in   bias current, 20 uA flowing in (bias_gen ib_core), ended in the diode xmb
 *   vdd, vss    supply
 *
@@ -29,27 +32,46 @@
 * Junction areas and perimeters: as/ad/ps/pd are left at 0, so the kit model computes them from w and ng.
 * The jk and q wires to the DACs and to unroll_mux are counted in the benches' loads, not here.
 *
-* Figures (schematic, typical corner tt / res_typ / cap_typ, 1.2 V, 25 C, on 2026-12-19, slicers with
-* their isolation cascodes; benches benches/blocks/dfe_core_tb.sp, dfe_core_res_tb.sp,
-* dfe_core_aperture_tb.sp, dfe_core_dacload_tb.sp and gm_deg_tb.sp, summing nodes driven by gm_deg, 10 fF
-* of h2 DAC on each summing node):
-*   threshold with no current, about 18 fF on each jk port (dfe_core_tb): -0.7 mV (slicers 0, 1),
-*                    -1.5 mV (2, 3), +-0.5 mV resolution
-*   threshold with the real h1 and trim DACs on the jk ports, wired and coded as in the lane, codes 0
-*                    (dfe_core_dacload_tb): -6.0, -1.1, -3.3, -3.3 mV (+-2.5 mV resolution); before
-*                    the cascodes -114, +34, -117, +37 mV (design notes)
-*   threshold shift, current sunk from jkp: -1.50 mV/uA at 20 uA and at 100 uA
-*                    current sunk from jkn: +1.39 mV/uA at 20 uA, +1.45 mV/uA at 100 uA
-*   aperture (dfe_core_aperture_tb): a full-swing step is seen when the summing voltage crosses zero up
-*                    to 30 to 35 ps (falling) or 38 to 43 ps (rising) after the clke edge (50 %)
-*   resolution time, clock edge (50 %) to qk (50 %): 5 mV input 307 ps (q rising) / 341 ps (falling);
-*                    50 mV input 220 ps / 245 ps
-*   kickback on the summing nodes over one clock period: differential 1.7 mV p-p (5 mV input) and
-*                    7.4 mV p-p (50 mV input), common mode 36 mV p-p; about 0.1 mV of it is left
-*                    at the next sampling edge
-*   summing node: within 1 % of a 343 mV step 36 ps after the input edge (gm_deg_tb, before the cascodes)
-*   current from vdd: 1.30 to 1.32 mA, of which 0.88 mA is the gm_deg current through the loads and about
-*                    0.43 mA the four slicers at 1 GHz (no DAC current)
+* Figures (schematic, 2026-12-19, the slicer of this cut; corners typ = tt/res_typ/cap_typ 1.2 V 25 C,
+* slow = ss/res_wcs/cap_wcs 1.14 V 105 C, fast = ff/res_bcs/cap_bcs 1.26 V 0 C):
+*   threshold shift per uA (one slicer with its real 6-bit tap_dac and trim_dac on the ports, real
+*     bias_gen, inputs through 500 ohm; scratch deck, +-1.5 mV a shift), average from code 0:
+*       typ   jkn +1.32 (19.3 uA), +1.15 (38.7 uA), +1.04 mV/uA (76.1 uA); jkp -1.32, -1.15 mV/uA
+*       slow  jkn +1.71 (19.0 uA), +1.54 (38.0 uA);                      jkp -1.81, -1.57 mV/uA
+*       fast  jkn +1.10 (19.5 uA), +0.85 (76.8 uA);                      jkp -1.05 mV/uA
+*     compressive and monotonic; jkp and jkn agree within the resolution. In dfe_core with gm_deg on the
+*     summing nodes the loop needed about 1.12 times these (dfe_loop_tb, h1 code 16).
+*   DAC port at the slow corner, h1 code 63 on one port: 0.605 to 0.607 V through the clock period, MSB
+*     cell tail 0.404 V, 74.75 uA flat (the previous cut with isolation cascodes: 0.07 to 0.29 V, tail
+*     0.10 to 0.21 V, 56.7 uA on average for 79 uA)
+*   threshold at code 0 with the real DACs (same deck): +0.5 mV typ, +1.5 mV slow, +0.5 mV fast (+-1 mV)
+*   resolution, clock edge (50 %) to q (50 %), q rising / falling, overdrive beyond the measured
+*     threshold (same deck, code 0): typ 5 mV 237 / 257 ps, 50 mV 180 / 200 ps; slow 5 mV 349 / 368 ps,
+*     50 mV 258 / 284 ps (the previous cut, dfe_core_res_tb: typ 307 / 341 and 220 / 245 ps, slow
+*     449 / 490 and 318 / 344 ps)
+*   the unrolled loop closed (benches/blocks/dfe_loop_tb.sp: gm_deg, this block, real h1 / trim / h2
+*     DACs, bias_gen, unroll_mux, deser28; thresholds found by the bench's own ramp, h1 code 16, 32 bits;
+*     DAC and bias files of 09:15 UTC): typ, 8 mV beyond the picked slicer's threshold: errors 0;
+*     slow, 5 mV: errors 0; fast, 8 mV: 5 errors (bits after which the -h1 slicer had decided 1: the
+*     memory below, larger in the loop); de/do settled 682 / 764 / 635 ps after their sampling edge
+*     (typ / slow / fast) against the 1000 ps at which their latch closes (margin 318 / 236 / 365 ps);
+*     dh2 settled 305 / 141 / 364 ps before the edge it serves; typ with 5 mV: 5 errors of the same kind
+*   hold window (one slicer, 5 mV input, an opposing 80 mV step at the inputs): the step changes the
+*     decision up to 60 ps after the clock edge at typ (not from 80 ps on) and up to 80 ps at slow (not
+*     from 100 ps on); dh2 changes about 195 ps (typ) and 335 ps (slow) after the other phase's edge
+*   current from vdd: about 105 uA a slicer at 1 GHz with no DAC current at typ (the previous cut about
+*     108 uA); each uA sunk at a port costs 2 uA more in the mirror (diode branch and copy)
+*   offset from mismatch (one slicer, ports at 10 fF, no DAC, inputs through 500 ohm, mos_tt_mismatch /
+*     mos_ss_mismatch, seeds 1 to 16 by .option seed, threshold from a 3 mV-step ramp, +-1.5 mV):
+*     sigma 6.75 mV (mean -1.5 mV, worst 16.5 mV) at typ, 7.42 mV (mean -1.1, worst 16.5) at slow;
+*     fast not run. The previous cut: 13.2 mV typ, 12.0 mV slow (40 seeds, review). A trim range of
+*     4.5 sigma is +-30.4 mV typ, +-33.4 mV slow at the slicer input (about 26 uA at 1.15 mV/uA typ,
+*     22 uA at 1.54 mV/uA slow).
+*   memory: the threshold after a 1 decision sits about 3 mV above the threshold after a 0 (one slicer,
+*     typ: +1.0 / -2.0 mV at code 0, 26.5 / 24.5 mV at h1 code 16, 1 mV steps; the previous input was
+*     +50 / -50 mV, so input and decision history are not told apart); a ramp (every benched
+*     threshold above) finds the threshold after a 0. Not traced to its cause (not the port mirrors:
+*     it is there at code 0).
 .subckt dfe_core sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ib vdd vss
 * summing loads
 xrlp vdd sump vss rppd w=2u l=3.6u b=0 m=1

@@ -2,68 +2,98 @@
 *
 * Topology: clocked NMOS tail (xmt), NMOS input pair (xm1 on inp, xm2 on inn) whose drains xpi/xni are
 * the integration nodes, cross-coupled inverters (xm3..xm6) on ap/an, four reset PMOS (xr1..xr4) that
-* pull xpi, xni, ap, an to vdd while clk is low. The ports xp/xn, where the h1 and trim DACs sink their
-* currents, reach the integration nodes through common-gate NMOS (xc1, xc2, gates at vdd), so that the
-* DACs' capacitance, which differs with their sign, stays off the integration nodes.
-* Each of ap/an drives one small inverter (bp, bn) and one PMOS gate; the SR latch (s, sb) is driven on both sides without stacked
-* gates: s is pulled up while ap is low and pulled down while bn is high, sb the mirror image, and a weak
-* cross-coupled keeper holds s/sb through the reset. q = not sb; a dummy inverter on s equals the loads.
-* Decision: inp > inn drains xp faster, ap falls, s goes high, q = 1.
+* pull xpi, xni, ap, an to vdd while clk is low.
+* Port mirrors: each port (xp, xn), where the h1 and trim DACs sink their currents, ends in a
+* diode-connected PMOS (xpd1/xpd2), so the port is a DC node and the DAC outputs never move with the
+* evaluation; a PMOS copy (xpm1/xpm2) feeds an NMOS diode (xnd1/xnd2, nodes nbp/nbn, held by a MIM
+* capacitor each), and an NMOS copy (xns1/xns2) sinks the same current from the integration node
+* (1:1:1). The copies on both sides are the same devices whatever the DAC codes, so the integration
+* nodes carry equal capacitance in every state; the DACs' own capacitance (which differs with their
+* sign) stays on the DC ports.
+* Output stage: each of ap/an drives one small inverter (bp, bn) and one PMOS gate; the SR latch (s, sb)
+* is driven on both sides without stacked gates: s is pulled up while ap is low and pulled down while
+* bn is high, sb the mirror image, and a weak cross-coupled keeper holds s/sb through the reset.
+* q = not sb; a dummy inverter on s equals the loads.
+* Decision: inp > inn drains xpi faster, ap falls, s goes high, q = 1.
 *
 * Ports
 *   inp, inn  in   analog, summing nodes (about 0.98 V common mode), gates of xm1 / xm2
-*   xp        inout  analog, source of xc1 (jkp of dfe_core), about 0.6 to 0.8 V: a current sunk here is
-*             drawn from xm1's drain and acts as a positive input
-*   xn        inout  analog, source of xc2 (jkn of dfe_core): a current sunk here raises the threshold
+*   xp        inout  analog, DC port (jkp of dfe_core): a current sunk here is copied 1:1 out of xm1's
+*             drain and acts as a positive input; the port sits at vdd - Vsg(PMOS diode), about 0.6 V
+*             at the slow corner with 75 uA, near vdd - |Vtp| with no current
+*   xn        inout  analog, DC port (jkn of dfe_core): a current sunk here raises the threshold
 *   clk       in   CMOS clock, evaluates while high, resets while low
 *   q         out  CMOS, 1 when v(inp) - v(inn) exceeded the threshold at the last rising clk edge; it
 *                  holds until the next rising edge plus the resolution time
 *   vdd, vss  supply
 *
 * Sizes (L = 0.13u unless given)
-*   xmt  w=6u (3 x 2u) : tail; with the input pair it sets the threshold shift per uA sunk from xp/xn
-*        (1.39 to 1.50 mV/uA measured with the isolation cascodes, 1.0 to 1.1 without: 31 x 5 uA gives
-*        about 225 mV, above the 155 mV wanted)
-*   xm1, xm2  w=3u l=0.15u : sigma(dVth) of the pair = 1.41 x 3.9 mV um / sqrt(3 x 0.15 um2) = 8.2 mV,
-*        against a trim range of 31 x 1.25 uA x 1.45 mV/uA = +-56 mV (7 sigma)
-*   xm3, xm4 (NMOS) and xm5, xm6 (PMOS) w=1u : small, so that ap/an carry little capacitance
-*   xc1, xc2  w=2u : isolation cascodes, gates at vdd; 2 um carries the 194 uA of full h1 plus full trim
-*        at about 0.55 V of Vgs, so the ports sit near 0.65 V, inside the DACs' compliance (0.5 V). Without
-*        them a tap_dac's conducting side (9.8 fF) and off side (5.1 fF) sat on the integration nodes
-*        (about 10 fF of their own), and in the lane's wiring (h1 at sign 1, outputs crossed for the +h1
-*        slicers; trims at sign 0) the thresholds at code 0 were -114, +34, -117 and +37 mV
-*        (benches/blocks/dfe_core_dacload_tb.sp); with them -6.0, -1.1, -3.3, -3.3 mV (+-2.5 mV).
-*   xr1, xr2  w=2u : hold xpi/xni near vdd in reset while the h1 and trim DACs sink up to about 0.2 mA
-*        (estimated Ron about 1 kohm at Vgs = -1.2 V, so about 0.1 V at 100 uA)
-*   xr3, xr4  w=1u : reset of ap/an
+*   xmt  w=12u (6 x 2u) : tail; with the 6u pair it sets the integration current (slow corner, 5 mV:
+*        349 / 368 ps against 449 / 490 ps for the 6u tail and 3u pair of the previous cut)
+*   xm1, xm2  w=6u (3 x 2u) l=0.15u : sigma(dVth) of the pair = 1.41 x 3.9 mV um / sqrt(6 x 0.15 um2)
+*        = 5.8 mV (the previous 3u pair: 8.2 mV)
+*   xm3, xm4 (NMOS) w=3u (2 x 1.5u) : the regeneration pair that set the old slicer's offset
+*        (1u: sigma(dVth) of the pair 1.41 x 3.9 / sqrt(0.13) = 15.3 mV; 3u: 8.8 mV); input-referred it
+*        is divided by the integration gain; 3u also regenerates faster with the larger tail
+*   xm5, xm6 (PMOS) w=3u (2 x 1.5u) : 1.41 x 2.2 / sqrt(0.39) = 5.0 mV of pair mismatch
+*   Offset arithmetic: the input pair's 5.8 mV adds in quadrature to the latch pairs' 8.8 and 5.0 mV,
+*        each divided by the gain from the input to the latch at the moment it regenerates; the
+*        16-seed mismatch runs gave 6.75 mV (typ) and 7.42 mV (slow) in all, so the latch pairs add
+*        about 3 mV (typ) and the pair is now the larger part. (The previous header compared the
+*        8.2 mV of its pair alone with the trim range and called it 7 sigma; with the measured 13.2 mV
+*        of that slicer the same +-56 mV was 4.2 sigma.)
+*   xpd1/xpd2, xpm1/xpm2 (PMOS) w=16u (8 x 2u) : port diode and its copy; 75 uA at Vsg 0.53 V at the
+*        slow corner keeps the port at 0.61 V, above the DACs' 0.5 V compliance (the full h1 78.75 uA
+*        plus the full trim 38.75 uA, 118 uA, is about 0.05 V more)
+*   xnd1/xnd2, xns1/xns2  w=4u (2 x 2u) l=0.3u : NMOS diode and the sink on the integration node; the
+*        sink stays saturated down to about 0.3 V of drain, below the 0.7 V where the latch takes over;
+*        L 0.3u for matching (sigma(dVth) 3.9 / sqrt(1.2) = 3.6 mV, about 1 % of the copied current)
+*   xcd1, xcd2  cap_cmim 8u x 8u : 1.5 x 64 + 0.04 x 32 = 97 fF on nbp/nbn against the kick of the
+*        integration node through the sink's gate-drain capacitance (measured 20 mV p-p at slow)
+*   xr1, xr2  w=3u : hold xpi/xni near vdd in reset while the sink draws the port current (measured
+*        1.05 V at the slow corner with 75 uA)
+*   xr3, xr4  w=1.5u : reset of ap/an (3u cross-coupled drains on them)
 *   xia, xib  PMOS 1u / NMOS 0.5u : the only stateful load on ap/an is a stateless inverter, so ap/an see
-*        the same capacitance in every cycle whatever the latch holds (see the hysteresis note below)
+*        the same capacitance in every cycle whatever the latch holds
 *   xsu, xsd, xsbu, xsbd  w=1u : latch drivers; xk1..xk4 w=0.3u l=0.2u : keeper, about 1/5 of a driver
-*   xo1, xo2  PMOS 2u / NMOS 1u : drives about 5 fF of unroll_mux input plus wire in about 30 ps
+*   xo1, xo2  PMOS 2u / NMOS 1u : drives about 5 fF of unroll_mux input plus wire
 *   cw_* : estimated wire loads, 5 um of lower metal each at 0.2 fF/um
 * Junction areas and perimeters: as/ad/ps/pd are left at 0, so the kit model computes them from w and ng.
-* Design note: a NAND SR latch fed straight from ap/an put a state-dependent load on them (the stacked
-* NMOS's channel is tied to ground or floats, depending on the latch state) and gave 8.6 mV of hysteresis;
-* the inverters and the unstacked latch removed it (threshold within +-0.5 mV of 0).
+* Design notes: a NAND SR latch fed straight from ap/an put a state-dependent load on them and gave
+* 8.6 mV of hysteresis (the inverters and the unstacked latch removed it). The previous cut took the DAC
+* currents through isolation cascodes (NMOS, gate at vdd) straight from the integration nodes: the
+* nodes fall to ground in every evaluation, so the port followed them (0.07 to 0.29 V at the slow corner
+* with 79 uA), the DAC's cells left saturation and the DAC sank 57 uA on average for 79 uA; the port
+* mirrors hold the port at DC (0.605 to 0.607 V and 74.75 uA flat through the period, same bench).
 * Figures: see dfe_core.spice.
 .subckt dfe_core_strongarm inp inn xp xn clk q vdd vss
 * clocked tail
-xmt t clk vss vss sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-* input pair: xpi is the drain of the inp device; isolation cascodes from the ports xp/xn
-xm1 xpi inp t vss sg13_lv_nmos w=3u l=0.15u ng=1 m=1
-xm2 xni inn t vss sg13_lv_nmos w=3u l=0.15u ng=1 m=1
-xc1 xpi vdd xp vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xc2 xni vdd xn vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xmt t clk vss vss sg13_lv_nmos w=12u l=0.13u ng=6 m=1
+* input pair: xpi is the drain of the inp device
+xm1 xpi inp t vss sg13_lv_nmos w=6u l=0.15u ng=3 m=1
+xm2 xni inn t vss sg13_lv_nmos w=6u l=0.15u ng=3 m=1
+* port p: PMOS diode at the port, PMOS copy into an NMOS diode, NMOS copy sinking from xpi
+xpd1 xp xp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+xpm1 nbp xp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+xnd1 nbp nbp vss vss sg13_lv_nmos w=4u l=0.3u ng=2 m=1
+xns1 xpi nbp vss vss sg13_lv_nmos w=4u l=0.3u ng=2 m=1
+xcd1 nbp vss cap_cmim w=8u l=8u
+* port n: the same on the xni side
+xpd2 xn xn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+xpm2 nbn xn vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 m=1
+xnd2 nbn nbn vss vss sg13_lv_nmos w=4u l=0.3u ng=2 m=1
+xns2 xni nbn vss vss sg13_lv_nmos w=4u l=0.3u ng=2 m=1
+xcd2 nbn vss cap_cmim w=8u l=8u
 * cross-coupled inverters: ap falls when inp wins
-xm3 ap an xpi vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xm4 an ap xni vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xm5 ap an vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xm6 an ap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xm3 ap an xpi vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1
+xm4 an ap xni vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1
+xm5 ap an vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 m=1
+xm6 an ap vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 m=1
 * reset
-xr1 xpi clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xr2 xni clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
-xr3 ap clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xr4 an clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xr1 xpi clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+xr2 xni clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
+xr3 ap clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+xr4 an clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
 * A-node inverters: the same load on ap and an in every cycle, whatever the latch holds
 xia1 bp ap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xia2 bp ap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1

@@ -46,6 +46,13 @@
 *   steps 9.4 to 9.8 ps, skew 3.5 ps, duty 50.30 to 50.44 %.
 *   current from vdd at 1 GHz: 2.17 mA at code 0, 4.33 mA at code 63 (typical);
 *   2.31 / 4.33 mA at the fast corner.
+* In the strobe path (benches/strobe.tcl, schematic, 2026-12-19; route, dqs_rx, the DQ bit's clock
+*   inputs as their MIM equivalent of about 67 fF a clock): range 973.75 / 1536.13 / 614.30 ps,
+*   steps 14.82 to 15.84 / 22.61 to 25.54 / 9.34 to 9.95 ps at typical / slow / fast.
+*   At the slow corner, code 63, the stages' swing does not complete within a half period: after a
+*   static start the first edge through the line takes 80 ps longer than in steady state and the
+*   next 190 ps less, so the first pulse narrows from 463 ps to 165 ps at the last stage and is
+*   lost before clke; later edges creep by about 3 ps over six periods (design notes).
 .subckt dqs_dly in d0 d1 d2 d3 d4 d5 clke clko vdd vss
 * input buffer
 XIP n0 in vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1

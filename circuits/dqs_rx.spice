@@ -42,6 +42,11 @@
 *   +-0.15 V differential at common mode 0.85 / 0.875 / 0.9 V: delay 267 to 275 ps,
 *   duty 50.61 to 50.63 %, skew 6.1 to 6.3 ps.
 *   delay spread over the four cases 42 ps; current from vdd 600 to 670 uA.
+* In the strobe path (benches/strobe.tcl, route from the DRAM model, schematic, 2026-12-19): after a
+*   static start (DQS_t low, DQS_c high for longer than the route's settling) the first rising
+*   edge comes 36 to 39 ps later than the next (pad crossing to out, 310 against 271 ps at the
+*   typical corner, 349 against 313 ps at the slow corner); the later edges creep by 2.5 to 3 ps
+*   more over ten periods, following the route's slow settling at the pads.
 .subckt dqs_rx inp inn out outb ib vdd vss
 * bias: ib ends in a diode, tail mirrors it x8
 XMB ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1

@@ -28,6 +28,13 @@
 *   0 C: 39.96 / 39.85 ohm at 0.55 / 0.88 V; 105 C: 40.78 / 40.66 ohm.
 *   res_wcs: 43.4 / 43.3 ohm; res_bcs: 36.9 / 36.8 ohm (untrimmed: outside +-5 %).
 *   Current from vdd: none (en inverter on vddq; static).
+* The pad as the lane has it (benches/pad_ac.tcl, the pad_ac bench: the whole DQ bit, odt40 on
+* and untrimmed, pod_wdrv in high impedance, gm_deg's input, the pad wire and the specification's
+* 200 fF; schematic, 2026-12-19), at the pad's low, VREF and high levels:
+*   return loss against 40 ohm, worst of 0.1 to 2 GHz: 17.40 dB typical, 16.08 dB slow, 17.18 dB
+*   fast (at 2 GHz in every case); at 2 GHz the pad is 39.6 to 39.9 ohm with 533 to 544 fF
+*   (typical), 44.5 to 45.2 ohm with 550 to 561 fF (slow), 35.3 to 35.5 ohm with 516 to 529 fF
+*   (fast); 40.3 / 45.8 / 35.7 ohm at 0.1 GHz at the low level.
 .subckt odt40 pad vddq vss en
 * gate inverter on vddq: swg = not en
 XMIP swg en vddq vddq sg13_lv_pmos w=2u l=0.13u ng=1

@@ -10,14 +10,20 @@
 *        vbn, vcas   in, bias lines of the parent DAC (source gate, cascode gate)
 *        vdd, vss    supplies (vdd only feeds the code inverter)
 * Parameters: k units; wsw/nsw steering switch width and fingers; wu/lu unit source; wc/lc unit cascode.
-* Defaults are the tap_dac unit (5 uA):
-*   source W 1.5u L 3u: 5 uA at Vgs 0.47 V, gm/ID about 7.5 /V; area 4.5 um2 -> sigma(Vt) = 3.9/sqrt(4.5)
-*     = 1.84 mV -> sigma(I)/I = 7.5 x 1.84 mV = 1.4 % per unit (the mobility term, 0.5/sqrt(4.5) = 0.24 %, is small).
-*   cascode W 2u L 0.5u ng 2: 5 uA at Vgs about 0.41 V (with VSB 0.3 V), keeps vcas near 0.70 V; two fingers
-*     share the drain, which halves the tail capacitance that sets the settling after a sign change.
+* Defaults are the tap_dac unit (1.25 uA, ib/16):
+*   source W 1u L 6u: 1.25 uA at Vgs about 0.42 V, gm/ID about 8 /V; area 6 um2 -> sigma(Vt) = 3.9/sqrt(6)
+*     = 1.6 mV -> sigma(I)/I = 8 x 1.6 mV = 1.3 % per unit (the mobility term, 0.5/sqrt(6) = 0.2 %, is small).
+*   cascode W 1u L 0.5u ng 2: 1.25 uA at Vgs about 0.37 V (with VSB 0.3 V); two fingers share the drain,
+*     which halves the tail capacitance that sets the settling after a sign change.
 *   code inverter and switches at minimum size (0.15u/0.3u): they carry no DC current.
+* Design note (2026-12-19, benches/taps.tcl's deck, typical corner): two cells with fewer devices were tried
+*   and put back: a code switch in series (below or above the cascode, cascode gate on vcas) and a dump
+*   switch to vdd for the off cells' current (no kick on a code change). With them on the slicer ports
+*   the threshold at code 0 moved from +1.3 mV to -30 to -39 mV and drifted with time (their off cells
+*   show the port other capacitance than a cut-off cascode does, and the slicer's ports are pulled to
+*   about 0.1 V in every evaluation); this cell stays until the slicer's ports are held.
 * Junction areas and perimeters (as/ad/ps/pd) are left at 0 so the kit model computes them from w and ng.
-.subckt tap_dac_cell outp outn gp gn c vbn vcas vdd vss k=1 wsw=0.15u nsw=1 wu=1.5u lu=3u wc=2u lc=0.5u
+.subckt tap_dac_cell outp outn gp gn c vbn vcas vdd vss k=1 wsw=0.15u nsw=1 wu=1u lu=6u wc=1u lc=0.5u
 * code logic: cb = not c
 XMci_p cb c vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMci_n cb c vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1

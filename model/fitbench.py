@@ -1,4 +1,4 @@
-"""The model bench's fit: front-end parameters from the block simulations of benches/model.tcl
+"""The model bench's fit: front-end parameters from the block simulations of the model bench (tclsh benches/lane.tcl model)
 (scripts/modelbench.tcl writes them as JSON), then the statistical eye with the model's best taps.
 Every figure it prints is a model estimate.
 
@@ -292,7 +292,7 @@ def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
     notes.append(f"kept from the base set (not simulated here): aperture_width_ps {p['aperture_width_ps']:g}, "
                  f"strobe_step_ps {p['strobe_step_ps']:g}, strobe_t0_ps {p['strobe_t0_ps']:g} (the eye is over the sampling phase)")
     p = frontend.check(p)
-    p["_fit"] = {"source": "benches/model.tcl block simulations at " + p["corner"]}
+    p["_fit"] = {"source": "benches/lane.tcl model (scripts/modelbench.tcl) block simulations at " + p["corner"]}
     return p, notes
 
 
@@ -321,6 +321,8 @@ def main(argv=None) -> int:
         return 2
     for n in notes:
         print(f"model: {n.replace('=', ' ')}")
+    for line in frontend.describe(p).splitlines():
+        print("model: parameter " + line.replace(" = ", " ").replace("=", " "))
     pair = se["pairs"][se["worst"]]
     print(f"model: {stateye.ESTIMATE}".replace("=", " ").replace("schematic-typed parameters",
                                                                  "parameters fitted to block simulations at the corner"))

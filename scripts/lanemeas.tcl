@@ -6,7 +6,7 @@
 #   meas::at T V TIMES              V interpolated at each of TIMES
 #   meas::average T V T1 T2         time average of V over [T1, T2] (trapezoids)
 #   meas::word_bits T WCLK Q LEVEL  bits of the deserialiser's words, sampled mid-word
-#   meas::align TX RX LATMIN LATMAX FIRST  latency of RX behind TX, errors and bits compared
+#   meas::align TX RX LAT FIRST SETTLE STOP WINDOW  errors at the latency LAT, checked against its neighbours
 #   meas::inner_eye V BITS FIRST    conditioned inner eye of samples V of bits BITS
 #   meas::pulse T V TBIT UI NPOST   cursor time and pulse response at the cursor and after
 namespace eval meas {}
@@ -85,40 +85,53 @@ proc meas::word_bits {t wclk q level} {
     return $words
 }
 
-# RX is the received bit stream, RX(j) for j = 0.. ; it should equal TX(j - lat + FIRST...)
-# Precisely: RX(j) is compared with TX(j + FIRST - lat) for each lat in LATMIN..LATMAX,
-# where FIRST is the index of the transmitted bit that was sent when RX(0) was written,
-# so lat counts bits between sending and receiving. Only TX indices >= SETTLE (and below
-# STOP, when given) count.
-# Returns {errors bits lat}: the lat with fewest errors. A tie between two lats, or no
-# lat with any bit to compare, is an error.
-proc meas::align {tx rx latmin latmax first settle {stop {}}} {
-    if {$stop eq ""} { set stop [llength $tx] }
-    if {$stop > [llength $tx]} { error "meas: stop $stop is past the [llength $tx] bits sent" }
+# RX is the received bit stream, RX(j) for j = 0.. : RX(j) is compared with TX(j + FIRST - LAT),
+# where FIRST is the index of the transmitted bit that was sent when RX(0) was written, so
+# LAT counts bits between sending and receiving. LAT is the pipeline's latency, given, not
+# searched. Only TX indices >= SETTLE and below STOP count, and every one of them must be
+# compared at LAT (the full count, STOP - SETTLE). The latencies within WINDOW of LAT are
+# compared too, as a check that the comparison tells latencies apart: each must give at
+# least a quarter of its compared bits more errors than LAT does ("close" is less than
+# that; a wrong latency on a PRBS gives about half its bits in error), and must compare
+# at least half of STOP - SETTLE bits; otherwise it is an error.
+# Returns {errors bits lat lat2 errors2 bits2}: the figures at LAT and at the other
+# latency closest to failing the check.
+proc meas::align {tx rx lat first settle stop window} {
     if {![llength $tx] || ![llength $rx]} { error "meas: empty bit stream" }
-    if {$latmax < $latmin} { error "meas: empty latency window" }
-    set best {}
-    foreach lat [meas::_range $latmin $latmax] {
+    if {$stop > [llength $tx]} { error "meas: stop $stop is past the [llength $tx] bits sent" }
+    if {$stop <= $settle} { error "meas: no bit between settle $settle and stop $stop" }
+    if {![string is integer -strict $window] || $window < 1} { error "meas: latency check window must be a positive integer, got '$window'" }
+    set full [expr {$stop - $settle}]
+    set res {}
+    foreach l [meas::_range [expr {$lat - $window}] [expr {$lat + $window}]] {
         set e 0; set n 0
         set j 0
         foreach r $rx {
-            set i [expr {$j + $first - $lat}]
+            set i [expr {$j + $first - $l}]
             incr j
             if {$i < $settle || $i >= $stop} continue
             if {$r ni {0 1}} { error "meas: received bit '$r' is not 0 or 1" }
             incr n
             if {$r != [lindex $tx $i]} { incr e }
         }
-        if {$n == 0} continue
-        lappend best [list $e $n $lat]
+        dict set res $l [list $e $n]
     }
-    if {![llength $best]} { error "meas: no bit to compare in the latency window" }
-    set best [lsort -integer -index 0 $best]
-    set top [lindex $best 0]
-    if {[llength $best] > 1 && [lindex $best 1 0] == [lindex $top 0]} {
-        error "meas: latency is ambiguous: lats [lindex $top 2] and [lindex $best 1 2] both give [lindex $top 0] errors"
+    lassign [dict get $res $lat] e0 n0
+    if {$n0 != $full} { error "meas: only $n0 of the $full bits to compare were received at latency $lat" }
+    # the other latency nearest to passing for the given one: least 4 (e - e0) - n
+    set second {}; set slack {}
+    dict for {l en} $res {
+        if {$l == $lat} continue
+        lassign $en e n
+        if {2 * $n < $full} { error "meas: latency $l compares only $n bits, fewer than half of $full: the received stream is too short for the latency check" }
+        set x [expr {4 * ($e - $e0) - $n}]
+        if {$slack eq "" || $x < $slack} { set slack $x; set second [list $l $e $n] }
     }
-    return $top
+    if {$slack < 0} {
+        lassign $second l e n
+        error "meas: latency is ambiguous: latency $l gives $e errors in $n bits against $e0 at the pipeline's latency $lat (close: less than a quarter of the bits apart)"
+    }
+    return [list $e0 $n0 $lat {*}$second]
 }
 
 proc meas::_range {a b} { set r {}; for {set i $a} {$i <= $b} {incr i} { lappend r $i }; return $r }

@@ -78,9 +78,16 @@ proc ngs::bad_lines {log} {
     return $bad
 }
 
+# A decimal number that is finite: nan, inf, an overflow (1e400) and hex are refused
+# (Tcl's `string is double` takes them all, and a NaN would then read as a 0 bit).
+proc ngs::finite {v} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $v]} { return 0 }
+    return [expr {abs(double($v)) <= 1.7976931348623157e308}]
+}
+
 # Reads a wrdata table (first line: vector names, then one row of numbers a time step).
 # Returns a dict: name -> list of values. Every name asked for must be present and every
-# row complete and numeric, or it is an error.
+# row complete and every value a finite decimal number (ngs::finite), or it is an error.
 proc ngs::read_table {file names} {
     if {![file readable $file]} { error "ngspice: no output table $file" }
     set f [open $file r]
@@ -102,7 +109,7 @@ proc ngs::read_table {file names} {
         if {[llength $vals] != $ncol} { close $f; error "ngspice: row $row of $file has [llength $vals] fields, not $ncol" }
         foreach n $names i $idx {
             set v [lindex $vals $i]
-            if {![string is double -strict $v]} { close $f; error "ngspice: row $row of $file: '$v' is not a number" }
+            if {![ngs::finite $v]} { close $f; error "ngspice: row $row of $file: '$v' is not a finite number" }
             lappend data($n) $v
         }
     }

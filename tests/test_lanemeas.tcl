@@ -44,7 +44,9 @@ check "bits of the third word" {lindex $w 2 1} {1 1 0 0 1 0 1 1}
 near "word edge time" {lindex $w 1 0} 4.1e-9 2e-11
 fails "seven outputs" {meas::word_bits $ts $wclk [lrange $q 0 6] 0.6} "*eight*"
 
-# --- alignment: rx is tx delayed by 17 bits with three bits flipped past settling
+# --- alignment at a given latency: rx is tx delayed by 17 bits with three bits flipped
+# past settling; the latency is given (the pipeline's), and its neighbours within the
+# window must be a quarter of their bits worse
 set tx {}
 set s 0x5A
 for {set i 0} {$i < 300} {incr i} {
@@ -57,17 +59,36 @@ set lat 17
 set rx {}
 for {set j 0} {$j < 250} {incr j} { lappend rx [lindex $tx [expr {$j + $first - $lat}]] }
 foreach j {60 100 101} { lset rx $j [expr {1 - [lindex $rx $j]}] }
-check "latency, errors and bits" {meas::align $tx $rx 4 60 $first 40} [list 3 [expr {250 - (40 - 13)}] 17]
+# sent bits 40 to 229 are received at rx 27 to 216 (all within the 250)
+check "errors and bits at the given latency" {lrange [meas::align $tx $rx 17 $first 40 230 8] 0 2} {3 190 17}
+check "the closest other latency is a neighbour with about half its bits wrong" {
+    lassign [meas::align $tx $rx 17 $first 40 230 8] e n l l2 e2 n2
+    expr {abs($l2 - 17) <= 8 && $l2 != 17 && $e2 > 60 && $e2 < 130 && $n2 >= 95}
+} 1
 # a flip before the settling bits does not count
 set rx2 $rx; lset rx2 5 [expr {1 - [lindex $rx2 5]}]
-check "flips before settling not counted" {lindex [meas::align $tx $rx2 4 60 $first 40] 0} 3
+check "flips before settling not counted" {lindex [meas::align $tx $rx2 17 $first 40 230 8] 0} 3
 # with STOP, only sent bits 40 to STOP - 1 count: the flips sit at sent bits 73, 113, 114
-check "stop at 114 counts sent bits 40 to 113" {meas::align $tx $rx 4 60 $first 40 114} [list 2 74 17]
-check "stop at 110 counts sent bits 40 to 109" {meas::align $tx $rx 4 60 $first 40 110} [list 1 70 17]
-fails "stop past the bits sent" {meas::align $tx $rx 4 60 $first 40 301} "*past*"
-fails "empty stream" {meas::align $tx {} 4 60 $first 40} "*empty*"
-fails "garbled bit" {meas::align $tx [lreplace $rx 70 70 x] 4 60 $first 40} "*not 0 or 1*"
-fails "latency ambiguous in a constant stream" {meas::align [lrepeat 300 1] [lrepeat 250 1] 4 60 $first 40} "*ambiguous*"
+check "stop at 114 counts sent bits 40 to 113" {lrange [meas::align $tx $rx 17 $first 40 114 8] 0 2} {2 74 17}
+check "stop at 110 counts sent bits 40 to 109" {lrange [meas::align $tx $rx 17 $first 40 110 8] 0 2} {1 70 17}
+# a latency one off is far worse than its neighbour 17: the check fails, in either direction
+fails "latency one short of the bits' is refused" {meas::align $tx $rx 16 $first 40 230 8} "*ambiguous*latency 17 gives 3 errors*"
+fails "latency one past the bits' is refused" {meas::align $tx $rx 18 $first 40 230 8} "*ambiguous*latency 17 gives 3 errors*"
+# close: another latency within a quarter of its bits of the given one's errors. A stream
+# of period 4 (0011...) makes latency 17 + 4 exact too.
+set p4 [lrepeat 75 0 0 1 1]
+set rx4 {}
+for {set j 0} {$j < 250} {incr j} { lappend rx4 [lindex $p4 [expr {$j + $first - $lat}]] }
+fails "a stream that repeats within the window is ambiguous" {meas::align $p4 $rx4 17 $first 40 230 8} "*ambiguous*"
+check "a window that stops short of the repeat passes" {lrange [meas::align $p4 $rx4 17 $first 40 230 3] 0 2} {0 190 17}
+# full count: every bit from SETTLE to STOP must be received at the latency
+fails "fewer bits received than asked for" {meas::align $tx [lrange $rx 0 199] 17 $first 40 230 8} "*only 173 of the 190*"
+fails "too short for the check's shifts" {meas::align $tx [lrange $rx 0 216] 17 $first 40 230 200} "*fewer than half*"
+fails "stop past the bits sent" {meas::align $tx $rx 17 $first 40 301 8} "*past*"
+fails "empty stream" {meas::align $tx {} 17 $first 40 230 8} "*empty*"
+fails "garbled bit" {meas::align $tx [lreplace $rx 70 70 x] 17 $first 40 230 8} "*not 0 or 1*"
+fails "constant stream is ambiguous" {meas::align [lrepeat 300 1] [lrepeat 250 1] 17 $first 40 230 8} "*ambiguous*"
+fails "no window" {meas::align $tx $rx 17 $first 40 230 0} "*window*"
 
 # --- conditioned inner eye: v = a (2b - 1) + h (2p - 1) + the group's own spread
 proc eye_case {a h e0 e1} {
@@ -89,12 +110,15 @@ check "inner eye: closed eye is negative" {lindex [meas::inner_eye {0 0.1 -0.1 0
 fails "inner eye: a group without both bits" {meas::inner_eye {0 0.1 0.1 0.1} {0 1 1 1} 1} "*never precedes*"
 fails "inner eye: unequal lengths" {meas::inner_eye {0 0.1} {0} 0} "*against*"
 
-# --- pulse response: ripple of period 1 ns plus a pulse with cursor at 13.2 ns
+# --- pulse response: a base of -0.3, ripple of period 1 ns, plus a pulse with cursor at 13.2 ns
 # The pulse in UI U from its cursor: rises from 0 at U = -1 to 0.2 at 0, then 0.08, 0.03 and
 # 0 one, two and three UI on. SIGN = -1 mirrors it in time.
+# The wave rests at a base of -0.3 (a summing node's differential offset) plus the ripple:
+# a pulse response that added the base in place of taking it off, or left it in, is off
+# by 0.6 or 0.3.
 proc pulse_wave {ts sign} {
     lmap x $ts {
-        set r [expr {0.01 * sin(2 * 3.14159265358979 * $x / 1e-9)}]
+        set r [expr {-0.3 + 0.01 * sin(2 * 3.14159265358979 * $x / 1e-9)}]
         set u [expr {$sign * ($x - 13.2e-9) / 0.5e-9}]
         set p [expr {$u < -1 ? 0 : ($u < 0 ? 0.2 * (1 + $u) : ($u < 1 ? 0.2 - 0.12 * $u : ($u < 2 ? 0.08 - 0.05 * ($u - 1) : ($u < 3 ? 0.03 * (3 - $u) : 0))))}]
         expr {$r + $p}
@@ -130,7 +154,16 @@ file mkdir $dir
 set f [open $dir/good.txt w]; puts $f " time v(a) v(b)"; puts $f " 0 1 2"; puts $f " 1e-9 3 4"; close $f
 check "table read" {dict get [ngs::read_table $dir/good.txt {time v(b)}] v(b)} {2 4}
 set f [open $dir/garbled.txt w]; puts $f " time v(a)"; puts $f " 0 1"; puts $f " 1e-9 nan?"; close $f
-fails "garbled value" {ngs::read_table $dir/garbled.txt {time v(a)}} "*not a number*"
+fails "garbled value" {ngs::read_table $dir/garbled.txt {time v(a)}} "*not a finite number*"
+# NaN and infinities, which Tcl's number test takes, are refused (a NaN would read as a 0 bit)
+foreach {name bad} {nan nan NaN NaN -nan -nan inf inf -inf -inf Inf Inf overflow 1e400 hex 0x10} {
+    set f [open $dir/bad_$name.txt w]; puts $f " time v(a)"; puts $f " 0 1"; puts $f " 1e-9 $bad"; close $f
+    fails "value $bad refused" [list ngs::read_table $dir/bad_$name.txt {time v(a)}] "*'$bad' is not a finite number*"
+}
+check "finite numbers in ngspice's forms accepted" {
+    set f [open $dir/forms.txt w]; puts $f " time v(a)"; puts $f " 0.000000e+00 -1.5e-03"; puts $f " 1e-9 +2"; puts $f " 2e-9 .5"; close $f
+    dict get [ngs::read_table $dir/forms.txt {time v(a)}] v(a)
+} {-1.5e-03 +2 .5}
 set f [open $dir/short.txt w]; puts $f " time v(a)"; puts $f " 0 1"; puts $f " 1e-9"; close $f
 fails "short row" {ngs::read_table $dir/short.txt {time v(a)}} "*fields*"
 fails "missing column" {ngs::read_table $dir/good.txt {time v(c)}} "*missing*"

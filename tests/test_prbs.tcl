@@ -35,6 +35,34 @@ foreach seed {0x7F 0x01 0x35} {
 check "different seeds give shifted, not equal, sequences" {
     expr {[prbs7_bits 0x7F 127] ne [prbs7_bits 0x01 127]}
 } 1
+# PRBS9 and PRBS11, worked out by hand the same way from all-ones seeds:
+# PRBS9, b[n] = b[n-9] xor b[n-5]: b0..b4 = 0 (pairs of seed ones), b5 = b[-4] ^ b0 = 1, b6..b8 = 1,
+#   b9 = b0 ^ b4 = 0, b10 = b1 ^ b5 = 1, b11..b14 = 1.
+# PRBS11, b[n] = b[n-11] xor b[n-9]: b0..b8 = 0, b9 = b[-2] ^ b0 = 1, b10 = 1, b11..b17 = 0 (b0..b6
+#   against b2..b8), b18 = b7 ^ b9 = 1, b19..b21 = 1, b22 = b11 ^ b13 = 0.
+check "PRBS9 seed 0x1FF: first 15 bits (typed in from the hand recurrence)" {join [prbs_bits 9 0x1FF 15] ""} 000001111011111
+check "PRBS11 seed 0x7FF: first 23 bits (typed in from the hand recurrence)" {join [prbs_bits 11 0x7FF 23] ""} 00000000011000000011110
+check "PRBS7 through prbs_bits is prbs7_bits" {expr {[prbs_bits 7 0x35 200] eq [prbs7_bits 0x35 200]}} 1
+foreach {order seed period} {9 0x1FF 511 11 0x2AA 2047} {
+    set b [prbs_bits $order $seed [expr {2 * $period + 20}]]
+    check "PRBS$order: period is exactly $period" {smallest_period $b} $period
+    check "PRBS$order: [expr {($period + 1) / 2}] ones in a period" {tcl::mathop::+ {*}[lrange $b 0 [expr {$period - 1}]]} [expr {($period + 1) / 2}]
+}
+# a PRBS9 stream is no shift of a PRBS7 stream: over 254 bits every shift of PRBS7 differs from it
+# in at least a quarter of the bits
+check "PRBS9 is no shift of PRBS7" {
+    set a [prbs_bits 9 0x1FF 254]; set v [prbs7_bits 0x01 254]
+    set worst 254
+    for {set s 0} {$s < 127} {incr s} {
+        set d 0
+        for {set i 0} {$i < 127} {incr i} { if {[lindex $a $i] != [lindex $v [expr {$i + $s}]]} { incr d } }
+        set worst [expr {min($worst, $d)}]
+    }
+    expr {$worst >= 32}
+} 1
+fails "PRBS order 8 is refused" {prbs_bits 8 1 10} "*7, 9 or 11*"
+fails "PRBS9 seed 512 is refused" {prbs_bits 9 512 10} "*nonzero 9-bit*"
+fails "PRBS11 seed 0 is refused" {prbs_bits 11 0 10} "*nonzero 11-bit*"
 fails "seed 0 is refused" {prbs7_bits 0 10} "*nonzero 7-bit*"
 fails "seed 128 is refused" {prbs7_bits 128 10} "*nonzero 7-bit*"
 fails "seed -1 is refused" {prbs7_bits -1 10} "*nonzero 7-bit*"
@@ -136,4 +164,28 @@ check "strobe edges line up with data edges (same grid, same ramp)" {
     expr {abs($sd - $ss) < 1e-9}
 } 1
 fails "strobe: zero bits refused" {strobe_pwl 0 $ui $tr 0 1 0} "*positive integer*"
+
+# ---- the preamble: 3 toggles before t0 = 5 ns, so the strobe rests low until 2 ns and rises at
+# 2, 3, 4 ns, then at t0 and on, as without a preamble
+set t0p 5e-9
+set sp [strobe_pwl 8 $ui $tr 0.0 1.2 $t0p 3]
+check "preamble: times strictly increasing" {increasing $sp} 1
+check "preamble: every edge a $tr s ramp on the bit grid" {edges_ok $sp $tr $ui $t0p} ok
+check "preamble: low before its first rise" {expr {[pwl_at $sp 1.99e-9] == 0.0 && [lindex $sp 0] == 0}} 1
+check "preamble: rises at 2 ns, falls at 2.5 ns, then toggles" {
+    set out {}
+    for {set k 0} {$k < 6} {incr k} {
+        set tb [expr {2e-9 + $k * $ui}]
+        lappend out [expr {[pwl_at $sp [expr {$tb + $tr}]] > [pwl_at $sp [expr {$tb - 1e-12}]] ? "r" : "f"}]
+    }
+    join $out ""
+} rfrfrf
+check "preamble: six edges before t0, then as without it" {
+    set n 0; set pv 0.0
+    foreach {t v} $sp { if {$t <= $t0p && $v != $pv} { incr n }; set pv $v }
+    list $n [expr {[lrange $sp [lsearch -exact $sp [format %.12g $t0p]] end] eq [lrange [strobe_pwl 8 $ui $tr 0.0 1.2 $t0p] [lsearch -exact [strobe_pwl 8 $ui $tr 0.0 1.2 $t0p] [format %.12g $t0p]] end]}]
+} {6 1}
+check "preamble: ends at t0 + n ui" {expr {abs([lindex $sp end-1] - ($t0p + 8 * $ui)) < $eps}} 1
+fails "preamble: would start before time 0" {strobe_pwl 8 $ui $tr 0 1 1e-9 2} "*before time 0*"
+fails "preamble: negative count" {strobe_pwl 8 $ui $tr 0 1 1e-9 -1} "*non-negative*"
 done

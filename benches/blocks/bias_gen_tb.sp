@@ -24,21 +24,21 @@ vmco co lco 0
 XLco lco lco 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=4
 vmdq dq ldq 0
 XLdq ldq ldq 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=4
-* h2: the tap_dac input stack (rppd over a cascode over a source), about 0.70 V
+* h2: the tap_dac input stack (rppd over a 16-unit cascode over a 16-unit source), about 0.66 V
 vmh2 h2 lh2 0
 XRh2 lh2 bh2 0 rppd w=0.5u l=22u b=0 m=1
-XMh2c bh2 lh2 nh2 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=4
-XMh2s nh2 bh2 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=4
-* h1: four tap_dac input stacks in parallel (80 uA), about 0.70 V
+XMh2c bh2 lh2 nh2 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=16
+XMh2s nh2 bh2 0 0 sg13_lv_nmos w=1u l=6u ng=1 m=16
+* h1: four tap_dac input stacks in parallel (60 uA), about 0.57 V
 vmh1 h1 lh1 0
 XRh1 lh1 bh1 0 rppd w=0.5u l=22u b=0 m=4
-XMh1c bh1 lh1 nh1 0 sg13_lv_nmos w=2u l=0.5u ng=2 m=16
-XMh1s nh1 bh1 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=16
-* trim: four trim_dac input stacks in parallel (80 uA), about 0.66 V
+XMh1c bh1 lh1 nh1 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=64
+XMh1s nh1 bh1 0 0 sg13_lv_nmos w=1u l=6u ng=1 m=64
+* trim: four trim_dac input stacks in parallel (80 uA; 14 units each), about 0.65 V
 vmtr tr ltr 0
 XRtr ltr btr 0 rppd w=0.5u l=22u b=0 m=4
-XMtrc btr ltr ntr 0 sg13_lv_nmos w=1u l=0.5u ng=2 m=64
-XMtrs ntr btr 0 0 sg13_lv_nmos w=1u l=6u ng=1 m=64
+XMtrc btr ltr ntr 0 sg13_lv_nmos w=1.15u l=0.5u ng=2 m=56
+XMtrs ntr btr 0 0 sg13_lv_nmos w=1.15u l=6u ng=1 m=56
 
 * ---- second DUT: outputs on voltage sources for the compliance sweep ----
 iref2 vbb iref2 20u

@@ -6,6 +6,10 @@
 * Two DC sweeps of vd = v(inp) - v(inn) over +-0.35 V: (1) inn held at VREF and inp moving (the use in
 * dq_bit), (2) both inputs moving symmetrically about VREF. Compression at +-0.35 V is
 * idiff(vd) / (gm0 vd) - 1, with gm0 the slope at vd = 0.
+* Then ac into the loads (flat_300m_pct: the gain at 300 MHz against the DC gain, which holds the
+* input dividers' capacitive ratio to their resistive one; cin: the input capacitance on the pad
+* side) and a pad step. The corner is set by editing the .lib lines, .temp and the vdd/vddq
+* parameters; VREF follows vddq.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -14,7 +18,9 @@
 .include ../../circuits/dfe_core.spice
 .temp 25
 .param vdd=1.2 vddq=1.2
-.param vref=0.887 sym=0
+* VREF at code 31 of its 6-bit code at this corner's VDDQ (docs/blocks.md): 0.887 V at 1.2 V,
+* 0.843 V at 1.14 V, 0.932 V at 1.26 V
+.param vref={vddq*(0.600+0.0045*31)} sym=0
 
 * ---- sources ----
 vdd vdd 0 {vdd}
@@ -67,6 +73,7 @@ xcq3 q3 0 cap_cmim w=1.8u l=1.8u
 .control
 set num_threads=1
 let run = 0
+let gain0_dc = 0
 op
 let vsump_v = v(sump)
 let vsumn_v = v(sumn)
@@ -104,6 +111,9 @@ while run < 2
   let gain0 = 0
   meas dc gain0 find dvsd at=0
   let sweep = run
+  if run = 0
+    let const.gain0_dc = gain0
+  end
   print sweep
   print gm0_ms gain0 comp_neg_pct comp_pos_pct gm_end_neg_pct gm_end_pos_pct
   let run = run + 1
@@ -121,6 +131,22 @@ meas ac f3db_ghz when hdb=$&hm3 fall=1
 let f3db_ghz = f3db_ghz/1e9
 print h0_db f3db_ghz
 print hdb[40] hdb[60] hdb[80] hdb[100] hdb[120] hdb[140]
+* gain at 300 MHz against the DC gain (gain0 of the sweep with inn at VREF): the input dividers'
+* resistive (DC) and capacitive (high-frequency) ratios must agree
+let hmag = mag(h)
+let h300 = 0
+meas ac h300 find hmag at=300meg
+let flat_300m_pct = (h300/gain0_dc - 1)*100
+* the transconductor's input capacitance at the pad side, from the current through rpad
+let yin = (v(inp0) - v(inp))/50/v(inp)
+let cin = imag(yin)/(2*pi*frequency)
+let cin_1g_ff = 0
+let cin_2g_ff = 0
+meas ac cin_1g_ff find cin at=1g
+meas ac cin_2g_ff find cin at=2g
+let cin_1g_ff = cin_1g_ff*1e15
+let cin_2g_ff = cin_2g_ff*1e15
+print flat_300m_pct cin_1g_ff cin_2g_ff
 * step: pad from 0.55 V to 1.2 V (inn at VREF), VREF side static
 alter vd dc = -0.337
 tran 1p 4n

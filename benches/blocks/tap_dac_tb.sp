@@ -1,4 +1,5 @@
-* tap_dac_tb: codes, steps, sign toggle settling, compliance and output capacitance of tap_dac
+* tap_dac_tb: codes, steps, sign toggle settling, compliance and output capacitance of tap_dac (driver in
+* the dynamic mode, st = 0), and the static mode (st = 1: levels and current from vdd)
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -26,14 +27,16 @@ vc1 c1s 0 dc 0
 vc2 c2s 0 dc 0
 vc3 c3s 0 dc 0
 vc4 c4s 0 dc 0
+vc5 c5s 0 dc 0
 rc0 c0s c0 10k
 rc1 c1s c1 10k
 rc2 c2s c2 10k
 rc3 c3s c3 10k
 rc4 c4s c4 10k
+rc5 c5s c5 10k
 
 * ---- DUT ----
-XDUT sg sg_b c0 c1 c2 c3 c4 outp outn ibx vdd 0 tap_dac
+XDUT sg sg_b 0 c0 c1 c2 c3 c4 c5 outp outn ibx vdd 0 tap_dac
 
 * ---- loads: the h2 case, 500 ohm rppd to vdd on each summing node plus about 20 fF of MIM ----
 * 0 V sources measure the current sunk by each DAC output
@@ -52,7 +55,15 @@ vsgb2 sgb2 0 dc 0
 vcc2 cc2 0 dc {vdd}
 vop2 op2 0 dc 0.95 ac 1
 von2 on2 0 dc 0.95
-XD2 sg2 sgb2 cc2 cc2 cc2 cc2 cc2 op2 on2 ib2 vbb 0 tap_dac
+XD2 sg2 sgb2 0 cc2 cc2 cc2 cc2 cc2 cc2 op2 on2 ib2 vbb 0 tap_dac
+
+* ---- third DUT: static mode (st = 1), full code, sg = 1, its own supply; outputs on the loads' levels ----
+vdd3 vdd3 0 {vdd}
+iib3 vbb ib3 20u
+rib3 vbb ib3 1meg
+vop3 op3 0 dc 0.95
+von3 on3 0 dc 0.95
+XD3 sg2 sgb2 cc2 cc2 cc2 cc2 cc2 cc2 cc2 op3 on3 ib3 vdd3 0 tap_dac
 
 .control
 set num_threads=1
@@ -68,34 +79,46 @@ let vtail4 = 0
 let vns4 = 0
 let vgp = 0
 let vgn = 0
+let idd_st = 0
+let ist_p = 0
+let ist_n = 0
+let vgp3 = 0
+let vgn3 = 0
 op
 let const.vsup = v(vdd)
 destroy
 setplot const
-let ip = vector(32)
-let in = vector(32)
+let ip = vector(64)
+let in = vector(64)
 let k = 0
-while k < 32
+while k < 64
   let v0 = (k % 2) * vsup
   let v1 = (floor(k/2) % 2) * vsup
   let v2 = (floor(k/4) % 2) * vsup
   let v3 = (floor(k/8) % 2) * vsup
   let v4 = (floor(k/16) % 2) * vsup
+  let v5 = (floor(k/32) % 2) * vsup
   alter vc0 dc = $&v0
   alter vc1 dc = $&v1
   alter vc2 dc = $&v2
   alter vc3 dc = $&v3
   alter vc4 dc = $&v4
+  alter vc5 dc = $&v5
   alter vsg dc = $&vsup
   alter vsgb dc = 0
   op
   let const.ip[k] = i(vmp) - i(vmn)
-  if k = 31
+  if k = 63
+    let const.idd_st = -i(vdd3)
+    let const.ist_p = i(vop3)
+    let const.ist_n = i(von3)
+    let const.vgp3 = v(xd3.gp)
+    let const.vgn3 = v(xd3.gn)
     let const.idd_full = -i(vdd)
     let const.vvbn = v(xdut.vbn)
     let const.vvcas = v(ibx)
-    let const.vtail4 = v(xdut.xc4.tail)
-    let const.vns4 = v(xdut.xc4.ns)
+    let const.vtail4 = v(xdut.xc5.tail)
+    let const.vns4 = v(xdut.xc5.ns)
     let const.vgp = v(xdut.gp)
     let const.vgn = v(xdut.gn)
   end
@@ -113,13 +136,13 @@ while k < 32
   let k = k + 1
 end
 setplot const
-let lsb = (ip[31] - ip[0]) / 31
+let lsb = (ip[63] - ip[0]) / 63
 let smax = -1
 let smin = 1
 let kmax = 0
 let kmin = 0
 let k = 0
-while k < 32
+while k < 64
   let a = ip[k] * 1e6
   let b = in[k] * 1e6
   echo "code $&k : idiff_sg1_uA = $&a  idiff_sg0_uA = $&b"
@@ -150,8 +173,8 @@ let smax_ua = smax * 1e6
 let smin_ua = smin * 1e6
 let dnl_max = smax / lsb - 1
 let dnl_min = smin / lsb - 1
-let full_sg1_ua = ip[31] * 1e6
-let full_sg0_ua = in[31] * 1e6
+let full_sg1_ua = ip[63] * 1e6
+let full_sg0_ua = in[63] * 1e6
 let zero_sg1_ua = ip[0] * 1e6
 let idd_full_ua = idd_full * 1e6
 let idd_zero_ua = idd_zero * 1e6
@@ -165,7 +188,11 @@ echo "dnl_max_lsb = $&dnl_max"
 echo "dnl_min_lsb = $&dnl_min"
 echo "idd_vdd_full_code_uA = $&idd_full_ua"
 echo "idd_vdd_zero_code_uA = $&idd_zero_ua"
-echo "v_vbn = $&vvbn  v_vcas_ib = $&vvcas  v_tail_c4 = $&vtail4  v_src_c4 = $&vns4  v_gp = $&vgp  v_gn = $&vgn"
+let idd_st_ua = idd_st * 1e6
+let ist_p_ua = ist_p * 1e6
+let ist_n_ua = ist_n * 1e6
+echo "static_mode_idd_vdd_uA = $&idd_st_ua  outp_uA = $&ist_p_ua  outn_uA = $&ist_n_ua  gp = $&vgp3  gn = $&vgn3"
+echo "v_vbn = $&vvbn  v_vcas_ib = $&vvcas  v_tail_c5 = $&vtail4  v_src_c5 = $&vns4  v_gp = $&vgp  v_gn = $&vgn"
 
 * ---------- compliance: second DUT, outputs on sources, full code ----------
 dc vop2 1.2 0.3 -0.01
@@ -196,6 +223,7 @@ alter vc1 dc = $&vsup
 alter vc2 dc = $&vsup
 alter vc3 dc = $&vsup
 alter vc4 dc = $&vsup
+alter vc5 dc = $&vsup
 tran 1p 3.2n
 let idiff = i(vmp) - i(vmn)
 * sg falls at the pin near 2.0 ns (idiff goes to -full), rises near 2.5 ns (idiff goes to +full);
@@ -213,11 +241,11 @@ let ts_f_ps = (tset_f - tsg_f) * 1e12
 let swing_ua = (ifin_hi - ifin_lo) * 1e6
 meas tran vgp_max max v(xdut.gp) from=1n to=3n
 meas tran vgp_min min v(xdut.gp) from=1n to=3n
-meas tran vtail_min min v(xdut.xc4.tail) from=1n to=3n
+meas tran vtail_min min v(xdut.xc5.tail) from=1n to=3n
 meas tran idd_avg avg i(vdd) from=1n to=3n
 echo "step_idiff_swing_uA = $&swing_ua"
 echo "settle_2pct_after_sg_rise_ps = $&ts_r_ps"
 echo "settle_2pct_after_sg_fall_ps = $&ts_f_ps"
-wrdata tap_dac_tran.txt idiff v(xdut.gp) v(xdut.gn) v(xdut.xc4.tail) v(sg)
+wrdata tap_dac_tran.txt idiff v(xdut.gp) v(xdut.gn) v(xdut.xc5.tail) v(sg)
 .endc
 .end

@@ -1,0 +1,214 @@
+# lanecalc.tcl: the lane bench's arithmetic, apart from the waveform measurements
+# (scripts/lanemeas.tcl). Product code with its own tests (tests/test_lanecalc.tcl).
+# Every proc raises an error on input it cannot judge; none returns a default in place
+# of a figure.
+#   lanecalc::wrap X PERIOD                    X folded into [-PERIOD/2, PERIOD/2)
+#   lanecalc::nearest TAB TARGET CORR PERIOD   strobe code whose edge (+ CORR) lies nearest TARGET, modulo PERIOD
+#   lanecalc::unwrap TAB PERIOD                TAB (code -> delay modulo PERIOD) made continuous in code
+#   lanecalc::interpolate TAB LO HI            TAB (code -> delay) filled in for every code LO..HI, linearly
+#   lanecalc::tap_code P LSB NBITS             tap code for a post-cursor P of the pulse response
+#   lanecalc::edge_bit TE APERTURE T0 DELTA UI the bit that a sampling edge at TE takes
+#   lanecalc::sample_times EDGES APERTURE T0 DELTA UI FIRST STOP   one sampling time per bit FIRST..STOP-1
+#   lanecalc::word_bases CLKE WCLK APERTURE T0 DELTA UI DEPTH GAP  the bit that q0 of each word holds
+#   lanecalc::read_power T CURRENTS VOLTS TA TB  power drawn from the supplies named
+#   lanecalc::transitions V A1 A2 POSITIONS    count of each (victim, neighbour 1, neighbour 2) edge combination
+#   lanecalc::shift_distance A V POSITIONS SHIFTS  fewest bits in which A differs from V shifted by any of SHIFTS
+namespace eval lanecalc {}
+
+proc lanecalc::_num {who args} {
+    foreach x $args {
+        if {![string is double -strict $x]} { error "lanecalc: $who: '$x' is not a number" }
+    }
+}
+
+# X folded into one period around zero, [-PERIOD/2, PERIOD/2): the strobe's edges are used
+# modulo the 1 ns clock period.
+proc lanecalc::wrap {x period} {
+    lanecalc::_num wrap $x $period
+    if {$period <= 0} { error "lanecalc: wrap: the period must be positive, got $period" }
+    set y [expr {fmod($x, $period)}]
+    if {$y >= $period / 2.0} { set y [expr {$y - $period}] }
+    if {$y < -$period / 2.0} { set y [expr {$y + $period}] }
+    return $y
+}
+
+# TAB: strobe code -> delay of its clke edge. Returns {code distance}: the code whose
+# delay plus CORR lies nearest TARGET modulo PERIOD, and how far off (>= 0). The lower
+# code wins a tie.
+proc lanecalc::nearest {tab target corr period} {
+    if {![dict size $tab]} { error "lanecalc: nearest: empty strobe table" }
+    set best {}; set bestd {}
+    foreach c [lsort -integer [dict keys $tab]] {
+        set dd [expr {abs([lanecalc::wrap [expr {[dict get $tab $c] + $corr - $target}] $period])}]
+        if {$bestd eq "" || $dd < $bestd} { set best $c; set bestd $dd }
+    }
+    return [list $best $bestd]
+}
+
+# TAB: strobe code -> delay, known modulo PERIOD (the strobe table reads the first clke
+# edge after a DQS edge). Returns the table with whole periods added so that, in order of
+# code, each delay lies within half a period of the one before (the delay line's step
+# between two codes of the table is well under half a period: about 120 ps for 8 codes at
+# the typical corner, 200 ps at the slow one).
+proc lanecalc::unwrap {tab period} {
+    lanecalc::_num unwrap $period
+    if {$period <= 0} { error "lanecalc: unwrap: the period must be positive, got $period" }
+    set out {}; set prev {}
+    foreach c [lsort -integer [dict keys $tab]] {
+        set x [dict get $tab $c]
+        lanecalc::_num unwrap $x
+        if {$prev ne ""} { set x [expr {$prev + [lanecalc::wrap [expr {$x - $prev}] $period]}] }
+        dict set out $c $x
+        set prev $x
+    }
+    return $out
+}
+
+# TAB: strobe code -> delay at some codes, LO and HI among them. Returns the table for
+# every code LO .. HI: the codes measured keep their delays, the others are linear
+# between the measured codes on either side. (The delay line's steps are nearly equal:
+# 14.9 to 15.7 ps at the typical corner over all 63 steps, so between two codes 8
+# apart the line strays by at most 4 x 0.4 = 1.6 ps from the straight one.)
+proc lanecalc::interpolate {tab lo hi} {
+    foreach c [list $lo $hi] { if {![dict exists $tab $c]} { error "lanecalc: interpolate: code $c not in the table" } }
+    set known [lsort -integer [lmap c [dict keys $tab] {expr {$c >= $lo && $c <= $hi ? $c : [continue]}}]]
+    foreach c $known { lanecalc::_num interpolate [dict get $tab $c] }
+    set out {}
+    foreach a [lrange $known 0 end-1] b [lrange $known 1 end] {
+        set da [dict get $tab $a]; set db [dict get $tab $b]
+        for {set c $a} {$c < $b} {incr c} { dict set out $c [expr {$da + ($db - $da) * ($c - $a) / double($b - $a)}] }
+    }
+    dict set out $hi [dict get $tab $hi]
+    return $out
+}
+
+# The pulse response is a 1 among 0s, a step of two symbol units (-1 to +1) at the cursor,
+# so the post-cursor a tap must cancel, per symbol unit, is P / 2; the code is that over
+# the tap's LSB, rounded and clamped to 0 .. 2^NBITS - 1.
+proc lanecalc::tap_code {p lsb nbits} {
+    lanecalc::_num tap_code $p $lsb
+    if {$lsb <= 0} { error "lanecalc: tap_code: the LSB must be positive, got $lsb" }
+    if {![string is integer -strict $nbits] || $nbits < 1} { error "lanecalc: tap_code: bad width '$nbits'" }
+    return [expr {max(0, min((1 << $nbits) - 1, int(round($p / 2.0 / $lsb))))}]
+}
+
+# A clock edge at TE samples the summing node at TE + APERTURE; bit n leaves the DRAM at
+# T0 + n UI and its cursor reaches the summing node DELTA later. So the edge takes the
+# bit whose cursor lies nearest its sampling instant.
+proc lanecalc::edge_bit {te aperture t0 delta ui} {
+    lanecalc::_num edge_bit $te $aperture $t0 $delta $ui
+    if {$ui <= 0} { error "lanecalc: edge_bit: the UI must be positive" }
+    return [expr {int(round(($te + $aperture - $t0 - $delta) / $ui))}]
+}
+
+# EDGES: the rising edges of clke and clko, in any order. Returns {times bits}: the
+# sampling instants (edge + APERTURE) of the bits FIRST .. STOP - 1, in order, one each;
+# any other count is an error (an edge missing, or two on one bit).
+proc lanecalc::sample_times {edges aperture t0 delta ui first stop} {
+    set ts {}; set idx {}
+    foreach e [lsort -real $edges] {
+        set n [lanecalc::edge_bit $e $aperture $t0 $delta $ui]
+        if {$n < $first || $n >= $stop} continue
+        lappend ts [expr {$e + $aperture}]; lappend idx $n
+    }
+    set want {}
+    for {set i $first} {$i < $stop} {incr i} { lappend want $i }
+    if {$idx ne $want} {
+        error "lanecalc: the sampling edges do not fall one a bit on bits $first to [expr {$stop - 1}] ([llength $idx] edges for [llength $want] bits)"
+    }
+    return [list $ts $idx]
+}
+
+# The deserialiser's pipeline (docs/blocks.md, timing; circuits/deser28.spice): the word
+# clock's rising edge that follows clke edge T loads, in q0 .. q7, the even decision of
+# the clke edge DEPTH periods before T (DEPTH = 5), the odd one after it, and so on to
+# the odd decision of the clko edge 1.5 periods before T. CLKE: clke rising edges (sorted);
+# WCLK: word clock rising edges (sorted). Each word clock edge must follow its clke edge
+# by GAP = {lo hi} (seconds; the deserialiser's clke-to-wclk delay, 0.30 to 0.57 ns over
+# the corners, lies well inside 0.1 to 0.9 ns), else which clke edge it follows is not
+# clear. Returns a list of {twclk n0}: n0 is the bit in q0 (even), by lanecalc::edge_bit
+# of the clke edge that sampled it. Words whose q0 edge lies before the first clke edge
+# are left out; the rest must follow each other 8 bits apart.
+proc lanecalc::word_bases {clke wclk aperture t0 delta ui depth gap} {
+    lassign $gap lo hi
+    lanecalc::_num word_bases $lo $hi
+    if {[llength $clke] < $depth + 2} { error "lanecalc: word_bases: only [llength $clke] clke edges" }
+    if {![llength $wclk]} { error "lanecalc: word_bases: no word clock edge" }
+    set out {}
+    foreach tw $wclk {
+        set k [expr {[lsearch -real -sorted -bisect $clke $tw]}]
+        if {$k < 0} continue
+        if {[lindex $clke $k] == $tw} { incr k -1 }
+        if {$k < 0} continue
+        set d [expr {$tw - [lindex $clke $k]}]
+        if {$d < $lo || $d > $hi} {
+            error "lanecalc: word clock edge at $tw comes [format %.1f [expr {$d * 1e12}]] ps after its clke edge, outside [expr {$lo * 1e12}] to [expr {$hi * 1e12}] ps"
+        }
+        set k0 [expr {$k - $depth}]
+        if {$k0 < 0} continue
+        set n0 [lanecalc::edge_bit [lindex $clke $k0] $aperture $t0 $delta $ui]
+        if {$n0 % 2} { error "lanecalc: the clke edge at [lindex $clke $k0] takes bit $n0, an odd bit" }
+        if {[llength $out] && $n0 != [lindex $out end 1] + 8} {
+            error "lanecalc: words do not follow 8 bits apart (bit [lindex $out end 1], then $n0)"
+        }
+        lappend out [list $tw $n0]
+    }
+    if {![llength $out]} { error "lanecalc: word_bases: no word after $depth clke edges" }
+    return $out
+}
+
+# Power drawn from supply sources: CURRENTS a dict name -> waveform of the current
+# through the source (ngspice's i(vname): positive from its + node through it to its
+# - node, so a supply that delivers power shows a negative current), VOLTS a dict name ->
+# the source's voltage. Returns the sum of -V x (average current over TA .. TB), watts.
+proc lanecalc::read_power {t currents volts ta tb} {
+    if {![dict size $volts]} { error "lanecalc: read_power: no supply named" }
+    set p 0.0
+    dict for {name v} $volts {
+        if {![dict exists $currents $name]} { error "lanecalc: read_power: no current for $name" }
+        lanecalc::_num read_power $v
+        set p [expr {$p - $v * [meas::average $t [dict get $currents $name] $ta $tb]}]
+    }
+    return $p
+}
+
+# V, A1, A2: bit streams (the victim's and its two neighbours'), POSITIONS: the bits n
+# whose boundary (between bit n - 1 and bit n) counts. Returns a dict of the eight
+# combinations where all three switch at once, as r/f for victim, neighbour 1,
+# neighbour 2 (rrr rrf rfr rff frr frf ffr fff), each with its count (0 when it never
+# occurs).
+proc lanecalc::transitions {v a1 a2 positions} {
+    set out {}
+    foreach a {r f} { foreach b {r f} { foreach c {r f} { dict set out $a$b$c 0 } } }
+    foreach n $positions {
+        if {$n < 1 || $n >= [llength $v] || $n >= [llength $a1] || $n >= [llength $a2]} {
+            error "lanecalc: transitions: boundary $n outside the streams"
+        }
+        set key {}
+        foreach s [list $v $a1 $a2] {
+            set p [lindex $s [expr {$n - 1}]]; set q [lindex $s $n]
+            if {$p ni {0 1} || $q ni {0 1}} { error "lanecalc: transitions: bit '$p' or '$q' is not 0 or 1" }
+            if {$p == $q} { set key {}; break }
+            append key [expr {$q ? "r" : "f"}]
+        }
+        if {$key ne ""} { dict incr out $key }
+    }
+    return $out
+}
+
+# Fewest bits, over the shifts S in SHIFTS, in which A(n) differs from V(n - S) for n in
+# POSITIONS (every n - S must lie in V). Returns {distance shift}.
+proc lanecalc::shift_distance {a v positions shifts} {
+    if {![llength $positions] || ![llength $shifts]} { error "lanecalc: shift_distance: nothing to compare" }
+    set best {}
+    foreach s $shifts {
+        set d 0
+        foreach n $positions {
+            set m [expr {$n - $s}]
+            if {$m < 0 || $m >= [llength $v] || $n >= [llength $a]} { error "lanecalc: shift_distance: bit $n, shift $s outside the streams" }
+            if {[lindex $a $n] != [lindex $v $m]} { incr d }
+        }
+        if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $s] }
+    }
+    return $best
+}

@@ -1,0 +1,702 @@
+# modelbench.tcl: the block simulations that the model bench (`tclsh benches/lane.tcl model`)
+# fits the statistical model's front end to, at the corner that signoff gives, and the model
+# bench's top (mb::bench). Procs only: sourcing this file runs nothing.
+#
+#   source scripts/ngspice.tcl; source scripts/modelbench.tcl
+#   mb::check_ports ROOT           ;# dq_bit's port list as these decks wire it, or an error
+#   mb::dcac_deck ROOT DIR NT NM   ;# deck A: op, .ac, the pad's dc sweep, the h2 sweep
+#   mb::dcac_read DIR NT           ;# its tables as a dict of lists
+#   mb::thr_session ROOT DIR NT NM DC CODE ;# slicer thresholds at h1 codes 0 and CODE (pipe mode)
+#   mb::json DICT                  ;# the block results as JSON for model/fitbench.py
+#   mb::bench ROOT                 ;# the model bench: all of the above, the fit, the eye, the figures
+#
+# Every deck instantiates dq_bit (circuits/dq_bit.spice: the real loads of every node) with
+# bias_gen, the cells from $SIGNOFF_NETLIST and the corner from $SIGNOFF_HEADER. The pad is
+# driven from a bench generator through 40 ohm into the specification's 200 fF of pad and
+# ESD; VREF comes from its 6-bit code (31) through 200 ohm with 2 pF of bench decoupling;
+# every CMOS control is a bench source through 1 kohm, as in the lane (benches/lane.tcl).
+#
+# What is measured and what is inferred:
+#   deck A (one batch run, Sparse 1.3, clocks static low: the slicers held in precharge):
+#     - .ac, 10 MHz to 30 GHz: v(sump) - v(sumn) against v(pad) (the front end from the pad to
+#       the summing nodes: fitted to a gain, a real zero and a pole pair, with its delay taken
+#       out, in model/fitbench.py), and the DQ bit's admittance at the pad (the generator's
+#       current less the bench's 200 fF): its conductance (the termination) and capacitance
+#       (termination, write driver, gm_deg's input, the pad wire), which the model adds to the
+#       route's pad capacitance;
+#     - a dc sweep of the generator: v(pad) - v(vref) and v(sump) - v(sumn), the static map
+#       from a generator level to the slicer input (the thresholds below are found as
+#       generator levels and read through it); its slope at VREF checks the ac gain;
+#     - the h2 tap: one dc sweep through its codes 0, 21, 42 and 63 at one sign, then the same
+#       codes at the other (mb::h2_codes, mb::h2_states): the tap's value at a code is half the
+#       change of v(sump) - v(sumn) between the signs. The sign nets dh2/dh2b are
+#       unroll_mux's outputs inside dq_bit, forced here by bench sources on the nets xdq.dh2
+#       and xdq.dh2b (the h2 DAC's driver sees the levels the mux gives it in use);
+#       mb::check_ports fails if dq_bit no longer names those nets so.
+#   the threshold session (one transient in pipe mode, clocks at 1 GHz through 50 ohm, the
+#     loop closed as in use, h2 at code 0, the deserialiser held in reset): the four
+#     slicers' thresholds by bisection on their decisions (mb::search_*), first at h1 code 0
+#     (the slicers' systematic offsets: no mismatch in this bench), then at h1 code 5 (the
+#     h1 step per code: a straight line from code 0 to code 5; the DAC's linearity over the
+#     other codes is not measured here, it is the taps bench's).
+#   Not run: the slicer's aperture (its box-car width stays the parameter set's; the eye is
+#   over the sampling phase, so the aperture's time does not enter it), the strobe delay per
+#   code (not needed for the statistical eye, which runs over the sampling phase), the trim
+#   step (taken equal to the h1 step: both DACs have a 1.25 uA LSB on the same jk ports, from
+#   the circuits' headers, not simulated here).
+# Cost, measured (typical corner, 2026-12-19, `/usr/bin/time -v signoff sim ... model`): 154
+# CPU s for the whole bench, of which about 45 s deck A (op, ac and parsing 11 s, the gmin
+# stepping at each change of h2 code about 2.4 s each) and most of the rest the session's 28
+# clocks of the DQ bit (about 4 CPU s a clock).
+
+namespace eval mb {
+    variable ui 500e-12
+    variable tclk 1e-9          ;# DQS at 1 GHz
+    variable tedge 40e-12       ;# clock and generator edges
+    variable t0 2e-9            ;# first rising edge of clke in the session
+    variable tread 600e-12      ;# the session's stop after a sampling edge
+    variable vref_code 31
+    variable rgen 40            ;# generator source resistance (ohm)
+    variable h1_code 5          ;# the second h1 code of the session (bits 0 and 2)
+    variable res 2e-3           ;# threshold bracket at the generator (V): about 0.5 mV at the slicer
+    variable w0 32e-3           ;# first step of a code-0 search away from its prediction (V)
+    variable wc 32e-3           ;# the same at the second code
+    variable maxclk 64          ;# clocks at most in the session
+    variable gen_span 0.8       ;# the dc sweep: generator within +-gen_span/2 of its VREF level
+    variable gen_step 20e-3
+}
+
+proc mb::fail {msg} { error "modelbench: $msg" }
+
+proc mb::fmt {x} { return [format %.9g $x] }
+
+proc mb::env {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} { mb::fail "\$$name is not set (run the bench through signoff)" }
+    return $env($name)
+}
+
+proc mb::num {who args} {
+    foreach x $args { if {![ngs::finite $x]} { mb::fail "$who: '$x' is not a finite number" } }
+}
+
+proc mb::bits_of {code n} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} { lappend out [expr {($code >> $i) & 1}] }
+    return $out
+}
+
+# --- dq_bit's port list ------------------------------------------------------------------
+# The port list these decks wire, for NT tap bits (h1c0.., h2c0..) and NM trim bits.
+proc mb::expected_ports {nt nm} {
+    set p {pad vref clke clko}
+    for {set i 0} {$i < $nt} {incr i} { lappend p h1c$i }
+    lappend p h1s h1sb
+    for {set i 0} {$i < $nt} {incr i} { lappend p h2c$i }
+    foreach k {0 1 2 3} {
+        lappend p t${k}s
+        for {set i 0} {$i < $nm} {incr i} { lappend p t${k}c$i }
+    }
+    lappend p odt_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb q0 q1 q2 q3 q4 q5 q6 q7 wclk
+    lappend p ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq vddq_odt vss
+    return $p
+}
+
+# Reads the .subckt line of NAME (with its + continuations) from TEXT: {ports body-lines}.
+proc mb::subckt {text name} {
+    set lines [split $text \n]
+    set i 0; set n [llength $lines]
+    while {$i < $n} {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)\$" [lindex $lines $i] -> rest]} break
+        incr i
+    }
+    if {$i >= $n} { mb::fail "no .subckt $name" }
+    set ports [regexp -all -inline {\S+} $rest]
+    incr i
+    while {$i < $n && [regexp {^\+\s*(.*)$} [lindex $lines $i] -> more]} { lappend ports {*}[regexp -all -inline {\S+} $more]; incr i }
+    set body {}
+    while {$i < $n && ![regexp -nocase {^\.ends} [lindex $lines $i]]} {
+        set l [lindex $lines $i]
+        if {![regexp {^\s*\*} $l] && [string trim $l] ne ""} { lappend body $l }
+        incr i
+    }
+    if {[lsearch -regexp $ports {=}] >= 0} { mb::fail "$name: parameters on the .subckt line are not expected" }
+    return [list $ports $body]
+}
+
+# Checks circuits/dq_bit.spice against what the decks wire: the port list exactly (tap
+# width from the number of h1c ports, the same for h2), the h2 DAC's sign nets dh2/dh2b
+# (forced in deck A), the summing nodes sump/sumn and the slicer outputs s0..s3 (read by
+# name). Returns {tapbits trimbits}. A port-list change is an error here, not a silently
+# miswired deck.
+proc mb::check_ports {root} {
+    set f [file join $root circuits dq_bit.spice]
+    if {![file readable $f]} { mb::fail "missing file $f" }
+    set fh [open $f r]; set text [read $fh]; close $fh
+    return [mb::check_ports_text $text]
+}
+
+proc mb::check_ports_text {text} {
+    lassign [mb::subckt $text dq_bit] ports body
+    set nt [llength [lsearch -all -regexp $ports {^h1c[0-9]+$}]]
+    set nm [llength [lsearch -all -regexp $ports {^t0c[0-9]+$}]]
+    if {$nt < 1 || $nm < 1} { mb::fail "dq_bit: no h1 code or trim ports in its port list" }
+    set want [mb::expected_ports $nt $nm]
+    if {$ports ne $want} { mb::fail "dq_bit: its port list ($ports) is not the one the model bench wires ($want)" }
+    # the h2 DAC: sign nets dh2 dh2b first, outputs on sump sumn
+    set h2 [lsearch -inline -regexp $body {^xh2\s}]
+    if {$h2 eq ""} { mb::fail "dq_bit: no instance xh2 (the h2 tap_dac)" }
+    set w [regexp -all -inline {\S+} $h2]
+    if {[lindex $w 1] ne "dh2" || [lindex $w 2] ne "dh2b" || [lindex $w end] ne "tap_dac"} { mb::fail "dq_bit: xh2 is not 'xh2 dh2 dh2b ... tap_dac' ($h2)" }
+    if {[lsearch -exact $w sump] < 0 || [lsearch -exact $w sumn] < 0} { mb::fail "dq_bit: xh2 does not drive sump and sumn ($h2)" }
+    # the h2 sign comes from unroll_mux's dh2 dh2b outputs (the nets deck A forces)
+    set mux [lsearch -inline -regexp $body {\munroll_mux\s*$}]
+    if {$mux eq "" || [lsearch -exact [regexp -all -inline {\S+} $mux] dh2] < 0} { mb::fail "dq_bit: no unroll_mux instance driving dh2" }
+    set core [lsearch -inline -regexp $body {^xcore\s}]
+    if {$core eq ""} { mb::fail "dq_bit: no instance xcore (dfe_core)" }
+    set cw [regexp -all -inline {\S+} $core]
+    if {[lrange $cw 1 2] ne {sump sumn} || [lrange $cw 13 16] ne {s0 s1 s2 s3} || [lindex $cw end] ne "dfe_core"} {
+        mb::fail "dq_bit: xcore is not 'xcore sump sumn j0p .. j3n clke clko s0 s1 s2 s3 ... dfe_core' ($core)"
+    }
+    return [list $nt $nm]
+}
+
+# --- the fixture ------------------------------------------------------------------------
+proc mb::vref {} {
+    variable vref_code
+    return [expr {[mb::env SIGNOFF_VDDQ] * (0.600 + 0.0045 * $vref_code)}]
+}
+
+# The generator level that puts the pad near VREF with the termination at 40 ohm (a start:
+# the decks read the pad itself).
+proc mb::gen0 {} {
+    return [expr {2.0 * [mb::vref] - [mb::env SIGNOFF_VDDQ]}]
+}
+
+proc mb::ctl {node level} {
+    return [list "v_$node ${node}_s 0 dc [expr {$level ? {{vdd}} : 0}]" "r_$node ${node}_s $node 1k"]
+}
+
+# The deck's fixed part. CLOCKS: static (both low) or clocked (1 GHz complements from T0);
+# H1, H2: the h1 and h2 codes (sources v_h1cI, v_h2cI, altered by the decks' control); H2
+# "hx": deck A's h2 sweep (mb::h2_sources).
+proc mb::fixture {root title clocks h1 h2 nt nm} {
+    set root [file normalize $root]
+    variable tclk; variable tedge; variable t0; variable rgen
+    set h [mb::env SIGNOFF_HEADER]
+    set n [mb::env SIGNOFF_NETLIST]
+    foreach f [list $h $n [file join $root circuits dq_bit.spice]] { if {![file readable $f]} { mb::fail "missing file $f" } }
+    set l [list "* $title (written by scripts/modelbench.tcl; corner [mb::env SIGNOFF_CORNER])" ".include $h" ".include $n" ".include [file join $root circuits dq_bit.spice]"]
+    lappend l "vvdd vdd 0 {vdd}" "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}"
+    lappend l "* reference current: 20 uA with 1 Mohm beside it (docs/blocks.md)" "iiref 0 iref 20u" "riref iref 0 1meg"
+    lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd 0 bias_gen"
+    lappend l "* ib_dqs feeds the strobe path in the lane: here a bench rppd" "xrl_dqs ib_dqs 0 0 rppd w=1u l=20u b=0 m=1"
+    if {$clocks eq "static"} {
+        lappend l "* clocks static low: the slicers in precharge" "vcke ckes 0 dc 0" "rcke ckes clke 50" "vcko ckos 0 dc 0" "rcko ckos clko 50"
+    } elseif {$clocks eq "clocked"} {
+        set tp [expr {$tclk / 2 - $tedge}]
+        lappend l "* 1 GHz complements, real edges, through 50 ohm"
+        lappend l "vcke ckes 0 pulse(0 {vdd} [mb::fmt $t0] [mb::fmt $tedge] [mb::fmt $tedge] [mb::fmt $tp] [mb::fmt $tclk])" "rcke ckes clke 50"
+        lappend l "vcko ckos 0 pulse({vdd} 0 [mb::fmt $t0] [mb::fmt $tedge] [mb::fmt $tedge] [mb::fmt $tp] [mb::fmt $tclk])" "rcko ckos clko 50"
+    } else { mb::fail "fixture: clocks '$clocks' is neither static nor clocked" }
+    # the generator: level le around the even samples, lo around the odd ones (sel = 1
+    # from 350 ps before each even edge to 150 ps after it); static: sel = 0, so lo alone
+    set g0 [mb::gen0]
+    set tw [expr {$t0 - 350e-12}]
+    set pw [expr {$tclk / 2 - $tedge}]
+    lappend l "vle le 0 dc [mb::fmt $g0]" "vlo lo 0 dc [mb::fmt $g0] ac 1"
+    if {$clocks eq "clocked"} {
+        lappend l "vsel sel 0 pulse(0 1 [mb::fmt $tw] [mb::fmt $tedge] [mb::fmt $tedge] [mb::fmt $pw] [mb::fmt $tclk])"
+    } else { lappend l "vsel sel 0 dc 0" }
+    lappend l "bgen gen 0 v = v(lo) + (v(le) - v(lo)) * v(sel)"
+    lappend l "* $rgen ohm source, the specification's 200 fF of pad and ESD" "rgen gen pad $rgen" "cpad pad 0 200f"
+    lappend l "* VREF from its 6-bit code through 200 ohm, with 2 pF of bench decoupling" "vvref vref_s 0 dc [mb::fmt [mb::vref]]" "rvref vref_s vref 200" "cvref vref 0 2p"
+    # codes
+    set hp {}; set h2p {}
+    set c1 [mb::bits_of $h1 $nt]
+    for {set i 0} {$i < $nt} {incr i} {
+        lappend l {*}[mb::ctl h1c$i [lindex $c1 $i]]
+        lappend hp h1c$i
+        lappend h2p h2c$i
+    }
+    if {$h2 eq "hx"} {
+        lappend l {*}[mb::h2_sources $nt]
+    } else {
+        set c2 [mb::bits_of $h2 $nt]
+        for {set i 0} {$i < $nt} {incr i} { lappend l {*}[mb::ctl h2c$i [lindex $c2 $i]] }
+    }
+    lappend l {*}[mb::ctl h1s 1] {*}[mb::ctl h1sb 0]
+    set tp {}
+    foreach k {0 1 2 3} {
+        lappend l {*}[mb::ctl t${k}s 0]; lappend tp t${k}s
+        for {set i 0} {$i < $nm} {incr i} { lappend l {*}[mb::ctl t${k}c$i 0]; lappend tp t${k}c$i }
+    }
+    foreach {node v} {odt_en 1 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0 rstb 0} { lappend l {*}[mb::ctl $node $v] }
+    lappend l "xdq pad vref clke clko [join $hp { }] h1s h1sb [join $h2p { }] [join $tp { }] odt_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq vddq_odt 0 dq_bit"
+    lappend l "* the logic's inputs load the word outputs: about 5 fF each"
+    foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
+    return $l
+}
+
+proc mb::write {file lines} {
+    set f [open $file w]; puts $f [join $lines \n]; close $f
+}
+
+# --- deck A: op, ac, the generator's dc sweep, the h2 sweep -------------------------------
+# The h2 codes of deck A: 0, the even bits alone (21 for six bits), the odd bits alone (42)
+# and the full code (63): every bit on in some code, each code a change of sign of every
+# bit from the one before. (Every change of code costs the operating point a gmin-stepping
+# pass, about 2.4 CPU s on this deck, so not all 64 codes are run; the taps bench runs them.)
+proc mb::h2_codes {nt} {
+    set ev 0; set od 0
+    for {set i 0} {$i < $nt} {incr i} { if {$i % 2} { incr od [expr {1 << $i}] } else { incr ev [expr {1 << $i}] } }
+    return [lsort -integer -unique [list 0 $ev $od [expr {(1 << $nt) - 1}]]]
+}
+
+# The states of deck A's h2 sweep, {code sign} in order: the codes upwards at sign 0, the
+# sign flipped once at the full code, the codes downwards at sign 1 (one flip of the h2
+# driver's positive feedback in the whole sweep).
+proc mb::h2_states {nt} {
+    set out {}
+    set cs [mb::h2_codes $nt]
+    foreach c $cs { lappend out [list $c 0] }
+    foreach c [lreverse $cs] { lappend out [list $c 1] }
+    return $out
+}
+
+# The PWL points (hx, value) of one control along the states: VALS its value in each state.
+proc mb::h2_pwl {vals} {
+    set pts {}
+    set j 0
+    foreach v $vals {
+        if {$j > 0} { lappend pts [expr {10 * $j - 2}] $v }
+        lappend pts [expr {10 * $j}] $v [expr {10 * $j + 2}] $v
+        incr j
+    }
+    return $pts
+}
+
+# Deck A's h2 controls: the code bits through 1 kohm (behavioural bench sources that follow
+# the swept node hx), and the sign forced on unroll_mux's outputs dh2 (and dh2b, its
+# complement) inside dq_bit.
+proc mb::h2_sources {nt} {
+    set vdd [mb::env SIGNOFF_VDD]
+    set st [mb::h2_states $nt]
+    set l [list "vhx hx 0 dc 0"]
+    for {set i 0} {$i < $nt} {incr i} {
+        set vals [lmap x $st {expr {(([lindex $x 0] >> $i) & 1) ? $vdd : 0}}]
+        lappend l "b_h2c$i h2c${i}_s 0 v = pwl(v(hx), [join [mb::h2_pwl $vals] {, }])" "r_h2c$i h2c${i}_s h2c$i 1k"
+    }
+    set vals [lmap x $st {expr {[lindex $x 1] ? $vdd : 0}}]
+    lappend l "bfh2 xdq.dh2 0 v = pwl(v(hx), [join [mb::h2_pwl $vals] {, }])" "bfh2b xdq.dh2b 0 v = {vdd} - v(xdq.dh2)"
+    return $l
+}
+
+proc mb::dcac_deck {root dir nt nm} {
+    variable gen_span; variable gen_step; variable rgen
+    set run [file join $dir dcac]
+    file mkdir $run
+    set l [mb::fixture $root "model bench deck A: front end ac, pad load, dc map, h2 tap" static 0 hx $nt $nm]
+    # Sparse 1.3 (no klu) and plain Newton first: the dc sweeps continue from point to point
+    set g0 [mb::gen0]
+    set ga [expr {$g0 - $gen_span / 2}]; set gb [expr {$g0 + $gen_span / 2}]
+    set vdd [mb::env SIGNOFF_VDD]
+    lappend l ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend l "op" "echo mb_op [mb::fmt 0] \$&v(xdq.sump) \$&v(xdq.sumn) \$&v(pad) \$&v(vref)"
+    lappend l "ac dec 20 10e6 30e9"
+    lappend l "let fr = real(frequency)" "let hs = (v(xdq.sump) - v(xdq.sumn)) / v(pad)"
+    lappend l "let ypad = (v(gen) - v(pad)) / $rgen / v(pad) - j(1) * 2 * pi * frequency * 200e-15"
+    lappend l "let hre = real(hs)" "let him = imag(hs)" "let yre = real(ypad)" "let yim = imag(ypad)"
+    lappend l "wrdata [file join $run ac.txt] fr hre him yre yim"
+    lappend l "dc vlo [mb::fmt $ga] [mb::fmt $gb] [mb::fmt $gen_step]"
+    lappend l "let vg = v(lo)" "let vpad = v(pad) - v(vref)" "let vsum = v(xdq.sump) - v(xdq.sumn)"
+    lappend l "wrdata [file join $run dcpad.txt] vg vpad vsum"
+    # h2: one dc sweep of a bench node hx through the states (code, sign) of mb::h2_states,
+    # each held at hx = 10 j and ramped to the next over 10 j + 2 .. 10 j + 8, so that every
+    # point continues from the one before (no operating point from scratch between codes)
+    set st [mb::h2_states $nt]
+    set last [expr {10 * ([llength $st] - 1)}]
+    lappend l "dc vhx 0 $last 1"
+    lappend l "let hxv = v(hx)" "let sign = v(xdq.dh2)" "let vsum = v(xdq.sump) - v(xdq.sumn)"
+    lappend l "wrdata [file join $run h2.txt] hxv sign vsum"
+    lappend l ".endc" ".end"
+    set deck [file join $run dcac.sp]
+    mb::write $deck $l
+    return [list $deck $run dcac.log]
+}
+
+# The h2 states from deck A's sweep table (hxv sign vsum): the rows at hx = 10 j, each
+# checked against its state's sign. Returns {code {..} sign {..} vsum {..}}, a row a state.
+proc mb::h2_table {tab nt} {
+    set vdd [mb::env SIGNOFF_VDD]
+    set hx [dict get $tab hxv]; set sg [dict get $tab sign]; set vs [dict get $tab vsum]
+    set code {}; set sign {}; set vsum {}
+    set j 0
+    foreach s [mb::h2_states $nt] {
+        lassign $s c b
+        set i [lsearch -real -exact $hx [expr {10.0 * $j}]]
+        if {$i < 0} {
+            set i -1
+            for {set k 0} {$k < [llength $hx]} {incr k} { if {abs([lindex $hx $k] - 10.0 * $j) < 1e-6} { set i $k; break } }
+        }
+        if {$i < 0} { mb::fail "deck A: no row of the h2 sweep at hx = [expr {10 * $j}] (code $c, sign $b)" }
+        set d [lindex $sg $i]
+        if {abs($d - ($b ? $vdd : 0.0)) > 1e-6} { mb::fail "deck A: the forced h2 sign is $d V at code $c, not [expr {$b ? $vdd : 0}]" }
+        lappend code $c; lappend sign [expr {$b ? $vdd : 0}]; lappend vsum [lindex $vs $i]
+        incr j
+    }
+    return [dict create code $code sign $sign vsum $vsum]
+}
+
+# {code sign vsum} (lists of numbers, volts, siemens, hertz).
+proc mb::dcac_read {dir nt} {
+    set run [file join $dir dcac]
+    set out {}
+    set ac [ngs::read_table [file join $run ac.txt] {fr hre him yre yim}]
+    dict set out ac [dict create f [dict get $ac fr] hre [dict get $ac hre] him [dict get $ac him] yre [dict get $ac yre] yim [dict get $ac yim]]
+    if {[llength [dict get $ac fr]] < 20} { mb::fail "deck A: the ac table has [llength [dict get $ac fr]] rows" }
+    set dc [ngs::read_table [file join $run dcpad.txt] {vg vpad vsum}]
+    dict set out dcpad $dc
+    dict set out h2 [mb::h2_table [ngs::read_table [file join $run h2.txt] {hxv sign vsum}] $nt]
+    return $out
+}
+
+# The generator level at which the static map (vg -> vsum, rising) gives VSUM, by linear
+# interpolation; an error outside the table.
+proc mb::gen_for_sum {dc vsum} {
+    set g [dict get $dc vg]; set s [dict get $dc vsum]
+    mb::num gen_for_sum $vsum
+    for {set i 1} {$i < [llength $g]} {incr i} {
+        set s0 [lindex $s [expr {$i - 1}]]; set s1 [lindex $s $i]
+        if {$s1 <= $s0} { mb::fail "the static map from the generator to the summing nodes does not rise at [lindex $g $i] V" }
+        if {$vsum >= $s0 && $vsum <= $s1} {
+            set g0 [lindex $g [expr {$i - 1}]]; set g1 [lindex $g $i]
+            return [expr {$g0 + ($vsum - $s0) / ($s1 - $s0) * ($g1 - $g0)}]
+        }
+    }
+    mb::fail "the slicer input [mb::fmt $vsum] V lies outside the static map ([lindex $s 0] to [lindex $s end] V)"
+}
+
+# --- threshold searches ------------------------------------------------------------------
+# A search for one slicer's threshold (a generator level): every decision of that slicer
+# at any level narrows its bracket (lo: the highest level that gave 0, hi: the lowest that
+# gave 1); the next probe is the prediction P, then W away from the bracket's one side
+# (doubled each time it is still open), then the middle. Done at a bracket of RES or less.
+proc mb::search_new {p w res} {
+    mb::num search_new $p $w $res
+    if {$w <= 0 || $res <= 0} { mb::fail "search_new: step and resolution must be positive" }
+    return [dict create p $p w $w res $res lo {} hi {} n 0 hist {}]
+}
+
+proc mb::search_next {s} {
+    set lo [dict get $s lo]; set hi [dict get $s hi]
+    if {$lo eq "" && $hi eq ""} { return [dict get $s p] }
+    if {$hi eq ""} { return [expr {$lo + [dict get $s w]}] }
+    if {$lo eq ""} { return [expr {$hi - [dict get $s w]}] }
+    return [expr {0.5 * ($lo + $hi)}]
+}
+
+# Records decision D (0/1) at LEVEL; OWN: LEVEL was this search's own probe (only then does
+# an open bracket double the step). A 0 above a 1 by more than the resolution is an error
+# (the slicer is not a threshold there); within it, the bracket is taken as it is.
+proc mb::search_update {s level d {own 1}} {
+    mb::num search_update $level
+    if {$d ne "0" && $d ne "1"} { mb::fail "search_update: decision '$d' is not 0 or 1" }
+    set lo [dict get $s lo]; set hi [dict get $s hi]
+    set open [expr {$lo eq "" || $hi eq ""}]
+    if {$d} {
+        if {$hi eq "" || $level < $hi} { dict set s hi $level }
+    } else {
+        if {$lo eq "" || $level > $lo} { dict set s lo $level }
+    }
+    set lo [dict get $s lo]; set hi [dict get $s hi]
+    if {$lo ne "" && $hi ne "" && $lo > $hi + [dict get $s res]} {
+        mb::fail "search: a 0 at [mb::fmt $lo] lies above a 1 at [mb::fmt $hi] (decisions: [dict get $s hist] {$level $d})"
+    }
+    if {$own && $open && ($lo eq "" || $hi eq "")} { dict set s w [expr {2 * [dict get $s w]}] }
+    dict lappend s hist [list $level $d]
+    dict incr s n
+    return $s
+}
+
+proc mb::search_done {s} {
+    set lo [dict get $s lo]; set hi [dict get $s hi]
+    if {$lo eq "" || $hi eq ""} { return 0 }
+    return [expr {$hi - $lo <= [dict get $s res] * (1 + 1e-9)}]
+}
+
+proc mb::search_value {s} {
+    if {![mb::search_done $s]} { mb::fail "search_value: the search is not done ([dict get $s hist])" }
+    return [expr {0.5 * ([dict get $s lo] + [dict get $s hi])}]
+}
+
+# The probe for the next sample of a phase whose slicers are A and B (searches SA, SB),
+# TURN the one whose probe it is: that one, unless it is done (then the other's); {level who}.
+proc mb::pick {sa sb turn} {
+    set da [mb::search_done $sa]; set db [mb::search_done $sb]
+    if {$da && $db} { return [list [mb::search_value $sa] none] }
+    if {($turn eq "a" && !$da) || $db} { return [list [mb::search_next $sa] a] }
+    return [list [mb::search_next $sb] b]
+}
+
+# --- the session (ngspice in pipe mode) --------------------------------------------------
+proc mb::open_session {deck rundir} {
+    variable sess
+    ngs::prepare $rundir
+    set here [pwd]
+    cd $rundir
+    set rc [catch {open [list | ngspice -p [file normalize $deck] 2>@1] r+} ch]
+    cd $here
+    if {$rc} { mb::fail "could not start ngspice: $ch" }
+    fconfigure $ch -buffering line -blocking 1
+    array set sess [list ch $ch mark 0 started 0 log [open [file join $rundir session.log] w]]
+    mb::cmd {echo loaded}
+}
+
+proc mb::close_session {} {
+    variable sess
+    if {![info exists sess(ch)]} return
+    catch { puts $sess(ch) "rusage totcputime"; puts $sess(ch) quit; flush $sess(ch) }
+    catch { while {[gets $sess(ch) line] >= 0} { puts $sess(log) $line } }
+    catch {close $sess(ch)}
+    catch {close $sess(log)}
+    unset sess
+}
+
+# Sends command lines and returns ngspice's output up to a marker; a line that ngspice
+# marks as an error (ngs::bad_lines' patterns, and unknown vectors) is a failure.
+proc mb::cmd {cmds} {
+    variable sess
+    set ch $sess(ch)
+    incr sess(mark)
+    set m "@@mark$sess(mark)@@"
+    foreach c [split $cmds \n] { if {[string trim $c] ne ""} { puts $ch $c; puts $sess(log) "> $c" } }
+    puts $ch "echo $m"
+    flush $ch
+    set out {}
+    while 1 {
+        if {[gets $ch line] < 0} { mb::fail "ngspice ended (output so far: [join [lrange $out end-5 end] { | }])" }
+        puts $sess(log) $line
+        if {[string first $m $line] >= 0 && ![string match "*echo $m*" $line]} break
+        lappend out $line
+        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|failed!|aborted|timestep too small|singular matrix|no such vector|undefined} $line]} {
+            mb::fail "ngspice: $line"
+        }
+    }
+    return $out
+}
+
+# Runs on to time T; returns the four slicer outputs s0..s3 as 0/1 (above vdd/2).
+proc mb::run_to {t} {
+    variable sess
+    set c "delete all\nstop when time > [mb::fmt $t]"
+    if {!$sess(started)} {
+        append c "\ntran 10p 100u 0 20p"
+        set sess(started) 1
+    } else { append c "\nresume" }
+    append c "\nlet nn = length(time)\nlet tt = time\[nn-1\]"
+    set e "echo @@q \$&tt"
+    foreach k {0 1 2 3} { append c "\nlet qq$k = v(xdq.s$k)\[nn-1\]"; append e " \$&qq$k" }
+    append c "\n$e"
+    set out [mb::cmd $c]
+    set half [expr {[mb::env SIGNOFF_VDD] / 2.0}]
+    foreach line $out {
+        if {[regexp {^@@q (.*)$} $line -> rest]} { return [mb::parse_q $rest $t $half] }
+    }
+    mb::fail "no decisions read at [mb::fmt $t] (output: [join [lrange $out end-5 end] { | }])"
+}
+
+# "time q0 q1 q2 q3" -> {d0 d1 d2 d3}; an error on a garbled line or a time before T.
+proc mb::parse_q {rest t half} {
+    set vals [regexp -all -inline {\S+} $rest]
+    if {[llength $vals] != 5} { mb::fail "garbled decisions '$rest'" }
+    foreach v $vals { if {![ngs::finite $v]} { mb::fail "decision '$v' is not a finite number" } }
+    if {[lindex $vals 0] < $t} { mb::fail "the transient stopped at [lindex $vals 0], before [mb::fmt $t]" }
+    return [lmap v [lrange $vals 1 end] {expr {$v > $half}}]
+}
+
+proc mb::set_src {src v} { mb::cmd "alter $src dc = [mb::fmt $v]" }
+
+# The thresholds of the four slicers at h1 code 0 and at CODE, as generator levels, from one
+# transient. Slicers 0 (+h1) and 1 (-h1) sample le at the clke edges, 2 and 3 lo at the clko
+# edges; each phase's probe serves its two slicers by turns, and both slicers' decisions at
+# every probe narrow their brackets. Stops 600 ps after each edge read that edge's
+# decisions (held until the clock's next edge) and set that phase's level for its next edge.
+# The code-0 searches start at the level of a zero slicer input (DC: deck A's static map);
+# the code-CODE ones at the code-0 thresholds moved by the design value of the h1 step
+# (mb::predict_code). The decisions of the clock after the code changes are not counted.
+# Returns {code0 {t0 t1 t2 t3} codeC {t0 t1 t2 t3} clocks}.
+proc mb::thr_session {root dir nt nm dc code} {
+    variable t0; variable tclk; variable tread; variable res; variable w0; variable wc; variable maxclk
+    set run [file join $dir session]
+    file mkdir $run
+    set l [mb::fixture $root "model bench: slicer thresholds at h1 codes 0 and $code" clocked 0 0 $nt $nm]
+    # KLU, and gmin stepping first for the operating point (as benches/lane.tcl, whose first
+    # plain Newton pass met a singular matrix under KLU)
+    lappend l ".option klu noopiter"
+    lappend l ".save v(xdq.s0) v(xdq.s1) v(xdq.s2) v(xdq.s3) v(pad) v(vref) v(xdq.sump) v(xdq.sumn)" ".end"
+    set deck [file join $run session.sp]
+    mb::write $deck $l
+    mb::open_session $deck $run
+    set vdd [mb::env SIGNOFF_VDD]
+    # code 0: every search predicted at the generator level of a zero slicer input
+    set g0 [mb::gen_for_sum $dc 0.0]
+    set srch {}
+    foreach k {0 1 2 3} { dict set srch $k [mb::search_new $g0 $w0 $res] }
+    set result {}
+    set phase 0                 ;# 0: code 0, 1: code CODE
+    set first 1                 ;# first clock whose decisions count
+    set turn a
+    set lev [dict create e $g0 o $g0]
+    set who [dict create e none o none]
+    for {set n 0} {$n < $maxclk} {incr n} {
+        foreach ph {e o} pair {{0 1} {2 3}} src {vle vlo} off {0 0.5} {
+            set q [mb::run_to [expr {$t0 + ($n + $off) * $tclk + $tread}]]
+            if {$n >= $first} {
+                foreach k $pair ab {a b} {
+                    set s [dict get $srch $k]
+                    if {![mb::search_done $s]} { dict set srch $k [mb::search_update $s [dict get $lev $ph] [lindex $q $k] [expr {[dict get $who $ph] eq $ab}]] }
+                }
+            }
+            lassign [mb::pick [dict get $srch [lindex $pair 0]] [dict get $srch [lindex $pair 1]] [expr {$n % 2 ? "b" : "a"}]] v w
+            dict set lev $ph $v
+            dict set who $ph $w
+            mb::set_src $src $v
+        }
+        set alldone 1
+        foreach k {0 1 2 3} { if {![mb::search_done [dict get $srch $k]]} { set alldone 0 } }
+        if {!$alldone} continue
+        set th [lmap k {0 1 2 3} {mb::search_value [dict get $srch $k]}]
+        if {$phase == 0} {
+            dict set result code0 $th
+            # on to CODE: the h1 code changes now; the next clock settles, the one after counts
+            set bits [mb::bits_of $code $nt]
+            set c {}
+            for {set i 0} {$i < $nt} {incr i} { lappend c "alter v_h1c$i dc = [expr {[lindex $bits $i] ? $vdd : 0}]" }
+            mb::cmd [join $c \n]
+            set pred [mb::predict_code $dc $th $code]
+            foreach k {0 1 2 3} { dict set srch $k [mb::search_new [lindex $pred $k] $wc $res] }
+            foreach ph {e o} src {vle vlo} k {0 2} { dict set lev $ph [lindex $pred $k]; mb::set_src $src [lindex $pred $k] }
+            set first [expr {$n + 2}]
+            set phase 1
+        } else {
+            dict set result codeC $th
+            dict set result clocks [expr {$n + 1}]
+            mb::close_session
+            return $result
+        }
+    }
+    mb::close_session
+    mb::fail "the threshold searches did not finish in $maxclk clocks (phase $phase: [join [lmap k {0 1 2 3} {dict get [dict get $srch $k] hist}] { | }])"
+}
+
+# Predicted thresholds at CODE (generator levels): the code-0 ones moved by the design
+# value of the h1 step at the slicer input (1.25 uA at about 1.45 mV/uA, the circuits'
+# headers), up for +h1 slicers 0 and 2, down for 1 and 3, read through the static map.
+variable mb::h1_design_v 1.8e-3
+proc mb::predict_code {dc th0 code} {
+    variable h1_design_v
+    set out {}
+    foreach k {0 1 2 3} sg {1 -1 1 -1} {
+        # the code-0 threshold as a slicer input, then moved
+        set s0 [mb::sum_for_gen $dc [lindex $th0 $k]]
+        lappend out [mb::gen_for_sum $dc [expr {$s0 + $sg * $code * $h1_design_v}]]
+    }
+    return $out
+}
+
+proc mb::sum_for_gen {dc g} {
+    set gs [dict get $dc vg]; set s [dict get $dc vsum]
+    mb::num sum_for_gen $g
+    for {set i 1} {$i < [llength $gs]} {incr i} {
+        set a [lindex $gs [expr {$i - 1}]]; set b [lindex $gs $i]
+        if {$g >= $a && $g <= $b} {
+            set sa [lindex $s [expr {$i - 1}]]; set sb [lindex $s $i]
+            return [expr {$sa + ($g - $a) / ($b - $a) * ($sb - $sa)}]
+        }
+    }
+    mb::fail "the generator level [mb::fmt $g] V lies outside the static map ([lindex $gs 0] to [lindex $gs end] V)"
+}
+
+# --- results to JSON --------------------------------------------------------------------
+# A dict whose values are numbers, lists of numbers, strings or dicts of them, as JSON.
+proc mb::json {d {ind ""}} {
+    set parts {}
+    dict for {k v} $d {
+        lappend parts "$ind  \"$k\": [mb::json_value $v "$ind  "]"
+    }
+    return "\{\n[join $parts ",\n"]\n$ind\}"
+}
+
+proc mb::json_value {v ind} {
+    if {[ngs::finite $v]} { return $v }
+    if {[llength $v] > 1 && [llength $v] % 2 == 0 && [regexp {^[A-Za-z_]} [lindex $v 0]] && ![ngs::finite [lindex $v 0]]} {
+        # a dict (keys are names)
+        return [mb::json $v $ind]
+    }
+    if {[llength $v] >= 1 && [ngs::finite [lindex $v 0]]} {
+        foreach x $v { if {![ngs::finite $x]} { mb::fail "json: '$x' in a list of numbers is not a finite number" } }
+        return "\[[join $v {, }]\]"
+    }
+    if {[regexp {^[-A-Za-z0-9_ .:/+()]*$} $v]} { return "\"$v\"" }
+    mb::fail "json: cannot write '$v'"
+}
+
+# --- The model bench's top (run as `tclsh benches/lane.tcl model`: one script serves the
+# model and lane benches) ----------------------------------------------------------------
+# At the corner: deck A and the threshold session above, blocks.json and params.json in
+# $SIGNOFF_DIR, the fit and the statistical eye by model/fitbench.py (a model estimate:
+# 1 mV rms noise and 8 ps rms strobe jitter at the slicer, the contour at 1e-12, the channel
+# from scikit-rf, the tap codes that the model finds best). Prints stateye_width_ui and
+# stateye_height_mv, and lines without '=' with the block figures and the fitted parameters
+# ("model: parameter NAME VALUE"). On any failure (ngspice error, missing file, unparsed
+# line, non-finite value, a fit outside its sanity bounds) it prints no figure and exits 1.
+proc mb::bench_fail {msg} {
+    catch {mb::close_session}
+    puts stderr "model: $msg"
+    exit 1
+}
+
+proc mb::bench_run {root} {
+    set dir [mb::env SIGNOFF_DIR]
+    file mkdir $dir
+    lassign [mb::check_ports $root] nt nm
+    # deck A
+    set job [mb::dcac_deck $root $dir $nt $nm]
+    ngs::run_parallel [list $job]
+    set dcac [mb::dcac_read $dir $nt]
+    set dc [dict get $dcac dcpad]
+    # the thresholds (generator levels), then as slicer inputs through the static map
+    set code $mb::h1_code
+    set r [mb::thr_session $root $dir $nt $nm $dc $code]
+    set th [dict create code [list 0 $code] gen0 [dict get $r code0] genc [dict get $r codeC] \
+        sum0 [lmap g [dict get $r code0] {mb::sum_for_gen $dc $g}] sumc [lmap g [dict get $r codeC] {mb::sum_for_gen $dc $g}]]
+    puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes 0 and $code (bracket [format %.2f [expr {$mb::res * 1e3}]] mV at the generator)"
+    set blocks [dict create corner [mb::env SIGNOFF_CORNER] vddq_v [mb::env SIGNOFF_VDDQ] tap_bits $nt trim_bits $nm \
+        fe_ac [dict create f [dict get $dcac ac f] hre [dict get $dcac ac hre] him [dict get $dcac ac him]] \
+        pad_y [dict create f [dict get $dcac ac f] yre [dict get $dcac ac yre] yim [dict get $dcac ac yim]] \
+        dcpad $dc h2 [dict get $dcac h2] thresholds $th]
+    set bf [file join $dir blocks.json]
+    set f [open $bf w]; puts $f [mb::json $blocks]; close $f
+    # the fit and the eye
+    set pf [file join $dir params.json]
+    if {[catch {exec python3 -m model.fitbench --blocks $bf --out $pf 2>@1} out]} { error "the fit or the eye failed: $out" }
+    return $out
+}
+
+proc mb::bench {root} {
+    if {[catch {mb::bench_run $root} out]} { mb::bench_fail $out }
+    # every line of the fit's output, the figures last; a figure line is printed only when the
+    # whole run succeeded and both figures are present and finite
+    set figs 0
+    foreach line [split $out \n] {
+        if {[regexp {^(stateye_width_ui|stateye_height_mv) = (\S+)$} $line -> n v]} {
+            if {![ngs::finite $v]} { mb::bench_fail "the figure $n is not a finite number: '$v'" }
+            incr figs
+        } elseif {[string first = $line] >= 0} {
+            mb::bench_fail "unexpected line from the fit: $line"
+        }
+    }
+    if {$figs != 2} { mb::bench_fail "the fit printed $figs of the two figures:\n$out" }
+    puts $out
+}

@@ -1,0 +1,154 @@
+# test_lanecalc.tcl: known answers for the lane bench's arithmetic (scripts/lanecalc.tcl).
+#   tclsh tests/test_lanecalc.tcl
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here harness.tcl]
+source [file join $root scripts lanemeas.tcl]
+source [file join $root scripts lanecalc.tcl]
+
+set ui 500e-12
+set per 1e-9
+
+# --- wrap: into [-P/2, P/2)
+near "wrap: inside stays" {lanecalc::wrap 0.3e-9 $per} 0.3e-9 1e-18
+near "wrap: 0.7 ns is -0.3 ns" {lanecalc::wrap 0.7e-9 $per} -0.3e-9 1e-18
+near "wrap: -0.7 ns is +0.3 ns" {lanecalc::wrap -0.7e-9 $per} 0.3e-9 1e-18
+near "wrap: 2.2 ns is 0.2 ns" {lanecalc::wrap 2.2e-9 $per} 0.2e-9 1e-18
+near "wrap: -2.2 ns is -0.2 ns" {lanecalc::wrap -2.2e-9 $per} -0.2e-9 1e-18
+near "wrap: half a period is -half" {lanecalc::wrap 0.5e-9 $per} -0.5e-9 1e-18
+fails "wrap: zero period" {lanecalc::wrap 1 0} "*positive*"
+fails "wrap: garbled" {lanecalc::wrap 1x $per} "*not a number*"
+
+# --- nearest: delays 100, 400, 950 ps; modulo 1 ns
+set tab [dict create 0 100e-12 8 400e-12 16 950e-12]
+check "nearest: plain" {lindex [lanecalc::nearest $tab 420e-12 0 $per] 0} 8
+near "nearest: distance" {lindex [lanecalc::nearest $tab 420e-12 0 $per] 1} 20e-12 1e-18
+# 20 ps lies 70 ps from 950 ps across the wrap and 80 ps from 100 ps
+check "nearest: across the wrap" {lindex [lanecalc::nearest $tab 20e-12 0 $per] 0} 16
+check "nearest: across the wrap, other order" {lindex [lanecalc::nearest [dict create 16 950e-12 0 100e-12 8 400e-12] 20e-12 0 $per] 0} 16
+# the correction is added to each delay: +300 ps puts code 0 at 400 ps and code 8 at 700 ps
+check "nearest: correction added, not taken off" {lindex [lanecalc::nearest $tab 420e-12 300e-12 $per] 0} 0
+check "nearest: correction of -300 ps" {lindex [lanecalc::nearest $tab 120e-12 -300e-12 $per] 0} 8
+check "nearest: the target a period on picks the same" {lindex [lanecalc::nearest $tab 1.42e-9 0 $per] 0} 8
+fails "nearest: empty table" {lanecalc::nearest {} 0 0 $per} "*empty*"
+
+# --- unwrapping: delays modulo 1 ns, rising 120 ps a step, wrapped past 1 ns at code 16
+set uw [lanecalc::unwrap [dict create 16 40e-12 0 800e-12 8 920e-12 24 160e-12] $per]
+check "unwrap: made continuous in code" {lmap c {0 8 16 24} {format %.1f [expr {[dict get $uw $c] * 1e12}]}} {800.0 920.0 1040.0 1160.0}
+check "unwrap: a falling line across zero" {
+    set x [lanecalc::unwrap [dict create 0 50e-12 1 950e-12 2 850e-12] $per]
+    lmap c {0 1 2} {format %.1f [expr {[dict get $x $c] * 1e12}]}
+} {50.0 -50.0 -150.0}
+check "unwrap: a continuous table is kept" {
+    set x [lanecalc::unwrap [dict create 0 100e-12 8 220e-12] $per]
+    lmap c {0 8} {format %.1f [expr {[dict get $x $c] * 1e12}]}
+} {100.0 220.0}
+fails "unwrap: garbled" {lanecalc::unwrap [dict create 0 1x] $per} "*not a number*"
+# the table wrapped at code 16, interpolated: code 12 lies half way between 920 and 1040 ps
+near "unwrap, then interpolate across the wrap" {dict get [lanecalc::interpolate $uw 0 24] 12} 980e-12 1e-18
+
+# --- interpolation of the strobe table: codes 0, 8 and 10 measured
+set it [lanecalc::interpolate [dict create 0 100e-12 8 220e-12 10 260e-12] 0 10]
+check "interpolate: every code 0 to 10" {lsort -integer [dict keys $it]} {0 1 2 3 4 5 6 7 8 9 10}
+near "interpolate: measured codes kept" {dict get $it 8} 220e-12 1e-18
+near "interpolate: code 2 a quarter of the way from 0 to 8" {dict get $it 2} 130e-12 1e-18
+near "interpolate: code 9 half way from 8 to 10" {dict get $it 9} 240e-12 1e-18
+check "interpolate: a falling line, in any key order" {
+    set x [lanecalc::interpolate [dict create 4 0.0 0 8e-12] 0 4]
+    lmap c {0 1 2 3 4} {format %.1f [expr {[dict get $x $c] * 1e12}]}
+} {8.0 6.0 4.0 2.0 0.0}
+fails "interpolate: an end code missing" {lanecalc::interpolate [dict create 0 1e-12 8 2e-12] 0 10} "*code 10 not in*"
+fails "interpolate: garbled delay" {lanecalc::interpolate [dict create 0 1e-12 8 x] 0 8} "*not a number*"
+
+# --- tap codes: half the post-cursor over the LSB, rounded, clamped to 5 bits
+check "tap code: 28.1 mV p1 at 7.2 mV is 2" {lanecalc::tap_code 28.1e-3 7.2e-3 5} 2
+check "tap code: 10.3 mV p2 at 2.5 mV is 2" {lanecalc::tap_code 10.3e-3 2.5e-3 5} 2
+check "tap code: 50 mV at 2.5 mV is 10 (not 20 or 5)" {lanecalc::tap_code 50e-3 2.5e-3 5} 10
+check "tap code: rounds to nearest" {list [lanecalc::tap_code 12.4e-3 2.5e-3 5] [lanecalc::tap_code 12.6e-3 2.5e-3 5]} {2 3}
+check "tap code: negative post-cursor is 0" {lanecalc::tap_code -20e-3 2.5e-3 5} 0
+check "tap code: clamped at 31" {lanecalc::tap_code 1.0 2.5e-3 5} 31
+check "tap code: clamped at 15 with 4 bits" {lanecalc::tap_code 1.0 2.5e-3 4} 15
+fails "tap code: zero LSB" {lanecalc::tap_code 1e-3 0 5} "*positive*"
+fails "tap code: garbled" {lanecalc::tap_code nan? 1e-3 5} "*not a number*"
+
+# --- edge to bit: t0 10 ns, cursor 950 ps after the bit leaves, aperture 37 ps
+# bit 12 leaves at 16 ns, its cursor at 16.95 ns, so its edge sits at 16.913 ns
+check "edge bit: on the aim" {lanecalc::edge_bit 16.913e-9 37e-12 10e-9 950e-12 $ui} 12
+check "edge bit: 200 ps early still bit 12" {lanecalc::edge_bit 16.713e-9 37e-12 10e-9 950e-12 $ui} 12
+check "edge bit: 200 ps late still bit 12" {lanecalc::edge_bit 17.113e-9 37e-12 10e-9 950e-12 $ui} 12
+check "edge bit: one UI later is bit 13" {lanecalc::edge_bit 17.413e-9 37e-12 10e-9 950e-12 $ui} 13
+# the aperture and the cursor delay move the bit the right way: a larger delay is an earlier bit
+check "edge bit: cursor 500 ps later is bit 11" {lanecalc::edge_bit 16.913e-9 37e-12 10e-9 1450e-12 $ui} 11
+check "edge bit: aperture 500 ps longer is bit 13" {lanecalc::edge_bit 16.913e-9 537e-12 10e-9 950e-12 $ui} 13
+check "edge bit: a later t0 is an earlier bit" {lanecalc::edge_bit 16.913e-9 37e-12 11e-9 950e-12 $ui} 10
+
+# --- sampling times: clke edges at 10.913 + k ns (even bits), clko 0.5 ns after (odd)
+set clke {}; set clko {}
+for {set k 0} {$k < 20} {incr k} { lappend clke [expr {10.913e-9 + $k * 1e-9}]; lappend clko [expr {11.413e-9 + $k * 1e-9}] }
+lassign [lanecalc::sample_times [concat $clko $clke] 37e-12 10e-9 950e-12 $ui 4 10] ts idx
+check "sample times: one a bit, in order" {set idx} {4 5 6 7 8 9}
+near "sample times: bit 4 at its edge plus the aperture" {lindex $ts 0} 12.95e-9 1e-15
+near "sample times: bit 5 (clko)" {lindex $ts 1} 13.45e-9 1e-15
+fails "sample times: an edge missing" {lanecalc::sample_times [lreplace $clke 3 3] 37e-12 10e-9 950e-12 $ui 4 10} "*one a bit*"
+fails "sample times: two edges on one bit" {lanecalc::sample_times [concat $clke $clke] 37e-12 10e-9 950e-12 $ui 4 8} "*one a bit*"
+
+# --- word bases: clke edges at 10.913 + k ns sample even bit 2k (as above); the word clock
+# rises 400 ps after every fourth clke edge, from edge 6 on. The word after clke edge k
+# holds in q0 the bit of edge k - 5: bit 2 (k - 5).
+set wclk {}
+for {set k 6} {$k < 20} {incr k 4} { lappend wclk [expr {10.913e-9 + $k * 1e-9 + 400e-12}] }
+set wb [lanecalc::word_bases $clke $wclk 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}]
+check "word bases: q0 bit of each word, 8 apart" {lmap w $wb {lindex $w 1}} {2 10 18 26}
+near "word bases: word clock time kept" {lindex $wb 0 0} [expr {10.913e-9 + 6e-9 + 400e-12}] 1e-15
+check "word bases: depth 4 puts q0 two bits later" {lmap w [lanecalc::word_bases $clke $wclk 37e-12 10e-9 950e-12 $ui 4 {0.1e-9 0.9e-9}] {lindex $w 1}} {4 12 20 28}
+# a word clock edge before the fifth clke edge has no q0 edge yet: left out
+set wearly [linsert $wclk 0 [expr {10.913e-9 + 2e-9 + 400e-12}]]
+check "word bases: a word before DEPTH clke edges is left out" {lmap w [lanecalc::word_bases $clke $wearly 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}] {lindex $w 1}} {2 10 18 26}
+fails "word bases: word clock too soon after clke" {lanecalc::word_bases $clke [lmap x $wclk {expr {$x - 350e-12}}] 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}} "*outside*"
+fails "word bases: word clock too late after clke" {lanecalc::word_bases $clke [lmap x $wclk {expr {$x + 550e-12}}] 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}} "*outside*"
+fails "word bases: a word skipped" {lanecalc::word_bases $clke [lreplace $wclk 1 1] 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}} "*8 bits apart*"
+fails "word bases: clke on odd bits" {lanecalc::word_bases $clke $wclk 37e-12 10e-9 1450e-12 $ui 5 {0.1e-9 0.9e-9}} "*odd bit*"
+fails "word bases: no word clock" {lanecalc::word_bases $clke {} 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}} "*no word clock*"
+
+# --- read power: a supply at 1.2 V delivering 2 mA shows i(v) = -2 mA; one at 1.1 V
+# delivering 1 mA, then 3 mA: power 2.4 mW + 1.1 x 2 mW
+set t {0 1e-9 2e-9}
+set cur [dict create a {-2e-3 -2e-3 -2e-3} b {-1e-3 -3e-3 -3e-3}]
+near "read power: sign and sum" {lanecalc::read_power $t $cur [dict create a 1.2 b 1.1] 0 2e-9} [expr {2.4e-3 + 1.1 * 2.5e-3}] 1e-12
+near "read power: a source that takes current counts negative" {lanecalc::read_power $t [dict create a {1e-3 1e-3 1e-3}] [dict create a 1.2] 0 2e-9} -1.2e-3 1e-12
+near "read power: over part of the run" {lanecalc::read_power $t $cur [dict create b 1.1] 1e-9 2e-9} 3.3e-3 1e-12
+fails "read power: a supply without current" {lanecalc::read_power $t $cur [dict create c 1.2] 0 2e-9} "*no current*"
+fails "read power: none named" {lanecalc::read_power $t $cur {} 0 2e-9} "*no supply*"
+
+# --- transitions: the eight combinations
+set v  {0 1 0 1 0 1 0 1 0 1 1}
+set a1 {0 1 0 0 1 1 0 0 1 1 1}
+set a2 {0 1 1 0 1 0 0 1 1 0 0}
+# boundaries 1..9: 1 rrr, 2 fff... worked by hand:
+# n=1: v 0>1 r, a1 0>1 r, a2 0>1 r -> rrr
+# n=2: v f, a1 f, a2 1>1 none
+# n=3: v r, a1 0>0 none
+# n=4: v f, a1 r, a2 r -> frr
+# n=5: v r, a1 1>1 none
+# n=6: v f, a1 f, a2 0>0 none
+# n=7: v r, a1 0>0 none
+# n=8: v f, a1 r, a2 1>1 none
+# n=9: v r, a1 1>1 none
+# n=10: v 1>1 none
+set tr [lanecalc::transitions $v $a1 $a2 {1 2 3 4 5 6 7 8 9 10}]
+check "transitions: counts" {list [dict get $tr rrr] [dict get $tr frr] [dict get $tr fff] [dict size $tr]} {1 1 0 8}
+check "transitions: only the boundaries asked" {dict get [lanecalc::transitions $v $a1 $a2 {2 3}] rrr} 0
+check "transitions: falling victim, rising neighbours is frr, not rff" {list [dict get [lanecalc::transitions {1 0} {0 1} {0 1} {1}] frr] [dict get [lanecalc::transitions {1 0} {0 1} {0 1} {1}] rff]} {1 0}
+check "transitions: neighbour order kept (r f vs f r)" {list [dict get [lanecalc::transitions {0 1} {0 1} {1 0} {1}] rrf] [dict get [lanecalc::transitions {0 1} {0 1} {1 0} {1}] rfr]} {1 0}
+fails "transitions: boundary 0 has no bit before it" {lanecalc::transitions $v $a1 $a2 {0}} "*outside*"
+fails "transitions: garbled bit" {lanecalc::transitions {0 x} {0 1} {0 1} {1}} "*not 0 or 1*"
+
+# --- shift distance: a is v delayed by 3 bits, with one bit flipped
+set v [list 0 1 1 0 1 0 0 0 1 1 1 0 1 0 1 1 0 0 1 0]
+set a [concat {1 1 1} [lrange $v 0 end-3]]
+lset a 12 [expr {1 - [lindex $a 12]}]
+check "shift distance: finds the shift and the one flip" {lanecalc::shift_distance $a $v {5 6 7 8 9 10 11 12 13 14 15} {0 1 2 3 4}} {1 3}
+check "shift distance: without that shift it is larger" {expr {[lindex [lanecalc::shift_distance $a $v {5 6 7 8 9 10 11 12 13 14 15} {0 1 2 4}] 0] > 1}} 1
+fails "shift distance: a shift past the stream" {lanecalc::shift_distance $a $v {5 6} {-30}} "*outside*"
+fails "shift distance: nothing" {lanecalc::shift_distance $a $v {} {1}} "*nothing*"
+done

@@ -1,0 +1,195 @@
+"""test_model_fitbench.py: the model bench's fit (model/fitbench.py) on synthetic block results with
+known answers.
+    python3 tests/test_model_fitbench.py
+Known answers:
+  - the front end G (1 + s/wz) / ((1 + s/wp1)(1 + s/wp2)) with G 0.5, zero 1 GHz, poles 2.2 and 30 GHz
+    comes back within 0.1 % (as a pole pair at sqrt(66) GHz, damping 1.98, then the two poles), also
+    behind a 12.3 ps delay; a complex pair (damping 0.7) comes back as one; a resonant pair
+    (damping 0.15), a garbled array and a gain that the dc sweep contradicts fail;
+  - the pad Y = 1/43 + j w 340 fF comes back as 43 ohm and 340 fF;
+  - h2: tap values 0.6 mV a code (v(sump) - v(sumn) lower by h2 at sign 1) give 0.6; the signs
+    swapped give a falling tap, which fails;
+  - h1: +h1 slicers rising 2.0 mV a code and -h1 slicers falling 1.5 mV a code land in
+    h1_step_mv = [2.0, 1.5] and trim_step_mv = [1.5, 2.0]; the other way round, [1.5, 2.0] and
+    [2.0, 1.5]; offsets are minus the code-0 thresholds;
+  - a missing key, a NaN, a value outside the sanity bounds fail; the command line prints both
+    figures on good input and none (exit non-zero) on bad input.
+"""
+import copy
+import json
+import math
+import os
+import subprocess
+import sys
+import tempfile
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+import numpy as np  # noqa: E402
+
+from model import fitbench, frontend  # noqa: E402
+from model.checks import check, done, fails, near  # noqa: E402
+
+BASE = frontend.load()
+F = np.logspace(7, math.log10(30e9), 71)
+
+
+def fe(f, g=0.5, fz=1e9, p1=2.2e9, p2=30e9):
+    s = 1j * f
+    return g * (1 + s / fz) / ((1 + s / p1) * (1 + s / p2))
+
+
+def blocks(plus=2.0, minus=1.5, h2=0.6, g=0.5, off=(-3.0, -1.0, 2.0, 0.5), code=21, r=43.0, c=340e-15):
+    h = fe(F, g)
+    y = 1 / r + 1j * 2 * math.pi * F * c
+    vp = np.linspace(-0.15, 0.15, 61)
+    codes = [0, 21, 42, 63]
+    h2c, h2s, h2v = [], [], []
+    for sgn in (0, 1.2):
+        for cc in codes:
+            # dh2 = 1 (sign vdd) takes h2 off v(sump) - v(sumn)
+            h2c.append(cc); h2s.append(sgn); h2v.append(-0.8e-3 + (-1 if sgn else 1) * cc * h2 * 1e-3)
+    s0 = [x * 1e-3 for x in off]
+    sc = [s0[0] + code * plus * 1e-3, s0[1] - code * minus * 1e-3, s0[2] + code * plus * 1e-3, s0[3] - code * minus * 1e-3]
+    return {"corner": "typ_1p20V_25C", "vddq_v": 1.2, "tap_bits": 6, "trim_bits": 5,
+            "fe_ac": {"f": F.tolist(), "hre": h.real.tolist(), "him": h.imag.tolist()},
+            "pad_y": {"f": F.tolist(), "yre": y.real.tolist(), "yim": y.imag.tolist()},
+            "dcpad": {"vg": (2 * vp).tolist(), "vpad": vp.tolist(), "vsum": (g * vp - 0.8e-3).tolist()},
+            "h2": {"code": h2c, "sign": h2s, "vsum": h2v},
+            "thresholds": {"code": [0, code], "gen0": [0, 0, 0, 0], "genc": [0, 0, 0, 0], "sum0": s0, "sumc": sc}}
+
+
+# ---- the front end -------------------------------------------------------------------------------
+r = fitbench.fit_frontend(F, fe(F))
+near("front end: gain 0.5", lambda: r[0], 0.5, 5e-4)
+near("front end: zero 1 GHz", lambda: r[1] / 1e9, 1.0, 1e-3)
+near("front end: pole pair at sqrt(2.2 x 30) GHz", lambda: r[2] / 1e9, math.sqrt(66.0), 0.01)
+near("front end: damping (2.2 + 30) / (2 sqrt(66))", lambda: r[3], 32.2 / (2 * math.sqrt(66.0)), 0.002)
+near("front end: misfit 0", lambda: r[4], 0.0, 1e-6)
+near("front end: no delay", lambda: r[5] * 1e12, 0.0, 0.05)
+r = fitbench.fit_frontend(F, fe(F) * np.exp(-2j * math.pi * F * 12.3e-12))
+near("front end: a 12.3 ps delay comes back", lambda: r[5] * 1e12, 12.3, 0.06)
+near("front end: and the zero behind it", lambda: r[1] / 1e9, 1.0, 0.01)
+
+
+def pair(zeta):
+    s = 1j * F / 5e9
+    return 0.5 * (1 + 1j * F / 2e9) / (1 + 2 * zeta * s + s * s)
+
+
+r = fitbench.fit_frontend(F, pair(0.7))
+near("front end: a complex pair, damping 0.7", lambda: r[3], 0.7, 0.002)
+near("front end: a complex pair at 5 GHz", lambda: r[2] / 1e9, 5.0, 0.01)
+pc, _ = fitbench.fit_blocks(dict(blocks(), fe_ac={"f": F.tolist(), "hre": pair(0.7).real.tolist(), "him": pair(0.7).imag.tolist()}), BASE)
+near("fit: a complex pair keeps fe_zeta", lambda: pc["fe_zeta"], 0.7, 0.002)
+fails("fit: a resonant pair (damping 0.15) fails its bounds", lambda: fitbench.fit_blocks(
+    dict(blocks(), fe_ac={"f": F.tolist(), "hre": pair(0.15).real.tolist(), "him": pair(0.15).imag.tolist()}), BASE), "sanity")
+fails("front end: a garbled array fails", lambda: fitbench.fit_blocks(
+    dict(blocks(), fe_ac={"f": F.tolist(), "hre": [1.0, float("nan")], "him": [0.0, 0.0]}), BASE), "fe_ac")
+
+# ---- the pad -------------------------------------------------------------------------------------
+R, C, rms = fitbench.fit_pad(F, 1 / 43.0 + 1j * 2 * math.pi * F * 340e-15)
+near("pad: 43 ohm", lambda: R, 43.0, 0.01)
+near("pad: 340 fF", lambda: C * 1e15, 340.0, 0.1)
+
+# ---- the whole fit ------------------------------------------------------------------------------
+p, notes = fitbench.fit_blocks(blocks(), BASE)
+near("fit: gm_gain", lambda: p["gm_gain"], 0.5, 5e-4)
+near("fit: fe_zero_ghz", lambda: p["fe_zero_ghz"], 1.0, 1e-3)
+near("fit: real poles back in the model's form, 2.2 GHz", lambda: p["gm_pole_ghz"], 2.2, 0.005)
+near("fit: and 30 GHz", lambda: p["sum_pole_ghz"], 30.0, 0.05)
+check("fit: real poles need no fe_zeta", lambda: "fe_zeta" in p, False)
+near("fit: pad_extra_ff", lambda: p["pad_extra_ff"], 340.0, 0.1)
+near("fit: h2 step 0.6 mV a code", lambda: p["h2_step_mv"], 0.6, 1e-9)
+near("fit: +h1 step 2.0", lambda: p["h1_step_mv"][0], 2.0, 1e-9)
+near("fit: -h1 step 1.5", lambda: p["h1_step_mv"][1], 1.5, 1e-9)
+near("fit: trim lower (jkp, as -h1) 1.5", lambda: p["trim_step_mv"][0], 1.5, 1e-9)
+near("fit: trim raise (jkn, as +h1) 2.0", lambda: p["trim_step_mv"][1], 2.0, 1e-9)
+check("fit: offsets are minus the code-0 thresholds", lambda: [round(x, 9) for x in p["slicer_offset_mv"]], [3.0, 1.0, -2.0, -0.5])
+check("fit: tap bits 6", lambda: (p["h1_bits"], p["h2_bits"], p["trim_bits"]), (6, 6, 5))
+check("fit: the notes hold no '='", lambda: any("=" in n for n in notes), False)
+p2, _ = fitbench.fit_blocks(blocks(plus=1.5, minus=2.0), BASE)
+check("fit: the steps the other way round", lambda: (round(p2["h1_step_mv"][0], 9), round(p2["h1_step_mv"][1], 9),
+                                                     round(p2["trim_step_mv"][0], 9), round(p2["trim_step_mv"][1], 9)),
+      (1.5, 2.0, 2.0, 1.5))
+
+
+def swapped_h2():
+    b = blocks()
+    b["h2"]["sign"] = [1.2 - x for x in b["h2"]["sign"]]
+    return fitbench.fit_blocks(b, BASE)
+
+
+fails("fit: h2 with its signs swapped (falling) fails", swapped_h2, "monotonic")
+fails("fit: an h1 step off by a factor of 20 fails its bounds", lambda: fitbench.fit_blocks(blocks(plus=20.0, minus=20.0), BASE), "sanity")
+fails("fit: +h1 twice -h1 fails the pair bound", lambda: fitbench.fit_blocks(blocks(plus=3.0, minus=1.5), BASE), "sanity")
+fails("fit: a gain off from the dc sweep fails", lambda: fitbench.fit_blocks(
+    dict(blocks(), dcpad=blocks(g=1.0)["dcpad"]), BASE), "dc sweep")
+
+
+def missing(k):
+    b = blocks()
+    del b[k]
+    return fitbench.fit_blocks(b, BASE)
+
+
+for k in ("fe_ac", "pad_y", "h2", "thresholds", "tap_bits"):
+    fails(f"fit: {k} missing fails", lambda k=k: missing(k), "missing")
+
+
+def nan_threshold():
+    b = blocks()
+    b["thresholds"]["sumc"][2] = float("nan")
+    return fitbench.fit_blocks(b, BASE)
+
+
+fails("fit: a NaN threshold fails", nan_threshold, "finite")
+fails("fit: a pad of 400 ohm fails its bounds", lambda: fitbench.fit_blocks(blocks(r=400.0), BASE), "sanity")
+
+# ---- the front end's new parameters in the model (model/frontend.py, model/stateye.py) -------------
+from model import channel, stateye  # noqa: E402
+ff = np.linspace(1e7, 20e9, 2000)
+spec = channel.pulse_spectrum(ff, 500e-12)
+ph = np.ones_like(ff, complex)
+two = dict(BASE, gm_pole_ghz=2.2, sum_pole_ghz=30.0)
+pair_form = dict(BASE, gm_pole_ghz=math.sqrt(66.0), sum_pole_ghz=math.sqrt(66.0), fe_zeta=32.2 / (2 * math.sqrt(66.0)))
+t1, v1 = frontend.slicer_pulse(frontend.check(two), ff, ph, spec, 1.0)
+t2, v2 = frontend.slicer_pulse(frontend.check(pair_form), ff, ph, spec, 1.0)
+near("model: a pole pair with damping >= 1 is the two real poles", lambda: float(np.max(np.abs(v1 - v2))), 0.0, 1e-6 * float(np.max(np.abs(v1))))
+t3, v3 = frontend.slicer_pulse(frontend.check(dict(two, fe_zero_ghz=1.0)), ff, ph, spec, 1.0)
+check("model: a zero at 1 GHz raises the pulse's peak", lambda: bool(v3.max() > 1.02 * v1.max()), True)
+fails("model: a zero at 0.01 GHz is out of range", lambda: frontend.check(dict(BASE, fe_zero_ghz=0.01)), "fe_zero_ghz")
+fails("model: a damping of 0.1 is out of range", lambda: frontend.check(dict(BASE, fe_zeta=0.1)), "fe_zeta")
+pp0 = stateye.pad_pulse(90.0, "coupled", 0.0)
+pp3 = stateye.pad_pulse(90.0, "coupled", 300.0)
+check("model: 300 fF more at the pad lowers the pad pulse's peak", lambda: bool(pp3.v.max() < pp0.v.max()), True)
+near("model: ... and leaves its settled swing", lambda: pp3.swing - pp0.swing, 0.0, 1e-9)
+
+# ---- the command line --------------------------------------------------------------------------
+with tempfile.TemporaryDirectory() as td:
+    good = os.path.join(td, "good.json")
+    with open(good, "w") as f:
+        json.dump(blocks(), f)
+    bad = os.path.join(td, "bad.json")
+    bb = blocks()
+    bb["h2"]["vsum"][3] = "x"
+    with open(bad, "w") as f:
+        json.dump(bb, f)
+    out = os.path.join(td, "params.json")
+    run = subprocess.run([sys.executable, "-m", "model.fitbench", "--blocks", good, "--out", out], cwd=ROOT,
+                         capture_output=True, text=True)
+    check("command line: exit 0 on good input", lambda: run.returncode, 0)
+    figs = [l for l in run.stdout.splitlines() if "=" in l]
+    check("command line: the two figures and no other '=' line", lambda: [l.split(" = ")[0] for l in figs],
+          ["stateye_width_ui", "stateye_height_mv"])
+    check("command line: the figures are finite", lambda: all(math.isfinite(float(l.split(" = ")[1])) for l in figs), True)
+    check("command line: the parameter file reads back", lambda: frontend.load(out)["h2_step_mv"] == 0.6, True)
+    run = subprocess.run([sys.executable, "-m", "model.fitbench", "--blocks", bad], cwd=ROOT, capture_output=True, text=True)
+    check("command line: non-zero exit on a garbled value", lambda: run.returncode != 0, True)
+    check("command line: no figure on a garbled value", lambda: "=" in run.stdout, False)
+    run = subprocess.run([sys.executable, "-m", "model.fitbench", "--blocks", os.path.join(td, "none.json")], cwd=ROOT,
+                         capture_output=True, text=True)
+    check("command line: non-zero exit on a missing file", lambda: run.returncode != 0, True)
+
+done()

@@ -1,0 +1,126 @@
+# test_modelbench.tcl: the model bench's deck procs without ngspice (scripts/modelbench.tcl).
+#   tclsh tests/test_modelbench.tcl     (from the project's root)
+# Known answers: dq_bit's port list as the decks wire it (and a changed list, a renamed sign
+# net, a moved slicer output fail); the threshold search on a stated threshold from either
+# side (within its bracket), a 0 above a 1 fails; the static map both ways; the h2 sweep's
+# states and PWL points; the session's decision lines; the JSON writer refusing a NaN.
+set root [pwd]
+source [file join $root tests harness.tcl]
+source [file join $root scripts ngspice.tcl]
+source [file join $root scripts modelbench.tcl]
+set ::env(SIGNOFF_VDD) 1.2
+
+# --- dq_bit's ports --------------------------------------------------------------------
+set f [open [file join $root circuits dq_bit.spice] r]; set dq [read $f]; close $f
+check "the DQ bit on disk: 6 tap bits, 5 trim bits" { mb::check_ports_text $dq } {6 5}
+check "expected ports: 4 tap bits put h1s after h1c3" { lrange [mb::expected_ports 4 5] 4 9 } {h1c0 h1c1 h1c2 h1c3 h1s h1sb}
+fails "a port list without h1s fails" { mb::check_ports_text [string map {" h1s h1sb " " "} $dq] } "*port list*"
+fails "h2c5 moved before h2c4 fails" { mb::check_ports_text [string map {"h2c4 h2c5" "h2c5 h2c4"} $dq] } "*port list*"
+fails "the h2 sign net renamed fails" { mb::check_ports_text [string map {"xh2 dh2 dh2b" "xh2 sg2 sg2b"} $dq] } "*xh2*"
+fails "slicer outputs renamed fail" { mb::check_ports_text [string map {"clke clko s0 s1 s2 s3" "clke clko r0 r1 r2 r3"} $dq] } "*xcore*"
+fails "no dq_bit at all fails" { mb::check_ports_text "* nothing\n.subckt other a b\n.ends" } "*no .subckt dq_bit*"
+set tiny ".subckt dq_bit a\n+ b c\n* comment\nx1 a b foo\n.ends"
+check "subckt: continuation lines and comments" { mb::subckt $tiny dq_bit } {{a b c} {{x1 a b foo}}}
+
+# --- the fixture: the dq_bit instance has one node a port -------------------------------
+set tmp [file join $root build modelbench test_tmp]
+file mkdir $tmp
+foreach n {h.spice n.spice} { set f [open [file join $tmp $n] w]; puts $f "* empty"; close $f }
+array set ::env [list SIGNOFF_HEADER [file join $tmp h.spice] SIGNOFF_NETLIST [file join $tmp n.spice] SIGNOFF_CORNER typ SIGNOFF_VDDQ 1.2]
+proc xdq_nodes {clocks h2} {
+    set l [mb::fixture $::root t $clocks 5 $h2 6 5]
+    set x [lsearch -inline -regexp $l {^xdq }]
+    return [expr {[llength [regexp -all -inline {\S+} $x]] - 2}]
+}
+check "fixture: the dq_bit line has a node for each of its [llength [mb::expected_ports 6 5]] ports (static)" { xdq_nodes static 0 } [llength [mb::expected_ports 6 5]]
+check "fixture: the same with deck A's h2 sweep" { xdq_nodes static hx } [llength [mb::expected_ports 6 5]]
+check "fixture: h1 code 5 sets bits 0 and 2" {
+    set l [mb::fixture $::root t clocked 5 0 6 5]
+    lmap i {0 1 2 3 4 5} {expr {[lsearch -exact $l "v_h1c$i h1c${i}_s 0 dc {vdd}"] >= 0}}
+} {1 0 1 0 0 0}
+check "fixture: the nodes of the dq_bit line follow the port order" {
+    set l [mb::fixture $::root t static 0 0 6 5]
+    set x [regexp -all -inline {\S+} [lsearch -inline -regexp $l {^xdq }]]
+    set ok 1
+    foreach node [lrange $x 1 end-1] port [mb::expected_ports 6 5] {
+        # the bench names its nodes after the ports, except the word outputs and the supplies
+        if {$node ne $port && ![regexp {^(dq[0-7]|0)$} $node] && $port ni {vss}} { set ok "$node for $port" }
+    }
+    set ok
+} 1
+fails "fixture: a missing header fails" { set ::env(SIGNOFF_HEADER) /nonexistent/h.spice; mb::fixture $::root t static 0 0 6 5 } "*missing file*"
+set ::env(SIGNOFF_HEADER) [file join $tmp h.spice]
+fails "fixture: unknown clocks fail" { mb::fixture $::root t running 0 0 6 5 } "*neither static nor clocked*"
+
+# --- the threshold search ---------------------------------------------------------------
+# decisions of a slicer with threshold TH: 1 above it
+proc run_search {th p w res {maxn 40}} {
+    set s [mb::search_new $p $w $res]
+    for {set i 0} {$i < $maxn && ![mb::search_done $s]} {incr i} {
+        set l [mb::search_next $s]
+        set s [mb::search_update $s $l [expr {$l > $th}]]
+    }
+    return [list [mb::search_value $s] [dict get $s n]]
+}
+near "search from below: threshold 12.3 mV, start 0" { lindex [run_search 0.0123 0.0 0.008 0.001] 0 } 0.0123 0.0005
+near "search from above: threshold -31.7 mV, start 0" { lindex [run_search -0.0317 0.0 0.008 0.001] 0 } -0.0317 0.0005
+near "search started on the threshold's other side" { lindex [run_search 0.004 0.02 0.008 0.001] 0 } 0.004 0.00051
+check "search: decisions taken, threshold 12.3 mV from 0" { lindex [run_search 0.0123 0.0 0.008 0.001] 1 } 6
+fails "search: a 0 above a 1 fails" {
+    set s [mb::search_new 0 0.008 0.001]
+    set s [mb::search_update $s 0.002 1]
+    mb::search_update $s 0.010 0
+} "*lies above*"
+fails "search: a decision of 2 fails" { mb::search_update [mb::search_new 0 0.008 0.001] 0.0 2 } "*not 0 or 1*"
+fails "search: a nan level fails" { mb::search_update [mb::search_new 0 0.008 0.001] nan 1 } "*finite*"
+fails "search: value before done fails" { mb::search_value [mb::search_new 0 0.008 0.001] } "*not done*"
+check "search: another probe's decision narrows without doubling the step" {
+    set s [mb::search_new 0 0.008 0.001]
+    set s [mb::search_update $s 0.05 1 0]
+    list [dict get $s hi] [dict get $s w]
+} {0.05 0.008}
+check "search: an open bracket doubles the step on its own probe" {
+    set s [mb::search_new 0 0.008 0.001]
+    set s [mb::search_update $s 0.0 0 1]
+    list [dict get $s lo] [dict get $s w] [mb::search_next $s]
+} {0.0 0.016 0.016}
+check "pick: slicer a's turn" { mb::pick [mb::search_new 0.1 0.008 0.001] [mb::search_new 0.2 0.008 0.001] a } {0.1 a}
+check "pick: slicer b's turn" { mb::pick [mb::search_new 0.1 0.008 0.001] [mb::search_new 0.2 0.008 0.001] b } {0.2 b}
+check "pick: a done, so b's probe on a's turn" {
+    set sa [mb::search_new 0.1 0.008 0.001]
+    set sa [mb::search_update $sa 0.1 1]
+    set sa [mb::search_update $sa 0.0995 0]
+    mb::pick $sa [mb::search_new 0.2 0.008 0.001] a
+} {0.2 b}
+
+# --- the static map ------------------------------------------------------------------------
+set dc [dict create vg {0.0 0.1 0.2 0.3} vsum {-0.05 -0.025 0.0 0.025}]
+near "map: slicer input 0 at generator 0.2" { mb::gen_for_sum $dc 0.0 } 0.2 1e-12
+near "map: generator 0.15 gives -12.5 mV" { mb::sum_for_gen $dc 0.15 } -0.0125 1e-12
+near "map: there and back" { mb::sum_for_gen $dc [mb::gen_for_sum $dc 0.01] } 0.01 1e-12
+fails "map: outside the table fails" { mb::gen_for_sum $dc 0.1 } "*outside*"
+fails "map: generator outside fails" { mb::sum_for_gen $dc 0.5 } "*outside*"
+fails "map: a falling map fails" { mb::gen_for_sum [dict create vg {0 0.1 0.2} vsum {0 -0.01 0.01}] 0.005 } "*does not rise*"
+
+# --- deck A's h2 sweep --------------------------------------------------------------------
+check "h2 codes for 6 bits" { mb::h2_codes 6 } {0 21 42 63}
+check "h2 codes for 5 bits" { mb::h2_codes 5 } {0 10 21 31}
+check "h2 states: up at sign 0, down at sign 1" { mb::h2_states 6 } {{0 0} {21 0} {42 0} {63 0} {63 1} {42 1} {21 1} {0 1}}
+check "h2 pwl: held at 10 j, ramped from 10 j + 2 to 10 (j + 1) - 2" { mb::h2_pwl {0 1.2 0} } {0 0 2 0 8 1.2 10 1.2 12 1.2 18 0 20 0 22 0}
+set tab [dict create hxv {0 10 20 30 40 50 60 70} sign {0 0 0 0 1.2 1.2 1.2 1.2} vsum {1 2 3 4 5 6 7 8}]
+check "h2 table: the states' rows" { mb::h2_table $tab 6 } {code {0 21 42 63 63 42 21 0} sign {0 0 0 0 1.2 1.2 1.2 1.2} vsum {1 2 3 4 5 6 7 8}}
+fails "h2 table: a sign that was not forced fails" { mb::h2_table [dict replace $tab sign {0 0 0 0 0 1.2 1.2 1.2}] 6 } "*forced h2 sign*"
+fails "h2 table: a missing row fails" { mb::h2_table [dict create hxv {0 10 20} sign {0 0 0} vsum {1 2 3}] 6 } "*no row*"
+
+# --- the session's decision lines ------------------------------------------------------------
+check "decisions: above and below vdd/2" { mb::parse_q "2.6e-09 1.19 0.002 0.7 0.5" 2.6e-9 0.6 } {1 0 1 0}
+fails "decisions: a nan fails" { mb::parse_q "2.6e-09 1.19 nan 0.7 0.5" 2.6e-9 0.6 } "*finite*"
+fails "decisions: three values fail" { mb::parse_q "2.6e-09 1.19 0.0 0.7" 2.6e-9 0.6 } "*garbled*"
+fails "decisions: stopped early fails" { mb::parse_q "2.5e-09 1.19 0.0 0.7 0.1" 2.6e-9 0.6 } "*before*"
+
+# --- JSON ----------------------------------------------------------------------------------
+check "json: numbers, lists, nested dicts and names" { mb::json [dict create a 1.5 b {1 2} c [dict create d {3 4}] e typ_1p20V_25C] } "\{\n  \"a\": 1.5,\n  \"b\": \[1, 2\],\n  \"c\": \{\n    \"d\": \[3, 4\]\n  \},\n  \"e\": \"typ_1p20V_25C\"\n\}"
+fails "json: a nan in a list fails" { mb::json [dict create a {1 nan}] } "*not a finite*"
+fails "json: a quote fails" { mb::json [dict create a "x\"y"] } "*cannot write*"
+
+done

@@ -1,0 +1,94 @@
+# test_strobe.tcl: known answers for the strobe bench's measurements (benches/strobe.tcl):
+# the unwrap of delays taken modulo the clock period, the range and step figures, the pairing
+# of DQS and clke edges; and the bench's failure when an input is missing.
+#   tclsh tests/test_strobe.tcl
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here harness.tcl]
+cd $root
+source [file join $root benches strobe.tcl]
+
+set T 1e-9
+# --- unwrap: a line of 15 ps a code from 960 ps crosses the period at code 3
+set line {}
+for {set k 0} {$k < 64} {incr k} { lappend line [expr {960e-12 + 15e-12 * $k}] }
+set ph [lmap x $line {strobe::phase $x $T}]
+check "phase wraps past the period" {format %.1f [expr {[lindex $ph 3] * 1e12}]} 5.0
+set u [strobe::unwrap $ph $T]
+near "unwrapped delay at code 63" {lindex $u end} [expr {960e-12 + 63 * 15e-12}] 1e-15
+near "range of the line" {lindex [strobe::figures $u] 0} 945e-12 1e-15
+near "largest step of the line" {lindex [strobe::figures $u] 1} 15e-12 1e-16
+near "smallest step of the line" {lindex [strobe::figures $u] 2} 15e-12 1e-16
+# a delay line that spans more than a period (the slow corner): 25 ps a code from 700 ps
+set long {}
+for {set k 0} {$k < 64} {incr k} { lappend long [strobe::phase [expr {700e-12 + 25e-12 * $k}] $T] }
+near "range beyond one period" {lindex [strobe::figures [strobe::unwrap $long $T]] 0} 1575e-12 1e-15
+# falling delays unwrap downward (a swapped code order shows as a negative range)
+set down [lreverse $ph]
+near "falling delays give a negative range" {lindex [strobe::figures [strobe::unwrap $down $T]] 0} -945e-12 1e-15
+near "falling delays: smallest step negative" {lindex [strobe::figures [strobe::unwrap $down $T]] 2} -15e-12 1e-16
+
+# --- figures: unequal steps, the largest and the smallest early and late
+near "largest step, first" {lindex [strobe::figures {0 30e-12 40e-12 50e-12 50e-12}] 1} 30e-12 1e-16
+near "largest step, last" {lindex [strobe::figures {0 10e-12 20e-12 20e-12 50e-12}] 1} 30e-12 1e-16
+near "smallest step, first" {lindex [strobe::figures {0 -2e-12 10e-12 20e-12 30e-12}] 2} -2e-12 1e-16
+near "smallest step, last" {lindex [strobe::figures {0 10e-12 20e-12 30e-12 28e-12}] 2} -2e-12 1e-16
+near "range, code 63 less code 0" {lindex [strobe::figures {100e-12 110e-12 130e-12}] 0} 30e-12 1e-16
+
+# --- garbled or missing input
+fails "unwrap: one delay" {strobe::unwrap {0.5e-9} $T} "*at least two*"
+fails "unwrap: not a number" {strobe::unwrap {0.1e-9 abc 0.2e-9} $T} "*not a number*"
+fails "unwrap: a delay beyond the period" {strobe::unwrap {0.1e-9 1.2e-9} $T} "*outside one period*"
+fails "unwrap: a negative delay" {strobe::unwrap {0.1e-9 -0.1e-9} $T} "*outside one period*"
+fails "unwrap: ambiguous step" {strobe::unwrap {0.1e-9 0.45e-9} $T} "*quarter period*"
+fails "unwrap: no period" {strobe::unwrap {0.1e-9 0.2e-9} 0} "*positive*"
+fails "figures: empty" {strobe::figures {}} "*at least two*"
+fails "figures: garbled" {strobe::figures {1e-12 x}} "*not a number*"
+
+# --- pairing of edges: DQS edges every ns from 0.13 ns, clke 2.2 ns later (the first 40 ps late)
+set src {}; set clk {}
+for {set k 0} {$k < 12} {incr k} { lappend src [expr {0.13e-9 + $k * 1e-9}] }
+for {set k 0} {$k < 9} {incr k} { lappend clk [expr {[lindex $src $k] + 2.2e-9 + ($k == 0 ? 40e-12 : 0)}] }
+set dl [strobe::pair_edges $src $clk $T]
+check "one delay per clke edge" {llength $dl} 9
+near "first edge late" {lindex $dl 0} 2.24e-9 1e-15
+near "later edges" {lindex $dl 5} 2.2e-9 1e-15
+fails "a lost clke edge" {strobe::pair_edges $src [lreplace $clk 4 4] $T} "*not one period*"
+fails "a clke edge before the strobe" {strobe::pair_edges $src [linsert $clk 0 0.05e-9] $T} "*before the first DQS edge*"
+fails "no clke edge" {strobe::pair_edges $src {} $T} "*no DQS or no clke*"
+
+# --- the DRAM edge: a linear ramp of 60 ps 0-100 % (two edges; the second is measured)
+set t {}; set v {}
+foreach {a b} {0 0  100e-12 0  160e-12 1.2  600e-12 1.2  660e-12 0  1100e-12 0  1160e-12 1.2  1500e-12 1.2} { lappend t $a; lappend v $b }
+set ts {}; set vs {}
+for {set i 0} {$i <= 1500} {incr i} { set x [expr {$i * 1e-12}]; lappend ts $x; lappend vs [lindex [meas::at $t $v [list $x]] 0] }
+near "10-90 % of a 60 ps ramp" {strobe::edge_times $ts $vs 0.12 1.08 1} 48e-12 1e-14
+near "1-99 % of a 60 ps ramp" {expr {[strobe::edge_times $ts $vs 0.012 1.188 1] / 0.98}} 60e-12 1e-14
+fails "no such edge" {strobe::edge_times $ts $vs 0.12 1.08 2} "*no rising edge 2*"
+
+# --- the bench: a missing input fails with exit 1 and prints no figure
+set dir [file join $root build tests strobe_inputs]
+file delete -force $dir
+file mkdir $dir
+proc run_strobe {header netlist rundir} {
+    global env root
+    set env(SIGNOFF_HEADER) $header
+    set env(SIGNOFF_NETLIST) $netlist
+    set env(SIGNOFF_DIR) $rundir
+    set env(SIGNOFF_CORNER) typ_1p20V_25C
+    set env(SIGNOFF_VDD) 1.2
+    set env(SIGNOFF_VDDQ) 1.2
+    set rc [catch {exec tclsh [file join $root benches strobe.tcl] 2>@1} out]
+    return [list [expr {$rc ? 1 : 0}] [regexp -all -line {^\s*(range_ps|step_ps|least_step_ps)\s*=} $out]]
+}
+set f [open $dir/netlist.spice w]; puts $f "* empty"; close $f
+check "missing header: exit 1, no figure" {run_strobe $dir/none.spice $dir/netlist.spice $dir/run1} {1 0}
+check "missing netlist: exit 1, no figure" {run_strobe $dir/netlist.spice $dir/none.spice $dir/run2} {1 0}
+check "corner without a clock-load equivalent: exit 1, no figure" {
+    set env(SIGNOFF_HEADER) $dir/netlist.spice
+    set env(SIGNOFF_NETLIST) $dir/netlist.spice
+    set env(SIGNOFF_CORNER) nosuch_corner
+    set rc [catch {exec tclsh [file join $root benches strobe.tcl] 2>@1} out]
+    list [expr {$rc ? 1 : 0}] [regexp -all -line {^\s*range_ps\s*=} $out] [string match "*no clock-load equivalent*" $out]
+} {1 0 1}
+done

@@ -62,11 +62,16 @@ These fix the widths, polarities, bias currents and timing that the blocks agree
 another port or level changes this section first, with the reason.
 
 ## Widths
-- `tap_dac`: N = 4, so codes `c0 .. c4` (5 bits, 0 to 31). Both taps use it: a 5-bit first tap has the room
-  that a 4-bit one lacks (31 steps of a nominal 5 mV give about 155 mV for the 120 mV row, with steps under 8 mV);
-  the second tap has 31 steps of a nominal 2.5 mV (about 77 mV for the 60 mV row).
-- `trim_dac`: sign `s` and M = 4, so magnitude `c0 .. c4` (5 bits): +-31 steps of about 1.3 mV at the slicer input
-  (1.25 uA a step at about 1.1 mV/uA, dfe_core_tb at the typical corner).
+- `tap_dac`: N = 5, so codes `c0 .. c5` (6 bits, 0 to 63), LSB = ib/16. Both taps use it. h2 (ib 20 uA, LSB
+  1.25 uA): 1.25 uA / Gm (1.0 mS) = about 1.25 mV a step input-referred, 63 steps about 79 mV (rows: step at
+  most 4 mV, range at least 60 mV, with the corners' +-10 % of Gm). h1 (ib 25 uA, LSB 1.56 uA): about 2.8 mV
+  a step input-referred, 178.8 mV at code 63 at the typical corner and 177.7 mV at the fast one (taps
+  bench); rows: step at most 8 mV, range at least 120 mV: six bits give the room that five lack. A port `st` sets its switch driver: 0 low-swing
+  positive-feedback (h2, whose sign toggles every bit), 1 static CMOS with no driver current (h1).
+- `trim_dac`: sign `s` and M = 4, so magnitude `c0 .. c4` (5 bits): +-31 steps of ib/14 (1.43 uA at 20 uA),
+  +-44 uA: at the measured 1.95 mV/uA (typical) a step is about 2.8 mV at the slicer input (2.2 fast, 3.8
+  slow) and the range +-86 mV (+-68 fast), against 4.5 sigma of the slicer plus its systematic offset
+  (about 65 mV). One unit (1.43 uA) is always sunk from each output, so that a slicer port never floats.
 - `dqs_dly`: K = 5, so codes `d0 .. d5` (6 bits): 63 steps of about 15.5 ps at the typical corner (the fast
   corner's steps are about 0.63 times as long, so 12 ps would give only about 480 ps there). Five bits cannot
   serve both strobe rows: 550 ps at the fast corner needs steps of at least 17.7 ps over 31 codes, and the
@@ -79,44 +84,59 @@ another port or level changes this section first, with the reason.
 - Every `ib*` port is a current that flows INTO the block from a PMOS mirror output of `bias_gen`; the block
   ends it in a diode-connected NMOS (or a cascode reference stack) of its own to `vss` and mirrors from there,
   the pin at 0.4 to 0.8 V. Nominal 20 uA for each instance.
-- A port that serves several instances carries their sum: `ib_h1` 80 uA (four `tap_dac`), `ib_trim` 80 uA
+- A port that serves several instances carries their sum: `ib_h1` 100 uA (four `tap_dac`, 25 uA each: the h1
+  LSB is ib/16 = 1.56 uA), `ib_trim` 80 uA
   (four `trim_dac`); `ib_gm`, `ib_h2`, `ib_core`, `ib_dqs` 20 uA each. The diodes of the sharing instances
   stand in parallel and split it.
 
 ## Polarities
-- `gm_deg`: its `vdd` is not connected inside in this cut (NMOS only; its DC current comes through the
-  summing loads of dfe_core). `outp` and `outn` are named by the voltage they make across the summing loads: v(outp) - v(outn)
+- `gm_deg`: its `vdd` is the bottom of its two input dividers (each input's distance from vdd is halved
+  before the pair's gate; about 16 uA from vdd); the pair's DC current comes through the summing loads of
+  dfe_core. `outp` and `outn` are named by the voltage they make across the summing loads: v(outp) - v(outn)
   rises with v(inp) - v(inn). So `outp` is the drain on the `inn` side.
 - `dfe_core`: `sump`/`sumn` are the summing nodes, loads inside. Slicer k gives `qk` = 1 when
   v(sump) - v(sumn) > Vth_k. A current sunk from `jkp` lowers Vth_k (it acts as a positive input);
-  a current sunk from `jkn` raises it. The jk ports are the sources of isolation cascodes (gates at vdd)
-  over the slicer's integration nodes; they sit at about 0.6 to 0.8 V, and the DACs' capacitance does not
-  reach the integration nodes.
+  a current sunk from `jkn` raises it. The jk ports end in diode-connected PMOS inside each slicer (DC nodes,
+  about vdd - |Vtp| with no current, 0.61 V at the slow corner with 75 uA); a 1:1 mirror copies the current
+  out of the integration node, so the DACs' capacitance does not reach the integration nodes and their
+  outputs do not move with the evaluation.
 - `tap_dac`: code bit ci = 1 enables cell i of weight 2^i. With `sg` = 1 (`sgb` = 0) the enabled current is sunk
-  from `outp`, with `sg` = 0 from `outn`. LSB current = ib / 4 (5 uA at 20 uA): 2.5 mV at the 500 ohm summing loads (h2), about 7.2 mV at the slicer
-  input through a slicer's jk port (h1, about 1.45 mV/uA at the typical corner with the isolation cascodes).
-- `trim_dac`: with `s` = 1 the current is sunk from `outp`, with `s` = 0 from `outn`; LSB current = ib / 16.
-- h1 wiring in `dq_bit`: slicer 0 and 2 (+h1) get their `tap_dac` current on `jkn` (threshold up), slicers
-  1 and 3 (-h1) on `jkp` (threshold down); the h1 DACs' `sg`/`sgb` are tied.
-- h2 wiring: `tap_dac` `outp` to `sump`, `outn` to `sumn`, `sg` = `dh2`, `sgb` = `dh2b`: a previous-but-one
+  from `outp`, with `sg` = 0 from `outn`. LSB current = ib / 16: h2 1.25 uA (ib 20 uA), 0.63 mV at the 500 ohm
+  summing loads; h1 1.56 uA (ib 25 uA), about 1.4 mV at the slicer input through a slicer's jk port (typical
+  corner, taps bench). `st` = 0: the low-swing driver (gates at vdd and vdd - 0.5 V, about 100 uA from vdd); `st` = 1: static
+  CMOS gates, no current from vdd.
+- `trim_dac`: with `s` = 1 the current is sunk from `outp`, with `s` = 0 from `outn`; LSB current = ib / 14; one
+  unit more (ib / 14) is always sunk from each of `outp` and `outn` (equal, not steered).
+- h1 wiring in `dq_bit`: the four h1 `tap_dac` take `st` = vdd (static drive) and one sign from the port pair
+  `h1s`/`h1sb` (`sg`/`sgb`). With `h1s` = 1 (in use) slicers 0 and 2 (+h1) get their current on `jkn` (threshold
+  up), slicers 1 and 3 (-h1) on `jkp` (threshold down); `h1s` = 0 swaps all four (the offset calibration's
+  second pass).
+- h2 wiring: `tap_dac` `outp` to `sump`, `outn` to `sumn`, `sg` = `dh2`, `sgb` = `dh2b`, `st` = vss: a previous-but-one
   decision of 1 takes h2 off v(sump) - v(sumn).
 
 ## Timing (DQS at 1 GHz, UI 500 ps)
 - `clke` rises to sample even bits, `clko` (its complement) rises to sample odd bits. Slicers 0 and 1 evaluate
   while `clke` is high, slicers 2 and 3 while `clko` is high; each `qk` holds its decision until its clock's next
   rising edge plus the resolution time.
-- `unroll_mux`: `de` = (`do` ? `q0` : `q1`) through a latch transparent while `clke` is high; `do` =
-  (`de` ? `q2` : `q3`) through a latch transparent while `clko` is high. With `fsel` = 1 the pick is `fval`
-  instead of the previous decision. `dh2` = (`clko` ? `de` : `do`): at each sampling edge it holds the decision
-  two bits back. `dh2b` is its complement.
-- `deser28`: samples `de` on the rising edge of `clko` and `do` on the rising edge of `clke`; `wclk` = `clke`/4
+- `unroll_mux`: `de` = (`do` ? `q0` : `q1`) through a latch transparent while `clko` is high (the half period
+  after its slicers' evaluation: the loop has a full clock period from the sampling edge to the latch
+  closing); `do` = (`de` ? `q2` : `q3`) through a latch transparent while `clke` is high. With `fsel` = 1 the
+  pick is `fval` instead of the previous decision. `dh2` = (`clko` ? `he` : `ho`), with `he` = (`do` ? `q0` :
+  `q1`) and `ho` = (`de` ? `q2` : `q3`) unlatched: at each sampling edge it holds the decision two bits back.
+  `dh2b` is its complement.
+- `deser28`: samples `de` on the rising edge of `clko` and `do` on the rising edge of `clke`, at the latch's
+  opening, one period after the bit's own half period; `wclk` = `clke`/4
   (250 MHz) after `rstb` (active low) is released; `q0 .. q7` change on the rising edge of `wclk` and hold for
   4 ns; within a word `q0` is the earliest bit (even, odd, even, ...).
+- Latency: the `wclk` edge that follows `clke` edge T holds in `q0` the even bit that the `clke` edge six
+  periods before T sampled (benches/lane.tcl, lane::depth).
 
 ## Bench-side interfaces
 - `route_dq pad_a1 pad_v pad_a2 dram_a1 dram_v dram_a2 vddq vss` and `route_dqs pad_t pad_c dram_t dram_c vddq
   vss` (channel/, generated): the two-rank route with the DRAM pin and idle-rank loads and the controller's
   200 fF inside.
 - `dram_pod out vin vddq vss` (benches/dram_model.spice): 34 ohm from the bench's PWL `vin` (0 or VDDQ).
-- PRBS7 (scripts/prbs.tcl): b[n] = b[n-7] xor b[n-6]; the seed is the register before the first bit;
-  seed 0x7F starts 0000001000001100. PWL edges are linear ramps of tr from the bit boundary.
+- PRBS (scripts/prbs.tcl): PRBS7 b[n] = b[n-7] xor b[n-6] on the victim; the lane's neighbours carry PRBS9
+  (b[n] = b[n-9] xor b[n-5]) and PRBS11 (b[n] = b[n-11] xor b[n-9]); the seed is the register before the first
+  bit; seed 0x7F starts 0000001000001100. PWL edges are linear ramps of 60 ps from 0 to 100 % (48 ps from 10 to
+  90 %) from the bit boundary. The forwarded DQS toggles 8 times (a preamble) before the first data bit.

@@ -82,6 +82,47 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   The read energy follows the strobe code: 3.42 pJ/bit at code 0 and 4.72 pJ/bit at code 63 (dqs_dly's
   switched loads).
 
+- Aggressors never made the worst crosstalk: the PRBS7 seeds 0x55 and 0x2A were the victim's stream
+  delayed by 13 and 14 bits, so some of the eight ways the three pins can switch together never occurred,
+  and both shifts lay inside the latency search. Fix: PRBS9 and PRBS11 on the neighbours; every one of the
+  eight combinations occurs over the compared bits (tests/test_lane_streams.tcl, and the bench checks it
+  before simulating).
+- The latency was searched over 57 values and the fewest errors won. Fix: it is pinned to the pipeline
+  (the wclk edge after clke edge T holds in q0 the even bit that the clke edge five periods before T
+  sampled); every other latency within 16 bits must be a quarter of its bits worse, and all 254 bits must
+  be compared.
+- A NaN in a table read as a 0 bit: Tcl's `string is double` takes nan, inf and 1e400. Fix: ngs::finite in
+  ngs::read_table and the strobe parser, with tests.
+- Two segments of 127 bits would have shown the PRBS7 pattern (period 127) twice on one half-rate phase.
+  Fix: even offsets, segments of 128 and 126 compared bits.
+- The strobe table wraps inside itself (delays modulo the 1 ns period: code 56 read 96 ps); a linear
+  interpolation across the wrap would be wrong. Fix: unwrap first (lanecalc::unwrap).
+- Under KLU the first Newton pass of the operating point met a "singular matrix" warning (a PSP noise node
+  in unroll_mux on the pulse deck, odt40's switch node on the strobe table); gmin stepping then converged,
+  but the bench counts the warning as a failure and stopped. Fix: `.option klu noopiter` (the operating
+  point starts with gmin stepping); on the pulse deck KLU matched Sparse to 5 digits in every figure
+  (summing voltage within 1.2 mV at worst, clock edges within 0.02 ps) at 132 CPU s against 168.
+- The strobe path settles slowly: the first clke edge came 44 to 47 ps late, 2.2 to 2.5 ps off its settled
+  time after 4 DQS toggles and 0.7 ps after 8. Fix: an 8-toggle DQS preamble before the first data bit in
+  every deck of the lane, as a DDR5 read forwards one.
+- Lane cost: 15.9 CPU s per compared bit before; 8.26 after KLU, two segments side by side in place of
+  three, a 24-bit tail derived from the pipeline and a strobe fine pass of one to three interpolated codes
+  in place of nine (typical corner, 2026-12-19, /usr/bin/time -v signoff sim ... lane).
+
+## The model bench (benches/lane.tcl model, scripts/modelbench.tcl, model/fitbench.py)
+- The slicers' early differential (ap - an when their common mode reaches 1.6 V) crossed zero at +0.45 mV
+  while the decision stayed 1 down to -9 mV: the regeneration phase carries an offset of its own, so the
+  bench's thresholds come from full clocked decisions (bisection on the decisions in one session).
+- Two real poles fitted the front end to 5.7 % rms up to 10 GHz, against its +1.44 dB peak near 2.6 GHz.
+  Fix: a real zero and a pole pair with the 6.5 ps delay taken out: 2.2 % up to 20 GHz.
+- The DQ bit loads the pad with 319 to 349 fF beside the specification's 200 fF of pad and ESD, which the
+  model's channel lacked. Fix: the measured pad capacitance enters the model (pad_extra_ff).
+- Every change of h2 code in a dc sweep of the DQ bit took a gmin-stepping pass (about 2.4 CPU s), and with
+  `noopiter` every dc point did; 20 sign-flip transitions took 97 s. Fix: Sparse with plain Newton first,
+  four codes and one sign flip.
+- A top-level source on a hierarchical net (xdq.dh2) drives that net in ngspice 45: the h2 sign is forced
+  so, with the DAC's real driver behind it.
+
 ## tap_dac, trim_dac, bias_gen (benches/blocks/tap_dac_tb.sp, trim_dac_tb.sp, bias_gen_tb.sp)
 - A slow resistive-load switch driver let the steering pair's common source follow the slowly rising gate;
   the current overshot about 7 % and took 430 ps to settle. Fix: PMOS pull-ups driven by the CMOS sign inputs
@@ -148,3 +189,88 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - Open: odt40 is 43.4 ohm at res_wcs and 36.9 ohm at res_bcs (untrimmed rppd); its pad capacitance is
   200 fF with the termination off (the switch's drains seen through the resistor); no mismatch run on
   dqs_rx or dqs_dly; dqs_dly draws 2.2 to 4.3 mA.
+
+## The model (model/, tests/test_model.py, tests/test_model_channel.py)
+- A single uniform line with the ladder's per-metre Z(f) and Y(f) ran 1 % high and 10 ps late against the
+  ngspice ladder's pulse. Cause: the ladder's discrete cells and its coupling. Fix: the model cascades the
+  ladder's own cells (2 mm segments, loss lumped per three), coupled over three lines; it then matches the
+  ladder's pulse to 0.02 % rms of its peak (tests/cases/channel_pulse_ref.txt, 89, 90 and 91 mm).
+- The eye width came out short: the phase window was centred on the best-height phase, and the pulse's peak
+  comes about 100 ps after its half-height centre. Fix: a window of 1.5 UI about the centre.
+- `rlgc::load` called twice failed with "section given twice". Fix: it resets its section table on each call.
+- A Tcl script fed to tclsh on standard input exits 0 after an error, so a test saw no failure. Fix: the
+  tests run the scripts from a file.
+- scipy's matrix exponential on batched 6 x 6 chain matrices took 12 s. Fix: eigen-decomposition of Z Y.
+- The bathtub bottoms out near 1e-16: that is the FFT's rounding, not a figure.
+
+## The logic (rtl/, tests/logic/, benches/logic.tcl)
+- Trims one step late: taking the first majority of 1s put the trim up to 2.1 mV off against a 1.3 mV step
+  (development stand-in model): at the first code past the 50 % point a majority of 1s comes only about half
+  the time. Fix: offset_cal keeps the nearer of the two codes either side of the change, by the decision
+  counts; worst residual 1.1 mV on the model.
+- Tap search on errors summed over a strobe sweep was 1 to 3 codes off the model's best: the errors come from
+  the eye's edges and the taps' optimum moves with the phase. Fix: tap_train searches on the eye's height in
+  VREF codes at the operating strobe.
+- The margin scan's map differed from the model's 1e-12 map in 209 to 304 points: a 16-bit point sees the eye
+  at a few percent error rate, the model's word8 has no jitter, and stray passes appear near the edges. Fix:
+  the bench compares with the model's map at the scan's own conditions, and the scan records the longest
+  passing run of each row.
+- Requiring both eye edges inside the VREF range left no usable training strobe. Each edge is V-shaped in h1
+  about the best code, so one edge is enough.
+- read_slang turns a latching `always_comb` into a combinational loop, not a `$dlatch`, so a latch count alone
+  missed it. Fix: the synthesis test counts logic loops as latches.
+- Icarus warned "constant selects ... not fully supported" on locals inside `always_comb`. Fix: functions.
+
+## gm_deg headroom, pad_ac, strobe (benches/blocks/gm_deg_tb.sp, benches/pad_ac.tcl, benches/strobe.tcl)
+- gm_deg expanded at the slow corner: with VREF at 0.843 V the old circuit gave +19.49 % large-signal and
+  +60.9 % incremental gain at vd = -0.35 V (confirmed on gm_deg_tb). Cause: the NMOS gate sat on the pad,
+  whose low level is 0.50 V at the slow corner; the source fell to about 0 V and the inp-side tail went
+  into triode. Fix: a compensated divider on each input that halves its distance from vdd (2 x 19.85 kohm
+  rppd, 331 fF across the upper one, 250 fF to vss), and the pair's Gm doubled behind it (degeneration
+  1.78 kohm -> 513 ohm, tails 86u/0.5u); the gain now holds within -0.4 to -1.4 % (large signal) and -1.9
+  to -4.2 % (incremental) at +-0.35 V at all three corners, Gm 0.913 / 1.020 / 1.119 mS (slow / typical /
+  fast), within 1 % of before.
+- Without a capacitor across the new degeneration resistor the response was -2.4 dB at 4 GHz and the step
+  took 96 to 108 ps. Fix: 167 fF of MIM across it (a zero near 0.93 GHz); step 46 ps 10-90 %.
+- Open: the divider's high-frequency ratio against its DC ratio moves with the capacitor corner, +1.7 % at
+  the slow corner and -2.6 % at the fast one at 300 MHz, a slow tail of 6.6 ns.
+- The strobe path's first edges: the receiver's first edge comes 36 to 39 ps late, then creeps 2.5 to 3 ps
+  with the route's slow settling; at the slow corner, code 63, the delay-line stages do not finish their
+  swing within a half period and the first pulse narrows from 463 to 165 ps and is lost. Bench fix: a
+  4-period preamble in the strobe bench (the measured edge moves at most 1.9 / 3.3 / 2.0 ps and the range
+  at most 1.74 ps when it grows to 10 periods). Open: dqs_dly's stages need faster edges at full load.
+- The strobe bench's edge pairing was a period off at the slow corner where the first pulse is lost, so its
+  windows missed codes 26 to 54. Fix: each code's window follows the previous code's measured delay.
+- A MIM sized by the clock inputs' charge (95 fC an edge, 79 fF at the typical corner) made the edges 3.1 ps
+  late: the slicers' clock devices take most of their charge late in the edge. Fix: the strobe bench's MIM
+  equivalent is sized by edge time (66.6 / 66.5 / 68.4 fF), within 0.4 ps of the real DQ bit's edges at
+  typical and fast and 1.3 ps at slow (strobe.tcl clkload, run by hand).
+
+## Slicers, jk ports and the unrolled loop (benches/blocks/dfe_loop_tb.sp, dfe_core_dacload_tb.sp, unroll_mux_tb.sp)
+- h1 DAC compliance at the slicer: with a real tap_dac on a jk port the isolation cascode followed the
+  integration node down in every evaluation (port 0.07 to 0.29 V at the slow corner, code 63; the MSB cell's
+  tail 0.10 to 0.21 V; 56.7 uA on average for 79 uA nominal). A wider cascode with a self-timed gate and a
+  clamp was tried first: the port still reached 0.18 V, because the reverse conduction came before the gate
+  turned off. Fix: each jk port ends in a diode-connected PMOS (a DC node), and a 1:1 PMOS-to-NMOS mirror
+  sinks the same current from the integration node; the port then sits at 0.605 to 0.607 V, the tail at
+  0.404 V, and the DAC gives 74.75 uA flat through the clock period. jkp and jkn now agree; the shift is
+  compressive and monotonic (typical 1.32 mV/uA over the first 19 uA, about 0.95 beyond).
+- The unrolled loop at the slow corner: a latch transparent only while its own slicers evaluate left half a
+  period for slicer and mux, which the slow corner cannot meet. Fix: a faster slicer (tail 12u, input pair
+  6u/0.15u, regeneration pair 3u; 5 mV resolution 349 / 368 ps at the slow corner against 449 / 490) and the
+  latches moved to the half period after their slicers' evaluation, which gives a full period (loop margin
+  318 ps typical, 236 ps slow, 365 ps fast, dfe_loop_tb) at the cost of one clock period of latency.
+- After that swap, the h2 sign taken from the latched de/do was late at the slow corner (3 ps of margin, 14 of
+  32 signs wrong). Fix: dh2 from unlatched picks (he, ho); margin 305 / 141 / 364 ps.
+- Slicer offset: sigma 6.75 mV (typical) and 7.42 mV (slow) over 16 seeds with the 3 um regeneration pair,
+  against 13.2 and 12.0 mV before.
+- Hold window: an opposing 80 mV step still moves a 5 mV decision up to 60 ps (typical) and 80 ps (slow)
+  after the clock edge; dh2 changes about 195 ps (typical) and 335 ps (slow) after the other phase's edge, so
+  the h2 step cannot reach the other phase's decision.
+- The loop bench's hand-set thresholds and a static gain were off: gm_deg's gain at the bit rate is about 12 %
+  under its static 0.509 (its input divider's capacitive and resistive ratios differ), so the bench finds
+  each slicer's threshold by a ramp first and takes the gain per corner.
+- Open: a slicer's threshold after a 1 is about 3 mV above its threshold after a 0 (one-slicer bench, typical
+  and fast, codes 0 and 16), present at code 0, so not the port mirrors; in the closed loop at the fast corner
+  it is more than 8 mV, and dfe_loop_tb gives 5 wrong bits of 32 with the input 8 mV beyond the threshold
+  (typical with 5 mV: 5 of 32). The cause is not found.
