@@ -264,57 +264,22 @@ proc thr::deck {title signs} {
 
 # --- the session -------------------------------------------------------------------
 
-# Opens ngspice in pipe mode on DECK in RUNDIR (with the kit's .spiceinit, one thread).
+# Opens ngspice in pipe mode on DECK in RUNDIR (with the kit's .spiceinit, one thread;
+# scripts/ngspice.tcl, ngs::pipe_open).
 proc thr::open_session {deck rundir} {
     variable sess
-    ngs::prepare $rundir
-    set here [pwd]
-    cd $rundir
-    set rc [catch {open [list | ngspice -p [file normalize $deck] 2>@1] r+} ch]
-    cd $here
-    if {$rc} { thr::fail "could not start ngspice: $ch" }
-    fconfigure $ch -buffering line -blocking 1
-    set sess(ch) $ch
-    set sess(mark) 0
+    if {[catch {ngs::pipe_open ::thr::sess $deck $rundir} r]} { thr::fail $r }
     set sess(started) 0
-    set sess(log) [open [file join $rundir session.log] w]
     set sess(stops) 0
-    # a first command, to read the deck's load
-    thr::cmd {echo loaded}
 }
 
-proc thr::close_session {} {
-    variable sess
-    if {![info exists sess(ch)]} return
-    catch { puts $sess(ch) quit; flush $sess(ch) }
-    catch {close $sess(ch)}
-    catch {close $sess(log)}
-    unset sess
-}
+proc thr::close_session {} { ngs::pipe_close ::thr::sess }
 
 # Sends the command lines CMDS and returns ngspice's output up to a marker. Any line
 # that ngspice marks as an error ends the bench.
 proc thr::cmd {cmds} {
-    variable sess
-    set ch $sess(ch)
-    incr sess(mark)
-    set m "@@mark$sess(mark)@@"
-    foreach c [split $cmds \n] { if {[string trim $c] ne ""} { puts $ch $c; puts $sess(log) "> $c" } }
-    puts $ch "echo $m"
-    flush $ch
-    set out {}
-    while 1 {
-        if {[gets $ch line] < 0} {
-            thr::fail "ngspice ended (output so far: [join [lrange $out end-5 end] { | }])"
-        }
-        puts $sess(log) $line
-        if {[string first $m $line] >= 0 && ![string match "*echo $m*" $line]} break
-        lappend out $line
-        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|failed!|aborted|timestep too small|singular matrix|no such vector|undefined} $line]} {
-            thr::fail "ngspice: $line"
-        }
-    }
-    return $out
+    if {[catch {ngs::pipe_cmd ::thr::sess $cmds} r]} { thr::fail $r }
+    return $r
 }
 
 # Runs the transient on to time T and returns, for slicers 0 .. 3, the decision as the

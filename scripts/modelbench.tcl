@@ -442,48 +442,17 @@ proc mb::pick {sa sb turn} {
 # --- the session (ngspice in pipe mode) --------------------------------------------------
 proc mb::open_session {deck rundir} {
     variable sess
-    ngs::prepare $rundir
-    set here [pwd]
-    cd $rundir
-    set rc [catch {open [list | ngspice -p [file normalize $deck] 2>@1] r+} ch]
-    cd $here
-    if {$rc} { mb::fail "could not start ngspice: $ch" }
-    fconfigure $ch -buffering line -blocking 1
-    array set sess [list ch $ch mark 0 started 0 log [open [file join $rundir session.log] w]]
-    mb::cmd {echo loaded}
+    if {[catch {ngs::pipe_open ::mb::sess $deck $rundir} r]} { mb::fail $r }
+    set sess(started) 0
 }
 
-proc mb::close_session {} {
-    variable sess
-    if {![info exists sess(ch)]} return
-    catch { puts $sess(ch) "rusage totcputime"; puts $sess(ch) quit; flush $sess(ch) }
-    catch { while {[gets $sess(ch) line] >= 0} { puts $sess(log) $line } }
-    catch {close $sess(ch)}
-    catch {close $sess(log)}
-    unset sess
-}
+proc mb::close_session {} { ngs::pipe_close ::mb::sess {{rusage totcputime}} }
 
 # Sends command lines and returns ngspice's output up to a marker; a line that ngspice
-# marks as an error (ngs::bad_lines' patterns, and unknown vectors) is a failure.
+# marks as an error (and unknown vectors) is a failure (scripts/ngspice.tcl, ngs::pipe_cmd).
 proc mb::cmd {cmds} {
-    variable sess
-    set ch $sess(ch)
-    incr sess(mark)
-    set m "@@mark$sess(mark)@@"
-    foreach c [split $cmds \n] { if {[string trim $c] ne ""} { puts $ch $c; puts $sess(log) "> $c" } }
-    puts $ch "echo $m"
-    flush $ch
-    set out {}
-    while 1 {
-        if {[gets $ch line] < 0} { mb::fail "ngspice ended (output so far: [join [lrange $out end-5 end] { | }])" }
-        puts $sess(log) $line
-        if {[string first $m $line] >= 0 && ![string match "*echo $m*" $line]} break
-        lappend out $line
-        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|failed!|aborted|timestep too small|singular matrix|no such vector|undefined} $line]} {
-            mb::fail "ngspice: $line"
-        }
-    }
-    return $out
+    if {[catch {ngs::pipe_cmd ::mb::sess $cmds} r]} { mb::fail $r }
+    return $r
 }
 
 # Runs on to time T; returns the four slicer outputs s0..s3 as 0/1 (above vdd/2).

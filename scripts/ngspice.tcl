@@ -4,6 +4,10 @@
 #   ngs::run DECK RUNDIR       ;# ngspice -b DECK in RUNDIR; error unless it ran clean
 #   ngs::run_parallel JOBS     ;# several decks side by side, each in its own folder
 #   ngs::read_table FILE NAMES ;# a wrdata file written with wr_singlescale and wr_vecnames
+#   ngs::pipe_open ARR DECK RUNDIR / ngs::pipe_cmd ARR CMDS / ngs::pipe_close ARR ?FINAL?
+#                              ;# a long-lived ngspice in pipe mode (searches that pick their
+#                              ;# next step from the last decisions); ARR names the caller's
+#                              ;# session array (fully qualified), its log RUNDIR/session.log
 # A run fails on any line of the log that ngspice marks as an error, on a failed
 # measure, and on a missing output; the caller then prints no figure.
 namespace eval ngs {}
@@ -118,4 +122,63 @@ proc ngs::read_table {file names} {
     set out {}
     foreach n $names { dict set out $n $data($n) }
     return $out
+}
+
+# --- ngspice in pipe mode ----------------------------------------------------------------
+# A search that decides each step from the decisions before it (a threshold by bisection)
+# drives one ngspice (`ngspice -p DECK`) through its control language: stop, alter, resume.
+# ARR is the fully qualified name of the caller's session array (for instance ::thr::sess);
+# it holds ch (the pipe), mark (the last marker) and log (the session's log), and the caller
+# may keep its own keys in it. Every command and every line ngspice answers goes to the log.
+
+proc ngs::pipe_open {arr deck rundir} {
+    upvar #0 $arr s
+    ngs::prepare $rundir
+    set here [pwd]
+    cd $rundir
+    set rc [catch {open [list | ngspice -p [file normalize $deck] 2>@1] r+} ch]
+    cd $here
+    if {$rc} { error "ngspice: could not start on $deck: $ch" }
+    fconfigure $ch -buffering line -blocking 1
+    set s(ch) $ch
+    set s(mark) 0
+    set s(log) [open [file join $rundir session.log] w]
+    # a first command, which reads the deck's load
+    ngs::pipe_cmd $arr {echo loaded}
+}
+
+# Sends the command lines CMDS and returns ngspice's output up to a marker echoed after
+# them. A line that ngspice marks as an error (and an unknown vector, a singular matrix or a
+# step too small), or the end of its output, is an error.
+proc ngs::pipe_cmd {arr cmds} {
+    upvar #0 $arr s
+    set ch $s(ch)
+    incr s(mark)
+    set m "@@mark$s(mark)@@"
+    foreach c [split $cmds \n] { if {[string trim $c] ne ""} { puts $ch $c; puts $s(log) "> $c" } }
+    puts $ch "echo $m"
+    flush $ch
+    set out {}
+    while 1 {
+        if {[gets $ch line] < 0} { error "ngspice ended (output so far: [join [lrange $out end-5 end] { | }])" }
+        puts $s(log) $line
+        if {[string first $m $line] >= 0 && ![string match "*echo $m*" $line]} break
+        lappend out $line
+        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|failed!|aborted|timestep too small|singular matrix|no such vector|undefined} $line]} {
+            error "ngspice: $line"
+        }
+    }
+    return $out
+}
+
+# Ends the session: the command lines FINAL (for instance "rusage totcputime"), quit, the
+# rest of its output into the log. Nothing to do when no session is open.
+proc ngs::pipe_close {arr {final {}}} {
+    upvar #0 $arr s
+    if {![info exists s(ch)]} return
+    catch { foreach c $final { puts $s(ch) $c }; puts $s(ch) quit; flush $s(ch) }
+    catch { while {[gets $s(ch) line] >= 0} { puts $s(log) $line } }
+    catch {close $s(ch)}
+    catch {close $s(log)}
+    unset s
 }

@@ -10,8 +10,13 @@ of DAC, and a mux picks on the previous decision. Around it: the 40 ohm rppd ter
 per slicer, the DQS receiver and switched-load delay into the half-rate clocks, a 2:8 deserialiser, and the
 two-segment pseudo-open-drain write driver held in high impedance during reads.
 
-The byte-lane SystemVerilog logic, the NumPy statistical-eye model, the block benches of the other rows
-and the layout are not built yet: `signoff/pending` lists them, and every row not met.
+Beside the bit: the byte-lane SystemVerilog logic (`rtl/`: gearbox, PRBS7 generators and checkers,
+offset calibration with a time-out, tap training by code search, margin scan, registers) with a cocotb
+bench that closes its loops around the model, and the NumPy statistical-eye model (`model/`: the channel
+in scikit-rf from the same per-unit-length values as the ngspice ladder, the front end fitted to block
+simulations at the corner, margin maps for the eight pins of the byte). Not built yet: the logic's codes
+driving the transistor lane, the lane's comparison with the model, the OpenROAD flow, the layout and the
+datasheet; `signoff/pending` lists them, and every row not met.
 
 ## Block diagram
 
@@ -19,10 +24,10 @@ and the layout are not built yet: `signoff/pending` lists them, and every row no
  bench: DRAM model          bench: channel ladder        IP: dq_bit (circuits/dq_bit.spice)
  34 ohm POD, 60 ps edges -- pkg 25 mm, board 90 mm, -- PAD(200 fF) -+- odt40 (40 ohm rppd to VDDQ, on)
  PRBS7 on DQ (seeded PWL),   via stub 3 mm, connector,    |          +- pod_wdrv (high impedance)
- two aggressors, DQS         2 x 15 mm, 1 pF, idle        |          +- gm_deg(pad, VREF) ==I==> dfe_core summing nodes <== tap_dac h2 (sign d[n-2])
- forwarded edge-aligned      rank at 240 ohm              |                                     4 StrongARM: +h1/-h1 even, +h1/-h1 odd
- VREF = f(6-bit code)        (coupled RLGC, skin and      |                                     <== tap_dac h1 x4, trim_dac x4 (via isolation cascodes)
-                              dielectric branches)        |          unroll_mux --de,do--> deser28 --8 bits, wclk 250 MHz--> (logic: not built)
+ PRBS9, PRBS11 aggressors,   2 x 15 mm, 1 pF, idle        |          +- gm_deg(pad, VREF) ==I==> dfe_core summing nodes <== tap_dac h2 (sign d[n-2])
+ DQS edge-aligned, preamble  rank at 240 ohm              |                                     4 StrongARM: +h1/-h1 even, +h1/-h1 odd
+ VREF = f(6-bit code)        (coupled RLGC, skin and      |                                     <== tap_dac h1 x4, trim_dac x4 (jk ports: PMOS diodes, 1:1 mirrors)
+                              dielectric branches)        |          unroll_mux --de,do--> deser28 --8 bits, wclk 250 MHz--> rtl/rx_byte (run on the model)
  DQS_t/DQS_c ---- own copy of the route ------------- 2 PADs, odt40 x2 -> dqs_rx -> dqs_dly(6-bit code) -> clke, clko   (circuits/dqs_path.spice)
                                                            bias_gen: one 20 uA reference in, every block's bias out
 ```
@@ -32,73 +37,71 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet, so nothing is extracted) and none
-from a model (the statistical model is not built yet). The lane figures are printed by the `lane` bench
-(`benches/lane.tcl`) under `signoff`; their run is named in each row.
+Every figure below is from the schematic (no block is drawn yet, so nothing is extracted) or, where the
+row says so, from the model (an estimate). Run B is `.ci/run` on a fresh clone with an empty HOME at commit
+b234c39, 2026-12-19 (`signoff run signoff/lane.toml`, every leaf on transistors); run C is `signoff sim
+signoff/lane.toml lane --corner slow_1p14V_105C` and `... fast_1p26V_0C` by hand on the same circuits and
+benches, 2026-12-19. A run of 254 bits shows the lane working; it proves no error rate.
 
-| figure | typical | slow | fast | limit (specification) | source and run |
-|---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s, bits compared | 0 of 258 | 0 of 258 | 0 of 258 | 0 errors; at least 254 bits after 40 settling bits | schematic, lane bench, run A |
-| conditioned inner eye at the slicer inputs, differential | 224.9 mV | 214.0 mV | 205.6 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run A |
-| read energy, termination excluded | 3.42 pJ/bit | 3.48 pJ/bit | 4.40 pJ/bit | at most 9 pJ/bit at the typical corner | schematic, lane bench, run A |
-| pulse response at the summing node (p0, p1, p2 at the cursor) | 248.8, 28.1, 10.3 mV | 253.3, 37.2, 14.1 mV | 257.2, 26.1, 9.6 mV | (none; gives the tap codes) | schematic, the lane's pulse run, run A |
-| tap codes from the pulse run (h1, h2), strobe code | 2, 2; 0 (aim off by 15.6 ps) | 3, 3; 21 (10.7 ps) | 2, 2; 26 (8.2 ps) | (none; trims stay at code 0) | the same run |
-| route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
+@@RESULTS@@
 
-Run A, 2026-12-19: `signoff sim signoff/lane.toml lane --corner typ_1p20V_25C,slow_1p14V_105C,fast_1p26V_0C`
-at commit 4b5fdf0 gave the typical and fast columns; its slow run stopped in the strobe table (its 8 UI
-runs ended before the first clock edge at codes 56 and 63, design notes), and the slow column is
-`signoff sim signoff/lane.toml lane --corner slow_1p14V_105C` with the 12 UI strobe table of commit
-3a8a019 (the same circuits). The table's length moved the typical corner's strobe pick from code 0 to
-code 63, either side of the delay line's gap (design notes); CI's `signoff run` repeats all three corners
-at every landing with the table as it is now: see "CI run" below. A run of 258 bits shows the lane
-working; it proves no error rate.
+The lane's tap codes still come from its own pulse run (h1 = p1 / 2 over the h1 step, h2 = p2 / 2 over the
+h2 step, design values of 1.8 and 0.625 mV a code at the summing node) and its strobe code from its own
+strobe table; the four trims stay at code 0. The logic trains a pin on the model (logic bench), but its
+codes do not drive the lane yet (`prbs_errors_with_logic_codes` in `signoff/pending`).
 
-CI run, 2026-12-19: `.ci/run` on a fresh clone with an empty HOME at commit 2892ccf (the circuits and
-benches of this commit; what came after it changed the pending list and the docs), `signoff run
-signoff/lane.toml` with every leaf on transistors, schematic figures:
+The lane's cost, measured: @@COST@@ It was 15.9 CPU s a compared bit before KLU (`.option klu noopiter`,
+the same figures to five digits on the pulse deck), two PRBS segments of 128 and 126 compared bits in place
+of three, a tail derived from the pipeline's latency and an interpolated strobe pick (design notes).
 
-| corner | errors / bits | inner eye | read energy | codes h1, h2; strobe (aim off) |
-|---|---|---|---|---|
-| typ_1p20V_25C | 0 / 258 | 208.4 mV | 4.715 pJ/bit | 2, 2; 63 (10.1 ps) |
-| slow_1p14V_105C | 0 / 258 | 182.0 mV | 4.248 pJ/bit | 3, 3; 60 (13.3 ps) |
-| fast_1p26V_0C | 0 / 258 | 219.2 mV | 4.438 pJ/bit | 2, 2; 28 (0.4 ps) |
+@@CI@@
 
-The strobe picks differ from run A's (typical 63 against 0, slow 60 against 21): the strobe table now
-starts every code from a fresh operating point, and at the slow corner, where the delay line spans more
-than a clock period, two codes reach the aim a period apart. The read energy follows the strobe code
-(dqs_dly's switched loads): 3.42 pJ/bit at code 0 and 4.72 pJ/bit at code 63 at the typical corner. The
-whole CI run took 31 minutes on the wall clock on 8 cores.
+What the DFE buys, from the model (typical parameters typed from the schematic figures, strobe code 0, 1 mV
+rms noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --dfe-study`, 2026-12-19; model
+estimates, not transistor figures):
 
-The lane's cost, measured: 15.9 CPU seconds per compared bit at the typical corner (`/usr/bin/time -v
-signoff sim signoff/lane.toml lane --corner typ_1p20V_25C` on 2026-12-19 at the working tree just before
-commit 4b5fdf0, whose decks differed only in the strobe aim: user time 4,113 s for the pulse run, the
-strobe table and three PRBS segments; 258 bits compared and 506 lane bits simulated in all, about 8.1 CPU
-s per simulated bit; 27 minutes on the wall clock with the segments side by side). The strobe table's
-runs are 12 UI long since, not 8, about 2 % more.
+| board | cursors c0 / c1 / c2 (mV) | taps at code 0: stat-eye height, conditioned eye, width | best taps (h1 3, h2 2): height, conditioned eye, width |
+|---|---|---|---|
+| 90 mm (this route) | 260 / 21 / 8 | 151.8 mV, 247.5 mV, 0.744 UI | 204.6 mV, 252.8 mV, 0.744 UI |
+| 150 mm | 249 / 27 / 9 | 148.1 mV, 233.5 mV, 0.728 UI | 202.1 mV, 241.0 mV, 0.752 UI |
+| 250 mm | 235 / 31 / 11 | 143.5 mV, 214.7 mV, 0.624 UI | 193.5 mV, 224.9 mV, 0.752 UI |
+
+At the lane's sampling phase the taps add about 50 mV of statistical-eye height on this route; on the
+longer boards they also hold the width. On the transistors the first lane gave 0 errors in 258 bits at the
+typical corner with both taps forced to code 0 (a review's run of 2026-12-19 on a copy of its bench, not
+repeated here), so this route does not need the taps to carry a short PRBS; the model shows the margin
+they buy. The model's conditioned eye at the lane's old codes
+(h1 2, h2 2, strobe 0) was 252.8 mV against the first lane's 224.9 mV (+12 %, typical, typed parameters); the
+lane's own comparison (model_agreement) is not built yet.
 
 ![route loss](docs/img/channel_loss.png) ![eye at the slicer inputs, typical corner](docs/img/eye_typ_1p20V_25C.png)
 
 The route is mild for a DDR5-style read (4.28 dB at 1 GHz): at the typical corner the pulse response's
-first post-cursor is 11 % of its cursor and the second 4 %, so the taps take codes 2 and 2 of 31. The eye
-(from the typical corner's run in run A, `scripts/plot_eye.py`) is folded on the sampling edges plus the
-slicer's 37 ps aperture, coloured by the previous bit; the pulse rises in two steps about 150 ps apart.
+first post-cursor is about 10 % of its cursor and the second 4 %. The eye plot is from the first lane (run
+A of 2026-12-19, before this commit's repairs; `scripts/plot_eye.py`), folded on the sampling edges plus the
+slicer's aperture and coloured by the previous bit; the pulse rises in two steps about 150 ps apart.
 
-Block figures at the typical corner (schematic, their block benches in `benches/blocks/`, 2026-12-18 and
-19; each block's header has the rest and the slow and fast figures where they were run):
+Block figures (schematic, their block benches in `benches/blocks/`, 2026-12-18 and 19; each block's header
+has the rest):
 
 | block | figure |
 |---|---|
-| `odt40` | 40.15 ohm at 0.55 V, 40.04 ohm at 0.88 V (pad to VDDQ); 9.1 fF at the pad |
-| `gm_deg` | Gm 1.014 mS; 0.507 V/V into the summing loads |
-| `dfe_core` | thresholds at code 0 with the lane's DAC wiring -6.0 to -1.1 mV; 1.39 to 1.50 mV/uA at the jk ports; resolution 220 to 245 ps at 50 mV; aperture 30 to 43 ps after the clock edge |
-| `tap_dac` | LSB 5.12 uA (ib/4), full code 158.8 uA, DNL within 0.001 LSB (no mismatch) |
-| `trim_dac` | LSB 1.285 uA (ib/16), full code 39.8 uA |
+| `odt40` | 40.15 ohm at 0.55 V, 40.04 ohm at 0.88 V (pad to VDDQ), typical; 43.4 / 36.9 ohm at the resistor corners (untrimmed) |
+| `gm_deg` | Gm 0.913 / 1.020 / 1.119 mS (slow / typical / fast); gain within -0.4 to -1.4 % (large signal) and -1.9 to -4.2 % (incremental) at +-0.35 V; step 46 ps 10-90 %; 156 to 184 fF at the pad |
+| `dfe_core` | threshold shift 1.32 mV/uA (typical, first 19 uA; 1.71 slow, 1.10 fast), compressive and monotonic, jkp and jkn alike; jk ports held at 0.61 V (slow, 75 uA); resolution at 5 mV 237 / 257 ps (typical), 349 / 368 ps (slow); offset sigma 6.75 mV (typical), 7.42 mV (slow), 16 seeds |
+| `tap_dac` | 6 bits, LSB 1.285 uA (ib/16) typical, 1.275 slow, 1.295 fast; steps within 1.269 to 1.296 uA; h2 sign settles in 149 ps (2 %); static sign (h1) draws under 0.002 uA |
+| `trim_dac` | sign and 5 bits, LSB 1.469 uA (ib/14), full code 45.5 uA, one unit bled from each side |
+| `unroll_mux` | loop margin against 1000 ps: 318 ps typical, 236 slow, 365 fast (dfe_loop_tb); q to de 118 / 107 ps (typical) with the latch open |
 | `dqs_rx` | 233 / 242 ps from the pad crossing, duty cycle 50.96 % |
-| `dqs_dly` | range 975 ps over 64 codes, steps 14.9 to 15.7 ps, monotonic; slow 1541 ps (steps to 25.4 ps), fast 616 ps |
-| `unroll_mux` | q to de 102 to 116 ps (target under 100 ps: missed) |
+| `dqs_dly` | see the strobe rows |
 | `deser28` | clke to wclk 404 ps, wclk to word 120 ps; 0 errors over 16 words |
 | `pod_wdrv` | pull-down 33.4 / 37.0 ohm at 0.55 / 0.88 V; in high impedance 2.1 nA and 147 fF at the pad |
+
+Known limits, not results: a slicer's threshold after a 1 lies about 3 mV above its threshold after a 0
+(more than 8 mV in the closed loop at the fast corner with a small input; cause not found); gm_deg's input
+divider has a 6.6 ns tail of +1.7 to -2.6 % with the capacitor corner; the DQ bit has no calibration input
+mode (the offset bench holds the pad at VREF with a bench source); the logic's offset calibration runs one
+pass, the offset bench two (both h1 signs, the midpoint).
 
 ## Sign-off
 
@@ -106,16 +109,28 @@ Block figures at the typical corner (schematic, their block benches in `benches/
 (`signoff help`). Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`, which is the list of what is not met yet. The configuration is
 `signoff/lane.toml`, which includes the locked `signoff/lane.limits.toml` (the specification's corners and
-rows) and names every leaf block as a cell with its schematic, and the bench `lane` (`benches/lane.tcl`).
+rows) and names every leaf block as a cell with its schematic, and the benches:
 
-Until the logic exists, the lane's tap codes come from a pulse-response run of the lane's own front end at
-the same corner, and the strobe delay code from its own strobe-table run; the four trims stay at code 0.
-`signoff` judges the row `prbs_errors` by its figure, which is 0 at every corner with those codes, so the
-row shows as met, and a pending row under it would itself be a failure. The specification asks for the
-codes that the logic found, so the row is met only with the pulse run's codes: `signoff/pending` says so
-under the project's key `prbs_errors_with_logic_codes` until the logic trains the lane. Likewise
-`inner_eye` is met on the schematic (214.0 mV at the slow corner, run A), while the specification asks for
-the summer and slicers extracted from a layout; the key `inner_eye_extracted` stands for what is left.
+| bench | what it runs | rows |
+|---|---|---|
+| `lane` (`benches/lane.tcl`) | the whole bit and the strobe path on transistors, PRBS7 from the DRAM model through the channel | prbs_errors_typical, prbs_errors, prbs_bits, inner_eye, read_energy (model_agreement: not printed yet) |
+| `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | the DQ bit's front end (.ac), h2 (dc) and slicer thresholds at two h1 codes at the corner, the model fitted to them, the statistical eye | stateye_width, stateye_height |
+| `pad_ac` (`benches/pad_ac.tcl`) | the whole DQ bit at the pad, .ac against 40 ohm, termination untrimmed | return_loss |
+| `strobe` (`benches/strobe.tcl`) | the strobe path over every delay code, after a 4-period preamble | strobe_range_fast, strobe_range_slow, strobe_step, strobe_monotonic |
+| `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | gm_deg, dfe_core and the real DACs with mismatch, 8 samples, the two-sign calibration on the transistors | offset_trimmed, offset_untrimmed |
+| `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
+
+The taps bench (`benches/taps.tcl`) is built but not in the configuration yet: its thresholds scatter by 1
+to 2 mV with the search's history, which its step rows cannot bear, and it costs about 45 CPU minutes a
+corner (`signoff/pending` has its typical figures). The logic's fault (`tests/faults/offset_cal_no_timeout.patch`,
+an offset calibration whose time-out never fires) must fail logic_bench.
+
+The lane's tap and strobe codes come from its own pulse run and strobe table. `signoff` judges the row
+`prbs_errors` by its figure, which is 0 at every corner with those codes, so the row shows as met, and a
+pending row under it would itself be a failure. The specification asks for the codes that the logic found,
+so the project's key `prbs_errors_with_logic_codes` stands in `signoff/pending` until the logic trains the
+lane. Likewise `inner_eye` is met on the schematic, while the specification asks for the summer and slicers
+extracted from a layout; the key `inner_eye_extracted` stands for what is left.
 
 ## Use
 
@@ -124,10 +139,18 @@ Set-up on a fresh machine of this kind (ngspice 45, the kit under `$PDK_ROOT` an
     git clone <this repository> lane && cd lane
     bash .ci/setup --plots
 
-The lane at the typical corner (one bench, one corner: about 70 CPU minutes, 27 minutes on the wall clock
-with three cores):
+The lane at the typical corner (one bench, one corner: about 35 CPU minutes, 18 to 22 minutes on the wall
+clock with two cores):
 
     make lane CORNER=typ_1p20V_25C
+
+Any other bench at one corner, for instance the model bench at the slow corner:
+
+    make sim BENCH=model CORNER=slow_1p14V_105C
+
+The model alone (seconds; model estimates): `python3 -m model.stateye` (statistical eye with the typed
+typical parameters), `python3 -m model.margin` (the eight pins' margin maps and the byte's common window),
+`python3 scripts/plot_stateye.py` (eye contours and bathtub).
 
 The tests, as CI runs them (the own tests, then `signoff run` whole on each `signoff/*.toml`):
 
@@ -141,10 +164,12 @@ prints `signoff/pending`.
 | folder | what |
 |---|---|
 | `circuits/` | the leaf blocks, one `.subckt` a file, and the two levels above (`dq_bit`, `dqs_path`) |
-| `channel/` | the route's per-unit-length values (`rlgc.tcl`), its generator and the generated ladders |
-| `benches/` | the lane bench (`lane.tcl`), the DRAM model, the channel's `.ac` bench; `blocks/` the block benches used while designing |
-| `scripts/` | running ngspice, the lane's measurements, the PRBS source, plots |
-| `tests/` | the own tests of the measurement code, the PRBS source, the channel loss and the lane's failure paths |
+| `channel/` | the route's values, one source for both (`rlgc.txt`), the formulas (`rlgc.tcl`), the generator and the generated ladders |
+| `benches/` | the lane and model bench (`lane.tcl`), pad_ac, strobe, offset, taps (with `threshold.tcl`), logic, the DRAM model, the channel's `.ac` bench; `blocks/` the block benches used while designing |
+| `model/` | the statistical model (its README lists the files): channel in scikit-rf, front end and its fit, statistical eye, margin maps, the pin model the logic bench runs on |
+| `rtl/` | the byte-lane logic (SystemVerilog) |
+| `scripts/` | running ngspice, the lane's measurements and arithmetic, the model bench's decks, the PRBS sources, plots |
+| `tests/` | the own tests (Tcl and Python), `tests/logic/` the logic's synthesis, reset and arithmetic tests and its cocotb bench, `tests/cases/` inputs the project wrote, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `docs/` | the project's copy of the block page with its choices, design notes, images |
 | `dev/` | the behavioural stand-ins used to bring the lane up (development only, never a signoff cell) |

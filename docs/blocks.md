@@ -53,6 +53,23 @@ Levels above (not cells): `dq_bit` (odt40, pod_wdrv, gm_deg, dfe_core, five tap_
 
 rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin 0 in the low byte); out, for each pin, the trim codes of its four slicers, its h1, h2 and VREF codes, and for the byte the strobe delay code and the modes `cal_en odt_en wr_oe fsel fval`; the register bus `reg_addr[7:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`; status `cal_done cal_timeout train_done`. Outputs are packed vectors, pin 0 lowest.
 
+## Logic (the project's choices)
+- `rx_byte` parameters `H1_BITS` and `H2_BITS` (5 and 5 by default). The DQ bit's DACs are now 6 bits; the logic
+  bench still runs at 5 and 5 against the model's typed parameter set (model/params_default.json), which
+  predates the 6-bit DACs; the reset test runs at both 5 and 6, `LAT_RESET` (4: cycles from a code change to the error count
+  of its first word). Every output is a flip-flop. The register map is in `rtl/regs.sv`'s header.
+- Clocks: `clk125` = `clk250` / 2 with rising edges aligned; the gearbox's two 8-bit words cross on a timed
+  path (4 ns of setup), no synchroniser.
+- Training order: `CTRL.train_go` clears the trims, then tap training (per pin, for each h1 code the VREF
+  codes with no error at the register's strobe; the middle of the codes with the most; then h2 the same way),
+  then offset calibration with h1 and h2 at the trained codes (`MODE.cal_after_train`, reset 1).
+- Offset calibration (`rtl/offset_cal.sv`): the pad at VREF (`cal_en`), the pick forced (`fsel` = 1; `fval` = 1
+  for slicers 0 and 2, then 0 for 1 and 3), the trim stepped from -31 to +31, `LOOP_LAT` cycles then the
+  majority over `CAL_WORDS` words a step; a slicer is done at the first majority 1 after a majority 0 and keeps
+  the nearer code of the two; a phase ends on `CAL_TIMEOUT` cycles with `cal_timeout` and the slicer flagged.
+  The offset bench runs the two-sign form of it (both h1 signs, the midpoint), which the logic does not yet
+  (signoff/pending: offset_cal_two_signs).
+
 ## Model (model/)
 NumPy statistical eye from pulse responses of the same channel ladder in scikit-rf, with front-end gain, bandwidth, tap steps, slicer offset and delay steps fitted to block simulations at the corner; 1 mV rms noise and 8 ps rms strobe jitter at the slicer; margin maps (VREF code by strobe delay) for the eight pins and the byte's common window.
 

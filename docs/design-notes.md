@@ -274,3 +274,38 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   and fast, codes 0 and 16), present at code 0, so not the port mirrors; in the closed loop at the fast corner
   it is more than 8 mV, and dfe_loop_tb gives 5 wrong bits of 32 with the input 8 mV beyond the threshold
   (typical with 5 mV: 5 of 32). The cause is not found.
+
+## Tap DACs, trim, the taps and offset benches (benches/taps.tcl, benches/offset.tcl, benches/threshold.tcl)
+- Both taps missed their rows as first built: the h2 step was the DAC's 5.12 uA LSB over Gm, 4.67 to 5.50 mV
+  input-referred over the corners against at most 4 mV, and the h1 step through the slicer 11.7 to 19.7 mV
+  against 8 mV. Fix: 6-bit DACs with an ib/16 LSB (1.285 uA at the typical corner; h2 about 1.1 mV a code
+  input-referred, model bench's dc sweep), ib_h1 at 25 uA a DAC (an h1 LSB of 1.56 uA), so that 63 codes
+  still reach the 120 mV and 60 mV rows over the slicer's spread.
+- The four h1 DACs each burned a 164 uA positive-feedback driver for a static sign. Fix: a port `st` on
+  tap_dac: st = 1 switches the driver's tail off and puts full CMOS levels on the steering gates (under
+  0.002 uA at every corner); the h2 DAC keeps the low-swing driver, now with a 100 uA tail (sign settles in
+  149 ps against 110 before).
+- With every DAC on a slicer port at code 0 the port floated and the threshold moved 5.6 mV with recent
+  decisions. Fix: trim_dac bleeds one unit from each output.
+- The latch output q, read 470 ps after the edge, was stale near the threshold (it resolved after the clock
+  fell). Fix: the benches read the sign of the slicer's regenerating nodes.
+- Cheaper DAC cells (a series code switch, or a dump switch to vdd) moved the code-0 threshold from +1.3 mV to
+  -30 to -39 mV, with drift. Fix: the cell with the code switch on the cascode gate stays.
+- Turning on cell 5 (code 31 to 32) lifted the DAC's cascode bias by about 160 mV and left 10 mV of error 15 ns
+  later. Fix: the benches start each code from a fresh operating point.
+- Toggling the static h1 sign every clock kicked the ports (h1 at code 2 read 3.5 and 14.1 mV on the two
+  slicers), and an h2 sign alternating every clock kicked VREF through the large pad steps (30.7 and
+  38.2 mV at code 32). Fix: a static sign per segment, with three settling clocks; h1 and h2 in separate runs
+  (both at one code put thresholds at 0.38 V at the pad, beyond gm_deg's linear range).
+- ngspice refused `stop when time = ...` before a new `tran` ("in the past"). Fix: stop on a node that equals
+  time.
+- The trim's gain with the DACs on the ports was about 1.95 mV/uA at the slicer, not the 1.45 the header had.
+  Fix: trim LSB ib/14 (1.47 uA), and a range of about 4.5 sigma of the new slicer's 6.75 / 7.42 mV.
+- Offset calibration at zero input: a +h1 slicer flips at offset + h1, so one pass would cancel h1 along
+  with the offset. Fix (offset bench): calibrate with h1 at its trained code once with each h1 sign and set
+  the trim to the midpoint; this also calibrates with the h1 current on the ports. The logic does not run
+  this algorithm yet (signoff/pending, offset_cal_two_signs).
+- Open: the taps bench's thresholds scatter by 1 to 2 mV with each search's decision history (the slicer's
+  memory, above) and with pad steps coupling into VREF through gm_deg's input dividers; at the typical
+  corner it gave h2 steps from -0.6 to 4.15 mV where the DAC's own steps are uniform to 0.002 LSB. It costs
+  about 45 CPU minutes a corner, so it is not in signoff/lane.toml yet.
