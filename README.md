@@ -43,18 +43,48 @@ b234c39, 2026-12-19 (`signoff run signoff/lane.toml`, every leaf on transistors)
 signoff/lane.toml lane --corner slow_1p14V_105C` and `... fast_1p26V_0C` by hand on the same circuits and
 benches, 2026-12-19. A run of 254 bits shows the lane working; it proves no error rate.
 
-@@RESULTS@@
+| figure | typical | slow | fast | limit (specification) | source and run |
+|---|---|---|---|---|---|
+| PRBS7 errors at 2 Gb/s, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run B (and run C at slow and fast, the same figures) |
+| conditioned inner eye at the slicer inputs, differential | 207.2 mV | 219.0 mV | 210.2 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run B |
+| read energy, termination excluded | 3.08 pJ/bit | 3.98 pJ/bit | 4.09 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run B |
+| pulse response at the summing node (p0, p1, p2 at the cursor) | 228.2, 25.3, 9.1 mV | 223.5, 18.8, 9.0 mV | 250.5, 23.9, 10.0 mV | (none; gives the tap codes) | schematic, the lane's pulse run, run B |
+| codes from the pulse run: h1, h2; strobe (aim off) | 7, 7; 0 (12.0 ps) | 5, 7; 63 (4.6 ps) | 7, 8; 29 (0.3 ps) | (none; trims at code 0) | the same run |
+| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.40 dB | 16.09 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, run B |
+| slicer offset after trim, worst of four, 8 mismatch samples | 4.11 mV (8 of 8) | 5.03 mV (8 of 8) | 5.56 mV (7 of 8: sample 7 gave no figure, see signoff/pending) | at most 12 mV at the slicer input | schematic, offset bench, run B |
+| slicer offset before trim, worst of four, 8 samples | 18.77 mV | 18.15 mV | 21.71 mV (7 samples) | reported (stretch) | the same run |
+| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, run B |
+| statistical eye at 1e-12, width and height | 0.744 UI, 250.4 mV (by hand, after run B) | 0.744 UI, 240.4 mV | 0.744 UI, 254.4 mV (by hand, after run B) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs, run B |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 33.0 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run B |
+| first tap, second tap (taps bench) | see signoff/pending | not run | not run | 0 to 120 mV in steps of at most 8 mV; 0 to 60 mV in steps of at most 4 mV; monotonic | the taps bench, by hand, typical only |
+| route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 The lane's tap codes still come from its own pulse run (h1 = p1 / 2 over the h1 step, h2 = p2 / 2 over the
 h2 step, design values of 1.8 and 0.625 mV a code at the summing node) and its strobe code from its own
 strobe table; the four trims stay at code 0. The logic trains a pin on the model (logic bench), but its
 codes do not drive the lane yet (`prbs_errors_with_logic_codes` in `signoff/pending`).
 
-The lane's cost, measured: @@COST@@ It was 15.9 CPU s a compared bit before KLU (`.option klu noopiter`,
+The lane's cost, measured: 8.3 CPU seconds per compared bit at the typical and slow corners
+(`/usr/bin/time -v signoff sim signoff/lane.toml lane --corner ...`, 2026-12-19: user 2,093 s at the typical
+corner on the tree of 08:06, 2,116 s at the slow corner in run C, 2,394 s at the fast corner in run C with the
+machine fully loaded; each for the pulse run, the strobe table (9 or 10 coarse codes and 1 to 3 fine) and two
+PRBS segments, 254 bits compared; 18 to 22 minutes on the wall clock with two cores). The issue's aim of 6 CPU s
+a compared bit is not met: the pulse run and the strobe table leave the lane deck only once the logic's codes
+drive it. It was 15.9 CPU s a compared bit before KLU (`.option klu noopiter`,
 the same figures to five digits on the pulse deck), two PRBS segments of 128 and 126 compared bits in place
 of three, a tail derived from the pipeline's latency and an interpolated strobe pick (design notes).
 
-@@CI@@
+Run B took 60 minutes on the wall clock on 8 cores, 362 CPU minutes (user 21,723 s, system 156 s, `/usr/bin/time
+-v bash .ci/run`), over the issue's aim of about 30 minutes and 200 CPU minutes: the offset bench's 24 runs
+took about 8 CPU minutes each, the lane about 35 a corner. Its verdict was SIGNOFF FAIL, on one item alone:
+offset_trimmed at the fast corner, sample 7, where the bench gave no figure (its slicer 2 lay beyond the
+trim's reach with the h1 current on the port); that row now stands in `signoff/pending` with its figures, so
+the same run gives SIGNOFF OPEN. The logic's fault was caught (faults: 1 of 1). The commit after b234c39
+changed no circuit and no bench figure: it moved the pipe-mode ngspice session of the offset, taps and model
+benches into `scripts/ngspice.tcl`, after which the model bench (typical) and the offset bench (typical, 2
+samples) gave the same figures as before (`signoff sim`, 2026-12-19), and the docs. The statistical-eye
+figures at typical and fast are from `signoff sim ... model` by hand (the rows are at the slow corner only,
+so run B ran the model bench there alone).
 
 What the DFE buys, from the model (typical parameters typed from the schematic figures, strobe code 0, 1 mV
 rms noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --dfe-study`, 2026-12-19; model
@@ -75,6 +105,15 @@ they buy. The model's conditioned eye at the lane's old codes
 lane's own comparison (model_agreement) is not built yet.
 
 ![route loss](docs/img/channel_loss.png) ![eye at the slicer inputs, typical corner](docs/img/eye_typ_1p20V_25C.png)
+
+![statistical eye, bathtub and the byte's common window at the slow corner (model estimate)](docs/img/stateye_slow_1p14V_105C.png)
+
+The statistical eye, its bathtub and the byte's common window (VREF code by strobe code, the smallest margin
+of the eight pins at 1e-12) at the slow corner: a model estimate with 1 mV rms noise, 8 ps rms strobe jitter
+and the two neighbours' crosstalk, from the parameters that run B's model bench fitted at that corner
+(`python3 scripts/plot_stateye.py --params build/signoff/lane/spec/model/slow_1p14V_105C/params.json --out
+docs/img/stateye_slow_1p14V_105C.png`). The map's strobe codes are the model's (its delay per code is the
+typical figure typed into the parameter set; the model bench does not measure the strobe).
 
 The route is mild for a DDR5-style read (4.28 dB at 1 GHz): at the typical corner the pulse response's
 first post-cursor is about 10 % of its cursor and the second 4 %. The eye plot is from the first lane (run
