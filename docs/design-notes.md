@@ -309,3 +309,8 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   memory, above) and with pad steps coupling into VREF through gm_deg's input dividers; at the typical
   corner it gave h2 steps from -0.6 to 4.15 mV where the DAC's own steps are uniform to 0.002 LSB. It costs
   about 45 CPU minutes a corner, so it is not in signoff/lane.toml yet.
+- Open: in the CI check of 2026-12-19 (run B, .ci/run at commit b234c39) the offset bench gave no figure at
+  the fast corner, sample 7: slicer 2 still decided 1 at the most negative trim in the calibration's
+  h1-sign-1 pass. The two-sign calibration runs with the h1 current on the port, so the trim must reach the
+  slicer's offset plus h1 (code 10 in the bench), and at the fast corner its range is about +-68 mV at the
+  slicer input; the other 23 samples trimmed to 5.56 mV or less. Not analysed further in this stop.
