@@ -4,9 +4,9 @@
 CORNER ?= typ_1p20V_25C
 BENCH  ?= lane
 PYTHON ?= python3
-PYTESTS := tests/test_model.py tests/test_model_channel.py tests/test_model_fitbench.py tests/logic/test_lanecheck.py
+PYTESTS := tests/test_model.py tests/test_model_lane.py tests/test_pinmodel_h1sign.py tests/logic/test_train_pin.py tests/test_model_channel.py tests/test_model_fitbench.py tests/logic/test_lanecheck.py
 LOGICTESTS := tests/logic/test_synth.tcl tests/logic/test_reset.tcl
-TESTS  := tests/test_lanemeas.tcl tests/test_lanecalc.tcl tests/test_prbs.tcl tests/test_lane_streams.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl tests/test_modelbench.tcl tests/test_pad_ac.tcl tests/test_strobe.tcl tests/test_threshold.tcl
+TESTS  := tests/test_lane_model.tcl tests/test_lanemeas.tcl tests/test_lanecalc.tcl tests/test_prbs.tcl tests/test_lane_streams.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl tests/test_modelbench.tcl tests/test_pad_ac.tcl tests/test_strobe.tcl tests/test_threshold.tcl
 
 .PHONY: help setup test tests signoff lane sim channel plots clean
 

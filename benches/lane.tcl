@@ -1,35 +1,40 @@
-# lane.tcl: the lane bench. One DQ bit and the strobe path on transistors, PRBS7 at
-# 2 Gb/s from the DRAM bench model through the channel ladder, bits compared at the
-# deserialiser's outputs.
+# lane.tcl: the lane bench and the model bench, one script. One DQ bit and the strobe path
+# on transistors, PRBS7 at 2 Gb/s from the DRAM bench model through the channel ladder, bits
+# compared at the deserialiser's outputs, with the codes that the byte-lane logic found on
+# the model fitted at the same corner.
 #
-#   tclsh benches/lane.tcl          (from the project's root; signoff runs it so)
-#   tclsh benches/lane.tcl model    the model bench: the procs of scripts/modelbench.tcl
-#                                   (block simulations at the corner, the fit, the eye)
+#   tclsh benches/lane.tcl          the lane bench (from the project's root; signoff runs it so)
+#   tclsh benches/lane.tcl model    the model bench: its first part alone
 #
 # It reads the corner from signoff: $SIGNOFF_HEADER (models, temperature, vdd, vddq),
 # $SIGNOFF_NETLIST (the leaf cells), $SIGNOFF_DIR (its run folder), $SIGNOFF_VDDQ.
 # Every deck is a read burst: the strobe toggles for a preamble of NPRE clock periods
 # (8, 8 ns) before the first data bit, as a DDR5 read's DQS preamble does, so that the
 # strobe path has settled when the first data bit arrives (lane::npre). Plain decks
-# written here, each run by ngspice (KLU, one thread) in a folder of its own under
-# $SIGNOFF_DIR:
-#   1. pulse (pulse/): the whole lane with one 1 among 0s, taps at code 0; gives the pulse
-#      response at the summing node (cursor time at the middle of its half-height width,
-#      p0 to p3 there and one, two, three UI later) and, from it, the h1 and h2
-#      codes. Until the logic exists these codes come from this run, and the trims stay
-#      at code 0. Beside it, the strobe table's coarse pass (strobe_coarse/): the strobe
-#      path alone (route, odt40 x2, dqs_rx, dqs_dly, bias_gen) at every eighth delay code,
-#      the time of the clke rising edge at each.
-#   2. strobe_fine/: the code that the coarse pass, interpolated, puts nearest the aim,
-#      and its two neighbours; the strobe code picked, the nearest of all codes run, puts
-#      the clke edge (plus the slicer's aperture) on the pulse's cursor.
-#   3. prbs0/, prbs1/: the whole lane, PRBS7 on the victim, PRBS9 and PRBS11 on the
-#      two neighbours, the strobe forwarded edge-aligned; the run is cut into two
-#      segments simulated side by side (lane::segbits), each with 40 settling bits, 128
-#      and 126 bits compared at the deserialiser's outputs, 254 in all, at the latency
-#      that the pipeline gives (lane::depth), not one searched for.
-# Prints: errors, bits, inner_eye_mv, energy_pj_per_bit (and lines with no '=' that
-# say what it found). On any ngspice error, missing file, unparsed line or non-finite
+# written here, each run by ngspice (one thread) in a folder of its own under $SIGNOFF_DIR:
+#   1. The model (both benches): the block simulations of scripts/modelbench.tcl (deck A:
+#      the front end's ac, the pad load, the h2 tap's dc sweep; the threshold session: the
+#      four slicers' clocked thresholds at two h1 codes) and, beside them, the strobe table
+#      (strobe_coarse/): the strobe path alone (route, odt40 x2, dqs_rx, dqs_dly, bias_gen)
+#      at every eighth delay code and 63, the time of the clke rising edge at each. The
+#      model (model/fitbench.py) is fitted to them, params.json; the model bench prints
+#      its statistical eye and stops there.
+#   2. Training (lane): the byte-lane logic (rtl/, in Icarus under cocotb,
+#      benches/train_pin.py) trains one pin, its board the lane's 90 mm, with eight pins
+#      of that corner's model in the loop: taps, then offset calibration, then the margin
+#      scan's VREF and strobe; its codes (h1, h2, the four trims, VREF, strobe) are the
+#      lane's. No code comes from a transistor run.
+#   3. The model's conditioned eye for the bits the lane sends at those codes, and where its
+#      cursor lies (model/lanecmp.py); the cursor places the lane's bits in time.
+#   4. prbs0/, prbs1/: the whole lane, PRBS7 on the victim, PRBS9 and PRBS11 on the two
+#      neighbours, the strobe forwarded edge-aligned; the run is cut into two segments
+#      simulated side by side (lane::segbits), each with 40 settling bits, 128 and 126 bits
+#      compared at the deserialiser's outputs, 254 in all, at the latency that the pipeline
+#      gives (lane::depth), not one searched for.
+# Prints (lane): errors, bits, inner_eye_mv, model_error_pct (the model's conditioned eye
+# against the lane's, |model - lane| / lane in percent, same codes and bits),
+# energy_pj_per_bit; (model): stateye_width_ui, stateye_height_mv; and lines with no '='
+# that say what it found. On any ngspice error, missing file, unparsed line or non-finite
 # value it prints no figure and exits 1.
 #
 # Library use: with ::lane_library set before `source benches/lane.tcl`, the procs are
@@ -41,6 +46,8 @@ source [file join $root scripts lanemeas.tcl]
 source [file join $root scripts prbs.tcl]
 source [file join $root scripts lanecalc.tcl]
 source [file join $root scripts modelbench.tcl]
+# the DQ bit's clock-input equivalent (strobe::load_sides); its main does not run when sourced
+source [file join $root benches strobe.tcl]
 
 namespace eval lane {
     # The bit period and the DRAM's edges. TR is the bench source's PWL ramp, 60 ps from
@@ -85,23 +92,20 @@ namespace eval lane {
     variable stream_v  {7 0x01}
     variable stream_a1 {9 0x1FF}
     variable stream_a2 {11 0x2AA}
-    # VREF = VDDQ x (0.600 + 0.0045 x code); code 31 is 0.887 V at 1.2 V.
-    variable vref_code 31
-    # Tap steps used to turn the pulse response into codes (design values of the
-    # blocks, schematic, typical corner; see circuits/tap_dac.spice and
-    # circuits/dfe_core.spice): the h2 step at the summing node (1.25 uA at the 500 ohm
-    # loads) and the h1 step referred to the slicer input (1.25 uA at about 1.45 mV/uA),
-    # in volts a code; both codes are 6 bits (dq_bit's ports h1c0..h1c5, h2c0..h2c5).
-    variable lsb_h2 0.625e-3
-    variable lsb_h1 1.8e-3
-    variable tapbits 6
+    # VREF = VDDQ x (0.600 + 0.0045 x code), its code the logic's.
+    # The lane's pin: its route is channel/route_dq.spice, 90 mm of board (channel/rlgc.txt);
+    # the logic trains pin TRAIN_PIN of the byte's model with that pin's board set to 90 mm.
+    variable board_mm 90.0
+    variable train_pin 3
+    variable train_seed 1
     # Where in the clock edge the StrongARM takes its sample: the summing voltage is
     # read, and the strobe is aimed, this long after the 50% crossing of the clock at
     # the slicers. Measured (schematic, typical corner, 2026-12-19) with
     # benches/blocks/dfe_core_aperture_tb.sp: a full-swing step at the summing nodes is
     # seen when it crosses zero up to 30 to 35 ps (falling) or 38 to 43 ps (rising) after
     # the edge; 37 ps is the middle.
-    variable aperture 37e-12
+    # (mb::aperture: the model bench's deck K reads the summing nodes at the same instant)
+    variable aperture $mb::aperture
 }
 
 proc lane::fail {msg} {
@@ -190,8 +194,10 @@ proc lane::dqs_inst {dcode} {
 }
 
 # The DQ bit with its controls, the victim's and the neighbours' DRAM drivers and route.
-proc lane::dq_inst {vbits a1bits a2bits h1 h2} {
-    variable ui; variable tr; variable t0; variable vref_code; variable trst
+# CODES: a dict of the logic's codes (lane::lanecmp_parse, from model/lanecmp.py): h1, h2, trim_sign and trim_mag (four
+# each, slicers 0..3), vref; the tap width from dq_bit's port list (mb::check_ports).
+proc lane::dq_inst {vbits a1bits a2bits codes} {
+    variable ui; variable tr; variable t0; variable trst
     set vq [lane::env SIGNOFF_VDDQ]
     set l {}
     lappend l [lane::pwl_line vdv sdv [nrz_pwl $vbits $ui $tr 0 $vq $t0]]
@@ -201,10 +207,10 @@ proc lane::dq_inst {vbits a1bits a2bits h1 h2} {
     lappend l "xch pad_a1 pad pad_a2 drv_a1 drv_v drv_a2 vddq_dram 0 route_dq"
     lappend l "* the neighbours' pads end in 40 ohm to VDDQ at the controller (bench)"
     lappend l "rta1 pad_a1 vddq_dram 40" "rta2 pad_a2 vddq_dram 40"
-    lappend l "* VREF from its 6-bit code, through 200 ohm, with 2 pF of bench decoupling"
-    lappend l "vvref vref_s 0 {vddq*(0.600+0.0045*$vref_code)}" "rvref vref_s vref 200" "cvref vref 0 2p"
-    variable tapbits
-    set c1 [lane::bits_of $h1 $tapbits]; set c2 [lane::bits_of $h2 $tapbits]
+    lappend l "* VREF from its 6-bit code (the logic's), through 200 ohm, with 2 pF of bench decoupling"
+    lappend l "vvref vref_s 0 {vddq*(0.600+0.0045*[dict get $codes vref])}" "rvref vref_s vref 200" "cvref vref 0 2p"
+    lassign [mb::check_ports $::root] tapbits trimbits
+    set c1 [lane::bits_of [dict get $codes h1] $tapbits]; set c2 [lane::bits_of [dict get $codes h2] $tapbits]
     set hports {}; set h2ports {}
     for {set i 0} {$i < $tapbits} {incr i} {
         lappend l [lane::ctl h1c$i h1c$i [lindex $c1 $i]] [lane::ctl h2c$i h2c$i [lindex $c2 $i]]
@@ -215,10 +221,11 @@ proc lane::dq_inst {vbits a1bits a2bits h1 h2} {
     lappend l [lane::ctl h1s h1s 1] [lane::ctl h1sb h1sb 0]
     lappend hports h1s h1sb {*}$h2ports
     set tports {}
-    foreach k {0 1 2 3} {
-        lappend l [lane::ctl t${k}s t${k}s 0]
+    foreach k {0 1 2 3} s [dict get $codes trim_sign] m [dict get $codes trim_mag] {
+        lappend l [lane::ctl t${k}s t${k}s $s]
         lappend tports t${k}s
-        for {set i 0} {$i < 5} {incr i} { lappend l [lane::ctl t${k}c$i t${k}c$i 0]; lappend tports t${k}c$i }
+        set mb [lane::bits_of $m $trimbits]
+        for {set i 0} {$i < $trimbits} {incr i} { lappend l [lane::ctl t${k}c$i t${k}c$i [lindex $mb $i]]; lappend tports t${k}c$i }
     }
     foreach {n v} {wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0} { lappend l [lane::ctl $n $n $v] }
     lappend l "vrstb rstb_s 0 PWL(0 0 [lane::fmt $trst] 0 [lane::fmt [expr {$trst + 0.1e-9}]] {vdd})" "rrstb rstb_s rstb 1k"
@@ -256,17 +263,20 @@ proc lane::control {tstop tstep vecs table} {
 # The deck steps through CODES by alterparam inside one run; its table gives, for each code,
 # the delay of the clke rising edge from the DQS rising edge of data bit 8 at the DRAM
 # (only its value modulo the 1 ns clock period is used). Each run has the preamble and
-# 12 UI of data: the edge is taken after bit 8, as in the pulse run, whose cursor lies
-# near bit 10 (at the slow corner the clke edge comes up to 4 ns after its DQS edge, so
-# the table reads an edge well inside the strobe's steady toggling).
+# 12 UI of data: the edge is taken after bit 8, after 8 preamble periods and 4 of data
+# (at the slow corner the clke edge comes up to 4 ns after its DQS edge, so the table
+# reads an edge well inside the strobe's steady toggling). The delay is from the start of
+# the DQS edge's ramp at the DRAM's source, the time origin of the model's pulse too.
 proc lane::strobe_deck {dir codes tag} {
     variable ui; variable t0; variable npre
     set lines [lane::deck_head "lane strobe table"]
     lappend lines {*}[lane::supplies] {*}[lane::strobe_src 12]
-    # The strobe path's load stands in for the DQ bit's clock inputs: 60 fF of MIM on
-    # each clock (estimate; the pulse run's edge at code 0 corrects for the difference).
+    # The DQ bit's clock inputs as their MIM equivalent at this corner, measured by the
+    # strobe bench (strobe::load: the edges into it come when they do into the real DQ bit,
+    # within 1.5 to 3 ps at typical; benches/strobe.tcl clkload).
     lappend lines {*}[lane::dqs_inst param]
-    lappend lines "xclde clke 0 cap_cmim w=6.3u l=6.3u" "xcldo clko 0 cap_cmim w=6.3u l=6.3u"
+    lassign [strobe::load_sides] se so
+    lappend lines "xclde clke 0 cap_cmim w=${se}u l=${se}u" "xcldo clko 0 cap_cmim w=${so}u l=${so}u"
     # a dummy DQ bias load: the bias outputs end in diodes in the DQ bit; here in rppd
     foreach b {ib_gm ib_h1 ib_h2 ib_trim ib_core} { lappend lines "xrl_$b $b 0 0 rppd w=1u l=20u b=0 m=1" }
     lappend lines [lane::solver]
@@ -308,85 +318,9 @@ proc lane::strobe_parse {log codes} {
 # The codes of the coarse pass: every eighth code and the last.
 variable lane::coarse {0 8 16 24 32 40 48 56 63}
 
-# The code whose clke edge, corrected by CORR, lies nearest TARGET modulo the clock period.
-# TAB holds the coarse pass (every eighth code and the last), delays modulo the period;
-# unwrapped (lanecalc::unwrap), the codes between are interpolated linearly
-# (lanecalc::interpolate: the delay line's steps are nearly equal,
-# so the line strays from the straight one by under 2 ps between coarse codes at the
-# typical corner), the interpolated pick and its two neighbours are run, and the code
-# picked is the nearest of all the codes run (their measured delays, not interpolated
-# ones). The bench prints how far off its aim the pick is.
-proc lane::strobe_pick {dir tab target corr0} {
-    variable ui
-    set per [expr {2 * $ui}]
-    set corr [lanecalc::wrap [expr {$corr0 - [dict get $tab 0]}] $per]
-    lassign [lanecalc::nearest [lanecalc::interpolate [lanecalc::unwrap $tab $per] 0 63] $target $corr $per] c
-    set fine {}
-    foreach k [lane::_range [expr {max(0, $c - 1)}] [expr {min(63, $c + 1)}]] { if {![dict exists $tab $k]} { lappend fine $k } }
-    if {[llength $fine]} {
-        set job [lane::strobe_deck $dir $fine fine]
-        set log [lindex [ngs::run_parallel [list $job]] 0]
-        set tab [dict merge $tab [lane::strobe_parse $log $fine]]
-    }
-    lassign [lanecalc::nearest $tab $target $corr $per] best dd
-    return [list $best $dd $tab $corr $c]
-}
-
 proc lane::_range {a b} { set r {}; for {set i $a} {$i <= $b} {incr i} { lappend r $i }; return $r }
 
-# --- 2. pulse: the front end's pulse response ---------------------------------------
-# After the preamble, one 1 at bit 8 among 0s, taps at code 0, the strobe at code DCODE;
-# 16 bits in all, the last 8 after the 1 (its cursor and three post-cursors lie within
-# 3 ns of it). The base of the pulse response is 8 UI (four clock periods) earlier, in
-# the 0s after the preamble.
-variable lane::pulse_nb 16
-variable lane::pulse_kb 8
-
-proc lane::pulse_deck {dir dcode} {
-    variable ui; variable t0; variable pulse_nb; variable pulse_kb
-    set nb $pulse_nb
-    set vbits [lrepeat $nb 0]; lset vbits $pulse_kb 1
-    set quiet [lrepeat $nb 0]
-    set lines [lane::deck_head "lane pulse response"]
-    lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nb] {*}[lane::dqs_inst $dcode] {*}[lane::dq_inst $vbits $quiet $quiet 0 0]
-    set run [file join $dir pulse]
-    set table [file join $run pulse.txt]
-    set tstop [expr {$t0 + $nb * $ui}]
-    lappend lines {*}[lane::control $tstop 5e-12 {v(xdq.sump) v(xdq.sumn) v(clke)} $table]
-    file mkdir $run
-    set deck [file join $run pulse.sp]
-    lane::write $deck $lines
-    return [list $deck $run pulse.log]
-}
-
-# Returns: cursor time from the bit's start at the DRAM, p0 to p3 (differential, at the
-# summing node), and the delay of the clke edge before the cursor from its DQS edge.
-proc lane::pulse_measure {dir} {
-    variable ui; variable t0; variable pulse_kb
-    set d [ngs::read_table [file join $dir pulse pulse.txt] {time v(xdq.sump) v(xdq.sumn) v(clke)}]
-    set t [dict get $d time]
-    set vd [lmap a [dict get $d v(xdq.sump)] b [dict get $d v(xdq.sumn)] {expr {$a - $b}}]
-    set tbit [expr {$t0 + $pulse_kb * $ui}]
-    # base: eight UI (four clock periods) earlier, in the run of 0s. The cursor is the
-    # middle of the pulse's half-height width, not its peak: the pulse rises in two steps
-    # about 150 ps apart (seen in the eye at the typical corner; a reflection, as the two
-    # 15 mm rank branches are about 200 ps there and back), so its peak comes late in the
-    # eye: aimed at the peak, the typical corner's eye crossed zero 400 ps before and
-    # 100 ps after its sampling point.
-    lassign [meas::pulse $t $vd $tbit $ui 3 [expr {8 * $ui}] 3e-9 centre] tc p0 p1 p2 p3
-    # the clke rising edge nearest before the cursor at this strobe code, for the
-    # difference between the strobe table's load and the DQ bit's
-    set edges [meas::crossings $t [dict get $d v(clke)] [expr {[lane::env SIGNOFF_VDD] / 2.0}] rise]
-    set k [lsearch -real -sorted -bisect $edges $tc]
-    if {$k < 0} { lane::fail "pulse run: no clke edge before the cursor" }
-    set ek [lindex $edges $k]
-    # delay of that edge from the DQS edge at the DRAM that starts its even bit
-    set m [expr {round(floor(($ek - $t0) / (2 * $ui)))}]
-    set edelay [expr {$ek - ($t0 + 2 * $m * $ui)}]
-    return [list [expr {$tc - $tbit}] $p0 $p1 $p2 $p3 $edelay]
-}
-
-# --- 3. prbs ------------------------------------------------------------------------
+# --- 4. prbs ------------------------------------------------------------------------
 # The PRBS run may be cut into segments simulated side by side, one ngspice each
 # (SEGBITS, the bits each compares). The three streams (victim and neighbours) are each
 # one long stream; segment k sends the streams' bits from position O_k (the sum of the
@@ -462,7 +396,7 @@ proc lane::check_streams {} {
     return $tr
 }
 
-proc lane::prbs_deck {dir k dcode h1 h2 tail} {
+proc lane::prbs_deck {dir k codes tail} {
     variable ui; variable t0; variable settle; variable segbits
     set nb [expr {$settle + [lindex $segbits $k] + $tail}]
     set o [lindex [lane::offsets] $k]
@@ -472,7 +406,7 @@ proc lane::prbs_deck {dir k dcode h1 h2 tail} {
     set a1 [lrange $s1 $o end]
     set a2 [lrange $s2 $o end]
     set lines [lane::deck_head "lane PRBS7 at 2 Gb/s, segment $k (stream bits $o to [expr {$n - 1}])"]
-    lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nb] {*}[lane::dqs_inst $dcode] {*}[lane::dq_inst $vbits $a1 $a2 $h1 $h2]
+    lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nb] {*}[lane::dqs_inst [dict get $codes strobe]] {*}[lane::dq_inst $vbits $a1 $a2 $codes]
     set run [file join $dir prbs$k]
     file mkdir $run
     lappend lines {*}[lane::control [expr {$t0 + $nb * $ui}] 5e-12 [lane::prbs_vecs] [file join $run prbs.txt]]
@@ -549,13 +483,13 @@ proc lane::prbs_measure {dir k vbits delta} {
 
 # Returns: errors, bits, latency, inner eye, the eyes after a 0 and after a 1, energy a
 # bit, read power, and the latency check's closest other latency {lat errors bits}.
-proc lane::prbs {dir dcode h1 h2 delta} {
+proc lane::prbs {dir codes delta} {
     variable ui; variable settle; variable segbits
     set nseg [llength $segbits]
     set tail [lane::tail $delta]
     set jobs {}; set streams {}
     for {set k 0} {$k < $nseg} {incr k} {
-        lassign [lane::prbs_deck $dir $k $dcode $h1 $h2 $tail] job vbits
+        lassign [lane::prbs_deck $dir $k $codes $tail] job vbits
         lappend jobs $job; lappend streams $vbits
     }
     ngs::run_parallel $jobs
@@ -585,10 +519,123 @@ proc lane::prbs {dir dcode h1 h2 delta} {
     return [list $errors $nbits [lindex $lats 0] $eye $eye0 $eye1 [expr {$p * $ui}] $p $near $tail]
 }
 
+# --- 1. the model: block simulations, the strobe table, the fit ---------------------
+# The strobe table runs beside deck A and the threshold session; its delays (modulo the
+# 1 ns period) go into the block results, which model/fitbench.py fits. Returns the fit's
+# output (checked by mb::figures) and the parameter file's path.
+proc lane::model_part {dir} {
+    variable coarse; variable aperture; variable ui
+    set per [expr {2 * $ui}]
+    set pipes [ngs::start [list [lane::strobe_deck $dir $coarse coarse]]]
+    if {[catch {mb::blocks $::root $dir} blocks]} {
+        catch {mb::close_session}
+        catch {ngs::wait $pipes}
+        error $blocks
+    }
+    set log [lindex [ngs::wait $pipes] 0]
+    set tab [lane::strobe_parse $log $coarse]
+    set dl [lmap c $coarse {expr {fmod(fmod([dict get $tab $c], $per) + $per, $per)}}]
+    dict set blocks strobe [dict create code $coarse delay_s $dl aperture_s $aperture]
+    set out [mb::figures [mb::fit $dir $blocks]]
+    return [list $out [file join $dir params.json]]
+}
+
+# --- 2. training: the logic on the corner's model --------------------------------------
+# benches/train_pin.py runs rx_byte (Icarus, cocotb) with eight pins of the fitted model and
+# writes the codes of pin TRAIN_PIN (its board the lane's) to DIR/codes.json, which
+# model/lanecmp.py reads and checks. Returns that file's path.
+proc lane::train {dir params} {
+    variable board_mm; variable train_pin; variable train_seed
+    set script [file join $::root benches train_pin.py]
+    if {![file readable $script]} { error "missing file benches/train_pin.py" }
+    set work [file join $dir train]
+    file mkdir $work
+    set out [file join $dir codes.json]
+    file delete $out
+    if {[catch {exec python3 $script --params $params --pin $train_pin --board-mm $board_mm --seed $train_seed \
+                    --work $work --out $out 2>@1} text]} {
+        error "training failed: $text"
+    }
+    foreach line [split $text \n] {
+        if {[string first = $line] >= 0} { error "training printed an unexpected line: $line" }
+        if {[string trim $line] ne ""} { puts "lane: training: $line" }
+    }
+    if {![file readable $out]} { error "training wrote no $out" }
+    return $out
+}
+
+# --- 3. the model's side of the comparison ---------------------------------------------
+# Each segment's bits as its deck sends them (lane::prbs_deck: stream positions O_k on, the
+# data resting at their first bit's level through the preamble, written here as HOLD copies
+# of that bit before it; the compared bits and 8 after for their pre-cursors) to
+# DIR/streams_K.txt; model/lanecmp.py checks the logic's codes against the parameter set's
+# widths and gives them back, with the cursor time and the conditioned eye at those codes
+# over the compared bits of all segments. Returns {codes result}: codes a dict (h1 h2
+# trim_sign trim_mag vref strobe h1_sign), result a dict (cursor_ps phase_ps eye_mv
+# eye_after_0_mv eye_after_1_mv: at the sampling instant, as the lane reads it;
+# eye_before_edge_mv: in the decisions' frame; sample_gain sample_pull_mv; bits).
+variable lane::hold 64
+proc lane::model_compare {dir params codesfile} {
+    variable settle; variable segbits; variable board_mm; variable hold
+    set total [tcl::mathop::+ {*}$segbits]
+    set runs {}
+    foreach o [lane::offsets] n $segbits k [lane::_range 0 [expr {[llength $segbits] - 1}]] {
+        set sf [file join $dir streams_$k.txt]
+        set f [open $sf w]
+        puts $f "# written by benches/lane.tcl: segment $k as its deck sends it: victim (PRBS7), neighbour 1 (PRBS9), neighbour 2 (PRBS11) from stream position $o, each after $hold copies of its first bit (the preamble's rest level)"
+        foreach st [lane::streams [expr {$o + $settle + $n + 8}]] {
+            set b [lrange $st $o end]
+            puts $f [join [concat [lrepeat $hold [lindex $b 0]] $b] { }]
+        }
+        close $f
+        lappend runs --run $sf [expr {$hold + $settle}] $n
+    }
+    if {[catch {exec python3 -m model.lanecmp --params $params --codes $codesfile --board-mm $board_mm {*}$runs 2>@1} text]} {
+        error "the model's comparison failed: $text"
+    }
+    return [lane::lanecmp_parse $text $total]
+}
+
+# lanecmp's lines: "lanecmp code NAME V..." (integers) and "lanecmp NAME VALUE" (finite
+# numbers); anything else, a missing name or a bit count other than TOTAL is an error.
+proc lane::lanecmp_parse {text total} {
+    set r [dict create]; set c [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^lanecmp code (\w+)((?: \d+)+)$} $line -> k v]} {
+            dict set c $k [string trim $v]
+        } elseif {[regexp {^lanecmp (\w+) (\S+)$} $line -> k v]} {
+            if {![ngs::finite $v]} { error "lanecmp: $k is not a finite number: '$v'" }
+            dict set r $k $v
+        } elseif {[string trim $line] ne ""} {
+            error "lanecmp: unparsed line: $line"
+        }
+    }
+    foreach k {cursor_ps phase_ps eye_mv eye_after_0_mv eye_after_1_mv eye_before_edge_mv sample_gain sample_pull_mv bits} {
+        if {![dict exists $r $k]} { error "lanecmp: no $k" }
+    }
+    foreach {k n} {h1 1 h2 1 vref 1 strobe 1 h1_sign 1 trim_sign 4 trim_mag 4} {
+        if {![dict exists $c $k] || [llength [dict get $c $k]] != $n} { error "lanecmp: no code $k (or not $n values)" }
+    }
+    if {[dict get $r bits] != $total} { error "lanecmp: [dict get $r bits] bits evaluated, not $total" }
+    return [list $c $r]
+}
+
+# The model's error: |model - lane| / lane, in percent, of the conditioned inner eye.
+proc lane::model_error_pct {model_mv lane_mv} {
+    lanecalc::_num model_error $model_mv $lane_mv
+    if {$lane_mv <= 0} { error "the lane's conditioned eye is closed ($lane_mv mV): no agreement to measure" }
+    return [expr {100.0 * abs($model_mv - $lane_mv) / $lane_mv}]
+}
+
+proc lane::model_main {} {
+    set dir [lane::env SIGNOFF_DIR]
+    file mkdir $dir
+    if {[catch {lane::model_part $dir} r]} { lane::fail "model: $r" }
+    puts [lindex $r 0]
+}
+
 proc lane::main {} {
-    variable ui; variable aperture; variable lsb_h1; variable lsb_h2; variable coarse
-    variable segbits; variable latcheck; variable npre; variable tapbits
-    variable ncompare
+    variable ui; variable segbits; variable latcheck; variable ncompare; variable board_mm
     set dir [lane::env SIGNOFF_DIR]
     file mkdir $dir
     set total [tcl::mathop::+ {*}$segbits]
@@ -597,28 +644,30 @@ proc lane::main {} {
     set rc [catch {
         set tr [lane::check_streams]
         puts "lane: streams PRBS7 (victim), PRBS9, PRBS11 (neighbours); all three switching at one boundary over the compared bits (victim, neighbour 1, neighbour 2 rising r or falling f): [join [lmap {k c} $tr {set x "$k $c"}] {, }]"
-        # the pulse run and the strobe table's coarse pass side by side
-        set logs [ngs::run_parallel [list [lane::pulse_deck $dir 0] [lane::strobe_deck $dir $coarse coarse]]]
-        lassign [lane::pulse_measure $dir] delta p0 p1 p2 p3 edelay0
-        set tab [lane::strobe_parse [lindex $logs 1] $coarse]
-        # aim the clke edge (plus the slicer's aperture) at the cursor; the strobe
-        # table's clock load differs from the DQ bit's, so it is corrected at code 0
-        set target [expr {$delta - $aperture}]
-        lassign [lane::strobe_pick $dir $tab $target $edelay0] best bestd table corr ipick
-        set h1 [lanecalc::tap_code $p1 $lsb_h1 $tapbits]
-        set h2 [lanecalc::tap_code $p2 $lsb_h2 $tapbits]
-        set untab [lanecalc::unwrap $table [expr {2 * $ui}]]
-        puts "lane: strobe delay [format %.1f [expr {[dict get $table 0] * 1e12}]] ps at code 0 (modulo the 1 ns period), [format %.1f [expr {([dict get $untab 63] - [dict get $untab 0]) * 1e12}]] ps more at code 63 (strobe table, this corner, preamble of $npre toggles; [dict size $table] codes run)"
-        puts "lane: pulse response at the summing node: cursor [format %.1f [expr {$delta * 1e12}]] ps after the bit leaves the DRAM, p0 [format %.1f [expr {$p0 * 1e3}]] mV, p1 [format %.1f [expr {$p1 * 1e3}]] mV, p2 [format %.1f [expr {$p2 * 1e3}]] mV, p3 [format %.1f [expr {$p3 * 1e3}]] mV"
-        puts "lane: codes from the pulse run: strobe $best (aim off by [format %.1f [expr {$bestd * 1e12}]] ps; interpolated pick $ipick), h1 $h1, h2 $h2; trims at 0"
-        lassign [lane::prbs $dir $best $h1 $h2 $delta] errors nbits lat eye eye0 eye1 epb p near tail
+        # 1. the model at this corner
+        lassign [lane::model_part $dir] fitout params
+        foreach line [split $fitout \n] {
+            if {[string first = $line] < 0 && [string trim $line] ne ""} { puts $line }
+        }
+        # 2. the logic trains a pin on it
+        set cf [lane::train $dir $params]
+        # 3. the codes, checked, and the model's prediction for them and these bits
+        lassign [lane::model_compare $dir $params $cf] codes mc
+        puts "lane: codes from the logic (trained on the model at this corner): h1 [dict get $codes h1], h2 [dict get $codes h2], trims (sign magnitude) [join [lmap s [dict get $codes trim_sign] m [dict get $codes trim_mag] {set x "$s $m"}] {, }], VREF [dict get $codes vref], strobe [dict get $codes strobe]"
+        set delta [expr {[dict get $mc cursor_ps] * 1e-12}]
+        puts "lane: model (fitted at this corner): cursor [format %.1f [dict get $mc cursor_ps]] ps after the bit leaves the DRAM; strobe [dict get $codes strobe] samples [format %+.1f [dict get $mc phase_ps]] ps from the pulse centre; conditioned eye at the sampling instant [format %.1f [dict get $mc eye_mv]] mV ([format %.1f [dict get $mc eye_after_0_mv]] after a 0, [format %.1f [dict get $mc eye_after_1_mv]] after a 1; [format %.1f [dict get $mc eye_before_edge_mv]] mV before the edge, the kickback's scale [format %.4f [dict get $mc sample_gain]] and pull [format %.2f [dict get $mc sample_pull_mv]] mV) over the [dict get $mc bits] compared bits, neighbours' crosstalk in (model figure)"
+        # 4. the transistor lane at those codes
+        lassign [lane::prbs $dir $codes $delta] errors nbits lat eye eye0 eye1 epb p near tail
         lassign $near l2 e2 n2 e2k k2
         puts "lane: [llength $segbits] segments of [join $segbits { and }] compared bits ($tail bits of tail); latency $lat bits in each, the pipeline's; the closest other latency within $latcheck: $l2 bits, $e2 errors in $n2 bits (segment $k2, $e2k at the pipeline's); conditioned eye [format %.1f [expr {$eye0 * 1e3}]] mV after a 0, [format %.1f [expr {$eye1 * 1e3}]] mV after a 1; read power [format %.2f [expr {$p * 1e3}]] mW"
+        set merr [lane::model_error_pct [dict get $mc eye_mv] [expr {$eye * 1e3}]]
+        puts "lane: model against transistors, conditioned inner eye: [format %.1f [dict get $mc eye_mv]] mV against [format %.1f [expr {$eye * 1e3}]] mV"
     } msg]
     if {$rc} { lane::fail $msg }
     puts "errors = $errors"
     puts "bits = $nbits"
     puts "inner_eye_mv = [format %.2f [expr {$eye * 1e3}]]"
+    puts "model_error_pct = [format %.2f $merr]"
     puts "energy_pj_per_bit = [format %.3f [expr {$epb * 1e12}]]"
 }
 
@@ -626,7 +675,7 @@ proc lane::main {} {
 # at the corner, the fit, the statistical eye); with no argument, the lane bench.
 if {![info exists ::lane_library]} {
     switch -- [lindex $argv 0] {
-        model   { mb::bench $root }
+        model   { lane::model_main }
         ""      { lane::main }
         default { lane::fail "unknown mode '[lindex $argv 0]' (none for the lane, or model)" }
     }

@@ -22,15 +22,22 @@
 # (1, 0): every trim at the most negative code (s = 0, magnitude 31), a decision each
 # slicer must give 0; then the trim code stepped up one value at a time (-31 .. -1, 0,
 # +1 .. +31, s = 1 lowering the threshold), each step settled before the slicer's decision
-# is read (the bench starts each step from a fresh operating point at its code, WAIT clocks
-# before the decision), to the first value V_p at which the decision is 1 (none:
-# the calibration fails). The crossing lies half a step below: c_p = V_p - 1/2. The trim
-# set is round((c_1 + c_0) / 2), the middle of the two signs' crossings, so h1 cancels.
-# The bench steps all four slicers at once (each trim moves only its own slicer); the
-# logic takes two at a time through the forced pick. One shortcut, stated: after the
-# decision 0 at the most negative value, the bench starts stepping four values below the
-# value predicted from the untrimmed threshold (after a decision 0 there as well), since
-# every value below a 0 gives 0 (the threshold falls with the trim value).
+# is read, to the first value V_p at which the decision is 1 (none: the calibration fails).
+# The bench starts each step from a fresh operating point at its code (a code change kicks
+# the trim's bias for tens of ns), holds the pad 20 mV below VREF for the first clock and
+# reads the decision at zero input on the second, so every decision read follows a 0 of its
+# own slicer and of the other phase (the slicer's threshold moves 4 to 5.5 mV at the pad
+# after a 1: design notes); the logic, which sees the pad at VREF throughout, reads
+# whatever its slicer's last decisions leave. The crossing lies half a step below:
+# c_p = V_p - 1/2. The trim set is round((c_1 + c_0) / 2), the middle of the two signs'
+# crossings, so h1 cancels. The bench steps all four slicers at once (each trim moves only
+# its own slicer); the logic takes two at a time through the forced pick. One shortcut,
+# stated: after the decision 0 at the most negative value, the bench starts stepping some
+# values below the value predicted from the untrimmed threshold (after a decision 0 there as
+# well), since every value below a 0 gives 0 (the threshold falls with the trim value):
+# four below in the h1-sign-1 pass (from a typical trim step), two below in the h1-sign-0
+# pass (from each slicer's trim step measured in the first pass, off::gains_from), which
+# also predicts the trimmed thresholds.
 # Prints untrimmed_mv and trimmed_mv: the worst magnitude over the four slicers, mV at the
 # slicer input. Writes offset_table.txt in $SIGNOFF_DIR. On any failure it prints no
 # figure and exits 1.
@@ -42,10 +49,13 @@ source [file join $root benches threshold.tcl]
 namespace eval off {
     variable h1code 10
     variable res 0.5e-3         ;# bracket width of the threshold searches (V at the pad)
-    variable wait 2             ;# clocks a trim step settles before its decision
+    variable pre 20e-3          ;# the pad this far below VREF on the clock before a step's decision
     variable maxclk 120         ;# clocks a search phase at most
     variable trim_guess 5.5e-3  ;# trim step at the pad, volts a code (typical, measured here)
 }
+
+# the first clock edge 0.3 ns after each fresh operating point (the deck starts in reset)
+set thr::t0 0.3e-9
 
 proc off::fail {msg} {
     catch {thr::close_session}
@@ -106,33 +116,46 @@ proc off::thresholds {pred w} {
     return [lmap s $srch { lindex [thr::threshold [dict get $s hist] $res] 0 }]
 }
 
-# The decisions of the four slicers at zero input with trims VALS, WAIT clocks after a fresh
-# start (a start at a code stands for a settled step to it).
+# The decisions of the four slicers at zero input with trims VALS, from a fresh start (a
+# start at a code stands for a settled step to it: a code change kicks the trim's bias for
+# tens of ns): clock 0 with the pad PRE below VREF, clock 1 at zero input, read. So each
+# decision read follows a decision 0 of its own slicer and of the other phase's slicers (a
+# slicer's threshold lies 4 to 5.5 mV higher at the pad after its own 1 or the other
+# phase's: design notes), wherever the calibration steps (below its first 1 every
+# threshold lies above -PRE). Returns {decisions clock-0-decisions clocks}.
 proc off::decide_fresh {vals} {
-    variable wait
+    variable pre
     thr::restart
     off::set_trims $vals
-    thr::set_level e 0.0; thr::set_level o 0.0
-    for {set n 0} {$n < $wait} {incr n} { thr::run_to [thr::t_even $n]; thr::run_to [thr::t_odd $n] }
-    set q [thr::run_to [thr::t_even $wait]]
-    set d [list [lindex $q 0] [lindex $q 1]]
-    set q [thr::run_to [thr::t_odd $wait]]
-    lappend d [lindex $q 2] [lindex $q 3]
-    return [list $d [expr {$wait + 1}]]
+    thr::set_level e [expr {-$pre}]; thr::set_level o [expr {-$pre}]
+    set q [thr::run_to [thr::t_even 0]]
+    set d0 [lrange $q 0 1]
+    thr::set_level e 0.0
+    set q [thr::run_to [thr::t_odd 0]]
+    lappend d0 {*}[lrange $q 2 3]
+    thr::set_level o 0.0
+    set q [thr::run_to [thr::t_even 1]]
+    set d [lrange $q 0 1]
+    set q [thr::run_to [thr::t_odd 1]]
+    lappend d {*}[lrange $q 2 3]
+    return [list $d $d0 2]
 }
 
 # One calibration pass at the present h1 sign: returns the four first values that gave 1.
 # TH: the untrimmed thresholds at this sign (pad, volts), for the start values.
-proc off::cal_pass {th} {
-    variable wait; variable trim_guess
+# GAINS: the trim's step at the pad (volts a value) of each slicer, for the start values;
+# MARGIN: how many values below the predicted crossing the stepping starts; P: the h1 sign.
+proc off::cal_pass {th gains margin p} {
     # every trim at the most negative value: each decision must be 0
-    lassign [off::decide_fresh {-31 -31 -31 -31}] d n0
-    foreach k {0 1 2 3} dk $d { if {$dk} { thr::fail "slicer $k decides 1 at the most negative trim: its offset is beyond the trim's range" } }
-    # the start values: four below the predicted crossing, where each decision must be 0
-    set start [lmap t $th { expr {max(-31, min(27, int(floor($t / $trim_guess)) - 4))} }]
+    lassign [off::decide_fresh {-31 -31 -31 -31}] d
+    foreach k {0 1 2 3} dk $d {
+        if {$dk} { thr::fail "slicer $k decides 1 at the most negative trim in the h1-sign-$p pass: its offset plus h1 (untrimmed threshold [format %.2f [expr {[lindex $th $k] * 1e3}]] mV at the pad) lies beyond the trim's range" }
+    }
+    # the start values: MARGIN below the predicted crossing, where each decision must be 0
+    set start [lmap t $th g $gains { expr {max(-31, min(27, int(floor($t / $g)) - $margin))} }]
     for {set tries 0} {1} {incr tries} {
         if {$tries > 8} { thr::fail "no start value with decision 0 found" }
-        lassign [off::decide_fresh $start] d n0
+        lassign [off::decide_fresh $start] d
         set again 0
         foreach k {0 1 2 3} { if {[lindex $d $k]} { lset start $k [expr {max(-31, [lindex $start $k] - 8)}]; set again 1 } }
         if {!$again} break
@@ -145,7 +168,10 @@ proc off::cal_pass {th} {
     for {set step 0} {$step < 64} {incr step} {
         foreach k {0 1 2 3} { if {[lindex $flip $k] eq ""} { lset cur $k [expr {[lindex $cur $k] + 1}] } }
         foreach v $cur { if {$v > 31} { thr::fail "a slicer gave no decision 1 up to the most positive trim: its offset is beyond the trim's range" } }
-        lassign [off::decide_fresh $cur] d
+        lassign [off::decide_fresh $cur] d d0
+        foreach k {0 1 2 3} {
+            if {[lindex $flip $k] eq "" && [lindex $d0 $k]} { thr::fail "slicer $k decided 1 with the pad [format %.0f [expr {$off::pre * 1e3}]] mV below VREF at trim [lindex $cur $k], before its first 1 at zero input" }
+        }
         set all 1
         foreach k {0 1 2 3} {
             if {[lindex $flip $k] eq "" && [lindex $d $k]} { lset flip $k [lindex $cur $k] }
@@ -155,6 +181,23 @@ proc off::cal_pass {th} {
     }
     if {!$all} { thr::fail "calibration steps did not finish" }
     return $flip
+}
+
+# The trim's step at the pad (volts a value) of each slicer from the first pass: its
+# untrimmed threshold TH over its crossing (first value V less one half), where the crossing
+# lies 3 or more values from 0; the others take the median of those, or GUESS if none.
+proc off::gains_from {th flips guess} {
+    set g {}; set ok {}
+    foreach t $th v $flips {
+        foreach x [list $t $v] { if {![string is double -strict $x]} { thr::fail "gains_from: '$x' is not a number" } }
+        set c [expr {$v - 0.5}]
+        if {abs($c) >= 3 && $t / $c > 0} { lappend g [expr {$t / $c}]; lappend ok [expr {$t / $c}] } else { lappend g {} }
+    }
+    if {![llength $ok]} { return [lrepeat [llength $th] $guess] }
+    set ok [lsort -real $ok]
+    set n [llength $ok]
+    set med [expr {$n % 2 ? [lindex $ok [expr {$n / 2}]] : 0.5 * ([lindex $ok [expr {$n / 2 - 1}]] + [lindex $ok [expr {$n / 2}]])}]
+    return [lmap x $g { expr {$x eq "" ? $med : $x} }]
 }
 
 # The trim value from the two signs' first values that gave 1 (V1, V0): the middle of the
@@ -196,18 +239,19 @@ proc off::main {} {
     set un [lmap a [dict get $th 1] b [dict get $th 0] { off::offset_of $a $b $gain }]
     # calibration, both h1 signs
     set flips {}
-    foreach p {1 0} {
-        off::set_h1_sign $p
-        dict set flips $p [off::cal_pass [dict get $th $p]]
-    }
+    off::set_h1_sign 1
+    dict set flips 1 [off::cal_pass [dict get $th 1] [lrepeat 4 $trim_guess] 4 1]
+    set gains [off::gains_from [dict get $th 1] [dict get $flips 1] $trim_guess]
+    off::set_h1_sign 0
+    dict set flips 0 [off::cal_pass [dict get $th 0] $gains 2 0]
     set trims [lmap a [dict get $flips 1] b [dict get $flips 0] { off::trim_from $a $b }]
     # trimmed thresholds, both signs, predicted from the untrimmed ones and the trim
     off::set_trims $trims
     set tt {}
     foreach p {1 0} {
         off::set_h1_sign $p
-        set pred [lmap t [dict get $th $p] v $trims { expr {$t - $v * $trim_guess} }]
-        dict set tt $p [off::thresholds $pred {3e-3 3e-3 3e-3 3e-3}]
+        set pred [lmap t [dict get $th $p] v $trims g $gains { expr {$t - $v * $g} }]
+        dict set tt $p [off::thresholds $pred {1.5e-3 1.5e-3 1.5e-3 1.5e-3}]
     }
     thr::close_session
     set tr [lmap a [dict get $tt 1] b [dict get $tt 0] { off::offset_of $a $b $gain }]

@@ -3,41 +3,52 @@
 # (benches/threshold.tcl writes the deck and runs the ngspice session).
 #
 #   tclsh benches/taps.tcl          (from the project's root; signoff runs it so)
+#   TAPS_SCATTER=C tclsh benches/taps.tcl   (development: code C measured again from
+#                                   several ramp starts, to show the scatter that is left)
 #
 # Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_VDDQ.
 # A tap's value at code c is half the change of a slicer's threshold, as pad minus VREF,
-# between the tap's two signs at that code, on that one slicer, so the slicer's own offset
-# cancels and what code 0 leaves shows.
+# between the tap's two signs at that code, on that one slicer (the other tap's sign held),
+# so the slicer's own offset cancels and what code 0 leaves shows.
 #
-# Method. Two runs of clocks a code, each from a fresh operating point (a code change
-# kicks the DACs' shared bias lines, which take tens of ns to settle): the h2 DAC at code c
-# (the h1 DACs at 0), then the h1 DACs of slicers 0 (even phase) and 2 (odd phase), both
-# +h1 slicers, at code c (h2 at 0); slicers 1 and 3's h1 DACs and the four trims at code 0.
-# (A first cut kept both taps at code c in one run: the thresholds then reached 0.38 V at
-# the pad, beyond gm_deg's linear range, and slicer 0's h2 came out flat above code 20.)
-# In a run:
-#   - one clock of start-up, its decisions unused;
-#   - two segments, each a search on slicer 0 and one on slicer 2 at one sign, one
-#     decision a clock: A+ and A- (h2 sign + and -) in the h2 run, B+ and B- (the two h1
-#     DACs' signs + and -) in the h1 run; a sign changes 100 ps after an odd sample, and the clocks after
-#     a change go unused: one after h2's (its low-swing dynamic driver), three after h1's
-#     (its static drive; switched clock by clock, its rail-to-rail steering gates kicked the
-#     slicer ports, which took longer than a clock to recover; design notes).
-# Both phases so look for thresholds near each other at every clock: a large step of the
-# pad just before a sample (as alternating the signs clock by clock gave) kicks VREF
-# through gm_deg's input and moved the threshold that followed (h2 at code 32 came out
-# 30.7 mV on the slicer sampling 250 ps after an 85 mV step and 38.2 mV on the other). Each search starts at a level
-# predicted from the codes already measured (a straight line through the last four), steps
-# 0.5 mV away from it and doubles the step until a 0 and a 1 bracket the threshold, then
-# halves: done when a 0 and a 1 lie 0.5 mV apart or closer, so a threshold is known to
-# +-0.25 mV and a step between codes to +-0.5 mV. A decision is the sign of the slicer's
-# regenerating nodes 470 ps after its clock edge (the sign that its latch then takes).
-# The codes are run in two ngspice sessions side by side (0 to 31 and 32 to 63), each
-# started by this script as a child (tclsh benches/taps.tcl --part K).
+# Decision history. A slicer's threshold moves with the decisions just before it: its own
+# previous decision (1 ns before) and the other phase's last one (0.5 ns before) each lift
+# it by about 4 to 5.5 mV at the pad after a 1 (typical, code 0); decisions 1.5 ns back and
+# the pad's level 0.5 ns back do not move it (design notes). Every threshold here is taken
+# after 0s: from a ramp (thr::finder_*) whose counted decisions each follow a decision 0 of
+# the same slicer and a decision 0 of the other phase's measured slicer. The ramp rises
+# 0.5 mV a clock from 0.75 mV below a prediction (a straight line through the codes
+# already measured; coarser stages of 8 and 2 mV at a session's first codes); the first 1
+# right above a counted 0 gives the threshold, +-0.25 mV (so a step between codes is known
+# to +-0.5 mV). A measured slicer parks 15 mV below its ramp (decision 0) after any 1 and
+# once its threshold is found, so the other phase's ramp goes on after 0s.
+#
+# Codes. One run (fresh operating point: a code change kicks the DACs' shared bias lines
+# for tens of ns) a code c and h1 sign: the h2 DAC at code c, the h1 DACs of slicers 0 and
+# 2 (the +h1 slicers, even and odd phase, the two measured) at code 63 - c, so that no
+# threshold lies beyond about the h1 tap's full scale at the pad (h1 and h2 both at one
+# code put thresholds at 0.38 V, beyond gm_deg's linear range). Three thresholds a slicer:
+#   PP  h1 sign + (threshold up), h2 sign + (threshold up)
+#   PM  h1 +, h2 - (the same run: the h2 sign changes 100 ps after an odd sample, one
+#       parked clock; its dynamic driver settles in 149 ps)
+#   MP  h1 -, h2 + (a second run)
+# h2(c) = (PP - PM) / 2 and h1(63 - c) = (PP - MP) / 2, each on one slicer. So h1 at code 63
+# is measured with h2 at code 0, and h2 at 63 with h1 at 0. Slicers 1 and 3 (the -h1
+# slicers, not measured) keep their h1 DACs at code 63 with the sign that raises their
+# thresholds and their trims at the most negative value (also up) in every run, so their
+# thresholds lie above every measured level and their decisions stay 0 (checked at every
+# clock), the same beside both h1 signs of the measured slicers. (The first full sweeps, of
+# 2026-12-19, gave slicers 1 and 3 dq_bit's one h1 sign, so that they decided 1 in the h1 +
+# runs and 0 in the h1 - runs: that lifted every h1 value by about 7 mV, 7.2 mV at code 0
+# where 0.25 mV is the value with the far slicers held alike; see the report.) The four
+# trims of the measured slicers at code 0.
+# A decision is the sign of the slicer's regenerating nodes 470 ps after its clock edge.
 # Figures: each tap's least (magnitude at code 0), most (at code 63), largest and smallest
-# step, the worse of the two slicers for each (h2 on slicers 0 and 2; h1 on the DACs of
-# slicers 0 and 2). Writes taps_table.txt (every threshold) in $SIGNOFF_DIR. On any
-# failure it prints no figure and exits 1.
+# step, the worse of the two slicers for each. Writes taps_table.txt (every threshold) in
+# $SIGNOFF_DIR. On any failure it prints no figure and exits 1.
+# Cost (2026-12-19, schematic, one session): 1123 to 1241 clocks and 72 to 80 CPU minutes a
+# corner (docs/attempts/taps-cost.md); TAPS_PARTS=2 or 4 splits the codes over sessions side
+# by side (each part's first code takes the coarse stages, about 60 clocks).
 
 set root [pwd]
 source [file join $root scripts ngspice.tcl]
@@ -45,12 +56,17 @@ source [file join $root benches threshold.tcl]
 
 namespace eval taps {
     variable ncode 64
-    variable res 0.5e-3         ;# bracket width (V at the pad)
-    variable maxclk 40          ;# clocks a block at most (twice that for a session's first)
-    # first-block guesses (typical corner, design values): tap step at the pad, volts a code
-    variable guess_h2 1.4e-3
-    variable guess_h1 4.0e-3
+    variable delta 0.5e-3       ;# the ramp's last step (V at the pad a clock)
+    variable start 1.0e-3       ;# the ramp starts this far below the prediction
+    variable park 15e-3         ;# a parked slicer's level below its ramp
+    variable nparts 1           ;# sessions side by side ($TAPS_PARTS)
+    # first-code guesses (typical corner, design values): tap steps at the pad, volts a code
+    variable guess_h2 1.1e-3
+    variable guess_h1 2.8e-3
+    variable keys {PP0 PM0 MP0 PP2 PM2 MP2}
 }
+# the first clock edge 0.3 ns after the operating point (the deck starts in reset)
+set thr::t0 0.3e-9
 
 proc taps::fail {msg} {
     catch {thr::close_session}
@@ -58,162 +74,195 @@ proc taps::fail {msg} {
     exit 1
 }
 
-# The searches of one block. KEYS: A0+ A0- A2+ A2- (h2 on slicers 0, 2), B0+ ... (h1).
-proc taps::new_searches {hist c cfirst} {
-    variable res; variable guess_h2; variable guess_h1
-    set srch {}
-    foreach part {A B} guess [list $guess_h2 $guess_h1] {
-        foreach sl {0 2} {
-            foreach sg {+ -} {
-                set k $part$sl$sg
-                set h [dict get $hist $k]
-                if {[llength $h] == 0} {
-                    set p [expr {($sg eq "+" ? 1 : -1) * $c * $guess}]
-                    set w [expr {max(2e-3, 0.3 * $c * $guess)}]
-                } elseif {[llength $h] == 1} {
-                    set p [expr {[lindex $h 0] + ($sg eq "+" ? 1 : -1) * $guess}]
-                    set w [expr {max(1e-3, 0.5 * $guess)}]
-                } else {
-                    set p [thr::predict $h]; set w $res
-                }
-                dict set srch $k [thr::search_new $p $w $res]
-            }
-        }
+# The finder for series KEY (PP0 ...) at the next code, from the thresholds HIST of that
+# series at the codes before (in order) and the code C.
+proc taps::finder_for {key hist c} {
+    variable delta; variable start; variable guess_h1; variable guess_h2
+    set kind [string range $key 0 1]
+    set n [llength $hist]
+    if {$n == 0} {
+        # h1 at code 63 - c, h2 at code c
+        set a [expr {$guess_h1 * (63 - $c)}]
+        set b [expr {$guess_h2 * $c}]
+        set p [dict get [dict create PP [expr {$a + $b}] PM [expr {$a - $b}] MP [expr {-$a + $b}]] $kind]
+        return [thr::finder_new $p [list 8e-3 2e-3 $delta] 48e-3 120]
     }
-    return $srch
+    if {$n == 1} {
+        set s [dict get [dict create PP [expr {-$guess_h1 + $guess_h2}] PM [expr {-$guess_h1 - $guess_h2}] MP [expr {$guess_h1 + $guess_h2}]] $kind]
+        return [thr::finder_new [expr {[lindex $hist 0] + $s}] [list 2e-3 $delta] 4e-3 60]
+    }
+    return [thr::finder_new [thr::predict $hist] [list $delta] $start 60]
 }
 
-proc taps::all_done {srch pat} {
-    foreach k [dict keys $srch $pat*] { if {![thr::search_done [dict get $srch $k]]} { return 0 } }
-    return 1
+# The park level of a phase: below its finder's next level.
+proc taps::park_level {f} {
+    variable park
+    return [expr {[thr::finder_level $f] - $park}]
 }
 
-proc taps::level_of {s} {
-    variable res
-    if {[thr::search_done $s]} { return [lindex [thr::threshold [dict get $s hist] $res] 0] }
-    return [thr::search_next $s]
+# The controls of one run: h2 at code C with sign H2S, h1 DACs 0 and 2 at 63 - C with the
+# sign H1S (1: slicers 0 and 2 up); slicers 1 and 3 (not measured) with their h1 DACs at code
+# 63 and the sign that raises their thresholds (sg = 0: jkn) and their trims at the most
+# negative value (also up), the same in every run, so that both h1 signs of the measured
+# slicers are taken beside the same far slicers (their decisions 0, their port currents on the
+# same side).
+proc taps::controls {c h1s h2s} {
+    set d [thr::code_ctl h2c $c 6]
+    foreach k {0 2} { set d [dict merge $d [thr::code_ctl h1${k}c [expr {63 - $c}] 6]] }
+    foreach k {1 3} { set d [dict merge $d [thr::code_ctl h1${k}c 63 6] [thr::code_ctl t${k}c 31 5]]; dict set d t${k}s 0 }
+    foreach k {0 2} { dict set d h1sg$k $h1s; dict set d h1sg${k}b [expr {!$h1s}] }
+    foreach k {1 3} { dict set d h1sg$k 0; dict set d h1sg${k}b 1 }
+    dict set d h2sg $h2s; dict set d h2sgb [expr {!$h2s}]
+    return $d
 }
 
-# The signs a clock's plan gives: h2 sign, h1 sign (of slicers 0 and 2's DACs). Plans:
-# A and H (h2 sign by the plan, h1 +), B and G (h2 +, h1 sign by the plan); H and G are
-# clocks whose decisions are not used.
-proc taps::signs_of {plan} {
-    lassign $plan part sg
-    set b [expr {$sg eq "+" ? 1 : 0}]
-    if {$part in {A H}} { return [list $b 1] }
-    if {$part in {B G}} { return [list 1 $b] }
-    thr::fail "unknown plan '$plan'"
+# One run from a fresh operating point: code C, h1 sign H1S, segments SEGS (a list of
+# {key h2sign}, e.g. {{PP 1} {PM 0}}), finders FIND (dict key -> {finder slicer 0, finder
+# slicer 2} for each segment's key). Returns {dict key -> {threshold0 threshold2} clocks}.
+proc taps::run {c h1s segs find} {
+    variable sess_fresh
+    if {!$sess_fresh} { thr::restart }
+    set sess_fresh 0
+    set far 0
+    set seg 0
+    lassign [lindex $segs 0] key h2s
+    thr::set_ctl [taps::controls $c $h1s $h2s]
+    lassign [dict get $find $key] fe fo
+    # clock 0: both phases parked (no decision before it), at the lower of the two levels
+    # (the first even sample still sees the odd level)
+    set lv [expr {min([taps::park_level $fe], [taps::park_level $fo])}]
+    thr::set_level e $lv; thr::set_level o $lv
+    set we park; set wo park
+    set pe {}; set po {}
+    set switch_at -1
+    set out {}
+    set lim [expr {[dict get $fe maxn] + [dict get $fo maxn] + 40}]
+    for {set n 0} {$n < $lim} {incr n} {
+        set q [thr::run_to [thr::t_even $n]]
+        set d0 [lindex $q 0]
+        if {$n >= 1 && [lindex $q 1] != $far} { thr::fail "code $c $key: slicer 1 decided [lindex $q 1] at clock $n, not $far (its threshold is not far)" }
+        set fe [thr::finder_update $fe $we $d0 [thr::valid_history $pe $po]]
+        set pe $d0
+        # the even level of the next clock
+        if {$switch_at == $n + 1} { set we park } else { set we [thr::finder_want $fe] }
+        if {$we eq "park"} { set lv [taps::park_level $fe] } else { set lv $we }
+        thr::set_level e $lv
+        if {$switch_at == $n} {
+            # 100 ps after the odd edge: the next segment's h2 sign
+            thr::run_to [expr {[thr::t_odd $n] - $thr::tread + 100e-12}]
+            thr::set_ctl [dict create h2sg $h2s h2sgb [expr {!$h2s}]]
+        }
+        set q [thr::run_to [thr::t_odd $n]]
+        set d2 [lindex $q 2]
+        if {$n >= 1 && [lindex $q 3] != $far} { thr::fail "code $c $key: slicer 3 decided [lindex $q 3] at clock $n, not $far (its threshold is not far)" }
+        set fo [thr::finder_update $fo $wo $d2 [thr::valid_history $po $pe]]
+        set po $d2
+        if {$switch_at < $n && [thr::finder_done $fe] && [thr::finder_done $fo]} {
+            dict set out $key [list [lindex [thr::finder_result $fe] 0] [lindex [thr::finder_result $fo] 0]]
+            incr seg
+            if {$seg == [llength $segs]} break
+            # the next segment: one clock parked (both phases below the new ramps), with the
+            # h2 sign changed 100 ps after its odd sample
+            lassign [lindex $segs $seg] key h2s
+            lassign [dict get $find $key] fe fo
+            set switch_at [expr {$n + 1}]
+            # (the even level of that clock is already set: the old ramp's park, below the
+            # old threshold, which the even sample still sees)
+            set we park
+        }
+        if {$switch_at == $n + 1} { set wo park } else { set wo [thr::finder_want $fo] }
+        if {$wo eq "park"} { set lv [taps::park_level $fo] } else { set lv $wo }
+        thr::set_level o $lv
+    }
+    if {$seg < [llength $segs]} {
+        thr::fail "code $c $key: the ramps did not finish in $lim clocks (slicer 0: [lrange [dict get $fe hist] end-5 end]; slicer 2: [lrange [dict get $fo hist] end-5 end])"
+    }
+    return [list $out [expr {$n + 1}]]
 }
 
-proc taps::apply_signs {plan} {
-    lassign [taps::signs_of $plan] s2 s1
-    thr::set_ctl [dict create h2sg $s2 h2sgb [expr {!$s2}] h1sg0 $s1 h1sg0b [expr {!$s1}] h1sg2 $s1 h1sg2b [expr {!$s1}]]
+# Measures code C; HIST: dict key -> thresholds at the codes before. Returns the row
+# {c PP0 PM0 MP0 PP2 PM2 MP2 clocks}.
+proc taps::measure_code {c hist} {
+    set find {}
+    foreach kind {PP PM MP} {
+        dict set find $kind [list [taps::finder_for ${kind}0 [dict get $hist ${kind}0] $c] [taps::finder_for ${kind}2 [dict get $hist ${kind}2] $c]]
+    }
+    lassign [taps::run $c 1 {{PP 1} {PM 0}} $find] r1 n1
+    lassign [taps::run $c 0 {{MP 1}} $find] r2 n2
+    set r [dict merge $r1 $r2]
+    set row [list $c]
+    foreach sl {0 1} { foreach kind {PP PM MP} { lappend row [lindex [dict get $r $kind] $sl] } }
+    lappend row [expr {$n1 + $n2}]
+    return $row
 }
 
-# The segments of a run, in order, and the clocks between them (their decisions unused):
-# one after a change of the h2 sign (the low-swing dynamic driver), three after a change
-# of the h1 signs (the static drive, whose rail-to-rail gates kick the slicer ports).
+proc taps::empty_hist {} {
+    variable keys
+    set h {}
+    foreach k $keys { dict set h $k {} }
+    return $h
+}
 
-# Measures codes CODES; returns a list of rows {c A0+ A0- A2+ A2- B0+ B0- B2+ B2- clocks}.
+proc taps::add_row {hist row} {
+    variable keys
+    foreach k $keys v [lrange $row 1 6] { dict lappend hist $k $v }
+    return $hist
+}
+
+# Measures codes CODES (in order) in one session in RUN; returns the rows.
 proc taps::run_codes {codes run} {
-    variable maxclk; variable res
+    variable sess_fresh
     set deck [file join $run taps.sp]
     set f [open $deck w]; puts $f [join [thr::deck "taps bench" {}] \n]; close $f
     thr::open_session $deck $run
-    set keys {A0+ A0- A2+ A2- B0+ B0- B2+ B2-}
-    set hist {}
-    foreach k $keys { dict set hist $k {} }
+    set sess_fresh 1
+    set hist [taps::empty_hist]
     set rows {}
-    set cfirst [lindex $codes 0]
     foreach c $codes {
-      set srch [taps::new_searches $hist $c $cfirst]
-      set nclk 0
-      # two runs a code, each from a fresh operating point: h2 at code c with the h1 DACs at
-      # 0 (segments A+ A-), then the h1 DACs of slicers 0 and 2 at code c with h2 at 0 (B+ B-),
-      # so that every threshold stays within gm_deg's linear range
-      foreach half {A B} segments [list {A+ A-} {B+ B-}] gaps [list {1} {3}] {
-        if {!($c == $cfirst && $half eq "A")} { thr::restart }
-        set ch [expr {$half eq "A" ? $c : 0}]
-        set c1 [expr {$half eq "B" ? $c : 0}]
-        thr::set_ctl [dict merge [thr::code_ctl h2c $ch 6] [thr::code_ctl h10c $c1 6] [thr::code_ctl h12c $c1 6]]
-        set lim [expr {$c == $cfirst ? 2 * $maxclk : $maxclk}]
-        # the plan of each clock: {part sign}; clock 0 starts up, the first segment from clock 1
-        set plan [dict create 0 [list [expr {$half eq "A" ? "H" : "G"}] +]]
-        for {set n 1} {$n <= $lim} {incr n} { dict set plan $n [list $half +] }
-        set seg 0
-        taps::apply_signs [dict get $plan 0]
-        set lev [dict create e 0.0 o 0.0]
-        set done 0
-        for {set n 0} {$n < $lim} {incr n} {
-            lassign [dict get $plan $n] part sg
-            # even stop: this clock's even decision; the even level for the next clock
-            set q [thr::run_to [thr::t_even $n]]
-            if {$part in {A B}} {
-                set k ${part}0$sg
-                set s [dict get $srch $k]
-                if {![thr::search_done $s]} { dict set srch $k [thr::search_update $s [dict get $lev e] [lindex $q 0]] }
-            }
-            lassign [dict get $plan [expr {$n + 1}]] np nsg
-            if {$np in {A B}} {
-                dict set lev e [taps::level_of [dict get $srch ${np}0$nsg]]
-                thr::set_level e [dict get $lev e]
-            }
-            # 100 ps after the odd edge: the signs of the next clock
-            thr::run_to [expr {[thr::t_odd $n] - $thr::tread + 100e-12}]
-            taps::apply_signs [dict get $plan [expr {$n + 1}]]
-            # odd stop: this clock's odd decision; the odd level for the next clock
-            set q [thr::run_to [thr::t_odd $n]]
-            if {$part in {A B}} {
-                set k ${part}2$sg
-                set s [dict get $srch $k]
-                if {![thr::search_done $s]} { dict set srch $k [thr::search_update $s [dict get $lev o] [lindex $q 2]] }
-            }
-            set cur [lindex $segments $seg]
-            if {"$part$sg" eq $cur && [taps::all_done $srch [string index $cur 0]?[string index $cur 1]]} {
-                incr seg
-                if {$seg == [llength $segments]} { set done 1; break }
-                # the next clock keeps this segment's signs (already set): a gap; then the
-                # gap's other clocks at the next segment's signs, then the next segment
-                set nxt [lindex $segments $seg]
-                set np [string index $nxt 0]; set nsg [string index $nxt 1]
-                set g [lindex $gaps [expr {$seg - 1}]]
-                dict set plan [expr {$n + 1}] [list [expr {$part eq "A" ? "H" : "G"}] $sg]
-                for {set m 2} {$m <= $g} {incr m} { dict set plan [expr {$n + $m}] [list [expr {$np eq "A" ? "H" : "G"}] $nsg] }
-                for {set m [expr {$g + 1}]} {$n + $m <= $lim} {incr m} { dict set plan [expr {$n + $m}] [list $np $nsg] }
-            }
-            lassign [dict get $plan [expr {$n + 1}]] np nsg
-            if {$np in {A B}} {
-                dict set lev o [taps::level_of [dict get $srch ${np}2$nsg]]
-                thr::set_level o [dict get $lev o]
-            }
-        }
-        if {!$done} {
-            set st {}
-            dict for {k v} $srch { lappend st "$k: [lrange [dict get $v hist] end-5 end]" }
-            thr::fail "code $c: the searches did not finish in $lim clocks ([join $st {; }])"
-        }
-        incr nclk [expr {$n + 1}]
-      }
-        set row [list $c]
-        foreach k $keys {
-            lassign [thr::threshold [dict get [dict get $srch $k] hist] $res] th
-            dict lappend hist $k $th
-            lappend row $th
-        }
-        lappend row $nclk
+        set row [taps::measure_code $c $hist]
+        set hist [taps::add_row $hist $row]
         lappend rows $row
     }
     thr::close_session
     return $rows
 }
 
-# A child: measures its half of the codes and writes the rows to part<K>.txt.
-proc taps::child {k} {
-    variable ncode
+# Development: the scatter that is left. Codes C-3 .. C for the predictions, then code C
+# again from ramp starts 0.75 (as in the bench), 1.25, 2.25 mV below the prediction (the
+# same 0.5 mV grid, other decision sequences) and 0.75 mV above it (the ramp starts too
+# high and jumps). Writes scatter.txt.
+proc taps::scatter {c} {
+    variable start
     set dir [thr::env SIGNOFF_DIR]
-    set half [expr {$ncode / 2}]
+    set run [file join $dir scatter]; file mkdir $run
+    set deck [file join $run taps.sp]
+    set f [open $deck w]; puts $f [join [thr::deck "taps bench, scatter" {}] \n]; close $f
+    thr::open_session $deck $run
+    variable sess_fresh 1
+    set hist [taps::empty_hist]
+    for {set k [expr {$c - 3}]} {$k <= $c} {incr k} { set hist [taps::add_row $hist [taps::measure_code $k $hist]] }
+    set hist0 {}
+    dict for {k v} $hist { dict set hist0 $k [lrange $v 0 end-1] }
+    set out {}
+    foreach s {0.75e-3 1.25e-3 2.25e-3 -0.75e-3} {
+        set start $s
+        lappend out [list $s {*}[taps::measure_code $c $hist0]]
+    }
+    thr::close_session
+    set g [open [file join $dir scatter.txt] w]
+    puts $g "# code $c measured again; ramp start below the prediction (V), code, PP0 PM0 MP0 PP2 PM2 MP2 (V, pad), clocks"
+    foreach r $out { puts $g $r }
+    close $g
+    return $out
+}
+
+# A child: measures its share of the codes and writes the rows to part<K>.txt.
+proc taps::child {k} {
+    variable ncode; variable nparts
+    set dir [thr::env SIGNOFF_DIR]
+    set n [expr {$ncode / $nparts}]
     set codes {}
-    for {set c [expr {$k * $half}]} {$c < ($k + 1) * $half} {incr c} { lappend codes $c }
+    for {set c [expr {$k * $n}]} {$c < ($k + 1) * $n} {incr c} { lappend codes $c }
     set run [file join $dir part$k]
     file mkdir $run
     set rows [taps::run_codes $codes $run]
@@ -227,7 +276,7 @@ proc taps::read_part {file} {
     set f [open $file r]; set rows {}
     while {[gets $f line] >= 0} {
         if {[string trim $line] eq ""} continue
-        if {[llength $line] != 10} { close $f; thr::fail "garbled row in $file: $line" }
+        if {[llength $line] != 8} { close $f; thr::fail "garbled row in $file: $line" }
         foreach v $line { if {![string is double -strict $v]} { close $f; thr::fail "garbled row in $file: $line" } }
         lappend rows $line
     }
@@ -235,18 +284,30 @@ proc taps::read_part {file} {
     return $rows
 }
 
-# The figures from the rows of every code (in order): the worse of the two slicers for each.
-# Returns {h1 {least most step least_step} h2 {...}}.
-proc taps::figures {rows} {
+# The tap values from the rows of every code (in order): dict h2 -> {slicer 0 values by
+# code} {slicer 2 values}, h1 likewise (h1 at code k from the row of code 63 - k).
+proc taps::values {rows} {
     variable ncode
     if {[llength $rows] != $ncode} { thr::fail "[llength $rows] codes measured, not $ncode" }
     set i 0
     foreach r $rows { if {[lindex $r 0] != $i} { thr::fail "code [lindex $r 0] where $i was expected" }; incr i }
     set out {}
-    foreach tap {h2 h1} cols {{1 2 3 4} {5 6 7 8}} {
+    foreach sl {0 1} {
+        set b [expr {1 + 3 * $sl}]
+        dict lappend out h2 [lmap r $rows { thr::tap_value [lindex $r $b] [lindex $r [expr {$b + 1}]] }]
+        dict lappend out h1 [lreverse [lmap r $rows { thr::tap_value [lindex $r $b] [lindex $r [expr {$b + 2}]] }]]
+    }
+    return $out
+}
+
+# The figures: the worse of the two slicers for each. Returns {h1 {least most step
+# least_step} h2 {...}}.
+proc taps::figures {rows} {
+    set v [taps::values $rows]
+    set out {}
+    foreach tap {h2 h1} {
         set figs {}
-        foreach {cp cm} $cols {
-            set vals [lmap r $rows { thr::tap_value [lindex $r $cp] [lindex $r $cm] }]
+        foreach vals [dict get $v $tap] {
             lassign [thr::tap_figures $vals] least most step lstep
             lappend figs [list [expr {abs($least)}] $most $step $lstep]
         }
@@ -258,12 +319,11 @@ proc taps::figures {rows} {
 }
 
 proc taps::main {} {
-    global argv
+    variable nparts; variable ncode
     set dir [thr::env SIGNOFF_DIR]
     file mkdir $dir
-    # the two halves side by side, each a child process of this script
     set kids {}
-    foreach k {0 1} {
+    for {set k 0} {$k < $nparts} {incr k} {
         file delete [file join $dir part$k.txt]
         set log [file join $dir part$k.log]
         set ch [open [list | tclsh [info script] --part $k >& $log] w]
@@ -279,24 +339,38 @@ proc taps::main {} {
         }
     }
     if {[llength $errs]} { thr::fail [join $errs "; "] }
-    set rows [concat [taps::read_part [file join $dir part0.txt]] [taps::read_part [file join $dir part1.txt]]]
+    set rows {}
+    for {set k 0} {$k < $nparts} {incr k} { lappend rows {*}[taps::read_part [file join $dir part$k.txt]] }
+    set v [taps::values $rows]
     set f [open [file join $dir taps_table.txt] w]
-    puts $f "# written by benches/taps.tcl, corner [thr::env SIGNOFF_CORNER]: code; thresholds (V, pad minus VREF): slicer 0 at h2 +, h2 -;"
-    puts $f "# slicer 2 at h2 +, h2 -; slicer 0 at h1 +, h1 -; slicer 2 at h1 +, h1 -; clocks in the block; then h2 on slicers 0 and 2, h1 on DACs 0 and 2 (V)"
+    puts $f "# written by benches/taps.tcl, corner [thr::env SIGNOFF_CORNER]: code c; thresholds (V, pad minus VREF, after 0s) of slicer 0 at"
+    puts $f "# PP (h1 + at code 63-c, h2 + at code c), PM (h1 +, h2 -), MP (h1 -, h2 +), the same for slicer 2; clocks of the code's two runs;"
+    puts $f "# then h2 at code c on slicers 0 and 2, h1 at code 63-c on DACs 0 and 2 (V)"
     set nclk 0
     foreach r $rows {
-        incr nclk [lindex $r 9]
-        puts $f "$r [thr::tap_value [lindex $r 1] [lindex $r 2]] [thr::tap_value [lindex $r 3] [lindex $r 4]] [thr::tap_value [lindex $r 5] [lindex $r 6]] [thr::tap_value [lindex $r 7] [lindex $r 8]]"
+        set c [lindex $r 0]
+        incr nclk [lindex $r 7]
+        set k [expr {63 - $c}]
+        puts $f "$r [lindex [dict get $v h2] 0 $c] [lindex [dict get $v h2] 1 $c] [lindex [dict get $v h1] 0 $k] [lindex [dict get $v h1] 1 $k]"
     }
     close $f
-    puts "taps: $nclk clocks in 64 blocks (two sessions side by side); threshold resolution +-[format %.3f [expr {$taps::res / 2 * 1e3}]] mV at the pad"
+    puts "taps: $nclk clocks in [expr {2 * $ncode}] runs ($nparts session(s)); thresholds after 0s, +-[format %.3f [expr {$taps::delta / 2 * 1e3}]] mV at the pad"
     return [taps::figures $rows]
 }
 
 # (a script that sets ::thr_no_main first gets the procs alone, for tests and development)
 if {[info exists ::thr_no_main]} return
+if {[info exists ::env(TAPS_PARTS)] && $::env(TAPS_PARTS) ne ""} {
+    if {$::env(TAPS_PARTS) ni {1 2 4}} { taps::fail "TAPS_PARTS '$::env(TAPS_PARTS)' is not 1, 2 or 4" }
+    set taps::nparts $::env(TAPS_PARTS)
+}
 if {[lindex $argv 0] eq "--part"} {
     if {[catch {taps::child [lindex $argv 1]} r]} { taps::fail $r }
+    exit 0
+}
+if {[info exists ::env(TAPS_SCATTER)] && $::env(TAPS_SCATTER) ne ""} {
+    if {[catch {taps::scatter $::env(TAPS_SCATTER)} r]} { taps::fail $r }
+    foreach x $r { puts $x }
     exit 0
 }
 if {[catch {taps::main} r]} { taps::fail $r }

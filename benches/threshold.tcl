@@ -18,6 +18,13 @@
 # phase's level for its next sample while the other level is on the pad. So each phase
 # takes one decision a clock, read one clock later: each phase runs two searches
 # (thr::search_*) on alternate clocks, driven by the caller.
+# Decision history: a slicer's threshold after its own 1 (1 ns before) and after a 1 of the
+# other phase's slicers (0.5 ns before) lies 4 to 5.5 mV higher at the pad than after 0s
+# (typical, code 0; decisions 1.5 ns back and the pad's level 0.5 ns back do not move it;
+# design notes). thr::search_* counts every decision and so finds a mixture (the offset
+# bench's threshold searches, whose row has room for it); thr::finder_* (the taps bench)
+# counts only decisions that follow a 0 of the slicer's own and of the other phase's
+# measured slicer, so its thresholds are taken after 0s.
 #
 # The arithmetic (search steps, threshold from decisions, tap values and their figures,
 # the worst of several slicers) is plain Tcl without ngspice, tested in tests/test_threshold.tcl.
@@ -28,6 +35,8 @@ namespace eval thr {
     variable tedge 40e-12       ;# clock and generator edges
     variable tread 470e-12      ;# the stop after a sampling edge
     variable vref_code 31       ;# VREF = VDDQ x (0.600 + 0.0045 x code)
+    variable tmax 20e-12        ;# the transient's largest time step
+    variable klu 0              ;# 1: .option klu in the deck
 }
 
 proc thr::fail {msg} {
@@ -79,6 +88,99 @@ proc thr::search_done {s} {
     set lo [dict get $s lo]; set hi [dict get $s hi]
     if {$lo eq "" || $hi eq ""} { return 0 }
     return [expr {$hi - $lo <= [dict get $s res] * (1 + 1e-9)}]
+}
+
+# A ramp finder: one threshold with a consistent decision history. The slicer's threshold
+# moves with the decisions taken just before it (its own previous decision, 1 ns before, and
+# the other phase's last, 0.5 ns before, each about +4 to +5.5 mV at the pad after a 1:
+# design notes), so a search whose own steps alternate 0 and 1 finds a mixture. This
+# finder takes a threshold only from decisions whose two preceding decisions (the slicer's
+# own previous one and the other phase's measured slicer's last one) were 0: the threshold
+# "after 0s". It ramps the level up by DELTAS(i) a clock from P - START; a valid 1 right
+# above a valid 0 at the last stage brackets the threshold (the middle, +-delta/2); at an
+# earlier stage it moves to the next (finer) stage from that 0. A valid 1 with no valid 0
+# just below (the start was too high) goes down by JUMP (doubled each time). After any 1
+# the slicer must first take a decision 0 (a parked clock, far below) before a decision
+# counts again; a decision that does not count repeats its level.
+#   thr::finder_new P DELTAS START ?MAXN?   -> finder
+#   thr::finder_want F                      -> "park" or a level (volts) for the next slot
+#   thr::finder_update F WANT D VALID       -> finder (WANT: what finder_want gave)
+#   thr::finder_done F, thr::finder_result F -> {threshold halfwidth}
+proc thr::finder_new {p deltas start {maxn 80}} {
+    foreach x [list $p $start] { if {![string is double -strict $x]} { thr::fail "finder_new: '$x' is not a number" } }
+    if {![llength $deltas]} { thr::fail "finder_new: no ramp steps" }
+    foreach d $deltas { if {![string is double -strict $d] || $d <= 0} { thr::fail "finder_new: ramp step '$d' is not a positive number" } }
+    return [dict create L [expr {$p - $start}] deltas $deltas i 0 lo {} jump [expr {4.0 * [lindex $deltas 0]}] \
+        park 0 done 0 th {} n 0 maxn $maxn hist {}]
+}
+
+proc thr::finder_want {f} {
+    if {[dict get $f done] || [dict get $f park]} { return park }
+    return [dict get $f L]
+}
+
+proc thr::finder_done {f} { return [dict get $f done] }
+
+proc thr::finder_result {f} {
+    if {![dict get $f done]} { thr::fail "finder_result: the threshold is not found yet" }
+    return [dict get $f th]
+}
+
+# The level of the finder's next decision (what a parked level is measured from).
+proc thr::finder_level {f} {
+    if {[dict get $f done]} { return [lindex [dict get $f th] 0] }
+    return [dict get $f L]
+}
+
+proc thr::finder_update {f want d valid} {
+    if {$d ne "0" && $d ne "1"} { thr::fail "finder_update: decision '$d' is not 0 or 1" }
+    if {$valid ne "0" && $valid ne "1"} { thr::fail "finder_update: validity '$valid' is not 0 or 1" }
+    dict lappend f hist [list $want $d $valid]
+    if {$want eq "park"} {
+        if {$d} { thr::fail "a parked decision (far below the threshold) was 1 (decisions: [lrange [dict get $f hist] end-6 end])" }
+        dict set f park 0
+        return $f
+    }
+    if {[dict get $f done]} { return $f }
+    if {![string is double -strict $want] || abs($want - [dict get $f L]) > 1e-12} { thr::fail "finder_update: level '$want' is not the one asked for" }
+    dict incr f n
+    if {[dict get $f n] > [dict get $f maxn]} { thr::fail "the ramp did not find the threshold in [dict get $f maxn] decisions (last: [lrange [dict get $f hist] end-6 end])" }
+    set L [dict get $f L]
+    set dl [lindex [dict get $f deltas] [dict get $f i]]
+    if {!$valid} {
+        # the decision does not count: the same level again, after a parked clock if it was 1
+        if {$d} { dict set f park 1 }
+        return $f
+    }
+    if {!$d} {
+        dict set f lo $L
+        dict set f L [expr {$L + $dl}]
+        return $f
+    }
+    set lo [dict get $f lo]
+    dict set f park 1
+    if {$lo ne "" && abs(($L - $dl) - $lo) <= 1e-9 * max(1.0, abs($dl)) + 1e-15} {
+        if {[dict get $f i] == [llength [dict get $f deltas]] - 1} {
+            dict set f done 1
+            dict set f th [list [expr {$L - 0.5 * $dl}] [expr {0.5 * $dl}]]
+            return $f
+        }
+        dict incr f i
+        dict set f L [expr {$lo + [lindex [dict get $f deltas] [dict get $f i]]}]
+        return $f
+    }
+    # a 1 with no valid 0 just below: the start was too high
+    dict set f L [expr {$L - [dict get $f jump]}]
+    dict set f jump [expr {2.0 * [dict get $f jump]}]
+    dict set f lo {}
+    return $f
+}
+
+# A decision counts when the two decisions just before it were both 0: the slicer's own
+# previous one (OWN) and the other phase's measured slicer's last one (OTHER); an unknown
+# one ("" at the start of a transient) does not count.
+proc thr::valid_history {own other} {
+    return [expr {$own eq "0" && $other eq "0"}]
 }
 
 # The threshold from a list of {level decision} pairs: the middle between the highest
@@ -207,7 +309,13 @@ proc thr::deck {title signs} {
     set n [thr::env SIGNOFF_NETLIST]
     foreach f [list $h $n] { if {![file readable $f]} { thr::fail "missing file $f" } }
     set vdd [thr::env SIGNOFF_VDD]
+    variable klu
     set l [list "* $title (written by benches/threshold.tcl; corner [thr::env SIGNOFF_CORNER])" ".include $h" ".include $n"]
+    if {$klu} { lappend l ".option klu" }
+    # 1 Tohm from every node to ground (1 pA a volt): a DAC cell that is off leaves its tail
+    # node held by one steering switch only, and a fresh operating point's gmin stepping
+    # once found the matrix singular there (xh1s2.xc4.tail, typical corner, h1 code 58)
+    lappend l ".option rshunt=1e12"
     lappend l "vvdd vdd 0 {vdd}" "vvss vss 0 0"
     lappend l "* reference current: 20 uA with 1 Mohm beside it (docs/blocks.md)" "iiref 0 iref 20u" "riref iref 0 1meg"
     lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd vss bias_gen"
@@ -286,10 +394,10 @@ proc thr::cmd {cmds} {
 # sign of its regenerating nodes (1 when an lies above ap, which the latch takes as
 # q = 1) and the latch output q, each 0 or 1: {d0 d1 d2 d3 q0 q1 q2 q3}.
 proc thr::run_to {t} {
-    variable sess
+    variable sess; variable tmax
     set c "delete all\nstop when v(tnow) > [thr::fmt $t]"
     if {!$sess(started)} {
-        append c "\ntran 10p 100u 0 20p"
+        append c "\ntran 10p 100u 0 [thr::fmt $tmax]"
         set sess(started) 1
     } else {
         append c "\nresume"

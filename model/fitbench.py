@@ -28,9 +28,17 @@ The fits (each with its sanity bounds; a fit outside them is an error, and no fi
   trim:      not simulated: taken equal to the h1 steps (the same 1.25 uA LSB on the same jk
              ports, from the circuits' headers): lowering (jkp) = the -h1 step, raising (jkn) =
              the +h1 step.
-Not fitted here (the base set's values stand): aperture_width_ps, strobe_step_ps, strobe_t0_ps
-(the eye is over the sampling phase; the strobe codes do not enter it), noise and jitter (the
-specification's 1 mV and 8 ps, checked).
+  kick:      (optional: kick {gen, before, sampled, aperture_s}, deck K's generator levels and means per
+             level, volts; the means before the edges must lie within 3 mV of the static map) the
+             differential at the sampling instant against just before the edge, v_s = k v - c sign(v)
+             (fit_kick): sample_gain k, sample_pull_mv c, for the lane's comparison (model/lanecmp.py);
+  strobe:    (optional: strobe {code, delay_s, aperture_s}, the lane's strobe table at every eighth
+             code and 63) the sampling instant of every code (fit_strobe), strobe_sample_ps, with the
+             front end's fitted delay (fe_delay_ps) taken off; the statistical eye is over the
+             sampling phase and does not use it; the logic's codes do.
+Not fitted here (the base set's values stand): aperture_width_ps (its box-car width), noise and
+jitter (the specification's 1 mV and 8 ps, checked); without a strobe table, strobe_step_ps and
+strobe_t0_ps.
 """
 from __future__ import annotations
 
@@ -61,6 +69,11 @@ BOUNDS = {
     "h1_step_mv": (0.3, 10.0),
     "h1_pair_ratio": (0.67, 1.5),     # +h1 step against -h1 step
     "offset_mv": (-30.0, 30.0),
+    "strobe_step_ps": (2.0, 40.0),
+    "sample_gain": (0.5, 1.2),
+    "sample_pull_mv": (-10.0, 10.0),
+    "kick_rms_mv": (0.0, 5.0),
+    "kick_static_mv": (0.0, 3.0),
 }
 
 
@@ -199,6 +212,55 @@ def line0(x, y, name):
     return float(np.sum(x * y) / np.sum(x * x))
 
 
+def fit_strobe(st, tau: float, period: float):
+    """The sampling instant of every strobe code 0..63 (ps after the bit leaves the DRAM, on the model
+    pulse's time axis) from the strobe table: codes (ascending, 0 and 63 among them) with the clke rising
+    edge's delay from the DQS edge at the DRAM modulo the clock PERIOD (s), and the slicer's aperture (s):
+      u(c)  = the delays unwrapped along the codes (each step taken into (-P/2, P/2]),
+      u(s)  = linear between the codes run,
+      t(s)  = u(s) + aperture - tau       (tau: the front end's delay, which the model's pulse leaves out).
+    Returns (t as a list of 64, the mean step, the least and largest step between codes run, per code)."""
+    if not isinstance(st, dict):
+        raise FitError("fit: strobe: not an object")
+    codes = _arr(st, "code", "strobe")
+    d = _arr(st, "delay_s", "strobe", codes.size)
+    ap = st.get("aperture_s")
+    if not (isinstance(ap, (int, float)) and math.isfinite(ap) and 0 <= ap < period / 4):
+        raise FitError(f"fit: strobe: aperture_s {ap!r} is not a number in 0 .. a quarter period")
+    if np.any(codes != np.round(codes)) or codes[0] != 0 or codes[-1] != 63 or np.any(np.diff(codes) <= 0):
+        raise FitError("fit: strobe: codes must be ascending integers from 0 to 63")
+    if np.any(d < 0) or np.any(d >= period):
+        raise FitError("fit: strobe: every delay must lie in 0 .. one clock period")
+    u = d.copy()
+    for i in range(1, u.size):
+        step = (d[i] - d[i - 1] + period / 2) % period - period / 2
+        u[i] = u[i - 1] + step
+    per = np.diff(u) / np.diff(codes)
+    for x in per:
+        _bound("strobe step between the codes run (ps a code)", float(x) * 1e12, "strobe_step_ps")
+    t = np.interp(np.arange(64), codes, u) + ap - tau
+    mean = (u[-1] - u[0]) / 63 * 1e12
+    return [float(x) for x in t * 1e12], float(mean), float(per.min() * 1e12), float(per.max() * 1e12)
+
+
+def fit_kick(kick):
+    """The summing-node differential at the sampling instant against just before the clock edge (deck K):
+    v_s = k v - c sign(v), least squares over the levels (volts in, k and c in mV out): the slicers' kickback
+    scales it by k and pulls it toward zero by c. The lane reads its eye at that instant, so an eye E of the
+    model (ones' lowest level above zero, zeros' highest below) reads there as k E - 2 c. Returns (k, c_mv,
+    rms misfit in mV)."""
+    if not isinstance(kick, dict):
+        raise FitError("fit: kick: not an object")
+    v = _arr(kick, "before", "kick")
+    vs = _arr(kick, "sampled", "kick", v.size)
+    if v.size < 3 or not (np.any(v > 0) and np.any(v < 0)):
+        raise FitError("fit: kick: three levels or more, on both sides of zero, are needed")
+    A = np.column_stack([v, -np.sign(v)])
+    (k, c), *_ = np.linalg.lstsq(A, vs, rcond=None)
+    rms = float(np.sqrt(np.mean((A @ np.array([k, c]) - vs) ** 2)))
+    return float(k), float(c) * 1e3, rms * 1e3
+
+
 def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
     """The parameter set at the bench's corner and the lines (no '=') that say what was fitted."""
     if not isinstance(blocks, dict):
@@ -289,8 +351,42 @@ def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
     for k, want in (("noise_mv_rms", 1.0), ("jitter_ps_rms", 8.0)):
         if p[k] != want:
             raise FitError(f"fit: {k} is {p[k]} in the base set, not the specification's {want}")
-    notes.append(f"kept from the base set (not simulated here): aperture_width_ps {p['aperture_width_ps']:g}, "
-                 f"strobe_step_ps {p['strobe_step_ps']:g}, strobe_t0_ps {p['strobe_t0_ps']:g} (the eye is over the sampling phase)")
+    p["fe_delay_ps"] = tau * 1e12
+    if "kick" in blocks:
+        k, c, krms = fit_kick(blocks["kick"])
+        _bound("sample_gain", k)
+        _bound("sample_pull_mv", c)
+        _bound("the sampled differential's misfit (mV)", krms, "kick_rms_mv")
+        # the levels just before the edges must be the static map's at the same generator levels (the
+        # frame the thresholds are in)
+        vb = _arr(blocks["kick"], "before", "kick")
+        gk = _arr(blocks["kick"], "gen", "kick", vb.size)
+        vg, vsum = _arr(blocks["dcpad"], "vg", "dcpad"), _arr(blocks["dcpad"], "vsum", "dcpad")
+        if np.any(np.diff(vg) <= 0):
+            raise FitError("fit: dcpad: the generator levels must rise")
+        off = float(np.max(np.abs(vb - np.interp(gk, vg, vsum)))) * 1e3
+        _bound("deck K's levels before the edges against the static map (mV)", off, "kick_static_mv")
+        p.update(sample_gain=k, sample_pull_mv=c)
+        notes.append(f"sampling instant (deck K, clocked, levels {' '.join(f'{1e3 * x:.1f}' for x in vb)} mV just before the "
+                     f"edges): the differential {1e12 * float(blocks['kick'].get('aperture_s', float('nan'))):.0f} ps after the edge "
+                     f"is {k:.4f} of it less {c:.2f} mV toward zero (misfit {krms:.2f} mV rms): the slicers' kickback; the lane's "
+                     f"eye reads k E - 2 c there; before the edges the levels lie within {off:.2f} mV of the static map")
+    if "strobe" in blocks:
+        sample, step, lo, hi = fit_strobe(blocks["strobe"], tau, 2 * p["ui_ps"] * 1e-12)
+        p["strobe_sample_ps"] = sample
+        p["strobe_step_ps"] = step
+        tc = stateye.Eye(frontend.check(p)).tc
+        p["strobe_t0_ps"] = (sample[0] - tc + p["ui_ps"] / 2) % p["ui_ps"] - p["ui_ps"] / 2
+        sc = blocks["strobe"]
+        notes.append(f"strobe (the strobe path's clke edge at codes {' '.join(str(int(c)) for c in sc['code'])}, the codes "
+                     f"between interpolated): {step:.2f} ps a code on average, steps {lo:.2f} to {hi:.2f} ps between the "
+                     f"codes run; code 0 samples {sample[0]:.1f} ps after the bit leaves the DRAM (front-end delay "
+                     f"{tau * 1e12:.1f} ps taken off, aperture {1e12 * float(sc['aperture_s']):.1f} ps added), "
+                     f"{p['strobe_t0_ps']:+.1f} ps from the 90 mm pulse's centre")
+        notes.append(f"kept from the base set (not simulated here): aperture_width_ps {p['aperture_width_ps']:g}")
+    else:
+        notes.append(f"kept from the base set (not simulated here): aperture_width_ps {p['aperture_width_ps']:g}, "
+                     f"strobe_step_ps {p['strobe_step_ps']:g}, strobe_t0_ps {p['strobe_t0_ps']:g} (no strobe table given)")
     p = frontend.check(p)
     p["_fit"] = {"source": "benches/lane.tcl model (scripts/modelbench.tcl) block simulations at " + p["corner"]}
     return p, notes

@@ -57,10 +57,23 @@ SCHEMA = {
 #   fe_zeta       the damping of the front end's pole pair: with it, the two poles are
 #                 1 + 2 zeta (j f/f_n) + (j f/f_n)^2 with f_n = sqrt(f_gm f_sum) (zeta >= 1: the same two
 #                 real poles; zeta < 1: a complex pair, as the peaking of the front end needs)
+#   fe_delay_ps   the front end's pure delay (pad to summing nodes), which the pulse leaves out; only
+#                 where the lane finds its cursor uses it (Eye.cursor_time_ps)
+#   strobe_sample_ps  64 numbers: strobe code s samples its even bit strobe_sample_ps[s] after the bit
+#                 leaves the DRAM, less fe_delay_ps (so on the model pulse's time axis); from the model
+#                 bench's strobe table (model/fitbench.py); with it Eye.strobe_phase uses the table
+#   sample_gain, sample_pull_mv  the summing-node differential at the slicers' sampling instant against
+#                 just before the clock edge (the model bench's deck K): v_s = k v - c sign(v); the
+#                 decisions are in the frame before the edge, the lane reads its eye at the instant,
+#                 so only the lane's comparison uses them (model/lanecmp.py)
 OPTIONAL = {
     "fe_zero_ghz": ("num", 0.05, 1000.0),
     "fe_zeta": ("num", 0.3, 100.0),
     "pad_extra_ff": ("num", 0.0, 2000.0),
+    "fe_delay_ps": ("num", 0.0, 200.0),
+    "strobe_sample_ps": ("list64", -1e5, 1e5),
+    "sample_gain": ("num", 0.1, 2.0),
+    "sample_pull_mv": ("num", -50.0, 50.0),
 }
 
 

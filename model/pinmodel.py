@@ -3,19 +3,28 @@
 Model figures (an estimate): the channel's pulse for the pin's board length through the front end
 (model/stateye.py, model/frontend.py), decided bit by bit as the circuit does:
   y[n] = 1000 G (V_low - VREF) + sum_k c_k b[n-k] - H2 (2 d[n-2] - 1) + noise[n]
-  d[n] = 1 when y[n] + offset_k + trim_k > thr_tap(k)
+  d[n] = 1 when y[n] + offset_k + trim_k > tap_k(h1, h1_sign)
 where k is the slicer that the previous decision picks (even bits: slicer 0 after a 1, 1 after a 0;
-odd bits: 2 and 3), thr_tap = +h1 x step+ for slicers 0 and 2 and -h1 x step- for 1 and 3, and c_k
-the cursors of the pulse at the strobe code's sampling phase. The noise is Gaussian, params
-"noise_mv_rms" (1 mV), from numpy's Generator seeded by SEED. Strobe jitter is not in word8 (it is in
-the statistical eye and margin_map).
+odd bits: 2 and 3), and c_k the cursors of the pulse at the strobe code's sampling phase. The tap
+threshold: with h1_sign = 1 (in use) +h1 x step+ for slicers 0 and 2 (their h1 current on jkn) and
+-h1 x step- for 1 and 3 (on jkp); h1_sign = 0 swaps the ports of all four (the DQ bit's one h1 sign
+pin), so slicers 0 and 2 get -h1 x step- and 1 and 3 +h1 x step+ (step+ = h1_step_mv[0], step- =
+h1_step_mv[1]). The noise is Gaussian, params "noise_mv_rms" (1 mV), from numpy's Generator seeded by
+SEED. Strobe jitter is not in word8 (it is in the statistical eye and margin_map).
+
+Calibration mode (cal_en = 1): the pad is held at VREF, zero input at the transconductor, and the h1
+current stays on the slicer's ports, so slicer k decides sign(offset_k + trim_k - tap_k(h1, h1_sign)
++ noise). A one-pass calibration would cancel tap_k with the offset; the two-sign calibration's
+midpoint (rtl/offset_cal.sv) cancels cal_offset_mv(k) = offset_k - (tap_k(h1, 1) + tap_k(h1, 0)) / 2,
+the slicer's offset with h1 taken out as the offset bench (benches/offset.tcl) defines it (the
+asymmetric part of h1, step+ against step-, goes into the trim).
 
 Conventions: VREF = VDDQ x (0.600 + 0.0045 x code); strobe code s samples at strobe_t0_ps + s x
 strobe_step_ps after the pulse's centre (modulo the UI); trim sign 1 lowers the threshold (the
 slicer says 1 more readily), sign 0 raises it; offset_mv(k) is the input-referred offset: the slicer
-decides 1 when v + offset_k + trim_k exceeds its tap threshold, so with the pad held at VREF
-(cal_en = 1) it decides sign(offset_k + trim_k + noise). Bit 0 of a word is the earliest and even.
-"idle": the DRAM's driver is off, the pad rests at VDDQ, which reads as 1s.
+decides 1 when v + offset_k + trim_k exceeds its tap threshold. Bit 0 of a word is the earliest and
+even. "idle": the DRAM's driver is off, the pad rests at VDDQ, which reads as 1s. best_taps and
+margin_map are the statistical eye's (model/stateye.py), with h1_sign = 1.
 """
 from __future__ import annotations
 
@@ -48,12 +57,12 @@ class PinModel:
         self._ahead: list[int] = []
         self._dec = [0, 0]                    # the last two decisions (d[n-2], d[n-1])
         self.set_codes(vref=31, strobe=0, h1=0, h2=0, trim_sign=[0, 0, 0, 0], trim_mag=[0, 0, 0, 0],
-                       fsel=0, fval=0, cal_en=0)
+                       fsel=0, fval=0, cal_en=0, h1_sign=1)
 
     # ---- controls ----------------------------------------------------------------------------------
     def set_codes(self, *, vref: int, strobe: int, h1: int, h2: int,
                   trim_sign: list[int], trim_mag: list[int],
-                  fsel: int, fval: int, cal_en: int) -> None:
+                  fsel: int, fval: int, cal_en: int, h1_sign: int = 1) -> None:
         p = self.p
 
         def code(name, v, n):
@@ -70,8 +79,9 @@ class PinModel:
         ts = [code(f"trim_sign[{k}]", s, 1) for k, s in enumerate(trim_sign)]
         tm = [code(f"trim_mag[{k}]", m, p["trim_bits"]) for k, m in enumerate(trim_mag)]
         fsel, fval, cal_en = code("fsel", fsel, 1), code("fval", fval, 1), code("cal_en", cal_en, 1)
+        h1_sign = code("h1_sign", h1_sign, 1)
         self.codes = dict(vref=vref, strobe=strobe, h1=h1, h2=h2, trim_sign=ts, trim_mag=tm,
-                          fsel=fsel, fval=fval, cal_en=cal_en)
+                          fsel=fsel, fval=fval, cal_en=cal_en, h1_sign=h1_sign)
         self._phase = self.eye.strobe_phase(strobe)
         c = self.eye.cursors([self._phase])[0]
         self._c = {int(k): float(v) for k, v in zip(self.eye.ks, c)}
@@ -81,10 +91,23 @@ class PinModel:
 
     def _update_thresholds(self):
         c = self.codes
-        self._thr = self.eye.thresholds(c["h1"], c["trim_sign"], c["trim_mag"], self._offsets)
-        # the tap threshold alone, and offset + trim, per slicer
-        p = self.p
-        self._tap = [c["h1"] * p["h1_step_mv"][0] if k in (0, 2) else -c["h1"] * p["h1_step_mv"][1] for k in range(4)]
+        # the tap threshold alone per slicer, at the h1 sign driven
+        self._tap = [self.tap_mv(k, c["h1"], c["h1_sign"]) for k in range(4)]
+        if c["h1_sign"]:
+            self._thr = self.eye.thresholds(c["h1"], c["trim_sign"], c["trim_mag"], self._offsets)
+        else:
+            # Eye.thresholds knows the sign in use only: its h1-free part (- offset - trim) plus the swapped taps
+            base = self.eye.thresholds(0, c["trim_sign"], c["trim_mag"], self._offsets)
+            self._thr = [base[k] + self._tap[k] for k in range(4)]
+
+    def tap_mv(self, k: int, h1: int, h1_sign: int = 1) -> float:
+        """The tap threshold of slicer k (mV at the slicer input) at h1 code H1 and the h1 sign: +h1 step+
+        for slicers 0 and 2 and -h1 step- for 1 and 3 with sign 1, the ports swapped with sign 0."""
+        if k not in (0, 1, 2, 3) or h1_sign not in (0, 1):
+            raise ValueError(f"PinModel.tap_mv: k 0..3 and h1_sign 0/1, got {k!r}, {h1_sign!r}")
+        up, down = self.p["h1_step_mv"]
+        plus = (k in (0, 2)) == bool(h1_sign)     # current on jkn: the threshold rises
+        return h1 * up if plus else -h1 * down
 
     def set_source(self, kind: str) -> None:
         if kind not in ("prbs7", "idle"):
@@ -140,9 +163,9 @@ class PinModel:
             pick = c["fval"] if c["fsel"] else d1
             k = (0 if pick else 1) if even else (2 if pick else 3)
             if c["cal_en"]:
-                # the pad held at VREF: zero input at the transconductor
+                # the pad held at VREF: zero input at the transconductor; the h1 current stays on the ports
                 v = noise[i]
-                dec = int(v + self._offsets[k] + self._trim(k) > 0.0)
+                dec = int(v + self._offsets[k] + self._trim(k) - self._tap[k] > 0.0)
             else:
                 y = self._ydc
                 # post-cursors and the cursor: sent[-1] is b[n], sent[-1-j] is b[n-j]
@@ -176,11 +199,38 @@ class PinModel:
             raise ValueError(f"PinModel.offset_mv: k must be 0..3, got {k!r}")
         return float(self._offsets[k])
 
+    def cal_offset_mv(self, k: int, h1: int | None = None) -> float:
+        """The offset the two-sign calibration cancels (mV at the slicer input): offset_k less the middle of
+        slicer k's two tap thresholds, at h1 code H1 (default the code set now). A model figure."""
+        h = self.codes["h1"] if h1 is None else int(h1)
+        return self.offset_mv(k) - 0.5 * (self.tap_mv(k, h, 1) + self.tap_mv(k, h, 0))
+
+    def cal_trims(self, h1: int | None = None) -> tuple[list[int], list[int]]:
+        """The trim codes (sign, magnitude) that cancel cal_offset_mv best: what the two-sign calibration
+        aims at (Eye.calibrated_trims on those offsets)."""
+        return self.eye.calibrated_trims([self.cal_offset_mv(k, h1) for k in range(4)])
+
     def best_taps(self) -> tuple[int, int]:
         """(h1, h2) codes that maximise the model's eye height at the current strobe code's phase,
         with the current trims and offsets (a model estimate)."""
         c = self.codes
         return self.eye.best_taps(self._phase, trim_sign=c["trim_sign"], trim_mag=c["trim_mag"], offsets=self._offsets)
+
+    def margin_column(self, strobe: int | None = None) -> np.ndarray:
+        """The margin map's column at one strobe code (default the code set now): 64 margins (mV) over the
+        VREF codes, with the current taps, trims and offsets; the same numbers as margin_map()[:, strobe]."""
+        c = self.codes
+        s = c["strobe"] if strobe is None else strobe
+        if not isinstance(s, (int, np.integer)) or isinstance(s, bool) or not 0 <= int(s) <= 63:
+            raise ValueError(f"PinModel.margin_column: strobe must be 0..63, got {s!r}")
+        b = self.eye.bounds([self.eye.strobe_phase(int(s))], c["h1"], c["h2"], c["trim_sign"], c["trim_mag"],
+                            self._offsets)
+        ydc = self.eye.y_dc(np.arange(64))
+        m = None
+        for U, L in b.values():
+            mm = np.minimum(U[0] + ydc, -(L[0] + ydc))
+            m = mm if m is None else np.minimum(m, mm)
+        return m
 
     def margin_map(self) -> np.ndarray:
         """Margin (mV at the slicer input, at the parameters' BER contour, 1e-12) over VREF code (rows

@@ -28,7 +28,8 @@ on phases from -0.75 UI to +0.75 UI about the pulse's centre.
 Gaussian noise alone shrinks each side by Q^-1(1e-12) sigma = 7.03 sigma.
 The phases t are taken from the pulse's centre (the middle of its half-height width, as the lane
 bench's meas::pulse "centre"); strobe code s samples at t = strobe_t0 + s strobe_step, wrapped into
-[-UI/2, UI/2).
+[-UI/2, UI/2), or, with the model bench's strobe table (strobe_sample_ps), at that code's sampling
+instant less the pin's pulse centre (Eye.strobe_phase).
 """
 from __future__ import annotations
 
@@ -126,9 +127,32 @@ class Eye:
         return np.interp(tt, self.t_ps, self.v, left=0.0, right=0.0)
 
     def strobe_phase(self, code: int) -> float:
-        """Sampling phase (ps from the pulse centre, wrapped into [-UI/2, UI/2)) of a strobe code."""
-        t = self.p["strobe_t0_ps"] + code * self.p["strobe_step_ps"]
+        """Sampling phase (ps from the pulse centre, wrapped into [-UI/2, UI/2)) of a strobe code.
+        With strobe_sample_ps (the model bench's strobe table: code s samples its even bit at
+        strobe_sample_ps[s] after the bit leaves the DRAM, referred to the model's time axis, which
+        leaves the front end's delay out) the phase is that less this pin's pulse centre; else the
+        straight line strobe_t0_ps + s strobe_step_ps from the centre."""
+        if "strobe_sample_ps" in self.p:
+            t = self.p["strobe_sample_ps"][int(code)] - self.tc
+        else:
+            t = self.p["strobe_t0_ps"] + code * self.p["strobe_step_ps"]
         return (t + self.ui / 2) % self.ui - self.ui / 2
+
+    def strobe_aligned(self, code: int) -> bool:
+        """Whether strobe code CODE makes clke sample its own (even) bit: with the model bench's strobe
+        table, the code's sampling instant lies within half a UI of the even bit's pulse centre, modulo
+        the clock period (two UI); otherwise clke samples the odd bit after or before it and every bit of
+        the deserialiser's words slips by one UI, which no self-synchronising PRBS check sees. Without a
+        table every code counts as aligned (the table's absolute timing is what tells)."""
+        if "strobe_sample_ps" not in self.p:
+            return True
+        x = (self.p["strobe_sample_ps"][int(code)] - self.tc + self.ui / 2) % (2 * self.ui)
+        return x < self.ui
+
+    def cursor_time_ps(self) -> float:
+        """The pulse centre after the bit leaves the DRAM (ps), the front end's delay (fe_delay_ps,
+        fitted by the model bench; 0 when absent) put back: where the lane finds its cursor."""
+        return float(self.tc + self.p.get("fe_delay_ps", 0.0))
 
     def y_dc(self, vref_code) -> np.ndarray:
         """The all-zeros level at the slicer input against VREF (mV): 1000 G (V_low - VREF)."""
@@ -413,6 +437,63 @@ class Eye:
         return min(eyes), eyes[0], eyes[1]
 
 
+    def run_levels(self, bits, h2: int, phase_ps: float, first: int, aggressors=(), count=None):
+        """The slicer-input levels of one run of bits, as the lane samples them (no noise, a model figure):
+        y[n] for n = first .. first + count - 1 (count None: to len(bits) - 1 less the pre-cursors'
+        reach; the run must hold every compared bit's pre-cursors and post-cursors), each from the bits
+        sent before and after it (no repetition), h2 subtracted by the bit two back, plus the far-end
+        crosstalk of the AGGRESSORS (zero, one or two bit runs as long as BITS, sent edge-aligned with
+        the victim's: aggressor 1 and 2 of the route, in that order) through their own pulses at the
+        same phase. Returns (y, b[n], b[n-1]) as arrays."""
+        b = np.asarray(bits, int)
+        if b.ndim != 1 or np.any((b != 0) & (b != 1)):
+            raise ValueError("stateye: bits must be 0/1 values")
+        kmax, kmin = int(self.ks.max()), int(self.ks.min())
+        if not isinstance(first, (int, np.integer)) or first < max(kmax, 2):
+            raise ValueError(f"stateye: the run's first compared bit must have {max(kmax, 2)} bits before it")
+        last = b.size - 1 + min(kmin, 0)
+        if count is not None:
+            if not isinstance(count, (int, np.integer)) or count < 1 or first + count - 1 > last:
+                raise ValueError(f"stateye: the run holds the pre-cursors of bits up to {last}, not of {first} + {count} bits")
+            last = first + int(count) - 1
+        if len(aggressors) > len(self.xt):
+            raise ValueError(f"stateye: {len(aggressors)} aggressor runs, the route has {len(self.xt)} neighbours")
+        n = np.arange(first, last + 1)
+        c = self.cursors([phase_ps])[0]
+        y = (b[n[:, None] - self.ks[None, :]] * c[None, :]).sum(axis=1)
+        y = y - h2 * self.p["h2_step_mv"] * (2 * b[n - 2] - 1)
+        tt = self.tc + phase_ps + self.ui * self.ks
+        for a, xv in zip(aggressors, self.xt):
+            a = np.asarray(a, int)
+            if a.shape != b.shape or np.any((a != 0) & (a != 1)):
+                raise ValueError("stateye: an aggressor run must be 0/1 values as long as the victim's")
+            cx = np.interp(tt, self.t_ps, xv, left=0.0, right=0.0)
+            y = y + (a[n[:, None] - self.ks[None, :]] * cx[None, :]).sum(axis=1)
+        return y, b[n], b[n - 1]
+
+    def conditioned_run(self, bits, h2: int, phase_ps: float, first: int, aggressors=(), count=None) -> tuple[float, float, float]:
+        """The conditioned inner eye of one run of bits (run_levels); for each previous bit, the lowest y
+        of a 1 less the highest y of a 0; returns (inner, after a 0, after a 1) in mV. A model figure."""
+        return inner_eye(*self.run_levels(bits, h2, phase_ps, first, aggressors, count))
+
+
+def inner_eye(y, cur, prev) -> tuple[float, float, float]:
+    """From levels Y with their bits CUR and previous bits PREV (arrays of one length; several runs may be
+    joined): for each previous bit, the lowest y of a 1 less the highest y of a 0; returns (inner, after a
+    0, after a 1), inner the least of the two."""
+    y, cur, prev = (np.asarray(a) for a in (y, cur, prev))
+    if not (y.shape == cur.shape == prev.shape) or y.ndim != 1:
+        raise ValueError("stateye: levels and bits must be arrays of one length")
+    eyes = []
+    for g in (0, 1):
+        ones = y[(prev == g) & (cur == 1)]
+        zeros = y[(prev == g) & (cur == 0)]
+        if not ones.size or not zeros.size:
+            raise ValueError(f"stateye: previous bit {g} never precedes both a 0 and a 1")
+        eyes.append(float(ones.min() - zeros.max()))
+    return min(eyes), eyes[0], eyes[1]
+
+
 def _longest_runs(mask) -> np.ndarray:
     """Longest run of True along the last axis, for each row."""
     run = np.zeros(mask.shape[0], int)
@@ -472,11 +553,12 @@ def report(eye: Eye, h1: int | None, h2: int | None, strobe: int | None, out=sys
             "phase_ps": phase}
 
 
-def dfe_study(params: dict, boards=(90.0, 150.0, 250.0), strobe: int = 0, out=sys.stdout):
+def dfe_study(params: dict, boards=(90.0, 150.0, 250.0), strobe: int = 0, out=sys.stdout, codes=None):
     """What the DFE buys: the eye with both taps at code 0 against the best codes (model estimates), on
     each board length: the statistical eye (width over the phases, height at the best phase and at the
     strobe code's phase) and the conditioned eye (no noise, PRBS7 period) at the strobe code's phase.
-    The best codes are best_taps at the strobe code's phase; the trims are calibrated."""
+    The best codes are best_taps at the strobe code's phase, or CODES (h1, h2) when given (the codes the
+    logic trained); the trims are calibrated."""
     print(f"# what the DFE buys, {ESTIMATE}; strobe code {strobe}", file=out)
     for bmm in boards:
         e = Eye(params, board_mm=bmm)
@@ -485,8 +567,8 @@ def dfe_study(params: dict, boards=(90.0, 150.0, 250.0), strobe: int = 0, out=sy
         cur = " ".join(f"c{k}={c[i]:.1f}" for i, k in enumerate(e.ks) if -1 <= k <= 3)
         print(f"# board {bmm:g} mm: cursors at the slicer input at strobe {strobe} ({ph:+.1f} ps from the "
               f"pulse centre), mV: {cur}", file=out)
-        best = e.best_taps(ph)
-        for name, (a, b) in (("taps0", (0, 0)), ("best", best)):
+        best = e.best_taps(ph) if codes is None else tuple(codes)
+        for name, (a, b) in (("taps0", (0, 0)), ("best" if codes is None else "given", best)):
             se = e.stateye(a, b)
             bd = e.bounds([ph], a, b)
             h_at = min(U[0] - L[0] for U, L in bd.values())
@@ -509,7 +591,7 @@ def main(argv=None) -> int:
     ap.add_argument("--strobe", type=int, default=None)
     ap.add_argument("--bits", default=None, help="bit pattern (0/1 text) for the conditioned eye; default a PRBS7 period")
     ap.add_argument("--dfe-study", action="store_true",
-                    help="also the eye with taps at 0 against the best taps, on 90, 150 and 250 mm of board")
+                    help="also the eye with taps at 0 against the best taps (or --h1 and --h2 when given), on 90, 150 and 250 mm of board")
     a = ap.parse_args(argv)
     t0 = time.process_time()
     try:
@@ -540,7 +622,8 @@ def main(argv=None) -> int:
     eye = Eye(params, board_mm=board)
     report(eye, a.h1, a.h2, a.strobe, bits=bits)
     if a.dfe_study:
-        dfe_study(params, strobe=0 if a.strobe is None else a.strobe)
+        given = None if a.h1 is None or a.h2 is None else (a.h1, a.h2)
+        dfe_study(params, strobe=0 if a.strobe is None else a.strobe, codes=given)
     print(f"# model run time {time.process_time() - t0:.1f} CPU s")
     return 0
 

@@ -10,7 +10,8 @@
 //   0x02 MODE         [0] cal_after_train [1]: offset calibration starts when tap training ends;
 //                     [1] odt_en [1]; [2] wr_oe [0] (the write driver stays in high impedance in reads)
 //   0x03 STATUS       [0] cal_done [1] cal_timeout [2] train_done [3] scan_done [4] cal busy [5] train busy
-//                     [6] scan busy [15:8] checker locked, pin p at bit 8+p; read only
+//                     [6] scan busy [7] the h1 sign driven (h1_sign: 1 outside calibration)
+//                     [15:8] checker locked, pin p at bit 8+p; read only
 //   0x04 CAL_TIMEOUT  cycles a calibration phase may take [2048]
 //   0x05 LOOP_LAT     [3:0] cycles from a code change to the error count of its first word [LAT_RESET]
 //   0x06 CAL_WORDS    [2:0] words counted a trim step [2]
@@ -36,8 +37,8 @@
 // slicers and the calibration follows it (the order offset_cal's header gives).
 // Widths: addresses 8 bits (0x00 .. 0x51 used), data 16 bits; each field's width is that of the code it holds.
 module regs #(
-    parameter int H1_BITS   = 5,
-    parameter int H2_BITS   = 5,
+    parameter int H1_BITS   = 6,
+    parameter int H2_BITS   = 6,
     parameter int LAT_RESET = 4
 ) (
     input  logic                 clk,

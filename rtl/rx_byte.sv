@@ -9,15 +9,19 @@
 // Every output is a flip-flop (codes reach the analog side glitch-free, and are known from the first edge of
 // reset: the reset test holds that). Outputs are packed vectors, pin 0 lowest:
 //   trim_sign[4p+k], trim_mag[5(4p+k) +: 5]  slicer k of pin p (0 even +h1, 1 even -h1, 2 odd +h1, 3 odd -h1)
-//   h1[H1_BITS p +: H1_BITS], h2[H2_BITS p +: H2_BITS], vref[6p +: 6]; strobe (the byte's)
+//   h1[H1_BITS p +: H1_BITS], h2[H2_BITS p +: H2_BITS], vref[6p +: 6], h1_sign[p]; strobe (the byte's)
+// h1_sign[p] goes to pin p's h1s (1: the +h1 slicers' threshold up, the sign in use; 0: all four swapped); it is
+// 1 except in offset calibration's pass-B phases (offset_cal's header), the same for every pin, and reads back as
+// STATUS[7].
 // Order of training (offset_cal's header): CTRL.train_go clears the trims and runs tap training; at its end
-// offset calibration starts (MODE.cal_after_train = 1, the reset value) with h1 and h2 at the trained codes.
+// the two-sign offset calibration starts (MODE.cal_after_train = 1, the reset value) with h1 and h2 at the
+// trained codes. benches/train_pin.py runs a whole sequence (scan, taps, calibration, scan, PRBS check).
 // Reset: rst_n synchronous, active low, sampled by both clocks.
-// Widths: H1_BITS and H2_BITS are parameters (5 and 5 today; h1 may become 6); trims sign + 5 bits; VREF 6 bits
-// per pin; strobe 6 bits per byte; register bus 8-bit address, 16-bit data.
+// Widths: H1_BITS and H2_BITS are parameters (6 and 6 by default: the DQ bit's 6-bit tap DACs); trims sign + 5
+// bits; VREF 6 bits per pin; strobe 6 bits per byte; register bus 8-bit address, 16-bit data.
 module rx_byte #(
-    parameter int H1_BITS   = 5,
-    parameter int H2_BITS   = 5,
+    parameter int H1_BITS   = 6,
+    parameter int H2_BITS   = 6,
     parameter int LAT_RESET = 4    // the loop of the logic bench (see regs LOOP_LAT)
 ) (
     input  logic                 clk250,
@@ -29,6 +33,7 @@ module rx_byte #(
     output logic [8*H1_BITS-1:0] h1,
     output logic [8*H2_BITS-1:0] h2,
     output logic [47:0]          vref,
+    output logic [7:0]           h1_sign,
     output logic [5:0]           strobe,
     output logic                 cal_en,
     output logic                 odt_en,
@@ -83,7 +88,7 @@ module rx_byte #(
     logic [8*H2_BITS-1:0] h2_r, train_h2;
     logic [31:0]  trim_sign_r, cal_sign, cal_fail;
     logic [159:0] trim_mag_r, cal_mag;
-    logic        cal_busy, cal_dn, cal_tmo, cal_load, cal_en_c, fsel_c, fval_c;
+    logic        cal_busy, cal_dn, cal_tmo, cal_load, cal_en_c, fsel_c, fval_c, h1s_c;
     logic        train_busy, train_dn, train_load, train_relock, train_drive;
     logic [5:0]  train_vref;
     logic        scan_busy, scan_dn, scan_relock, scan_drive;
@@ -91,7 +96,7 @@ module rx_byte #(
     logic [6:0]  scan_n, scan_best_n;
     logic [15:0] scan_errs, status;
 
-    assign status = {locked, 1'b0, scan_busy, train_busy, cal_busy, scan_dn, train_dn, cal_tmo, cal_dn};
+    assign status = {locked, h1_sign[0], scan_busy, train_busy, cal_busy, scan_dn, train_dn, cal_tmo, cal_dn};
 
     regs #(.H1_BITS(H1_BITS), .H2_BITS(H2_BITS), .LAT_RESET(LAT_RESET)) u_regs (
         .clk(clk125), .rst_n(rst_n),
@@ -118,7 +123,7 @@ module rx_byte #(
         .timeout_lim(cal_timeout_lim), .lat(loop_lat), .nwords(cal_words),
         .din(word16),
         .busy(cal_busy), .done(cal_dn), .timeout(cal_tmo), .fail(cal_fail), .load(cal_load),
-        .cal_en(cal_en_c), .fsel(fsel_c), .fval(fval_c),
+        .cal_en(cal_en_c), .fsel(fsel_c), .fval(fval_c), .h1_sign(h1s_c),
         .trim_sign(cal_sign), .trim_mag(cal_mag)
     );
 
@@ -149,6 +154,7 @@ module rx_byte #(
             h1          <= '0;
             h2          <= '0;
             vref        <= {8{6'd31}};
+            h1_sign     <= 8'hFF;
             strobe      <= 6'd0;
             cal_en      <= 1'b0;
             odt_en      <= 1'b1;
@@ -165,6 +171,7 @@ module rx_byte #(
             h2          <= train_busy ? train_h2 : h2_r;
             vref        <= scan_drive ? {8{scan_vref}} : (train_drive ? {8{train_vref}} : vref_r);
             strobe      <= scan_drive ? scan_strobe : strobe_r;
+            h1_sign     <= {8{h1s_c}};
             cal_en      <= cal_en_c;
             odt_en      <= odt_en_r;
             wr_oe       <= wr_oe_r;

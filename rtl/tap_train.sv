@@ -17,11 +17,12 @@
 // of those codes: there the taps leave the eye open whichever code they take, and the error count cannot tell
 // them apart. The pins run side by side; a pin that never locks sees 16 errors a word everywhere, so N = 0 for every
 // code, and it ends at the middle code; its lock status shows in regs.
-// Widths: H1_BITS and H2_BITS are the tap DACs' code widths (5 and 5 today; h1 may become 6); N is 0 to 64
-// (7 bits); VREF and strobe 6 bits.
+// Widths: H1_BITS and H2_BITS are the tap DACs' code widths (6 and 6 by default, the DQ bit's DACs; a sweep of
+// 64 codes takes 64 x 64 points, 4,096 cycles, a tap at the full VREF range); N is 0 to 64 (7 bits); VREF and
+// strobe 6 bits.
 module tap_train #(
-    parameter int H1_BITS   = 5,
-    parameter int H2_BITS   = 5,
+    parameter int H1_BITS   = 6,
+    parameter int H2_BITS   = 6,
     parameter int LOCK_WAIT = 24
 ) (
     input  logic                 clk,

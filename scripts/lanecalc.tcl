@@ -2,11 +2,6 @@
 # (scripts/lanemeas.tcl). Product code with its own tests (tests/test_lanecalc.tcl).
 # Every proc raises an error on input it cannot judge; none returns a default in place
 # of a figure.
-#   lanecalc::wrap X PERIOD                    X folded into [-PERIOD/2, PERIOD/2)
-#   lanecalc::nearest TAB TARGET CORR PERIOD   strobe code whose edge (+ CORR) lies nearest TARGET, modulo PERIOD
-#   lanecalc::unwrap TAB PERIOD                TAB (code -> delay modulo PERIOD) made continuous in code
-#   lanecalc::interpolate TAB LO HI            TAB (code -> delay) filled in for every code LO..HI, linearly
-#   lanecalc::tap_code P LSB NBITS             tap code for a post-cursor P of the pulse response
 #   lanecalc::edge_bit TE APERTURE T0 DELTA UI the bit that a sampling edge at TE takes
 #   lanecalc::sample_times EDGES APERTURE T0 DELTA UI FIRST STOP   one sampling time per bit FIRST..STOP-1
 #   lanecalc::word_bases CLKE WCLK APERTURE T0 DELTA UI DEPTH GAP  the bit that q0 of each word holds
@@ -19,77 +14,6 @@ proc lanecalc::_num {who args} {
     foreach x $args {
         if {![string is double -strict $x]} { error "lanecalc: $who: '$x' is not a number" }
     }
-}
-
-# X folded into one period around zero, [-PERIOD/2, PERIOD/2): the strobe's edges are used
-# modulo the 1 ns clock period.
-proc lanecalc::wrap {x period} {
-    lanecalc::_num wrap $x $period
-    if {$period <= 0} { error "lanecalc: wrap: the period must be positive, got $period" }
-    set y [expr {fmod($x, $period)}]
-    if {$y >= $period / 2.0} { set y [expr {$y - $period}] }
-    if {$y < -$period / 2.0} { set y [expr {$y + $period}] }
-    return $y
-}
-
-# TAB: strobe code -> delay of its clke edge. Returns {code distance}: the code whose
-# delay plus CORR lies nearest TARGET modulo PERIOD, and how far off (>= 0). The lower
-# code wins a tie.
-proc lanecalc::nearest {tab target corr period} {
-    if {![dict size $tab]} { error "lanecalc: nearest: empty strobe table" }
-    set best {}; set bestd {}
-    foreach c [lsort -integer [dict keys $tab]] {
-        set dd [expr {abs([lanecalc::wrap [expr {[dict get $tab $c] + $corr - $target}] $period])}]
-        if {$bestd eq "" || $dd < $bestd} { set best $c; set bestd $dd }
-    }
-    return [list $best $bestd]
-}
-
-# TAB: strobe code -> delay, known modulo PERIOD (the strobe table reads the first clke
-# edge after a DQS edge). Returns the table with whole periods added so that, in order of
-# code, each delay lies within half a period of the one before (the delay line's step
-# between two codes of the table is well under half a period: about 120 ps for 8 codes at
-# the typical corner, 200 ps at the slow one).
-proc lanecalc::unwrap {tab period} {
-    lanecalc::_num unwrap $period
-    if {$period <= 0} { error "lanecalc: unwrap: the period must be positive, got $period" }
-    set out {}; set prev {}
-    foreach c [lsort -integer [dict keys $tab]] {
-        set x [dict get $tab $c]
-        lanecalc::_num unwrap $x
-        if {$prev ne ""} { set x [expr {$prev + [lanecalc::wrap [expr {$x - $prev}] $period]}] }
-        dict set out $c $x
-        set prev $x
-    }
-    return $out
-}
-
-# TAB: strobe code -> delay at some codes, LO and HI among them. Returns the table for
-# every code LO .. HI: the codes measured keep their delays, the others are linear
-# between the measured codes on either side. (The delay line's steps are nearly equal:
-# 14.9 to 15.7 ps at the typical corner over all 63 steps, so between two codes 8
-# apart the line strays by at most 4 x 0.4 = 1.6 ps from the straight one.)
-proc lanecalc::interpolate {tab lo hi} {
-    foreach c [list $lo $hi] { if {![dict exists $tab $c]} { error "lanecalc: interpolate: code $c not in the table" } }
-    set known [lsort -integer [lmap c [dict keys $tab] {expr {$c >= $lo && $c <= $hi ? $c : [continue]}}]]
-    foreach c $known { lanecalc::_num interpolate [dict get $tab $c] }
-    set out {}
-    foreach a [lrange $known 0 end-1] b [lrange $known 1 end] {
-        set da [dict get $tab $a]; set db [dict get $tab $b]
-        for {set c $a} {$c < $b} {incr c} { dict set out $c [expr {$da + ($db - $da) * ($c - $a) / double($b - $a)}] }
-    }
-    dict set out $hi [dict get $tab $hi]
-    return $out
-}
-
-# The pulse response is a 1 among 0s, a step of two symbol units (-1 to +1) at the cursor,
-# so the post-cursor a tap must cancel, per symbol unit, is P / 2; the code is that over
-# the tap's LSB, rounded and clamped to 0 .. 2^NBITS - 1.
-proc lanecalc::tap_code {p lsb nbits} {
-    lanecalc::_num tap_code $p $lsb
-    if {$lsb <= 0} { error "lanecalc: tap_code: the LSB must be positive, got $lsb" }
-    if {![string is integer -strict $nbits] || $nbits < 1} { error "lanecalc: tap_code: bad width '$nbits'" }
-    return [expr {max(0, min((1 << $nbits) - 1, int(round($p / 2.0 / $lsb))))}]
 }
 
 # A clock edge at TE samples the summing node at TE + APERTURE; bit n leaves the DRAM at

@@ -1,14 +1,19 @@
 # modelbench.tcl: the block simulations that the model bench (`tclsh benches/lane.tcl model`)
 # fits the statistical model's front end to, at the corner that signoff gives, and the model
-# bench's top (mb::bench). Procs only: sourcing this file runs nothing.
+# bench's pieces. Procs only: sourcing this file runs nothing.
 #
-#   source scripts/ngspice.tcl; source scripts/modelbench.tcl
+#   source scripts/ngspice.tcl; source scripts/lanemeas.tcl; source scripts/modelbench.tcl
 #   mb::check_ports ROOT           ;# dq_bit's port list as these decks wire it, or an error
 #   mb::dcac_deck ROOT DIR NT NM   ;# deck A: op, .ac, the pad's dc sweep, the h2 sweep
 #   mb::dcac_read DIR NT           ;# its tables as a dict of lists
 #   mb::thr_session ROOT DIR NT NM DC CODE ;# slicer thresholds at h1 codes 0 and CODE (pipe mode)
 #   mb::json DICT                  ;# the block results as JSON for model/fitbench.py
-#   mb::bench ROOT                 ;# the model bench: all of the above, the fit, the eye, the figures
+#   mb::kick_deck ROOT DIR NT NM   ;# deck K: the summing-node differential at the sampling instant
+#   mb::kick_read DIR              ;# its means per level: before the edges and at the sampling instant
+#   mb::blocks ROOT DIR            ;# decks A and K, the threshold session: the block results (a dict)
+#   mb::fit DIR BLOCKS             ;# blocks.json, the fit and the eye (model/fitbench.py): params.json
+#   mb::figures OUT                ;# the fit's output checked, for printing
+# The model bench's top is benches/lane.tcl (mode model), which adds the strobe table.
 #
 # Every deck instantiates dq_bit (circuits/dq_bit.spice: the real loads of every node) with
 # bias_gen, the cells from $SIGNOFF_NETLIST and the corner from $SIGNOFF_HEADER. The pad is
@@ -39,9 +44,10 @@
 #     (the slicers' systematic offsets: no mismatch in this bench), then at h1 code 5 (the
 #     h1 step per code: a straight line from code 0 to code 5; the DAC's linearity over the
 #     other codes is not measured here, it is the taps bench's).
+#   The strobe table (the strobe path's clke edge at every eighth code) is the lane script's
+#   (benches/lane.tcl), run beside these and added to the block results before the fit.
 #   Not run: the slicer's aperture (its box-car width stays the parameter set's; the eye is
-#   over the sampling phase, so the aperture's time does not enter it), the strobe delay per
-#   code (not needed for the statistical eye, which runs over the sampling phase), the trim
+#   over the sampling phase, so the aperture's time does not enter it), the trim
 #   step (taken equal to the h1 step: both DACs have a 1.25 uA LSB on the same jk ports, from
 #   the circuits' headers, not simulated here).
 # Cost, measured (typical corner, 2026-12-19, `/usr/bin/time -v signoff sim ... model`): 154
@@ -611,29 +617,86 @@ proc mb::json_value {v ind} {
     mb::fail "json: cannot write '$v'"
 }
 
-# --- The model bench's top (run as `tclsh benches/lane.tcl model`: one script serves the
-# model and lane benches) ----------------------------------------------------------------
-# At the corner: deck A and the threshold session above, blocks.json and params.json in
-# $SIGNOFF_DIR, the fit and the statistical eye by model/fitbench.py (a model estimate:
-# 1 mV rms noise and 8 ps rms strobe jitter at the slicer, the contour at 1e-12, the channel
-# from scikit-rf, the tap codes that the model finds best). Prints stateye_width_ui and
-# stateye_height_mv, and lines without '=' with the block figures and the fitted parameters
-# ("model: parameter NAME VALUE"). On any failure (ngspice error, missing file, unparsed
-# line, non-finite value, a fit outside its sanity bounds) it prints no figure and exits 1.
-proc mb::bench_fail {msg} {
-    catch {mb::close_session}
-    puts stderr "model: $msg"
-    exit 1
+# --- deck K: the summing-node differential as the slicers take it ------------------------
+# With the slicers clocking, the differential at the summing nodes just before a clock edge is
+# the static map's, but at the sampling instant (the edge plus the slicers' aperture) it is
+# pulled toward zero by the slicers' kickback (their input pairs' drains falling, the other
+# phase's integration nodes precharging), about 13 % and 2.7 mV at the typical corner
+# (schematic, 2026-12-19). The lane bench reads its eye at that instant, so the model scales
+# its conditioned eye by this (model/fitbench.py fit_kick). Deck K: clocked as in the
+# session, h1 and h2 at code 0, the deserialiser in reset, the generator held at four levels
+# (mb::kick_levels, about -100, -25, +25 and +100 mV at the slicer input), KICK_HOLD each
+# from T0, each change a quarter period before a clke edge; one batch transient.
+variable mb::kick_levels {-0.4 -0.1 0.1 0.4}
+variable mb::kick_hold 4e-9
+variable mb::aperture 37e-12
+
+proc mb::kick_deck {root dir nt nm} {
+    variable kick_levels; variable kick_hold; variable t0; variable tclk; variable tedge
+    set run [file join $dir kick]
+    file mkdir $run
+    set l [mb::fixture $root "model bench deck K: the summing-node differential at the sampling instant" clocked 0 0 $nt $nm]
+    set g0 [mb::gen0]
+    set pts [list 0 [mb::fmt [expr {$g0 + [lindex $kick_levels 0]}]]]
+    for {set i 1} {$i < [llength $kick_levels]} {incr i} {
+        set tc [expr {$t0 + $i * $kick_hold - $tclk / 4}]
+        lappend pts [mb::fmt $tc] [mb::fmt [expr {$g0 + [lindex $kick_levels [expr {$i - 1}]]}]]
+        lappend pts [mb::fmt [expr {$tc + $tedge}]] [mb::fmt [expr {$g0 + [lindex $kick_levels $i]}]]
+    }
+    set pwl "PWL([join $pts { }])"
+    set il [lsearch -regexp $l {^vle }]; set io [lsearch -regexp $l {^vlo }]
+    if {$il < 0 || $io < 0} { mb::fail "deck K: the fixture's generator sources are not where expected" }
+    lset l $il "vle le 0 $pwl"
+    lset l $io "vlo lo 0 $pwl"
+    set tstop [expr {$t0 + [llength $kick_levels] * $kick_hold}]
+    lappend l ".option klu noopiter"
+    lappend l ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    lappend l "tran 5p [mb::fmt $tstop] 0 10p"
+    lappend l "let vd = v(xdq.sump) - v(xdq.sumn)"
+    lappend l "wrdata [file join $run kick.txt] vd v(clke) v(clko)"
+    lappend l ".endc" ".end"
+    set deck [file join $run kick.sp]
+    mb::write $deck $l
+    return [list $deck $run kick.log]
 }
 
-proc mb::bench_run {root} {
-    set dir [mb::env SIGNOFF_DIR]
-    file mkdir $dir
+# From deck K's table: for each level, the mean differential just before the clock edges
+# (20 ps before the 50 % point) and at the sampling instant (APERTURE after it), over the
+# edges of both clocks from 1.5 ns after the level begins to its end. Returns
+# {before {4 values} sampled {4 values}} in volts. Every level needs 4 edges or more.
+proc mb::kick_read {dir} {
+    variable kick_levels; variable kick_hold; variable t0; variable aperture
+    set d [ngs::read_table [file join $dir kick kick.txt] {time vd v(clke) v(clko)}]
+    return [mb::kick_measure [dict get $d time] [dict get $d vd] [dict get $d v(clke)] [dict get $d v(clko)] \
+                [expr {[mb::env SIGNOFF_VDD] / 2.0}] [llength $kick_levels] $kick_hold $t0 $aperture]
+}
+
+proc mb::kick_measure {t vd ce co half n hold t0 aperture} {
+    set edges [lsort -real [concat [meas::crossings $t $ce $half rise] [meas::crossings $t $co $half rise]]]
+    set before {}; set sampled {}
+    for {set i 0} {$i < $n} {incr i} {
+        set a [expr {$t0 + $i * $hold + 1.5e-9}]
+        set b [expr {$t0 + ($i + 1) * $hold - 0.3e-9}]
+        set e [lmap x $edges {expr {$x >= $a && $x <= $b ? $x : [continue]}}]
+        if {[llength $e] < 4} { mb::fail "deck K: level $i has [llength $e] clock edges in its window, not 4 or more" }
+        set vb [meas::at $t $vd [lmap x $e {expr {$x - 20e-12}}]]
+        set vs [meas::at $t $vd [lmap x $e {expr {$x + $aperture}}]]
+        lappend before [expr {[tcl::mathop::+ {*}$vb] / double([llength $vb])}]
+        lappend sampled [expr {[tcl::mathop::+ {*}$vs] / double([llength $vs])}]
+    }
+    return [dict create before $before sampled $sampled]
+}
+
+# --- The model bench's pieces (its top is benches/lane.tcl, mode model: one script serves
+# the model and lane benches) -----------------------------------------------------------
+# The block results at the corner (deck A and the threshold session) as a dict for
+# model/fitbench.py. The caller may add entries (the lane's strobe table) before mb::fit.
+proc mb::blocks {root dir} {
     lassign [mb::check_ports $root] nt nm
-    # deck A
-    set job [mb::dcac_deck $root $dir $nt $nm]
-    ngs::run_parallel [list $job]
+    # deck A and deck K side by side
+    ngs::run_parallel [list [mb::dcac_deck $root $dir $nt $nm] [mb::kick_deck $root $dir $nt $nm]]
     set dcac [mb::dcac_read $dir $nt]
+    set kick [mb::kick_read $dir]
     set dc [dict get $dcac dcpad]
     # the thresholds (generator levels), then as slicer inputs through the static map
     set code $mb::h1_code
@@ -641,31 +704,37 @@ proc mb::bench_run {root} {
     set th [dict create code [list 0 $code] gen0 [dict get $r code0] genc [dict get $r codeC] \
         sum0 [lmap g [dict get $r code0] {mb::sum_for_gen $dc $g}] sumc [lmap g [dict get $r codeC] {mb::sum_for_gen $dc $g}]]
     puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes 0 and $code (bracket [format %.2f [expr {$mb::res * 1e3}]] mV at the generator)"
-    set blocks [dict create corner [mb::env SIGNOFF_CORNER] vddq_v [mb::env SIGNOFF_VDDQ] tap_bits $nt trim_bits $nm \
+    return [dict create corner [mb::env SIGNOFF_CORNER] vddq_v [mb::env SIGNOFF_VDDQ] tap_bits $nt trim_bits $nm \
         fe_ac [dict create f [dict get $dcac ac f] hre [dict get $dcac ac hre] him [dict get $dcac ac him]] \
         pad_y [dict create f [dict get $dcac ac f] yre [dict get $dcac ac yre] yim [dict get $dcac ac yim]] \
-        dcpad $dc h2 [dict get $dcac h2] thresholds $th]
+        dcpad $dc h2 [dict get $dcac h2] thresholds $th \
+        kick [dict create gen [lmap x $mb::kick_levels {expr {[mb::gen0] + $x}}] before [dict get $kick before] \
+                  sampled [dict get $kick sampled] aperture_s $mb::aperture]]
+}
+
+# Writes BLOCKS to DIR/blocks.json, fits the model and runs its eye (model/fitbench.py), which
+# writes DIR/params.json. Returns the fit's output.
+proc mb::fit {dir blocks} {
     set bf [file join $dir blocks.json]
     set f [open $bf w]; puts $f [mb::json $blocks]; close $f
-    # the fit and the eye
     set pf [file join $dir params.json]
     if {[catch {exec python3 -m model.fitbench --blocks $bf --out $pf 2>@1} out]} { error "the fit or the eye failed: $out" }
+    if {![file readable $pf]} { error "the fit wrote no $pf" }
     return $out
 }
 
-proc mb::bench {root} {
-    if {[catch {mb::bench_run $root} out]} { mb::bench_fail $out }
-    # every line of the fit's output, the figures last; a figure line is printed only when the
-    # whole run succeeded and both figures are present and finite
+# The fit's output checked: every line of it, the figures last; the figures are printed only
+# when both are present and finite and no other line holds an '='. Returns the text to print.
+proc mb::figures {out} {
     set figs 0
     foreach line [split $out \n] {
         if {[regexp {^(stateye_width_ui|stateye_height_mv) = (\S+)$} $line -> n v]} {
-            if {![ngs::finite $v]} { mb::bench_fail "the figure $n is not a finite number: '$v'" }
+            if {![ngs::finite $v]} { error "the figure $n is not a finite number: '$v'" }
             incr figs
         } elseif {[string first = $line] >= 0} {
-            mb::bench_fail "unexpected line from the fit: $line"
+            error "unexpected line from the fit: $line"
         }
     }
-    if {$figs != 2} { mb::bench_fail "the fit printed $figs of the two figures:\n$out" }
-    puts $out
+    if {$figs != 2} { error "the fit printed $figs of the two figures:\n$out" }
+    return $out
 }

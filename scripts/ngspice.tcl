@@ -3,6 +3,7 @@
 #   ngs::prepare RUNDIR        ;# RUNDIR/.spiceinit: the kit's OSDI loads and model path, one thread
 #   ngs::run DECK RUNDIR       ;# ngspice -b DECK in RUNDIR; error unless it ran clean
 #   ngs::run_parallel JOBS     ;# several decks side by side, each in its own folder
+#   ngs::start JOBS / ngs::wait H ;# the same, started and waited for apart
 #   ngs::read_table FILE NAMES ;# a wrdata file written with wr_singlescale and wr_vecnames
 #   ngs::pipe_open ARR DECK RUNDIR / ngs::pipe_cmd ARR CMDS / ngs::pipe_close ARR ?FINAL?
 #                              ;# a long-lived ngspice in pipe mode (searches that pick their
@@ -33,8 +34,13 @@ proc ngs::run {deck rundir {log run.log}} {
 
 # Runs several decks side by side, each `ngspice -b DECK` in its own RUNDIR (one thread
 # each), and waits for all of them. JOBS is a list of {deck rundir log}. Error unless
-# every one ran clean; returns the logs' paths.
+# every one ran clean; returns the logs' paths. ngs::start starts them and returns a
+# handle; ngs::wait waits for a handle's runs (so that a caller can work meanwhile).
 proc ngs::run_parallel {jobs} {
+    return [ngs::wait [ngs::start $jobs]]
+}
+
+proc ngs::start {jobs} {
     foreach job $jobs {
         set deck [file normalize [lindex $job 0]]
         if {![file readable $deck]} { error "ngspice: no deck $deck" }
@@ -51,9 +57,16 @@ proc ngs::run_parallel {jobs} {
         # that its output can go to the log; close waits for it and reports its exit
         set rc [catch {open [list | ngspice -b $deck >& $logp] w} ch]
         cd $here
-        if {$rc} { error "ngspice: could not start on $deck: $ch" }
+        if {$rc} {
+            foreach p $pipes { catch {close [lindex $p 0]} }
+            error "ngspice: could not start on $deck: $ch"
+        }
         lappend pipes [list $ch $deck $logp]
     }
+    return $pipes
+}
+
+proc ngs::wait {pipes} {
     set errs {}; set logs {}
     foreach p $pipes {
         lassign $p ch deck logp

@@ -9,68 +9,6 @@ source [file join $root scripts lanecalc.tcl]
 set ui 500e-12
 set per 1e-9
 
-# --- wrap: into [-P/2, P/2)
-near "wrap: inside stays" {lanecalc::wrap 0.3e-9 $per} 0.3e-9 1e-18
-near "wrap: 0.7 ns is -0.3 ns" {lanecalc::wrap 0.7e-9 $per} -0.3e-9 1e-18
-near "wrap: -0.7 ns is +0.3 ns" {lanecalc::wrap -0.7e-9 $per} 0.3e-9 1e-18
-near "wrap: 2.2 ns is 0.2 ns" {lanecalc::wrap 2.2e-9 $per} 0.2e-9 1e-18
-near "wrap: -2.2 ns is -0.2 ns" {lanecalc::wrap -2.2e-9 $per} -0.2e-9 1e-18
-near "wrap: half a period is -half" {lanecalc::wrap 0.5e-9 $per} -0.5e-9 1e-18
-fails "wrap: zero period" {lanecalc::wrap 1 0} "*positive*"
-fails "wrap: garbled" {lanecalc::wrap 1x $per} "*not a number*"
-
-# --- nearest: delays 100, 400, 950 ps; modulo 1 ns
-set tab [dict create 0 100e-12 8 400e-12 16 950e-12]
-check "nearest: plain" {lindex [lanecalc::nearest $tab 420e-12 0 $per] 0} 8
-near "nearest: distance" {lindex [lanecalc::nearest $tab 420e-12 0 $per] 1} 20e-12 1e-18
-# 20 ps lies 70 ps from 950 ps across the wrap and 80 ps from 100 ps
-check "nearest: across the wrap" {lindex [lanecalc::nearest $tab 20e-12 0 $per] 0} 16
-check "nearest: across the wrap, other order" {lindex [lanecalc::nearest [dict create 16 950e-12 0 100e-12 8 400e-12] 20e-12 0 $per] 0} 16
-# the correction is added to each delay: +300 ps puts code 0 at 400 ps and code 8 at 700 ps
-check "nearest: correction added, not taken off" {lindex [lanecalc::nearest $tab 420e-12 300e-12 $per] 0} 0
-check "nearest: correction of -300 ps" {lindex [lanecalc::nearest $tab 120e-12 -300e-12 $per] 0} 8
-check "nearest: the target a period on picks the same" {lindex [lanecalc::nearest $tab 1.42e-9 0 $per] 0} 8
-fails "nearest: empty table" {lanecalc::nearest {} 0 0 $per} "*empty*"
-
-# --- unwrapping: delays modulo 1 ns, rising 120 ps a step, wrapped past 1 ns at code 16
-set uw [lanecalc::unwrap [dict create 16 40e-12 0 800e-12 8 920e-12 24 160e-12] $per]
-check "unwrap: made continuous in code" {lmap c {0 8 16 24} {format %.1f [expr {[dict get $uw $c] * 1e12}]}} {800.0 920.0 1040.0 1160.0}
-check "unwrap: a falling line across zero" {
-    set x [lanecalc::unwrap [dict create 0 50e-12 1 950e-12 2 850e-12] $per]
-    lmap c {0 1 2} {format %.1f [expr {[dict get $x $c] * 1e12}]}
-} {50.0 -50.0 -150.0}
-check "unwrap: a continuous table is kept" {
-    set x [lanecalc::unwrap [dict create 0 100e-12 8 220e-12] $per]
-    lmap c {0 8} {format %.1f [expr {[dict get $x $c] * 1e12}]}
-} {100.0 220.0}
-fails "unwrap: garbled" {lanecalc::unwrap [dict create 0 1x] $per} "*not a number*"
-# the table wrapped at code 16, interpolated: code 12 lies half way between 920 and 1040 ps
-near "unwrap, then interpolate across the wrap" {dict get [lanecalc::interpolate $uw 0 24] 12} 980e-12 1e-18
-
-# --- interpolation of the strobe table: codes 0, 8 and 10 measured
-set it [lanecalc::interpolate [dict create 0 100e-12 8 220e-12 10 260e-12] 0 10]
-check "interpolate: every code 0 to 10" {lsort -integer [dict keys $it]} {0 1 2 3 4 5 6 7 8 9 10}
-near "interpolate: measured codes kept" {dict get $it 8} 220e-12 1e-18
-near "interpolate: code 2 a quarter of the way from 0 to 8" {dict get $it 2} 130e-12 1e-18
-near "interpolate: code 9 half way from 8 to 10" {dict get $it 9} 240e-12 1e-18
-check "interpolate: a falling line, in any key order" {
-    set x [lanecalc::interpolate [dict create 4 0.0 0 8e-12] 0 4]
-    lmap c {0 1 2 3 4} {format %.1f [expr {[dict get $x $c] * 1e12}]}
-} {8.0 6.0 4.0 2.0 0.0}
-fails "interpolate: an end code missing" {lanecalc::interpolate [dict create 0 1e-12 8 2e-12] 0 10} "*code 10 not in*"
-fails "interpolate: garbled delay" {lanecalc::interpolate [dict create 0 1e-12 8 x] 0 8} "*not a number*"
-
-# --- tap codes: half the post-cursor over the LSB, rounded, clamped to 5 bits
-check "tap code: 28.1 mV p1 at 7.2 mV is 2" {lanecalc::tap_code 28.1e-3 7.2e-3 5} 2
-check "tap code: 10.3 mV p2 at 2.5 mV is 2" {lanecalc::tap_code 10.3e-3 2.5e-3 5} 2
-check "tap code: 50 mV at 2.5 mV is 10 (not 20 or 5)" {lanecalc::tap_code 50e-3 2.5e-3 5} 10
-check "tap code: rounds to nearest" {list [lanecalc::tap_code 12.4e-3 2.5e-3 5] [lanecalc::tap_code 12.6e-3 2.5e-3 5]} {2 3}
-check "tap code: negative post-cursor is 0" {lanecalc::tap_code -20e-3 2.5e-3 5} 0
-check "tap code: clamped at 31" {lanecalc::tap_code 1.0 2.5e-3 5} 31
-check "tap code: clamped at 15 with 4 bits" {lanecalc::tap_code 1.0 2.5e-3 4} 15
-fails "tap code: zero LSB" {lanecalc::tap_code 1e-3 0 5} "*positive*"
-fails "tap code: garbled" {lanecalc::tap_code nan? 1e-3 5} "*not a number*"
-
 # --- edge to bit: t0 10 ns, cursor 950 ps after the bit leaves, aperture 37 ps
 # bit 12 leaves at 16 ns, its cursor at 16.95 ns, so its edge sits at 16.913 ns
 check "edge bit: on the aim" {lanecalc::edge_bit 16.913e-9 37e-12 10e-9 950e-12 $ui} 12

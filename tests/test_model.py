@@ -127,7 +127,7 @@ for b, want in ((0, 164.0), (4, 180.0), (8, 164.0), (2, 172.0)):
     near(f"conditioned eye, h2 code {b}: {want:g} mV", lambda: ec.conditioned_eye(stateye.prbs7(127), b, 0.0)[0], want, 1e-9)
 
 # ---- offsets and trims --------------------------------------------------------------------------------
-eo = eye_of({0: 200.0}, slicer_offset_mv=[5.0, -5.0, 0.0, 0.0])
+eo = eye_of({0: 200.0}, slicer_offset_mv=[5.0, -5.0, 0.0, 0.0], trim_step_mv=[1.93, 1.79])
 b = eo.bounds([0.0], 0, 0, trim_sign=[0] * 4, trim_mag=[0] * 4)
 near("offsets +5 / -5 mV on the even pair close its eye by 10 mV", lambda: (b["even"][0] - b["even"][1])[0],
      190 - 2 * qinv(2e-12), 0.05)
@@ -151,7 +151,8 @@ check("margin at strobe 20 (200 ps from the centre, no pulse there) is negative"
 check("margin map is 64 x 64", lambda: mm.shape, (64, 64))
 
 # ---- parameters ---------------------------------------------------------------------------------------
-check("default parameters load", lambda: frontend.load()["gm_gain"], 0.507)
+check("default parameters load (gm_gain as the file types it)", lambda: frontend.load()["gm_gain"],
+      json.load(open(frontend.DEFAULT))["gm_gain"])
 for key, val, pat in (("gm_gain", "0.5", "gm_gain"), ("h1_step_mv", [7.0], "h1_step_mv"),
                       ("noise_mv_rms", float("nan"), "noise_mv_rms"), ("h1_bits", 5.0, "h1_bits"),
                       ("slicer_offset_mv", [1, 2, 3], "slicer_offset_mv"), ("ber", 2.0, "ber")):
@@ -271,7 +272,7 @@ pm2.set_source("idle")
 bits_of(pm2, 20)
 check("PinModel: idle reads 1s", lambda: pm2.word8(), 0xFF)
 fails("PinModel: vref 64 fails", lambda: pm2.set_codes(**dict(GOOD, vref=64)), "vref")
-fails("PinModel: h1 32 fails with 5 bits", lambda: pm2.set_codes(**dict(GOOD, h1=32)), "h1")
+fails("PinModel: h1 beyond h1_bits fails", lambda: pm2.set_codes(**dict(GOOD, h1=1 << BASE["h1_bits"])), "h1")
 fails("PinModel: a trim list of three fails", lambda: pm2.set_codes(**dict(GOOD, trim_mag=[0, 0, 0])), "four")
 fails("PinModel: an unknown source fails", lambda: pm2.set_source("prbs31"), "kind")
 fails("PinModel: pin 8 fails", lambda: PinModel(BASE, 8, 0), "pin")

@@ -7,6 +7,7 @@
 set root [pwd]
 source [file join $root tests harness.tcl]
 source [file join $root scripts ngspice.tcl]
+source [file join $root scripts lanemeas.tcl]
 source [file join $root scripts modelbench.tcl]
 set ::env(SIGNOFF_VDD) 1.2
 
@@ -122,5 +123,34 @@ fails "decisions: stopped early fails" { mb::parse_q "2.5e-09 1.19 0.0 0.7 0.1" 
 check "json: numbers, lists, nested dicts and names" { mb::json [dict create a 1.5 b {1 2} c [dict create d {3 4}] e typ_1p20V_25C] } "\{\n  \"a\": 1.5,\n  \"b\": \[1, 2\],\n  \"c\": \{\n    \"d\": \[3, 4\]\n  \},\n  \"e\": \"typ_1p20V_25C\"\n\}"
 fails "json: a nan in a list fails" { mb::json [dict create a {1 nan}] } "*not a finite*"
 fails "json: a quote fails" { mb::json [dict create a "x\"y"] } "*cannot write*"
+
+# --- deck K's reading: clocks of 1 ns from 2 ns (clko half a period later), the differential at
+# LEVEL before each rising edge and 0.8 LEVEL - 3 mV from 10 to 100 ps after it; four levels of 4 ns
+proc kick_waves {levels} {
+    set t {}; set vd {}; set ce {}; set co {}
+    for {set i 0} {$i <= 18000} {incr i} {
+        set x [expr {$i * 1e-12}]
+        lappend t $x
+        set k [expr {min(3, max(0, int(floor(($x - 2e-9 + 0.25e-9) / 4e-9))))}]
+        set lv [lindex $levels $k]
+        # phase within the half period after the last rising edge of either clock
+        set ph [expr {fmod($x - 2e-9 + 10e-9, 0.5e-9)}]
+        set v $lv
+        if {$x > 2e-9 && $ph > 10e-12 && $ph < 100e-12} { set v [expr {0.8 * $lv - 3e-3 * ($lv > 0 ? 1 : -1)}] }
+        lappend vd $v
+        set pe [expr {fmod($x - 2e-9 + 10e-9, 1e-9)}]
+        lappend ce [expr {$x >= 2e-9 && $pe < 0.5e-9 ? 1.2 : 0.0}]
+        lappend co [expr {$x >= 2e-9 && $pe >= 0.5e-9 ? 1.2 : 0.0}]
+    }
+    return [list $t $vd $ce $co]
+}
+lassign [kick_waves {-0.1 -0.025 0.025 0.1}] kt kv kce kco
+set kr [mb::kick_measure $kt $kv $kce $kco 0.6 4 4e-9 2e-9 37e-12]
+check "deck K: the levels before the edges" {lmap x [dict get $kr before] {format %.4f $x}} {-0.1000 -0.0250 0.0250 0.1000}
+check "deck K: at the sampling instant, 0.8 v less 3 mV toward zero" {lmap x [dict get $kr sampled] {format %.4f $x}} {-0.0770 -0.0170 0.0170 0.0770}
+# the instant read 120 ps after the edge lies outside the kick: the levels themselves
+set kr2 [mb::kick_measure $kt $kv $kce $kco 0.6 4 4e-9 2e-9 120e-12]
+check "deck K: read after the kick, the levels" {lmap x [dict get $kr2 sampled] {format %.4f $x}} {-0.1000 -0.0250 0.0250 0.1000}
+fails "deck K: a level window with too few edges" {mb::kick_measure $kt $kv $kce $kco 0.6 5 4e-9 2e-9 37e-12} "*clock edges*"
 
 done

@@ -43,6 +43,67 @@ fails "search: a limit on decisions" {
     for {set i 0} {$i < 10} {incr i} { set l [thr::search_next $s]; set s [thr::search_update $s $l [expr {$l > 0.3e-3}]] }
 } "*did not converge*"
 
+# --- the ramp finder with a consistent history. A mock pair of slicers (phases e and o)
+# whose threshold after its own previous 1 lies OWN higher and after the other phase's last
+# 1 OTHER higher: the finder must return the threshold after 0s, not a mixture.
+proc mock_pair {te to own other fe fo {nmax 200}} {
+    set pe {}; set po {}
+    for {set n 0} {$n < $nmax} {incr n} {
+        if {[thr::finder_done $fe] && [thr::finder_done $fo]} break
+        foreach ph {e o} {
+            set f [set f$ph]
+            set w [thr::finder_want $f]
+            set lv [expr {$w eq "park" ? [thr::finder_level $f] - 15e-3 : $w}]
+            if {$ph eq "e"} { set my $pe; set ot $po; set t $te } else { set my $po; set ot $pe; set t $to }
+            set th [expr {$t + ($my eq "1" ? $own : 0) + ($ot eq "1" ? $other : 0)}]
+            set d [expr {$lv > $th}]
+            set f [thr::finder_update $f $w $d [thr::valid_history $my $ot]]
+            set f$ph $f
+            if {$ph eq "e"} { set pe $d } else { set po $d }
+        }
+    }
+    return [list [thr::finder_result $fe] [thr::finder_result $fo] $n]
+}
+set r [mock_pair 3.1e-3 2.9e-3 5e-3 4e-3 [thr::finder_new 3.0e-3 {0.5e-3} 0.75e-3] [thr::finder_new 3.0e-3 {0.5e-3} 0.75e-3]]
+near "finder: threshold after 0s (even), memory of +5 / +4 mV ignored" {lindex $r 0 0} 3.1e-3 0.25e-3
+near "finder: threshold after 0s (odd)" {lindex $r 1 0} 2.9e-3 0.25e-3
+check "finder: the halfwidth is half the last step" {lindex $r 0 1} 0.00025
+check "finder: close prediction, few clocks" {expr {[lindex $r 2] <= 6}} 1
+set r [mock_pair -40.3e-3 61.7e-3 5e-3 4e-3 [thr::finder_new 0.0 {8e-3 2e-3 0.5e-3} 48e-3 120] [thr::finder_new 0.0 {8e-3 2e-3 0.5e-3} 48e-3 120]]
+near "finder: far below the prediction (jumps down, then stages)" {lindex $r 0 0} -40.3e-3 0.25e-3
+near "finder: far above the prediction (coarse, then stages)" {lindex $r 1 0} 61.7e-3 0.25e-3
+set r [mock_pair 1.0e-3 1.2e-3 -3e-3 6e-3 [thr::finder_new 2.5e-3 {0.5e-3} 0.75e-3] [thr::finder_new 0.0 {0.5e-3} 0.75e-3]]
+near "finder: memory of the other sign, prediction too high" {lindex $r 0 0} 1.0e-3 0.25e-3
+near "finder: memory of the other sign, prediction too low" {lindex $r 1 0} 1.2e-3 0.25e-3
+# the same search with no history rule (every decision counted) lands elsewhere: the rule matters
+proc mock_norule {t own} {
+    set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3]; set p {}
+    while {![thr::finder_done $f]} {
+        set w [thr::finder_want $f]; set lv [expr {$w eq "park" ? [thr::finder_level $f] - 15e-3 : $w}]
+        set d [expr {$lv > $t + ($p eq "1" ? $own : 0)}]
+        set f [thr::finder_update $f $w $d 1]; set p $d
+    }
+    return [lindex [thr::finder_result $f] 0]
+}
+near "finder: a park after each 1 keeps its own history even with every decision counted" {mock_norule 0.4e-3 5e-3} 0.4e-3 0.25e-3
+check "finder: validity needs both earlier decisions 0" {list [thr::valid_history 0 0] [thr::valid_history 1 0] [thr::valid_history 0 1] [thr::valid_history {} 0]} {1 0 0 0}
+fails "finder: a parked decision of 1 is an error" {
+    set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3]
+    set f [thr::finder_update $f -0.75e-3 1 1]
+    thr::finder_update $f park 1 1
+} "*parked decision*was 1*"
+fails "finder: garbled decision" {thr::finder_update [thr::finder_new 0.0 {0.5e-3} 0.75e-3] -0.75e-3 x 1} "*not 0 or 1*"
+fails "finder: garbled validity" {thr::finder_update [thr::finder_new 0.0 {0.5e-3} 0.75e-3] -0.75e-3 0 maybe} "*not 0 or 1*"
+fails "finder: a level not asked for" {thr::finder_update [thr::finder_new 0.0 {0.5e-3} 0.75e-3] 0.1 0 1} "*not the one asked*"
+fails "finder: no result before the threshold is found" {thr::finder_result [thr::finder_new 0.0 {0.5e-3} 0.75e-3]} "*not found yet*"
+fails "finder: garbled prediction" {thr::finder_new abc {0.5e-3} 0.75e-3} "*not a number*"
+fails "finder: a step of zero" {thr::finder_new 0.0 {0} 0.75e-3} "*not a positive*"
+fails "finder: no step" {thr::finder_new 0.0 {} 0.75e-3} "*no ramp steps*"
+fails "finder: a limit on decisions (a slicer that never decides 1)" {
+    set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3 10]
+    while 1 { set w [thr::finder_want $f]; set f [thr::finder_update $f $w 0 1] }
+} "*did not find the threshold*"
+
 # --- tap value: half the change between the signs (catches a factor of 2 and a swapped sign)
 check "tap value" {thr::tap_value 10.0 -6.0} 8.0
 check "tap value, signs swapped, is negative" {thr::tap_value -6.0 10.0} -8.0
@@ -65,40 +126,58 @@ check "worst of four, the largest last" {thr::worst_abs {-1.0 2.0 3.0 -7.5}} {7.
 fails "worst: no values" {thr::worst_abs {}} "*no values*"
 fails "worst: garbled" {thr::worst_abs {1.0 two}} "*not a number*"
 
-# --- the taps bench's figures: the worse of the two slicers, whichever it is
+# --- the taps bench's figures: rows {c PP0 PM0 MP0 PP2 PM2 MP2 clocks}, h2(c) = (PP - PM)/2,
+# h1(63 - c) = (PP - MP)/2 on each slicer; the worse of the two slicers, whichever it is
 proc rows_of {h2a h2b h1a h1b} {
     set rows {}
     for {set c 0} {$c < 64} {incr c} {
-        # thresholds +-v around an offset, so that the tap value is v
+        set k [expr {63 - $c}]
         set r [list $c]
-        foreach v [list [lindex $h2a $c] [lindex $h2b $c] [lindex $h1a $c] [lindex $h1b $c]] off {0.003 -0.002 0.004 -0.001} {
-            lappend r [expr {$off + $v}] [expr {$off - $v}]
+        foreach h2 [list [lindex $h2a $c] [lindex $h2b $c]] h1 [list [lindex $h1a $k] [lindex $h1b $k]] off {0.003 -0.002} {
+            # thresholds around an offset: PP = off + h1 + h2, PM = off + h1 - h2, MP = off - h1 + h2
+            lappend r [expr {$off + $h1 + $h2}] [expr {$off + $h1 - $h2}] [expr {$off - $h1 + $h2}]
         }
         lappend r 10
         lappend rows $r
     }
     return $rows
 }
-set lin1 {}; set lin2 {}; set lin3 {}
+set lin1 {}; set lin2 {}; set lin3 {}; set lin4 {}
 for {set c 0} {$c < 64} {incr c} {
     lappend lin1 [expr {1e-3 * $c}]
     lappend lin2 [expr {1.2e-3 * $c + 0.5e-3}]
     lappend lin3 [expr {3e-3 * $c}]
+    lappend lin4 [expr {2.5e-3 * $c + 1e-3}]
 }
-set f [taps::figures [rows_of $lin1 $lin2 $lin3 $lin3]]
+set f [taps::figures [rows_of $lin1 $lin2 $lin3 $lin4]]
 near "taps: h2 least is the larger of the two slicers'" {lindex [dict get $f h2] 0} 0.5e-3 1e-12
 near "taps: h2 most is the smaller" {lindex [dict get $f h2] 1} 63e-3 1e-12
 near "taps: h2 step is the larger" {lindex [dict get $f h2] 2} 1.2e-3 1e-12
 near "taps: h2 least step is the smaller" {lindex [dict get $f h2] 3} 1e-3 1e-12
-set f [taps::figures [rows_of $lin2 $lin1 $lin3 $lin3]]
-near "taps: the same with the slicers swapped (least)" {lindex [dict get $f h2] 0} 0.5e-3 1e-12
-near "taps: the same with the slicers swapped (most)" {lindex [dict get $f h2] 1} 63e-3 1e-12
-near "taps: h1 most" {lindex [dict get $f h1] 1} 189e-3 1e-12
+near "taps: h1 least (code 0, from the row of code 63)" {lindex [dict get $f h1] 0} 1e-3 1e-12
+near "taps: h1 most (code 63, from the row of code 0)" {lindex [dict get $f h1] 1} 158.5e-3 1e-12
+near "taps: h1 step" {lindex [dict get $f h1] 2} 3e-3 1e-12
+near "taps: h1 least step" {lindex [dict get $f h1] 3} 2.5e-3 1e-12
+set f [taps::figures [rows_of $lin2 $lin1 $lin4 $lin3]]
+near "taps: the same with the slicers swapped (h2 least)" {lindex [dict get $f h2] 0} 0.5e-3 1e-12
+near "taps: the same with the slicers swapped (h2 most)" {lindex [dict get $f h2] 1} 63e-3 1e-12
+near "taps: the same with the slicers swapped (h1 most)" {lindex [dict get $f h1] 1} 158.5e-3 1e-12
+# a falling step in h1 at code 40 on slicer 2 only (row of code 23)
+set bad $lin4; lset bad 40 [expr {[lindex $bad 39] - 0.2e-3}]
+near "taps: a step down in h1 on one slicer" {lindex [dict get [taps::figures [rows_of $lin1 $lin2 $lin3 $bad]] h1] 3} -0.2e-3 1e-12
+near "taps: h2 value of one code, tap sign swapped is negative" {
+    set r [rows_of $lin1 $lin2 $lin3 $lin4]
+    lassign [lindex $r 10] c pp pm mp
+    thr::tap_value $pm $pp
+} -10e-3 1e-12
 fails "taps: a code missing" {taps::figures [lrange [rows_of $lin1 $lin2 $lin3 $lin3] 1 end]} "*63 codes measured*"
+fails "taps: codes out of order" {set r [rows_of $lin1 $lin2 $lin3 $lin3]; taps::figures [concat [lrange $r 1 1] [lrange $r 0 0] [lrange $r 2 end]]} "*where 0 was expected*"
 set tmp [file join [pwd] build tests]
 file mkdir $tmp
-set g [open [file join $tmp taps_part.txt] w]; puts $g "0 1 2 3 x 5 6 7 8 9"; close $g
+set g [open [file join $tmp taps_part.txt] w]; puts $g "0 1 2 3 x 5 6 7"; close $g
 fails "taps: a garbled row" {taps::read_part [file join $tmp taps_part.txt]} "*garbled row*"
+set g [open [file join $tmp taps_part.txt] w]; puts $g "0 1 2 3 4 5 6 7 8 9"; close $g
+fails "taps: a row of the old layout" {taps::read_part [file join $tmp taps_part.txt]} "*garbled row*"
 fails "taps: a missing part" {taps::read_part [file join $tmp no_such_part.txt]} "*missing*"
 
 # --- trim codes and the calibration's arithmetic
@@ -121,6 +200,15 @@ fails "trim from: garbled" {off::trim_from 4 x} "*not an integer*"
 near "offset from the two thresholds and the gain" {off::offset_of 0.030 -0.010 0.5} 0.005 1e-12
 near "offset, signs of h1 swapped, is the same" {off::offset_of -0.010 0.030 0.5} 0.005 1e-12
 fails "offset: garbled" {off::offset_of 0.03 {} 0.5} "*not a number*"
+
+# --- the trim's step from the first calibration pass (threshold over crossing)
+set g [off::gains_from {0.020 -0.030 0.004 0.011} {5 -5 1 3} 5.5e-3]
+near "trim gains: slicer 0 (20 mV over 4.5 values)" {lindex $g 0} [expr {0.020 / 4.5}] 1e-12
+near "trim gains: slicer 1, negative side" {lindex $g 1} [expr {0.030 / 5.5}] 1e-12
+near "trim gains: a crossing too near 0 takes the median" {lindex $g 2} [expr {0.5 * (0.020 / 4.5 + 0.030 / 5.5)}] 1e-12
+check "trim gains: none measurable gives the guess" {lmap x [off::gains_from {0.001 0.002} {1 0} 5.5e-3] {expr {$x == 5.5e-3}}} {1 1}
+near "trim gains: a crossing of the wrong sign is not used" {lindex [off::gains_from {0.020 0.010} {-5 4} 5.5e-3] 0} [expr {0.010 / 3.5}] 1e-12
+fails "trim gains: garbled" {off::gains_from {0.02 x} {5 5} 5.5e-3} "*not a number*"
 
 # --- prediction: a straight line through the last four
 near "predict: a line" {thr::predict {1.0 2.0 3.0 4.0}} 5.0 1e-9

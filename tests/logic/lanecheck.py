@@ -32,6 +32,33 @@ def residual_mv(offset_mv, sign, mag, steps_mv):
     return float(offset_mv) + (mag * float(up) if sign else -mag * float(down))
 
 
+def trim_code_of_mv(mv, steps_mv):
+    """The continuous signed trim code whose trim is MV (mV; positive lowers the threshold, in steps of the sign-1
+    step, negative raises it, in steps of the sign-0 step). steps_mv: (with sign 1, with sign 0)."""
+    up, down = (float(x) for x in steps_mv)
+    return float(mv) / up if mv >= 0 else float(mv) / down
+
+
+def two_sign_code(offset_mv, tap_a_mv, tap_b_mv, steps_mv):
+    """The signed trim code the two-sign calibration gives a noise-free slicer (rtl/offset_cal.sv,
+    benches/offset.tcl): each pass's crossing is the continuous code where offset + trim - tap = 0 (tap_a with
+    h1 sign 1, tap_b with sign 0), and the trim is the middle of the two crossings in codes, rounded (half away
+    from zero); None when a crossing lies beyond +-31 (the calibration fails there)."""
+    ca = trim_code_of_mv(tap_a_mv - offset_mv, steps_mv)
+    cb = trim_code_of_mv(tap_b_mv - offset_mv, steps_mv)
+    if abs(ca) > 31 or abs(cb) > 31:
+        return None
+    m = (ca + cb) / 2.0
+    return int(np.sign(m) * np.floor(abs(m) + 0.5))
+
+
+def signed_code(sign, mag):
+    """A trim code (sign, magnitude) as the signed value the calibration sweeps: +mag with sign 1, -mag with 0."""
+    if sign not in (0, 1) or not (0 <= mag <= 31):
+        raise ValueError(f"trim code sign {sign} magnitude {mag} out of range")
+    return mag if sign else -mag
+
+
 def pass_map(m):
     """Boolean [VREF code, strobe code] map of the points that pass, from the model's margin map (eye opening in
     mV: a point passes where it is above zero)."""

@@ -13,12 +13,17 @@ bounded by a cycle count, and a wait that runs out is a failed check):
   regs        register writes and reads, read-only registers, the outputs that follow the registers
   latency     the loop's latency, measured, against LOOP_LAT's reset value
   prbs        PRBS7 lock on every pin, zero errors, an exact count of injected errors, no lock on idle
-  train_cal   tap training then offset calibration (the order of offset_cal's header), at a strobe code
-              where the taps matter (see train_strobe): h1 and h2 within one code of the model's best, every
-              slicer within one trim step of the model's offset, the trims at their reset value during
-              training and h1 at the trained code during calibration
+  train_cal   tap training then the two-sign offset calibration (the order of offset_cal's header), at a
+              strobe code where the taps matter (see train_strobe): h1 within one code and h2 within two
+              (H2_TOL) of the model's best at the search's conditions; every slicer's trim code within one
+              code of the two-sign midpoint of the model's noise-free crossings at the trained h1
+              (lanecheck.two_sign_code), its residual against the offset with h1 taken out
+              (PinModel.cal_offset_mv) a figure; a one-pass calibration would land more than two steps off;
+              the trims at their reset value during training, h1 at the trained code during calibration,
+              both h1 signs driven at both picks, h1_sign = 1 outside calibration
   cal_fail    one slicer's offset beyond the trim range and one stuck slicer: cal_timeout, exactly those two
-              flagged and at the reset value, the other 30 calibrated, no hang
+              flagged and at the reset value, the other 30 calibrated, no hang (a slicer flagged in its first
+              pass is not swept in its second, so the two cost two phases' time-outs)
   scan        the margin scan (pin 0, pin 7, all pins) against the model's map at the scan's own conditions
               (Lane.scan_model): no point off by more than 2 codes from the model's edge; scan_us, the
               simulated time of the whole-byte scan
@@ -29,9 +34,8 @@ import os
 import sys
 
 import cocotb
-from cocotb.clock import Clock
+import numpy as np
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 ROOT = os.environ["LOGIC_ROOT"]
 RESULTS = os.environ["LOGIC_RESULTS"]
@@ -70,6 +74,11 @@ A_TRAIN_VLO, A_TRAIN_VHI = 0x50, 0x51
 C_TRAIN, C_CAL, C_SCAN, C_RELOCK, C_ERRCLR = 1, 2, 4, 8, 16
 S_CAL_DONE, S_CAL_TIMEOUT, S_TRAIN_DONE, S_SCAN_DONE = 1, 2, 4, 8
 LAT_RESET = 4
+# h2's tolerance in codes against the model's best: with 6-bit DACs the h2 step is 0.555 mV at the slicer input
+# (model bench, typical), under the 1 mV rms noise, and one 16-bit word a point cannot rank neighbouring codes
+# (the eye's height changes by about a step over two codes while an edge point passes at random); two codes are
+# 1.1 mV. (It was one code of 2.56 mV with the 5-bit DACs.) h1 (2.2 mV a code) stays within one code.
+H2_TOL = 2
 
 
 class Case:
@@ -97,106 +106,20 @@ class Case:
         cocotb.log.info("case %s: %d checks, %d failed", self.name, self.checks, self.failed)
 
 
-class Lane:
-    """rx_byte with eight PinModels in the loop, its clocks, reset and register bus."""
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from rxloop import RxLoop  # noqa: E402  (the loop that benches/train_pin.py runs too)
+
+
+class Lane(RxLoop):
+    """rx_byte with eight PinModels in the loop, its clocks, reset and register bus (benches/rxloop.py)."""
 
     def __init__(self, dut, seed):
-        self.dut = dut
-        PinModel, self.params = load_model()
-        self.h1_bits = int(self.params["h1_bits"])
-        self.h2_bits = int(self.params["h2_bits"])
-        self.models = [PinModel(self.params, p, seed + p) for p in range(8)]
-        self.last = None
-        self.codes = None
-        self.cycle = 0
-        self.hooks = []
-
-    async def start(self):
-        d = self.dut
-        d.rst_n.value = 0
-        d.rx_word.value = 0
-        d.reg_addr.value = 0
-        d.reg_wdata.value = 0
-        d.reg_we.value = 0
-        Clock(d.clk250, 4, unit="ns").start()
-        Clock(d.clk125, 8, unit="ns").start()
-        for _ in range(6):
-            await RisingEdge(d.clk125)
-        await Timer(1, unit="ns")
-        d.rst_n.value = 1
-        cocotb.start_soon(self._loop())
-        await self.cycles(4)
-
-    def read_codes(self):
-        d = self.dut
-        return (int(d.vref.value), int(d.strobe.value), int(d.h1.value), int(d.h2.value),
-                int(d.trim_sign.value), int(d.trim_mag.value), int(d.fsel.value), int(d.fval.value),
-                int(d.cal_en.value))
-
-    def pin_codes(self, codes, p):
-        vref, strobe, h1, h2, ts, tm, fsel, fval, cal_en = codes
-        m1 = (1 << self.h1_bits) - 1
-        m2 = (1 << self.h2_bits) - 1
-        return dict(vref=(vref >> (6 * p)) & 63, strobe=strobe,
-                    h1=(h1 >> (self.h1_bits * p)) & m1, h2=(h2 >> (self.h2_bits * p)) & m2,
-                    trim_sign=[(ts >> (4 * p + k)) & 1 for k in range(4)],
-                    trim_mag=[(tm >> (5 * (4 * p + k))) & 31 for k in range(4)],
-                    fsel=fsel, fval=fval, cal_en=cal_en)
-
-    async def _loop(self):
-        d = self.dut
-        while True:
-            await FallingEdge(d.clk125)
-            await Timer(1, unit="ns")
-            self.cycle += 1
-            codes = self.read_codes()
-            if codes != self.last:
-                for p in range(8):
-                    self.models[p].set_codes(**self.pin_codes(codes, p))
-                self.last = codes
-            self.codes = codes
-            for h in self.hooks:
-                h(self)
-            w = 0
-            for p in range(8):
-                w |= (self.models[p].word8() & 0xFF) << (8 * p)
-            d.rx_word.value = w
-            await RisingEdge(d.clk125)
-            await Timer(1, unit="ns")
-            w = 0
-            for p in range(8):
-                w |= (self.models[p].word8() & 0xFF) << (8 * p)
-            d.rx_word.value = w
-
-    async def cycles(self, n):
-        for _ in range(n):
-            await RisingEdge(self.dut.clk125)
-
-    async def write(self, addr, data):
-        d = self.dut
-        await FallingEdge(d.clk125)
-        d.reg_addr.value = addr
-        d.reg_wdata.value = data & 0xFFFF
-        d.reg_we.value = 1
-        await FallingEdge(d.clk125)
-        d.reg_we.value = 0
-
-    async def read(self, addr):
-        d = self.dut
-        await FallingEdge(d.clk125)
-        d.reg_addr.value = addr
-        await RisingEdge(d.clk125)
-        await FallingEdge(d.clk125)
-        return int(d.reg_rdata.value)
+        PinModel, params = load_model()
+        super().__init__(dut, PinModel, params, seed)
 
     async def wait_status(self, bits, max_cycles):
         """Polls STATUS until all of bits are set; False when max_cycles run out."""
-        start = self.cycle
-        while self.cycle - start < max_cycles:
-            if (await self.read(A_STATUS)) & bits == bits:
-                return True
-            await self.cycles(4)
-        return False
+        return await self.poll_status(bits, max_cycles, gap=4) is not None
 
     async def wait_locked(self, mask, max_cycles):
         start = self.cycle
@@ -244,33 +167,40 @@ async def good_codes(lane):
 
 
 def train_strobe(lane):
-    """The strobe code for the tap-training case: on the early side of pin 0's eye (h1 and h2 at 0, VREF 31),
-    the code with the largest best h1 (the model's, at the specification's contour) whose eye at those best taps,
-    as the search sees it (the scan's conditions: no jitter, the contour where a 16-bit point passes half the
-    time), has at least one of its edges inside the VREF range (lowest passing code above 2 or highest below
-    61; each edge of the unrolled eye moves away from the best code on either side of it, so one edge is
-    enough for the search) and is at least 16 codes tall. Returns (code, the eye's passing VREF codes there)
-    or (None, None)."""
-    m = lane.models[0]
+    """The strobe code for the tap-training case, where the taps matter and the search can see them: the
+    earliest sampling phase (the strobe codes sampling before pin 0's pulse centre, earliest first, where the
+    first post-cursor is largest) whose eye at the model's best taps, as the search sees it (the scan's
+    conditions: no jitter, the contour where a 16-bit point passes half the time; trims at their reset value,
+    as in training), has at least one of its edges inside the VREF range (a failing VREF code beyond it:
+    lowest passing code 1 or more, or highest 62 or less; each edge of the unrolled eye moves away from the best code on either side of it, so one
+    edge is enough for the search) and is at least 16 codes tall, and whose best h1 leaves the two-sign
+    calibration in the trim's range (each pass must reach the offset plus the h1 tap of either sign, with
+    one trim step to spare, at every pin's model offsets). (Nearer the pulse centre the eye at the best
+    taps is taller than the VREF range, about 175 mV at the slicer input, and no error count over VREF can
+    rank the tap codes; earlier, h1 outgrows the trim.) Returns (code, the eye's passing VREF codes there,
+    the best taps there) or (None, None, None)."""
     q = lane.scan_model(0)
+    steps = lane.trim_steps_mv()
+    reach = 31 * min(steps) - max(steps)
+    off = max(abs(m.offset_mv(k)) for m in lane.models for k in range(4))
     base = dict(vref=31, h1=0, h2=0, trim_sign=[0] * 4, trim_mag=[0] * 4, fsel=0, fval=0, cal_en=0)
-    m.set_codes(strobe=0, **base)
-    h0 = lanecheck.pass_map(m.margin_map())
-    pick = (None, None, -1)
-    for s in lanecheck.early_columns(h0, 31):
-        m.set_codes(strobe=s, **base)
-        h1, h2 = m.best_taps()
-        if h1 <= pick[2]:
+    early = sorted((s for s in range(64) if q.eye.strobe_phase(s) < 0.0), key=q.eye.strobe_phase)
+    for s in early:
+        q.set_codes(strobe=s, **base)
+        h1, h2 = q.best_taps()
+        if max(abs(q.tap_mv(k, h1, g)) for k in range(4) for g in (0, 1)) + off > reach:
             continue
         q.set_codes(strobe=s, **dict(base, h1=h1, h2=h2))
-        col = lanecheck.pass_map(q.margin_map())[:, s]
+        mc = q.margin_column()
+        if mc.shape != (64,) or not np.all(np.isfinite(mc)):
+            raise ValueError("the model's margin column is not 64 finite numbers")
+        col = mc > 0.0
         if not col.any():
             continue
         lo, hi = int(col.argmax()), 63 - int(col[::-1].argmax())
-        if (lo > 2 or hi < 61) and hi - lo + 1 >= 16:
-            pick = (s, hi - lo + 1, h1)
-    lane.last = None          # the loop gives the models the codes again
-    return pick[0], pick[1]
+        if (lo >= 1 or hi <= 62) and hi - lo + 1 >= 16:
+            return s, hi - lo + 1, (h1, h2)
+    return None, None, None
 
 
 @cocotb.test()
@@ -282,7 +212,8 @@ async def regs(dut):
     c.check(await lane.read(A_LOOP_LAT) == LAT_RESET, "LOOP_LAT reset value")
     c.check(await lane.read(A_MODE) == 0b011, "MODE reset value (cal_after_train, odt_en)")
     c.check(await lane.read(A_CAL_TIMEOUT) == 2048, "CAL_TIMEOUT reset value")
-    c.check((await lane.read(A_STATUS)) & 0x7F == 0, "STATUS after reset")
+    c.check((await lane.read(A_STATUS)) & 0xFF == 0x80, "STATUS after reset (only bit 7, the h1 sign, set)")
+    c.check(int(dut.h1_sign.value) == 0xFF, "the h1_sign outputs are 1 after reset")
     m1 = (1 << lane.h1_bits) - 1
     m2 = (1 << lane.h2_bits) - 1
     want = {}
@@ -399,7 +330,7 @@ async def train_cal(dut):
     lane = Lane(dut, 400)
     await lane.start()
     # the operating strobe: where the taps matter and the eye's height stays inside the VREF range
-    s_train, n_best = train_strobe(lane)
+    s_train, n_best, _ = train_strobe(lane)
     c.check(s_train is not None, "the model has a strobe code where the taps matter and the eye fits VREF")
     if s_train is None:
         c.write()
@@ -408,18 +339,29 @@ async def train_cal(dut):
     c.figures["model_eye_vref_codes_at_best"] = n_best
     await lane.write(A_STROBE, s_train)
     await lane.cycles(8)
-    best = [lane.models[p].best_taps() for p in range(8)]     # trims at their reset value, as in training
-    q0 = lane.scan_model(0)
-    q0.set_codes(**lane.pin_codes(lane.codes, 0))
-    c.figures["pin0_model_best_at_the_search_conditions"] = list(q0.best_taps())
-    seen = {"trim_in_train": 0, "h1_in_cal": None, "fval": set()}
+    # the model's best taps at the search's own conditions (PinModel of the scan's conditions: no jitter, the
+    # 16-bit contour), trims at their reset value as in training; the specification's contour (1e-12, 8 ps
+    # of jitter) for the record: at this early phase its jitter moves the best h1 by a few 2.2 mV codes
+    best, best_spec = [], []
+    for p in range(8):
+        q = lane.scan_model(p)
+        q.set_codes(**lane.pin_codes(lane.codes, p))
+        best.append(q.best_taps())
+        best_spec.append(lane.models[p].best_taps())
+    c.figures["pin0_model_best_at_1e-12_with_jitter"] = list(best_spec[0])
+    seen = {"trim_in_train": 0, "h1_in_cal": None, "fval": set(), "h1s_cal": set(), "h1s_out": 0, "h1s_split": 0}
 
     def hook(ln):
         b_train = int(ln.dut.train_busy.value)
-        vref, strobe, h1, h2, ts, tm, fsel, fval, cal_en = ln.codes
+        vref, strobe, h1, h2, ts, tm, fsel, fval, cal_en, h1s = ln.codes
         if b_train and (ts or tm):
             seen["trim_in_train"] += 1
+        if h1s not in (0, 0xFF):
+            seen["h1s_split"] += 1
+        if not cal_en and h1s != 0xFF:
+            seen["h1s_out"] += 1
         if cal_en:
+            seen["h1s_cal"].add((fval, h1s))
             seen["fval"].add(fval)
             if seen["h1_in_cal"] is None:
                 seen["h1_in_cal"] = h1
@@ -439,19 +381,41 @@ async def train_cal(dut):
         h2 = await lane.read(A_H2 + p)
         h1_out.append(h1)
         c.figures[f"pin{p}_h1_h2"] = [h1, h2, best[p][0], best[p][1]]
-        c.check(abs(h1 - best[p][0]) <= 1, f"pin {p}: h1 {h1} against the model's best {best[p][0]}")
-        c.check(abs(h2 - best[p][1]) <= 1, f"pin {p}: h2 {h2} against the model's best {best[p][1]}")
+        c.check(abs(h1 - best[p][0]) <= 1, f"pin {p}: h1 {h1} against the model's best {best[p][0]} "
+                                           f"(the search's conditions)")
+        c.check(abs(h2 - best[p][1]) <= H2_TOL, f"pin {p}: h2 {h2} against the model's best {best[p][1]} "
+                                                f"(the search's conditions), within {H2_TOL} codes")
     steps = lane.trim_steps_mv()
     step = max(steps)
     worst = 0.0
+    worst_code = 0
+    one_pass = None
     for p in range(8):
         for k in range(4):
             t = await lane.read(A_TRIM + 4 * p + k)
-            res = lanecheck.residual_mv(lane.models[p].offset_mv(k), t >> 5, t & 31, steps)
+            m = lane.models[p]
+            off = m.cal_offset_mv(k, h1_out[p])
+            ta, tb = m.tap_mv(k, h1_out[p], 1), m.tap_mv(k, h1_out[p], 0)
+            want = lanecheck.two_sign_code(m.offset_mv(k), ta, tb, steps)
+            got = lanecheck.signed_code(t >> 5, t & 31)
+            c.check(want is not None and abs(got - want) <= 1,
+                    f"pin {p} slicer {k}: trim code {got:+d} against the two-sign midpoint {want} of the model's "
+                    f"noise-free crossings (h1 {h1_out[p]})")
+            if want is not None:
+                worst_code = max(worst_code, abs(got - want))
+            # the residual against the offset with h1 taken out, mV (a figure: the midpoint is taken in codes, as
+            # the offset bench takes it, and the model's trim steps differ by sign, so it is not zero)
+            res = lanecheck.residual_mv(off, t >> 5, t & 31, steps)
             worst = max(worst, abs(res))
-            c.check(abs(res) <= step, f"pin {p} slicer {k}: offset {lane.models[p].offset_mv(k):.2f} mV, "
-                                      f"trim {t:#x}, residual {res:.2f} mV against one step {step:.2f} mV")
-    c.figures["worst_residual_mv"] = round(worst, 3)
+            # how far a one-pass calibration (h1 sign 1 alone, cancelling offset and tap together) would land
+            # from the two-sign target: the tap less the middle of its two signs
+            d1 = abs(ta - 0.5 * (ta + tb))
+            one_pass = d1 if one_pass is None else min(one_pass, d1)
+    c.figures["worst_trim_code_off_the_midpoint"] = worst_code
+    c.figures["worst_residual_mv_against_the_offset_with_h1_out"] = round(worst, 3)
+    c.figures["one_pass_residual_mv_least"] = round(one_pass, 3)
+    c.check(one_pass > 2 * step, f"the trained h1 makes a one-pass calibration miss by more than two steps "
+                                 f"({one_pass:.2f} mV), so this case tells the two-sign midpoint from one pass")
     c.check(seen["trim_in_train"] == 0, f"trims at their reset value during training "
                                         f"({seen['trim_in_train']} cycles not)")
     trained = 0
@@ -459,6 +423,11 @@ async def train_cal(dut):
         trained |= h1_out[p] << (lane.h1_bits * p)
     c.check(seen["h1_in_cal"] == trained, "h1 at the trained codes throughout calibration")
     c.check(seen["fval"] == {0, 1}, "calibration forced both picks")
+    c.check(seen["h1s_cal"] == {(1, 0xFF), (1, 0), (0, 0xFF), (0, 0)},
+            f"calibration drove both h1 signs at both picks (seen {sorted(seen['h1s_cal'])})")
+    c.check(seen["h1s_out"] == 0, f"h1_sign = 1 outside calibration ({seen['h1s_out']} cycles not)")
+    c.check(seen["h1s_split"] == 0, "every pin's h1_sign the same")
+    c.check(((await lane.read(A_STATUS)) >> 7) & 1 == 1, "STATUS[7] reads the h1 sign 1 after calibration")
     c.write()
 
 
@@ -490,7 +459,7 @@ async def cal_fail(dut):
             if 4 * p + k in bad:
                 c.check(t == 0, f"pin {p} slicer {k} (bad) left at the reset value, reads {t:#x}")
             else:
-                res = lanecheck.residual_mv(lane.models[p].offset_mv(k), t >> 5, t & 31, steps)
+                res = lanecheck.residual_mv(lane.models[p].cal_offset_mv(k), t >> 5, t & 31, steps)
                 c.check(abs(res) <= step, f"pin {p} slicer {k}: residual {res:.2f} mV")
     c.write()
 

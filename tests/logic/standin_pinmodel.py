@@ -59,7 +59,8 @@ class PinModel:
         ph = self._phase(strobe)
         return [self._pulse(ph + k * UI_PS) for k in (-1, 0, 1, 2, 3)]
 
-    def set_codes(self, *, vref, strobe, h1, h2, trim_sign, trim_mag, fsel, fval, cal_en):
+    def set_codes(self, *, vref, strobe, h1, h2, trim_sign, trim_mag, fsel, fval, cal_en, h1_sign=1):
+        # h1_sign: accepted for the model's signature; the stand-in keeps h1 out of calibration (development only)
         for name, v, hi in (("vref", vref, 63), ("strobe", strobe, 63), ("h1", h1, (1 << self.h1_bits) - 1),
                             ("h2", h2, (1 << self.h2_bits) - 1), ("fsel", fsel, 1), ("fval", fval, 1),
                             ("cal_en", cal_en, 1)):

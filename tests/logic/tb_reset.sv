@@ -6,9 +6,9 @@
 // Test bench only: its clocks use delays; the RTL has none.
 `timescale 1ns / 1ps
 module tb_reset;
-    parameter int H1_BITS = 5;
-    parameter int H2_BITS = 5;
-    localparam int NOUT = 32 + 160 + 8 * H1_BITS + 8 * H2_BITS + 48 + 6 + 5 + 16 + 3;
+    parameter int H1_BITS = 6;
+    parameter int H2_BITS = 6;
+    localparam int NOUT = 32 + 160 + 8 * H1_BITS + 8 * H2_BITS + 48 + 8 + 6 + 5 + 16 + 3;
 
     logic clk250 = 1'b1, clk125 = 1'b1, rst_n = 1'b0;
     logic [63:0] rx_word = '0;
@@ -20,6 +20,7 @@ module tb_reset;
     logic [8*H1_BITS-1:0] h1;
     logic [8*H2_BITS-1:0] h2;
     logic [47:0] vref;
+    logic [7:0]  h1_sign;
     logic [5:0]  strobe;
     logic cal_en, odt_en, wr_oe, fsel, fval, cal_done, cal_timeout, train_done;
     logic [15:0] reg_rdata;
@@ -29,13 +30,13 @@ module tb_reset;
 
     rx_byte #(.H1_BITS(H1_BITS), .H2_BITS(H2_BITS)) dut (
         .clk250(clk250), .clk125(clk125), .rst_n(rst_n), .rx_word(rx_word),
-        .trim_sign(trim_sign), .trim_mag(trim_mag), .h1(h1), .h2(h2), .vref(vref), .strobe(strobe),
+        .trim_sign(trim_sign), .trim_mag(trim_mag), .h1(h1), .h2(h2), .vref(vref), .h1_sign(h1_sign), .strobe(strobe),
         .cal_en(cal_en), .odt_en(odt_en), .wr_oe(wr_oe), .fsel(fsel), .fval(fval),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .cal_done(cal_done), .cal_timeout(cal_timeout), .train_done(train_done)
     );
 
-    wire [NOUT-1:0] outs = {trim_sign, trim_mag, h1, h2, vref, strobe, cal_en, odt_en, wr_oe, fsel, fval,
+    wire [NOUT-1:0] outs = {trim_sign, trim_mag, h1, h2, vref, h1_sign, strobe, cal_en, odt_en, wr_oe, fsel, fval,
                             reg_rdata, cal_done, cal_timeout, train_done};
 
     function automatic int unknowns(input logic [NOUT-1:0] v);

@@ -37,6 +37,20 @@ check("residual, sign 0 subtracts", lambda: lc.residual_mv(10.0, 0, 7, (1.0, 1.5
 check("residual, the steps not swapped", lambda: lc.residual_mv(0.0, 1, 4, (2.0, 3.0)), 8.0)
 check("residual, step counts once (a factor of 2 fails)", lambda: lc.residual_mv(0.0, 0, 4, (2.0, 3.0)), -12.0)
 check("residual, magnitude 32 out of range", lambda: lc.residual_mv(0.0, 1, 32, (1.0, 1.0)), raises=ValueError)
+# the two-sign calibration's code: crossings in codes, their middle
+check("trim code of +6 mV at 2 mV (sign 1)", lambda: lc.trim_code_of_mv(6.0, (2.0, 3.0)), 3.0)
+check("trim code of -6 mV at 3 mV (sign 0)", lambda: lc.trim_code_of_mv(-6.0, (2.0, 3.0)), -2.0)
+check("two-sign code, symmetric steps: h1 cancels, the offset stays (-5 mV at 1 mV: +5)",
+      lambda: lc.two_sign_code(-5.0, 20.0, -20.0, (1.0, 1.0)), 5)
+check("two-sign code, the sign of the offset not swapped (+5 mV: -5)",
+      lambda: lc.two_sign_code(5.0, 20.0, -20.0, (1.0, 1.0)), -5)
+check("two-sign code, crossings +12.5 and -7.5 codes give +3 (2.5 rounded away from zero)",
+      lambda: lc.two_sign_code(0.0, 25.0, -15.0, (2.0, 2.0)), 3)
+check("two-sign code, crossings +12.5 and -5.0 codes (steps 2 and 3) give +4",
+      lambda: lc.two_sign_code(0.0, 25.0, -15.0, (2.0, 3.0)), 4)
+check("two-sign code, a crossing beyond 31 codes: None", lambda: lc.two_sign_code(0.0, 70.0, -10.0, (2.0, 2.0)), None)
+check("signed code", lambda: (lc.signed_code(1, 7), lc.signed_code(0, 7), lc.signed_code(0, 0)), (7, -7, 0))
+check("signed code, magnitude 32 fails", lambda: lc.signed_code(1, 32), raises=ValueError)
 check("trim steps from a pair", lambda: lc.trim_steps_mv({"trim_step_mv": [1.93, 1.79]}), (1.93, 1.79))
 check("trim steps from one number", lambda: lc.trim_steps_mv({"trim_step_mv": 1.25}), (1.25, 1.25))
 check("trim step missing fails", lambda: lc.trim_steps_mv({"h1_bits": 5}), raises=KeyError)

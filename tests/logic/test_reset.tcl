@@ -44,10 +44,13 @@ check "known answer: the strobe register without its reset gives 6 unknown bits"
 check "known answer: cal_en without its reset gives 1 unknown bit (in the last reset cycle)" {
     reset_unknowns [mutant cal_en_noreset rx_byte.sv "            cal_en      <= 1'b0;\n" ""] 5
 } 1
-check "known answer: h2 never assigned gives 8 x H2_BITS = 40 unknown bits" {
+check "known answer: h2 never assigned gives 8 x H2_BITS = 48 unknown bits (H2_BITS = 6)" {
     reset_unknowns [mutant h2_open rx_byte.sv "            h2          <= '0;\n" "" \
                         "            h2          <= train_busy ? train_h2 : h2_r;\n" ""] 5
-} 40
+} 48
+check "known answer: h1_sign without its reset gives 8 unknown bits (in the last reset cycle)" {
+    reset_unknowns [mutant h1s_noreset rx_byte.sv "            h1_sign     <= 8'hFF;\n" ""] 6
+} 8
 fails "a broken RTL file fails" {
     reset_unknowns [mutant broken gearbox.sv "endmodule" "endmodul"] 5
 } "*"

@@ -53,7 +53,7 @@ set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
 set cases [file join $root tests logic cases]
 
 check "rtl/ as rx_byte: no latch, no multiple driver, no unknown module" {synth_problems $rtl rx_byte} {}
-check "rtl/ as rx_byte with H1_BITS = 6" {synth_problems $rtl rx_byte {H1_BITS 6}} {}
+check "rtl/ as rx_byte with H1_BITS = H2_BITS = 5 (the default is 6)" {synth_problems $rtl rx_byte {H1_BITS 5 H2_BITS 5}} {}
 check "known answer: a clean design" {synth_problems [list $cases/good_small.sv] good_small} {}
 check "known answer: an incomplete always_comb" {synth_problems [list $cases/bad_latch.sv] bad_latch} {{logic loop}}
 check "known answer: always @* and always_latch latches" {

@@ -1,0 +1,118 @@
+"""rx_byte (RTL, under cocotb 2.1.0 in Icarus) with eight pins of the statistical model in the loop: the loop that the
+logic bench (tests/logic/logic_bench.py) and the lane's training entry (benches/train_pin.py) both run.
+
+Timing of the loop: at each falling edge of clk125 (plus 1 ns) the codes rx_byte drives are read and given to the
+eight PinModels (model/pinmodel.py), which decide the first 8-bit word of each pin; 8 ns later, after the next rising
+edge, the second word, at the same codes. The gearbox pairs those two words into one 16-bit word. The register bus:
+a write takes two falling edges, a read returns reg_rdata one cycle after the address. Imported only inside a cocotb
+run (it imports cocotb)."""
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+A_STATUS = 0x03     # rtl/regs.sv
+
+
+class RxLoop:
+    """rx_byte with eight PinModels (built from PARAMS, pin p seeded SEED + p), its clocks, reset and register bus.
+    HOOKS are called with the loop at every cycle, after the codes were read."""
+
+    def __init__(self, dut, pinmodel, params, seed):
+        self.dut = dut
+        self.params = params
+        self.h1_bits = int(params["h1_bits"])
+        self.h2_bits = int(params["h2_bits"])
+        self.models = [pinmodel(params, p, seed + p) for p in range(8)]
+        self.last = None
+        self.codes = None
+        self.cycle = 0
+        self.hooks = []
+
+    async def start(self):
+        d = self.dut
+        d.rst_n.value = 0
+        d.rx_word.value = 0
+        d.reg_addr.value = 0
+        d.reg_wdata.value = 0
+        d.reg_we.value = 0
+        Clock(d.clk250, 4, unit="ns").start()
+        Clock(d.clk125, 8, unit="ns").start()
+        for _ in range(6):
+            await RisingEdge(d.clk125)
+        await Timer(1, unit="ns")
+        d.rst_n.value = 1
+        cocotb.start_soon(self._loop())
+        await self.cycles(4)
+
+    def read_codes(self):
+        d = self.dut
+        return (int(d.vref.value), int(d.strobe.value), int(d.h1.value), int(d.h2.value),
+                int(d.trim_sign.value), int(d.trim_mag.value), int(d.fsel.value), int(d.fval.value),
+                int(d.cal_en.value), int(d.h1_sign.value))
+
+    def pin_codes(self, codes, p):
+        vref, strobe, h1, h2, ts, tm, fsel, fval, cal_en, h1s = codes
+        m1 = (1 << self.h1_bits) - 1
+        m2 = (1 << self.h2_bits) - 1
+        return dict(vref=(vref >> (6 * p)) & 63, strobe=strobe,
+                    h1=(h1 >> (self.h1_bits * p)) & m1, h2=(h2 >> (self.h2_bits * p)) & m2,
+                    trim_sign=[(ts >> (4 * p + k)) & 1 for k in range(4)],
+                    trim_mag=[(tm >> (5 * (4 * p + k))) & 31 for k in range(4)],
+                    fsel=fsel, fval=fval, cal_en=cal_en, h1_sign=(h1s >> p) & 1)
+
+    def _word(self):
+        w = 0
+        for p in range(8):
+            w |= (self.models[p].word8() & 0xFF) << (8 * p)
+        return w
+
+    async def _loop(self):
+        d = self.dut
+        while True:
+            await FallingEdge(d.clk125)
+            await Timer(1, unit="ns")
+            self.cycle += 1
+            codes = self.read_codes()
+            if codes != self.last:
+                for p in range(8):
+                    self.models[p].set_codes(**self.pin_codes(codes, p))
+                self.last = codes
+            self.codes = codes
+            for h in self.hooks:
+                h(self)
+            d.rx_word.value = self._word()
+            await RisingEdge(d.clk125)
+            await Timer(1, unit="ns")
+            d.rx_word.value = self._word()
+
+    async def cycles(self, n):
+        for _ in range(n):
+            await RisingEdge(self.dut.clk125)
+
+    async def write(self, addr, data):
+        d = self.dut
+        await FallingEdge(d.clk125)
+        d.reg_addr.value = addr
+        d.reg_wdata.value = data & 0xFFFF
+        d.reg_we.value = 1
+        await FallingEdge(d.clk125)
+        d.reg_we.value = 0
+
+    async def read(self, addr):
+        d = self.dut
+        await FallingEdge(d.clk125)
+        d.reg_addr.value = addr
+        await RisingEdge(d.clk125)
+        await FallingEdge(d.clk125)
+        return int(d.reg_rdata.value)
+
+    async def poll_status(self, bits, max_cycles, gap=0):
+        """Polls STATUS until all of BITS are set: the cycles it took, or None when MAX_CYCLES run out (GAP
+        cycles between reads)."""
+        start = self.cycle
+        while self.cycle - start < max_cycles:
+            if (await self.read(A_STATUS)) & bits == bits:
+                return self.cycle - start
+            if gap:
+                await self.cycles(gap)
+        return None

@@ -1,0 +1,420 @@
+#!/usr/bin/env python3
+"""The training entry for the lane: the byte's whole training sequence, as a user of the IP runs it, on rx_byte
+(RTL, Icarus 13, cocotb 2.1.0) with eight PinModels (model/pinmodel.py) in the loop; the codes of one pin out.
+
+    python3 benches/train_pin.py --params PARAMS.json --pin P --board-mm L --seed S --work DIR --out CODES.json
+
+PARAMS: a model parameter set fitted at a corner (model/frontend.py checks it; its h1_bits and h2_bits give
+rx_byte's H1_BITS and H2_BITS, its trim_bits must be the logic's 5); pin P's board length is replaced by L mm.
+Pin p's model is seeded S + p. The sequence (every wait bounded by a cycle count; a wait that runs out fails):
+  1. margin scan with the taps and trims at their reset value (0), pin P alone in SCAN_MASK: the 64 strobe rows;
+  2. the training strobe: the middle of the longest run of strobe codes whose window has both edges inside the
+     VREF range (lowest code above 0, highest below 63; the first such run on a tie); the VREF registers at the
+     middle of the best row's window. Why there: where the taps are small the eye is taller than the VREF range
+     (64 codes, about 175 mV at the slicer input at the typical corner) and an error count over VREF cannot rank
+     tap codes; where both edges lie inside the range at taps 0, a post-cursor closes the eye and the taps
+     matter, and the middle of that run keeps away from the eye's crossing (where no tap helps) and from the
+     codes where the trained eye would outgrow the range. (Its h1 must still leave the two-sign calibration in
+     the trim's range: step 3 fails otherwise.) No such run: the best row, where the search may not resolve
+     the taps (said in the output);
+  3. tap training there (CTRL.train_go with MODE.cal_after_train off: h1, then h2, each the middle of the codes
+     with the most passing VREF points), then the two-sign offset calibration (CTRL.cal_go) with h2 at the trained
+     code and each pin's h1 at the trained code or H1_CAL (10), whichever is smaller (each pass must reach the
+     offset plus h1; the offset bench calibrates at code 10), the trained h1 written back after it; it must end
+     with no time-out and none of pin P's slicers flagged;
+  4. a second margin scan at the trained codes (pin P alone); the strobe register, among the strobe codes at
+     which clke samples its own bit (from the model's strobe table, Eye.strobe_aligned: the logic has no
+     read-alignment step, which a known pattern would need; a code one UI off gives the same eye and every bit
+     slipped by one UI), at the one farthest from the eye's horizontal edges (best_aligned_row), and pin P's
+     VREF at the middle of that row's window;
+  5. a PRBS7 check: relock, pin P locked, its error count cleared, then CHECK_WORDS words of 16 bits counted.
+Writes CODES.json: {"pin", "board_mm", "h1", "h2", "h1_sign", "trim_sign": [4], "trim_mag": [4], "vref",
+"strobe", "model_errors", "model_bits", "trace": [...]}, pin P's codes as the logic's registers hold them at
+the end, read over the register bus (h1_sign from STATUS[7]); trace: the steps (the scans' rows, the tap
+search's passing VREF points per code of pin P as the bench saw them, the trims, the PRBS check). Prints lines
+without '=' saying what it did. Exits non-zero and writes no CODES.json on any failure (a wait run out, pin P
+not locked or with errors, a calibration failure on pin P, a missing file, a parameter set PinModel rejects).
+Every figure is a model figure (the RTL around the statistical model), not a transistor figure.
+"""
+import argparse
+import json
+import os
+import resource
+import shutil
+import sys
+import time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CHECK_WORDS = 2000          # words of the final PRBS7 check (16 bits each: 32,000 bits)
+LAT = 4                     # LOOP_LAT's reset value: cycles from a code change to its first word's error count
+
+# register addresses (rtl/regs.sv)
+A_CTRL, A_MODE, A_STATUS, A_STROBE = 0x01, 0x02, 0x03, 0x07
+MODE_RESET, MODE_NO_CAL = 0b011, 0b010   # MODE: [0] cal_after_train, [1] odt_en (rtl/regs.sv)
+# The calibration's h1: each two-sign pass must reach the slicer's offset plus h1 (signoff/pending
+# cal_h1_range), so the calibration runs with h1 at most H1_CAL, the code at which the offset bench
+# calibrates (benches/offset.tcl), and the trained h1 is put back after it.
+H1_CAL = 10
+A_CAL_FAIL_LO, A_CAL_FAIL_HI, A_SCAN_MASK, A_SCAN_SEL = 0x08, 0x09, 0x0A, 0x0B
+A_SCAN_LOHI, A_SCAN_N, A_SCAN_BEST = 0x0C, 0x0D, 0x0E
+A_VREF, A_H1, A_H2, A_TRIM, A_ERRCNT = 0x10, 0x18, 0x20, 0x28, 0x48
+C_TRAIN, C_CAL, C_SCAN, C_RELOCK, C_ERRCLR = 1, 2, 4, 8, 16
+S_CAL_DONE, S_CAL_TIMEOUT, S_TRAIN_DONE, S_SCAN_DONE = 1, 2, 4, 8
+
+
+class TrainError(RuntimeError):
+    pass
+
+
+# ---- the command line ------------------------------------------------------------------------------------
+def load_params(path, pin, board_mm):
+    """The parameter set with pin P's board length replaced, checked by the model (TrainError otherwise)."""
+    sys.path.insert(0, ROOT)
+    from model import frontend
+    if not os.path.isfile(path):
+        raise TrainError(f"no parameter file {path}")
+    try:
+        with open(path) as fh:
+            raw = json.load(fh)
+    except (OSError, json.JSONDecodeError) as e:
+        raise TrainError(f"the parameter file {path} cannot be read as JSON: {e}") from e
+    if not isinstance(raw, dict) or not isinstance(raw.get("pin_board_mm"), list) or len(raw["pin_board_mm"]) != 8:
+        raise TrainError(f"the parameter file {path} has no list of eight pin_board_mm")
+    raw = dict(raw)
+    raw["pin_board_mm"] = list(raw["pin_board_mm"])
+    raw["pin_board_mm"][pin] = float(board_mm)
+    try:
+        p = frontend.check(raw)
+    except frontend.ParamError as e:
+        raise TrainError(f"the model rejects the parameter set: {e}") from e
+    if p["trim_bits"] != 5:
+        raise TrainError(f"trim_bits {p['trim_bits']}: the logic's trims are sign + 5 bits")
+    return raw, p
+
+
+def code_ranges(codes):
+    """'0-15, 48-63' for a sorted list of codes."""
+    out, i = [], 0
+    while i < len(codes):
+        j = i
+        while j + 1 < len(codes) and codes[j + 1] == codes[j] + 1:
+            j += 1
+        out.append(f"{codes[i]}" if i == j else f"{codes[i]}-{codes[j]}")
+        i = j + 1
+    return ", ".join(out)
+
+
+def best_aligned_row(rows, aligned):
+    """The final strobe from the scan's rows [lo, hi, n]: a row is inside the eye when its window (hi - lo + 1,
+    where the row passes anywhere) is at least half the longest; among the ALIGNED codes, the one farthest (in
+    codes) from the nearest row outside the eye, the ends of the code range counting as inside (the eye may go on
+    beyond them); the lower code on a tie; None when no aligned row is inside the eye. (The scan's own best row,
+    the middle of the first run of longest windows, is cut by the aligned codes' ends and, where the eye is
+    taller than the VREF range and every row inside it has the whole range, lands near the eye's edge.)"""
+    length = [r[1] - r[0] + 1 if r[2] > 0 and r[1] >= r[0] else 0 for r in rows]
+    top = max(length)
+    if top <= 0:
+        return None
+    inside = [x * 2 >= top for x in length]
+    outside = [c for c in range(64) if not inside[c]]
+    best, bd = None, -1
+    for c in sorted(aligned):
+        if not inside[c]:
+            continue
+        d = min((abs(c - o) for o in outside), default=64)
+        if d > bd:
+            best, bd = c, d
+    return best
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="train one pin of the byte on the model (RTL + PinModel)")
+    ap.add_argument("--params", required=True)
+    ap.add_argument("--pin", type=int, required=True)
+    ap.add_argument("--board-mm", type=float, required=True)
+    ap.add_argument("--seed", type=int, required=True)
+    ap.add_argument("--work", required=True)
+    ap.add_argument("--out", required=True)
+    a = ap.parse_args(argv)
+    t_cpu = time.process_time()
+    out = os.path.abspath(a.out)
+    if os.path.exists(out):
+        os.remove(out)              # no stale codes survive a failed run
+    try:
+        if not 0 <= a.pin <= 7:
+            raise TrainError(f"pin {a.pin}: 0..7")
+        raw, p = load_params(os.path.abspath(a.params), a.pin, a.board_mm)
+        for tool in ("iverilog", "vvp"):
+            if shutil.which(tool) is None:
+                raise TrainError(f"{tool} is not on PATH")
+        try:
+            import cocotb
+            from cocotb_tools.runner import get_runner
+        except ImportError as e:
+            raise TrainError(f"cocotb is not installed: {e}") from e
+        if cocotb.__version__ != "2.1.0":
+            raise TrainError(f"cocotb {cocotb.__version__}, the bench is pinned to 2.1.0")
+        work = os.path.abspath(a.work)
+        os.makedirs(work, exist_ok=True)
+        ppath = os.path.join(work, "params_pin.json")
+        with open(ppath, "w") as fh:
+            json.dump(raw, fh, indent=1)
+        result = os.path.join(work, "result.json")
+        if os.path.exists(result):
+            os.remove(result)
+        # the strobe codes that make clke sample its own (even) bit on this pin (the model's strobe table:
+        # Eye.strobe_aligned); the final strobe is taken among them
+        from model import stateye
+        eye = stateye.Eye(p, board_mm=p["pin_board_mm"][a.pin])
+        aligned = [c for c in range(64) if eye.strobe_aligned(c)]
+        if not aligned:
+            raise TrainError("no strobe code makes clke sample its own bit on this pin (model)")
+        conf = os.path.join(work, "conf.json")
+        with open(conf, "w") as fh:
+            json.dump({"params": ppath, "pin": a.pin, "board_mm": a.board_mm, "seed": a.seed,
+                       "result": result, "words": CHECK_WORDS, "aligned": aligned}, fh)
+        print(f"train_pin: strobe codes at which clke samples its own bit (the model's strobe table; the logic has "
+              f"no read-alignment step): {code_ranges(aligned)}")
+        print(f"train_pin: pin {a.pin}, board {a.board_mm:g} mm, seed {a.seed}, parameters {a.params} "
+              f"(corner {p.get('corner', 'not given')}, h1 {p['h1_bits']} bits, h2 {p['h2_bits']} bits)")
+        sources = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
+                         if f.endswith(".sv"))
+        runner = get_runner("icarus")
+        build = os.path.join(work, "sim_build")
+        try:
+            runner.build(sources=sources, hdl_toplevel="rx_byte", build_dir=build,
+                         parameters={"H1_BITS": p["h1_bits"], "H2_BITS": p["h2_bits"]}, timescale=("1ns", "1ps"),
+                         always=True, log_file=os.path.join(work, "build.log"))
+        except (SystemExit, Exception) as e:  # noqa: BLE001
+            raise TrainError(f"the RTL did not build ({e}); see {os.path.join(work, 'build.log')}") from e
+        xml = os.path.join(work, "results.xml")
+        env = {"TRAIN_PIN_CONF": conf, "PYTHONPATH": os.pathsep.join([os.path.join(ROOT, "benches"), ROOT,
+                                                                      os.environ.get("PYTHONPATH", "")])}
+        try:
+            runner.test(test_module="train_pin", hdl_toplevel="rx_byte", build_dir=build, test_dir=work,
+                        extra_env=env, seed=a.seed, results_xml=xml, log_file=os.path.join(work, "sim.log"),
+                        timescale=("1ns", "1ps"))
+        except (SystemExit, Exception) as e:  # noqa: BLE001
+            raise TrainError(f"the simulation did not run to its end ({e}); see {os.path.join(work, 'sim.log')}") from e
+        if not os.path.isfile(result):
+            raise TrainError(f"the simulation wrote no result; see {os.path.join(work, 'sim.log')}")
+        with open(result) as fh:
+            res = json.load(fh)
+        for line in res.get("log", []):
+            print(f"train_pin: {line}")
+        if not res.get("ok"):
+            raise TrainError(f"the training failed: {res.get('why', 'no reason given')}")
+        codes = res["codes"]
+        with open(out, "w") as fh:
+            json.dump(codes, fh, indent=1)
+        kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = time.process_time() - t_cpu + kids.ru_utime + kids.ru_stime
+        print(f"train_pin: pin {a.pin}: h1 {codes['h1']}, h2 {codes['h2']}, h1 sign {codes['h1_sign']}, trims "
+              f"{[(s, m) for s, m in zip(codes['trim_sign'], codes['trim_mag'])]} (sign, magnitude), VREF "
+              f"{codes['vref']}, strobe {codes['strobe']}; {codes['model_errors']} errors in {codes['model_bits']} "
+              f"bits on the model")
+        print(f"train_pin: wrote {out}; CPU time {cpu:.1f} s (this process and the simulator)")
+        return 0
+    except TrainError as e:
+        print(f"train_pin: FAILED: {e}", file=sys.stderr)
+        if os.path.exists(out):
+            os.remove(out)
+        return 1
+
+
+# ---- the cocotb side (imported by the simulator with TRAIN_PIN_CONF set) --------------------------------
+if os.environ.get("TRAIN_PIN_CONF"):
+    import cocotb
+
+    sys.path.insert(0, os.path.join(ROOT, "benches"))
+    from rxloop import RxLoop
+
+    class Lane(RxLoop):
+        """rx_byte with eight PinModels in the loop (benches/rxloop.py, the logic bench's loop)."""
+
+        def __init__(self, dut, conf):
+            sys.path.insert(0, ROOT)
+            from model.pinmodel import PinModel
+            with open(conf["params"]) as fh:
+                params = json.load(fh)
+            super().__init__(dut, PinModel, params, int(conf["seed"]))
+
+        async def wait_status(self, bits, max_cycles, what):
+            n = await self.poll_status(bits, max_cycles, gap=4)
+            if n is None:
+                raise TrainError(f"{what}: not done within {max_cycles} cycles")
+            return n
+
+        async def rows(self):
+            out = []
+            for s in range(64):
+                await self.write(A_SCAN_SEL, s)
+                lohi = await self.read(A_SCAN_LOHI)
+                n = await self.read(A_SCAN_N)
+                out.append([lohi & 63, (lohi >> 8) & 63, n])
+            return out
+
+        async def scan(self, pin, what):
+            await self.write(A_SCAN_MASK, 1 << pin)
+            await self.write(A_CTRL, C_SCAN)
+            await self.wait_status(S_SCAN_DONE, 6000, what)
+            rows = await self.rows()
+            b = await self.read(A_SCAN_BEST)
+            return rows, b & 63, (b >> 8) & 127
+
+    def inside_run(rows):
+        """(first, last) strobe codes of the longest run of consecutive codes whose window has both edges inside
+        the VREF range (0 < lo, hi < 63, n > 0; the first such run on a tie), or None."""
+        best, i = None, 0
+        inside = [r[2] > 0 and r[0] > 0 and r[1] < 63 for r in rows]
+        while i < 64:
+            if inside[i]:
+                j = i
+                while j + 1 < 64 and inside[j + 1]:
+                    j += 1
+                if best is None or j - i > best[1] - best[0]:
+                    best = (i, j)
+                i = j + 1
+            else:
+                i += 1
+        return best
+
+    @cocotb.test()
+    async def train(dut):
+        with open(os.environ["TRAIN_PIN_CONF"]) as fh:
+            conf = json.load(fh)
+        pin = int(conf["pin"])
+        log, trace = [], []
+        res = {"ok": False, "log": log}
+        try:
+            lane = Lane(dut, conf)
+            await lane.start()
+            # 1. the first scan, taps and trims at their reset value
+            rows1, best1, n1 = await lane.scan(pin, "the first margin scan")
+            if n1 == 0:
+                raise TrainError(f"the first margin scan found no passing point on pin {pin}")
+            run = inside_run(rows1)
+            lo, hi, _ = rows1[best1]
+            v_c = (lo + hi) // 2
+            if run is None:
+                s_train = best1
+                why = "no row has both window edges inside the VREF range: the best row, taps maybe unresolved"
+            else:
+                s_train = (run[0] + run[1]) // 2
+                why = f"the middle of strobe codes {run[0]} to {run[1]}, whose windows lie inside the VREF range"
+            log.append(f"first margin scan (taps 0, trims 0): best row {best1} (window of {n1} VREF codes, {lo} to "
+                       f"{hi}); training strobe {s_train} ({why}), VREF {v_c}")
+            trace.append({"step": "scan_taps0", "rows": rows1, "best_row": best1,
+                          "run": None if run is None else list(run), "train_strobe": s_train, "vref": v_c})
+            await lane.write(A_STROBE, s_train)
+            for p in range(8):
+                await lane.write(A_VREF + p, v_c)
+            await lane.cycles(8)
+            # 3. tap training, then the two-sign calibration; the search as the bench sees it on pin P
+            seen = []
+
+            def hook(ln):
+                pc = ln.pin_codes(ln.codes, pin)
+                e = (int(ln.dut.errw.value) >> (5 * pin)) & 31
+                seen.append((int(ln.dut.u_train.tap.value), int(ln.dut.u_train.drive_vref.value), pc["h1"],
+                             pc["h2"], pc["vref"], e, pc["cal_en"], pc["h1_sign"]))
+            lane.hooks.append(hook)
+            # tap training alone (MODE.cal_after_train off, odt_en kept on), then the calibration with each
+            # pin's h1 held at most at H1_CAL for it, and the trained h1 put back
+            await lane.write(A_MODE, MODE_NO_CAL)
+            await lane.write(A_CTRL, C_TRAIN)
+            t_train = await lane.wait_status(S_TRAIN_DONE, 12000, "tap training")
+            h1_trained = [await lane.read(A_H1 + p) for p in range(8)]
+            for p in range(8):
+                await lane.write(A_H1 + p, min(h1_trained[p], H1_CAL))
+            await lane.write(A_CTRL, C_CAL)
+            t_cal = await lane.wait_status(S_CAL_DONE, 8000, "the offset calibration after training")
+            for p in range(8):
+                await lane.write(A_H1 + p, h1_trained[p])
+            await lane.write(A_MODE, MODE_RESET)
+            lane.hooks.remove(hook)
+            st = await lane.read(A_STATUS)
+            fail = (await lane.read(A_CAL_FAIL_LO)) | ((await lane.read(A_CAL_FAIL_HI)) << 16)
+            if st & S_CAL_TIMEOUT or (fail >> (4 * pin)) & 15:
+                raise TrainError(f"the offset calibration failed (time-out {bool(st & S_CAL_TIMEOUT)}, slicers "
+                                 f"flagged {fail:#010x}): a crossing beyond the trim's range at the trained h1")
+            if fail:
+                log.append(f"note: the calibration flagged slicers of other pins ({fail:#010x})")
+            # the search's passing VREF points per code: the word lat - 1 loop cycles after its codes
+            # (each point once: the driver holds the last point while the recorder catches up)
+            points = {}
+            for i in range(len(seen) - (LAT - 1)):
+                tap, drv, h1c, h2c, vr, _, _, _ = seen[i]
+                if drv:
+                    points[(tap, h2c if tap else h1c, vr)] = int(seen[i + LAT - 1][5] == 0)
+            npass = {"h1": {}, "h2": {}}
+            for (tap, code, vr), ok in points.items():
+                d = npass["h2" if tap else "h1"]
+                d[code] = d.get(code, 0) + ok
+            h1 = await lane.read(A_H1 + pin)
+            h2 = await lane.read(A_H2 + pin)
+            trims = [await lane.read(A_TRIM + 4 * pin + k) for k in range(4)]
+            cal_signs = sorted({(x[7]) for x in seen if x[6]})
+            log.append(f"tap training at strobe {s_train}: h1 {h1}, h2 {h2} ({t_train} cycles); two-sign offset "
+                       f"calibration after it with h1 at {min(h1, H1_CAL)} ({t_cal} cycles, h1 signs driven {cal_signs}): trims "
+                       f"{[(t >> 5, t & 31) for t in trims]} (sign, magnitude)")
+            trace.append({"step": "taps", "strobe": s_train, "h1": h1, "h2": h2,
+                          "h1_search": sorted([c, n] for c, n in npass["h1"].items()),
+                          "h2_search": sorted([c, n] for c, n in npass["h2"].items())})
+            trace.append({"step": "offset_cal", "h1": h1, "h1_cal": min(h1, H1_CAL), "trim_sign": [t >> 5 for t in trims],
+                          "trim_mag": [t & 31 for t in trims], "h1_signs_driven": cal_signs})
+            # 4. the second scan at the trained codes
+            rows2, scan_best2, n2 = await lane.scan(pin, "the second margin scan")
+            if n2 == 0:
+                raise TrainError(f"the second margin scan found no passing point on pin {pin}")
+            best2 = best_aligned_row(rows2, conf["aligned"])
+            if best2 is None:
+                raise TrainError(f"the second margin scan found no passing row among the strobe codes that sample "
+                                 f"the pin's own bit")
+            if best2 != scan_best2:
+                log.append(f"the scan's own best row is {scan_best2}; the strobe taken is {best2}, the aligned code "
+                           f"farthest from the eye's edges")
+            lo, hi, _ = rows2[best2]
+            v_f = (lo + hi) // 2
+            await lane.write(A_STROBE, best2)
+            await lane.write(A_VREF + pin, v_f)
+            log.append(f"second margin scan (trained codes): best row {best2}, window of {n2} VREF codes ({lo} to "
+                       f"{hi}); strobe {best2}, VREF {v_f}")
+            trace.append({"step": "scan_trained", "rows": rows2, "best_row": best2, "strobe": best2, "vref": v_f})
+            # 5. the PRBS7 check
+            await lane.cycles(8)
+            await lane.write(A_CTRL, C_RELOCK)
+            start = lane.cycle
+            while not ((await lane.read(A_STATUS)) >> (8 + pin)) & 1:
+                if lane.cycle - start > 400:
+                    raise TrainError(f"pin {pin} did not lock within 400 cycles at the final codes")
+            await lane.cycles(16)
+            await lane.write(A_CTRL, C_ERRCLR)
+            c0 = lane.cycle
+            await lane.cycles(int(conf["words"]))
+            errors = await lane.read(A_ERRCNT + pin)
+            words = lane.cycle - c0 - 2          # the clear lands a cycle after its write, the read samples one before
+            st = await lane.read(A_STATUS)
+            locked = (st >> (8 + pin)) & 1
+            bits = 16 * words
+            log.append(f"PRBS7 check at the final codes: pin {pin} {'locked' if locked else 'NOT locked'}, {errors} "
+                       f"errors in {bits} bits ({words} words of 16) on the model")
+            trace.append({"step": "prbs", "locked": locked, "errors": errors, "bits": bits})
+            if not locked or errors:
+                raise TrainError(f"pin {pin}: locked {locked}, {errors} errors in {bits} bits")
+            strobe = await lane.read(A_STROBE)
+            vref = await lane.read(A_VREF + pin)
+            h1s = (await lane.read(A_STATUS) >> 7) & 1
+            res["codes"] = {"pin": pin, "board_mm": float(conf["board_mm"]), "h1": h1, "h2": h2, "h1_sign": h1s,
+                            "trim_sign": [t >> 5 for t in trims], "trim_mag": [t & 31 for t in trims],
+                            "vref": vref, "strobe": strobe, "model_errors": errors, "model_bits": bits,
+                            "trace": trace}
+            res["ok"] = True
+        except TrainError as e:
+            res["why"] = str(e)
+        with open(conf["result"], "w") as fh:
+            json.dump(res, fh)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

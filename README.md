@@ -11,12 +11,13 @@ per slicer, the DQS receiver and switched-load delay into the half-rate clocks, 
 two-segment pseudo-open-drain write driver held in high impedance during reads.
 
 Beside the bit: the byte-lane SystemVerilog logic (`rtl/`: gearbox, PRBS7 generators and checkers,
-offset calibration with a time-out, tap training by code search, margin scan, registers) with a cocotb
-bench that closes its loops around the model, and the NumPy statistical-eye model (`model/`: the channel
-in scikit-rf from the same per-unit-length values as the ngspice ladder, the front end fitted to block
-simulations at the corner, margin maps for the eight pins of the byte). Not built yet: the logic's codes
-driving the transistor lane, the lane's comparison with the model, the OpenROAD flow, the layout and the
-datasheet; `signoff/pending` lists them, and every row not met.
+two-sign offset calibration with a time-out, tap training by code search, margin scan, registers) with a
+cocotb bench that closes its loops around the model, and the NumPy statistical-eye model (`model/`: the
+channel in scikit-rf from the same per-unit-length values as the ngspice ladder, the front end, taps,
+offsets, strobe table and the slicers' sampling instant fitted to block simulations at the corner, margin
+maps for the eight pins of the byte). The lane bench fits the model at its corner, lets the logic (RTL in
+Icarus) train a pin on it, and runs the transistor lane with the codes the logic found. Not built yet: the
+OpenROAD flow, the layout and the datasheet; `signoff/pending` lists them, and every row not met.
 
 ## Block diagram
 
@@ -38,87 +39,95 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet, so nothing is extracted) or, where the
-row says so, from the model (an estimate). Run B is `.ci/run` on a fresh clone with an empty HOME at commit
-b234c39, 2026-12-19 (`signoff run signoff/lane.toml`, every leaf on transistors); run C is `signoff sim
-signoff/lane.toml lane --corner slow_1p14V_105C` and `... fast_1p26V_0C` by hand on the same circuits and
-benches, 2026-12-19. A run of 254 bits shows the lane working; it proves no error rate.
+row says so, from the model (an estimate). Run C is this commit's benches by hand, one corner at a time
+(`signoff sim signoff/lane.toml BENCH --corner C`, 2026-12-19, on the machine shared with other runs); run
+D is `.ci/run` on a fresh clone of this commit with an empty HOME (its figures are the same runs again:
+every bench is deterministic, fixed seeds); run B is the previous landing's CI check (commit b234c39), whose
+figures stand for the benches that did not change since. A run of 254 bits shows the lane working; it proves
+no error rate.
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run B (and run C at slow and fast, the same figures) |
-| conditioned inner eye at the slicer inputs, differential | 207.2 mV | 219.0 mV | 210.2 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run B |
-| read energy, termination excluded | 3.08 pJ/bit | 3.98 pJ/bit | 4.09 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run B |
-| pulse response at the summing node (p0, p1, p2 at the cursor) | 228.2, 25.3, 9.1 mV | 223.5, 18.8, 9.0 mV | 250.5, 23.9, 10.0 mV | (none; gives the tap codes) | schematic, the lane's pulse run, run B |
-| codes from the pulse run: h1, h2; strobe (aim off) | 7, 7; 0 (12.0 ps) | 5, 7; 63 (4.6 ps) | 7, 8; 29 (0.3 ps) | (none; trims at code 0) | the same run |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run C |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 192.3 mV | 219.1 mV | 185.8 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run C |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 204.1 mV; 6.15 % | 195.5 mV; 10.77 % | 215.0 mV; 15.73 % | at most 20 % | model fitted at the corner (lane bench), run C |
+| read energy, termination excluded | 4.546 pJ/bit | 4.098 pJ/bit | 4.284 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run C |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe | 22, 8; (1,1) (1,1) (1,1) (1,2); 32; 63 | 17, 7; (1,1) (1,1) (1,2) (1,2); 31; 63 | 29, 9; (0,2) (0,2) (0,2) (0,2); 33; 25 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run C |
+| where strobe samples, from the pulse centre | -11.6 ps | +7.2 ps | -31.4 ps | (none) | model, the strobe table fitted at the corner |
 | pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.40 dB | 16.09 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, run B |
-| slicer offset after trim, worst of four, 8 mismatch samples | 4.11 mV (8 of 8) | 5.03 mV (8 of 8) | 5.56 mV (7 of 8: sample 7 gave no figure, see signoff/pending) | at most 12 mV at the slicer input | schematic, offset bench, run B |
-| slicer offset before trim, worst of four, 8 samples | 18.77 mV | 18.15 mV | 21.71 mV (7 samples) | reported (stretch) | the same run |
+| slicer offset after trim, worst of four, 8 mismatch samples | see run D | see run D | see run D (sample 7 beyond the trim's reach, signoff/pending) | at most 12 mV at the slicer input | schematic, offset bench, run D |
 | strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, run B |
-| statistical eye at 1e-12, width and height | 0.744 UI, 250.4 mV (by hand, after run B) | 0.744 UI, 240.4 mV | 0.744 UI, 254.4 mV (by hand, after run B) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs, run B |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 33.0 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run B |
-| first tap, second tap (taps bench) | see signoff/pending | not run | not run | 0 to 120 mV in steps of at most 8 mV; 0 to 60 mV in steps of at most 4 mV; monotonic | the taps bench, by hand, typical only |
+| statistical eye at 1e-12, width and height | 0.744 UI, 250.35 mV | 0.744 UI, 240.39 mV | 0.744 UI, 254.4 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs, run C |
+| first tap: at code 0, at code 63, largest step, smallest step | 7.41, 182.4, 5.22, 2.32 mV | 7.15, 220.7, 6.15, 2.49 mV | 7.18, 176.4, 5.14, 2.15 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench by hand, not in CI (signoff/pending); code 0 and 63 about 7 mV high in these sweeps (design notes) |
+| second tap: at code 0, at code 63, largest step, smallest step | 0.25, 66.4, 1.99, 0.52 mV | 0, 73.1, 2.88, 0.43 mV | 0, 61.9, 1.52, 0.45 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 33.0 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), by hand after this commit's changes |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
-The lane's tap codes still come from its own pulse run (h1 = p1 / 2 over the h1 step, h2 = p2 / 2 over the
-h2 step, design values of 1.8 and 0.625 mV a code at the summing node) and its strobe code from its own
-strobe table; the four trims stay at code 0. The logic trains a pin on the model (logic bench), but its
-codes do not drive the lane yet (`prbs_errors_with_logic_codes` in `signoff/pending`).
+How the lane gets its codes: at its corner the lane bench runs the model bench's block simulations (deck A: the
+front end's ac, the pad load, the h2 tap; deck K: the summing nodes at the sampling instant with the slicers
+clocking; the threshold session: the slicers' clocked thresholds at h1 codes 0 and 5; beside them the strobe
+path's clke edge at every eighth code), fits the model, and runs `benches/train_pin.py`: rx_byte in Icarus
+with eight pins of that model in the loop runs a margin scan at taps 0, tap training, the two-sign offset
+calibration (h1 held at most at code 10 for it), a second scan and a PRBS7 check on the model (0 errors in
+31,984 bits at each corner). Its codes drive the transistor lane. The model's conditioned eye for the lane's
+own bit runs (the neighbours' crosstalk in) is given at the sampling instant, where the slicers' kickback
+scales the summing nodes' differential by 0.896 / 0.838 / 0.999 and pulls it 2.65 / 1.50 / 3.70 mV toward zero
+(typical / slow / fast, deck K); before the clock edge it is the static map's.
 
-The lane's cost, measured: 8.3 CPU seconds per compared bit at the typical and slow corners
-(`/usr/bin/time -v signoff sim signoff/lane.toml lane --corner ...`, 2026-12-19: user 2,093 s at the typical
-corner on the tree of 08:06, 2,116 s at the slow corner in run C, 2,394 s at the fast corner in run C with the
-machine fully loaded; each for the pulse run, the strobe table (9 or 10 coarse codes and 1 to 3 fine) and two
-PRBS segments, 254 bits compared; 18 to 22 minutes on the wall clock with two cores). The issue's aim of 6 CPU s
-a compared bit is not met: the pulse run and the strobe table leave the lane deck only once the logic's codes
-drive it. It was 15.9 CPU s a compared bit before KLU (`.option klu noopiter`,
-the same figures to five digits on the pulse deck), two PRBS segments of 128 and 126 compared bits in place
-of three, a tail derived from the pipeline's latency and an interpolated strobe pick (design notes).
+Known weak points of the training, each in `signoff/pending`: the taps are trained where the eye's edges lie
+inside the VREF range (the eye at the slicer input is taller than the 64 codes of VREF), about 175 ps before
+the pulse centre, so the trained h1 (22 at typical) is about four times what the post-cursor asks at the final
+strobe (the model's best there: h1 5); the logic has no read-alignment step, so the final strobe is taken
+among the codes at which clke samples its own bit from the model's strobe table; at the typical corner the
+aligned eye's centre lies at the ends of the strobe's range.
 
-Run B took 60 minutes on the wall clock on 8 cores, 362 CPU minutes (user 21,723 s, system 156 s, `/usr/bin/time
--v bash .ci/run`), over the issue's aim of about 30 minutes and 200 CPU minutes: the offset bench's 24 runs
-took about 8 CPU minutes each, the lane about 35 a corner. Its verdict was SIGNOFF FAIL, on one item alone:
-offset_trimmed at the fast corner, sample 7, where the bench gave no figure (its slicer 2 lay beyond the
-trim's reach with the h1 current on the port); that row now stands in `signoff/pending` with its figures, so
-the same run gives SIGNOFF OPEN. The logic's fault was caught (faults: 1 of 1). The commit after b234c39
-changed no circuit and no bench figure: it moved the pipe-mode ngspice session of the offset, taps and model
-benches into `scripts/ngspice.tcl`, after which the model bench (typical) and the offset bench (typical, 2
-samples) gave the same figures as before (`signoff sim`, 2026-12-19), and the docs. The statistical-eye
-figures at typical and fast are from `signoff sim ... model` by hand (the rows are at the slow corner only,
-so run B ran the model bench there alone).
+The lane's cost, measured (`/usr/bin/time -v signoff sim signoff/lane.toml lane --corner ...`, run C, on the
+machine shared with three other runs): 3,922 / 3,500 / 3,741 CPU s (typical / slow / fast), 35.9 / 35.1 / 37.2
+minutes on the wall clock, so 13.8 to 15.4 CPU s a compared bit, against 8.3 in run B on a quieter machine;
+each for the model part (decks A and K, the strobe table, the threshold session: about 5 CPU minutes), the
+training (about 170 CPU s) and the two PRBS segments. The read energy at the typical corner rose from 3.08 pJ/bit
+(run B, strobe code 0) to 4.546 (strobe code 63): the read power is 9.09 mW with the delay line at its longest
+code against 6.25 mW at code 5 in a run of the same lane with codes from the model directly (by hand, not a
+row's run).
 
-What the DFE buys, from the model (typical parameters typed from the schematic figures, strobe code 0, 1 mV
-rms noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --dfe-study`, 2026-12-19; model
-estimates, not transistor figures):
+CI: see the section Sign-off for run D's time.
 
-| board | cursors c0 / c1 / c2 (mV) | taps at code 0: stat-eye height, conditioned eye, width | best taps (h1 3, h2 2): height, conditioned eye, width |
-|---|---|---|---|
-| 90 mm (this route) | 260 / 21 / 8 | 151.8 mV, 247.5 mV, 0.744 UI | 204.6 mV, 252.8 mV, 0.744 UI |
-| 150 mm | 249 / 27 / 9 | 148.1 mV, 233.5 mV, 0.728 UI | 202.1 mV, 241.0 mV, 0.752 UI |
-| 250 mm | 235 / 31 / 11 | 143.5 mV, 214.7 mV, 0.624 UI | 193.5 mV, 224.9 mV, 0.752 UI |
+What the DFE buys, from the model fitted at each corner (90 mm, at the strobe code the logic chose, 1 mV rms
+noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2
+--strobe S --dfe-study` on each corner's fitted parameters, 2026-12-19; model estimates):
 
-At the lane's sampling phase the taps add about 50 mV of statistical-eye height on this route; on the
-longer boards they also hold the width. On the transistors the first lane gave 0 errors in 258 bits at the
-typical corner with both taps forced to code 0 (a review's run of 2026-12-19 on a copy of its bench, not
-repeated here), so this route does not need the taps to carry a short PRBS; the model shows the margin
-they buy. The model's conditioned eye at the lane's old codes
-(h1 2, h2 2, strobe 0) was 252.8 mV against the first lane's 224.9 mV (+12 %, typical, typed parameters); the
-lane's own comparison (model_agreement) is not built yet.
+| corner | cursors c0 / c1 / c2 at the strobe (mV) | taps at 0: stat-eye height at the strobe, conditioned eye | the logic's taps: height at the strobe, conditioned eye | width (UI), taps 0 / the logic's |
+|---|---|---|---|---|
+| typical (h1 22, h2 8, strobe 63) | 247.5 / 32.6 / 9.5 | 113.3 mV, 233.1 mV | 156.8 mV, 242.0 mV | 0.744 / 0.748 |
+| slow (h1 17, h2 7, strobe 63) | 248.5 / 17.5 / 8.4 | 135.6 mV, 235.4 mV | 159.3 mV, 243.5 mV | 0.744 / 0.744 |
+| fast (h1 29, h2 9, strobe 25) | 238.9 / 49.4 / 10.3 | 93.4 mV, 223.5 mV | 151.2 mV, 232.6 mV | 0.744 / 0.748 |
+
+At the chosen strobe the taps buy 24 to 58 mV of statistical-eye height on this route (the first post-cursor
+is 7 to 21 % of the cursor there); the conditioned eye (noise-free, conditioned on the previous bit, which
+the unrolled h1 serves) gains only the h2 part, 8 to 9 mV. The stat eye's best height over all phases with
+the taps at 0 is larger (247 mV at typical, at a phase about 100 ps after the centre where c1 is small) than
+with the logic's over-large h1 (167 mV): the logic does not choose that phase (see the weak points above).
+The transistor lane ran only at the logic's codes in this commit.
 
 ![route loss](docs/img/channel_loss.png) ![eye at the slicer inputs, typical corner](docs/img/eye_typ_1p20V_25C.png)
 
 ![statistical eye, bathtub and the byte's common window at the slow corner (model estimate)](docs/img/stateye_slow_1p14V_105C.png)
 
+![training trace of the lane's pin at the typical corner (model figures)](docs/img/training_trace.png)
+
 The statistical eye, its bathtub and the byte's common window (VREF code by strobe code, the smallest margin
 of the eight pins at 1e-12) at the slow corner: a model estimate with 1 mV rms noise, 8 ps rms strobe jitter
 and the two neighbours' crosstalk, from the parameters that run B's model bench fitted at that corner
 (`python3 scripts/plot_stateye.py --params build/signoff/lane/spec/model/slow_1p14V_105C/params.json --out
-docs/img/stateye_slow_1p14V_105C.png`). The map's strobe codes are the model's (its delay per code is the
-typical figure typed into the parameter set; the model bench does not measure the strobe).
+docs/img/stateye_slow_1p14V_105C.png`); its strobe codes are the typed line of that parameter set, not the
+strobe table the model bench now fits (the figure is not redrawn in this commit). The training trace is the
+lane bench's training at the typical corner in run C (`python3 scripts/plot_training.py
+build/signoff/lane/spec/lane/typ_1p20V_25C/codes.json --run ... --out docs/img/training_trace.png`): the first
+scan, the tap search, the trims, the second scan with the point chosen.
 
-The route is mild for a DDR5-style read (4.28 dB at 1 GHz): at the typical corner the pulse response's
-first post-cursor is about 10 % of its cursor and the second 4 %. The eye plot is from the first lane (run
-A of 2026-12-19, before this commit's repairs; `scripts/plot_eye.py`), folded on the sampling edges plus the
-slicer's aperture and coloured by the previous bit; the pulse rises in two steps about 150 ps apart.
+The route is mild for a DDR5-style read (4.28 dB at 1 GHz). The eye plot is from the first lane (run A, before
+the repairs; `scripts/plot_eye.py`), folded on the sampling edges plus the slicer's aperture and coloured by
+the previous bit; the pulse rises in two steps about 150 ps apart.
 
 Block figures (schematic, their block benches in `benches/blocks/`, 2026-12-18 and 19; each block's header
 has the rest):
@@ -136,11 +145,11 @@ has the rest):
 | `deser28` | clke to wclk 404 ps, wclk to word 120 ps; 0 errors over 16 words |
 | `pod_wdrv` | pull-down 33.4 / 37.0 ohm at 0.55 / 0.88 V; in high impedance 2.1 nA and 147 fF at the pad |
 
-Known limits, not results: a slicer's threshold after a 1 lies about 3 mV above its threshold after a 0
-(more than 8 mV in the closed loop at the fast corner with a small input; cause not found); gm_deg's input
-divider has a 6.6 ns tail of +1.7 to -2.6 % with the capacitor corner; the DQ bit has no calibration input
-mode (the offset bench holds the pad at VREF with a bench source); the logic's offset calibration runs one
-pass, the offset bench two (both h1 signs, the midpoint).
+Known limits, not results: a slicer's threshold moves with its own previous decision (+5.5 mV at the pad
+after a 1) and the other phase's (+3 to +4 mV), from the SR latch's pull-ups (design notes); the trim reaches
++-33 to +-42 mV at the slicer input, too little for offset plus h1 in one mismatch sample; gm_deg's input
+divider has a 6.6 ns tail of +1.7 to -2.6 % with the capacitor corner; the DQ bit has no calibration input mode
+(the offset bench holds the pad at VREF with a bench source).
 
 ## Sign-off
 
@@ -152,24 +161,24 @@ rows) and names every leaf block as a cell with its schematic, and the benches:
 
 | bench | what it runs | rows |
 |---|---|---|
-| `lane` (`benches/lane.tcl`) | the whole bit and the strobe path on transistors, PRBS7 from the DRAM model through the channel | prbs_errors_typical, prbs_errors, prbs_bits, inner_eye, read_energy (model_agreement: not printed yet) |
-| `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | the DQ bit's front end (.ac), h2 (dc) and slicer thresholds at two h1 codes at the corner, the model fitted to them, the statistical eye | stateye_width, stateye_height |
+| `lane` (`benches/lane.tcl`) | the model part below, the logic trained on that model (`benches/train_pin.py`), then the whole bit and the strobe path on transistors with the logic's codes, PRBS7 from the DRAM model through the channel, and the model's conditioned eye for the same bits (`model/lanecmp.py`) | prbs_errors_typical, prbs_errors, prbs_bits, inner_eye, model_agreement, read_energy |
+| `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | the DQ bit's front end (.ac), h2 (dc), the summing nodes at the sampling instant (deck K), the slicer thresholds at two h1 codes and the strobe table at the corner, the model fitted to them, the statistical eye | stateye_width, stateye_height |
 | `pad_ac` (`benches/pad_ac.tcl`) | the whole DQ bit at the pad, .ac against 40 ohm, termination untrimmed | return_loss |
 | `strobe` (`benches/strobe.tcl`) | the strobe path over every delay code, after a 4-period preamble | strobe_range_fast, strobe_range_slow, strobe_step, strobe_monotonic |
 | `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | gm_deg, dfe_core and the real DACs with mismatch, 8 samples, the two-sign calibration on the transistors | offset_trimmed, offset_untrimmed |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
 
-The taps bench (`benches/taps.tcl`) is built but not in the configuration yet: its thresholds scatter by 1
-to 2 mV with the search's history, which its step rows cannot bear, and it costs about 45 CPU minutes a
-corner (`signoff/pending` has its typical figures). The logic's fault (`tests/faults/offset_cal_no_timeout.patch`,
-an offset calibration whose time-out never fires) must fail logic_bench.
+The taps bench (`benches/taps.tcl`) is built and meets every taps row by hand at all three corners, but it
+is not in the configuration: it costs 72 to 80 CPU minutes a corner, against the 10 its place in CI allows
+(`signoff/pending` has its figures; `docs/attempts/taps-cost.md`). Two faults are planted: the logic's
+(`tests/faults/offset_cal_no_timeout.patch`, an offset calibration whose time-out never fires) must fail
+logic_bench, and a circuit slip (`tests/faults/odt40_leg_width.patch`, the termination's legs drawn 1 um wide
+in place of 2 um, about 75 ohm) must fail return_loss at every corner (9.33 / 8.23 / 10.58 dB with it, by hand
+on a patched copy). No circuit slip that moves a row of the model was found
+(`docs/attempts/fault_circuit_model.md`).
 
-The lane's tap and strobe codes come from its own pulse run and strobe table. `signoff` judges the row
-`prbs_errors` by its figure, which is 0 at every corner with those codes, so the row shows as met, and a
-pending row under it would itself be a failure. The specification asks for the codes that the logic found,
-so the project's key `prbs_errors_with_logic_codes` stands in `signoff/pending` until the logic trains the
-lane. Likewise `inner_eye` is met on the schematic, while the specification asks for the summer and slicers
-extracted from a layout; the key `inner_eye_extracted` stands for what is left.
+`inner_eye` is met on the schematic, while the specification asks for the summer and slicers extracted from a
+layout; the project's key `inner_eye_extracted` stands for what is left.
 
 ## Use
 
@@ -178,8 +187,8 @@ Set-up on a fresh machine of this kind (ngspice 45, the kit under `$PDK_ROOT` an
     git clone <this repository> lane && cd lane
     bash .ci/setup --plots
 
-The lane at the typical corner (one bench, one corner: about 35 CPU minutes, 18 to 22 minutes on the wall
-clock with two cores):
+The lane at the typical corner (one bench, one corner: about 60 CPU minutes, 35 minutes on the wall clock
+with two cores on a loaded machine):
 
     make lane CORNER=typ_1p20V_25C
 
@@ -204,11 +213,11 @@ prints `signoff/pending`.
 |---|---|
 | `circuits/` | the leaf blocks, one `.subckt` a file, and the two levels above (`dq_bit`, `dqs_path`) |
 | `channel/` | the route's values, one source for both (`rlgc.txt`), the formulas (`rlgc.tcl`), the generator and the generated ladders |
-| `benches/` | the lane and model bench (`lane.tcl`), pad_ac, strobe, offset, taps (with `threshold.tcl`), logic, the DRAM model, the channel's `.ac` bench; `blocks/` the block benches used while designing |
+| `benches/` | the lane and model bench (`lane.tcl`), the lane's training entry (`train_pin.py`), pad_ac, strobe, offset, taps (with `threshold.tcl`), logic, the DRAM model, the channel's `.ac` bench; `blocks/` the block benches used while designing |
 | `model/` | the statistical model (its README lists the files): channel in scikit-rf, front end and its fit, statistical eye, margin maps, the pin model the logic bench runs on |
 | `rtl/` | the byte-lane logic (SystemVerilog) |
 | `scripts/` | running ngspice, the lane's measurements and arithmetic, the model bench's decks, the PRBS sources, plots |
 | `tests/` | the own tests (Tcl and Python), `tests/logic/` the logic's synthesis, reset and arithmetic tests and its cocotb bench, `tests/cases/` inputs the project wrote, `tests/faults/` the planted faults |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `docs/` | the project's copy of the block page with its choices, design notes, images |
+| `docs/` | the project's copy of the block page with its choices, design notes, `attempts/` (the records of rows and items tried and not met), images |
 | `dev/` | the behavioural stand-ins used to bring the lane up (development only, never a signoff cell) |

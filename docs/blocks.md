@@ -46,29 +46,44 @@ Levels above (not cells): `dq_bit` (odt40, pod_wdrv, gm_deg, dfe_core, five tap_
 | rx_byte | top: eight pins and one DQS; register bus at 125 MHz |
 | gearbox | 8:16 per pin, 250 MHz words in, 125 MHz words out |
 | prbs7_gen, prbs7_chk | PRBS7 on 16-bit words; the checker locks and counts errors |
-| offset_cal | per slicer: force the pick, step the trim code to the decision's change, with a time-out and a failure flag |
+| offset_cal | per slicer, two-sign: force the pick, hold the pad at VREF with h1 on the ports, step the trim code to the decision's change at each h1 sign, set the middle of the two crossings; a time-out and a failure flag |
 | tap_train | h1 and h2 per pin by code search on the checker's errors |
 | margin_scan | steps the VREF code and the strobe delay, records the error count at each point |
 | regs | codes, modes, status and scan results |
 
-rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin 0 in the low byte); out, for each pin, the trim codes of its four slicers, its h1, h2 and VREF codes, and for the byte the strobe delay code and the modes `cal_en odt_en wr_oe fsel fval`; the register bus `reg_addr[7:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`; status `cal_done cal_timeout train_done`. Outputs are packed vectors, pin 0 lowest.
+rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin 0 in the low byte); out, for each pin, the trim codes of its four slicers, its h1, h2 and VREF codes and its h1 sign `h1_sign[p]` (to the DQ bit's `h1s`/`h1sb`), and for the byte the strobe delay code and the modes `cal_en odt_en wr_oe fsel fval`; the register bus `reg_addr[7:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`; status `cal_done cal_timeout train_done`. Outputs are packed vectors, pin 0 lowest.
 
 ## Logic (the project's choices)
-- `rx_byte` parameters `H1_BITS` and `H2_BITS` (5 and 5 by default). The DQ bit's DACs are now 6 bits; the logic
-  bench still runs at 5 and 5 against the model's typed parameter set (model/params_default.json), which
-  predates the 6-bit DACs; the reset test runs at both 5 and 6, `LAT_RESET` (4: cycles from a code change to the error count
-  of its first word). Every output is a flip-flop. The register map is in `rtl/regs.sv`'s header.
+- `rx_byte` parameters `H1_BITS` and `H2_BITS` (6 and 6 by default, the DQ bit's 6-bit tap DACs; the logic bench
+  runs at the widths of the model's parameter set, model/params_default.json, now 6 and 6; the reset test runs at
+  H1_BITS 5 and 6, the synthesis test at 6 and at 5), `LAT_RESET` (4: cycles from a code change to the error
+  count of its first word). Every output is a flip-flop. The register map is in `rtl/regs.sv`'s header.
+- `h1_sign` (one per pin, all eight the same): 1 after reset and in use, 0 only in the offset calibration's
+  pass-B phases; it reads back as STATUS[7].
 - Clocks: `clk125` = `clk250` / 2 with rising edges aligned; the gearbox's two 8-bit words cross on a timed
   path (4 ns of setup), no synchroniser.
 - Training order: `CTRL.train_go` clears the trims, then tap training (per pin, for each h1 code the VREF
   codes with no error at the register's strobe; the middle of the codes with the most; then h2 the same way),
-  then offset calibration with h1 and h2 at the trained codes (`MODE.cal_after_train`, reset 1).
-- Offset calibration (`rtl/offset_cal.sv`): the pad at VREF (`cal_en`), the pick forced (`fsel` = 1; `fval` = 1
-  for slicers 0 and 2, then 0 for 1 and 3), the trim stepped from -31 to +31, `LOOP_LAT` cycles then the
-  majority over `CAL_WORDS` words a step; a slicer is done at the first majority 1 after a majority 0 and keeps
-  the nearer code of the two; a phase ends on `CAL_TIMEOUT` cycles with `cal_timeout` and the slicer flagged.
-  The offset bench runs the two-sign form of it (both h1 signs, the midpoint), which the logic does not yet
-  (signoff/pending: offset_cal_two_signs).
+  then the two-sign offset calibration with h1 and h2 at the trained codes (`MODE.cal_after_train`, reset 1).
+- Offset calibration (`rtl/offset_cal.sv`), two-sign, the offset bench's algorithm: the pad at VREF (`cal_en`),
+  the h1 current on the slicers' ports at the trained code, the pick forced (`fsel` = 1); four phases: `fval` = 1
+  (slicers 0 and 2) with `h1_sign` = 1 (pass A), then 0 (pass B), then `fval` = 0 (slicers 1 and 3) the same. In
+  each phase the trim steps from -31 to +31, `LOOP_LAT` cycles then the majority over `CAL_WORDS` words a step; a
+  slicer's pass ends at the first majority 1 after a majority 0; its crossing c (half steps) lies between the
+  two codes, placed by the ones counted at both (the bench's c = V - 1/2 unless the counts put it nearer a
+  code); the trim set is round((c_A + c_B) / 2). A phase ends on `CAL_TIMEOUT` cycles with `cal_timeout` and its
+  slicers not done flagged; a slicer flagged in pass A is not swept in pass B. The midpoint is taken in codes, as
+  the bench takes it: where the trim's steps differ by sign (the model takes them equal to the h1 steps of the
+  same ports, 1.85 and 2.23 mV) and the two crossings lie either side of zero, the midpoint in mV is off by
+  |c_B| (step0 - step1) / 2 (about 4 mV at h1 22, model). Each pass must reach the offset plus h1: h1 x 2.23 mV
+  + |offset| within 31 x 1.85 = 57 mV (model, typical) bounds the h1 at which the calibration can run.
+- Training sequence for a user (`benches/train_pin.py`, on the model): a margin scan at taps 0 (the pin alone);
+  tap training at the middle of the longest run of strobe rows whose window lies inside the VREF range (where
+  the eye is taller than the VREF range, about 175 mV at the slicer input, no error count can rank tap codes);
+  the two-sign calibration; a second scan and the strobe at its best row among the codes at which clke
+  samples its own bit (from the model's strobe table: the logic has no read-alignment step, and a code one UI
+  off gives the same eye with every bit slipped by one UI), VREF at that row's window; a PRBS7 check.
+  `scripts/plot_training.py` draws its trace (docs/img/training_trace.png).
 
 ## Model (model/)
 NumPy statistical eye from pulse responses of the same channel ladder in scikit-rf, with front-end gain, bandwidth, tap steps, slicer offset and delay steps fitted to block simulations at the corner; 1 mV rms noise and 8 ps rms strobe jitter at the slicer; margin maps (VREF code by strobe delay) for the eight pins and the byte's common window.

@@ -314,3 +314,75 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   h1-sign-1 pass. The two-sign calibration runs with the h1 current on the port, so the trim must reach the
   slicer's offset plus h1 (code 10 in the bench), and at the fast corner its range is about +-68 mV at the
   slicer input; the other 23 samples trimmed to 5.56 mV or less. Not analysed further in this stop.
+
+## The lane trained by the logic (benches/lane.tcl, model/lanecmp.py, model/fitbench.py)
+- The model bench kept the strobe's delay per code from the typed parameter set, and the lane aimed its strobe
+  with a pulse run of its own. Fix: the strobe table (clke edge at every eighth code and 63, the DQ bit's clock
+  inputs as the strobe bench's measured MIM equivalent) runs beside the model bench's block runs, and the fit
+  turns it into each code's sampling instant after the bit leaves the DRAM (strobe_sample_ps), with the front
+  end's fitted delay (fe_delay_ps) taken off. Check at the typical corner (schematic, 2026-12-19): the model puts
+  strobe code 0 14.5 ps after the 90 mm pulse's centre, against 15.6 ps that the first lane's pulse run gave;
+  the model's cursor lies 1255.0 ps after the bit leaves the DRAM against the pulse run's 1262.4 ps, and its
+  code-0 clke edge 5 ps before the real DQ bit's (the MIM equivalent against the real clock inputs).
+- The model's main cursor is larger than the transistors': 255.3 mV at the 90 mm pulse's centre against
+  228.2 mV in the first lane's pulse run (typical; p1 25.3 against 25.3 mV, p2 9.0 against 9.1 mV). The
+  model's front end is the small-signal fit with the slicers held in precharge; cause not found (the
+  slicers' clocked input load and the front end's large-signal gain over the pulse's swing are candidates).
+  It enters model_error_pct directly.
+- The model picks its sampling phase modulo one UI, so the first lane trained on it chose strobe code 38 at
+  the typical corner, 100 ps after a pulse centre, but one UI late: clke then samples the odd bits and every
+  bit of the words slips by one UI, which a self-synchronising PRBS check cannot see (the lane bench stopped:
+  "the clke edge ... takes bit -3, an odd bit"). Fix: the model tells from the strobe table's absolute timing
+  which codes make clke sample its own bit (Eye.strobe_aligned: 32 of 64 codes at the typical corner, in two
+  windows), and the training takes its strobe among those. The logic itself has no step that finds the UI
+  (a known pattern with its place in the burst); that stays open (signoff/pending: read_alignment).
+- The lane's conditioned eye came out 223.1 mV at the typical corner against the model's 275.0 mV (23 %, over the
+  row's 20 %; stand-in codes at strobe 5, by hand, 2026-12-19). Cause: the lane reads the summing nodes at the
+  sampling instant (the clock edge plus the 37 ps aperture), where the slicers' kickback (their input pairs'
+  drains falling, the other phase's integration nodes precharging) pulls the differential toward zero; just before
+  the edge it equals the static map (within 0.65 mV), at the instant it is 0.896 of it less 2.65 mV (typical,
+  four held levels from -103 to +100 mV). The model's decisions are in the frame before the edge (the thresholds
+  are measured there), so only its comparison with the lane changes. Fix: the model bench's deck K (clocked, four
+  held levels) measures the scale and pull at the corner, and the model gives its conditioned eye at the
+  sampling instant as k E - 2 c (model/lanecmp.py). The slicer's own decision is not affected by this reading.
+- The logic's training at the fast corner ended in a calibration time-out of all 32 slicers (the lane bench, by
+  hand, 2026-12-19). Cause: the taps are trained where the eye's edges lie inside the VREF range, about 150 ps
+  before the pulse centre, where h1 comes out large (29 at fast), and the two-sign calibration must reach the
+  offset plus h1 in each pass, beyond the trim's 31 steps. Fix: benches/train_pin.py calibrates with each pin's h1
+  held at most at code 10 (the offset bench's code) and writes the trained h1 back after it; the trained taps'
+  phase stays open (signoff/pending: tap_training_phase, cal_h1_range).
+- The final strobe at the slow corner came out 157 ps before the pulse centre: the scan's best row (the middle of
+  the first run of longest windows) was taken among the aligned codes, whose run was cut at the aligned window's
+  end, and where the eye is taller than the VREF range every row inside it has the whole range. Fix: the strobe
+  is the aligned code farthest from the eye's horizontal edges (rows whose window is under half the longest; the
+  ends of the code range count as inside): code 63 at typical (-11.6 ps), 63 at slow (+7.2 ps), 25 at fast (-31.4 ps),
+  model phases. At the typical corner the aligned eye's centre lies at the ends of the strobe's range (code 0
+  samples 14.5 ps after it, code 63 11.6 ps before), so the typical corner has the least strobe headroom of the
+  three; the strobe path's base delay is not centred on it.
+
+## The taps and offset benches, second pass (benches/taps.tcl, benches/offset.tcl, benches/threshold.tcl)
+- The taps bench's thresholds scattered by 1 to 2 mV. Cause: a slicer's threshold moves with its own previous
+  decision (+5.5 mV at the pad after a 1) and with the other phase's last decision (+3 to +4 mV), and the
+  bisection mixed both histories. Fix: every threshold is found by a ramp that counts only the decisions that
+  follow a 0 of the same slicer and a 0 of the other phase's measured slicer (thr::finder_*); the h2 steps between
+  adjacent codes are now 0.43 to 2.9 mV at all corners (standard deviation 0.17 to 0.29 mV), against -0.6 to
+  4.15 mV before. Its cost is 72 to 80 CPU minutes a corner (about 580 of the deck's 745 devices are the nine
+  DACs, 2.5 to 3.7 CPU s a 1 ns clock, 192 thresholds a slicer); a 50 ps largest step and KLU both failed
+  (docs/attempts/taps-cost.md), so the bench stays out of CI.
+- The taps bench's h1 values came out about 7 mV high. Cause: slicers 1 and 3, which the h1 run does not
+  measure, follow the DQ bit's one h1 sign, so their decisions and port currents flipped with the measured sign.
+  Fix: their signs and trims held fixed for both signs (h1 at code 0: 7.18 to 0.25 mV at the fast corner).
+- A fresh operating point in the threshold deck stopped on "singular matrix" at an off DAC cell's tail node
+  (typical, h1 code 58). Fix: `.option rshunt=1e12` in the deck (benches/threshold.tcl).
+- The offset bench's fast sample 7 (no figure). Cause: the trim reaches only +-33 to +-42 mV at the slicer input,
+  half of trim_dac's header figure, against that sample's offset plus h1 at code 10 (38.7 mV) in the h1-sign-0
+  pass. Fix, tried on a netlist copy only: the trim's LSB at ib/9 (reach x 1.56) trims the sample to 4.28 mV; not
+  in the circuit yet (signoff/pending: offset_trimmed).
+- The slicer's memory. Cause: the SR latch after the StrongARM keeps the decision, and its pull-up devices have
+  their gates on the regeneration nodes, whose load so depends on the latch's state (the integration nodes, jk
+  ports and mirror gates are equal after a 1 and after a 0). A second inverter driving those pull-ups (a netlist
+  copy) removed the own-decision part; about 2 mV of the other phase's is left, not traced (signoff/pending:
+  slicer_memory).
+- The offset bench now reads each calibration step one clock after the pad was held 20 mV below VREF (a known 0),
+  where the logic's calibration sees the pad at VREF throughout: with the memory above, their crossings may
+  differ by about one trim value.

@@ -9,10 +9,12 @@ correct past decisions and a linear front end, with the parameters of one corner
 | `rlgc.py` | reads `channel/rlgc.txt` (the one source of the channel's numbers, also read by `channel/rlgc.tcl`), the same derivation and loss fits as the ladder generator |
 | `channel.py` | the route in scikit-rf (one line: the ladder's own cells, or uniform lines) and as three coupled lines (chain matrices, the ladder's cells with its kl and kc); the pad's pulse response and the neighbours' far-end crosstalk |
 | `frontend.py` | the front-end parameters: `check`, `load`, `fit` (block-simulation results as arrays), the slicer-input pulse |
-| `params_default.json` | the typical corner's parameters typed from the circuit headers and the README, each with its source |
+| `params_default.json` | the typical corner's parameters typed from the model bench's fit at that corner, each with its source (no strobe table: the logic bench's set) |
 | `stateye.py` | the statistical eye, the conditioned eye, margin maps, best taps; `python3 -m model.stateye` |
 | `margin.py` | the byte's eight margin maps and its common window; `python3 -m model.margin` |
-| `pinmodel.py` | `PinModel`, one pin as the logic's bench sees it (`word8`, calibration mode, faults) |
+| `pinmodel.py` | `PinModel`, one pin as the logic's bench sees it (`word8`, calibration mode with both h1 signs, faults) |
+| `fitbench.py` | the model bench's fit (`python3 -m model.fitbench`): front end, pad load, taps, offsets, the strobe table's sampling instants, the sampling instant's kickback (deck K), then the statistical eye |
+| `lanecmp.py` | the model's side of the lane bench: the logic's codes checked, the cursor time, the conditioned eye for the lane's own bit runs as the lane reads it (`python3 -m model.lanecmp`) |
 | `make_channel_ref.py` | writes `tests/cases/channel_pulse_ref.txt` from the ngspice ladder (89, 90, 91 mm) |
 | `checks.py` | the small harness of `tests/test_model*.py` |
 
