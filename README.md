@@ -39,28 +39,30 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet, so nothing is extracted) or, where the
-row says so, from the model (an estimate). Run C is this commit's benches by hand, one corner at a time
-(`signoff sim signoff/lane.toml BENCH --corner C`, 2026-12-19, on the machine shared with other runs); run
-D is `.ci/run` on a fresh clone of this commit with an empty HOME (its figures are the same runs again:
-every bench is deterministic, fixed seeds); run B is the previous landing's CI check (commit b234c39), whose
-figures stand for the benches that did not change since. A run of 254 bits shows the lane working; it proves
-no error rate.
+row says so, from the model (an estimate). Run C is the benches of commit 75e6786 by hand, one corner at a
+time (`signoff sim signoff/lane.toml BENCH --corner C`, 2026-12-19, on the machine shared with other runs); run
+D is `.ci/run` on a fresh clone of commit 75e6786 with an empty HOME (2026-12-19), which gave the same figures
+wherever both ran (the lane's at every corner, to the last digit printed: the benches are deterministic, with
+fixed seeds); run B is the previous landing's CI check (commit b234c39), and run D gave its figures again for
+the benches that did not change (return loss, strobe, the slow corner's statistical eye). A run of 254 bits
+shows the lane working; it proves no error rate.
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run C |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 192.3 mV | 219.1 mV | 185.8 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run C |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 204.1 mV; 6.15 % | 195.5 mV; 10.77 % | 215.0 mV; 15.73 % | at most 20 % | model fitted at the corner (lane bench), run C |
-| read energy, termination excluded | 4.546 pJ/bit | 4.098 pJ/bit | 4.284 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run C |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, runs C and D |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 192.3 mV | 219.1 mV | 185.8 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, runs C and D |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 204.1 mV; 6.15 % | 195.5 mV; 10.77 % | 215.0 mV; 15.73 % | at most 20 % | model fitted at the corner (lane bench), runs C and D |
+| read energy, termination excluded | 4.546 pJ/bit | 4.098 pJ/bit | 4.284 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, runs C and D |
 | the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe | 22, 8; (1,1) (1,1) (1,1) (1,2); 32; 63 | 17, 7; (1,1) (1,1) (1,2) (1,2); 31; 63 | 29, 9; (0,2) (0,2) (0,2) (0,2); 33; 25 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run C |
 | where strobe samples, from the pulse centre | -11.6 ps | +7.2 ps | -31.4 ps | (none) | model, the strobe table fitted at the corner |
-| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.40 dB | 16.09 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, run B |
-| slicer offset after trim, worst of four, 8 mismatch samples | see run D | see run D | see run D (sample 7 beyond the trim's reach, signoff/pending) | at most 12 mV at the slicer input | schematic, offset bench, run D |
-| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, run B |
+| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.40 dB | 16.09 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, runs B and D |
+| slicer offset after trim, worst of four, 8 mismatch samples | 4.28 mV (7 of 8: sample 7 beyond the trim's reach, signoff/pending) | 4.68 mV (8 of 8) | 4.41 mV (7 of 8: sample 7 beyond the trim's reach) | at most 12 mV at the slicer input | schematic, offset bench, run D |
+| slicer offset before trim, worst of four, 8 samples | 18.17 mV (7 samples) | 18.15 mV | 21.71 mV (7 samples) | reported (stretch) | the same run |
+| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, runs B and D |
 | statistical eye at 1e-12, width and height | 0.744 UI, 250.35 mV | 0.744 UI, 240.39 mV | 0.744 UI, 254.4 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs, run C |
 | first tap: at code 0, at code 63, largest step, smallest step | 7.41, 182.4, 5.22, 2.32 mV | 7.15, 220.7, 6.15, 2.49 mV | 7.18, 176.4, 5.14, 2.15 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench by hand, not in CI (signoff/pending); code 0 and 63 about 7 mV high in these sweeps (design notes) |
 | second tap: at code 0, at code 63, largest step, smallest step | 0.25, 66.4, 1.99, 0.52 mV | 0, 73.1, 2.88, 0.43 mV | 0, 61.9, 1.52, 0.45 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 33.0 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), by hand after this commit's changes |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 33.0 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run D |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 How the lane gets its codes: at its corner the lane bench runs the model bench's block simulations (deck A: the
@@ -90,7 +92,11 @@ training (about 170 CPU s) and the two PRBS segments. The read energy at the typ
 code against 6.25 mW at code 5 in a run of the same lane with codes from the model directly (by hand, not a
 row's run).
 
-CI: see the section Sign-off for run D's time.
+Run D took 83 minutes on the wall clock on 8 cores and 507 CPU minutes (user 30,212 s, system 198 s,
+`/usr/bin/time -v bash .ci/run`), against the aim of about 30 minutes: the three lanes (about 60 CPU minutes
+each) and the offset bench's 24 runs (about 8 CPU minutes each) fill the machine, and the strobe bench and the
+two faults' reruns follow them. Its verdict was SIGNOFF OPEN: everything that failed stands in
+`signoff/pending`; both planted faults were caught (faults: 2 of 2).
 
 What the DFE buys, from the model fitted at each corner (90 mm, at the strobe code the logic chose, 1 mV rms
 noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2

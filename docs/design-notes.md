@@ -386,3 +386,7 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - The offset bench now reads each calibration step one clock after the pad was held 20 mV below VREF (a known 0),
   where the logic's calibration sees the pad at VREF throughout: with the memory above, their crossings may
   differ by about one trim value.
+- In CI (run D) the offset bench's typical sample 7 also gave no figure (slicer 2 beyond the trim's reach in the
+  h1-sign-0 pass, -70.75 mV at the pad), where run B's bench had trimmed it: reading each step after a known 0
+  moves the crossing by the slicer's memory, and that sample sits at the trim's edge. Cause and fix as for fast
+  sample 7: the trim's range (signoff/pending: offset_trimmed).
