@@ -35,8 +35,7 @@ namespace eval thr {
     variable tedge 40e-12       ;# clock and generator edges
     variable tread 470e-12      ;# the stop after a sampling edge
     variable vref_code 31       ;# VREF = VDDQ x (0.600 + 0.0045 x code)
-    variable tmax 20e-12        ;# the transient's largest time step
-    variable klu 0              ;# 1: .option klu in the deck
+    variable tmax 20e-12        ;# the transient's largest time step (50 ps and KLU both failed: docs/attempts/taps-cost.md)
 }
 
 proc thr::fail {msg} {
@@ -309,9 +308,7 @@ proc thr::deck {title signs} {
     set n [thr::env SIGNOFF_NETLIST]
     foreach f [list $h $n] { if {![file readable $f]} { thr::fail "missing file $f" } }
     set vdd [thr::env SIGNOFF_VDD]
-    variable klu
     set l [list "* $title (written by benches/threshold.tcl; corner [thr::env SIGNOFF_CORNER])" ".include $h" ".include $n"]
-    if {$klu} { lappend l ".option klu" }
     # 1 Tohm from every node to ground (1 pA a volt): a DAC cell that is off leaves its tail
     # node held by one steering switch only, and a fresh operating point's gmin stepping
     # once found the matrix singular there (xh1s2.xc4.tail, typical corner, h1 code 58)

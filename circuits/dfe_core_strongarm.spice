@@ -54,7 +54,11 @@
 *        1.05 V at the slow corner with 75 uA)
 *   xr3, xr4  w=1.5u : reset of ap/an (3u cross-coupled drains on them)
 *   xia, xib  PMOS 1u / NMOS 0.5u : the only stateful load on ap/an is a stateless inverter, so ap/an see
-*        the same capacitance in every cycle whatever the latch holds
+*        the same capacitance in every cycle whatever the latch holds. Measured since, this does not hold:
+*        the latch's pull-up PMOS (xsu, xsbu) have their gates on ap/an, and their gate capacitance follows
+*        the state the latch holds; the threshold after a 1 lies 5.5 mV (at the pad) above that after a 0
+*        (typical, code 0; the taps and offset benches, 2026-12-19). A second inverter driving those pull-ups
+*        removed it on a netlist copy; not changed here (signoff/pending: slicer_memory)
 *   xsu, xsd, xsbu, xsbd  w=1u : latch drivers; xk1..xk4 w=0.3u l=0.2u : keeper, about 1/5 of a driver
 *   xo1, xo2  PMOS 2u / NMOS 1u : drives about 5 fF of unroll_mux input plus wire
 *   cw_* : estimated wire loads, 5 um of lower metal each at 0.2 fF/um

@@ -25,6 +25,11 @@
 *     1.43 uA a step is about 2.8 mV at the slicer (3.8 slow, 2.2 fast from the 1.37x / 0.78x gain spread),
 *     +-86 mV typical, +-68 fast against 4.5 sigma plus the systematic offset (13.2 mV x 4.5 + 6 = 65 mV):
 *     well under the 12 mV row a step, and the calibration lands within one step.
+*     Measured since (offset bench's searches, fast corner, mismatch sample 7, h1 code 10 on the ports,
+*     2026-12-19, docs/attempts/offset-fast-sample7.md): the reach is +-65 to +-82 mV at the pad, +-33 to
+*     +-42 mV at the slicer input (a step of about 1.07 mV at the slicer), half the estimate above; it does
+*     not cover offset plus h1 in every sample of the two-sign calibration (signoff/pending: offset_trimmed);
+*     an LSB of ib/9 was tried on a netlist copy only.
 *   unit source W 1.15u L 6u: 1.43 uA at Vgs about 0.42 V (the tap_dac unit's current density); area
 *     6.9 um2 -> sigma(Vt) = 3.9/sqrt(6.9) = 1.5 mV, about 1.2 % per unit -> sigma(DNL) at 15 -> 16 about
 *     sqrt(31) x 1.2 % = 0.07 LSB (by hand, not simulated).

@@ -223,14 +223,8 @@ class PinModel:
         s = c["strobe"] if strobe is None else strobe
         if not isinstance(s, (int, np.integer)) or isinstance(s, bool) or not 0 <= int(s) <= 63:
             raise ValueError(f"PinModel.margin_column: strobe must be 0..63, got {s!r}")
-        b = self.eye.bounds([self.eye.strobe_phase(int(s))], c["h1"], c["h2"], c["trim_sign"], c["trim_mag"],
-                            self._offsets)
-        ydc = self.eye.y_dc(np.arange(64))
-        m = None
-        for U, L in b.values():
-            mm = np.minimum(U[0] + ydc, -(L[0] + ydc))
-            m = mm if m is None else np.minimum(m, mm)
-        return m
+        return self.eye.margins([self.eye.strobe_phase(int(s))], c["h1"], c["h2"], c["trim_sign"], c["trim_mag"],
+                                self._offsets)[:, 0]
 
     def margin_map(self) -> np.ndarray:
         """Margin (mV at the slicer input, at the parameters' BER contour, 1e-12) over VREF code (rows

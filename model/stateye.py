@@ -404,8 +404,12 @@ class Eye:
         """Margin (mV at the slicer input, at the BER contour) over VREF code (rows 0..63) by strobe
         code (columns 0..63): min over both slicer pairs of min(U + Y_dc, -(L + Y_dc)); positive where
         the point passes. A model estimate."""
-        phases = np.array([self.strobe_phase(s) for s in range(64)])
-        b = self.bounds(phases, h1, h2, trim_sign, trim_mag, offsets)
+        return self.margins([self.strobe_phase(s) for s in range(64)], h1, h2, trim_sign, trim_mag, offsets)
+
+    def margins(self, phases, h1: int, h2: int, trim_sign=None, trim_mag=None, offsets=None) -> np.ndarray:
+        """Margin (mV, at the BER contour) over VREF code (rows 0..63) at the sampling PHASES (columns, ps from
+        the pulse centre): margin_map's columns at any phases. A model estimate."""
+        b = self.bounds(np.asarray(phases, float), h1, h2, trim_sign, trim_mag, offsets)
         ydc = self.y_dc(np.arange(64))[:, None]
         m = None
         for U, L in b.values():
@@ -426,15 +430,7 @@ class Eye:
         n = b.size
         idx = (np.arange(n)[:, None] - self.ks[None, :]) % n
         y = (b[idx] * c[None, :]).sum(axis=1) - h2 * self.p["h2_step_mv"] * (2 * b[(np.arange(n) - 2) % n] - 1)
-        prev = b[(np.arange(n) - 1) % n]
-        eyes = []
-        for g in (0, 1):
-            ones = y[(prev == g) & (b == 1)]
-            zeros = y[(prev == g) & (b == 0)]
-            if not ones.size or not zeros.size:
-                raise ValueError(f"stateye: previous bit {g} never precedes both a 0 and a 1")
-            eyes.append(float(ones.min() - zeros.max()))
-        return min(eyes), eyes[0], eyes[1]
+        return inner_eye(y, b, b[(np.arange(n) - 1) % n])
 
 
     def run_levels(self, bits, h2: int, phase_ps: float, first: int, aggressors=(), count=None):

@@ -54,7 +54,7 @@ shows the lane working; it proves no error rate.
 | the model's conditioned eye for the same bits and codes; its error against the lane | 204.1 mV; 6.15 % | 195.5 mV; 10.77 % | 215.0 mV; 15.73 % | at most 20 % | model fitted at the corner (lane bench), runs C and D |
 | read energy, termination excluded | 4.546 pJ/bit | 4.098 pJ/bit | 4.284 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, runs C and D |
 | the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe | 22, 8; (1,1) (1,1) (1,1) (1,2); 32; 63 | 17, 7; (1,1) (1,1) (1,2) (1,2); 31; 63 | 29, 9; (0,2) (0,2) (0,2) (0,2); 33; 25 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run C |
-| where strobe samples, from the pulse centre | -11.6 ps | +7.2 ps | -31.4 ps | (none) | model, the strobe table fitted at the corner |
+| where strobe samples, from the pulse centre | -11.6 ps | +7.2 ps | -31.4 ps | (none) | model, the strobe table fitted at the corner by the lane bench, runs C and D |
 | pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.40 dB | 16.09 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, runs B and D |
 | slicer offset after trim, worst of four, 8 mismatch samples | 4.28 mV (7 of 8: sample 7 beyond the trim's reach, signoff/pending) | 4.68 mV (8 of 8) | 4.41 mV (7 of 8: sample 7 beyond the trim's reach) | at most 12 mV at the slicer input | schematic, offset bench, run D |
 | slicer offset before trim, worst of four, 8 samples | 18.17 mV (7 samples) | 18.15 mV | 21.71 mV (7 samples) | reported (stretch) | the same run |
