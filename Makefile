@@ -4,11 +4,13 @@
 CORNER ?= typ_1p20V_25C
 BENCH  ?= lane
 PYTHON ?= python3
-PYTESTS := tests/test_model.py tests/test_model_lane.py tests/test_pinmodel_h1sign.py tests/logic/test_train_pin.py tests/test_model_channel.py tests/test_model_fitbench.py tests/logic/test_lanecheck.py
+TAPS_PARTS ?= 1
+TAPS_CORNERS := typ_1p20V_25C slow_1p14V_105C fast_1p26V_0C
+PYTESTS := tests/test_model.py tests/test_model_lane.py tests/test_pinmodel_h1sign.py tests/logic/test_train_pin.py tests/test_model_channel.py tests/test_model_fitbench.py tests/logic/test_lanecheck.py tests/logic/test_tap_rank.py
 LOGICTESTS := tests/logic/test_synth.tcl tests/logic/test_reset.tcl
-TESTS  := tests/test_lane_model.tcl tests/test_lanemeas.tcl tests/test_lanecalc.tcl tests/test_prbs.tcl tests/test_lane_streams.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl tests/test_modelbench.tcl tests/test_pad_ac.tcl tests/test_strobe.tcl tests/test_threshold.tcl
+TESTS  := tests/test_lane_model.tcl tests/test_lanemeas.tcl tests/test_lanecalc.tcl tests/test_prbs.tcl tests/test_lane_streams.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl tests/test_modelbench.tcl tests/test_pad_ac.tcl tests/test_strobe.tcl tests/test_threshold.tcl tests/test_taps.tcl
 
-.PHONY: help setup test tests signoff lane sim channel plots clean
+.PHONY: help setup test tests signoff lane sim taps-full channel plots clean FORCE
 
 help:
 	@echo "make setup    install what the project uses (apt and pip, pinned; as .ci/run does)"
@@ -17,6 +19,10 @@ help:
 	@echo "make signoff  signoff run, whole, on each signoff/*.toml"
 	@echo "make lane     the lane bench at one corner: CORNER=$(CORNER) (about 35 CPU minutes, 2 cores)"
 	@echo "make sim      any bench at one corner: BENCH=$(BENCH) CORNER=$(CORNER)"
+	@echo "make taps-full  the taps bench over every code 0 to 63 at each of TAPS_CORNERS (the three), into"
+	@echo "              build/taps-full/, figures to docs/taps-full.md (about 45 CPU minutes a corner; TAPS_PARTS=N"
+	@echo "              sessions a corner side by side, now $(TAPS_PARTS); make -j3 runs the corners side by side)"
+	@echo "'make test' runs the taps bench on 20 of its 64 codes; the full sweep is taps-full alone."
 	@echo "make channel  regenerate channel/route_dq.spice and channel/route_dqs.spice"
 	@echo "make plots    the PNGs of docs/img (channel loss; eye from the last 'make lane' run)"
 	@echo "make clean    remove build/"
@@ -44,6 +50,24 @@ lane:
 
 sim:
 	signoff sim signoff/lane.toml $(BENCH) --corner $(CORNER)
+
+# The taps bench's full sweep (benches/taps.tcl full): a copy of signoff/lane.toml whose taps
+# bench runs the full mode, one signoff sim a corner (its exit code kept), then the results
+# file from their tables, failures recorded too (the target fails after writing it).
+TAPS_FULL_TOML := build/taps-full/lane_taps_full.toml
+
+$(TAPS_FULL_TOML): FORCE
+	@mkdir -p build/taps-full
+	sed -e '/^name = "taps"/,/^minutes/{s|^command = .*|command = "tclsh benches/taps.tcl full --parts $(TAPS_PARTS)"|;s|^minutes = .*|minutes = 240|;}' signoff/lane.toml > $@
+	@grep -q 'command = "tclsh benches/taps.tcl full --parts $(TAPS_PARTS)"' $@ || { echo "taps-full: no taps bench found in signoff/lane.toml"; rm -f $@; exit 1; }
+
+build/taps-full/%.rc: $(TAPS_FULL_TOML)
+	-signoff sim $(TAPS_FULL_TOML) taps --corner $* --out build/taps-full/$* > build/taps-full/$*.log 2>&1; echo $$? > $@
+	@tail -12 build/taps-full/$*.log
+
+taps-full: $(foreach c,$(TAPS_CORNERS),build/taps-full/$(c).rc)
+	tclsh benches/taps.tcl report docs/taps-full.md signoff/lane.limits.toml $(foreach c,$(TAPS_CORNERS),$(c)=build/taps-full/$(c))
+	@rm -f $^
 
 channel:
 	tclsh channel/gen_channel.tcl

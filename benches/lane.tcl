@@ -423,7 +423,7 @@ proc lane::prbs_vecs {} {
 # have filled), each placed by the pipeline (lanecalc::word_bases). Returns {rx first
 # lat}: the bits in order, the bit being sent when the first word was loaded, and the
 # latency in bits (meas::align's terms).
-proc lane::received {t d delta} {
+proc lane::received {t d delta parity} {
     variable ui; variable t0; variable trst; variable depth; variable wgap; variable aperture
     set half [expr {[lane::env SIGNOFF_VDD] / 2.0}]
     set q {}
@@ -434,7 +434,7 @@ proc lane::received {t d delta} {
     }
     if {![llength $words]} { error "no word after reset" }
     set clke [meas::crossings $t [dict get $d v(clke)] $half rise]
-    set bases [lanecalc::word_bases $clke [lmap w $words {lindex $w 0}] $aperture $t0 $delta $ui $depth $wgap]
+    set bases [lanecalc::word_bases $clke [lmap w $words {lindex $w 0}] $aperture $t0 $delta $ui $depth $wgap $parity]
     # the words that word_bases placed are the last ones (it leaves out only early words)
     set words [lrange $words end-[expr {[llength $bases] - 1}] end]
     set rx {}
@@ -447,7 +447,7 @@ proc lane::received {t d delta} {
 # One segment's figures: errors, bits compared, latency, the differential slicer input
 # at each compared bit's sampling edge (bits 40 to 40 + SEGBITS_k - 1, in order), the
 # read power over those bits, and the latency check's closest other latency.
-proc lane::prbs_measure {dir k vbits delta} {
+proc lane::prbs_measure {dir k vbits delta parity} {
     variable ui; variable t0; variable settle; variable segbits; variable latcheck
     variable aperture
     set stop [expr {$settle + [lindex $segbits $k]}]
@@ -456,7 +456,7 @@ proc lane::prbs_measure {dir k vbits delta} {
     set half [expr {[lane::env SIGNOFF_VDD] / 2.0}]
 
     # bits at the deserialiser's outputs against those sent, at the pipeline's latency
-    if {[catch {lane::received $t $d $delta} r]} { error "prbs segment $k: $r" }
+    if {[catch {lane::received $t $d $delta $parity} r]} { error "prbs segment $k: $r" }
     lassign $r rx first lat
     if {[catch {meas::align $vbits $rx $lat $first $settle $stop $latcheck} r]} { error "prbs segment $k: $r" }
     lassign $r errors nbits lat lat2 errors2 nbits2
@@ -495,7 +495,7 @@ proc lane::prbs {dir codes delta} {
     ngs::run_parallel $jobs
     set errors 0; set nbits 0; set lats {}; set ts {}; set vs {}; set ps {}; set segs {}; set near {}
     for {set k 0} {$k < $nseg} {incr k} {
-        lassign [lane::prbs_measure $dir $k [lindex $streams $k] $delta] e n lat tk vk p l2 e2 n2
+        lassign [lane::prbs_measure $dir $k [lindex $streams $k] $delta [expr {[dict get $codes slip] % 2}]] e n lat tk vk p l2 e2 n2
         incr errors $e; incr nbits $n; lappend lats $lat; lappend ps $p
         lappend ts {*}$tk; lappend vs {*}$vk; lappend segs {*}[lrepeat [llength $tk] $k]
         if {$near eq "" || $e2 - $e < [lindex $near 1] - [lindex $near 3]} { set near [list $l2 $e2 $n2 $e $k] }
@@ -613,7 +613,7 @@ proc lane::lanecmp_parse {text total} {
     foreach k {cursor_ps phase_ps eye_mv eye_after_0_mv eye_after_1_mv eye_before_edge_mv sample_gain sample_pull_mv bits} {
         if {![dict exists $r $k]} { error "lanecmp: no $k" }
     }
-    foreach {k n} {h1 1 h2 1 vref 1 strobe 1 h1_sign 1 trim_sign 4 trim_mag 4} {
+    foreach {k n} {h1 1 h2 1 vref 1 strobe 1 h1_sign 1 slip 1 trim_sign 4 trim_mag 4} {
         if {![dict exists $c $k] || [llength [dict get $c $k]] != $n} { error "lanecmp: no code $k (or not $n values)" }
     }
     if {[dict get $r bits] != $total} { error "lanecmp: [dict get $r bits] bits evaluated, not $total" }

@@ -9,7 +9,8 @@
 # Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_VDDQ.
 # Deck: as the taps bench (gm_deg, dfe_core, the h2 DAC at code 0, four h1 DACs at code
 # H1 = 10, about 14 mV at the slicer, what this channel's pulse response asks of h1 with
-# the 6-bit DAC at 1.56 uA a code; four trim DACs), pad against VREF through the bench's 40 ohm and 200 ohm.
+# the 6-bit DAC at 1.56 uA a code; four trim DACs, 31 values each way of ib/7 = 2.86 uA, about
+# 3 mV a value at the slicer input), pad against VREF through the bench's 40 ohm and 200 ohm.
 #
 # A slicer's offset is the middle of its two thresholds with the h1 sign + and - (h1s = 1
 # and 0 on all four h1 DACs, as dq_bit's one h1 sign pin gives): the h1 current is on the
@@ -51,7 +52,9 @@ namespace eval off {
     variable res 0.5e-3         ;# bracket width of the threshold searches (V at the pad)
     variable pre 20e-3          ;# the pad this far below VREF on the clock before a step's decision
     variable maxclk 120         ;# clocks a search phase at most
-    variable trim_guess 5.5e-3  ;# trim step at the pad, volts a code (typical, measured here)
+    variable trim_guess 6.0e-3  ;# trim step at the pad, volts a value: trim_dac's LSB of ib/7 (2.86 uA),
+                                ;# typical, measured here (2026-12-19: 2.5 to 9.8, most 5 to 7 mV a value in
+                                ;# the first sample's crossings); only the start values follow it
 }
 
 # the first clock edge 0.3 ns after each fresh operating point (the deck starts in reset)

@@ -10,7 +10,11 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-A_STATUS = 0x03     # rtl/regs.sv
+A_CTRL, A_STATUS = 0x01, 0x03     # rtl/regs.sv
+A_ALIGN_STATUS, A_ALIGN_MATCH, A_ALIGN_SHIFT_LO, A_ALIGN_SHIFT_HI = 0x52, 0x53, 0x54, 0x55
+A_SLIP_LO, A_SLIP_HI = 0x56, 0x57
+C_ALIGN = 32                        # CTRL[5] align_go
+C_SLIP_APPLY = 64                   # CTRL[6] slip_apply
 
 
 class RxLoop:
@@ -116,3 +120,45 @@ class RxLoop:
             if gap:
                 await self.cycles(gap)
         return None
+
+    def set_sources(self, kind, pins=range(8)):
+        """What the DRAM sends on PINS (PinModel.set_source: "prbs7", "idle" or "pattern", its read-training
+        pattern; in a real system the controller puts the DRAM in that mode)."""
+        for p in pins:
+            self.models[p].set_source(kind)
+
+    async def read_alignment(self, max_cycles=400):
+        """Runs the logic's read-alignment check at the present codes (CTRL.align_go, rtl/read_align.sv) and reads
+        its register: (aligned, matched, shifts), aligned and matched 8-bit pin masks, shifts eight 0..15; None when
+        ALIGN_STATUS.done does not come within MAX_CYCLES."""
+        await self.write(A_CTRL, C_ALIGN)
+        start = self.cycle
+        while True:
+            if (await self.read(A_ALIGN_STATUS)) & 1:
+                break
+            if self.cycle - start > max_cycles:
+                return None
+        m = await self.read(A_ALIGN_MATCH)
+        sh = (await self.read(A_ALIGN_SHIFT_LO)) | ((await self.read(A_ALIGN_SHIFT_HI)) << 16)
+        return m & 0xFF, (m >> 8) & 0xFF, [(sh >> (4 * p)) & 15 for p in range(8)]
+
+    async def read_slips(self):
+        """The eight pins' bit slips (SLIP_LO, SLIP_HI; 0..15)."""
+        v = (await self.read(A_SLIP_LO)) | ((await self.read(A_SLIP_HI)) << 16)
+        return [(v >> (4 * p)) & 15 for p in range(8)]
+
+    async def write_slips(self, slips):
+        """Writes the eight pins' bit slips (SLIPS, eight values 0..15) to SLIP_LO and SLIP_HI."""
+        if len(slips) != 8 or not all(isinstance(k, int) and 0 <= k <= 15 for k in slips):
+            raise ValueError(f"write_slips: eight slips 0..15, got {slips!r}")
+        v = sum(k << (4 * p) for p, k in enumerate(slips))
+        await self.write(A_SLIP_LO, v & 0xFFFF)
+        await self.write(A_SLIP_HI, v >> 16)
+
+    async def apply_slip(self, settle=8):
+        """CTRL.slip_apply: every pin that matched in the last alignment check adds its shift to its bit slip (the
+        logic's own finding, rtl/regs.sv); then SETTLE cycles for the slipped words to reach the checkers. Returns
+        the slips read back."""
+        await self.write(A_CTRL, C_SLIP_APPLY)
+        await self.cycles(settle)
+        return await self.read_slips()

@@ -1,12 +1,25 @@
-# taps.tcl: the taps bench. Both tap DACs over every code, input-referred (pad minus
-# VREF), with gm_deg, the summing loads, the four slicers and the real DACs in place
-# (benches/threshold.tcl writes the deck and runs the ngspice session).
+# taps.tcl: the taps bench. Both tap DACs, input-referred (pad minus VREF), with gm_deg,
+# the summing loads, the four slicers and the real DACs in place (benches/threshold.tcl
+# writes the deck and runs the ngspice session).
 #
-#   tclsh benches/taps.tcl          (from the project's root; signoff runs it so)
-#   TAPS_SCATTER=C tclsh benches/taps.tcl   (development: code C measured again from
-#                                   several ramp starts, to show the scatter that is left)
+#   tclsh benches/taps.tcl                 CI's mode: the code set below (signoff runs it so)
+#   tclsh benches/taps.tcl full            every code 0 to 63 (make taps-full)
+#   tclsh benches/taps.tcl full --parts N  the same, the codes split over N sessions side by
+#                                          side (N = 1, 2, 3 or 4; one thread each)
+# (from the project's root). Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR,
+# $SIGNOFF_VDD, $SIGNOFF_VDDQ, $SIGNOFF_CORNER.
 #
-# Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_VDDQ.
+# Code set (CI's mode): {0 1 2 3 4 7 8 15 16 31 32 47 48 55 56 59 60 61 62 63}. Both DACs are
+# binary-weighted, so each step between adjacent codes is the carry into one bit, and the
+# steps into a bit differ only by the cells that are on beside it: the step is measured at
+# the bit's lightest instance (2^k - 1 to 2^k: 0-1, 1-2, 3-4, 7-8, 15-16, 31-32) and at its
+# heaviest (63 - 2^k to 64 - 2^k: 62-63, 61-62, 59-60, 55-56, 47-48), where the port carries
+# the most current and its compliance bites. The set also holds 2-3 and 60-61 (the LSB beside
+# bit 1 off and on), so the step figures are the largest and smallest of 13 of the 63 steps;
+# least is code 0 and most code 63, as in the full sweep. The set is symmetric under
+# c -> 63 - c, so the pairing below (h2 at c, h1 at 63 - c in one run) keeps both taps on the
+# same 20 codes. The full mode measures every code and every one of the 63 steps.
+#
 # A tap's value at code c is half the change of a slicer's threshold, as pad minus VREF,
 # between the tap's two signs at that code, on that one slicer (the other tap's sign held),
 # so the slicer's own offset cancels and what code 0 leaves shows.
@@ -17,11 +30,21 @@
 # the pad's level 0.5 ns back do not move it (design notes). Every threshold here is taken
 # after 0s: from a ramp (thr::finder_*) whose counted decisions each follow a decision 0 of
 # the same slicer and a decision 0 of the other phase's measured slicer. The ramp rises
-# 0.5 mV a clock from 0.75 mV below a prediction (a straight line through the codes
-# already measured; coarser stages of 8 and 2 mV at a session's first codes); the first 1
-# right above a counted 0 gives the threshold, +-0.25 mV (so a step between codes is known
-# to +-0.5 mV). A measured slicer parks 15 mV below its ramp (decision 0) after any 1 and
-# once its threshold is found, so the other phase's ramp goes on after 0s.
+# 0.5 mV a clock from a start below a prediction; the first 1 right above a counted 0 gives
+# the threshold within a bracket of +-0.25 mV (between sessions one code's thresholds repeat
+# only to about +-0.8 mV, cause not found: docs/attempts/taps-cost.md). A measured slicer
+# parks 15 mV below its ramp (decision 0) after any 1 and once its threshold is found, so
+# the other phase's ramp goes on after 0s. A prediction only places the ramp's start (and
+# picks its coarse stages); the threshold is the ramp's bracket whatever the prediction.
+#
+# Predictions (taps::predict), from the codes the session has measured: by superposition,
+# T(c) = T(a) + T(c - a) - T(0) for a code a whose bits are a part of c's (both DACs are
+# binary in c: h2 at c, h1 at 63 - c, the bitwise complement); a power of two from the bit
+# below, T(2^k) = T(0) + 2 (T(2^(k-1)) - T(0)); otherwise a straight line through the last
+# four measured codes. The PM and MP ramps are placed from this code's PP threshold less
+# twice the predicted tap value (PM = PP - 2 h2(c), MP = PP - 2 h1(63 - c)), which cancels the
+# error common to the three. A session's first PP and MP, and a line over a gap, take coarse
+# stages (8, 2 mV). In the full mode a part after the first warms up on the code before its share.
 #
 # Codes. One run (fresh operating point: a code change kicks the DACs' shared bias lines
 # for tens of ns) a code c and h1 sign: the h2 DAC at code c, the h1 DACs of slicers 0 and
@@ -43,27 +66,35 @@
 # where 0.25 mV is the value with the far slicers held alike; see the report.) The four
 # trims of the measured slicers at code 0.
 # A decision is the sign of the slicer's regenerating nodes 470 ps after its clock edge.
-# Figures: each tap's least (magnitude at code 0), most (at code 63), largest and smallest
-# step, the worse of the two slicers for each. Writes taps_table.txt (every threshold) in
-# $SIGNOFF_DIR. On any failure it prints no figure and exits 1.
-# Cost (2026-12-19, schematic, one session): 1123 to 1241 clocks and 72 to 80 CPU minutes a
-# corner (docs/attempts/taps-cost.md); TAPS_PARTS=2 or 4 splits the codes over sessions side
-# by side (each part's first code takes the coarse stages, about 60 clocks).
+#
+# Figures (taps::figures, from whatever codes were measured): each tap's least (magnitude
+# at code 0), most (at code 63), largest and smallest step over the mode's adjacent pairs,
+# the worse of the two slicers for each; code 0, code 63 or a pair missing is an error.
+# Writes taps_table.txt (every threshold) and taps_ramps.txt (each ramp's prediction,
+# result and decisions) in $SIGNOFF_DIR. On any failure it prints no figure and exits 1.
+# Cost (2026-12-19, schematic, one session, one thread; docs/attempts/taps-cost.md, attempt
+# 4): CI's mode 432 to 519 clocks and 14.9 to 17.4 CPU minutes a corner (fresh operating
+# points included); the full mode took 1123 to 1241 clocks and 72 to 80 CPU minutes a corner
+# before the predictions above.
 
 set root [pwd]
 source [file join $root scripts ngspice.tcl]
 source [file join $root benches threshold.tcl]
 
 namespace eval taps {
-    variable ncode 64
+    # CI's code set: every carry of the binary DACs at its lightest and heaviest instance
+    variable ci_codes {0 1 2 3 4 7 8 15 16 31 32 47 48 55 56 59 60 61 62 63}
     variable delta 0.5e-3       ;# the ramp's last step (V at the pad a clock)
-    variable start 1.0e-3       ;# the ramp starts this far below the prediction
+    variable start 0.75e-3      ;# a ramp starts this far below a close prediction (sup, line, off)
+    variable start_wide 1.25e-3 ;# and this far below a looser one (dbl, guess)
     variable park 15e-3         ;# a parked slicer's level below its ramp
-    variable nparts 1           ;# sessions side by side ($TAPS_PARTS)
     # first-code guesses (typical corner, design values): tap steps at the pad, volts a code
     variable guess_h2 1.1e-3
     variable guess_h1 2.8e-3
     variable keys {PP0 PM0 MP0 PP2 PM2 MP2}
+    variable residual 1         ;# superpositions corrected by the last residual (CI's mode)
+    variable retries 0          ;# runs started once more (taps::first_stop)
+    variable ramps {}           ;# the session's ramps: {code key kind prediction threshold decisions}
 }
 # the first clock edge 0.3 ns after the operating point (the deck starts in reset)
 set thr::t0 0.3e-9
@@ -74,24 +105,217 @@ proc taps::fail {msg} {
     exit 1
 }
 
-# The finder for series KEY (PP0 ...) at the next code, from the thresholds HIST of that
-# series at the codes before (in order) and the code C.
-proc taps::finder_for {key hist c} {
-    variable delta; variable start; variable guess_h1; variable guess_h2
+# --- code sets and arithmetic (plain Tcl, tests/test_taps.tcl) ---------------------------
+
+# The codes of a mode: ci (the set above) or full (0 to 63).
+proc taps::mode_codes {mode} {
+    variable ci_codes
+    switch -- $mode {
+        ci { return $ci_codes }
+        full { set out {}; for {set c 0} {$c < 64} {incr c} { lappend out $c }; return $out }
+    }
+    thr::fail "mode '$mode' is not ci or full"
+}
+
+# The steps a code set holds: every pair {c c+1} of codes both in the set.
+proc taps::adjacent_pairs {codes} {
+    set out {}
+    foreach c [lsort -integer -unique $codes] { if {[expr {$c + 1}] in $codes} { lappend out [list $c [expr {$c + 1}]] } }
+    return $out
+}
+
+# A code set the pairing can measure: codes 0 to 63, no repeat, holding 0 and 63, and
+# symmetric under c -> 63 - c (h1 at 63 - c is measured beside h2 at c).
+proc taps::check_codes {codes} {
+    if {![llength $codes]} { thr::fail "no codes" }
+    foreach c $codes { if {![string is integer -strict $c] || $c < 0 || $c > 63} { thr::fail "code '$c' is not 0 to 63" } }
+    if {[llength [lsort -unique $codes]] != [llength $codes]} { thr::fail "a code repeats in {$codes}" }
+    foreach c {0 63} { if {$c ni $codes} { thr::fail "code $c is not in the set" } }
+    foreach c $codes { if {[expr {63 - $c}] ni $codes} { thr::fail "code $c is in the set but [expr {63 - $c}] is not (the pairing needs both)" } }
+    return $codes
+}
+
+# The codes of part K of N: contiguous runs of the mode's codes.
+proc taps::part_codes {codes k n} {
+    set m [llength $codes]
+    set a [expr {($k * $m) / $n}]
+    set b [expr {(($k + 1) * $m) / $n - 1}]
+    return [lrange $codes $a $b]
+}
+
+# A table row: {c PP0 PM0 MP0 PP2 PM2 MP2 clocks}; an error unless it is one.
+proc taps::check_row {r} {
+    if {[llength $r] != 8} { thr::fail "garbled row (not 8 fields): $r" }
+    lassign $r c
+    if {![string is integer -strict $c] || $c < 0 || $c > 63} { thr::fail "garbled row (code '$c'): $r" }
+    foreach v [lrange $r 1 6] { if {![ngs::finite $v]} { thr::fail "garbled row ('$v' is not a number): $r" } }
+    if {![string is integer -strict [lindex $r 7]]} { thr::fail "garbled row (clocks '[lindex $r 7]'): $r" }
+    return $r
+}
+
+# A tap's values on the two slicers from the rows: TAP h2 gives dict code -> value at c
+# (PP - PM) / 2, h1 at 63 - c (PP - MP) / 2. Returns {dict slicer 0} {dict slicer 2}.
+proc taps::tap_values {rows tap} {
+    set out {}
+    foreach sl {0 1} {
+        set b [expr {1 + 3 * $sl}]
+        set d {}
+        foreach r $rows {
+            set c [lindex $r 0]
+            if {$tap eq "h2"} {
+                dict set d $c [thr::tap_value [lindex $r $b] [lindex $r [expr {$b + 1}]]]
+            } else {
+                dict set d [expr {63 - $c}] [thr::tap_value [lindex $r $b] [lindex $r [expr {$b + 2}]]]
+            }
+        }
+        lappend out $d
+    }
+    return $out
+}
+
+# The figures from the rows of whatever codes were measured (any order) and PAIRS, the
+# steps {a a+1} the mode lists: for each tap, least (magnitude at code 0, the larger of the
+# two slicers), most (at code 63, the smaller), step and least step (the largest and the
+# smallest of the listed steps over both slicers). Only steps between adjacent codes are
+# taken; code 0, code 63 or a listed pair missing, a repeated code or a garbled row is an
+# error. Returns {h1 {least most step least_step} h2 {...}}.
+proc taps::figures {rows pairs} {
+    if {![llength $rows]} { thr::fail "no rows" }
+    if {![llength $pairs]} { thr::fail "no steps listed" }
+    set seen {}
+    foreach r $rows {
+        taps::check_row $r
+        set c [lindex $r 0]
+        if {$c in $seen} { thr::fail "code $c measured twice" }
+        lappend seen $c
+    }
+    foreach p $pairs {
+        if {[llength $p] != 2 || ![string is integer -strict [lindex $p 0]] || ![string is integer -strict [lindex $p 1]]} { thr::fail "step '$p' is not two codes" }
+        if {[lindex $p 1] != [lindex $p 0] + 1} { thr::fail "step '$p' is not between adjacent codes" }
+    }
+    set out {}
+    foreach tap {h1 h2} {
+        set least {}; set most {}; set smax {}; set smin {}
+        foreach d [taps::tap_values $rows $tap] {
+            foreach c {0 63} { if {![dict exists $d $c]} { thr::fail "$tap: code $c not measured" } }
+            set l [expr {abs([dict get $d 0])}]
+            set m [dict get $d 63]
+            if {$least eq "" || $l > $least} { set least $l }
+            if {$most eq "" || $m < $most} { set most $m }
+            foreach p $pairs {
+                lassign $p a b
+                foreach x $p { if {![dict exists $d $x]} { thr::fail "$tap: step $a-$b listed but code $x not measured" } }
+                set st [expr {[dict get $d $b] - [dict get $d $a]}]
+                if {$smax eq "" || $st > $smax} { set smax $st }
+                if {$smin eq "" || $st < $smin} { set smin $st }
+            }
+        }
+        dict set out $tap [list $least $most $smax $smin]
+    }
+    return $out
+}
+
+# A prediction of a series' value at code C from HIST (dict code -> value at the codes
+# measured before, in the order measured) and SLOPE (a guess, volts a code, for a series with
+# one point). Returns {value kind}; kind: sup (superposition), dbl (a power of two from the
+# bit below), line (the last four, C next to the last), gap (the same over a gap), guess, none.
+# In CI's mode a superposition is corrected by the residual of the series' last one (the
+# value measured less its superposition, which gm_deg's curvature makes systematic): on the
+# tables of 2026-12-19 that halved the mean miss of the PP and MP predictions; in the full
+# mode (each code next to the last) it is left off.
+proc taps::predict {hist c slope} {
+    variable residual
+    lassign [taps::predict_raw $hist $c $slope] p kind
+    if {$kind ne "sup" || !$residual} { return [list $p $kind] }
+    set have [dict keys $hist]
+    for {set i [expr {[llength $have] - 1}]} {$i >= 1} {incr i -1} {
+        set x [lindex $have $i]
+        set before [dict filter $hist script {k v} { expr {[lsearch -exact [lrange $have 0 [expr {$i - 1}]] $k] >= 0} }]
+        lassign [taps::predict_raw $before $x $slope] q qk
+        if {$qk eq "sup"} { return [list [expr {$p + [dict get $hist $x] - $q}] sup] }
+    }
+    return [list $p sup]
+}
+
+# The same without the correction.
+proc taps::predict_raw {hist c slope} {
+    if {![dict size $hist]} { return {{} none} }
+    set have [lsort -integer [dict keys $hist]]
+    if {[dict exists $hist 0]} {
+        set t0 [dict get $hist 0]
+        foreach a [lreverse $have] {
+            if {$a == 0 || $a >= $c || ($a & $c) != $a} continue
+            set b [expr {$c - $a}]
+            if {[dict exists $hist $b]} { return [list [expr {[dict get $hist $a] + [dict get $hist $b] - $t0}] sup] }
+        }
+        if {$c > 1 && ($c & ($c - 1)) == 0 && [dict exists $hist [expr {$c / 2}]]} {
+            return [list [expr {$t0 + 2.0 * ([dict get $hist [expr {$c / 2}]] - $t0)}] dbl]
+        }
+    }
+    set below [lmap a $have { expr {$a < $c ? $a : [continue]} }]
+    if {![llength $below]} { set below $have }
+    if {[llength $below] == 1} {
+        set a [lindex $below 0]
+        return [list [expr {[dict get $hist $a] + $slope * ($c - $a)}] guess]
+    }
+    set xs [lrange $below end-3 end]
+    set m [llength $xs]
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs {
+        set y [dict get $hist $x]
+        set sx [expr {$sx + $x}]; set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]; set sxy [expr {$sxy + $x * $y}]
+    }
+    set k [expr {($m * $sxy - $sx * $sy) / ($m * $sxx - $sx * $sx)}]
+    set a0 [expr {($sy - $k * $sx) / $m}]
+    return [list [expr {$a0 + $k * $c}] [expr {$c - [lindex $xs end] == 1 ? "line" : "gap"}]]
+}
+
+# The ramp of a prediction's kind: {deltas start maxn}.
+proc taps::ramp_of {kind} {
+    variable delta; variable start; variable start_wide
+    switch -- $kind {
+        sup - line - off { return [list [list $delta] $start 60] }
+        dbl - guess { return [list [list $delta] $start_wide 60] }
+        gap - none { return [list [list 8e-3 2e-3 $delta] 48e-3 120] }
+    }
+    thr::fail "ramp_of: kind '$kind'"
+}
+
+# The prediction for series KEY (PP0 ... MP2) at code C from the session's ROWS before it
+# and NOW, the thresholds already found at C (dict key -> value). Returns {value kind}.
+proc taps::predict_key {key c rows now} {
+    variable guess_h1; variable guess_h2; variable keys
     set kind [string range $key 0 1]
-    set n [llength $hist]
-    if {$n == 0} {
-        # h1 at code 63 - c, h2 at code c
-        set a [expr {$guess_h1 * (63 - $c)}]
-        set b [expr {$guess_h2 * $c}]
-        set p [dict get [dict create PP [expr {$a + $b}] PM [expr {$a - $b}] MP [expr {-$a + $b}]] $kind]
-        return [thr::finder_new $p [list 8e-3 2e-3 $delta] 48e-3 120]
+    set sl [string index $key 2]
+    set col [expr {1 + [lsearch -exact $keys $key]}]
+    if {$kind eq "PP"} {
+        set h {}
+        foreach r $rows { dict set h [lindex $r 0] [lindex $r $col] }
+        lassign [taps::predict $h $c [expr {$guess_h2 - $guess_h1}]] p k
+        if {$k eq "none"} { set p [expr {$guess_h1 * (63 - $c) + $guess_h2 * $c}] }
+        return [list $p $k]
     }
-    if {$n == 1} {
-        set s [dict get [dict create PP [expr {-$guess_h1 + $guess_h2}] PM [expr {-$guess_h1 - $guess_h2}] MP [expr {$guess_h1 + $guess_h2}]] $kind]
-        return [thr::finder_new [expr {[lindex $hist 0] + $s}] [list 2e-3 $delta] 4e-3 60]
+    if {![dict exists $now PP$sl]} { thr::fail "predict_key: $key before PP$sl at code $c" }
+    set pp [dict get $now PP$sl]
+    # the tap's value (h2 at c, or h1 at 63 - c) by row code c: both are binary in c
+    set other [expr {$col + ($kind eq "PM" ? -1 : -2)}]
+    set h {}
+    foreach r $rows { dict set h [lindex $r 0] [thr::tap_value [lindex $r $other] [lindex $r $col]] }
+    if {$kind eq "PM"} {
+        lassign [taps::predict $h $c $guess_h2] v k
+        # h2 at a first code: a guess, close at code 0 (the DAC off)
+        if {$k eq "none"} { set v [expr {$guess_h2 * $c}]; set k [expr {$c == 0 ? "off" : "guess"}] }
+    } else {
+        lassign [taps::predict $h $c [expr {-$guess_h1}]] v k
+        # a session's first MP: PP + MP = 2 (offset + h2) and PP - PM = 2 h2, so MP = 2 offset - PM,
+        # placed at - PM (the offset unknown: the coarse stages)
+        if {$k eq "none"} {
+            if {![dict exists $now PM$sl]} { thr::fail "predict_key: $key before PM$sl at a first code" }
+            return [list [expr {-[dict get $now PM$sl]}] none]
+        }
     }
-    return [thr::finder_new [thr::predict $hist] [list $delta] $start 60]
+    return [list [expr {$pp - 2.0 * $v}] $k]
 }
 
 # The park level of a phase: below its finder's next level.
@@ -116,29 +340,70 @@ proc taps::controls {c h1s h2s} {
     return $d
 }
 
+# The two finders {slicer 0, slicer 2} of segment KIND (PP, PM or MP) at code C, placed
+# from the session's ROWS and NOW (the thresholds found at C so far, dict key -> value).
+proc taps::finders {kind c rows now} {
+    set out {}
+    foreach sl {0 2} {
+        lassign [taps::predict_key $kind$sl $c $rows $now] p k
+        lassign [taps::ramp_of $k] deltas st maxn
+        set f [thr::finder_new $p $deltas $st $maxn]
+        dict set f kind $k
+        dict set f p0 $p
+        lappend out $f
+    }
+    return $out
+}
+
+# The record of a finished ramp: {code key kind prediction threshold decisions}.
+proc taps::ramp_record {c key f} {
+    return [list $c $key [dict get $f kind] [thr::fmt [dict get $f p0]] [thr::fmt [lindex [thr::finder_result $f] 0]] [llength [dict get $f hist]]]
+}
+
+# The first stop of a run (its fresh operating point and clock 0), both phases parked at LV.
+# ngspice's "Warning: singular matrix" at the operating point's first Newton try (a DAC cell
+# that is off leaves a tail node held by one steering switch; dynamic gmin stepping then
+# converges) ends the session's command as an error (scripts/ngspice.tcl); the run is then
+# started once more, from an operating point with both parks 1 mV lower (a parked level is
+# any level far below the ramps). A second failure, or any other, ends the bench.
+proc taps::first_stop {c lv} {
+    variable retries
+    thr::set_level e $lv; thr::set_level o $lv
+    if {![catch {thr::run_to [thr::t_even 0]} q]} { return $q }
+    if {![string match "*singular matrix*" $q]} { error $q $::errorInfo }
+    # the restart's command reads the rest of the failed command's output
+    thr::restart
+    incr retries
+    puts stderr "taps: code $c: the operating point warned of a singular matrix ($q); started once more, parks 1 mV lower"
+    set lv [expr {$lv - 1e-3}]
+    thr::set_level e $lv; thr::set_level o $lv
+    return [thr::run_to [thr::t_even 0]]
+}
+
 # One run from a fresh operating point: code C, h1 sign H1S, segments SEGS (a list of
-# {key h2sign}, e.g. {{PP 1} {PM 0}}), finders FIND (dict key -> {finder slicer 0, finder
-# slicer 2} for each segment's key). Returns {dict key -> {threshold0 threshold2} clocks}.
-proc taps::run {c h1s segs find} {
-    variable sess_fresh
+# {kind h2sign}, e.g. {{PP 1} {PM 0}}); each segment's finders are placed when it starts,
+# from ROWS and the thresholds found before it (NOW, dict key -> value, PP0 ... MP2).
+# Returns {NOW with this run's thresholds, clocks}.
+proc taps::run {c h1s segs rows now} {
+    variable sess_fresh; variable ramps
     if {!$sess_fresh} { thr::restart }
     set sess_fresh 0
     set far 0
     set seg 0
     lassign [lindex $segs 0] key h2s
     thr::set_ctl [taps::controls $c $h1s $h2s]
-    lassign [dict get $find $key] fe fo
+    lassign [taps::finders $key $c $rows $now] fe fo
     # clock 0: both phases parked (no decision before it), at the lower of the two levels
     # (the first even sample still sees the odd level)
     set lv [expr {min([taps::park_level $fe], [taps::park_level $fo])}]
-    thr::set_level e $lv; thr::set_level o $lv
+    set q0 [taps::first_stop $c $lv]
     set we park; set wo park
     set pe {}; set po {}
     set switch_at -1
-    set out {}
-    set lim [expr {[dict get $fe maxn] + [dict get $fo maxn] + 40}]
+    set lim 0
+    foreach s $segs { incr lim [expr {2 * [dict get $fe maxn] + 20}] }
     for {set n 0} {$n < $lim} {incr n} {
-        set q [thr::run_to [thr::t_even $n]]
+        set q [expr {$n == 0 ? $q0 : [thr::run_to [thr::t_even $n]]}]
         set d0 [lindex $q 0]
         if {$n >= 1 && [lindex $q 1] != $far} { thr::fail "code $c $key: slicer 1 decided [lindex $q 1] at clock $n, not $far (its threshold is not far)" }
         set fe [thr::finder_update $fe $we $d0 [thr::valid_history $pe $po]]
@@ -158,13 +423,15 @@ proc taps::run {c h1s segs find} {
         set fo [thr::finder_update $fo $wo $d2 [thr::valid_history $po $pe]]
         set po $d2
         if {$switch_at < $n && [thr::finder_done $fe] && [thr::finder_done $fo]} {
-            dict set out $key [list [lindex [thr::finder_result $fe] 0] [lindex [thr::finder_result $fo] 0]]
+            dict set now ${key}0 [lindex [thr::finder_result $fe] 0]
+            dict set now ${key}2 [lindex [thr::finder_result $fo] 0]
+            lappend ramps [taps::ramp_record $c ${key}0 $fe] [taps::ramp_record $c ${key}2 $fo]
             incr seg
             if {$seg == [llength $segs]} break
             # the next segment: one clock parked (both phases below the new ramps), with the
             # h2 sign changed 100 ps after its odd sample
             lassign [lindex $segs $seg] key h2s
-            lassign [dict get $find $key] fe fo
+            lassign [taps::finders $key $c $rows $now] fe fo
             set switch_at [expr {$n + 1}]
             # (the even level of that clock is already set: the old ramp's park, below the
             # old threshold, which the even sample still sees)
@@ -177,36 +444,18 @@ proc taps::run {c h1s segs find} {
     if {$seg < [llength $segs]} {
         thr::fail "code $c $key: the ramps did not finish in $lim clocks (slicer 0: [lrange [dict get $fe hist] end-5 end]; slicer 2: [lrange [dict get $fo hist] end-5 end])"
     }
-    return [list $out [expr {$n + 1}]]
+    return [list $now [expr {$n + 1}]]
 }
 
-# Measures code C; HIST: dict key -> thresholds at the codes before. Returns the row
-# {c PP0 PM0 MP0 PP2 PM2 MP2 clocks}.
-proc taps::measure_code {c hist} {
-    set find {}
-    foreach kind {PP PM MP} {
-        dict set find $kind [list [taps::finder_for ${kind}0 [dict get $hist ${kind}0] $c] [taps::finder_for ${kind}2 [dict get $hist ${kind}2] $c]]
-    }
-    lassign [taps::run $c 1 {{PP 1} {PM 0}} $find] r1 n1
-    lassign [taps::run $c 0 {{MP 1}} $find] r2 n2
-    set r [dict merge $r1 $r2]
+# Measures code C after the session's ROWS. Returns the row {c PP0 PM0 MP0 PP2 PM2 MP2 clocks}.
+proc taps::measure_code {c rows} {
+    variable keys
+    lassign [taps::run $c 1 {{PP 1} {PM 0}} $rows {}] now n1
+    lassign [taps::run $c 0 {{MP 1}} $rows $now] now n2
     set row [list $c]
-    foreach sl {0 1} { foreach kind {PP PM MP} { lappend row [lindex [dict get $r $kind] $sl] } }
+    foreach k $keys { lappend row [dict get $now $k] }
     lappend row [expr {$n1 + $n2}]
     return $row
-}
-
-proc taps::empty_hist {} {
-    variable keys
-    set h {}
-    foreach k $keys { dict set h $k {} }
-    return $h
-}
-
-proc taps::add_row {hist row} {
-    variable keys
-    foreach k $keys v [lrange $row 1 6] { dict lappend hist $k $v }
-    return $hist
 }
 
 # Measures codes CODES (in order) in one session in RUN; returns the rows.
@@ -216,117 +465,87 @@ proc taps::run_codes {codes run} {
     set f [open $deck w]; puts $f [join [thr::deck "taps bench" {}] \n]; close $f
     thr::open_session $deck $run
     set sess_fresh 1
-    set hist [taps::empty_hist]
     set rows {}
-    foreach c $codes {
-        set row [taps::measure_code $c $hist]
-        set hist [taps::add_row $hist $row]
-        lappend rows $row
-    }
+    foreach c $codes { lappend rows [taps::measure_code $c $rows] }
     thr::close_session
     return $rows
 }
 
-# Development: the scatter that is left. Codes C-3 .. C for the predictions, then code C
-# again from ramp starts 0.75 (as in the bench), 1.25, 2.25 mV below the prediction (the
-# same 0.5 mV grid, other decision sequences) and 0.75 mV above it (the ramp starts too
-# high and jumps). Writes scatter.txt.
-proc taps::scatter {c} {
-    variable start
+# A child: measures its share (part K of N) of the mode's codes and writes the rows to
+# part<K>.txt and its ramps to part<K>.ramps. A part after the first measures the code before
+# its share first and drops it (a warm-up): so its first code's ramps start from a prediction,
+# as in one session, and not from the coarse stages of a session's first code (in the first
+# full sweep in three parts, of 2026-12-19, the first codes 21 and 42 stood out as h2 steps of
+# 1.60 and 2.10 mV among 0.6 to 1.35: docs/attempts/taps-cost.md).
+proc taps::child {mode k n} {
+    variable ramps; variable residual
+    set residual [expr {$mode eq "ci"}]
     set dir [thr::env SIGNOFF_DIR]
-    set run [file join $dir scatter]; file mkdir $run
-    set deck [file join $run taps.sp]
-    set f [open $deck w]; puts $f [join [thr::deck "taps bench, scatter" {}] \n]; close $f
-    thr::open_session $deck $run
-    variable sess_fresh 1
-    set hist [taps::empty_hist]
-    for {set k [expr {$c - 3}]} {$k <= $c} {incr k} { set hist [taps::add_row $hist [taps::measure_code $k $hist]] }
-    set hist0 {}
-    dict for {k v} $hist { dict set hist0 $k [lrange $v 0 end-1] }
-    set out {}
-    foreach s {0.75e-3 1.25e-3 2.25e-3 -0.75e-3} {
-        set start $s
-        lappend out [list $s {*}[taps::measure_code $c $hist0]]
-    }
-    thr::close_session
-    set g [open [file join $dir scatter.txt] w]
-    puts $g "# code $c measured again; ramp start below the prediction (V), code, PP0 PM0 MP0 PP2 PM2 MP2 (V, pad), clocks"
-    foreach r $out { puts $g $r }
-    close $g
-    return $out
-}
-
-# A child: measures its share of the codes and writes the rows to part<K>.txt.
-proc taps::child {k} {
-    variable ncode; variable nparts
-    set dir [thr::env SIGNOFF_DIR]
-    set n [expr {$ncode / $nparts}]
-    set codes {}
-    for {set c [expr {$k * $n}]} {$c < ($k + 1) * $n} {incr c} { lappend codes $c }
+    set all [taps::mode_codes $mode]
+    set codes [taps::part_codes $all $k $n]
+    set warm {}
+    if {$k > 0} { set warm [lindex $all [expr {[lsearch -exact $all [lindex $codes 0]] - 1}]] }
     set run [file join $dir part$k]
     file mkdir $run
-    set rows [taps::run_codes $codes $run]
+    set rows [taps::run_codes [concat $warm $codes] $run]
+    if {$warm ne ""} {
+        set rows [lrange $rows 1 end]
+        set ramps [lmap r $ramps { expr {[lindex $r 0] == $warm ? [continue] : $r} }]
+    }
     set f [open [file join $dir part$k.txt] w]
     foreach r $rows { puts $f $r }
     close $f
+    set f [open [file join $dir part$k.ramps] w]
+    foreach r $ramps { puts $f $r }
+    close $f
 }
 
+# The rows of a part's file (each checked: taps::check_row).
 proc taps::read_part {file} {
     if {![file readable $file]} { thr::fail "missing $file" }
-    set f [open $file r]; set rows {}
-    while {[gets $f line] >= 0} {
+    set f [open $file r]; set text [read $f]; close $f
+    set rows {}
+    foreach line [split $text \n] {
         if {[string trim $line] eq ""} continue
-        if {[llength $line] != 8} { close $f; thr::fail "garbled row in $file: $line" }
-        foreach v $line { if {![string is double -strict $v]} { close $f; thr::fail "garbled row in $file: $line" } }
+        if {[catch {llength $line}]} { thr::fail "garbled row in $file: $line" }
+        if {[catch {taps::check_row $line} m]} { thr::fail "$file: $m" }
         lappend rows $line
     }
-    close $f
+    if {![llength $rows]} { thr::fail "no rows in $file" }
     return $rows
 }
 
-# The tap values from the rows of every code (in order): dict h2 -> {slicer 0 values by
-# code} {slicer 2 values}, h1 likewise (h1 at code k from the row of code 63 - k).
-proc taps::values {rows} {
-    variable ncode
-    if {[llength $rows] != $ncode} { thr::fail "[llength $rows] codes measured, not $ncode" }
-    set i 0
-    foreach r $rows { if {[lindex $r 0] != $i} { thr::fail "code [lindex $r 0] where $i was expected" }; incr i }
-    set out {}
-    foreach sl {0 1} {
-        set b [expr {1 + 3 * $sl}]
-        dict lappend out h2 [lmap r $rows { thr::tap_value [lindex $r $b] [lindex $r [expr {$b + 1}]] }]
-        dict lappend out h1 [lreverse [lmap r $rows { thr::tap_value [lindex $r $b] [lindex $r [expr {$b + 2}]] }]]
+# Writes the table FILE (what: words for its first line) from ROWS; returns the clocks.
+proc taps::write_table {file what rows} {
+    lassign [taps::tap_values $rows h2] h2a h2b
+    lassign [taps::tap_values $rows h1] h1a h1b
+    set f [open $file w]
+    puts $f "# written by benches/taps.tcl ($what): code c; thresholds (V, pad minus VREF,"
+    puts $f "# after 0s) of slicer 0 at PP (h1 + at code 63-c, h2 + at code c), PM (h1 +, h2 -), MP (h1 -, h2 +), the same for slicer 2;"
+    puts $f "# clocks of the code's two runs; then h2 at code c on slicers 0 and 2, h1 at code 63-c on DACs 0 and 2 (V)"
+    set nclk 0
+    foreach r [lsort -integer -index 0 $rows] {
+        set c [lindex $r 0]
+        incr nclk [lindex $r 7]
+        set k [expr {63 - $c}]
+        puts $f "$r [thr::fmt [dict get $h2a $c]] [thr::fmt [dict get $h2b $c]] [thr::fmt [dict get $h1a $k]] [thr::fmt [dict get $h1b $k]]"
     }
-    return $out
+    close $f
+    return $nclk
 }
 
-# The figures: the worse of the two slicers for each. Returns {h1 {least most step
-# least_step} h2 {...}}.
-proc taps::figures {rows} {
-    set v [taps::values $rows]
-    set out {}
-    foreach tap {h2 h1} {
-        set figs {}
-        foreach vals [dict get $v $tap] {
-            lassign [thr::tap_figures $vals] least most step lstep
-            lappend figs [list [expr {abs($least)}] $most $step $lstep]
-        }
-        lassign $figs a b
-        dict set out $tap [list [expr {max([lindex $a 0], [lindex $b 0])}] [expr {min([lindex $a 1], [lindex $b 1])}] \
-            [expr {max([lindex $a 2], [lindex $b 2])}] [expr {min([lindex $a 3], [lindex $b 3])}]]
-    }
-    return $out
-}
-
-proc taps::main {} {
-    variable nparts; variable ncode
+# The bench: MODE's codes in NPARTS sessions (children of this script, side by side), the
+# tables written, the figures returned.
+proc taps::main {mode nparts} {
+    set codes [taps::check_codes [taps::mode_codes $mode]]
+    set pairs [taps::adjacent_pairs $codes]
     set dir [thr::env SIGNOFF_DIR]
     file mkdir $dir
     set kids {}
     for {set k 0} {$k < $nparts} {incr k} {
-        file delete [file join $dir part$k.txt]
+        file delete [file join $dir part$k.txt] [file join $dir part$k.ramps]
         set log [file join $dir part$k.log]
-        set ch [open [list | tclsh [info script] --part $k >& $log] w]
+        set ch [open [list | tclsh [info script] --part $mode $k $nparts >& $log] w]
         lappend kids [list $ch $log]
     }
     set errs {}
@@ -340,40 +559,151 @@ proc taps::main {} {
     }
     if {[llength $errs]} { thr::fail [join $errs "; "] }
     set rows {}
-    for {set k 0} {$k < $nparts} {incr k} { lappend rows {*}[taps::read_part [file join $dir part$k.txt]] }
-    set v [taps::values $rows]
-    set f [open [file join $dir taps_table.txt] w]
-    puts $f "# written by benches/taps.tcl, corner [thr::env SIGNOFF_CORNER]: code c; thresholds (V, pad minus VREF, after 0s) of slicer 0 at"
-    puts $f "# PP (h1 + at code 63-c, h2 + at code c), PM (h1 +, h2 -), MP (h1 -, h2 +), the same for slicer 2; clocks of the code's two runs;"
-    puts $f "# then h2 at code c on slicers 0 and 2, h1 at code 63-c on DACs 0 and 2 (V)"
-    set nclk 0
-    foreach r $rows {
-        set c [lindex $r 0]
-        incr nclk [lindex $r 7]
-        set k [expr {63 - $c}]
-        puts $f "$r [lindex [dict get $v h2] 0 $c] [lindex [dict get $v h2] 1 $c] [lindex [dict get $v h1] 0 $k] [lindex [dict get $v h1] 1 $k]"
+    set ramps {}
+    for {set k 0} {$k < $nparts} {incr k} {
+        lappend rows {*}[taps::read_part [file join $dir part$k.txt]]
+        set f [open [file join $dir part$k.ramps] r]; append ramps [read $f]; close $f
     }
+    set got [lsort -integer [lmap r $rows {lindex $r 0}]]
+    if {$got ne [lsort -integer $codes]} { thr::fail "codes measured {$got}, not the mode's {$codes}" }
+    set figs [taps::figures $rows $pairs]
+    set nclk [taps::write_table [file join $dir taps_table.txt] "$mode mode, $nparts session(s), corner [thr::env SIGNOFF_CORNER]" $rows]
+    set f [open [file join $dir taps_ramps.txt] w]
+    puts $f "# written by benches/taps.tcl: code, series, prediction kind, predicted threshold (V), threshold found (V), decisions (clocks of that phase)"
+    puts -nonewline $f $ramps
     close $f
-    puts "taps: $nclk clocks in [expr {2 * $ncode}] runs ($nparts session(s)); thresholds after 0s, +-[format %.3f [expr {$taps::delta / 2 * 1e3}]] mV at the pad"
-    return [taps::figures $rows]
+    puts "taps: $mode mode, [llength $codes] codes {$codes}, $nclk clocks in [expr {2 * [llength $codes]}] runs ($nparts session(s)); thresholds after 0s, brackets of +-[format %.3f [expr {$taps::delta / 2 * 1e3}]] mV at the pad"
+    if {$mode eq "ci"} {
+        puts "taps: note: the step figures are the largest and smallest of [llength $pairs] of the 63 steps ([join [lmap p $pairs {join $p -}] {, }]):"
+        puts "taps: note: binary-weighted cells, each step the carry into one bit, measured at its lightest and heaviest instance (the heaviest where the port's compliance bites); every step: make taps-full"
+    }
+    return $figs
+}
+
+# --- the full sweep's results file (make taps-full) -------------------------------------
+
+# The rows of a taps_table.txt (its first 8 fields; comment lines skipped).
+proc taps::read_table {file} {
+    if {![file readable $file]} { thr::fail "missing $file" }
+    set f [open $file r]; set text [read $f]; close $f
+    set rows {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq "" || [string index [string trim $line] 0] eq "#"} continue
+        if {[catch {llength $line} n] || $n != 12} { thr::fail "$file: garbled row: $line" }
+        lappend rows [taps::check_row [lrange $line 0 7]]
+    }
+    if {![llength $rows]} { thr::fail "$file: no rows" }
+    return $rows
+}
+
+# The taps rows of a limits file: a list of {row figure min max} (min or max "" when absent).
+proc taps::limit_rows {file} {
+    if {![file readable $file]} { thr::fail "missing $file" }
+    set f [open $file r]; set text [read $f]; close $f
+    set out {}
+    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
+        set b [string range $text [lindex $block 1] end]
+        set e [string first {[[} $b 2]
+        if {$e > 0} { set b [string range $b 0 [expr {$e - 1}]] }
+        if {![regexp {figure = "taps\.(\w+)"} $b -> fig]} continue
+        regexp {\nname = "(\w+)"} $b -> name
+        set lo {}; set hi {}
+        regexp {\nmin = ([-0-9.eE+]+)} $b -> lo
+        regexp {\nmax = ([-0-9.eE+]+)} $b -> hi
+        lappend out [list $name $fig $lo $hi]
+    }
+    if {[llength $out] != 8} { thr::fail "$file: [llength $out] taps rows, not 8" }
+    return $out
+}
+
+# Writes OUT (markdown): the full sweep's figures at each corner from its run folders
+# (CORNER=FOLDER, each holding spec/taps/CORNER/taps_table.txt), against the limits. A corner
+# whose table is missing, garbled or short of a code is written as "no figure", with the
+# reason. Returns the count of failures (rows missed and corners with no figure).
+proc taps::report {out limits runs} {
+    set lim [taps::limit_rows $limits]
+    set pairs [taps::adjacent_pairs [taps::mode_codes full]]
+    set cols {}; set figs {}; set clocks {}; set notes {}
+    foreach run $runs {
+        if {![regexp {^(\w+)=(.+)$} $run -> corner dir]} { thr::fail "report: '$run' is not CORNER=FOLDER" }
+        lappend cols $corner
+        set table [file join $dir spec taps $corner taps_table.txt]
+        if {[catch {
+            set rows [taps::read_table $table]
+            set got [lsort -integer [lmap r $rows {lindex $r 0}]]
+            if {$got ne [taps::mode_codes full]} { thr::fail "$table holds codes {$got}, not every code" }
+            set d [taps::figures $rows $pairs]
+        } m]} {
+            lappend figs {}
+            lappend clocks -
+            lappend notes "- $corner: no figure: [regsub {^threshold: } $m {}]"
+        } else {
+            lappend figs $d
+            lappend clocks [tcl::mathop::+ {*}[lmap r $rows {lindex $r 7}]]
+        }
+    }
+    set nfail 0
+    set lines {}
+    set idx [dict create h1_least_mv {h1 0} h1_most_mv {h1 1} h1_step_mv {h1 2} h1_least_step_mv {h1 3} \
+        h2_least_mv {h2 0} h2_most_mv {h2 1} h2_step_mv {h2 2} h2_least_step_mv {h2 3}]
+    foreach l $lim {
+        lassign $l name fig lo hi
+        if {![dict exists $idx $fig]} { thr::fail "report: figure taps.$fig not known" }
+        lassign [dict get $idx $fig] tap i
+        set cells {}
+        foreach d $figs {
+            if {$d eq ""} { lappend cells "no figure"; incr nfail; continue }
+            set v [expr {[lindex [dict get $d $tap] $i] * 1e3}]
+            set ok [expr {($lo eq "" || $v >= $lo) && ($hi eq "" || $v <= $hi)}]
+            if {!$ok} { incr nfail }
+            lappend cells "[format %.2f $v] [expr {$ok ? {met} : {**missed**}}]"
+        }
+        set limit [string trim "[expr {$lo ne {} ? "at least $lo" : {}}] [expr {$hi ne {} ? "at most $hi" : {}}]"]
+        lappend lines "| $name | taps.$fig | $limit | [join $cells { | }] |"
+    }
+    if {[catch {exec git describe --always --dirty} commit]} { set commit "no commit read" }
+    set f [open $out w]
+    puts $f "<!-- generated by make taps-full (tclsh benches/taps.tcl report), [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1], tree $commit; do not edit -->"
+    puts $f "# The taps bench's full sweep: every code 0 to 63 of both taps (schematic)"
+    puts $f ""
+    puts $f "Both tap DACs swept over all 64 codes and all 63 adjacent steps by \`tclsh benches/taps.tcl full\`"
+    puts $f "(the method in that file's header), run by \`signoff sim\` at each corner (run folders: [join $runs {, }])."
+    puts $f "CI's bench measures 20 of the codes (13 of the steps); this is the whole sweep. Figures input-referred"
+    puts $f "(pad minus VREF), mV, from the schematic."
+    puts $f ""
+    puts $f "| row | figure | limit | [join $cols { | }] |"
+    puts $f "|---|---|---|[string repeat ---| [llength $cols]]"
+    foreach line $lines { puts $f $line }
+    puts $f "| (clocks simulated) | | | [join $clocks { | }] |"
+    if {[llength $notes]} { puts $f ""; foreach n $notes { puts $f $n } }
+    close $f
+    return $nfail
 }
 
 # (a script that sets ::thr_no_main first gets the procs alone, for tests and development)
 if {[info exists ::thr_no_main]} return
-if {[info exists ::env(TAPS_PARTS)] && $::env(TAPS_PARTS) ne ""} {
-    if {$::env(TAPS_PARTS) ni {1 2 4}} { taps::fail "TAPS_PARTS '$::env(TAPS_PARTS)' is not 1, 2 or 4" }
-    set taps::nparts $::env(TAPS_PARTS)
-}
 if {[lindex $argv 0] eq "--part"} {
-    if {[catch {taps::child [lindex $argv 1]} r]} { taps::fail $r }
+    lassign $argv - mode k n
+    if {[catch {taps::child $mode $k $n} r]} { taps::fail $r }
     exit 0
 }
-if {[info exists ::env(TAPS_SCATTER)] && $::env(TAPS_SCATTER) ne ""} {
-    if {[catch {taps::scatter $::env(TAPS_SCATTER)} r]} { taps::fail $r }
-    foreach x $r { puts $x }
-    exit 0
+if {[lindex $argv 0] eq "report"} {
+    if {[llength $argv] < 4} { taps::fail "usage: tclsh benches/taps.tcl report OUT.md LIMITS CORNER=FOLDER ..." }
+    if {[catch {taps::report [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]} r]} { taps::fail $r }
+    puts "taps: [lindex $argv 1] written; $r failure(s) (rows missed or corners with no figure)"
+    exit [expr {$r ? 1 : 0}]
 }
-if {[catch {taps::main} r]} { taps::fail $r }
+set mode ci
+set nparts 1
+set args $argv
+if {[lindex $args 0] in {ci full}} { set mode [lindex $args 0]; set args [lrange $args 1 end] }
+if {[lindex $args 0] eq "--parts"} {
+    set nparts [lindex $args 1]
+    set args [lrange $args 2 end]
+    if {$nparts ni {1 2 3 4}} { taps::fail "--parts '$nparts' is not 1, 2, 3 or 4" }
+}
+if {[llength $args]} { taps::fail "usage: tclsh benches/taps.tcl ?ci|full? ?--parts N? (not '$argv')" }
+if {[catch {taps::main $mode $nparts} r]} { taps::fail $r }
 foreach tap {h1 h2} {
     lassign [dict get $r $tap] least most step lstep
     puts "${tap}_least_mv = [format %.3f [expr {$least * 1e3}]]"

@@ -209,20 +209,6 @@ proc thr::tap_value {tp tm} {
     return [expr {0.5 * ($tp - $tm)}]
 }
 
-# The figures of a tap from its values at codes 0, 1, ... (in order): least (code 0), most
-# (the last code), the largest and the smallest step between adjacent codes.
-proc thr::tap_figures {vals} {
-    if {[llength $vals] < 2} { thr::fail "tap_figures: [llength $vals] values, at least two needed" }
-    foreach v $vals { if {![string is double -strict $v]} { thr::fail "tap_figures: '$v' is not a number" } }
-    set smax {}; set smin {}
-    for {set i 1} {$i < [llength $vals]} {incr i} {
-        set st [expr {[lindex $vals $i] - [lindex $vals [expr {$i - 1}]]}]
-        if {$smax eq "" || $st > $smax} { set smax $st }
-        if {$smin eq "" || $st < $smin} { set smin $st }
-    }
-    return [list [lindex $vals 0] [lindex $vals end] $smax $smin]
-}
-
 # The worst (largest) magnitude of several values, with its index.
 proc thr::worst_abs {vals} {
     if {![llength $vals]} { thr::fail "worst_abs: no values" }
@@ -234,25 +220,6 @@ proc thr::worst_abs {vals} {
         incr i
     }
     return [list $w $k]
-}
-
-# A level predicted from earlier thresholds at codes 0..n-1 (in order): the straight line
-# through the last four (fewer at the start), one code on.
-proc thr::predict {ys} {
-    set n [llength $ys]
-    if {$n == 0} { thr::fail "predict: no earlier thresholds" }
-    if {$n == 1} { return [lindex $ys 0] }
-    set m [expr {min($n, 4)}]
-    set pts [lrange $ys end-[expr {$m - 1}] end]
-    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
-    for {set i 0} {$i < $m} {incr i} {
-        set y [lindex $pts $i]
-        set sx [expr {$sx + $i}]; set sy [expr {$sy + $y}]
-        set sxx [expr {$sxx + $i * $i}]; set sxy [expr {$sxy + $i * $y}]
-    }
-    set b [expr {($m * $sxy - $sx * $sy) / ($m * $sxx - $sx * $sx)}]
-    set a [expr {($sy - $b * $sx) / $m}]
-    return [expr {$a + $b * $m}]
 }
 
 # Sign-magnitude trim: the list of {s magnitude} from the most negative value to the most

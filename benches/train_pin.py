@@ -17,21 +17,29 @@ Pin p's model is seeded S + p. The sequence (every wait bounded by a cycle count
      codes where the trained eye would outgrow the range. (Its h1 must still leave the two-sign calibration in
      the trim's range: step 3 fails otherwise.) No such run: the best row, where the search may not resolve
      the taps (said in the output);
-  3. tap training there (CTRL.train_go with MODE.cal_after_train off: h1, then h2, each the middle of the codes
-     with the most passing VREF points), then the two-sign offset calibration (CTRL.cal_go) with h2 at the trained
+  3. tap training there (CTRL.train_go with MODE.cal_after_train off: h1, the middle of the codes with the most
+     passing VREF points; then h2, ranked by the mean over five neighbouring codes, with four words a point near
+     the eye's edges: rtl/tap_train.sv's header), then the two-sign offset calibration (CTRL.cal_go) with h2 at the trained
      code and each pin's h1 at the trained code or H1_CAL (10), whichever is smaller (each pass must reach the
      offset plus h1; the offset bench calibrates at code 10), the trained h1 written back after it; it must end
      with no time-out and none of pin P's slicers flagged;
-  4. a second margin scan at the trained codes (pin P alone); the strobe register, among the strobe codes at
-     which clke samples its own bit (from the model's strobe table, Eye.strobe_aligned: the logic has no
-     read-alignment step, which a known pattern would need; a code one UI off gives the same eye and every bit
-     slipped by one UI), at the one farthest from the eye's horizontal edges (best_aligned_row), and pin P's
-     VREF at the middle of that row's window;
+  4. a second margin scan at the trained codes (pin P alone); then the read alignment: the DRAM sends its
+     read-training pattern (PinModel's "pattern"; a controller would put the DRAM in that mode), and at every
+     strobe code whose row has a window, with pin P's VREF at the middle of that window, the logic's check
+     (CTRL.align_go, rtl/read_align.sv) tells whether pin P's words hold the burst at shift 0 (aligned), slipped
+     by k UI, or no match, read from its registers (a code one UI off gives the same eye with every bit slipped
+     by one UI, which the PRBS7 checker cannot see), recorded per code; the strobe register at the eye's centre:
+     among all codes with a window, the one farthest from the eye's horizontal edges (best_aligned_row), pin P's
+     VREF at the middle of that row's window; there the logic's check again, CTRL.slip_apply (each pin that
+     matched adds its shift to its bit slip, SLIP_LO/HI: the logic sets it from its own finding), and a second
+     check, which must read pin P aligned (else the training fails); the DRAM back to PRBS7;
   5. a PRBS7 check: relock, pin P locked, its error count cleared, then CHECK_WORDS words of 16 bits counted.
 Writes CODES.json: {"pin", "board_mm", "h1", "h2", "h1_sign", "trim_sign": [4], "trim_mag": [4], "vref",
-"strobe", "model_errors", "model_bits", "trace": [...]}, pin P's codes as the logic's registers hold them at
+"strobe", "slip" (pin P's bit slip, 0..15: the UI by which the logic's gearbox re-aligns its words), "model_errors",
+"model_bits", "trace": [...]}, pin P's codes as the logic's registers hold them at
 the end, read over the register bus (h1_sign from STATUS[7]); trace: the steps (the scans' rows, the tap
-search's passing VREF points per code of pin P as the bench saw them, the trims, the PRBS check). Prints lines
+search's passing VREF points per code of pin P as the bench saw them, the trims, the alignment check's reading
+per strobe code with the slip set and the reading after it, the PRBS check). Prints lines
 without '=' saying what it did. Exits non-zero and writes no CODES.json on any failure (a wait run out, pin P
 not locked or with errors, a calibration failure on pin P, a missing file, a parameter set PinModel rejects).
 Every figure is a model figure (the RTL around the statistical model), not a transistor figure.
@@ -50,6 +58,7 @@ LAT = 4                     # LOOP_LAT's reset value: cycles from a code change 
 
 # register addresses (rtl/regs.sv)
 A_CTRL, A_MODE, A_STATUS, A_STROBE = 0x01, 0x02, 0x03, 0x07
+ALIGN_WAIT = 8              # cycles from a strobe or VREF write to the alignment check's start (LOOP_LAT is 4)
 MODE_RESET, MODE_NO_CAL = 0b011, 0b010   # MODE: [0] cal_after_train, [1] odt_en (rtl/regs.sv)
 # The calibration's h1: each two-sign pass must reach the slicer's offset plus h1 (signoff/pending
 # cal_h1_range), so the calibration runs with h1 at most H1_CAL, the code at which the offset bench
@@ -106,21 +115,23 @@ def code_ranges(codes):
 
 def best_aligned_row(rows, aligned):
     """The final strobe from the scan's rows [lo, hi, n]: a row is inside the eye when its window (hi - lo + 1,
-    where the row passes anywhere) is at least half the longest; among the ALIGNED codes, the one farthest (in
-    codes) from the nearest row outside the eye, the ends of the code range counting as inside (the eye may go on
-    beyond them); the lower code on a tie; None when no aligned row is inside the eye. (The scan's own best row,
-    the middle of the first run of longest windows, is cut by the aligned codes' ends and, where the eye is
-    taller than the VREF range and every row inside it has the whole range, lands near the eye's edge.)"""
+    where the row passes anywhere) is at least half the longest; among the codes ALIGNED (the candidates) inside
+    the eye, the one farthest (in codes) from the nearest row outside the eye. A candidate with a row outside the
+    eye on both sides (its eye seen whole) is preferred; only when there is none do the ends of the code range
+    count as inside (the eye may go on beyond them), so that a code at a range end, whose distance is a bound,
+    does not win over a whole eye's centre. The lower code on a tie; None when no candidate is inside the eye.
+    (The scan's own best row, the middle of the first run of longest windows, lands near the eye's edge where the
+    eye is taller than the VREF range and every row inside it has the whole range.)"""
     length = [r[1] - r[0] + 1 if r[2] > 0 and r[1] >= r[0] else 0 for r in rows]
     top = max(length)
     if top <= 0:
         return None
     inside = [x * 2 >= top for x in length]
     outside = [c for c in range(64) if not inside[c]]
+    cands = [c for c in sorted(set(aligned)) if inside[c]]
+    whole = [c for c in cands if any(o < c for o in outside) and any(o > c for o in outside)]
     best, bd = None, -1
-    for c in sorted(aligned):
-        if not inside[c]:
-            continue
+    for c in whole or cands:
         d = min((abs(c - o) for o in outside), default=64)
         if d > bd:
             best, bd = c, d
@@ -162,19 +173,10 @@ def main(argv=None):
         result = os.path.join(work, "result.json")
         if os.path.exists(result):
             os.remove(result)
-        # the strobe codes that make clke sample its own (even) bit on this pin (the model's strobe table:
-        # Eye.strobe_aligned); the final strobe is taken among them
-        from model import stateye
-        eye = stateye.Eye(p, board_mm=p["pin_board_mm"][a.pin])
-        aligned = [c for c in range(64) if eye.strobe_aligned(c)]
-        if not aligned:
-            raise TrainError("no strobe code makes clke sample its own bit on this pin (model)")
         conf = os.path.join(work, "conf.json")
         with open(conf, "w") as fh:
             json.dump({"params": ppath, "pin": a.pin, "board_mm": a.board_mm, "seed": a.seed,
-                       "result": result, "words": CHECK_WORDS, "aligned": aligned}, fh)
-        print(f"train_pin: strobe codes at which clke samples its own bit (the model's strobe table; the logic has "
-              f"no read-alignment step): {code_ranges(aligned)}")
+                       "result": result, "words": CHECK_WORDS}, fh)
         print(f"train_pin: pin {a.pin}, board {a.board_mm:g} mm, seed {a.seed}, parameters {a.params} "
               f"(corner {p.get('corner', 'not given')}, h1 {p['h1_bits']} bits, h2 {p['h2_bits']} bits)")
         sources = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
@@ -323,7 +325,9 @@ if os.environ.get("TRAIN_PIN_CONF"):
             # pin's h1 held at most at H1_CAL for it, and the trained h1 put back
             await lane.write(A_MODE, MODE_NO_CAL)
             await lane.write(A_CTRL, C_TRAIN)
-            t_train = await lane.wait_status(S_TRAIN_DONE, 12000, "tap training")
+            # the search's worst case: h1 64 x 64 cycles, h2 4 x 64 x 64 should its edge zones cover every
+            # point, and the waits (about 21,000; rtl/tap_train.sv's header)
+            t_train = await lane.wait_status(S_TRAIN_DONE, 24000, "tap training")
             h1_trained = [await lane.read(A_H1 + p) for p in range(8)]
             for p in range(8):
                 await lane.write(A_H1 + p, min(h1_trained[p], H1_CAL))
@@ -341,7 +345,9 @@ if os.environ.get("TRAIN_PIN_CONF"):
             if fail:
                 log.append(f"note: the calibration flagged slicers of other pins ({fail:#010x})")
             # the search's passing VREF points per code: the word lat - 1 loop cycles after its codes
-            # (each point once: the driver holds the last point while the recorder catches up)
+            # (each point once: the driver holds the last point while the recorder catches up; where the h2
+            # search takes four words a point near the eye's edges this keeps the point's last word, so a point
+            # that the logic failed on an earlier word may show here as passed: a trace, not the logic's count)
             points = {}
             for i in range(len(seen) - (LAT - 1)):
                 tap, drv, h1c, h2c, vr, _, _, _ = seen[i]
@@ -367,13 +373,44 @@ if os.environ.get("TRAIN_PIN_CONF"):
             rows2, scan_best2, n2 = await lane.scan(pin, "the second margin scan")
             if n2 == 0:
                 raise TrainError(f"the second margin scan found no passing point on pin {pin}")
-            best2 = best_aligned_row(rows2, conf["aligned"])
+            # the read alignment: the DRAM sends its read-training pattern; at each strobe code with a window,
+            # pin P's VREF at the window's middle, the logic's check
+            lane.set_sources("pattern")
+            reading, aligned = [], []
+            for sc in range(64):
+                lo, hi, n = rows2[sc]
+                if n == 0:
+                    reading.append(None)
+                    continue
+                await lane.write(A_STROBE, sc)
+                await lane.write(A_VREF + pin, (lo + hi) // 2)
+                await lane.cycles(ALIGN_WAIT)
+                r = await lane.read_alignment()
+                if r is None:
+                    raise TrainError(f"the read-alignment check at strobe {sc} did not end within 400 cycles")
+                ok, match, shifts = r
+                if (ok >> pin) & 1:
+                    aligned.append(sc)
+                reading.append(shifts[pin] if (match >> pin) & 1 else -1)
+            slipped = {}
+            for sc, k in enumerate(reading):
+                if k is not None and k > 0:
+                    slipped.setdefault(k, []).append(sc)
+            nomatch = [sc for sc, k in enumerate(reading) if k == -1]
+            log.append(f"read alignment (the logic's check, the DRAM's training pattern): pin {pin} aligned at strobe "
+                       f"codes {code_ranges(aligned) or 'none'}; "
+                       + "; ".join(f"slipped by {k} at {code_ranges(v)}" for k, v in sorted(slipped.items()))
+                       + (f"; no match at {code_ranges(nomatch)}" if nomatch else "")
+                       + "; codes with no window not checked")
+            # the final strobe: the eye's centre among every code with a window (the bit slip re-aligns the words
+            # at any of them)
+            windowed = [sc for sc in range(64) if rows2[sc][2] > 0]
+            best2 = best_aligned_row(rows2, windowed)
             if best2 is None:
-                raise TrainError(f"the second margin scan found no passing row among the strobe codes that sample "
-                                 f"the pin's own bit")
+                raise TrainError("the second margin scan found no row inside the eye")
             if best2 != scan_best2:
-                log.append(f"the scan's own best row is {scan_best2}; the strobe taken is {best2}, the aligned code "
-                           f"farthest from the eye's edges")
+                log.append(f"the scan's own best row is {scan_best2}; the strobe taken is {best2}, the code farthest "
+                           f"from the eye's edges")
             lo, hi, _ = rows2[best2]
             v_f = (lo + hi) // 2
             await lane.write(A_STROBE, best2)
@@ -381,6 +418,28 @@ if os.environ.get("TRAIN_PIN_CONF"):
             log.append(f"second margin scan (trained codes): best row {best2}, window of {n2} VREF codes ({lo} to "
                        f"{hi}); strobe {best2}, VREF {v_f}")
             trace.append({"step": "scan_trained", "rows": rows2, "best_row": best2, "strobe": best2, "vref": v_f})
+            # the bit slip at the final codes, from the logic's own check (CTRL.slip_apply), and a second check
+            await lane.cycles(ALIGN_WAIT)
+            r = await lane.read_alignment()
+            if r is None:
+                raise TrainError(f"the read-alignment check at the final strobe {best2} did not end within 400 cycles")
+            ok, match, shifts = r
+            if not (match >> pin) & 1:
+                raise TrainError(f"the read-alignment check finds no pattern on pin {pin} at the final strobe {best2}")
+            k_found = shifts[pin]
+            slips = await lane.apply_slip(ALIGN_WAIT)
+            r = await lane.read_alignment()
+            if r is None:
+                raise TrainError(f"the second read-alignment check at strobe {best2} did not end within 400 cycles")
+            ok2, match2, shifts2 = r
+            if not (ok2 >> pin) & 1:
+                raise TrainError(f"pin {pin} is not aligned after its bit slip {slips[pin]} at strobe {best2} (matched "
+                                 f"{(match2 >> pin) & 1}, shift {shifts2[pin]})")
+            log.append(f"bit slip at strobe {best2}: the logic's check read pin {pin} slipped by {k_found}; slip_apply "
+                       f"set its slip to {slips[pin]}; a second check reads it aligned")
+            trace.append({"step": "read_align", "shift": reading, "aligned": aligned, "final_strobe": best2,
+                          "final_shift": k_found, "slip": slips[pin], "after_slip_shift": shifts2[pin]})
+            lane.set_sources("prbs7")
             # 5. the PRBS7 check
             await lane.cycles(8)
             await lane.write(A_CTRL, C_RELOCK)
@@ -404,10 +463,12 @@ if os.environ.get("TRAIN_PIN_CONF"):
                 raise TrainError(f"pin {pin}: locked {locked}, {errors} errors in {bits} bits")
             strobe = await lane.read(A_STROBE)
             vref = await lane.read(A_VREF + pin)
+            slip_end = (await lane.read_slips())[pin]
             h1s = (await lane.read(A_STATUS) >> 7) & 1
             res["codes"] = {"pin": pin, "board_mm": float(conf["board_mm"]), "h1": h1, "h2": h2, "h1_sign": h1s,
                             "trim_sign": [t >> 5 for t in trims], "trim_mag": [t & 31 for t in trims],
-                            "vref": vref, "strobe": strobe, "model_errors": errors, "model_bits": bits,
+                            "vref": vref, "strobe": strobe, "slip": slip_end, "model_errors": errors,
+                            "model_bits": bits,
                             "trace": trace}
             res["ok"] = True
         except TrainError as e:

@@ -9,7 +9,7 @@
 * Output ratios (one m each, marked at its instance): ib_gm 1 (20 uA), ib_h1 5 (100 uA, four tap_dac at 25 uA
 * each, LSB ib/16 = 1.56 uA: the taps bench gave h1 = 107 mV at code 63 with 15 uA a DAC at the typical
 * corner, under the 120 mV row; with 25 uA, 178.8 mV typical and 177.7 mV fast at code 63), ib_h2 1,
-* ib_trim 4 (80 uA, four trim_dac, LSB ib/14), ib_core 1, ib_dqs 1.
+* ib_trim 4 (80 uA, four trim_dac, LSB ib/7), ib_core 1, ib_dqs 1.
 * Sizes:
 *   NMOS as in tap_dac (same unit and stack), so the NMOS mirror sees the same VDS as the input diode.
 *   PMOS unit source W 8u L 1u ng 4: 20 uA at Vsg 0.60 V; cascode W 16u L 0.5u ng 8: Vsg about 0.51 V.

@@ -11,7 +11,8 @@ BLOCKS (SI units): corner, vddq_v, tap_bits, trim_bits;
              differential;
   h2         {code, sign, vsum}: the h2 sweep, sign 0 or vdd (the forced dh2), vsum as above;
   thresholds {code: [0, C], gen0: [4 generator levels], genc: [4], sum0: [4 slicer inputs, V],
-             sumc: [4]}: the four slicers' thresholds at h1 codes 0 and C.
+             sumc: [4], trim: T, gent: [4], sumt: [4]}: the four slicers' thresholds at h1 codes 0
+             and C, then at code C with trims +T (slicers 0, 2) and -T (slicers 1, 3).
 The fits (each with its sanity bounds; a fit outside them is an error, and no figure is printed):
   front end: H(s) = G (1 + s/wz) / (1 + 2 zeta s/wn + (s/wn)^2) fitted to fe_ac below FE_FMAX
              by iterated linear least squares on the complex data (Sanathanan-Koerner): a real
@@ -25,9 +26,10 @@ The fits (each with its sanity bounds; a fit outside them is an error, and no fi
              value (frontend.fit's line, monotonic);
   h1:        the +h1 slicers' (0, 2) threshold rise and the -h1 slicers' (1, 3) fall from code 0
              to C, per code, each pair's mean; offsets: minus the code-0 thresholds;
-  trim:      not simulated: taken equal to the h1 steps (the same 1.25 uA LSB on the same jk
-             ports, from the circuits' headers): lowering (jkp) = the -h1 step, raising (jkn) =
-             the +h1 step.
+  trim:      measured (the session's third set of thresholds): lowering (s = 1, jkp) = the fall of
+             slicers 0 and 2 from code C to trim +T, per value, their mean; raising (s = 0, jkn) =
+             the rise of slicers 1 and 3 to trim -T, per value (each on the port without that
+             slicer's h1); a straight line over T values.
   kick:      (optional: kick {gen, before, sampled, aperture_s}, deck K's generator levels and means per
              level, volts; the means before the edges must lie within 3 mV of the static map) the
              differential at the sampling instant against just before the edge, v_s = k v - c sign(v)
@@ -68,6 +70,8 @@ BOUNDS = {
     "h2_step_mv": (0.1, 5.0),
     "h1_step_mv": (0.3, 10.0),
     "h1_pair_ratio": (0.67, 1.5),     # +h1 step against -h1 step
+    "trim_step_mv": (0.5, 15.0),
+    "trim_pair_ratio": (0.67, 1.5),   # lowering step against raising step
     "offset_mv": (-30.0, 30.0),
     "strobe_step_ps": (2.0, 40.0),
     "sample_gain": (0.5, 1.2),
@@ -341,13 +345,25 @@ def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
     _bound("h1 step, +h1 against -h1", plus / minus, "h1_pair_ratio")
     p["h1_step_mv"] = [plus, minus]
     p["slicer_offset_mv"] = [float(-x) for x in s0]
-    p["trim_step_mv"] = [minus, plus]
+    T = th.get("trim")
+    if not (isinstance(T, int) and not isinstance(T, bool) and T > 0):
+        raise FitError("fit: thresholds: trim must be an integer above 0")
+    st = _arr(th, "sumt", "thresholds", 4) * 1e3
+    dt = (st - sc) / T
+    lower = float(-(dt[0] + dt[2]) / 2)
+    raise_ = float((dt[1] + dt[3]) / 2)
+    for k, x in ((0, -dt[0]), (2, -dt[2]), (1, dt[1]), (3, dt[3])):
+        _bound(f"slicer {k}'s trim step (mV a value)", float(x), "trim_step_mv")
+    _bound("trim step, lower against raise", lower / raise_, "trim_pair_ratio")
+    p["trim_step_mv"] = [lower, raise_]
     notes.append(f"h1 (clocked thresholds at codes 0 and {C1}): +h1 {plus:.4f} mV a code (slicers 0, 2: "
                  f"{d[0]:.4f}, {d[2]:.4f}), -h1 {minus:.4f} (slicers 1, 3: {-d[1]:.4f}, {-d[3]:.4f}) at the slicer input; "
                  f"input-referred {plus / G:.4f} and {minus / G:.4f} mV a code")
     notes.append("slicer thresholds at code 0 (systematic, no mismatch), mV at the slicer input: "
                  + " ".join(f"{x:.3f}" for x in s0))
-    notes.append(f"trim steps taken equal to the h1 steps (not simulated): lower {minus:.4f}, raise {plus:.4f} mV a code")
+    notes.append(f"trim (clocked thresholds at h1 code {C1} with trims +-{T}): lower (s 1, jkp) {lower:.4f} mV a value "
+                 f"(slicers 0, 2: {-dt[0]:.4f}, {-dt[2]:.4f}), raise (s 0, jkn) {raise_:.4f} (slicers 1, 3: {dt[1]:.4f}, "
+                 f"{dt[3]:.4f}) at the slicer input")
     for k, want in (("noise_mv_rms", 1.0), ("jitter_ps_rms", 8.0)):
         if p[k] != want:
             raise FitError(f"fit: {k} is {p[k]} in the base set, not the specification's {want}")

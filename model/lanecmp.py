@@ -20,7 +20,7 @@ highest y of a 0, the inner eye the least of the two, in the frame of the decisi
 before the clock edge); then as the lane reads it, at the sampling instant (model bench deck K: the
 differential there is k v - c sign(v), so an eye E reads k E - 2 c; eye_before_edge_mv is E). Also the pulse centre after the bit leaves the DRAM,
 with the front end's fitted delay (Eye.cursor_time_ps), which the lane uses to place its bits.
-Prints lines "lanecmp code NAME V..." (h1 h2 vref strobe h1_sign trim_sign trim_mag) and
+Prints lines "lanecmp code NAME V..." (h1 h2 vref strobe h1_sign slip trim_sign trim_mag) and
 "lanecmp NAME VALUE" (no '='): cursor_ps, phase_ps, eye_mv, eye_after_0_mv, eye_after_1_mv (at the
 sampling instant), eye_before_edge_mv, sample_gain, sample_pull_mv, bits (the count of bits evaluated). Exit 2 and nothing on stdout on any error.
 """
@@ -58,6 +58,7 @@ def read_streams(path: str) -> list[np.ndarray]:
 def read_codes(path: str, params: dict) -> dict:
     """The logic's codes (benches/train_pin.py's JSON), every one an integer within its width: h1 and h2
     (the parameter set's tap bits), vref and strobe (6 bits), h1_sign (must be 1, the sign in use),
+    slip (4 bits: the logic's bit slip of the pin, whose parity tells which bits clke samples),
     trim_sign and trim_mag (four each; 1 bit and the trim bits)."""
     try:
         with open(path) as f:
@@ -73,7 +74,7 @@ def read_codes(path: str, params: dict) -> dict:
         return v
 
     out = {}
-    for name, n in (("h1", params["h1_bits"]), ("h2", params["h2_bits"]), ("vref", 6), ("strobe", 6), ("h1_sign", 1)):
+    for name, n in (("h1", params["h1_bits"]), ("h2", params["h2_bits"]), ("vref", 6), ("strobe", 6), ("h1_sign", 1), ("slip", 4)):
         out[name] = one(c.get(name), name, n)
     if out["h1_sign"] != 1:
         raise ValueError("lanecmp: codes: h1_sign must be 1 (the sign in use) after training")

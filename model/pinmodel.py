@@ -12,6 +12,23 @@ pin), so slicers 0 and 2 get -h1 x step- and 1 and 3 +h1 x step+ (step+ = h1_ste
 h1_step_mv[1]). The noise is Gaussian, params "noise_mv_rms" (1 mV), from numpy's Generator seeded by
 SEED. Strobe jitter is not in word8 (it is in the statistical eye and margin_map).
 
+Which bit a decision takes (the read alignment): clke's edge at strobe code s samples the UI
+Eye.strobe_ui(s) from the even bit its instant is referred to (the model bench's strobe table, or the straight
+line: codes 0 to 15 sample the even bit, 16 to 47 the odd one after it, 48 to 63 the next even one at the
+default parameters), so the deserialiser's bit n is the bit sent at n + slip(s), slip(s) = strobe_ui(s) -
+strobe_ui0, where strobe_ui0 is strobe_ui(0) rounded down to even: the deserialiser's word boundary is set at
+the logic's reset, with the strobe at code 0 (rx_byte's reset value), and the DRAM's burst starts at an even
+bit there. So at a code whose slip is k every word holds the bits sent k UI later: a code one UI off gives the
+same eye with every bit slipped by one UI, which the self-synchronising PRBS7 checker cannot see; a step of
+the strobe across a UI boundary drops a bit (up) or repeats one (down), as the real sampler does. The phase
+within the UI (the cursors) is strobe_phase(s), wrapped.
+
+Sources (set_source): "prbs7" (the lane's PRBS7, seed 0x7F), "idle" (the DRAM's driver off: the pad rests at
+VDDQ, which reads as 1s), "pattern": the DRAM's read-training pattern, TRAIN_PATTERN (16 bits, bit 0 first,
+repeated with period 16 from the burst's first bit: sent bit m is TRAIN_PATTERN bit m mod 16), the pattern
+rtl/read_align.sv expects: at slip k every 16-bit word of the gearbox reads the pattern rotated by k,
+word bit i = pattern bit (i + k) mod 16.
+
 Calibration mode (cal_en = 1): the pad is held at VREF, zero input at the transconductor, and the h1
 current stays on the slicer's ports, so slicer k decides sign(offset_k + trim_k - tap_k(h1, h1_sign)
 + noise). A one-pass calibration would cancel tap_k with the offset; the two-sign calibration's
@@ -23,7 +40,7 @@ Conventions: VREF = VDDQ x (0.600 + 0.0045 x code); strobe code s samples at str
 strobe_step_ps after the pulse's centre (modulo the UI); trim sign 1 lowers the threshold (the
 slicer says 1 more readily), sign 0 raises it; offset_mv(k) is the input-referred offset: the slicer
 decides 1 when v + offset_k + trim_k exceeds its tap threshold. Bit 0 of a word is the earliest and
-even. "idle": the DRAM's driver is off, the pad rests at VDDQ, which reads as 1s. best_taps and
+even. best_taps and
 margin_map are the statistical eye's (model/stateye.py), with h1_sign = 1.
 """
 from __future__ import annotations
@@ -31,6 +48,11 @@ from __future__ import annotations
 import numpy as np
 
 from . import frontend, stateye
+
+# The DRAM's read-training pattern (bit 0 first, 16-bit periodic, burst-aligned): 0010100010110111. Chosen by
+# search, not taken from a standard: eight 1s, runs of at most three, and every rotation by 1 to 15 bits differs
+# from it in at least 8 of the 16 bits, so each slip reads as itself. rtl/read_align.sv's PATTERN, the same.
+TRAIN_PATTERN = 0xED14
 
 
 class PinModel:
@@ -52,10 +74,14 @@ class PinModel:
         self._count = 0                       # bits returned so far
         self._prbs = 0x7F
         self.kind = "prbs7"
-        # bits sent: history (oldest first) and look-ahead for the pre-cursors
-        self._sent: list[int] = [0] * (self.npost + 1)
-        self._ahead: list[int] = []
+        # the bits sent, by their index m (the burst's first bit is m = 0; bits before it are 0s): _stream[i]
+        # is bit _base + i; generated up to the look-ahead the pre-cursors need, kept back to the post-cursors
+        # plus the largest slip a strobe step can take back
+        self._stream: list[int] = []
+        self._base = 0
         self._dec = [0, 0]                    # the last two decisions (d[n-2], d[n-1])
+        self._ui0 = 2 * (self.eye.strobe_ui(0) // 2)
+        self._slip = 0
         self.set_codes(vref=31, strobe=0, h1=0, h2=0, trim_sign=[0, 0, 0, 0], trim_mag=[0, 0, 0, 0],
                        fsel=0, fval=0, cal_en=0, h1_sign=1)
 
@@ -83,6 +109,7 @@ class PinModel:
         self.codes = dict(vref=vref, strobe=strobe, h1=h1, h2=h2, trim_sign=ts, trim_mag=tm,
                           fsel=fsel, fval=fval, cal_en=cal_en, h1_sign=h1_sign)
         self._phase = self.eye.strobe_phase(strobe)
+        self._slip = self.eye.strobe_ui(strobe) - self._ui0
         c = self.eye.cursors([self._phase])[0]
         self._c = {int(k): float(v) for k, v in zip(self.eye.ks, c)}
         self._ydc = float(self.eye.y_dc(vref))
@@ -110,9 +137,19 @@ class PinModel:
         return h1 * up if plus else -h1 * down
 
     def set_source(self, kind: str) -> None:
-        if kind not in ("prbs7", "idle"):
-            raise ValueError(f"PinModel.set_source: kind must be 'prbs7' or 'idle', got {kind!r}")
+        """What the DRAM sends from the next bit not yet generated: "prbs7", "idle" or "pattern" (TRAIN_PATTERN)."""
+        if kind not in ("prbs7", "idle", "pattern"):
+            raise ValueError(f"PinModel.set_source: kind must be 'prbs7', 'idle' or 'pattern', got {kind!r}")
         self.kind = kind
+
+    def slip(self, strobe: int | None = None) -> int:
+        """The UI by which the words are slipped at strobe code STROBE (default the code set now): deserialiser
+        bit n = sent bit n + slip; 0 at an aligned code, odd where clke samples the odd bit (a model figure)."""
+        if strobe is None:
+            return int(self._slip)
+        if not isinstance(strobe, (int, np.integer)) or isinstance(strobe, bool) or not 0 <= int(strobe) <= 63:
+            raise ValueError(f"PinModel.slip: strobe must be 0..63, got {strobe!r}")
+        return int(self.eye.strobe_ui(int(strobe)) - self._ui0)
 
     def inject_errors(self, positions: list[int]) -> None:
         for q in positions:
@@ -137,13 +174,30 @@ class PinModel:
         self._update_thresholds()
 
     # ---- the bits ----------------------------------------------------------------------------------
-    def _next_sent(self) -> int:
+    def _next_sent(self, m: int) -> int:
         if self.kind == "idle":
             return 1
+        if self.kind == "pattern":
+            return (TRAIN_PATTERN >> (m % 16)) & 1
         r = self._prbs
         b = ((r >> 6) ^ (r >> 5)) & 1
         self._prbs = ((r << 1) | b) & 0x7F
         return b
+
+    def _bit(self, m: int) -> int:
+        """The bit sent at index m (0 before the first bit); generates the stream up to m."""
+        if m < 0:
+            return 0
+        while self._base + len(self._stream) <= m:
+            self._stream.append(self._next_sent(self._base + len(self._stream)))
+        i = m - self._base
+        if i < 0:
+            raise RuntimeError(f"PinModel: bit {m} is no longer kept (a strobe step back of more than "
+                               f"{self._keep()} UI)")
+        return self._stream[i]
+
+    def _keep(self) -> int:
+        return self.npost + 8
 
     def word8(self) -> int:
         """The next 8 bits at the deserialiser's output, bit 0 the earliest (a model estimate)."""
@@ -151,13 +205,10 @@ class PinModel:
         word = 0
         noise = self.rng.normal(0.0, self.p["noise_mv_rms"], 8)
         for i in range(8):
-            while len(self._ahead) < self.npre + 1:
-                self._ahead.append(self._next_sent())
-            b_now = self._ahead.pop(0)
-            self._sent.append(b_now)
-            if len(self._sent) > self.npost + 1:
-                self._sent.pop(0)
             n = self._count
+            m = n + self._slip                    # the bit sent that this decision samples
+            self._bit(m + self.npre)              # the look-ahead for the pre-cursors
+            self._bit(max(0, m - self.npost))     # and the post-cursors still kept (fails past a long step back)
             even = (n % 2) == 0
             d1 = self._dec[1]
             pick = c["fval"] if c["fsel"] else d1
@@ -168,13 +219,15 @@ class PinModel:
                 dec = int(v + self._offsets[k] + self._trim(k) - self._tap[k] > 0.0)
             else:
                 y = self._ydc
-                # post-cursors and the cursor: sent[-1] is b[n], sent[-1-j] is b[n-j]
-                for j in range(0, min(self.npost, len(self._sent) - 1) + 1):
-                    if self._sent[-1 - j]:
-                        y += self._c.get(j, 0.0)
+                # the cursor and post-cursors: b[m - j]; the pre-cursors: b[m + j] (bits before the first are 0s;
+                # the stream holds m - j back to the post-cursors, _bit made sure of it and of the look-ahead)
+                st, i0, cc = self._stream, m - self._base, self._c
+                for j in range(0, min(self.npost, m) + 1):
+                    if st[i0 - j]:
+                        y += cc.get(j, 0.0)
                 for j in range(1, self.npre + 1):
-                    if self._ahead[j - 1]:
-                        y += self._c.get(-j, 0.0)
+                    if m + j >= 0 and st[i0 + j]:
+                        y += cc.get(-j, 0.0)
                 y -= self._H2 * (2 * self._dec[0] - 1)
                 y += noise[i]
                 dec = int(y > self._thr[k])
@@ -185,6 +238,11 @@ class PinModel:
             self._flips.discard(n)
             word |= out << i
             self._count += 1
+            # drop the bits no decision can reach again
+            drop = (m - self.npost - self._keep()) - self._base
+            if drop > 64:
+                del self._stream[:drop]
+                self._base += drop
         return word
 
     def _trim(self, k: int) -> float:

@@ -138,16 +138,26 @@ class Eye:
             t = self.p["strobe_t0_ps"] + code * self.p["strobe_step_ps"]
         return (t + self.ui / 2) % self.ui - self.ui / 2
 
+    def strobe_ui(self, code: int) -> int:
+        """The UI that strobe code CODE's clke edge samples, counted from the even bit whose pulse centre the
+        code's instant is referred to: round((t - t_centre) / UI), half a UI rounding up, t the code's sampling
+        instant. With the model bench's strobe table, t less the centre is strobe_sample_ps[s] less this pin's
+        pulse centre (several UI: the lane's latency); with the straight line it is strobe_t0_ps + s
+        strobe_step_ps, code 0 then sampling its own even bit at strobe_t0_ps from that bit's centre (README
+        run A). Even: clke samples an even bit; odd: the odd bit after it (PinModel slips its words by it)."""
+        if "strobe_sample_ps" in self.p:
+            t = self.p["strobe_sample_ps"][int(code)] - self.tc
+        else:
+            t = self.p["strobe_t0_ps"] + int(code) * self.p["strobe_step_ps"]
+        return int(math.floor((t + self.ui / 2) / self.ui))
+
     def strobe_aligned(self, code: int) -> bool:
-        """Whether strobe code CODE makes clke sample its own (even) bit: with the model bench's strobe
-        table, the code's sampling instant lies within half a UI of the even bit's pulse centre, modulo
-        the clock period (two UI); otherwise clke samples the odd bit after or before it and every bit of
-        the deserialiser's words slips by one UI, which no self-synchronising PRBS check sees. Without a
-        table every code counts as aligned (the table's absolute timing is what tells)."""
-        if "strobe_sample_ps" not in self.p:
-            return True
-        x = (self.p["strobe_sample_ps"][int(code)] - self.tc + self.ui / 2) % (2 * self.ui)
-        return x < self.ui
+        """Whether strobe code CODE makes clke sample its own (even) bit: the code's sampling instant lies
+        within half a UI of an even bit's pulse centre, modulo the clock period (two UI; strobe_ui even);
+        otherwise clke samples the odd bit after or before it and every bit of the deserialiser's words slips
+        by one UI, which no self-synchronising PRBS check sees. From the model bench's strobe table when the
+        parameters have one, else from the straight line (strobe_ui)."""
+        return self.strobe_ui(code) % 2 == 0
 
     def cursor_time_ps(self) -> float:
         """The pulse centre after the bit leaves the DRAM (ps), the front end's delay (fe_delay_ps,

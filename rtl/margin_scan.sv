@@ -3,8 +3,11 @@
 // What it does. The checkers first lock at the register codes (relock, then LOCK_WAIT cycles). Then one point a
 // cycle, VREF inner and strobe outer: every pin takes the same VREF code v and the byte the strobe code s; the
 // error count of the word that point gives (lat cycles later: the loop from a code to the checker) is summed
-// over the pins in mask. A point passes when that sum is 0. One word a point, 16 bits a pin, so the whole map
-// takes 4096 cycles (32.8 us at 125 MHz) plus the loop and the lock. It records, for each strobe code, the
+// over the pins in mask. A point passes when that sum is 0. One word a point, 16 bits a pin. Each row's first
+// point is held SETTLE words longer and only its last word counts: a strobe step across a UI boundary makes the
+// sampler drop or repeat a bit, and the checker needs the word at the slip and the one after it to take up the
+// new phase (prbs7_chk's header; SETTLE = 3 covers a slip anywhere in a word). So the whole map takes 4096 +
+// 64 x SETTLE cycles (34.3 us at 125 MHz) plus the loop and the lock. It records, for each strobe code, the
 // eye's window: the longest run of consecutive passing VREF codes (its lowest and highest code; with 16 bits a
 // point, a point near the eye's edge where a few percent of the bits fail passes now and then, and the longest
 // run is not moved by such a stray pass outside the eye), and the number of passing VREF codes in the row (n,
@@ -16,7 +19,8 @@
 // pins) would be some 160,000 and is the model's to give.
 // Widths: VREF and strobe codes are 6 bits; n is 0 to 64 (7 bits); the total 16 bits, saturating.
 module margin_scan #(
-    parameter int LOCK_WAIT = 24
+    parameter int LOCK_WAIT = 24,
+    parameter int SETTLE    = 3     // words a row's first point is held before it counts
 ) (
     input  logic        clk,
     input  logic        rst_n,       // synchronous, active low
@@ -44,6 +48,7 @@ module margin_scan #(
     logic [5:0]  dv, ds, rv, rs;
     logic        rec_on, drv_end;
     logic [4:0]  wcnt;
+    logic [1:0]  dhold, rskip;           // the driver's hold of a row's first point; the recorder's words to skip
     logic [5:0]  lo_m [64];
     logic [5:0]  hi_m [64];
     logic [6:0]  n_m  [64];
@@ -103,6 +108,8 @@ module margin_scan #(
             rec_on   <= 1'b0;
             drv_end  <= 1'b0;
             wcnt     <= 5'd0;
+            dhold    <= 2'd0;
+            rskip    <= 2'd0;
             busy     <= 1'b0;
             done     <= 1'b0;
             relock   <= 1'b0;
@@ -140,6 +147,8 @@ module margin_scan #(
                         rs       <= 6'd0;
                         rec_on   <= 1'b0;
                         drv_end  <= 1'b0;
+                        dhold    <= 2'(SETTLE);
+                        rskip    <= 2'(SETTLE);
                         run_st   <= 6'd0;
                         run_len  <= 7'd0;
                         win_lo   <= 6'd0;
@@ -154,11 +163,13 @@ module margin_scan #(
                 end
                 S_SWEEP: begin
                     if (!drv_end) begin
-                        if (dv == 6'd63) begin
+                        if (dhold != 2'd0) dhold <= dhold - 2'd1;
+                        else if (dv == 6'd63) begin
                             if (ds == 6'd63) drv_end <= 1'b1;
                             else begin
-                                ds <= ds + 6'd1;
-                                dv <= 6'd0;
+                                ds    <= ds + 6'd1;
+                                dv    <= 6'd0;
+                                dhold <= 2'(SETTLE);
                             end
                         end else dv <= dv + 6'd1;
                     end
@@ -166,7 +177,8 @@ module margin_scan #(
                         if (wcnt + 5'd1 >= 5'(lat)) rec_on <= 1'b1;
                         wcnt <= wcnt + 5'd1;
                     end
-                    if (rec_on) begin
+                    if (rec_on && rskip != 2'd0) rskip <= rskip - 2'd1;   // the row's first point settling
+                    else if (rec_on) begin
                         if (total > 16'hFFFF - 16'(esum)) total <= 16'hFFFF;
                         else total <= total + 16'(esum);
                         if (rv == 6'd63) begin
@@ -191,8 +203,9 @@ module margin_scan #(
                             cur_n   <= 7'd0;
                             if (rs == 6'd63) st <= S_FINISH;
                             else begin
-                                rs <= rs + 6'd1;
-                                rv <= 6'd0;
+                                rs    <= rs + 6'd1;
+                                rv    <= 6'd0;
+                                rskip <= 2'(SETTLE);
                             end
                         end else begin
                             run_st  <= nst;

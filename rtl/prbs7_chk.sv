@@ -6,6 +6,13 @@
 // the last seven received bits as its state and from then on gives the expected word on its own, so an error
 // in the received stream counts once (a self-synchronising check would count it three times) and a bad stretch
 // does not disturb the count after it. It stays locked until relock (the engines ask for it at their start).
+// A slip (the strobe stepped across a UI boundary, so the sampler dropped or repeated a bit: the stream goes on as
+// a valid PRBS7 at another phase) would make every later word fail against the generator: so, locked, a word
+// with errors against the generator whose self-synchronising check is clean (no mispredicted bit, nonzero
+// history: the last 23 bits received are a PRBS7 stretch) reloads the generator from the received history, as
+// the lock does. That word's errors are counted (the word at the slip itself has mispredicted bits and counts
+// too), so a slip costs the one or two words around it and no more. A single bit in error always mispredicts in
+// its own word, so it never reloads; all-0 words (zero history) and all-1 words (every bit mispredicted) never do.
 // err_word: the errors of the last word (0 to 16); a word seen unlocked counts as 16, so that a pin that never
 // locked never passes a search or a scan. err_total: errors counted while locked since the last clear or
 // relock, saturating at 16'hFFFF.
@@ -27,7 +34,7 @@ module prbs7_chk #(
     logic [1:0]  good;              // words in a row with none
     logic [15:0] expected;
     logic [4:0]  errs;
-    logic        lock_now;
+    logic        lock_now, resync;
 
     // self-synchronising check of word d after history r: {history after d, mispredicted bits}
     function automatic logic [11:0] selfsync(input logic [6:0] r, input logic [15:0] d);
@@ -52,11 +59,12 @@ module prbs7_chk #(
 
     assign lock_now = !locked && (mispredict == 5'd0) && (hist_next != 7'd0)
                       && (good == 2'(LOCK_WORDS - 1));
+    assign resync = locked && (errs != 5'd0) && (mispredict == 5'd0) && (hist_next != 7'd0);
 
     prbs7_gen u_gen (
         .clk  (clk),
         .rst_n(rst_n),
-        .load (lock_now),
+        .load (lock_now | resync),
         .seed (hist_next),
         .adv  (locked),
         .word (expected),

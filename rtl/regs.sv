@@ -5,8 +5,12 @@
 // Map (reset values in brackets; p = pin 0..7, k = slicer 0..3):
 //   0x00 ID           16'h4C42, read only
 //   0x01 CTRL         write 1 to start: [0] train_go (tap training), [1] cal_go (offset calibration),
-//                     [2] scan_go (margin scan), [3] relock (the checkers), [4] err_clear (the checkers' totals);
-//                     reads 0. A start while an engine runs is ignored.
+//                     [2] scan_go (margin scan), [3] relock (the checkers), [4] err_clear (the checkers' totals),
+//                     [5] align_go (the read-alignment check at the present codes, read_align), [6] slip_apply
+//                     (every pin that matched in the last alignment check adds its shift to its bit slip,
+//                     modulo 16; pins with no match keep theirs; it acts once a check: a second slip_apply, or
+//                     one after a write of SLIP_LO/HI, before the next check's end does nothing); reads 0. A start
+//                     or a slip_apply while an engine runs is ignored.
 //   0x02 MODE         [0] cal_after_train [1]: offset calibration starts when tap training ends;
 //                     [1] odt_en [1]; [2] wr_oe [0] (the write driver stays in high impedance in reads)
 //   0x03 STATUS       [0] cal_done [1] cal_timeout [2] train_done [3] scan_done [4] cal busy [5] train busy
@@ -32,10 +36,21 @@
 //   0x48+p ERRCNT     the checker's error total of pin p since its last clear or relock; read only
 //   0x50 TRAIN_VLO    [5:0] lowest VREF code of the tap search [0]
 //   0x51 TRAIN_VHI    [5:0] highest VREF code of the tap search [63]
+//   0x52 ALIGN_STATUS [0] align_done (set at the check's end, cleared by align_go) [1] align busy; read only
+//   0x53 ALIGN_MATCH  [7:0] pin p aligned (the training pattern at shift 0) at bit p, [15:8] pin p matched the
+//                     pattern at some shift at bit 8+p (no match: 0); read only, 0 after reset
+//   0x54 ALIGN_SHIFT_LO  [4p+3:4p] pin p's shift (k UI late; 15 is one UI early), pins 0..3; read only
+//   0x55 ALIGN_SHIFT_HI  the same for pins 4..7 ([4(p-4)+3:4(p-4)]); read only
+//   0x56 SLIP_LO      [4p+3:4p] pin p's bit slip (gearbox: its checked words start that many bits earlier in the
+//                     deserialiser's stream), pins 0..3 [0]; set by slip_apply from the alignment check (the
+//                     logic's own finding) or written
+//   0x57 SLIP_HI      the same for pins 4..7 ([4(p-4)+3:4(p-4)]) [0]
+//   A check's shifts are read through the slip set at the check: a pin slipped by k UI with slip s reads shift
+//   k - s (mod 16), so slip_apply's s + shift is k, and a second check at the same codes reads shift 0.
 // The engines' results come in through the load inputs: offset_cal's trims and fail flags, tap_train's h1
 // and h2. train_go clears the trims to their reset value, so that tap training always runs with untrimmed
 // slicers and the calibration follows it (the order offset_cal's header gives).
-// Widths: addresses 8 bits (0x00 .. 0x51 used), data 16 bits; each field's width is that of the code it holds.
+// Widths: addresses 8 bits (0x00 .. 0x57 used), data 16 bits; each field's width is that of the code it holds.
 module regs #(
     parameter int H1_BITS   = 6,
     parameter int H2_BITS   = 6,
@@ -53,6 +68,8 @@ module regs #(
     output logic                 scan_go,
     output logic                 relock,
     output logic                 err_clear,
+    output logic                 align_go,
+    output logic [31:0]          slip,       // pin p's bit slip at [4p +: 4]
     input  logic                 busy_any,
     // registers out
     output logic                 mode_cal_after_train,
@@ -87,10 +104,20 @@ module regs #(
     input  logic [5:0]           scan_best,
     input  logic [6:0]           scan_best_n,
     input  logic [15:0]          scan_errs,
-    input  logic [127:0]         errcnt      // pin p at [16p +: 16]
+    input  logic [127:0]         errcnt,     // pin p at [16p +: 16]
+    input  logic                 align_done,
+    input  logic                 align_busy,
+    input  logic [7:0]           align_ok,   // pin p aligned
+    input  logic [7:0]           align_match,
+    input  logic [31:0]          align_shift // pin p at [4p +: 4]
 );
     logic wr;
     assign wr = reg_we;
+
+    // slip_apply: once a check. used is set by an apply or a SLIP write and cleared when a check ends (align_done
+    // rising), so an apply acts only on a finding read through the slip that is set now.
+    logic slip_apply, align_used, align_done_q, slip_wr;
+    assign slip_wr = wr && (reg_addr == 8'h56 || reg_addr == 8'h57);
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -99,12 +126,16 @@ module regs #(
             scan_go   <= 1'b0;
             relock    <= 1'b0;
             err_clear <= 1'b0;
+            align_go  <= 1'b0;
+            slip_apply <= 1'b0;
         end else begin
             train_go  <= wr && reg_addr == 8'h01 && reg_wdata[0] && !busy_any;
             cal_go    <= wr && reg_addr == 8'h01 && reg_wdata[1] && !busy_any;
             scan_go   <= wr && reg_addr == 8'h01 && reg_wdata[2] && !busy_any;
             relock    <= wr && reg_addr == 8'h01 && reg_wdata[3];
             err_clear <= wr && reg_addr == 8'h01 && reg_wdata[4];
+            align_go  <= wr && reg_addr == 8'h01 && reg_wdata[5] && !busy_any;
+            slip_apply <= wr && reg_addr == 8'h01 && reg_wdata[6] && !busy_any;
         end
     end
 
@@ -126,7 +157,11 @@ module regs #(
             h2_r            <= '0;
             trim_sign_r     <= 32'd0;
             trim_mag_r      <= 160'd0;
+            slip            <= 32'd0;
+            align_used      <= 1'b1;
+            align_done_q    <= 1'b0;
         end else begin
+            align_done_q <= align_done;
             if (wr) begin
                 case (reg_addr)
                     8'h02: begin
@@ -142,6 +177,8 @@ module regs #(
                     8'h0B: scan_sel  <= reg_wdata[5:0];
                     8'h50: train_vlo <= reg_wdata[5:0];
                     8'h51: train_vhi <= reg_wdata[5:0];
+                    8'h56: slip[15:0]  <= reg_wdata;
+                    8'h57: slip[31:16] <= reg_wdata;
                     default: ;
                 endcase
                 for (int p = 0; p < 8; p++) begin
@@ -169,13 +206,23 @@ module regs #(
                 h1_r <= train_h1;
                 h2_r <= train_h2;
             end
+            // the bit slip from the alignment check's finding (the pins that matched)
+            if (align_done && !align_done_q) align_used <= 1'b0;
+            if (slip_wr) align_used <= 1'b1;
+            if (slip_apply && align_done && !align_used && !slip_wr) begin
+                align_used <= 1'b1;
+                for (int p = 0; p < 8; p++)
+                    if (align_match[p]) slip[4*p +: 4] <= slip[4*p +: 4] + align_shift[4*p +: 4];
+            end
         end
     end
 
     // read mux, registered
-    logic [15:0] rd, fail_lo, fail_hi;
-    assign fail_lo = cal_fail[15:0];
-    assign fail_hi = cal_fail[31:16];
+    logic [15:0] rd, fail_lo, fail_hi, shift_lo, shift_hi;
+    assign fail_lo  = cal_fail[15:0];
+    assign fail_hi  = cal_fail[31:16];
+    assign shift_lo = align_shift[15:0];
+    assign shift_hi = align_shift[31:16];
     always_comb begin
         rd = 16'd0;
         case (reg_addr)
@@ -196,6 +243,12 @@ module regs #(
             8'h0F: rd = scan_errs;
             8'h50: rd = {10'd0, train_vlo};
             8'h51: rd = {10'd0, train_vhi};
+            8'h52: rd = {14'd0, align_busy, align_done};
+            8'h53: rd = {align_match, align_ok};
+            8'h54: rd = shift_lo;
+            8'h55: rd = shift_hi;
+            8'h56: rd = slip[15:0];
+            8'h57: rd = slip[31:16];
             default: ;
         endcase
         for (int p = 0; p < 8; p++) begin

@@ -1,9 +1,12 @@
 // rx_byte: the byte lane's logic, eight DQ pins and one DQS: gearboxes, PRBS7 checkers, offset calibration,
-// tap training, margin scan and the registers.
+// tap training, margin scan, the read-alignment check and the registers.
 //
 // Data path: each pin's deserialiser gives 8-bit words at 250 MHz (rx_word, pin p at [8p +: 8], bit 0 the
 // earliest); a gearbox per pin makes 16-bit words at 125 MHz (its header says how it crosses the related
-// clocks); a prbs7_chk per pin counts errors. Everything but the gearboxes' input side runs on clk125.
+// clocks), twice: as the deserialiser's word boundary gives them (word_raw, to offset calibration, which tells
+// the slicers apart by bit parity) and slipped by the pin's bit slip (word16, SLIP_LO/HI: to the checkers, the
+// read-alignment check, and through the checkers' error counts to tap training and the margin scan); a
+// prbs7_chk per pin counts errors. Everything but the gearboxes' input side runs on clk125.
 // Codes out: the registers' values, except while an engine runs: offset_cal drives the trims and cal_en,
 // fsel, fval; tap_train drives h1, h2 and every pin's VREF; margin_scan drives every pin's VREF and the strobe.
 // Every output is a flip-flop (codes reach the analog side glitch-free, and are known from the first edge of
@@ -15,7 +18,12 @@
 // STATUS[7].
 // Order of training (offset_cal's header): CTRL.train_go clears the trims and runs tap training; at its end
 // the two-sign offset calibration starts (MODE.cal_after_train = 1, the reset value) with h1 and h2 at the
-// trained codes. benches/train_pin.py runs a whole sequence (scan, taps, calibration, scan, PRBS check).
+// trained codes. Read alignment (read_align, CTRL.align_go): with the DRAM sending its read-training pattern, the
+// check at the present codes tells per pin whether the words hold the burst at shift 0 (clke samples the burst's
+// even bits), slipped by k UI, or no match; CTRL.slip_apply then adds each matched pin's shift to its bit slip
+// (regs), so that its words read aligned at any strobe code with a window. benches/train_pin.py runs a whole
+// sequence (scan, taps, calibration, scan, the alignment check over the strobe codes, the final strobe at the
+// eye's centre with its slip applied, PRBS check).
 // Reset: rst_n synchronous, active low, sampled by both clocks.
 // Widths: H1_BITS and H2_BITS are parameters (6 and 6 by default: the DQ bit's 6-bit tap DACs); trims sign + 5
 // bits; VREF 6 bits per pin; strobe 6 bits per byte; register bus 8-bit address, 16-bit data.
@@ -49,7 +57,8 @@ module rx_byte #(
     output logic                 train_done
 );
     // ---- data path
-    logic [127:0] word16;
+    logic [127:0] word16, word_raw;
+    logic [31:0]  slip;
     logic [7:0]   locked;
     logic [39:0]  errw;
     logic [127:0] errcnt;
@@ -61,7 +70,9 @@ module rx_byte #(
             .clk125(clk125),
             .rst_n (rst_n),
             .din   (rx_word[8*p +: 8]),
-            .dout  (word16[16*p +: 16])
+            .slip  (slip[4*p +: 4]),
+            .dout  (word_raw[16*p +: 16]),
+            .dslip (word16[16*p +: 16])
         );
         prbs7_chk u_chk (
             .clk      (clk125),
@@ -76,7 +87,10 @@ module rx_byte #(
     end
 
     // ---- registers
-    logic        train_go, cal_go, scan_go, relock_reg;
+    logic        train_go, cal_go, scan_go, relock_reg, align_go;
+    logic        align_busy, align_dn;
+    logic [7:0]  align_ok, align_match;
+    logic [31:0] align_shift;
     logic        mode_cal_after_train, odt_en_r, wr_oe_r;
     logic [15:0] cal_timeout_lim;
     logic [3:0]  loop_lat;
@@ -102,7 +116,8 @@ module rx_byte #(
         .clk(clk125), .rst_n(rst_n),
         .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_we(reg_we), .reg_rdata(reg_rdata),
         .train_go(train_go), .cal_go(cal_go), .scan_go(scan_go), .relock(relock_reg), .err_clear(err_clear),
-        .busy_any(cal_busy | train_busy | scan_busy),
+        .align_go(align_go), .slip(slip),
+        .busy_any(cal_busy | train_busy | scan_busy | align_busy),
         .mode_cal_after_train(mode_cal_after_train), .odt_en(odt_en_r), .wr_oe(wr_oe_r),
         .cal_timeout_lim(cal_timeout_lim), .loop_lat(loop_lat), .cal_words(cal_words),
         .strobe_r(strobe_r), .scan_mask(scan_mask), .scan_sel(scan_sel),
@@ -113,7 +128,9 @@ module rx_byte #(
         .status(status), .cal_fail(cal_fail),
         .scan_lo(scan_lo), .scan_hi(scan_hi), .scan_n(scan_n),
         .scan_best(scan_best), .scan_best_n(scan_best_n), .scan_errs(scan_errs),
-        .errcnt(errcnt)
+        .errcnt(errcnt),
+        .align_done(align_dn), .align_busy(align_busy), .align_ok(align_ok), .align_match(align_match),
+        .align_shift(align_shift)
     );
 
     // ---- engines
@@ -121,7 +138,7 @@ module rx_byte #(
         .clk(clk125), .rst_n(rst_n),
         .start(cal_go | (mode_cal_after_train & train_load)),
         .timeout_lim(cal_timeout_lim), .lat(loop_lat), .nwords(cal_words),
-        .din(word16),
+        .din(word_raw),
         .busy(cal_busy), .done(cal_dn), .timeout(cal_tmo), .fail(cal_fail), .load(cal_load),
         .cal_en(cal_en_c), .fsel(fsel_c), .fval(fval_c), .h1_sign(h1s_c),
         .trim_sign(cal_sign), .trim_mag(cal_mag)
@@ -142,6 +159,12 @@ module rx_byte #(
         .vref(scan_vref), .strobe(scan_strobe),
         .row_lo(scan_lo), .row_hi(scan_hi), .row_n(scan_n),
         .best_row(scan_best), .best_n(scan_best_n), .total(scan_errs)
+    );
+
+    read_align u_align (
+        .clk(clk125), .rst_n(rst_n),
+        .start(align_go), .lat(loop_lat), .din(word16),
+        .busy(align_busy), .done(align_dn), .aligned(align_ok), .match(align_match), .shift(align_shift)
     );
 
     assign relock_any = relock_reg | train_relock | scan_relock;

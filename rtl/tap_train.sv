@@ -2,28 +2,61 @@
 //
 // What it does. First the checkers lock at the codes in the registers (relock, then LOCK_WAIT cycles). Then h1:
 // every pin takes the same candidate code c, from 0 to the highest, and at each code every pin's VREF code steps
-// over v_lo .. v_hi, one point a cycle, at the strobe code in the register (the operating point). A point passes
-// for a pin when the word it gives (counted lat cycles after it is driven: the loop from a code to the checker)
-// has no error; N(c), the pin's passing VREF points, is its eye's height in VREF codes at that tap code. A pin's
-// h1 is the middle of the codes with the largest N (the first and the last such code). h2 follows the same way
-// with h1 at its trained code. During h1 the other tap and the trims stay as the registers hold them (h2 at its
-// register value), during h2 h1 is at its trained value. At the end done = 1 and load = 1 for one cycle with the
-// results on h1 and h2; VREF goes back to the registers' values.
+// over v_lo .. v_hi at the strobe code in the register (the operating point), one word a cycle. A point takes
+// one word, or DWELL words (H1_DWELL for h1, H2_DWELL for h2) where it lies near the eye's edges: at the first
+// code of a sweep every point, at a later code the points within DWELL_M VREF codes of the lower or the upper
+// edges that the previous code showed over the pins (its lowest and highest passing points, the lowest and the
+// highest of them over the pins that had one). A point passes for a pin when every word it takes (counted lat
+// cycles after it is driven: the loop from a code to the checker) has no error; N(c), the pin's passing points,
+// is its eye's height in VREF codes at that tap code. Each code is ranked by the mean of N over the codes
+// c - K .. c + K that exist (K = H1_HALF for h1, H2_HALF for h2; at the ends of the code range the window is cut
+// and the mean is over the codes it holds); a pin's tap is the middle of the codes with the highest mean (the
+// first and the last such code). With dwell the driver waits at each code's end until the recorder has taken
+// the code's last word (the next code's zones come from it), and the recorder then waits lat cycles again. h2
+// follows h1 the same way with h1 at its trained code. During h1 the other tap and the trims stay as the
+// registers hold them (h2 at its register value), during h2 h1 is at its trained value. At the end done = 1
+// and load = 1 for one cycle with the results on h1 and h2; VREF goes back to the registers' values.
 // Why the eye's height: the model's best taps are those that maximise the eye's height at the operating phase,
 // and the height is the span of VREF codes with no error. Each of the unrolled eye's two edges moves inward on
 // either side of the best code (the +h1 pair sets one bound, the -h1 pair the other, and each is V-shaped in
-// h1), so one edge inside the VREF range is enough. Where the eye is taller than the VREF range (64 codes of
-// about 2.7 mV at the slicer input) on both sides, N is 64 for several codes and the search gives the middle
-// of those codes: there the taps leave the eye open whichever code they take, and the error count cannot tell
-// them apart. The pins run side by side; a pin that never locks sees 16 errors a word everywhere, so N = 0 for every
-// code, and it ends at the middle code; its lock status shows in regs.
-// Widths: H1_BITS and H2_BITS are the tap DACs' code widths (6 and 6 by default, the DQ bit's DACs; a sweep of
-// 64 codes takes 64 x 64 points, 4,096 cycles, a tap at the full VREF range); N is 0 to 64 (7 bits); VREF and
-// strobe 6 bits.
+// h1), so one edge inside the VREF range is enough.
+// Why more words at the edges and a mean over codes for h2 (H2_DWELL = 4, H2_HALF = 2): N counts whole VREF
+// steps (about 2.7 mV at the slicer input). h1's step (2.2 mV) is about one step, and N moves by about one a
+// code on each edge: one word a point and N itself rank it (H1_DWELL = 1, H1_HALF = 0). h2's step (0.555 mV) is
+// a fifth of a VREF step, and near its best the eye's height falls by about a third of a VREF code a code; an
+// edge point passes or fails at random (the 1 mV rms noise, and which 16 bits of the PRBS7's 127 a word holds),
+// so with one word a point N was as likely to be off by one at a code as at its neighbours, and the first and
+// the last code of the highest N lay far apart (a run of the logic bench: 1 1 2 1 2 0 4 3 over the eight pins
+// against the model's best of 1). Four words (64 bits, half the PRBS7 period) at the points near the edges
+// make an edge point pass only where the eye is open to most patterns, so N(c) falls with the code as the
+// height does; the mean over five codes (2.8 mV of h2, one VREF step) adds the codes' partial passes, and,
+// the window being symmetric, keeps the peak of a V-shaped height where it is. Interior points pass and far
+// points fail with one word as with four, and cost one cycle. (Tried and not used: the total of errors over
+// the sweep as a tie-break; beyond the edges it counts the words' patterns and the loop's error propagation,
+// and its minimum lay near h2 code 10 against the model's best of 1, on the model; and the mean alone, with
+// one word a point, still gave h2 4 on a pin of that run.)
+// Where the eye is taller than the VREF range (64 codes of about 2.7 mV at the slicer input) on both sides,
+// N is 64 for several codes and so is the mean, and the search gives the middle of those codes: there the taps
+// leave the eye open whichever code they take, and the error count cannot tell them apart. The pins run side
+// by side; a pin that never locks sees 16 errors a word everywhere, so N = 0 for every code, and it ends at the
+// middle code; its lock status shows in regs (and it sets no zone).
+// Time: h1 64 x 64 cycles plus lat; h2 64 x 64, plus 3 cycles for each point in the zones, plus about lat + 1
+// a code for the wait, plus K cycles that rank the last codes: about 6,600 cycles (the whole training took
+// 10,817 cycles in the logic bench's train_cal and 10,667 in benches/train_pin.py, which wait 12,000); at most
+// 4 x 64 x 64 should the zones cover every point (pins whose edges lie far apart).
+// Widths: H1_BITS and H2_BITS are the tap DACs' code widths (6 and 6 by default, the DQ bit's DACs); N is 0 to
+// 64 (7 bits); H1_HALF and H2_HALF 0 to 2 (a window of at most five codes); the window's sum is 0 to 320 (9
+// bits) and the rank compares sum x 60 / (codes in the window), an integer (60 is a multiple of 1 to 5), 0 to
+// 3,840 (12 bits); H1_DWELL and H2_DWELL 1 to 4 (a 2-bit word count); VREF, the zones and strobe 6 bits.
 module tap_train #(
     parameter int H1_BITS   = 6,
     parameter int H2_BITS   = 6,
-    parameter int LOCK_WAIT = 24
+    parameter int LOCK_WAIT = 24,
+    parameter int H1_HALF   = 0,     // h1's window: c - 0 .. c + 0
+    parameter int H2_HALF   = 2,     // h2's window: c - 2 .. c + 2
+    parameter int H1_DWELL  = 1,     // words a point near the edges, h1
+    parameter int H2_DWELL  = 4,     // and h2 (1 to 4)
+    parameter int DWELL_M   = 2      // the edge zones: the last code's edges, this many VREF codes either side
 ) (
     input  logic                 clk,
     input  logic                 rst_n,      // synchronous, active low
@@ -45,7 +78,7 @@ module tap_train #(
 );
     localparam int CW = (H1_BITS > H2_BITS) ? H1_BITS : H2_BITS;
 
-    typedef enum logic [2:0] {S_IDLE, S_LOCK, S_SWEEP, S_TAPEND, S_FINISH} state_t;
+    typedef enum logic [2:0] {S_IDLE, S_LOCK, S_SWEEP, S_FLUSH, S_TAPEND, S_FINISH} state_t;
     state_t st;
 
     logic          tap;                  // 0: h1, 1: h2
@@ -55,7 +88,20 @@ module tap_train #(
     logic          rec_on, drv_end;
     logic [4:0]    wcnt;                 // lock wait, then the lag of the recorder
     logic [6:0]    npass [8];            // passing VREF points of this code
-    logic [6:0]    best [8];
+    logic [6:0]    nh [8][5];            // N of the last five codes ranked into the window, [0] the newest
+    logic [4:0]    nv;                   // which of nh hold a code (the same for every pin)
+    logic [CW-1:0] ctr;                  // the code the next rank is for (the window's centre)
+    logic [1:0]    fcnt;                 // the ranks left after the last code
+    logic [11:0]   best [8];
+    logic [1:0]    dcnt, rcnt;           // the driver's and the recorder's word within a point
+    logic          drv_wait;             // the driver waits at a code's end for the recorder (the zones)
+    logic [7:0]    pclean;               // every word of this point clean so far, per pin
+    logic [7:0]    fany;                 // a passing point seen in this code, per pin
+    logic [5:0]    flo [8];              // this code's lowest and highest passing VREF code, per pin
+    logic [5:0]    fhi [8];
+    logic          zfirst, zvalid;       // the first code of a sweep (no zones yet); zones known
+    logic [5:0]    zlo_min, zlo_max;     // the last code's lower edges over the pins
+    logic [5:0]    zhi_min, zhi_max;     // and upper edges
     logic [CW-1:0] blo [8];
     logic [CW-1:0] bhi [8];
     logic [H1_BITS-1:0] h1_t [8];        // trained h1
@@ -79,10 +125,89 @@ module tap_train #(
     assign vref       = ds;
 
     // the passing points of this code including the present word
+    // the words a point takes: DWELL at the first code and in the zones around the last code's edges, else one
+    logic [2:0] dwell_n;
+    logic       stall_en;
+    assign dwell_n  = tap ? 3'(H2_DWELL) : 3'(H1_DWELL);
+    assign stall_en = (dwell_n > 3'd1);
+    function automatic logic in_zone(input logic [5:0] v, input logic first, input logic valid,
+                                     input logic [5:0] a0, input logic [5:0] a1, input logic [5:0] b0,
+                                     input logic [5:0] b1);
+        logic [6:0] vm;
+        vm = {1'b0, v} + 7'(DWELL_M);
+        return first || (valid && ((vm >= {1'b0, a0} && {1'b0, v} <= {1'b0, a1} + 7'(DWELL_M)) ||
+                                   (vm >= {1'b0, b0} && {1'b0, v} <= {1'b0, b1} + 7'(DWELL_M))));
+    endfunction
+    logic [2:0] dw_d, dw_r;
+    assign dw_d = (stall_en && in_zone(ds, zfirst, zvalid, zlo_min, zlo_max, zhi_min, zhi_max)) ? dwell_n : 3'd1;
+    assign dw_r = (stall_en && in_zone(rs, zfirst, zvalid, zlo_min, zlo_max, zhi_min, zhi_max)) ? dwell_n : 3'd1;
+    logic pt_end;                        // the recorder takes a point's last word
+    assign pt_end = rec_on && ({1'b0, rcnt} + 3'd1 >= dw_r);
+    // a point passes for a pin when every word it took is clean
+    logic [7:0] pass_now;
     logic [6:0] n_now [8];
     always_comb begin
-        for (int p = 0; p < 8; p++) n_now[p] = npass[p] + ((errw[5*p +: 5] == 5'd0) ? 7'd1 : 7'd0);
+        for (int p = 0; p < 8; p++) begin
+            pass_now[p] = pclean[p] && (errw[5*p +: 5] == 5'd0);
+            n_now[p]    = npass[p] + (pass_now[p] ? 7'd1 : 7'd0);
+        end
     end
+    // at a code's end: the zones of the next code, from this code's edges (the pins with a passing point)
+    logic       z_any;
+    logic [5:0] z_lo_min, z_lo_max, z_hi_min, z_hi_max;
+    always_comb begin
+        logic [5:0] lo_p, hi_p;
+        z_any = 1'b0;
+        z_lo_min = 6'd63; z_lo_max = 6'd0; z_hi_min = 6'd63; z_hi_max = 6'd0;
+        for (int p = 0; p < 8; p++) begin
+            lo_p = fany[p] ? flo[p] : rs;
+            hi_p = pass_now[p] ? rs : fhi[p];
+            if (fany[p] || pass_now[p]) begin
+                z_any = 1'b1;
+                if (lo_p < z_lo_min) z_lo_min = lo_p;
+                if (lo_p > z_lo_max) z_lo_max = lo_p;
+                if (hi_p < z_hi_min) z_hi_min = hi_p;
+                if (hi_p > z_hi_max) z_hi_max = hi_p;
+            end
+        end
+    end
+
+    // the window of the next rank: N of this code (sweep) or no code (flush) shifted in, the centre at [K]
+    logic [1:0]  half;
+    logic        shift_now;              // a rank happens this cycle (a code's last point, or a flush step)
+    logic        in_new;                 // the entry shifted in holds a code
+    logic [4:0]  nv_nx;
+    logic [6:0]  nh_nx [8][5];
+    logic [8:0]  wsum [8];
+    logic [2:0]  wcodes;
+    logic [5:0]  wmul;
+    logic [11:0] score [8];
+    assign half      = tap ? 2'(H2_HALF) : 2'(H1_HALF);
+    assign shift_now = (st == S_SWEEP && pt_end && rs == v_hi) || st == S_FLUSH;
+    assign in_new    = (st == S_SWEEP);
+    assign nv_nx     = {nv[3:0], in_new};
+    always_comb begin
+        wcodes = 3'd0;
+        for (int j = 0; j < 5; j++) if (j <= 2 * half && nv_nx[j]) wcodes = wcodes + 3'd1;
+        case (wcodes)
+            3'd1:    wmul = 6'd60;
+            3'd2:    wmul = 6'd30;
+            3'd3:    wmul = 6'd20;
+            3'd4:    wmul = 6'd15;
+            3'd5:    wmul = 6'd12;
+            default: wmul = 6'd0;
+        endcase
+        for (int p = 0; p < 8; p++) begin
+            nh_nx[p][0] = in_new ? n_now[p] : 7'd0;
+            for (int j = 1; j < 5; j++) nh_nx[p][j] = nh[p][j-1];
+            wsum[p] = 9'd0;
+            for (int j = 0; j < 5; j++) if (j <= 2 * half && nv_nx[j]) wsum[p] = wsum[p] + 9'(nh_nx[p][j]);
+            score[p] = 12'(wsum[p]) * 12'(wmul);
+        end
+    end
+    // the centre's entry holds a code: a rank for ctr
+    logic rank_now;
+    assign rank_now = shift_now && nv_nx[half];
 
     // the middle of the codes with the most passing points
     logic [CW:0] mid [8];
@@ -105,13 +230,30 @@ module tap_train #(
             done    <= 1'b0;
             load    <= 1'b0;
             relock  <= 1'b0;
+            nv      <= 5'd0;
+            ctr     <= '0;
+            fcnt    <= 2'd0;
+            dcnt    <= 2'd0;
+            rcnt    <= 2'd0;
+            drv_wait <= 1'b0;
+            pclean  <= 8'hFF;
+            fany    <= 8'h00;
+            zfirst  <= 1'b1;
+            zvalid  <= 1'b0;
+            zlo_min <= 6'd0;
+            zlo_max <= 6'd0;
+            zhi_min <= 6'd0;
+            zhi_max <= 6'd0;
             for (int p = 0; p < 8; p++) begin
+                flo[p] <= 6'd0;
+                fhi[p] <= 6'd0;
                 npass[p] <= 7'd0;
-                best[p]  <= 7'd0;
+                best[p]  <= 12'd0;
                 blo[p]  <= '0;
                 bhi[p]  <= '0;
                 h1_t[p] <= '0;
                 h2_t[p] <= '0;
+                for (int j = 0; j < 5; j++) nh[p][j] <= 7'd0;
             end
         end else begin
             load   <= 1'b0;
@@ -135,9 +277,18 @@ module tap_train #(
                         rs      <= v_lo;
                         rec_on  <= 1'b0;
                         drv_end <= 1'b0;
+                        nv      <= 5'd0;
+                        ctr     <= '0;
+                        dcnt    <= 2'd0;
+                        rcnt    <= 2'd0;
+                        drv_wait <= 1'b0;
+                        pclean  <= 8'hFF;
+                        fany    <= 8'h00;
+                        zfirst  <= 1'b1;
+                        zvalid  <= 1'b0;
                         for (int p = 0; p < 8; p++) begin
                             npass[p] <= 7'd0;
-                            best[p]  <= 7'd0;
+                            best[p]  <= 12'd0;
                             blo[p]  <= '0;
                             bhi[p]  <= '0;
                         end
@@ -145,35 +296,64 @@ module tap_train #(
                     end else wcnt <= wcnt + 5'd1;
                 end
                 S_SWEEP: begin
-                    // driver: one point a cycle, VREF inner, code outer; holds the last point
-                    if (!drv_end) begin
-                        if (ds == v_hi) begin
-                            if (dc == last) drv_end <= 1'b1;
-                            else begin
-                                dc <= dc + 1'b1;
-                                ds <= v_lo;
-                            end
-                        end else ds <= ds + 6'd1;
+                    // driver: one word a cycle, dw_d words a point, VREF inner, code outer; holds the last point;
+                    // with dwell (stall_en) it waits at each code's end until the recorder has taken that code
+                    // (the zones of the next code come from it)
+                    if (!drv_end && !drv_wait) begin
+                        if ({1'b0, dcnt} + 3'd1 < dw_d) dcnt <= dcnt + 2'd1;
+                        else begin
+                            dcnt <= 2'd0;
+                            if (ds == v_hi) begin
+                                if (dc == last) drv_end <= 1'b1;
+                                else if (stall_en) drv_wait <= 1'b1;
+                                else begin
+                                    dc <= dc + 1'b1;
+                                    ds <= v_lo;
+                                end
+                            end else ds <= ds + 6'd1;
+                        end
                     end
-                    // recorder: the same sequence, lat cycles later
+                    if (drv_wait && pt_end && rs == v_hi) begin
+                        drv_wait <= 1'b0;
+                        dc       <= dc + 1'b1;
+                        ds       <= v_lo;
+                    end
+                    // recorder: the same sequence, lat cycles later (after a driver's wait, lat cycles again)
                     if (!rec_on) begin
                         if (wcnt + 5'd1 >= 5'(lat)) rec_on <= 1'b1;
                         wcnt <= wcnt + 5'd1;
                     end
-                    if (rec_on) begin
-                        if (rs == v_hi) begin
-                            for (int p = 0; p < 8; p++) begin
-                                npass[p] <= 7'd0;
-                                if (rc == '0 || n_now[p] > best[p]) begin
-                                    best[p] <= n_now[p];
-                                    blo[p]  <= rc;
-                                    bhi[p]  <= rc;
-                                end else if (n_now[p] == best[p]) begin
-                                    bhi[p]  <= rc;
-                                end
+                    if (rec_on && !pt_end) begin
+                        rcnt <= rcnt + 2'd1;
+                        for (int p = 0; p < 8; p++) pclean[p] <= pass_now[p];
+                    end
+                    if (pt_end) begin
+                        rcnt   <= 2'd0;
+                        pclean <= 8'hFF;
+                        for (int p = 0; p < 8; p++)
+                            if (pass_now[p]) begin
+                                if (!fany[p]) flo[p] <= rs;
+                                fhi[p]  <= rs;
+                                fany[p] <= 1'b1;
                             end
-                            if (rc == last) st <= S_TAPEND;
-                            else begin
+                        if (rs == v_hi) begin
+                            for (int p = 0; p < 8; p++) npass[p] <= 7'd0;
+                            fany    <= 8'h00;
+                            zfirst  <= 1'b0;
+                            zvalid  <= z_any;
+                            zlo_min <= z_lo_min;
+                            zlo_max <= z_lo_max;
+                            zhi_min <= z_hi_min;
+                            zhi_max <= z_hi_max;
+                            if (stall_en) begin
+                                rec_on <= 1'b0;
+                                wcnt   <= 5'd0;
+                            end
+                            if (rc == last) begin
+                                fcnt <= half;
+                                if (half == 2'd0) st <= S_TAPEND;
+                                else              st <= S_FLUSH;
+                            end else begin
                                 rc <= rc + 1'b1;
                                 rs <= v_lo;
                             end
@@ -182,6 +362,11 @@ module tap_train #(
                             for (int p = 0; p < 8; p++) npass[p] <= n_now[p];
                         end
                     end
+                end
+                S_FLUSH: begin
+                    // the last K codes' ranks, their windows cut at the top
+                    if (fcnt == 2'd1) st <= S_TAPEND;
+                    fcnt <= fcnt - 2'd1;
                 end
                 S_TAPEND: begin
                     for (int p = 0; p < 8; p++) begin
@@ -197,9 +382,18 @@ module tap_train #(
                         rec_on  <= 1'b0;
                         drv_end <= 1'b0;
                         wcnt    <= 5'd0;
+                        nv      <= 5'd0;
+                        ctr     <= '0;
+                        dcnt    <= 2'd0;
+                        rcnt    <= 2'd0;
+                        drv_wait <= 1'b0;
+                        pclean  <= 8'hFF;
+                        fany    <= 8'h00;
+                        zfirst  <= 1'b1;
+                        zvalid  <= 1'b0;
                         for (int p = 0; p < 8; p++) begin
                             npass[p] <= 7'd0;
-                            best[p]  <= 7'd0;
+                            best[p]  <= 12'd0;
                             blo[p]  <= '0;
                             bhi[p]  <= '0;
                         end
@@ -214,6 +408,25 @@ module tap_train #(
                 end
                 default: st <= S_IDLE;
             endcase
+            // the ranking window: shifts at each code's last point and at each flush step; a rank for the
+            // centre code once it holds one
+            if (shift_now) begin
+                nv <= nv_nx;
+                for (int p = 0; p < 8; p++)
+                    for (int j = 0; j < 5; j++) nh[p][j] <= nh_nx[p][j];
+            end
+            if (rank_now) begin
+                ctr <= ctr + 1'b1;
+                for (int p = 0; p < 8; p++) begin
+                    if (ctr == '0 || score[p] > best[p]) begin
+                        best[p] <= score[p];
+                        blo[p]  <= ctr;
+                        bhi[p]  <= ctr;
+                    end else if (score[p] == best[p]) begin
+                        bhi[p]  <= ctr;
+                    end
+                end
+            end
         end
     end
 endmodule

@@ -4,7 +4,7 @@
 # of a figure.
 #   lanecalc::edge_bit TE APERTURE T0 DELTA UI the bit that a sampling edge at TE takes
 #   lanecalc::sample_times EDGES APERTURE T0 DELTA UI FIRST STOP   one sampling time per bit FIRST..STOP-1
-#   lanecalc::word_bases CLKE WCLK APERTURE T0 DELTA UI DEPTH GAP  the bit that q0 of each word holds
+#   lanecalc::word_bases CLKE WCLK APERTURE T0 DELTA UI DEPTH GAP PARITY  the bit that q0 of each word holds
 #   lanecalc::read_power T CURRENTS VOLTS TA TB  power drawn from the supplies named
 #   lanecalc::transitions V A1 A2 POSITIONS    count of each (victim, neighbour 1, neighbour 2) edge combination
 #   lanecalc::shift_distance A V POSITIONS SHIFTS  fewest bits in which A differs from V shifted by any of SHIFTS
@@ -50,12 +50,16 @@ proc lanecalc::sample_times {edges aperture t0 delta ui first stop} {
 # WCLK: word clock rising edges (sorted). Each word clock edge must follow its clke edge
 # by GAP = {lo hi} (seconds; the deserialiser's clke-to-wclk delay, 0.30 to 0.57 ns over
 # the corners, lies well inside 0.1 to 0.9 ns), else which clke edge it follows is not
-# clear. Returns a list of {twclk n0}: n0 is the bit in q0 (even), by lanecalc::edge_bit
-# of the clke edge that sampled it. Words whose q0 edge lies before the first clke edge
+# clear. Returns a list of {twclk n0}: n0 is the bit in q0, by lanecalc::edge_bit of the
+# clke edge that sampled it; its parity must be PARITY, the logic's bit slip modulo 2 (0:
+# clke samples the even bits; 1: the strobe is one UI off, clke samples the odd bits and
+# the logic's gearbox slips its words by one bit), else the lane and the logic disagree
+# on which UI the strobe samples. Words whose q0 edge lies before the first clke edge
 # are left out; the rest must follow each other 8 bits apart.
-proc lanecalc::word_bases {clke wclk aperture t0 delta ui depth gap} {
+proc lanecalc::word_bases {clke wclk aperture t0 delta ui depth gap parity} {
     lassign $gap lo hi
     lanecalc::_num word_bases $lo $hi
+    if {$parity ni {0 1}} { error "lanecalc: word_bases: parity '$parity' is not 0 or 1" }
     if {[llength $clke] < $depth + 2} { error "lanecalc: word_bases: only [llength $clke] clke edges" }
     if {![llength $wclk]} { error "lanecalc: word_bases: no word clock edge" }
     set out {}
@@ -71,7 +75,10 @@ proc lanecalc::word_bases {clke wclk aperture t0 delta ui depth gap} {
         set k0 [expr {$k - $depth}]
         if {$k0 < 0} continue
         set n0 [lanecalc::edge_bit [lindex $clke $k0] $aperture $t0 $delta $ui]
-        if {$n0 % 2} { error "lanecalc: the clke edge at [lindex $clke $k0] takes bit $n0, an odd bit" }
+        if {$n0 % 2 != $parity} {
+            set want [expr {$parity ? "odd" : "even"}]; set got [expr {$n0 % 2 ? "odd" : "even"}]
+            error "lanecalc: the clke edge at [lindex $clke $k0] takes bit $n0, an $got bit, where the logic's bit slip says $want"
+        }
         if {[llength $out] && $n0 != [lindex $out end 1] + 8} {
             error "lanecalc: words do not follow 8 bits apart (bit [lindex $out end 1], then $n0)"
         }

@@ -43,17 +43,21 @@
 #     slicers' thresholds by bisection on their decisions (mb::search_*), first at h1 code 0
 #     (the slicers' systematic offsets: no mismatch in this bench), then at h1 code 5 (the
 #     h1 step per code: a straight line from code 0 to code 5; the DAC's linearity over the
-#     other codes is not measured here, it is the taps bench's).
+#     other codes is not measured here, it is the taps bench's), then, h1 still at code 5,
+#     with the trims of slicers 0 and 2 at +8 (s = 1, current on jkp, threshold down) and
+#     of slicers 1 and 3 at -8 (s = 0, on jkn, threshold up): the trim step per value on
+#     each port side, a straight line over 8 values, each on the port that does not carry
+#     that slicer's h1 (as at the calibration's crossings, where the trim opposes h1).
 #   The strobe table (the strobe path's clke edge at every eighth code) is the lane script's
 #   (benches/lane.tcl), run beside these and added to the block results before the fit.
 #   Not run: the slicer's aperture (its box-car width stays the parameter set's; the eye is
-#   over the sampling phase, so the aperture's time does not enter it), the trim
-#   step (taken equal to the h1 step: both DACs have a 1.25 uA LSB on the same jk ports, from
-#   the circuits' headers, not simulated here).
+#   over the sampling phase, so the aperture's time does not enter it).
 # Cost, measured (typical corner, 2026-12-19, `/usr/bin/time -v signoff sim ... model`): 154
 # CPU s for the whole bench, of which about 45 s deck A (op, ac and parsing 11 s, the gmin
 # stepping at each change of h2 code about 2.4 s each) and most of the rest the session's 28
-# clocks of the DQ bit (about 4 CPU s a clock).
+# clocks of the DQ bit (about 4 CPU s a clock). With the trim phase the session
+# takes 39 clocks (typical corner, 2026-12-19: 363 CPU s for the whole bench, /usr/bin/time on
+# signoff sim, with the strobe table and deck K as they are now).
 
 namespace eval mb {
     variable ui 500e-12
@@ -64,6 +68,8 @@ namespace eval mb {
     variable vref_code 31
     variable rgen 40            ;# generator source resistance (ohm)
     variable h1_code 5          ;# the second h1 code of the session (bits 0 and 2)
+    variable trim_value 8       ;# the session's trim magnitude (slicers 0, 2 at +8, 1, 3 at -8)
+    variable trim_settle 3      ;# clocks not counted after the trim codes change (their bias kick)
     variable res 2e-3           ;# threshold bracket at the generator (V): about 0.5 mV at the slicer
     variable w0 32e-3           ;# first step of a code-0 search away from its prediction (V)
     variable wc 32e-3           ;# the same at the second code
@@ -500,9 +506,13 @@ proc mb::set_src {src v} { mb::cmd "alter $src dc = [mb::fmt $v]" }
 # The code-0 searches start at the level of a zero slicer input (DC: deck A's static map);
 # the code-CODE ones at the code-0 thresholds moved by the design value of the h1 step
 # (mb::predict_code). The decisions of the clock after the code changes are not counted.
-# Returns {code0 {t0 t1 t2 t3} codeC {t0 t1 t2 t3} clocks}.
+# Then, h1 at CODE still, the trims at +-TRIM (mb::trim_ctl: slicers 0, 2 at +TRIM, 1, 3 at
+# -TRIM), searched from the code-CODE thresholds moved by the design value of the trim step
+# (mb::predict_trim); the decisions of TRIM_SETTLE clocks after the change are not counted.
+# Returns {code0 {t0 t1 t2 t3} codeC {t0 t1 t2 t3} trim {t0 t1 t2 t3} clocks}.
 proc mb::thr_session {root dir nt nm dc code} {
     variable t0; variable tclk; variable tread; variable res; variable w0; variable wc; variable maxclk
+    variable trim_value; variable trim_settle
     set run [file join $dir session]
     file mkdir $run
     set l [mb::fixture $root "model bench: slicer thresholds at h1 codes 0 and $code" clocked 0 0 $nt $nm]
@@ -519,7 +529,7 @@ proc mb::thr_session {root dir nt nm dc code} {
     set srch {}
     foreach k {0 1 2 3} { dict set srch $k [mb::search_new $g0 $w0 $res] }
     set result {}
-    set phase 0                 ;# 0: code 0, 1: code CODE
+    set phase 0                 ;# 0: code 0, 1: code CODE, 2: code CODE and the trims
     set first 1                 ;# first clock whose decisions count
     set turn a
     set lev [dict create e $g0 o $g0]
@@ -554,8 +564,19 @@ proc mb::thr_session {root dir nt nm dc code} {
             foreach ph {e o} src {vle vlo} k {0 2} { dict set lev $ph [lindex $pred $k]; mb::set_src $src [lindex $pred $k] }
             set first [expr {$n + 2}]
             set phase 1
-        } else {
+        } elseif {$phase == 1} {
             dict set result codeC $th
+            # on to the trims: their codes change now; TRIM_SETTLE clocks settle
+            set c {}
+            dict for {node b} [mb::trim_ctl $trim_value $nm] { lappend c "alter v_$node dc = [expr {$b ? $vdd : 0}]" }
+            mb::cmd [join $c \n]
+            set pred [mb::predict_trim $dc $th $trim_value]
+            foreach k {0 1 2 3} { dict set srch $k [mb::search_new [lindex $pred $k] $wc $res] }
+            foreach ph {e o} src {vle vlo} k {0 2} { dict set lev $ph [lindex $pred $k]; mb::set_src $src [lindex $pred $k] }
+            set first [expr {$n + 1 + $trim_settle}]
+            set phase 2
+        } else {
+            dict set result trim $th
             dict set result clocks [expr {$n + 1}]
             mb::close_session
             return $result
@@ -576,6 +597,33 @@ proc mb::predict_code {dc th0 code} {
         # the code-0 threshold as a slicer input, then moved
         set s0 [mb::sum_for_gen $dc [lindex $th0 $k]]
         lappend out [mb::gen_for_sum $dc [expr {$s0 + $sg * $code * $h1_design_v}]]
+    }
+    return $out
+}
+
+# The trim controls of the session: slicers 0 and 2 at +T (s = 1: current on jkp, threshold
+# down), 1 and 3 at -T (s = 0: on jkn, threshold up); a dict node -> 0/1 over t<k>s and the
+# NM magnitude bits t<k>c<i>.
+proc mb::trim_ctl {t nm} {
+    if {![string is integer -strict $t] || $t < 1 || $t >= (1 << $nm)} { mb::fail "trim_ctl: trim '$t' is not a magnitude of $nm bits above 0" }
+    set d {}
+    foreach k {0 1 2 3} s {1 0 1 0} {
+        dict set d t${k}s $s
+        foreach b [mb::bits_of $t $nm] i [lrange {0 1 2 3 4 5 6 7} 0 [expr {$nm - 1}]] { dict set d t${k}c$i $b }
+    }
+    return $d
+}
+
+# Predicted thresholds with the trims (generator levels): the code-CODE ones moved by the
+# design value of the trim step at the slicer input (trim_dac's LSB of ib/7, 2.86 uA, at
+# about 1.45 mV/uA), down for slicers 0 and 2, up for 1 and 3, read through the static map.
+variable mb::trim_design_v 4.1e-3
+proc mb::predict_trim {dc thc t} {
+    variable trim_design_v
+    set out {}
+    foreach k {0 1 2 3} sg {-1 1 -1 1} {
+        set s0 [mb::sum_for_gen $dc [lindex $thc $k]]
+        lappend out [mb::gen_for_sum $dc [expr {$s0 + $sg * $t * $trim_design_v}]]
     }
     return $out
 }
@@ -702,8 +750,9 @@ proc mb::blocks {root dir} {
     set code $mb::h1_code
     set r [mb::thr_session $root $dir $nt $nm $dc $code]
     set th [dict create code [list 0 $code] gen0 [dict get $r code0] genc [dict get $r codeC] \
-        sum0 [lmap g [dict get $r code0] {mb::sum_for_gen $dc $g}] sumc [lmap g [dict get $r codeC] {mb::sum_for_gen $dc $g}]]
-    puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes 0 and $code (bracket [format %.2f [expr {$mb::res * 1e3}]] mV at the generator)"
+        sum0 [lmap g [dict get $r code0] {mb::sum_for_gen $dc $g}] sumc [lmap g [dict get $r codeC] {mb::sum_for_gen $dc $g}] \
+        trim $mb::trim_value gent [dict get $r trim] sumt [lmap g [dict get $r trim] {mb::sum_for_gen $dc $g}]]
+    puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes 0 and $code, then trims +-$mb::trim_value (bracket [format %.2f [expr {$mb::res * 1e3}]] mV at the generator)"
     return [dict create corner [mb::env SIGNOFF_CORNER] vddq_v [mb::env SIGNOFF_VDDQ] tap_bits $nt trim_bits $nm \
         fe_ac [dict create f [dict get $dcac ac f] hre [dict get $dcac ac hre] him [dict get $dcac ac him]] \
         pad_y [dict create f [dict get $dcac ac f] yre [dict get $dcac ac yre] yim [dict get $dcac ac yim]] \

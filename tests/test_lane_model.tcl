@@ -13,6 +13,7 @@ lanecmp code h2 3
 lanecmp code vref 30
 lanecmp code strobe 12
 lanecmp code h1_sign 1
+lanecmp code slip 1
 lanecmp code trim_sign 0 1 0 1
 lanecmp code trim_mag 1 2 3 4
 lanecmp cursor_ps 1523.5
@@ -34,6 +35,8 @@ fails "lanecmp parse: an unparsed line" {lane::lanecmp_parse "$good\nlanecmp eye
 fails "lanecmp parse: a non-finite value" {lane::lanecmp_parse [string map {"eye_mv 201.5" "eye_mv nan"} $good] 254} "*finite*"
 fails "lanecmp parse: the eye missing" {lane::lanecmp_parse [string map {"lanecmp eye_mv 201.5\n" ""} $good] 254} "*no eye_mv*"
 fails "lanecmp parse: three trims" {lane::lanecmp_parse [string map {"trim_mag 1 2 3 4" "trim_mag 1 2 3"} $good] 254} "*trim_mag*"
+check "lanecmp parse: the slip" {dict get $c slip} 1
+fails "lanecmp parse: the slip missing" {lane::lanecmp_parse [string map {"lanecmp code slip 1\n" ""} $good] 254} "*slip*"
 fails "lanecmp parse: the strobe code missing" {lane::lanecmp_parse [string map {"lanecmp code strobe 12\n" ""} $good] 254} "*strobe*"
 
 # |model - lane| / lane, in percent: 180 against 200 is 10 %, 220 against 200 also 10 % (both orders);

@@ -35,18 +35,22 @@ fails "sample times: two edges on one bit" {lanecalc::sample_times [concat $clke
 # holds in q0 the bit of edge k - 5: bit 2 (k - 5).
 set wclk {}
 for {set k 6} {$k < 20} {incr k 4} { lappend wclk [expr {10.913e-9 + $k * 1e-9 + 400e-12}] }
-set wb [lanecalc::word_bases $clke $wclk 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}]
+set wb [lanecalc::word_bases $clke $wclk 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9} 0]
 check "word bases: q0 bit of each word, 8 apart" {lmap w $wb {lindex $w 1}} {2 10 18 26}
 near "word bases: word clock time kept" {lindex $wb 0 0} [expr {10.913e-9 + 6e-9 + 400e-12}] 1e-15
-check "word bases: depth 4 puts q0 two bits later" {lmap w [lanecalc::word_bases $clke $wclk 37e-12 10e-9 950e-12 $ui 4 {0.1e-9 0.9e-9}] {lindex $w 1}} {4 12 20 28}
+check "word bases: depth 4 puts q0 two bits later" {lmap w [lanecalc::word_bases $clke $wclk 37e-12 10e-9 950e-12 $ui 4 {0.1e-9 0.9e-9} 0] {lindex $w 1}} {4 12 20 28}
 # a word clock edge before the fifth clke edge has no q0 edge yet: left out
 set wearly [linsert $wclk 0 [expr {10.913e-9 + 2e-9 + 400e-12}]]
-check "word bases: a word before DEPTH clke edges is left out" {lmap w [lanecalc::word_bases $clke $wearly 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}] {lindex $w 1}} {2 10 18 26}
-fails "word bases: word clock too soon after clke" {lanecalc::word_bases $clke [lmap x $wclk {expr {$x - 350e-12}}] 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}} "*outside*"
-fails "word bases: word clock too late after clke" {lanecalc::word_bases $clke [lmap x $wclk {expr {$x + 550e-12}}] 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}} "*outside*"
-fails "word bases: a word skipped" {lanecalc::word_bases $clke [lreplace $wclk 1 1] 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}} "*8 bits apart*"
-fails "word bases: clke on odd bits" {lanecalc::word_bases $clke $wclk 37e-12 10e-9 1450e-12 $ui 5 {0.1e-9 0.9e-9}} "*odd bit*"
-fails "word bases: no word clock" {lanecalc::word_bases $clke {} 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9}} "*no word clock*"
+check "word bases: a word before DEPTH clke edges is left out" {lmap w [lanecalc::word_bases $clke $wearly 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9} 0] {lindex $w 1}} {2 10 18 26}
+fails "word bases: word clock too soon after clke" {lanecalc::word_bases $clke [lmap x $wclk {expr {$x - 350e-12}}] 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9} 0} "*outside*"
+fails "word bases: word clock too late after clke" {lanecalc::word_bases $clke [lmap x $wclk {expr {$x + 550e-12}}] 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9} 0} "*outside*"
+fails "word bases: a word skipped" {lanecalc::word_bases $clke [lreplace $wclk 1 1] 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9} 0} "*8 bits apart*"
+fails "word bases: clke on odd bits, the slip even" {lanecalc::word_bases $clke $wclk 37e-12 10e-9 1450e-12 $ui 5 {0.1e-9 0.9e-9} 0} "*an odd bit*slip says even*"
+# the strobe one UI later (delta 1450 ps): clke takes bit 2k - 1, q0 of each word the odd bit 2 (k - 5) - 1
+check "word bases: clke on odd bits, the slip odd" {lmap w [lanecalc::word_bases $clke $wclk 37e-12 10e-9 1450e-12 $ui 5 {0.1e-9 0.9e-9} 1] {lindex $w 1}} {1 9 17 25}
+fails "word bases: clke on even bits, the slip odd" {lanecalc::word_bases $clke $wclk 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9} 1} "*an even bit*slip says odd*"
+fails "word bases: a parity that is not 0 or 1" {lanecalc::word_bases $clke $wclk 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9} 2} "*parity*"
+fails "word bases: no word clock" {lanecalc::word_bases $clke {} 37e-12 10e-9 950e-12 $ui 5 {0.1e-9 0.9e-9} 0} "*no word clock*"
 
 # --- read power: a supply at 1.2 V delivering 2 mA shows i(v) = -2 mA; one at 1.1 V
 # delivering 1 mA, then 3 mA: power 2.4 mW + 1.1 x 2 mW

@@ -10,8 +10,10 @@ Known answers:
   - h2: tap values 0.6 mV a code (v(sump) - v(sumn) lower by h2 at sign 1) give 0.6; the signs
     swapped give a falling tap, which fails;
   - h1: +h1 slicers rising 2.0 mV a code and -h1 slicers falling 1.5 mV a code land in
-    h1_step_mv = [2.0, 1.5] and trim_step_mv = [1.5, 2.0]; the other way round, [1.5, 2.0] and
-    [2.0, 1.5]; offsets are minus the code-0 thresholds;
+    h1_step_mv = [2.0, 1.5]; the other way round, [1.5, 2.0]; offsets are minus the code-0 thresholds;
+  - trim: slicers 0, 2 falling 3.6 mV a value to trim +8 and slicers 1, 3 rising 4.1 land in
+    trim_step_mv = [3.6, 4.1], whatever the h1 steps; swapped, [4.1, 3.6]; a step half or twice
+    that on one side fails the pair bound, a missing sumt, a trim of 0 and a step of 40 mV fail;
   - a missing key, a NaN, a value outside the sanity bounds fail; the command line prints both
     figures on good input and none (exit non-zero) on bad input.
 """
@@ -40,7 +42,8 @@ def fe(f, g=0.5, fz=1e9, p1=2.2e9, p2=30e9):
     return g * (1 + s / fz) / ((1 + s / p1) * (1 + s / p2))
 
 
-def blocks(plus=2.0, minus=1.5, h2=0.6, g=0.5, off=(-3.0, -1.0, 2.0, 0.5), code=21, r=43.0, c=340e-15):
+def blocks(plus=2.0, minus=1.5, h2=0.6, g=0.5, off=(-3.0, -1.0, 2.0, 0.5), code=21, r=43.0, c=340e-15,
+           lower=3.6, rise=4.1, trim=8):
     h = fe(F, g)
     y = 1 / r + 1j * 2 * math.pi * F * c
     vp = np.linspace(-0.15, 0.15, 61)
@@ -52,12 +55,14 @@ def blocks(plus=2.0, minus=1.5, h2=0.6, g=0.5, off=(-3.0, -1.0, 2.0, 0.5), code=
             h2c.append(cc); h2s.append(sgn); h2v.append(-0.8e-3 + (-1 if sgn else 1) * cc * h2 * 1e-3)
     s0 = [x * 1e-3 for x in off]
     sc = [s0[0] + code * plus * 1e-3, s0[1] - code * minus * 1e-3, s0[2] + code * plus * 1e-3, s0[3] - code * minus * 1e-3]
+    st = [sc[0] - trim * lower * 1e-3, sc[1] + trim * rise * 1e-3, sc[2] - trim * lower * 1e-3, sc[3] + trim * rise * 1e-3]
     return {"corner": "typ_1p20V_25C", "vddq_v": 1.2, "tap_bits": 6, "trim_bits": 5,
             "fe_ac": {"f": F.tolist(), "hre": h.real.tolist(), "him": h.imag.tolist()},
             "pad_y": {"f": F.tolist(), "yre": y.real.tolist(), "yim": y.imag.tolist()},
             "dcpad": {"vg": (2 * vp).tolist(), "vpad": vp.tolist(), "vsum": (g * vp - 0.8e-3).tolist()},
             "h2": {"code": h2c, "sign": h2s, "vsum": h2v},
-            "thresholds": {"code": [0, code], "gen0": [0, 0, 0, 0], "genc": [0, 0, 0, 0], "sum0": s0, "sumc": sc}}
+            "thresholds": {"code": [0, code], "gen0": [0, 0, 0, 0], "genc": [0, 0, 0, 0], "sum0": s0, "sumc": sc,
+                           "trim": trim, "gent": [0, 0, 0, 0], "sumt": st}}
 
 
 # ---- the front end -------------------------------------------------------------------------------
@@ -104,15 +109,37 @@ near("fit: pad_extra_ff", lambda: p["pad_extra_ff"], 340.0, 0.1)
 near("fit: h2 step 0.6 mV a code", lambda: p["h2_step_mv"], 0.6, 1e-9)
 near("fit: +h1 step 2.0", lambda: p["h1_step_mv"][0], 2.0, 1e-9)
 near("fit: -h1 step 1.5", lambda: p["h1_step_mv"][1], 1.5, 1e-9)
-near("fit: trim lower (jkp, as -h1) 1.5", lambda: p["trim_step_mv"][0], 1.5, 1e-9)
-near("fit: trim raise (jkn, as +h1) 2.0", lambda: p["trim_step_mv"][1], 2.0, 1e-9)
+near("fit: trim lower (s 1, jkp) 3.6, measured, not the h1 step", lambda: p["trim_step_mv"][0], 3.6, 1e-9)
+near("fit: trim raise (s 0, jkn) 4.1", lambda: p["trim_step_mv"][1], 4.1, 1e-9)
 check("fit: offsets are minus the code-0 thresholds", lambda: [round(x, 9) for x in p["slicer_offset_mv"]], [3.0, 1.0, -2.0, -0.5])
 check("fit: tap bits 6", lambda: (p["h1_bits"], p["h2_bits"], p["trim_bits"]), (6, 6, 5))
 check("fit: the notes hold no '='", lambda: any("=" in n for n in notes), False)
 p2, _ = fitbench.fit_blocks(blocks(plus=1.5, minus=2.0), BASE)
-check("fit: the steps the other way round", lambda: (round(p2["h1_step_mv"][0], 9), round(p2["h1_step_mv"][1], 9),
-                                                     round(p2["trim_step_mv"][0], 9), round(p2["trim_step_mv"][1], 9)),
-      (1.5, 2.0, 2.0, 1.5))
+check("fit: the h1 steps the other way round, the trim steps unchanged", lambda: (
+    round(p2["h1_step_mv"][0], 9), round(p2["h1_step_mv"][1], 9), round(p2["trim_step_mv"][0], 9), round(p2["trim_step_mv"][1], 9)),
+      (1.5, 2.0, 3.6, 4.1))
+p3, _ = fitbench.fit_blocks(blocks(lower=4.1, rise=3.6, trim=5), BASE)
+check("fit: the trim steps the other way round (trim 5)", lambda: (round(p3["trim_step_mv"][0], 9), round(p3["trim_step_mv"][1], 9)),
+      (4.1, 3.6))
+fails("fit: a lowering step twice the raising one fails the pair bound", lambda: fitbench.fit_blocks(blocks(lower=8.2, rise=4.1), BASE), "sanity")
+fails("fit: a lowering step half the raising one fails the pair bound", lambda: fitbench.fit_blocks(blocks(lower=1.8, rise=4.1), BASE), "sanity")
+fails("fit: trim steps of 40 mV fail their bounds", lambda: fitbench.fit_blocks(blocks(lower=40.0, rise=40.0), BASE), "sanity")
+
+
+def no_sumt():
+    b = blocks()
+    del b["thresholds"]["sumt"]
+    return fitbench.fit_blocks(b, BASE)
+
+
+def trim_zero():
+    b = blocks()
+    b["thresholds"]["trim"] = 0
+    return fitbench.fit_blocks(b, BASE)
+
+
+fails("fit: thresholds without sumt fail", no_sumt, "sumt")
+fails("fit: a trim of 0 fails", trim_zero, "trim")
 
 
 def swapped_h2():

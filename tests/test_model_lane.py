@@ -1,5 +1,6 @@
 """test_model_lane.py: known answers for the model's side of the lane bench: the strobe table's fit
-(model/fitbench.py fit_strobe), the strobe phase from it (Eye.strobe_phase), the conditioned eye of one run of
+(model/fitbench.py fit_strobe), the strobe phase from it (Eye.strobe_phase), the UI each code samples
+(Eye.strobe_ui, Eye.strobe_aligned) and the words PinModel slips by it (its read alignment), the conditioned eye of one run of
 bits with the neighbours' crosstalk (Eye.conditioned_run) and the command line the lane calls (model/lanecmp.py).
     python3 tests/test_model_lane.py
 Known answers, by hand in the comments."""
@@ -93,7 +94,63 @@ p0 = copy.deepcopy(p); del p0["strobe_sample_ps"]
 p0.update(strobe_t0_ps=-30.0, strobe_step_ps=10.0)
 e0 = stateye.Eye(p0, pulse=pulse({0: 200.0}), pad_low_v=0.8)
 near("strobe phase without a table: the straight line (code 5 at +20 ps)", lambda: e0.strobe_phase(5), 20.0, 1e-9)
+# the UI each code samples (Eye.strobe_ui): from the table, code 0 at TC + 1000 ps lies two UI after the even
+# bit's centre (2), code 25 at + 1250 ps rounds up into the third (3); the straight line (-30 + 10 s ps): code 27
+# at 240 ps is still its own bit (0), code 28 at 250 ps the odd one after it (1), so 0..27 are aligned
+check("strobe UI from the table: codes 0, 24, 25 -> 2, 2, 3", lambda: [e.strobe_ui(c) for c in (0, 24, 25)], [2, 2, 3])
+check("strobe UI on the straight line: codes 0, 27, 28, 63 -> 0, 0, 1, 1",
+      lambda: [e0.strobe_ui(c) for c in (0, 27, 28, 63)], [0, 0, 1, 1])
+check("strobe aligned on the straight line: codes 0..27 (no table no longer means every code)",
+      lambda: [c for c in range(64) if e0.strobe_aligned(c)], list(range(28)))
 fails("params: a strobe table of 63 numbers is refused", lambda: frontend.check(dict(p, strobe_sample_ps=[0.0] * 63)), "strobe_sample_ps")
+
+# ---- PinModel's read alignment: the words slip by the UI the strobe code samples -------------------------------
+# the default parameters' straight line (15.6 + 15.48 s ps): code 0 samples its own even bit (slip 0), code 32
+# (511 ps, phase +11 ps) the odd bit after it (slip 1), code 50 (790 ps) the next even one (slip 2)
+from model.pinmodel import PinModel, TRAIN_PATTERN  # noqa: E402
+
+
+def rotr16(w, k):
+    """Word bit i = w's bit (i + k) mod 16: the word read k UI late."""
+    k %= 16
+    return ((w >> k) | (w << (16 - k))) & 0xFFFF
+
+
+def words16(m, n):
+    out = []
+    for _ in range(n):
+        lo = m.word8()
+        out.append(lo | (m.word8() << 8))
+    return out
+
+
+CODES0 = dict(vref=31, h1=0, h2=0, trim_sign=[0] * 4, trim_mag=[0] * 4, fsel=0, fval=0, cal_en=0)
+check("rotr16 known answer: 0x0001 one UI late reads 0x8000, 0x8000 reads 0x4000",
+      lambda: (rotr16(0x0001, 1), rotr16(0x8000, 1)), (0x8000, 0x4000))
+for code, slip in ((0, 0), (32, 1), (50, 2)):
+    pm = PinModel(BASE, 0, seed=3)
+    pm.set_codes(strobe=code, **CODES0)
+    pm.set_source("pattern")
+    w = words16(pm, 40)[2:]
+    check(f"PinModel: strobe code {code} slips the words by {slip} UI", lambda: (pm.slip(), pm.slip(code)), (slip, slip))
+    check(f"PinModel: pattern at code {code}: every word reads the pattern rotated by {slip}",
+          lambda: sorted(set(w)), [rotr16(TRAIN_PATTERN, slip)])
+    if slip == 1:
+        # not the reverse: one UI early would read rotr16(P, 15)
+        check("PinModel: pattern one UI late is not read as one UI early",
+              lambda: rotr16(TRAIN_PATTERN, 1) != rotr16(TRAIN_PATTERN, 15) and rotr16(TRAIN_PATTERN, 15) not in w, True)
+# a step of the strobe across the UI boundary drops one bit of the PRBS7 (code 0, then code 32)
+pm = PinModel(BASE, 0, seed=3)
+pm.set_codes(strobe=0, **CODES0)
+ref = stateye.prbs7(2000)
+b0 = [(x >> i) & 1 for x in words16(pm, 20) for i in range(16)]
+pm.set_codes(strobe=32, **CODES0)
+b1 = [(x >> i) & 1 for x in words16(pm, 20) for i in range(16)]
+check("PinModel: PRBS7 at code 0 is the bits sent (after the first word)", lambda: b0[16:] == list(ref[16:320]), True)
+check("PinModel: after the step to code 32 bit n is sent bit n + 1 (one bit dropped, not repeated)",
+      lambda: (b1[16:] == list(ref[320 + 16 + 1:640 + 1]), b1[16:] == list(ref[320 + 16 - 1:640 - 1])), (True, False))
+fails("PinModel: an unknown source fails", lambda: PinModel(BASE, 0, seed=3).set_source("pattern16"), "kind")
+fails("PinModel: slip at strobe code 64 fails", lambda: PinModel(BASE, 0, seed=3).slip(64), "strobe")
 
 # ---- Eye.conditioned_run ------------------------------------------------------------------------------------------
 rng = np.random.default_rng(7)
@@ -133,7 +190,7 @@ pp.update(h1_bits=6, h2_bits=6, strobe_sample_ps=[900.0 + 15.0 * s for s in rang
           sample_gain=0.8, sample_pull_mv=3.0)
 pf = os.path.join(tmp, "params.json")
 json.dump(pp, open(pf, "w"))
-good = {"h1": 9, "h2": 3, "h1_sign": 1, "trim_sign": [0, 1, 0, 1], "trim_mag": [1, 2, 3, 4], "vref": 30, "strobe": 12}
+good = {"h1": 9, "h2": 3, "h1_sign": 1, "trim_sign": [0, 1, 0, 1], "trim_mag": [1, 2, 3, 4], "vref": 30, "strobe": 12, "slip": 1}
 cf = os.path.join(tmp, "codes.json")
 json.dump(good, open(cf, "w"))
 n = 300
@@ -172,6 +229,8 @@ near("lanecmp: the eye at the sampling instant is 0.8 E - 6 mV",
 near("lanecmp: cursor time is the pulse centre plus 6 ps", lambda: float(vals["cursor_ps"][0]), eye90.tc + 6.0, 0.01)
 check("lanecmp: the codes printed back", lambda: [l for l in out.splitlines() if l.startswith("lanecmp code trim_mag")],
       ["lanecmp code trim_mag 1 2 3 4"])
+check("lanecmp: the slip printed back", lambda: [l for l in out.splitlines() if l.startswith("lanecmp code slip")],
+      ["lanecmp code slip 1"])
 check("lanecmp: no '=' in its output", lambda: "=" in out, False)
 # two runs: the eye over both runs' compared bits together, the least of the two classes' openings
 rc, out2, err = run(*args, "--run", sf2, "70", "150")
@@ -185,7 +244,8 @@ check("lanecmp: the joint eye is no wider than either run's",
       lambda: want2 <= min(stateye.inner_eye(*ya)[0], stateye.inner_eye(*yb)[0]) + 1e-12, True)
 for name, bad, pat in (("h2 beyond 6 bits", dict(good, h2=64), "h2"), ("a trim list of three", dict(good, trim_mag=[1, 2, 3]), "four"),
                        ("h1 sign 0 after training", dict(good, h1_sign=0), "h1_sign"), ("strobe missing", {k: x for k, x in good.items() if k != "strobe"}, "strobe"),
-                       ("a trim magnitude of 32", dict(good, trim_mag=[1, 2, 3, 32]), "trim_mag")):
+                       ("a trim magnitude of 32", dict(good, trim_mag=[1, 2, 3, 32]), "trim_mag"),
+                       ("slip missing", {k: x for k, x in good.items() if k != "slip"}, "slip"), ("a slip of 16", dict(good, slip=16), "slip")):
     json.dump(bad, open(cf, "w"))
     rc, out, err = run(*args)
     check(f"lanecmp: {name} fails with nothing on stdout", lambda: (rc, out, pat in err), (2, "", True))

@@ -2,8 +2,12 @@
 #   tclsh tests/test_modelbench.tcl     (from the project's root)
 # Known answers: dq_bit's port list as the decks wire it (and a changed list, a renamed sign
 # net, a moved slicer output fail); the threshold search on a stated threshold from either
-# side (within its bracket), a 0 above a 1 fails; the static map both ways; the h2 sweep's
-# states and PWL points; the session's decision lines; the JSON writer refusing a NaN.
+# side (within its bracket), a 0 above a 1 fails; the static map both ways; the session's
+# trim controls (slicers 0, 2 at +8 with s = 1, 1, 3 at -8 with s = 0: magnitude bit 3 alone)
+# and the trim's predicted thresholds (the design step of 4.1 mV a value at the slicer input
+# times 8, down for 0 and 2, up for 1 and 3, through a map of slope 0.25: 131.2 mV at the
+# generator; a magnitude of 0 or 32 fails); the h2 sweep's states and PWL points; the
+# session's decision lines; the JSON writer refusing a NaN.
 set root [pwd]
 source [file join $root tests harness.tcl]
 source [file join $root scripts ngspice.tcl]
@@ -102,6 +106,23 @@ near "map: there and back" { mb::sum_for_gen $dc [mb::gen_for_sum $dc 0.01] } 0.
 fails "map: outside the table fails" { mb::gen_for_sum $dc 0.1 } "*outside*"
 fails "map: generator outside fails" { mb::sum_for_gen $dc 0.5 } "*outside*"
 fails "map: a falling map fails" { mb::gen_for_sum [dict create vg {0 0.1 0.2} vsum {0 -0.01 0.01}] 0.005 } "*does not rise*"
+
+# --- the session's trim phase -----------------------------------------------------------------
+set tc [mb::trim_ctl 8 5]
+check "trim controls: signs 1 0 1 0" { lmap k {0 1 2 3} {dict get $tc t${k}s} } {1 0 1 0}
+check "trim controls: 8 is bit 3 alone, on every slicer" { lmap k {0 1 2 3} {lmap i {0 1 2 3 4} {dict get $tc t${k}c$i}} } {{0 0 0 1 0} {0 0 0 1 0} {0 0 0 1 0} {0 0 0 1 0}}
+check "trim controls: 4 slicers x (sign + 5 bits)" { dict size $tc } 24
+check "trim controls: 5 sets bits 0 and 2" { lmap i {0 1 2 3 4} {dict get [mb::trim_ctl 5 5] t1c$i} } {1 0 1 0 0}
+fails "trim controls: 0 fails" { mb::trim_ctl 0 5 } "*above 0*"
+fails "trim controls: 32 on 5 bits fails" { mb::trim_ctl 32 5 } "*above 0*"
+fails "trim controls: a garbled magnitude fails" { mb::trim_ctl 8x 5 } "*above 0*"
+set dcl [dict create vg {-1.0 1.0} vsum {-0.25 0.25}]
+set pt [mb::predict_trim $dcl {0.1 0.1 -0.2 -0.2} 8]
+near "trim prediction: slicer 0 down by 8 x 4.1 mV / 0.25" { lindex $pt 0 } [expr {0.1 - 0.1312}] 1e-9
+near "trim prediction: slicer 1 up by the same" { lindex $pt 1 } [expr {0.1 + 0.1312}] 1e-9
+near "trim prediction: slicer 2 down" { lindex $pt 2 } [expr {-0.2 - 0.1312}] 1e-9
+near "trim prediction: slicer 3 up" { lindex $pt 3 } [expr {-0.2 + 0.1312}] 1e-9
+fails "trim prediction: a threshold off the map fails" { mb::predict_trim $dcl {0.1 0.1 -0.2 5.0} 8 } "*outside*"
 
 # --- deck A's h2 sweep --------------------------------------------------------------------
 check "h2 codes for 6 bits" { mb::h2_codes 6 } {0 21 42 63}

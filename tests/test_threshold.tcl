@@ -109,16 +109,6 @@ check "tap value" {thr::tap_value 10.0 -6.0} 8.0
 check "tap value, signs swapped, is negative" {thr::tap_value -6.0 10.0} -8.0
 fails "tap value: garbled" {thr::tap_value 1.0 {}} "*not a number*"
 
-# --- a tap's figures: least, most, largest and smallest step
-set tf [thr::tap_figures {0.1 1.3 2.5 3.9 5.0}]
-near "tap figures: least" {lindex $tf 0} 0.1 1e-12
-near "tap figures: most" {lindex $tf 1} 5.0 1e-12
-near "tap figures: largest step" {lindex $tf 2} 1.4 1e-12
-near "tap figures: smallest step" {lindex $tf 3} 1.1 1e-12
-near "tap figures catch a step down" {lindex [thr::tap_figures {0.0 1.2 1.1 2.4}] 3} -0.1 1e-12
-fails "tap figures: one value" {thr::tap_figures {1.0}} "*at least two*"
-fails "tap figures: garbled" {thr::tap_figures {1.0 x 2.0}} "*not a number*"
-
 # --- worst magnitude of four, in both orders
 check "worst of four" {thr::worst_abs {1.0 -5.0 3.0 4.9}} {5.0 1}
 check "worst of four, other order" {thr::worst_abs {4.9 3.0 -5.0 1.0}} {5.0 2}
@@ -126,59 +116,7 @@ check "worst of four, the largest last" {thr::worst_abs {-1.0 2.0 3.0 -7.5}} {7.
 fails "worst: no values" {thr::worst_abs {}} "*no values*"
 fails "worst: garbled" {thr::worst_abs {1.0 two}} "*not a number*"
 
-# --- the taps bench's figures: rows {c PP0 PM0 MP0 PP2 PM2 MP2 clocks}, h2(c) = (PP - PM)/2,
-# h1(63 - c) = (PP - MP)/2 on each slicer; the worse of the two slicers, whichever it is
-proc rows_of {h2a h2b h1a h1b} {
-    set rows {}
-    for {set c 0} {$c < 64} {incr c} {
-        set k [expr {63 - $c}]
-        set r [list $c]
-        foreach h2 [list [lindex $h2a $c] [lindex $h2b $c]] h1 [list [lindex $h1a $k] [lindex $h1b $k]] off {0.003 -0.002} {
-            # thresholds around an offset: PP = off + h1 + h2, PM = off + h1 - h2, MP = off - h1 + h2
-            lappend r [expr {$off + $h1 + $h2}] [expr {$off + $h1 - $h2}] [expr {$off - $h1 + $h2}]
-        }
-        lappend r 10
-        lappend rows $r
-    }
-    return $rows
-}
-set lin1 {}; set lin2 {}; set lin3 {}; set lin4 {}
-for {set c 0} {$c < 64} {incr c} {
-    lappend lin1 [expr {1e-3 * $c}]
-    lappend lin2 [expr {1.2e-3 * $c + 0.5e-3}]
-    lappend lin3 [expr {3e-3 * $c}]
-    lappend lin4 [expr {2.5e-3 * $c + 1e-3}]
-}
-set f [taps::figures [rows_of $lin1 $lin2 $lin3 $lin4]]
-near "taps: h2 least is the larger of the two slicers'" {lindex [dict get $f h2] 0} 0.5e-3 1e-12
-near "taps: h2 most is the smaller" {lindex [dict get $f h2] 1} 63e-3 1e-12
-near "taps: h2 step is the larger" {lindex [dict get $f h2] 2} 1.2e-3 1e-12
-near "taps: h2 least step is the smaller" {lindex [dict get $f h2] 3} 1e-3 1e-12
-near "taps: h1 least (code 0, from the row of code 63)" {lindex [dict get $f h1] 0} 1e-3 1e-12
-near "taps: h1 most (code 63, from the row of code 0)" {lindex [dict get $f h1] 1} 158.5e-3 1e-12
-near "taps: h1 step" {lindex [dict get $f h1] 2} 3e-3 1e-12
-near "taps: h1 least step" {lindex [dict get $f h1] 3} 2.5e-3 1e-12
-set f [taps::figures [rows_of $lin2 $lin1 $lin4 $lin3]]
-near "taps: the same with the slicers swapped (h2 least)" {lindex [dict get $f h2] 0} 0.5e-3 1e-12
-near "taps: the same with the slicers swapped (h2 most)" {lindex [dict get $f h2] 1} 63e-3 1e-12
-near "taps: the same with the slicers swapped (h1 most)" {lindex [dict get $f h1] 1} 158.5e-3 1e-12
-# a falling step in h1 at code 40 on slicer 2 only (row of code 23)
-set bad $lin4; lset bad 40 [expr {[lindex $bad 39] - 0.2e-3}]
-near "taps: a step down in h1 on one slicer" {lindex [dict get [taps::figures [rows_of $lin1 $lin2 $lin3 $bad]] h1] 3} -0.2e-3 1e-12
-near "taps: h2 value of one code, tap sign swapped is negative" {
-    set r [rows_of $lin1 $lin2 $lin3 $lin4]
-    lassign [lindex $r 10] c pp pm mp
-    thr::tap_value $pm $pp
-} -10e-3 1e-12
-fails "taps: a code missing" {taps::figures [lrange [rows_of $lin1 $lin2 $lin3 $lin3] 1 end]} "*63 codes measured*"
-fails "taps: codes out of order" {set r [rows_of $lin1 $lin2 $lin3 $lin3]; taps::figures [concat [lrange $r 1 1] [lrange $r 0 0] [lrange $r 2 end]]} "*where 0 was expected*"
-set tmp [file join [pwd] build tests]
-file mkdir $tmp
-set g [open [file join $tmp taps_part.txt] w]; puts $g "0 1 2 3 x 5 6 7"; close $g
-fails "taps: a garbled row" {taps::read_part [file join $tmp taps_part.txt]} "*garbled row*"
-set g [open [file join $tmp taps_part.txt] w]; puts $g "0 1 2 3 4 5 6 7 8 9"; close $g
-fails "taps: a row of the old layout" {taps::read_part [file join $tmp taps_part.txt]} "*garbled row*"
-fails "taps: a missing part" {taps::read_part [file join $tmp no_such_part.txt]} "*missing*"
+# (the taps bench's own figures, predictions and loop: tests/test_taps.tcl)
 
 # --- trim codes and the calibration's arithmetic
 set seq [thr::trim_sequence 5]
@@ -209,11 +147,5 @@ near "trim gains: a crossing too near 0 takes the median" {lindex $g 2} [expr {0
 check "trim gains: none measurable gives the guess" {lmap x [off::gains_from {0.001 0.002} {1 0} 5.5e-3] {expr {$x == 5.5e-3}}} {1 1}
 near "trim gains: a crossing of the wrong sign is not used" {lindex [off::gains_from {0.020 0.010} {-5 4} 5.5e-3] 0} [expr {0.010 / 3.5}] 1e-12
 fails "trim gains: garbled" {off::gains_from {0.02 x} {5 5} 5.5e-3} "*not a number*"
-
-# --- prediction: a straight line through the last four
-near "predict: a line" {thr::predict {1.0 2.0 3.0 4.0}} 5.0 1e-9
-near "predict: the last four only" {thr::predict {100.0 1.0 2.0 3.0 4.0}} 5.0 1e-9
-near "predict: one point" {thr::predict {2.5}} 2.5 1e-12
-fails "predict: nothing" {thr::predict {}} "*no earlier*"
 
 done

@@ -27,6 +27,22 @@ bounded by a cycle count, and a wait that runs out is a failed check):
   scan        the margin scan (pin 0, pin 7, all pins) against the model's map at the scan's own conditions
               (Lane.scan_model): no point off by more than 2 codes from the model's edge; scan_us, the
               simulated time of the whole-byte scan
+  align       the read-alignment check (rtl/read_align.sv) with every pin's DRAM sending its read-training
+              pattern (PinModel's "pattern"): its results read 0 after reset; at a strobe code that the model
+              says samples the burst's even bits on every pin (PinModel.slip 0; the eye open there at VREF 31) it
+              reads every pin aligned; at a code one UI off (slip 1, the eye as open) PRBS7 locks on every pin with
+              no error (the slip it cannot see), and the check reads every pin slipped by 1, none aligned; there,
+              with pins 2 and 5 garbled (400 mV rms of noise against an eye of about 250 mV: the eye closes) and
+              pin 7 sending PRBS7 instead, it reads those three no match (shift 0) and the other five slipped by 1;
+              the bit slip (gearbox, SLIP_LO/HI, CTRL.slip_apply): the slips read 0 after reset and a slip_apply
+              before any check changes none; slip_apply after the garbled check sets the five matched pins to 1
+              and keeps the others at 0, which then read shift 1 (the pins restored) and the five aligned; a second
+              slip_apply brings all to 1, and one with no new check changes nothing; then every pin reads aligned
+              (the second pass reads shift 0) and PRBS7 counts no error in 200 words; at a code a clock period off
+              (the model's slip 2) it reads shift 1 through slip 1, slip_apply gives 2, the check reads aligned and
+              PRBS7 no error; unequal slips written read back, a slip_apply after the write changes nothing, the
+              check reads 2 - slip (mod 16) on each pin, and slip_apply brings every pin to 2, aligned again. A
+              swapped slip direction (slip - shift, or the word taken later instead of earlier) fails the case
 Results go to the JSON-lines file $LOGIC_RESULTS, one line a case; tests/logic/run_cocotb.py sums them.
 """
 import json
@@ -71,13 +87,17 @@ A_CAL_FAIL_LO, A_CAL_FAIL_HI, A_SCAN_MASK, A_SCAN_SEL = 0x08, 0x09, 0x0A, 0x0B
 A_SCAN_LOHI, A_SCAN_N, A_SCAN_BEST, A_SCAN_ERRS = 0x0C, 0x0D, 0x0E, 0x0F
 A_VREF, A_H1, A_H2, A_TRIM, A_ERRCNT = 0x10, 0x18, 0x20, 0x28, 0x48
 A_TRAIN_VLO, A_TRAIN_VHI = 0x50, 0x51
+A_ALIGN_STATUS, A_ALIGN_MATCH, A_ALIGN_SHIFT_LO, A_ALIGN_SHIFT_HI = 0x52, 0x53, 0x54, 0x55
+A_SLIP_LO, A_SLIP_HI = 0x56, 0x57
 C_TRAIN, C_CAL, C_SCAN, C_RELOCK, C_ERRCLR = 1, 2, 4, 8, 16
 S_CAL_DONE, S_CAL_TIMEOUT, S_TRAIN_DONE, S_SCAN_DONE = 1, 2, 4, 8
 LAT_RESET = 4
 # h2's tolerance in codes against the model's best: with 6-bit DACs the h2 step is 0.555 mV at the slicer input
-# (model bench, typical), under the 1 mV rms noise, and one 16-bit word a point cannot rank neighbouring codes
-# (the eye's height changes by about a step over two codes while an edge point passes at random); two codes are
-# 1.1 mV. (It was one code of 2.56 mV with the 5-bit DACs.) h1 (2.2 mV a code) stays within one code.
+# (model bench, typical), under the 1 mV rms noise, so the eye's height in VREF codes changes by one only every few
+# h2 codes; the logic's h2 search takes four words a point near the edges and ranks by a five-code mean
+# (rtl/tap_train.sv) and lands within one code over the seeds tried (before that, one word a point: up to three
+# codes off); two codes are 1.1 mV. (It was one code of 2.56 mV with the 5-bit DACs.) h1 (2.2 mV a code) stays
+# within one code.
 H2_TOL = 2
 
 
@@ -229,6 +249,8 @@ async def regs(dut):
     want[A_MODE] = 0b110
     want[A_TRAIN_VLO] = 5
     want[A_TRAIN_VHI] = 50
+    want[A_SLIP_LO] = 0x9C3E
+    want[A_SLIP_HI] = 0x12F7
     for a, v in want.items():
         await lane.write(a, v)
     await lane.write(A_STATUS, 0xFFFF)        # read only
@@ -369,7 +391,8 @@ async def train_cal(dut):
                 seen["h1_in_cal"] = -1
     lane.hooks.append(hook)
     await lane.write(A_CTRL, C_TRAIN)
-    c.check(await lane.wait_status(S_TRAIN_DONE, 12000), "tap training ends within 12000 cycles")
+    # the search's worst case (rtl/tap_train.sv's header): h1 64 x 64, h2 4 x 64 x 64, the waits: about 21,000
+    c.check(await lane.wait_status(S_TRAIN_DONE, 24000), "tap training ends within 24000 cycles")
     c.check(await lane.wait_status(S_CAL_DONE, 8000), "offset calibration follows and ends within 8000 cycles")
     st = await lane.read(A_STATUS)
     c.check(not (st & S_CAL_TIMEOUT), "no calibration time-out")
@@ -506,4 +529,151 @@ async def scan(dut):
     if rec["rise"] is not None and rec["fall"] is not None:
         c.figures["scan_us"] = (rec["fall"] - rec["rise"]) / 1000.0
     c.check("scan_us" in c.figures, "the whole-byte scan's time was measured")
+    c.write()
+
+
+def aligned_codes(lane, slip):
+    """The strobe codes where every pin's model words are slipped by SLIP UI (PinModel.slip) and every pin passes
+    at VREF 31 (the model's map at the specification's contour, the codes set now), and the middle of their
+    longest run (None when there is none)."""
+    common = np.logical_and.reduce([lane.pass_map(p) for p in range(8)])
+    ok = np.array([bool(common[31, s]) and all(m.slip(s) == slip for m in lane.models) for s in range(64)])
+    if not ok.any():
+        return [], None
+    return [int(s) for s in np.nonzero(ok)[0]], lanecheck.best_strobe(ok[None, :].repeat(64, 0), 31)
+
+
+@cocotb.test()
+async def align(dut):
+    c = Case("align")
+    lane = Lane(dut, 700)
+    await lane.start()
+    st = await lane.read(A_ALIGN_STATUS)
+    m0 = await lane.read(A_ALIGN_MATCH)
+    sh0 = (await lane.read(A_ALIGN_SHIFT_LO)) | (await lane.read(A_ALIGN_SHIFT_HI))
+    c.check(st == 0 and m0 == 0 and sh0 == 0, f"the alignment registers read 0 after reset ({st:#x}, {m0:#x}, {sh0:#x})")
+    sl0 = await lane.read_slips()
+    c.check(sl0 == [0] * 8, f"the bit slips read 0 after reset ({sl0})")
+    await lane.write(A_ALIGN_MATCH, 0xFFFF)           # read only
+    c.check(await lane.read(A_ALIGN_MATCH) == 0, "ALIGN_MATCH ignores a write")
+    await lane.apply_slip()
+    sl0 = await lane.read_slips()
+    c.check(sl0 == [0] * 8, f"slip_apply before any check changes no slip ({sl0})")
+    await good_codes(lane)
+    codes0, s_al = aligned_codes(lane, 0)
+    codes1, s_off = aligned_codes(lane, 1)
+    codes2, s_per = aligned_codes(lane, 2)
+    c.check(s_al is not None and s_off is not None and s_per is not None,
+            "the model has open codes at slip 0, 1 and 2 on every pin")
+    if s_al is None or s_off is None or s_per is None:
+        c.write()
+        return
+    c.figures["aligned_code"] = s_al
+    c.figures["one_ui_off_code"] = s_off
+    c.figures["clock_period_off_code"] = s_per
+    # the premise: at the code one UI off PRBS7 locks with no error on every pin
+    await lane.write(A_STROBE, s_off)
+    await lane.cycles(8)
+    await lane.write(A_CTRL, C_RELOCK)
+    c.check(await lane.wait_locked(0xFF, 200), f"PRBS7 locks on every pin at the code one UI off ({s_off})")
+    await lane.cycles(16)
+    await lane.write(A_CTRL, C_ERRCLR)
+    await lane.cycles(200)
+    errs = [await lane.read(A_ERRCNT + p) for p in range(8)]
+    c.check(errs == [0] * 8, f"PRBS7 counts no error at the code one UI off (errors {errs})")
+    # the DRAM sends its read-training pattern
+    lane.set_sources("pattern")
+    for s, slip, what in ((s_al, 0, "aligned"), (s_off, 1, "one UI off")):
+        await lane.write(A_STROBE, s)
+        await lane.cycles(8)
+        r = await lane.read_alignment()
+        c.check(r is not None, f"the check at code {s} ({what}) ends within 400 cycles")
+        if r is None:
+            continue
+        ok, match, shifts = r
+        c.figures[f"code_{s}_aligned_matched_shifts"] = [ok, match, shifts]
+        want = [lane.models[p].slip() for p in range(8)]
+        c.check(want == [slip] * 8, f"the model slips every pin by {slip} at code {s} ({want})")
+        c.check(match == 0xFF, f"code {s} ({what}): every pin matches the pattern (matched {match:#04x})")
+        c.check(ok == (0xFF if slip == 0 else 0), f"code {s} ({what}): aligned pins {ok:#04x}")
+        c.check(shifts == want, f"code {s} ({what}): shifts {shifts} against the model's slips {want}")
+    # garbled: pins 2 and 5 in 400 mV rms of noise (the eye closes), pin 7 sending PRBS7; at the code one UI off
+    noise0 = {p: lane.models[p].p["noise_mv_rms"] for p in (2, 5)}
+    for p in (2, 5):
+        lane.models[p].p["noise_mv_rms"] = 400.0
+    lane.set_sources("prbs7", [7])
+    await lane.cycles(8)
+    r = await lane.read_alignment()
+    c.check(r is not None, "the check with garbled pins ends within 400 cycles")
+    if r is not None:
+        ok, match, shifts = r
+        c.figures["garbled_aligned_matched_shifts"] = [ok, match, shifts]
+        c.check(match == 0x5B and ok == 0, f"pins 2, 5 (noise) and 7 (PRBS7) no match, the others matched "
+                                            f"(matched {match:#04x}, aligned {ok:#04x})")
+        c.check(shifts == [1, 1, 0, 1, 1, 0, 1, 0], f"shifts {shifts}: 1 on the pins that match, 0 on those that do not")
+
+    async def check_align(key, what, want_ok, want_shifts):
+        await lane.cycles(8)
+        r = await lane.read_alignment()
+        c.check(r is not None, f"{what}: the check ends within 400 cycles")
+        if r is None:
+            return False
+        ok, match, shifts = r
+        c.figures[f"{key}_aligned_matched_shifts"] = [ok, match, shifts]
+        c.check(match == 0xFF and ok == want_ok and shifts == want_shifts,
+                f"{what}: aligned {ok:#04x} (want {want_ok:#04x}), matched {match:#04x}, shifts {shifts} "
+                f"(want {want_shifts})")
+        return ok == want_ok and shifts == want_shifts
+
+    async def prbs_clean(what):
+        lane.set_sources("prbs7")
+        await lane.cycles(8)
+        await lane.write(A_CTRL, C_RELOCK)
+        c.check(await lane.wait_locked(0xFF, 200), f"{what}: PRBS7 locks on every pin")
+        await lane.cycles(16)
+        await lane.write(A_CTRL, C_ERRCLR)
+        await lane.cycles(200)
+        errs = [await lane.read(A_ERRCNT + p) for p in range(8)]
+        c.check(errs == [0] * 8, f"{what}: PRBS7 counts no error in 200 words (errors {errs})")
+        lane.set_sources("pattern")
+
+    # the bit slip from the logic's own finding (CTRL.slip_apply), still at the code one UI off: the garbled
+    # check's finding first (pins that did not match keep slip 0), then the pins restored
+    sl = await lane.apply_slip()
+    c.check(sl == [1, 1, 0, 1, 1, 0, 1, 0], f"slip_apply after the garbled check: slips {sl} (matched pins 1, "
+                                            f"the others kept at 0)")
+    for p in (2, 5):
+        lane.models[p].p["noise_mv_rms"] = noise0[p]
+    lane.set_sources("pattern", [7])
+    await check_align("ui_off_pins257_unslipped", "one UI off, slips 1 but pins 2 5 7", 0x5B,
+                      [0, 0, 1, 0, 0, 1, 0, 1])
+    sl = await lane.apply_slip()
+    c.check(sl == [1] * 8, f"slip_apply: every pin's slip 1 (slips {sl})")
+    sl = await lane.apply_slip()
+    c.check(sl == [1] * 8, f"a second slip_apply with no new check changes nothing (slips {sl})")
+    await check_align("ui_off_slipped", "one UI off, slipped", 0xFF, [0] * 8)
+    await prbs_clean(f"code {s_off} one UI off, slip 1")
+    # a clock period off (two UI): read through slip 1 it reads shift 1; through slip 0, shift 2
+    await lane.write(A_STROBE, s_per)
+    await lane.cycles(8)
+    want = [lane.models[p].slip() for p in range(8)]
+    c.check(want == [2] * 8, f"the model slips every pin by 2 at code {s_per} ({want})")
+    await check_align("period_off_through_slip1", "a clock period off through slip 1", 0, [1] * 8)
+    sl = await lane.apply_slip()
+    c.check(sl == [2] * 8, f"slip_apply at the code a clock period off: slips {sl}, want 2 on every pin")
+    await check_align("period_off_slipped", "a clock period off, slipped", 0xFF, [0] * 8)
+    await prbs_clean(f"code {s_per} a clock period off, slip 2")
+    # unequal slips written: each pin reads 2 - slip (mod 16); slip_apply brings every one to 2
+    mixed = [0, 1, 3, 2, 15, 14, 7, 5]
+    await lane.write_slips(mixed)
+    sl = await lane.read_slips()
+    c.check(sl == mixed, f"SLIP_LO/HI read back {sl}, wrote {mixed}")
+    await lane.apply_slip()
+    sl = await lane.read_slips()
+    c.check(sl == mixed, f"slip_apply after a SLIP write and before a new check changes nothing (slips {sl})")
+    await check_align("period_off_through_mixed", "a clock period off through unequal slips", 1 << 3,
+                      [(2 - k) % 16 for k in mixed])
+    sl = await lane.apply_slip()
+    c.check(sl == [2] * 8, f"slip_apply from unequal slips: {sl}, want 2 on every pin")
+    await check_align("period_off_slipped_again", "a clock period off, slipped again", 0xFF, [0] * 8)
     c.write()

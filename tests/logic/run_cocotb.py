@@ -12,7 +12,7 @@ import sys
 import xml.etree.ElementTree as ET
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-CASES = ["regs", "latency", "prbs", "train_cal", "cal_fail", "scan"]
+CASES = ["regs", "latency", "prbs", "train_cal", "cal_fail", "scan", "align"]
 SEED = 20261219
 
 

@@ -5,12 +5,21 @@ Same signature as the model's PinModel. Its numbers are rough figures of the lan
 (half-amplitude cursors about 120, 12 and 6 mV at the slicer input, h1 7.2 mV a code, h2 2.5 mV a code, trim
 1.3 mV a step, strobe 15.5 ps a code, gm_deg 0.507 V/V), not a fit; its pulse is a smoothed 1 UI pulse with two
 reflection bumps. Select it with LOGIC_BENCH_STANDIN=1 (development runs only).
+
+Read alignment, as the model does it (model/pinmodel.py): the strobe code's sampling instant, -430 + 15.5 s ps from
+the cursor's centre plus the pin's skew, lies in UI u(s) = floor((t + 250) / 500); decision n takes the bit sent at
+n + slip(s), slip(s) = u(s) - u(0) (the word boundary set at reset with the strobe at code 0, which the stand-in
+takes as sampling the burst's first bit; the model rounds u(0) down to even instead, which its parameters make the
+same).
+Sources "prbs7", "idle" and "pattern" (the DRAM's read-training pattern, pinmodel.TRAIN_PATTERN, bit m of the
+burst = pattern bit m mod 16). The noise is params' noise_mv_rms (1 mV when absent), per model (its own copy).
 """
 import math
 
 import numpy as np
 
 UI_PS = 500.0
+TRAIN_PATTERN = 0xED14      # model/pinmodel.py's TRAIN_PATTERN (bit 0 first)
 
 
 def _phi(x):
@@ -21,7 +30,7 @@ class PinModel:
     """One DQ pin on a rough stand-in of the statistical model (development only)."""
 
     def __init__(self, params: dict, pin: int, seed: int):
-        self.p = params
+        self.p = dict(params)
         self.pin = pin
         self.h1_bits = int(params["h1_bits"])
         self.h2_bits = int(params["h2_bits"])
@@ -40,6 +49,9 @@ class PinModel:
         self.dprev = [0, 0]                       # the last two decisions, [n-1, n-2]
         self.noise = self.rng.normal(0.0, 1.0, 4096)
         self.ni = 0
+        self.stream, self.base = [], 0            # the bits sent by index m (stream[i] is bit base + i)
+        self.ui0 = self._ui(0)
+        self._slip = 0
 
     # pulse response at the slicer input (mV, half amplitude) at t ps from the cursor's centre
     def _pulse(self, t):
@@ -49,6 +61,18 @@ class PinModel:
         v += 14.0 * math.exp(-((t - 560.0) ** 2) / (2 * 90.0 ** 2))
         v += 7.0 * math.exp(-((t - 1010.0) ** 2) / (2 * 90.0 ** 2))
         return v
+
+    def _ui(self, strobe):
+        # the UI the sampling instant lies in, from the even bit's centre
+        return int(math.floor((-430.0 + 15.5 * strobe + self.skew_ps + 250.0) / UI_PS))
+
+    def slip(self, strobe=None):
+        """Deserialiser bit n = sent bit n + slip at strobe code STROBE (default the code set now)."""
+        if strobe is None:
+            return self._slip
+        if not 0 <= int(strobe) <= 63:
+            raise ValueError(f"strobe = {strobe} out of range")
+        return self._ui(int(strobe)) - self.ui0
 
     def _phase(self, strobe):
         # sampling instant relative to the cursor's centre, modulo the UI, in (-250, 250]
@@ -71,9 +95,10 @@ class PinModel:
         self.codes = dict(vref=vref, strobe=strobe, h1=h1, h2=h2, trim_sign=list(trim_sign),
                           trim_mag=list(trim_mag), fsel=fsel, fval=fval, cal_en=cal_en)
         self._cur = self._cursors(strobe)
+        self._slip = self.slip(strobe)
 
     def set_source(self, kind):
-        if kind not in ("prbs7", "idle"):
+        if kind not in ("prbs7", "idle", "pattern"):
             raise ValueError(kind)
         self.source = kind
 
@@ -97,9 +122,21 @@ class PinModel:
         m = self.codes["trim_mag"][k] * 1.3
         return m if self.codes["trim_sign"][k] else -m
 
-    def _bit(self):
+    def _sent(self, m):
+        """The bit sent at index m (0 before the first), generated in order."""
+        if m < 0:
+            return 0
+        while self.base + len(self.stream) <= m:
+            self.stream.append(self._bit(self.base + len(self.stream)))
+        if m < self.base:
+            raise RuntimeError(f"stand-in: bit {m} no longer kept")
+        return self.stream[m - self.base]
+
+    def _bit(self, m):
         if self.source == "idle":
             return 0
+        if self.source == "pattern":
+            return (TRAIN_PATTERN >> (m % 16)) & 1
         r = self.reg
         b = ((r >> 6) ^ (r >> 5)) & 1
         self.reg = ((r << 1) | b) & 0x7F
@@ -117,17 +154,14 @@ class PinModel:
         c = self.codes
         if not hasattr(self, "_cur"):
             self._cur = self._cursors(c["strobe"])
-        if not hasattr(self, "hist"):
-            self.hist = [0, 0, 0, 0]                 # the sent bits n-1 .. n-3 and the next one
-            self.next = self._bit()
         cm1, c0, c1, c2, c3 = self._cur
+        sigma = float(self.p.get("noise_mv_rms", 1.0))
         vth = (c["vref"] - 30.8) * 0.0045 * 1200.0 * 0.507   # VREF above the pad's centre, at the slicer
         out = 0
         for i in range(8):
             odd = i & 1
-            b = self.next
-            self.next = self._bit()
-            d = [2 * x - 1 for x in (self.next, b, *self.hist[:3])]   # d[n+1], d[n], d[n-1], d[n-2], d[n-3]
+            m = self.bitno + self._slip                # the bit sent that this decision samples
+            d = [2 * self._sent(m + j) - 1 for j in (1, 0, -1, -2, -3)]   # d[m+1], d[m], d[m-1], d[m-2], d[m-3]
             x = cm1 * d[0] + c0 * d[1] + c1 * d[2] + c2 * d[3] + c3 * d[4]
             if c["fsel"]:
                 plus = c["fval"] == 1
@@ -137,16 +171,18 @@ class PinModel:
             h1v = c["h1"] * 7.2
             h2v = c["h2"] * 2.5
             if c["cal_en"]:
-                v = self.offset_mv(k) + self._trim(k) + self._gauss()
+                v = self.offset_mv(k) + self._trim(k) + sigma * self._gauss()
             else:
                 d2 = 2 * self.dprev[1] - 1
                 v = (x - vth - h2v * d2 - (h1v if plus else -h1v) + self.offset_mv(k) + self._trim(k)
-                     + self._gauss())
+                     + sigma * self._gauss())
             q = 1 if v > 0 else 0
             if k in self.stuck:
                 q = int(self.stuck[k])
             self.dprev = [q, self.dprev[0]]
-            self.hist = [b] + self.hist[:3]
+            if m - 64 - self.base > 256:              # keep 64 bits back for a strobe step down
+                del self.stream[:m - 64 - self.base]
+                self.base = m - 64
             if self.bitno in self.inject:
                 q ^= 1
                 self.inject.discard(self.bitno)

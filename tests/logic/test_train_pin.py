@@ -7,7 +7,12 @@ jitter, the contour where a 16-bit point passes half the time, trims at 0 as in 
 within one code of the two-sign midpoint of the model's noise-free crossings at the calibration's h1 (the trained
 code or train_pin.H1_CAL, whichever is smaller); the final strobe
 and VREF inside the model's passing region at the specification's contour (1e-12, 8 ps rms jitter) with the
-final codes; h1_sign 1; zero errors over at least 30,000 bits. Then a missing, a garbled and a rejected
+final codes; h1_sign 1; zero errors over at least 30,000 bits; the final strobe at the eye's centre among all codes
+with a window (best_aligned_row over them), the pin's bit slip the logic's reading there (CODES.json "slip", the
+trace's), a second check reading shift 0 after it, and the model's slip at the final strobe (mod 16) the same; the
+read alignment: at every code where the model's eye of the bit it samples is open at the VREF
+the check ran at, the logic reads the model's slip (PinModel.slip, the model's own answer), with open codes at an
+even and an odd slip; aligned and slipped codes both seen (the eye at the default parameters spans both). Then a missing, a garbled and a rejected
 parameter file must each fail with no CODES.json left behind (a stale one is removed)."""
 import json
 import os
@@ -69,6 +74,13 @@ rw2[31] = [0, 31, 32]      # 32 of 64: inside
 rw2[20] = [0, 30, 31]      # 31 of 64: outside
 check("best aligned row: a window of half the longest is inside, below half outside",
       train_pin.best_aligned_row(rw2, list(range(16, 48))) == 33)
+# every code a candidate: 0 and 63 (each 14 from a crossing, the range end beyond) tie with 31 (14 from 17),
+# but 31's eye is seen whole: 31 wins
+check("best aligned row: a whole eye's centre before a code at a range end",
+      train_pin.best_aligned_row(rw, sorted(eye)) == 31)
+# no candidate with a crossing on both sides: the range ends count as inside (63 lies 14 from 49, 2 lies 12 from 14)
+check("best aligned row: no whole eye among the candidates, the range end counts",
+      train_pin.best_aligned_row(rw, [2, 63]) == 63 and train_pin.best_aligned_row(rw, [63, 2]) == 63)
 check("best aligned row: no aligned row inside the eye", train_pin.best_aligned_row(rw, [14, 15, 16, 17]) is None)
 check("best aligned row: nothing passes", train_pin.best_aligned_row([[63, 0, 0]] * 64, list(range(64))) is None)
 check("code ranges", train_pin.code_ranges([0, 1, 2, 5, 7, 8]) == "0-2, 5, 7-8")
@@ -93,7 +105,50 @@ if codes is not None:
           f"{codes['model_errors']} in {codes['model_bits']}")
     check("h1_sign 1 at the end", codes["h1_sign"] == 1)
     tr = {t["step"]: t for t in codes["trace"]}
-    check("the trace holds the five steps", set(tr) == {"scan_taps0", "taps", "offset_cal", "scan_trained", "prbs"})
+    check("the trace holds the six steps",
+          set(tr) == {"scan_taps0", "taps", "offset_cal", "scan_trained", "read_align", "prbs"})
+    ra = tr.get("read_align", {"shift": [None] * 64, "aligned": []})
+    rows2 = tr.get("scan_trained", {}).get("rows", [[63, 0, 0]] * 64)
+    windowed = [sc for sc in range(64) if rows2[sc][2] > 0]
+    check("the final strobe is the eye's centre among all codes with a window",
+          codes["strobe"] == train_pin.best_aligned_row(rows2, windowed) and ra.get("final_strobe") == codes["strobe"],
+          f"strobe {codes['strobe']}, trace {ra.get('final_strobe')}")
+    check("the pin's slip is the logic's reading at the final strobe, and reads aligned after it",
+          codes.get("slip") == ra.get("slip") == ra.get("final_shift") and ra.get("after_slip_shift") == 0
+          and ra["shift"][codes["strobe"]] == codes.get("slip"),
+          f"slip {codes.get('slip')}, trace {ra.get('slip')}, {ra.get('final_shift')}, after "
+          f"{ra.get('after_slip_shift')}, sweep {ra['shift'][codes['strobe']]}")
+    qf = PinModel(params, 0, 0)
+    check("the pin's slip is the model's slip at the final strobe (mod 16)",
+          codes.get("slip") == qf.slip(codes["strobe"]) % 16, f"slip {codes.get('slip')}, model "
+          f"{qf.slip(codes['strobe'])}")
+    # the model's answer where its own eye is open: at the trained codes, the row's VREF (the window's middle, as
+    # the check ran), the scan's conditions, the eye of the bit the model samples (PinModel.slip) open; there the
+    # logic must read that slip. Where that eye is closed and the row still has a window, the window is the next
+    # (or previous) bit's eye, which the DFE opens: the logic's reading there is its own, listed, not checked.
+    qa = PinModel(dict(params, jitter_ps_rms=0.0, ber=1.0 - 0.5 ** (1.0 / 16.0)), 0, 0)
+    wrong, other, n_open = [], [], {0: 0, 1: 0}
+    for sc, k in enumerate(ra["shift"]):
+        if k is None:
+            continue
+        v = (rows2[sc][0] + rows2[sc][1]) // 2
+        qa.set_codes(vref=v, strobe=sc, h1=codes["h1"], h2=codes["h2"], trim_sign=codes["trim_sign"],
+                     trim_mag=codes["trim_mag"], fsel=0, fval=0, cal_en=0)
+        if qa.margin_column()[v] > 0.0:
+            n_open[qa.slip() % 2] += 1
+            if k != qa.slip():
+                wrong.append((sc, k, qa.slip()))
+        else:
+            other.append((sc, k, qa.slip()))
+    print(f"# read alignment: codes where the model's own eye is closed at the checked VREF (code, logic's shift, "
+          f"model's slip; -1 no match): {other}")
+    check("every code where the model's eye is open reads the model's slip", not wrong,
+          f"(code, logic, model): {wrong[:8]}")
+    check("open codes at an even and at an odd slip were checked", n_open[0] >= 4 and n_open[1] >= 4, f"{n_open}")
+    check("the logic read both aligned and slipped codes", bool(ra["aligned"]) and any(
+        k is not None and k > 0 for k in ra["shift"]), f"{ra['shift']}")
+    check("the aligned list is the codes read at shift 0",
+          ra["aligned"] == [sc for sc, k in enumerate(ra["shift"]) if k == 0])
     s_t = tr["taps"]["strobe"]
     base = dict(vref=31, h1=0, h2=0, trim_sign=[0] * 4, trim_mag=[0] * 4, fsel=0, fval=0, cal_en=0)
     q = PinModel(dict(params, jitter_ps_rms=0.0, ber=1.0 - 0.5 ** (1.0 / 16.0)), 0, 0)

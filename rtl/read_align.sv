@@ -1,0 +1,113 @@
+// read_align: the read-alignment check, per pin, at the strobe code set now: which UI of the burst the words hold.
+//
+// Why. The half-rate receiver's strobe code decides which UI clke samples: at a code one UI off, clke samples the
+// odd bits, the eye is the same and every bit of the words slips by one UI, which the self-synchronising PRBS7
+// checker cannot see. So, as a memory interface's receiver does, the DRAM sends a known, fixed read-training
+// pattern whose place in the burst is known (PATTERN, 16 bits, bit 0 first, repeated with period 16 from the
+// burst's first bit, which falls on bit 0 of a gearbox word when clke samples the burst's even bits with the word
+// boundary of reset), and the receiver compares what it captured with it.
+// What it does. On start (a one-cycle pulse; the pins' source must be the pattern and the codes settled), it
+// waits lat cycles (the loop from a code to the gearbox's word), then compares NWORDS consecutive 16-bit words of
+// each pin with the pattern at every bit shift k = 0..15: shift k is the word read k UI late, word bit i =
+// PATTERN bit (i + k) mod 16. Pin p matches at shift k when every one of the NWORDS words equals that rotation.
+// The pattern's 16 rotations are all different (each differs from the pattern in at least 8 bits), so a pin
+// matches at one shift at most. Results per pin: match[p] (it matched at some shift), shift (4 bits, the lowest
+// matching shift; 0 with no match) and aligned[p] = match at shift 0. Slipped by k: shift k (k = 1 one UI late,
+// 15 one UI early); no match: match 0 (the eye closed, the pin not sending the pattern, or bits in error).
+// done = 1 at the end (cleared by start); the results hold until the next start and read 0 after reset.
+// Every output is a flip-flop. It drives no code: the strobe and VREF stay at the registers' values.
+// din is the gearboxes' slipped words (rx_byte): a pin slipped by k UI with bit slip s reads shift k - s (mod 16),
+// so regs' slip_apply (s + shift) leaves the next check at the same codes reading shift 0.
+// Widths: 16-bit words (the gearbox's); 8 pins; shift 4 bits a pin, pin p at [4p +: 4]; the word count 8 bits.
+module read_align #(
+    parameter logic [15:0] PATTERN = 16'hED14,  // bit 0 first: 0010100010110111 (model/pinmodel.py TRAIN_PATTERN)
+    parameter int          NWORDS  = 32         // words compared a pin (512 bits)
+) (
+    input  logic         clk,
+    input  logic         rst_n,      // synchronous, active low
+    input  logic         start,      // one-cycle pulse
+    input  logic [3:0]   lat,
+    input  logic [127:0] din,        // the gearboxes' slipped words, pin p at [16p +: 16], bit 0 the earliest
+    output logic         busy,
+    output logic         done,
+    output logic [7:0]   aligned,    // pin p matched at shift 0
+    output logic [7:0]   match,      // pin p matched at some shift
+    output logic [31:0]  shift       // pin p's matching shift at [4p +: 4]
+);
+    typedef enum logic [1:0] {S_IDLE, S_WAIT, S_CMP, S_FINISH} state_t;
+    state_t st;
+
+    logic [4:0]   wcnt;
+    logic [7:0]   ncnt;
+    logic [127:0] ok;                 // pin p, shift k at [16p + k]: every word so far equals that rotation
+
+    // the pattern read k UI late: word bit i = PATTERN bit (i + k) mod 16
+    function automatic logic [15:0] rot(input int k);
+        logic [15:0] r;
+        for (int i = 0; i < 16; i++) r[i] = PATTERN[(i + k) % 16];
+        return r;
+    endfunction
+
+    logic [127:0] eq;                 // this word equals rotation k, pin p at [16p + k]
+    always_comb begin
+        for (int p = 0; p < 8; p++)
+            for (int k = 0; k < 16; k++)
+                eq[16*p + k] = (din[16*p +: 16] == rot(k));
+    end
+
+    // per pin: any shift left, the lowest one
+    logic [7:0]  m_any;
+    logic [31:0] m_shift;
+    always_comb begin
+        for (int p = 0; p < 8; p++) begin
+            m_any[p] = |ok[16*p +: 16];
+            m_shift[4*p +: 4] = 4'd0;
+            for (int k = 15; k >= 0; k--)
+                if (ok[16*p + k]) m_shift[4*p +: 4] = 4'(k);
+        end
+    end
+
+    always_ff @(posedge clk) begin
+        if (!rst_n) begin
+            st      <= S_IDLE;
+            wcnt    <= 5'd0;
+            ncnt    <= 8'd0;
+            ok      <= '0;
+            busy    <= 1'b0;
+            done    <= 1'b0;
+            aligned <= 8'd0;
+            match   <= 8'd0;
+            shift   <= 32'd0;
+        end else begin
+            case (st)
+                S_IDLE: if (start) begin
+                    busy <= 1'b1;
+                    done <= 1'b0;
+                    wcnt <= 5'd0;
+                    st   <= S_WAIT;
+                end
+                S_WAIT: begin
+                    if (wcnt >= 5'(lat)) begin
+                        ncnt <= 8'd0;
+                        ok   <= '1;
+                        st   <= S_CMP;
+                    end else wcnt <= wcnt + 5'd1;
+                end
+                S_CMP: begin
+                    ok <= ok & eq;
+                    if (ncnt == 8'(NWORDS - 1)) st <= S_FINISH;
+                    else ncnt <= ncnt + 8'd1;
+                end
+                S_FINISH: begin
+                    match <= m_any;
+                    shift <= m_shift;
+                    for (int p = 0; p < 8; p++) aligned[p] <= ok[16*p];
+                    busy  <= 1'b0;
+                    done  <= 1'b1;
+                    st    <= S_IDLE;
+                end
+                default: st <= S_IDLE;
+            endcase
+        end
+    end
+endmodule

@@ -70,18 +70,20 @@ front end's ac, the pad load, the h2 tap; deck K: the summing nodes at the sampl
 clocking; the threshold session: the slicers' clocked thresholds at h1 codes 0 and 5; beside them the strobe
 path's clke edge at every eighth code), fits the model, and runs `benches/train_pin.py`: rx_byte in Icarus
 with eight pins of that model in the loop runs a margin scan at taps 0, tap training, the two-sign offset
-calibration (h1 held at most at code 10 for it), a second scan and a PRBS7 check on the model (0 errors in
-31,984 bits at each corner). Its codes drive the transistor lane. The model's conditioned eye for the lane's
+calibration (h1 held at most at code 10 for it), a second scan, the read alignment (the DRAM sends a fixed
+16-bit training pattern; `rtl/read_align.sv` compares the words at every bit shift and reads each strobe code
+aligned, slipped by k UI or no match), the final strobe at the eye's centre among all codes with a window, the
+pin's bit slip set by the logic from its own check (a second check then reads it aligned), and a PRBS7 check on
+the model (0 errors in 31,984 bits). Its codes drive the transistor lane, which takes the slip's parity from
+them: with an odd slip clke samples the odd bits, and the lane fails if its own edges say otherwise. The model's conditioned eye for the lane's
 own bit runs (the neighbours' crosstalk in) is given at the sampling instant, where the slicers' kickback
 scales the summing nodes' differential by 0.896 / 0.838 / 0.999 and pulls it 2.65 / 1.50 / 3.70 mV toward zero
 (typical / slow / fast, deck K); before the clock edge it is the static map's.
 
-Known weak points of the training, each in `signoff/pending`: the taps are trained where the eye's edges lie
-inside the VREF range (the eye at the slicer input is taller than the 64 codes of VREF), about 175 ps before
-the pulse centre, so the trained h1 (22 at typical) is about four times what the post-cursor asks at the final
-strobe (the model's best there: h1 5); the logic has no read-alignment step, so the final strobe is taken
-among the codes at which clke samples its own bit from the model's strobe table; at the typical corner the
-aligned eye's centre lies at the ends of the strobe's range.
+Known weak point of the training (`signoff/pending`: tap_training_phase): the taps are trained where the
+eye's edges lie inside the VREF range (the eye at the slicer input is taller than the 64 codes of VREF), about
+175 ps before the pulse centre, so the trained h1 (21 at typical) is about four times what the post-cursor asks
+at the final strobe (the model's best there: h1 5).
 
 The lane's cost, measured (`/usr/bin/time -v signoff sim signoff/lane.toml lane --corner ...`, run C, on the
 machine shared with three other runs): 3,922 / 3,500 / 3,741 CPU s (typical / slow / fast), 35.9 / 35.1 / 37.2
@@ -144,7 +146,7 @@ has the rest):
 | `gm_deg` | Gm 0.913 / 1.020 / 1.119 mS (slow / typical / fast); gain within -0.4 to -1.4 % (large signal) and -1.9 to -4.2 % (incremental) at +-0.35 V; step 46 ps 10-90 %; 156 to 184 fF at the pad |
 | `dfe_core` | threshold shift 1.32 mV/uA (typical, first 19 uA; 1.71 slow, 1.10 fast), compressive and monotonic, jkp and jkn alike; jk ports held at 0.61 V (slow, 75 uA); resolution at 5 mV 237 / 257 ps (typical), 349 / 368 ps (slow); offset sigma 6.75 mV (typical), 7.42 mV (slow), 16 seeds |
 | `tap_dac` | 6 bits, LSB 1.285 uA (ib/16) typical, 1.275 slow, 1.295 fast; steps within 1.269 to 1.296 uA; h2 sign settles in 149 ps (2 %); static sign (h1) draws under 0.002 uA |
-| `trim_dac` | sign and 5 bits, LSB 1.469 uA (ib/14), full code 45.5 uA, one unit bled from each side |
+| `trim_dac` | sign and 5 bits, LSB 2.938 uA (ib/7), full code 91.1 uA (typical), one unit (ib/14) bled from each side |
 | `unroll_mux` | loop margin against 1000 ps: 318 ps typical, 236 slow, 365 fast (dfe_loop_tb); q to de 118 / 107 ps (typical) with the latch open |
 | `dqs_rx` | 233 / 242 ps from the pad crossing, duty cycle 50.96 % |
 | `dqs_dly` | see the strobe rows |
@@ -152,8 +154,9 @@ has the rest):
 | `pod_wdrv` | pull-down 33.4 / 37.0 ohm at 0.55 / 0.88 V; in high impedance 2.1 nA and 147 fF at the pad |
 
 Known limits, not results: a slicer's threshold moves with its own previous decision (+5.5 mV at the pad
-after a 1) and the other phase's (+3 to +4 mV), from the SR latch's pull-ups (design notes); the trim reaches
-+-33 to +-42 mV at the slicer input, too little for offset plus h1 in one mismatch sample; gm_deg's input
+after a 1) and the other phase's (+3 to +4 mV), from the SR latch's pull-ups (design notes); with h1 at code 23
+(the training's) the trim leaves room for a slicer offset of 38 to 49 mV at the slicer input, 3.4 to 5.1 sigma of
+the offset bench's spread, so the calibration runs with h1 at most at code 10 (signoff/pending: cal_h1_range); gm_deg's input
 divider has a 6.6 ns tail of +1.7 to -2.6 % with the capacitor corner; the DQ bit has no calibration input mode
 (the offset bench holds the pad at VREF with a bench source).
 
@@ -172,16 +175,17 @@ rows) and names every leaf block as a cell with its schematic, and the benches:
 | `pad_ac` (`benches/pad_ac.tcl`) | the whole DQ bit at the pad, .ac against 40 ohm, termination untrimmed | return_loss |
 | `strobe` (`benches/strobe.tcl`) | the strobe path over every delay code, after a 4-period preamble | strobe_range_fast, strobe_range_slow, strobe_step, strobe_monotonic |
 | `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | gm_deg, dfe_core and the real DACs with mismatch, 8 samples, the two-sign calibration on the transistors | offset_trimmed, offset_untrimmed |
+| `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | gm_deg, dfe_core and the real DACs; each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
 
-The taps bench (`benches/taps.tcl`) is built and meets every taps row by hand at all three corners, but it
-is not in the configuration: it costs 72 to 80 CPU minutes a corner, against the 10 its place in CI allows
-(`signoff/pending` has its figures; `docs/attempts/taps-cost.md`). Two faults are planted: the logic's
+Two faults are planted: the logic's
 (`tests/faults/offset_cal_no_timeout.patch`, an offset calibration whose time-out never fires) must fail
 logic_bench, and a circuit slip (`tests/faults/odt40_leg_width.patch`, the termination's legs drawn 1 um wide
 in place of 2 um, about 75 ohm) must fail return_loss at every corner (9.33 / 8.23 / 10.58 dB with it, by hand
-on a patched copy). No circuit slip that moves a row of the model was found
-(`docs/attempts/fault_circuit_model.md`).
+on a patched copy). No circuit slip that moves a row of the model with a figure was found: the one that closes
+the model's eye (gm_deg's divider capacitors at a tenth of their sides) stops the model bench's clocked decks
+with no figure, which is an error, not a catch (seven attempts in `docs/attempts/fault_circuit_model.md`;
+`signoff/pending`: fault_circuit_model).
 
 `inner_eye` is met on the schematic, while the specification asks for the summer and slicers extracted from a
 layout; the project's key `inner_eye_extracted` stands for what is left.

@@ -44,12 +44,13 @@ Levels above (not cells): `dq_bit` (odt40, pod_wdrv, gm_deg, dfe_core, five tap_
 | module | function |
 |---|---|
 | rx_byte | top: eight pins and one DQS; register bus at 125 MHz |
-| gearbox | 8:16 per pin, 250 MHz words in, 125 MHz words out |
-| prbs7_gen, prbs7_chk | PRBS7 on 16-bit words; the checker locks and counts errors |
+| gearbox | 8:16 per pin, 250 MHz words in, 125 MHz words out, twice: as the deserialiser's word boundary gives them (to offset_cal) and slipped by the pin's bit slip, 0 to 15 bits (to the checker and read_align) |
+| prbs7_gen, prbs7_chk | PRBS7 on 16-bit words; the checker locks and counts errors, and takes up a slip (a bit dropped or repeated) |
 | offset_cal | per slicer, two-sign: force the pick, hold the pad at VREF with h1 on the ports, step the trim code to the decision's change at each h1 sign, set the middle of the two crossings; a time-out and a failure flag |
-| tap_train | h1 and h2 per pin by code search on the checker's errors |
-| margin_scan | steps the VREF code and the strobe delay, records the error count at each point |
-| regs | codes, modes, status and scan results |
+| tap_train | h1 and h2 per pin by code search on the checker's errors: each code ranked by its eye height in VREF codes (points with no error); for h2 four words a point near the last code's edges and the mean over five codes |
+| margin_scan | steps the VREF code and the strobe delay, records the error count at each point (each row's first point held until a slip across a UI boundary has settled) |
+| read_align | read alignment: with the DRAM sending its read-training pattern, compares a number of captured 16-bit words per pin with the pattern at every bit shift; per pin aligned, slipped by k UI, or no match |
+| regs | codes, modes, status, scan and alignment results, the pins' bit slips (set from the alignment check by `CTRL.slip_apply`, or written) |
 
 rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin 0 in the low byte); out, for each pin, the trim codes of its four slicers, its h1, h2 and VREF codes and its h1 sign `h1_sign[p]` (to the DQ bit's `h1s`/`h1sb`), and for the byte the strobe delay code and the modes `cal_en odt_en wr_oe fsel fval`; the register bus `reg_addr[7:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`; status `cal_done cal_timeout train_done`. Outputs are packed vectors, pin 0 lowest.
 
@@ -63,7 +64,9 @@ rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin
 - Clocks: `clk125` = `clk250` / 2 with rising edges aligned; the gearbox's two 8-bit words cross on a timed
   path (4 ns of setup), no synchroniser.
 - Training order: `CTRL.train_go` clears the trims, then tap training (per pin, for each h1 code the VREF
-  codes with no error at the register's strobe; the middle of the codes with the most; then h2 the same way),
+  codes with no error at the register's strobe; the middle of the codes with the most; then h2 the same way,
+  but with four words at each point near the previous code's eye edges and each code ranked by the mean over
+  five codes, since an h2 step is a fifth of a VREF step),
   then the two-sign offset calibration with h1 and h2 at the trained codes (`MODE.cal_after_train`, reset 1).
 - Offset calibration (`rtl/offset_cal.sv`), two-sign, the offset bench's algorithm: the pad at VREF (`cal_en`),
   the h1 current on the slicers' ports at the trained code, the pick forced (`fsel` = 1); four phases: `fval` = 1
@@ -73,17 +76,47 @@ rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin
   two codes, placed by the ones counted at both (the bench's c = V - 1/2 unless the counts put it nearer a
   code); the trim set is round((c_A + c_B) / 2). A phase ends on `CAL_TIMEOUT` cycles with `cal_timeout` and its
   slicers not done flagged; a slicer flagged in pass A is not swept in pass B. The midpoint is taken in codes, as
-  the bench takes it: where the trim's steps differ by sign (the model takes them equal to the h1 steps of the
-  same ports, 1.85 and 2.23 mV) and the two crossings lie either side of zero, the midpoint in mV is off by
-  |c_B| (step0 - step1) / 2 (about 4 mV at h1 22, model). Each pass must reach the offset plus h1: h1 x 2.23 mV
-  + |offset| within 31 x 1.85 = 57 mV (model, typical) bounds the h1 at which the calibration can run.
+  the bench takes it: where the trim's steps differ by sign (the model bench measures them: 3.18 and 3.33 mV a
+  value at the slicer input, typical) and the two crossings lie either side of zero, the midpoint in mV is off by
+  |c_B| (step0 - step1) / 2 (under 1 mV at h1 22, model). Each pass must reach the offset plus h1: h1 x 2.23 mV
+  + |offset| within 31 x 3.18 = 98 mV (model, typical, a step measured at trim value 8 and taken as linear; on
+  the transistors the shift per uA falls as the port's current grows, and the reach is 71 to 79 mV at the typical
+  corner and 68 to 76 mV at the fast one, circuits/trim_dac.spice) bounds the h1 at which the calibration can run.
+- Read alignment (`rtl/read_align.sv`, `CTRL.align_go`, results at 0x52 to 0x55): the strobe code decides which
+  UI clke samples, and a code one UI off gives the same eye with every bit of the words slipped by one UI, which
+  the self-synchronising PRBS7 checker cannot see. So the DRAM sends a read-training pattern whose place in the
+  burst is known, and the logic compares what it captured with it. The pattern (the project's choice, found by
+  a search over 16-bit words, not taken from a standard): 16 bits, bit 0 first, 0010100010110111 (16'hED14 with
+  bit 0 the LSB), repeated with period 16 from the burst's first bit, which falls on bit 0 of a gearbox word
+  when clke samples the burst's even bits with the word boundary of reset; eight 1s, runs of at most three, and
+  each of its 15 rotations differs from it in at least 8 bits, so a slip reads as itself. The check waits
+  `LOOP_LAT` cycles, then compares 32 consecutive words of every pin with the pattern at each shift k = 0..15
+  (the word read k UI late: word bit i = pattern bit (i + k) mod 16): a pin matches at k when all 32 words equal
+  that rotation. Per pin: aligned (shift 0), slipped by k (1: one UI late, 15: one UI early), or no match (the
+  eye closed, bits in error, or no pattern). It drives no code: the strobe and VREF stay at the registers'.
+- Bit slip (`rtl/gearbox.sv`, SLIP_LO/HI at 0x56, 0x57, `CTRL.slip_apply`): per pin, 0 to 15 bits; the gearbox
+  keeps the word before too, and the word the checker and the alignment check see starts SLIP bits earlier in
+  the deserialiser's stream (bit i = deserialiser bit 16j - SLIP + i; slip 0 adds no latency). The logic sets
+  it from its own finding: `CTRL.slip_apply` adds each pin's shift from the last alignment check to its slip
+  (modulo 16) on the pins that matched, once a check (a second apply, or one after a SLIP write, does nothing
+  until the next check ends). A check reads a pin slipped by k UI through slip s as shift k - s, so after the
+  apply a second check reads shift 0, at any strobe code whose eye the pattern can be read in: one UI off
+  (shift 1) and a clock period off (shift 2) alike. Offset calibration keeps the deserialiser's own word (its
+  even bits are clke's: it tells the slicers apart by bit parity). The transistor lane has no logic: it
+  compares the deserialiser's bits, whatever the slip (see benches/lane.tcl).
+- PRBS7 checker and slips: a strobe step across a UI boundary drops or repeats a bit; locked, a word with errors
+  whose self-synchronising check is clean (a valid PRBS7 stretch at another phase) reloads the checker's
+  generator, so a slip costs the word at it and the next; the margin scan holds each row's first point three
+  words longer before it counts (34.3 us for the whole map at 125 MHz, plus the loop and the lock).
 - Training sequence for a user (`benches/train_pin.py`, on the model): a margin scan at taps 0 (the pin alone);
   tap training at the middle of the longest run of strobe rows whose window lies inside the VREF range (where
   the eye is taller than the VREF range, about 175 mV at the slicer input, no error count can rank tap codes);
-  the two-sign calibration; a second scan and the strobe at its best row among the codes at which clke
-  samples its own bit (from the model's strobe table: the logic has no read-alignment step, and a code one UI
-  off gives the same eye with every bit slipped by one UI), VREF at that row's window; a PRBS7 check.
-  `scripts/plot_training.py` draws its trace (docs/img/training_trace.png).
+  the two-sign calibration; a second scan; the read alignment: the DRAM in its training-pattern mode, the
+  logic's check at every strobe code whose row has a window (the pin's VREF at that window's middle), read from
+  its registers; the strobe at the eye's centre among all codes with a window (the code farthest from the
+  rows outside the eye, a code whose eye is seen whole before one at a range end), VREF at that row's window;
+  there the check again, `CTRL.slip_apply`, and a second check that must read the pin aligned; the DRAM back to
+  PRBS7 and a PRBS7 check. `scripts/plot_training.py` draws its trace (docs/img/training_trace.png).
 
 ## Model (model/)
 NumPy statistical eye from pulse responses of the same channel ladder in scikit-rf, with front-end gain, bandwidth, tap steps, slicer offset and delay steps fitted to block simulations at the corner; 1 mV rms noise and 8 ps rms strobe jitter at the slicer; margin maps (VREF code by strobe delay) for the eight pins and the byte's common window.
@@ -100,10 +133,15 @@ another port or level changes this section first, with the reason.
   a step input-referred, 178.8 mV at code 63 at the typical corner and 177.7 mV at the fast one (taps
   bench); rows: step at most 8 mV, range at least 120 mV: six bits give the room that five lack. A port `st` sets its switch driver: 0 low-swing
   positive-feedback (h2, whose sign toggles every bit), 1 static CMOS with no driver current (h1).
-- `trim_dac`: sign `s` and M = 4, so magnitude `c0 .. c4` (5 bits): +-31 steps of ib/14 (1.43 uA at 20 uA),
-  +-44 uA: at the measured 1.95 mV/uA (typical) a step is about 2.8 mV at the slicer input (2.2 fast, 3.8
-  slow) and the range +-86 mV (+-68 fast), against 4.5 sigma of the slicer plus its systematic offset
-  (about 65 mV). One unit (1.43 uA) is always sunk from each output, so that a slicer port never floats.
+- `trim_dac`: sign `s` and M = 4, so magnitude `c0 .. c4` (5 bits): +-31 steps of ib/7 (2.86 uA at 20 uA,
+  two units of ib/14), +-89 uA. The two-sign calibration needs, on each side, the slicer's offset plus h1 at
+  the calibration's code: 4.5 sigma (about 30 mV) plus a few mV of systematic offset plus h1(10) (17 mV at
+  the slicer input at the fast corner), about 50 mV; ib/14 reached only 33 to 42 mV at the fast corner.
+  Measured reach with h1 at code 10 (offset bench's deck, no mismatch): 68 to 75 mV at the slicer input at
+  the fast corner each way (circuits/trim_dac.spice gives all corners); at full trim beside full h1 on one
+  port (190 uA) the port stays 57 mV above the DAC cells' knee at the slow corner
+  (benches/blocks/trim_port_tb.sp). One unit (ib/14, 1.43 uA) is always sunk from each output, so that a
+  slicer port never floats.
 - `dqs_dly`: K = 5, so codes `d0 .. d5` (6 bits): 63 steps of about 15.5 ps at the typical corner (the fast
   corner's steps are about 0.63 times as long, so 12 ps would give only about 480 ps there). Five bits cannot
   serve both strobe rows: 550 ps at the fast corner needs steps of at least 17.7 ps over 31 codes, and the
@@ -118,7 +156,7 @@ another port or level changes this section first, with the reason.
   the pin at 0.4 to 0.8 V. Nominal 20 uA for each instance.
 - A port that serves several instances carries their sum: `ib_h1` 100 uA (four `tap_dac`, 25 uA each: the h1
   LSB is ib/16 = 1.56 uA), `ib_trim` 80 uA
-  (four `trim_dac`); `ib_gm`, `ib_h2`, `ib_core`, `ib_dqs` 20 uA each. The diodes of the sharing instances
+  (four `trim_dac`, 20 uA each: the trim LSB is ib/7 = 2.86 uA); `ib_gm`, `ib_h2`, `ib_core`, `ib_dqs` 20 uA each. The diodes of the sharing instances
   stand in parallel and split it.
 
 ## Polarities
@@ -137,8 +175,8 @@ another port or level changes this section first, with the reason.
   summing loads; h1 1.56 uA (ib 25 uA), about 1.4 mV at the slicer input through a slicer's jk port (typical
   corner, taps bench). `st` = 0: the low-swing driver (gates at vdd and vdd - 0.5 V, about 100 uA from vdd); `st` = 1: static
   CMOS gates, no current from vdd.
-- `trim_dac`: with `s` = 1 the current is sunk from `outp`, with `s` = 0 from `outn`; LSB current = ib / 14; one
-  unit more (ib / 14) is always sunk from each of `outp` and `outn` (equal, not steered).
+- `trim_dac`: with `s` = 1 the current is sunk from `outp`, with `s` = 0 from `outn`; LSB current = ib / 7 (two units); one
+  unit (ib / 14, half an LSB) is always sunk from each of `outp` and `outn` (equal, not steered).
 - h1 wiring in `dq_bit`: the four h1 `tap_dac` take `st` = vdd (static drive) and one sign from the port pair
   `h1s`/`h1sb` (`sg`/`sgb`). With `h1s` = 1 (in use) slicers 0 and 2 (+h1) get their current on `jkn` (threshold
   up), slicers 1 and 3 (-h1) on `jkp` (threshold down); `h1s` = 0 swaps all four (the offset calibration's

@@ -390,3 +390,104 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   h1-sign-0 pass, -70.75 mV at the pad), where run B's bench had trimmed it: reading each step after a known 0
   moves the crossing by the slicer's memory, and that sample sits at the trim's edge. Cause and fix as for fast
   sample 7: the trim's range (signoff/pending: offset_trimmed).
+
+## Read alignment (rtl/read_align.sv, model/pinmodel.py, benches/train_pin.py)
+- The model took the strobe's phase modulo one UI, so a strobe code one UI off handed the logic the same words as
+  an aligned one: no logic could be tested for alignment, and the training took its final strobe from the model's
+  strobe table (Eye.strobe_aligned). Fix: PinModel decides bit n + slip, slip the UI the code's sampling instant
+  lies in (Eye.strobe_ui, from the table or the straight line, counted from the even UI of code 0 at reset): at an
+  odd slip every bit of the words is one UI late, and a strobe step across a UI boundary drops a bit (up) or
+  repeats one (down).
+- With that model the PRBS7 checker, which after locking follows its own generator, counted every word after a
+  UI boundary as errors: in the logic bench's scan case 1,280 to 1,287 of 4,096 points differed from the model's
+  map (model, development run, 2026-12-19). Fix: locked, a word with errors whose self-synchronising check is clean
+  reloads the generator (a slip costs the word at it and the next), and the margin scan holds each row's first
+  point three words before it counts (without the hold: 2 points off, the row after the jump from the register
+  strobe to code 0); the whole-byte scan 33.0 -> 34.5 us.
+- The logic's read alignment: the DRAM sends a 16-bit read-training pattern (0010100010110111, bit 0 first,
+  every rotation at least 8 bits from it), burst-aligned; read_align compares 32 words per pin at every shift and
+  reports aligned, slipped by k, or no match; train_pin checks every strobe code with a window and takes the
+  final strobe among the aligned ones. Typical, params_default, pin 3: aligned 0-13, slipped by 1 at 14-45, by 2 at
+  47-63, no match at 46; strobe 0 taken.
+- Near a UI boundary the bit decided is not the one the sampling instant names: with the trained h1 (22-23, about
+  51 mV at the slicer) the DFE opens the next bit's eye at codes 14 and 15 (+232 and +248 ps from the pulse
+  centre), where the model's eye of the labelled bit is closed (-30 and -54 mV at the checked VREF); the logic
+  reads them slipped by 1. Eye.strobe_aligned and the statistical eye at the wrapped phase do not show that eye;
+  the training follows the logic's reading.
+- Codes read slipped by an even k (clke on an even bit, the word boundary a clock period off) were not used: the
+  logic had no bit slip (see the next section).
+
+## The trim's range (circuits/trim_dac.spice, benches/blocks/trim_port_tb.sp, benches/offset.tcl)
+- The trim's reach was short at the fast corner. Cause: an LSB of ib/14, and a threshold shift per
+  uA that is lowest at the fast corner and falls as a port's current grows (±33 to 42 mV at the slicer
+  input, while the two-sign calibration needs |offset| + h1(10) on each side). Fix: LSB ib/7 by
+  doubling each cell's units, with the unit and the reference unchanged. Reach 68 to 75 mV at the fast
+  corner; the port stays 57 mV above the cells' knee with the full trim beside the full h1 at the slow
+  corner.
+- The trimmed offsets lean positive (mean +1.1 to +2.4 mV, up to 6.3 mV, where rounding alone
+  allows about 1.6 mV). Cause: the calibration's decisions are read after 0s from a fresh operating
+  point, and the trimmed thresholds come from searches with mixed histories. The +h1 slicers cross
+  early in the first pass (crossing steps of 7 to 12.5 mV at the pad against 4.4 to 4.7 mV static).
+  This is related to slicer_memory. Not fixed.
+- The loaded side's integration node precharges only to 0.98 V (the other side 1.2 V) with 190 uA
+  on one port at the slow corner (trim_port_tb). The reset PMOS xr1/xr2 are 3u. Nothing fails from it;
+  it is one cause of the compressive shift per uA.
+
+## Bit slip (rtl/gearbox.sv, rtl/regs.sv, benches/train_pin.py)
+- The training took its final strobe only among the codes the logic read aligned (typical, model defaults: codes
+  0 to 13, about 0.43 UI of the range), so it sampled off the eye's centre whenever the aligned window did not
+  hold it. Fix: a bit slip per pin in the gearbox (0 to 15 bits: the checked word starts SLIP bits earlier in the
+  deserialiser's stream; slip 0 adds no latency), set by the logic from its own check (CTRL.slip_apply: slip +=
+  shift on the matched pins, once a check); offset calibration keeps the unslipped word (it tells the slicers
+  apart by bit parity). Logic bench, case align: at a code one UI off and at one a clock period off, after the
+  apply a second check reads shift 0 and PRBS7 counts no error; reversing the slip (slip - shift, or the word
+  taken later) fails 10 checks (model, 2026-12-19).
+- The final strobe is now the eye's centre among all codes with a window; best_aligned_row prefers a code whose
+  eye is seen whole (a row outside the eye on both sides): without that, with every code a candidate, it took
+  code 63, whose distance to the crossing (16) is only a bound at the range's end, over the whole eye's centre
+  (29, 14). Typical, params_default, pin 3, 90 mm: strobe 29, slip 1 (was strobe 0); model margin at VREF 31
+  68.2 mV (72.1 at code 0), 11.5 codes from the nearer horizontal edge of the model's map (9.5 at code 0).
+- The transistor lane bench places the deserialiser's words by the clke edge's timing and required that edge to
+  sample an even bit (lanecalc::word_bases): at a code slipped by an odd k, as the new pick is, it stopped with
+  "an odd bit". Fix: the lane takes the pin's slip from the logic's codes (codes.json, through model/lanecmp.py)
+  and requires the bit parity that the slip gives (odd slip: clke samples the odd bits), so a lane and a logic
+  that disagree on which UI the strobe samples still fail.
+
+## The taps bench in CI (benches/taps.tcl, 20 codes; make taps-full)
+- h1's increments shrink with code. Slow corner, full sweep: 5.8 to 6.0 mV at 0-1, 4.9 to 5.5 at 1-2, about 4 to 4.9 up to code 4, and 2.4 to 4 elsewhere (LSB about 3 mV). The largest h1 step is 0-1 at every corner, not a carry. Cause: not checked; one candidate is the jk ports' PMOS-diode loads, whose incremental resistance falls as their current grows. Fix: none needed (5.97 against at most 8).
+- Thresholds repeat only to about ±0.8 mV between sessions. CI's slow table against the first full sweep, on the 20 shared codes: up to 1.66 mV (PM of slicer 2 at code 61), tap values up to 0.91 mV. Two ±0.25 mV brackets allow 0.5. So a step figure is good to about ±1 mV. Cause: not found. Candidates: bias settling in a run's first tens of ns after the fresh operating point, the other phase's level, older decisions at this corner. Fix: open.
+- A session's first code read h2 about 0.7 mV high in a full sweep in parts. Code 42: 51 clocks of coarse ramps. Fix: the warm-up code. After it, the step 41-42 reads 1.57 to 1.67 mV (was 2.10), still a little above its neighbours.
+- ngspice's "Warning: singular matrix" at xh2.xc2.tail at a fresh operating point (slow, code 27), with dynamic gmin stepping then converging. The project's pipe treats the line as an error. Fix in the taps bench: one restart with the parks 1 mV lower. The `rshunt` line in the deck does not prevent it.
+
+## The model bench and a slow front end (scripts/modelbench.tcl; the circuit fault that a model row catches)
+- A front end with a slow tail (gm_deg's divider capacitors at a tenth of their sides: a 160 MHz pole at the slow
+  corner) closes the model's eye, but the model bench stops with no figure: its clocked decks read levels before
+  the tail settles (the threshold session's h1 step 11.93 mV against the fit's 10 mV bound; deck K 6.38 mV from
+  the static map against 3 mV). Fix tried on a copy (not installed): count a decision only when the summing
+  nodes 20 ps before the edge lie within 3 mV of the static map, deck K held 6 ns and read from 3.5 ns; the
+  product's figures unchanged, but the slipped copy then stopped on the slicers' memory (below).
+- The slicers' memory against held levels. Cause: on a level held for several clocks a slicer's threshold follows
+  its own last decisions by 2.5 mV or more at the slicer input (the SR latch's state-dependent load), so a 0.5 mV
+  bracket meets "a 0 above a 1". Fix: searches on held levels must fix the decision history before each counted
+  decision (as the taps bench does), or the memory must go (signoff/pending: slicer_memory).
+- The summing nodes 20 ps before a clock edge lie up to 2.96 mV from the static map at the slow corner (0.43 mV
+  typical, 0.93 mV fast) after the decisions flip (kickback and the h2 sign): the floor of any settle check on
+  that node.
+
+## The logic's h2 search (rtl/tap_train.sv, tests/logic/test_tap_rank.py)
+- h2 search was noise-limited (logic bench, train_cal, pin 6: h2 4 against the model's best 1).
+  - Cause: tap_train ranked each code by N, the passing VREF points, with one 16-bit word a point. h2's step
+    (0.555 mV) is a fifth of a VREF step, and near its best the eye's height falls by only about 0.3 to 0.5 VREF
+    code a code. An edge point passes or fails with the noise and with which 16 of the PRBS7's 127 bits its word
+    holds. So N had plateaus several codes wide, and the middle of the first and last codes of the highest N
+    moved with the noise. A change of the trim step, which changes how much noise earlier cases draw, was enough
+    to tip one pin over.
+  - Fix: for h2, four words at the points within two VREF codes of the previous code's edges (every point at the
+    first code), and each code ranked by the mean of N over five codes (the window cut at the ends). h1 is
+    unchanged.
+  - Result (RTL on the model, typical): h2 within 1 code of the best on 24 of 24 pins over three seeds, against
+    3 codes off with the old rule. Training takes about 10.8k cycles instead of 8.2k.
+  - Rejected: the error total over the sweep as a tie-break. On the model its minimum lies near h2 code 10
+    against a best of 1: beyond the edges it counts patterns and error propagation, not height.
+  - The known-answer test of the ranking (tests/logic/test_tap_rank.py) first let a missing table through
+    ($readmemh warns and leaves zeros): the bench now stops when its table does not open.
