@@ -39,31 +39,32 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet, so nothing is extracted) or, where the
-row says so, from the model (an estimate). Run C is the benches of commit 75e6786 by hand, one corner at a
-time (`signoff sim signoff/lane.toml BENCH --corner C`, 2026-12-19, on the machine shared with other runs); run
-D is `.ci/run` on a fresh clone of commit 75e6786 with an empty HOME (2026-12-19), which gave the same figures
-wherever both ran (the lane's at every corner, to the last digit printed: the benches are deterministic, with
-fixed seeds); run B is the previous landing's CI check (commit b234c39), and run D gave its figures again for
-the benches that did not change (return loss, strobe, the slow corner's statistical eye). A run of 254 bits
-shows the lane working; it proves no error rate.
+row says so, from the model (an estimate). Run E is `.ci/run` on a fresh clone of commit da97015 with an empty
+HOME (2026-12-19): its figures; runs C and D are the previous commits' (75e6786: its benches by hand, then
+its `.ci/run`), run B an earlier landing's CI check (commit b234c39), whose figures runs D and E gave again for
+the benches that did not change (return loss, strobe, the slow corner's statistical eye). A
+run of 254 bits shows the lane working; it proves no error rate.
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, runs C and D |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 192.3 mV | 219.1 mV | 185.8 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, runs C and D |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 204.1 mV; 6.15 % | 195.5 mV; 10.77 % | 215.0 mV; 15.73 % | at most 20 % | model fitted at the corner (lane bench), runs C and D |
-| read energy, termination excluded | 4.546 pJ/bit | 4.098 pJ/bit | 4.284 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, runs C and D |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe | 22, 8; (1,1) (1,1) (1,1) (1,2); 32; 63 | 17, 7; (1,1) (1,1) (1,2) (1,2); 31; 63 | 29, 9; (0,2) (0,2) (0,2) (0,2); 33; 25 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run C |
-| where strobe samples, from the pulse centre | -11.6 ps | +7.2 ps | -31.4 ps | (none) | model, the strobe table fitted at the corner by the lane bench, runs C and D |
-| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.40 dB | 16.09 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, runs B and D |
-| slicer offset after trim, worst of four, 8 mismatch samples | 4.28 mV (7 of 8: sample 7 beyond the trim's reach, signoff/pending) | 4.68 mV (8 of 8) | 4.41 mV (7 of 8: sample 7 beyond the trim's reach) | at most 12 mV at the slicer input | schematic, offset bench, run D |
-| slicer offset before trim, worst of four, 8 samples | 18.17 mV (7 samples) | 18.15 mV | 21.71 mV (7 samples) | reported (stretch) | the same run |
-| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, runs B and D |
-| statistical eye at 1e-12, width and height | 0.744 UI, 250.35 mV | 0.744 UI, 240.39 mV | 0.744 UI, 254.4 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs, run C |
-| first tap: at code 0, at code 63, largest step, smallest step | 7.41, 182.4, 5.22, 2.32 mV | 7.15, 220.7, 6.15, 2.49 mV | 7.18, 176.4, 5.14, 2.15 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench by hand, not in CI (signoff/pending); code 0 and 63 about 7 mV high in these sweeps (design notes) |
-| second tap: at code 0, at code 63, largest step, smallest step | 0.25, 66.4, 1.99, 0.52 mV | 0, 73.1, 2.88, 0.43 mV | 0, 61.9, 1.52, 0.45 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 33.0 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run D |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run E |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 183.00 mV | 186.99 mV | 185.70 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run E |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 193.6 mV; 5.80 % | 166.1 mV; 11.20 % | 214.1 mV; 15.30 % | at most 20 % | model fitted at the corner (lane bench), run E |
+| read energy, termination excluded | 3.846 pJ/bit | 3.252 pJ/bit | 4.268 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run E |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 21, 7; (0,0) (0,0) (0,0) (0,0); 31; 30; 1 | 18, 4; (0,0) (0,0) (0,0) (0,0); 31; 20; 2 | 28, 8; (0,0) (0,1) (0,1) (0,1); 33; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run E |
+| where strobe samples, from the pulse centre | -23.6 ps | -32.2 ps | -31.4 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run E |
+| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.40 dB | 16.09 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, runs B and E |
+| slicer offset after trim, worst of four, 8 mismatch samples | 6.09 mV | 4.69 mV | 5.82 mV | at most 12 mV at the slicer input | schematic, offset bench, run E |
+| slicer offset before trim, worst of four, 8 samples | 18.17 mV | 18.03 mV | 22.09 mV | reported (stretch) | the same run |
+| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, runs B and E |
+| statistical eye at 1e-12, width and height | 0.744 UI, 250.35 mV | 0.744 UI, 240.39 mV | 0.744 UI, 254.4 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs: slow run E, typical and fast by hand (signoff sim on the circuits and model bench of this commit, 2026-12-19) |
+| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.30, 2.30 mV | 0.375, 212.28, 5.80, 2.80 mV | 0.125, 168.53, 5.30, 2.30 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench (20 codes, 13 of the 63 steps), run E; every code at the slow corner: 0.44, 212.28, 5.97, 2.44 mV (`make taps-full`, docs/taps-full.md) |
+| second tap: at code 0, at code 63, largest step, smallest step | 0, 67.05, 1.35, 0.85 mV | 0.25, 72.55, 1.35, 0.60 mV | 0, 62.30, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs; every code at the slow corner: 0.25, 72.61, 1.85, 0.60 mV |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.5 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run E |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
+
+The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes), so
+the full sweep's largest h2 step (1.85 mV, between codes not in CI's set) lies within that of CI's 1.35 mV.
 
 How the lane gets its codes: at its corner the lane bench runs the model bench's block simulations (deck A: the
 front end's ac, the pad load, the h2 tap; deck K: the summing nodes at the sampling instant with the slicers
@@ -85,20 +86,21 @@ eye's edges lie inside the VREF range (the eye at the slicer input is taller tha
 175 ps before the pulse centre, so the trained h1 (21 at typical) is about four times what the post-cursor asks
 at the final strobe (the model's best there: h1 5).
 
-The lane's cost, measured (`/usr/bin/time -v signoff sim signoff/lane.toml lane --corner ...`, run C, on the
-machine shared with three other runs): 3,922 / 3,500 / 3,741 CPU s (typical / slow / fast), 35.9 / 35.1 / 37.2
-minutes on the wall clock, so 13.8 to 15.4 CPU s a compared bit, against 8.3 in run B on a quieter machine;
-each for the model part (decks A and K, the strobe table, the threshold session: about 5 CPU minutes), the
-training (about 170 CPU s) and the two PRBS segments. The read energy at the typical corner rose from 3.08 pJ/bit
-(run B, strobe code 0) to 4.546 (strobe code 63): the read power is 9.09 mW with the delay line at its longest
-code against 6.25 mW at code 5 in a run of the same lane with codes from the model directly (by hand, not a
-row's run).
+The lane's cost: in run E each corner's lane took 27.5 minutes on the wall clock (20:23 to 20:51, the three
+side by side with the other benches), for the model part (decks A and K, the strobe table, the threshold
+session: about 5 CPU minutes), the training (158 to 166 CPU s) and the two PRBS segments; in run C (the
+previous commit, `/usr/bin/time -v signoff sim ... lane`, on a machine shared with three other runs) 3,500 to
+3,922 CPU s a corner, 13.8 to 15.4 CPU s a compared bit, against the issue's aim of 6 (not met; run E did not
+time the lanes one by one). The read energy follows the strobe code (the delay line's switched loads): 3.846
+pJ/bit at typical with strobe 30 in run E, 4.546 with strobe 63 in run C.
 
-Run D took 83 minutes on the wall clock on 8 cores and 507 CPU minutes (user 30,212 s, system 198 s,
-`/usr/bin/time -v bash .ci/run`), against the aim of about 30 minutes: the three lanes (about 60 CPU minutes
-each) and the offset bench's 24 runs (about 8 CPU minutes each) fill the machine, and the strobe bench and the
-two faults' reruns follow them. Its verdict was SIGNOFF OPEN: everything that failed stands in
-`signoff/pending`; both planted faults were caught (faults: 2 of 2).
+Run E took 50 minutes on the wall clock on 8 cores and 304 CPU minutes (user 18,089 s, system 137 s,
+`/usr/bin/time -v bash .ci/run`), against the aim of about 30 minutes (run D, the previous commit: 83 minutes
+and 507 CPU minutes): the three lanes, the offset bench's 24 runs (3 to 5.5 CPU minutes each, half of run D's
+with the wider trim) and the taps bench (15 to 17.5 CPU minutes a corner, new in CI) fill the machine, and the
+two faults' reruns follow them (298 s). Its verdict was SIGNOFF OPEN: 23 of 26 rows met, the three flow rows
+open (no flow yet), everything open stands in `signoff/pending`; own tests 22 of 22 files; both planted faults
+were caught (faults: 2 of 2).
 
 What the DFE buys, from the model fitted at each corner (90 mm, at the strobe code the logic chose, 1 mV rms
 noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2
@@ -106,16 +108,18 @@ noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --params PARA
 
 | corner | cursors c0 / c1 / c2 at the strobe (mV) | taps at 0: stat-eye height at the strobe, conditioned eye | the logic's taps: height at the strobe, conditioned eye | width (UI), taps 0 / the logic's |
 |---|---|---|---|---|
-| typical (h1 22, h2 8, strobe 63) | 247.5 / 32.6 / 9.5 | 113.3 mV, 233.1 mV | 156.8 mV, 242.0 mV | 0.744 / 0.748 |
-| slow (h1 17, h2 7, strobe 63) | 248.5 / 17.5 / 8.4 | 135.6 mV, 235.4 mV | 159.3 mV, 243.5 mV | 0.744 / 0.744 |
-| fast (h1 29, h2 9, strobe 25) | 238.9 / 49.4 / 10.3 | 93.4 mV, 223.5 mV | 151.2 mV, 232.6 mV | 0.744 / 0.748 |
+| typical (h1 21, h2 7, strobe 30) | 238.6 / 41.0 / 10.0 | 101.2 mV, 223.6 mV | 157.3 mV, 231.4 mV | 0.744 / 0.748 |
+| slow (h1 18, h2 4, strobe 20) | 221.8 / 42.5 / 10.1 | 96.0 mV, 207.1 mV | 146.2 mV, 211.8 mV | 0.744 / 0.748 |
+| fast (h1 28, h2 8, strobe 25) | 238.9 / 49.4 / 10.3 | 93.4 mV, 223.5 mV | 153.8 mV, 231.6 mV | 0.744 / 0.748 |
 
-At the chosen strobe the taps buy 24 to 58 mV of statistical-eye height on this route (the first post-cursor
-is 7 to 21 % of the cursor there); the conditioned eye (noise-free, conditioned on the previous bit, which
-the unrolled h1 serves) gains only the h2 part, 8 to 9 mV. The stat eye's best height over all phases with
-the taps at 0 is larger (247 mV at typical, at a phase about 100 ps after the centre where c1 is small) than
-with the logic's over-large h1 (167 mV): the logic does not choose that phase (see the weak points above).
-The transistor lane ran only at the logic's codes in this commit.
+At the chosen strobe the taps buy 50 to 60 mV of statistical-eye height on this route (the first post-cursor
+is 17 to 21 % of the cursor there); the conditioned eye (noise-free, conditioned on the previous bit, which
+the unrolled h1 serves) gains only the h2 part, 5 to 8 mV. The stat eye's best height over all phases with
+the taps at 0 is larger (247 mV at typical, at a phase about 90 ps after the centre where c1 is small) than
+with the logic's over-large h1 (169 mV): the logic does not choose that phase (see the weak point above).
+The parameters are run E's, fitted by each corner's lane bench (`python3 -m model.stateye --params
+build/signoff/lane/spec/lane/CORNER/params.json --board-mm 90 --h1 H1 --h2 H2 --strobe S --dfe-study`,
+2026-12-19). The transistor lane ran only at the logic's codes in this commit.
 
 ![route loss](docs/img/channel_loss.png) ![eye at the slicer inputs, typical corner](docs/img/eye_typ_1p20V_25C.png)
 
