@@ -58,13 +58,14 @@ run of 254 bits shows the lane working; it proves no error rate.
 | slicer offset before trim, worst of four, 8 samples | 18.17 mV | 18.03 mV | 22.09 mV | reported (stretch) | the same run |
 | strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, runs B and E |
 | statistical eye at 1e-12, width and height | 0.744 UI, 250.35 mV | 0.744 UI, 240.39 mV | 0.744 UI, 254.4 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs: slow run E, typical and fast by hand (signoff sim on the circuits and model bench of this commit, 2026-12-19) |
-| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.30, 2.30 mV | 0.375, 212.28, 5.80, 2.80 mV | 0.125, 168.53, 5.30, 2.30 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench (20 codes, 13 of the 63 steps), run E; every code at the slow corner: 0.44, 212.28, 5.97, 2.44 mV (`make taps-full`, docs/taps-full.md) |
-| second tap: at code 0, at code 63, largest step, smallest step | 0, 67.05, 1.35, 0.85 mV | 0.25, 72.55, 1.35, 0.60 mV | 0, 62.30, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs; every code at the slow corner: 0.25, 72.61, 1.85, 0.60 mV |
+| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.30, 2.30 mV | 0.375, 212.28, 5.80, 2.80 mV | 0.125, 168.53, 5.30, 2.30 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench (20 codes, 13 of the 63 steps), run E; every code (`make taps-full` on commit 29c1e41, 2026-12-19, docs/taps-full.md): 0.21 / 0.03 / 0.13, 174.28 / 212.28 / 168.53, 4.89 / 6.26 / 5.25, 2.05 / 2.08 / 2.05 mV |
+| second tap: at code 0, at code 63, largest step, smallest step | 0, 67.05, 1.35, 0.85 mV | 0.25, 72.55, 1.35, 0.60 mV | 0, 62.30, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs; every code: 0 / 0.25 / 0, 67.06 / 72.43 / 62.33, 1.60 / 2.10 / 1.60, 0.85 / 0.60 / 0.76 mV |
 | logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.5 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run E |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes), so
-the full sweep's largest h2 step (1.85 mV, between codes not in CI's set) lies within that of CI's 1.35 mV.
+the full sweep's largest h2 step (2.10 mV at the slow corner, between codes not in CI's set) lies about that far
+above CI's 1.35 mV; every row is met in the full sweep at all three corners.
 
 How the lane gets its codes: at its corner the lane bench runs the model bench's block simulations (deck A: the
 front end's ac, the pad load, the h2 tap; deck K: the summing nodes at the sampling instant with the slicers
