@@ -101,7 +101,10 @@ and 507 CPU minutes): the three lanes, the offset bench's 24 runs (3 to 5.5 CPU 
 with the wider trim) and the taps bench (15 to 17.5 CPU minutes a corner, new in CI) fill the machine, and the
 two faults' reruns follow them (298 s). Its verdict was SIGNOFF OPEN: 23 of 26 rows met, the three flow rows
 open (no flow yet), everything open stands in `signoff/pending`; own tests 22 of 22 files; both planted faults
-were caught (faults: 2 of 2).
+were caught (faults: 2 of 2). Run F, `.ci/run` on a fresh clone of commit 819ec55 (run E's tree with only the
+README and docs/taps-full.md changed), gave every figure again to the last digit printed, the same verdict and
+faults 2 of 2, in 42.5 minutes on the wall clock and 259 CPU minutes (user 15,419 s, system 121 s) on a quieter
+machine.
 
 What the DFE buys, from the model fitted at each corner (90 mm, at the strobe code the logic chose, 1 mV rms
 noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2
