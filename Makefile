@@ -53,7 +53,8 @@ sim:
 
 # The taps bench's full sweep (benches/taps.tcl full): a copy of signoff/lane.toml whose taps
 # bench runs the full mode, one signoff sim a corner (its exit code kept), then the results
-# file from their tables, failures recorded too (the target fails after writing it).
+# file from their tables and signoff sim's verdict lines (taps::report judges no row itself),
+# failures recorded too (the target fails after writing it).
 TAPS_FULL_TOML := build/taps-full/lane_taps_full.toml
 
 $(TAPS_FULL_TOML): FORCE
@@ -66,7 +67,7 @@ build/taps-full/%.rc: $(TAPS_FULL_TOML)
 	@tail -12 build/taps-full/$*.log
 
 taps-full: $(foreach c,$(TAPS_CORNERS),build/taps-full/$(c).rc)
-	tclsh benches/taps.tcl report docs/taps-full.md signoff/lane.limits.toml $(foreach c,$(TAPS_CORNERS),$(c)=build/taps-full/$(c))
+	tclsh benches/taps.tcl report docs/taps-full.md $(foreach c,$(TAPS_CORNERS),$(c)=build/taps-full/$(c))
 	@rm -f $^
 
 channel:

@@ -596,70 +596,60 @@ proc taps::read_table {file} {
     return $rows
 }
 
-# The taps rows of a limits file: a list of {row figure min max} (min or max "" when absent).
-proc taps::limit_rows {file} {
-    if {![file readable $file]} { thr::fail "missing $file" }
-    set f [open $file r]; set text [read $f]; close $f
-    set out {}
-    foreach block [lrange [regexp -all -inline -indices {\[\[spec\]\]} $text] 0 end] {
-        set b [string range $text [lindex $block 1] end]
-        set e [string first {[[} $b 2]
-        if {$e > 0} { set b [string range $b 0 [expr {$e - 1}]] }
-        if {![regexp {figure = "taps\.(\w+)"} $b -> fig]} continue
-        regexp {\nname = "(\w+)"} $b -> name
-        set lo {}; set hi {}
-        regexp {\nmin = ([-0-9.eE+]+)} $b -> lo
-        regexp {\nmax = ([-0-9.eE+]+)} $b -> hi
-        lappend out [list $name $fig $lo $hi]
+# The verdict lines that signoff sim printed for the taps rows at CORNER, from its output
+# LOG: a dict row -> the line's words after "row NAME, " and before " at CORNER" (for instance
+# "met on the schematic: 0.21 mV (at most 8)"). The rows are judged by signoff, not here.
+proc taps::verdicts {log corner} {
+    if {![file readable $log]} { thr::fail "missing $log" }
+    set f [open $log r]; set text [read $f]; close $f
+    set d [dict create]
+    foreach line [split $text \n] {
+        if {[regexp "^row (\\w+), (.+) at [string map {. \\.} $corner]\$" [string trim $line] -> name what]} {
+            dict set d $name $what
+        }
     }
-    if {[llength $out] != 8} { thr::fail "$file: [llength $out] taps rows, not 8" }
-    return $out
+    return $d
 }
 
-# Writes OUT (markdown): the full sweep's figures at each corner from its run folders
-# (CORNER=FOLDER, each holding spec/taps/CORNER/taps_table.txt), against the limits. A corner
-# whose table is missing, garbled or short of a code is written as "no figure", with the
-# reason. Returns the count of failures (rows missed and corners with no figure).
-proc taps::report {out limits runs} {
-    set lim [taps::limit_rows $limits]
-    set pairs [taps::adjacent_pairs [taps::mode_codes full]]
-    set cols {}; set figs {}; set clocks {}; set notes {}
+# Writes OUT (markdown): the full sweep at each corner, from its run folders (CORNER=FOLDER,
+# each holding spec/taps/CORNER/taps_table.txt, with signoff sim's output beside it in
+# FOLDER.log): each taps row as signoff sim judged it, and the clocks simulated. A corner whose
+# table is missing, garbled or short of a code is written as "no figure", with the reason. Returns
+# the count of failures: rows signoff did not print as met (or printed no line for) at a corner,
+# and corners with no full table.
+proc taps::report {out runs} {
+    set cols {}; set verd {}; set clocks {}; set notes {}; set names {}
     foreach run $runs {
         if {![regexp {^(\w+)=(.+)$} $run -> corner dir]} { thr::fail "report: '$run' is not CORNER=FOLDER" }
         lappend cols $corner
         set table [file join $dir spec taps $corner taps_table.txt]
+        set v {}
         if {[catch {
             set rows [taps::read_table $table]
             set got [lsort -integer [lmap r $rows {lindex $r 0}]]
             if {$got ne [taps::mode_codes full]} { thr::fail "$table holds codes {$got}, not every code" }
-            set d [taps::figures $rows $pairs]
+            set v [taps::verdicts $dir.log $corner]
         } m]} {
-            lappend figs {}
             lappend clocks -
             lappend notes "- $corner: no figure: [regsub {^threshold: } $m {}]"
         } else {
-            lappend figs $d
             lappend clocks [tcl::mathop::+ {*}[lmap r $rows {lindex $r 7}]]
+            foreach n [dict keys $v] { if {$n ni $names} { lappend names $n } }
         }
+        lappend verd $v
     }
+    if {![llength $names]} { set names [list "(no row printed)"] }
     set nfail 0
     set lines {}
-    set idx [dict create h1_least_mv {h1 0} h1_most_mv {h1 1} h1_step_mv {h1 2} h1_least_step_mv {h1 3} \
-        h2_least_mv {h2 0} h2_most_mv {h2 1} h2_step_mv {h2 2} h2_least_step_mv {h2 3}]
-    foreach l $lim {
-        lassign $l name fig lo hi
-        if {![dict exists $idx $fig]} { thr::fail "report: figure taps.$fig not known" }
-        lassign [dict get $idx $fig] tap i
+    foreach name $names {
         set cells {}
-        foreach d $figs {
-            if {$d eq ""} { lappend cells "no figure"; incr nfail; continue }
-            set v [expr {[lindex [dict get $d $tap] $i] * 1e3}]
-            set ok [expr {($lo eq "" || $v >= $lo) && ($hi eq "" || $v <= $hi)}]
-            if {!$ok} { incr nfail }
-            lappend cells "[format %.2f $v] [expr {$ok ? {met} : {**missed**}}]"
+        foreach v $verd {
+            if {![dict exists $v $name]} { lappend cells "no verdict"; incr nfail; continue }
+            set w [dict get $v $name]
+            if {![string match "met *" $w]} { incr nfail }
+            lappend cells $w
         }
-        set limit [string trim "[expr {$lo ne {} ? "at least $lo" : {}}] [expr {$hi ne {} ? "at most $hi" : {}}]"]
-        lappend lines "| $name | taps.$fig | $limit | [join $cells { | }] |"
+        lappend lines "| $name | [join $cells { | }] |"
     }
     if {[catch {exec git describe --always --dirty} commit]} { set commit "no commit read" }
     set f [open $out w]
@@ -667,14 +657,14 @@ proc taps::report {out limits runs} {
     puts $f "# The taps bench's full sweep: every code 0 to 63 of both taps (schematic)"
     puts $f ""
     puts $f "Both tap DACs swept over all 64 codes and all 63 adjacent steps by \`tclsh benches/taps.tcl full\`"
-    puts $f "(the method in that file's header), run by \`signoff sim\` at each corner (run folders: [join $runs {, }])."
-    puts $f "CI's bench measures 20 of the codes (13 of the steps); this is the whole sweep. Figures input-referred"
-    puts $f "(pad minus VREF), mV, from the schematic."
+    puts $f "(the method in that file's header), run by \`signoff sim\` at each corner (run folders: [join $runs {, }]);"
+    puts $f "each row as signoff sim printed it. CI's bench measures 20 of the codes (13 of the steps); this is the"
+    puts $f "whole sweep. Figures input-referred (pad minus VREF), from the schematic."
     puts $f ""
-    puts $f "| row | figure | limit | [join $cols { | }] |"
-    puts $f "|---|---|---|[string repeat ---| [llength $cols]]"
+    puts $f "| row | [join $cols { | }] |"
+    puts $f "|---|[string repeat ---| [llength $cols]]"
     foreach line $lines { puts $f $line }
-    puts $f "| (clocks simulated) | | | [join $clocks { | }] |"
+    puts $f "| (clocks simulated) | [join $clocks { | }] |"
     if {[llength $notes]} { puts $f ""; foreach n $notes { puts $f $n } }
     close $f
     return $nfail
@@ -688,8 +678,8 @@ if {[lindex $argv 0] eq "--part"} {
     exit 0
 }
 if {[lindex $argv 0] eq "report"} {
-    if {[llength $argv] < 4} { taps::fail "usage: tclsh benches/taps.tcl report OUT.md LIMITS CORNER=FOLDER ..." }
-    if {[catch {taps::report [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]} r]} { taps::fail $r }
+    if {[llength $argv] < 3} { taps::fail "usage: tclsh benches/taps.tcl report OUT.md CORNER=FOLDER ..." }
+    if {[catch {taps::report [lindex $argv 1] [lrange $argv 2 end]} r]} { taps::fail $r }
     puts "taps: [lindex $argv 1] written; $r failure(s) (rows missed or corners with no figure)"
     exit [expr {$r ? 1 : 0}]
 }
