@@ -151,14 +151,6 @@ class Eye:
             t = self.p["strobe_t0_ps"] + int(code) * self.p["strobe_step_ps"]
         return int(math.floor((t + self.ui / 2) / self.ui))
 
-    def strobe_aligned(self, code: int) -> bool:
-        """Whether strobe code CODE makes clke sample its own (even) bit: the code's sampling instant lies
-        within half a UI of an even bit's pulse centre, modulo the clock period (two UI; strobe_ui even);
-        otherwise clke samples the odd bit after or before it and every bit of the deserialiser's words slips
-        by one UI, which no self-synchronising PRBS check sees. From the model bench's strobe table when the
-        parameters have one, else from the straight line (strobe_ui)."""
-        return self.strobe_ui(code) % 2 == 0
-
     def cursor_time_ps(self) -> float:
         """The pulse centre after the bit leaves the DRAM (ps), the front end's delay (fe_delay_ps,
         fitted by the model bench; 0 when absent) put back: where the lane finds its cursor."""

@@ -1,6 +1,6 @@
 """test_model_lane.py: known answers for the model's side of the lane bench: the strobe table's fit
 (model/fitbench.py fit_strobe), the strobe phase from it (Eye.strobe_phase), the UI each code samples
-(Eye.strobe_ui, Eye.strobe_aligned) and the words PinModel slips by it (its read alignment), the conditioned eye of one run of
+(Eye.strobe_ui and its parity) and the words PinModel slips by it (its read alignment), the conditioned eye of one run of
 bits with the neighbours' crosstalk (Eye.conditioned_run) and the command line the lane calls (model/lanecmp.py).
     python3 tests/test_model_lane.py
 Known answers, by hand in the comments."""
@@ -87,8 +87,8 @@ near("strobe phase from the table: code 30 at +300 -> -200 ps", lambda: e.strobe
 # the table samples at TC + 1000 + 10 s: codes 0..24 lie 1000 to 1240 ps after the even bit's centre (two UI:
 # its own bit again, aligned); codes 25..63 lie 1250 to 1630 ps after, the odd bit's UI (slipped); code 5 is
 # aligned, code 30 not (its phase -200 ps is the next odd bit's)
-check("strobe aligned: codes 0..24 sample the even bit, 25..63 the odd one",
-      lambda: [c for c in range(64) if e.strobe_aligned(c)], list(range(25)))
+check("strobe UI even (aligned): codes 0..24 sample the even bit, 25..63 the odd one",
+      lambda: [c for c in range(64) if e.strobe_ui(c) % 2 == 0], list(range(25)))
 near("cursor time: centre plus the front end's delay", lambda: e.cursor_time_ps(), TC + 20.0, 1e-9)
 p0 = copy.deepcopy(p); del p0["strobe_sample_ps"]
 p0.update(strobe_t0_ps=-30.0, strobe_step_ps=10.0)
@@ -100,8 +100,8 @@ near("strobe phase without a table: the straight line (code 5 at +20 ps)", lambd
 check("strobe UI from the table: codes 0, 24, 25 -> 2, 2, 3", lambda: [e.strobe_ui(c) for c in (0, 24, 25)], [2, 2, 3])
 check("strobe UI on the straight line: codes 0, 27, 28, 63 -> 0, 0, 1, 1",
       lambda: [e0.strobe_ui(c) for c in (0, 27, 28, 63)], [0, 0, 1, 1])
-check("strobe aligned on the straight line: codes 0..27 (no table no longer means every code)",
-      lambda: [c for c in range(64) if e0.strobe_aligned(c)], list(range(28)))
+check("strobe UI even on the straight line: codes 0..27 (no table no longer means every code)",
+      lambda: [c for c in range(64) if e0.strobe_ui(c) % 2 == 0], list(range(28)))
 fails("params: a strobe table of 63 numbers is refused", lambda: frontend.check(dict(p, strobe_sample_ps=[0.0] * 63)), "strobe_sample_ps")
 
 # ---- PinModel's read alignment: the words slip by the UI the strobe code samples -------------------------------
