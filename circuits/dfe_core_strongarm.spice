@@ -43,8 +43,9 @@
 *        8.2 mV of its pair alone with the trim range and called it 7 sigma; with the measured 13.2 mV
 *        of that slicer the same +-56 mV was 4.2 sigma.)
 *   xpd1/xpd2, xpm1/xpm2 (PMOS) w=16u (8 x 2u) : port diode and its copy; 75 uA at Vsg 0.53 V at the
-*        slow corner keeps the port at 0.61 V, above the DACs' 0.5 V compliance (the full h1 78.75 uA
-*        plus the full trim 38.75 uA, 118 uA, is about 0.05 V more)
+*        slow corner keeps the port at 0.61 V, above the DACs' 0.5 V compliance; with the full h1 (98.5 uA,
+*        6-bit tap_dac) beside the full trim (91.6 uA, trim_dac's LSB ib/7), 190 uA, the port sits at
+*        0.518 V, 57 mV above the DAC cells' 1 % knee (benches/blocks/trim_port_tb.sp, slow, 2026-12-19)
 *   xnd1/xnd2, xns1/xns2  w=4u (2 x 2u) l=0.3u : NMOS diode and the sink on the integration node; the
 *        sink stays saturated down to about 0.3 V of drain, below the 0.7 V where the latch takes over;
 *        L 0.3u for matching (sigma(dVth) 3.9 / sqrt(1.2) = 3.6 mV, about 1 % of the copied current)
