@@ -121,6 +121,16 @@ proc lane::env {name} {
 
 proc lane::fmt {x} { return [format %.6g $x] }
 
+# CPU seconds so far of this script and of every run it has waited for (ngspice, the fit,
+# the training with its Icarus): /proc/self/stat (lanecalc::stat_cpu). For the log of the
+# parts' cost; it is no figure.
+proc lane::cpu {} {
+    variable clk_tck
+    if {![info exists clk_tck]} { set clk_tck [string trim [exec getconf CLK_TCK]] }
+    set f [open /proc/self/stat r]; set text [read $f]; close $f
+    return [lanecalc::stat_cpu $text $clk_tck]
+}
+
 # A PWL source line from a list of time-value pairs.
 proc lane::pwl_line {name node pts} {
     set body {}
@@ -227,9 +237,9 @@ proc lane::dq_inst {vbits a1bits a2bits codes} {
         set mb [lane::bits_of $m $trimbits]
         for {set i 0} {$i < $trimbits} {incr i} { lappend l [lane::ctl t${k}c$i t${k}c$i [lindex $mb $i]]; lappend tports t${k}c$i }
     }
-    foreach {n v} {wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0} { lappend l [lane::ctl $n $n $v] }
+    foreach {n v} {cal_en 0 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0} { lappend l [lane::ctl $n $n $v] }
     lappend l "vrstb rstb_s 0 PWL(0 0 [lane::fmt $trst] 0 [lane::fmt [expr {$trst + 0.1e-9}]] {vdd})" "rrstb rstb_s rstb 1k"
-    lappend l "xdq pad vref clke clko [join $hports { }] [join $tports { }] odt_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd_dq vddq_io vddq_odt 0 dq_bit"
+    lappend l "xdq pad vref clke clko [join $hports { }] [join $tports { }] odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd_dq vddq_io vddq_odt 0 dq_bit"
     lappend l "* the logic's inputs load the word outputs: about 5 fF each"
     foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
     return $l
@@ -416,7 +426,7 @@ proc lane::prbs_deck {dir k codes tail} {
 }
 
 proc lane::prbs_vecs {} {
-    return {v(xdq.sump) v(xdq.sumn) v(clke) v(clko) v(wclk) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) i(vvdd_dq) i(vvdd_dqs) i(vvddq_io)}
+    return {v(xdq.xeq.sump) v(xdq.xeq.sumn) v(clke) v(clko) v(wclk) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) i(vvdd_dq) i(vvdd_dqs) i(vvddq_io)}
 }
 
 # The received bits: the words from the third after reset (the divider and the registers
@@ -466,7 +476,7 @@ proc lane::prbs_measure {dir k vbits delta parity} {
     if {[catch {lanecalc::sample_times $te $aperture $t0 $delta $ui $settle $stop} r]} { error "prbs segment $k: $r" }
     lassign $r ts idx
     if {[lindex $ts end] > [lindex $t end]} { error "prbs segment $k: the run ends before its last sampling edge" }
-    set vd [lmap a [dict get $d v(xdq.sump)] b [dict get $d v(xdq.sumn)] {expr {$a - $b}}]
+    set vd [lmap a [dict get $d v(xdq.xeq.sump)] b [dict get $d v(xdq.xeq.sumn)] {expr {$a - $b}}]
     set vs [meas::at $t $vd $ts]
 
     # read power: the DQ bit (core and write driver supplies) and the strobe path,
@@ -644,24 +654,31 @@ proc lane::main {} {
     set rc [catch {
         set tr [lane::check_streams]
         puts "lane: streams PRBS7 (victim), PRBS9, PRBS11 (neighbours); all three switching at one boundary over the compared bits (victim, neighbour 1, neighbour 2 rising r or falling f): [join [lmap {k c} $tr {set x "$k $c"}] {, }]"
+        set c0 [lane::cpu]
         # 1. the model at this corner
         lassign [lane::model_part $dir] fitout params
+        set c1 [lane::cpu]
         foreach line [split $fitout \n] {
             if {[string first = $line] < 0 && [string trim $line] ne ""} { puts $line }
         }
         # 2. the logic trains a pin on it
         set cf [lane::train $dir $params]
+        set c2 [lane::cpu]
         # 3. the codes, checked, and the model's prediction for them and these bits
         lassign [lane::model_compare $dir $params $cf] codes mc
+        set c3 [lane::cpu]
         puts "lane: codes from the logic (trained on the model at this corner): h1 [dict get $codes h1], h2 [dict get $codes h2], trims (sign magnitude) [join [lmap s [dict get $codes trim_sign] m [dict get $codes trim_mag] {set x "$s $m"}] {, }], VREF [dict get $codes vref], strobe [dict get $codes strobe]"
         set delta [expr {[dict get $mc cursor_ps] * 1e-12}]
         puts "lane: model (fitted at this corner): cursor [format %.1f [dict get $mc cursor_ps]] ps after the bit leaves the DRAM; strobe [dict get $codes strobe] samples [format %+.1f [dict get $mc phase_ps]] ps from the pulse centre; conditioned eye at the sampling instant [format %.1f [dict get $mc eye_mv]] mV ([format %.1f [dict get $mc eye_after_0_mv]] after a 0, [format %.1f [dict get $mc eye_after_1_mv]] after a 1; [format %.1f [dict get $mc eye_before_edge_mv]] mV before the edge, the kickback's scale [format %.4f [dict get $mc sample_gain]] and pull [format %.2f [dict get $mc sample_pull_mv]] mV) over the [dict get $mc bits] compared bits, neighbours' crosstalk in (model figure)"
         # 4. the transistor lane at those codes
         lassign [lane::prbs $dir $codes $delta] errors nbits lat eye eye0 eye1 epb p near tail
+        set c4 [lane::cpu]
         lassign $near l2 e2 n2 e2k k2
         puts "lane: [llength $segbits] segments of [join $segbits { and }] compared bits ($tail bits of tail); latency $lat bits in each, the pipeline's; the closest other latency within $latcheck: $l2 bits, $e2 errors in $n2 bits (segment $k2, $e2k at the pipeline's); conditioned eye [format %.1f [expr {$eye0 * 1e3}]] mV after a 0, [format %.1f [expr {$eye1 * 1e3}]] mV after a 1; read power [format %.2f [expr {$p * 1e3}]] mW"
         set merr [lane::model_error_pct [dict get $mc eye_mv] [expr {$eye * 1e3}]]
         puts "lane: model against transistors, conditioned inner eye: [format %.1f [dict get $mc eye_mv]] mV against [format %.1f [expr {$eye * 1e3}]] mV"
+        set c5 [lane::cpu]
+        puts "lane: CPU s by part (this script and the runs it waited for): model part [format %.0f [expr {$c1 - $c0}]], training [format %.0f [expr {$c2 - $c1}]], model comparison [format %.0f [expr {$c3 - $c2}]], PRBS run [format %.0f [expr {$c4 - $c3}]], the rest [format %.0f [expr {$c0 + $c5 - $c4}]]; [format %.0f $c5] in all, [format %.2f [expr {$c5 / double($nbits)}]] a compared bit"
     } msg]
     if {$rc} { lane::fail $msg }
     puts "errors = $errors"

@@ -87,6 +87,7 @@ proc padac::port_map {ports} {
             {^clke$}     { lappend out [list $p clke ctl 0] }
             {^clko$}     { lappend out [list $p clko ctl 1] }
             {^odt_en$}   { lappend out [list $p odt_en ctl 1] }
+            {^cal_en$}   { lappend out [list $p cal_en ctl 0] }
             {^wr_oe$}    { lappend out [list $p wr_oe ctl 0] }
             {^wr_d$}     { lappend out [list $p wr_d ctl 0] }
             {^wr_seg[01]$} { lappend out [list $p $p ctl 1] }

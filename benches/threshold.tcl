@@ -317,7 +317,7 @@ proc thr::deck {title signs} {
         for {set i 0} {$i < 5} {incr i} { lappend l {*}[thr::ctl t${k}c$i 0] }
     }
     # the blocks, wired as in circuits/dq_bit.spice (h1 DACs: +h1 slicers 0 and 2 on jkn)
-    lappend l "xgm pad vref sump sumn ib_gm vdd vss gm_deg"
+    lappend l "xgm pad vref sump sumn ib_gm vss vdd vss gm_deg"
     lappend l "xh2 h2sg h2sgb vss [join [lmap i {0 1 2 3 4 5} {set x h2c$i}] { }] sump sumn ib_h2 vdd vss tap_dac"
     foreach k {0 1 2 3} o {{j0n j0p} {j1p j1n} {j2n j2p} {j3p j3n}} {
         lappend l "xh1s$k h1sg$k h1sg${k}b vdd [join [lmap i {0 1 2 3 4 5} {set x h1${k}c$i}] { }] $o ib_h1 vdd vss tap_dac"

@@ -5,6 +5,8 @@
 * across the upper resistor and xc2p from gp to vss (C1 = C2 + the pair's gate capacitance, so
 * the capacitive ratio equals the resistive one and the division is flat in frequency);
 * gp = (inp + vdd)/2, and gn = (inn + vdd)/2 from the same network on the VREF side.
+* Calibration input: under cal a PMOS switch (xcal) joins gp and gn, so the pair sees zero
+* differential input whatever the pad does, and its own offset is calibrated with the slicers'.
 * Then an NMOS differential pair (xm1 on gp, xm2 on gn), one NMOS tail current source under each
 * source (xmt1, xmt2), an rppd degeneration resistor between the two sources (xrd) with a MIM
 * capacitor across it (xcs, a zero that offsets the summing nodes' pole), and an NMOS diode (xmb)
@@ -25,6 +27,9 @@
 *              v(outp) - v(outn) across the loads rises with v(inp) - v(inn)
 *   outn  out  current into the summing node sumn; drain on the inp side
 *   ib    in   bias current, 20 uA flowing in (bias_gen ib_gm), ended in the diode xmb
+*   cal   in   CMOS, static: 1 = calibration input mode, the two divider midpoints gp, gn joined
+*              (zero differential at the pair, whatever the pad: in a read calibration the pad
+*              sits at VDDQ, termination on, both drivers off); 0 = normal
 *   vdd   supply, the bottom of both dividers (about 8 uA from vdd on each side at the middle of
 *              the swing); the pair's DC current still comes through the dfe_core summing loads
 *   vss   ground, NMOS bodies, the dividers' lower capacitors
@@ -35,12 +40,23 @@
 *        (1.2 - 0.887)/39.7k = 7.9 uA, 1.6 mV across the lane's 200 ohm VREF source (a -1.6 mV
 *        offset at the pad, one third of a VREF code; the pad side, about 20 ohm, 0.3 mV); equal
 *        resistors, so the ratio k = 1/2 holds over the resistor corners
-*   xc2p, xc2n  cap_cmim 12.85u x 12.85u : 1.5 x 165.1 + 0.04 x 51.4 = 249.7 fF, large beside the
+*   xc2p, xc2n  cap_cmim 12.55u x 12.55u : 1.5 x 157.5 + 0.04 x 50.2 = 238.3 fF, large beside the
 *        gate (about 80 fF, not bootstrapped alike at every frequency), so its share of the
-*        capacitive ratio is small
+*        capacitive ratio is small; 11 fF less than before the calibration switch, whose junctions
+*        (about 11 fF on each midpoint) take its place: the gain at 101 MHz against 1 MHz is
+*        0.5080 / 0.5128 with the switch, as 0.5079 / 0.5128 without it and 12.85 um (typical,
+*        .ac scratch deck into the 500 ohm loads, 2026-12-20)
 *   xc1p, xc1n  cap_cmim 14.8u x 14.8u : 330.9 fF = C2 + 81 fF of gate capacitance (from the
 *        bench's 300 MHz gain against DC); the pad sees C1 in series with C2 + gate, about 165 fF;
 *        divider corner (R/2)(C1 + C2 + Cg) = 9.9k x 0.66p = 6.6 ns
+*   xcal  PMOS w=20u (10 x 2u) l=0.13u, gate calb : joins gp and gn under cal. The two
+*        midpoints sit 0.156 V apart with the pad at VDDQ and VREF at 0.887 V, each behind R/2 =
+*        9.9 kohm, so the switch's on-resistance (about 108 ohm) leaves 0.156 x 108 / 19.9k =
+*        0.85 mV between the gates: 0.87 mV at the summing nodes in cal mode (typical; 10u: 1.73,
+*        40u: 0.44 mV), a systematic part of the calibrated offset that the offset row carries.
+*        PMOS because the midpoints sit at 1.04 to 1.2 V (an NMOS with its gate at vdd is off
+*        there); off (gate at vdd) it adds only its junctions, equal on both midpoints.
+*   xci1, xci2  inverter cal -> calb at minimum size (one static gate)
 *   xmb  w=4u (2 x 2u) l=0.5u : diode at 20 uA; L = 0.5u for mirror output resistance and matching
 *   xmt1, xmt2  w=86u (43 x 2u) l=0.5u : 43/2 = 21.5 x 20 uA = 430 uA each, 0.88 mA in all (883 uA
 *        measured), which keeps the summing nodes at 0.98 V through the 500 ohm loads; W/L = 172 keeps
@@ -80,16 +96,16 @@
 *     edges, 50 ohm: step 329 mV, 10-90 % 46 ps, within 1 % 52 ps after the input edge's midpoint
 *     (typical; slow 46 / 52 ps, fast 46 / 53 ps)
 *   current through the summing loads 883 / 846 / 946 uA; from vdd into the dividers about 16 uA
-.subckt gm_deg inp inn outp outn ib vdd vss
+.subckt gm_deg inp inn outp outn ib cal vdd vss
 * level-shifting compensated dividers: gp = (inp + vdd)/2, gn = (inn + vdd)/2
 xr1p inp gp vss rppd w=1u l=77u b=0 m=1
 xr2p gp vdd vss rppd w=1u l=77u b=0 m=1
 xc1p inp gp cap_cmim w=14.8u l=14.8u
-xc2p gp vss cap_cmim w=12.85u l=12.85u
+xc2p gp vss cap_cmim w=12.55u l=12.55u
 xr1n inn gn vss rppd w=1u l=77u b=0 m=1
 xr2n gn vdd vss rppd w=1u l=77u b=0 m=1
 xc1n inn gn cap_cmim w=14.8u l=14.8u
-xc2n gn vss cap_cmim w=12.85u l=12.85u
+xc2n gn vss cap_cmim w=12.55u l=12.55u
 * bias and tails
 xmb ib ib vss vss sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 xmt1 s1 ib vss vss sg13_lv_nmos w=86u l=0.5u ng=43 m=1
@@ -100,6 +116,11 @@ xm2 outp gn s2 vss sg13_lv_nmos w=60u l=0.13u ng=30 m=1
 * degeneration and its high-frequency bypass
 xrd s1 s2 vss rppd w=2u l=3.7u b=0 m=1
 xcs s1 s2 cap_cmim w=10.5u l=10.5u
+* calibration input: with cal = 1 a PMOS joins the two divider midpoints (zero differential at the
+* pair's gates); calb = not cal
+xci1 calb cal vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+xci2 calb cal vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+xcal gp calb gn vdd sg13_lv_pmos w=20u l=0.13u ng=10 m=1
 * estimated wires: divider nodes to the gates, 20 um each
 cw_gp gp vss 4f
 cw_gn gn vss 4f

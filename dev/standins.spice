@@ -16,7 +16,7 @@ r1 pad vddq 40
 c1 pad vss 50f
 .ends pod_wdrv
 
-.subckt gm_deg inp inn outp outn ib vdd vss
+.subckt gm_deg inp inn outp outn ib cal vdd vss
 rib ib vss 25k
 bp outp vss I = 450u - 450u*tanh((v(inp)-v(inn))/0.45)
 bn outn vss I = 450u + 450u*tanh((v(inp)-v(inn))/0.45)

@@ -109,7 +109,7 @@ proc mb::expected_ports {nt nm} {
         lappend p t${k}s
         for {set i 0} {$i < $nm} {incr i} { lappend p t${k}c$i }
     }
-    lappend p odt_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb q0 q1 q2 q3 q4 q5 q6 q7 wclk
+    lappend p odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb q0 q1 q2 q3 q4 q5 q6 q7 wclk
     lappend p ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq vddq_odt vss
     return $p
 }
@@ -136,15 +136,20 @@ proc mb::subckt {text name} {
     return [list $ports $body]
 }
 
-# Checks circuits/dq_bit.spice against what the decks wire: the port list exactly (tap
-# width from the number of h1c ports, the same for h2), the h2 DAC's sign nets dh2/dh2b
-# (forced in deck A), the summing nodes sump/sumn and the slicer outputs s0..s3 (read by
-# name). Returns {tapbits trimbits}. A port-list change is an error here, not a silently
-# miswired deck.
+# Checks circuits/dq_bit.spice and circuits/dq_eq.spice (the equaliser it instantiates) against
+# what the decks wire: dq_bit's port list exactly (tap width from the number of h1c ports, the
+# same for h2); its equaliser xeq, whose h2 sign inputs h2sg/h2sgb are the nets dh2/dh2b that
+# its own unroll_mux drives (forced in deck A); inside dq_eq the h2 DAC xh2 on h2sg/h2sgb, the
+# mux driving dh2, and the summing nodes sump/sumn and slicer outputs s0..s3 of xcore (read by
+# name as xdq.xeq.*). Returns {tapbits trimbits}. A port-list change is an error here, not a
+# silently miswired deck.
 proc mb::check_ports {root} {
-    set f [file join $root circuits dq_bit.spice]
-    if {![file readable $f]} { mb::fail "missing file $f" }
-    set fh [open $f r]; set text [read $fh]; close $fh
+    set text ""
+    foreach n {dq_bit dq_eq} {
+        set f [file join $root circuits $n.spice]
+        if {![file readable $f]} { mb::fail "missing file $f" }
+        set fh [open $f r]; append text [read $fh] \n; close $fh
+    }
     return [mb::check_ports_text $text]
 }
 
@@ -155,22 +160,39 @@ proc mb::check_ports_text {text} {
     if {$nt < 1 || $nm < 1} { mb::fail "dq_bit: no h1 code or trim ports in its port list" }
     set want [mb::expected_ports $nt $nm]
     if {$ports ne $want} { mb::fail "dq_bit: its port list ($ports) is not the one the model bench wires ($want)" }
-    # the h2 DAC: sign nets dh2 dh2b first, outputs on sump sumn
-    set h2 [lsearch -inline -regexp $body {^xh2\s}]
-    if {$h2 eq ""} { mb::fail "dq_bit: no instance xh2 (the h2 tap_dac)" }
-    set w [regexp -all -inline {\S+} $h2]
-    if {[lindex $w 1] ne "dh2" || [lindex $w 2] ne "dh2b" || [lindex $w end] ne "tap_dac"} { mb::fail "dq_bit: xh2 is not 'xh2 dh2 dh2b ... tap_dac' ($h2)" }
-    if {[lsearch -exact $w sump] < 0 || [lsearch -exact $w sumn] < 0} { mb::fail "dq_bit: xh2 does not drive sump and sumn ($h2)" }
-    # the h2 sign comes from unroll_mux's dh2 dh2b outputs (the nets deck A forces)
-    set mux [lsearch -inline -regexp $body {\munroll_mux\s*$}]
-    if {$mux eq "" || [lsearch -exact [regexp -all -inline {\S+} $mux] dh2] < 0} { mb::fail "dq_bit: no unroll_mux instance driving dh2" }
-    set core [lsearch -inline -regexp $body {^xcore\s}]
-    if {$core eq ""} { mb::fail "dq_bit: no instance xcore (dfe_core)" }
-    set cw [regexp -all -inline {\S+} $core]
+    # the equaliser: its h2 sign inputs on dh2 dh2b, which its own mux outputs drive
+    lassign [mb::subckt $text dq_eq] eports ebody
+    set xeq [mb::joined $body xeq]
+    if {$xeq eq "" || [lindex $xeq end] ne "dq_eq"} { mb::fail "dq_bit: no instance xeq of dq_eq" }
+    set nodes [lrange $xeq 1 end-1]
+    if {[llength $nodes] != [llength $eports]} { mb::fail "dq_bit: xeq has [llength $nodes] nodes for the [llength $eports] ports of dq_eq" }
+    foreach p {h2sg h2sgb dh2 dh2b} want {dh2 dh2b dh2 dh2b} {
+        set i [lsearch -exact $eports $p]
+        if {$i < 0 || [lindex $nodes $i] ne $want} { mb::fail "dq_bit: dq_eq's $p is not on the net $want ([expr {$i < 0 ? "no such port" : [lindex $nodes $i]}])" }
+    }
+    # inside dq_eq: the h2 DAC, the mux, the core
+    set h2 [mb::joined $ebody xh2]
+    if {[lrange $h2 1 2] ne {h2sg h2sgb} || [lindex $h2 end] ne "tap_dac"} { mb::fail "dq_eq: xh2 is not 'xh2 h2sg h2sgb ... tap_dac' ($h2)" }
+    if {[lsearch -exact $h2 sump] < 0 || [lsearch -exact $h2 sumn] < 0} { mb::fail "dq_eq: xh2 does not drive sump and sumn ($h2)" }
+    set mux [lsearch -inline -regexp $ebody {\munroll_mux\s*$}]
+    if {$mux eq "" || [lsearch -exact [regexp -all -inline {\S+} $mux] dh2] < 0} { mb::fail "dq_eq: no unroll_mux instance driving dh2" }
+    set cw [mb::joined $ebody xcore]
     if {[lrange $cw 1 2] ne {sump sumn} || [lrange $cw 13 16] ne {s0 s1 s2 s3} || [lindex $cw end] ne "dfe_core"} {
-        mb::fail "dq_bit: xcore is not 'xcore sump sumn j0p .. j3n clke clko s0 s1 s2 s3 ... dfe_core' ($core)"
+        mb::fail "dq_eq: xcore is not 'xcore sump sumn j0p .. j3n clke clko s0 s1 s2 s3 ... dfe_core' ($cw)"
     }
     return [list $nt $nm]
+}
+
+# The words of instance NAME in BODY (a subckt's lines, + continuations joined), or "".
+proc mb::joined {body name} {
+    set out {}
+    set in 0
+    foreach l $body {
+        if {[regexp {^\+\s*(.*)$} $l -> more]} { if {$in} { lappend out {*}[regexp -all -inline {\S+} $more] }; continue }
+        if {$in} break
+        if {[lindex [regexp -all -inline {\S+} $l] 0] eq $name} { set in 1; set out [regexp -all -inline {\S+} $l] }
+    }
+    return $out
 }
 
 # --- the fixture ------------------------------------------------------------------------
@@ -197,7 +219,7 @@ proc mb::fixture {root title clocks h1 h2 nt nm} {
     variable tclk; variable tedge; variable t0; variable rgen
     set h [mb::env SIGNOFF_HEADER]
     set n [mb::env SIGNOFF_NETLIST]
-    foreach f [list $h $n [file join $root circuits dq_bit.spice]] { if {![file readable $f]} { mb::fail "missing file $f" } }
+    foreach f [list $h $n [file join $root circuits dq_bit.spice] [file join $root circuits dq_eq.spice]] { if {![file readable $f]} { mb::fail "missing file $f" } }
     set l [list "* $title (written by scripts/modelbench.tcl; corner [mb::env SIGNOFF_CORNER])" ".include $h" ".include $n" ".include [file join $root circuits dq_bit.spice]"]
     lappend l "vvdd vdd 0 {vdd}" "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}"
     lappend l "* reference current: 20 uA with 1 Mohm beside it (docs/blocks.md)" "iiref 0 iref 20u" "riref iref 0 1meg"
@@ -243,8 +265,8 @@ proc mb::fixture {root title clocks h1 h2 nt nm} {
         lappend l {*}[mb::ctl t${k}s 0]; lappend tp t${k}s
         for {set i 0} {$i < $nm} {incr i} { lappend l {*}[mb::ctl t${k}c$i 0]; lappend tp t${k}c$i }
     }
-    foreach {node v} {odt_en 1 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0 rstb 0} { lappend l {*}[mb::ctl $node $v] }
-    lappend l "xdq pad vref clke clko [join $hp { }] h1s h1sb [join $h2p { }] [join $tp { }] odt_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq vddq_odt 0 dq_bit"
+    foreach {node v} {odt_en 1 cal_en 0 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0 rstb 0} { lappend l {*}[mb::ctl $node $v] }
+    lappend l "xdq pad vref clke clko [join $hp { }] h1s h1sb [join $h2p { }] [join $tp { }] odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq vddq_odt 0 dq_bit"
     lappend l "* the logic's inputs load the word outputs: about 5 fF each"
     foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
     return $l
@@ -314,14 +336,14 @@ proc mb::dcac_deck {root dir nt nm} {
     set ga [expr {$g0 - $gen_span / 2}]; set gb [expr {$g0 + $gen_span / 2}]
     set vdd [mb::env SIGNOFF_VDD]
     lappend l ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
-    lappend l "op" "echo mb_op [mb::fmt 0] \$&v(xdq.sump) \$&v(xdq.sumn) \$&v(pad) \$&v(vref)"
+    lappend l "op" "echo mb_op [mb::fmt 0] \$&v(xdq.xeq.sump) \$&v(xdq.xeq.sumn) \$&v(pad) \$&v(vref)"
     lappend l "ac dec 20 10e6 30e9"
-    lappend l "let fr = real(frequency)" "let hs = (v(xdq.sump) - v(xdq.sumn)) / v(pad)"
+    lappend l "let fr = real(frequency)" "let hs = (v(xdq.xeq.sump) - v(xdq.xeq.sumn)) / v(pad)"
     lappend l "let ypad = (v(gen) - v(pad)) / $rgen / v(pad) - j(1) * 2 * pi * frequency * 200e-15"
     lappend l "let hre = real(hs)" "let him = imag(hs)" "let yre = real(ypad)" "let yim = imag(ypad)"
     lappend l "wrdata [file join $run ac.txt] fr hre him yre yim"
     lappend l "dc vlo [mb::fmt $ga] [mb::fmt $gb] [mb::fmt $gen_step]"
-    lappend l "let vg = v(lo)" "let vpad = v(pad) - v(vref)" "let vsum = v(xdq.sump) - v(xdq.sumn)"
+    lappend l "let vg = v(lo)" "let vpad = v(pad) - v(vref)" "let vsum = v(xdq.xeq.sump) - v(xdq.xeq.sumn)"
     lappend l "wrdata [file join $run dcpad.txt] vg vpad vsum"
     # h2: one dc sweep of a bench node hx through the states (code, sign) of mb::h2_states,
     # each held at hx = 10 j and ramped to the next over 10 j + 2 .. 10 j + 8, so that every
@@ -329,7 +351,7 @@ proc mb::dcac_deck {root dir nt nm} {
     set st [mb::h2_states $nt]
     set last [expr {10 * ([llength $st] - 1)}]
     lappend l "dc vhx 0 $last 1"
-    lappend l "let hxv = v(hx)" "let sign = v(xdq.dh2)" "let vsum = v(xdq.sump) - v(xdq.sumn)"
+    lappend l "let hxv = v(hx)" "let sign = v(xdq.dh2)" "let vsum = v(xdq.xeq.sump) - v(xdq.xeq.sumn)"
     lappend l "wrdata [file join $run h2.txt] hxv sign vsum"
     lappend l ".endc" ".end"
     set deck [file join $run dcac.sp]
@@ -477,7 +499,7 @@ proc mb::run_to {t} {
     } else { append c "\nresume" }
     append c "\nlet nn = length(time)\nlet tt = time\[nn-1\]"
     set e "echo @@q \$&tt"
-    foreach k {0 1 2 3} { append c "\nlet qq$k = v(xdq.s$k)\[nn-1\]"; append e " \$&qq$k" }
+    foreach k {0 1 2 3} { append c "\nlet qq$k = v(xdq.xeq.s$k)\[nn-1\]"; append e " \$&qq$k" }
     append c "\n$e"
     set out [mb::cmd $c]
     set half [expr {[mb::env SIGNOFF_VDD] / 2.0}]
@@ -519,7 +541,7 @@ proc mb::thr_session {root dir nt nm dc code} {
     # KLU, and gmin stepping first for the operating point (as benches/lane.tcl, whose first
     # plain Newton pass met a singular matrix under KLU)
     lappend l ".option klu noopiter"
-    lappend l ".save v(xdq.s0) v(xdq.s1) v(xdq.s2) v(xdq.s3) v(pad) v(vref) v(xdq.sump) v(xdq.sumn)" ".end"
+    lappend l ".save v(xdq.xeq.s0) v(xdq.xeq.s1) v(xdq.xeq.s2) v(xdq.xeq.s3) v(pad) v(vref) v(xdq.xeq.sump) v(xdq.xeq.sumn)" ".end"
     set deck [file join $run session.sp]
     mb::write $deck $l
     mb::open_session $deck $run
@@ -700,7 +722,7 @@ proc mb::kick_deck {root dir nt nm} {
     lappend l ".option klu noopiter"
     lappend l ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     lappend l "tran 5p [mb::fmt $tstop] 0 10p"
-    lappend l "let vd = v(xdq.sump) - v(xdq.sumn)"
+    lappend l "let vd = v(xdq.xeq.sump) - v(xdq.xeq.sumn)"
     lappend l "wrdata [file join $run kick.txt] vd v(clke) v(clko)"
     lappend l ".endc" ".end"
     set deck [file join $run kick.sp]

@@ -29,11 +29,11 @@ def read_samples(path):
 def read_wave(path):
     lines = Path(path).read_text().splitlines()
     head = lines[0].split()
-    for name in ("time", "v(xdq.sump)", "v(xdq.sumn)"):
+    for name in ("time", "v(xdq.xeq.sump)", "v(xdq.xeq.sumn)"):
         if name not in head:
             raise ValueError(f"{path}: column {name} missing")
     a = np.array([ln.split() for ln in lines[1:] if ln.strip()], dtype=float)
-    return a[:, head.index("time")], a[:, head.index("v(xdq.sump)")] - a[:, head.index("v(xdq.sumn)")]
+    return a[:, head.index("time")], a[:, head.index("v(xdq.xeq.sump)")] - a[:, head.index("v(xdq.xeq.sumn)")]
 
 
 def main(argv):

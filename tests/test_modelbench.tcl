@@ -1,7 +1,7 @@
 # test_modelbench.tcl: the model bench's deck procs without ngspice (scripts/modelbench.tcl).
 #   tclsh tests/test_modelbench.tcl     (from the project's root)
 # Known answers: dq_bit's port list as the decks wire it (and a changed list, a renamed sign
-# net, a moved slicer output fail); the threshold search on a stated threshold from either
+# net, an open h2 loop in dq_bit, a moved slicer output, a missing dq_eq fail); the threshold search on a stated threshold from either
 # side (within its bracket), a 0 above a 1 fails; the static map both ways; the session's
 # trim controls (slicers 0, 2 at +8 with s = 1, 1, 3 at -8 with s = 0: magnitude bit 3 alone)
 # and the trim's predicted thresholds (the design step of 4.1 mV a value at the slicer input
@@ -16,12 +16,15 @@ source [file join $root scripts modelbench.tcl]
 set ::env(SIGNOFF_VDD) 1.2
 
 # --- dq_bit's ports --------------------------------------------------------------------
-set f [open [file join $root circuits dq_bit.spice] r]; set dq [read $f]; close $f
+set dq ""
+foreach n {dq_bit dq_eq} { set f [open [file join $root circuits $n.spice] r]; append dq [read $f] \n; close $f }
 check "the DQ bit on disk: 6 tap bits, 5 trim bits" { mb::check_ports_text $dq } {6 5}
 check "expected ports: 4 tap bits put h1s after h1c3" { lrange [mb::expected_ports 4 5] 4 9 } {h1c0 h1c1 h1c2 h1c3 h1s h1sb}
 fails "a port list without h1s fails" { mb::check_ports_text [string map {" h1s h1sb " " "} $dq] } "*port list*"
 fails "h2c5 moved before h2c4 fails" { mb::check_ports_text [string map {"h2c4 h2c5" "h2c5 h2c4"} $dq] } "*port list*"
-fails "the h2 sign net renamed fails" { mb::check_ports_text [string map {"xh2 dh2 dh2b" "xh2 sg2 sg2b"} $dq] } "*xh2*"
+fails "the h2 DAC's sign nets renamed fail" { mb::check_ports_text [string map {"xh2 h2sg h2sgb" "xh2 sg2 sg2b"} $dq] } "*xh2*"
+fails "the loop's sign not closed in dq_bit fails" { mb::check_ports_text [string map {"cal_en fsel fval dh2 dh2b de" "cal_en fsel fval hs hsb de"} $dq] } "*h2sg*"
+fails "no dq_eq fails" { mb::check_ports_text [string map {".subckt dq_eq" ".subckt other"} $dq] } "*no .subckt dq_eq*"
 fails "slicer outputs renamed fail" { mb::check_ports_text [string map {"clke clko s0 s1 s2 s3" "clke clko r0 r1 r2 r3"} $dq] } "*xcore*"
 fails "no dq_bit at all fails" { mb::check_ports_text "* nothing\n.subckt other a b\n.ends" } "*no .subckt dq_bit*"
 set tiny ".subckt dq_bit a\n+ b c\n* comment\nx1 a b foo\n.ends"

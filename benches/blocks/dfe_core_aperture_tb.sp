@@ -41,7 +41,7 @@ vvref vr 0 {vref}
 rvref vr inn 50
 
 * ---- DUT ----
-xgm inp inn sump sumn ibg vdd 0 gm_deg
+xgm inp inn sump sumn ibg 0 vdd 0 gm_deg
 xdut sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ibc vdd 0 dfe_core
 
 * ---- loads (as dfe_core_tb): h2 DAC on the summing nodes, unroll_mux on each q, DAC drains on jk ----

@@ -85,7 +85,7 @@ rpad pad inp 50
 vvref vr 0 {vref}
 rvref vr inn 50
 
-xgm inp inn sump sumn ib_gm vdd 0 gm_deg
+xgm inp inn sump sumn ib_gm 0 vdd 0 gm_deg
 xdut sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ib_core vdd 0 dfe_core
 * h1 DACs as in dq_bit (sign 1): +h1 slicers on jkn, -h1 slicers on jkp
 xh1s0 ctl1 ctl0 ctl1 ca0 ca1 ca2 ca3 ca4 ca5 j0nm j0p ib_h1 vdd vss tap_dac

@@ -131,7 +131,7 @@ vvref vr 0 {vref}
 rvref vr inn 50
 
 * ---- the loop, wired as circuits/dq_bit.spice ----
-xgm inp inn sump sumn ib_gm vdd vss gm_deg
+xgm inp inn sump sumn ib_gm vss vdd vss gm_deg
 xh2 dh2 dh2b ctl0 h2c0 h2c1 h2c2 h2c3 h2c4 h2c5 sump sumn ib_h2 vdd vss tap_dac
 xh1s0 ctl1 ctl0 ctl1 h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 j0n j0p ib_h1 vdd vss tap_dac
 xh1s1 ctl1 ctl0 ctl1 h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 j1p j1n ib_h1 vdd vss tap_dac

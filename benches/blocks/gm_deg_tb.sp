@@ -48,7 +48,7 @@ rpad inp0 inp 50
 rvref padn inn 50
 
 * ---- DUT ----
-xgm inp inn outp outn ibg vdd 0 gm_deg
+xgm inp inn outp outn ibg 0 vdd 0 gm_deg
 vmp sump outp 0
 vmn sumn outn 0
 
