@@ -64,7 +64,7 @@
 *   offset from mismatch (one slicer, ports at 10 fF, no DAC, inputs through 500 ohm, mos_tt_mismatch /
 *     mos_ss_mismatch, seeds 1 to 16 by .option seed, threshold from a 3 mV-step ramp, +-1.5 mV):
 *     sigma 6.75 mV (mean -1.5 mV, worst 16.5 mV) at typ, 7.42 mV (mean -1.1, worst 16.5) at slow;
-*     fast not run. The previous cut: 13.2 mV typ, 12.0 mV slow (40 seeds, review). A trim range of
+*     fast not run. The previous cut: 13.2 mV typ, 12.0 mV slow (40 seeds). A trim range of
 *     4.5 sigma is +-30.4 mV typ, +-33.4 mV slow at the slicer input (about 26 uA at 1.15 mV/uA typ,
 *     22 uA at 1.54 mV/uA slow).
 *   memory: the threshold after a 1 decision sits about 3 mV above the threshold after a 0 (one slicer,

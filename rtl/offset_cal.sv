@@ -1,7 +1,7 @@
 // offset_cal: two-sign offset calibration of the 32 slicers of the byte (four a pin), with a time-out and a
 // failure flag.
 //
-// What it does. With cal_en = 1 the pad is held at VREF, so each slicer decides on its own offset, its trim and
+// What it does. With cal_en = 1 the DQ bit joins gm_deg's two input dividers (zero input at the slicers, the pad left at VDDQ), so each slicer decides on its own offset, its trim and
 // its h1 current, which stays on the slicer's ports at the trained code: the +h1 slicers' threshold is +h1, the
 // -h1 slicers' -h1 with h1_sign = 1 (the sign in use), and the other way round with h1_sign = 0 (the DQ bit's one
 // h1 sign pin swaps all four). A single pass would cancel h1 along with the offset. So every slicer is found twice,

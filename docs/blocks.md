@@ -26,7 +26,7 @@ One DQ bit is built at transistor level; the byte lane (eight DQ, one DQS) is se
 |---|---|---|
 | odt40 | 40 ohm rppd termination to VDDQ, switched | pad vddq vss en |
 | pod_wdrv | two-segment pseudo-open-drain write driver; high impedance while oe = 0 | pad vddq vss d oe seg0 seg1 |
-| gm_deg | source-degenerated NMOS transconductor: pad against VREF into differential current | inp inn outp outn ib vdd vss |
+| gm_deg | source-degenerated NMOS transconductor: pad against VREF into differential current; `cal` = 1 joins its two input dividers (zero differential input: the offset calibration's input mode) | inp inn outp outn ib cal vdd vss |
 | dfe_core | the summer (summing-node loads) and four StrongARM slicers with their output latches; the block to be drawn | sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ib vdd vss |
 | tap_dac | binary cascoded current-steering DAC, low-swing positive-feedback switch drivers; sign from `sg`/`sgb` | sg sgb c0 .. cN outp outn ib vdd vss |
 | trim_dac | offset trim DAC of one slicer, sign and magnitude | s c0 .. cM outp outn ib vdd vss |
@@ -38,7 +38,10 @@ One DQ bit is built at transistor level; the byte lane (eight DQ, one DQS) is se
 
 Slicer k of `dfe_core`: 0 = even +h1, 1 = even -h1, 2 = odd +h1, 3 = odd -h1; `jkp/jkn` take its h1 and trim currents. Widths N, M, K are the design's, chosen so the rows hold at every corner (15 steps of 8 mV give exactly 120 mV: a 4-bit first tap has no room).
 
-Levels above (not cells): `dq_bit` (odt40, pod_wdrv, gm_deg, dfe_core, five tap_dac, four trim_dac, unroll_mux, deser28) and `dqs_path` (two odt40, dqs_rx, dqs_dly, bias_gen).
+Levels above (not cells): `dq_eq` (the equaliser: gm_deg, five tap_dac, four trim_dac, dfe_core, unroll_mux; the h2 DAC's sign as inputs `h2sg`/`h2sgb`), `dq_bit` (odt40, pod_wdrv, dq_eq with its h2 loop closed from unroll_mux's `dh2`/`dh2b`, deser28) and `dqs_path` (two odt40, dqs_rx, dqs_dly, bias_gen). The taps, offset and model benches instantiate `dq_eq` or `dq_bit`, so they measure the product's netlist.
+
+Port changes from the list above, with their reasons:
+- `gm_deg` gained `cal` (before `vdd`), and `dq_bit` gained `cal_en` (after `odt_en`): the offset calibration needs zero differential input at the slicers while the pad sits where a read calibration leaves it (termination on, both drivers off: the pad at VDDQ, about 0.3 V above VREF); under `cal` a PMOS joins gm_deg's two divider midpoints. It leaves about 0.87 mV at the summing nodes (typical, schematic), which the calibrated offset carries.
 
 ## Logic (SystemVerilog, rtl/)
 | module | function |
@@ -68,7 +71,7 @@ rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin
   but with four words at each point near the previous code's eye edges and each code ranked by the mean over
   five codes, since an h2 step is a fifth of a VREF step),
   then the two-sign offset calibration with h1 and h2 at the trained codes (`MODE.cal_after_train`, reset 1).
-- Offset calibration (`rtl/offset_cal.sv`), two-sign, the offset bench's algorithm: the pad at VREF (`cal_en`),
+- Offset calibration (`rtl/offset_cal.sv`), two-sign, the offset bench's algorithm: zero input at the slicers under `cal_en` (gm_deg's two input dividers joined, the pad left at VDDQ),
   the h1 current on the slicers' ports at the trained code, the pick forced (`fsel` = 1); four phases: `fval` = 1
   (slicers 0 and 2) with `h1_sign` = 1 (pass A), then 0 (pass B), then `fval` = 0 (slicers 1 and 3) the same. In
   each phase the trim steps from -31 to +31, `LOOP_LAT` cycles then the majority over `CAL_WORDS` words a step; a

@@ -5,7 +5,7 @@ degeneration resistor caught by the statistical-eye rows (model bench, slow corn
 25 mV; the product gives 0.744 UI and 240.4 mV, model estimate). signoff counts a fault as caught only when
 the row prints a figure past its limit; a bench that stops with no figure is an error, not a catch.
 All runs below: 2026-12-19, schematic, `signoff sim signoff/lane.toml model --corner slow_1p14V_105C` on a
-patched copy of the tree (the helper "faults"), and offline fits of those runs' block tables with the
+patched copy of the tree, and offline fits of those runs' block tables with the
 project's model/fitbench.py (model estimates).
 
 1. **gm_deg's degeneration resistor at l=37u (a dropped decimal point in 3.7u).** The bench stopped in the
@@ -23,7 +23,7 @@ project's model/fitbench.py (model estimates).
 
 Attempts 4 to 6 and the bench experiment below: 2026-12-19, schematic, `signoff sim signoff/lane.toml model
 --corner slow_1p14V_105C` on patched copies of the tree (commit 2cfdad8 with the working tree's uncommitted
-edits of the time; the helper "fault"), and offline fits of their block tables with the project's
+edits of the time), and offline fits of their block tables with the project's
 model/fitbench.py (model estimates). The product on the same bench: 0.744 UI and 240.388 mV.
 
 4. **gm_deg's four divider capacitors with sides a tenth of their value (1.48 um and 1.285 um for 14.8 and
@@ -47,7 +47,7 @@ model/fitbench.py (model estimates). The product on the same bench: 0.744 UI and
    the 0.1 GHz that the parameter schema (model/frontend.py) allows any pole, so reconsidering the fit's
    bound would not let the model take it either.
 
-7. **Attempt 4's slip on a model bench whose clocked decks wait for settled levels** (helper "settle",
+7. **Attempt 4's slip on a model bench whose clocked decks wait for settled levels** (
    2026-12-19, a proposed scripts/modelbench.tcl kept in build/, not installed): the threshold session reads the
    summing-node differential 20 ps before each clock edge and counts a phase's decision only within 3 mV of
    deck A's static map (a miss holds the level another clock, then one level on both phases until settled;

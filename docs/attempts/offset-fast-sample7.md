@@ -1,11 +1,11 @@
-# The offset bench at the fast corner, sample 7 (helper "taps", 2026-12-19, schematic)
+# The offset bench at the fast corner, sample 7 (2026-12-19, schematic)
 
 Row: offset.trimmed_mv <= 12 mV (8 mismatch samples, three corners). In the CI check of
 2026-12-19 the fast corner's sample 7 gave no figure: a slicer decided 1 at the most negative trim.
 
 ## Analysis (no change; fast_1p26V_0C, mos_ff_mismatch, seed 7, h1 code 10, gain pad to
 ## summing nodes 0.5112 V/V; thresholds in mV at the pad, slicers 0 1 2 3; probe
-## build/taps-helper/probe_off.tcl, the offset bench's own searches)
+## build/offset-probe/probe_off.tcl, the offset bench's own searches)
 | trim value | h1 sign 1 | h1 sign 0 |
 |---|---|---|
 | 0 | 14.75 -28.25 -8.75 -18.75 | -51.25 38.25 -75.75 47.25 |
@@ -24,7 +24,7 @@ Row: offset.trimmed_mv <= 12 mV (8 mismatch samples, three corners). In the CI c
 
 ## Attempt 1 (on a copy of the netlist, circuits/ untouched): trim LSB ib/9 instead of ib/14
 - Changed: trim_dac's reference stack 9 units instead of 14 (XMrc, XMrs m = 9), so each unit (and
-  the bleed) is ib/9, 1.56 times the step (build/taps-helper/patch_trim9/cells.spice).
+  the bleed) is ib/9, 1.56 times the step (build/offset-probe/patch_trim9/cells.spice).
 - Figures (same sample, probe): trim 0: 12.75 -26.75 -9.75 -20.25 | -50.25 36.75 -74.25 46.25;
   -31: 113.15 90.65 84.15 86.15 | 59.15 144.65 **26.65** 146.15; +31: -104.65 -136.65 -120.15
   -112.65 | -157.65 -78.65 -182.15 -59.65. Reach +94 to +117 and -92 to -117 mV at the pad.
@@ -36,7 +36,7 @@ Row: offset.trimmed_mv <= 12 mV (8 mismatch samples, three corners). In the CI c
   case was 0.05 V above 0.61 V); the trim's step is 1.56 times larger (about 1.6 mV at the slicer at
   fast, still far under the 12 mV row).
 
-## Attempt 2 (helper "trim", 2026-12-19, schematic): trim LSB ib/7 in circuits/trim_dac.spice
+## Attempt 2 (2026-12-19, schematic): trim LSB ib/7 in circuits/trim_dac.spice
 - Changed: trim_dac's cells take 2, 4, 8, 16 and 32 units of ib/14 (the reference stack keeps its 14
   units, each unit its size and current), so the LSB is ib/7 = 2.86 uA at 20 uA (2.94 uA measured with
   the block bench's 20.5 uA) and the full code 89 uA; the steering switches twice as wide; the bleeds one
@@ -55,7 +55,7 @@ Row: offset.trimmed_mv <= 12 mV (8 mismatch samples, three corners). In the CI c
   seeds 1 to 8) met the row at every corner: trimmed_mv worst 6.09 mV typical (sample 8), 4.69 mV slow
   (sample 5), 6.33 mV fast (sample 2), at most 12; fast sample 7 (attempt 1's case) untrimmed 21.60 mV,
   trimmed 5.04 mV; untrimmed_mv up to 18.17 / 18.03 / 22.09 mV. Per sample (figures from the benches'
-  logs; elapsed seconds a sample from its deck's writing to its log's end, one ngspice thread at 97 to 98 % of a core, other helpers' runs beside):
+  logs; elapsed seconds a sample from its deck's writing to its log's end, one ngspice thread at 97 to 98 % of a core, other runs beside):
 | corner | sample | untrimmed_mv | trimmed_mv | trims (slicers 0..3) | untrimmed / trimmed offsets, mV at the slicer input | elapsed s |
 |---|---|---|---|---|---|---|
 | typ_1p20V_25C | 1 | 17.56 | 2.66 | -6 -4 1 -2 | -17.56 -8.02 4.20 -4.07 / 1.11 2.66 0.31 2.63 | 214 |

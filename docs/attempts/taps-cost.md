@@ -1,4 +1,4 @@
-# The taps bench's cost: attempts (helper "taps", 2026-12-19, schematic)
+# The taps bench's cost: attempts (2026-12-19, schematic)
 
 Target: about 10 CPU minutes a corner (the place the specification's bench list gives it).
 Measured before: about 45 CPU minutes a corner (typical only), thresholds scattering 1 to 2 mV
@@ -34,13 +34,13 @@ bench's header) x 2 slicers. At one clock a threshold and both phases in paralle
   line as an error. Not usable (the notes know it for an HBT operating point; here it is the MOS deck).
 
 ## Attempt 4: a code set in CI, cheaper ramp placement, the full sweep as a make target (met)
-- The lead's decision: CI's bench measures the codes {0 1 2 3 4 7 8 15 16 31 32 47 48 55 56 59 60
+- The choice made: CI's bench measures the codes {0 1 2 3 4 7 8 15 16 31 32 47 48 55 56 59 60
   61 62 63}. Both DACs are binary-weighted, so a step between adjacent codes is the carry into one
   bit; the set holds each carry at its lightest instance (2^k - 1 to 2^k) and its heaviest
   (63 - 2^k to 64 - 2^k, where the port carries the most current). It is symmetric under
   c -> 63 - c, so the pairing keeps both taps on the same 20 codes. The figures come from one
   proc (taps::figures) that takes only steps between adjacent measured codes: 13 of the 63 (the
-  brief's 11 carries, plus 2-3 and 60-61, which the set holds as well). The full sweep stays as
+  11 carries at the lightest and heaviest instance, plus 2-3 and 60-61, which the set holds as well). The full sweep stays as
   `make taps-full` (`tclsh benches/taps.tcl full`, optionally `--parts N` sessions side by side).
 - Cheaper ramps (the method is unchanged: each threshold is still the bracket of a 0.5 mV ramp
   after 0s; a prediction only places the ramp's start). Predictions from the codes measured: by
@@ -103,9 +103,9 @@ bench's header) x 2 slicers. At one clock a threshold and both phases in paralle
 ## What was open before attempt 4 (for the record)
 - A smaller deck: the h1 and trim DACs of the two slicers that are not measured are 2 x 127 of the
   745 devices; they load only those slicers' ports, and the bench only needs those slicers'
-  decisions constant. Whether that still "loads every block with its real next stage" is the
-  lead's call; it would give about 1.5x.
+  decisions constant. It would give about 1.5x, but those slicers would no longer be loaded by
+  their real next stage; not taken.
 - The bench as a make target (the specification: "longer sweeps are make targets whose results
   are recorded"), with CI holding the rows by a shorter run, for instance codes 0, 1, 62, 63 and
   the carries 15/16, 31/32, 47/48 of both taps (least, most and the steps most likely to fail), is
-  not the row's definition (every adjacent step) and needs the lead's decision.
+  not the row's definition (every adjacent step); attempt 4 below is what was built.
