@@ -38,10 +38,10 @@
 xgm pad vref sump sumn ib_gm cal_en vdd vss gm_deg
 xh2 h2sg h2sgb vss h2c0 h2c1 h2c2 h2c3 h2c4 h2c5 sump sumn ib_h2 vdd vss tap_dac
 * h1: with h1s = 1, +h1 slicers 0 and 2 take the current on jkn, -h1 slicers 1 and 3 on jkp
-xh1s0 h1s h1sb vdd h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 j0n j0p ib_h1 vdd vss tap_dac
-xh1s1 h1s h1sb vdd h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 j1p j1n ib_h1 vdd vss tap_dac
-xh1s2 h1s h1sb vdd h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 j2n j2p ib_h1 vdd vss tap_dac
-xh1s3 h1s h1sb vdd h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 j3p j3n ib_h1 vdd vss tap_dac
+xh1s0 h1s h1sb vdd h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 j0n j0p ib_h1 vdd vss tap_dac fsw=8
+xh1s1 h1s h1sb vdd h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 j1p j1n ib_h1 vdd vss tap_dac fsw=8
+xh1s2 h1s h1sb vdd h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 j2n j2p ib_h1 vdd vss tap_dac fsw=8
+xh1s3 h1s h1sb vdd h1c0 h1c1 h1c2 h1c3 h1c4 h1c5 j3p j3n ib_h1 vdd vss tap_dac fsw=8
 xtr0 t0s t0c0 t0c1 t0c2 t0c3 t0c4 j0p j0n ib_trim vdd vss trim_dac
 xtr1 t1s t1c0 t1c1 t1c2 t1c3 t1c4 j1p j1n ib_trim vdd vss trim_dac
 xtr2 t2s t2c0 t2c1 t2c2 t2c3 t2c4 j2p j2n ib_trim vdd vss trim_dac

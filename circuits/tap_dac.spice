@@ -9,6 +9,7 @@
 * One driver per DAC: every cell takes the same sign at the same moment. With st = 0 it is the low-swing
 * positive-feedback driver (the h2 DAC, whose sign toggles every bit); with st = 1 it gives static CMOS
 * levels and draws no current (the h1 DACs, whose sign is static).
+* Parameter: fsw, the steering switches' width factor (1 for h2, 8 for h1; see Sizes).
 * Ports: sg, sgb  in, sign, CMOS levels: sg = 1 sinks from outp, sg = 0 from outn (may toggle every 500 ps
 *                 with st = 0; static with st = 1)
 *        st       in, driver mode, CMOS, static: 0 low-swing dynamic (h2), 1 static CMOS, no driver current (h1)
@@ -25,10 +26,20 @@
 *     with 0.94 uA (107 mV at code 63, typical), so about 2.8 mV a code with 1.56 uA (178.8 mV at code 63
 *     typical, 177.7 fast, two-code checks): rows step at most 8 mV, range at least 120 mV; six bits give
 *     the room for the slicer's gain spread over the corners that five lack.
-*   rppd 0.5u x 22u: 44 sq x 260 + 140 = 11.6 kohm; 20 uA x 11.6 kohm = 0.23 V from vcas to vbn, which puts
-*     the source drains near 0.29 V (saturated) and the outputs comply down to about 0.5 V.
-*   steering switches 0.15u (cells 0..2), 0.3u, 0.6u, 1.2u (cells 3..5: 33 uA/um): 2.55 um per side keeps the
-*     output capacitance and the driver's gate lines small.
+*   rppd 0.5u x 17u: 34 sq x 260 + 140 = 9.0 kohm; 25 uA x 9.0 kohm = 0.23 V (h1; 0.18 V at the h2's 20 uA)
+*     from vcas to vbn, which puts the source drains near 0.34 V at the slow corner (saturated: the long-L
+*     source needs about 0.1 V) and leaves the cascodes their drain-source (below); 22u (0.29 V at 25 uA)
+*     left the h1 MSB cascode 84 mV with the full h1 beside the full trim (trim_port_tb, slow, 2026-12-20).
+*   steering switches 0.15u (cells 0..2), 0.3u, 0.6u, 1.2u (cells 3..5: 33 uA/um) in the h2 use (fsw = 1):
+*     2.55 um per side keeps the output capacitance on the summing nodes and the driver's gate lines small.
+*   parameter fsw (default 1, the h2 use): every steering-switch width times fsw. The h1 use takes fsw = 8:
+*     its sign is static (gates at vdd and vss) and its outputs are the slicers' DC ports, so the wider
+*     switches cost no speed; the conducting switch drops about 40 mV at the MSB (49 uA) at the slow corner
+*     with the port at 0.517 V, against 157 mV at fsw = 1.
+*   headroom (benches/blocks/trim_port_tb.sp, slow corner, schematic, 2026-12-20: one slicer, this DAC at code
+*     63 with fsw = 8 beside trim_dac at full code on one port, about 192 uA, the port at 0.517 V): every
+*     cell's cascode keeps 135 to 162 mV of drain-source (cells 5..0; 84 to 107 mV with the 22u rppd, and
+*     32 mV at the MSB with fsw = 1 and 22u); knee (1 % below the current at 1.0 V) 0.370 V, 147 mV under the port.
 *   DNL from mismatch: 1.3 % per unit (tap_dac_cell) -> sigma(DNL) at 31 -> 32 = sqrt(63) x 1.3 % = 0.10 LSB
 *     (by hand, not simulated for this size).
 *   wire loads: cw_outp/cw_outn 10 um (2 fF), cw_gp/cw_gn 25 um (5 fF), cw_tail 8 um per cell (1.6 fF).
@@ -55,18 +66,18 @@
 *   start each code from a fresh operating point for that reason).
 .include tap_dac_cell.spice
 .include tap_dac_drv.spice
-.subckt tap_dac sg sgb st c0 c1 c2 c3 c4 c5 outp outn ib vdd vss
+.subckt tap_dac sg sgb st c0 c1 c2 c3 c4 c5 outp outn ib vdd vss fsw=1
 * bias: ib -> vcas, rppd to vbn, reference cascode (16 units) over reference source (16 units)
-XRb ib vbn vss rppd w=0.5u l=22u b=0 m=1
+XRb ib vbn vss rppd w=0.5u l=17u b=0 m=1
 XMrc vbn ib nr vss sg13_lv_nmos w=1u l=0.5u ng=2 m=16
 XMrs nr vbn vss vss sg13_lv_nmos w=1u l=6u ng=1 m=16
 XDRV sg sgb st gp gn vbn ib vdd vss tap_dac_drv kt=80 rl=8u wx=2u
-XC0 outp outn gp gn c0 vbn ib vdd vss tap_dac_cell k=1 wsw=0.15u nsw=1
-XC1 outp outn gp gn c1 vbn ib vdd vss tap_dac_cell k=2 wsw=0.15u nsw=1
-XC2 outp outn gp gn c2 vbn ib vdd vss tap_dac_cell k=4 wsw=0.15u nsw=1
-XC3 outp outn gp gn c3 vbn ib vdd vss tap_dac_cell k=8 wsw=0.3u nsw=2
-XC4 outp outn gp gn c4 vbn ib vdd vss tap_dac_cell k=16 wsw=0.6u nsw=4
-XC5 outp outn gp gn c5 vbn ib vdd vss tap_dac_cell k=32 wsw=1.2u nsw=8
+XC0 outp outn gp gn c0 vbn ib vdd vss tap_dac_cell k=1 wsw={fsw*0.15u} nsw=1
+XC1 outp outn gp gn c1 vbn ib vdd vss tap_dac_cell k=2 wsw={fsw*0.15u} nsw=1
+XC2 outp outn gp gn c2 vbn ib vdd vss tap_dac_cell k=4 wsw={fsw*0.15u} nsw=1
+XC3 outp outn gp gn c3 vbn ib vdd vss tap_dac_cell k=8 wsw={fsw*0.3u} nsw=2
+XC4 outp outn gp gn c4 vbn ib vdd vss tap_dac_cell k=16 wsw={fsw*0.6u} nsw=4
+XC5 outp outn gp gn c5 vbn ib vdd vss tap_dac_cell k=32 wsw={fsw*1.2u} nsw=8
 * estimated wire loads (0.2 fF/um, lower metal)
 cw_outp outp vss 2f
 cw_outn outn vss 2f

@@ -35,9 +35,14 @@
 *     about sqrt(62) x 1.2 % / 2 = 0.05 LSB (by hand, not simulated).
 *   bleeds one unit (1.43 uA) a side: enough to hold the port (about 25 kohm); more would only add to the
 *     port's current.
-*   unit cascode W 1.15u L 0.5u ng 2; rppd 0.5u x 22u (11.6 kohm): 0.23 V from vcas to vbn.
-*   steering switches 0.15u, 0.3u, 0.5u (cells 0..2), 1u ng 2, 2u ng 4 (cells 3, 4): 19 to 23 uA/um
-*     (below the 36 uA/um of the tap_dac cells).
+*   unit cascode W 1.15u L 0.5u ng 2; rppd 0.5u x 19u (38 sq x 260 + 140 = 10.0 kohm): 0.20 V from vcas to
+*     vbn at 20 uA (22u, 0.23 V, left the MSB cascode 101 mV with the full trim beside the full h1).
+*   steering switches 0.3u, 0.6u, 1u ng 2 (cells 0..2), 2u ng 4, 4u ng 8 (cells 3, 4): 9.5 to 11.4 uA/um, twice
+*     the widths of the previous cut (static gates, DC ports: no speed cost).
+*   headroom (benches/blocks/trim_port_tb.sp, slow corner, schematic, 2026-12-20: the full trim beside the h1
+*     tap_dac at code 63 on one slicer port, the port at 0.517 V): every cell's cascode keeps 126 to 139 mV of
+*     drain-source; knee (1 % below the current at 1.0 V) 0.359 V. The measured figures below the sizes are
+*     of the previous cut's switch widths and rppd, except where a line says otherwise.
 *   inverters at minimum size: they drive five static gate pairs.  Wire loads cw_outp/cw_outn 5 um (1 fF).
 * Measured (schematic, benches/blocks/trim_dac_tb.sp, 2026-12-19; ib = 20.5 uA; 500 ohm rppd loads; corners
 * as in tap_dac.spice; the differential current, so the equal bleeds cancel):
@@ -78,7 +83,7 @@
 .subckt trim_dac s c0 c1 c2 c3 c4 outp outn ib vdd vss
 * bias: ib -> vcas, rppd to vbn, reference cascode (14 units) over reference source (14 units); each cell
 * unit copies ib/14, and cell i has 2^(i+1) units, so the LSB is ib/7
-XRb ib vbn vss rppd w=0.5u l=22u b=0 m=1
+XRb ib vbn vss rppd w=0.5u l=19u b=0 m=1
 XMrc vbn ib nr vss sg13_lv_nmos w=1.15u l=0.5u ng=2 m=14
 XMrs nr vbn vss vss sg13_lv_nmos w=1.15u l=6u ng=1 m=14
 * static sign: gp = s (buffered), gn = not s, full CMOS levels
@@ -86,11 +91,11 @@ XMi1p sb s vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMi1n sb s vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMi2p sbuf sb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
 XMi2n sbuf sb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-XC0 outp outn sbuf sb c0 vbn ib vdd vss tap_dac_cell k=2 wsw=0.15u nsw=1 wu=1.15u lu=6u wc=1.15u lc=0.5u
-XC1 outp outn sbuf sb c1 vbn ib vdd vss tap_dac_cell k=4 wsw=0.3u nsw=1 wu=1.15u lu=6u wc=1.15u lc=0.5u
-XC2 outp outn sbuf sb c2 vbn ib vdd vss tap_dac_cell k=8 wsw=0.5u nsw=1 wu=1.15u lu=6u wc=1.15u lc=0.5u
-XC3 outp outn sbuf sb c3 vbn ib vdd vss tap_dac_cell k=16 wsw=1u nsw=2 wu=1.15u lu=6u wc=1.15u lc=0.5u
-XC4 outp outn sbuf sb c4 vbn ib vdd vss tap_dac_cell k=32 wsw=2u nsw=4 wu=1.15u lu=6u wc=1.15u lc=0.5u
+XC0 outp outn sbuf sb c0 vbn ib vdd vss tap_dac_cell k=2 wsw=0.3u nsw=1 wu=1.15u lu=6u wc=1.15u lc=0.5u
+XC1 outp outn sbuf sb c1 vbn ib vdd vss tap_dac_cell k=4 wsw=0.6u nsw=1 wu=1.15u lu=6u wc=1.15u lc=0.5u
+XC2 outp outn sbuf sb c2 vbn ib vdd vss tap_dac_cell k=8 wsw=1u nsw=2 wu=1.15u lu=6u wc=1.15u lc=0.5u
+XC3 outp outn sbuf sb c3 vbn ib vdd vss tap_dac_cell k=16 wsw=2u nsw=4 wu=1.15u lu=6u wc=1.15u lc=0.5u
+XC4 outp outn sbuf sb c4 vbn ib vdd vss tap_dac_cell k=32 wsw=4u nsw=8 wu=1.15u lu=6u wc=1.15u lc=0.5u
 * bleeds: one unit (ib/14, half an LSB) always on from each output (not steered), so that neither slicer
 * port floats
 XMbps nbp vbn vss vss sg13_lv_nmos w=1.15u l=6u ng=1 m=1

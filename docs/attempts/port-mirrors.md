@@ -1,0 +1,70 @@
+# The slicers' jk-port mirrors: attempts at a 1:1 copy from 2 to 200 uA (schematic, 2026-12-20)
+
+Target (the project's, for the drawn block): the current sunk from a StrongARM integration node over the
+current sunk at its jk port within 3 % (0.97 to 1.03) from 2 to 200 uA at all three corners, the integration
+nodes within 20 mV of vdd before the clock edge with the full port current (full h1 beside the full trim,
+about 190 uA) at the slow corner, a threshold at 45 % and 55 % clock duty within 1 mV of that at 50 %, with the
+slicer's speed kept (clock to q at 5 mV within about 10 %). Not met; the circuit in circuits/ is the mirror
+of 2026-12-19 (PMOS diode at the port, PMOS copy into an NMOS diode held by a MIM capacitor, a lone NMOS copy
+of W 4u L 0.3u on the integration node).
+
+## The mirror as it is (circuits/dfe_core_strongarm.spice)
+- A DC copy of the mirror with the integration node held: ratio 2.63 at 2 uA (typical); with the drain on the
+  integration node as in use, 3.6 at 2 uA, 1.93 at 20 uA, 1.26 at 100 uA, 1.07 at 200 uA (typical). Cause: the
+  diode and its copy sit at very different drain voltages, and this kit's NMOS shift their threshold with the
+  drain even when long: 1.5 times the current at 2 uA between 0.3 V and 1.0 V of drain at L 2u, 1.18 times at
+  L 5u; the PMOS are much flatter (about 2 % at L 2u over 0.6 V of drain).
+- Clocked, one slicer with its real tap_dac (fsw 8) and trim_dac on its ports, inputs through the 500 ohm
+  summing loads (benches/blocks/slicer_jk_thresh_tb.tcl, 4 clocks a bisection step, at the slicer input,
+  typical / slow / fast): h1 range at code 63 106.3 / 145.2 / 91.6 mV; steps 0-1 5.70 / 5.82 / 2.85 mV,
+  31-32 1.56 / 2.11 / 1.33 mV; largest listed step over the mean step 3.38 / 2.53 / 3.98 (target 1.5); trim at
+  -31 / +31: +96.7 / -94.2, +131.8 / -130.0, +83.8 / -80.6 mV.
+- Precharge and duty at slow with the full h1 beside the full trim on one port (benches/blocks/trim_port_tb.sp):
+  the loaded integration node peaks at 0.976 V (vdd 1.14 V) and lies 202 mV below vdd 40 ps before the clock
+  edge (the sink draws the port current through the 3 um reset PMOS); yet the threshold moves only +0.37 mV
+  at 45 % duty and +0.92 mV at 55 % against 50 % (348.0 mV; slicer_jk_thresh_tb duty set): the duty row of
+  the target is met, the precharge row is not.
+
+## Attempt 1: a steered 8:1 mirror with drain-matched NMOS stacks
+- Built (a copy of the slicer): PMOS port diode of 8 units and a copy of 1 unit (unit W 32u L 2u), so the NMOS
+  stack carries I/8; the NMOS diode stack (bottom 16u/2u, cascode 8u/0.5u, a wider top 32u/0.3u on the same
+  gate) puts the diode's and the copy's bottom drains at equal voltage; an output stack of 8 units; an NMOS
+  steering pair 8u/0.13u on the output's drain, to the integration node while the slicer's clock is high and
+  to vdd while the complementary clock is high; tap_dac's h1 switches 8 times wider, trim_dac's twice.
+- Figures: DC ratio 0.976 to 1.026 at all corners (integration node at vdd or 0.8 V alike); port 0.595 V at
+  slow with the full h1 beside the full trim (0.518 V before); MSB cascodes 114 / 119 mV (tap_dac / trim_dac);
+  the loaded integration node at vdd 40 ps before the edge at slow.
+- Why it missed: clock to q at about 4.5 mV 331 / 353 ps against 223 / 247 ps (typical), supply 2.06 against
+  1.30 mA; and clocked, the full h1 moved the threshold only 18.1 / 22.2 / 23.4 mV (typical / slow / fast)
+  against 106 / 145 / 92 mV. Cause: the node behind the steering switch sits at vdd - Vgs (0.48 V at slow with
+  the full h1, about 0.7 V with no current); once the integration node falls below it, 60 to 100 ps into the
+  evaluation, it joins the integration node through the switch with 256 um of cascode drain on it, and its
+  charge flows in (158 uA into the node over the first 100 ps, against 100 uA to be sunk). A DC bench that holds
+  the integration node cannot see this.
+
+## Attempt 2: the same aim with the node behind the switch small, or no steering
+- Tried (copies, clock to q from benches/blocks/dfe_core_res_tb.sp at about 4.8 mV, typical; DC ratio the
+  worst over 2 to 200 uA at three corners):
+  - steering gates held at vdd - 0.17 V by a stiff level, strong drivers: 337 / 360 ps (as slow as attempt 1);
+  - steering gates lifted through a MIM coupling capacitor: fast only while the gates had not risen (0.67 V
+    in the window, the copy off); with stronger drivers 272 / 314 ps and a ratio of 0.877 (slow);
+  - the node behind the switch small (output top 8 x 4u, switches 6u): 261 / 283 ps, ratio 0.964 to 1.040;
+    8 x 2u and 4u switches: 249 / 272 ps, 0.938 to 1.042; it still joins the integration node;
+  - no steering, a 32 um cascode top on the integration node: 238 / 261 ps, ratio 0.971 to 1.044; clocked,
+    the integration node falling to 0 V every cycle drags the cascode's inner nodes, which recover at the
+    copied current's pace: the full h1 moved the threshold 38.2 mV after 4 clocks and 51.2 mV after 30
+    (typical), still settling.
+- Why it missed: every arrangement with a switched or cascode node between the integration node and its sink
+  either joins the integration node inside the evaluation or is disturbed when the node falls to 0 V; only a
+  lone sink with its gate held on a MIM capacitor (the mirror as it is) behaves in the clocked slicer.
+
+## What follows
+- Kept from the attempts: the DAC side of the headroom. tap_dac's steering switches 8 times wider in the h1 use
+  (parameter fsw) and its reference rppd 17u in place of 22u, trim_dac's switches twice as wide and its rppd 19u:
+  with the mirror as it is (port 0.517 V at slow, full h1 beside full trim) every cell's cascode keeps 135 to
+  162 mV (tap_dac) and 126 to 139 mV (trim_dac) of drain-source (benches/blocks/trim_port_tb.sp, 2026-12-20).
+- Open (signoff/pending: port_mirror_ratio, slicer_precharge): a copy whose sink's current does not depend on
+  its drain while that drain is the integration node, judged with the clocked bench
+  (benches/blocks/slicer_jk_thresh_tb.tcl, 30 or more clocks a step where a design has cascode inner nodes).
+  One direction not tried: keep the lone sink and make its diode follow the integration node's mean drain
+  voltage (a replica integration node, clocked like the real one, as the diode's drain).
