@@ -8,9 +8,9 @@ TAPS_PARTS ?= 1
 TAPS_CORNERS := typ_1p20V_25C slow_1p14V_105C fast_1p26V_0C
 PYTESTS := tests/test_model.py tests/test_model_lane.py tests/test_pinmodel_h1sign.py tests/logic/test_train_pin.py tests/test_model_channel.py tests/test_model_fitbench.py tests/logic/test_lanecheck.py tests/logic/test_tap_rank.py
 LOGICTESTS := tests/logic/test_synth.tcl tests/logic/test_reset.tcl
-TESTS  := tests/test_lane_model.tcl tests/test_lanemeas.tcl tests/test_lanecalc.tcl tests/test_prbs.tcl tests/test_lane_streams.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl tests/test_modelbench.tcl tests/test_pad_ac.tcl tests/test_strobe.tcl tests/test_threshold.tcl tests/test_taps.tcl
+TESTS  := tests/test_lane_model.tcl tests/test_lanemeas.tcl tests/test_lanecalc.tcl tests/test_prbs.tcl tests/test_lane_streams.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl tests/test_modelbench.tcl tests/test_pad_ac.tcl tests/test_strobe.tcl tests/test_threshold.tcl tests/test_taps.tcl tests/test_dfe_core_memory.tcl
 
-.PHONY: help setup test tests signoff lane sim taps-full channel plots clean FORCE
+.PHONY: help setup test tests signoff lane sim taps-full memory channel plots clean FORCE
 
 help:
 	@echo "make setup    install what the project uses (apt and pip, pinned; as .ci/run does)"
@@ -23,6 +23,8 @@ help:
 	@echo "              build/taps-full/, figures to docs/taps-full.md (about 45 CPU minutes a corner; TAPS_PARTS=N"
 	@echo "              sessions a corner side by side, now $(TAPS_PARTS); make -j3 runs the corners side by side)"
 	@echo "'make test' runs the taps bench on 20 of its 64 codes; the full sweep is taps-full alone."
+	@echo "make memory   the slicers' memory (benches/blocks/dfe_core_memory.tcl) at CORNER=$(CORNER), into build/memory/"
+	@echo "              (a block bench, not in CI: 6 to 11 minutes on the wall clock a corner)"
 	@echo "make channel  regenerate channel/route_dq.spice and channel/route_dqs.spice"
 	@echo "make plots    the PNGs of docs/img (channel loss; eye from the last 'make lane' run)"
 	@echo "make clean    remove build/"
@@ -69,6 +71,18 @@ build/taps-full/%.rc: $(TAPS_FULL_TOML)
 taps-full: $(foreach c,$(TAPS_CORNERS),build/taps-full/$(c).rc)
 	tclsh benches/taps.tcl report docs/taps-full.md $(foreach c,$(TAPS_CORNERS),$(c)=build/taps-full/$(c))
 	@rm -f $^
+
+# The slicers' memory, a block bench (benches/blocks/dfe_core_memory.tcl): a copy of
+# signoff/lane.toml with the bench added, one signoff sim at CORNER.
+MEMORY_TOML := build/memory/lane_memory.toml
+
+$(MEMORY_TOML): FORCE
+	@mkdir -p build/memory
+	cp signoff/lane.toml $@
+	printf '\n[[bench]]\nname = "memory"\ncommand = "tclsh benches/blocks/dfe_core_memory.tcl"\ncell = ["gm_deg", "dfe_core", "tap_dac", "trim_dac", "bias_gen", "unroll_mux"]\nminutes = 60\n' >> $@
+
+memory: $(MEMORY_TOML)
+	signoff sim $(MEMORY_TOML) memory --corner $(CORNER) --out build/memory/$(CORNER)
 
 channel:
 	tclsh channel/gen_channel.tcl

@@ -67,11 +67,12 @@
 *     fast not run. The previous cut: 13.2 mV typ, 12.0 mV slow (40 seeds). A trim range of
 *     4.5 sigma is +-30.4 mV typ, +-33.4 mV slow at the slicer input (about 26 uA at 1.15 mV/uA typ,
 *     22 uA at 1.54 mV/uA slow).
-*   memory: the threshold after a 1 decision sits about 3 mV above the threshold after a 0 (one slicer,
-*     typ: +1.0 / -2.0 mV at code 0, 26.5 / 24.5 mV at h1 code 16, 1 mV steps; the previous input was
-*     +50 / -50 mV, so input and decision history are not told apart); a ramp (every benched
-*     threshold above) finds the threshold after a 0. Not traced to its cause (not the port mirrors:
-*     it is there at code 0).
+*   memory (benches/blocks/dfe_core_memory.tcl, 2026-12-20, slicers 0 and 2, code 0, level parts
+*     removed, slicer input): the threshold after the slicer's own 1 less that after its own 0, and
+*     after the other phase's last 1 less after its 0: typ -0.18 / -0.31 mV, slow 0.00 / -0.03 mV
+*     with the h2 sign held; with the h2 sign from unroll_mux (dq_bit's loop) slow -2.13 / +0.48 mV
+*     (the h2 DAC's sign changes while a decision near the threshold still regenerates). The
+*     previous slicer cut: typ +2.62 / +1.48 mV, slow +2.08 / +1.95 mV (same bench, h2 from the mux).
 .subckt dfe_core sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ib vdd vss
 * summing loads
 xrlp vdd sump vss rppd w=2u l=3.6u b=0 m=1

@@ -10,10 +10,12 @@
 * (1:1:1). The copies on both sides are the same devices whatever the DAC codes, so the integration
 * nodes carry equal capacitance in every state; the DACs' own capacitance (which differs with their
 * sign) stays on the DC ports.
-* Output stage: each of ap/an drives one small inverter (bp, bn) and one PMOS gate; the SR latch (s, sb)
-* is driven on both sides without stacked gates: s is pulled up while ap is low and pulled down while
-* bn is high, sb the mirror image, and a weak cross-coupled keeper holds s/sb through the reset.
-* q = not sb; a dummy inverter on s equals the loads.
+* Output stage: each of ap/an drives one small inverter (bp, bn) and nothing else; a second inverter on
+* each (cp from bp, cn from bn) drives the latch's pull-ups, so no device whose capacitance follows the
+* latch's state has its gate on ap/an. The SR latch (s, sb) is driven on both sides without stacked
+* gates: s is pulled up while cp is low (ap low) and pulled down while bn is high (an low), sb the mirror
+* image, and a weak cross-coupled keeper holds s/sb through the reset. q = not sb; a dummy inverter on s
+* equals the loads.
 * Decision: inp > inn drains xpi faster, ap falls, s goes high, q = 1.
 *
 * Ports
@@ -53,13 +55,20 @@
 *        integration node through the sink's gate-drain capacitance (measured 20 mV p-p at slow)
 *   xr1, xr2  w=3u : hold xpi/xni near vdd in reset while the sink draws the port current (measured
 *        1.05 V at the slow corner with 75 uA)
-*   xr3, xr4  w=1.5u : reset of ap/an (3u cross-coupled drains on them)
-*   xia, xib  PMOS 1u / NMOS 0.5u : the only stateful load on ap/an is a stateless inverter, so ap/an see
-*        the same capacitance in every cycle whatever the latch holds. Measured since, this does not hold:
-*        the latch's pull-up PMOS (xsu, xsbu) have their gates on ap/an, and their gate capacitance follows
-*        the state the latch holds; the threshold after a 1 lies 5.5 mV (at the pad) above that after a 0
-*        (typical, code 0; the taps and offset benches, 2026-12-19). A second inverter driving those pull-ups
-*        removed it on a netlist copy; not changed here (signoff/pending: slicer_memory)
+*   xr3, xr4  w=1.9u : reset of ap/an, sized so that the discharged a-node recharges with its
+*        integration node: then the cross-coupled NMOS (xm3/xm4) carry almost no current in the reset
+*        and xpi/xni recharge alike whatever the slicer decided. A slicer of one phase resets while the
+*        other phase's slicers evaluate (clko falls as clke rises), and xpi/xni recharging unequally kick
+*        the shared summing nodes through the input pair (4.7 mV differential, 60 to 80 ps after the edge,
+*        typical, with 1.5u): the other phase's threshold then followed this slicer's decision. Measured
+*        (memory bench, typical): the other phase's part +1.04 mV at 1.5u, -3.05 mV at 3u (the a-node then
+*        leads and pushes xpi), -2.7 mV per um; 1.9u gives -0.31 mV (typical), -0.03 mV (slow, h2 sign
+*        static). The null is a ratio to xr1/xr2 (3u) and to the a-nodes' load: a change of either
+*        moves it, so xr3/xr4 follow xr1/xr2 (about 0.63 of their width) and the memory bench is run again
+*   xia, xib  PMOS 1u / NMOS 0.5u : the only load on ap/an (stateless: their outputs follow ap/an alone)
+*   xic, xid  PMOS 1u / NMOS 0.5u : second inverters, each drives one pull-up (1 um of gate) plus wire;
+*        with the pull-ups' gates on ap/an (the previous cut) the threshold after the slicer's own 1 lay
+*        2.62 mV (slicer input) above that after a 0, typical; with these -0.18 mV
 *   xsu, xsd, xsbu, xsbd  w=1u : latch drivers; xk1..xk4 w=0.3u l=0.2u : keeper, about 1/5 of a driver
 *   xo1, xo2  PMOS 2u / NMOS 1u : drives about 5 fF of unroll_mux input plus wire
 *   cw_* : estimated wire loads, 5 um of lower metal each at 0.2 fF/um
@@ -70,7 +79,34 @@
 * nodes fall to ground in every evaluation, so the port followed them (0.07 to 0.29 V at the slow corner
 * with 79 uA), the DAC's cells left saturation and the DAC sank 57 uA on average for 79 uA; the port
 * mirrors hold the port at DC (0.605 to 0.607 V and 74.75 uA flat through the period, same bench).
-* Figures: see dfe_core.spice.
+* The slicer's memory (2026-12-20): its pull-up PMOS had their gates on ap/an, so the load on the
+* regeneration nodes followed the latch's state (own previous decision: +2.62 mV typical); and the other
+* phase's reset kicked the summing nodes during this phase's evaluation (+1.48 mV typical, +1.95 mV slow,
+* decision parts). The second inverters and the a-node reset sized to track the integration nodes remove
+* both (figures below). Tried and dropped: an ap-an equaliser PMOS in the reset (-1.58 mV: it makes the
+* a-nodes lead, as a wider xr3/xr4 does), a PMOS or an NMOS (clock inverted) xpi-xni equaliser (+0.76 and
+* +1.14 mV: too weak at one end of the swing against the a-node's charge), a PMOS precharging the tail
+* node (+3.7 mV at 1.5u, +6.4 mV at 4u).
+* Figures (schematic, 2026-12-20; benches/blocks/dfe_core_memory.tcl: gm_deg from the pad through 40 ohm
+* and 200 fF, dfe_core's four slicers, real h1/h2/trim DACs at code 0, bias_gen, unroll_mux as the load;
+* each threshold from a ramp after primed decisions, +-0.05 mV at the pad; level parts removed):
+*   h2 sign held static (the equaliser's deck):
+*     typical: own -0.18 / -0.15 mV, other phase -0.31 / -0.31 mV (slicers 0 / 2, slicer input)
+*     slow:    own  0.00 / -0.05 mV, other phase -0.03 / -0.03 mV
+*   h2 sign from unroll_mux's dh2 (as in dq_bit), h2 at code 0:
+*     typical: own -0.18 / -0.15 mV, other phase -0.31 / -0.31 mV
+*     slow:    own -2.13 / -0.70 mV, other phase +0.48 / +0.05 mV: the h2 DAC's sign changes about 335 ps
+*     after the edge, while a decision near the threshold is still regenerating at the slow corner
+*     (not a part of this block)
+*   clock (50 %) to q (50 %) at 5 mV beyond the threshold, q rising / falling (same bench, worse of
+*     slicers 0 and 2): typical 247 / 286 ps, slow 350 / 403 ps (the previous cut, same bench: slow 329 /
+*     378 ps)
+*   the unrolled loop (benches/blocks/dfe_loop_tb.sp on copies, h1 code 16, 32 bits): slow, 5 mV beyond
+*     the picked slicer's threshold: 1 error (bit 14, a 0 after two 1s; the previous cut, same run: 0),
+*     loop margin 233 ps (previous cut 235 ps); 1 mV beyond, slow and typical: 14 of 32 wrong, every bit
+*     that differs from the bit before it, none other: the bench's pad steps (about 160 mV) leave more
+*     than 1 mV of gm_deg's step response at the next sample, so that bench cannot test 1 mV
+* Other figures: see dfe_core.spice.
 .subckt dfe_core_strongarm inp inn xp xn clk q vdd vss
 * clocked tail
 xmt t clk vss vss sg13_lv_nmos w=12u l=0.13u ng=6 m=1
@@ -94,21 +130,26 @@ xm3 ap an xpi vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1
 xm4 an ap xni vss sg13_lv_nmos w=3u l=0.13u ng=2 m=1
 xm5 ap an vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 m=1
 xm6 an ap vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 m=1
-* reset
+* reset (xr3/xr4: the a-nodes recharge with the integration nodes; see the header)
 xr1 xpi clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
 xr2 xni clk vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 m=1
-xr3 ap clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
-xr4 an clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+xr3 ap clk vdd vdd sg13_lv_pmos w=1.9u l=0.13u ng=1 m=1
+xr4 an clk vdd vdd sg13_lv_pmos w=1.9u l=0.13u ng=1 m=1
 * A-node inverters: the same load on ap and an in every cycle, whatever the latch holds
 xia1 bp ap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xia2 bp ap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 xib1 bn an vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xib2 bn an vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-* SR latch driven on both sides (no stacked gates): s is pulled up while ap is low and pulled down while
-* bn is high (an low); sb the mirror image; a weak cross-coupled keeper holds them through the reset
-xsu s ap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+* second inverters: the latch's pull-ups are driven from these, not from ap/an
+xic1 cp bp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xic2 cp bp vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+xid1 cn bn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xid2 cn bn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+* SR latch driven on both sides (no stacked gates): s is pulled up while cp is low (ap low) and pulled
+* down while bn is high (an low); sb the mirror image; a weak cross-coupled keeper holds them through the reset
+xsu s cp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xsd s bn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-xsbu sb an vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+xsbu sb cn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 xsbd sb bp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xk1 s sb vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 m=1
 xk2 s sb vss vss sg13_lv_nmos w=0.3u l=0.2u ng=1 m=1
