@@ -12,13 +12,13 @@
 # (8, 8 ns) before the first data bit, as a DDR5 read's DQS preamble does, so that the
 # strobe path has settled when the first data bit arrives (lane::npre). Plain decks
 # written here, each run by ngspice (one thread) in a folder of its own under $SIGNOFF_DIR:
-#   1. The model (both benches): the block simulations of scripts/modelbench.tcl (deck A:
-#      the front end's ac, the pad load, the h2 tap's dc sweep; the threshold session: the
-#      four slicers' clocked thresholds at two h1 codes) and, beside them, the strobe table
-#      (strobe_coarse/): the strobe path alone (route, odt40 x2, dqs_rx, dqs_dly, bias_gen)
-#      at every eighth delay code and 63, the time of the clke rising edge at each. The
-#      model (model/fitbench.py) is fitted to them, params.json; the model bench prints
-#      its statistical eye and stops there.
+#   1. The model (both benches): the strobe table (strobe_coarse/: the strobe path alone,
+#      route, odt40 x2, dqs_rx, dqs_dly, bias_gen, in one run that steps the delay code
+#      through every eighth code and 63, the time of the clke rising edge at each), then
+#      the block simulations of scripts/modelbench.tcl (decks A and K, the threshold
+#      session). The model (model/fitbench.py) is fitted to them, params.json; the model
+#      bench prints its statistical eye and stops there. The lane prints each part's CPU
+#      time (lane::cpu).
 #   2. Training (lane): the byte-lane logic (rtl/, in Icarus under cocotb,
 #      benches/train_pin.py) trains one pin, its board the lane's 90 mm, with eight pins
 #      of that corner's model in the loop: taps, then offset calibration, then the margin
@@ -26,11 +26,10 @@
 #      lane's. No code comes from a transistor run.
 #   3. The model's conditioned eye for the bits the lane sends at those codes, and where its
 #      cursor lies (model/lanecmp.py); the cursor places the lane's bits in time.
-#   4. prbs0/, prbs1/: the whole lane, PRBS7 on the victim, PRBS9 and PRBS11 on the two
-#      neighbours, the strobe forwarded edge-aligned; the run is cut into two segments
-#      simulated side by side (lane::segbits), each with 40 settling bits, 128 and 126 bits
-#      compared at the deserialiser's outputs, 254 in all, at the latency that the pipeline
-#      gives (lane::depth), not one searched for.
+#   4. prbs0/: the whole lane, PRBS7 on the victim, PRBS9 and PRBS11 on the two
+#      neighbours, the strobe forwarded edge-aligned; one run (one segment, lane::segbits)
+#      of 40 settling bits and 254 bits compared at the deserialiser's outputs, at the
+#      latency that the pipeline gives (lane::depth), not one searched for.
 # Prints (lane): errors, bits, inner_eye_mv, model_error_pct (the model's conditioned eye
 # against the lane's, |model - lane| / lane in percent, same codes and bits),
 # energy_pj_per_bit; (model): stateye_width_ui, stateye_height_mv; and lines with no '='
@@ -187,13 +186,23 @@ proc lane::supplies {} {
         "iiref 0 iref 20u" "riref iref 0 1meg"]
 }
 
-# DCODE is the strobe delay code, or "param": then bit i of the code is the parameter
-# sdv$i (volts), for the strobe table's alterparam steps.
+# DCODE is the strobe delay code, or a schedule {{code time} ...} (the strobe table's one
+# run, lane::strobe_plan): the first code from time 0, each next one from its time on, each
+# bit's source stepping in 50 ps.
 proc lane::dqs_inst {dcode} {
     set l {}
-    if {$dcode eq "param"} {
-        for {set i 0} {$i < 6} {incr i} { lappend l "vd$i sd${i}_s 0 {sdv$i}" "rd$i sd${i}_s sd$i 1k" }
-        lappend l ".param [join [lmap i {0 1 2 3 4 5} {set x sdv$i=0}] { }]"
+    if {![string is integer -strict $dcode]} {
+        set vdd [lane::env SIGNOFF_VDD]
+        for {set i 0} {$i < 6} {incr i} {
+            set pts {}
+            foreach x $dcode {
+                lassign $x code t
+                set v [expr {($code >> $i) & 1 ? $vdd : 0}]
+                if {![llength $pts]} { lappend pts 0 $v; continue }
+                lappend pts $t [lindex $pts end] [expr {$t + 50e-12}] $v
+            }
+            lappend l [lane::pwl_line vd$i sd${i}_s $pts] "rd$i sd${i}_s sd$i 1k"
+        }
     } else {
         set d [lane::bits_of $dcode 6]
         for {set i 0} {$i < 6} {incr i} { lappend l [lane::ctl d$i sd$i [lindex $d $i]] }
@@ -264,44 +273,66 @@ proc lane::write {file lines} {
 # converged), which the bench counts as a failure; with noopiter neither deck meets it.
 proc lane::solver {} { return ".option klu noopiter" }
 
+# Only the vectors written are kept (save): without it ngspice keeps every node and branch
+# of the deck at every time point in memory (a PRBS segment of 210 UI held 1.0 GB at its
+# end, typical corner, 2026-12-20); what is saved does not change the solution.
 proc lane::control {tstop tstep vecs table} {
     return [list [lane::solver] ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames" \
-        "tran [lane::fmt $tstep] [lane::fmt $tstop] 0 10e-12" "wrdata $table [join $vecs { }]" ".endc" ".end"]
+        "save [join $vecs { }]" "tran [lane::fmt $tstep] [lane::fmt $tstop] 0 10e-12" "wrdata $table [join $vecs { }]" ".endc" ".end"]
 }
 
 # --- 1. strobe: time of the clke rising edge for the delay codes asked --------------
-# The deck steps through CODES by alterparam inside one run; its table gives, for each code,
-# the delay of the clke rising edge from the DQS rising edge of data bit 8 at the DRAM
-# (only its value modulo the 1 ns clock period is used). Each run has the preamble and
-# 12 UI of data: the edge is taken after bit 8, after 8 preamble periods and 4 of data
-# (at the slow corner the clke edge comes up to 4 ns after its DQS edge, so the table
-# reads an edge well inside the strobe's steady toggling). The delay is from the start of
-# the DQS edge's ramp at the DRAM's source, the time origin of the model's pulse too.
+# One transient steps the delay code through CODES (lanecalc::strobe_plan): the strobe
+# starts as in every deck of the lane (NPRE toggles of preamble, then a toggle every bit);
+# the first code is held from time 0 and read at bit 8 of the data plus STROBE_WINDOW (at
+# 21 ns, after 11 periods of toggling: the path's edges still move by about 0.5 ps between
+# bit 8 and then, typical corner, design notes), and each later code is set STROBE_SETTLE
+# before its reading, STROBE_WINDOW after the one before. A reading at T is the first clke
+# rising edge after T less T: the delay from the start of that DQS rising edge's ramp at
+# the DRAM's source (the time origin of the model's pulse too; only its value modulo the
+# 1 ns period is used), checked against the edge a period before: the two must agree
+# within STROBE_TOL (lanecalc::strobe_delay), or the code had not settled and the bench
+# fails. The settle of 5.5 ns lets the check edge's DQS edge enter the delay line at least
+# 1.5 ns after the code changed (its DRAM-to-clke delay is at most about 4 ns, slow
+# corner, code 63, of which about 1 ns is the route and the receiver). (Each code ran from
+# an operating point of its own before, 16 ns a code: 97 CPU s for the 9 codes at the
+# typical corner, against 53 s for this run of 78 ns, 2026-12-20; design notes.)
+variable lane::strobe_window 7e-9
+variable lane::strobe_settle 5.5e-9
+variable lane::strobe_tol 0.5e-12
+
+proc lane::strobe_plan {codes} {
+    variable ui; variable t0; variable strobe_window; variable strobe_settle
+    return [lanecalc::strobe_plan $codes [expr {$t0 + 8 * $ui + $strobe_window}] $strobe_window $strobe_settle [expr {2 * $ui}]]
+}
+
 proc lane::strobe_deck {dir codes tag} {
-    variable ui; variable t0; variable npre
+    variable ui; variable t0
+    set plan [lane::strobe_plan $codes]
+    set per [expr {2 * $ui}]
+    set tstop [expr {[lindex $plan end 2] + $per + 0.2e-9}]
+    set nbits [expr {int(ceil(($tstop - $t0) / $ui))}]
     set lines [lane::deck_head "lane strobe table"]
-    lappend lines {*}[lane::supplies] {*}[lane::strobe_src 12]
+    lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nbits]
     # The DQ bit's clock inputs as their MIM equivalent at this corner, measured by the
     # strobe bench (strobe::load: the edges into it come when they do into the real DQ bit,
     # within 1.5 to 3 ps at typical; benches/strobe.tcl clkload).
-    lappend lines {*}[lane::dqs_inst param]
+    lappend lines {*}[lane::dqs_inst [lmap x $plan {lrange $x 0 1}]]
     lassign [strobe::load_sides] se so
     lappend lines "xclde clke 0 cap_cmim w=${se}u l=${se}u" "xcldo clko 0 cap_cmim w=${so}u l=${so}u"
     # a dummy DQ bias load: the bias outputs end in diodes in the DQ bit; here in rppd
     foreach b {ib_gm ib_h1 ib_h2 ib_trim ib_core} { lappend lines "xrl_$b $b 0 0 rppd w=1u l=20u b=0 m=1" }
     lappend lines [lane::solver]
-    set ctl [list ".control" "set num_threads=1"]
-    foreach code $codes {
-        set d [lane::bits_of $code 6]
-        # each code from a fresh operating point: alterparam, then reset (at the fast
-        # corner, code 48's operating point started from code 40's last time point failed
-        # to converge)
-        for {set i 0} {$i < 6} {incr i} { lappend ctl "alterparam sdv$i = [expr {[lindex $d $i] ? [lane::env SIGNOFF_VDD] : 0}]" }
-        lappend ctl "reset"
-        lappend ctl "tran 5p [lane::fmt [expr {$t0 + 12 * $ui}]] 0 10p"
-        # the clke rising edge after the DQS rising edge of bit 8 at the DRAM
-        lappend ctl "meas tran tc$code when v(clke)=[expr {[lane::env SIGNOFF_VDD] / 2.0}] rise=1 from=[lane::fmt [expr {$t0 + 8 * $ui}]]"
-        lappend ctl "echo strobe_code $code \$&tc$code"
+    set half [expr {[lane::env SIGNOFF_VDD] / 2.0}]
+    set ctl [list ".control" "set num_threads=1" "save v(clke)" "tran 5p [lane::fmt $tstop] 0 10p"]
+    foreach x $plan {
+        lassign $x code ts tr
+        # the first clke rising edge after the reading time, and after it less a period
+        # (echoed as their delays from those times: six digits of a delay, not of a time)
+        lappend ctl "meas tran ta$code when v(clke)=$half rise=1 from=[lane::fmt [expr {$tr - $per}]]"
+        lappend ctl "meas tran tb$code when v(clke)=$half rise=1 from=[lane::fmt $tr]"
+        lappend ctl "let da$code = ta$code - [lane::fmt [expr {$tr - $per}]]" "let db$code = tb$code - [lane::fmt $tr]"
+        lappend ctl "echo strobe_code $code \$&da$code \$&db$code"
     }
     lappend ctl ".endc" ".end"
     lappend lines {*}$ctl
@@ -312,15 +343,20 @@ proc lane::strobe_deck {dir codes tag} {
     return [list $deck $run strobe_$tag.log]
 }
 
+# The table from the run's log: code -> delay (s) from its reading time (lanecalc::strobe_delay).
 proc lane::strobe_parse {log codes} {
-    variable ui; variable t0
+    variable ui; variable strobe_tol
     set f [open $log r]; set text [read $f]; close $f
     set out {}
-    foreach code $codes {
-        if {![regexp -line "^strobe_code $code (\\S+)\\s*\$" $text -> t] || ![ngs::finite $t]} {
-            lane::fail "strobe table: no clke edge for code $code (see $log)"
+    foreach x [lane::strobe_plan $codes] {
+        lassign $x code ts tr
+        if {![regexp -line "^strobe_code $code (\\S+) (\\S+)\\s*\$" $text -> da db] || ![ngs::finite $da] || ![ngs::finite $db]} {
+            error "strobe table: no clke edges for code $code (see $log)"
         }
-        dict set out $code [expr {$t - ($t0 + 8 * $ui)}]
+        set per [expr {2 * $ui}]
+        set ta [expr {[lane::fmt [expr {$tr - $per}]] + $da}]; set tb [expr {[lane::fmt $tr] + $db}]
+        if {[catch {lanecalc::strobe_delay $ta $tb $tr $per $strobe_tol} d]} { error "strobe table, code $code: $d (see $log)" }
+        dict set out $code $d
     }
     return $out
 }
@@ -343,13 +379,11 @@ proc lane::_range {a b} { set r {}; for {set i $a} {$i <= $b} {incr i} { lappend
 # so that a stream bit meets the same half-rate phase as in one long run (the victim's
 # PRBS7 has a period of 127: two segments of 127 would show its pattern twice on one
 # phase, where one long run shows it once on each).
-# Two segments of 128 and 126 compared bits, side by side. Each segment repeats the
-# preamble, its 40 settling bits and the tail (about 80 UI): one run of 338 UI would cost
-# about a fifth less CPU, but take about 26 minutes of wall time for the lane at the
-# typical corner (estimated from the two segments' 13 minutes for 212 UI each, on the
-# machine as loaded then), near the 30 minutes asked; the lane with two segments took
-# 18.2 minutes and 8.3 CPU s a compared bit (typical corner, 2026-12-19, README).
-variable lane::segbits {128 126}   ;# 254 bits compared, the 254 asked
+# One segment of 254 compared bits: a second segment repeats the preamble, the 40
+# settling bits and the tail (about 80 UI of about 340), which CI's CPU time cannot spare;
+# the run's wall time (one ngspice) is its CPU time. (Two segments of 128 and 126 bits ran
+# side by side before: design notes, lane cost.)
+variable lane::segbits {254}   ;# 254 bits compared, the 254 asked
 
 proc lane::offsets {} {
     variable segbits
@@ -530,20 +564,22 @@ proc lane::prbs {dir codes delta} {
 }
 
 # --- 1. the model: block simulations, the strobe table, the fit ---------------------
-# The strobe table runs beside deck A and the threshold session; its delays (modulo the
-# 1 ns period) go into the block results, which model/fitbench.py fits. Returns the fit's
-# output (checked by mb::figures) and the parameter file's path.
+# The strobe table runs first, then the block simulations (decks A and K side by side, then
+# the threshold session: mb::blocks), so that at most two ngspice run at once; its delays
+# (modulo the 1 ns period) go into the block results, which model/fitbench.py fits. Returns
+# the fit's output (checked by mb::figures) and the parameter file's path.
 proc lane::model_part {dir} {
     variable coarse; variable aperture; variable ui
     set per [expr {2 * $ui}]
-    set pipes [ngs::start [list [lane::strobe_deck $dir $coarse coarse]]]
+    set c0 [lane::cpu]
+    set log [lindex [ngs::run_parallel [list [lane::strobe_deck $dir $coarse coarse]]] 0]
+    set tab [lane::strobe_parse $log $coarse]
+    set c1 [lane::cpu]
     if {[catch {mb::blocks $::root $dir} blocks]} {
         catch {mb::close_session}
-        catch {ngs::wait $pipes}
         error $blocks
     }
-    set log [lindex [ngs::wait $pipes] 0]
-    set tab [lane::strobe_parse $log $coarse]
+    puts "lane: model part's CPU s: the strobe table [format %.0f [expr {$c1 - $c0}]] ([llength $coarse] codes in one run), the block simulations [format %.0f [expr {[lane::cpu] - $c1}]]"
     set dl [lmap c $coarse {expr {fmod(fmod([dict get $tab $c], $per) + $per, $per)}}]
     dict set blocks strobe [dict create code $coarse delay_s $dl aperture_s $aperture]
     set out [mb::figures [mb::fit $dir $blocks]]
@@ -674,7 +710,8 @@ proc lane::main {} {
         lassign [lane::prbs $dir $codes $delta] errors nbits lat eye eye0 eye1 epb p near tail
         set c4 [lane::cpu]
         lassign $near l2 e2 n2 e2k k2
-        puts "lane: [llength $segbits] segments of [join $segbits { and }] compared bits ($tail bits of tail); latency $lat bits in each, the pipeline's; the closest other latency within $latcheck: $l2 bits, $e2 errors in $n2 bits (segment $k2, $e2k at the pipeline's); conditioned eye [format %.1f [expr {$eye0 * 1e3}]] mV after a 0, [format %.1f [expr {$eye1 * 1e3}]] mV after a 1; read power [format %.2f [expr {$p * 1e3}]] mW"
+        set segtext [expr {[llength $segbits] == 1 ? "one segment of $segbits" : "[llength $segbits] segments of [join $segbits { and }]"}]
+        puts "lane: $segtext compared bits ($tail bits of tail); latency $lat bits in each, the pipeline's; the closest other latency within $latcheck: $l2 bits, $e2 errors in $n2 bits (segment $k2, $e2k at the pipeline's); conditioned eye [format %.1f [expr {$eye0 * 1e3}]] mV after a 0, [format %.1f [expr {$eye1 * 1e3}]] mV after a 1; read power [format %.2f [expr {$p * 1e3}]] mW"
         set merr [lane::model_error_pct [dict get $mc eye_mv] [expr {$eye * 1e3}]]
         puts "lane: model against transistors, conditioned inner eye: [format %.1f [dict get $mc eye_mv]] mV against [format %.1f [expr {$eye * 1e3}]] mV"
         set c5 [lane::cpu]

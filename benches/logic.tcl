@@ -9,6 +9,8 @@
 #   failures = N         failed checks of the cocotb cases
 #   scan_us = X          the byte-lane margin scan's simulated time (VREF x strobe, 4096 points), model
 #   reset_unknowns = N   output bits unknown after reset (the larger of the two widths)
+# A cocotb case that fails a check ends the cocotb run (tests/logic/run_cocotb.py): failures = N then counts the
+# cases run, and scan_us is not printed when the scan case was not run (its row then has no figure and fails).
 # Exits 1 and prints no figure when anything cannot run: no simulator, no cocotb, the model missing, a compile
 # error, a crash, a case that wrote no result. Works in $SIGNOFF_DIR (else build/logic/bench). No transistor
 # corner bears on it (signoff/lane.toml says so).
@@ -40,12 +42,16 @@ if {[catch {exec python3 [file join $root tests logic run_cocotb.py] [file join 
 }
 set failures ""
 set scan_us ""
+set scan_not_run 0
 foreach line [split $text \n] {
     if {[regexp {^failures = (\d+)$} $line -> failures]} continue
     if {[regexp {^scan_us = ([0-9.]+)$} $line -> scan_us]} continue
+    if {[string match "note: scan_us not measured:*" $line]} { set scan_not_run 1 }
     puts $line
 }
-if {$failures eq "" || $scan_us eq ""} { fail "the cocotb bench printed no failures or scan_us" }
+if {$failures eq ""} { fail "the cocotb bench printed no failures" }
+# scan_us may be missing only when a failed case ended the run before the scan
+if {$scan_us eq "" && !($scan_not_run && $failures > 0)} { fail "the cocotb bench printed no scan_us" }
 
 # 2. the reset test, at both widths of h1
 set worst -1
@@ -64,5 +70,5 @@ foreach h1 {5 6} {
 }
 
 puts "failures = $failures"
-puts "scan_us = $scan_us"
+if {$scan_us ne ""} { puts "scan_us = $scan_us" }
 puts "reset_unknowns = $worst"

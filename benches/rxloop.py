@@ -39,8 +39,10 @@ class RxLoop:
         d.reg_addr.value = 0
         d.reg_wdata.value = 0
         d.reg_we.value = 0
-        Clock(d.clk250, 4, unit="ns").start()
-        Clock(d.clk125, 8, unit="ns").start()
+        # the clocks toggled by the simulator's interface in C (cocotb's "gpi" clock), not by a Python task at each
+        # of their 750,000 edges a ms of simulated time; the edges come at the same times
+        Clock(d.clk250, 4, unit="ns", impl="gpi").start()
+        Clock(d.clk125, 8, unit="ns", impl="gpi").start()
         for _ in range(6):
             await RisingEdge(d.clk125)
         await Timer(1, unit="ns")
@@ -78,8 +80,13 @@ class RxLoop:
             self.cycle += 1
             codes = self.read_codes()
             if codes != self.last:
+                # only the pins whose own codes changed: a PinModel's state follows from its codes and its offsets
+                # (set_fault updates it itself), so giving a model the codes it holds changes nothing, and costs
+                # about 0.16 ms a pin
                 for p in range(8):
-                    self.models[p].set_codes(**self.pin_codes(codes, p))
+                    pc = self.pin_codes(codes, p)
+                    if pc != getattr(self.models[p], "codes", None):
+                        self.models[p].set_codes(**pc)
                 self.last = codes
             self.codes = codes
             for h in self.hooks:

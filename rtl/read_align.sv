@@ -47,12 +47,16 @@ module read_align #(
         for (int i = 0; i < 16; i++) r[i] = PATTERN[(i + k) % 16];
         return r;
     endfunction
+    // the 16 rotations as one constant (a function call in the comparison below made Icarus rebuild
+    // them for each of the 128 comparisons at every word: about 80 % of rx_byte's simulation time)
+    localparam logic [255:0] ROTS = {rot(15), rot(14), rot(13), rot(12), rot(11), rot(10), rot(9), rot(8),
+                                     rot(7), rot(6), rot(5), rot(4), rot(3), rot(2), rot(1), rot(0)};
 
     logic [127:0] eq;                 // this word equals rotation k, pin p at [16p + k]
     always_comb begin
         for (int p = 0; p < 8; p++)
             for (int k = 0; k < 16; k++)
-                eq[16*p + k] = (din[16*p +: 16] == rot(k));
+                eq[16*p + k] = (din[16*p +: 16] == ROTS[16*k +: 16]);
     end
 
     // per pin: any shift left, the lowest one

@@ -8,6 +8,9 @@
 #   lanecalc::read_power T CURRENTS VOLTS TA TB  power drawn from the supplies named
 #   lanecalc::transitions V A1 A2 POSITIONS    count of each (victim, neighbour 1, neighbour 2) edge combination
 #   lanecalc::shift_distance A V POSITIONS SHIFTS  fewest bits in which A differs from V shifted by any of SHIFTS
+#   lanecalc::stat_cpu TEXT TICKS              CPU seconds of a process and its reaped children, from /proc/PID/stat
+#   lanecalc::strobe_plan CODES FIRST WINDOW SETTLE PERIOD  when one run sets and reads each strobe code
+#   lanecalc::strobe_delay TA TB TREAD PERIOD TOL  a code's delay, its edge checked against the one a period before
 namespace eval lanecalc {}
 
 proc lanecalc::_num {who args} {
@@ -142,4 +145,65 @@ proc lanecalc::shift_distance {a v positions shifts} {
         if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $s] }
     }
     return $best
+}
+
+# TEXT: a line of /proc/PID/stat (Linux, proc(5)); TICKS: clock ticks a second (getconf
+# CLK_TCK). Returns the CPU seconds of the process and of its children that it has waited
+# for (utime + stime + cutime + cstime, fields 14 to 17). The command name, field 2, stands
+# in parentheses and may itself hold spaces or parentheses, so the fields are counted from
+# the last ')'.
+proc lanecalc::stat_cpu {text ticks} {
+    if {![string is integer -strict $ticks] || $ticks <= 0} { error "lanecalc: stat_cpu: clock ticks '$ticks' is not a positive integer" }
+    set e [string last ")" $text]
+    if {$e < 0} { error "lanecalc: stat_cpu: no command name in '$text'" }
+    set f [regexp -all -inline {\S+} [string range $text [expr {$e + 1}] end]]
+    # after ')': field 3 (state) is index 0, so fields 14 to 17 are indices 11 to 14
+    if {[llength $f] < 15} { error "lanecalc: stat_cpu: [llength $f] fields after the command name, fewer than 15" }
+    set sum 0
+    foreach x [lrange $f 11 14] {
+        if {![string is integer -strict $x] || $x < 0} { error "lanecalc: stat_cpu: '$x' is not a tick count" }
+        incr sum $x
+    }
+    return [expr {$sum / double($ticks)}]
+}
+
+# The strobe table in one transient: the delay code steps through CODES. The first is held from time 0 and read at
+# FIRST; code j (j >= 1) is set at FIRST + j WINDOW - SETTLE and read at FIRST + j WINDOW. Reading a code at T takes
+# the first clke rising edge after T, and checks it against the first after T - PERIOD (lanecalc::strobe_delay): so
+# a code must be set more than a PERIOD before its reading (SETTLE > PERIOD: its check edge too comes after the
+# change), and the next code must change after this code's reading edge, which comes within a PERIOD of its reading
+# time (WINDOW - SETTLE > PERIOD). WINDOW is a whole number of periods, so that every reading time lies on a DQS
+# rising edge when FIRST does. Returns a list of {code tset tread}, tset 0 for the first code.
+proc lanecalc::strobe_plan {codes first window settle period} {
+    lanecalc::_num strobe_plan $first $window $settle $period
+    if {![llength $codes]} { error "lanecalc: strobe_plan: no code" }
+    foreach c $codes { if {![string is integer -strict $c] || $c < 0 || $c > 63} { error "lanecalc: strobe_plan: code '$c' is not 0..63" } }
+    if {$period <= 0 || $first <= $period} { error "lanecalc: strobe_plan: the period must be positive and the first reading more than a period from time 0" }
+    if {!($settle > $period)} { error "lanecalc: strobe_plan: a code set [expr {$settle * 1e9}] ns before its reading, not more than a period: its check edge would come before the change" }
+    if {!($window - $settle > $period)} { error "lanecalc: strobe_plan: the next code would change within a period of a reading (window [expr {$window * 1e9}] ns, settle [expr {$settle * 1e9}] ns)" }
+    set n [expr {$window / $period}]
+    if {abs($n - round($n)) > 1e-6} { error "lanecalc: strobe_plan: the window is not a whole number of periods" }
+    set out {}
+    set j 0
+    foreach c $codes {
+        set tr [expr {$first + $j * $window}]
+        lappend out [list $c [expr {$j ? $tr - $settle : 0.0}] $tr]
+        incr j
+    }
+    return $out
+}
+
+# A code's delay from its reading time TREAD: TB, the first clke rising edge after TREAD, less TREAD; TA, the first
+# after TREAD - PERIOD, must give the same delay within TOL (modulo the period: the two edges a period apart), or
+# the code had not settled: an error.
+proc lanecalc::strobe_delay {ta tb tread period tol} {
+    lanecalc::_num strobe_delay $ta $tb $tread $period $tol
+    set da [expr {$ta - ($tread - $period)}]
+    set db [expr {$tb - $tread}]
+    foreach d [list $da $db] { if {$d <= 0 || $d > $period} { error "lanecalc: strobe_delay: an edge [expr {$d * 1e12}] ps after its reading time is not the first after it" } }
+    set x [expr {fmod($db - $da + 1.5 * $period, $period) - 0.5 * $period}]
+    if {abs($x) > $tol} {
+        error "lanecalc: strobe_delay: the edge read at [expr {$tread * 1e9}] ns is [format %.2f [expr {$x * 1e12}]] ps from the one a period before (at most [expr {$tol * 1e12}] ps): not settled"
+    }
+    return $db
 }

@@ -63,4 +63,29 @@ check "tail grows with the cursor delay" {expr {[lane::tail 2e-9] - [lane::tail 
 # the preamble: data start after NPRE toggles of the strobe
 check "first data bit after the preamble" {expr {abs($lane::t0 - ($lane::tstart + 2 * $lane::npre * $lane::ui)) < 1e-18}} 1
 check "the deserialiser's reset is released inside the preamble" {expr {$lane::trst > $lane::tstart && $lane::trst < $lane::t0}} 1
+# the strobe table's one run (lane::strobe_plan, lane::dqs_inst with a schedule, lane::strobe_parse)
+set env(SIGNOFF_VDD) 1.2
+set pl [lane::strobe_plan $lane::coarse]
+check "strobe table: one reading a code" {llength $pl} 9
+near "strobe table: the first reading 7 ns after bit 8 (21 ns)" {lindex $pl 0 2} 21e-9 1e-18
+near "strobe table: code 63 read last, at 77 ns" {lindex $pl end 2} 77e-9 1e-18
+check "strobe table: every reading on a DQS rising edge (t0 + whole periods)" {lsort -unique [lmap x $pl {expr {round(([lindex $x 2] - $lane::t0) / 1e-10) % 10}}]} 0
+set l [lane::dqs_inst {{0 0} {8 15.5e-9} {16 22.5e-9}}]
+check "strobe schedule: bit 3 (code 8) up at 15.5 ns, down at 22.5 ns" {lindex $l [lsearch -glob $l "vd3 *"]} "vd3 sd3_s 0 PWL(0 0 1.55e-08 0 1.555e-08 1.2 2.25e-08 1.2 2.255e-08 0)"
+check "strobe schedule: bit 4 (code 16) only from 22.5 ns" {lindex $l [lsearch -glob $l "vd4 *"]} "vd4 sd4_s 0 PWL(0 0 1.55e-08 0 1.555e-08 0 2.25e-08 0 2.255e-08 1.2)"
+check "strobe schedule: a plain code stays a static source" {lindex [lane::dqs_inst 8] 3} "vd3 sd3_s 0 {vdd}\nrd3 sd3_s sd3 1k"
+set tl [file join $root build tests strobe_parse]
+file mkdir $tl
+proc strobe_log {lines} {
+    global tl
+    set f [open [file join $tl strobe.log] w]; puts $f [join $lines \n]; close $f
+    return [file join $tl strobe.log]
+}
+set good [lmap c {0 8} {set x "strobe_code $c [expr {370e-12 + $c * 15e-12}] [expr {370.1e-12 + $c * 15e-12}]"}]
+set tab [lane::strobe_parse [strobe_log $good] {0 8}]
+near "strobe parse: code 0's delay (the later edge)" {dict get $tab 0} 370.1e-12 1e-17
+near "strobe parse: code 8's delay" {dict get $tab 8} 490.1e-12 1e-17
+fails "strobe parse: a code not settled (0.8 ps a period)" {lane::strobe_parse [strobe_log [list [lindex $good 0] "strobe_code 8 490e-12 490.8e-12"]] {0 8}} "*not settled*"
+fails "strobe parse: a code missing" {lane::strobe_parse [strobe_log [lrange $good 0 0]] {0 8}} "*no clke edges for code 8*"
+fails "strobe parse: a garbled delay" {lane::strobe_parse [strobe_log [list [lindex $good 0] "strobe_code 8 nan 490e-12"]] {0 8}} "*no clke edges for code 8*"
 done

@@ -93,4 +93,39 @@ check "shift distance: finds the shift and the one flip" {lanecalc::shift_distan
 check "shift distance: without that shift it is larger" {expr {[lindex [lanecalc::shift_distance $a $v {5 6 7 8 9 10 11 12 13 14 15} {0 1 2 4}] 0] > 1}} 1
 fails "shift distance: a shift past the stream" {lanecalc::shift_distance $a $v {5 6} {-30}} "*outside*"
 fails "shift distance: nothing" {lanecalc::shift_distance $a $v {} {1}} "*nothing*"
+
+# --- CPU from /proc/PID/stat: utime 250, stime 50, cutime 1200, cstime 30 ticks at 100 a second
+set st "4242 (tclsh) S 1 4242 4242 0 -1 4194304 100 0 0 0 250 50 1200 30 20 0 1 0 7540 3366912 420"
+near "stat cpu: the four fields summed" {lanecalc::stat_cpu $st 100} 15.3 1e-9
+near "stat cpu: 1000 ticks a second" {lanecalc::stat_cpu $st 1000} 1.53 1e-9
+# a command name with a space and parentheses: the fields count from the last ')'
+set st2 "17 (a (b) c) R 1 17 17 0 -1 0 0 0 0 0 7 3 90 0 20 0 1 0 1 1 1"
+near "stat cpu: a name with spaces and parentheses" {lanecalc::stat_cpu $st2 100} 1.0 1e-9
+# unequal fields in both orders: the children's time counts as much as the process's own
+near "stat cpu: own and children's time swapped" {lanecalc::stat_cpu "1 (x) S 1 1 1 0 -1 0 0 0 0 0 1200 30 250 50 20" 100} 15.3 1e-9
+fails "stat cpu: a line cut short" {lanecalc::stat_cpu "4242 (tclsh) S 1 4242 4242 0 -1 4194304 100 0 0 0 250 50" 100} "*fewer than 15*"
+fails "stat cpu: no command name" {lanecalc::stat_cpu "4242 tclsh S 1" 100} "*no command name*"
+fails "stat cpu: a garbled count" {lanecalc::stat_cpu "1 (x) S 1 1 1 0 -1 0 0 0 0 0 12x 30 250 50 20" 100} "*tick count*"
+fails "stat cpu: no clock rate" {lanecalc::stat_cpu $st 0} "*positive*"
+# --- the strobe table in one run: codes 0, 8, 16 read at 14 ns, 21 ns, 28 ns, set 5.5 ns before
+set pl [lanecalc::strobe_plan {0 8 16} 14e-9 7e-9 5.5e-9 1e-9]
+check "strobe plan: one entry a code, in order" {lmap x $pl {lindex $x 0}} {0 8 16}
+check "strobe plan: the first code held from time 0" {lindex $pl 0 1} 0.0
+near "strobe plan: code 8 read at 21 ns" {lindex $pl 1 2} 21e-9 1e-18
+near "strobe plan: code 8 set at 15.5 ns" {lindex $pl 1 1} 15.5e-9 1e-18
+near "strobe plan: code 16 set at 22.5 ns (after code 8's reading edge, at most 22 ns)" {lindex $pl 2 1} 22.5e-9 1e-18
+fails "strobe plan: a change within a period of the reading" {lanecalc::strobe_plan {0 8} 14e-9 7e-9 0.9e-9 1e-9} "*check edge*"
+fails "strobe plan: the next change within a period of a reading" {lanecalc::strobe_plan {0 8} 14e-9 6e-9 5.5e-9 1e-9} "*within a period*"
+fails "strobe plan: a window of 6.5 periods" {lanecalc::strobe_plan {0 8} 14e-9 6.5e-9 4e-9 1e-9} "*whole number*"
+fails "strobe plan: code 64" {lanecalc::strobe_plan {0 64} 14e-9 7e-9 5.5e-9 1e-9} "*0..63*"
+fails "strobe plan: no code" {lanecalc::strobe_plan {} 14e-9 7e-9 5.5e-9 1e-9} "*no code*"
+# --- a code's delay: read at 21 ns, edges 370 ps after 20 ns and 370.2 ps after 21 ns
+near "strobe delay: the later edge's delay" {lanecalc::strobe_delay 20.370e-9 21.3702e-9 21e-9 1e-9 0.5e-12} 370.2e-12 1e-16
+fails "strobe delay: 0.8 ps apart is not settled" {lanecalc::strobe_delay 20.370e-9 21.3708e-9 21e-9 1e-9 0.5e-12} "*not settled*"
+fails "strobe delay: the other way, 0.8 ps early" {lanecalc::strobe_delay 20.3708e-9 21.370e-9 21e-9 1e-9 0.5e-12} "*not settled*"
+# across the period's wrap: 999.9 ps after 20 ns, then 0.2 ps after 21 ns (0.3 ps apart)
+near "strobe delay: across the wrap" {lanecalc::strobe_delay 20.9999e-9 21.0002e-9 21e-9 1e-9 0.5e-12} 0.2e-12 1e-16
+fails "strobe delay: an edge before its reading time" {lanecalc::strobe_delay 20.370e-9 20.9e-9 21e-9 1e-9 0.5e-12} "*not the first*"
+fails "strobe delay: an edge a period and more late" {lanecalc::strobe_delay 20.370e-9 22.2e-9 21e-9 1e-9 0.5e-12} "*not the first*"
+fails "strobe delay: garbled" {lanecalc::strobe_delay x 21.37e-9 21e-9 1e-9 0.5e-12} "*not a number*"
 done

@@ -1,6 +1,8 @@
 """The logic bench's arithmetic (tests/logic/logic_bench.py), kept apart so that it has tests of its own
-(tests/logic/test_lanecheck.py): trim residuals, pass maps, strobe picks and the scan's comparison with the
-model's map."""
+(tests/logic/test_lanecheck.py): trim residuals, pass maps, strobe picks, the scan's comparison with the model's
+map, the memo of the model's results and the run's first failed case."""
+import json
+
 import numpy as np
 
 
@@ -150,3 +152,64 @@ def compare_rows(rows, model, tol=2):
         if nb.all() or not nb.any():
             off += 1
     return off, bad_rows
+
+
+def freeze(obj):
+    """A hashable copy of OBJ for a memo's key, equal exactly when the contents are equal: dicts (keys sorted),
+    lists and tuples (in order), numpy arrays (shape and values) and scalars (numbers, strings, None). Anything
+    else raises TypeError: a key that cannot be read is no key."""
+    if isinstance(obj, dict):
+        return ("dict", tuple(sorted((str(k), freeze(v)) for k, v in obj.items())))
+    if isinstance(obj, (list, tuple)):
+        return ("seq", tuple(freeze(v) for v in obj))
+    if isinstance(obj, np.ndarray):
+        return ("nd", obj.shape, tuple(freeze(v) for v in obj.ravel().tolist()))
+    if isinstance(obj, np.generic):
+        return obj.item()
+    if obj is None or isinstance(obj, (bool, int, float, str)):
+        return obj
+    raise TypeError(f"freeze: cannot key on a {type(obj).__name__}")
+
+
+class Memo:
+    """Results of pure functions of the model (margin maps, best taps), kept by their inputs: get(key, fn) returns
+    fn() the first time a key is asked for and the kept result after (a copy, for arrays). The key must hold
+    everything the result depends on (the pin, the parameter set, the codes, the offsets)."""
+
+    def __init__(self):
+        self._kept = {}
+        self.hits = 0
+        self.misses = 0
+
+    def get(self, key, fn):
+        k = freeze(key)
+        if k in self._kept:
+            self.hits += 1
+        else:
+            self.misses += 1
+            self._kept[k] = fn()
+        v = self._kept[k]
+        return v.copy() if isinstance(v, np.ndarray) else v
+
+
+def first_failed(lines):
+    """The name of the first case that failed a check, from the run's lines of results (JSON, one a case, as
+    logic_bench's Case.write gives them; lines of cases not run carry no count), or None. A line that is not such
+    a result raises ValueError: the run's state cannot be judged from it."""
+    for line in lines:
+        if not line.strip():
+            continue
+        try:
+            r = json.loads(line)
+        except json.JSONDecodeError as e:
+            raise ValueError(f"a line of results is not JSON: {line[:60]!r}") from e
+        if not isinstance(r, dict) or not isinstance(r.get("case"), str):
+            raise ValueError(f"a line of results names no case: {line[:60]!r}")
+        if "not_run" in r:
+            continue
+        n = r.get("failed")
+        if not isinstance(n, int) or isinstance(n, bool) or n < 0:
+            raise ValueError(f"case {r['case']}: no count of failed checks")
+        if n > 0:
+            return r["case"]
+    return None

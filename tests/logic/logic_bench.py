@@ -9,7 +9,11 @@ is the low byte), so both halves of a 125 MHz word were decided with the same co
 cycle k reaches the checker's error count in cycle k + 4: the reset value of LOOP_LAT.
 
 Cases (each starts from reset with fresh models of fixed seeds; each counts its failed checks; every wait is
-bounded by a cycle count, and a wait that runs out is a failed check):
+bounded by a cycle count, and a wait that runs out is a failed check). They run cheap ones first, in the order regs,
+cal_fail, latency, prbs, align, train_cal, scan (tests/logic/run_cocotb.py, CASES); a case that fails a check ends
+the run, the cases after it writing "not run" (the verdict is known; LOGIC_BENCH_ALL=1 runs every case). The
+model's margin maps and best taps are kept by their inputs for the whole run (MEMO), as the cases ask for the same
+ones at the same codes:
   regs        register writes and reads, read-only registers, the outputs that follow the registers
   latency     the loop's latency, measured, against LOOP_LAT's reset value
   prbs        PRBS7 lock on every pin, zero errors, an exact count of injected errors, no lock on idle
@@ -56,6 +60,9 @@ from cocotb.simtime import get_sim_time
 ROOT = os.environ["LOGIC_ROOT"]
 RESULTS = os.environ["LOGIC_RESULTS"]
 STANDIN = os.environ.get("LOGIC_BENCH_STANDIN") == "1"
+# A case that fails ends the run: the cases after it are not run (each says so in its line of results), since the
+# bench's verdict is known; LOGIC_BENCH_ALL=1 runs every case whatever fails (development).
+RUN_ALL = os.environ.get("LOGIC_BENCH_ALL") == "1"
 
 sys.path.insert(0, os.path.join(ROOT, "tests", "logic"))
 import lanecheck  # noqa: E402  (the bench's arithmetic, tested by tests/logic/test_lanecheck.py)
@@ -125,9 +132,34 @@ class Case:
                                  "notes": self.notes[:40], "figures": self.figures}) + "\n")
         cocotb.log.info("case %s: %d checks, %d failed", self.name, self.checks, self.failed)
 
+    def not_run(self):
+        """True, with this case's line of results saying so, when an earlier case of the run failed a check (and
+        LOGIC_BENCH_ALL is not 1); each case calls it first and returns at once when it is True."""
+        if RUN_ALL or not os.path.isfile(RESULTS):
+            return False
+        with open(RESULTS) as fh:
+            failed = lanecheck.first_failed(fh.readlines())
+        if failed is None:
+            return False
+        with open(RESULTS, "a") as fh:
+            fh.write(json.dumps({"case": self.name, "not_run": f"case {failed} failed"}) + "\n")
+        cocotb.log.info("case %s: not run (case %s failed)", self.name, failed)
+        return True
+
 
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from rxloop import RxLoop  # noqa: E402  (the loop that benches/train_pin.py runs too)
+
+
+# The model's margin maps and best taps, kept by their inputs for the whole run: the cases ask for the same ones at
+# the same codes (good_codes after each reset, the pass maps at the good codes), and each takes about a second.
+MEMO = lanecheck.Memo()
+
+
+def model_key(what, m):
+    """The memo's key for WHAT of model M: everything a margin map or the best taps depend on (the model's kind,
+    pin, parameter set, codes and the four offsets, a fault's included)."""
+    return (what, type(m).__name__, m.pin, m.p, m.codes, [m.offset_mv(k) for k in range(4)])
 
 
 class Lane(RxLoop):
@@ -152,7 +184,13 @@ class Lane(RxLoop):
         return lanecheck.trim_steps_mv(self.params, self.models[0])
 
     def pass_map(self, p):
-        return lanecheck.pass_map(self.models[p].margin_map())
+        m = self.models[p]
+        return MEMO.get(model_key("pass_map", m), lambda: lanecheck.pass_map(m.margin_map()))
+
+    def best_taps(self, p):
+        """Pin p's model's best (h1, h2) at the codes it holds now (PinModel.best_taps)."""
+        m = self.models[p]
+        return MEMO.get(model_key("best_taps", m), m.best_taps)
 
     def scan_model(self, p):
         """A model of pin p for the scan's own conditions: no strobe jitter (word8 has none) and the contour at
@@ -166,7 +204,7 @@ class Lane(RxLoop):
         """The model's pass map for the scan's conditions, at the codes rx_byte drives now."""
         m = self.scan_model(p)
         m.set_codes(**self.pin_codes(self.codes, p))
-        return lanecheck.pass_map(m.margin_map())
+        return MEMO.get(model_key("pass_map", m), lambda: lanecheck.pass_map(m.margin_map()))
 
 
 async def good_codes(lane):
@@ -179,7 +217,7 @@ async def good_codes(lane):
     await lane.write(A_STROBE, s)
     await lane.cycles(2)
     for p in range(8):
-        h1, h2 = lane.models[p].best_taps()
+        h1, h2 = lane.best_taps(p)
         await lane.write(A_H1 + p, h1)
         await lane.write(A_H2 + p, h2)
     await lane.cycles(8)
@@ -226,6 +264,8 @@ def train_strobe(lane):
 @cocotb.test()
 async def regs(dut):
     c = Case("regs")
+    if c.not_run():
+        return
     lane = Lane(dut, 100)
     await lane.start()
     c.check(await lane.read(A_ID) == 0x4C42, "ID reads 0x4C42")
@@ -278,8 +318,45 @@ async def regs(dut):
 
 
 @cocotb.test()
+async def cal_fail(dut):
+    c = Case("cal_fail")
+    if c.not_run():
+        return
+    lane = Lane(dut, 500)
+    await lane.start()
+    steps = lane.trim_steps_mv()
+    step = max(steps)
+    m2 = lane.models[2]
+    offs = [m2.offset_mv(k) for k in range(4)]
+    offs[1] = 41 * step                       # ten steps beyond the trim's +-31
+    m2.set_fault(offset_mv=offs)
+    lane.models[5].set_fault(stuck={2: 1})
+    bad = {4 * 2 + 1, 4 * 5 + 2}
+    tmo = await lane.read(A_CAL_TIMEOUT)
+    await lane.write(A_CTRL, C_CAL)
+    finished = await lane.wait_status(S_CAL_DONE, 3 * tmo + 2000)
+    c.check(finished, f"calibration ends within {3 * tmo + 2000} cycles (no hang)")
+    st = await lane.read(A_STATUS)
+    c.check(bool(st & S_CAL_TIMEOUT), "cal_timeout set")
+    c.check(int(dut.cal_timeout.value) == 1, "the cal_timeout output set")
+    fail = (await lane.read(A_CAL_FAIL_LO)) | ((await lane.read(A_CAL_FAIL_HI)) << 16)
+    c.check(fail == sum(1 << j for j in bad), f"exactly the two bad slicers flagged (fail {fail:#010x})")
+    for p in range(8):
+        for k in range(4):
+            t = await lane.read(A_TRIM + 4 * p + k)
+            if 4 * p + k in bad:
+                c.check(t == 0, f"pin {p} slicer {k} (bad) left at the reset value, reads {t:#x}")
+            else:
+                res = lanecheck.residual_mv(lane.models[p].cal_offset_mv(k), t >> 5, t & 31, steps)
+                c.check(abs(res) <= step, f"pin {p} slicer {k}: residual {res:.2f} mV")
+    c.write()
+
+
+@cocotb.test()
 async def latency(dut):
     c = Case("latency")
+    if c.not_run():
+        return
     lane = Lane(dut, 200)
     await lane.start()
     s_good = await good_codes(lane)
@@ -315,6 +392,8 @@ async def latency(dut):
 @cocotb.test()
 async def prbs(dut):
     c = Case("prbs")
+    if c.not_run():
+        return
     lane = Lane(dut, 300)
     await lane.start()
     await good_codes(lane)
@@ -346,192 +425,6 @@ async def prbs(dut):
     c.write()
 
 
-@cocotb.test()
-async def train_cal(dut):
-    c = Case("train_cal")
-    lane = Lane(dut, 400)
-    await lane.start()
-    # the operating strobe: where the taps matter and the eye's height stays inside the VREF range
-    s_train, n_best, _ = train_strobe(lane)
-    c.check(s_train is not None, "the model has a strobe code where the taps matter and the eye fits VREF")
-    if s_train is None:
-        c.write()
-        return
-    c.figures["train_strobe"] = s_train
-    c.figures["model_eye_vref_codes_at_best"] = n_best
-    await lane.write(A_STROBE, s_train)
-    await lane.cycles(8)
-    # the model's best taps at the search's own conditions (PinModel of the scan's conditions: no jitter, the
-    # 16-bit contour), trims at their reset value as in training; the specification's contour (1e-12, 8 ps
-    # of jitter) for the record: at this early phase its jitter moves the best h1 by a few 2.2 mV codes
-    best, best_spec = [], []
-    for p in range(8):
-        q = lane.scan_model(p)
-        q.set_codes(**lane.pin_codes(lane.codes, p))
-        best.append(q.best_taps())
-        best_spec.append(lane.models[p].best_taps())
-    c.figures["pin0_model_best_at_1e-12_with_jitter"] = list(best_spec[0])
-    seen = {"trim_in_train": 0, "h1_in_cal": None, "fval": set(), "h1s_cal": set(), "h1s_out": 0, "h1s_split": 0}
-
-    def hook(ln):
-        b_train = int(ln.dut.train_busy.value)
-        vref, strobe, h1, h2, ts, tm, fsel, fval, cal_en, h1s = ln.codes
-        if b_train and (ts or tm):
-            seen["trim_in_train"] += 1
-        if h1s not in (0, 0xFF):
-            seen["h1s_split"] += 1
-        if not cal_en and h1s != 0xFF:
-            seen["h1s_out"] += 1
-        if cal_en:
-            seen["h1s_cal"].add((fval, h1s))
-            seen["fval"].add(fval)
-            if seen["h1_in_cal"] is None:
-                seen["h1_in_cal"] = h1
-            elif seen["h1_in_cal"] != h1:
-                seen["h1_in_cal"] = -1
-    lane.hooks.append(hook)
-    await lane.write(A_CTRL, C_TRAIN)
-    # the search's worst case (rtl/tap_train.sv's header): h1 64 x 64, h2 4 x 64 x 64, the waits: about 21,000
-    c.check(await lane.wait_status(S_TRAIN_DONE, 24000), "tap training ends within 24000 cycles")
-    c.check(await lane.wait_status(S_CAL_DONE, 8000), "offset calibration follows and ends within 8000 cycles")
-    st = await lane.read(A_STATUS)
-    c.check(not (st & S_CAL_TIMEOUT), "no calibration time-out")
-    fail = (await lane.read(A_CAL_FAIL_LO)) | ((await lane.read(A_CAL_FAIL_HI)) << 16)
-    c.check(fail == 0, f"no slicer flagged (fail {fail:#010x})")
-    h1_out = []
-    for p in range(8):
-        h1 = await lane.read(A_H1 + p)
-        h2 = await lane.read(A_H2 + p)
-        h1_out.append(h1)
-        c.figures[f"pin{p}_h1_h2"] = [h1, h2, best[p][0], best[p][1]]
-        c.check(abs(h1 - best[p][0]) <= 1, f"pin {p}: h1 {h1} against the model's best {best[p][0]} "
-                                           f"(the search's conditions)")
-        c.check(abs(h2 - best[p][1]) <= H2_TOL, f"pin {p}: h2 {h2} against the model's best {best[p][1]} "
-                                                f"(the search's conditions), within {H2_TOL} codes")
-    steps = lane.trim_steps_mv()
-    step = max(steps)
-    worst = 0.0
-    worst_code = 0
-    one_pass = None
-    for p in range(8):
-        for k in range(4):
-            t = await lane.read(A_TRIM + 4 * p + k)
-            m = lane.models[p]
-            off = m.cal_offset_mv(k, h1_out[p])
-            ta, tb = m.tap_mv(k, h1_out[p], 1), m.tap_mv(k, h1_out[p], 0)
-            want = lanecheck.two_sign_code(m.offset_mv(k), ta, tb, steps)
-            got = lanecheck.signed_code(t >> 5, t & 31)
-            c.check(want is not None and abs(got - want) <= 1,
-                    f"pin {p} slicer {k}: trim code {got:+d} against the two-sign midpoint {want} of the model's "
-                    f"noise-free crossings (h1 {h1_out[p]})")
-            if want is not None:
-                worst_code = max(worst_code, abs(got - want))
-            # the residual against the offset with h1 taken out, mV (a figure: the midpoint is taken in codes, as
-            # the offset bench takes it, and the model's trim steps differ by sign, so it is not zero)
-            res = lanecheck.residual_mv(off, t >> 5, t & 31, steps)
-            worst = max(worst, abs(res))
-            # how far a one-pass calibration (h1 sign 1 alone, cancelling offset and tap together) would land
-            # from the two-sign target: the tap less the middle of its two signs
-            d1 = abs(ta - 0.5 * (ta + tb))
-            one_pass = d1 if one_pass is None else min(one_pass, d1)
-    c.figures["worst_trim_code_off_the_midpoint"] = worst_code
-    c.figures["worst_residual_mv_against_the_offset_with_h1_out"] = round(worst, 3)
-    c.figures["one_pass_residual_mv_least"] = round(one_pass, 3)
-    c.check(one_pass > 2 * step, f"the trained h1 makes a one-pass calibration miss by more than two steps "
-                                 f"({one_pass:.2f} mV), so this case tells the two-sign midpoint from one pass")
-    c.check(seen["trim_in_train"] == 0, f"trims at their reset value during training "
-                                        f"({seen['trim_in_train']} cycles not)")
-    trained = 0
-    for p in range(8):
-        trained |= h1_out[p] << (lane.h1_bits * p)
-    c.check(seen["h1_in_cal"] == trained, "h1 at the trained codes throughout calibration")
-    c.check(seen["fval"] == {0, 1}, "calibration forced both picks")
-    c.check(seen["h1s_cal"] == {(1, 0xFF), (1, 0), (0, 0xFF), (0, 0)},
-            f"calibration drove both h1 signs at both picks (seen {sorted(seen['h1s_cal'])})")
-    c.check(seen["h1s_out"] == 0, f"h1_sign = 1 outside calibration ({seen['h1s_out']} cycles not)")
-    c.check(seen["h1s_split"] == 0, "every pin's h1_sign the same")
-    c.check(((await lane.read(A_STATUS)) >> 7) & 1 == 1, "STATUS[7] reads the h1 sign 1 after calibration")
-    c.write()
-
-
-@cocotb.test()
-async def cal_fail(dut):
-    c = Case("cal_fail")
-    lane = Lane(dut, 500)
-    await lane.start()
-    steps = lane.trim_steps_mv()
-    step = max(steps)
-    m2 = lane.models[2]
-    offs = [m2.offset_mv(k) for k in range(4)]
-    offs[1] = 41 * step                       # ten steps beyond the trim's +-31
-    m2.set_fault(offset_mv=offs)
-    lane.models[5].set_fault(stuck={2: 1})
-    bad = {4 * 2 + 1, 4 * 5 + 2}
-    tmo = await lane.read(A_CAL_TIMEOUT)
-    await lane.write(A_CTRL, C_CAL)
-    finished = await lane.wait_status(S_CAL_DONE, 3 * tmo + 2000)
-    c.check(finished, f"calibration ends within {3 * tmo + 2000} cycles (no hang)")
-    st = await lane.read(A_STATUS)
-    c.check(bool(st & S_CAL_TIMEOUT), "cal_timeout set")
-    c.check(int(dut.cal_timeout.value) == 1, "the cal_timeout output set")
-    fail = (await lane.read(A_CAL_FAIL_LO)) | ((await lane.read(A_CAL_FAIL_HI)) << 16)
-    c.check(fail == sum(1 << j for j in bad), f"exactly the two bad slicers flagged (fail {fail:#010x})")
-    for p in range(8):
-        for k in range(4):
-            t = await lane.read(A_TRIM + 4 * p + k)
-            if 4 * p + k in bad:
-                c.check(t == 0, f"pin {p} slicer {k} (bad) left at the reset value, reads {t:#x}")
-            else:
-                res = lanecheck.residual_mv(lane.models[p].cal_offset_mv(k), t >> 5, t & 31, steps)
-                c.check(abs(res) <= step, f"pin {p} slicer {k}: residual {res:.2f} mV")
-    c.write()
-
-
-@cocotb.test()
-async def scan(dut):
-    c = Case("scan")
-    lane = Lane(dut, 600)
-    await lane.start()
-    await good_codes(lane)
-    rec = {"rise": None, "fall": None}
-
-    def hook(ln):
-        b = int(ln.dut.scan_busy.value)
-        if b and rec["rise"] is None:
-            rec["rise"] = get_sim_time("ns")
-        if not b and rec["rise"] is not None and rec["fall"] is None:
-            rec["fall"] = get_sim_time("ns")
-    import numpy as np
-    for mask in (0x01, 0x80, 0xFF):
-        await lane.write(A_SCAN_MASK, mask)
-        if mask == 0xFF:
-            lane.hooks.append(hook)
-        await lane.write(A_CTRL, C_SCAN)
-        ok = await lane.wait_status(S_SCAN_DONE, 6000)
-        c.check(ok, f"scan (mask {mask:#04x}) ends within 6000 cycles")
-        if not ok:
-            continue
-        rows = []
-        for s in range(64):
-            await lane.write(A_SCAN_SEL, s)
-            lohi = await lane.read(A_SCAN_LOHI)
-            n = await lane.read(A_SCAN_N)
-            rows.append((lohi & 63, (lohi >> 8) & 63, n))
-        pins = [p for p in range(8) if mask >> p & 1]
-        model = np.logical_and.reduce([lane.scan_map(p) for p in pins])
-        np.savez(os.path.join(os.path.dirname(RESULTS), f"scan_{mask:02x}.npz"), rows=np.array(rows),
-                 model=model)
-        bad, incons = lanecheck.compare_rows(rows, model, tol=2)
-        c.figures[f"scan_{mask:02x}_points_off"] = bad
-        c.check(incons == 0, f"mask {mask:#04x}: {incons} rows whose lo, hi, n cannot be")
-        c.check(bad == 0, f"mask {mask:#04x}: {bad} points differ from the model's map beyond 2 codes "
-                          f"of its edge")
-    if rec["rise"] is not None and rec["fall"] is not None:
-        c.figures["scan_us"] = (rec["fall"] - rec["rise"]) / 1000.0
-    c.check("scan_us" in c.figures, "the whole-byte scan's time was measured")
-    c.write()
-
-
 def aligned_codes(lane, slip):
     """The strobe codes where every pin's model words are slipped by SLIP UI (PinModel.slip) and every pin passes
     at VREF 31 (the model's map at the specification's contour, the codes set now), and the middle of their
@@ -546,6 +439,8 @@ def aligned_codes(lane, slip):
 @cocotb.test()
 async def align(dut):
     c = Case("align")
+    if c.not_run():
+        return
     lane = Lane(dut, 700)
     await lane.start()
     st = await lane.read(A_ALIGN_STATUS)
@@ -676,4 +571,161 @@ async def align(dut):
     sl = await lane.apply_slip()
     c.check(sl == [2] * 8, f"slip_apply from unequal slips: {sl}, want 2 on every pin")
     await check_align("period_off_slipped_again", "a clock period off, slipped again", 0xFF, [0] * 8)
+    c.write()
+
+
+@cocotb.test()
+async def train_cal(dut):
+    c = Case("train_cal")
+    if c.not_run():
+        return
+    lane = Lane(dut, 400)
+    await lane.start()
+    # the operating strobe: where the taps matter and the eye's height stays inside the VREF range
+    s_train, n_best, _ = train_strobe(lane)
+    c.check(s_train is not None, "the model has a strobe code where the taps matter and the eye fits VREF")
+    if s_train is None:
+        c.write()
+        return
+    c.figures["train_strobe"] = s_train
+    c.figures["model_eye_vref_codes_at_best"] = n_best
+    await lane.write(A_STROBE, s_train)
+    await lane.cycles(8)
+    # the model's best taps at the search's own conditions (PinModel of the scan's conditions: no jitter, the
+    # 16-bit contour), trims at their reset value as in training; the specification's contour (1e-12, 8 ps
+    # of jitter) for the record: at this early phase its jitter moves the best h1 by a few 2.2 mV codes
+    best, best_spec = [], []
+    for p in range(8):
+        q = lane.scan_model(p)
+        q.set_codes(**lane.pin_codes(lane.codes, p))
+        best.append(q.best_taps())
+        best_spec.append(lane.models[p].best_taps())
+    c.figures["pin0_model_best_at_1e-12_with_jitter"] = list(best_spec[0])
+    seen = {"trim_in_train": 0, "h1_in_cal": None, "fval": set(), "h1s_cal": set(), "h1s_out": 0, "h1s_split": 0}
+
+    def hook(ln):
+        b_train = int(ln.dut.train_busy.value)
+        vref, strobe, h1, h2, ts, tm, fsel, fval, cal_en, h1s = ln.codes
+        if b_train and (ts or tm):
+            seen["trim_in_train"] += 1
+        if h1s not in (0, 0xFF):
+            seen["h1s_split"] += 1
+        if not cal_en and h1s != 0xFF:
+            seen["h1s_out"] += 1
+        if cal_en:
+            seen["h1s_cal"].add((fval, h1s))
+            seen["fval"].add(fval)
+            if seen["h1_in_cal"] is None:
+                seen["h1_in_cal"] = h1
+            elif seen["h1_in_cal"] != h1:
+                seen["h1_in_cal"] = -1
+    lane.hooks.append(hook)
+    await lane.write(A_CTRL, C_TRAIN)
+    # the search's worst case (rtl/tap_train.sv's header): h1 64 x 64, h2 4 x 64 x 64, the waits: about 21,000
+    c.check(await lane.wait_status(S_TRAIN_DONE, 24000), "tap training ends within 24000 cycles")
+    c.check(await lane.wait_status(S_CAL_DONE, 8000), "offset calibration follows and ends within 8000 cycles")
+    st = await lane.read(A_STATUS)
+    c.check(not (st & S_CAL_TIMEOUT), "no calibration time-out")
+    fail = (await lane.read(A_CAL_FAIL_LO)) | ((await lane.read(A_CAL_FAIL_HI)) << 16)
+    c.check(fail == 0, f"no slicer flagged (fail {fail:#010x})")
+    h1_out = []
+    for p in range(8):
+        h1 = await lane.read(A_H1 + p)
+        h2 = await lane.read(A_H2 + p)
+        h1_out.append(h1)
+        c.figures[f"pin{p}_h1_h2"] = [h1, h2, best[p][0], best[p][1]]
+        c.check(abs(h1 - best[p][0]) <= 1, f"pin {p}: h1 {h1} against the model's best {best[p][0]} "
+                                           f"(the search's conditions)")
+        c.check(abs(h2 - best[p][1]) <= H2_TOL, f"pin {p}: h2 {h2} against the model's best {best[p][1]} "
+                                                f"(the search's conditions), within {H2_TOL} codes")
+    steps = lane.trim_steps_mv()
+    step = max(steps)
+    worst = 0.0
+    worst_code = 0
+    one_pass = None
+    for p in range(8):
+        for k in range(4):
+            t = await lane.read(A_TRIM + 4 * p + k)
+            m = lane.models[p]
+            off = m.cal_offset_mv(k, h1_out[p])
+            ta, tb = m.tap_mv(k, h1_out[p], 1), m.tap_mv(k, h1_out[p], 0)
+            want = lanecheck.two_sign_code(m.offset_mv(k), ta, tb, steps)
+            got = lanecheck.signed_code(t >> 5, t & 31)
+            c.check(want is not None and abs(got - want) <= 1,
+                    f"pin {p} slicer {k}: trim code {got:+d} against the two-sign midpoint {want} of the model's "
+                    f"noise-free crossings (h1 {h1_out[p]})")
+            if want is not None:
+                worst_code = max(worst_code, abs(got - want))
+            # the residual against the offset with h1 taken out, mV (a figure: the midpoint is taken in codes, as
+            # the offset bench takes it, and the model's trim steps differ by sign, so it is not zero)
+            res = lanecheck.residual_mv(off, t >> 5, t & 31, steps)
+            worst = max(worst, abs(res))
+            # how far a one-pass calibration (h1 sign 1 alone, cancelling offset and tap together) would land
+            # from the two-sign target: the tap less the middle of its two signs
+            d1 = abs(ta - 0.5 * (ta + tb))
+            one_pass = d1 if one_pass is None else min(one_pass, d1)
+    c.figures["worst_trim_code_off_the_midpoint"] = worst_code
+    c.figures["worst_residual_mv_against_the_offset_with_h1_out"] = round(worst, 3)
+    c.figures["one_pass_residual_mv_least"] = round(one_pass, 3)
+    c.check(one_pass > 2 * step, f"the trained h1 makes a one-pass calibration miss by more than two steps "
+                                 f"({one_pass:.2f} mV), so this case tells the two-sign midpoint from one pass")
+    c.check(seen["trim_in_train"] == 0, f"trims at their reset value during training "
+                                        f"({seen['trim_in_train']} cycles not)")
+    trained = 0
+    for p in range(8):
+        trained |= h1_out[p] << (lane.h1_bits * p)
+    c.check(seen["h1_in_cal"] == trained, "h1 at the trained codes throughout calibration")
+    c.check(seen["fval"] == {0, 1}, "calibration forced both picks")
+    c.check(seen["h1s_cal"] == {(1, 0xFF), (1, 0), (0, 0xFF), (0, 0)},
+            f"calibration drove both h1 signs at both picks (seen {sorted(seen['h1s_cal'])})")
+    c.check(seen["h1s_out"] == 0, f"h1_sign = 1 outside calibration ({seen['h1s_out']} cycles not)")
+    c.check(seen["h1s_split"] == 0, "every pin's h1_sign the same")
+    c.check(((await lane.read(A_STATUS)) >> 7) & 1 == 1, "STATUS[7] reads the h1 sign 1 after calibration")
+    c.write()
+
+
+@cocotb.test()
+async def scan(dut):
+    c = Case("scan")
+    if c.not_run():
+        return
+    lane = Lane(dut, 600)
+    await lane.start()
+    await good_codes(lane)
+    rec = {"rise": None, "fall": None}
+
+    def hook(ln):
+        b = int(ln.dut.scan_busy.value)
+        if b and rec["rise"] is None:
+            rec["rise"] = get_sim_time("ns")
+        if not b and rec["rise"] is not None and rec["fall"] is None:
+            rec["fall"] = get_sim_time("ns")
+    import numpy as np
+    for mask in (0x01, 0x80, 0xFF):
+        await lane.write(A_SCAN_MASK, mask)
+        if mask == 0xFF:
+            lane.hooks.append(hook)
+        await lane.write(A_CTRL, C_SCAN)
+        ok = await lane.wait_status(S_SCAN_DONE, 6000)
+        c.check(ok, f"scan (mask {mask:#04x}) ends within 6000 cycles")
+        if not ok:
+            continue
+        rows = []
+        for s in range(64):
+            await lane.write(A_SCAN_SEL, s)
+            lohi = await lane.read(A_SCAN_LOHI)
+            n = await lane.read(A_SCAN_N)
+            rows.append((lohi & 63, (lohi >> 8) & 63, n))
+        pins = [p for p in range(8) if mask >> p & 1]
+        model = np.logical_and.reduce([lane.scan_map(p) for p in pins])
+        np.savez(os.path.join(os.path.dirname(RESULTS), f"scan_{mask:02x}.npz"), rows=np.array(rows),
+                 model=model)
+        bad, incons = lanecheck.compare_rows(rows, model, tol=2)
+        c.figures[f"scan_{mask:02x}_points_off"] = bad
+        c.check(incons == 0, f"mask {mask:#04x}: {incons} rows whose lo, hi, n cannot be")
+        c.check(bad == 0, f"mask {mask:#04x}: {bad} points differ from the model's map beyond 2 codes "
+                          f"of its edge")
+    if rec["rise"] is not None and rec["fall"] is not None:
+        c.figures["scan_us"] = (rec["fall"] - rec["rise"]) / 1000.0
+    c.check("scan_us" in c.figures, "the whole-byte scan's time was measured")
     c.write()

@@ -1,9 +1,13 @@
 """Builds rx_byte for Icarus and runs the cocotb cases of tests/logic/logic_bench.py with the model in the loop.
     python3 tests/logic/run_cocotb.py OUTDIR
 Prints one line a case and, when every case ran, "failures = N" (failed checks in all) and "scan_us = X" (the
-whole-byte margin scan's simulated time). Exits non-zero and prints no figure when anything cannot run: no
-simulator, no cocotb, the model or its parameters missing, a compile error, a case that crashed, a case that
-wrote no result. Development runs on the stand-in model (LOGIC_BENCH_STANDIN=1) print dev_ figures instead.
+whole-byte margin scan's simulated time). The cases run in the order of CASES, cheap ones first; a case that fails
+a check ends the run (tests/logic/logic_bench.py, Case.not_run): the cases after it say "not run", "failures = N"
+counts the failed checks of the cases run, and scan_us is printed only if the scan ran (LOGIC_BENCH_ALL=1 runs
+every case whatever fails). Exits non-zero and prints no figure when anything cannot run: no simulator, no
+cocotb, the model or its parameters missing, a compile error, a case that crashed, a case that wrote no result,
+a case not run with no failure before it. Development runs on the stand-in model (LOGIC_BENCH_STANDIN=1) print
+dev_ figures instead.
 """
 import json
 import os
@@ -12,7 +16,8 @@ import sys
 import xml.etree.ElementTree as ET
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-CASES = ["regs", "latency", "prbs", "train_cal", "cal_fail", "scan", "align"]
+# the order of the cases in tests/logic/logic_bench.py, in which cocotb runs them
+CASES = ["regs", "cal_fail", "latency", "prbs", "align", "train_cal", "scan"]
 SEED = 20261219
 
 
@@ -80,6 +85,10 @@ def main():
     for tc in ET.parse(xml).getroot().iter("testcase"):
         crashed = tc.find("failure") is not None or tc.find("error") is not None
         ran[tc.get("name")] = crashed
+    order = [n for n in ran if n in cases]
+    if order != [n for n in cases if n in ran]:
+        die(f"the cases ran in the order {order}, not that of CASES {cases} (a case that fails ends the run, so the "
+            f"order must be known)")
     for name in cases:
         if name not in ran:
             die(f"case {name} did not run; see {os.path.join(out, 'sim.log')}")
@@ -92,13 +101,18 @@ def main():
         if name not in got:
             die(f"case {name} wrote no result")
         r = got[name]
+        if "not_run" in r:
+            if total == 0:
+                die(f"case {name} was not run ({r['not_run']}) though no earlier case failed")
+            print(f"case {name}: not run ({r['not_run']}: the bench's verdict is known)")
+            continue
         total += r["failed"]
         print(f"case {name}: {r['checks']} checks, {r['failed']} failed")
         for n in r["notes"]:
             print(f"  failed: {n}")
         for k, v in r["figures"].items():
             print(f"  {k}: {v}")
-    scan = got["scan"]["figures"].get("scan_us") if "scan" in got else None
+    scan = got["scan"].get("figures", {}).get("scan_us") if "scan" in got else None
     pre = "dev_" if (standin or only) else ""
     if only:
         print(f"note: development run of the cases {', '.join(only)} alone, not a sign-off figure")
@@ -107,6 +121,8 @@ def main():
     print(f"{pre}failures = {total}")
     if scan is not None:
         print(f"{pre}scan_us = {scan:.3f}")
+    elif "not_run" in got.get("scan", {}):
+        print("note: scan_us not measured: the scan case was not run after a failed case")
     elif not only:
         die("the scan's time was not measured")
 

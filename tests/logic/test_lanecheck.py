@@ -99,5 +99,43 @@ rows_bad2 = list(rows); rows_bad2[0] = (0, 0, 0)
 check("empty row with lo, hi not at 63, 0 counted", lambda: lc.compare_rows(rows_bad2, model)[1], 1)
 check("too few rows fails", lambda: lc.compare_rows(rows[:63], model), raises=ValueError)
 
+# the memo of the model's pure results: one call a key, the key by content
+calls = []
+memo = lc.Memo()
+def _f(x):
+    calls.append(x)
+    return np.array([x, 2 * x])
+check("memo: first call computes", lambda: memo.get({"pin": 1, "codes": [3, 4]}, lambda: _f(1)).tolist(), [1, 2])
+check("memo: same content, keys in another order, no new call",
+      lambda: (memo.get({"codes": [3, 4], "pin": 1}, lambda: _f(99)).tolist(), len(calls)), ([1, 2], 1))
+check("memo: unequal codes in one order", lambda: memo.get({"pin": 1, "codes": [4, 3]}, lambda: _f(5)).tolist(), [5, 10])
+check("memo: and in the other", lambda: memo.get({"pin": 1, "codes": [3, 4]}, lambda: _f(7)).tolist(), [1, 2])
+check("memo: another pin is another key", lambda: memo.get({"pin": 2, "codes": [3, 4]}, lambda: _f(3)).tolist(), [3, 6])
+check("memo: calls and hits counted", lambda: (len(calls), memo.misses, memo.hits), (3, 3, 2))
+def _mutate():
+    a = memo.get({"pin": 1, "codes": [3, 4]}, lambda: _f(0))
+    a[0] = 1000
+    return memo.get({"pin": 1, "codes": [3, 4]}, lambda: _f(0)).tolist()
+check("memo: a returned array is a copy (changing it changes no kept result)", _mutate, [1, 2])
+check("memo: a float offset that differs in the last digit is another key",
+      lambda: lc.freeze([1.0, 0.1 + 0.2]) == lc.freeze([1.0, 0.3]), False)
+check("memo: arrays by shape and values", lambda: lc.freeze(np.zeros((2, 3))) == lc.freeze(np.zeros((3, 2))), False)
+check("memo: numpy and Python numbers alike", lambda: lc.freeze([np.int64(3), np.float64(0.5)]) == lc.freeze([3, 0.5]), True)
+check("memo: a key that cannot be read fails", lambda: memo.get({"model": object()}, lambda: 1), raises=TypeError)
+
+# the first failed case of a run's results (a failed case ends the run)
+ok_line = '{"case": "regs", "checks": 132, "failed": 0, "notes": [], "figures": {}}'
+bad_line = '{"case": "cal_fail", "checks": 36, "failed": 4, "notes": ["x"], "figures": {}}'
+bad2_line = '{"case": "latency", "checks": 4, "failed": 1, "notes": ["y"], "figures": {}}'
+skip_line = '{"case": "prbs", "not_run": "case cal_fail failed"}'
+check("first failed: none failed", lambda: lc.first_failed([ok_line, ""]), None)
+check("first failed: the failed case", lambda: lc.first_failed([ok_line, bad_line, skip_line]), "cal_fail")
+check("first failed: two failed, in one order", lambda: lc.first_failed([bad_line, bad2_line]), "cal_fail")
+check("first failed: and in the other", lambda: lc.first_failed([bad2_line, bad_line]), "latency")
+check("first failed: no lines", lambda: lc.first_failed([]), None)
+check("first failed: a garbled line fails", lambda: lc.first_failed([ok_line, '{"case": "x", "fail']), raises=ValueError)
+check("first failed: a line with no count fails", lambda: lc.first_failed(['{"case": "x", "checks": 3}']), raises=ValueError)
+check("first failed: a line naming no case fails", lambda: lc.first_failed(['{"failed": 0}']), raises=ValueError)
+
 print(f"{passed} passed, {failed} failed")
 sys.exit(1 if failed else 0)

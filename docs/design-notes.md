@@ -491,3 +491,97 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
     against a best of 1: beyond the edges it counts patterns and error propagation, not height.
   - The known-answer test of the ranking (tests/logic/test_tap_rank.py) first let a missing table through
     ($readmemh warns and leaves zeros): the bench now stops when its table does not open.
+
+## The equaliser core before the drawing (2026-12-20; schematic)
+- Slicer memory, own part. Cause: the SR latch's pull-up PMOS (xsu, xsbu) had their gates on the regeneration
+  nodes ap/an, so the load on those nodes followed the latch's state: a slicer's threshold after its own 1 lay
+  +2.62 mV (typical) and +2.08 mV (slow) at the slicer input above that after a 0 (benches/blocks/
+  dfe_core_memory.tcl, code 0). Fix: second inverters (from bp, bn) drive the pull-ups: -0.18 / 0.00 mV.
+- Slicer memory, the other phase's part. Cause: when clke rises clko falls, so the other phase's slicers reset
+  while this phase evaluates; in the slicer whose regeneration node was low, its integration node recharges
+  through it (xm3) while the other side's does not, and that slicer's input pair puts a 4.7 mV differential
+  kick on the shared summing nodes 60 to 80 ps after the edge (typical), its sign the other slicer's decision
+  (+1.48 mV typical, +1.95 mV slow). Fix: the regeneration nodes' reset PMOS (xr3, xr4) 1.9u in place of 1.5u, so
+  each regeneration node recharges at the pace of its integration node (-0.31 / -0.03 mV). The balance moves
+  about -2.7 mV per um of xr3/xr4 (+1.04 mV at 1.5u, -3.05 mV at 3u) and is a ratio to xr1/xr2 (about 0.63 of
+  their width): a change of either must rerun the memory bench. Tried and dropped: an ap-an equaliser PMOS
+  (-1.58 mV), xpi-xni PMOS (+0.76 mV) or NMOS (+1.14 mV) equalisers, a tail-node precharge PMOS (+3.7 / +6.4 mV).
+- The memory bench's own error: a pad level leaks about 2.6 % into the next sample at the slicer input (gm_deg's
+  step response), 0.25 to 0.5 mV for a 10 mV prime, so a threshold after a 1 against after a 0 mixed level and
+  decision. Fix: each prime is also moved by 2A with its decision kept, and that level part is subtracted.
+- Open: with the h2 sign from unroll_mux (as dq_bit wires it) at the slow corner the own part is -2.13 mV
+  (slicer 0; -0.70 mV slicer 2): the h2 DAC's sign changes about 335 ps after the edge, while a decision near the
+  threshold still regenerates, and its driver kicks the summing nodes even at code 0. In benches/blocks/
+  dfe_loop_tb.sp at slow with 5 mV beyond the picked threshold this costs 1 error in 32 bits (0 with the
+  previous slicer, whose latch memory had the opposite sign); loop margin 233 ps (235 before). The same bench
+  cannot test 1 mV: its pad steps of about 160 mV leave more than 1 mV of gm_deg's step response at the next
+  sample (14 errors, every one a bit after a transition). signoff/pending: slicer_memory.
+- The slicer's speed with the new latch drive (the memory bench, 5 mV beyond the threshold): 350 / 403 ps
+  (q rising / falling) at slow against 329 / 378 ps for the previous latch in the same bench (+6.4 / +6.6 %);
+  247 / 286 ps at typical.
+- Port mirrors, the drain dependence. This kit's NMOS shift their threshold with the drain even when long (1.5
+  times the current at 2 uA between 0.3 V and 1.0 V of drain at L 2u, 1.18 times at L 5u), so an NMOS diode and
+  its copy on the integration node cannot match at any length; the PMOS are much flatter (about 2 % at L 2u over
+  0.6 V). Two designs that matched the drains were tried; neither works in the clocked slicer (next notes,
+  docs/attempts/port-mirrors.md). signoff/pending: port_mirror_ratio.
+- A steered port mirror (sink to the integration node while the clock is high, to vdd while it is low). Cause
+  of its failure: the node behind the steering switch sits at vdd - Vgs (0.48 V at slow with the full h1, about
+  0.7 V with none) and joins the integration node through the switch once that node falls below it, 60 to
+  100 ps into the evaluation: its charge flows in (158 uA into the node over the first 100 ps against 100 uA to
+  be sunk), the full h1 moved the threshold only 18 to 23 mV, and the slicer was 48 % slower. A DC bench that
+  holds the integration node cannot see it. Fix: none found; check any port mirror with the clocked bench
+  benches/blocks/slicer_jk_thresh_tb.tcl (30 or more clocks a step where a design has cascode inner nodes).
+- A cascode on the integration node without steering. Cause of its failure: the integration node falls to 0 V
+  every cycle and drags the cascode's inner node, which recovers at the copied current's pace: the full h1 moved
+  the threshold 38.2 mV after 4 clocks and 51.2 mV after 30 (typical), still settling.
+- The h1 DAC's MSB cascode in triode (32 mV of drain-source with the full h1 beside the full trim at slow).
+  Cause: the steering switch (1.2 um for 49 uA) dropped 157 mV and the reference rppd put the cascode's source
+  at 0.39 V. Fix: the h1 use's switches 8 times wider (tap_dac's fsw), tap_dac's reference rppd 17u (was 22u),
+  trim_dac's switches twice as wide and its rppd 19u: 135 to 162 mV (tap_dac) and 126 to 139 mV (trim_dac) on
+  every cascode (benches/blocks/trim_port_tb.sp). The port itself stays at 0.517 V: the mirror is unchanged.
+- Precharge with the full port current: the loaded integration node peaks at 0.976 V at slow (vdd 1.14 V), the
+  sink drawing the port current through the 3 um reset PMOS; the threshold moves only +0.37 / +0.92 mV at 45 /
+  55 % clock duty against 50 % (slicer_jk_thresh_tb, slow, h1 at 63 beside the trim at -31 on one port). Not
+  fixed (signoff/pending: slicer_precharge): the fixes tried (steering) are the mirrors' above.
+
+## Cost of the lane and the logic bench (2026-12-20)
+### Lane bench (benches/lane.tcl)
+- Lane cost, two segments. Each of the two PRBS segments ran its own 16 UI preamble, 40 settling bits
+  and 26-bit tail beside its 128 or 126 compared bits: 418 UI simulated for 254 compared bits. Fix: one
+  segment of 40 settling bits and 254 compared bits (336 UI). Run side by side at the same codes (typical
+  corner, 2026-12-20): segment 0 of two 511 CPU s (210 UI), the one segment 824 CPU s (336 UI), 2.45 CPU s
+  a UI both; the PRBS part about 19 % less. The whole lane then took 1,196 CPU s, 4.70 a compared bit,
+  on a lightly loaded machine (1,784 CPU s, 7.02 a bit, with 7 of 8 cores busy), every row held (0 errors
+  in 254 bits, inner eye 181.94 mV, model error 5.70 %, 3.845 pJ/bit).
+- CPU seconds on this shared machine follow its load by up to 1.5 times: the same PRBS deck took 1,180
+  CPU s with 7 of 8 cores busy and 782 s with 3. Fix: costs compared only between runs made side by side.
+- The PRBS decks kept every node and branch at every time point (no save): 1.05 GB per segment of
+  210 UI. Fix: `save` of the vectors written; 158 MB for the one segment of 336 UI, the same CPU a UI.
+- Strobe table. Each code ran from an operating point of its own, 16 ns a code (97 CPU s for 9 codes
+  at the typical corner), and its reading, 12 periods after power-up, lay 0.4 to 0.6 ps (typical),
+  0.3 to 1.9 ps (slow, code 63 the most) and 0.4 to 0.6 ps (fast) after the settled edge. Fix: one run
+  steps the code (bench sources, 50 ps edges), each code read 5.5 ns after its change, 7 ns apart, the
+  first at 21 ns, each reading checked against the edge a period before (within 0.05 ps at typical and
+  slow, 0.17 ps at fast; the bench fails beyond 0.5 ps): 78 ns in all, 53 CPU s side by side with the
+  old table's 97. The old fast-corner failure (code 48's operating point from code 40's last time point)
+  cannot recur: the run has one operating point.
+
+### Logic bench (tests/logic/, benches/logic.tcl, benches/rxloop.py)
+- The cases asked the model for the same margin maps and best taps again after each reset (good_codes in
+  four cases, the pass maps at the good codes in three; about a second each). Fix: a memo keyed by
+  content (pin, parameter set, codes, offsets; lanecheck.Memo). The loop gave all eight pins new codes
+  when any code changed (0.16 ms a pin); fix: only the pins whose own codes changed. The clocks were
+  toggled by a Python task at each edge; fix: cocotb's C clock (impl "gpi"). Results identical to the
+  last digit (cases, scan maps, the training's codes and trace); side by side 211 to 176 CPU s (the
+  training 116 to 114).
+- The planted fault's rerun ran all seven cases though its verdict was known after cal_fail. Fix: the
+  cases run cheap ones first (regs, cal_fail, latency, prbs, align, train_cal, scan) and a failed case
+  ends the run, the later cases reported not run (LOGIC_BENCH_ALL=1 runs them all): 222 to 36 CPU s, the
+  fault still caught (4 failed checks in cal_fail).
+- Icarus spent about 80 % of rx_byte's simulation time in read_align's
+  `eq` (128 comparisons against rot(k), a function with a 16-step loop, at every change of din, that is
+  every cycle, whether a check runs or not): 4,000 cycles of rx_byte alone with a scan running took
+  17.6 CPU s, 3.3 s with read_align stubbed, 4.3 s with the rotations as a constant table (a localparam
+  built from rot()). On a copy of the tree with that table, run side by side with the tree as it is, the
+  logic bench took 113 CPU s against 189 and the training 68 s against 120, every result identical. Fix:
+  rtl/read_align.sv holds the rotations as that constant (ROTS); the function is the same.
