@@ -17,7 +17,7 @@ help:
 	@echo "make test     the own tests, then signoff run on each signoff/*.toml (what CI runs)"
 	@echo "make tests    the own tests alone (measurement code, PRBS source, channel loss, the model)"
 	@echo "make signoff  signoff run, whole, on each signoff/*.toml"
-	@echo "make lane     the lane bench at one corner: CORNER=$(CORNER) (about 35 CPU minutes, 2 cores)"
+	@echo "make lane     the lane bench at one corner: CORNER=$(CORNER) (20 to 30 CPU minutes)"
 	@echo "make sim      any bench at one corner: BENCH=$(BENCH) CORNER=$(CORNER)"
 	@echo "make taps-full  the taps bench over every code 0 to 63 at each of TAPS_CORNERS (the three), into"
 	@echo "              build/taps-full/, figures to docs/taps-full.md (about 45 CPU minutes a corner; TAPS_PARTS=N"

@@ -1,4 +1,4 @@
-* dram_model.spice: bench model of the DRAM's pseudo-open-drain (POD) output driver.
+* dram_model.spice: bench models of the DRAM's pseudo-open-drain (POD) output driver.
 * .subckt dram_pod out vin vddq vss
 *   out   : the DRAM pin (connect to dram_* of channel/route_dq or route_dqs)
 *   vin   : the bench's PWL data voltage, 0 (driving low) or vddq (high); its edges are linear
@@ -11,7 +11,16 @@
 * is 0.551 V at 1.2 V, the specification's 0.55 to 1.2 V swing (less the route's DC resistance and
 * the idle rank's 240 ohm, which the channel bench shows). The driver's output capacitance is taken
 * as part of the 1 pF DRAM pin capacitance inside the route, so none is added here.
-* A bench model, not IP: it sits outside the analog blocks.
+* .subckt dram_pod_oe out vin oe vddq vss
+*   the same driver with an output enable: oe (a CMOS level, above vdd / 2 on) closes an ideal switch
+*   in series with the 34 ohm; off, the driver leaves the pin (1 Tohm), as the DRAM does when it does
+*   not drive. The offset bench uses it to take the pad's source away during the calibration.
+* Bench models, not IP: they sit outside the analog blocks.
 .subckt dram_pod out vin vddq vss
 rdrv vin out 34
 .ends dram_pod
+.subckt dram_pod_oe out vin oe vddq vss
+rdrv vin nd 34
+sdrv nd out oe vss sw_dram_oe
+.ends dram_pod_oe
+.model sw_dram_oe sw vt=0.6 vh=0.1 ron=1m roff=1e12

@@ -1,60 +1,72 @@
 # offset.tcl: the offset bench. The four slicers' offsets at the slicer input before and
-# after the trim that the offset calibration finds, on the transistors, with mismatch
-# (signoff runs this once a sample, SIGNOFF_SEED set and the _mismatch model sections
-# loaded), h1 at a trained code (benches/threshold.tcl writes the deck and runs the
-# ngspice session).
+# after the trim that the two-sign offset calibration finds, on the transistors of the whole
+# DQ bit with mismatch (signoff runs this once a sample, SIGNOFF_SEED set and the _mismatch
+# model sections loaded; benches/threshold.tcl writes the deck, runs the ngspice session and
+# finds each threshold).
 #
 #   tclsh benches/offset.tcl        (from the project's root; signoff runs it so)
 #
 # Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_VDDQ.
-# Deck: as the taps bench (gm_deg, dfe_core, the h2 DAC at code 0, four h1 DACs at code
-# H1 = 10, about 14 mV at the slicer, what this channel's pulse response asks of h1 with
-# the 6-bit DAC at 1.56 uA a code; four trim DACs, 31 values each way of ib/7 = 2.86 uA, about
-# 3 mV a value at the slicer input), pad against VREF through the bench's 40 ohm and 200 ohm.
+# Deck (thr::deck, kind bit): circuits/dq_bit.spice itself (odt40 on, pod_wdrv in high
+# impedance, the equaliser, deser28 running, the h2 loop closed inside, h2 at code 0), bias_gen
+# from the benches' one reference (benches/bias_ref.spice); the pad driven by the DRAM model
+# with an output enable (benches/dram_model.spice, dram_pod_oe: 34 ohm from a bench generator)
+# into the specification's 200 fF of pad and ESD, directly (no route); VREF from its code 31
+# through 200 ohm. A level is pad minus VREF, through the map from the generator that two
+# operating points give (thr::level_map).
 #
-# A slicer's offset is the middle of its two thresholds with the h1 sign + and - (h1s = 1
-# and 0 on all four h1 DACs, as dq_bit's one h1 sign pin gives): the h1 current is on the
-# port in both, so the middle is the slicer's threshold with h1 taken out and the trim gain
-# what it is in use; times the pad-to-summing-node gain (measured here from two operating
-# points), it is the offset at the slicer input.
+# A slicer's offset at h1 code C is the middle of its two thresholds with the h1 sign + and -
+# (h1s = 1 and 0: the DQ bit's one sign swaps all four slicers), times the pad-to-summing-node
+# gain (two operating points, thr::gain): the h1 current is on the port in both, so the middle
+# is the slicer's threshold with h1 taken out, the trim's gain what it is in use. Every
+# threshold is taken after 0s (thr::measure: each counted decision follows a 0 of the slicer
+# and of the other phase's measured slicer), from a fresh operating point at its codes.
+#   untrimmed: h1 at the calibration's code 10, every trim 0;
+#   trimmed: the calibration's trims, at h1 code 10 and at h1 code 28 (the largest h1 the
+#     training gave at any corner: 21 / 18 / 28 typical / slow / fast in the lane's run E).
 #
-# The calibration (the same steps as the logic's offset_cal; see the report of this
-# bench's author and docs/blocks.md): pad at VREF (zero input); for each h1 sign p in
-# (1, 0): every trim at the most negative code (s = 0, magnitude 31), a decision each
-# slicer must give 0; then the trim code stepped up one value at a time (-31 .. -1, 0,
-# +1 .. +31, s = 1 lowering the threshold), each step settled before the slicer's decision
-# is read, to the first value V_p at which the decision is 1 (none: the calibration fails).
-# The bench starts each step from a fresh operating point at its code (a code change kicks
-# the trim's bias for tens of ns), holds the pad 20 mV below VREF for the first clock and
-# reads the decision at zero input on the second, so every decision read follows a 0 of its
-# own slicer and of the other phase (the slicer's threshold moves 4 to 5.5 mV at the pad
-# after a 1: design notes); the logic, which sees the pad at VREF throughout, reads
-# whatever its slicer's last decisions leave. The crossing lies half a step below:
-# c_p = V_p - 1/2. The trim set is round((c_1 + c_0) / 2), the middle of the two signs'
-# crossings, so h1 cancels. The bench steps all four slicers at once (each trim moves only
-# its own slicer); the logic takes two at a time through the forced pick. One shortcut,
-# stated: after the decision 0 at the most negative value, the bench starts stepping some
-# values below the value predicted from the untrimmed threshold (after a decision 0 there as
-# well), since every value below a 0 gives 0 (the threshold falls with the trim value):
-# four below in the h1-sign-1 pass (from a typical trim step), two below in the h1-sign-0
-# pass (from each slicer's trim step measured in the first pass, off::gains_from), which
-# also predicts the trimmed thresholds.
-# Prints untrimmed_mv and trimmed_mv: the worst magnitude over the four slicers, mV at the
-# slicer input. Writes offset_table.txt in $SIGNOFF_DIR. On any failure it prints no
-# figure and exits 1.
+# The calibration (rtl/offset_cal.sv, in its order): the calibration input mode throughout:
+# cal_en = 1 (gm_deg's divider midpoints joined: zero differential at the slicers), the pad
+# pulled up by the termination, pod_wdrv and the DRAM driver in high impedance (no bench
+# source holds the pad), the pick forced (fsel = 1), h1 at code 10. Four phases: slicers 0
+# and 2 (fval = 1) with h1 sign 1 (pass A), then 0 (pass B), while slicers 1 and 3 sit at the
+# trim's reset value; then slicers 1 and 3 (fval = 0), passes A and B, while 0 and 2 hold their
+# final trims. A pass finds the first trim value V (signed, s = 1 lowering the threshold) whose
+# decision is 1 right above a value whose decision is 0, as the logic's sweep from -31 up does;
+# its crossing is c = V - 1/2 (the logic's middle case); the trim set is round((c_A + c_B) / 2),
+# half away from zero, so h1 cancels. The bench does not sweep: each pass takes its first two
+# decisions at the predicted crossing (V - 1 and V, predicted from the untrimmed threshold at
+# that sign and the trim's step at the pad) and steps one value only on a miss (a 1 at V - 1:
+# down; a 0 at V: up), which finds the logic's V wherever the decisions rise with the trim
+# value. A done slicer holds V in pass A (the logic's nearer code) while the other of the pair
+# steps on. Each decision comes from a fresh operating point at its codes (a trim code change
+# kicks the trim's bias for tens of ns): the slicer's second decision at that code, after its
+# first there (the logic counts 8 or more decisions a step, each after the one before at that
+# step; the bench takes one).
+# Prints untrimmed_mv and trimmed_mv: the worst magnitude over the four slicers (and, trimmed,
+# over both h1 codes), mV at the slicer input. Writes offset_table.txt, offset_cal.txt (the
+# calibration's decisions) and offset_ramps.txt (each threshold's prediction and decisions) in
+# $SIGNOFF_DIR. On any failure it prints no figure and exits 1.
 
 set root [pwd]
 source [file join $root scripts ngspice.tcl]
 source [file join $root benches threshold.tcl]
 
 namespace eval off {
-    variable h1code 10
-    variable res 0.5e-3         ;# bracket width of the threshold searches (V at the pad)
-    variable pre 20e-3          ;# the pad this far below VREF on the clock before a step's decision
-    variable maxclk 120         ;# clocks a search phase at most
-    variable trim_guess 6.0e-3  ;# trim step at the pad, volts a value: trim_dac's LSB of ib/7 (2.86 uA),
-                                ;# typical, measured here (2026-12-19: 2.5 to 9.8, most 5 to 7 mV a value in
-                                ;# the first sample's crossings); only the start values follow it
+    variable h1cal 10           ;# the calibration's h1 code (benches/train_pin.py: H1_CAL)
+    variable h1codes {10 28}    ;# the trimmed thresholds' h1 codes
+    variable h1_guess 3.9e-3    ;# h1 at the pad per code up to code 10 (typical, 2026-12-20;
+                                ;# only predictions follow it)
+    variable h1_trimmed 0.9     ;# h1 with the trim on the ports over h1 untrimmed, code 10 (the
+                                ;# same runs: 0.87 to 0.95; only predictions follow it)
+    variable h1_ratio 2.45      ;# h1(28) / h1(10), trimmed (the same runs; only predictions follow it)
+    variable trim_guess 6.0e-3  ;# trim step at the pad, volts a value: trim_dac's LSB of ib/7 (2.86 uA)
+                                ;# typical; only the first pass's predictions follow it
+    variable cal_clocks 2       ;# clocks from a calibration step's operating point; the last is read
+    variable steps {}           ;# the calibration's record: {phase slicer value decision}
+    variable ops 0              ;# the calibration's operating points
+    variable clocks 0           ;# the threshold runs' clocks
+    variable ramps {}           ;# each threshold: {h1 code, sign, slicer, ramp, prediction, threshold, decisions}
 }
 
 # the first clock edge 0.3 ns after each fresh operating point (the deck starts in reset)
@@ -66,127 +78,52 @@ proc off::fail {msg} {
     exit 1
 }
 
-proc off::set_h1_sign {p} {
-    set d {}
-    foreach k {0 1 2 3} { dict set d h1sg$k $p; dict set d h1sg${k}b [expr {!$p}] }
-    thr::set_ctl $d
+# --- arithmetic (plain Tcl, tests/test_threshold.tcl) -----------------------------------
+
+# The sign of slicer K's h1 with h1s = 1: +1 for slicers 0 and 2, -1 for 1 and 3.
+proc off::h1_sign_of {k} { return [expr {$k in {0 2} ? 1 : -1}] }
+
+# The predicted first value with decision 1 (signed trim value) for an untrimmed threshold T
+# (pad minus VREF) and a trim step G at the pad (volts a value, a positive value lowering the
+# threshold): the least integer above T / G, within -30 .. 31.
+proc off::predict_v {t g} {
+    foreach x [list $t $g] { if {![string is double -strict $x]} { thr::fail "predict_v: '$x' is not a number" } }
+    if {$g <= 0} { thr::fail "predict_v: trim step '$g' is not positive" }
+    set v [expr {int(floor($t / $g)) + 1}]
+    return [expr {max(-30, min(31, $v))}]
 }
 
-proc off::set_trims {vals} {
-    set d {}
-    foreach k {0 1 2 3} v $vals {
-        lassign [thr::trim_code $v] s m
-        if {$m > 31} { thr::fail "trim value $v beyond the 5-bit magnitude" }
-        dict set d t${k}s $s
-        dict for {n b} [thr::code_ctl t${k}c $m 5] { dict set d $n $b }
+# One pass's next trim value for a slicer from its decisions so far (TESTED: a dict value ->
+# decision): {done V} at the lowest tested 1 whose value below gave 0, else {next V}: one
+# below the lowest 1, or, with no 1 yet, one above the highest 0. A 1 at -31 or a 0 at +31
+# lies beyond the trim's range: an error.
+proc off::cal_next {tested} {
+    if {![dict size $tested]} { thr::fail "cal_next: no decision yet" }
+    set lo1 {}; set hi0 {}
+    dict for {v d} $tested {
+        if {![string is integer -strict $v] || $v < -31 || $v > 31} { thr::fail "cal_next: trim value '$v' is not -31 to 31" }
+        if {$d ne "0" && $d ne "1"} { thr::fail "cal_next: decision '$d' is not 0 or 1" }
+        if {$d} { if {$lo1 eq "" || $v < $lo1} { set lo1 $v } } else { if {$hi0 eq "" || $v > $hi0} { set hi0 $v } }
     }
-    thr::set_ctl $d
+    if {$lo1 ne ""} {
+        if {[dict exists $tested [expr {$lo1 - 1}]]} { return [list done $lo1] }
+        if {$lo1 == -31} { thr::fail "the decision is 1 at the most negative trim (-31): the slicer's offset plus h1 lies beyond the trim's range" }
+        return [list next [expr {$lo1 - 1}]]
+    }
+    if {$hi0 == 31} { thr::fail "the decision is 0 at the most positive trim (+31): the slicer's offset plus h1 lies beyond the trim's range" }
+    return [list next [expr {$hi0 + 1}]]
 }
 
-# Thresholds of the four slicers from a fresh start: PRED (pad, volts) and W are the four
-# searches' predictions and first steps. Slicers 0 and 1 share the even phase (alternate
-# clocks), 2 and 3 the odd one. Returns the four thresholds.
-proc off::thresholds {pred w} {
-    variable res; variable maxclk
-    thr::restart
-    set srch {}
-    foreach k {0 1 2 3} p $pred ww $w { lappend srch [thr::search_new $p $ww $res 30] }
-    set lev [dict create e 0.0 o 0.0]
-    for {set n 0} {$n < $maxclk} {incr n} {
-        set a [expr {$n % 2}]            ;# even slicer of this clock: 0 or 1
-        set b [expr {2 + $n % 2}]        ;# odd slicer: 2 or 3
-        set q [thr::run_to [thr::t_even $n]]
-        if {$n >= 1} {
-            set s [lindex $srch $a]
-            if {![thr::search_done $s]} { lset srch $a [thr::search_update $s [dict get $lev e] [lindex $q $a]] }
-        }
-        set s [lindex $srch [expr {1 - $a}]]
-        dict set lev e [expr {[thr::search_done $s] ? [lindex [thr::threshold [dict get $s hist] $res] 0] : [thr::search_next $s]}]
-        thr::set_level e [dict get $lev e]
-        set q [thr::run_to [thr::t_odd $n]]
-        if {$n >= 1} {
-            set s [lindex $srch $b]
-            if {![thr::search_done $s]} { lset srch $b [thr::search_update $s [dict get $lev o] [lindex $q $b]] }
-        }
-        set all 1
-        foreach s $srch { if {![thr::search_done $s]} { set all 0 } }
-        if {$all} break
-        set s [lindex $srch [expr {5 - $b}]]
-        dict set lev o [expr {[thr::search_done $s] ? [lindex [thr::threshold [dict get $s hist] $res] 0] : [thr::search_next $s]}]
-        thr::set_level o [dict get $lev o]
-    }
-    if {!$all} { thr::fail "threshold searches did not finish in $maxclk clocks" }
-    return [lmap s $srch { lindex [thr::threshold [dict get $s hist] $res] 0 }]
+# The trim value from the two signs' first values that gave 1 (V1, V0): the middle of the
+# two crossings, each half a step below its first 1, rounded half away from zero.
+proc off::trim_from {v1 v0} {
+    foreach v [list $v1 $v0] { if {![string is integer -strict $v]} { thr::fail "trim_from: '$v' is not an integer" } }
+    set c [expr {(($v1 - 0.5) + ($v0 - 0.5)) / 2.0}]
+    set r [expr {$c >= 0 ? int(floor($c + 0.5)) : -int(floor(-$c + 0.5))}]
+    return [expr {max(-31, min(31, $r))}]
 }
 
-# The decisions of the four slicers at zero input with trims VALS, from a fresh start (a
-# start at a code stands for a settled step to it: a code change kicks the trim's bias for
-# tens of ns): clock 0 with the pad PRE below VREF, clock 1 at zero input, read. So each
-# decision read follows a decision 0 of its own slicer and of the other phase's slicers (a
-# slicer's threshold lies 4 to 5.5 mV higher at the pad after its own 1 or the other
-# phase's: design notes), wherever the calibration steps (below its first 1 every
-# threshold lies above -PRE). Returns {decisions clock-0-decisions clocks}.
-proc off::decide_fresh {vals} {
-    variable pre
-    thr::restart
-    off::set_trims $vals
-    thr::set_level e [expr {-$pre}]; thr::set_level o [expr {-$pre}]
-    set q [thr::run_to [thr::t_even 0]]
-    set d0 [lrange $q 0 1]
-    thr::set_level e 0.0
-    set q [thr::run_to [thr::t_odd 0]]
-    lappend d0 {*}[lrange $q 2 3]
-    thr::set_level o 0.0
-    set q [thr::run_to [thr::t_even 1]]
-    set d [lrange $q 0 1]
-    set q [thr::run_to [thr::t_odd 1]]
-    lappend d {*}[lrange $q 2 3]
-    return [list $d $d0 2]
-}
-
-# One calibration pass at the present h1 sign: returns the four first values that gave 1.
-# TH: the untrimmed thresholds at this sign (pad, volts), for the start values.
-# GAINS: the trim's step at the pad (volts a value) of each slicer, for the start values;
-# MARGIN: how many values below the predicted crossing the stepping starts; P: the h1 sign.
-proc off::cal_pass {th gains margin p} {
-    # every trim at the most negative value: each decision must be 0
-    lassign [off::decide_fresh {-31 -31 -31 -31}] d
-    foreach k {0 1 2 3} dk $d {
-        if {$dk} { thr::fail "slicer $k decides 1 at the most negative trim in the h1-sign-$p pass: its offset plus h1 (untrimmed threshold [format %.2f [expr {[lindex $th $k] * 1e3}]] mV at the pad) lies beyond the trim's range" }
-    }
-    # the start values: MARGIN below the predicted crossing, where each decision must be 0
-    set start [lmap t $th g $gains { expr {max(-31, min(27, int(floor($t / $g)) - $margin))} }]
-    for {set tries 0} {1} {incr tries} {
-        if {$tries > 8} { thr::fail "no start value with decision 0 found" }
-        lassign [off::decide_fresh $start] d
-        set again 0
-        foreach k {0 1 2 3} { if {[lindex $d $k]} { lset start $k [expr {max(-31, [lindex $start $k] - 8)}]; set again 1 } }
-        if {!$again} break
-    }
-    # step up, one value a step, each from a fresh operating point at its code (a settled
-    # step: a code change kicks the trim's bias, which takes tens of ns to settle), to the
-    # first decision 1
-    set cur $start
-    set flip {{} {} {} {}}
-    for {set step 0} {$step < 64} {incr step} {
-        foreach k {0 1 2 3} { if {[lindex $flip $k] eq ""} { lset cur $k [expr {[lindex $cur $k] + 1}] } }
-        foreach v $cur { if {$v > 31} { thr::fail "a slicer gave no decision 1 up to the most positive trim: its offset is beyond the trim's range" } }
-        lassign [off::decide_fresh $cur] d d0
-        foreach k {0 1 2 3} {
-            if {[lindex $flip $k] eq "" && [lindex $d0 $k]} { thr::fail "slicer $k decided 1 with the pad [format %.0f [expr {$off::pre * 1e3}]] mV below VREF at trim [lindex $cur $k], before its first 1 at zero input" }
-        }
-        set all 1
-        foreach k {0 1 2 3} {
-            if {[lindex $flip $k] eq "" && [lindex $d $k]} { lset flip $k [lindex $cur $k] }
-            if {[lindex $flip $k] eq ""} { set all 0 }
-        }
-        if {$all} break
-    }
-    if {!$all} { thr::fail "calibration steps did not finish" }
-    return $flip
-}
-
-# The trim's step at the pad (volts a value) of each slicer from the first pass: its
+# The trim's step at the pad (volts a value) of each slicer from its first pass: its
 # untrimmed threshold TH over its crossing (first value V less one half), where the crossing
 # lies 3 or more values from 0; the others take the median of those, or GUESS if none.
 proc off::gains_from {th flips guess} {
@@ -203,13 +140,14 @@ proc off::gains_from {th flips guess} {
     return [lmap x $g { expr {$x eq "" ? $med : $x} }]
 }
 
-# The trim value from the two signs' first values that gave 1 (V1, V0): the middle of the
-# two crossings, each half a step below its first 1, rounded half away from zero.
-proc off::trim_from {v1 v0} {
-    foreach v [list $v1 $v0] { if {![string is integer -strict $v]} { thr::fail "trim_from: '$v' is not an integer" } }
-    set c [expr {(($v1 - 0.5) + ($v0 - 0.5)) / 2.0}]
-    set r [expr {$c >= 0 ? int(floor($c + 0.5)) : -int(floor(-$c + 0.5))}]
-    return [expr {max(-31, min(31, $r))}]
+# The trim's step at the pad from both passes of one slicer: the change of its untrimmed
+# threshold between the h1 signs (T1 - T0) over that of its crossings (V1 - V0), which the
+# calibration mode's own zero does not move; where the crossings lie under 3 values apart,
+# FALLBACK.
+proc off::gain_two {t1 t0 v1 v0 fallback} {
+    foreach x [list $t1 $t0 $v1 $v0 $fallback] { if {![string is double -strict $x]} { thr::fail "gain_two: '$x' is not a number" } }
+    if {abs($v1 - $v0) < 3 || ($t1 - $t0) / double($v1 - $v0) <= 0} { return $fallback }
+    return [expr {($t1 - $t0) / double($v1 - $v0)}]
 }
 
 # A slicer's offset from its two thresholds (h1 sign 1 and 0), as pad minus VREF, times the
@@ -219,54 +157,200 @@ proc off::offset_of {t1 t0 gain} {
     return [expr {0.5 * ($t1 + $t0) * $gain}]
 }
 
+# The figures from the offsets: untrimmed (four values) and trimmed (a dict h1 code -> four
+# values): {untrimmed worst, trimmed worst over every code}, magnitudes.
+proc off::figures {un tr} {
+    if {[llength $un] != 4} { thr::fail "figures: untrimmed offsets '$un' are not four values" }
+    if {![dict size $tr]} { thr::fail "figures: no trimmed offsets" }
+    set all {}
+    dict for {c vals} $tr {
+        if {[llength $vals] != 4} { thr::fail "figures: trimmed offsets at code $c '$vals' are not four values" }
+        lappend all {*}$vals
+    }
+    return [list [lindex [thr::worst_abs $un] 0] [lindex [thr::worst_abs $all] 0]]
+}
+
+# The ramps of this bench (thr::finder_new), with a last step of 1 mV at the pad (a bracket of
+# +-0.5 mV, about +-0.26 mV at the slicer input, where the row's limit is 12 mV): {deltas start}
+# by how well a threshold is predicted.
+#   wide    an untrimmed threshold (the offset unknown, sigma about 15 mV at the pad)
+#   medium  within several mV (the other h1 sign from a design h1, the second h1 code)
+#   close   within about 3 mV (the trimmed thresholds at the calibration's code, from its
+#           crossings; the second code's other sign about the first code's middle)
+proc off::ramp {kind} {
+    switch -- $kind {
+        wide { return {{8e-3 2e-3 1e-3} 40e-3 100} }
+        medium { return {{3e-3 1e-3} 6e-3 80} }
+        close { return {{1e-3} 2.5e-3 60} }
+    }
+    thr::fail "offset ramp: kind '$kind' is not wide, medium or close"
+}
+
+# The predicted trimmed threshold (pad minus VREF) at the calibration's code and h1 sign 1 of a
+# slicer: its untrimmed h1 (half the change of its untrimmed thresholds T1 - T0 between the
+# signs) less the trim current's compression (KAPPA), plus what the trim's rounding leaves:
+# the middle of the two crossings (V1 - 1/2, V0 - 1/2) less the trim value V, times the trim's
+# step G. At sign 0 it lies twice that h1 lower.
+proc off::predict_trimmed {t1 t0 v1 v0 v g kappa} {
+    foreach x [list $t1 $t0 $v1 $v0 $v $g $kappa] { if {![string is double -strict $x]} { thr::fail "predict_trimmed: '$x' is not a number" } }
+    set h [expr {$kappa * 0.5 * ($t1 - $t0)}]
+    set r [expr {$g * (0.5 * (($v1 - 0.5) + ($v0 - 0.5)) - $v)}]
+    return [list [expr {$r + $h}] [expr {$r - $h}]]
+}
+
+# --- the session ------------------------------------------------------------------------
+
+# The four thresholds (pad minus VREF) at h1 code CODE, sign SIGN and trims TRIMS from a fresh
+# operating point in the normal input mode; PREDS and KINDS place each slicer's ramp
+# (off::ramp). Returns the four thresholds.
+proc off::thresholds {code sign trims preds kinds} {
+    variable clocks
+    thr::restart
+    thr::set_ctl [dict merge [thr::h1_ctl $code $sign] [thr::trims_ctl $trims] [dict create cal_en 0 dram_oe 1 fsel 0 fval 0]]
+    set jobs {}
+    foreach k {0 1 2 3} p $preds kd $kinds {
+        lassign [off::ramp $kd] deltas start maxn
+        set f [thr::finder_new $p $deltas $start $maxn]
+        dict set f p0 $p
+        lappend jobs [list s$k $k $f]
+    }
+    lassign [thr::measure $jobs] r n
+    incr clocks $n
+    variable ramps
+    foreach k {0 1 2 3} kd $kinds {
+        set f [dict get $r s$k]
+        lappend ramps [list $code $sign $k $kd [thr::fmt [dict get $f p0]] [thr::fmt [lindex [thr::finder_result $f] 0]] [llength [dict get $f hist]]]
+    }
+    return [lmap k {0 1 2 3} {lindex [thr::finder_result [dict get $r s$k]] 0}]
+}
+
+# One calibration pass of slicers GROUP (0 2 or 1 3) at h1 sign SIGN, the others at TRIMS,
+# each slicer's first two decisions at its predicted value PRED (a dict slicer -> V): V - 1,
+# then the next value of off::cal_next. Returns a dict slicer -> V (the first value with
+# decision 1 above a 0).
+proc off::cal_pass {group sign fval trims pred tag} {
+    variable h1cal; variable cal_clocks; variable steps; variable ops
+    set tested [dict create]; set probe [dict create]; set done [dict create]
+    foreach k $group { dict set tested $k {}; dict set probe $k [expr {[dict get $pred $k] - 1}] }
+    for {set step 0} {$step < 64} {incr step} {
+        set cur $trims
+        foreach k $group {
+            lset cur $k [expr {[dict exists $done $k] ? [dict get $done $k] : [dict get $probe $k]}]
+        }
+        thr::set_ctl [dict merge [thr::h1_ctl $h1cal $sign] [thr::trims_ctl $cur] [dict create cal_en 1 dram_oe 0 fsel 1 fval $fval]]
+        set ds [lindex [thr::decide_fresh $cal_clocks] end]
+        incr ops
+        foreach k $group {
+            if {[dict exists $done $k]} continue
+            set v [dict get $probe $k]
+            set d [lindex $ds $k]
+            lappend steps [list $tag $k $v $d]
+            set t [dict get $tested $k]; dict set t $v $d; dict set tested $k $t
+            if {[catch {off::cal_next $t} nx]} { thr::fail "slicer $k, $tag (h1 sign $sign): $nx" }
+            lassign $nx what x
+            if {$what eq "done"} { dict set done $k $x } else { dict set probe $k $x }
+        }
+        if {[dict size $done] == [llength $group]} { return $done }
+    }
+    thr::fail "$tag: the calibration did not finish in 64 steps"
+}
+
+# The calibration (see the header). TU: a dict sign -> the four untrimmed thresholds.
+# Returns {trims, V at sign 1, V at sign 0} (each a list over the four slicers).
+proc off::calibrate {tu} {
+    variable trim_guess
+    set trims {0 0 0 0}
+    set v1 {{} {} {} {}}; set v0 {{} {} {} {}}
+    set g [lrepeat 4 $trim_guess]
+    foreach group {{0 2} {1 3}} fval {1 0} tag {{0 2} {1 3}} {
+        # pass A, h1 sign 1
+        set pred [dict create]
+        foreach k $group { dict set pred $k [off::predict_v [lindex [dict get $tu 1] $k] [lindex $g $k]] }
+        set a [off::cal_pass $group 1 $fval $trims $pred "slicers $tag pass A"]
+        foreach k $group { lset v1 $k [dict get $a $k] }
+        # the trim's step of these slicers from pass A, for pass B's predictions; the others' (not
+        # yet calibrated) the median of those
+        set gs [off::gains_from [lmap k $group {lindex [dict get $tu 1] $k}] [lmap k $group {dict get $a $k}] [lindex $g [lindex $group 0]]]
+        foreach k $group x $gs { lset g $k $x }
+        set pred [dict create]
+        foreach k $group { dict set pred $k [off::predict_v [lindex [dict get $tu 0] $k] [lindex $g $k]] }
+        set b [off::cal_pass $group 0 $fval $trims $pred "slicers $tag pass B"]
+        foreach k $group {
+            lset v0 $k [dict get $b $k]
+            lset trims $k [off::trim_from [lindex $v1 $k] [lindex $v0 $k]]
+        }
+        # slicers 1 and 3 start from the mean step of 0 and 2
+        if {$group eq {0 2}} { foreach k {1 3} { lset g $k [expr {0.5 * ([lindex $gs 0] + [lindex $gs 1])}] } }
+    }
+    return [list $trims $v1 $v0]
+}
+
 proc off::main {} {
-    variable h1code; variable trim_guess
+    variable h1cal; variable h1codes; variable h1_guess; variable h1_ratio; variable trim_guess
+    variable steps; variable ops; variable clocks; variable ramps
     set dir [thr::env SIGNOFF_DIR]
     file mkdir $dir
     set run [file join $dir session]
     file mkdir $run
     set deck [file join $run offset.sp]
-    set f [open $deck w]; puts $f [join [thr::deck "offset bench" {}] \n]; close $f
+    set f [open $deck w]; puts $f [join [thr::deck "offset bench" {} bit] \n]; close $f
     thr::open_session $deck $run
-    set ctl {}
-    foreach k {0 1 2 3} { set ctl [dict merge $ctl [thr::code_ctl h1${k}c $h1code 6]] }
-    thr::set_ctl $ctl
-    off::set_trims {0 0 0 0}
+    thr::set_ctl [dict merge [thr::h1_ctl $h1cal 1] [thr::trims_ctl {0 0 0 0}]]
+    thr::level_map
     set gain [thr::gain]
-    # untrimmed thresholds at both h1 signs
-    set th {}
-    foreach p {1 0} {
-        off::set_h1_sign $p
-        dict set th $p [off::thresholds {0.0 0.0 0.0 0.0} {8e-3 8e-3 8e-3 8e-3}]
-    }
-    set un [lmap a [dict get $th 1] b [dict get $th 0] { off::offset_of $a $b $gain }]
-    # calibration, both h1 signs
-    set flips {}
-    off::set_h1_sign 1
-    dict set flips 1 [off::cal_pass [dict get $th 1] [lrepeat 4 $trim_guess] 4 1]
-    set gains [off::gains_from [dict get $th 1] [dict get $flips 1] $trim_guess]
-    off::set_h1_sign 0
-    dict set flips 0 [off::cal_pass [dict get $th 0] $gains 2 0]
-    set trims [lmap a [dict get $flips 1] b [dict get $flips 0] { off::trim_from $a $b }]
-    # trimmed thresholds, both signs, predicted from the untrimmed ones and the trim
-    off::set_trims $trims
-    set tt {}
-    foreach p {1 0} {
-        off::set_h1_sign $p
-        set pred [lmap t [dict get $th $p] v $trims g $gains { expr {$t - $v * $g} }]
-        dict set tt $p [off::thresholds $pred {1.5e-3 1.5e-3 1.5e-3 1.5e-3}]
+    # untrimmed thresholds at both h1 signs: sign 1 from the design h1 (the offset unknown: a
+    # wide ramp), sign 0 from sign 1 less twice the design h1
+    set h1p [expr {$h1cal * $h1_guess}]
+    set tu [dict create]
+    dict set tu 1 [off::thresholds $h1cal 1 {0 0 0 0} [lmap k {0 1 2 3} {expr {[off::h1_sign_of $k] * $h1p}}] [lrepeat 4 wide]]
+    dict set tu 0 [off::thresholds $h1cal 0 {0 0 0 0} [lmap k {0 1 2 3} t [dict get $tu 1] {expr {$t - 2.0 * [off::h1_sign_of $k] * $h1p}}] [lrepeat 4 medium]]
+    set un [lmap a [dict get $tu 1] b [dict get $tu 0] { off::offset_of $a $b $gain }]
+    # the calibration
+    lassign [off::calibrate $tu] trims v1 v0
+    # the trim's step of each slicer from its two passes (the table's record)
+    set g0 [off::gains_from [dict get $tu 1] $v1 $trim_guess]
+    set g [lmap k {0 1 2 3} { off::gain_two [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $g0 $k] }]
+    # trimmed thresholds: at the calibration's code about zero (the trim's aim) by the untrimmed
+    # h1 less its compression by the trim current, sign 0 from sign 1 less twice that h1; at the
+    # second code from the first one's h1 scaled by the design ratio, sign 0 from sign 1 about
+    # the first code's trimmed middle
+    set tt [dict create]
+    variable h1_trimmed
+    set pt [lmap k {0 1 2 3} { off::predict_trimmed [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
+    dict set tt $h1cal 1 [off::thresholds $h1cal 1 $trims [lmap x $pt {lindex $x 0}] [lrepeat 4 close]]
+    # sign 0 from sign 1 as measured, less twice the predicted h1
+    dict set tt $h1cal 0 [off::thresholds $h1cal 0 $trims [lmap t [dict get $tt $h1cal 1] x $pt { expr {$t - ([lindex $x 0] - [lindex $x 1])} }] [lrepeat 4 close]]
+    foreach c [lrange $h1codes 1 end] {
+        set a1 [dict get $tt $h1cal 1]; set a0 [dict get $tt $h1cal 0]
+        set pred [lmap x $a1 y $a0 { expr {0.5 * ($x + $y) + $h1_ratio * 0.5 * ($x - $y)} }]
+        dict set tt $c 1 [off::thresholds $c 1 $trims $pred [lrepeat 4 medium]]
+        set pred [lmap x $a1 y $a0 z [dict get $tt $c 1] { expr {($x + $y) - $z} }]
+        dict set tt $c 0 [off::thresholds $c 0 $trims $pred [lrepeat 4 close]]
     }
     thr::close_session
-    set tr [lmap a [dict get $tt 1] b [dict get $tt 0] { off::offset_of $a $b $gain }]
+    set tr [dict create]
+    foreach c $h1codes { dict set tr $c [lmap a [dict get $tt $c 1] b [dict get $tt $c 0] { off::offset_of $a $b $gain }] }
     set f [open [file join $dir offset_table.txt] w]
-    puts $f "# written by benches/offset.tcl, corner [thr::env SIGNOFF_CORNER], seed '[expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {}}]'; pad-to-summing gain [format %.4f $gain] V/V; h1 code $h1code"
-    puts $f "# slicer, thresholds at h1 sign 1 and 0 untrimmed (V at the pad), untrimmed offset (V at the slicer input), first values with decision 1 at h1 sign 1 and 0, trim value, thresholds trimmed, trimmed offset"
+    puts $f "# written by benches/offset.tcl, corner [thr::env SIGNOFF_CORNER], seed '[expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {}}]'; pad-to-summing gain [format %.4f $gain] V/V; level map: generator = [format %.4f $thr::level_a] x (pad - VREF) + [format %.4f $thr::level_b] V"
+    puts $f "# slicer; untrimmed (h1 code $h1cal): thresholds at h1 sign 1 and 0 (V, pad minus VREF), offset (V, slicer input); first values with decision 1 at sign 1 and 0; trim value; trim step (V at the pad a value);"
+    puts $f "# then for each h1 code of {$h1codes}: trimmed thresholds at sign 1 and 0, trimmed offset"
     foreach k {0 1 2 3} {
-        puts $f "$k [lindex [dict get $th 1] $k] [lindex [dict get $th 0] $k] [lindex $un $k] [lindex [dict get $flips 1] $k] [lindex [dict get $flips 0] $k] [lindex $trims $k] [lindex [dict get $tt 1] $k] [lindex [dict get $tt 0] $k] [lindex $tr $k]"
+        set row [list $k [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $un $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $trims $k] [thr::fmt [lindex $g $k]]]
+        foreach c $h1codes { lappend row [lindex [dict get $tt $c 1] $k] [lindex [dict get $tt $c 0] $k] [lindex [dict get $tr $c] $k] }
+        puts $f $row
     }
     close $f
-    puts "offset: gain pad to summing nodes [format %.4f $gain] V/V; trims [join $trims { }]; offsets untrimmed [join [lmap x $un {format %.2f [expr {$x * 1e3}]}] { }] mV, trimmed [join [lmap x $tr {format %.2f [expr {$x * 1e3}]}] { }] mV (slicers 0 to 3, slicer input)"
-    return [list [lindex [thr::worst_abs $un] 0] [lindex [thr::worst_abs $tr] 0]]
+    set f [open [file join $dir offset_ramps.txt] w]
+    puts $f "# written by benches/offset.tcl: each threshold's h1 code, h1 sign, slicer, ramp, prediction (V), threshold found (V), decisions asked (parks included)"
+    foreach x $ramps { puts $f $x }
+    close $f
+    set f [open [file join $dir offset_cal.txt] w]
+    puts $f "# written by benches/offset.tcl: the calibration's decisions in order: phase, slicer, trim value, decision ($ops operating points)"
+    foreach s $steps { puts $f $s }
+    close $f
+    puts "offset: gain pad to summing nodes [format %.4f $gain] V/V; trims [join $trims { }]; $ops calibration operating points, $clocks clocks of threshold runs"
+    puts "offset: offsets untrimmed [join [lmap x $un {format %.2f [expr {$x * 1e3}]}] { }] mV; trimmed [join [lmap c $h1codes {format "at h1 %d: %s" $c [join [lmap x [dict get $tr $c] {format %.2f [expr {$x * 1e3}]}] { }]}] {; }] mV (slicers 0 to 3, slicer input)"
+    return [off::figures $un $tr]
 }
 
 # (a script that sets ::thr_no_main first gets the procs alone, for tests and development)

@@ -1,6 +1,7 @@
-# taps.tcl: the taps bench. Both tap DACs, input-referred (pad minus VREF), with gm_deg,
-# the summing loads, the four slicers and the real DACs in place (benches/threshold.tcl
-# writes the deck and runs the ngspice session).
+# taps.tcl: the taps bench. Both tap DACs, input-referred (pad minus VREF), on the product's
+# equaliser (circuits/dq_eq.spice: gm_deg, the summing loads, the four slicers, the real DACs
+# and unroll_mux as the slicers' load; benches/threshold.tcl writes the deck, runs the ngspice
+# session and finds each threshold).
 #
 #   tclsh benches/taps.tcl                 CI's mode: the code set below (signoff runs it so)
 #   tclsh benches/taps.tcl full            every code 0 to 63 (make taps-full)
@@ -47,24 +48,25 @@
 # stages (8, 2 mV). In the full mode a part after the first warms up on the code before its share.
 #
 # Codes. One run (fresh operating point: a code change kicks the DACs' shared bias lines
-# for tens of ns) a code c and h1 sign: the h2 DAC at code c, the h1 DACs of slicers 0 and
-# 2 (the +h1 slicers, even and odd phase, the two measured) at code 63 - c, so that no
-# threshold lies beyond about the h1 tap's full scale at the pad (h1 and h2 both at one
-# code put thresholds at 0.38 V, beyond gm_deg's linear range). Three thresholds a slicer:
+# for tens of ns) a code c and h1 sign: the h2 DAC at code c, the one h1 code of the four h1
+# DACs at 63 - c, so that no threshold lies beyond about the h1 tap's full scale at the pad
+# (h1 and h2 both at one code put thresholds at 0.38 V, beyond gm_deg's linear range). Three
+# thresholds a slicer (slicers 0 and 2, the +h1 slicers of the even and odd phase):
 #   PP  h1 sign + (threshold up), h2 sign + (threshold up)
 #   PM  h1 +, h2 - (the same run: the h2 sign changes 100 ps after an odd sample, one
 #       parked clock; its dynamic driver settles in 149 ps)
 #   MP  h1 -, h2 + (a second run)
 # h2(c) = (PP - PM) / 2 and h1(63 - c) = (PP - MP) / 2, each on one slicer. So h1 at code 63
-# is measured with h2 at code 0, and h2 at 63 with h1 at 0. Slicers 1 and 3 (the -h1
-# slicers, not measured) keep their h1 DACs at code 63 with the sign that raises their
-# thresholds and their trims at the most negative value (also up) in every run, so their
-# thresholds lie above every measured level and their decisions stay 0 (checked at every
-# clock), the same beside both h1 signs of the measured slicers. (The first full sweeps, of
-# 2026-12-19, gave slicers 1 and 3 dq_bit's one h1 sign, so that they decided 1 in the h1 +
-# runs and 0 in the h1 - runs: that lifted every h1 value by about 7 mV, 7.2 mV at code 0
-# where 0.25 mV is the value with the far slicers held alike; see the report.) The four
-# trims of the measured slicers at code 0.
+# is measured with h2 at code 0, and h2 at 63 with h1 at 0. The deck is the product's
+# equaliser (circuits/dq_eq.spice, benches/threshold.tcl), whose four h1 DACs share one code
+# and one sign: slicers 1 and 3 (the -h1 slicers, not measured) take the other side of the
+# same h1 in every run, as in use: with h1 sign + they sit h1 below the measured slicers (and
+# decide 1 at the measured levels), with h1 sign - h1 above (and decide 0). (Until
+# 2026-12-20 the bench's own deck gave slicers 1 and 3 their own h1 DACs, held at code 63
+# with the sign that raised them: its h1 at code 63 read 174.3 mV at the typical corner
+# against 181.5 mV here. The other slicers' decisions and port currents kick the shared
+# summing nodes at the sampling instant, and the -h1 slicer's flip between the two h1 runs
+# widens the tap as it does in use; design notes.) Every trim at code 0.
 # A decision is the sign of the slicer's regenerating nodes 470 ps after its clock edge.
 #
 # Figures (taps::figures, from whatever codes were measured): each tap's least (magnitude
@@ -72,10 +74,13 @@
 # the worse of the two slicers for each; code 0, code 63 or a pair missing is an error.
 # Writes taps_table.txt (every threshold) and taps_ramps.txt (each ramp's prediction,
 # result and decisions) in $SIGNOFF_DIR. On any failure it prints no figure and exits 1.
-# Cost (2026-12-19, schematic, one session, one thread; docs/attempts/taps-cost.md, attempt
-# 4): CI's mode 432 to 519 clocks and 14.9 to 17.4 CPU minutes a corner (fresh operating
-# points included); the full mode took 1123 to 1241 clocks and 72 to 80 CPU minutes a corner
-# before the predictions above.
+# Cost (schematic, one session, one thread): on the product's equaliser with unroll_mux (855
+# MOS devices), CI's mode took 495 clocks and 13.0 CPU minutes at the typical corner
+# (`/usr/bin/time -v signoff sim signoff/lane.toml taps --corner typ_1p20V_25C`, 2026-12-20;
+# user plus system time of the whole command, fresh operating points included). Before, on
+# the bench's own deck with 10 fF for unroll_mux (2026-12-19, docs/attempts/taps-cost.md,
+# attempt 4): 432 to 519 clocks and 14.9 to 17.4 CPU minutes a corner; the full mode 1123 to
+# 1241 clocks and 72 to 80 CPU minutes a corner before the predictions above.
 
 set root [pwd]
 source [file join $root scripts ngspice.tcl]
@@ -87,13 +92,11 @@ namespace eval taps {
     variable delta 0.5e-3       ;# the ramp's last step (V at the pad a clock)
     variable start 0.75e-3      ;# a ramp starts this far below a close prediction (sup, line, off)
     variable start_wide 1.25e-3 ;# and this far below a looser one (dbl, guess)
-    variable park 15e-3         ;# a parked slicer's level below its ramp
     # first-code guesses (typical corner, design values): tap steps at the pad, volts a code
     variable guess_h2 1.1e-3
     variable guess_h1 2.8e-3
     variable keys {PP0 PM0 MP0 PP2 PM2 MP2}
     variable residual 1         ;# superpositions corrected by the last residual (CI's mode)
-    variable retries 0          ;# runs started once more (taps::first_stop)
     variable ramps {}           ;# the session's ramps: {code key kind prediction threshold decisions}
 }
 # the first clock edge 0.3 ns after the operating point (the deck starts in reset)
@@ -318,24 +321,12 @@ proc taps::predict_key {key c rows now} {
     return [list [expr {$pp - 2.0 * $v}] $k]
 }
 
-# The park level of a phase: below its finder's next level.
-proc taps::park_level {f} {
-    variable park
-    return [expr {[thr::finder_level $f] - $park}]
-}
-
-# The controls of one run: h2 at code C with sign H2S, h1 DACs 0 and 2 at 63 - C with the
-# sign H1S (1: slicers 0 and 2 up); slicers 1 and 3 (not measured) with their h1 DACs at code
-# 63 and the sign that raises their thresholds (sg = 0: jkn) and their trims at the most
-# negative value (also up), the same in every run, so that both h1 signs of the measured
-# slicers are taken beside the same far slicers (their decisions 0, their port currents on the
-# same side).
+# The controls of one run: h2 at code C with sign H2S, the one h1 code 63 - C of the four h1
+# DACs with the one sign H1S (1: slicers 0 and 2 up, 1 and 3 down, as in use; 0 swaps all
+# four), every trim at 0 (no mismatch in this bench).
 proc taps::controls {c h1s h2s} {
     set d [thr::code_ctl h2c $c 6]
-    foreach k {0 2} { set d [dict merge $d [thr::code_ctl h1${k}c [expr {63 - $c}] 6]] }
-    foreach k {1 3} { set d [dict merge $d [thr::code_ctl h1${k}c 63 6] [thr::code_ctl t${k}c 31 5]]; dict set d t${k}s 0 }
-    foreach k {0 2} { dict set d h1sg$k $h1s; dict set d h1sg${k}b [expr {!$h1s}] }
-    foreach k {1 3} { dict set d h1sg$k 0; dict set d h1sg${k}b 1 }
+    set d [dict merge $d [thr::h1_ctl [expr {63 - $c}] $h1s] [thr::trims_ctl {0 0 0 0}]]
     dict set d h2sg $h2s; dict set d h2sgb [expr {!$h2s}]
     return $d
 }
@@ -360,91 +351,37 @@ proc taps::ramp_record {c key f} {
     return [list $c $key [dict get $f kind] [thr::fmt [dict get $f p0]] [thr::fmt [lindex [thr::finder_result $f] 0]] [llength [dict get $f hist]]]
 }
 
-# The first stop of a run (its fresh operating point and clock 0), both phases parked at LV.
-# ngspice's "Warning: singular matrix" at the operating point's first Newton try (a DAC cell
-# that is off leaves a tail node held by one steering switch; dynamic gmin stepping then
-# converges) ends the session's command as an error (scripts/ngspice.tcl); the run is then
-# started once more, from an operating point with both parks 1 mV lower (a parked level is
-# any level far below the ramps). A second failure, or any other, ends the bench.
-proc taps::first_stop {c lv} {
-    variable retries
-    thr::set_level e $lv; thr::set_level o $lv
-    if {![catch {thr::run_to [thr::t_even 0]} q]} { return $q }
-    if {![string match "*singular matrix*" $q]} { error $q $::errorInfo }
-    # the restart's command reads the rest of the failed command's output
-    thr::restart
-    incr retries
-    puts stderr "taps: code $c: the operating point warned of a singular matrix ($q); started once more, parks 1 mV lower"
-    set lv [expr {$lv - 1e-3}]
-    thr::set_level e $lv; thr::set_level o $lv
-    return [thr::run_to [thr::t_even 0]]
-}
-
 # One run from a fresh operating point: code C, h1 sign H1S, segments SEGS (a list of
 # {kind h2sign}, e.g. {{PP 1} {PM 0}}); each segment's finders are placed when it starts,
-# from ROWS and the thresholds found before it (NOW, dict key -> value, PP0 ... MP2).
-# Returns {NOW with this run's thresholds, clocks}.
+# from ROWS and the thresholds found before it (NOW, dict key -> value, PP0 ... MP2), and
+# measured by thr::measure (slicer 0 on the even phase, slicer 2 on the odd one); a later
+# segment continues the transient, its h2 sign changed 100 ps after the odd sample of its
+# first, parked clock. Returns {NOW with this run's thresholds, clocks}.
 proc taps::run {c h1s segs rows now} {
     variable sess_fresh; variable ramps
     if {!$sess_fresh} { thr::restart }
     set sess_fresh 0
-    set far 0
-    set seg 0
-    lassign [lindex $segs 0] key h2s
-    thr::set_ctl [taps::controls $c $h1s $h2s]
-    lassign [taps::finders $key $c $rows $now] fe fo
-    # clock 0: both phases parked (no decision before it), at the lower of the two levels
-    # (the first even sample still sees the odd level)
-    set lv [expr {min([taps::park_level $fe], [taps::park_level $fo])}]
-    set q0 [taps::first_stop $c $lv]
-    set we park; set wo park
-    set pe {}; set po {}
-    set switch_at -1
-    set lim 0
-    foreach s $segs { incr lim [expr {2 * [dict get $fe maxn] + 20}] }
-    for {set n 0} {$n < $lim} {incr n} {
-        set q [expr {$n == 0 ? $q0 : [thr::run_to [thr::t_even $n]]}]
-        set d0 [lindex $q 0]
-        if {$n >= 1 && [lindex $q 1] != $far} { thr::fail "code $c $key: slicer 1 decided [lindex $q 1] at clock $n, not $far (its threshold is not far)" }
-        set fe [thr::finder_update $fe $we $d0 [thr::valid_history $pe $po]]
-        set pe $d0
-        # the even level of the next clock
-        if {$switch_at == $n + 1} { set we park } else { set we [thr::finder_want $fe] }
-        if {$we eq "park"} { set lv [taps::park_level $fe] } else { set lv $we }
-        thr::set_level e $lv
-        if {$switch_at == $n} {
-            # 100 ps after the odd edge: the next segment's h2 sign
-            thr::run_to [expr {[thr::t_odd $n] - $thr::tread + 100e-12}]
-            thr::set_ctl [dict create h2sg $h2s h2sgb [expr {!$h2s}]]
+    set nclk 0
+    set first 1
+    foreach s $segs {
+        lassign $s key h2s
+        lassign [taps::finders $key $c $rows $now] fe fo
+        set jobs [list [list ${key}0 0 $fe] [list ${key}2 2 $fo]]
+        if {$first} {
+            thr::set_ctl [taps::controls $c $h1s $h2s]
+            lassign [thr::measure $jobs] r n
+        } else {
+            lassign [thr::measure $jobs [list thr::set_ctl [dict create h2sg $h2s h2sgb [expr {!$h2s}]]]] r n
         }
-        set q [thr::run_to [thr::t_odd $n]]
-        set d2 [lindex $q 2]
-        if {$n >= 1 && [lindex $q 3] != $far} { thr::fail "code $c $key: slicer 3 decided [lindex $q 3] at clock $n, not $far (its threshold is not far)" }
-        set fo [thr::finder_update $fo $wo $d2 [thr::valid_history $po $pe]]
-        set po $d2
-        if {$switch_at < $n && [thr::finder_done $fe] && [thr::finder_done $fo]} {
-            dict set now ${key}0 [lindex [thr::finder_result $fe] 0]
-            dict set now ${key}2 [lindex [thr::finder_result $fo] 0]
-            lappend ramps [taps::ramp_record $c ${key}0 $fe] [taps::ramp_record $c ${key}2 $fo]
-            incr seg
-            if {$seg == [llength $segs]} break
-            # the next segment: one clock parked (both phases below the new ramps), with the
-            # h2 sign changed 100 ps after its odd sample
-            lassign [lindex $segs $seg] key h2s
-            lassign [taps::finders $key $c $rows $now] fe fo
-            set switch_at [expr {$n + 1}]
-            # (the even level of that clock is already set: the old ramp's park, below the
-            # old threshold, which the even sample still sees)
-            set we park
+        foreach sl {0 2} {
+            set f [dict get $r $key$sl]
+            dict set now $key$sl [lindex [thr::finder_result $f] 0]
+            lappend ramps [taps::ramp_record $c $key$sl $f]
         }
-        if {$switch_at == $n + 1} { set wo park } else { set wo [thr::finder_want $fo] }
-        if {$wo eq "park"} { set lv [taps::park_level $fo] } else { set lv $wo }
-        thr::set_level o $lv
+        incr nclk $n
+        set first 0
     }
-    if {$seg < [llength $segs]} {
-        thr::fail "code $c $key: the ramps did not finish in $lim clocks (slicer 0: [lrange [dict get $fe hist] end-5 end]; slicer 2: [lrange [dict get $fo hist] end-5 end])"
-    }
-    return [list $now [expr {$n + 1}]]
+    return [list $now $nclk]
 }
 
 # Measures code C after the session's ROWS. Returns the row {c PP0 PM0 MP0 PP2 PM2 MP2 clocks}.

@@ -1,41 +1,80 @@
-# threshold.tcl: the slicer-threshold search shared by the taps and offset benches
-# (benches/taps.tcl, benches/offset.tcl).
+# threshold.tcl: the slicer-threshold library of the taps, offset and model benches
+# (benches/taps.tcl, benches/offset.tcl, scripts/modelbench.tcl) and of the block benches that
+# reuse its session.
 #
-#   source benches/threshold.tcl
+#   source scripts/ngspice.tcl; source benches/threshold.tcl
 #
-# The deck (thr::deck) holds gm_deg, dfe_core (summing loads, four slicers), the h2
-# tap_dac, four h1 tap_dacs and four trim_dacs, each with its own code and sign sources,
-# and bias_gen, as circuits/dq_bit.spice wires them. The pad is driven from a bench
-# generator through 40 ohm into the specification's 200 fF of pad and ESD, against VREF
-# from its 6-bit code through 200 ohm; a threshold is a pad level minus VREF's source.
+# One meaning of a threshold. A slicer's threshold moves with the decisions taken just before
+# it: its own previous decision (1 ns before) and the other phase's last one (0.5 ns before)
+# each lift it by about 4 to 5.5 mV at the pad after a 1 (typical, code 0; design notes). So a
+# threshold here is always the one "after 0s": it is taken only from decisions whose two
+# preceding decisions (the slicer's own previous one, and the last decision of the slicer the
+# other phase was measuring) were both 0, a parked clock (a level far below the threshold)
+# forcing that 0 where needed. The search is a ramp (thr::finder_*): it rises from a start
+# below a prediction, in coarse stages then fine ones; the first counted 1 right above a
+# counted 0 at the last stage brackets the threshold (its middle, +-half the last step). A
+# prediction only places the start; the result is the bracket whatever the prediction.
+# thr::measure runs several slicers' ramps in one transient, the even phase (slicers 0, 1)
+# and the odd phase (2, 3) side by side, one slicer at a time in each phase, the lower
+# predicted threshold first (so that the slicer measured second decided 0 at the first one's
+# levels).
 #
-# The pad generator is a mux of two bench levels, le and lo: le is on the pad from
-# 100 ps after each odd sampling edge to 100 ps after the next even edge (so around every
-# even sample), lo around every odd sample. One ngspice session (pipe mode) runs one
-# transient, stopped 470 ps after every sampling edge: the stop reads the decision of the
-# decision that the other phase took 970 ps before (a slicer near its threshold may take
-# over 450 ps to resolve; its latch holds the decision until its next edge) and sets this
-# phase's level for its next sample while the other level is on the pad. So each phase
-# takes one decision a clock, read one clock later: each phase runs two searches
-# (thr::search_*) on alternate clocks, driven by the caller.
-# Decision history: a slicer's threshold after its own 1 (1 ns before) and after a 1 of the
-# other phase's slicers (0.5 ns before) lies 4 to 5.5 mV higher at the pad than after 0s
-# (typical, code 0; decisions 1.5 ns back and the pad's level 0.5 ns back do not move it;
-# design notes). thr::search_* counts every decision and so finds a mixture (the offset
-# bench's threshold searches, whose row has room for it); thr::finder_* (the taps bench)
-# counts only decisions that follow a 0 of the slicer's own and of the other phase's
-# measured slicer, so its thresholds are taken after 0s.
+# The decks (thr::deck). Both instantiate the product's own netlist:
+#   kind eq  (the taps bench, block benches): circuits/dq_eq.spice (gm_deg, the h2 and four
+#            h1 tap_dacs, four trim_dacs, dfe_core, unroll_mux), instance xeq, wired to its
+#            port list as circuits/dq_bit.spice wires it, except the h2 DAC's sign h2sg/h2sgb,
+#            which bench sources hold (in dq_bit unroll_mux's dh2/dh2b drive it); de, do
+#            loaded by deser28's input capacitance, dh2, dh2b by the h2 DAC's sign inputs
+#            (measured: see thr::deck). The pad is driven from a bench generator through
+#            40 ohm into the specification's 200 fF of pad and ESD (plus dq_bit's 12 fF of
+#            pad wire); a level is the generator minus VREF's source (pad minus VREF).
+#   kind bit (the offset bench): circuits/dq_bit.spice (instance xdq: odt40, pod_wdrv, the
+#            equaliser, deser28, the h2 loop closed inside), the pad driven by the DRAM model
+#            with an output enable (benches/dram_model.spice, dram_pod_oe: 34 ohm from the
+#            generator, an ideal switch in the bench model) into the 200 fF, the termination
+#            on; a level is pad minus VREF, set through the map from the generator to the pad
+#            that thr::level_map measures at two operating points.
+# Both: bias_gen fed by the bench reference of benches/bias_ref.spice (the one feed of every
+# bench), clocks at 1 GHz through 50 ohm with 40 ps edges, VREF from its 6-bit code through
+# 200 ohm with 2 pF of bench decoupling, every CMOS control a bench source through 1 kohm.
 #
-# The arithmetic (search steps, threshold from decisions, tap values and their figures,
-# the worst of several slicers) is plain Tcl without ngspice, tested in tests/test_threshold.tcl.
+# The session (one ngspice in pipe mode, scripts/ngspice.tcl): one transient, stopped 470 ps
+# after every sampling edge. The pad generator is a mux of two bench levels, le and lo: le is
+# on the pad from about 270 ps after each odd sampling edge to 270 ps after the next even one
+# (around every even sample), lo around every odd sample. The stop after an edge reads that
+# edge's decisions (the sign of each slicer's regenerating nodes: a slicer near its threshold
+# may take over 450 ps to resolve, and its latch output was stale then; design notes) and sets
+# that phase's level for its next sample, while the other level is on the pad. thr::restart
+# ends a transient; the next one starts from a fresh operating point (a DAC code change kicks
+# its shared bias lines for tens of ns; design notes).
+#
+# The arithmetic (the ramp, the history rule, a threshold from decisions, tap values, the
+# worst of several slicers, trim codes, the level map) and thr::measure's loop are tested
+# without ngspice in tests/test_threshold.tcl.
 
 namespace eval thr {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
     variable tclk 1e-9          ;# clock period (DQS at 1 GHz)
     variable t0 1e-9            ;# first rising edge of clke
     variable tedge 40e-12       ;# clock and generator edges
     variable tread 470e-12      ;# the stop after a sampling edge
     variable vref_code 31       ;# VREF = VDDQ x (0.600 + 0.0045 x code)
     variable tmax 20e-12        ;# the transient's largest time step (50 ps and KLU both failed: docs/attempts/taps-cost.md)
+    variable park 15e-3         ;# a parked phase's level below its ramp (V, in level units)
+    variable prefix xeq         ;# the equaliser's instance path in the open deck (set by thr::deck)
+    variable tap_bits 6         ;# the tap and trim widths (set by thr::deck from the port list)
+    variable trim_bits 5
+    variable level_a 1.0        ;# a level v goes to the generator sources as level_a * v + level_b
+    variable level_b {}         ;# (empty: VREF's source, for the eq deck)
+    # the eq deck's capacitive stand-ins (schematic, typical, .ac at 1 GHz of the blocks alone,
+    # 2026-12-20): deser28's de (do) input in reset 0.63 fF with its sampler closed, 3.59 fF
+    # with it open (the larger taken); the h2 tap_dac's sign inputs sg 5.85 fF, sgb 8.84 fF at
+    # one sign (the two swap with the sign; their mean on each). The real deser28 held in reset
+    # in place of its capacitance (416 more MOS devices beside the eq deck's 855) moved no
+    # threshold of slicers 0 and 2 by more than one 0.5 mV ramp step at h1 codes 0 and 63, both
+    # signs (typical, 2026-12-20): it does not reach the slicers through de and do
+    variable c_deser 3.6e-15
+    variable c_h2sign 7.3e-15
 }
 
 proc thr::fail {msg} {
@@ -44,63 +83,14 @@ proc thr::fail {msg} {
 
 proc thr::fmt {x} { return [format %.9g $x] }
 
-# --- arithmetic --------------------------------------------------------------------
-
-# A search for one threshold. P: predicted level; W: first step away from the
-# prediction (doubled each time the threshold is still not bracketed); RES: done when the
-# lowest level that gave 1 and the highest that gave 0 are RES apart or closer.
-# Decision 1 means the input was above the threshold.
-proc thr::search_new {p w res {maxn 24}} {
-    foreach x [list $p $w $res] { if {![string is double -strict $x]} { thr::fail "search_new: '$x' is not a number" } }
-    if {$w <= 0 || $res <= 0} { thr::fail "search_new: step and resolution must be positive" }
-    return [dict create p $p w $w res $res lo {} hi {} hist {} maxn $maxn]
-}
-
-proc thr::search_next {s} {
-    set lo [dict get $s lo]; set hi [dict get $s hi]
-    if {$lo eq "" && $hi eq ""} { return [dict get $s p] }
-    if {$hi eq ""} { return [expr {$lo + [dict get $s w]}] }
-    if {$lo eq ""} { return [expr {$hi - [dict get $s w]}] }
-    return [expr {0.5 * ($lo + $hi)}]
-}
-
-proc thr::search_update {s level d} {
-    if {![string is double -strict $level]} { thr::fail "search_update: level '$level' is not a number" }
-    if {$d ne "0" && $d ne "1"} { thr::fail "search_update: decision '$d' is not 0 or 1" }
-    set lo [dict get $s lo]; set hi [dict get $s hi]
-    # still unbracketed on the side it moved to: the next step away is twice as long
-    if {$d && $lo eq "" && $hi ne "" && $level < $hi} { dict set s w [expr {2 * [dict get $s w]}] }
-    if {!$d && $hi eq "" && $lo ne "" && $level > $lo} { dict set s w [expr {2 * [dict get $s w]}] }
-    if {$d} {
-        if {$hi eq "" || $level < $hi} { dict set s hi $level }
-    } else {
-        if {$lo eq "" || $level > $lo} { dict set s lo $level }
-    }
-    dict lappend s hist [list $level $d]
-    if {[llength [dict get $s hist]] > [dict get $s maxn]} {
-        thr::fail "search did not converge in [dict get $s maxn] decisions (decisions: [dict get $s hist])"
-    }
-    return $s
-}
-
-proc thr::search_done {s} {
-    set lo [dict get $s lo]; set hi [dict get $s hi]
-    if {$lo eq "" || $hi eq ""} { return 0 }
-    return [expr {$hi - $lo <= [dict get $s res] * (1 + 1e-9)}]
-}
-
-# A ramp finder: one threshold with a consistent decision history. The slicer's threshold
-# moves with the decisions taken just before it (its own previous decision, 1 ns before, and
-# the other phase's last, 0.5 ns before, each about +4 to +5.5 mV at the pad after a 1:
-# design notes), so a search whose own steps alternate 0 and 1 finds a mixture. This
-# finder takes a threshold only from decisions whose two preceding decisions (the slicer's
-# own previous one and the other phase's measured slicer's last one) were 0: the threshold
-# "after 0s". It ramps the level up by DELTAS(i) a clock from P - START; a valid 1 right
-# above a valid 0 at the last stage brackets the threshold (the middle, +-delta/2); at an
-# earlier stage it moves to the next (finer) stage from that 0. A valid 1 with no valid 0
-# just below (the start was too high) goes down by JUMP (doubled each time). After any 1
-# the slicer must first take a decision 0 (a parked clock, far below) before a decision
-# counts again; a decision that does not count repeats its level.
+# --- the ramp finder ---------------------------------------------------------------------
+# One threshold with a fixed history. It ramps the level up by DELTAS(i) a clock from
+# P - START; a valid 1 right above a valid 0 at the last stage brackets the threshold (the
+# middle, +-delta/2); at an earlier stage it moves to the next (finer) stage from that 0. A
+# valid 1 with no valid 0 just below (the start was too high) goes down by JUMP (doubled each
+# time), and climbs back from there at a quarter of the jump a step where that is coarser than
+# the stage it is in. After any 1 the slicer must first take a decision 0 (a parked clock, far
+# below) before a decision counts again; a decision that does not count repeats its level.
 #   thr::finder_new P DELTAS START ?MAXN?   -> finder
 #   thr::finder_want F                      -> "park" or a level (volts) for the next slot
 #   thr::finder_update F WANT D VALID       -> finder (WANT: what finder_want gave)
@@ -168,10 +158,48 @@ proc thr::finder_update {f want d valid} {
         dict set f L [expr {$lo + [lindex [dict get $f deltas] [dict get $f i]]}]
         return $f
     }
-    # a 1 with no valid 0 just below: the start was too high
-    dict set f L [expr {$L - [dict get $f jump]}]
-    dict set f jump [expr {2.0 * [dict get $f jump]}]
+    # a 1 with no valid 0 just below: the start was too high. Down by the jump; the climb back
+    # from there takes a quarter of the jump a step where that is coarser than this stage's
+    # (a stage put in before it), so that it takes about four steps before the finer stages
+    set J [dict get $f jump]
+    dict set f L [expr {$L - $J}]
+    if {0.25 * $J > $dl * (1 + 1e-9)} {
+        set i [dict get $f i]
+        set ds [dict get $f deltas]
+        dict set f deltas [concat [lrange $ds 0 [expr {$i - 1}]] [expr {0.25 * $J}] [lrange $ds $i end]]
+    }
+    dict set f jump [expr {2.0 * $J}]
     dict set f lo {}
+    return $f
+}
+
+# The ramps the benches use, by how well the threshold is predicted: {deltas start maxn},
+# in volts of the level at SCALE 1 (the pad: a fine step of 0.5 mV, about 0.25 mV at the slicer
+# input); a deck whose levels are another node's (the model bench's generator, about twice the
+# pad's swing) scales them.
+#   close   within about 1 mV (a superposition, a trimmed threshold from its calibration)
+#   near    within about 2 mV (a power of two from the bit below, a one-point slope)
+#   medium  within about 8 mV (the other h1 sign from a design tap value)
+#   wide    anything within about -50 .. +60 mV (a first code, an untrimmed offset)
+proc thr::ramp {kind {scale 1.0}} {
+    switch -- $kind {
+        close { set r [list {0.5e-3} 0.75e-3 60] }
+        near { set r [list {0.5e-3} 1.25e-3 60] }
+        medium { set r [list {2e-3 0.5e-3} 6e-3 80] }
+        wide { set r [list {8e-3 2e-3 0.5e-3} 48e-3 120] }
+        default { thr::fail "ramp: kind '$kind' is not close, near, medium or wide" }
+    }
+    if {![string is double -strict $scale] || $scale <= 0} { thr::fail "ramp: scale '$scale' is not a positive number" }
+    lassign $r d st n
+    return [list [lmap x $d {expr {$x * $scale}}] [expr {$st * $scale}] $n]
+}
+
+# A finder for a prediction P (volts) of KIND (thr::ramp) at SCALE.
+proc thr::finder_for {p kind {scale 1.0}} {
+    lassign [thr::ramp $kind $scale] deltas start maxn
+    set f [thr::finder_new $p $deltas $start $maxn]
+    dict set f kind $kind
+    dict set f p0 $p
     return $f
 }
 
@@ -242,7 +270,17 @@ proc thr::trim_code {v} {
     return [expr {$v >= 0 ? [list 1 $v] : [list 0 [expr {-$v}]]}]
 }
 
-# --- the deck ----------------------------------------------------------------------
+# The level map from two operating points: the generator's source at G1 and G2 gave U1 and
+# U2 (pad minus VREF). Returns {a b}: a level u goes to the source as a u + b.
+proc thr::map_from {g1 u1 g2 u2} {
+    foreach x [list $g1 $u1 $g2 $u2] { if {![ngs::finite $x]} { thr::fail "level map: '$x' is not a finite number" } }
+    if {abs($u2 - $u1) < 1e-9 || abs($g2 - $g1) < 1e-9} { thr::fail "level map: the pad did not follow the generator ($g1 -> $u1, $g2 -> $u2)" }
+    set s [expr {($u2 - $u1) / ($g2 - $g1)}]
+    if {$s < 0.05 || $s > 1.05} { thr::fail "level map: the pad moves [thr::fmt $s] V a volt of the generator, outside 0.05 to 1.05" }
+    return [list [expr {1.0 / $s}] [expr {$g1 - $u1 / $s}]]
+}
+
+# --- the deck ----------------------------------------------------------------------------
 
 proc thr::env {name} {
     global env
@@ -256,7 +294,7 @@ proc thr::bits_of {code n} {
     return $out
 }
 
-# The vref source's value (volts).
+# The VREF source's value (volts).
 proc thr::vref {} {
     variable vref_code
     return [expr {[thr::env SIGNOFF_VDDQ] * (0.600 + 0.0045 * $vref_code)}]
@@ -267,21 +305,75 @@ proc thr::ctl {node level} {
     return [list "v_$node ${node}_s 0 dc [expr {$level ? {{vdd}} : 0}]" "r_$node ${node}_s $node 1k"]
 }
 
-# SIGNS is a dict: sign node -> "dc 0|1" or a PULSE for sg (the complement gets the
-# inverse), nodes h2sg, h1sg0 .. h1sg3; any node not given is static at 1 (as in use).
-proc thr::deck {title signs} {
-    variable tclk; variable t0; variable tedge
+# The port list of .subckt NAME in FILE (its + continuation lines joined).
+proc thr::subckt_ports {file name} {
+    if {![file readable $file]} { thr::fail "missing file $file" }
+    set f [open $file r]; set lines [split [read $f] \n]; close $f
+    set ports {}; set in 0
+    foreach l $lines {
+        if {$in} {
+            if {[regexp {^\+\s*(.*)$} $l -> more]} { lappend ports {*}[regexp -all -inline {\S+} $more]; continue }
+            break
+        }
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)\$" $l -> rest]} { set in 1; set ports [regexp -all -inline {\S+} $rest] }
+    }
+    if {!$in} { thr::fail "no .subckt $name in $file" }
+    if {[lsearch -regexp $ports {=}] >= 0} { thr::fail "$name: parameters on the .subckt line are not expected" }
+    return $ports
+}
+
+# The instance line of subckt NAME with ports PORTS, each port on the bench node of the same
+# name (MAP renames some: a dict port -> node). Every port must be one the bench drives or
+# loads (KNOWN), and every port in REQUIRED must be there: a port list the bench does not know
+# is an error here, not a silently miswired deck.
+proc thr::instance {inst name ports known required map} {
+    foreach p $required { if {$p ni $ports} { thr::fail "$name: no port $p (the bench wires it)" } }
+    set nodes {}
+    foreach p $ports {
+        set known_p 0
+        foreach pat $known { if {[string match $pat $p]} { set known_p 1; break } }
+        if {!$known_p} { thr::fail "$name: port $p is not one the bench drives or loads" }
+        lappend nodes [expr {[dict exists $map $p] ? [dict get $map $p] : $p}]
+    }
+    if {[llength [lsort -unique $ports]] != [llength $ports]} { thr::fail "$name: a port repeats in its list" }
+    return "$inst [join $nodes { }] $name"
+}
+
+# The tap and trim widths from a port list: {tap bits, trim magnitude bits}.
+proc thr::widths {ports} {
+    set nt [llength [lsearch -all -regexp $ports {^h1c[0-9]+$}]]
+    set nm [llength [lsearch -all -regexp $ports {^t0c[0-9]+$}]]
+    if {$nt < 1 || $nm < 1} { thr::fail "no h1 code or trim ports in the port list" }
+    return [list $nt $nm]
+}
+
+# The deck (a list of lines). KIND: eq (circuits/dq_eq.spice, instance xeq) or bit
+# (circuits/dq_bit.spice, instance xdq; see the header). SIGNS (eq only): a dict "h2sg ->
+# dc 0|1" or a PULSE spec for h2sg (h2sgb gets the complement); not given, dc 1. Sets
+# thr::prefix (the equaliser's path), thr::tap_bits, thr::trim_bits and, for eq, the level map.
+proc thr::deck {title signs {kind eq}} {
+    variable tclk; variable t0; variable tedge; variable root; variable prefix
+    variable level_a; variable level_b; variable tap_bits; variable trim_bits
+    variable c_deser; variable c_h2sign
+    if {$kind ni {eq bit}} { thr::fail "deck: kind '$kind' is not eq or bit" }
+    dict for {node spec} $signs { if {$node ne "h2sg"} { thr::fail "deck: sign '$node' is not one the deck holds (only h2sg, in the eq deck)" } }
+    if {$kind eq "bit" && [dict size $signs]} { thr::fail "deck: the bit deck's h2 sign is its own loop's" }
     set h [thr::env SIGNOFF_HEADER]
     set n [thr::env SIGNOFF_NETLIST]
-    foreach f [list $h $n] { if {![file readable $f]} { thr::fail "missing file $f" } }
+    set top [file join $root circuits [expr {$kind eq "eq" ? "dq_eq.spice" : "dq_bit.spice"}]]
+    set bref [file join $root benches bias_ref.spice]
+    set dram [file join $root benches dram_model.spice]
+    foreach f [list $h $n $top $bref $dram] { if {![file readable $f]} { thr::fail "missing file $f" } }
     set vdd [thr::env SIGNOFF_VDD]
-    set l [list "* $title (written by benches/threshold.tcl; corner [thr::env SIGNOFF_CORNER])" ".include $h" ".include $n"]
+    set l [list "* $title (written by benches/threshold.tcl; corner [thr::env SIGNOFF_CORNER])" ".include $h" ".include $n" ".include $top" ".include $bref"]
+    if {$kind eq "bit"} { lappend l ".include $dram" }
     # 1 Tohm from every node to ground (1 pA a volt): a DAC cell that is off leaves its tail
     # node held by one steering switch only, and a fresh operating point's gmin stepping
     # once found the matrix singular there (xh1s2.xc4.tail, typical corner, h1 code 58)
     lappend l ".option rshunt=1e12"
     lappend l "vvdd vdd 0 {vdd}" "vvss vss 0 0"
-    lappend l "* reference current: 20 uA with 1 Mohm beside it (docs/blocks.md)" "iiref 0 iref 20u" "riref iref 0 1meg"
+    if {$kind eq "bit"} { lappend l "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}" }
+    lappend l "* the bench's reference current into bias_gen (benches/bias_ref.spice, shared by every bench)" "xiref iref bias_ref"
     lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd vss bias_gen"
     lappend l "* ib_dqs feeds the strobe path in the lane: here a bench rppd" "xrl_dqs ib_dqs 0 0 rppd w=1u l=20u b=0 m=1"
     # clocks: 1 GHz complements, real edges through 50 ohm
@@ -295,57 +387,86 @@ proc thr::deck {title signs} {
     lappend l "vle le 0 dc [thr::fmt $vr]" "vlo lo 0 dc [thr::fmt $vr]"
     lappend l "vsel sel 0 pulse(0 1 [thr::fmt $tw] [thr::fmt $tedge] [thr::fmt $tedge] [thr::fmt $pw] [thr::fmt $tclk])"
     lappend l "bgen gen 0 v = v(lo) + (v(le) - v(lo)) * v(sel)"
-    lappend l "* 40 ohm source, the specification's 200 fF of pad and ESD" "rgen gen pad 40" "cpad pad 0 200f"
+    if {$kind eq "eq"} {
+        lappend l "* 40 ohm source, the specification's 200 fF of pad and ESD, dq_bit's 12 fF of pad wire" "rgen gen pad 40" "cpad pad 0 200f" "cw_pad pad 0 12f"
+    } else {
+        lappend l "* the DRAM model with its output enable (34 ohm from the generator), the specification's 200 fF of pad and ESD"
+        lappend l {*}[thr::ctl dram_oe 1] "xdram pad gen dram_oe vddq 0 dram_pod_oe" "cpad pad 0 200f"
+    }
     lappend l "* VREF from its 6-bit code through 200 ohm, with 2 pF of bench decoupling" "vvref vref_s 0 dc [thr::fmt $vr]" "rvref vref_s vref 200" "cvref vref 0 2p"
-    # codes and signs
-    foreach node {h2sg h1sg0 h1sg1 h1sg2 h1sg3} {
-        set spec [expr {[dict exists $signs $node] ? [dict get $signs $node] : "dc 1"}]
-        if {[lindex $spec 0] eq "dc"} {
-            set b [lindex $spec 1]
-            lappend l {*}[thr::ctl $node $b] {*}[thr::ctl ${node}b [expr {!$b}]]
-        } else {
-            lappend l "v_$node ${node}_s 0 $spec" "r_$node ${node}_s $node 1k"
-            lappend l "b_${node}b ${node}b_s 0 v = {vdd} - v(${node}_s)" "r_${node}b ${node}b_s ${node}b 1k"
+    # the controls: every port that is a code, a sign or a mode, at its start value
+    set ports [thr::subckt_ports $top [expr {$kind eq "eq" ? "dq_eq" : "dq_bit"}]]
+    lassign [thr::widths $ports] tap_bits trim_bits
+    set start [dict create h1s 1 h1sb 0 cal_en 0 fsel 0 fval 0 odt_en 1 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 rstb 1]
+    foreach p $ports {
+        if {[regexp {^(h1c|h2c)[0-9]+$|^t[0-3]s$|^t[0-3]c[0-9]+$} $p]} {
+            lappend l {*}[thr::ctl $p 0]
+        } elseif {[dict exists $start $p]} {
+            lappend l {*}[thr::ctl $p [dict get $start $p]]
         }
     }
-    for {set i 0} {$i < 6} {incr i} {
-        lappend l {*}[thr::ctl h2c$i 0]
-        foreach k {0 1 2 3} { lappend l {*}[thr::ctl h1${k}c$i 0] }
+    set known {pad vref clke clko h1c* h1s h1sb h2c* t?s t?c* cal_en fsel fval ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vss}
+    if {$kind eq "eq"} {
+        set spec [expr {[dict exists $signs h2sg] ? [dict get $signs h2sg] : "dc 1"}]
+        if {[lindex $spec 0] eq "dc"} {
+            set b [lindex $spec 1]
+            if {$b ne "0" && $b ne "1"} { thr::fail "deck: h2sg 'dc $b' is not dc 0 or dc 1" }
+            lappend l {*}[thr::ctl h2sg $b] {*}[thr::ctl h2sgb [expr {!$b}]]
+        } else {
+            lappend l "v_h2sg h2sg_s 0 $spec" "r_h2sg h2sg_s h2sg 1k"
+            lappend l "b_h2sgb h2sgb_s 0 v = {vdd} - v(h2sg_s)" "r_h2sgb h2sgb_s h2sgb 1k"
+        }
+        lappend l [thr::instance xeq dq_eq $ports [concat $known h2sg h2sgb de do dh2 dh2b] {pad vref clke clko h2sg h2sgb de do dh2 dh2b cal_en} {}]
+        lappend l "* de, do: deser28's input capacitance at the larger of its two clock states (thr::c_deser);"
+        lappend l "* dh2, dh2b: the h2 tap_dac's sign inputs, which they drive in dq_bit (thr::c_h2sign)"
+        lappend l "cl_de de 0 [thr::fmt $c_deser]" "cl_do do 0 [thr::fmt $c_deser]" "cl_dh2 dh2 0 [thr::fmt $c_h2sign]" "cl_dh2b dh2b 0 [thr::fmt $c_h2sign]"
+        set prefix xeq
+        set level_a 1.0; set level_b {}
+    } else {
+        set words {q0 dq0 q1 dq1 q2 dq2 q3 dq3 q4 dq4 q5 dq5 q6 dq6 q7 dq7}
+        lappend l [thr::instance xdq dq_bit $ports [concat $known odt_en wr_d wr_oe wr_seg0 wr_seg1 rstb q? wclk vddq vddq_odt] {pad vref clke clko cal_en odt_en wr_oe rstb} $words]
+        lappend l "* the logic's inputs load the word outputs: about 5 fF each"
+        foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
+        set prefix xdq.xeq
     }
-    foreach k {0 1 2 3} {
-        lappend l {*}[thr::ctl t${k}s 0]
-        for {set i 0} {$i < 5} {incr i} { lappend l {*}[thr::ctl t${k}c$i 0] }
-    }
-    # the blocks, wired as in circuits/dq_bit.spice (h1 DACs: +h1 slicers 0 and 2 on jkn)
-    lappend l "xgm pad vref sump sumn ib_gm vss vdd vss gm_deg"
-    lappend l "xh2 h2sg h2sgb vss [join [lmap i {0 1 2 3 4 5} {set x h2c$i}] { }] sump sumn ib_h2 vdd vss tap_dac"
-    foreach k {0 1 2 3} o {{j0n j0p} {j1p j1n} {j2n j2p} {j3p j3n}} {
-        lappend l "xh1s$k h1sg$k h1sg${k}b vdd [join [lmap i {0 1 2 3 4 5} {set x h1${k}c$i}] { }] $o ib_h1 vdd vss tap_dac"
-        lappend l "xtr$k t${k}s [join [lmap i {0 1 2 3 4} {set x t${k}c$i}] { }] j${k}p j${k}n ib_trim vdd vss trim_dac"
-    }
-    lappend l "xcore sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ib_core vdd vss dfe_core"
-    lappend l "* wire loads as in circuits/dq_bit.spice; unroll_mux's inputs about 5 fF more on each q"
-    lappend l "cw_pad pad 0 12f" "cw_sump sump 0 8f" "cw_sumn sumn 0 8f"
-    foreach k {0 1 2 3} { lappend l "cw_j${k}p j${k}p 0 3f" "cw_j${k}n j${k}n 0 3f" "cw_q$k q$k 0 10f" }
-    lappend l "* a node that equals the time (1 V a second), for the session's stops (a stop on time"
-    lappend l "* itself set before a new transient lies in the previous one's past)" "vtnow tnow 0 pwl(0 0 1 1)"
-    lappend l ".save v(tnow) v(sump) v(sumn) v(q0) v(q1) v(q2) v(q3) [join [lmap k {0 1 2 3} {set x "v(xcore.xs$k.ap) v(xcore.xs$k.an)"}] { }]"
+    lappend l {*}[thr::probe_lines]
     lappend l ".end"
     return $l
 }
 
-# --- the session -------------------------------------------------------------------
+# The deck's lines for the session's stops and reads: a node that equals the time (a stop on
+# time itself set before a new transient lies in the previous one's past) and the saved
+# vectors, at the equaliser's path thr::prefix.
+proc thr::probe_lines {} {
+    variable prefix
+    set p $prefix
+    set l [list "* a node that equals the time (1 V a second), for the session's stops" "vtnow tnow 0 pwl(0 0 1 1)"]
+    lappend l ".save v(tnow) v(pad) v(vref) v($p.sump) v($p.sumn) [join [lmap k {0 1 2 3} {set x "v($p.s$k) v($p.xcore.xs$k.ap) v($p.xcore.xs$k.an)"}] { }]"
+    return $l
+}
+
+# --- the session -------------------------------------------------------------------------
 
 # Opens ngspice in pipe mode on DECK in RUNDIR (with the kit's .spiceinit, one thread;
 # scripts/ngspice.tcl, ngs::pipe_open).
 proc thr::open_session {deck rundir} {
     variable sess
     if {[catch {ngs::pipe_open ::thr::sess $deck $rundir} r]} { thr::fail $r }
-    set sess(started) 0
-    set sess(stops) 0
+    thr::sess_init
 }
 
-proc thr::close_session {} { ngs::pipe_close ::thr::sess }
+# The session's own state: no transient yet, no decision known.
+proc thr::sess_init {} {
+    variable sess
+    set sess(started) 0
+    set sess(stops) 0
+    set sess(clock) 0
+    set sess(prev) {{} {} {} {}}
+    set sess(levels) [dict create e {} o {}]
+    set sess(retries) 0
+}
+
+proc thr::close_session {} { ngs::pipe_close ::thr::sess {{rusage totcputime}} }
 
 # Sends the command lines CMDS and returns ngspice's output up to a marker. Any line
 # that ngspice marks as an error ends the bench.
@@ -354,11 +475,26 @@ proc thr::cmd {cmds} {
     return $r
 }
 
+# The decisions of one stop's output line "@@q time d0 d1 d2 d3 q0 q1 q2 q3" (d: an minus ap
+# of each slicer, q: its latch output): {d0 d1 d2 d3 q0 q1 q2 q3}, each 0 or 1. T: the stop's
+# time; HALF: vdd / 2.
+proc thr::parse_stop {rest t half} {
+    set vals [regexp -all -inline {\S+} $rest]
+    if {[llength $vals] != 9} { thr::fail "garbled decisions '$rest'" }
+    foreach v $vals { if {![ngs::finite $v]} { thr::fail "decision '$v' is not a finite number" } }
+    set tt [lindex $vals 0]
+    if {$tt < $t} { thr::fail "the transient stopped at [thr::fmt $tt], before [thr::fmt $t]" }
+    set out {}
+    foreach v [lrange $vals 1 4] { lappend out [expr {$v > 0}] }
+    foreach v [lrange $vals 5 8] { lappend out [expr {$v > $half}] }
+    return $out
+}
+
 # Runs the transient on to time T and returns, for slicers 0 .. 3, the decision as the
 # sign of its regenerating nodes (1 when an lies above ap, which the latch takes as
-# q = 1) and the latch output q, each 0 or 1: {d0 d1 d2 d3 q0 q1 q2 q3}.
+# q = 1) and the latch output, each 0 or 1: {d0 d1 d2 d3 q0 q1 q2 q3}.
 proc thr::run_to {t} {
-    variable sess; variable tmax
+    variable sess; variable tmax; variable prefix
     set c "delete all\nstop when v(tnow) > [thr::fmt $t]"
     if {!$sess(started)} {
         append c "\ntran 10p 100u 0 [thr::fmt $tmax]"
@@ -369,26 +505,16 @@ proc thr::run_to {t} {
     append c "\nlet nn = length(time)\nlet tt = time\[nn-1\]"
     set e "echo @@q \$&tt"
     foreach k {0 1 2 3} {
-        append c "\nlet dd$k = v(xcore.xs$k.an)\[nn-1\] - v(xcore.xs$k.ap)\[nn-1\]\nlet qq$k = v(q$k)\[nn-1\]"
+        append c "\nlet dd$k = v($prefix.xcore.xs$k.an)\[nn-1\] - v($prefix.xcore.xs$k.ap)\[nn-1\]"
         append e " \$&dd$k"
     }
-    foreach k {0 1 2 3} { append e " \$&qq$k" }
+    foreach k {0 1 2 3} { append c "\nlet qq$k = v($prefix.s$k)\[nn-1\]"; append e " \$&qq$k" }
     append c "\n$e"
     set out [thr::cmd $c]
     incr sess(stops)
     set half [expr {[thr::env SIGNOFF_VDD] / 2.0}]
     foreach line $out {
-        if {[regexp {^@@q (.*)$} $line -> rest]} {
-            set vals [regexp -all -inline {\S+} $rest]
-            if {[llength $vals] != 9} { thr::fail "garbled decisions '$line'" }
-            set tt [lindex $vals 0]
-            foreach v $vals { if {![string is double -strict $v]} { thr::fail "decision '$v' is not a number" } }
-            if {$tt < $t} { thr::fail "the transient stopped at [thr::fmt $tt], before [thr::fmt $t]" }
-            set out {}
-            foreach v [lrange $vals 1 4] { lappend out [expr {$v > 0}] }
-            foreach v [lrange $vals 5 8] { lappend out [expr {$v > $half}] }
-            return $out
-        }
+        if {[regexp {^@@q (.*)$} $line -> rest]} { return [thr::parse_stop $rest $t $half] }
     }
     thr::fail "no decisions read at [thr::fmt $t] (output: [join [lrange $out end-5 end] { | }])"
 }
@@ -399,25 +525,53 @@ proc thr::run_to {t} {
 proc thr::restart {} {
     variable sess
     thr::cmd "destroy all"
+    thr::fresh
+}
+
+# The session's state for a fresh transient.
+proc thr::fresh {} {
+    variable sess
     set sess(started) 0
+    set sess(clock) 0
+    set sess(prev) {{} {} {} {}}
+    set sess(levels) [dict create e {} o {}]
+}
+
+# An operating point with both levels at V (level units): {v(pad) - v(vref), v(sump) - v(sumn)}.
+proc thr::op_at {v} {
+    variable prefix
+    thr::set_level e $v; thr::set_level o $v
+    set out [thr::cmd "op\nlet gu = v(pad) - v(vref)\nlet gd = v($prefix.sump) - v($prefix.sumn)\necho @@g \$&gu \$&gd\ndestroy all"]
+    foreach line $out {
+        if {[regexp {^@@g (\S+) (\S+)\s*$} $line -> u d] && [ngs::finite $u] && [ngs::finite $d]} { return [list $u $d] }
+    }
+    thr::fail "no operating point read at level [thr::fmt $v] (output: [join [lrange $out end-3 end] { | }])"
+}
+
+# The map from a level (pad minus VREF) to the generator's sources, from two operating points
+# with the sources at VREF's source -+ DV (the bit deck: the DRAM driver and the termination
+# divide the generator). Sets thr::level_a and thr::level_b; returns them.
+proc thr::level_map {{dv 40e-3}} {
+    variable level_a; variable level_b
+    set vr [thr::vref]
+    set level_a 1.0; set level_b 0.0
+    lassign [thr::op_at [expr {$vr - $dv}]] u1
+    lassign [thr::op_at [expr {$vr + $dv}]] u2
+    lassign [thr::map_from [expr {$vr - $dv}] $u1 [expr {$vr + $dv}] $u2] level_a level_b
+    return [list $level_a $level_b]
 }
 
 # The gain from the pad (minus VREF) to the summing nodes, v(sump) - v(sumn), from two
-# operating points with the pad at VREF -+ DV (the levels are left at VREF after).
+# operating points with the pad at -+ DV (the levels are left at 0 after).
 proc thr::gain {{dv 10e-3}} {
-    set v {}
-    foreach x [list [expr {-$dv}] $dv] {
-        thr::set_level e $x; thr::set_level o $x
-        set out [thr::cmd "op\nlet gd = v(sump) - v(sumn)\necho @@g \$&gd\ndestroy all"]
-        set got {}
-        foreach line $out { if {[regexp {^@@g (\S+)\s*$} $line -> g]} { set got $g } }
-        if {![string is double -strict $got]} { thr::fail "gain: no summing-node voltage read (output: [join [lrange $out end-3 end] { | }])" }
-        lappend v $got
-    }
+    set a [thr::op_at [expr {-$dv}]]
+    set b [thr::op_at $dv]
     thr::set_level e 0.0; thr::set_level o 0.0
-    set a [expr {([lindex $v 1] - [lindex $v 0]) / (2.0 * $dv)}]
-    if {$a <= 0.1 || $a > 2} { thr::fail "gain: pad to summing nodes [thr::fmt $a] V/V, outside 0.1 to 2" }
-    return $a
+    set du [expr {[lindex $b 0] - [lindex $a 0]}]
+    if {abs($du) < 1e-6} { thr::fail "gain: the pad did not move between the two operating points" }
+    set g [expr {([lindex $b 1] - [lindex $a 1]) / $du}]
+    if {$g <= 0.1 || $g > 2} { thr::fail "gain: pad to summing nodes [thr::fmt $g] V/V, outside 0.1 to 2" }
+    return $g
 }
 
 # Sets static controls: a dict node -> 0|1, applied at once (alter of their sources).
@@ -433,17 +587,210 @@ proc thr::set_ctl {ctl} {
 
 # The controls of a code: dict of node -> bit for PREFIX0 .. PREFIX(n-1).
 proc thr::code_ctl {prefix code n} {
+    if {![string is integer -strict $code] || $code < 0 || $code >= (1 << $n)} { thr::fail "code '$code' is not one of $n bits" }
     set d {}
-    foreach b [thr::bits_of $code $n] i [lsort -integer [lrange {0 1 2 3 4 5 6 7} 0 [expr {$n - 1}]]] { dict set d $prefix$i $b }
+    set i 0
+    foreach b [thr::bits_of $code $n] { dict set d $prefix$i $b; incr i }
     return $d
 }
 
-# Sets a pad level for the even (le) or odd (lo) phase, as pad minus VREF (volts).
+# The controls of the one h1 code and sign (H1S: 1 in use, 0 swaps every slicer's h1).
+proc thr::h1_ctl {code h1s} {
+    variable tap_bits
+    set d [thr::code_ctl h1c $code $tap_bits]
+    dict set d h1s $h1s; dict set d h1sb [expr {!$h1s}]
+    return $d
+}
+
+# The controls of four signed trim values (thr::trim_code).
+proc thr::trims_ctl {vals} {
+    variable trim_bits
+    if {[llength $vals] != 4} { thr::fail "trims: '$vals' is not four values" }
+    set d {}
+    foreach k {0 1 2 3} v $vals {
+        lassign [thr::trim_code $v] s m
+        if {$m >= (1 << $trim_bits)} { thr::fail "trim value $v beyond the $trim_bits-bit magnitude" }
+        dict set d t${k}s $s
+        set d [dict merge $d [thr::code_ctl t${k}c $m $trim_bits]]
+    }
+    return $d
+}
+
+# Sets a level for the even (le) or odd (lo) phase: pad minus VREF (volts) through the level map.
 proc thr::set_level {phase v} {
+    variable level_a; variable level_b; variable sess
+    if {$phase ni {e o}} { thr::fail "set_level: phase '$phase' is not e or o" }
+    set b [expr {$level_b eq "" ? [thr::vref] : $level_b}]
     set src [expr {$phase eq "e" ? "vle" : "vlo"}]
-    thr::cmd "alter $src dc = [thr::fmt [expr {[thr::vref] + $v}]]"
+    thr::cmd "alter $src dc = [thr::fmt [expr {$level_a * $v + $b}]]"
+}
+
+# thr::set_level, recorded (thr::measure reads the odd level a call before it left).
+proc thr::put_level {phase v} {
+    variable sess
+    thr::set_level $phase $v
+    dict set sess(levels) $phase $v
 }
 
 # Times of the stops of cycle N: after the even and after the odd sampling edge.
 proc thr::t_even {n} { variable t0; variable tclk; variable tread; return [expr {$t0 + $n * $tclk + $tread}] }
 proc thr::t_odd {n} { variable t0; variable tclk; variable tread; return [expr {$t0 + ($n + 0.5) * $tclk + $tread}] }
+
+# The phase of slicer K: e (0, 1) or o (2, 3).
+proc thr::phase_of {k} {
+    if {$k ni {0 1 2 3}} { thr::fail "slicer '$k' is not 0 to 3" }
+    return [expr {$k < 2 ? "e" : "o"}]
+}
+
+# The first stop of a fresh transient (its operating point and clock 0), both phases at LV.
+# ngspice's "Warning: singular matrix" at the operating point's first Newton try (a DAC cell
+# that is off leaves a tail node held by one steering switch; dynamic gmin stepping then
+# converges) ends the session's command as an error (scripts/ngspice.tcl); the transient is
+# then started once more, from an operating point with both levels 1 mV lower (a parked level
+# is any level far below the ramps). A second failure, or any other, ends the bench.
+proc thr::first_stop {lv} {
+    variable sess
+    thr::put_level e $lv; thr::put_level o $lv
+    if {![catch {thr::run_to [thr::t_even 0]} q]} { set sess(started) 1; return $q }
+    if {![string match "*singular matrix*" $q]} { error $q $::errorInfo }
+    # the restart's command reads the rest of the failed command's output
+    thr::restart
+    incr sess(retries)
+    puts stderr "threshold: the operating point warned of a singular matrix ($q); started once more, levels 1 mV lower"
+    set lv [expr {$lv - 1e-3}]
+    thr::put_level e $lv; thr::put_level o $lv
+    set q [thr::run_to [thr::t_even 0]]
+    set sess(started) 1
+    return $q
+}
+
+# --- thresholds of several slicers in one transient ----------------------------------------
+# JOBS: a list of {key slicer finder} (a finder from thr::finder_new or thr::finder_for).
+# Each phase (e: slicers 0, 1; o: 2, 3) takes its jobs one at a time, the lower predicted
+# threshold first (ORDER sorted; given: the order of JOBS), the two phases side by side.
+# The call's first clock is parked for both phases (no decision counted); on a fresh
+# transient it starts from an operating point with both levels parked; in a running one
+# (after an earlier call) SWITCH, if given, is run 100 ps after that clock's odd sample
+# (a control changed while both phases are parked: the h2 sign of the taps bench). Every
+# counted decision follows the history of thr::valid_history: the measured slicer's own
+# previous decision and the last decision of the slicer the other phase was measuring then
+# (of both its slicers, if that phase has had no job). A parked phase sits thr::park below
+# its finder's level; a phase whose jobs are done, below its last threshold. CHECK, if given,
+# is called at every stop with the phase, the clock and the four decisions (a bench's own
+# checks). Returns {dict key -> finder (done), clocks}.
+proc thr::measure {jobs {switch {}} {order sorted} {check {}}} {
+    variable sess; variable park; variable tread
+    if {![llength $jobs]} { thr::fail "measure: no jobs" }
+    set queue(e) {}; set queue(o) {}
+    set keys {}
+    foreach j $jobs {
+        if {[llength $j] != 3} { thr::fail "measure: job '$j' is not {key slicer finder}" }
+        lassign $j key k f
+        if {$key in $keys} { thr::fail "measure: key $key twice" }
+        lappend keys $key
+        if {[catch {dict get $f L}] || [dict get $f done]} { thr::fail "measure: job $key has no finder that is still to run" }
+        lappend queue([thr::phase_of $k]) [list $key $k $f]
+    }
+    if {$order eq "sorted"} {
+        foreach ph {e o} { set queue($ph) [lsort -real -index 3 [lmap j $queue($ph) {concat $j [thr::finder_level [lindex $j 2]]}]] }
+        foreach ph {e o} { set queue($ph) [lmap j $queue($ph) {lrange $j 0 2}] }
+    } elseif {$order ne "given"} { thr::fail "measure: order '$order' is not sorted or given" }
+    # a level far below every job: the parked level of a phase that has no job
+    set lowest {}
+    foreach j $jobs { set x [expr {[thr::finder_level [lindex $j 2]] - $park}]; if {$lowest eq "" || $x < $lowest} { set lowest $x } }
+    set res [dict create]
+    foreach ph {e o} {
+        # cur: the job whose level is on the pad at the phase's next sample; lastref: the
+        # slicer(s) whose decision at the phase's last sample the other phase's history reads
+        set cur($ph) {}
+        set lastref($ph) [expr {$ph eq "e" ? {0 1} : {2 3}}]
+        set lastpark($ph) $lowest
+        set want($ph) park
+        if {[llength $queue($ph)]} {
+            set cur($ph) [lindex $queue($ph) 0]; set queue($ph) [lrange $queue($ph) 1 end]
+            set lastref($ph) [lindex $cur($ph) 1]
+        }
+    }
+    set n0 $sess(clock)
+    set fresh [expr {!$sess(started)}]
+    # the call's first clock: both phases parked
+    foreach ph {e o} { set lv($ph) [expr {$cur($ph) eq "" ? $lowest : [thr::finder_level [lindex $cur($ph) 2]] - $park}] }
+    set lim 40
+    foreach j $jobs { incr lim [expr {2 * [dict get [lindex $j 2] maxn] + 8}] }
+    for {set n $n0} {$n < $n0 + $lim} {incr n} {
+        foreach ph {e o} {
+            if {$ph eq "e"} {
+                if {$n == $n0 && $fresh} {
+                    set q [thr::first_stop [expr {min($lv(e), $lv(o))}]]
+                } else {
+                    if {$n == $n0} {
+                        # a running transient: this clock's even level was set by the call
+                        # before (a park); the odd one below both the old and the new park
+                        set old [dict get $sess(levels) o]
+                        thr::put_level o [expr {$old eq "" ? $lv(o) : min($old, $lv(o))}]
+                    }
+                    set q [thr::run_to [thr::t_even $n]]
+                }
+            } else {
+                set q [thr::run_to [thr::t_odd $n]]
+            }
+            if {$check ne ""} { {*}$check $ph $n [lrange $q 0 3] }
+            # feed this phase's finder (not on the call's first, parked clock)
+            set oph [expr {$ph eq "e" ? "o" : "e"}]
+            if {$cur($ph) ne ""} {
+                lassign $cur($ph) key k f
+                set lastref($ph) $k
+                if {$n > $n0} {
+                    set ds [lmap r $lastref($oph) {lindex $sess(prev) $r}]
+                    set other [expr {"" in $ds ? "" : ("1" in $ds ? 1 : 0)}]
+                    set f [thr::finder_update $f $want($ph) [lindex $q $k] [thr::valid_history [lindex $sess(prev) $k] $other]]
+                    if {[thr::finder_done $f]} {
+                        dict set res $key $f
+                        set lastpark($ph) [expr {[lindex [thr::finder_result $f] 0] - $park}]
+                        set cur($ph) {}
+                        if {[llength $queue($ph)]} { set cur($ph) [lindex $queue($ph) 0]; set queue($ph) [lrange $queue($ph) 1 end] }
+                    } else {
+                        set cur($ph) [list $key $k $f]
+                    }
+                }
+            }
+            foreach k [expr {$ph eq "e" ? {0 1} : {2 3}}] { lset sess(prev) $k [lindex $q $k] }
+            if {$ph eq "o" && $cur(e) eq "" && $cur(o) eq "" && ![llength $queue(e)] && ![llength $queue(o)]} {
+                set sess(clock) [expr {$n + 1}]
+                return [list $res [expr {$n - $n0 + 1}]]
+            }
+            # this phase's level for its next sample
+            if {$cur($ph) eq ""} {
+                set want($ph) park
+                thr::put_level $ph $lastpark($ph)
+            } else {
+                set f [lindex $cur($ph) 2]
+                set want($ph) [thr::finder_want $f]
+                thr::put_level $ph [expr {$want($ph) eq "park" ? [thr::finder_level $f] - $park : $want($ph)}]
+            }
+            if {$ph eq "e" && $n == $n0 && !$fresh && $switch ne ""} {
+                thr::run_to [expr {[thr::t_odd $n] - $tread + 100e-12}]
+                uplevel 1 $switch
+            }
+        }
+    }
+    set left {}
+    foreach ph {e o} { if {$cur($ph) ne ""} { lappend left "[lindex $cur($ph) 0]: [lrange [dict get [lindex $cur($ph) 2] hist] end-5 end]" } }
+    thr::fail "measure: the ramps did not finish in $lim clocks ([join $left {; }])"
+}
+
+# The decisions of NCLK clocks from a fresh operating point at the controls set now, both
+# levels at LV: a list, one {d0 d1 d2 d3} a clock (the even slicers' from the even stop, the
+# odd ones' from the odd stop of the same clock).
+proc thr::decide_fresh {nclk {lv 0.0}} {
+    variable sess
+    thr::restart
+    set out {}
+    for {set n 0} {$n < $nclk} {incr n} {
+        set qe [expr {$n == 0 ? [thr::first_stop $lv] : [thr::run_to [thr::t_even $n]]}]
+        set qo [thr::run_to [thr::t_odd $n]]
+        lappend out [concat [lrange $qe 0 1] [lrange $qo 2 3]]
+    }
+    set sess(clock) $nclk
+    return $out
+}

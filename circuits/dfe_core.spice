@@ -4,8 +4,8 @@
 * tap_dac (outputs) pull on; four dfe_core_strongarm slicers share the summing nodes as inputs.
 * Slicers 0 (even, +h1) and 1 (even, -h1) evaluate while clke is high, 2 (odd, +h1) and 3 (odd, -h1)
 * while clko is high. The first tap is loop-unrolled: the h1 and trim currents are sunk from each
-* slicer's jk ports, which end in diode-connected PMOS inside the slicer (DC nodes); a 1:1 mirror pair
-* copies each port's current out of the slicer's integration node (drain of its input pair), so the
+* slicer's jk ports, which end in diode-connected PMOS inside the slicer (DC nodes); a mirror pair (sized 1:1,
+* compressive in use: dfe_core_strongarm.spice) copies each port's current out of the slicer's integration node (drain of its input pair), so the
 * DACs neither see the evaluation nor load the integration nodes.
 * ib ends in an NMOS diode: no block inside needs a bias in this cut (the summing common mode sits at
 * 0.98 V with the loads alone, so no PMOS current source beside the loads is needed).

@@ -7,7 +7,11 @@
 * diode-connected PMOS (xpd1/xpd2), so the port is a DC node and the DAC outputs never move with the
 * evaluation; a PMOS copy (xpm1/xpm2) feeds an NMOS diode (xnd1/xnd2, nodes nbp/nbn, held by a MIM
 * capacitor each), and an NMOS copy (xns1/xns2) sinks the same current from the integration node
-* (1:1:1). The copies on both sides are the same devices whatever the DAC codes, so the integration
+* (sized 1:1:1, but not 1:1 in use: the diodes and their copies sit at different drain voltages, so
+* the copy at the integration node sinks 2.63 times the port's current at 2 uA in a DC copy (typical,
+* 2026-12-20) and the h1 tap is compressive: its first step 3.4 times its mean step, typical, clocked,
+* benches/blocks/slicer_jk_thresh_tb.tcl; docs/attempts/port-mirrors.md, signoff/pending:
+* port_mirror_ratio). The copies on both sides are the same devices whatever the DAC codes, so the integration
 * nodes carry equal capacitance in every state; the DACs' own capacitance (which differs with their
 * sign) stays on the DC ports.
 * Output stage: each of ap/an drives one small inverter (bp, bn) and nothing else; a second inverter on
@@ -20,7 +24,7 @@
 *
 * Ports
 *   inp, inn  in   analog, summing nodes (about 0.98 V common mode), gates of xm1 / xm2
-*   xp        inout  analog, DC port (jkp of dfe_core): a current sunk here is copied 1:1 out of xm1's
+*   xp        inout  analog, DC port (jkp of dfe_core): a current sunk here is copied (compressively, above) out of xm1's
 *             drain and acts as a positive input; the port sits at vdd - Vsg(PMOS diode), about 0.6 V
 *             at the slow corner with 75 uA, near vdd - |Vtp| with no current
 *   xn        inout  analog, DC port (jkn of dfe_core): a current sunk here raises the threshold

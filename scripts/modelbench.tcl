@@ -6,7 +6,8 @@
 #   mb::check_ports ROOT           ;# dq_bit's port list as these decks wire it, or an error
 #   mb::dcac_deck ROOT DIR NT NM   ;# deck A: op, .ac, the pad's dc sweep, the h2 sweep
 #   mb::dcac_read DIR NT           ;# its tables as a dict of lists
-#   mb::thr_session ROOT DIR NT NM DC CODE ;# slicer thresholds at h1 codes 0 and CODE (pipe mode)
+#   mb::thr_session ROOT DIR NT NM DC CODE ;# slicer thresholds at h1 codes 0 and CODE (pipe mode,
+#                                  ;# the threshold library of benches/threshold.tcl)
 #   mb::json DICT                  ;# the block results as JSON for model/fitbench.py
 #   mb::kick_deck ROOT DIR NT NM   ;# deck K: the summing-node differential at the sampling instant
 #   mb::kick_read DIR              ;# its means per level: before the edges and at the sampling instant
@@ -38,42 +39,41 @@
 #       unroll_mux's outputs inside dq_bit, forced here by bench sources on the nets xdq.dh2
 #       and xdq.dh2b (the h2 DAC's driver sees the levels the mux gives it in use);
 #       mb::check_ports fails if dq_bit no longer names those nets so.
-#   the threshold session (one transient in pipe mode, clocks at 1 GHz through 50 ohm, the
-#     loop closed as in use, h2 at code 0, the deserialiser held in reset): the four
-#     slicers' thresholds by bisection on their decisions (mb::search_*), first at h1 code 0
-#     (the slicers' systematic offsets: no mismatch in this bench), then at h1 code 5 (the
-#     h1 step per code: a straight line from code 0 to code 5; the DAC's linearity over the
-#     other codes is not measured here, it is the taps bench's), then, h1 still at code 5,
-#     with the trims of slicers 0 and 2 at +8 (s = 1, current on jkp, threshold down) and
-#     of slicers 1 and 3 at -8 (s = 0, on jkn, threshold up): the trim step per value on
-#     each port side, a straight line over 8 values, each on the port that does not carry
-#     that slicer's h1 (as at the calibration's crossings, where the trim opposes h1).
+#   the threshold session (one pipe-mode session, clocks at 1 GHz through 50 ohm, the loop
+#     closed as in use, h2 at code 0, the deserialiser held in reset; the threshold library of
+#     benches/threshold.tcl, mb::thr_session): the four slicers' thresholds after 0s (each
+#     counted decision follows a 0 of the slicer and of the other phase's measured slicer: the
+#     slicers' memory of their own and the other phase's last decisions does not enter), each
+#     set from a fresh operating point, first at h1 code 0 (the slicers' systematic offsets: no
+#     mismatch in this bench), then at h1 code 5 (the h1 step per code: a straight line from
+#     code 0 to code 5; the DAC's linearity over the other codes is not measured here, it is
+#     the taps bench's), then, h1 still at code 5, with the trims of slicers 0 and 2 at +8
+#     (s = 1, current on jkp, threshold down) and of slicers 1 and 3 at -8 (s = 0, on jkn,
+#     threshold up): the trim step per value on each port side, a straight line over 8 values,
+#     each on the port that does not carry that slicer's h1 (as at the calibration's crossings,
+#     where the trim opposes h1).
 #   The strobe table (the strobe path's clke edge at every eighth code) is the lane script's
-#   (benches/lane.tcl), run beside these and added to the block results before the fit.
+#   (benches/lane.tcl), run before these (one run stepping the code) and added to the block results before the fit.
 #   Not run: the slicer's aperture (its box-car width stays the parameter set's; the eye is
 #   over the sampling phase, so the aperture's time does not enter it).
-# Cost, measured (typical corner, 2026-12-19, `/usr/bin/time -v signoff sim ... model`): 154
-# CPU s for the whole bench, of which about 45 s deck A (op, ac and parsing 11 s, the gmin
-# stepping at each change of h2 code about 2.4 s each) and most of the rest the session's 28
-# clocks of the DQ bit (about 4 CPU s a clock). With the trim phase the session
-# takes 39 clocks (typical corner, 2026-12-19: 363 CPU s for the whole bench, /usr/bin/time on
-# signoff sim, with the strobe table and deck K as they are now).
+# Cost, measured (typical corner, 2026-12-19, `/usr/bin/time -v signoff sim ... model`): about
+# 45 CPU s deck A (op, ac and parsing 11 s, the gmin stepping at each change of h2 code about
+# 2.4 s each); the session with the bisection it had then took 39 clocks (363 CPU s for the
+# whole bench with the strobe table and deck K). The session on the threshold library: see
+# mb::thr_session.
+
+# the threshold library (its procs only)
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches threshold.tcl]
 
 namespace eval mb {
     variable ui 500e-12
     variable tclk 1e-9          ;# DQS at 1 GHz
     variable tedge 40e-12       ;# clock and generator edges
     variable t0 2e-9            ;# first rising edge of clke in the session
-    variable tread 600e-12      ;# the session's stop after a sampling edge
     variable vref_code 31
     variable rgen 40            ;# generator source resistance (ohm)
     variable h1_code 5          ;# the second h1 code of the session (bits 0 and 2)
     variable trim_value 8       ;# the session's trim magnitude (slicers 0, 2 at +8, 1, 3 at -8)
-    variable trim_settle 3      ;# clocks not counted after the trim codes change (their bias kick)
-    variable res 2e-3           ;# threshold bracket at the generator (V): about 0.5 mV at the slicer
-    variable w0 32e-3           ;# first step of a code-0 search away from its prediction (V)
-    variable wc 32e-3           ;# the same at the second code
-    variable maxclk 64          ;# clocks at most in the session
     variable gen_span 0.8       ;# the dc sweep: generator within +-gen_span/2 of its VREF level
     variable gen_step 20e-3
 }
@@ -219,10 +219,11 @@ proc mb::fixture {root title clocks h1 h2 nt nm} {
     variable tclk; variable tedge; variable t0; variable rgen
     set h [mb::env SIGNOFF_HEADER]
     set n [mb::env SIGNOFF_NETLIST]
-    foreach f [list $h $n [file join $root circuits dq_bit.spice] [file join $root circuits dq_eq.spice]] { if {![file readable $f]} { mb::fail "missing file $f" } }
+    foreach f [list $h $n [file join $root circuits dq_bit.spice] [file join $root circuits dq_eq.spice] [file join $root benches bias_ref.spice]] { if {![file readable $f]} { mb::fail "missing file $f" } }
     set l [list "* $title (written by scripts/modelbench.tcl; corner [mb::env SIGNOFF_CORNER])" ".include $h" ".include $n" ".include [file join $root circuits dq_bit.spice]"]
     lappend l "vvdd vdd 0 {vdd}" "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}"
-    lappend l "* reference current: 20 uA with 1 Mohm beside it (docs/blocks.md)" "iiref 0 iref 20u" "riref iref 0 1meg"
+    lappend l ".include [file join $root benches bias_ref.spice]"
+    lappend l "* the bench's reference current into bias_gen (benches/bias_ref.spice, shared by every bench)" "xiref iref bias_ref"
     lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd 0 bias_gen"
     lappend l "* ib_dqs feeds the strobe path in the lane: here a bench rppd" "xrl_dqs ib_dqs 0 0 rppd w=1u l=20u b=0 m=1"
     if {$clocks eq "static"} {
@@ -411,207 +412,85 @@ proc mb::gen_for_sum {dc vsum} {
     mb::fail "the slicer input [mb::fmt $vsum] V lies outside the static map ([lindex $s 0] to [lindex $s end] V)"
 }
 
-# --- threshold searches ------------------------------------------------------------------
-# A search for one slicer's threshold (a generator level): every decision of that slicer
-# at any level narrows its bracket (lo: the highest level that gave 0, hi: the lowest that
-# gave 1); the next probe is the prediction P, then W away from the bracket's one side
-# (doubled each time it is still open), then the middle. Done at a bracket of RES or less.
-proc mb::search_new {p w res} {
-    mb::num search_new $p $w $res
-    if {$w <= 0 || $res <= 0} { mb::fail "search_new: step and resolution must be positive" }
-    return [dict create p $p w $w res $res lo {} hi {} n 0 hist {}]
+# --- the threshold session (the threshold library of benches/threshold.tcl) ---------------
+# Levels in this session are generator levels (the fixture's 40 ohm source into the pad and
+# the termination: about twice the pad's swing, four times the slicer input's), so the
+# library's ramps are scaled by GEN_SCALE: a fine step of 2 mV at the generator, about 0.5 mV
+# at the slicer input, as the bracket before; a parked phase sits 30 mV of generator below its
+# ramp (the slicer's memory is up to 5.5 mV at the pad, 11 mV of generator).
+variable mb::gen_scale 4.0
+variable mb::gen_park 30e-3
+
+# Closes the session (the library's).
+proc mb::close_session {} { thr::close_session }
+
+# The thresholds of the four slicers (generator levels) from a fresh operating point at the
+# controls set now: PREDS, KIND place each ramp (thr::ramp at mb::gen_scale). Returns
+# {thresholds clocks}.
+proc mb::session_thresholds {preds kind} {
+    variable gen_scale
+    thr::restart
+    set jobs {}
+    foreach k {0 1 2 3} p $preds { lappend jobs [list s$k $k [thr::finder_for $p $kind $gen_scale]] }
+    lassign [thr::measure $jobs] r n
+    return [list [lmap k {0 1 2 3} {lindex [thr::finder_result [dict get $r s$k]] 0}] $n]
 }
 
-proc mb::search_next {s} {
-    set lo [dict get $s lo]; set hi [dict get $s hi]
-    if {$lo eq "" && $hi eq ""} { return [dict get $s p] }
-    if {$hi eq ""} { return [expr {$lo + [dict get $s w]}] }
-    if {$lo eq ""} { return [expr {$hi - [dict get $s w]}] }
-    return [expr {0.5 * ($lo + $hi)}]
-}
-
-# Records decision D (0/1) at LEVEL; OWN: LEVEL was this search's own probe (only then does
-# an open bracket double the step). A 0 above a 1 by more than the resolution is an error
-# (the slicer is not a threshold there); within it, the bracket is taken as it is.
-proc mb::search_update {s level d {own 1}} {
-    mb::num search_update $level
-    if {$d ne "0" && $d ne "1"} { mb::fail "search_update: decision '$d' is not 0 or 1" }
-    set lo [dict get $s lo]; set hi [dict get $s hi]
-    set open [expr {$lo eq "" || $hi eq ""}]
-    if {$d} {
-        if {$hi eq "" || $level < $hi} { dict set s hi $level }
-    } else {
-        if {$lo eq "" || $level > $lo} { dict set s lo $level }
-    }
-    set lo [dict get $s lo]; set hi [dict get $s hi]
-    if {$lo ne "" && $hi ne "" && $lo > $hi + [dict get $s res]} {
-        mb::fail "search: a 0 at [mb::fmt $lo] lies above a 1 at [mb::fmt $hi] (decisions: [dict get $s hist] {$level $d})"
-    }
-    if {$own && $open && ($lo eq "" || $hi eq "")} { dict set s w [expr {2 * [dict get $s w]}] }
-    dict lappend s hist [list $level $d]
-    dict incr s n
-    return $s
-}
-
-proc mb::search_done {s} {
-    set lo [dict get $s lo]; set hi [dict get $s hi]
-    if {$lo eq "" || $hi eq ""} { return 0 }
-    return [expr {$hi - $lo <= [dict get $s res] * (1 + 1e-9)}]
-}
-
-proc mb::search_value {s} {
-    if {![mb::search_done $s]} { mb::fail "search_value: the search is not done ([dict get $s hist])" }
-    return [expr {0.5 * ([dict get $s lo] + [dict get $s hi])}]
-}
-
-# The probe for the next sample of a phase whose slicers are A and B (searches SA, SB),
-# TURN the one whose probe it is: that one, unless it is done (then the other's); {level who}.
-proc mb::pick {sa sb turn} {
-    set da [mb::search_done $sa]; set db [mb::search_done $sb]
-    if {$da && $db} { return [list [mb::search_value $sa] none] }
-    if {($turn eq "a" && !$da) || $db} { return [list [mb::search_next $sa] a] }
-    return [list [mb::search_next $sb] b]
-}
-
-# --- the session (ngspice in pipe mode) --------------------------------------------------
-proc mb::open_session {deck rundir} {
-    variable sess
-    if {[catch {ngs::pipe_open ::mb::sess $deck $rundir} r]} { mb::fail $r }
-    set sess(started) 0
-}
-
-proc mb::close_session {} { ngs::pipe_close ::mb::sess {{rusage totcputime}} }
-
-# Sends command lines and returns ngspice's output up to a marker; a line that ngspice
-# marks as an error (and unknown vectors) is a failure (scripts/ngspice.tcl, ngs::pipe_cmd).
-proc mb::cmd {cmds} {
-    if {[catch {ngs::pipe_cmd ::mb::sess $cmds} r]} { mb::fail $r }
-    return $r
-}
-
-# Runs on to time T; returns the four slicer outputs s0..s3 as 0/1 (above vdd/2).
-proc mb::run_to {t} {
-    variable sess
-    set c "delete all\nstop when time > [mb::fmt $t]"
-    if {!$sess(started)} {
-        append c "\ntran 10p 100u 0 20p"
-        set sess(started) 1
-    } else { append c "\nresume" }
-    append c "\nlet nn = length(time)\nlet tt = time\[nn-1\]"
-    set e "echo @@q \$&tt"
-    foreach k {0 1 2 3} { append c "\nlet qq$k = v(xdq.xeq.s$k)\[nn-1\]"; append e " \$&qq$k" }
-    append c "\n$e"
-    set out [mb::cmd $c]
-    set half [expr {[mb::env SIGNOFF_VDD] / 2.0}]
-    foreach line $out {
-        if {[regexp {^@@q (.*)$} $line -> rest]} { return [mb::parse_q $rest $t $half] }
-    }
-    mb::fail "no decisions read at [mb::fmt $t] (output: [join [lrange $out end-5 end] { | }])"
-}
-
-# "time q0 q1 q2 q3" -> {d0 d1 d2 d3}; an error on a garbled line or a time before T.
-proc mb::parse_q {rest t half} {
-    set vals [regexp -all -inline {\S+} $rest]
-    if {[llength $vals] != 5} { mb::fail "garbled decisions '$rest'" }
-    foreach v $vals { if {![ngs::finite $v]} { mb::fail "decision '$v' is not a finite number" } }
-    if {[lindex $vals 0] < $t} { mb::fail "the transient stopped at [lindex $vals 0], before [mb::fmt $t]" }
-    return [lmap v [lrange $vals 1 end] {expr {$v > $half}}]
-}
-
-proc mb::set_src {src v} { mb::cmd "alter $src dc = [mb::fmt $v]" }
-
-# The thresholds of the four slicers at h1 code 0 and at CODE, as generator levels, from one
-# transient. Slicers 0 (+h1) and 1 (-h1) sample le at the clke edges, 2 and 3 lo at the clko
-# edges; each phase's probe serves its two slicers by turns, and both slicers' decisions at
-# every probe narrow their brackets. Stops 600 ps after each edge read that edge's
-# decisions (held until the clock's next edge) and set that phase's level for its next edge.
-# The code-0 searches start at the level of a zero slicer input (DC: deck A's static map);
-# the code-CODE ones at the code-0 thresholds moved by the design value of the h1 step
-# (mb::predict_code). The decisions of the clock after the code changes are not counted.
-# Then, h1 at CODE still, the trims at +-TRIM (mb::trim_ctl: slicers 0, 2 at +TRIM, 1, 3 at
-# -TRIM), searched from the code-CODE thresholds moved by the design value of the trim step
-# (mb::predict_trim); the decisions of TRIM_SETTLE clocks after the change are not counted.
+# The thresholds of the four slicers at h1 code 0 and at CODE, as generator levels, each set
+# from a fresh operating point in one pipe-mode session of the DQ bit (the h2 loop closed in
+# dq_bit at code 0, the deserialiser in reset), by the threshold library: every threshold after
+# 0s (each counted decision follows a 0 of the slicer and of the other phase's measured slicer),
+# slicers 0 and 1 on the even phase and 2 and 3 on the odd one, side by side. The code-0 ramps
+# start at the level of a zero slicer input (DC: deck A's static map); the code-CODE ones at
+# the code-0 thresholds moved by the design value of the h1 step (mb::predict_code). Then, h1 at
+# CODE still, the trims at +-TRIM (mb::trim_ctl: slicers 0, 2 at +TRIM, 1, 3 at -TRIM), from the
+# code-CODE thresholds moved by the design value of the trim step (mb::predict_trim).
 # Returns {code0 {t0 t1 t2 t3} codeC {t0 t1 t2 t3} trim {t0 t1 t2 t3} clocks}.
 proc mb::thr_session {root dir nt nm dc code} {
-    variable t0; variable tclk; variable tread; variable res; variable w0; variable wc; variable maxclk
-    variable trim_value; variable trim_settle
+    variable t0; variable trim_value; variable gen_park
     set run [file join $dir session]
     file mkdir $run
     set l [mb::fixture $root "model bench: slicer thresholds at h1 codes 0 and $code" clocked 0 0 $nt $nm]
     # KLU, and gmin stepping first for the operating point (as benches/lane.tcl, whose first
     # plain Newton pass met a singular matrix under KLU)
     lappend l ".option klu noopiter"
-    lappend l ".save v(xdq.xeq.s0) v(xdq.xeq.s1) v(xdq.xeq.s2) v(xdq.xeq.s3) v(pad) v(vref) v(xdq.xeq.sump) v(xdq.xeq.sumn)" ".end"
+    set thr::prefix xdq.xeq
+    lappend l {*}[thr::probe_lines] ".end"
     set deck [file join $run session.sp]
     mb::write $deck $l
-    mb::open_session $deck $run
-    set vdd [mb::env SIGNOFF_VDD]
-    # code 0: every search predicted at the generator level of a zero slicer input
-    set g0 [mb::gen_for_sum $dc 0.0]
-    set srch {}
-    foreach k {0 1 2 3} { dict set srch $k [mb::search_new $g0 $w0 $res] }
+    # the library's session on this deck: its clocks from T0, generator levels as they are
+    set thr::t0 $t0
+    set thr::level_a 1.0; set thr::level_b 0.0
+    set thr::park $gen_park
+    set thr::tap_bits $nt; set thr::trim_bits $nm
+    thr::open_session $deck $run
     set result {}
-    set phase 0                 ;# 0: code 0, 1: code CODE, 2: code CODE and the trims
-    set first 1                 ;# first clock whose decisions count
-    set turn a
-    set lev [dict create e $g0 o $g0]
-    set who [dict create e none o none]
-    for {set n 0} {$n < $maxclk} {incr n} {
-        foreach ph {e o} pair {{0 1} {2 3}} src {vle vlo} off {0 0.5} {
-            set q [mb::run_to [expr {$t0 + ($n + $off) * $tclk + $tread}]]
-            if {$n >= $first} {
-                foreach k $pair ab {a b} {
-                    set s [dict get $srch $k]
-                    if {![mb::search_done $s]} { dict set srch $k [mb::search_update $s [dict get $lev $ph] [lindex $q $k] [expr {[dict get $who $ph] eq $ab}]] }
-                }
-            }
-            lassign [mb::pick [dict get $srch [lindex $pair 0]] [dict get $srch [lindex $pair 1]] [expr {$n % 2 ? "b" : "a"}]] v w
-            dict set lev $ph $v
-            dict set who $ph $w
-            mb::set_src $src $v
-        }
-        set alldone 1
-        foreach k {0 1 2 3} { if {![mb::search_done [dict get $srch $k]]} { set alldone 0 } }
-        if {!$alldone} continue
-        set th [lmap k {0 1 2 3} {mb::search_value [dict get $srch $k]}]
-        if {$phase == 0} {
-            dict set result code0 $th
-            # on to CODE: the h1 code changes now; the next clock settles, the one after counts
-            set bits [mb::bits_of $code $nt]
-            set c {}
-            for {set i 0} {$i < $nt} {incr i} { lappend c "alter v_h1c$i dc = [expr {[lindex $bits $i] ? $vdd : 0}]" }
-            mb::cmd [join $c \n]
-            set pred [mb::predict_code $dc $th $code]
-            foreach k {0 1 2 3} { dict set srch $k [mb::search_new [lindex $pred $k] $wc $res] }
-            foreach ph {e o} src {vle vlo} k {0 2} { dict set lev $ph [lindex $pred $k]; mb::set_src $src [lindex $pred $k] }
-            set first [expr {$n + 2}]
-            set phase 1
-        } elseif {$phase == 1} {
-            dict set result codeC $th
-            # on to the trims: their codes change now; TRIM_SETTLE clocks settle
-            set c {}
-            dict for {node b} [mb::trim_ctl $trim_value $nm] { lappend c "alter v_$node dc = [expr {$b ? $vdd : 0}]" }
-            mb::cmd [join $c \n]
-            set pred [mb::predict_trim $dc $th $trim_value]
-            foreach k {0 1 2 3} { dict set srch $k [mb::search_new [lindex $pred $k] $wc $res] }
-            foreach ph {e o} src {vle vlo} k {0 2} { dict set lev $ph [lindex $pred $k]; mb::set_src $src [lindex $pred $k] }
-            set first [expr {$n + 1 + $trim_settle}]
-            set phase 2
-        } else {
-            dict set result trim $th
-            dict set result clocks [expr {$n + 1}]
-            mb::close_session
-            return $result
-        }
-    }
-    mb::close_session
-    mb::fail "the threshold searches did not finish in $maxclk clocks (phase $phase: [join [lmap k {0 1 2 3} {dict get [dict get $srch $k] hist}] { | }])"
+    set clocks 0
+    # code 0: every ramp from the generator level of a zero slicer input
+    set g0 [mb::gen_for_sum $dc 0.0]
+    lassign [mb::session_thresholds [lrepeat 4 $g0] near] th n
+    dict set result code0 $th
+    incr clocks $n
+    # code CODE
+    thr::set_ctl [thr::code_ctl h1c $code $nt]
+    lassign [mb::session_thresholds [mb::predict_code $dc $th $code] medium] th n
+    dict set result codeC $th
+    incr clocks $n
+    # code CODE and the trims
+    thr::set_ctl [mb::trim_ctl $trim_value $nm]
+    lassign [mb::session_thresholds [mb::predict_trim $dc $th $trim_value] medium] th n
+    dict set result trim $th
+    incr clocks $n
+    dict set result clocks $clocks
+    thr::close_session
+    return $result
 }
 
-# Predicted thresholds at CODE (generator levels): the code-0 ones moved by the design
-# value of the h1 step at the slicer input (1.25 uA at about 1.45 mV/uA, the circuits'
-# headers), up for +h1 slicers 0 and 2, down for 1 and 3, read through the static map.
-variable mb::h1_design_v 1.8e-3
+# Predicted thresholds at CODE (generator levels): the code-0 ones moved by the value of the
+# h1 step at the slicer input (2.36 and 2.11 mV a code on the +h1 and -h1 slicers up to code 5,
+# this session at the typical corner, 2026-12-20), up for +h1 slicers 0 and 2, down for 1 and
+# 3, read through the static map. Only where the ramps start follows it.
+variable mb::h1_design_v 2.2e-3
 proc mb::predict_code {dc th0 code} {
     variable h1_design_v
     set out {}
@@ -636,10 +515,11 @@ proc mb::trim_ctl {t nm} {
     return $d
 }
 
-# Predicted thresholds with the trims (generator levels): the code-CODE ones moved by the
-# design value of the trim step at the slicer input (trim_dac's LSB of ib/7, 2.86 uA, at
-# about 1.45 mV/uA), down for slicers 0 and 2, up for 1 and 3, read through the static map.
-variable mb::trim_design_v 4.1e-3
+# Predicted thresholds with the trims (generator levels): the code-CODE ones moved by the value
+# of the trim step at the slicer input (trim_dac's LSB of ib/7: 3.33 and 3.30 mV a value,
+# lowering and raising, this session at the typical corner, 2026-12-20), down for slicers 0
+# and 2, up for 1 and 3, read through the static map. Only where the ramps start follows it.
+variable mb::trim_design_v 3.3e-3
 proc mb::predict_trim {dc thc t} {
     variable trim_design_v
     set out {}
@@ -774,7 +654,7 @@ proc mb::blocks {root dir} {
     set th [dict create code [list 0 $code] gen0 [dict get $r code0] genc [dict get $r codeC] \
         sum0 [lmap g [dict get $r code0] {mb::sum_for_gen $dc $g}] sumc [lmap g [dict get $r codeC] {mb::sum_for_gen $dc $g}] \
         trim $mb::trim_value gent [dict get $r trim] sumt [lmap g [dict get $r trim] {mb::sum_for_gen $dc $g}]]
-    puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes 0 and $code, then trims +-$mb::trim_value (bracket [format %.2f [expr {$mb::res * 1e3}]] mV at the generator)"
+    puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes 0 and $code, then trims +-$mb::trim_value (thresholds after 0s, brackets of +-[format %.2f [expr {0.25 * $mb::gen_scale}]] mV at the generator)"
     return [dict create corner [mb::env SIGNOFF_CORNER] vddq_v [mb::env SIGNOFF_VDDQ] tap_bits $nt trim_bits $nm \
         fe_ac [dict create f [dict get $dcac ac f] hre [dict get $dcac ac hre] him [dict get $dcac ac him]] \
         pad_y [dict create f [dict get $dcac ac f] yre [dict get $dcac ac yre] yim [dict get $dcac ac yim]] \

@@ -1,13 +1,13 @@
 # test_modelbench.tcl: the model bench's deck procs without ngspice (scripts/modelbench.tcl).
 #   tclsh tests/test_modelbench.tcl     (from the project's root)
 # Known answers: dq_bit's port list as the decks wire it (and a changed list, a renamed sign
-# net, an open h2 loop in dq_bit, a moved slicer output, a missing dq_eq fail); the threshold search on a stated threshold from either
-# side (within its bracket), a 0 above a 1 fails; the static map both ways; the session's
+# net, an open h2 loop in dq_bit, a moved slicer output, a missing dq_eq fail); the static map
+# both ways; the threshold session's three sets on mock slicers (the library's procs replaced); the session's
 # trim controls (slicers 0, 2 at +8 with s = 1, 1, 3 at -8 with s = 0: magnitude bit 3 alone)
-# and the trim's predicted thresholds (the design step of 4.1 mV a value at the slicer input
-# times 8, down for 0 and 2, up for 1 and 3, through a map of slope 0.25: 131.2 mV at the
-# generator; a magnitude of 0 or 32 fails); the h2 sweep's states and PWL points; the
-# session's decision lines; the JSON writer refusing a NaN.
+# and the trim's predicted thresholds (the step of 3.3 mV a value at the slicer input
+# times 8, down for 0 and 2, up for 1 and 3, through a map of slope 0.25: 105.6 mV at the
+# generator; a magnitude of 0 or 32 fails); the h2 sweep's states and PWL points; the JSON
+# writer refusing a NaN.
 set root [pwd]
 source [file join $root tests harness.tcl]
 source [file join $root scripts ngspice.tcl]
@@ -60,47 +60,6 @@ fails "fixture: a missing header fails" { set ::env(SIGNOFF_HEADER) /nonexistent
 set ::env(SIGNOFF_HEADER) [file join $tmp h.spice]
 fails "fixture: unknown clocks fail" { mb::fixture $::root t running 0 0 6 5 } "*neither static nor clocked*"
 
-# --- the threshold search ---------------------------------------------------------------
-# decisions of a slicer with threshold TH: 1 above it
-proc run_search {th p w res {maxn 40}} {
-    set s [mb::search_new $p $w $res]
-    for {set i 0} {$i < $maxn && ![mb::search_done $s]} {incr i} {
-        set l [mb::search_next $s]
-        set s [mb::search_update $s $l [expr {$l > $th}]]
-    }
-    return [list [mb::search_value $s] [dict get $s n]]
-}
-near "search from below: threshold 12.3 mV, start 0" { lindex [run_search 0.0123 0.0 0.008 0.001] 0 } 0.0123 0.0005
-near "search from above: threshold -31.7 mV, start 0" { lindex [run_search -0.0317 0.0 0.008 0.001] 0 } -0.0317 0.0005
-near "search started on the threshold's other side" { lindex [run_search 0.004 0.02 0.008 0.001] 0 } 0.004 0.00051
-check "search: decisions taken, threshold 12.3 mV from 0" { lindex [run_search 0.0123 0.0 0.008 0.001] 1 } 6
-fails "search: a 0 above a 1 fails" {
-    set s [mb::search_new 0 0.008 0.001]
-    set s [mb::search_update $s 0.002 1]
-    mb::search_update $s 0.010 0
-} "*lies above*"
-fails "search: a decision of 2 fails" { mb::search_update [mb::search_new 0 0.008 0.001] 0.0 2 } "*not 0 or 1*"
-fails "search: a nan level fails" { mb::search_update [mb::search_new 0 0.008 0.001] nan 1 } "*finite*"
-fails "search: value before done fails" { mb::search_value [mb::search_new 0 0.008 0.001] } "*not done*"
-check "search: another probe's decision narrows without doubling the step" {
-    set s [mb::search_new 0 0.008 0.001]
-    set s [mb::search_update $s 0.05 1 0]
-    list [dict get $s hi] [dict get $s w]
-} {0.05 0.008}
-check "search: an open bracket doubles the step on its own probe" {
-    set s [mb::search_new 0 0.008 0.001]
-    set s [mb::search_update $s 0.0 0 1]
-    list [dict get $s lo] [dict get $s w] [mb::search_next $s]
-} {0.0 0.016 0.016}
-check "pick: slicer a's turn" { mb::pick [mb::search_new 0.1 0.008 0.001] [mb::search_new 0.2 0.008 0.001] a } {0.1 a}
-check "pick: slicer b's turn" { mb::pick [mb::search_new 0.1 0.008 0.001] [mb::search_new 0.2 0.008 0.001] b } {0.2 b}
-check "pick: a done, so b's probe on a's turn" {
-    set sa [mb::search_new 0.1 0.008 0.001]
-    set sa [mb::search_update $sa 0.1 1]
-    set sa [mb::search_update $sa 0.0995 0]
-    mb::pick $sa [mb::search_new 0.2 0.008 0.001] a
-} {0.2 b}
-
 # --- the static map ------------------------------------------------------------------------
 set dc [dict create vg {0.0 0.1 0.2 0.3} vsum {-0.05 -0.025 0.0 0.025}]
 near "map: slicer input 0 at generator 0.2" { mb::gen_for_sum $dc 0.0 } 0.2 1e-12
@@ -121,10 +80,10 @@ fails "trim controls: 32 on 5 bits fails" { mb::trim_ctl 32 5 } "*above 0*"
 fails "trim controls: a garbled magnitude fails" { mb::trim_ctl 8x 5 } "*above 0*"
 set dcl [dict create vg {-1.0 1.0} vsum {-0.25 0.25}]
 set pt [mb::predict_trim $dcl {0.1 0.1 -0.2 -0.2} 8]
-near "trim prediction: slicer 0 down by 8 x 4.1 mV / 0.25" { lindex $pt 0 } [expr {0.1 - 0.1312}] 1e-9
-near "trim prediction: slicer 1 up by the same" { lindex $pt 1 } [expr {0.1 + 0.1312}] 1e-9
-near "trim prediction: slicer 2 down" { lindex $pt 2 } [expr {-0.2 - 0.1312}] 1e-9
-near "trim prediction: slicer 3 up" { lindex $pt 3 } [expr {-0.2 + 0.1312}] 1e-9
+near "trim prediction: slicer 0 down by 8 x 3.3 mV / 0.25" { lindex $pt 0 } [expr {0.1 - 0.1056}] 1e-9
+near "trim prediction: slicer 1 up by the same" { lindex $pt 1 } [expr {0.1 + 0.1056}] 1e-9
+near "trim prediction: slicer 2 down" { lindex $pt 2 } [expr {-0.2 - 0.1056}] 1e-9
+near "trim prediction: slicer 3 up" { lindex $pt 3 } [expr {-0.2 + 0.1056}] 1e-9
 fails "trim prediction: a threshold off the map fails" { mb::predict_trim $dcl {0.1 0.1 -0.2 5.0} 8 } "*outside*"
 
 # --- deck A's h2 sweep --------------------------------------------------------------------
@@ -137,11 +96,44 @@ check "h2 table: the states' rows" { mb::h2_table $tab 6 } {code {0 21 42 63 63 
 fails "h2 table: a sign that was not forced fails" { mb::h2_table [dict replace $tab sign {0 0 0 0 0 1.2 1.2 1.2}] 6 } "*forced h2 sign*"
 fails "h2 table: a missing row fails" { mb::h2_table [dict create hxv {0 10 20} sign {0 0 0} vsum {1 2 3}] 6 } "*no row*"
 
-# --- the session's decision lines ------------------------------------------------------------
-check "decisions: above and below vdd/2" { mb::parse_q "2.6e-09 1.19 0.002 0.7 0.5" 2.6e-9 0.6 } {1 0 1 0}
-fails "decisions: a nan fails" { mb::parse_q "2.6e-09 1.19 nan 0.7 0.5" 2.6e-9 0.6 } "*finite*"
-fails "decisions: three values fail" { mb::parse_q "2.6e-09 1.19 0.0 0.7" 2.6e-9 0.6 } "*garbled*"
-fails "decisions: stopped early fails" { mb::parse_q "2.5e-09 1.19 0.0 0.7 0.1" 2.6e-9 0.6 } "*before*"
+# --- the threshold session on the threshold library (its session procs replaced by mock
+# slicers whose thresholds follow the controls: offsets, +-1.8 mV a code of h1 at the slicer
+# input, +-4.1 mV a trim value, through a map of slope 0.25 from the generator)
+set ::mk_ctl {}
+proc thr::open_session {deck rundir} { set ::mk_deck $deck; thr::sess_init }
+proc thr::close_session {} { incr ::mk_closed }
+proc thr::restart {} { incr ::mk_restarts; thr::fresh }
+proc thr::set_ctl {d} { set ::mk_ctl [dict merge $::mk_ctl $d] }
+proc mk_code {p n} { set c 0; for {set i 0} {$i < $n} {incr i} { if {[dict exists $::mk_ctl $p$i] && [dict get $::mk_ctl $p$i]} { incr c [expr {1 << $i}] } }; return $c }
+proc thr::measure {jobs args} {
+    set h1 [mk_code h1c 6]
+    set res {}
+    foreach j $jobs {
+        lassign $j key k f
+        set tv 0
+        if {[dict exists $::mk_ctl t${k}s]} { set tv [expr {([dict get $::mk_ctl t${k}s] ? 1 : -1) * [mk_code t${k}c 5]}] }
+        set sum [expr {[lindex {0.5e-3 -0.3e-3 0.2e-3 0.1e-3} $k] + ($k in {0 2} ? 1 : -1) * 1.8e-3 * $h1 - 4.1e-3 * $tv}]
+        set g [expr {$sum / 0.25 + 0.2}]
+        lappend ::mk_preds [list $key [dict get $f p0] [dict get $f kind]]
+        dict set f done 1; dict set f th [list $g 0.001]
+        dict set res $key $f
+    }
+    return [list $res 7]
+}
+set ::env(SIGNOFF_VDDQ) 1.2
+set dcl [dict create vg {-1.0 1.0} vsum {-0.3 0.2}]
+set ::mk_preds {}; set ::mk_restarts 0; set ::mk_closed 0
+set r [mb::thr_session $::root $tmp 6 5 $dcl 5]
+check "session: code 0, the four offsets (generator levels)" {lmap x [dict get $r code0] {format %.4f $x}} {0.2020 0.1988 0.2008 0.2004}
+check "session: h1 code 5, +-9 mV at the slicer input" {lmap x [dict get $r codeC] {format %.4f $x}} {0.2380 0.1628 0.2368 0.1644}
+check "session: trims +8 on 0 and 2 (down), -8 on 1 and 3 (up)" {lmap x [dict get $r trim] {format %.4f $x}} {0.1068 0.2940 0.1056 0.2956}
+check "session: three fresh operating points, one session closed, 21 clocks" {list $::mk_restarts $::mk_closed [dict get $r clocks]} {3 1 21}
+check "session: the code-0 ramps from the level of a zero slicer input, near" {lassign [lindex $::mk_preds 0] a b c; list $a [format %.4f $b] $c} {s0 0.2000 near}
+check "session: the trim ramps from the step of 3.3 mV (0 and 2 down by 8 x 3.3 mV)" {format %.4f [lindex $::mk_preds 8 1]} [format %.4f [expr {0.2380 - 8 * 3.3e-3 / 0.25}]]
+check "session: the deck reads the slicers inside dq_bit's equaliser" {
+    set g [open $::mk_deck r]; set t [read $g]; close $g
+    list [regexp {v\(xdq\.xeq\.xcore\.xs3\.an\)} $t] [regexp {xiref iref bias_ref} $t] [regexp {(?n)^xdq .* dq_bit$} $t]
+} {1 1 1}
 
 # --- JSON ----------------------------------------------------------------------------------
 check "json: numbers, lists, nested dicts and names" { mb::json [dict create a 1.5 b {1 2} c [dict create d {3 4}] e typ_1p20V_25C] } "\{\n  \"a\": 1.5,\n  \"b\": \[1, 2\],\n  \"c\": \{\n    \"d\": \[3, 4\]\n  \},\n  \"e\": \"typ_1p20V_25C\"\n\}"

@@ -221,14 +221,16 @@ proc mock::dac {w code} { set s 0.0; foreach b [thr::bits_of $code 6] x $w { set
 proc mock::code_of {prefix} { variable ctl; set c 0; for {set i 0} {$i < 6} {incr i} { if {[dict get $ctl $prefix$i]} { incr c [expr {1 << $i}] } }; return $c }
 proc mock::thr {sl} {
     variable ctl; variable w1; variable w2; variable off
-    set s1 [expr {[dict get $ctl h1sg$sl] ? 1 : -1}]
+    # the product's one h1 code and sign: slicers 0 and 2 +h1, 1 and 3 -h1 with h1s = 1
+    if {[dict get $ctl h1sb] != ![dict get $ctl h1s]} { error "mock: h1s and h1sb not complements" }
+    set s1 [expr {([dict get $ctl h1s] ? 1 : -1) * ($sl in {0 2} ? 1 : -1)}]
     set s2 [expr {[dict get $ctl h2sg] ? 1 : -1}]
-    return [expr {[dict get $off $sl] + $s1 * [mock::dac $w1 [mock::code_of h1${sl}c]] + $s2 * [mock::dac $w2 [mock::code_of h2c]]}]
+    return [expr {[dict get $off $sl] + $s1 * [mock::dac $w1 [mock::code_of h1c]] + $s2 * [mock::dac $w2 [mock::code_of h2c]]}]
 }
-proc thr::restart {} { set mock::pe 0; set mock::po 0 }
+proc thr::restart {} { set mock::pe 0; set mock::po 0; thr::fresh }
 proc thr::set_ctl {d} { set mock::ctl [dict merge $mock::ctl $d] }
 proc thr::set_level {ph v} { if {$ph eq "e"} { set mock::le $v } else { set mock::lo $v } }
-proc thr::open_session {args} {}
+proc thr::open_session {args} { thr::sess_init }
 proc thr::close_session {args} {}
 proc thr::deck {args} { return {} }
 proc thr::run_to {t} {

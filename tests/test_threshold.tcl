@@ -1,23 +1,13 @@
-# test_threshold.tcl: known answers for the arithmetic of the taps and offset benches
-# (benches/threshold.tcl, benches/taps.tcl, benches/offset.tcl), with no ngspice.
+# test_threshold.tcl: known answers for the threshold library (benches/threshold.tcl) and the
+# offset bench's own arithmetic and calibration pass (benches/offset.tcl), with no ngspice: the
+# session's procs are replaced by mock slicers with a memory.
 #   tclsh tests/test_threshold.tcl
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here harness.tcl]
 cd $root
 set ::thr_no_main 1
-source [file join $root benches taps.tcl]
 source [file join $root benches offset.tcl]
-
-# A search driven by a slicer with a known threshold T: decision 1 when the level is above.
-proc run_search {T p w res} {
-    set s [thr::search_new $p $w $res]
-    while {![thr::search_done $s]} {
-        set l [thr::search_next $s]
-        set s [thr::search_update $s $l [expr {$l > $T}]]
-    }
-    return $s
-}
 
 # --- threshold from decisions
 check "threshold: middle of the highest 0 and the lowest 1" {thr::threshold {{1.0 0} {3.0 1} {2.0 1} {1.5 0}}} {1.75 0.25}
@@ -29,19 +19,6 @@ near "threshold: a 0 just above a 1 within the tolerance" {lindex [thr::threshol
 fails "threshold: garbled decision" {thr::threshold {{1.0 x} {2.0 1}}} "*not 0 or 1*"
 fails "threshold: garbled level" {thr::threshold {{abc 0} {2.0 1}}} "*not a number*"
 fails "threshold: missing input" {thr::threshold {}} "*no decisions*"
-
-# --- the search: converges on a known threshold from a good and from a poor prediction
-set s [run_search 7.3e-3 7.0e-3 0.5e-3 0.25e-3]
-near "search from a close prediction" {lindex [thr::threshold [dict get $s hist]] 0} 7.3e-3 0.125e-3
-check "search from a close prediction takes two or three decisions" {expr {[llength [dict get $s hist]] <= 3}} 1
-set s [run_search -41.7e-3 0.0 2e-3 0.25e-3]
-near "search from far (expanding, then halving)" {lindex [thr::threshold [dict get $s hist]] 0} -41.7e-3 0.125e-3
-check "search from far takes fewer than 14 decisions" {expr {[llength [dict get $s hist]] < 14}} 1
-fails "search: garbled decision" {thr::search_update [thr::search_new 0 1e-3 1e-4] 0.0 2} "*not 0 or 1*"
-fails "search: a limit on decisions" {
-    set s [thr::search_new 0 1e-3 1e-9 5]
-    for {set i 0} {$i < 10} {incr i} { set l [thr::search_next $s]; set s [thr::search_update $s $l [expr {$l > 0.3e-3}]] }
-} "*did not converge*"
 
 # --- the ramp finder with a consistent history. A mock pair of slicers (phases e and o)
 # whose threshold after its own previous 1 lies OWN higher and after the other phase's last
@@ -75,7 +52,19 @@ near "finder: far above the prediction (coarse, then stages)" {lindex $r 1 0} 61
 set r [mock_pair 1.0e-3 1.2e-3 -3e-3 6e-3 [thr::finder_new 2.5e-3 {0.5e-3} 0.75e-3] [thr::finder_new 0.0 {0.5e-3} 0.75e-3]]
 near "finder: memory of the other sign, prediction too high" {lindex $r 0 0} 1.0e-3 0.25e-3
 near "finder: memory of the other sign, prediction too low" {lindex $r 1 0} 1.2e-3 0.25e-3
-# the same search with no history rule (every decision counted) lands elsewhere: the rule matters
+# one slicer alone (its own memory only), the finder returned
+proc mock_one {t own f} {
+    set p {}
+    while {![thr::finder_done $f]} {
+        set w [thr::finder_want $f]; set lv [expr {$w eq "park" ? [thr::finder_level $f] - 15e-3 : $w}]
+        set d [expr {$lv > $t + ($p eq "1" ? $own : 0)}]
+        set f [thr::finder_update $f $w $d [expr {$p eq "0"}]]; set p $d
+    }
+    return $f
+}
+set f [mock_one -10.1e-3 5e-3 [thr::finder_new 0.0 {0.5e-3} 1.25e-3]]
+near "finder: a close ramp 10 mV above its threshold (jumps, then a coarser climb back)" {lindex [thr::finder_result $f] 0} -10.1e-3 0.25e-3
+check "finder: the climb back takes a quarter of the jump a step (11 levels asked, the first without history; 16 at 0.5 mV)" {llength [lsearch -all -index 0 -not [dict get $f hist] park]} 11
 proc mock_norule {t own} {
     set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3]; set p {}
     while {![thr::finder_done $f]} {
@@ -103,6 +92,12 @@ fails "finder: a limit on decisions (a slicer that never decides 1)" {
     set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3 10]
     while 1 { set w [thr::finder_want $f]; set f [thr::finder_update $f $w 0 1] }
 } "*did not find the threshold*"
+check "ramps: the fine step of every kind is 0.5 mV" {lmap k {close near medium wide} {expr {[lindex [thr::ramp $k] 0 end] * 1e3}}} {0.5 0.5 0.5 0.5}
+near "ramps: a wide ramp starts 48 mV below" {lindex [thr::ramp wide] 1} 48e-3 1e-15
+check "ramps: scaled by 4 (the model bench's generator), a 2 mV fine step" {lmap x [lindex [thr::ramp medium 4] 0] {expr {round($x * 1e4)}}} {80 20}
+fails "ramps: a scale of 0" {thr::ramp close 0} "*not a positive*"
+fails "ramps: a kind not known" {thr::ramp loose} "*not close, near, medium or wide*"
+check "finder_for: starts below the prediction by its kind's start" {thr::finder_level [thr::finder_for 0.010 medium]} 0.004
 
 # --- tap value: half the change between the signs (catches a factor of 2 and a swapped sign)
 check "tap value" {thr::tap_value 10.0 -6.0} 8.0
@@ -116,18 +111,132 @@ check "worst of four, the largest last" {thr::worst_abs {-1.0 2.0 3.0 -7.5}} {7.
 fails "worst: no values" {thr::worst_abs {}} "*no values*"
 fails "worst: garbled" {thr::worst_abs {1.0 two}} "*not a number*"
 
-# (the taps bench's own figures, predictions and loop: tests/test_taps.tcl)
+# --- the level map (generator = a u + b): the bit deck's DRAM driver into the termination
+# halves the generator's swing at the pad (0.54 x), an offset of 0.46 VDDQ
+set m [thr::map_from 0.847 0.1202 0.927 0.1635]
+near "level map: slope, 1 / 0.541" {lindex $m 0} [expr {0.08 / 0.0433}] 1e-9
+near "level map: the generator for a pad at VREF" {lindex $m 1} [expr {0.847 - 0.1202 * 0.08 / 0.0433}] 1e-9
+near "level map: the same from the other order" {lindex [thr::map_from 0.927 0.1635 0.847 0.1202] 1} [expr {0.847 - 0.1202 * 0.08 / 0.0433}] 1e-9
+near "level map: a 1:1 map (the eq deck's 40 ohm into the pad)" {lindex [thr::map_from 0.8 -0.087 0.9 0.013] 0} 1.0 1e-9
+fails "level map: a pad that does not follow" {thr::map_from 0.8 0.1 0.9 0.1} "*did not follow*"
+fails "level map: a pad that falls (a swapped sign)" {thr::map_from 0.8 0.1 0.9 0.05} "*outside 0.05 to 1.05*"
+fails "level map: a gain of 2" {thr::map_from 0.8 0.1 0.9 0.3} "*outside 0.05 to 1.05*"
+fails "level map: garbled" {thr::map_from 0.8 nan 0.9 0.3} "*not a finite*"
+
+# --- a stop's output line
+check "stop: decisions from the regenerating nodes and the latch outputs" {thr::parse_stop "1.77e-09 0.8 -0.9 1e-3 -2e-3 1.19 0.01 0.7 0.5" 1.77e-9 0.6} {1 0 1 0 1 0 1 0}
+fails "stop: a short line" {thr::parse_stop "1.77e-09 0.8 -0.9 1e-3" 1.77e-9 0.6} "*garbled*"
+fails "stop: a nan" {thr::parse_stop "1.77e-09 nan -0.9 1e-3 -2e-3 1.19 0.01 0.7 0.5" 1.77e-9 0.6} "*not a finite*"
+fails "stop: stopped before its time" {thr::parse_stop "1.70e-09 0.8 -0.9 1e-3 -2e-3 1.19 0.01 0.7 0.5" 1.77e-9 0.6} "*before*"
+
+# --- port lists and instances
+set tmp [file join $root build tests threshold]
+file mkdir $tmp
+set g [open [file join $tmp sub.spice] w]
+puts $g "* a test subckt\n.subckt blk pad vref h1c0 h1c1\n+ t0s t0c0 x_y vdd vss\nm1 a b c d e\n.ends blk"
+close $g
+check "ports: continuation lines joined" {thr::subckt_ports [file join $tmp sub.spice] blk} {pad vref h1c0 h1c1 t0s t0c0 x_y vdd vss}
+check "widths: tap and trim bits from a port list" {thr::widths {h1c0 h1c1 h1c2 t0c0 t0c1}} {3 2}
+fails "ports: no such subckt" {thr::subckt_ports [file join $tmp sub.spice] other} "*no .subckt other*"
+fails "ports: a missing file" {thr::subckt_ports [file join $tmp none.spice] blk} "*missing file*"
+check "instance: each port on its node, renamed where asked" {thr::instance xb blk {pad vref q0 vdd} {pad vref q? vdd} {pad} {q0 dq0}} {xb pad vref dq0 vdd blk}
+fails "instance: a port the bench does not know" {thr::instance xb blk {pad vref x_y vdd} {pad vref vdd} {pad} {}} "*port x_y is not one the bench*"
+fails "instance: a port the bench needs is gone" {thr::instance xb blk {vref vdd} {pad vref vdd} {pad} {}} "*no port pad*"
+set eq_ports [thr::subckt_ports [file join $root circuits dq_eq.spice] dq_eq]
+check "the equaliser on disk: 6 tap bits, 5 trim bits" {thr::widths $eq_ports} {6 5}
+check "the equaliser on disk: its h2 sign and decisions are ports" {lmap p {h2sg h2sgb de do dh2 dh2b cal_en} {expr {$p in $eq_ports}}} {1 1 1 1 1 1 1}
+check "the DQ bit on disk: calibration mode and the termination are ports" {set bp [thr::subckt_ports [file join $root circuits dq_bit.spice] dq_bit]; lmap p {cal_en odt_en wr_oe rstb} {expr {$p in $bp}}} {1 1 1 1}
+
+# --- controls
+check "code controls: 5 of 6 bits" {thr::code_ctl h1c 5 6} {h1c0 1 h1c1 0 h1c2 1 h1c3 0 h1c4 0 h1c5 0}
+fails "code controls: 64 on 6 bits" {thr::code_ctl h1c 64 6} "*not one of 6 bits*"
+check "h1 controls: code 28, sign 0" {thr::h1_ctl 28 0} {h1c0 0 h1c1 0 h1c2 1 h1c3 1 h1c4 1 h1c5 0 h1s 0 h1sb 1}
+check "trim controls: -5 raises (s 0), +3 lowers (s 1)" {set d [thr::trims_ctl {-5 3 0 31}]; list [dict get $d t0s] [dict get $d t0c0] [dict get $d t0c2] [dict get $d t1s] [dict get $d t1c1] [dict get $d t3c4]} {0 1 1 1 1 1}
+fails "trim controls: beyond 5 bits" {thr::trims_ctl {0 0 32 0}} "*beyond the 5-bit*"
+fails "trim controls: three values" {thr::trims_ctl {0 0 0}} "*not four values*"
+
+# --- thr::measure against mock slicers. Each slicer k has a threshold TH(k) at the pad, plus
+# OWN after its own previous 1 and OTHER after a 1 of slicer OREF(k) of the other phase at its
+# last sample. The session's procs are replaced (the mock reads the levels it is given).
+namespace eval mock {
+    variable th {0 0 0 0}; variable own 5e-3; variable other 0.0; variable oref {2 3 0 1}
+    variable le 0; variable lo 0; variable prev {0 0 0 0}; variable stops 0; variable singular 0
+}
+proc thr::set_level {ph v} { if {$ph eq "e"} { set mock::le $v } else { set mock::lo $v } }
+proc thr::restart {} { set mock::prev {0 0 0 0}; thr::fresh }
+proc thr::run_to {t} {
+    incr mock::stops
+    if {$mock::singular > 0} { incr mock::singular -1; error "threshold: ngspice: Warning: singular matrix:  check nodes x" }
+    set n [expr {($t - $thr::t0 - $thr::tread) / $thr::tclk}]
+    set r [expr {round($n * 2) / 2.0}]
+    if {abs($n - $r) > 1e-3} { return [concat $mock::prev $mock::prev] }
+    set ks [expr {$r == floor($r) ? {0 1} : {2 3}}]
+    set lv [expr {$r == floor($r) ? $mock::le : $mock::lo}]
+    set old $mock::prev
+    foreach k $ks {
+        set t0 [expr {[lindex $mock::th $k] + ([lindex $old $k] ? $mock::own : 0) + ([lindex $old [lindex $mock::oref $k]] ? $mock::other : 0)}]
+        lset mock::prev $k [expr {$lv > $t0}]
+    }
+    return [concat $mock::prev $mock::prev]
+}
+thr::sess_init
+proc run_measure {th preds kinds {order sorted} {own 5e-3} {other 0.0} {oref {2 3 0 1}}} {
+    set mock::th $th; set mock::own $own; set mock::other $other; set mock::oref $oref
+    thr::restart
+    set jobs {}
+    foreach k {0 1 2 3} p $preds kd $kinds { if {$p ne ""} { lappend jobs [list s$k $k [thr::finder_for $p $kd]] } }
+    lassign [thr::measure $jobs {} $order] r n
+    return [list [lmap k {0 1 2 3} {expr {[dict exists $r s$k] ? [lindex [thr::finder_result [dict get $r s$k]] 0] : {}}}] $n]
+}
+proc within {got want tol} {
+    foreach a $got b $want { if {$b eq ""} continue; if {abs($a - $b) > $tol} { return "$a for $b" } }
+    return 1
+}
+# four slicers at +-h1 about small offsets; the own memory of +5 mV: the thresholds after 0s
+set th4 {0.0312 -0.0287 0.0275 -0.0331}
+lassign [run_measure $th4 {0.030 -0.030 0.030 -0.030} {near near near near}] got n
+check "measure: four slicers, two a phase, the after-0s thresholds within the bracket" {within $got $th4 0.25e-3} 1
+check "measure: four slicers from close predictions in under 24 clocks" {expr {$n < 24}} 1
+lassign [run_measure $th4 {0.030 -0.030 0.030 -0.030} {near near near near} given] got n
+check "measure: the higher slicer of each phase first (its partner's own 1s do not count)" {within $got $th4 0.25e-3} 1
+lassign [run_measure [lreverse $th4] {-0.030 0.030 -0.030 0.030} {near near near near}] got n
+check "measure: the same thresholds on the other slicers" {within $got [lreverse $th4] 0.25e-3} 1
+lassign [run_measure {0.0123 0.5 -0.0417 0.5} {0.0 {} 0.0 {}} {wide {} wide {}}] got n
+check "measure: a wide ramp from either side of its prediction, one slicer a phase" {within $got {0.0123 {} -0.0417 {}} 0.25e-3} 1
+# the other phase's memory: +4 mV after a 1 of the slicer the other phase measures, its partner far
+lassign [run_measure {0.0031 0.5 0.0029 0.5} {0.003 {} 0.003 {}} {close {} close {}} sorted 5e-3 4e-3 {2 3 0 1}] got n
+check "measure: own +5 mV and other phase +4 mV ignored (after 0s)" {within $got {0.0031 {} 0.0029 {}} 0.25e-3} 1
+check "measure: a close prediction takes few clocks" {expr {$n <= 8}} 1
+# an operating point that warns of a singular matrix once: started once more
+set mock::singular 1
+lassign [run_measure $th4 {0.030 -0.030 0.030 -0.030} {near near near near}] got n
+check "measure: a singular matrix at the operating point, started once more, the same thresholds" {within $got $th4 0.25e-3} 1
+set mock::singular 2
+fails "measure: a singular matrix twice fails" {run_measure $th4 {0.030 -0.030 0.030 -0.030} {near near near near}} "*singular matrix*"
+set mock::singular 0
+# a second call continuing the transient: its first clock parked, the switch run in it
+set mock::th {0.020 0.5 0.018 0.5}
+thr::restart
+lassign [thr::measure [list [list a 0 [thr::finder_for 0.020 close]] [list b 2 [thr::finder_for 0.018 close]]]] r1 n1
+set ::switched 0
+set mock::th {0.010 0.5 0.008 0.5}
+lassign [thr::measure [list [list a 0 [thr::finder_for 0.010 close]] [list b 2 [thr::finder_for 0.008 close]]] {set ::switched 1}] r2 n2
+check "measure: a continued transient runs its switch and finds the new thresholds" {list $::switched [within [list [lindex [thr::finder_result [dict get $r2 a]] 0] [lindex [thr::finder_result [dict get $r2 b]] 0]] {0.010 0.008} 0.25e-3]} {1 1}
+fails "measure: no jobs" {thr::measure {}} "*no jobs*"
+fails "measure: a key twice" {thr::measure [list [list a 0 [thr::finder_for 0 close]] [list a 1 [thr::finder_for 0 close]]]} "*key a twice*"
+fails "measure: a slicer not 0 to 3" {thr::measure [list [list a 4 [thr::finder_for 0 close]]]} "*not 0 to 3*"
+fails "measure: a job without a finder" {thr::measure [list [list a 0 {x 1}]]} "*no finder*"
+fails "measure: an order not known" {thr::measure [list [list a 0 [thr::finder_for 0 close]]] {} random} "*not sorted or given*"
+fails "measure: a slicer that never decides 1 (its ramp's limit)" {
+    thr::restart; set mock::th {5.0 5.0 5.0 5.0}
+    thr::measure [list [list a 0 [thr::finder_for 0 close]]]
+} "*did not find the threshold*"
 
 # --- trim codes and the calibration's arithmetic
 set seq [thr::trim_sequence 5]
 check "trim sequence: 63 values" {llength $seq} 63
 check "trim sequence: from the most negative" {lindex $seq 0} {0 31}
 check "trim sequence: to the most positive" {lindex $seq end} {1 31}
-check "trim sequence: signed values rise one a step" {
-    set ok 1; set prev -32
-    foreach c $seq { set v [thr::trim_value {*}$c]; if {$v != $prev + 1} { set ok 0 }; set prev $v }
-    set ok
-} 1
 check "trim code of -5" {thr::trim_code -5} {0 5}
 check "trim code of +7" {thr::trim_code 7} {1 7}
 fails "trim code: garbled" {thr::trim_code 2.5} "*not an integer*"
@@ -138,14 +247,93 @@ fails "trim from: garbled" {off::trim_from 4 x} "*not an integer*"
 near "offset from the two thresholds and the gain" {off::offset_of 0.030 -0.010 0.5} 0.005 1e-12
 near "offset, signs of h1 swapped, is the same" {off::offset_of -0.010 0.030 0.5} 0.005 1e-12
 fails "offset: garbled" {off::offset_of 0.03 {} 0.5} "*not a number*"
-
-# --- the trim's step from the first calibration pass (threshold over crossing)
-set g [off::gains_from {0.020 -0.030 0.004 0.011} {5 -5 1 3} 5.5e-3]
-near "trim gains: slicer 0 (20 mV over 4.5 values)" {lindex $g 0} [expr {0.020 / 4.5}] 1e-12
-near "trim gains: slicer 1, negative side" {lindex $g 1} [expr {0.030 / 5.5}] 1e-12
-near "trim gains: a crossing too near 0 takes the median" {lindex $g 2} [expr {0.5 * (0.020 / 4.5 + 0.030 / 5.5)}] 1e-12
+check "predicted crossing: 20 mV at 6 mV a value, first 1 at 4" {off::predict_v 0.020 0.006} 4
+check "predicted crossing: -20 mV, first 1 at -3" {off::predict_v -0.020 0.006} -3
+check "predicted crossing: a step twice as large halves it" {off::predict_v 0.020 0.012} 2
+check "predicted crossing: held within the range" {off::predict_v 0.5 0.006} 31
+fails "predicted crossing: a step of 0" {off::predict_v 0.02 0} "*not positive*"
+check "calibration step: 0 at 3, 1 at 4: done at 4" {off::cal_next {3 0 4 1}} {done 4}
+check "calibration step: a 1 at V - 1 steps down" {off::cal_next {3 1}} {next 2}
+check "calibration step: a 0 at V steps up" {off::cal_next {3 0 4 0}} {next 5}
+check "calibration step: the lowest 1 above a 0, in any order" {off::cal_next {6 1 2 1 1 0 5 0}} {done 2}
+fails "calibration step: a 1 at the most negative value" {off::cal_next {-31 1}} "*most negative trim*"
+fails "calibration step: a 0 at the most positive value" {off::cal_next {31 0}} "*most positive trim*"
+fails "calibration step: garbled" {off::cal_next {3 x}} "*not 0 or 1*"
+fails "calibration step: no decision" {off::cal_next {}} "*no decision*"
+set gs [off::gains_from {0.020 -0.030 0.004 0.011} {5 -5 1 3} 5.5e-3]
+near "trim gains: slicer 0 (20 mV over 4.5 values)" {lindex $gs 0} [expr {0.020 / 4.5}] 1e-12
+near "trim gains: a crossing too near 0 takes the median" {lindex $gs 2} [expr {0.5 * (0.020 / 4.5 + 0.030 / 5.5)}] 1e-12
 check "trim gains: none measurable gives the guess" {lmap x [off::gains_from {0.001 0.002} {1 0} 5.5e-3] {expr {$x == 5.5e-3}}} {1 1}
-near "trim gains: a crossing of the wrong sign is not used" {lindex [off::gains_from {0.020 0.010} {-5 4} 5.5e-3] 0} [expr {0.010 / 3.5}] 1e-12
-fails "trim gains: garbled" {off::gains_from {0.02 x} {5 5} 5.5e-3} "*not a number*"
+near "trim gain from both passes: 60 mV over 10 values" {off::gain_two 0.035 -0.025 7 -3 0.009} 0.006 1e-12
+near "trim gain from both passes, in the other order" {off::gain_two -0.025 0.035 -3 7 0.009} 0.006 1e-12
+check "trim gain from both passes: crossings too close take the fallback" {off::gain_two 0.01 0.0 2 0 0.009} 0.009
+check "figures: worst untrimmed, worst trimmed over both codes" {off::figures {0.001 -0.018 0.004 0.002} {10 {0.001 0.002 -0.003 0.0} 28 {0.001 -0.0061 0.002 0.001}}} {0.018 0.0061}
+check "figures: the codes in the other order" {off::figures {0.001 -0.018 0.004 0.002} {28 {0.001 -0.0061 0.002 0.001} 10 {0.001 0.002 -0.003 0.0}}} {0.018 0.0061}
+fails "figures: three slicers" {off::figures {0.001 0.002 0.003} {10 {0 0 0 0}}} "*not four*"
+fails "figures: no trimmed offsets" {off::figures {0.001 0.002 0.003 0.004} {}} "*no trimmed*"
+
+check "offset ramps: a last step of 1 mV" {lmap k {wide medium close} {expr {round([lindex [off::ramp $k] 0 end] * 1e4)}}} {10 10 10}
+fails "offset ramps: a kind not known" {off::ramp near} "*not wide, medium or close*"
+# trimmed prediction: h1 39 mV untrimmed, 0.9 of it trimmed; crossings 8 and -5 (middle 1.0), trim 1: no residual
+check "trimmed prediction: about zero by the trimmed h1" {lmap x [off::predict_trimmed 0.0458 -0.0330 8 -5 1 0.006 0.9] {format %.5f $x}} {0.03546 -0.03546}
+# crossings 8 and -4 (middle 1.5), trim 2 (rounded away from zero): half a value below, -3 mV
+check "trimmed prediction: the rounding's residual, half a value at 6 mV" {lmap x [off::predict_trimmed 0.0458 -0.0330 8 -4 2 0.006 0.9] {format %.5f $x}} {0.03246 -0.03846}
+check "trimmed prediction: a -h1 slicer (sign 1 below)" {lmap x [off::predict_trimmed -0.0330 0.0458 -5 8 1 0.006 0.9] {format %.5f $x}} {-0.03546 0.03546}
+fails "trimmed prediction: garbled" {off::predict_trimmed 0.04 x 8 -5 1 0.006 0.9} "*not a number*"
+
+# --- a calibration pass against mock slicers: slicer k decides 1 at trim value v when its
+# offset OFF(k) less v x G lies below zero (G: 6 mV a value), so its V is floor(OFF / G) + 1
+proc thr::set_ctl {d} { foreach {n b} $d { dict set ::mctl $n $b } }
+proc thr::decide_fresh {nclk {lv 0}} {
+    incr ::mops
+    set ds {}
+    foreach k {0 1 2 3} {
+        set v [expr {[dict get $::mctl t${k}s] ? 1 : -1}]
+        set m 0; for {set i 0} {$i < 5} {incr i} { incr m [expr {[dict get $::mctl t${k}c$i] << $i}] }
+        lappend ds [expr {[lindex $::moff $k] - $v * $m * 0.006 < 0}]
+    }
+    return [lrepeat $nclk $ds]
+}
+set ::mctl {}; set ::mops 0
+set ::moff {0.0412 0 -0.0177 0}
+set off::steps {}
+check "calibration pass: from good predictions, two decisions a slicer" {list [off::cal_pass {0 2} 1 1 {0 0 0 0} {0 7 2 -2} A] $::mops} {{0 7 2 -2} 2}
+set ::mops 0
+check "calibration pass: predictions 2 high and 3 low, the same crossings" {list [dict get [off::cal_pass {0 2} 1 1 {0 0 0 0} {0 9 2 -5} A] 0] [dict get [off::cal_pass {0 2} 1 1 {0 0 0 0} {0 9 2 -5} A] 2]} {7 -2}
+fails "calibration pass: a slicer beyond the trim's reach" {set ::moff {0.5 0 0 0}; off::cal_pass {0 2} 1 1 {0 0 0 0} {0 30 2 1} A} "*beyond the trim's range*"
+
+# --- the whole calibration against mock slicers with h1 on: slicer k's threshold at zero input
+# is OFF(k) + s(k) x H1 - v x 6 mV, s(k) = +1 for 0 and 2 with h1s = 1 (-1 for 1 and 3), swapped
+# with h1s = 0; it decides 1 below zero. In the calibration input mode (cal_en 1, the DRAM off)
+# only, and the pick forced to the pair calibrated (fval 1: 0 and 2; 0: 1 and 3).
+proc thr::decide_fresh {nclk {lv 0}} {
+    incr ::mops
+    foreach {n v} {cal_en 1 dram_oe 0 fsel 1} { if {[dict get $::mctl $n] != $v} { error "mock: $n is [dict get $::mctl $n], not $v, in the calibration" } }
+    set ds {}
+    foreach k {0 1 2 3} {
+        set v [expr {[dict get $::mctl t${k}s] ? 1 : -1}]
+        set m 0; for {set i 0} {$i < 5} {incr i} { incr m [expr {[dict get $::mctl t${k}c$i] << $i}] }
+        set sg [expr {([dict get $::mctl h1s] ? 1 : -1) * ($k in {0 2} ? 1 : -1)}]
+        lappend ds [expr {[lindex $::moff $k] + $sg * 0.039 - $v * $m * 0.006 < 0}]
+    }
+    lappend ::mphases [list [dict get $::mctl fval] [dict get $::mctl h1s] [lmap k {0 1 2 3} {expr {([dict get $::mctl t${k}s] ? 1 : -1) * (([dict get $::mctl t${k}c0]) + 2 * [dict get $::mctl t${k}c1] + 4 * [dict get $::mctl t${k}c2] + 8 * [dict get $::mctl t${k}c3] + 16 * [dict get $::mctl t${k}c4])}}]]
+    return [lrepeat $nclk $ds]
+}
+set ::mctl {}; set ::mops 0; set ::mphases {}; set off::steps {}
+set ::moff {0.0152 -0.0211 0.0265 -0.0037}
+# the untrimmed thresholds a normal-mode run would give (offset +- h1)
+set tu [dict create 1 [lmap o $::moff k {0 1 2 3} {expr {$o + ($k in {0 2} ? 1 : -1) * 0.039}}] 0 [lmap o $::moff k {0 1 2 3} {expr {$o - ($k in {0 2} ? 1 : -1) * 0.039}}]]
+lassign [off::calibrate $tu] trims v1 v0
+# slicer 0: 54.2 mV at sign 1 crosses at 9.03 (V 10), -23.8 mV at sign 0 at -3.97 (V -3): trim
+# round((9.5 - 3.5) / 2) = 3; slicer 1: -60.1 mV, -10.02 (V -10), 17.9 mV, 2.98 (V 3): -4; slicer 2:
+# 10.92 (V 11), -2.08 (V -2): 4; slicer 3: -7.12 (V -7), 5.88 (V 6): -1
+check "calibration: the first values with decision 1 at sign 1" {set v1} {10 -10 11 -7}
+check "calibration: at sign 0" {set v0} {-3 3 -2 6}
+check "calibration: the trims, the middle of the two crossings" {set trims} {3 -4 4 -1}
+check "calibration: the logic's order: slicers 0 and 2 (fval 1) at h1 sign 1, then 0; then 1 and 3 (fval 0)" {lsort -unique [lmap x $::mphases {lrange $x 0 1}]} {{0 0} {0 1} {1 0} {1 1}}
+check "calibration: phases in order A0 B0 A1 B1" {set o {}; foreach x $::mphases { set p [lrange $x 0 1]; if {[lindex $o end] ne $p} { lappend o $p } }; set o} {{1 1} {1 0} {0 1} {0 0}}
+check "calibration: slicers 1 and 3 at the reset trim while 0 and 2 calibrate" {lsort -unique [lmap x $::mphases {expr {[lindex $x 0] == 1 ? [lmap k {1 3} {lindex $x 2 $k}] : [continue]}}]} {{0 0}}
+check "calibration: 0 and 2 at their final trims while 1 and 3 calibrate" {lsort -unique [lmap x $::mphases {expr {[lindex $x 0] == 0 ? [lmap k {0 2} {lindex $x 2 $k}] : [continue]}}]} {{3 4}}
+check "calibration: from the untrimmed thresholds, two or three decisions a pass (10 operating points)" {expr {$::mops <= 10}} 1
 
 done

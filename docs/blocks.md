@@ -170,8 +170,8 @@ another port or level changes this section first, with the reason.
 - `dfe_core`: `sump`/`sumn` are the summing nodes, loads inside. Slicer k gives `qk` = 1 when
   v(sump) - v(sumn) > Vth_k. A current sunk from `jkp` lowers Vth_k (it acts as a positive input);
   a current sunk from `jkn` raises it. The jk ports end in diode-connected PMOS inside each slicer (DC nodes,
-  about vdd - |Vtp| with no current, 0.61 V at the slow corner with 75 uA); a 1:1 mirror copies the current
-  out of the integration node, so the DACs' capacitance does not reach the integration nodes and their
+  about vdd - |Vtp| with no current, 0.61 V at the slow corner with 75 uA); a mirror sized 1:1 copies the current
+  out of the integration node (compressively in use: about 2.6 times at 2 uA, circuits/dfe_core_strongarm.spice), so the DACs' capacitance does not reach the integration nodes and their
   outputs do not move with the evaluation.
 - `tap_dac`: code bit ci = 1 enables cell i of weight 2^i. With `sg` = 1 (`sgb` = 0) the enabled current is sunk
   from `outp`, with `sg` = 0 from `outn`. LSB current = ib / 16: h2 1.25 uA (ib 20 uA), 0.63 mV at the 500 ohm

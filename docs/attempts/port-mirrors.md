@@ -9,8 +9,8 @@ of 2026-12-19 (PMOS diode at the port, PMOS copy into an NMOS diode held by a MI
 of W 4u L 0.3u on the integration node).
 
 ## The mirror as it is (circuits/dfe_core_strongarm.spice)
-- A DC copy of the mirror with the integration node held: ratio 2.63 at 2 uA (typical); with the drain on the
-  integration node as in use, 3.6 at 2 uA, 1.93 at 20 uA, 1.26 at 100 uA, 1.07 at 200 uA (typical). Cause: the
+- A DC copy of the mirror with the integration node held: ratio 2.63 at 2 uA (typical); the other currents
+  were not rerun in that copy (the clocked figures below show the same compression). Cause: the
   diode and its copy sit at very different drain voltages, and this kit's NMOS shift their threshold with the
   drain even when long: 1.5 times the current at 2 uA between 0.3 V and 1.0 V of drain at L 2u, 1.18 times at
   L 5u; the PMOS are much flatter (about 2 % at L 2u over 0.6 V of drain).
