@@ -43,6 +43,11 @@
 # kicks the trim's bias for tens of ns): the slicer's second decision at that code, after its
 # first there (the logic counts 8 or more decisions a step, each after the one before at that
 # step; the bench takes one).
+# Cost (schematic, one sample a command, one thread; `/usr/bin/time -v signoff sim
+# signoff/lane.toml offset --corner C --samples 2 -j 1`, 2026-12-20): 128 to 169 clocks of
+# threshold runs and 9 to 12 calibration operating points a sample; 8 to 12 CPU minutes a sample
+# at the typical corner, 8.4 to 19 at the slow one (the higher figures on a machine loaded past
+# its cores; the DQ bit's deck costs about 3.3 CPU s a clock on a quiet one, the equaliser's 2.2).
 # Prints untrimmed_mv and trimmed_mv: the worst magnitude over the four slicers (and, trimmed,
 # over both h1 codes), mV at the slicer input. Writes offset_table.txt, offset_cal.txt (the
 # calibration's decisions) and offset_ramps.txt (each threshold's prediction and decisions) in

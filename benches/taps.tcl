@@ -64,9 +64,9 @@
 # decide 1 at the measured levels), with h1 sign - h1 above (and decide 0). (Until
 # 2026-12-20 the bench's own deck gave slicers 1 and 3 their own h1 DACs, held at code 63
 # with the sign that raised them: its h1 at code 63 read 174.3 mV at the typical corner
-# against 181.5 mV here. The other slicers' decisions and port currents kick the shared
-# summing nodes at the sampling instant, and the -h1 slicer's flip between the two h1 runs
-# widens the tap as it does in use; design notes.) Every trim at code 0.
+# against 181.5 mV here on the same netlist. The other slicers' decisions and port currents
+# kick the shared summing nodes at the sampling instant, and the -h1 slicer's flip between the
+# two h1 runs widens the tap as it does in use; design notes.) Every trim at code 0.
 # A decision is the sign of the slicer's regenerating nodes 470 ps after its clock edge.
 #
 # Figures (taps::figures, from whatever codes were measured): each tap's least (magnitude
@@ -74,10 +74,12 @@
 # the worse of the two slicers for each; code 0, code 63 or a pair missing is an error.
 # Writes taps_table.txt (every threshold) and taps_ramps.txt (each ramp's prediction,
 # result and decisions) in $SIGNOFF_DIR. On any failure it prints no figure and exits 1.
-# Cost (schematic, one session, one thread): on the product's equaliser with unroll_mux (855
-# MOS devices), CI's mode took 495 clocks and 13.0 CPU minutes at the typical corner
-# (`/usr/bin/time -v signoff sim signoff/lane.toml taps --corner typ_1p20V_25C`, 2026-12-20;
-# user plus system time of the whole command, fresh operating points included). Before, on
+# Cost (schematic, one session, one thread): on the product's equaliser with unroll_mux, CI's
+# mode took 526 clocks and 18.7 CPU minutes at the typical corner and 564 clocks and 26.3 CPU
+# minutes at the slow one (`/usr/bin/time -v signoff sim signoff/lane.toml taps --corner C`,
+# 2026-12-20, user plus system time of the whole command, fresh operating points included, on a
+# machine shared with other runs: 2.1 and 2.8 CPU s a clock; on the netlist before the slicer
+# and DAC changes of that day, 495 clocks and 13.0 CPU minutes at the typical corner). Before, on
 # the bench's own deck with 10 fF for unroll_mux (2026-12-19, docs/attempts/taps-cost.md,
 # attempt 4): 432 to 519 clocks and 14.9 to 17.4 CPU minutes a corner; the full mode 1123 to
 # 1241 clocks and 72 to 80 CPU minutes a corner before the predictions above.

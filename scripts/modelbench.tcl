@@ -59,8 +59,9 @@
 # Cost, measured (typical corner, 2026-12-19, `/usr/bin/time -v signoff sim ... model`): about
 # 45 CPU s deck A (op, ac and parsing 11 s, the gmin stepping at each change of h2 code about
 # 2.4 s each); the session with the bisection it had then took 39 clocks (363 CPU s for the
-# whole bench with the strobe table and deck K). The session on the threshold library: see
-# mb::thr_session.
+# whole bench with the strobe table and deck K). On the threshold library the session took 61 to
+# 70 clocks (typical corner, 2026-12-20) and the whole bench 251 to 477 CPU s (the strobe table
+# 47 and 100 s of it: the higher figures on a loaded machine).
 
 # the threshold library (its procs only)
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches threshold.tcl]

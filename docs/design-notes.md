@@ -585,3 +585,41 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   built from rot()). On a copy of the tree with that table, run side by side with the tree as it is, the
   logic bench took 113 CPU s against 189 and the training 68 s against 120, every result identical. Fix:
   rtl/read_align.sv holds the rotations as that constant (ROTS); the function is the same.
+
+## The benches built from the product's netlist (benches/threshold.tcl, taps.tcl, offset.tcl, scripts/modelbench.tcl; 2026-12-20)
+- One threshold meaning. The benches found thresholds three ways (bisections that counted every decision in
+  the offset bench and the model bench's session, a ramp after 0s in the taps bench), and the taps and offset
+  decks wired gm_deg, the DACs and dfe_core by hand with 10 fF in place of unroll_mux. Fix: one library
+  (thr::finder_*, thr::measure) in which every counted decision follows a 0 of the slicer and of the other
+  phase's measured slicer (a parked clock forces it where needed); the taps deck instantiates
+  circuits/dq_eq.spice (the h2 sign from bench sources, the real unroll_mux as the slicers' load, de/do loaded
+  by deser28's measured input, 3.6 fF: with the real deser28 held in reset no threshold moved by more than one
+  0.5 mV step at h1 codes 0 and 63), the offset deck circuits/dq_bit.spice itself; both are wired from the
+  subcircuit's own port list, and a port the bench does not know is an error.
+- The taps bench's h1 range below a single-slicer deck's. Cause: the slicers share the summing nodes, and the
+  other slicers' decisions and port currents kick them at the sampling instant. The old bench held slicers 1
+  and 3 far away at code 63 on one fixed sign; in the product the -h1 partner flips its decision between the two
+  h1 runs, which widens h1 by about 11 mV. h1 at code 63 at the pad, typical, netlist of 2026-12-19: the old
+  bench's set-up 173.4 mV, the product's 181.65 mV; slicer 0 evaluating alone 169.4 mV, slicers 0 and 1 180.4
+  mV, slicers 0 and 2 164.15 mV; a single-slicer deck with an ideal 500 ohm drive and gain 0.5, 187.65 mV (the
+  real summing nodes take about 7 % off at the slicer input, not traced further; 100 fF more a summing node
+  takes 1.8 % off); 20.5 uA of reference in place of 19.3 uA adds 3.4 %. At slow: the product 220.3, slicer 0
+  alone 203.0, the single deck 222.2 mV. Fix: the bench measures the product's configuration. A single-slicer
+  figure of 202.2 / 267.0 mV (typical / slow) from a deck that is not in the repository is not traced.
+- The first h1 step with the product's one h1 sign read 6.05 / 7.05 mV (typical / slow) against 5.30 / 5.80
+  mV with the partners held far: at code 0 both slicers of a phase sit at one threshold, so the partner's kick
+  switches on between codes 0 and 1 (5.55 / 6.55 mV after the slicer and DAC changes of this date; the row's
+  8 mV holds).
+- A session hang on a numparam error. A deck whose subcircuit call passes a parameter that the netlist lacks
+  (fsw=8 against an older tap_dac) makes `ngspice -p` ask "Run Spice anyway? y/n"; the session's own
+  commands answered the prompt and it then hung until signoff's time-out. Also, ngs::pipe_open resolved a
+  relative deck path after changing into the run folder, and ngspice's "No such file or directory" was not
+  caught. Fix: the benches pass absolute paths. (The prompt itself is not yet caught as an error.)
+- The offset bench's cost. On the whole DQ bit (about 3.3 CPU s a clock against 2.2 for the equaliser's deck),
+  with every decision after a fixed history (parked clocks and discarded decisions) and the trimmed offsets at
+  two h1 codes, a sample costs 744 CPU s at typical and 1,157 CPU s at slow (128 to 169 clocks of threshold
+  runs and 9 to 12 calibration operating points), against 3 to 5.5 CPU minutes before; the calibration's
+  passes take two decisions at the predicted crossing and step only on a miss. Open (signoff/pending: ci_time).
+- The calibration's decision per step: the bench takes one decision a trim step where the logic takes the
+  majority of 8 or more, and always the middle crossing case, so a trim may land half a step off (the trimmed
+  offsets lean positive by up to about 3 mV).
