@@ -8,7 +8,11 @@ low-swing positive-feedback switch drivers, subtracts the second tap at the summ
 loop-unrolled on four StrongARM slicers, two per half-rate phase, offset by +h1 and -h1 through the same kind
 of DAC, and a mux picks on the previous decision. Around it: the 40 ohm rppd termination, an offset trim DAC
 per slicer, the DQS receiver and switched-load delay into the half-rate clocks, a 2:8 deserialiser, and the
-two-segment pseudo-open-drain write driver held in high impedance during reads.
+two-segment pseudo-open-drain write driver held in high impedance during reads. The equaliser (the
+transconductor, the tap and trim DACs, the summer and slicers, the mux) is one subcircuit,
+`circuits/dq_eq.spice`, that `dq_bit` and the taps, offset and model benches share; under `cal_en` (the
+offset calibration's input mode) a PMOS joins the transconductor's two input dividers, so the slicers see
+zero input while the pad sits where the read leaves it (at VDDQ, termination on, both drivers off).
 
 Beside the bit: the byte-lane SystemVerilog logic (`rtl/`: gearbox, PRBS7 generators and checkers,
 two-sign offset calibration with a time-out, tap training by code search, margin scan, registers) with a
@@ -25,9 +29,9 @@ OpenROAD flow, the layout and the datasheet; `signoff/pending` lists them, and e
  bench: DRAM model          bench: channel ladder        IP: dq_bit (circuits/dq_bit.spice)
  34 ohm POD, 60 ps edges -- pkg 25 mm, board 90 mm, -- PAD(200 fF) -+- odt40 (40 ohm rppd to VDDQ, on)
  PRBS7 on DQ (seeded PWL),   via stub 3 mm, connector,    |          +- pod_wdrv (high impedance)
- PRBS9, PRBS11 aggressors,   2 x 15 mm, 1 pF, idle        |          +- gm_deg(pad, VREF) ==I==> dfe_core summing nodes <== tap_dac h2 (sign d[n-2])
+ PRBS9, PRBS11 aggressors,   2 x 15 mm, 1 pF, idle        |          +- gm_deg(pad, VREF, cal_en) ==I==> dfe_core summing nodes <== tap_dac h2 (sign d[n-2])
  DQS edge-aligned, preamble  rank at 240 ohm              |                                     4 StrongARM: +h1/-h1 even, +h1/-h1 odd
- VREF = f(6-bit code)        (coupled RLGC, skin and      |                                     <== tap_dac h1 x4, trim_dac x4 (jk ports: PMOS diodes, 1:1 mirrors)
+ VREF = f(6-bit code)        (coupled RLGC, skin and      |                                     <== tap_dac h1 x4, trim_dac x4 (jk ports: PMOS diodes, mirrors)
                               dielectric branches)        |          unroll_mux --de,do--> deser28 --8 bits, wclk 250 MHz--> rtl/rx_byte (run on the model)
  DQS_t/DQS_c ---- own copy of the route ------------- 2 PADs, odt40 x2 -> dqs_rx -> dqs_dly(6-bit code) -> clke, clko   (circuits/dqs_path.spice)
                                                            bias_gen: one 20 uA reference in, every block's bias out
@@ -39,38 +43,39 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet, so nothing is extracted) or, where the
-row says so, from the model (an estimate). Run E is `.ci/run` on a fresh clone of commit da97015 with an empty
-HOME (2026-12-19): its figures; runs C and D are the previous commits' (75e6786: its benches by hand, then
-its `.ci/run`), run B an earlier landing's CI check (commit b234c39), whose figures runs D and E gave again for
-the benches that did not change (return loss, strobe, the slow corner's statistical eye). A
-run of 254 bits shows the lane working; it proves no error rate.
+row says so, from the model (an estimate). Run H is `.ci/run` on a fresh clone of commit 79a7658 with an empty
+HOME (2026-12-20): its lane, pad_ac and offset figures, the offset rows over the samples it had finished when
+this table was written (the run's taps, strobe, model and logic benches had not run by then); the other rows
+name their runs (by hand on this commit's tree, or run E, `.ci/run` on commit da97015 of 2026-12-19, where the
+circuits a bench holds did not change). A run of 254 bits shows the lane working; it proves no error rate.
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run E |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 183.00 mV | 186.99 mV | 185.70 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run E |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 193.6 mV; 5.80 % | 166.1 mV; 11.20 % | 214.1 mV; 15.30 % | at most 20 % | model fitted at the corner (lane bench), run E |
-| read energy, termination excluded | 3.846 pJ/bit | 3.252 pJ/bit | 4.268 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run E |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 21, 7; (0,0) (0,0) (0,0) (0,0); 31; 30; 1 | 18, 4; (0,0) (0,0) (0,0) (0,0); 31; 20; 2 | 28, 8; (0,0) (0,1) (0,1) (0,1); 33; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run E |
-| where strobe samples, from the pulse centre | -23.6 ps | -32.2 ps | -31.4 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run E |
-| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.40 dB | 16.09 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, runs B and E |
-| slicer offset after trim, worst of four, 8 mismatch samples | 6.09 mV | 4.69 mV | 5.82 mV | at most 12 mV at the slicer input | schematic, offset bench, run E |
-| slicer offset before trim, worst of four, 8 samples | 18.17 mV | 18.03 mV | 22.09 mV | reported (stretch) | the same run |
-| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, runs B and E |
-| statistical eye at 1e-12, width and height | 0.744 UI, 250.35 mV | 0.744 UI, 240.39 mV | 0.744 UI, 254.4 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs: slow run E, typical and fast by hand (signoff sim on the circuits and model bench of this commit, 2026-12-19) |
-| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.30, 2.30 mV | 0.375, 212.28, 5.80, 2.80 mV | 0.125, 168.53, 5.30, 2.30 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench (20 codes, 13 of the 63 steps), run E; every code (`make taps-full` on commit 29c1e41, 2026-12-19, docs/taps-full.md): 0.21 / 0.03 / 0.13, 174.28 / 212.28 / 168.53, 4.89 / 6.26 / 5.25, 2.05 / 2.08 / 2.05 mV |
-| second tap: at code 0, at code 63, largest step, smallest step | 0, 67.05, 1.35, 0.85 mV | 0.25, 72.55, 1.35, 0.60 mV | 0, 62.30, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs; every code: 0 / 0.25 / 0, 67.06 / 72.43 / 62.33, 1.60 / 2.10 / 1.60, 0.85 / 0.60 / 0.76 mV |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.5 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run E |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run H |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 183.78 mV | 188.99 mV | 185.24 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run H |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 196.8 mV; 7.11 % | 169.5 mV; 10.31 % | 217.3 mV; 17.30 % | at most 20 % | model fitted at the corner (lane bench), run H |
+| read energy, termination excluded | 3.864 pJ/bit | 3.244 pJ/bit | 4.213 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run H |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 21, 7; (0,0) (0,0) (0,0) (0,0); 32; 30; 1 | 15, 5; (0,0) (0,0) (0,0) (0,0); 31; 20; 2 | 23, 8; (0,0) (0,0) (0,0) (0,0); 32; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run H |
+| where strobe samples, from the pulse centre | -24.0 ps | -32.7 ps | -32.0 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run H |
+| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.41 dB | 16.10 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, run H |
+| slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 4.97 mV (7 of 8 samples) | 5.38 mV (7 of 8) | 3.65 mV (1 of 8) | at most 12 mV at the slicer input, 8 mismatch samples | schematic, offset bench, run H: the samples finished when this table was written (the rest were still running) |
+| slicer offset before trim, worst of four (h1 code 10) | 20.57 mV (7 of 8) | 19.79 mV (7 of 8) | 22.59 mV (1 of 8) | reported (stretch) | the same run |
+| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, runs B and E (the strobe path's circuits unchanged since) |
+| statistical eye at 1e-12, width and height | 0.744 UI, 250.39 mV | 0.744 UI, 240.39 mV (run E) | 0.744 UI, 254.4 mV (run E) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs: typical by hand on this commit's circuits and benches (`signoff sim ... model`, 2026-12-20); slow and fast run E, before this commit's slicer and DAC changes |
+| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 182.53, 5.55, 2.55 mV | 0.625, 223.78, 6.55, 2.80 mV | not run by hand | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench on dq_eq (20 codes, 13 of the 63 steps), by hand on this commit's circuits and bench (`signoff sim ... taps`, 2026-12-20) |
+| second tap: at code 0, at code 63, largest step, smallest step | 0, 67.30, 1.60, 0.85 mV | 0.25, 72.55, 2.10, 0.60 mV | not run by hand | at most 4; at least 60; at most 4; at least 0 | the same runs |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.544 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), by hand (`signoff sim ... logic`, 2026-12-20, before read_align's constant table; the results were identical with it on a copy) |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
-The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes), so
-the full sweep's largest h2 step (2.10 mV at the slow corner, between codes not in CI's set) lies about that far
-above CI's 1.35 mV; every row is met in the full sweep at all three corners.
+The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
+full sweep of every code (`make taps-full`, `docs/taps-full.md`) is of commit 29c1e41's circuits and the old taps
+bench; it was not rerun on this commit's slicer, DACs and bench.
 
 How the lane gets its codes: at its corner the lane bench runs the model bench's block simulations (deck A: the
 front end's ac, the pad load, the h2 tap; deck K: the summing nodes at the sampling instant with the slicers
-clocking; the threshold session: the slicers' clocked thresholds at h1 codes 0 and 5; beside them the strobe
-path's clke edge at every eighth code), fits the model, and runs `benches/train_pin.py`: rx_byte in Icarus
+clocking; the threshold session: the slicers' clocked thresholds after a fixed history at h1 codes 0 and 5
+and with the trims at +-8; before them the strobe path's clke edge at every eighth code, one run stepping the
+code), fits the model, and runs `benches/train_pin.py`: rx_byte in Icarus
 with eight pins of that model in the loop runs a margin scan at taps 0, tap training, the two-sign offset
 calibration (h1 held at most at code 10 for it), a second scan, the read alignment (the DRAM sends a fixed
 16-bit training pattern; `rtl/read_align.sv` compares the words at every bit shift and reads each strobe code
@@ -87,26 +92,32 @@ eye's edges lie inside the VREF range (the eye at the slicer input is taller tha
 175 ps before the pulse centre, so the trained h1 (21 at typical) is about four times what the post-cursor asks
 at the final strobe (the model's best there: h1 5).
 
-The lane's cost: in run E each corner's lane took 27.5 minutes on the wall clock (20:23 to 20:51, the three
-side by side with the other benches), for the model part (decks A and K, the strobe table, the threshold
-session: about 5 CPU minutes), the training (158 to 166 CPU s) and the two PRBS segments; in run C (the
-previous commit, `/usr/bin/time -v signoff sim ... lane`, on a machine shared with three other runs) 3,500 to
-3,922 CPU s a corner, 13.8 to 15.4 CPU s a compared bit, against the issue's aim of 6 (not met; run E did not
-time the lanes one by one). The read energy follows the strobe code (the delay line's switched loads): 3.846
-pJ/bit at typical with strobe 30 in run E, 4.546 with strobe 63 in run C.
+The lane's cost (one PRBS segment since this commit): in run H each corner's lane took 2,380 to 2,520 CPU s
+(9.4 to 10.0 CPU s a compared bit; the lane's own log: model part 512 to 590, training 120 to 130, PRBS run
+1,753 to 1,825 CPU s) on a machine loaded past its 8 cores; by hand on a lightly loaded machine (`/usr/bin/time
+-v signoff sim signoff/lane.toml lane --corner typ_1p20V_25C`, 2026-12-20) the typical lane took 1,196 CPU s,
+4.7 a compared bit (model part 299, training 112, PRBS 782), against about 6 CPU s a compared bit aimed at. CPU
+seconds here follow the machine's load by up to 1.5 times (design notes). The read energy follows the strobe
+code (the delay line's switched loads).
 
-Run E took 50 minutes on the wall clock on 8 cores and 304 CPU minutes (user 18,089 s, system 137 s,
-`/usr/bin/time -v bash .ci/run`), against the aim of about 30 minutes (run D, the previous commit: 83 minutes
-and 507 CPU minutes): the three lanes, the offset bench's 24 runs (3 to 5.5 CPU minutes each, half of run D's
-with the wider trim) and the taps bench (15 to 17.5 CPU minutes a corner, new in CI) fill the machine, and the
-two faults' reruns follow them (298 s). Its verdict was SIGNOFF OPEN: 23 of 26 rows met, the three flow rows
-open (no flow yet), everything open stands in `signoff/pending`; own tests 22 of 22 files; both planted faults
-were caught (faults: 2 of 2). Run F, `.ci/run` on a fresh clone of commit 819ec55 (run E's tree with only the
-README and docs/taps-full.md changed), gave every figure again to the last digit printed, the same verdict and
-faults 2 of 2, in 42.5 minutes on the wall clock and 259 CPU minutes (user 15,419 s, system 121 s) on a quieter
-machine.
+CI's cost (`.ci/run`, each bench's CPU from the processes of run H, sampled every 3 s, so runs shorter than
+that are missed; 2026-12-20): 66 minutes into the run (its own tests took about 6), the three lanes had
+taken 122 CPU minutes, the offset bench 358 CPU minutes for the 17 of its 24 samples finished and 7 running,
+pad_ac 4 and the own tests about 4; the taps, strobe, model and logic benches and the faults' reruns were still
+to run. From those shares the whole run comes to about 600 CPU minutes and about 100 minutes on the wall clock
+on 8 cores: an estimate, not a measurement (the run had not finished when this README was written). The
+offset bench dominates: on the whole DQ bit (about 3.3 CPU s a
+clock against 2.2 for the equaliser's deck), with every threshold after a fixed history and the trimmed
+offsets at two h1 codes, a sample took 744 CPU s at typical and 1,157 at slow by hand (`signoff sim ... offset
+--samples 2 -j 1`) and 530 to 1,360 CPU s in run H, against 3 to 5.5 CPU minutes before this commit; 24
+samples a run. The other benches by hand (2026-12-20): taps 18.7 / 26.3 CPU minutes (typical / slow; 13.0 and
+11.9 on the netlist before the slicer and DAC changes), the model bench 251 to 477 CPU s, the logic bench
+176 CPU s (its planted fault's rerun 36 CPU s). CI's CPU time is far above the 160 CPU minutes that would let a
+two-core machine finish within CI's 120 minutes, and above the specification's aim of 30 minutes on the wall
+clock (signoff/pending: ci_time).
 
-What the DFE buys, from the model fitted at each corner (90 mm, at the strobe code the logic chose, 1 mV rms
+What the DFE buys, from the model fitted at each corner in run E (before this commit; run H's codes differ at
+slow and fast, h1 15 and 23; not rerun), (90 mm, at the strobe code the logic chose, 1 mV rms
 noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2
 --strobe S --dfe-study` on each corner's fitted parameters, 2026-12-19; model estimates):
 
@@ -152,21 +163,24 @@ has the rest):
 |---|---|
 | `odt40` | 40.15 ohm at 0.55 V, 40.04 ohm at 0.88 V (pad to VDDQ), typical; 43.4 / 36.9 ohm at the resistor corners (untrimmed) |
 | `gm_deg` | Gm 0.913 / 1.020 / 1.119 mS (slow / typical / fast); gain within -0.4 to -1.4 % (large signal) and -1.9 to -4.2 % (incremental) at +-0.35 V; step 46 ps 10-90 %; 156 to 184 fF at the pad |
-| `dfe_core` | threshold shift 1.32 mV/uA (typical, first 19 uA; 1.71 slow, 1.10 fast), compressive and monotonic, jkp and jkn alike; jk ports held at 0.61 V (slow, 75 uA); resolution at 5 mV 237 / 257 ps (typical), 349 / 368 ps (slow); offset sigma 6.75 mV (typical), 7.42 mV (slow), 16 seeds |
-| `tap_dac` | 6 bits, LSB 1.285 uA (ib/16) typical, 1.275 slow, 1.295 fast; steps within 1.269 to 1.296 uA; h2 sign settles in 149 ps (2 %); static sign (h1) draws under 0.002 uA |
-| `trim_dac` | sign and 5 bits, LSB 2.938 uA (ib/7), full code 91.1 uA (typical), one unit (ib/14) bled from each side |
+| `dfe_core` | threshold shift 1.32 mV/uA (typical, first 19 uA; 1.71 slow, 1.10 fast), compressive and monotonic, jkp and jkn alike (the port mirrors: first h1 step 3.4 times the mean step, typical, `slicer_jk_thresh_tb`); jk ports held at 0.61 V (slow, 75 uA), 0.517 V with the full h1 beside the full trim; memory after its own 1 and after the other phase's 1 within 0.31 mV at the slicer input with the h2 sign held (typical and slow, `make memory`, 2026-12-20); clock to q at 5 mV 247 / 286 ps (typical), 350 / 403 ps (slow; the memory bench, 2026-12-20); offset sigma 6.75 mV (typical), 7.42 mV (slow), 16 seeds (previous latch) |
+| `tap_dac` | 6 bits, LSB 1.285 uA (ib/16) typical, 1.275 slow, 1.295 fast; steps within 1.269 to 1.296 uA; h2 sign settles in 149 ps (2 %); static sign (h1) draws under 0.002 uA (the previous cut's figures); in the h1 use (switches 8 times wider, reference rppd 17u) every cascode keeps 135 mV or more with the full h1 beside the full trim at slow (`trim_port_tb`, 2026-12-20) |
+| `trim_dac` | sign and 5 bits, LSB 2.938 uA (ib/7), full code 91.1 uA (typical), one unit (ib/14) bled from each side; with its switches twice as wide and its rppd 19u every cascode keeps 126 mV or more beside the full h1 at slow (`trim_port_tb`, 2026-12-20) |
 | `unroll_mux` | loop margin against 1000 ps: 318 ps typical, 236 slow, 365 fast (dfe_loop_tb); q to de 118 / 107 ps (typical) with the latch open |
 | `dqs_rx` | 233 / 242 ps from the pad crossing, duty cycle 50.96 % |
 | `dqs_dly` | see the strobe rows |
 | `deser28` | clke to wclk 404 ps, wclk to word 120 ps; 0 errors over 16 words |
 | `pod_wdrv` | pull-down 33.4 / 37.0 ohm at 0.55 / 0.88 V; in high impedance 2.1 nA and 147 fF at the pad |
 
-Known limits, not results: a slicer's threshold moves with its own previous decision (+5.5 mV at the pad
-after a 1) and the other phase's (+3 to +4 mV), from the SR latch's pull-ups (design notes); with h1 at code 23
+Known limits, not results: with the h2 sign from unroll_mux at the slow corner a slicer's threshold still moves
+-2.13 mV at the slicer input after its own 1 (the h2 DAC's sign changes while a near-threshold decision
+regenerates; signoff/pending: slicer_memory); the jk-port mirrors are compressive (port_mirror_ratio) and the
+loaded integration node precharges to 0.976 V at slow with the full port current, though the threshold moves
+under 1 mV between 45 and 55 % clock duty (slicer_precharge); with h1 at code 23
 (the training's) the trim leaves room for a slicer offset of 38 to 49 mV at the slicer input, 3.4 to 5.1 sigma of
 the offset bench's spread, so the calibration runs with h1 at most at code 10 (signoff/pending: cal_h1_range); gm_deg's input
-divider has a 6.6 ns tail of +1.7 to -2.6 % with the capacitor corner; the DQ bit has no calibration input mode
-(the offset bench holds the pad at VREF with a bench source).
+divider has a 6.6 ns tail of +1.7 to -2.6 % with the capacitor corner; the calibration input mode leaves 0.87 mV
+at the summing nodes with the pad at VDDQ (typical), which the calibrated offset carries.
 
 ## Sign-off
 
@@ -178,12 +192,12 @@ rows) and names every leaf block as a cell with its schematic, and the benches:
 
 | bench | what it runs | rows |
 |---|---|---|
-| `lane` (`benches/lane.tcl`) | the model part below, the logic trained on that model (`benches/train_pin.py`), then the whole bit and the strobe path on transistors with the logic's codes, PRBS7 from the DRAM model through the channel, and the model's conditioned eye for the same bits (`model/lanecmp.py`) | prbs_errors_typical, prbs_errors, prbs_bits, inner_eye, model_agreement, read_energy |
-| `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | the DQ bit's front end (.ac), h2 (dc), the summing nodes at the sampling instant (deck K), the slicer thresholds at two h1 codes and the strobe table at the corner, the model fitted to them, the statistical eye | stateye_width, stateye_height |
+| `lane` (`benches/lane.tcl`) | the model part below, the logic trained on that model (`benches/train_pin.py`), then the whole bit and the strobe path on transistors with the logic's codes, PRBS7 from the DRAM model through the channel (one segment: 40 settling bits, 254 compared), and the model's conditioned eye for the same bits (`model/lanecmp.py`) | prbs_errors_typical, prbs_errors, prbs_bits, inner_eye, model_agreement, read_energy |
+| `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | on the whole DQ bit: the front end (.ac), h2 (dc), the summing nodes at the sampling instant (deck K), the slicer thresholds at two h1 codes (the same threshold library as the taps and offset benches) and the strobe table at the corner, the model fitted to them, the statistical eye | stateye_width, stateye_height |
 | `pad_ac` (`benches/pad_ac.tcl`) | the whole DQ bit at the pad, .ac against 40 ohm, termination untrimmed | return_loss |
 | `strobe` (`benches/strobe.tcl`) | the strobe path over every delay code, after a 4-period preamble | strobe_range_fast, strobe_range_slow, strobe_step, strobe_monotonic |
-| `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | gm_deg, dfe_core and the real DACs with mismatch, 8 samples, the two-sign calibration on the transistors | offset_trimmed, offset_untrimmed |
-| `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | gm_deg, dfe_core and the real DACs; each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
+| `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | the whole DQ bit (`circuits/dq_bit.spice`) with mismatch, 8 samples: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order in the calibration input mode (cal_en = 1, termination on, the write driver and the DRAM driver in high impedance, no bench source on the pad) at h1 code 10, then the trimmed offsets at h1 codes 10 and 28 (the largest h1 the training gave); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
+| `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | the equaliser as `dq_bit` holds it (`circuits/dq_eq.spice`: gm_deg, the real DACs, dfe_core, unroll_mux as the slicers' load; the h2 sign from bench sources); each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
 
 Two faults are planted: the logic's
@@ -205,14 +219,19 @@ Set-up on a fresh machine of this kind (ngspice 45, the kit under `$PDK_ROOT` an
     git clone <this repository> lane && cd lane
     bash .ci/setup --plots
 
-The lane at the typical corner (one bench, one corner: about 60 CPU minutes, 35 minutes on the wall clock
-with two cores on a loaded machine):
+The lane at the typical corner (one bench, one corner: 20 to 30 CPU minutes, about as long on the wall clock;
+2026-12-20):
 
     make lane CORNER=typ_1p20V_25C
 
 Any other bench at one corner, for instance the model bench at the slow corner:
 
     make sim BENCH=model CORNER=slow_1p14V_105C
+
+Block benches while designing (not in CI): `make memory CORNER=...` (the slicers' memory,
+`benches/blocks/dfe_core_memory.tcl`), `tclsh benches/blocks/slicer_jk_thresh_tb.tcl RUNDIR` (one slicer's
+threshold over h1 codes, trims and clock duty), the plain decks of `benches/blocks/` (`tclsh
+scripts/spice_run.tcl DECK RUNDIR`).
 
 The model alone (seconds; model estimates): `python3 -m model.stateye` (statistical eye with the typed
 typical parameters), `python3 -m model.margin` (the eight pins' margin maps and the byte's common window),
@@ -229,9 +248,9 @@ prints `signoff/pending`.
 
 | folder | what |
 |---|---|
-| `circuits/` | the leaf blocks, one `.subckt` a file, and the two levels above (`dq_bit`, `dqs_path`) |
+| `circuits/` | the leaf blocks, one `.subckt` a file, and the levels above (`dq_eq`, the equaliser the benches share; `dq_bit`; `dqs_path`) |
 | `channel/` | the route's values, one source for both (`rlgc.txt`), the formulas (`rlgc.tcl`), the generator and the generated ladders |
-| `benches/` | the lane and model bench (`lane.tcl`), the lane's training entry (`train_pin.py`), pad_ac, strobe, offset, taps (with `threshold.tcl`), logic, the DRAM model, the channel's `.ac` bench; `blocks/` the block benches used while designing |
+| `benches/` | the lane and model bench (`lane.tcl`), the lane's training entry (`train_pin.py`), pad_ac, strobe, offset, taps (with `threshold.tcl`, the one threshold library), logic, the DRAM model, the benches' bias reference (`bias_ref.spice`), the channel's `.ac` bench; `blocks/` the block benches used while designing |
 | `model/` | the statistical model (its README lists the files): channel in scikit-rf, front end and its fit, statistical eye, margin maps, the pin model the logic bench runs on |
 | `rtl/` | the byte-lane logic (SystemVerilog) |
 | `scripts/` | running ngspice, the lane's measurements and arithmetic, the model bench's decks, the PRBS sources, plots |
