@@ -510,7 +510,16 @@ proc thr::run_to {t} {
     }
     foreach k {0 1 2 3} { append c "\nlet qq$k = v($prefix.s$k)\[nn-1\]"; append e " \$&qq$k" }
     append c "\n$e"
-    set out [thr::cmd $c]
+    if {[catch {thr::cmd $c} out]} {
+        # A fresh operating point that gmin and source stepping could not reach (seen once in the
+        # offset bench: typical corner, sample 8, 2026-12-20): once more, from a clean state, with
+        # ten times the operating point's iterations and steps; any other error, or a second
+        # failure, ends the bench.
+        if {[string first "\ntran " $c] < 0 || ![regexp {Transient op failed|timestep too small|singular matrix} $out]} { error $out $::errorInfo }
+        puts stderr "threshold: the operating point failed ($out); once more with more iterations"
+        thr::cmd "destroy all\noption itl1=1000 gminsteps=100 srcsteps=100"
+        set out [thr::cmd $c]
+    }
     incr sess(stops)
     set half [expr {[thr::env SIGNOFF_VDD] / 2.0}]
     foreach line $out {

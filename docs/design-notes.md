@@ -623,3 +623,9 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - The calibration's decision per step: the bench takes one decision a trim step where the logic takes the
   majority of 8 or more, and always the middle crossing case, so a trim may land half a step off (the trimmed
   offsets lean positive by up to about 3 mV).
+- A fresh operating point that failed. In run H the offset bench's typical sample 8 stopped at 07:25: a threshold
+  run's fresh operating point failed (dynamic and true gmin stepping and source stepping failed, "Transient op
+  failed, timestep too small"), so that sample printed no figure. Fix: thr::run_to starts such a transient once
+  more from a clean state with ten times the operating point's iterations and steps (ngspice's itl1,
+  gminsteps, srcsteps); a second failure, or any other error, still ends the bench. The retry was not run on
+  that sample before this commit.
