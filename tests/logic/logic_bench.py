@@ -466,18 +466,22 @@ async def align(dut):
     c.figures["aligned_code"] = s_al
     c.figures["one_ui_off_code"] = s_off
     c.figures["clock_period_off_code"] = s_per
-    # the premise: at the code one UI off PRBS7 locks with no error on every pin
+    async def prbs_clean(what):
+        lane.set_sources("prbs7")
+        await lane.cycles(8)
+        await lane.write(A_CTRL, C_RELOCK)
+        c.check(await lane.wait_locked(0xFF, 200), f"{what}: PRBS7 locks on every pin")
+        await lane.cycles(16)
+        await lane.write(A_CTRL, C_ERRCLR)
+        await lane.cycles(200)
+        errs = [await lane.read(A_ERRCNT + p) for p in range(8)]
+        c.check(errs == [0] * 8, f"{what}: PRBS7 counts no error in 200 words (errors {errs})")
+        lane.set_sources("pattern")
+
+    # the premise: at the code one UI off PRBS7 locks with no error on every pin; then the DRAM sends its
+    # read-training pattern
     await lane.write(A_STROBE, s_off)
-    await lane.cycles(8)
-    await lane.write(A_CTRL, C_RELOCK)
-    c.check(await lane.wait_locked(0xFF, 200), f"PRBS7 locks on every pin at the code one UI off ({s_off})")
-    await lane.cycles(16)
-    await lane.write(A_CTRL, C_ERRCLR)
-    await lane.cycles(200)
-    errs = [await lane.read(A_ERRCNT + p) for p in range(8)]
-    c.check(errs == [0] * 8, f"PRBS7 counts no error at the code one UI off (errors {errs})")
-    # the DRAM sends its read-training pattern
-    lane.set_sources("pattern")
+    await prbs_clean(f"at the code one UI off ({s_off})")
     for s, slip, what in ((s_al, 0, "aligned"), (s_off, 1, "one UI off")):
         await lane.write(A_STROBE, s)
         await lane.cycles(8)
@@ -520,17 +524,6 @@ async def align(dut):
                 f"(want {want_shifts})")
         return ok == want_ok and shifts == want_shifts
 
-    async def prbs_clean(what):
-        lane.set_sources("prbs7")
-        await lane.cycles(8)
-        await lane.write(A_CTRL, C_RELOCK)
-        c.check(await lane.wait_locked(0xFF, 200), f"{what}: PRBS7 locks on every pin")
-        await lane.cycles(16)
-        await lane.write(A_CTRL, C_ERRCLR)
-        await lane.cycles(200)
-        errs = [await lane.read(A_ERRCNT + p) for p in range(8)]
-        c.check(errs == [0] * 8, f"{what}: PRBS7 counts no error in 200 words (errors {errs})")
-        lane.set_sources("pattern")
 
     # the bit slip from the logic's own finding (CTRL.slip_apply), still at the code one UI off: the garbled
     # check's finding first (pins that did not match keep slip 0), then the pins restored
