@@ -429,6 +429,17 @@ proc thr::deck {title signs {kind eq}} {
         foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
         set prefix xdq.xeq
     }
+    # clko is high at time 0, so slicers 2 and 3 evaluate at the operating point; in the
+    # calibration mode (no input) with the trim at the crossing their regeneration nodes sit
+    # near the balanced point, where gmin and source stepping and ngspice's transient
+    # operating point failed (the offset bench, typical corner, sample 8, 2026-12-20;
+    # design notes). A nodeset starts them regenerated as a decision 1 (ap low, an high), one
+    # of the two states that a slicer evaluating at DC holds whatever its input (its
+    # integration nodes have fallen to about 0 V, so the input pair no longer acts); with it,
+    # that step's operating point and the deck's first one converged at the first dynamic
+    # gmin stepping (the nodeset of a decision 0 failed the deck's first one). The first
+    # clock of every call is parked, so no counted decision follows that state.
+    lappend l ".nodeset [join [lmap k {2 3} {set x "v($prefix.xcore.xs$k.ap)=0 v($prefix.xcore.xs$k.an)=[thr::fmt $vdd]"}] { }]"
     lappend l {*}[thr::probe_lines]
     lappend l ".end"
     return $l
@@ -510,16 +521,7 @@ proc thr::run_to {t} {
     }
     foreach k {0 1 2 3} { append c "\nlet qq$k = v($prefix.s$k)\[nn-1\]"; append e " \$&qq$k" }
     append c "\n$e"
-    if {[catch {thr::cmd $c} out]} {
-        # A fresh operating point that gmin and source stepping could not reach (seen once in the
-        # offset bench: typical corner, sample 8, 2026-12-20): once more, from a clean state, with
-        # ten times the operating point's iterations and steps; any other error, or a second
-        # failure, ends the bench.
-        if {[string first "\ntran " $c] < 0 || ![regexp {Transient op failed|timestep too small|singular matrix} $out]} { error $out $::errorInfo }
-        puts stderr "threshold: the operating point failed ($out); once more with more iterations"
-        thr::cmd "destroy all\noption itl1=1000 gminsteps=100 srcsteps=100"
-        set out [thr::cmd $c]
-    }
+    set out [thr::cmd $c]
     incr sess(stops)
     set half [expr {[thr::env SIGNOFF_VDD] / 2.0}]
     foreach line $out {

@@ -623,9 +623,19 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - The calibration's decision per step: the bench takes one decision a trim step where the logic takes the
   majority of 8 or more, and always the middle crossing case, so a trim may land half a step off (the trimmed
   offsets lean positive by up to about 3 mV).
-- A fresh operating point that failed. In run H the offset bench's typical sample 8 stopped at 07:25: a threshold
-  run's fresh operating point failed (dynamic and true gmin stepping and source stepping failed, "Transient op
-  failed, timestep too small"), so that sample printed no figure. Fix: thr::run_to starts such a transient once
-  more from a clean state with ten times the operating point's iterations and steps (ngspice's itl1,
-  gminsteps, srcsteps); a second failure, or any other error, still ends the bench. The retry was not run on
-  that sample before this commit.
+- A fresh operating point that failed. In run H the offset bench's typical sample 8 stopped at 07:25: a
+  calibration step's fresh operating point failed (dynamic and true gmin stepping, source stepping and
+  ngspice's transient operating point all failed, "Transient op failed, timestep too small"), so that sample
+  printed no figure; CI failed on it (exit 2). A retry with ten times the operating point's iterations and steps
+  (commit e21496b) never ran: the pipe had stopped reading at the failed command's first error line, and the
+  retry's first command read that command's last error line. Cause, found on the same sample (signoff sim
+  offset --corner typ_1p20V_25C --samples 8, then that step's deck and controls alone, 2026-12-20): the deck's
+  odd clock is high at time 0, so slicers 2 and 3 evaluate at the operating point; in the calibration mode (no
+  input) with the trim at the crossing, the evaluating slicer's regeneration nodes sit near the balanced point,
+  where Newton's steps do not settle. Tried: both clocks low at the operating point (that step then converged at
+  the first dynamic gmin stepping, but the level map's operating points fell through to ngspice's transient
+  operating point: every latch after the slicers undriven); a reset of the circuit before a retry (the same
+  failure after ngspice's reset, replaying the session's commands); a nodeset of a decision 0 on slicers 2 and
+  3 (the deck's first operating point failed). Fix: a nodeset of a decision 1 on slicers 2 and 3 (ap at 0 V, an
+  at vdd), with which that step's operating point and the deck's first one converged at the first dynamic gmin
+  stepping; the retry is removed (a failed operating point ends the bench).
