@@ -163,7 +163,7 @@ proc sjt::main {argv} {
     }
     set rundir [lindex $argv 0]
     set circ [expr {[llength $argv] >= 2 ? [lindex $argv 1] : "circuits"}]
-    set set [expr {[llength $argv] == 3 ? [lindex $argv 2] : "lin"}]
+    set set [expr {[llength $argv] >= 3 ? [lindex $argv 2] : "lin"}]
     set cases {}
     if {$set in {lin both}} {
         foreach c {typ slow fast} {

@@ -43,28 +43,26 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 ## Results
 
 Every figure below is from the schematic (no block is drawn yet, so nothing is extracted) or, where the
-row says so, from the model (an estimate). Run H is `.ci/run` on a fresh clone of commit 79a7658 with an empty
-HOME (2026-12-20): its lane, pad_ac and offset figures, the offset rows over the samples it had finished when
-this table was written (the run's taps, strobe, model and logic benches had not run by then); the other rows
-name their runs (by hand on this commit's tree, or run E, `.ci/run` on commit da97015 of 2026-12-19, where the
-circuits a bench holds did not change). A run of 254 bits shows the lane working; it proves no error rate.
+row says so, from the model (an estimate). Run I is `.ci/run` on a fresh clone of commit 4f407a7 with an empty
+HOME (2026-12-20; SIGNOFF OPEN, exit 0); every row below is from it unless the row names another run. A run of
+254 bits shows the lane working; it proves no error rate.
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run H |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 183.78 mV | 188.99 mV | 185.24 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run H |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 196.8 mV; 7.11 % | 169.5 mV; 10.31 % | 217.3 mV; 17.30 % | at most 20 % | model fitted at the corner (lane bench), run H |
-| read energy, termination excluded | 3.864 pJ/bit | 3.244 pJ/bit | 4.213 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run H |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 21, 7; (0,0) (0,0) (0,0) (0,0); 32; 30; 1 | 15, 5; (0,0) (0,0) (0,0) (0,0); 31; 20; 2 | 23, 8; (0,0) (0,0) (0,0) (0,0); 32; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run H |
-| where strobe samples, from the pulse centre | -24.0 ps | -32.7 ps | -32.0 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run H |
-| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.41 dB | 16.10 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, run H |
-| slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 4.97 mV (7 of 8 samples) | 5.38 mV (7 of 8) | 3.65 mV (1 of 8) | at most 12 mV at the slicer input, 8 mismatch samples | schematic, offset bench, run H: the samples finished when this table was written (the rest were still running) |
-| slicer offset before trim, worst of four (h1 code 10) | 20.57 mV (7 of 8) | 19.79 mV (7 of 8) | 22.59 mV (1 of 8) | reported (stretch) | the same run |
-| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, runs B and E (the strobe path's circuits unchanged since) |
-| statistical eye at 1e-12, width and height | 0.744 UI, 250.39 mV | 0.744 UI, 240.39 mV (run E) | 0.744 UI, 254.4 mV (run E) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs: typical by hand on this commit's circuits and benches (`signoff sim ... model`, 2026-12-20); slow and fast run E, before this commit's slicer and DAC changes |
-| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 182.53, 5.55, 2.55 mV | 0.625, 223.78, 6.55, 2.80 mV | not run by hand | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench on dq_eq (20 codes, 13 of the 63 steps), by hand on this commit's circuits and bench (`signoff sim ... taps`, 2026-12-20) |
-| second tap: at code 0, at code 63, largest step, smallest step | 0, 67.30, 1.60, 0.85 mV | 0.25, 72.55, 2.10, 0.60 mV | not run by hand | at most 4; at least 60; at most 4; at least 0 | the same runs |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.544 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), by hand (`signoff sim ... logic`, 2026-12-20, before read_align's constant table; the results were identical with it on a copy) |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run I |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 183.78 mV | 188.99 mV | 185.24 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run I |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 196.8 mV; 7.11 % | 169.5 mV; 10.31 % | 217.3 mV; 17.30 % | at most 20 % | model fitted at the corner (lane bench), run I |
+| read energy, termination excluded | 3.864 pJ/bit | 3.244 pJ/bit | 4.213 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run I |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 21, 7; (0,0) (0,0) (0,0) (0,0); 32; 30; 1 | 15, 5; (0,0) (0,0) (0,0) (0,0); 31; 20; 2 | 23, 8; (0,0) (0,0) (0,0) (0,0); 32; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run I |
+| where strobe samples, from the pulse centre | -24.0 ps | -32.7 ps | -32.0 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run I |
+| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.41 dB | 16.10 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, run I |
+| slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 4.97 mV | 5.34 mV | 4.87 mV | at most 12 mV at the slicer input, 8 mismatch samples | schematic, offset bench, run I (8 samples a corner) |
+| slicer offset before trim, worst of four (h1 code 10) | 20.55 mV | 19.67 mV | 22.82 mV | reported (stretch) | the same run |
+| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, run I |
+| statistical eye at 1e-12, width and height | 0.744 UI, 250.39 mV (by hand) | 0.744 UI, 240.40 mV | 0.744 UI, 254.4 mV (run E) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs: slow run I; typical by hand on the same circuits and model bench (`signoff sim ... model`, 2026-12-20); fast run E, before the slicer and DAC changes |
+| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 182.53, 5.55, 2.30 mV | 0.125, 223.78, 6.55, 2.80 mV | 0.125, 175.53, 5.55, 2.55 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench on dq_eq (20 codes, 13 of the 63 steps), run I |
+| second tap: at code 0, at code 63, largest step, smallest step | 0, 67.30, 1.35, 0.85 mV | 0.25, 72.55, 1.60, 0.60 mV | 0, 62.55, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.544 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run I |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
@@ -92,31 +90,22 @@ eye's edges lie inside the VREF range (the eye at the slicer input is taller tha
 175 ps before the pulse centre, so the trained h1 (21 at typical) is about four times what the post-cursor asks
 at the final strobe (the model's best there: h1 5).
 
-The lane's cost (one PRBS segment since this commit): in run H each corner's lane took 2,380 to 2,520 CPU s
-(9.4 to 10.0 CPU s a compared bit; the lane's own log: model part 512 to 590, training 120 to 130, PRBS run
-1,753 to 1,825 CPU s) on a machine loaded past its 8 cores; by hand on a lightly loaded machine (`/usr/bin/time
--v signoff sim signoff/lane.toml lane --corner typ_1p20V_25C`, 2026-12-20) the typical lane took 1,196 CPU s,
-4.7 a compared bit (model part 299, training 112, PRBS 782), against about 6 CPU s a compared bit aimed at. CPU
-seconds here follow the machine's load by up to 1.5 times (design notes). The read energy follows the strobe
-code (the delay line's switched loads).
+CI's cost, measured (run I: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 4f407a7 with an empty
+HOME, 8 cores, 2026-12-20): 107 minutes on the wall clock and 693 CPU minutes (user 41,366 s, system 212 s);
+during its first 30 minutes the machine also ran up to three other simulations, and CPU seconds here follow the
+machine's load by up to 1.5 times (design notes). Each bench's share, from its processes sampled every 2 s (runs
+shorter than that are missed): the offset bench 441 CPU minutes (138 / 146 / 157 at typical / slow / fast, 17 to
+20 a sample, 24 samples), the three lanes 105 (the lane's own log: 2,062 to 2,170 CPU s a corner, 8.1 to 8.5 a
+compared bit: model part 479 to 534, training 93 to 97, PRBS run 1,486 to 1,542), the taps bench 90 (28 to 31 a
+corner), the strobe bench 34 (11 to 12 a corner), the model bench 8, pad_ac 5.5, the logic bench 3.6, the faults'
+reruns about 1, the own tests about 5. By hand on a lightly loaded machine the typical lane took 1,196 CPU s and
+an offset sample 744 CPU s (2026-12-20). That is far above the 160 CPU minutes that would let a two-core machine
+finish within CI's 120 minutes, and above the specification's aim of 30 minutes on the wall clock; on 8 cores the
+run came within 13 minutes of CI's 120. Three attempts and the floors of the offset, lane and taps benches are
+in `docs/attempts/ci-time.md`; signoff/pending: ci_time. The read energy follows the strobe code (the delay
+line's switched loads).
 
-CI's cost (`.ci/run`, each bench's CPU from the processes of run H, sampled every 3 s, so runs shorter than
-that are missed; 2026-12-20): 66 minutes into the run (its own tests took about 6), the three lanes had
-taken 122 CPU minutes, the offset bench 358 CPU minutes for the 17 of its 24 samples finished and 7 running,
-pad_ac 4 and the own tests about 4; the taps, strobe, model and logic benches and the faults' reruns were still
-to run. From those shares the whole run comes to about 600 CPU minutes and about 100 minutes on the wall clock
-on 8 cores: an estimate, not a measurement (the run had not finished when this README was written). The
-offset bench dominates: on the whole DQ bit (about 3.3 CPU s a
-clock against 2.2 for the equaliser's deck), with every threshold after a fixed history and the trimmed
-offsets at two h1 codes, a sample took 744 CPU s at typical and 1,157 at slow by hand (`signoff sim ... offset
---samples 2 -j 1`) and 530 to 1,360 CPU s in run H, against 3 to 5.5 CPU minutes before this commit; 24
-samples a run. The other benches by hand (2026-12-20): taps 18.7 / 26.3 CPU minutes (typical / slow; 13.0 and
-11.9 on the netlist before the slicer and DAC changes), the model bench 251 to 477 CPU s, the logic bench
-176 CPU s (its planted fault's rerun 36 CPU s). CI's CPU time is far above the 160 CPU minutes that would let a
-two-core machine finish within CI's 120 minutes, and above the specification's aim of 30 minutes on the wall
-clock (signoff/pending: ci_time).
-
-What the DFE buys, from the model fitted at each corner in run E (before this commit; run H's codes differ at
+What the DFE buys, from the model fitted at each corner in run E (before the slicer and DAC changes; run I's codes differ at
 slow and fast, h1 15 and 23; not rerun), (90 mm, at the strobe code the logic chose, 1 mV rms
 noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2
 --strobe S --dfe-study` on each corner's fitted parameters, 2026-12-19; model estimates):

@@ -639,3 +639,6 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   3 (the deck's first operating point failed). Fix: a nodeset of a decision 1 on slicers 2 and 3 (ap at 0 V, an
   at vdd), with which that step's operating point and the deck's first one converged at the first dynamic gmin
   stepping; the retry is removed (a failed operating point ends the bench).
+- benches/blocks/slicer_jk_thresh_tb.tcl read its SET argument only when given exactly three arguments, so a run
+  with CYCLES (four arguments) ran the lin set whatever SET said (found running the mirror's third attempt,
+  2026-12-20). Fix: SET is read whenever three or more arguments are given.

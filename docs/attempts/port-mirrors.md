@@ -58,6 +58,41 @@ of W 4u L 0.3u on the integration node).
   either joins the integration node inside the evaluation or is disturbed when the node falls to 0 V; only a
   lone sink with its gate held on a MIM capacitor (the mirror as it is) behaves in the clocked slicer.
 
+## Attempt 3: the lone sink kept, its NMOS reference's drain held near vdd by a loop
+- Why the DC ratio cannot reach 3 % with a lone NMOS sink in this kit (one sink, gate fixed, typical; the
+  current at 0.8 V and at vdd of drain over that at 1.0 V): W 4u L 0.3u (the present sink) 0.868 / 1.122 at
+  2 uA and 0.903 / 1.089 at 20 uA; L 1u 0.923 / 1.070 and 0.964 / 1.032; L 5u 0.949 / 1.046 and 0.977 / 1.020;
+  the slow and fast corners alike. The integration node's mean drain voltage lies between those two points, so
+  wherever the reference's drain is held, both cannot land within 3 %: that takes a spread under 6 %, about
+  L 10 um or more. A reference that follows the sink's drain up to vdd leaves no headroom for the PMOS copy
+  that feeds it. The present PMOS port diode and copy (L 0.13u) are a large error of their own: at 2 uA the
+  copy, its drain near the NMOS diode, carries 1.76 times the port diode's current (typical).
+- Built (a copy of the slicer; both ports alike): PMOS port diode and copy W 48u L 0.5u (ng 12; were 16u/0.13u);
+  the NMOS reference W 3.5u L 0.3u with its drain about 0.87 to 1.15 V instead of at its gate; a PMOS W 16u
+  L 0.13u (ng 4, its own well, gate on the port) from the reference's drain to the sink's gate node closes the
+  loop, and an NMOS W 0.15u L 2u bleeds that node; the lone sink (W 4u L 0.3u) and its 8 x 8 um MIM as they
+  are. Estimated area about twice the present mirrors (nothing drawn).
+- Figures (schematic, 2026-12-20; DC ratio min..max over 2 to 200 uA with the sink's drain at 0.8 V | at vdd):
+  typical 0.889-1.020 | 1.098-1.148 (present 1.020-2.815 | 1.102-3.567), slow 0.972-1.054 | 1.121-1.209
+  (present 0.935-2.544 | 0.997-3.119), fast 0.830-1.008 | 1.097-1.115 (present 1.128-3.305 | 1.230-4.272).
+  Clocked (benches/blocks/slicer_jk_thresh_tb.tcl, codes 0 1 2 31 32 62 63, trim 0), the largest listed h1 step
+  over the mean step 1.21 / 1.44 / 1.11 at 30 clocks a step (typical / slow / fast; mean steps 1.576 / 2.501 /
+  1.201 mV at the slicer input; 1.21 / 1.40 / 1.13 at 4 clocks) against 1.87 / 1.62 / 1.97 for the present
+  mirror at 4 clocks a step on the same day (the figures of 3.38 / 2.53 / 3.98 above were taken on the circuit
+  before commit c73095e, the latch's second inverters; the cause of the difference was not looked into); h1 range at code 63 99.3 / 157.6 / 75.7 mV (present 107.7 mV typical). The curve
+  now bends the other way (the top step the largest; slow's margin to 1.5 is small). At slow, codes 1 and 2
+  after 100 clocks lie 0.12 mV below their 30-clock figures. Clock to q at about 4.9 mV (typical) 249.4 /
+  287.3 ps and at 4.3 mV (slow) 354.3 / 405.0 ps, the same as the present mirror (benches/blocks/dfe_core_res_tb.sp,
+  no port current; fast not run). Precharge at slow with about 190 uA on one port: the loaded integration node
+  245 mV below vdd 40 ps before the edge (present 202 mV): worse, since the sink copies about 1.12 times the
+  port current near vdd; the port at 0.535 V (0.518 V now). A port carrying 2 to 3 uA settles slowly (the
+  loop pulls the gate node down only through the bleed: at slow it moved from 0.2245 to 0.2313 V over 29 ns);
+  a filter before the sink's gate made it slower (tens of ns), and was dropped.
+- Not run: the trim's reach and the duty set with this mirror, the fast corner of the speed bench, mismatch.
+- Why it missed: the DC ratio (above) and the precharge. It meets the clocked step target at three corners with
+  the slicer's speed kept, so it is the candidate for the product's mirror; it is not in circuits/ (the taps
+  over every code, the lane and the offset bench have not run on it).
+
 ## What follows
 - Kept from the attempts: the DAC side of the headroom. tap_dac's steering switches 8 times wider in the h1 use
   (parameter fsw) and its reference rppd 17u in place of 22u, trim_dac's switches twice as wide and its rppd 19u:
@@ -66,5 +101,8 @@ of W 4u L 0.3u on the integration node).
 - Open (signoff/pending: port_mirror_ratio, slicer_precharge): a copy whose sink's current does not depend on
   its drain while that drain is the integration node, judged with the clocked bench
   (benches/blocks/slicer_jk_thresh_tb.tcl, 30 or more clocks a step where a design has cascode inner nodes).
-  One direction not tried: keep the lone sink and make its diode follow the integration node's mean drain
-  voltage (a replica integration node, clocked like the real one, as the diode's drain).
+  Three attempts are recorded; the DC ratio of 3 % needs a sink of about L 10 um or more in this kit (attempt 3),
+  and the precharge within 20 mV a sink that does not draw the port current through the reset PMOS (attempts 1
+  and 2 steered it and failed in the clocked slicer). Attempt 3's mirror meets the clocked step target (1.5) at
+  three corners and is the candidate for the product, pending the taps over every code, the lane and the offset
+  bench on it.
