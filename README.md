@@ -67,7 +67,9 @@ HOME (2026-12-20; SIGNOFF OPEN, exit 0); every row below is from it unless the r
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
 full sweep of every code (`make taps-full`, `docs/taps-full.md`) is of commit 29c1e41's circuits and the old taps
-bench; it was not rerun on this commit's slicer, DACs and bench.
+bench; it was not rerun on the present slicer, DACs and bench. On a copy with the candidate port mirror
+(`docs/attempts/port-mirrors.md`, attempt 3; not in `circuits/`) the full sweep met every taps row at the three
+corners (2026-12-20).
 
 How the lane gets its codes: at its corner the lane bench runs the model bench's block simulations (deck A: the
 front end's ac, the pad load, the h2 tap; deck K: the summing nodes at the sampling instant with the slicers

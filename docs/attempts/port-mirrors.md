@@ -88,10 +88,21 @@ of W 4u L 0.3u on the integration node).
   port current near vdd; the port at 0.535 V (0.518 V now). A port carrying 2 to 3 uA settles slowly (the
   loop pulls the gate node down only through the bleed: at slow it moved from 0.2245 to 0.2313 V over 29 ns);
   a filter before the sink's gate made it slower (tens of ns), and was dropped.
-- Not run: the trim's reach and the duty set with this mirror, the fast corner of the speed bench, mismatch.
-- Why it missed: the DC ratio (above) and the precharge. It meets the clocked step target at three corners with
-  the slicer's speed kept, so it is the candidate for the product's mirror; it is not in circuits/ (the taps
-  over every code, the lane and the offset bench have not run on it).
+- The taps bench over every code on a copy of the product with this mirror (`make -j3 taps-full TAPS_PARTS=2` on
+  commit 4f407a7's tree with the mirror applied, 2026-12-20, 266 CPU minutes for the three corners, two sessions
+  a corner, about 8 processes on the 8 cores; input-referred, slicer 0 / slicer 2, typical / slow / fast): h1 at
+  code 63 167.3 / 166.8, 232.5 / 232.3, 141.5 / 141.8 mV (row: at least 120); h1's largest step 3.80 / 3.55,
+  4.80 / 5.05, 3.30 / 3.55 mV (at most 8), smallest 1.55 / 2.04, 1.30 / 2.85, 1.80 / 1.05 mV; the largest step
+  over the mean step 1.43 / 1.34, 1.30 / 1.37, 1.47 / 1.58 (target 1.5; each step from two thresholds found to
+  +-0.25 mV, and over two steps at a time at most 1.41); h2 at code 63 67.0 / 67.6, 72.6 / 73.3, 62.5 / 62.6 mV,
+  largest step 1.60 to 1.85 mV, smallest 0.10 mV (fast, slicer 2) to 0.85 mV. Every taps row is met at every
+  corner; h1 steepens with the code (its mean step over codes 32 to 63 is 17 to 22 % above that over 0 to 31).
+- Not run: the trim's reach and the duty set with this mirror, the fast corner of the speed bench, the lane and the
+  offset bench, mismatch.
+- Why it missed: the DC ratio (above) and the precharge; the largest h1 step at fast, slicer 2, lies 1.58 times
+  the mean step (within the bench's resolution of the target 1.5). It meets the clocked step target on the block
+  bench at three corners and every taps row over every code with the slicer's speed kept, so it is the candidate
+  for the product's mirror; it is not in circuits/ (the lane and the offset bench have not run on it).
 
 ## What follows
 - Kept from the attempts: the DAC side of the headroom. tap_dac's steering switches 8 times wider in the h1 use
@@ -103,6 +114,6 @@ of W 4u L 0.3u on the integration node).
   (benches/blocks/slicer_jk_thresh_tb.tcl, 30 or more clocks a step where a design has cascode inner nodes).
   Three attempts are recorded; the DC ratio of 3 % needs a sink of about L 10 um or more in this kit (attempt 3),
   and the precharge within 20 mV a sink that does not draw the port current through the reset PMOS (attempts 1
-  and 2 steered it and failed in the clocked slicer). Attempt 3's mirror meets the clocked step target (1.5) at
-  three corners and is the candidate for the product, pending the taps over every code, the lane and the offset
-  bench on it.
+  and 2 steered it and failed in the clocked slicer). Attempt 3's mirror meets the clocked step target (1.5) on
+  the block bench at three corners and every taps row over every code, and is the candidate for the product,
+  pending the lane and the offset bench on it.
