@@ -8,9 +8,10 @@
 * evaluation; a PMOS copy (xpm1/xpm2) feeds an NMOS diode (xnd1/xnd2, nodes nbp/nbn, held by a MIM
 * capacitor each), and an NMOS copy (xns1/xns2) sinks the same current from the integration node
 * (sized 1:1:1, but not 1:1 in use: the diodes and their copies sit at different drain voltages, so
-* the copy at the integration node sinks 2.63 times the port's current at 2 uA in a DC copy (typical,
-* 2026-12-20) and the h1 tap is compressive: its first step 3.4 times its mean step, typical, clocked,
-* benches/blocks/slicer_jk_thresh_tb.tcl; docs/attempts/port-mirrors.md, signoff/pending:
+* the copy at the integration node sinks 1.02 to 2.82 times the port's current over 2 to 200 uA in a DC
+* copy with that node at 0.8 V, the most at 2 uA (typical, 2026-12-20), and the h1 tap is compressive: its
+* largest listed step 1.87 / 1.62 / 1.97 times its mean step, typical / slow / fast, clocked, 4 clocks a
+* step, benches/blocks/slicer_jk_thresh_tb.tcl, 2026-12-20; docs/attempts/port-mirrors.md, signoff/pending:
 * port_mirror_ratio). The copies on both sides are the same devices whatever the DAC codes, so the integration
 * nodes carry equal capacitance in every state; the DACs' own capacitance (which differs with their
 * sign) stays on the DC ports.

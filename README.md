@@ -100,8 +100,8 @@ shorter than that are missed): the offset bench 441 CPU minutes (138 / 146 / 157
 20 a sample, 24 samples), the three lanes 105 (the lane's own log: 2,062 to 2,170 CPU s a corner, 8.1 to 8.5 a
 compared bit: model part 479 to 534, training 93 to 97, PRBS run 1,486 to 1,542), the taps bench 90 (28 to 31 a
 corner), the strobe bench 34 (11 to 12 a corner), the model bench 8, pad_ac 5.5, the logic bench 3.6, the faults'
-reruns about 1, the own tests about 5. By hand on a lightly loaded machine the typical lane took 1,196 CPU s and
-an offset sample 744 CPU s (2026-12-20). That is far above the 160 CPU minutes that would let a two-core machine
+reruns about 1, the own tests about 5. By hand on a lightly loaded machine the typical lane took 1,196 CPU s (4.7 a
+compared bit) and an offset sample 744 CPU s (2026-12-20). That is far above the 160 CPU minutes that would let a two-core machine
 finish within CI's 120 minutes, and above the specification's aim of 30 minutes on the wall clock; on 8 cores the
 run came within 13 minutes of CI's 120. Three attempts and the floors of the offset, lane and taps benches are
 in `docs/attempts/ci-time.md`; signoff/pending: ci_time. The read energy follows the strobe code (the delay

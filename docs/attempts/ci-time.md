@@ -56,6 +56,6 @@ CI measured in run I (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit
 693 CPU minutes and 107 minutes on the wall clock; the offset bench 441 CPU minutes (17 to 20 a sample), the lanes
 105, taps 90, strobe 34, the rest about 25 (README). The fix of that commit (a nodeset on the slicers that evaluate
 at the operating point) was for a failure, not for cost: at typical the operating points that fell through dynamic
-gmin stepping were 1 to 9 a sample in run I against 2 to 5 in a run of the same 8 samples before it. The floors above show that 160 CPU minutes is out of reach while the offset
-rows run 24 samples of the whole DQ bit's transistors with every threshold after a fixed history, and the lane and
-taps rows run at three corners; the row stays in signoff/pending (ci_time) with the measured figure.
+gmin stepping were 1 to 9 a sample in run I against 2 to 5 in a run of the same 8 samples before it. The
+floors above show that 160 CPU minutes is out of reach while the offset rows run 24 samples of the whole DQ
+bit's transistors with every threshold after a fixed history, and the lane and taps rows run at three corners; the row stays in signoff/pending (ci_time) with the measured figure.

@@ -79,7 +79,8 @@ of W 4u L 0.3u on the integration node).
   over the mean step 1.21 / 1.44 / 1.11 at 30 clocks a step (typical / slow / fast; mean steps 1.576 / 2.501 /
   1.201 mV at the slicer input; 1.21 / 1.40 / 1.13 at 4 clocks) against 1.87 / 1.62 / 1.97 for the present
   mirror at 4 clocks a step on the same day (the figures of 3.38 / 2.53 / 3.98 above were taken on the circuit
-  before commit c73095e, the latch's second inverters; the cause of the difference was not looked into); h1 range at code 63 99.3 / 157.6 / 75.7 mV (present 107.7 mV typical). The curve
+  before commit c73095e, the latch's second inverters; the cause of the difference was not looked into); h1
+  range at code 63 99.3 / 157.6 / 75.7 mV (present 107.7 mV typical). The curve
   now bends the other way (the top step the largest; slow's margin to 1.5 is small). At slow, codes 1 and 2
   after 100 clocks lie 0.12 mV below their 30-clock figures. Clock to q at about 4.9 mV (typical) 249.4 /
   287.3 ps and at 4.3 mV (slow) 354.3 / 405.0 ps, the same as the present mirror (benches/blocks/dfe_core_res_tb.sp,
@@ -100,7 +101,7 @@ of W 4u L 0.3u on the integration node).
 - Not run: the trim's reach and the duty set with this mirror, the fast corner of the speed bench, the lane and the
   offset bench, mismatch.
 - Why it missed: the DC ratio (above) and the precharge; the largest h1 step at fast, slicer 2, lies 1.58 times
-  the mean step (within the bench's resolution of the target 1.5). It meets the clocked step target on the block
+  the mean step, above the target 1.5 by less than the bench's resolution. It meets the clocked step target on the block
   bench at three corners and every taps row over every code with the slicer's speed kept, so it is the candidate
   for the product's mirror; it is not in circuits/ (the lane and the offset bench have not run on it).
 
