@@ -4,17 +4,21 @@
 CORNER ?= typ_1p20V_25C
 BENCH  ?= lane
 PYTHON ?= python3
+# the layout scripts need the klayout module (in $PYTHON_EXE where that is set; .ci/setup installs it)
+KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 TAPS_PARTS ?= 1
+MEMORY_ARGS ?=
 TAPS_CORNERS := typ_1p20V_25C slow_1p14V_105C fast_1p26V_0C
-PYTESTS := tests/test_model.py tests/test_model_lane.py tests/test_pinmodel_h1sign.py tests/logic/test_train_pin.py tests/test_model_channel.py tests/test_model_fitbench.py tests/logic/test_lanecheck.py tests/logic/test_tap_rank.py
+PYTESTS := tests/test_datasheet_results.py tests/test_model.py tests/test_model_lane.py tests/test_pinmodel_h1sign.py tests/test_pinmodel_kat.py tests/logic/test_train_pin.py tests/test_model_channel.py tests/test_model_fitbench.py tests/logic/test_lanecheck.py tests/logic/test_tap_rank.py
 LOGICTESTS := tests/logic/test_synth.tcl tests/logic/test_reset.tcl
-TESTS  := tests/test_lane_model.tcl tests/test_lanemeas.tcl tests/test_lanecalc.tcl tests/test_prbs.tcl tests/test_lane_streams.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl tests/test_modelbench.tcl tests/test_pad_ac.tcl tests/test_strobe.tcl tests/test_threshold.tcl tests/test_taps.tcl tests/test_dfe_core_memory.tcl
+TESTS  := tests/test_lane_model.tcl tests/test_lanemeas.tcl tests/test_lanecalc.tcl tests/test_prbs.tcl tests/test_lane_streams.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl tests/test_modelbench.tcl tests/test_pad_ac.tcl tests/test_strobe.tcl tests/test_threshold.tcl tests/test_ngspice_pipe.tcl tests/test_taps.tcl tests/test_dfe_core_memory.tcl
 
-.PHONY: help setup test tests signoff lane sim taps-full memory channel plots clean FORCE
+.PHONY: help setup test tests signoff layout lane sim taps-full memory channel plots clean FORCE
 
 help:
 	@echo "make setup    install what the project uses (apt and pip, pinned; as .ci/run does)"
-	@echo "make test     the own tests, then signoff run on each signoff/*.toml (what CI runs)"
+	@echo "make test     the own tests beside signoff run on each signoff/*.toml, the layouts built first (what CI runs)"
+	@echo "make layout   build/layout/*.gds from the layout scripts (layout/*.py); make plots draws docs/img/dfe_core_layout.png"
 	@echo "make tests    the own tests alone (measurement code, PRBS source, channel loss, the model)"
 	@echo "make signoff  signoff run, whole, on each signoff/*.toml"
 	@echo "make lane     the lane bench at one corner: CORNER=$(CORNER) (20 to 30 CPU minutes)"
@@ -23,7 +27,8 @@ help:
 	@echo "              build/taps-full/, figures to docs/taps-full.md (about 45 CPU minutes a corner; TAPS_PARTS=N"
 	@echo "              sessions a corner side by side, now $(TAPS_PARTS); make -j3 runs the corners side by side)"
 	@echo "'make test' runs the taps bench on 20 of its 64 codes; the full sweep is taps-full alone."
-	@echo "make memory   the slicers' memory (benches/blocks/dfe_core_memory.tcl) at CORNER=$(CORNER), into build/memory/"
+	@echo "make memory   the slicers' memory (benches/blocks/dfe_core_memory.tcl) at CORNER=$(CORNER), into build/memory/;"
+	@echo "              MEMORY_ARGS=loop closes the h2 sign's loop through unroll_mux, h2code=N sets the h2 DAC"
 	@echo "              (a block bench, not in CI: 6 to 11 minutes on the wall clock a corner)"
 	@echo "make channel  regenerate channel/route_dq.spice and channel/route_dqs.spice"
 	@echo "make plots    the PNGs of docs/img (channel loss; eye from the last 'make lane' run)"
@@ -41,11 +46,31 @@ tests:
 	  if $(PYTHON) $$t; then pass=$$((pass+1)); else fail=$$((fail+1)); echo "FAILED: $$t"; fi; \
 	done; echo "test files: $$pass passed, $$fail failed"; test $$fail -eq 0
 
-signoff:
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  signoff run $$c || exit 1; done
+# signoff run on every configuration side by side (the drawn block's few checks fill the cores
+# that the lane's last benches leave idle), each into build/signoff-NAME.log, printed in turn
+# when all have ended; a configuration whose run failed fails the target.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: tests signoff
+signoff: layout
+	@mkdir -p build; \
+	for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); rm -f build/signoff-$$n.rc; \
+	  ( signoff run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc ) & \
+	done; wait; rc=0; \
+	for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); echo "==== signoff run $$c"; cat build/signoff-$$n.log; \
+	  r=$$(cat build/signoff-$$n.rc 2>/dev/null || echo missing); echo "==== $$c: exit $$r"; \
+	  [ "$$r" = 0 ] || rc=1; done; exit $$rc
+
+# The own tests beside the sign-off (two jobs; -Otarget keeps each one's output together).
+test:
+	@$(MAKE) --no-print-directory -j2 -Otarget tests signoff
+
+# The drawn blocks' GDS, from their scripts (never committed).
+layout: build/layout/dfe_core.gds
+
+build/layout/dfe_core.gds: layout/dfe_core.py FORCE
+	@mkdir -p build/layout
+	$(KLAYOUT_PY) layout/dfe_core.py
+	@test -s $@ || { echo "layout: $@ was not written"; exit 1; }
 
 lane:
 	signoff sim signoff/lane.toml lane --corner $(CORNER)
@@ -79,7 +104,7 @@ MEMORY_TOML := build/memory/lane_memory.toml
 $(MEMORY_TOML): FORCE
 	@mkdir -p build/memory
 	cp signoff/lane.toml $@
-	printf '\n[[bench]]\nname = "memory"\ncommand = "tclsh benches/blocks/dfe_core_memory.tcl"\ncell = ["gm_deg", "dfe_core", "tap_dac", "trim_dac", "bias_gen", "unroll_mux"]\nminutes = 60\n' >> $@
+	printf '\n[[bench]]\nname = "memory"\ncommand = "tclsh benches/blocks/dfe_core_memory.tcl $(MEMORY_ARGS)"\ncell = ["gm_deg", "dfe_core", "tap_dac", "trim_dac", "bias_gen", "unroll_mux"]\nminutes = 60\n' >> $@
 
 memory: $(MEMORY_TOML)
 	signoff sim $(MEMORY_TOML) memory --corner $(CORNER) --out build/memory/$(CORNER)
@@ -87,8 +112,9 @@ memory: $(MEMORY_TOML)
 channel:
 	tclsh channel/gen_channel.tcl
 
-plots:
+plots: layout
 	$(PYTHON) scripts/plot_channel.py
+	$(KLAYOUT_PY) scripts/layout_png.py build/layout/dfe_core.gds dfe_core docs/img/dfe_core_layout.png 900
 	$(PYTHON) scripts/plot_eye.py build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye_samples.txt docs/img/eye_$(CORNER).png
 
 clean:

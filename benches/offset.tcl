@@ -48,6 +48,11 @@
 # threshold runs and 9 to 12 calibration operating points a sample; 8 to 12 CPU minutes a sample
 # at the typical corner, 8.4 to 19 at the slow one (the higher figures on a machine loaded past
 # its cores; the DQ bit's deck costs about 3.3 CPU s a clock on a quiet one, the equaliser's 2.2).
+# With the operating point setting below (the bench by hand, `/usr/bin/time -v tclsh
+# benches/offset.tcl`, typical sample 1 beside the setting before it at the same time on a machine
+# loaded past its 8 cores, 2026-12-21): 945 CPU s against 1,176, the operating points 5,414 Newton
+# iterations against 18,637, the 140 clocks' transients the same; about 70 % of a sample is now
+# its transients (51,671 iterations, 13,592 time points), which the method fixes.
 # Prints untrimmed_mv and trimmed_mv: the worst magnitude over the four slicers (and, trimmed,
 # over both h1 codes), mV at the slicer input. Writes offset_table.txt, offset_cal.txt (the
 # calibration's decisions) and offset_ramps.txt (each threshold's prediction and decisions) in
@@ -58,7 +63,7 @@ source [file join $root scripts ngspice.tcl]
 source [file join $root benches threshold.tcl]
 
 namespace eval off {
-    variable h1cal 10           ;# the calibration's h1 code (benches/train_pin.py: H1_CAL)
+    variable h1cal 10           ;# the calibration's h1 code (the logic's CAL_H1 reset value, rtl/regs.sv)
     variable h1codes {10 28}    ;# the trimmed thresholds' h1 codes
     variable h1_guess 3.9e-3    ;# h1 at the pad per code up to code 10 (typical, 2026-12-20;
                                 ;# only predictions follow it)
@@ -76,6 +81,21 @@ namespace eval off {
 
 # the first clock edge 0.3 ns after each fresh operating point (the deck starts in reset)
 set thr::t0 0.3e-9
+# Every fresh operating point goes straight to dynamic gmin stepping (optran's first flag 0: no
+# plain Newton try first) with gmin a hundred times smaller a step (gminfactor 100 in place of
+# ngspice's 10); true gmin stepping, source stepping and the transient operating point follow as
+# ngspice's defaults have them, and the retry of thr::first_stop stays. With ngspice's defaults an
+# operating point of this deck took 266 to 2,808 iterations (the plain try failing at most).
+# Measured (the bench by hand on copies, 2026-12-21; iterations as ngspice counts them, the
+# transients' 51,663 to 51,671 iterations at typical and 57,240 to 57,275 at slow alike in all):
+#   typical sample 1, 20 operating points: 18,637 iterations (244 of the sample's 886 CPU s) with
+#     ngspice's defaults; 11,306 straight to gmin stepping; 5,414 (234 to 293 each) with gminfactor 100
+#   slow sample 1, 24 operating points: 23,489 (258 of 923 CPU s); 20,618; 8,004 (294 to 429 each)
+# with the same thresholds, trims, calibration decisions and ramps to the last digit each time. Where
+# their node voltages were compared (five operating points of typical sample 1, `op` in batch), the
+# operating points differ only in latches that each run's first, parked clock overwrites (the
+# deserialiser's flip-flops, the h2 sign and its DAC's tails, the slicers' regeneration nodes).
+set thr::optran_default "optran 0 1 1 100n 10u 0\noption gminfactor=100"
 
 proc off::fail {msg} {
     catch {thr::close_session}

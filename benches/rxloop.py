@@ -1,20 +1,31 @@
 """rx_byte (RTL, under cocotb 2.1.0 in Icarus) with eight pins of the statistical model in the loop: the loop that the
-logic bench (tests/logic/logic_bench.py) and the lane's training entry (benches/train_pin.py) both run.
+logic bench (tests/logic/logic_bench.py) and the lane's training entry (benches/train_pin.py) both run. The
+simulation's top is benches/rxloop_top.sv (built with rtl/ by tests/logic/run_cocotb.py and benches/train_pin.py):
+rx_byte as u_rx (RxLoop.rx) and a stand-in of the eight deser28 that makes each pin's word clock and sends the
+loop's words on it.
 
 Timing of the loop: at each falling edge of clk125 (plus 1 ns) the codes rx_byte drives are read and given to the
-eight PinModels (model/pinmodel.py), which decide the first 8-bit word of each pin; 8 ns later, after the next rising
-edge, the second word, at the same codes. The gearbox pairs those two words into one 16-bit word. The register bus:
-a write takes two falling edges, a read returns reg_rdata one cycle after the address. Imported only inside a cocotb
-run (it imports cocotb)."""
+eight PinModels (model/pinmodel.py), which decide two 8-bit words of each pin at those codes; they go to the
+stand-in (push), which takes them at the next rising edge and sends one on each rising edge of the pin's wclk (250
+MHz from clk125's grid, each pin at its own skew, SKEW_PS, and all moved by the strobe delay). rx_byte's read FIFO
+pairs them back into one 16-bit word, read on clk125. The register bus: a write takes two falling edges, a read
+returns reg_rdata one cycle after the address. Imported only inside a cocotb run (it imports cocotb)."""
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-A_CTRL, A_STATUS = 0x01, 0x03     # rtl/regs.sv
+A_CTRL, A_MODE, A_STATUS, A_STROBE = 0x01, 0x02, 0x03, 0x07     # rtl/regs.sv
+A_RDPATH = 0x59                     # [0] run, [1] strobe stepping, [2] deser_rstb, [3] overflow, [4] underflow
 A_ALIGN_STATUS, A_ALIGN_MATCH, A_ALIGN_SHIFT_LO, A_ALIGN_SHIFT_HI = 0x52, 0x53, 0x54, 0x55
 A_SLIP_LO, A_SLIP_HI = 0x56, 0x57
 C_ALIGN = 32                        # CTRL[5] align_go
 C_SLIP_APPLY = 64                   # CTRL[6] slip_apply
+M_RD_HOLD = 8                       # MODE[3] rd_hold
+
+# the eight word clocks' skews in ps (each pin's route and DQ bit place; unequal, up to 1.2 ns, inside the 1.5 ns the
+# read FIFO's depth allows for, rtl/gearbox.sv)
+SKEW_PS = (0, 310, 620, 150, 900, 450, 1200, 750)
+WCLK_PERIOD_FS = 4_000_000          # 250 MHz: two word clock periods a clk125 cycle
 
 
 class RxLoop:
@@ -23,6 +34,8 @@ class RxLoop:
 
     def __init__(self, dut, pinmodel, params, seed):
         self.dut = dut
+        self.rx = dut.u_rx              # rx_byte inside the top
+        self.feed = True                # False: the loop calls no model and pushes 0 (a stand-in pattern instead)
         self.params = params
         self.h1_bits = int(params["h1_bits"])
         self.h2_bits = int(params["h2_bits"])
@@ -32,23 +45,64 @@ class RxLoop:
         self.cycle = 0
         self.hooks = []
 
+    def set_wclks(self, skew_ps=SKEW_PS, period_fs=WCLK_PERIOD_FS, wander_ps=0, wander_ns=1000, count=0):
+        """The stand-in's word clocks (benches/rxloop_top.sv): eight skews in ps, the period in fs, a sinusoidal
+        phase wander (amplitude ps, period ns), and the pins that send a counting pattern (COUNT, a mask)."""
+        if len(skew_ps) != 8 or not all(isinstance(k, int) and 0 <= k < 65536 for k in skew_ps):
+            raise ValueError(f"set_wclks: eight skews 0..65535 ps, got {skew_ps!r}")
+        d = self.dut
+        d.skew_ps.value = sum(k << (16 * p) for p, k in enumerate(skew_ps))
+        d.period_fs.value = int(period_fs)
+        d.wander_ps.value = int(wander_ps)
+        d.wander_ns.value = int(wander_ns)
+        d.count_mode.value = int(count)
+
     async def start(self):
         d = self.dut
         d.rst_n.value = 0
-        d.rx_word.value = 0
+        d.push.value = 0
         d.reg_addr.value = 0
         d.reg_wdata.value = 0
         d.reg_we.value = 0
-        # the clocks toggled by the simulator's interface in C (cocotb's "gpi" clock), not by a Python task at each
-        # of their 750,000 edges a ms of simulated time; the edges come at the same times
-        Clock(d.clk250, 4, unit="ns", impl="gpi").start()
+        self.set_wclks()
+        # clk125 toggled by the simulator's interface in C (cocotb's "gpi" clock), not by a Python task at each of
+        # its edges; the word clocks are the stand-in's (benches/rxloop_top.sv)
         Clock(d.clk125, 8, unit="ns", impl="gpi").start()
         for _ in range(6):
             await RisingEdge(d.clk125)
         await Timer(1, unit="ns")
         d.rst_n.value = 1
         cocotb.start_soon(self._loop())
-        await self.cycles(4)
+        if not await self.wait_read_path(100):
+            raise RuntimeError("the read path did not start within 100 cycles of the reset's release")
+
+    async def wait_read_path(self, max_cycles):
+        """Waits until the read FIFOs give words (RDPATH[0]); False when MAX_CYCLES run out."""
+        start = self.cycle
+        while self.cycle - start < max_cycles:
+            if (await self.read(A_RDPATH)) & 1:
+                return True
+        return False
+
+    async def restart_read_path(self, max_cycles=100):
+        """MODE.rd_hold written 1, eight cycles, then 0: the deserialisers and the read FIFOs restart; waits until
+        the read path runs again (False when MAX_CYCLES run out)."""
+        mode = await self.read(A_MODE)
+        await self.write(A_MODE, mode | M_RD_HOLD)
+        await self.cycles(8)
+        await self.write(A_MODE, mode & ~M_RD_HOLD)
+        return await self.wait_read_path(max_cycles)
+
+    async def write_strobe(self, code, max_cycles=80):
+        """Writes STROBE and waits until the strobe output has stepped to it (rx_byte steps one code a cycle);
+        False when MAX_CYCLES run out."""
+        await self.write(A_STROBE, code)
+        start = self.cycle
+        while self.cycle - start < max_cycles:
+            if int(self.dut.strobe.value) == code:
+                return True
+            await self.cycles(1)
+        return False
 
     def read_codes(self):
         d = self.dut
@@ -67,10 +121,21 @@ class RxLoop:
                     fsel=fsel, fval=fval, cal_en=cal_en, h1_sign=(h1s >> p) & 1)
 
     def _word(self):
+        """The eight pins' next 8-bit words, pin p at [8p +: 8]."""
         w = 0
         for p in range(8):
             w |= (self.models[p].word8() & 0xFF) << (8 * p)
         return w
+
+    def _push(self):
+        """Two words of each pin, pin p's 16 bits at [16p +: 16], the earlier word low."""
+        if not self.feed:
+            return 0
+        a, b = self._word(), self._word()
+        v = 0
+        for p in range(8):
+            v |= (((a >> (8 * p)) & 0xFF) | (((b >> (8 * p)) & 0xFF) << 8)) << (16 * p)
+        return v
 
     async def _loop(self):
         d = self.dut
@@ -91,10 +156,7 @@ class RxLoop:
             self.codes = codes
             for h in self.hooks:
                 h(self)
-            d.rx_word.value = self._word()
-            await RisingEdge(d.clk125)
-            await Timer(1, unit="ns")
-            d.rx_word.value = self._word()
+            d.push.value = self._push()
 
     async def cycles(self, n):
         for _ in range(n):

@@ -58,16 +58,17 @@ namespace eval strobe {
     variable vref_code 31
     # The DQ bit's clock inputs (dfe_core's four slicers, unroll_mux, deser28), as MIM on each
     # clock: the side of a square cap_cmim per corner, sized so that the clke and clko edges into
-    # it come when they do into the real DQ bit (tclsh benches/strobe.tcl clkload, schematic,
-    # 2026-12-19). The real inputs take 95.0 / 85.3 / 104.9 fC an edge at typical / slow / fast
-    # (79.2 / 74.8 / 83.3 fF of charge at vdd), but much of it late in the edge (the slicers'
-    # clock devices turning on), so the MIM that gives the same edge time is smaller: about
-    # 66.6 fF at typical, where the lane's 60.5 fF came 1.5 ps early and 79.3 fF 3.1 ps late.
+    # it come when they do into the real DQ bit with dfe_core extracted (tclsh benches/strobe.tcl
+    # clkload on a copy whose cells.spice holds dfe_core's extraction, each corner, 2026-12-20):
+    # the DQ bit takes 116.8 / 112.6 / 121.2 fF of charge an edge at typical / slow / fast (79.2 /
+    # 74.8 / 83.3 on the schematic with its wiring estimates, whose sides were 6.61 / 6.3 / 7.06 um),
+    # much of it late in the edge (the slicers' clock devices turning on), so the MIM that gives
+    # the same edge time is smaller; these sides meet the edges within 1.3 ps.
     # The table holds {clke_side_um clko_side_um}.
     variable load {
-        typ_1p20V_25C   {6.61 6.61}
-        slow_1p14V_105C {6.3 6.3}
-        fast_1p26V_0C   {7.06 7.06}
+        typ_1p20V_25C   {8.0 8.0}
+        slow_1p14V_105C {7.5 7.5}
+        fast_1p26V_0C   {8.7 8.7}
     }
 }
 

@@ -140,11 +140,28 @@ proc taps::check_codes {codes} {
     return $codes
 }
 
-# The codes of part K of N: contiguous runs of the mode's codes.
-proc taps::part_codes {codes k n} {
+# The codes of part K of N: contiguous runs of the mode's codes. Each cut sits at the place
+# nearest its even share where the codes on its two sides are not adjacent (c and c + 1), so
+# that every step the set holds is taken within one session (thresholds repeat between sessions
+# only to about +-0.8 mV); of two such places equally near, the later (a later part also
+# measures its warm-up code); where every neighbour is adjacent (the full mode) at the even share.
+proc taps::part_cut {codes j n} {
     set m [llength $codes]
-    set a [expr {($k * $m) / $n}]
-    set b [expr {(($k + 1) * $m) / $n - 1}]
+    set ideal [expr {($j * $m) / $n}]
+    if {$j <= 0} { return 0 }
+    if {$j >= $n} { return $m }
+    set best {}
+    for {set i 1} {$i < $m} {incr i} {
+        if {[lindex $codes $i] == [lindex $codes [expr {$i - 1}]] + 1} continue
+        if {$best eq "" || abs($i - $ideal) <= abs($best - $ideal)} { set best $i }
+    }
+    if {$best eq ""} { return $ideal }
+    return $best
+}
+proc taps::part_codes {codes k n} {
+    set a [taps::part_cut $codes $k $n]
+    set b [expr {[taps::part_cut $codes [expr {$k + 1}] $n] - 1}]
+    if {$b < $a} { thr::fail "part $k of $n of {$codes} holds no code" }
     return [lrange $codes $a $b]
 }
 

@@ -61,7 +61,17 @@ namespace eval thr {
     variable vref_code 31       ;# VREF = VDDQ x (0.600 + 0.0045 x code)
     variable tmax 20e-12        ;# the transient's largest time step (50 ps and KLU both failed: docs/attempts/taps-cost.md)
     variable park 15e-3         ;# a parked phase's level below its ramp (V, in level units)
+    # the transient operating point alone, 1 ns steps for 2 us (an operating point's second
+    # try, thr::first_stop); ngspice's defaults (all four methods: a plain Newton try, dynamic and
+    # true gmin stepping, source stepping, the transient operating point at 100 ns steps for 10 us);
+    # and the session's setting (thr::open_session sends it where it is not ngspice's; a bench may
+    # set another before it opens the session; the offset bench does, its measured iterations and
+    # CPU seconds beside it in benches/offset.tcl), which comes back after a retry
+    variable optran_retry {optran 0 0 0 1n 2u 0}
+    variable optran_ngspice {optran 1 1 1 100n 10u 0}
+    variable optran_default $optran_ngspice
     variable prefix xeq         ;# the equaliser's instance path in the open deck (set by thr::deck)
+    variable sep .              ;# "." in dfe_core's schematic, "_" in its flat extraction (thr::core_sep)
     variable tap_bits 6         ;# the tap and trim widths (set by thr::deck from the port list)
     variable trim_bits 5
     variable level_a 1.0        ;# a level v goes to the generator sources as level_a * v + level_b
@@ -90,7 +100,8 @@ proc thr::fmt {x} { return [format %.9g $x] }
 # valid 1 with no valid 0 just below (the start was too high) goes down by JUMP (doubled each
 # time), and climbs back from there at a quarter of the jump a step where that is coarser than
 # the stage it is in. After any 1 the slicer must first take a decision 0 (a parked clock, far
-# below) before a decision counts again; a decision that does not count repeats its level.
+# below) before a decision counts again; a decision that does not count repeats its level. A
+# parked decision of 1 (the threshold lies even below the park) goes down by JUMP as well.
 #   thr::finder_new P DELTAS START ?MAXN?   -> finder
 #   thr::finder_want F                      -> "park" or a level (volts) for the next slot
 #   thr::finder_update F WANT D VALID       -> finder (WANT: what finder_want gave)
@@ -100,7 +111,7 @@ proc thr::finder_new {p deltas start {maxn 80}} {
     if {![llength $deltas]} { thr::fail "finder_new: no ramp steps" }
     foreach d $deltas { if {![string is double -strict $d] || $d <= 0} { thr::fail "finder_new: ramp step '$d' is not a positive number" } }
     return [dict create L [expr {$p - $start}] deltas $deltas i 0 lo {} jump [expr {4.0 * [lindex $deltas 0]}] \
-        park 0 done 0 th {} n 0 maxn $maxn hist {}]
+        park 0 parkones 0 done 0 th {} n 0 maxn $maxn hist {}]
 }
 
 proc thr::finder_want {f} {
@@ -126,8 +137,17 @@ proc thr::finder_update {f want d valid} {
     if {$valid ne "0" && $valid ne "1"} { thr::fail "finder_update: validity '$valid' is not 0 or 1" }
     dict lappend f hist [list $want $d $valid]
     if {$want eq "park"} {
-        if {$d} { thr::fail "a parked decision (far below the threshold) was 1 (decisions: [lrange [dict get $f hist] end-6 end])" }
+        if {$d} {
+            # the threshold lies below the parked level (a start too high whose first decisions did
+            # not count): down by the jump, as for a valid 1 with no 0 below it, and park again there.
+            # A finder that is done, or six parked 1s in a row (a slicer stuck at 1), is an error.
+            if {[dict get $f done]} { thr::fail "a parked decision (below the threshold found) was 1 (decisions: [lrange [dict get $f hist] end-6 end])" }
+            dict incr f parkones
+            if {[dict get $f parkones] > 6} { thr::fail "a parked decision was 1 six times in a row (decisions: [lrange [dict get $f hist] end-6 end])" }
+            return [thr::finder_down $f [lindex [dict get $f deltas] [dict get $f i]]]
+        }
         dict set f park 0
+        dict set f parkones 0
         return $f
     }
     if {[dict get $f done]} { return $f }
@@ -158,11 +178,17 @@ proc thr::finder_update {f want d valid} {
         dict set f L [expr {$lo + [lindex [dict get $f deltas] [dict get $f i]]}]
         return $f
     }
-    # a 1 with no valid 0 just below: the start was too high. Down by the jump; the climb back
-    # from there takes a quarter of the jump a step where that is coarser than this stage's
-    # (a stage put in before it), so that it takes about four steps before the finer stages
+    # a 1 with no valid 0 just below: the start was too high
+    return [thr::finder_down $f $dl]
+}
+
+# The finder F's level down by its jump (the threshold lies below it), DL the present stage's
+# step. The climb back from there takes a quarter of the jump a step where that is coarser than
+# this stage's (a stage put in before it), so that it takes about four steps before the finer
+# stages; the next jump is twice as long.
+proc thr::finder_down {f dl} {
     set J [dict get $f jump]
-    dict set f L [expr {$L - $J}]
+    dict set f L [expr {[dict get $f L] - $J}]
     if {0.25 * $J > $dl * (1 + 1e-9)} {
         set i [dict get $f i]
         set ds [dict get $f deltas]
@@ -339,6 +365,37 @@ proc thr::instance {inst name ports known required map} {
     return "$inst [join $nodes { }] $name"
 }
 
+# How the netlist FILE names a node N inside slicer K of dfe_core, seen from dfe_core: the
+# schematic holds the slicers as subcircuits (xsK.N); the drawn block's extraction is flat, its
+# nets named xsK_N (signoff: x1/n becomes x1_n). Returns the separator, "." or "_"; a netlist
+# with no dfe_core, or whose dfe_core is neither, is an error.
+proc thr::core_sep {file} {
+    if {![file readable $file]} { thr::fail "missing file $file" }
+    set f [open $file r]; set lines [split [read $f] \n]; close $f
+    set in 0; set hier 0; set flat 0
+    foreach l $lines {
+        if {!$in} {
+            if {[regexp -nocase {^\.subckt\s+dfe_core\s} $l]} { set in 1 }
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $l]} { set in 2; break }
+        if {[regexp -nocase {^x\S*\s.*\sdfe_core_strongarm(\s|$)} $l]} { set hier 1 }
+        if {[regexp {(^|\s)xs0_ap(\s|$)} $l]} { set flat 1 }
+    }
+    if {$in == 0} { thr::fail "no .subckt dfe_core in $file" }
+    if {$in == 1} { thr::fail "dfe_core in $file has no .ends" }
+    if {$hier && !$flat} { return . }
+    if {$flat && !$hier} { return _ }
+    thr::fail "dfe_core in $file is neither the schematic (slicer subcircuits) nor a flat extraction (net xs0_ap)"
+}
+
+# Slicer K's node N (ap, an, ...) at the equaliser's path thr::prefix, as thr::deck found the
+# netlist (thr::core_sep).
+proc thr::core_node {k n} {
+    variable prefix; variable sep
+    return "$prefix.xcore.xs$k$sep$n"
+}
+
 # The tap and trim widths from a port list: {tap bits, trim magnitude bits}.
 proc thr::widths {ports} {
     set nt [llength [lsearch -all -regexp $ports {^h1c[0-9]+$}]]
@@ -354,7 +411,7 @@ proc thr::widths {ports} {
 proc thr::deck {title signs {kind eq}} {
     variable tclk; variable t0; variable tedge; variable root; variable prefix
     variable level_a; variable level_b; variable tap_bits; variable trim_bits
-    variable c_deser; variable c_h2sign
+    variable c_deser; variable c_h2sign; variable sep
     if {$kind ni {eq bit}} { thr::fail "deck: kind '$kind' is not eq or bit" }
     dict for {node spec} $signs { if {$node ne "h2sg"} { thr::fail "deck: sign '$node' is not one the deck holds (only h2sg, in the eq deck)" } }
     if {$kind eq "bit" && [dict size $signs]} { thr::fail "deck: the bit deck's h2 sign is its own loop's" }
@@ -364,6 +421,7 @@ proc thr::deck {title signs {kind eq}} {
     set bref [file join $root benches bias_ref.spice]
     set dram [file join $root benches dram_model.spice]
     foreach f [list $h $n $top $bref $dram] { if {![file readable $f]} { thr::fail "missing file $f" } }
+    set sep [thr::core_sep $n]
     set vdd [thr::env SIGNOFF_VDD]
     set l [list "* $title (written by benches/threshold.tcl; corner [thr::env SIGNOFF_CORNER])" ".include $h" ".include $n" ".include $top" ".include $bref"]
     if {$kind eq "bit"} { lappend l ".include $dram" }
@@ -439,7 +497,7 @@ proc thr::deck {title signs {kind eq}} {
     # that step's operating point and the deck's first one converged at the first dynamic
     # gmin stepping (the nodeset of a decision 0 failed the deck's first one). The first
     # clock of every call is parked, so no counted decision follows that state.
-    lappend l ".nodeset [join [lmap k {2 3} {set x "v($prefix.xcore.xs$k.ap)=0 v($prefix.xcore.xs$k.an)=[thr::fmt $vdd]"}] { }]"
+    lappend l ".nodeset [join [lmap k {2 3} {set x "v([thr::core_node $k ap])=0 v([thr::core_node $k an])=[thr::fmt $vdd]"}] { }]"
     lappend l {*}[thr::probe_lines]
     lappend l ".end"
     return $l
@@ -452,18 +510,20 @@ proc thr::probe_lines {} {
     variable prefix
     set p $prefix
     set l [list "* a node that equals the time (1 V a second), for the session's stops" "vtnow tnow 0 pwl(0 0 1 1)"]
-    lappend l ".save v(tnow) v(pad) v(vref) v($p.sump) v($p.sumn) [join [lmap k {0 1 2 3} {set x "v($p.s$k) v($p.xcore.xs$k.ap) v($p.xcore.xs$k.an)"}] { }]"
+    lappend l ".save v(tnow) v(pad) v(vref) v($p.sump) v($p.sumn) [join [lmap k {0 1 2 3} {set x "v($p.s$k) v([thr::core_node $k ap]) v([thr::core_node $k an])"}] { }]"
     return $l
 }
 
 # --- the session -------------------------------------------------------------------------
 
 # Opens ngspice in pipe mode on DECK in RUNDIR (with the kit's .spiceinit, one thread;
-# scripts/ngspice.tcl, ngs::pipe_open).
+# scripts/ngspice.tcl, ngs::pipe_open), then sets the session's operating point methods
+# (thr::optran_default) where they are not ngspice's own.
 proc thr::open_session {deck rundir} {
-    variable sess
+    variable sess; variable optran_default; variable optran_ngspice
     if {[catch {ngs::pipe_open ::thr::sess $deck $rundir} r]} { thr::fail $r }
     thr::sess_init
+    if {$optran_default ne $optran_ngspice} { thr::cmd $optran_default }
 }
 
 # The session's own state: no transient yet, no decision known.
@@ -516,7 +576,7 @@ proc thr::run_to {t} {
     append c "\nlet nn = length(time)\nlet tt = time\[nn-1\]"
     set e "echo @@q \$&tt"
     foreach k {0 1 2 3} {
-        append c "\nlet dd$k = v($prefix.xcore.xs$k.an)\[nn-1\] - v($prefix.xcore.xs$k.ap)\[nn-1\]"
+        append c "\nlet dd$k = v([thr::core_node $k an])\[nn-1\] - v([thr::core_node $k ap])\[nn-1\]"
         append e " \$&dd$k"
     }
     foreach k {0 1 2 3} { append c "\nlet qq$k = v($prefix.s$k)\[nn-1\]"; append e " \$&qq$k" }
@@ -658,19 +718,35 @@ proc thr::phase_of {k} {
 # that is off leaves a tail node held by one steering switch; dynamic gmin stepping then
 # converges) ends the session's command as an error (scripts/ngspice.tcl); the transient is
 # then started once more, from an operating point with both levels 1 mV lower (a parked level
-# is any level far below the ramps). A second failure, or any other, ends the bench.
+# is any level far below the ramps). An operating point that fails outright (dynamic and true
+# gmin stepping, source stepping and ngspice's transient operating point at its defaults of
+# 100 ns steps for 10 us: "Transient op failed, timestep too small"; the offset bench's
+# calibration steps, typical corner, sample 8, 2026-12-20, on the schematic and on dfe_core's
+# extraction at different steps) is taken once more by the transient operating point alone at
+# 1 ns steps for 2 us (thr::optran_retry), which converged on both of those steps; the session's
+# setting (thr::optran_default) comes back after it. A second failure, or any other, ends the bench.
 proc thr::first_stop {lv} {
-    variable sess
+    variable sess; variable optran_retry; variable optran_default
     thr::put_level e $lv; thr::put_level o $lv
     if {![catch {thr::run_to [thr::t_even 0]} q]} { set sess(started) 1; return $q }
-    if {![string match "*singular matrix*" $q]} { error $q $::errorInfo }
-    # the restart's command reads the rest of the failed command's output
+    if {[string match "*singular matrix*" $q]} {
+        # the failed command's output was read to its end (ngs::pipe_cmd)
+        thr::restart
+        incr sess(retries)
+        puts stderr "threshold: the operating point warned of a singular matrix ($q); started once more, levels 1 mV lower"
+        set lv [expr {$lv - 1e-3}]
+        thr::put_level e $lv; thr::put_level o $lv
+        set q [thr::run_to [thr::t_even 0]]
+        set sess(started) 1
+        return $q
+    }
+    if {![string match "*Transient op failed*" $q]} { error $q $::errorInfo }
     thr::restart
     incr sess(retries)
-    puts stderr "threshold: the operating point warned of a singular matrix ($q); started once more, levels 1 mV lower"
-    set lv [expr {$lv - 1e-3}]
-    thr::put_level e $lv; thr::put_level o $lv
-    set q [thr::run_to [thr::t_even 0]]
+    puts stderr "threshold: the operating point failed ($q); started once more with the transient operating point alone ($optran_retry)"
+    thr::cmd $optran_retry
+    if {[catch {thr::run_to [thr::t_even 0]} q]} { error "$q (after '$optran_retry')" $::errorInfo }
+    thr::cmd $optran_default
     set sess(started) 1
     return $q
 }

@@ -17,12 +17,14 @@ Pin p's model is seeded S + p. The sequence (every wait bounded by a cycle count
      codes where the trained eye would outgrow the range. (Its h1 must still leave the two-sign calibration in
      the trim's range: step 3 fails otherwise.) No such run: the best row, where the search may not resolve
      the taps (said in the output);
-  3. tap training there (CTRL.train_go with MODE.cal_after_train off: h1, the middle of the codes with the most
-     passing VREF points; then h2, ranked by the mean over five neighbouring codes, with four words a point near
-     the eye's edges: rtl/tap_train.sv's header), then the two-sign offset calibration (CTRL.cal_go) with h2 at the trained
-     code and each pin's h1 at the trained code or H1_CAL (10), whichever is smaller (each pass must reach the
-     offset plus h1; the offset bench calibrates at code 10), the trained h1 written back after it; it must end
-     with no time-out and none of pin P's slicers flagged;
+  3. tap training there (CTRL.train_go, MODE at its reset value: h1, the middle of the longest run of codes with
+     the most passing VREF points; then h2, ranked by the mean over five neighbouring codes, with four words a point near
+     the eye's edges: rtl/tap_train.sv's header), then, started by the logic itself at the end of training
+     (MODE.cal_after_train = 1), the two-sign offset calibration with h2 at the trained code and each pin's h1 at
+     min(trained, CAL_H1), the logic's clamp (rtl/offset_cal.sv; CAL_H1 at its reset value 10, the code at which
+     the offset bench calibrates: each pass must reach the offset plus h1), the trained h1 on the outputs after it;
+     the h1 driven on pin P during the calibration must be that one code; it must end with no time-out and none
+     of pin P's slicers flagged;
   4. a second margin scan at the trained codes (pin P alone); then the read alignment: the DRAM sends its
      read-training pattern (PinModel's "pattern"; a controller would put the DRAM in that mode), and at every
      strobe code whose row has a window, with pin P's VREF at the middle of that window, the logic's check
@@ -54,16 +56,11 @@ import time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHECK_WORDS = 2000          # words of the final PRBS7 check (16 bits each: 32,000 bits)
-LAT = 4                     # LOOP_LAT's reset value: cycles from a code change to its first word's error count
+LAT = 12                    # LOOP_LAT's reset value: cycles from a code change to its first word's error count
 
 # register addresses (rtl/regs.sv)
-A_CTRL, A_MODE, A_STATUS, A_STROBE = 0x01, 0x02, 0x03, 0x07
-ALIGN_WAIT = 8              # cycles from a strobe or VREF write to the alignment check's start (LOOP_LAT is 4)
-MODE_RESET, MODE_NO_CAL = 0b011, 0b010   # MODE: [0] cal_after_train, [1] odt_en (rtl/regs.sv)
-# The calibration's h1: each two-sign pass must reach the slicer's offset plus h1 (signoff/pending
-# cal_h1_range), so the calibration runs with h1 at most H1_CAL, the code at which the offset bench
-# calibrates (benches/offset.tcl), and the trained h1 is put back after it.
-H1_CAL = 10
+A_CTRL, A_STATUS, A_STROBE, A_CAL_H1 = 0x01, 0x03, 0x07, 0x58
+ALIGN_WAIT = 8              # cycles from a strobe or VREF write to the alignment check's start (it then waits LOOP_LAT)
 A_CAL_FAIL_LO, A_CAL_FAIL_HI, A_SCAN_MASK, A_SCAN_SEL = 0x08, 0x09, 0x0A, 0x0B
 A_SCAN_LOHI, A_SCAN_N, A_SCAN_BEST = 0x0C, 0x0D, 0x0E
 A_VREF, A_H1, A_H2, A_TRIM, A_ERRCNT = 0x10, 0x18, 0x20, 0x28, 0x48
@@ -179,12 +176,15 @@ def main(argv=None):
                        "result": result, "words": CHECK_WORDS}, fh)
         print(f"train_pin: pin {a.pin}, board {a.board_mm:g} mm, seed {a.seed}, parameters {a.params} "
               f"(corner {p.get('corner', 'not given')}, h1 {p['h1_bits']} bits, h2 {p['h2_bits']} bits)")
+        # rtl/ under the bench's top (benches/rxloop_top.sv: rx_byte and the eight deser28's stand-in)
         sources = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
-                         if f.endswith(".sv"))
+                         if f.endswith(".sv")) + [os.path.join(ROOT, "benches", "rxloop_top.sv")]
+        if not os.path.isfile(sources[-1]):
+            raise TrainError(f"missing file {sources[-1]}")
         runner = get_runner("icarus")
         build = os.path.join(work, "sim_build")
         try:
-            runner.build(sources=sources, hdl_toplevel="rx_byte", build_dir=build,
+            runner.build(sources=sources, hdl_toplevel="rxloop_top", build_dir=build,
                          parameters={"H1_BITS": p["h1_bits"], "H2_BITS": p["h2_bits"]}, timescale=("1ns", "1ps"),
                          always=True, log_file=os.path.join(work, "build.log"))
         except (SystemExit, Exception) as e:  # noqa: BLE001
@@ -193,7 +193,7 @@ def main(argv=None):
         env = {"TRAIN_PIN_CONF": conf, "PYTHONPATH": os.pathsep.join([os.path.join(ROOT, "benches"), ROOT,
                                                                       os.environ.get("PYTHONPATH", "")])}
         try:
-            runner.test(test_module="train_pin", hdl_toplevel="rx_byte", build_dir=build, test_dir=work,
+            runner.test(test_module="train_pin", hdl_toplevel="rxloop_top", build_dir=build, test_dir=work,
                         extra_env=env, seed=a.seed, results_xml=xml, log_file=os.path.join(work, "sim.log"),
                         timescale=("1ns", "1ps"))
         except (SystemExit, Exception) as e:  # noqa: BLE001
@@ -246,6 +246,11 @@ if os.environ.get("TRAIN_PIN_CONF"):
             if n is None:
                 raise TrainError(f"{what}: not done within {max_cycles} cycles")
             return n
+
+        async def strobe_to(self, code):
+            """STROBE written and the strobe output stepped to it (rx_byte steps one code a cycle)."""
+            if not await self.write_strobe(code):
+                raise TrainError(f"the strobe output did not reach {code} within 80 cycles")
 
         async def rows(self):
             out = []
@@ -308,7 +313,7 @@ if os.environ.get("TRAIN_PIN_CONF"):
                        f"{hi}); training strobe {s_train} ({why}), VREF {v_c}")
             trace.append({"step": "scan_taps0", "rows": rows1, "best_row": best1,
                           "run": None if run is None else list(run), "train_strobe": s_train, "vref": v_c})
-            await lane.write(A_STROBE, s_train)
+            await lane.strobe_to(s_train)
             for p in range(8):
                 await lane.write(A_VREF + p, v_c)
             await lane.cycles(8)
@@ -317,31 +322,25 @@ if os.environ.get("TRAIN_PIN_CONF"):
 
             def hook(ln):
                 pc = ln.pin_codes(ln.codes, pin)
-                e = (int(ln.dut.errw.value) >> (5 * pin)) & 31
-                seen.append((int(ln.dut.u_train.tap.value), int(ln.dut.u_train.drive_vref.value), pc["h1"],
+                e = (int(ln.rx.errw.value) >> (5 * pin)) & 31
+                seen.append((int(ln.rx.u_train.tap.value), int(ln.rx.u_train.drive_vref.value), pc["h1"],
                              pc["h2"], pc["vref"], e, pc["cal_en"], pc["h1_sign"]))
             lane.hooks.append(hook)
-            # tap training alone (MODE.cal_after_train off, odt_en kept on), then the calibration with each
-            # pin's h1 held at most at H1_CAL for it, and the trained h1 put back
-            await lane.write(A_MODE, MODE_NO_CAL)
+            # the logic's own order at its reset values: tap training, then (MODE.cal_after_train = 1) the
+            # calibration with h1 clamped to CAL_H1 by the logic
+            cal_h1 = await lane.read(A_CAL_H1)
             await lane.write(A_CTRL, C_TRAIN)
             # the search's worst case: h1 64 x 64 cycles, h2 4 x 64 x 64 should its edge zones cover every
             # point, and the waits (about 21,000; rtl/tap_train.sv's header)
             t_train = await lane.wait_status(S_TRAIN_DONE, 24000, "tap training")
-            h1_trained = [await lane.read(A_H1 + p) for p in range(8)]
-            for p in range(8):
-                await lane.write(A_H1 + p, min(h1_trained[p], H1_CAL))
-            await lane.write(A_CTRL, C_CAL)
             t_cal = await lane.wait_status(S_CAL_DONE, 8000, "the offset calibration after training")
-            for p in range(8):
-                await lane.write(A_H1 + p, h1_trained[p])
-            await lane.write(A_MODE, MODE_RESET)
             lane.hooks.remove(hook)
+            h1_cal_seen = sorted({x[2] for x in seen if x[6]})
             st = await lane.read(A_STATUS)
             fail = (await lane.read(A_CAL_FAIL_LO)) | ((await lane.read(A_CAL_FAIL_HI)) << 16)
             if st & S_CAL_TIMEOUT or (fail >> (4 * pin)) & 15:
                 raise TrainError(f"the offset calibration failed (time-out {bool(st & S_CAL_TIMEOUT)}, slicers "
-                                 f"flagged {fail:#010x}): a crossing beyond the trim's range at the trained h1")
+                                 f"flagged {fail:#010x}): a crossing beyond the trim's range at the calibration's h1")
             if fail:
                 log.append(f"note: the calibration flagged slicers of other pins ({fail:#010x})")
             # the search's passing VREF points per code: the word lat - 1 loop cycles after its codes
@@ -359,15 +358,18 @@ if os.environ.get("TRAIN_PIN_CONF"):
                 d[code] = d.get(code, 0) + ok
             h1 = await lane.read(A_H1 + pin)
             h2 = await lane.read(A_H2 + pin)
+            if h1_cal_seen != [min(h1, cal_h1)]:
+                raise TrainError(f"pin {pin}'s h1 during the calibration was {h1_cal_seen}, not min(trained {h1}, "
+                                 f"CAL_H1 {cal_h1})")
             trims = [await lane.read(A_TRIM + 4 * pin + k) for k in range(4)]
             cal_signs = sorted({(x[7]) for x in seen if x[6]})
             log.append(f"tap training at strobe {s_train}: h1 {h1}, h2 {h2} ({t_train} cycles); two-sign offset "
-                       f"calibration after it with h1 at {min(h1, H1_CAL)} ({t_cal} cycles, h1 signs driven {cal_signs}): trims "
+                       f"calibration after it with h1 at {h1_cal_seen[0]} (CAL_H1 {cal_h1}; {t_cal} cycles, h1 signs driven {cal_signs}): trims "
                        f"{[(t >> 5, t & 31) for t in trims]} (sign, magnitude)")
             trace.append({"step": "taps", "strobe": s_train, "h1": h1, "h2": h2,
                           "h1_search": sorted([c, n] for c, n in npass["h1"].items()),
                           "h2_search": sorted([c, n] for c, n in npass["h2"].items())})
-            trace.append({"step": "offset_cal", "h1": h1, "h1_cal": min(h1, H1_CAL), "trim_sign": [t >> 5 for t in trims],
+            trace.append({"step": "offset_cal", "h1": h1, "h1_cal": h1_cal_seen[0], "cal_h1_reg": cal_h1, "trim_sign": [t >> 5 for t in trims],
                           "trim_mag": [t & 31 for t in trims], "h1_signs_driven": cal_signs})
             # 4. the second scan at the trained codes
             rows2, scan_best2, n2 = await lane.scan(pin, "the second margin scan")
@@ -382,7 +384,7 @@ if os.environ.get("TRAIN_PIN_CONF"):
                 if n == 0:
                     reading.append(None)
                     continue
-                await lane.write(A_STROBE, sc)
+                await lane.strobe_to(sc)
                 await lane.write(A_VREF + pin, (lo + hi) // 2)
                 await lane.cycles(ALIGN_WAIT)
                 r = await lane.read_alignment()
@@ -413,7 +415,7 @@ if os.environ.get("TRAIN_PIN_CONF"):
                            f"from the eye's edges")
             lo, hi, _ = rows2[best2]
             v_f = (lo + hi) // 2
-            await lane.write(A_STROBE, best2)
+            await lane.strobe_to(best2)
             await lane.write(A_VREF + pin, v_f)
             log.append(f"second margin scan (trained codes): best row {best2}, window of {n2} VREF codes ({lo} to "
                        f"{hi}); strobe {best2}, VREF {v_f}")
@@ -440,8 +442,8 @@ if os.environ.get("TRAIN_PIN_CONF"):
             trace.append({"step": "read_align", "shift": reading, "aligned": aligned, "final_strobe": best2,
                           "final_shift": k_found, "slip": slips[pin], "after_slip_shift": shifts2[pin]})
             lane.set_sources("prbs7")
-            # 5. the PRBS7 check
-            await lane.cycles(8)
+            # 5. the PRBS7 check (its words at the checker, LAT cycles on, before the relock)
+            await lane.cycles(LAT + 4)
             await lane.write(A_CTRL, C_RELOCK)
             start = lane.cycle
             while not ((await lane.read(A_STATUS)) >> (8 + pin)) & 1:

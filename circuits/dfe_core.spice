@@ -84,9 +84,8 @@ xs0 sump sumn j0p j0n clke q0 vdd vss dfe_core_strongarm
 xs1 sump sumn j1p j1n clke q1 vdd vss dfe_core_strongarm
 xs2 sump sumn j2p j2n clko q2 vdd vss dfe_core_strongarm
 xs3 sump sumn j3p j3n clko q3 vdd vss dfe_core_strongarm
-* estimated wire loads: summing nodes 80 um to four slicers, gm_deg and the h2 DAC; clocks 60 um
-cw_sump sump vss 16f
-cw_sumn sumn vss 16f
-cw_clke clke vss 12f
-cw_clko clko vss 12f
+* No wire loads here: the block is drawn (layout/dfe_core.py, signoff/dfe_core.toml), whose LVS takes no
+* ideal element. The estimates it had (sump, sumn 16 fF; clke, clko 12 fF) stand in circuits/dq_eq.spice
+* while the lane's benches simulate this schematic; the extraction gives sump / sumn 37.0 fF and clke / clko
+* 29.5 fF of wiring (the second drawing; Magic, capacitance only, 2026-12-20; docs/blocks.md).
 .ends dfe_core

@@ -37,7 +37,7 @@
 * Sizes (L = 0.13u unless given)
 *   xmt  w=12u (6 x 2u) : tail; with the 6u pair it sets the integration current (slow corner, 5 mV:
 *        349 / 368 ps against 449 / 490 ps for the 6u tail and 3u pair of the previous cut)
-*   xm1, xm2  w=6u (3 x 2u) l=0.15u : sigma(dVth) of the pair = 1.41 x 3.9 mV um / sqrt(6 x 0.15 um2)
+*   xm1, xm2  w=6u (3 x 2u; drawn as 2 x 3u, which LVS takes: it compares the total width) l=0.15u : sigma(dVth) of the pair = 1.41 x 3.9 mV um / sqrt(6 x 0.15 um2)
 *        = 5.8 mV (the previous 3u pair: 8.2 mV)
 *   xm3, xm4 (NMOS) w=3u (2 x 1.5u) : the regeneration pair that set the old slicer's offset
 *        (1u: sigma(dVth) of the pair 1.41 x 3.9 / sqrt(0.13) = 15.3 mV; 3u: 8.8 mV); input-referred it
@@ -58,7 +58,7 @@
 *        L 0.3u for matching (sigma(dVth) 3.9 / sqrt(1.2) = 3.6 mV, about 1 % of the copied current)
 *   xcd1, xcd2  cap_cmim 8u x 8u : 1.5 x 64 + 0.04 x 32 = 97 fF on nbp/nbn against the kick of the
 *        integration node through the sink's gate-drain capacitance (measured 20 mV p-p at slow)
-*   xr1, xr2  w=3u : hold xpi/xni near vdd in reset while the sink draws the port current (measured
+*   xr1, xr2  w=3u (drawn as 2 x 1.5u) : hold xpi/xni near vdd in reset while the sink draws the port current (measured
 *        1.05 V at the slow corner with 75 uA)
 *   xr3, xr4  w=1.9u : reset of ap/an, sized so that the discharged a-node recharges with its
 *        integration node: then the cross-coupled NMOS (xm3/xm4) carry almost no current in the reset
@@ -76,7 +76,10 @@
 *        2.62 mV (slicer input) above that after a 0, typical; with these -0.18 mV
 *   xsu, xsd, xsbu, xsbd  w=1u : latch drivers; xk1..xk4 w=0.3u l=0.2u : keeper, about 1/5 of a driver
 *   xo1, xo2  PMOS 2u / NMOS 1u : drives about 5 fF of unroll_mux input plus wire
-*   cw_* : estimated wire loads, 5 um of lower metal each at 0.2 fF/um
+*   Wiring: the schematic carried 1 fF on each of xpi, xni, ap, an (5 um of lower metal) before the block
+*        was drawn; the drawing's extraction (layout/dfe_core.py; Magic, capacitance only, 2026-12-20) gives
+*        xpi / xni 7.94 fF and ap / an 4.8 fF each (0.89 fF between ap and an); the first drawing's 12.6 and
+*        16.5 fF left a slicer at the slow corner unresolved within its half period at 1 to 2 mV (docs/blocks.md)
 * Junction areas and perimeters: as/ad/ps/pd are left at 0, so the kit model computes them from w and ng.
 * Design notes: a NAND SR latch fed straight from ap/an put a state-dependent load on them and gave
 * 8.6 mV of hysteresis (the inverters and the unstacked latch removed it). The previous cut took the DAC
@@ -102,7 +105,10 @@
 *     typical: own -0.18 / -0.15 mV, other phase -0.31 / -0.31 mV
 *     slow:    own -2.13 / -0.70 mV, other phase +0.48 / +0.05 mV: the h2 DAC's sign changes about 335 ps
 *     after the edge, while a decision near the threshold is still regenerating at the slow corner
-*     (not a part of this block)
+*     (not a part of this block; docs/design-notes.md: the h2 sign's kick)
+*   after the 1 fF wire estimates left this schematic, the loop mode (make memory MEMORY_ARGS=loop, on
+*     copies, 2026-12-20): slow own -1.830 / -0.577, other +0.050 / -0.251 mV; typical own -0.255 / -0.076,
+*     other -0.560 / -0.484 mV (the reset's balance moved with the a-nodes' load)
 *   clock (50 %) to q (50 %) at 5 mV beyond the threshold, q rising / falling (same bench, worse of
 *     slicers 0 and 2): typical 247 / 286 ps, slow 350 / 403 ps (the previous cut, same bench: slow 329 /
 *     378 ps)
@@ -165,9 +171,5 @@ xo1 q sb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xo2 q sb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xd1 qd s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xd2 qd s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
-* estimated wire loads: 5 um of lower metal each, 0.2 fF/um
-cw_xp xpi vss 1f
-cw_xn xni vss 1f
-cw_ap ap vss 1f
-cw_an an vss 1f
+* No wire loads here (the drawn block's LVS takes no ideal element; its extraction carries the wiring).
 .ends dfe_core_strongarm

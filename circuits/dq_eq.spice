@@ -50,6 +50,10 @@ xcore sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko s0 s1 s2 s3 ib_core vd
 xmux s0 s1 s2 s3 clke clko fsel fval de do dh2 dh2b vdd vss unroll_mux
 cw_sump sump vss 8f
 cw_sumn sumn vss 8f
+* dfe_core's own wiring is its extraction's (the lane's configuration has its layout key; the estimates its
+* schematic carried before it was drawn, 16 fF on each summing node and 12 fF on each clock, are gone; the
+* extraction gives 37.0 fF and 29.5 fF: docs/blocks.md); the wires above and below are dq_eq's own, between
+* the blocks
 cw_j0p j0p vss 3f
 cw_j0n j0n vss 3f
 cw_j1p j1p vss 3f

@@ -52,8 +52,14 @@ class Route:
     the uniform-line forms (cells=False, methods "*_line"); the ladder-cell forms always take the
     ladder's own element values."""
 
-    def __init__(self, board_mm: float | None = None, loss: str = "ladder", lines: rlgc.Lines | None = None):
+    def __init__(self, board_mm: float | None = None, loss: str = "ladder", lines: rlgc.Lines | None = None,
+                 z_odt: float = Z_ODT):
         self.lines = lines if lines is not None else rlgc.Lines(loss=loss)
+        # the pad's termination to VDDQ (ohm): the specification's 40 by default; the model takes the one
+        # the model bench fits at the corner (its rppd moves with the corner: 35.4 to 44.9 ohm in run K)
+        if not (isinstance(z_odt, (int, float)) and 10.0 <= z_odt <= 200.0):
+            raise ValueError(f"channel: termination {z_odt!r} ohm is out of range")
+        self.z_odt = float(z_odt)
         v = self.lines.v
         self.board_m = float(v["len_board"]) if board_mm is None else float(board_mm) * 1e-3
         if not (0 < self.board_m < 1.0):
@@ -72,7 +78,7 @@ class Route:
         net = self.victim_network(f, cells)
         a = net.a
         A, B, C, D = a[:, 0, 0], a[:, 0, 1], a[:, 1, 0], a[:, 1, 1]
-        return 1.0 / (A + B / Z_ODT + zs * (C + D / Z_ODT))
+        return 1.0 / (A + B / self.z_odt + zs * (C + D / self.z_odt))
 
     def victim_network(self, f: np.ndarray, cells: bool = True) -> skrf.Network:
         """The victim's route as one scikit-rf 2-port, port 1 the DRAM pin, port 2 the pad (40 ohm
@@ -245,7 +251,7 @@ class Route:
                   self._shunt(yi_stub), chain("brd", f, n), chain("pkg", f, n), self._shunt(y_pad)):
             t = t @ m
         t11, t12, t21, t22 = t[:, :n, :n], t[:, :n, n:], t[:, n:, :n], t[:, n:, n:]
-        yl = eye / Z_ODT
+        yl = eye / self.z_odt
         m = t11 + t12 @ yl + zs * (t21 + t22 @ yl)
         return np.linalg.inv(m)
 

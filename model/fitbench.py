@@ -11,16 +11,21 @@ BLOCKS (SI units): corner, vddq_v, tap_bits, trim_bits;
              differential;
   h2         {code, sign, vsum}: the h2 sweep, sign 0 or vdd (the forced dh2), vsum as above;
   thresholds {code: [0, C], gen0: [4 generator levels], genc: [4], sum0: [4 slicer inputs, V],
-             sumc: [4], trim: T, gent: [4], sumt: [4]}: the four slicers' thresholds at h1 codes 0
-             and C, then at code C with trims +T (slicers 0, 2) and -T (slicers 1, 3).
+             sumc: [4], trim: T, gent: [4], sumt: [4], full: F, genf: [4], sumf: [4]}: the four
+             slicers' thresholds at h1 codes 0 and C, then at code C with trims +T (slicers 0, 2) and
+             -T (slicers 1, 3), then (optional) with trims +F and -F at full scale.
 The fits (each with its sanity bounds; a fit outside them is an error, and no figure is printed):
-  front end: H(s) = G (1 + s/wz) / (1 + 2 zeta s/wn + (s/wn)^2) fitted to fe_ac below FE_FMAX
-             by iterated linear least squares on the complex data (Sanathanan-Koerner): a real
-             zero and a pole pair (real for zeta >= 1, complex below; the front end peaks about
-             1.4 dB near 3 GHz at the typical corner, which two real poles cannot give); G must
-             agree with the dc sweep's slope at VREF within 5 %;
+  front end: H(s) = G (1 + s/wz) / (1 + 2 zeta s/wn + (s/wn)^2) exp(-s tau) fitted to fe_ac
+             below FE_FMAX: the least squares of the complex misfit over G, wz, wn, zeta and tau
+             (Levenberg-Marquardt, fit_lsq), started from iterated linear least squares
+             (Sanathanan-Koerner, fit_rational) on a grid of delays and from a fixed grid of
+             starts, the least misfit taken: a real zero and a pole pair (real for zeta >= 1,
+             complex below; the front end peaks about 1.4 dB near 3 GHz at the typical corner,
+             which two real poles cannot give); G must agree with the dc sweep's slope at VREF
+             within 5 %;
   pad load:  Y = 1/R + j w C over PAD_FMIN .. PAD_FMAX (least squares on Im(Y)/w and Re(Y));
-             pad_extra_ff = C; R is the termination as the pad sees it (reported);
+             pad_extra_ff = C; odt_ohm = R, the termination as the pad sees it, which the model's
+             channel takes in place of the specification's 40 ohm;
   h2:        the tap's value at code c is half the change of vsum between its signs (dh2 = 1
              takes h2 off v(sump) - v(sumn)); the step per code is the line through code 0's
              value (frontend.fit's line, monotonic);
@@ -29,7 +34,11 @@ The fits (each with its sanity bounds; a fit outside them is an error, and no fi
   trim:      measured (the session's third set of thresholds): lowering (s = 1, jkp) = the fall of
              slicers 0 and 2 from code C to trim +T, per value, their mean; raising (s = 0, jkn) =
              the rise of slicers 1 and 3 to trim -T, per value (each on the port without that
-             slicer's h1); a straight line over T values.
+             slicer's h1); a straight line over T values; with a fourth set at full scale (full: F
+             = 2^trim_bits - 1, genf, sumf: slicers 0, 2 at +F, 1, 3 at -F), the trim's reach
+             trim_reach_mv (each side's change from code C, its pair's mean) and trim_step_at = T:
+             the model's trim follows the step to T, then a straight line to the reach
+             (frontend.trim_shift_mv).
   kick:      (optional: kick {gen, before, sampled, aperture_s}, deck K's generator levels and means per
              level, volts; the means before the edges must lie within 3 mV of the static map) the
              differential at the sampling instant against just before the edge, v_s = k v - c sign(v)
@@ -72,6 +81,7 @@ BOUNDS = {
     "h1_pair_ratio": (0.67, 1.5),     # +h1 step against -h1 step
     "trim_step_mv": (0.5, 15.0),
     "trim_pair_ratio": (0.67, 1.5),   # lowering step against raising step
+    "trim_reach_rel": (0.3, 1.2),     # the change at full scale over full scale x the step
     "offset_mv": (-30.0, 30.0),
     "strobe_step_ps": (2.0, 40.0),
     "sample_gain": (0.5, 1.2),
@@ -106,29 +116,122 @@ def _arr(d, k, who, n=None):
 def fit_frontend(f, h):
     """G, f_z, f_n (Hz), zeta, the rms misfit relative to G and the delay tau (s) of
     H = G (1 + s/w_z) / (1 + 2 zeta s/w_n + (s/w_n)^2) exp(-s tau), from complex H(f) below
-    FE_FMAX: tau on a grid of 1 ps from 0 to 40 ps, then 0.1 ps about the best, the rational
-    part fitted at each (fit_rational), the least misfit taken. The delay is left out of the
-    model (its eye runs over the sampling phase)."""
+    FE_FMAX. Starts: the rational part fitted by fit_rational at each delay of a 1 ps grid from
+    0 to 40 ps (the least misfit of those), and LSQ_STARTS (a fixed grid of zero, pole pair,
+    damping and delay, G from the lowest frequency); each start refined by fit_lsq, the least
+    misfit taken. The linear fit alone can settle on a first-order solution (no zero, a second
+    pole coefficient near 0) on a front end that peaks little, where the least squares over
+    all five parameters reaches the zero and the pole pair. The delay is left out of the model
+    (its eye runs over the sampling phase)."""
     f = np.asarray(f, float); h = np.asarray(h, complex)
     if f.shape != h.shape or f.ndim != 1 or not np.all(np.isfinite(f)) or not np.all(np.isfinite(h)):
         raise FitError("fit: fe_ac: frequencies and response must be finite arrays of one length")
-    best, err = None, None
-    for grid in (np.arange(0.0, 40.5e-12, 1e-12), None):
-        if grid is None:
-            if best is None:
-                break
-            grid = best[5] + np.arange(-1e-12, 1.05e-12, 0.1e-12)
-        for tau in grid:
-            try:
-                r = fit_rational(f, h * np.exp(2j * math.pi * f * tau)) + (float(tau),)
-            except FitError as e:
-                err = e
-                continue
-            if best is None or r[4] < best[4]:
-                best = r
+    sel = f <= FE_FMAX
+    if sel.sum() < 8:
+        raise FitError("fit: fe_ac: fewer than 8 points below the fit's band edge")
+    starts = []
+    lin, err = None, None
+    for tau in np.arange(0.0, 40.5e-12, 1e-12):
+        try:
+            r = fit_rational(f, h * np.exp(2j * math.pi * f * tau)) + (float(tau),)
+        except FitError as e:
+            err = e
+            continue
+        if lin is None or r[4] < lin[4]:
+            lin = r
+    if lin is not None:
+        starts.append((lin[0], lin[1], lin[2], lin[3], lin[5]))
+    g0 = float(abs(h[sel][0]))
+    for fz, fn, zeta, tau in LSQ_STARTS:
+        starts.append((g0, fz, fn, zeta, tau))
+    best = None
+    for st in starts:
+        r = fit_lsq(f[sel], h[sel], st)
+        if r is not None and (best is None or r[4] < best[4]):
+            best = r
     if best is None:
         raise err if err is not None else FitError("fit: fe_ac: no fit")
     return best
+
+
+# fit_frontend's fixed starts for the least squares: (f_z, f_n in Hz, zeta, tau in s)
+LSQ_STARTS = [(fz, fn, zeta, tau) for fz in (1e9, 3e9, 10e9) for fn in (3e9, 10e9)
+              for zeta in (0.7, 1.5) for tau in (0.0, 10e-12)]
+
+
+def _fe_model(q, s):
+    """H at s (j GHz) for q = (G, ln f_z, ln f_n, ln zeta, tau in ns), frequencies in GHz."""
+    g, lz, ln, lzeta, tau = q
+    fz, fn, zeta = math.exp(lz), math.exp(ln), math.exp(lzeta)
+    return g * (1 + s / fz) / (1 + 2 * zeta * s / fn + (s / fn) ** 2) * np.exp(-2 * math.pi * s * tau)
+
+
+def fit_lsq(f, y, start, iters=200):
+    """(G, f_z, f_n (Hz), zeta, rms misfit relative to G, tau (s)) minimising
+    sum |H(f) - y|^2 over f (the points given, all used), by Levenberg-Marquardt from START
+    = (G, f_z, f_n, zeta, tau) in those units; f_z, f_n and zeta are kept positive (fitted as
+    logarithms). None where the start does not lead to a finite solution."""
+    s = 1j * np.asarray(f, float) / 1e9
+    y = np.asarray(y, complex)
+    g, fz, fn, zeta, tau = start
+    if not (g > 0 and fz > 0 and fn > 0 and zeta > 0):
+        return None
+    q = np.array([g, math.log(fz / 1e9), math.log(fn / 1e9), math.log(zeta), tau * 1e9])
+
+    def res(q):
+        with np.errstate(all="ignore"):
+            r = _fe_model(q, s) - y
+        return np.concatenate([r.real, r.imag])
+
+    try:
+        r = res(q)
+    except OverflowError:
+        return None
+    cost = float(r @ r)
+    if not math.isfinite(cost):
+        return None
+    lam = 1e-3
+    for _ in range(iters):
+        jac = np.empty((r.size, q.size))
+        for k in range(q.size):
+            d = 1e-7 * max(1.0, abs(q[k]))
+            try:
+                jac[:, k] = (res(q + np.eye(q.size)[k] * d) - r) / d
+            except OverflowError:
+                return None
+        if not np.all(np.isfinite(jac)):
+            return None
+        a = jac.T @ jac
+        grad = jac.T @ r
+        moved = False
+        while lam < 1e10:
+            try:
+                step = np.linalg.solve(a + lam * np.diag(np.diag(a) + 1e-15), -grad)
+                rn = res(q + step)
+            except (np.linalg.LinAlgError, OverflowError):
+                lam *= 4
+                continue
+            with np.errstate(all="ignore"):
+                cn = float(rn @ rn)
+            if math.isfinite(cn) and cn < cost:
+                small = cost - cn < 1e-12 * cost
+                q, r, cost = q + step, rn, cn
+                lam = max(lam / 3, 1e-12)
+                moved = True
+                break
+            lam *= 4
+        if not moved or small:
+            break
+    g, lz, ln, lzeta, tau = (float(x) for x in q)
+    if not (g > 0 and all(abs(x) < 50 for x in (lz, ln, lzeta)) and math.isfinite(tau)):
+        return None
+    # a delay is not negative: within 0.05 ps of 0 it is the solver's rounding (taken as 0),
+    # below that the start led to a solution of no physical meaning
+    if tau < -5e-5:
+        return None
+    tau = max(tau, 0.0)
+    rms = math.sqrt(cost / s.size) / g
+    return g, math.exp(lz) * 1e9, math.exp(ln) * 1e9, math.exp(lzeta), rms, tau * 1e-9
 
 
 def fit_rational(f, h):
@@ -315,8 +418,9 @@ def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
     _bound("pad_extra_ff", C * 1e15)
     _bound("pad rms misfit", prms, "pad_rms_rel")
     p["pad_extra_ff"] = C * 1e15
-    notes.append(f"DQ bit at the pad (ac, {PAD_FMIN / 1e9:g} to {PAD_FMAX / 1e9:g} GHz): {R:.2f} ohm (the termination; "
-                 f"the model's channel keeps its 40 ohm) and {C * 1e15:.1f} fF beside the 200 fF of pad and ESD, "
+    p["odt_ohm"] = R
+    notes.append(f"DQ bit at the pad (ac, {PAD_FMIN / 1e9:g} to {PAD_FMAX / 1e9:g} GHz): {R:.2f} ohm (the termination, "
+                 f"which the model's channel takes) and {C * 1e15:.1f} fF beside the 200 fF of pad and ESD, "
                  f"rms misfit {100 * prms:.1f} %")
 
     codes, v = h2_values(blocks["h2"], nt)
@@ -356,6 +460,30 @@ def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
         _bound(f"slicer {k}'s trim step (mV a value)", float(x), "trim_step_mv")
     _bound("trim step, lower against raise", lower / raise_, "trim_pair_ratio")
     p["trim_step_mv"] = [lower, raise_]
+    # the trim's reach: the fourth set at full scale, the same sides (optional in BLOCKS: a bench
+    # without it leaves the trim linear)
+    reach_note = ""
+    # a base set's reach belongs to its own steps: without a fourth set here the trim is taken as linear
+    p.pop("trim_reach_mv", None)
+    p.pop("trim_step_at", None)
+    if "full" in th or "sumf" in th:
+        Tf = th.get("full")
+        full = 2 ** p["trim_bits"] - 1
+        if not (isinstance(Tf, int) and not isinstance(Tf, bool) and Tf == full):
+            raise FitError(f"fit: thresholds: full must be the trim's full scale {full}, got {Tf!r}")
+        if Tf <= T:
+            raise FitError(f"fit: thresholds: full ({Tf}) must lie above trim ({T})")
+        sf = _arr(th, "sumf", "thresholds", 4) * 1e3
+        df = sf - sc
+        reach = [float(-(df[0] + df[2]) / 2), float((df[1] + df[3]) / 2)]
+        for k, x, step in ((0, -df[0], lower), (2, -df[2], lower), (1, df[1], raise_), (3, df[3], raise_)):
+            # (the bound's floor, 0.3 of the straight line, lies above the change at T values for T up to
+            # 0.3 F; frontend.check refuses a reach below that change in any case)
+            _bound(f"slicer {k}'s trim reach over its straight line", float(x) / (Tf * step), "trim_reach_rel")
+        p["trim_reach_mv"] = reach
+        p["trim_step_at"] = T
+        reach_note = (f"; at full scale ({Tf}) lower {reach[0]:.3f} mV, raise {reach[1]:.3f} mV "
+                      f"({reach[0] / (Tf * lower):.3f} and {reach[1] / (Tf * raise_):.3f} of the straight line)")
     notes.append(f"h1 (clocked thresholds at codes 0 and {C1}): +h1 {plus:.4f} mV a code (slicers 0, 2: "
                  f"{d[0]:.4f}, {d[2]:.4f}), -h1 {minus:.4f} (slicers 1, 3: {-d[1]:.4f}, {-d[3]:.4f}) at the slicer input; "
                  f"input-referred {plus / G:.4f} and {minus / G:.4f} mV a code")
@@ -363,7 +491,7 @@ def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
                  + " ".join(f"{x:.3f}" for x in s0))
     notes.append(f"trim (clocked thresholds at h1 code {C1} with trims +-{T}): lower (s 1, jkp) {lower:.4f} mV a value "
                  f"(slicers 0, 2: {-dt[0]:.4f}, {-dt[2]:.4f}), raise (s 0, jkn) {raise_:.4f} (slicers 1, 3: {dt[1]:.4f}, "
-                 f"{dt[3]:.4f}) at the slicer input")
+                 f"{dt[3]:.4f}) at the slicer input" + reach_note)
     for k, want in (("noise_mv_rms", 1.0), ("jitter_ps_rms", 8.0)):
         if p[k] != want:
             raise FitError(f"fit: {k} is {p[k]} in the base set, not the specification's {want}")

@@ -62,6 +62,13 @@ SCHEMA = {
 #   strobe_sample_ps  64 numbers: strobe code s samples its even bit strobe_sample_ps[s] after the bit
 #                 leaves the DRAM, less fe_delay_ps (so on the model pulse's time axis); from the model
 #                 bench's strobe table (model/fitbench.py); with it Eye.strobe_phase uses the table
+#   odt_ohm       the pad's termination to VDDQ as the DQ bit presents it at the corner (the model bench's
+#                 pad admittance fit); the channel's pad pulse is taken into it (without it, 40 ohm)
+#   trim_reach_mv, trim_step_at  the trim's threshold change at full scale (2^trim_bits - 1) on
+#                 each side [lowering (s = 1), raising (s = 0)], and the value at which the model bench
+#                 measured trim_step_mv: the change is mag x step up to trim_step_at, then a straight
+#                 line on to trim_reach_mv at full scale (the trim's current falls off towards full
+#                 scale; trim_shift_mv); both or neither (without them the trim is linear)
 #   sample_gain, sample_pull_mv  the summing-node differential at the slicers' sampling instant against
 #                 just before the clock edge (the model bench's deck K): v_s = k v - c sign(v); the
 #                 decisions are in the frame before the edge, the lane reads its eye at the instant,
@@ -74,6 +81,9 @@ OPTIONAL = {
     "strobe_sample_ps": ("list64", -1e5, 1e5),
     "sample_gain": ("num", 0.1, 2.0),
     "sample_pull_mv": ("num", -50.0, 50.0),
+    "odt_ohm": ("num", 10.0, 200.0),
+    "trim_reach_mv": ("list2", 0.0, 1000.0),
+    "trim_step_at": ("int", 1, 254),
 }
 
 
@@ -110,7 +120,50 @@ def check(params: dict) -> dict:
             if not isinstance(v, (list, tuple)) or len(v) != n or not all(_finite(x) and lo <= x <= hi for x in v):
                 raise ParamError(f"params: {name} must be {n} numbers {lo}..{hi}, got {v!r}")
             out[name] = [float(x) for x in v]
+    if ("trim_reach_mv" in out) != ("trim_step_at" in out):
+        raise ParamError("params: trim_reach_mv and trim_step_at go together")
+    if "trim_step_at" in out:
+        full = 2 ** out["trim_bits"] - 1
+        at = out["trim_step_at"]
+        if at >= full:
+            raise ParamError(f"params: trim_step_at {at} must lie below full scale {full}")
+        for side in (0, 1):
+            if out["trim_reach_mv"][side] < at * out["trim_step_mv"][side]:
+                raise ParamError(f"params: trim_reach_mv {out['trim_reach_mv']} lies below the change at "
+                                 f"trim_step_at ({at} values): the trim would not rise with its code")
     return out
+
+
+def trim_shift_mv(params: dict, side: int, mag) -> float:
+    """The trim's threshold change (mV at the slicer input, positive) at magnitude MAG on SIDE (0:
+    lowering, s = 1; 1: raising, s = 0): mag x trim_step_mv[side] up to trim_step_at, then the straight
+    line on to trim_reach_mv[side] at full scale; linear throughout without trim_reach_mv."""
+    step = params["trim_step_mv"][side]
+    if "trim_reach_mv" not in params or mag <= params["trim_step_at"]:
+        return mag * step
+    at = params["trim_step_at"]
+    full = 2 ** params["trim_bits"] - 1
+    return at * step + (mag - at) * (params["trim_reach_mv"][side] - at * step) / (full - at)
+
+
+def trim_value_of(params: dict, side: int, change_mv: float) -> float:
+    """The continuous magnitude at which trim_shift_mv on SIDE equals CHANGE_MV (>= 0): the inverse of
+    the piecewise line, extended past full scale on its last segment (not clipped, not rounded)."""
+    full = 2 ** params["trim_bits"] - 1
+    step = params["trim_step_mv"][side]
+    if "trim_reach_mv" in params and change_mv > params["trim_step_at"] * step:
+        at = params["trim_step_at"]
+        slope = (params["trim_reach_mv"][side] - at * step) / (full - at)
+        return at + (change_mv - at * step) / slope if slope > 0 else math.inf
+    return change_mv / step
+
+
+def trim_code_for(params: dict, side: int, change_mv: float) -> int:
+    """The magnitude whose trim_shift_mv on SIDE lies nearest CHANGE_MV (>= 0): trim_value_of rounded
+    (Python's round), within 0 .. full scale."""
+    full = 2 ** params["trim_bits"] - 1
+    x = trim_value_of(params, side, change_mv)
+    return int(full if x >= full else max(0, round(x)))
 
 
 def load(path: str = DEFAULT) -> dict:

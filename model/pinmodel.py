@@ -248,7 +248,7 @@ class PinModel:
     def _trim(self, k: int) -> float:
         c = self.codes
         p = self.p
-        return c["trim_mag"][k] * p["trim_step_mv"][0] if c["trim_sign"][k] else -c["trim_mag"][k] * p["trim_step_mv"][1]
+        return frontend.trim_shift_mv(p, 0, c["trim_mag"][k]) if c["trim_sign"][k] else -frontend.trim_shift_mv(p, 1, c["trim_mag"][k])
 
     # ---- figures for the checks ----------------------------------------------------------------------
     def offset_mv(self, k: int) -> float:

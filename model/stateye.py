@@ -51,10 +51,12 @@ DT_PHASE = 2.0    # ps, phase grid
 
 
 @functools.lru_cache(maxsize=32)
-def pad_pulse(board_mm: float, method: str = "coupled", pad_extra_ff: float = 0.0) -> channel.PadPulse:
+def pad_pulse(board_mm: float, method: str = "coupled", pad_extra_ff: float = 0.0,
+              odt_ohm: float = channel.Z_ODT) -> channel.PadPulse:
     """The pad pulse of a route with this board length (cached per process; model figure);
-    pad_extra_ff: the DQ bit's own pad capacitance, added to the route's pad capacitance."""
-    route = channel.Route(board_mm=board_mm)
+    pad_extra_ff: the DQ bit's own pad capacitance, added to the route's pad capacitance; odt_ohm: the
+    pad's termination to VDDQ."""
+    route = channel.Route(board_mm=board_mm, z_odt=odt_ohm)
     route.c_pad = route.c_pad + pad_extra_ff * 1e-15
     return channel.PadPulse(route, method=method)
 
@@ -89,7 +91,8 @@ class Eye:
         self.ui = self.p["ui_ps"]
         self.board_mm = 90.0 if board_mm is None else float(board_mm)
         if pulse is None:
-            pp = pad_pulse(self.board_mm, method, float(self.p.get("pad_extra_ff", 0.0)))
+            pp = pad_pulse(self.board_mm, method, float(self.p.get("pad_extra_ff", 0.0)),
+                           float(self.p.get("odt_ohm", channel.Z_ODT)))
             f = pp.f
             spec = channel.pulse_spectrum(f, self.ui * 1e-12)
             t, v = frontend.slicer_pulse(self.p, f, pp.h, spec, pp.h0)
@@ -164,13 +167,14 @@ class Eye:
     def thresholds(self, h1: int, trim_sign=(0, 0, 0, 0), trim_mag=(0, 0, 0, 0), offsets=None):
         """Effective thresholds (mV) of slicers 0..3 against y: thr_tap - offset - trim, where
         thr_tap = +h1 x step+ for slicers 0 and 2, -h1 x step- for 1 and 3; trim s = 1 lowers the
-        threshold by mag x step_lower, s = 0 raises it by mag x step_raise."""
+        threshold by frontend.trim_shift_mv on its lowering side, s = 0 raises it by that on its raising
+        side (mag x step, then towards trim_reach_mv at full scale where the set has it)."""
         p = self.p
         off = p["slicer_offset_mv"] if offsets is None else offsets
         out = []
         for k in range(4):
             tap = h1 * p["h1_step_mv"][0] if k in (0, 2) else -h1 * p["h1_step_mv"][1]
-            trim = trim_mag[k] * p["trim_step_mv"][0] if trim_sign[k] else -trim_mag[k] * p["trim_step_mv"][1]
+            trim = frontend.trim_shift_mv(p, 0, trim_mag[k]) if trim_sign[k] else -frontend.trim_shift_mv(p, 1, trim_mag[k])
             out.append(tap - off[k] - trim)
         return out
 
@@ -178,13 +182,12 @@ class Eye:
         """The trim codes that cancel each slicer's offset best (what offset calibration aims at)."""
         p = self.p
         off = p["slicer_offset_mv"] if offsets is None else offsets
-        full = 2 ** p["trim_bits"] - 1
         sign, mag = [], []
         for o in off:
             if o < 0:   # threshold too high against the input: lower it (s = 1)
-                sign.append(1); mag.append(int(min(full, round(-o / p["trim_step_mv"][0]))))
+                sign.append(1); mag.append(frontend.trim_code_for(p, 0, -o))
             else:
-                sign.append(0); mag.append(int(min(full, round(o / p["trim_step_mv"][1]))))
+                sign.append(0); mag.append(frontend.trim_code_for(p, 1, o))
         return sign, mag
 
     # ---- statistical eye ---------------------------------------------------------------------------

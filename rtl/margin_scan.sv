@@ -7,14 +7,19 @@
 // point is held SETTLE words longer and only its last word counts: a strobe step across a UI boundary makes the
 // sampler drop or repeat a bit, and the checker needs the word at the slip and the one after it to take up the
 // new phase (prbs7_chk's header; SETTLE = 3 covers a slip anywhere in a word). So the whole map takes 4096 +
-// 64 x SETTLE cycles (34.3 us at 125 MHz) plus the loop and the lock. It records, for each strobe code, the
-// eye's window: the longest run of consecutive passing VREF codes (its lowest and highest code; with 16 bits a
-// point, a point near the eye's edge where a few percent of the bits fail passes now and then, and the longest
-// run is not moved by such a stray pass outside the eye), and the number of passing VREF codes in the row (n,
-// at least the run's length; a row with no passing point has lo = 63, hi = 0, n = 0); the strobe row with the
-// longest window (the middle of the first run of such rows), and the total error count of the scan. A single
-// pin in mask gives that pin's map; all eight give the byte's common window. At the end the codes go back to
-// the registers' values and done = 1. Rows are read through sel.
+// 64 x SETTLE cycles (34.3 us at 125 MHz) plus the loop, the lock, the strobe's steps to code 0 and one cycle
+// (the masked error sum is registered before the recorder takes it; a row's record goes into the map a cycle after
+// its last point, the last row's with done: both for timing, the results the same). It records, for each strobe
+// code, the eye's window: the longest run of consecutive passing VREF codes (its lowest and highest code; with 16
+// bits a point, a point near the eye's edge where a few percent of the bits fail passes now and then, and the
+// longest run is not moved by such a stray pass outside the eye), and the number of passing VREF codes in the row
+// (n, at least the run's length; a row with no passing point has lo = 63, hi = 0, n = 0); the strobe row with the
+// longest window (the middle of the first run of such rows), and the total error count of the scan. A single pin
+// in mask gives that pin's map; all eight give the byte's common window. At the end the codes go back to the
+// registers' values and done = 1. Rows are read through sel.
+// The strobe output steps one code a cycle towards the code driven (rx_byte's header: no jump of the delay line
+// while the DQS runs), so after the lock the scan drives strobe 0 with VREF 63 (as at a row's end) until strobe_at
+// says the output has reached it, and only then starts the sweep at VREF 0; row to row the code steps by one.
 // Storage: per row 6 + 6 + 7 bits, 64 rows (1,216 flip-flops); a full map of error counts (4096 points x 8
 // pins) would be some 160,000 and is the model's to give.
 // Widths: VREF and strobe codes are 6 bits; n is 0 to 64 (7 bits); the total 16 bits, saturating.
@@ -29,6 +34,7 @@ module margin_scan #(
     input  logic [7:0]  mask,        // pins that count
     input  logic [39:0] errw,        // the checkers' errors of the last word, pin p at [5p +: 5]
     input  logic [5:0]  sel,         // the row read out
+    input  logic        strobe_at,   // the strobe output equals the code driven (rx_byte)
     output logic        busy,
     output logic        done,        // set at the end, cleared by start
     output logic        relock,
@@ -42,7 +48,7 @@ module margin_scan #(
     output logic [6:0]  best_n,      // that window's length
     output logic [15:0] total        // errors over the scan (masked pins)
 );
-    typedef enum logic [1:0] {S_IDLE, S_LOCK, S_SWEEP, S_FINISH} state_t;
+    typedef enum logic [2:0] {S_IDLE, S_LOCK, S_RAMP, S_SWEEP, S_FINISH} state_t;
     state_t st;
 
     logic [5:0]  dv, ds, rv, rs;
@@ -60,19 +66,22 @@ module margin_scan #(
     logic        in_best;                // still in the first run of best rows
     logic [5:0]  run_lo;
 
-    assign drive  = (st == S_SWEEP);
+    assign drive  = (st == S_SWEEP) || (st == S_RAMP);
     assign vref   = dv;
     assign strobe = ds;
     assign row_lo = lo_m[sel];
     assign row_hi = hi_m[sel];
     assign row_n  = n_m[sel];
 
-    logic [8:0] esum;
+    // the masked pins' errors of a word, registered (no reset: read only by the recorder, which starts a cycle
+    // after its first word is in): the recorder takes each point one cycle after the word's errors arrive
+    logic [8:0] esum_c, esum;
     always_comb begin
-        esum = 9'd0;
+        esum_c = 9'd0;
         for (int p = 0; p < 8; p++)
-            if (mask[p]) esum = esum + 9'(errw[5*p +: 5]);
+            if (mask[p]) esum_c = esum_c + 9'(errw[5*p +: 5]);
     end
+    always_ff @(posedge clk) esum <= esum_c;
     logic pass;
     assign pass = (esum == 9'd0);
 
@@ -95,8 +104,9 @@ module margin_scan #(
             end
         end
     end
-    logic [5:0] nwhi;
-    assign nwhi = 6'(7'(nwlo) + nwlen - 7'd1);
+    logic       rw_v;                    // a row's record to write into the map this cycle: its row,
+    logic [5:0] rw_row, rw_lo;           //   window's lowest code and length, passing points
+    logic [6:0] rw_len, rw_n;
 
     always_ff @(posedge clk) begin
         if (!rst_n) begin
@@ -113,6 +123,11 @@ module margin_scan #(
             busy     <= 1'b0;
             done     <= 1'b0;
             relock   <= 1'b0;
+            rw_v     <= 1'b0;
+            rw_row   <= 6'd0;
+            rw_lo    <= 6'd0;
+            rw_len   <= 7'd0;
+            rw_n     <= 7'd0;
             run_st   <= 6'd0;
             run_len  <= 7'd0;
             win_lo   <= 6'd0;
@@ -130,6 +145,7 @@ module margin_scan #(
             end
         end else begin
             relock <= 1'b0;
+            rw_v   <= 1'b0;
             case (st)
                 S_IDLE: if (start) begin
                     busy   <= 1'b1;
@@ -140,6 +156,13 @@ module margin_scan #(
                 end
                 S_LOCK: begin
                     if (wcnt == 5'(LOCK_WAIT)) begin
+                        dv <= 6'd63;
+                        ds <= 6'd0;
+                        st <= S_RAMP;
+                    end else wcnt <= wcnt + 5'd1;
+                end
+                S_RAMP: begin
+                    if (strobe_at) begin
                         wcnt     <= 5'd0;
                         dv       <= 6'd0;
                         ds       <= 6'd0;
@@ -159,7 +182,7 @@ module margin_scan #(
                         in_best  <= 1'b0;
                         total    <= 16'd0;
                         st       <= S_SWEEP;
-                    end else wcnt <= wcnt + 5'd1;
+                    end
                 end
                 S_SWEEP: begin
                     if (!drv_end) begin
@@ -174,7 +197,8 @@ module margin_scan #(
                         end else dv <= dv + 6'd1;
                     end
                     if (!rec_on) begin
-                        if (wcnt + 5'd1 >= 5'(lat)) rec_on <= 1'b1;
+                        // the point driven lat cycles back (at least one), its errors registered once more
+                        if (wcnt >= ((lat == 4'd0) ? 5'd1 : 5'(lat))) rec_on <= 1'b1;
                         wcnt <= wcnt + 5'd1;
                     end
                     if (rec_on && rskip != 2'd0) rskip <= rskip - 2'd1;   // the row's first point settling
@@ -182,20 +206,12 @@ module margin_scan #(
                         if (total > 16'hFFFF - 16'(esum)) total <= 16'hFFFF;
                         else total <= total + 16'(esum);
                         if (rv == 6'd63) begin
-                            lo_m[rs] <= (nn == 7'd0) ? 6'd63 : nwlo;
-                            hi_m[rs] <= (nn == 7'd0) ? 6'd0  : nwhi;
-                            n_m[rs]  <= nn;
-                            // best row: the middle of the first run of rows with the longest window
-                            if (nwlen > best_n) begin
-                                best_n   <= nwlen;
-                                best_row <= rs;
-                                run_lo   <= rs;
-                                in_best  <= 1'b1;
-                            end else if (nwlen == best_n && in_best && nwlen != 7'd0) begin
-                                best_row <= 6'((7'(run_lo) + 7'(rs)) >> 1);
-                            end else begin
-                                in_best  <= 1'b0;
-                            end
+                            // the row's record, written into the map a cycle later (below)
+                            rw_v    <= 1'b1;
+                            rw_row  <= rs;
+                            rw_lo   <= nwlo;
+                            rw_len  <= nwlen;
+                            rw_n    <= nn;
                             run_st  <= 6'd0;
                             run_len <= 7'd0;
                             win_lo  <= 6'd0;
@@ -224,6 +240,23 @@ module margin_scan #(
                 end
                 default: st <= S_IDLE;
             endcase
+            // the last row's record: the map's row, and the best row (the middle of the first run of rows with
+            // the longest window); the last row's lands with done
+            if (rw_v) begin
+                lo_m[rw_row] <= (rw_n == 7'd0) ? 6'd63 : rw_lo;
+                hi_m[rw_row] <= (rw_n == 7'd0) ? 6'd0  : 6'(7'(rw_lo) + rw_len - 7'd1);
+                n_m[rw_row]  <= rw_n;
+                if (rw_len > best_n) begin
+                    best_n   <= rw_len;
+                    best_row <= rw_row;
+                    run_lo   <= rw_row;
+                    in_best  <= 1'b1;
+                end else if (rw_len == best_n && in_best && rw_len != 7'd0) begin
+                    best_row <= 6'((7'(run_lo) + 7'(rw_row)) >> 1);
+                end else begin
+                    in_best  <= 1'b0;
+                end
+            end
         end
     end
 endmodule

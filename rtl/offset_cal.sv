@@ -1,13 +1,14 @@
 // offset_cal: two-sign offset calibration of the 32 slicers of the byte (four a pin), with a time-out and a
 // failure flag.
 //
-// What it does. With cal_en = 1 the DQ bit joins gm_deg's two input dividers (zero input at the slicers, the pad left at VDDQ), so each slicer decides on its own offset, its trim and
-// its h1 current, which stays on the slicer's ports at the trained code: the +h1 slicers' threshold is +h1, the
-// -h1 slicers' -h1 with h1_sign = 1 (the sign in use), and the other way round with h1_sign = 0 (the DQ bit's one
-// h1 sign pin swaps all four). A single pass would cancel h1 along with the offset. So every slicer is found twice,
-// once at each h1 sign, and its trim is the middle of the two crossings, where h1 cancels and the asymmetric part
-// of h1 (its jkn and jkp steps differ) goes into the trim, so that the +h1 and -h1 thresholds sit symmetrically
-// about the slicer's own zero. The offset bench (benches/offset.tcl) runs the same algorithm on the transistors.
+// What it does. With cal_en = 1 the DQ bit joins gm_deg's two input dividers (zero input at the slicers, the pad left
+// at VDDQ), so each slicer decides on its own offset, its trim and its h1 current, which stays on the slicer's ports at
+// the calibration's h1 code (the clamp below): the +h1 slicers' threshold is +h1, the -h1 slicers' -h1 with h1_sign = 1
+// (the sign in use), and the other way round with h1_sign = 0 (the DQ bit's one h1 sign pin swaps all four). A single
+// pass would cancel h1 along with the offset. So every slicer is found twice, once at each h1 sign, and its trim is the
+// middle of the two crossings, where h1 cancels and the asymmetric part of h1 (its jkn and jkp steps differ) goes into
+// the trim, so that the +h1 and -h1 thresholds sit symmetrically about the slicer's own zero. The offset bench
+// (benches/offset.tcl) runs the same algorithm on the transistors.
 // Four phases, each a sweep: the pick is forced (fsel = 1)
 //   phase 0: fval = 1 (slicers 0 and 2, even and odd +h1 slicers), pass A: h1_sign = 1
 //   phase 1: fval = 1, pass B: h1_sign = 0
@@ -35,16 +36,28 @@
 // Start condition and order (a choice the analog offset bench mirrors): start comes from regs, either from the
 // command bit CTRL.cal_go or, with the mode bit MODE.cal_after_train = 1 (its reset value), from the end of tap
 // training. The order of the byte's training is: tap training first, with the trims at their reset value (the
-// full sequence clears them when it starts); then this calibration, with h1 and h2 held at the trained codes
-// (this block does not touch them). The trim is so found with the h1 current at its trained value in the
-// slicer's ports, where the trim's gain is what it is in use. The model (model/pinmodel.py) decides
-// sign(offset + trim - tap(h1, h1_sign) + noise) with cal_en = 1.
+// full sequence clears them when it starts); then this calibration, with h2 at the trained code and h1 clamped.
+// The h1 clamp: while busy, each pin's h1 output is min(h1_reg of the pin, cal_h1), h1_reg the H1 register (the
+// trained code) and cal_h1 the register CAL_H1 (reset 10); otherwise h1 = h1_reg. Why: each pass must reach the
+// slicer's offset plus h1 with the trim, and on the transistors the trim's reach at the slicer input (68 to 79
+// mV, typical and fast) leaves too little room for the offset at the trained codes (up to 28; signoff/pending
+// cal_h1_range); at code 10 the offset bench (benches/offset.tcl) calibrates and measures the trimmed offsets.
+// The minimum, not CAL_H1 itself: where the trained h1 is below CAL_H1 the pass reaches it anyway, and the trim
+// is then found with the h1 current in use in the slicer's ports (the trim's gain and the h1 steps' asymmetry
+// as in use); only the pins whose h1 the trim cannot carry are moved. The H1 registers are not written: the
+// outputs take the trained codes again when busy falls. The clamp follows the registers combinationally (a
+// write to H1 or CAL_H1 during the calibration takes effect at once); started from the end of tap training
+// the H1 registers hold the trained codes from the cycle busy rises. h2 is not touched. The model
+// (model/pinmodel.py) decides sign(offset + trim - tap(h1, h1_sign) + noise) with cal_en = 1.
 // h1_sign is 1 outside calibration and in the pass-A phases, 0 in the pass-B phases (rx_byte registers it).
 //
-// Widths: trim sign + 5-bit magnitude (+-31 steps) is trim_dac's code; crossings in half steps -62 .. +62 (7 bits
+// Widths: h1 H1_BITS a pin (the parameter of rx_byte), CAL_H1 the same; trim sign + 5-bit magnitude (+-31
+// steps) is trim_dac's code; crossings in half steps -62 .. +62 (7 bits
 // signed); 16 bits of time-out reach 524 us at 125 MHz; lat (4 bits) up to 15 cycles of loop; nwords (3 bits) 1
 // to 7 words, that is 8 to 56 decisions a step, so that one noisy decision does not stop the sweep.
-module offset_cal (
+module offset_cal #(
+    parameter int H1_BITS = 6
+) (
     input  logic         clk,
     input  logic         rst_n,        // synchronous, active low
     input  logic         start,        // one-cycle pulse
@@ -52,6 +65,8 @@ module offset_cal (
     input  logic [3:0]   lat,          // cycles from a trim change to its first word at din
     input  logic [2:0]   nwords,       // words counted a step (0 is taken as 1)
     input  logic [127:0] din,          // the eight pins' gearbox words, pin p at [16p +: 16]
+    input  logic [8*H1_BITS-1:0] h1_reg, // the H1 registers (the trained codes), pin p at [H1_BITS p +: H1_BITS]
+    input  logic [H1_BITS-1:0]   cal_h1, // CAL_H1: the clamp
     output logic         busy,
     output logic         done,         // set at the end, cleared by start
     output logic         timeout,      // a phase ended by the time-out (sticky until start)
@@ -61,30 +76,35 @@ module offset_cal (
     output logic         fsel,
     output logic         fval,
     output logic         h1_sign,      // the h1 sign the DQ bits take (1 outside calibration)
+    output logic [8*H1_BITS-1:0] h1,   // busy: min(h1_reg, cal_h1) per pin; else h1_reg
     output logic [31:0]  trim_sign,    // slicer 4p+k at bit 4p+k
     output logic [159:0] trim_mag      // slicer 4p+k at [5(4p+k) +: 5]
 );
     typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_MEAS, S_DECIDE, S_PHEND, S_FINISH} state_t;
     state_t st;
 
+    // The decisions of a phase are made per pin and parity, 16 side by side: unit u = 2p + q (q 0: the even
+    // bits, slicers 0 and 1; q 1: the odd bits, slicers 2 and 3) serves slicer 4p + 2q + phase[1], the one of
+    // the pin and parity that the phase sweeps. A slicer's done and armed flags and its pass-A crossing are
+    // needed only while its two passes run (phases 0 and 1 for slicers 0 and 2, phases 2 and 3 for 1 and 3), so
+    // they are kept per unit; the codes held (fz), the finished and the fail flags per slicer.
     logic [1:0]  phase;           // [1]: 0 slicers 0 and 2 (fval 1), 1 slicers 1 and 3 (fval 0); [0]: pass B
     logic signed [5:0] t;         // the sweep's signed trim, -31 .. +31
     logic [3:0]  cnt;
     logic [15:0] tmo;
-    logic [31:0] dn, armed;       // per slicer, this pass: done; has seen a majority of 0
+    logic [15:0] dn_u, armed_u;   // per unit, this pass: done; has seen a majority of 0
     logic [31:0] fin;             // per slicer: both passes done, the midpoint set
     logic [31:0] fz_sign;
     logic [159:0] fz_mag;
-    logic signed [6:0] ca [32];   // pass A's crossing, half steps
-    logic [5:0]  acc_e [8];       // ones among the even (odd) decisions of pin p in this step
-    logic [5:0]  acc_o [8];
-    logic [5:0]  prv_e [8];       // the same at the step before
-    logic [5:0]  prv_o [8];
+    logic signed [6:0] ca [16];   // per unit: pass A's crossing, half steps
+    logic [5:0]  acc [16];        // per unit: ones among pin p's even (q 0) or odd (q 1) decisions in this step
+    logic [5:0]  prv [16];        // the same at the step before
     logic [2:0]  nw;
     logic [5:0]  half;            // majority 1 when acc > 4 nwords
     logic        t_sign;
     logic [4:0]  t_mag;
-    logic [31:0] active, elig;
+    logic [31:0] active, elig, dn;
+    logic [15:0] elig_u;
     logic        pass_b;
 
     assign pass_b = phase[0];
@@ -99,12 +119,15 @@ module offset_cal (
     assign tp_sign = (tp > 0);
     assign tp_mag  = (tp < 0) ? 5'(-tp) : 5'(tp);
 
-    // the slicers of this phase; in pass B those not flagged in pass A
+    // the slicers of this phase; in pass B those not flagged in pass A; a slicer's done flag is its unit's
     always_comb begin
         for (int p = 0; p < 8; p++)
-            for (int k = 0; k < 4; k++)
+            for (int k = 0; k < 4; k++) begin
                 active[4*p+k] = ((k % 2) == 1) == phase[1];
+                dn[4*p+k]     = active[4*p+k] && dn_u[2*p + k/2];
+            end
         elig = pass_b ? (active & ~fail) : active;
+        for (int u = 0; u < 16; u++) elig_u[u] = elig[2*u + 32'(phase[1])];
     end
 
     // the codes the slicers see: a done or finished slicer keeps its code, the slicers of the phase take the
@@ -132,51 +155,54 @@ module offset_cal (
     assign fval    = busy && !phase[1];
     assign h1_sign = !(busy && pass_b);
 
-    // ones among the even and odd bits of each pin's word
-    logic [3:0] ones_e [8];
-    logic [3:0] ones_o [8];
+    // the h1 clamp (see the header)
     always_comb begin
-        for (int p = 0; p < 8; p++) begin
-            ones_e[p] = 4'd0;
-            ones_o[p] = 4'd0;
-            for (int b = 0; b < 8; b++) begin
-                ones_e[p] = ones_e[p] + 4'(din[16*p + 2*b]);
-                ones_o[p] = ones_o[p] + 4'(din[16*p + 2*b + 1]);
-            end
+        for (int p = 0; p < 8; p++)
+            h1[H1_BITS*p +: H1_BITS] = (busy && h1_reg[H1_BITS*p +: H1_BITS] > cal_h1)
+                                       ? cal_h1 : h1_reg[H1_BITS*p +: H1_BITS];
+    end
+
+    // ones among the even (q 0) and odd (q 1) bits of each pin's word
+    logic [3:0] ones [16];
+    always_comb begin
+        for (int u = 0; u < 16; u++) begin
+            ones[u] = 4'd0;
+            for (int b = 0; b < 8; b++) ones[u] = ones[u] + 4'(din[16*(u/2) + 2*b + (u%2)]);
         end
     end
 
-    // the crossing of this step's change in half steps, per pin and parity (see the header), and the midpoint
-    logic [8:0] s4 [8][2];        // 4 S: four times the ones at t and t - 1
+    // the crossing of this step's change in half steps, per unit (see the header), from S_q: the ones at t and
+    // t - 1, registered in S_MEAS (each cycle the count with this word's ones added, so that it holds the step's
+    // at S_DECIDE)
+    logic [6:0] s_q [16];
+    logic [8:0] s4 [16];          // 4 S: four times the ones at t and t - 1
     logic [8:0] n3, n5;           // 3 N and 5 N, N = 8 nwords
-    logic signed [6:0] c2 [8][2];
+    logic signed [6:0] c2 [16];
     assign n3 = 9'(24 * nw);
     assign n5 = 9'(40 * nw);
     always_comb begin
-        for (int p = 0; p < 8; p++) begin
-            s4[p][0] = {(7'(acc_e[p]) + 7'(prv_e[p])), 2'b00};
-            s4[p][1] = {(7'(acc_o[p]) + 7'(prv_o[p])), 2'b00};
-            for (int q = 0; q < 2; q++) begin
-                if (s4[p][q] > n5)      c2[p][q] = 7'(2 * t) - 7'sd2;
-                else if (s4[p][q] < n3) c2[p][q] = 7'(2 * t);
-                else                    c2[p][q] = 7'(2 * t) - 7'sd1;
-            end
+        for (int u = 0; u < 16; u++) begin
+            s4[u] = {s_q[u], 2'b00};
+            if (s4[u] > n5)      c2[u] = 7'(2 * t) - 7'sd2;
+            else if (s4[u] < n3) c2[u] = 7'(2 * t);
+            else                 c2[u] = 7'(2 * t) - 7'sd1;
         end
     end
-    // round((c_A + c_B) / 2) from the half-step crossings, half away from zero as the bench's Tcl round():
-    // (2c_A + 2c_B + 2) >>> 2 for a sum of 0 or more, its mirror below; within -31 .. +31
-    function automatic logic signed [5:0] midpoint(input logic signed [6:0] a, input logic signed [6:0] b);
-        logic signed [8:0] s, r;
-        s = 9'(a) + 9'(b);
-        if (s >= 9'sd0) r = (s + 9'sd2) >>> 2;
-        else            r = -((-s + 9'sd2) >>> 2);
-        if (r > 9'sd31) r = 9'sd31;
-        if (r < -9'sd31) r = -9'sd31;
-        return 6'(r);
+    // round((c_A + c_B) / 2) from the half-step crossings, half away from zero as the bench's Tcl round(), as
+    // sign and magnitude: s = 2c_A + 2c_B, magnitude (|s| + 2) >> 2 (within 31: |s| is at most 124), sign 1 when
+    // s is positive and the magnitude not 0
+    function automatic logic [5:0] midpoint(input logic signed [6:0] a, input logic signed [6:0] b);
+        logic signed [7:0] s;
+        logic [7:0] m;
+        s = 8'(a) + 8'(b);
+        m = ((s < 0) ? 8'(-s) : 8'(s)) + 8'd2;
+        m = m >> 2;
+        if (m > 8'd31) m = 8'd31;
+        return {(s > 0) && (m != 8'd0), 5'(m)};
     endfunction
 
     logic phase_done, timed_out;
-    assign phase_done = ((dn & elig) == elig);
+    assign phase_done = ((dn_u & elig_u) == elig_u);
     assign timed_out  = (tmo >= timeout_lim);
 
     always_ff @(posedge clk) begin
@@ -186,23 +212,14 @@ module offset_cal (
             t       <= -6'sd31;
             cnt     <= 4'd0;
             tmo     <= 16'd0;
-            dn      <= 32'd0;
-            armed   <= 32'd0;
+            dn_u    <= 16'd0;
+            armed_u <= 16'd0;
             fin     <= 32'd0;
-            fz_sign <= 32'd0;
-            fz_mag  <= 160'd0;
             busy    <= 1'b0;
             done    <= 1'b0;
             timeout <= 1'b0;
             fail    <= 32'd0;
             load    <= 1'b0;
-            for (int j = 0; j < 32; j++) ca[j] <= 7'sd0;
-            for (int p = 0; p < 8; p++) begin
-                acc_e[p] <= 6'd0;
-                acc_o[p] <= 6'd0;
-                prv_e[p] <= 6'd0;
-                prv_o[p] <= 6'd0;
-            end
         end else begin
             load <= 1'b0;
             if (st != S_IDLE && st != S_PHEND && st != S_FINISH && tmo != 16'hFFFF)
@@ -213,8 +230,8 @@ module offset_cal (
                     done    <= 1'b0;
                     timeout <= 1'b0;
                     fail    <= 32'd0;
-                    dn      <= 32'd0;
-                    armed   <= 32'd0;
+                    dn_u    <= 16'd0;
+                    armed_u <= 16'd0;
                     fin     <= 32'd0;
                     phase   <= 2'd0;
                     t       <= -6'sd31;
@@ -223,10 +240,6 @@ module offset_cal (
                     st      <= S_SETTLE;
                 end
                 S_SETTLE: begin
-                    for (int p = 0; p < 8; p++) begin
-                        acc_e[p] <= 6'd0;
-                        acc_o[p] <= 6'd0;
-                    end
                     if (phase_done || timed_out) st <= S_PHEND;
                     else if (cnt >= lat) begin
                         cnt <= 4'd0;
@@ -234,10 +247,6 @@ module offset_cal (
                     end else cnt <= cnt + 4'd1;
                 end
                 S_MEAS: begin
-                    for (int p = 0; p < 8; p++) begin
-                        acc_e[p] <= acc_e[p] + 6'(ones_e[p]);
-                        acc_o[p] <= acc_o[p] + 6'(ones_o[p]);
-                    end
                     if (timed_out) st <= S_PHEND;
                     else if (cnt + 4'd1 >= 4'(nw)) begin
                         cnt <= 4'd0;
@@ -245,45 +254,21 @@ module offset_cal (
                     end else cnt <= cnt + 4'd1;
                 end
                 S_DECIDE: begin
-                    for (int p = 0; p < 8; p++) begin
-                        for (int k = 0; k < 4; k++) begin
-                            if (elig[4*p+k] && !dn[4*p+k]) begin
-                                if (((k < 2) ? acc_e[p] : acc_o[p]) > half) begin
-                                    if (armed[4*p+k]) begin
-                                        dn[4*p+k] <= 1'b1;
-                                        if (!pass_b) begin
-                                            ca[4*p+k] <= c2[p][k / 2];
-                                            if (7'((k < 2) ? acc_e[p] : acc_o[p]) + 7'((k < 2) ? prv_e[p] : prv_o[p])
-                                                    > 7'({half, 1'b0})) begin
-                                                fz_sign[4*p+k]         <= tp_sign;
-                                                fz_mag[5*(4*p+k) +: 5] <= tp_mag;
-                                            end else begin
-                                                fz_sign[4*p+k]         <= t_sign;
-                                                fz_mag[5*(4*p+k) +: 5] <= t_mag;
-                                            end
-                                        end else begin
-                                            fin[4*p+k] <= 1'b1;
-                                            fz_sign[4*p+k] <= midpoint(ca[4*p+k], c2[p][k / 2]) > 6'sd0;
-                                            fz_mag[5*(4*p+k) +: 5] <=
-                                                (midpoint(ca[4*p+k], c2[p][k / 2]) < 6'sd0)
-                                                    ? 5'(-midpoint(ca[4*p+k], c2[p][k / 2]))
-                                                    : 5'(midpoint(ca[4*p+k], c2[p][k / 2]));
-                                        end
-                                    end
-                                end else begin
-                                    armed[4*p+k] <= 1'b1;
+                    for (int u = 0; u < 16; u++)
+                        if (elig_u[u] && !dn_u[u]) begin
+                            if (acc[u] > half) begin
+                                if (armed_u[u]) begin
+                                    dn_u[u] <= 1'b1;
+                                    if (pass_b) fin[2*u + 32'(phase[1])] <= 1'b1;
                                 end
+                            end else begin
+                                armed_u[u] <= 1'b1;
                             end
                         end
-                    end
-                    for (int p = 0; p < 8; p++) begin
-                        prv_e[p] <= acc_e[p];
-                        prv_o[p] <= acc_o[p];
-                    end
                     // the next step: from +31 back to -31 for the slicers not done; only the time-out ends that
                     if (t == 6'sd31) begin
                         t <= -6'sd31;
-                        armed <= armed & ~elig;     // a new sweep must see a 0 again before its change
+                        armed_u <= 16'd0;           // a new sweep must see a 0 again before its change
                     end else t <= t + 6'sd1;
                     st <= S_SETTLE;
                     if (phase_done) st <= S_PHEND;
@@ -297,13 +282,13 @@ module offset_cal (
                     end
                     if (phase == 2'd3) st <= S_FINISH;
                     else begin
-                        phase <= phase + 2'd1;
-                        dn    <= dn & ~elig;        // the next pass of these slicers starts afresh
-                        armed <= armed & ~elig;
-                        t     <= -6'sd31;
-                        cnt   <= 4'd0;
-                        tmo   <= 16'd0;
-                        st    <= S_SETTLE;
+                        phase   <= phase + 2'd1;
+                        dn_u    <= 16'd0;           // the next pass starts afresh
+                        armed_u <= 16'd0;
+                        t       <= -6'sd31;
+                        cnt     <= 4'd0;
+                        tmo     <= 16'd0;
+                        st      <= S_SETTLE;
                     end
                 end
                 S_FINISH: begin
@@ -314,6 +299,45 @@ module offset_cal (
                 end
                 default: st <= S_IDLE;
             endcase
+        end
+    end
+
+    // Registers with no reset, each written before it is read: the step's counts (cleared in S_SETTLE; s_q at
+    // each S_MEAS cycle), the
+    // step before (read only from a pass's second step on, where armed can be set), the pass-A crossing (read
+    // in pass B of the slicers that passed A) and the codes held (read only while done or finished is set,
+    // both set with them).
+    always_ff @(posedge clk) begin
+        if (st == S_SETTLE)
+            for (int u = 0; u < 16; u++) acc[u] <= 6'd0;
+        if (st == S_MEAS)
+            for (int u = 0; u < 16; u++) begin
+                acc[u] <= acc[u] + 6'(ones[u]);
+                s_q[u] <= 7'(acc[u]) + 7'(ones[u]) + 7'(prv[u]);
+            end
+        if (st == S_DECIDE) begin
+            for (int u = 0; u < 16; u++) begin
+                prv[u] <= acc[u];
+                if (elig_u[u] && !dn_u[u] && acc[u] > half && armed_u[u]) begin
+                    for (int k = 0; k < 2; k++) begin
+                        // slicer 4p + 2q + k, k = phase[1]
+                        if (32'(k) == 32'(phase[1])) begin
+                            if (!pass_b) begin
+                                if (s_q[u] > 7'({half, 1'b0})) begin
+                                    fz_sign[2*u + k]         <= tp_sign;
+                                    fz_mag[5*(2*u + k) +: 5] <= tp_mag;
+                                end else begin
+                                    fz_sign[2*u + k]         <= t_sign;
+                                    fz_mag[5*(2*u + k) +: 5] <= t_mag;
+                                end
+                            end else begin
+                                {fz_sign[2*u + k], fz_mag[5*(2*u + k) +: 5]} <= midpoint(ca[u], c2[u]);
+                            end
+                        end
+                    end
+                    if (!pass_b) ca[u] <= c2[u];
+                end
+            end
         end
     end
 endmodule

@@ -15,7 +15,8 @@
 // its own word, so it never reloads; all-0 words (zero history) and all-1 words (every bit mispredicted) never do.
 // err_word: the errors of the last word (0 to 16); a word seen unlocked counts as 16, so that a pin that never
 // locked never passes a search or a scan. err_total: errors counted while locked since the last clear or
-// relock, saturating at 16'hFFFF.
+// relock, saturating at 16'hFFFF; it follows the words by one cycle (a word's errors are registered, then
+// added, for timing), and a clear or relock takes effect on the same words as without that cycle.
 // Widths: 5 bits hold 0 to 16 errors a word; 16 bits of total serve the exact-count check and a long window.
 module prbs7_chk #(
     parameter int LOCK_WORDS = 2
@@ -30,20 +31,24 @@ module prbs7_chk #(
     output logic [15:0] err_total
 );
     logic [6:0]  hist, hist_next;   // the last seven received bits, hist[6] the oldest
-    logic [4:0]  mispredict;        // self-synchronising mispredictions in din
+    logic        mispredict;        // a self-synchronising misprediction in din (any of its 16 bits)
     logic [1:0]  good;              // words in a row with none
     logic [15:0] expected;
     logic [4:0]  errs;
     logic        lock_now, resync;
+    logic        tot_clr;           // the total, a cycle behind the words: clear it (relock or clr)
+    logic [4:0]  tot_add;           //   or add these errors (a locked word's)
+    logic [16:0] tot_sum;           //   the sum, its carry the saturation
+    assign tot_sum = {1'b0, err_total} + 17'(tot_add);
 
-    // self-synchronising check of word d after history r: {history after d, mispredicted bits}
-    function automatic logic [11:0] selfsync(input logic [6:0] r, input logic [15:0] d);
+    // self-synchronising check of word d after history r: {history after d, a bit mispredicted}
+    function automatic logic [7:0] selfsync(input logic [6:0] r, input logic [15:0] d);
         logic [6:0] h;
-        logic [4:0] m;
+        logic       m;
         h = r;
-        m = 5'd0;
+        m = 1'b0;
         for (int i = 0; i < 16; i++) begin
-            if (d[i] != (h[6] ^ h[5])) m = m + 5'd1;
+            if (d[i] != (h[6] ^ h[5])) m = 1'b1;
             h = {h[5:0], d[i]};
         end
         return {h, m};
@@ -57,9 +62,9 @@ module prbs7_chk #(
             if (din[i] != expected[i]) errs = errs + 5'd1;
     end
 
-    assign lock_now = !locked && (mispredict == 5'd0) && (hist_next != 7'd0)
+    assign lock_now = !locked && (!mispredict) && (hist_next != 7'd0)
                       && (good == 2'(LOCK_WORDS - 1));
-    assign resync = locked && (errs != 5'd0) && (mispredict == 5'd0) && (hist_next != 7'd0);
+    assign resync = locked && (errs != 5'd0) && (!mispredict) && (hist_next != 7'd0);
 
     prbs7_gen u_gen (
         .clk  (clk),
@@ -78,32 +83,32 @@ module prbs7_chk #(
             locked    <= 1'b0;
             err_word  <= 5'd16;
             err_total <= 16'd0;
+            tot_clr   <= 1'b0;
+            tot_add   <= 5'd0;
         end else begin
             hist <= hist_next;
+            // the total: this word's clear or errors, taken one cycle later (a registered add)
+            tot_clr <= relock || clr;
+            tot_add <= (!relock && locked && !clr) ? errs : 5'd0;
+            if (tot_clr)        err_total <= 16'd0;
+            else if (tot_sum[16]) err_total <= 16'hFFFF;
+            else                err_total <= tot_sum[15:0];
             if (relock) begin
                 locked    <= 1'b0;
                 good      <= 2'd0;
                 err_word  <= 5'd16;
-                err_total <= 16'd0;
             end else if (!locked) begin
                 err_word <= 5'd16;
                 if (lock_now) begin
                     locked <= 1'b1;
                     good   <= 2'd0;
-                end else if (mispredict == 5'd0 && hist_next != 7'd0) begin
+                end else if (!mispredict && hist_next != 7'd0) begin
                     good <= good + 2'd1;
                 end else begin
                     good <= 2'd0;
                 end
-                if (clr) err_total <= 16'd0;
             end else begin
                 err_word <= errs;
-                if (clr)
-                    err_total <= 16'd0;
-                else if (err_total > 16'hFFFF - 16'(errs))
-                    err_total <= 16'hFFFF;
-                else
-                    err_total <= err_total + 16'(errs);
             end
         end
     end

@@ -11,14 +11,17 @@
 // each pin with the pattern at every bit shift k = 0..15: shift k is the word read k UI late, word bit i =
 // PATTERN bit (i + k) mod 16. Pin p matches at shift k when every one of the NWORDS words equals that rotation.
 // The pattern's 16 rotations are all different (each differs from the pattern in at least 8 bits), so a pin
-// matches at one shift at most. Results per pin: match[p] (it matched at some shift), shift (4 bits, the lowest
-// matching shift; 0 with no match) and aligned[p] = match at shift 0. Slipped by k: shift k (k = 1 one UI late,
+// matches at one shift at most; so each pin keeps the rotation its first word equals (if any) and whether every
+// word since equalled the same one, 5 bits a pin rather than a flag for each of the 16 shifts. Results per pin:
+// match[p] (it matched at some shift), shift (4 bits, the matching shift; 0 with no match) and aligned[p] =
+// match at shift 0. Slipped by k: shift k (k = 1 one UI late,
 // 15 one UI early); no match: match 0 (the eye closed, the pin not sending the pattern, or bits in error).
 // done = 1 at the end (cleared by start); the results hold until the next start and read 0 after reset.
 // Every output is a flip-flop. It drives no code: the strobe and VREF stay at the registers' values.
 // din is the gearboxes' slipped words (rx_byte): a pin slipped by k UI with bit slip s reads shift k - s (mod 16),
 // so regs' slip_apply (s + shift) leaves the next check at the same codes reading shift 0.
-// Widths: 16-bit words (the gearbox's); 8 pins; shift 4 bits a pin, pin p at [4p +: 4]; the word count 8 bits.
+// Widths: 16-bit words (the gearbox's); 8 pins; shift 4 bits a pin, pin p at [4p +: 4]; the word count
+// clog2(NWORDS) bits (5 for 32 words).
 module read_align #(
     parameter logic [15:0] PATTERN = 16'hED14,  // bit 0 first: 0010100010110111 (model/pinmodel.py TRAIN_PATTERN)
     parameter int          NWORDS  = 32         // words compared a pin (512 bits)
@@ -38,8 +41,10 @@ module read_align #(
     state_t st;
 
     logic [4:0]   wcnt;
-    logic [7:0]   ncnt;
-    logic [127:0] ok;                 // pin p, shift k at [16p + k]: every word so far equals that rotation
+    localparam int NCW = (NWORDS > 1) ? $clog2(NWORDS) : 1;   // the word count's width (5 bits for 32)
+    logic [NCW-1:0] ncnt;
+    logic [7:0]   ok;                 // pin p: every word so far equals rotation k[p] of the pattern
+    logic [31:0]  kr;                 // pin p's rotation, from its first word, at [4p +: 4]
 
     // the pattern read k UI late: word bit i = PATTERN bit (i + k) mod 16
     function automatic logic [15:0] rot(input int k);
@@ -47,27 +52,24 @@ module read_align #(
         for (int i = 0; i < 16; i++) r[i] = PATTERN[(i + k) % 16];
         return r;
     endfunction
-    // the 16 rotations as one constant (a function call in the comparison below made Icarus rebuild
-    // them for each of the 128 comparisons at every word: about 80 % of rx_byte's simulation time)
+    // the 16 rotations as one constant
     localparam logic [255:0] ROTS = {rot(15), rot(14), rot(13), rot(12), rot(11), rot(10), rot(9), rot(8),
                                      rot(7), rot(6), rot(5), rot(4), rot(3), rot(2), rot(1), rot(0)};
 
-    logic [127:0] eq;                 // this word equals rotation k, pin p at [16p + k]
-    always_comb begin
-        for (int p = 0; p < 8; p++)
-            for (int k = 0; k < 16; k++)
-                eq[16*p + k] = (din[16*p +: 16] == ROTS[16*k +: 16]);
-    end
-
-    // per pin: any shift left, the lowest one
-    logic [7:0]  m_any;
-    logic [31:0] m_shift;
+    // which rotation this word is, per pin: the 16 rotations all differ, so a word equals one of them at most;
+    // a pin matches at shift k when every word equals rotation k, that is when every word is a rotation and
+    // the same one as the first word
+    logic [7:0]  w_any;
+    logic [31:0] w_k;
     always_comb begin
         for (int p = 0; p < 8; p++) begin
-            m_any[p] = |ok[16*p +: 16];
-            m_shift[4*p +: 4] = 4'd0;
-            for (int k = 15; k >= 0; k--)
-                if (ok[16*p + k]) m_shift[4*p +: 4] = 4'(k);
+            w_any[p] = 1'b0;
+            w_k[4*p +: 4] = 4'd0;
+            for (int r = 0; r < 16; r++)
+                if (din[16*p +: 16] == ROTS[16*r +: 16]) begin
+                    w_any[p] = 1'b1;
+                    w_k[4*p +: 4] = 4'(r);
+                end
         end
     end
 
@@ -75,8 +77,9 @@ module read_align #(
         if (!rst_n) begin
             st      <= S_IDLE;
             wcnt    <= 5'd0;
-            ncnt    <= 8'd0;
-            ok      <= '0;
+            ncnt    <= '0;
+            ok      <= 8'd0;
+            kr      <= 32'd0;
             busy    <= 1'b0;
             done    <= 1'b0;
             aligned <= 8'd0;
@@ -92,20 +95,27 @@ module read_align #(
                 end
                 S_WAIT: begin
                     if (wcnt >= 5'(lat)) begin
-                        ncnt <= 8'd0;
-                        ok   <= '1;
+                        ncnt <= '0;
                         st   <= S_CMP;
                     end else wcnt <= wcnt + 5'd1;
                 end
                 S_CMP: begin
-                    ok <= ok & eq;
-                    if (ncnt == 8'(NWORDS - 1)) st <= S_FINISH;
-                    else ncnt <= ncnt + 8'd1;
+                    if (ncnt == '0) begin
+                        ok <= w_any;
+                        kr <= w_k;
+                    end else begin
+                        for (int p = 0; p < 8; p++)
+                            ok[p] <= ok[p] && w_any[p] && (w_k[4*p +: 4] == kr[4*p +: 4]);
+                    end
+                    if (ncnt == NCW'(NWORDS - 1)) st <= S_FINISH;
+                    else ncnt <= ncnt + 1'b1;
                 end
                 S_FINISH: begin
-                    match <= m_any;
-                    shift <= m_shift;
-                    for (int p = 0; p < 8; p++) aligned[p] <= ok[16*p];
+                    match <= ok;
+                    for (int p = 0; p < 8; p++) begin
+                        shift[4*p +: 4] <= ok[p] ? kr[4*p +: 4] : 4'd0;
+                        aligned[p]      <= ok[p] && (kr[4*p +: 4] == 4'd0);
+                    end
                     busy  <= 1'b0;
                     done  <= 1'b1;
                     st    <= S_IDLE;

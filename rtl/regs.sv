@@ -9,13 +9,19 @@
 //                     [5] align_go (the read-alignment check at the present codes, read_align), [6] slip_apply
 //                     (every pin that matched in the last alignment check adds its shift to its bit slip,
 //                     modulo 16; pins with no match keep theirs; it acts once a check: a second slip_apply, or
-//                     one after a write of SLIP_LO/HI, before the next check's end does nothing); reads 0. A start
-//                     or a slip_apply while an engine runs is ignored.
+//                     one after a write of SLIP_LO/HI, before the next check's end does nothing); reads 0.
+//                     A CTRL write is one command: exactly one of bits [6:0] set and every other bit 0; it is
+//                     taken only while no engine runs. Any other CTRL write (two or more bits, none, an unused
+//                     bit), or any command while an engine runs (relock and err_clear included), does nothing
+//                     and sets ALIGN_STATUS[2] (refused).
 //   0x02 MODE         [0] cal_after_train [1]: offset calibration starts when tap training ends;
-//                     [1] odt_en [1]; [2] wr_oe [0] (the write driver stays in high impedance in reads)
+//                     [1] odt_en [1]; [2] wr_oe [0] (the write driver stays in high impedance in reads);
+//                     [3] rd_hold [0]: 1 holds the read path (deser_rstb low: the eight deserialisers and the read
+//                     FIFOs in reset, the strobe code taken at once); written back to 0 it restarts it (rx_byte)
 //   0x03 STATUS       [0] cal_done [1] cal_timeout [2] train_done [3] scan_done [4] cal busy [5] train busy
 //                     [6] scan busy [7] the h1 sign driven (h1_sign: 1 outside calibration)
-//                     [15:8] checker locked, pin p at bit 8+p; read only
+//                     [15:8] checker locked, pin p at bit 8+p; read only (its 16 bits are taken: the refused
+//                     flag reads at ALIGN_STATUS[2])
 //   0x04 CAL_TIMEOUT  cycles a calibration phase may take [2048]
 //   0x05 LOOP_LAT     [3:0] cycles from a code change to the error count of its first word [LAT_RESET]
 //   0x06 CAL_WORDS    [2:0] words counted a trim step [2]
@@ -36,7 +42,10 @@
 //   0x48+p ERRCNT     the checker's error total of pin p since its last clear or relock; read only
 //   0x50 TRAIN_VLO    [5:0] lowest VREF code of the tap search [0]
 //   0x51 TRAIN_VHI    [5:0] highest VREF code of the tap search [63]
-//   0x52 ALIGN_STATUS [0] align_done (set at the check's end, cleared by align_go) [1] align busy; read only
+//   0x52 ALIGN_STATUS [0] align_done (set at the check's end, cleared by align_go) [1] align busy
+//                     [2] refused: sticky, set by a CTRL write not taken (see CTRL) or by a write of a code register
+//                     while an engine runs, cleared by reset and by the next start taken (train_go, cal_go, scan_go
+//                     or align_go, as the engines' done flags are); read only
 //   0x53 ALIGN_MATCH  [7:0] pin p aligned (the training pattern at shift 0) at bit p, [15:8] pin p matched the
 //                     pattern at some shift at bit 8+p (no match: 0); read only, 0 after reset
 //   0x54 ALIGN_SHIFT_LO  [4p+3:4p] pin p's shift (k UI late; 15 is one UI early), pins 0..3; read only
@@ -47,14 +56,29 @@
 //   0x57 SLIP_HI      the same for pins 4..7 ([4(p-4)+3:4(p-4)]) [0]
 //   A check's shifts are read through the slip set at the check: a pin slipped by k UI with slip s reads shift
 //   k - s (mod 16), so slip_apply's s + shift is k, and a second check at the same codes reads shift 0.
+//   0x58 CAL_H1       [H1_BITS-1:0] [10] the h1 clamp of offset calibration: while it runs each pin's h1 output
+//                     is min(H1 of the pin, CAL_H1) (offset_cal's header); the H1 registers keep the trained
+//                     codes, which the outputs take again at its end. 10 is the code at which the offset bench
+//                     calibrates (benches/offset.tcl, off::h1cal)
+//   0x59 RDPATH       the read path (rx_byte's header), read only: [0] run (the read FIFOs give words), [1] strobe
+//                     stepping (the strobe output has not reached the code asked for), [2] deser_rstb (the
+//                     deserialisers released), [3] a FIFO overflowed, [4] a FIFO underflowed, [15:8] pin p's FIFO
+//                     over- or underflowed at bit 8+p; the flags are sticky until the read path's restart
+//                     (MODE.rd_hold) or reset
+//
+// Code registers (STROBE, VREF, H1, H2, TRIM, SLIP_LO/HI, CAL_H1: the codes the lane's analog side and gearboxes use)
+// are not written while an engine runs: the write is dropped and refused set. An engine runs from the cycle its
+// start is taken (its go pulse) to the cycle its results load (busy_any, the go pulses, train_load, cal_load),
+// which covers the cycle between tap training's end and the calibration it starts (MODE.cal_after_train).
+// The other registers (modes, limits, SCAN_MASK, SCAN_SEL, TRAIN_VLO/VHI) take writes at any time.
 // The engines' results come in through the load inputs: offset_cal's trims and fail flags, tap_train's h1
 // and h2. train_go clears the trims to their reset value, so that tap training always runs with untrimmed
 // slicers and the calibration follows it (the order offset_cal's header gives).
-// Widths: addresses 8 bits (0x00 .. 0x57 used), data 16 bits; each field's width is that of the code it holds.
+// Widths: addresses 8 bits (0x00 .. 0x59 used), data 16 bits; each field's width is that of the code it holds.
 module regs #(
     parameter int H1_BITS   = 6,
     parameter int H2_BITS   = 6,
-    parameter int LAT_RESET = 4
+    parameter int LAT_RESET = 12
 ) (
     input  logic                 clk,
     input  logic                 rst_n,
@@ -75,6 +99,7 @@ module regs #(
     output logic                 mode_cal_after_train,
     output logic                 odt_en,
     output logic                 wr_oe,
+    output logic                 rd_hold,    // MODE[3]
     output logic [15:0]          cal_timeout_lim,
     output logic [3:0]           loop_lat,
     output logic [2:0]           cal_words,
@@ -85,6 +110,7 @@ module regs #(
     output logic [5:0]           train_vhi,
     output logic [47:0]          vref_r,
     output logic [8*H1_BITS-1:0] h1_r,
+    output logic [H1_BITS-1:0]   cal_h1_r,   // CAL_H1: offset calibration's h1 clamp
     output logic [8*H2_BITS-1:0] h2_r,
     output logic [31:0]          trim_sign_r,
     output logic [159:0]         trim_mag_r,
@@ -97,6 +123,7 @@ module regs #(
     input  logic [8*H2_BITS-1:0] train_h2,
     // status and results in
     input  logic [15:0]          status,
+    input  logic [15:0]          rdpath,     // RDPATH (0x59)
     input  logic [31:0]          cal_fail,
     input  logic [5:0]           scan_lo,
     input  logic [5:0]           scan_hi,
@@ -112,7 +139,19 @@ module regs #(
     input  logic [31:0]          align_shift // pin p at [4p +: 4]
 );
     logic wr;
-    assign wr = reg_we;
+
+    // one command at a time, and no code write under a running engine
+    logic       running, ctrl_wr, ctrl_one, code_addr, refuse, refused;
+    logic [6:0] cmd;
+    assign running   = busy_any | train_go | cal_go | scan_go | align_go | train_load | cal_load;
+    assign cmd       = reg_wdata[6:0];
+    assign ctrl_wr   = reg_we && reg_addr == 8'h01;
+    assign ctrl_one  = cmd != 7'd0 && (cmd & (cmd - 7'd1)) == 7'd0 && reg_wdata[15:7] == 9'd0;
+    assign code_addr = reg_addr == 8'h07 || (reg_addr >= 8'h10 && reg_addr <= 8'h47)
+                       || reg_addr == 8'h56 || reg_addr == 8'h57 || reg_addr == 8'h58;
+    assign refuse    = reg_we && ((reg_addr == 8'h01 && (!ctrl_one || running)) || (code_addr && running));
+    // the register writes taken: every write but CTRL's and a refused one
+    assign wr        = reg_we && reg_addr != 8'h01 && !refuse;
 
     // slip_apply: once a check. used is set by an apply or a SLIP write and cleared when a check ends (align_done
     // rising), so an apply acts only on a finding read through the slip that is set now.
@@ -129,14 +168,24 @@ module regs #(
             align_go  <= 1'b0;
             slip_apply <= 1'b0;
         end else begin
-            train_go  <= wr && reg_addr == 8'h01 && reg_wdata[0] && !busy_any;
-            cal_go    <= wr && reg_addr == 8'h01 && reg_wdata[1] && !busy_any;
-            scan_go   <= wr && reg_addr == 8'h01 && reg_wdata[2] && !busy_any;
-            relock    <= wr && reg_addr == 8'h01 && reg_wdata[3];
-            err_clear <= wr && reg_addr == 8'h01 && reg_wdata[4];
-            align_go  <= wr && reg_addr == 8'h01 && reg_wdata[5] && !busy_any;
-            slip_apply <= wr && reg_addr == 8'h01 && reg_wdata[6] && !busy_any;
+            train_go   <= ctrl_wr && !refuse && cmd[0];
+            cal_go     <= ctrl_wr && !refuse && cmd[1];
+            scan_go    <= ctrl_wr && !refuse && cmd[2];
+            relock     <= ctrl_wr && !refuse && cmd[3];
+            err_clear  <= ctrl_wr && !refuse && cmd[4];
+            align_go   <= ctrl_wr && !refuse && cmd[5];
+            slip_apply <= ctrl_wr && !refuse && cmd[6];
         end
+    end
+
+    // refused: sticky; a start taken clears it (a refusal and a start taken never fall in one write)
+    always_ff @(posedge clk) begin
+        if (!rst_n)
+            refused <= 1'b0;
+        else if (refuse)
+            refused <= 1'b1;
+        else if (ctrl_wr && (cmd[0] || cmd[1] || cmd[2] || cmd[5]))
+            refused <= 1'b0;
     end
 
     always_ff @(posedge clk) begin
@@ -144,6 +193,7 @@ module regs #(
             mode_cal_after_train <= 1'b1;
             odt_en          <= 1'b1;
             wr_oe           <= 1'b0;
+            rd_hold         <= 1'b0;
             cal_timeout_lim <= 16'd2048;
             loop_lat        <= 4'(LAT_RESET);
             cal_words       <= 3'd2;
@@ -154,6 +204,7 @@ module regs #(
             train_vhi       <= 6'd63;
             vref_r          <= {8{6'd31}};
             h1_r            <= '0;
+            cal_h1_r        <= H1_BITS'(10);
             h2_r            <= '0;
             trim_sign_r     <= 32'd0;
             trim_mag_r      <= 160'd0;
@@ -168,6 +219,7 @@ module regs #(
                         mode_cal_after_train <= reg_wdata[0];
                         odt_en <= reg_wdata[1];
                         wr_oe  <= reg_wdata[2];
+                        rd_hold <= reg_wdata[3];
                     end
                     8'h04: cal_timeout_lim <= reg_wdata;
                     8'h05: loop_lat  <= reg_wdata[3:0];
@@ -179,6 +231,7 @@ module regs #(
                     8'h51: train_vhi <= reg_wdata[5:0];
                     8'h56: slip[15:0]  <= reg_wdata;
                     8'h57: slip[31:16] <= reg_wdata;
+                    8'h58: cal_h1_r    <= reg_wdata[H1_BITS-1:0];
                     default: ;
                 endcase
                 for (int p = 0; p < 8; p++) begin
@@ -227,7 +280,7 @@ module regs #(
         rd = 16'd0;
         case (reg_addr)
             8'h00: rd = 16'h4C42;
-            8'h02: rd = {13'd0, wr_oe, odt_en, mode_cal_after_train};
+            8'h02: rd = {12'd0, rd_hold, wr_oe, odt_en, mode_cal_after_train};
             8'h03: rd = status;
             8'h04: rd = cal_timeout_lim;
             8'h05: rd = {12'd0, loop_lat};
@@ -243,12 +296,14 @@ module regs #(
             8'h0F: rd = scan_errs;
             8'h50: rd = {10'd0, train_vlo};
             8'h51: rd = {10'd0, train_vhi};
-            8'h52: rd = {14'd0, align_busy, align_done};
+            8'h52: rd = {13'd0, refused, align_busy, align_done};
             8'h53: rd = {align_match, align_ok};
             8'h54: rd = shift_lo;
             8'h55: rd = shift_hi;
             8'h56: rd = slip[15:0];
             8'h57: rd = slip[31:16];
+            8'h58: rd = 16'(cal_h1_r);
+            8'h59: rd = rdpath;
             default: ;
         endcase
         for (int p = 0; p < 8; p++) begin

@@ -10,9 +10,11 @@
 // cycles after it is driven: the loop from a code to the checker) has no error; N(c), the pin's passing points,
 // is its eye's height in VREF codes at that tap code. Each code is ranked by the mean of N over the codes
 // c - K .. c + K that exist (K = H1_HALF for h1, H2_HALF for h2; at the ends of the code range the window is cut
-// and the mean is over the codes it holds); a pin's tap is the middle of the codes with the highest mean (the
-// first and the last such code). With dwell the driver waits at each code's end until the recorder has taken
-// the code's last word (the next code's zones come from it), and the recorder then waits lat cycles again. h2
+// and the mean is over the codes it holds); a pin's tap is the middle of the longest run of consecutive codes
+// with the highest mean: (first + last) / 2 of that run, rounded down (an even run gives the lower of its two
+// middle codes), and of two or more runs of the same length the lowest. With dwell the driver waits at each
+// code's end until the recorder has taken the code's last word (the next code's zones come from it), and the
+// recorder then waits lat cycles again. h2
 // follows h1 the same way with h1 at its trained code. During h1 the other tap and the trims stay as the
 // registers hold them (h2 at its register value), during h2 h1 is at its trained value. At the end done = 1
 // and load = 1 for one cycle with the results on h1 and h2; VREF goes back to the registers' values.
@@ -35,19 +37,32 @@
 // the sweep as a tie-break; beyond the edges it counts the words' patterns and the loop's error propagation,
 // and its minimum lay near h2 code 10 against the model's best of 1, on the model; and the mean alone, with
 // one word a point, still gave h2 4 on a pin of that run.)
+// Why the longest run: the codes with the highest mean can lie in separate runs, and the middle of the first
+// and the last of them can then fall between the runs, on a code that is not among the best (best codes 0 to 2
+// and 9 gave 4); the middle of a run is always one of the best codes.
 // Where the eye is taller than the VREF range (64 codes of about 2.7 mV at the slicer input) on both sides,
 // N is 64 for several codes and so is the mean, and the search gives the middle of those codes: there the taps
-// leave the eye open whichever code they take, and the error count cannot tell them apart. The pins run side
-// by side; a pin that never locks sees 16 errors a word everywhere, so N = 0 for every code, and it ends at the
-// middle code; its lock status shows in regs (and it sets no zone).
+// leave the eye open whichever code they take, and the error count cannot tell them apart. The pins' points
+// are recorded side by side; a pin that never locks sees 16 errors a word everywhere, so N = 0 for every code,
+// and it ends at the middle code; its lock status shows in regs (and it sets no zone).
+// The rank: one engine ranks the eight pins in turn, a pin a cycle, in three pipelined stages (the window's
+// sum; the sum times 60 / codes; the comparison with the pin's best and the runs), so that no path holds the
+// whole rank step: the window shifts a cycle after a code's last point (the shift registered), and the rank is
+// done 10 cycles after the shift. A code's window shifts again no
+// earlier than its next code's points (at least 16 a code in a sweep of 16 VREF codes or more); a narrower
+// sweep (TRAIN_VHI - TRAIN_VLO below 15, modulo 64) makes the driver wait at each code's end until the rank is
+// done, the recorder then waiting lat cycles again, as with dwell; the flush steps and the tap's end wait for
+// the rank too. The codes found are the same as with eight pins ranked side by side in one cycle.
 // Time: h1 64 x 64 cycles plus lat; h2 64 x 64, plus 3 cycles for each point in the zones, plus about lat + 1
-// a code for the wait, plus K cycles that rank the last codes: about 6,600 cycles (the whole training took
-// 10,817 cycles in the logic bench's train_cal and 10,667 in benches/train_pin.py, which wait 12,000); at most
-// 4 x 64 x 64 should the zones cover every point (pins whose edges lie far apart).
+// a code for the wait, plus the ranks of the last codes (about 10 cycles each, at h1's end and at each of
+// h2's K flush steps and its end): about 6,650 cycles; at most 4 x 64 x 64 should the zones cover every point
+// (pins whose edges lie far apart). (The whole training took 10,817 cycles in the logic bench's train_cal and
+// 10,667 in benches/train_pin.py, which wait 12,000, with the ranks in one cycle; the engine adds about 45.)
 // Widths: H1_BITS and H2_BITS are the tap DACs' code widths (6 and 6 by default, the DQ bit's DACs); N is 0 to
 // 64 (7 bits); H1_HALF and H2_HALF 0 to 2 (a window of at most five codes); the window's sum is 0 to 320 (9
 // bits) and the rank compares sum x 60 / (codes in the window), an integer (60 is a multiple of 1 to 5), 0 to
-// 3,840 (12 bits); H1_DWELL and H2_DWELL 1 to 4 (a 2-bit word count); VREF, the zones and strobe 6 bits.
+// 3,840 (12 bits); H1_DWELL and H2_DWELL 1 to 4 (a 2-bit word count); VREF, the zones and strobe 6 bits; the
+// runs' first and last codes CW bits (the wider tap's code width), and one bit a pin for a run in progress.
 module tap_train #(
     parameter int H1_BITS   = 6,
     parameter int H2_BITS   = 6,
@@ -95,6 +110,9 @@ module tap_train #(
     logic [11:0]   best [8];
     logic [1:0]    dcnt, rcnt;           // the driver's and the recorder's word within a point
     logic          drv_wait;             // the driver waits at a code's end for the recorder (the zones)
+    logic          narrow;               // fewer than 16 VREF points a code: the driver waits at each code's end
+    logic          wait_mode;            //   for the rank engine too (a rank takes 11 cycles)
+    logic          rec_hold;             // narrow: the recorder took the code's last point, waiting for the engine
     logic [7:0]    pclean;               // every word of this point clean so far, per pin
     logic [7:0]    fany;                 // a passing point seen in this code, per pin
     logic [5:0]    flo [8];              // this code's lowest and highest passing VREF code, per pin
@@ -102,8 +120,10 @@ module tap_train #(
     logic          zfirst, zvalid;       // the first code of a sweep (no zones yet); zones known
     logic [5:0]    zlo_min, zlo_max;     // the last code's lower edges over the pins
     logic [5:0]    zhi_min, zhi_max;     // and upper edges
-    logic [CW-1:0] blo [8];
+    logic [CW-1:0] blo [8];              // the longest run of codes at the best rank so far, first and last
     logic [CW-1:0] bhi [8];
+    logic [CW-1:0] clo [8];              // the first code of the run that the last ranked code is in
+    logic [7:0]    con;                  // the last code ranked was at the best rank (its run goes on), per pin
     logic [H1_BITS-1:0] h1_t [8];        // trained h1
     logic [H2_BITS-1:0] h2_t [8];
 
@@ -130,6 +150,8 @@ module tap_train #(
     logic       stall_en;
     assign dwell_n  = tap ? 3'(H2_DWELL) : 3'(H1_DWELL);
     assign stall_en = (dwell_n > 3'd1);
+    assign narrow    = (6'(v_hi - v_lo) < 6'd15);
+    assign wait_mode = stall_en || narrow;
     function automatic logic in_zone(input logic [5:0] v, input logic first, input logic valid,
                                      input logic [5:0] a0, input logic [5:0] a1, input logic [5:0] b0,
                                      input logic [5:0] b1);
@@ -152,43 +174,70 @@ module tap_train #(
             n_now[p]    = npass[p] + (pass_now[p] ? 7'd1 : 7'd0);
         end
     end
-    // at a code's end: the zones of the next code, from this code's edges (the pins with a passing point)
+    // at a code's end: the zones of the next code, from this code's edges (the pins with a passing point): the
+    // lowest and highest of the pins' lower and upper edges, a pin without a passing point left out (63 for a
+    // minimum, 0 for a maximum, as the empty result); a tree of pairs, three levels deep
     logic       z_any;
     logic [5:0] z_lo_min, z_lo_max, z_hi_min, z_hi_max;
+    function automatic logic [5:0] min8(input logic [47:0] v);
+        logic [5:0] a [4];
+        logic [5:0] b [2];
+        for (int i = 0; i < 4; i++) a[i] = (v[12*i +: 6] < v[12*i+6 +: 6]) ? v[12*i +: 6] : v[12*i+6 +: 6];
+        for (int i = 0; i < 2; i++) b[i] = (a[2*i] < a[2*i+1]) ? a[2*i] : a[2*i+1];
+        return (b[0] < b[1]) ? b[0] : b[1];
+    endfunction
+    function automatic logic [5:0] max8(input logic [47:0] v);
+        logic [5:0] a [4];
+        logic [5:0] b [2];
+        for (int i = 0; i < 4; i++) a[i] = (v[12*i +: 6] > v[12*i+6 +: 6]) ? v[12*i +: 6] : v[12*i+6 +: 6];
+        for (int i = 0; i < 2; i++) b[i] = (a[2*i] > a[2*i+1]) ? a[2*i] : a[2*i+1];
+        return (b[0] > b[1]) ? b[0] : b[1];
+    endfunction
+    logic [47:0] lo_mn, lo_mx, hi_mn, hi_mx;
     always_comb begin
         logic [5:0] lo_p, hi_p;
+        logic       in_p;
         z_any = 1'b0;
-        z_lo_min = 6'd63; z_lo_max = 6'd0; z_hi_min = 6'd63; z_hi_max = 6'd0;
         for (int p = 0; p < 8; p++) begin
             lo_p = fany[p] ? flo[p] : rs;
             hi_p = pass_now[p] ? rs : fhi[p];
-            if (fany[p] || pass_now[p]) begin
-                z_any = 1'b1;
-                if (lo_p < z_lo_min) z_lo_min = lo_p;
-                if (lo_p > z_lo_max) z_lo_max = lo_p;
-                if (hi_p < z_hi_min) z_hi_min = hi_p;
-                if (hi_p > z_hi_max) z_hi_max = hi_p;
-            end
+            in_p = fany[p] || pass_now[p];
+            if (in_p) z_any = 1'b1;
+            lo_mn[6*p +: 6] = in_p ? lo_p : 6'd63;
+            lo_mx[6*p +: 6] = in_p ? lo_p : 6'd0;
+            hi_mn[6*p +: 6] = in_p ? hi_p : 6'd63;
+            hi_mx[6*p +: 6] = in_p ? hi_p : 6'd0;
         end
+        z_lo_min = min8(lo_mn);
+        z_lo_max = max8(lo_mx);
+        z_hi_min = min8(hi_mn);
+        z_hi_max = max8(hi_mx);
     end
 
     // the window of the next rank: N of this code (sweep) or no code (flush) shifted in, the centre at [K]
     logic [1:0]  half;
-    logic        shift_now;              // a rank happens this cycle (a code's last point, or a flush step)
+    logic        shift_now;              // the window shifts next cycle (a code's last point, or a flush step)
     logic        in_new;                 // the entry shifted in holds a code
+    logic        sh_q, sh_new_q;         // the shift, a cycle later (registered: it enables some 300
+    logic [6:0]  ent_q [8];              //   registers), whether its entry holds a code, and the entry
     logic [4:0]  nv_nx;
     logic [6:0]  nh_nx [8][5];
-    logic [8:0]  wsum [8];
+    logic [4:0]  wsel;                   // the entries of the window that hold a code
     logic [2:0]  wcodes;
     logic [5:0]  wmul;
-    logic [11:0] score [8];
+    logic        rk_active;              // the rank engine is busy (below)
+    logic        flush_go;               // a flush step this cycle
     assign half      = tap ? 2'(H2_HALF) : 2'(H1_HALF);
-    assign shift_now = (st == S_SWEEP && pt_end && rs == v_hi) || st == S_FLUSH;
+    assign flush_go  = (st == S_FLUSH) && !rk_active;
+    assign shift_now = (st == S_SWEEP && pt_end && rs == v_hi) || flush_go;
     assign in_new    = (st == S_SWEEP);
-    assign nv_nx     = {nv[3:0], in_new};
+    assign nv_nx     = {nv[3:0], sh_new_q};
     always_comb begin
         wcodes = 3'd0;
-        for (int j = 0; j < 5; j++) if (j <= 2 * half && nv_nx[j]) wcodes = wcodes + 3'd1;
+        for (int j = 0; j < 5; j++) begin
+            wsel[j] = (j <= 2 * half) && nv_nx[j];
+            if (wsel[j]) wcodes = wcodes + 3'd1;
+        end
         case (wcodes)
             3'd1:    wmul = 6'd60;
             3'd2:    wmul = 6'd30;
@@ -198,18 +247,67 @@ module tap_train #(
             default: wmul = 6'd0;
         endcase
         for (int p = 0; p < 8; p++) begin
-            nh_nx[p][0] = in_new ? n_now[p] : 7'd0;
+            nh_nx[p][0] = sh_new_q ? ent_q[p] : 7'd0;
             for (int j = 1; j < 5; j++) nh_nx[p][j] = nh[p][j-1];
-            wsum[p] = 9'd0;
-            for (int j = 0; j < 5; j++) if (j <= 2 * half && nv_nx[j]) wsum[p] = wsum[p] + 9'(nh_nx[p][j]);
-            score[p] = 12'(wsum[p]) * 12'(wmul);
         end
     end
     // the centre's entry holds a code: a rank for ctr
     logic rank_now;
-    assign rank_now = shift_now && nv_nx[half];
+    assign rank_now = sh_q && nv_nx[half];
 
-    // the middle of the codes with the most passing points
+    // The rank engine: one pin a cycle, pins 0 to 7 in turn, in three pipelined stages (A: the window's sum of
+    // pin rk_p; B: the sum times 60 / (codes in the window); C: the comparison with the pin's best and the runs).
+    // It starts at a rank (the window just shifted: nh and nv hold it) and is idle 10 cycles later; the next
+    // shift (and the registered shift before it) waits for it (wide sweeps have at least 16 points a code, narrow ones wait at each code's end, the
+    // flush and the tap's end wait). Stage C takes the pin at the head of the ring of per-pin results (best,
+    // blo, bhi, clo, con at [0]) and puts it back at the tail, so that after the eight pins every pin is in its
+    // own place again.
+    logic          rk_on;                // stage A has a pin
+    logic [2:0]    rk_p;
+    logic [4:0]    rk_sel;               // the window's entries in the rank, and its factor
+    logic [5:0]    rk_mul;
+    logic [CW-1:0] rk_ctr;               // the code ranked
+    logic          sa_v, sb_v;           // stages B and C have a pin
+    logic [8:0]    sa_sum;
+    logic [11:0]   sb_score;
+    assign rk_active = sh_q || rk_on || sa_v || sb_v;
+    logic [8:0]    ra_sum;
+    always_comb begin
+        ra_sum = 9'd0;
+        for (int j = 0; j < 5; j++) if (rk_sel[j]) ra_sum = ra_sum + 9'(nh[rk_p][j]);
+    end
+    // stage C on the head of the ring: the pin's best, its longest run and its present run after this code
+    logic [11:0]   c_best;
+    logic [CW-1:0] c_blo, c_bhi, c_clo;
+    logic          c_con;
+    always_comb begin
+        c_best = best[0];
+        c_blo  = blo[0];
+        c_bhi  = bhi[0];
+        c_clo  = clo[0];
+        c_con  = con[0];
+        // a new best rank starts a run (and the longest); a code at the best rank goes on with the run the last
+        // code was in, or starts one; a run longer than the kept one, not one as long, replaces it (the lowest
+        // of equal runs stays); a code below the best ends the run
+        if (rk_ctr == '0 || sb_score > best[0]) begin
+            c_best = sb_score;
+            c_blo  = rk_ctr;
+            c_bhi  = rk_ctr;
+            c_clo  = rk_ctr;
+            c_con  = 1'b1;
+        end else if (sb_score == best[0]) begin
+            c_con = 1'b1;
+            if (!con[0]) c_clo = rk_ctr;
+            else if (rk_ctr - clo[0] > bhi[0] - blo[0]) begin
+                c_blo = clo[0];
+                c_bhi = rk_ctr;
+            end
+        end else begin
+            c_con = 1'b0;
+        end
+    end
+
+    // the middle of the longest run of codes with the most passing points (rounded down)
     logic [CW:0] mid [8];
     always_comb begin
         for (int p = 0; p < 8; p++) mid[p] = ({1'b0, blo[p]} + {1'b0, bhi[p]}) >> 1;
@@ -236,6 +334,12 @@ module tap_train #(
             dcnt    <= 2'd0;
             rcnt    <= 2'd0;
             drv_wait <= 1'b0;
+            rec_hold <= 1'b0;
+            sh_q    <= 1'b0;
+            sh_new_q <= 1'b0;
+            rk_on   <= 1'b0;
+            sa_v    <= 1'b0;
+            sb_v    <= 1'b0;
             pclean  <= 8'hFF;
             fany    <= 8'h00;
             zfirst  <= 1'b1;
@@ -245,15 +349,9 @@ module tap_train #(
             zhi_min <= 6'd0;
             zhi_max <= 6'd0;
             for (int p = 0; p < 8; p++) begin
-                flo[p] <= 6'd0;
-                fhi[p] <= 6'd0;
                 npass[p] <= 7'd0;
-                best[p]  <= 12'd0;
-                blo[p]  <= '0;
-                bhi[p]  <= '0;
                 h1_t[p] <= '0;
                 h2_t[p] <= '0;
-                for (int j = 0; j < 5; j++) nh[p][j] <= 7'd0;
             end
         end else begin
             load   <= 1'b0;
@@ -282,16 +380,12 @@ module tap_train #(
                         dcnt    <= 2'd0;
                         rcnt    <= 2'd0;
                         drv_wait <= 1'b0;
+                        rec_hold <= 1'b0;
                         pclean  <= 8'hFF;
                         fany    <= 8'h00;
                         zfirst  <= 1'b1;
                         zvalid  <= 1'b0;
-                        for (int p = 0; p < 8; p++) begin
-                            npass[p] <= 7'd0;
-                            best[p]  <= 12'd0;
-                            blo[p]  <= '0;
-                            bhi[p]  <= '0;
-                        end
+                        for (int p = 0; p < 8; p++) npass[p] <= 7'd0;
                         st <= S_SWEEP;
                     end else wcnt <= wcnt + 5'd1;
                 end
@@ -305,7 +399,7 @@ module tap_train #(
                             dcnt <= 2'd0;
                             if (ds == v_hi) begin
                                 if (dc == last) drv_end <= 1'b1;
-                                else if (stall_en) drv_wait <= 1'b1;
+                                else if (wait_mode) drv_wait <= 1'b1;
                                 else begin
                                     dc <= dc + 1'b1;
                                     ds <= v_lo;
@@ -313,13 +407,14 @@ module tap_train #(
                             end else ds <= ds + 6'd1;
                         end
                     end
-                    if (drv_wait && pt_end && rs == v_hi) begin
+                    if (drv_wait && ((!narrow && pt_end && rs == v_hi) || (rec_hold && !rk_active))) begin
                         drv_wait <= 1'b0;
+                        rec_hold <= 1'b0;
                         dc       <= dc + 1'b1;
                         ds       <= v_lo;
                     end
                     // recorder: the same sequence, lat cycles later (after a driver's wait, lat cycles again)
-                    if (!rec_on) begin
+                    if (!rec_on && !rec_hold) begin
                         if (wcnt + 5'd1 >= 5'(lat)) rec_on <= 1'b1;
                         wcnt <= wcnt + 5'd1;
                     end
@@ -330,12 +425,7 @@ module tap_train #(
                     if (pt_end) begin
                         rcnt   <= 2'd0;
                         pclean <= 8'hFF;
-                        for (int p = 0; p < 8; p++)
-                            if (pass_now[p]) begin
-                                if (!fany[p]) flo[p] <= rs;
-                                fhi[p]  <= rs;
-                                fany[p] <= 1'b1;
-                            end
+                        for (int p = 0; p < 8; p++) if (pass_now[p]) fany[p] <= 1'b1;
                         if (rs == v_hi) begin
                             for (int p = 0; p < 8; p++) npass[p] <= 7'd0;
                             fany    <= 8'h00;
@@ -345,10 +435,11 @@ module tap_train #(
                             zlo_max <= z_lo_max;
                             zhi_min <= z_hi_min;
                             zhi_max <= z_hi_max;
-                            if (stall_en) begin
+                            if (wait_mode) begin
                                 rec_on <= 1'b0;
                                 wcnt   <= 5'd0;
                             end
+                            if (narrow && rc != last) rec_hold <= 1'b1;
                             if (rc == last) begin
                                 fcnt <= half;
                                 if (half == 2'd0) st <= S_TAPEND;
@@ -363,12 +454,12 @@ module tap_train #(
                         end
                     end
                 end
-                S_FLUSH: begin
-                    // the last K codes' ranks, their windows cut at the top
+                S_FLUSH: if (!rk_active) begin
+                    // the last K codes' ranks, their windows cut at the top (each once the last rank is done)
                     if (fcnt == 2'd1) st <= S_TAPEND;
                     fcnt <= fcnt - 2'd1;
                 end
-                S_TAPEND: begin
+                S_TAPEND: if (!rk_active) begin
                     for (int p = 0; p < 8; p++) begin
                         if (!tap) h1_t[p] <= H1_BITS'(mid[p]);
                         else      h2_t[p] <= H2_BITS'(mid[p]);
@@ -387,16 +478,12 @@ module tap_train #(
                         dcnt    <= 2'd0;
                         rcnt    <= 2'd0;
                         drv_wait <= 1'b0;
+                        rec_hold <= 1'b0;
                         pclean  <= 8'hFF;
                         fany    <= 8'h00;
                         zfirst  <= 1'b1;
                         zvalid  <= 1'b0;
-                        for (int p = 0; p < 8; p++) begin
-                            npass[p] <= 7'd0;
-                            best[p]  <= 12'd0;
-                            blo[p]  <= '0;
-                            bhi[p]  <= '0;
-                        end
+                        for (int p = 0; p < 8; p++) npass[p] <= 7'd0;
                         st <= S_SWEEP;
                     end else st <= S_FINISH;
                 end
@@ -408,25 +495,56 @@ module tap_train #(
                 end
                 default: st <= S_IDLE;
             endcase
-            // the ranking window: shifts at each code's last point and at each flush step; a rank for the
-            // centre code once it holds one
-            if (shift_now) begin
-                nv <= nv_nx;
-                for (int p = 0; p < 8; p++)
-                    for (int j = 0; j < 5; j++) nh[p][j] <= nh_nx[p][j];
-            end
-            if (rank_now) begin
-                ctr <= ctr + 1'b1;
-                for (int p = 0; p < 8; p++) begin
-                    if (ctr == '0 || score[p] > best[p]) begin
-                        best[p] <= score[p];
-                        blo[p]  <= ctr;
-                        bhi[p]  <= ctr;
-                    end else if (score[p] == best[p]) begin
-                        bhi[p]  <= ctr;
-                    end
+            // the ranking window's valid flags shift at each code's last point and at each flush step; a rank
+            // for the centre code once it holds one
+            sh_q     <= shift_now;
+            sh_new_q <= shift_now && in_new;
+            if (sh_q) nv <= nv_nx;
+            if (rank_now) ctr <= ctr + 1'b1;
+            // the rank engine's control
+            if (rank_now) rk_on <= 1'b1;
+            else if (rk_on && rk_p == 3'd7) rk_on <= 1'b0;
+            sa_v <= rk_on;
+            sb_v <= sa_v;
+        end
+    end
+
+    // Registers with no reset: each is written before it is read in a search (the edges flo, fhi with the
+    // first passing point of a code, the window nh where nv marks it valid, the pins' best rank and runs at
+    // the first rank of a search, code 0, and the rank engine's stages at a rank).
+    always_ff @(posedge clk) begin
+        if (st == S_SWEEP && pt_end)
+            for (int p = 0; p < 8; p++)
+                if (pass_now[p]) begin
+                    if (!fany[p]) flo[p] <= rs;
+                    fhi[p] <= rs;
                 end
+        // the ranking window: shifts at each code's last point and at each flush step
+        if (shift_now)
+            for (int p = 0; p < 8; p++) ent_q[p] <= n_now[p];
+        if (sh_q)
+            for (int p = 0; p < 8; p++)
+                for (int j = 0; j < 5; j++) nh[p][j] <= nh_nx[p][j];
+        if (rank_now) begin
+            rk_p   <= 3'd0;
+            rk_sel <= wsel;
+            rk_mul <= wmul;
+            rk_ctr <= ctr;
+        end else if (rk_on) rk_p <= rk_p + 3'd1;
+        sa_sum   <= ra_sum;
+        sb_score <= 12'(sa_sum) * 12'(rk_mul);
+        if (sb_v) begin
+            for (int p = 0; p < 7; p++) begin
+                best[p] <= best[p+1];
+                blo[p]  <= blo[p+1];
+                bhi[p]  <= bhi[p+1];
+                clo[p]  <= clo[p+1];
             end
+            best[7] <= c_best;
+            blo[7]  <= c_blo;
+            bhi[7]  <= c_bhi;
+            clo[7]  <= c_clo;
+            con     <= {c_con, con[7:1]};
         end
     end
 endmodule

@@ -51,7 +51,8 @@
 #     (s = 1, current on jkp, threshold down) and of slicers 1 and 3 at -8 (s = 0, on jkn,
 #     threshold up): the trim step per value on each port side, a straight line over 8 values,
 #     each on the port that does not carry that slicer's h1 (as at the calibration's crossings,
-#     where the trim opposes h1).
+#     where the trim opposes h1); then the trims at full scale (+-31 with 5 bits), the same
+#     sides: the trim's reach, where its current falls off from the straight line.
 #   The strobe table (the strobe path's clke edge at every eighth code) is the lane script's
 #   (benches/lane.tcl), run before these (one run stepping the code) and added to the block results before the fit.
 #   Not run: the slicer's aperture (its box-car width stays the parameter set's; the eye is
@@ -446,7 +447,9 @@ proc mb::session_thresholds {preds kind} {
 # the code-0 thresholds moved by the design value of the h1 step (mb::predict_code). Then, h1 at
 # CODE still, the trims at +-TRIM (mb::trim_ctl: slicers 0, 2 at +TRIM, 1, 3 at -TRIM), from the
 # code-CODE thresholds moved by the design value of the trim step (mb::predict_trim).
-# Returns {code0 {t0 t1 t2 t3} codeC {t0 t1 t2 t3} trim {t0 t1 t2 t3} clocks}.
+# Last, the trims at full scale (2^NM - 1, the same signs), from the +-TRIM thresholds moved by
+# the step they showed over the further values, compressed (mb::predict_full).
+# Returns {code0 {t0 t1 t2 t3} codeC {t0 t1 t2 t3} trim {t0 t1 t2 t3} full {t0 t1 t2 t3} clocks}.
 proc mb::thr_session {root dir nt nm dc code} {
     variable t0; variable trim_value; variable gen_park
     set run [file join $dir session]
@@ -456,6 +459,8 @@ proc mb::thr_session {root dir nt nm dc code} {
     # plain Newton pass met a singular matrix under KLU)
     lappend l ".option klu noopiter"
     set thr::prefix xdq.xeq
+    # the slicers' node names as the netlist has them (schematic or flat extraction)
+    set thr::sep [thr::core_sep [thr::env SIGNOFF_NETLIST]]
     lappend l {*}[thr::probe_lines] ".end"
     set deck [file join $run session.sp]
     mb::write $deck $l
@@ -479,8 +484,15 @@ proc mb::thr_session {root dir nt nm dc code} {
     incr clocks $n
     # code CODE and the trims
     thr::set_ctl [mb::trim_ctl $trim_value $nm]
+    set thc $th
     lassign [mb::session_thresholds [mb::predict_trim $dc $th $trim_value] medium] th n
     dict set result trim $th
+    incr clocks $n
+    # code CODE and the trims at full scale (the trim's reach)
+    set full [expr {(1 << $nm) - 1}]
+    thr::set_ctl [mb::trim_ctl $full $nm]
+    lassign [mb::session_thresholds [mb::predict_full $dc $thc $th $trim_value $full] medium] th n
+    dict set result full $th
     incr clocks $n
     dict set result clocks $clocks
     thr::close_session
@@ -499,6 +511,27 @@ proc mb::predict_code {dc th0 code} {
         # the code-0 threshold as a slicer input, then moved
         set s0 [mb::sum_for_gen $dc [lindex $th0 $k]]
         lappend out [mb::gen_for_sum $dc [expr {$s0 + $sg * $code * $h1_design_v}]]
+    }
+    return $out
+}
+
+# Predicted thresholds with the trims at full scale FULL (generator levels): the +-T ones (THT)
+# moved on by the step they showed from the code-CODE ones (THC) over the further FULL - T
+# values, times mb::trim_compress (the trim's current falls off towards full scale: this session
+# measured 85.8 mV at 31 against 31 x 3.36 mV from the step at 8, 0.82 of the straight line, at the
+# typical corner on the schematic, `signoff sim signoff/lane.toml model`, 2026-12-21). Only where
+# the ramps start (kind medium) follows it.
+variable mb::trim_compress 0.8
+proc mb::predict_full {dc thc tht t full} {
+    variable trim_compress
+    if {![string is integer -strict $t] || ![string is integer -strict $full] || $t < 1 || $full <= $t} {
+        mb::fail "predict_full: trims '$t' and '$full' are not 1 <= T < FULL"
+    }
+    set out {}
+    foreach k {0 1 2 3} {
+        set sc [mb::sum_for_gen $dc [lindex $thc $k]]
+        set st [mb::sum_for_gen $dc [lindex $tht $k]]
+        lappend out [mb::gen_for_sum $dc [expr {$st + ($st - $sc) / $t * ($full - $t) * $trim_compress}]]
     }
     return $out
 }
@@ -654,8 +687,9 @@ proc mb::blocks {root dir} {
     set r [mb::thr_session $root $dir $nt $nm $dc $code]
     set th [dict create code [list 0 $code] gen0 [dict get $r code0] genc [dict get $r codeC] \
         sum0 [lmap g [dict get $r code0] {mb::sum_for_gen $dc $g}] sumc [lmap g [dict get $r codeC] {mb::sum_for_gen $dc $g}] \
-        trim $mb::trim_value gent [dict get $r trim] sumt [lmap g [dict get $r trim] {mb::sum_for_gen $dc $g}]]
-    puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes 0 and $code, then trims +-$mb::trim_value (thresholds after 0s, brackets of +-[format %.2f [expr {0.25 * $mb::gen_scale}]] mV at the generator)"
+        trim $mb::trim_value gent [dict get $r trim] sumt [lmap g [dict get $r trim] {mb::sum_for_gen $dc $g}] \
+        full [expr {(1 << $nm) - 1}] genf [dict get $r full] sumf [lmap g [dict get $r full] {mb::sum_for_gen $dc $g}]]
+    puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes 0 and $code, then trims +-$mb::trim_value and +-[expr {(1 << $nm) - 1}] (thresholds after 0s, brackets of +-[format %.2f [expr {0.25 * $mb::gen_scale}]] mV at the generator)"
     return [dict create corner [mb::env SIGNOFF_CORNER] vddq_v [mb::env SIGNOFF_VDDQ] tap_bits $nt trim_bits $nm \
         fe_ac [dict create f [dict get $dcac ac f] hre [dict get $dcac ac hre] him [dict get $dcac ac him]] \
         pad_y [dict create f [dict get $dcac ac f] yre [dict get $dcac ac yre] yim [dict get $dcac ac yim]] \

@@ -162,25 +162,37 @@ proc ngs::pipe_open {arr deck rundir} {
 
 # Sends the command lines CMDS and returns ngspice's output up to a marker echoed after
 # them. A line that ngspice marks as an error (and an unknown vector, a singular matrix or a
-# step too small), or the end of its output, is an error.
+# step too small), or the end of its output, is an error: the first such line is the error's
+# message, and the rest of the command's output, up to its marker, is read into the log
+# first, so that the session's next command reads only its own output.
 proc ngs::pipe_cmd {arr cmds} {
     upvar #0 $arr s
     set ch $s(ch)
     incr s(mark)
     set m "@@mark$s(mark)@@"
-    foreach c [split $cmds \n] { if {[string trim $c] ne ""} { puts $ch $c; puts $s(log) "> $c" } }
-    puts $ch "echo $m"
-    flush $ch
+    # A process that has ended takes no more input: the write's error (a broken pipe) is kept
+    # and its output so far is read below, so that the error says that ngspice ended.
+    set werr {}
+    if {[catch {
+        foreach c [split $cmds \n] { if {[string trim $c] ne ""} { puts $s(log) "> $c"; puts $ch $c } }
+        puts $ch "echo $m"
+        flush $ch
+    } werr]} { puts $s(log) "(write failed: $werr)" }
     set out {}
+    set err {}
     while 1 {
-        if {[gets $ch line] < 0} { error "ngspice ended (output so far: [join [lrange $out end-5 end] { | }])" }
+        if {[catch {gets $ch line} n] || $n < 0} {
+            if {$err ne ""} { error "ngspice: $err (and ngspice ended)" }
+            error "ngspice ended (output so far: [join [lrange $out end-5 end] { | }])"
+        }
         puts $s(log) $line
         if {[string first $m $line] >= 0 && ![string match "*echo $m*" $line]} break
         lappend out $line
-        if {[regexp -nocase {^\s*(error|fatal)\M|\merror:|failed!|aborted|timestep too small|singular matrix|no such vector|undefined} $line]} {
-            error "ngspice: $line"
+        if {$err eq "" && [regexp -nocase {^\s*(error|fatal)\M|\merror:|failed!|aborted|timestep too small|singular matrix|no such vector|undefined} $line]} {
+            set err $line
         }
     }
+    if {$err ne ""} { error "ngspice: $err" }
     return $out
 }
 

@@ -133,6 +133,28 @@ proc thr::deck {title signs} { return {"* t" "xeq a b c dq_eq" ".save v(x)" ".en
 check "deck: the equaliser subcircuit is taken as it is, its outputs probed" {list [llength [mem::deck test]] $mem::qnodes} {4 {xeq.s0 xeq.s2}}
 proc thr::deck {title signs} { return {"* t" "xmux a b unroll_mux" ".save v(x)" ".end"} }
 fails "deck: unroll_mux outside dq_eq fails" {mem::deck test} "*outside dq_eq*"
+# the h2 loop closed (argument loop) and the h2 code (h2code=N) on an equaliser deck
+proc thr::deck {title signs} {
+    return {"* t" "v_h2c0 h2c0_s 0 dc 0" "v_h2c1 h2c1_s 0 dc 0" "v_h2c2 h2c2_s 0 dc 0" "v_h2sg h2sg_s 0 dc {vdd}" "r_h2sg h2sg_s h2sg 1k" "v_h2sgb h2sgb_s 0 dc 0" "r_h2sgb h2sgb_s h2sgb 1k" "xeq pad vref h2sg h2sgb de do dh2 dh2b vdd vss dq_eq" "cl_dh2 dh2 0 7.3f" "cl_dh2b dh2b 0 7.3f" ".save v(x)" ".end"}
+}
+mem::args {loop h2code=5}
+set dk [mem::deck test]
+check "loop: the equaliser's h2 sign inputs on dh2, dh2b" {lsearch -inline -regexp $dk {^xeq }} "xeq pad vref dh2 dh2b de do dh2 dh2b vdd vss dq_eq"
+check "loop: the bench's sign sources and stand-in loads gone" {llength [lsearch -all -regexp $dk {^(v_h2sg|r_h2sg|v_h2sgb|r_h2sgb|cl_dh2|cl_dh2b) }]} 0
+check "h2code=5: bits 0 and 2 high, bit 1 low" {lmap k {0 1 2} {lsearch -inline -regexp $dk "^v_h2c$k "}} {{v_h2c0 h2c0_s 0 dc {vdd}} {v_h2c1 h2c1_s 0 dc 0} {v_h2c2 h2c2_s 0 dc {vdd}}}
+mem::args {}
+check "no arguments: the h2 sign held, code 0" {list [llength [lsearch -all -regexp [mem::deck test] {^v_h2sg }]] [lsearch -inline -regexp [mem::deck test] {^v_h2c0 }]} {1 {v_h2c0 h2c0_s 0 dc 0}}
+proc thr::deck {title signs} { return {"* t" "v_h2sg h2sg_s 0 dc {vdd}" "xeq pad vref h2sg h2sgb dq_eq" ".save v(x)" ".end"} }
+mem::args loop
+fails "loop: a deck whose h2 loop lines are not all there fails" {mem::deck test} "*changed 2 lines, not 7*"
+proc thr::deck {title signs} { return {"* t" "xeq pad vref dq_eq" ".save v(x)" ".end"} }
+fails "loop: an equaliser line without h2sg fails" {mem::deck test} "*no h2sg/h2sgb*"
+mem::args h2code=4
+proc thr::deck {title signs} { return {"* t" "v_h2c0 h2c0_s 0 dc 0" "xeq pad vref dq_eq" ".save v(x)" ".end"} }
+fails "h2code: a code whose bits reach no line fails" {mem::deck test} "*set no code line*"
+mem::args {}
+fails "arguments: an unknown one fails" {mem::args {lop}} "*not loop or h2code*"
+fails "arguments: a code out of range fails" {mem::args {h2code=64}} "*not loop or h2code*"
 rename thr::deck {}
 rename thr_deck_real thr::deck
 

@@ -184,4 +184,16 @@ check("crosstalk: its largest excursion has the ladder's sign",
       lambda: bool(np.sign(xm[int(np.argmax(np.abs(xref)))]) == np.sign(xref[int(np.argmax(np.abs(xref)))])), True)
 fails("reference: a file without its generator line", lambda: read_ref(write_tmp("swing 90 0.5\n")), "generator")
 fails("reference: missing file", lambda: read_ref("/nonexistent/ref.txt"), "no such file")
+# the termination the model bench fits (channel.Route z_odt): the settled swing follows the resistive divider of the
+# 34 ohm driver into the termination beside the idle rank's 240 ohm (the route's own resistance left out, under
+# 0.5 %): 35.42 ohm against 40 ohm gives 0.9477 of the swing; both methods agree; a termination out of range fails
+s40 = channel.PadPulse(channel.Route(z_odt=40.0), method="coupled").swing
+s35 = channel.PadPulse(channel.Route(z_odt=35.42), method="coupled").swing
+par = lambda r: r * 240.0 / (r + 240.0)  # noqa: E731
+near("termination: 35.42 ohm against 40 ohm, the swing as the divider has it",
+     lambda: s35 / s40, (par(35.42) / (par(35.42) + 34.0)) / (par(40.0) / (par(40.0) + 34.0)), 0.005)
+near("termination: the default is the specification's 40 ohm", lambda: channel.PadPulse(channel.Route(), method="coupled").swing / s40, 1.0, 1e-12)
+near("termination: scikit-rf's victim at 35.42 ohm, the same swing",
+     lambda: channel.PadPulse(channel.Route(z_odt=35.42), method="skrf").swing / s35, 1.0, 1e-6)
+fails("termination: 5 ohm is out of range", lambda: channel.Route(z_odt=5.0), "out of range")
 done()

@@ -93,6 +93,55 @@ fails("fit: a resonant pair (damping 0.15) fails its bounds", lambda: fitbench.f
 fails("front end: a garbled array fails", lambda: fitbench.fit_blocks(
     dict(blocks(), fe_ac={"f": F.tolist(), "hre": [1.0, float("nan")], "him": [0.0, 0.0]}), BASE), "fe_ac")
 
+# the least squares over all five parameters (fit_lsq) from a start far off: back to a stated front end
+def fe_delay(f, g=0.505, fz=1.48e9, fn=3.35e9, zeta=1.21, tau=6.4e-12, p3=None):
+    s = 1j * f
+    h = g * (1 + s / fz) / (1 + 2 * zeta * s / fn + (s / fn) ** 2) * np.exp(-2j * math.pi * f * tau)
+    return h / (1 + s / p3) if p3 else h
+
+
+r = fitbench.fit_lsq(F, fe_delay(F), (0.4, 10e9, 10e9, 0.7, 0.0))
+check("least squares: a stated front end from a start far off", lambda: r is not None, True)
+near("least squares: its zero 1.48 GHz", lambda: r[1] / 1e9, 1.48, 1.5e-3)
+near("least squares: its pole pair 3.35 GHz", lambda: r[2] / 1e9, 3.35, 3e-3)
+near("least squares: its damping 1.21", lambda: r[3], 1.21, 1e-3)
+near("least squares: its delay 6.4 ps", lambda: r[5] * 1e12, 6.4, 0.01)
+check("least squares: a start with a negative gain gives nothing", lambda: fitbench.fit_lsq(F, fe_delay(F), (-0.5, 1e9, 3e9, 1.0, 0.0)), None)
+
+
+def lin_best(f, h):
+    """the linear fit's least misfit over the 1 ps delay grid (None where it fails at every delay)"""
+    best = None
+    for tau in np.arange(0.0, 40.5e-12, 1e-12):
+        try:
+            q = fitbench.fit_rational(f, h * np.exp(2j * math.pi * f * tau))
+        except fitbench.FitError:
+            continue
+        best = q[4] if best is None else min(best, q[4])
+    return best
+
+
+# a third pole at 15 GHz, outside the model's form: the least squares' misfit below the linear fit's
+h3 = fe_delay(F, p3=15e9)
+check("front end: with a third pole the fit's misfit is at most the linear fit's",
+      lambda: fitbench.fit_frontend(F, h3)[4] <= lin_best(F, h3) + 1e-12, True)
+
+# the drawn block's extraction at the typical corner (tests/cases/fe_ac_dfe_core_extracted_typ.txt, from the
+# model bench's run on it): the linear fit settles on a first-order solution at every delay, the least squares
+# reaches the zero and the pole pair, within the sanity bound on the misfit, and its |H| at 2 GHz within 1 %
+case = np.loadtxt(os.path.join(ROOT, "tests", "cases", "fe_ac_dfe_core_extracted_typ.txt"), comments="#")
+fx, hx = case[:, 0], case[:, 1] + 1j * case[:, 2]
+check("extraction: the case has its 70 points", lambda: len(fx), 70)
+check("extraction: the linear fit alone fails at every delay", lambda: lin_best(fx, hx), None)
+rx = fitbench.fit_frontend(fx, hx)
+check("extraction: the misfit within its bound of 3 %", lambda: rx[4] < fitbench.BOUNDS["fe_rms_rel"][1], True)
+check("extraction: a zero and a pole pair within their bounds", lambda: (
+    0.05 < rx[1] / 1e9 < 500, 1.0 < rx[2] / 1e9 < 500, 0.4 < rx[3] < 20), (True, True, True))
+i2 = int(np.argmin(abs(fx - 2e9)))
+near("extraction: |H| near 2 GHz from the fit, over the data's", lambda: abs(
+    fitbench._fe_model((rx[0], math.log(rx[1] / 1e9), math.log(rx[2] / 1e9), math.log(rx[3]), rx[5] * 1e9),
+                       1j * fx[i2] / 1e9)) / abs(hx[i2]), 1.0, 0.01)
+
 # ---- the pad -------------------------------------------------------------------------------------
 R, C, rms = fitbench.fit_pad(F, 1 / 43.0 + 1j * 2 * math.pi * F * 340e-15)
 near("pad: 43 ohm", lambda: R, 43.0, 0.01)
@@ -106,6 +155,7 @@ near("fit: real poles back in the model's form, 2.2 GHz", lambda: p["gm_pole_ghz
 near("fit: and 30 GHz", lambda: p["sum_pole_ghz"], 30.0, 0.05)
 check("fit: real poles need no fe_zeta", lambda: "fe_zeta" in p, False)
 near("fit: pad_extra_ff", lambda: p["pad_extra_ff"], 340.0, 0.1)
+near("fit: the termination the pad shows, 43 ohm, for the model's channel", lambda: p["odt_ohm"], 43.0, 0.01)
 near("fit: h2 step 0.6 mV a code", lambda: p["h2_step_mv"], 0.6, 1e-9)
 near("fit: +h1 step 2.0", lambda: p["h1_step_mv"][0], 2.0, 1e-9)
 near("fit: -h1 step 1.5", lambda: p["h1_step_mv"][1], 1.5, 1e-9)
@@ -124,6 +174,40 @@ check("fit: the trim steps the other way round (trim 5)", lambda: (round(p3["tri
 fails("fit: a lowering step twice the raising one fails the pair bound", lambda: fitbench.fit_blocks(blocks(lower=8.2, rise=4.1), BASE), "sanity")
 fails("fit: a lowering step half the raising one fails the pair bound", lambda: fitbench.fit_blocks(blocks(lower=1.8, rise=4.1), BASE), "sanity")
 fails("fit: trim steps of 40 mV fail their bounds", lambda: fitbench.fit_blocks(blocks(lower=40.0, rise=40.0), BASE), "sanity")
+
+
+# the trim's reach: a fourth set at full scale (31), slicers 0, 2 lowered by 60 mV and 1, 3 raised by 66 mV from code C
+def with_full(low=60.0, rise=66.0, full=31, b=None):
+    b = copy.deepcopy(b or blocks())
+    th = b["thresholds"]
+    sc = th["sumc"]
+    th["full"] = full
+    th["sumf"] = [sc[0] - low * 1e-3, sc[1] + rise * 1e-3, sc[2] - low * 1e-3, sc[3] + rise * 1e-3]
+    th["genf"] = [0, 0, 0, 0]
+    return b
+
+
+pf, notes_f = fitbench.fit_blocks(with_full(), BASE)
+near("fit: the trim's reach lowering, 60 mV at 31", lambda: pf["trim_reach_mv"][0], 60.0, 1e-9)
+near("fit: the trim's reach raising, 66 mV at 31", lambda: pf["trim_reach_mv"][1], 66.0, 1e-9)
+check("fit: the step measured at trim 8", lambda: pf["trim_step_at"], 8)
+near("fit: the steps stay the small-signal ones", lambda: pf["trim_step_mv"][0], 3.6, 1e-9)
+check("fit: without the fourth set no reach (a linear trim)", lambda: "trim_reach_mv" in p or "trim_step_at" in p, False)
+pf2, _ = fitbench.fit_blocks(with_full(low=66.0, rise=60.0), BASE)
+check("fit: the reaches the other way round", lambda: [round(x, 9) for x in pf2["trim_reach_mv"]], [66.0, 60.0])
+fails("fit: a reach of 20 mV (0.18 of the straight line, below the change at 8 values) fails its bound",
+      lambda: fitbench.fit_blocks(with_full(low=20.0), BASE), "sanity")
+fails("fit: a full scale that is not 31 fails", lambda: fitbench.fit_blocks(with_full(full=30), BASE), "full scale")
+fails("fit: a reach of twice the straight line fails its bound", lambda: fitbench.fit_blocks(with_full(low=230.0), BASE), "sanity")
+
+
+def no_sumf():
+    b = with_full()
+    del b["thresholds"]["sumf"]
+    return fitbench.fit_blocks(b, BASE)
+
+
+fails("fit: a fourth set without sumf fails", no_sumf, "sumf")
 
 
 def no_sumt():

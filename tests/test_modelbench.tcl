@@ -33,7 +33,9 @@ check "subckt: continuation lines and comments" { mb::subckt $tiny dq_bit } {{a 
 # --- the fixture: the dq_bit instance has one node a port -------------------------------
 set tmp [file join $root build modelbench test_tmp]
 file mkdir $tmp
-foreach n {h.spice n.spice} { set f [open [file join $tmp $n] w]; puts $f "* empty"; close $f }
+set f [open [file join $tmp h.spice] w]; puts $f "* empty"; close $f
+# the cells' netlist holds dfe_core's schematic (the threshold session reads how it names the slicers' nodes)
+file copy -force [file join $root circuits dfe_core.spice] [file join $tmp n.spice]
 array set ::env [list SIGNOFF_HEADER [file join $tmp h.spice] SIGNOFF_NETLIST [file join $tmp n.spice] SIGNOFF_CORNER typ SIGNOFF_VDDQ 1.2]
 proc xdq_nodes {clocks h2} {
     set l [mb::fixture $::root t $clocks 5 $h2 6 5]
@@ -127,7 +129,11 @@ set r [mb::thr_session $::root $tmp 6 5 $dcl 5]
 check "session: code 0, the four offsets (generator levels)" {lmap x [dict get $r code0] {format %.4f $x}} {0.2020 0.1988 0.2008 0.2004}
 check "session: h1 code 5, +-9 mV at the slicer input" {lmap x [dict get $r codeC] {format %.4f $x}} {0.2380 0.1628 0.2368 0.1644}
 check "session: trims +8 on 0 and 2 (down), -8 on 1 and 3 (up)" {lmap x [dict get $r trim] {format %.4f $x}} {0.1068 0.2940 0.1056 0.2956}
-check "session: three fresh operating points, one session closed, 21 clocks" {list $::mk_restarts $::mk_closed [dict get $r clocks]} {3 1 21}
+check "session: trims at full scale, +31 on 0 and 2 (down), -31 on 1 and 3 (up)" {lmap x [dict get $r full] {format %.4f $x}} {-0.2704 0.6712 -0.2716 0.6728}
+check "session: four fresh operating points, one session closed, 28 clocks" {list $::mk_restarts $::mk_closed [dict get $r clocks]} {4 1 28}
+check "session: the full-scale ramps from the +-8 step over 23 more values, times 0.8, medium" {
+    lassign [lindex $::mk_preds 12] a b c; list $a [format %.4f $b] $c
+} [list s0 [format %.4f [expr {((9.5e-3 - 32.8e-3) - 4.1e-3 * 23 * 0.8) / 0.25 + 0.2}]] medium]
 check "session: the code-0 ramps from the level of a zero slicer input, near" {lassign [lindex $::mk_preds 0] a b c; list $a [format %.4f $b] $c} {s0 0.2000 near}
 check "session: the trim ramps from the step of 3.3 mV (0 and 2 down by 8 x 3.3 mV)" {format %.4f [lindex $::mk_preds 8 1]} [format %.4f [expr {0.2380 - 8 * 3.3e-3 / 0.25}]]
 check "session: the deck reads the slicers inside dq_bit's equaliser" {

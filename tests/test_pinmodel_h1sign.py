@@ -47,6 +47,9 @@ def fails(name, fn, word):
 P = copy.deepcopy(frontend.load())
 P.update(h1_bits=6, h2_bits=6, trim_bits=5, h1_step_mv=[3.0, 2.0], trim_step_mv=[1.5, 2.5],
          slicer_offset_mv=[4.0, -3.0, 1.0, -6.0], noise_mv_rms=0.5)
+# the stated steps taken as linear over every code (the default set's reach belongs to its own steps)
+P.pop("trim_reach_mv", None)
+P.pop("trim_step_at", None)
 m = PinModel(P, 2, seed=5)
 CODES = dict(vref=31, strobe=0, h1=10, h2=0, trim_sign=[0] * 4, trim_mag=[0] * 4, fsel=0, fval=0, cal_en=0)
 

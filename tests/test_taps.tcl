@@ -31,7 +31,24 @@ check "parts: three contiguous runs that cover every code once" {
     foreach k {0 1 2} { lappend all {*}[taps::part_codes [taps::mode_codes full] $k 3] }
     expr {$all eq [taps::mode_codes full]}
 } 1
-check "parts: part 1 of 2 of CI's set" {taps::part_codes $ci 1 2} {32 47 48 55 56 59 60 61 62 63}
+check "parts: part 0 of 2 of CI's set ends at 32 (the carry 31-32 within one session)" {taps::part_codes $ci 0 2} {0 1 2 3 4 7 8 15 16 31 32}
+check "parts: part 1 of 2 of CI's set" {taps::part_codes $ci 1 2} {47 48 55 56 59 60 61 62 63}
+check "parts: no step of CI's set crosses a cut, for 2 to 4 parts" {
+    set bad 0
+    foreach n {2 3 4} {
+        set seen {}
+        for {set k 0} {$k < $n} {incr k} {
+            set p [taps::part_codes $ci $k $n]
+            foreach c $p { if {[expr {$c + 1}] in $ci && [expr {$c + 1}] ni $p} { incr bad } }
+            lappend seen {*}$p
+        }
+        if {$seen ne $ci} { incr bad }
+    }
+    set bad
+} 0
+check "parts: a cut moves to the nearer gap, in both directions" {
+    list [taps::part_codes {0 1 2 3 10 11 12 13 14 15} 0 2] [taps::part_codes {0 1 2 3 4 5 10 11 12 13} 0 2]
+} {{0 1 2 3} {0 1 2 3 4 5}}
 
 # --- the figures from a known table. Tap values (V) by code on slicers 0 and 2:
 #   h2, slicer 0: 0.25 mV + 1.0 mV a code, 1.5 mV more from code 32 (step 31-32: 2.5 mV)
@@ -285,7 +302,7 @@ taps::child ci 1 2
 check "mock loop: a later part writes its own codes only (its warm-up code dropped)" {lmap r [taps::read_part [file join $tmp part1.txt]] {lindex $r 0}} [taps::part_codes $ci 1 2]
 check "mock loop: and its ramps without the warm-up's" {
     set g [open [file join $tmp part1.ramps] r]; set t [read $g]; close $g
-    expr {[regexp -line {^16 } $t] == 0 && [regexp -line {^32 PP0 } $t] == 1}
+    expr {[regexp -line {^32 } $t] == 0 && [regexp -line {^47 PP0 } $t] == 1}
 } 1
 set taps::residual 1
 

@@ -76,11 +76,32 @@ proc mock_norule {t own} {
 }
 near "finder: a park after each 1 keeps its own history even with every decision counted" {mock_norule 0.4e-3 5e-3} 0.4e-3 0.25e-3
 check "finder: validity needs both earlier decisions 0" {list [thr::valid_history 0 0] [thr::valid_history 1 0] [thr::valid_history 0 1] [thr::valid_history {} 0]} {1 0 0 0}
-fails "finder: a parked decision of 1 is an error" {
+# a start 40 mV above the threshold whose first decisions do not count (the other phase's last was 1):
+# the parks come out 1 too, and the finder goes down until a park is 0, then finds the threshold after 0s
+proc mock_parked {t nbad} {
+    set f [thr::finder_new 0.0 {2e-3 0.5e-3} 6e-3]; set p {}; set k 0
+    while {![thr::finder_done $f]} {
+        set w [thr::finder_want $f]; set lv [expr {$w eq "park" ? [thr::finder_level $f] - 15e-3 : $w}]
+        set d [expr {$lv > $t}]
+        set f [thr::finder_update $f $w $d [expr {$p eq "0" && [incr k] > $nbad}]]; set p $d
+    }
+    return $f
+}
+set f [mock_parked -46.3e-3 1]
+near "finder: parked 1s go down by the jump, then the threshold after 0s" {lindex [thr::finder_result $f] 0} -46.3e-3 0.25e-3
+check "finder: it went through a parked 1" {expr {[lsearch -exact [dict get $f hist] {park 1 0}] >= 0}} 1
+near "finder: parked 1s, a threshold 120 mV below the start" {lindex [thr::finder_result [mock_parked -125.9e-3 2]] 0} -125.9e-3 0.25e-3
+fails "finder: a slicer stuck at 1 fails after six parked 1s" {
     set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3]
-    set f [thr::finder_update $f -0.75e-3 1 1]
+    set f [thr::finder_update $f -0.75e-3 1 0]
+    while 1 { set f [thr::finder_update $f park 1 0] }
+} "*parked decision was 1 six times*"
+fails "finder: a parked 1 below a threshold already found is an error" {
+    set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3]
+    set f [thr::finder_update $f -0.75e-3 0 1]
+    set f [thr::finder_update $f -0.25e-3 1 1]
     thr::finder_update $f park 1 1
-} "*parked decision*was 1*"
+} "*below the threshold found*"
 fails "finder: garbled decision" {thr::finder_update [thr::finder_new 0.0 {0.5e-3} 0.75e-3] -0.75e-3 x 1} "*not 0 or 1*"
 fails "finder: garbled validity" {thr::finder_update [thr::finder_new 0.0 {0.5e-3} 0.75e-3] -0.75e-3 0 maybe} "*not 0 or 1*"
 fails "finder: a level not asked for" {thr::finder_update [thr::finder_new 0.0 {0.5e-3} 0.75e-3] 0.1 0 1} "*not the one asked*"
@@ -142,6 +163,21 @@ fails "ports: a missing file" {thr::subckt_ports [file join $tmp none.spice] blk
 check "instance: each port on its node, renamed where asked" {thr::instance xb blk {pad vref q0 vdd} {pad vref q? vdd} {pad} {q0 dq0}} {xb pad vref dq0 vdd blk}
 fails "instance: a port the bench does not know" {thr::instance xb blk {pad vref x_y vdd} {pad vref vdd} {pad} {}} "*port x_y is not one the bench*"
 fails "instance: a port the bench needs is gone" {thr::instance xb blk {vref vdd} {pad vref vdd} {pad} {}} "*no port pad*"
+# the slicers' node names: the schematic's subcircuits against a flat extraction
+proc write_net {name text} { set g [open [file join $::tmp $name] w]; puts $g $text; close $g; return [file join $::tmp $name] }
+set nh [write_net hier.spice ".subckt dfe_core sump sumn vdd vss\nxs0 sump sumn a b c q0 vdd vss dfe_core_strongarm\n.ends dfe_core"]
+set nf [write_net flat.spice "* extracted\n.subckt dfe_core sump sumn vdd vss\nX0 xs0_ap xs0_an xs0_xpi vss sg13_lv_nmos w=1u l=0.13u\nC1 xs0_ap vss 1f\n.ends"]
+check "core names: the schematic's slicers are subcircuits (xs0.ap)" {thr::core_sep $nh} .
+check "core names: a flat extraction names them xs0_ap" {thr::core_sep $nf} _
+check "core names: a node at the prefix, both ways" {
+    set thr::prefix xdq.xeq; set thr::sep _; set a [thr::core_node 2 an]; set thr::sep .; list $a [thr::core_node 2 an]
+} {xdq.xeq.xcore.xs2_an xdq.xeq.xcore.xs2.an}
+set thr::prefix xeq
+fails "core names: a netlist with no dfe_core" {thr::core_sep [write_net nocore.spice ".subckt other a b\n.ends"]} "*no .subckt dfe_core*"
+fails "core names: a dfe_core that is both" {thr::core_sep [write_net both.spice ".subckt dfe_core a b\nxs1 a b dfe_core_strongarm\nC1 xs0_ap 0 1f\n.ends"]} "*neither*"
+fails "core names: a dfe_core that is neither" {thr::core_sep [write_net nei.spice ".subckt dfe_core a b\nC1 a 0 1f\n.ends"]} "*neither*"
+fails "core names: a dfe_core with no .ends" {thr::core_sep [write_net noend.spice ".subckt dfe_core a b\nC1 xs0_ap 0 1f"]} "*no .ends*"
+fails "core names: a missing netlist" {thr::core_sep [file join $tmp gone.spice]} "*missing file*"
 set eq_ports [thr::subckt_ports [file join $root circuits dq_eq.spice] dq_eq]
 check "the equaliser on disk: 6 tap bits, 5 trim bits" {thr::widths $eq_ports} {6 5}
 check "the equaliser on disk: its h2 sign and decisions are ports" {lmap p {h2sg h2sgb de do dh2 dh2b cal_en} {expr {$p in $eq_ports}}} {1 1 1 1 1 1 1}
@@ -161,12 +197,16 @@ fails "trim controls: three values" {thr::trims_ctl {0 0 0}} "*not four values*"
 namespace eval mock {
     variable th {0 0 0 0}; variable own 5e-3; variable other 0.0; variable oref {2 3 0 1}
     variable le 0; variable lo 0; variable prev {0 0 0 0}; variable stops 0; variable singular 0
+    variable opfail 0; variable cmds {}
 }
+# the session's own commands (the operating point's second try) are recorded, not sent
+proc thr::cmd {c} { lappend mock::cmds $c; return {} }
 proc thr::set_level {ph v} { if {$ph eq "e"} { set mock::le $v } else { set mock::lo $v } }
 proc thr::restart {} { set mock::prev {0 0 0 0}; thr::fresh }
 proc thr::run_to {t} {
     incr mock::stops
     if {$mock::singular > 0} { incr mock::singular -1; error "threshold: ngspice: Warning: singular matrix:  check nodes x" }
+    if {$mock::opfail > 0} { incr mock::opfail -1; error "threshold: ngspice: Error: Transient op failed, timestep too small" }
     set n [expr {($t - $thr::t0 - $thr::tread) / $thr::tclk}]
     set r [expr {round($n * 2) / 2.0}]
     if {abs($n - $r) > 1e-3} { return [concat $mock::prev $mock::prev] }
@@ -214,6 +254,37 @@ check "measure: a singular matrix at the operating point, started once more, the
 set mock::singular 2
 fails "measure: a singular matrix twice fails" {run_measure $th4 {0.030 -0.030 0.030 -0.030} {near near near near}} "*singular matrix*"
 set mock::singular 0
+# an operating point that fails outright once: started once more by the transient operating
+# point alone, ngspice's defaults set again after it
+set mock::opfail 1; set mock::cmds {}
+lassign [run_measure $th4 {0.030 -0.030 0.030 -0.030} {near near near near}] got n
+check "measure: a failed operating point, started once more, the same thresholds" {within $got $th4 0.25e-3} 1
+check "measure: the second try's commands: the transient operating point alone, then the defaults" {set mock::cmds} [list $thr::optran_retry $thr::optran_default]
+check "measure: the second try takes 1 ns steps for 2 us with gmin and source stepping off" {set thr::optran_retry} {optran 0 0 0 1n 2u 0}
+check "offset bench: its session's operating points go straight to gmin stepping at gminfactor 100, the other methods at ngspice's defaults" {set thr::optran_default} "optran 0 1 1 100n 10u 0\noption gminfactor=100"
+check "ngspice's own operating point setting" {set thr::optran_ngspice} {optran 1 1 1 100n 10u 0}
+# the session's setting is sent when the session opens, and only where it is not ngspice's own
+rename ngs::pipe_open ngs::pipe_open_real
+proc ngs::pipe_open {arr deck rundir} {}
+set mock::cmds {}
+thr::open_session deck.sp .
+check "session: a bench's operating point setting sent once the session is open" {set mock::cmds} [list "optran 0 1 1 100n 10u 0\noption gminfactor=100"]
+set keep $thr::optran_default
+set thr::optran_default $thr::optran_ngspice
+set mock::cmds {}
+thr::open_session deck.sp .
+check "session: ngspice's own setting not sent" {set mock::cmds} {}
+set thr::optran_default $keep
+rename ngs::pipe_open {}
+rename ngs::pipe_open_real ngs::pipe_open
+set mock::opfail 2; set mock::cmds {}
+fails "measure: a failed operating point twice fails" {run_measure $th4 {0.030 -0.030 0.030 -0.030} {near near near near}} "*Transient op failed*after 'optran 0 0 0 1n 2u 0'*"
+set mock::opfail 0
+# any other error at the operating point ends the bench at once
+proc thr::run_to_other {t} { error "threshold: ngspice: Error: no such vector" }
+rename thr::run_to thr::run_to_mock; rename thr::run_to_other thr::run_to
+fails "measure: another error at the operating point fails at once" {run_measure $th4 {0.030 -0.030 0.030 -0.030} {near near near near}} "*no such vector*"
+rename thr::run_to thr::run_to_other; rename thr::run_to_mock thr::run_to
 # a second call continuing the transient: its first clock parked, the switch run in it
 set mock::th {0.020 0.5 0.018 0.5}
 thr::restart

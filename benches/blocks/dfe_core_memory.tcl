@@ -1,7 +1,10 @@
 # dfe_core_memory.tcl: the slicers' memory, a block bench of dfe_core.
 #
-#   tclsh benches/blocks/dfe_core_memory.tcl    (from the project's root, through signoff:
+#   tclsh benches/blocks/dfe_core_memory.tcl [loop] [h2code=N]
+#                                               (from the project's root, through signoff:
 #                                                $SIGNOFF_HEADER, $SIGNOFF_NETLIST, ...)
+#   loop: the h2 DAC's sign from the equaliser's own unroll_mux (dh2/dh2b), as dq_bit wires the loop;
+#   without it the bench holds the h2 sign; h2code=N: the h2 DAC at code N (default 0)
 #
 # What it measures: a slicer's threshold after its own previous decision 1 against after 0,
 # and after the other phase's last decision 1 against after 0, every DAC at code 0; then the
@@ -63,6 +66,15 @@ namespace eval mem {
     variable start 4e-3         ;# a ramp starts this far below its prediction
     variable maxslots 900       ;# slots (0.5 ns each) before the bench gives up
     variable overdrive 5e-3     ;# the speed's overdrive beyond the threshold (V at the slicer input)
+    variable loop 0             ;# 1: the h2 sign from unroll_mux (argument loop)
+    variable h2code 0           ;# the h2 DAC's code (argument h2code=N)
+}
+# the arguments (an unknown one is an error)
+proc mem::args {argv} {
+    set mem::loop 0; set mem::h2code 0
+    foreach a $argv {
+        if {$a eq "loop"} { set mem::loop 1 } elseif {[regexp {^h2code=([0-9]+)$} $a -> c] && $c <= 63} { set mem::h2code $c } else { mem::fail "argument '$a' is not loop or h2code=0..63" }
+    }
 }
 # the first clock edge 0.3 ns after the operating point (the deck starts in reset)
 set thr::t0 0.3e-9
@@ -86,12 +98,33 @@ proc mem::deck {title} {
     if {$eq >= 0 || [lsearch -regexp $l {unroll_mux\s*$}] >= 0} {
         if {$eq < 0} { mem::fail "deck: unroll_mux is in thr::deck's deck outside dq_eq: its slicer outputs are not known here" }
         set qnodes {xeq.s0 xeq.s2}
-        set out {}; set nsave 0
+        set out {}; set nsave 0; set nloop 0; set nh2c 0
+        # with the argument `loop` the equaliser's h2 sign comes from its own unroll_mux (dh2/dh2b into
+        # h2sg/h2sgb, as circuits/dq_bit.spice wires it): the bench's sign sources and the stand-in loads
+        # of the h2 sign inputs are dropped (the DAC itself loads dh2/dh2b); h2code=N puts the h2 DAC at
+        # code N (bit k of N on h2c<k>)
+        variable loop; variable h2code
         foreach line $l {
+            if {$loop} {
+                if {[regexp {^(v_h2sg|r_h2sg|v_h2sgb|r_h2sgb|cl_dh2|cl_dh2b) } $line]} { incr nloop; continue }
+                if {[regexp {^xeq } $line]} {
+                    set w [split $line " "]
+                    set i [lsearch -exact $w h2sg]; set j [lsearch -exact $w h2sgb]
+                    if {$i < 0 || $j < 0} { mem::fail "deck: no h2sg/h2sgb on the xeq line" }
+                    lset w $i dh2; lset w $j dh2b
+                    set line [join $w " "]
+                    incr nloop
+                }
+            }
+            if {$h2code > 0 && [regexp {^v_h2c([0-9]+) (h2c[0-9]+_s) 0 dc 0$} $line -> k nd]} {
+                if {($h2code >> $k) & 1} { set line "v_h2c$k $nd 0 dc {vdd}"; incr nh2c }
+            }
             if {[regexp {^\.save } $line]} { append line " v(clke) v(clko) v(xeq.s0) v(xeq.s2)"; incr nsave }
             lappend out $line
         }
         if {$nsave != 1} { mem::fail "deck: no .save line in thr::deck's deck" }
+        if {$h2code > 0 && $nh2c < 1} { mem::fail "deck: h2code=$h2code set no code line" }
+        if {$loop && $nloop != 7} { mem::fail "deck: closing the h2 loop changed $nloop lines, not 7" }
         return $out
     }
     set qnodes {q0 q2}
@@ -423,7 +456,7 @@ proc mem::main {} {
 }
 
 if {[info exists ::mem_no_main]} return
-if {[catch {mem::main} r]} {
+if {[catch {mem::args $::argv; mem::main} r]} {
     catch {thr::close_session}
     puts stderr "dfe_core_memory: $r"
     exit 1

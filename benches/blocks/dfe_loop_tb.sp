@@ -147,6 +147,11 @@ xdes de do clke clko rstb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd vss deser28
 * wires of dq_bit: summing nodes 40 um, j nets 15 um, q nets 25 um
 cw_sump sump vss 8f
 cw_sumn sumn vss 8f
+* dfe_core's own wiring estimates, as circuits/dq_eq.spice carries them while the lane runs on dfe_core's schematic
+cw_core_sump sump vss 16f
+cw_core_sumn sumn vss 16f
+cw_core_clke clke vss 12f
+cw_core_clko clko vss 12f
 cw_j0p j0p vss 3f
 cw_j0n j0n vss 3f
 cw_j1p j1p vss 3f

@@ -1,9 +1,14 @@
 """The logic bench's arithmetic (tests/logic/logic_bench.py), kept apart so that it has tests of its own
 (tests/logic/test_lanecheck.py): trim residuals, pass maps, strobe picks, the scan's comparison with the model's
-map, the memo of the model's results and the run's first failed case."""
+map, the read FIFO's counting pattern, the memo of the model's results and the run's first failed case."""
 import json
+import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
+from model.stateye import prbs7  # noqa: E402  (the project's PRBS7)
 
 
 def trim_steps_mv(params, model=None):
@@ -24,21 +29,59 @@ def trim_steps_mv(params, model=None):
     return out
 
 
+def trim_law(params, model=None):
+    """The trim's law as the model has it, for residual_mv and trim_code_of_mv: the parameters' trim_bits,
+    trim_step_mv and, where the set has them, trim_reach_mv and trim_step_at (the model's trim follows the step
+    to trim_step_at values, then a straight line to the reach at full scale: model/frontend.py trim_shift_mv);
+    a model with its own trim_step_mv() (the stand-in) gives a linear law of those steps. Missing or garbled
+    fails (model.frontend.check)."""
+    from model import frontend
+    steps = trim_steps_mv(params, model)
+    law = {"trim_bits": params.get("trim_bits", 5), "trim_step_mv": list(steps)}
+    own = model is not None and hasattr(model, "trim_step_mv") and callable(model.trim_step_mv)
+    if not own:
+        for k in ("trim_reach_mv", "trim_step_at"):
+            if k in params:
+                law[k] = params[k]
+    # the check of the whole set (the defaults for the rest; their own trim keys left out)
+    full = {k: v for k, v in frontend.load().items() if k not in ("trim_reach_mv", "trim_step_at")}
+    full.update(law)
+    frontend.check(full)
+    return law
+
+
+def trim_shift_mv(steps_mv, side, mag):
+    """The trim's change (mV, positive) at magnitude MAG on SIDE (0: sign 1, lowering; 1: sign 0, raising), for a
+    pair of steps (linear) or a law (trim_law)."""
+    if isinstance(steps_mv, dict):
+        from model import frontend
+        return frontend.trim_shift_mv(steps_mv, side, mag)
+    return mag * float(steps_mv[side])
+
+
 def residual_mv(offset_mv, sign, mag, steps_mv):
     """The slicer's offset left after its trim: offset + trim, the trim +mag steps (of the sign-1 step) with
     sign = 1 (it lowers the threshold, acting as a positive input) and -mag steps (of the sign-0 step) with
-    sign = 0. steps_mv: (with sign 1, with sign 0)."""
+    sign = 0. steps_mv: (with sign 1, with sign 0), or a law (trim_law: the steps, then towards the reach)."""
     if sign not in (0, 1) or not (0 <= mag <= 31):
         raise ValueError(f"trim code sign {sign} magnitude {mag} out of range")
-    up, down = steps_mv
-    return float(offset_mv) + (mag * float(up) if sign else -mag * float(down))
+    return float(offset_mv) + (trim_shift_mv(steps_mv, 0, mag) if sign else -trim_shift_mv(steps_mv, 1, mag))
 
 
 def trim_code_of_mv(mv, steps_mv):
     """The continuous signed trim code whose trim is MV (mV; positive lowers the threshold, in steps of the sign-1
-    step, negative raises it, in steps of the sign-0 step). steps_mv: (with sign 1, with sign 0)."""
+    step, negative raises it, in steps of the sign-0 step). steps_mv: (with sign 1, with sign 0), or a law
+    (trim_law: the inverse of its piecewise line)."""
+    if isinstance(steps_mv, dict):
+        from model import frontend
+        return frontend.trim_value_of(steps_mv, 0, float(mv)) if mv >= 0 else -frontend.trim_value_of(steps_mv, 1, -float(mv))
     up, down = (float(x) for x in steps_mv)
     return float(mv) / up if mv >= 0 else float(mv) / down
+
+
+def trim_reach_mv(steps_mv):
+    """The trim's change at full scale (31) on the side that reaches least, mV: a pair of steps (linear) or a law."""
+    return min(trim_shift_mv(steps_mv, 0, 31), trim_shift_mv(steps_mv, 1, 31))
 
 
 def two_sign_code(offset_mv, tap_a_mv, tap_b_mv, steps_mv):
@@ -46,12 +89,27 @@ def two_sign_code(offset_mv, tap_a_mv, tap_b_mv, steps_mv):
     benches/offset.tcl): each pass's crossing is the continuous code where offset + trim - tap = 0 (tap_a with
     h1 sign 1, tap_b with sign 0), and the trim is the middle of the two crossings in codes, rounded (half away
     from zero); None when a crossing lies beyond +-31 (the calibration fails there)."""
+    m = two_sign_midpoint(offset_mv, tap_a_mv, tap_b_mv, steps_mv)
+    if m is None:
+        return None
+    return int(np.sign(m) * np.floor(abs(m) + 0.5))
+
+
+def two_sign_midpoint(offset_mv, tap_a_mv, tap_b_mv, steps_mv):
+    """The middle of a noise-free slicer's two crossings in codes, not rounded (two_sign_code rounds it); None
+    when a crossing lies beyond +-31."""
     ca = trim_code_of_mv(tap_a_mv - offset_mv, steps_mv)
     cb = trim_code_of_mv(tap_b_mv - offset_mv, steps_mv)
     if abs(ca) > 31 or abs(cb) > 31:
         return None
-    m = (ca + cb) / 2.0
-    return int(np.sign(m) * np.floor(abs(m) + 0.5))
+    return (ca + cb) / 2.0
+
+
+def rounding_margin(m):
+    """How far the code M lies from the nearest rounding boundary (a half-integer), 0 to 0.5 codes."""
+    if not np.isfinite(m):
+        raise ValueError(f"code {m!r} is not finite")
+    return abs((abs(float(m)) % 1.0) - 0.5)
 
 
 def signed_code(sign, mag):
@@ -152,6 +210,128 @@ def compare_rows(rows, model, tol=2):
         if nb.all() or not nb.any():
             off += 1
     return off, bad_rows
+
+
+def window_lengths(pm):
+    """The length of the longest run of passing VREF codes in each strobe column of a [VREF, strobe] boolean map
+    (the window the margin scan records, rtl/margin_scan.sv), 64 numbers."""
+    a = np.asarray(pm, dtype=bool)
+    if a.shape != (64, 64):
+        raise ValueError(f"map of shape {a.shape}, expected (64, 64)")
+    return [max([n for _, n in _runs(a[:, s])], default=0) for s in range(64)]
+
+
+def row_lengths(rows):
+    """The window lengths of the scan's rows (lo, hi, n): hi - lo + 1, or 0 for an empty row (n = 0)."""
+    if len(rows) != 64:
+        raise ValueError(f"{len(rows)} rows, expected 64")
+    out = []
+    for lo, hi, n in rows:
+        if n == 0:
+            out.append(0)
+        elif 0 <= lo <= hi <= 63:
+            out.append(hi - lo + 1)
+        else:
+            raise ValueError(f"row ({lo}, {hi}, {n}): lo above hi")
+    return out
+
+
+def best_window(lengths):
+    """The scan's best row from the 64 window lengths, as rtl/margin_scan.sv defines it: the middle (rounded down)
+    of the first run of consecutive rows whose window is the longest; (row, length), (0, 0) when every window is
+    empty."""
+    if len(lengths) != 64:
+        raise ValueError(f"{len(lengths)} lengths, expected 64")
+    best = max(lengths)
+    if best <= 0:
+        return 0, 0
+    start = lengths.index(best)
+    end = start
+    while end + 1 < 64 and lengths[end + 1] == best:
+        end += 1
+    return (start + end) // 2, best
+
+
+def _prbs7_words():
+    """The lane's PRBS7 as the pins' models send it (model.stateye.prbs7 from state 0x7F, the generator
+    model/pinmodel.py runs), bit m = 0 first: its 127 bits and the 8-bit word from each bit on."""
+    seq = [int(x) for x in prbs7(127, 0x7F)]
+    words = [sum(seq[(j + i) % 127] << i for i in range(8)) for j in range(127)]
+    return seq, words
+
+
+PRBS7_BITS, _PRBS7_WORD8 = _prbs7_words()
+
+
+def prbs7_errors(word8, m):
+    """Bits of the 8-bit word WORD8 (bit 0 the earliest) that differ from the lane's PRBS7 sent bits m .. m + 7."""
+    if not isinstance(m, (int, np.integer)) or m < 0:
+        raise ValueError(f"bit index {m!r}: a non-negative integer expected")
+    if not 0 <= int(word8) <= 255:
+        raise ValueError(f"word {word8!r} is not 8 bits")
+    return (int(word8) ^ _PRBS7_WORD8[int(m) % 127]).bit_count()
+
+
+def scan_point_errors(entries, settle):
+    """The bit errors of the word that each point of the margin scan counts, from a record of the cycles as the
+    pins' models saw them: ENTRIES, one a cycle in order, (VREF code, strobe code, [errors of the cycle's 16 bits
+    for each of the 8 pins]), from before the sweep to after it. The sweep (rtl/margin_scan.sv) starts at the
+    first cycle at VREF 0, strobe 0 and takes, for each strobe code s from 0 to 63, SETTLE + 1 cycles at VREF 0
+    (only the last counts) and one at each VREF code 1 .. 63. Returns an int array [VREF, strobe, pin]; raises
+    ValueError when the record does not hold that sequence of codes."""
+    per_row = 64 + settle
+    start = next((i for i, e in enumerate(entries) if e[0] == 0 and e[1] == 0), None)
+    if start is None:
+        raise ValueError("the record holds no cycle at VREF 0, strobe 0 (no sweep)")
+    if len(entries) < start + 64 * per_row:
+        raise ValueError(f"the record holds {len(entries) - start} cycles from the sweep's start, "
+                         f"{64 * per_row} expected")
+    out = np.zeros((64, 64, 8), dtype=int)
+    for s in range(64):
+        for j in range(per_row):
+            v, s_got, errs = entries[start + s * per_row + j]
+            want = (max(0, j - settle), s)
+            if (v, s_got) != want:
+                raise ValueError(f"cycle {j} of row {s} of the sweep at codes {(v, s_got)}, expected {want}")
+            if j >= settle:
+                if len(errs) != 8:
+                    raise ValueError(f"{len(errs)} pins' errors in a cycle, expected 8")
+                out[j - settle, s] = errs
+    return out
+
+
+def count_faults(words, first_low):
+    """The faults in one pin's 16-bit words as read from its read FIFO while its deserialiser stand-in sends a
+    counting pattern (benches/rxloop_top.sv: 8-bit word n = (first + n) mod 256, two words an entry, the earlier
+    low): WORDS in read order, FIRST_LOW the low byte the first word must hold. A good word holds (high, low) =
+    (low + 1, low) mod 256 and the next good word's low byte is 2 more. Returns a dict: words (read), first_ok (the
+    first word is (FIRST_LOW + 1, FIRST_LOW)), repeated (a word whose low byte equals the last one's: read again),
+    lost (entries skipped: a low byte 2k more than the last one's, k > 1, counts k - 1), garbled (a word whose two
+    bytes do not follow each other, or a step that is odd or of 128 or more: a word that is no entry of the
+    pattern). Raises ValueError on an empty list or a word that is not 16 bits."""
+    words = [int(w) for w in words]
+    if not words:
+        raise ValueError("count_faults: no words")
+    if any(not 0 <= w <= 0xFFFF for w in words):
+        raise ValueError("count_faults: a word is not 16 bits")
+    out = {"words": len(words), "first_ok": words[0] == ((((first_low + 1) & 255) << 8) | (first_low & 255)),
+           "repeated": 0, "lost": 0, "garbled": 0}
+    last = None
+    for w in words:
+        lo, hi = w & 255, w >> 8
+        if hi != (lo + 1) & 255:
+            out["garbled"] += 1
+            continue
+        if last is not None:
+            d = (lo - last) % 256
+            if d == 0:
+                out["repeated"] += 1
+            elif d % 2 or d >= 128:
+                out["garbled"] += 1
+            elif d > 2:
+                out["lost"] += d // 2 - 1
+        last = lo
+    return out
 
 
 def freeze(obj):

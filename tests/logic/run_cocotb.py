@@ -1,6 +1,8 @@
-"""Builds rx_byte for Icarus and runs the cocotb cases of tests/logic/logic_bench.py with the model in the loop.
+"""Builds rx_byte for Icarus under its bench top (benches/rxloop_top.sv: rx_byte and the deserialisers' stand-in)
+and runs the cocotb cases of tests/logic/logic_bench.py with the model in the loop.
     python3 tests/logic/run_cocotb.py OUTDIR
-Prints one line a case and, when every case ran, "failures = N" (failed checks in all) and "scan_us = X" (the
+Prints one line a case and, when every case ran, "failures = N" (failed checks in all; the listed misses of
+logic_bench.LISTED_MISSES, run and reported, are not among them) and "scan_us = X" (the
 whole-byte margin scan's simulated time). The cases run in the order of CASES, cheap ones first; a case that fails
 a check ends the run (tests/logic/logic_bench.py, Case.not_run): the cases after it say "not run", "failures = N"
 counts the failed checks of the cases run, and scan_us is printed only if the scan ran (LOGIC_BENCH_ALL=1 runs
@@ -17,7 +19,8 @@ import xml.etree.ElementTree as ET
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 # the order of the cases in tests/logic/logic_bench.py, in which cocotb runs them
-CASES = ["regs", "cal_fail", "latency", "prbs", "align", "train_cal", "scan"]
+CASES = ["regs", "cal_fail", "cal_reach", "latency", "prbs", "fifo", "align", "train_cal", "scan"]
+TOP = "rxloop_top"          # benches/rxloop_top.sv: rx_byte as u_rx and the eight deser28's stand-in
 SEED = 20261219
 
 
@@ -59,22 +62,24 @@ def main():
     if os.path.exists(results):
         os.remove(results)
     sources = sorted(os.path.join(ROOT, "rtl", f) for f in os.listdir(os.path.join(ROOT, "rtl"))
-                     if f.endswith(".sv"))
+                     if f.endswith(".sv")) + [os.path.join(ROOT, "benches", "rxloop_top.sv")]
+    if not os.path.isfile(sources[-1]):
+        die(f"the bench's top is missing: {sources[-1]}")
     runner = get_runner("icarus")
     try:
-        runner.build(sources=sources, hdl_toplevel="rx_byte", build_dir=os.path.join(out, "sim_build"),
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=os.path.join(out, "sim_build"),
                      parameters={"H1_BITS": h1_bits, "H2_BITS": h2_bits}, timescale=("1ns", "1ps"),
                      always=True, log_file=os.path.join(out, "build.log"))
     except (SystemExit, Exception) as e:  # noqa: BLE001
         die(f"the RTL did not build ({e}); see {os.path.join(out, 'build.log')}")
     env = {"LOGIC_ROOT": ROOT, "LOGIC_RESULTS": results,
-           "PYTHONPATH": os.pathsep.join([os.path.join(ROOT, "tests", "logic"), ROOT,
-                                          os.environ.get("PYTHONPATH", "")])}
+           "PYTHONPATH": os.pathsep.join([os.path.join(ROOT, "tests", "logic"), os.path.join(ROOT, "benches"),
+                                          ROOT, os.environ.get("PYTHONPATH", "")])}
     if standin:
         env["LOGIC_BENCH_STANDIN"] = "1"
     xml = os.path.join(out, "results.xml")
     try:
-        runner.test(test_module="logic_bench", hdl_toplevel="rx_byte", build_dir=os.path.join(out, "sim_build"),
+        runner.test(test_module="logic_bench", hdl_toplevel=TOP, build_dir=os.path.join(out, "sim_build"),
                     test_dir=out, testcase=only or None, extra_env=env, seed=SEED, results_xml=xml,
                     log_file=os.path.join(out, "sim.log"), timescale=("1ns", "1ps"))
     except (SystemExit, Exception) as e:  # noqa: BLE001
@@ -97,6 +102,7 @@ def main():
     lines = [json.loads(l) for l in open(results)] if os.path.isfile(results) else []
     got = {l["case"]: l for l in lines}
     total = 0
+    listed = 0
     for name in cases:
         if name not in got:
             die(f"case {name} wrote no result")
@@ -110,6 +116,11 @@ def main():
         print(f"case {name}: {r['checks']} checks, {r['failed']} failed")
         for n in r["notes"]:
             print(f"  failed: {n}")
+        for key, m in r.get("listed", {}).items():
+            listed += m["missed"]
+            print(f"  listed miss {key}: {m['missed']} of {m['checks']} checks missed ({m['reason']})")
+            for n in m["notes"]:
+                print(f"    missed: {n}")
         for k, v in r["figures"].items():
             print(f"  {k}: {v}")
     scan = got["scan"].get("figures", {}).get("scan_us") if "scan" in got else None
@@ -119,6 +130,7 @@ def main():
     if standin:
         print("note: development run on the stand-in model (tests/logic/standin_pinmodel.py), not a sign-off figure")
     print(f"{pre}failures = {total}")
+    print(f"note: listed misses (checks not met yet, not counted in failures): {listed}")
     if scan is not None:
         print(f"{pre}scan_us = {scan:.3f}")
     elif "not_run" in got.get("scan", {}):

@@ -3,6 +3,13 @@
 // the table SPANS_FILE and the answers). The checkers' errors come from a table: for each tap (h1, h2), pin and
 // candidate code, the span of VREF codes whose words pass, and a count of 'flaky' codes above it whose words fail
 // one cycle in four (a point near the eye's edge that one word may pass and four words fail).
+// The VREF sweep is VLO .. VHI (0 .. 63 unless the test defines them).
+`ifndef VLO
+`define VLO 0
+`endif
+`ifndef VHI
+`define VHI 63
+`endif
 module tb_tt;
     logic clk = 0, rst_n = 0, start = 0;
     always #4 clk = ~clk;
@@ -10,8 +17,8 @@ module tb_tt;
     logic busy, done, load, relock, drive_vref;
     logic [5:0] vref;
     logic [47:0] h1, h2;
-    tap_train #(.H1_BITS(6), .H2_BITS(6), .H2_DWELL(`H2DW)) u (.clk(clk), .rst_n(rst_n), .start(start), .lat(4'd4), .v_lo(6'd0),
-        .v_hi(6'd63), .h1_reg(48'd0), .h2_reg(48'd0), .errw(errw), .busy(busy), .done(done), .load(load),
+    tap_train #(.H1_BITS(6), .H2_BITS(6), .H2_DWELL(`H2DW)) u (.clk(clk), .rst_n(rst_n), .start(start), .lat(4'd4), .v_lo(6'(`VLO)),
+        .v_hi(6'(`VHI)), .h1_reg(48'd0), .h2_reg(48'd0), .errw(errw), .busy(busy), .done(done), .load(load),
         .relock(relock), .drive_vref(drive_vref), .vref(vref), .h1(h1), .h2(h2));
     int flat [0:2*8*64*3-1];
     int cyc = 0;

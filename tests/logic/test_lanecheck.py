@@ -36,6 +36,34 @@ check("residual, sign 1 adds", lambda: lc.residual_mv(-10.0, 1, 7, (1.5, 1.0)), 
 check("residual, sign 0 subtracts", lambda: lc.residual_mv(10.0, 0, 7, (1.0, 1.5)), -0.5)
 check("residual, the steps not swapped", lambda: lc.residual_mv(0.0, 1, 4, (2.0, 3.0)), 8.0)
 check("residual, step counts once (a factor of 2 fails)", lambda: lc.residual_mv(0.0, 0, 4, (2.0, 3.0)), -12.0)
+# the trim's law (trim_law): the steps to 8 values, then a straight line to the reach at 31
+LAW = {"trim_bits": 5, "trim_step_mv": [3.0, 2.0], "trim_reach_mv": [60.0, 50.0], "trim_step_at": 8}
+check("law: residual at sign 1, 8 values, 8 x 3.0", lambda: round(lc.residual_mv(0.0, 1, 8, LAW), 9), 24.0)
+check("law: residual at sign 1, 31 values, the reach 60", lambda: round(lc.residual_mv(0.0, 1, 31, LAW), 9), 60.0)
+check("law: residual at sign 0, 20 values, -(16 + 12 x 34 / 23)", lambda: round(lc.residual_mv(0.0, 0, 20, LAW), 9),
+      round(-(16.0 + 12 * 34.0 / 23), 9))
+check("law: the code of +42.78 mV is 20 (the inverse)", lambda: round(lc.trim_code_of_mv(24.0 + 12 * 36.0 / 23, LAW), 9), 20.0)
+check("law: the code of -10 mV is -5 (below the knee, the sign-0 step)", lambda: round(lc.trim_code_of_mv(-10.0, LAW), 9), -5.0)
+# crossings at 8 + 26 x 23 / 36 = 24.611 and -(8 + 4 x 23 / 34) = -10.706: the middle 6.953, code 7
+# (the steps taken as linear would give 50 / 3 = 16.67 and -10: code 3)
+check("law: the two-sign code where both crossings lie in the bent part: offset 0, taps 50 and -20 mV",
+      lambda: lc.two_sign_code(0.0, 50.0, -20.0, LAW), 7)
+check("law: and with the steps alone (linear), code 3", lambda: lc.two_sign_code(0.0, 50.0, -20.0, (3.0, 2.0)), 3)
+check("law: the reach is the lesser side's change at 31", lambda: lc.trim_reach_mv(LAW), 50.0)
+check("law: a pair of steps reaches 31 steps of the lesser", lambda: lc.trim_reach_mv((3.0, 2.0)), 62.0)
+class _Own:
+    def trim_step_mv(self):
+        return (1.5, 2.5)
+
+
+PD = {"trim_bits": 5, "trim_step_mv": [3.0, 2.0], "trim_reach_mv": [60.0, 50.0], "trim_step_at": 8}
+check("trim_law: from the parameters, their reach", lambda: lc.trim_law(PD)["trim_reach_mv"], [60.0, 50.0])
+check("trim_law: a model with its own steps gives a linear law of them",
+      lambda: sorted(lc.trim_law(PD, _Own()).items()), [("trim_bits", 5), ("trim_step_mv", [1.5, 2.5])])
+check("trim_law: a reach below the change at 8 values fails",
+      lambda: lc.trim_law(dict(PD, trim_reach_mv=[20.0, 50.0])), raises=ValueError)
+check("trim_law: a reach without trim_step_at fails",
+      lambda: lc.trim_law({"trim_bits": 5, "trim_step_mv": [3.0, 2.0], "trim_reach_mv": [60.0, 50.0]}), raises=ValueError)
 check("residual, magnitude 32 out of range", lambda: lc.residual_mv(0.0, 1, 32, (1.0, 1.0)), raises=ValueError)
 # the two-sign calibration's code: crossings in codes, their middle
 check("trim code of +6 mV at 2 mV (sign 1)", lambda: lc.trim_code_of_mv(6.0, (2.0, 3.0)), 3.0)
@@ -49,6 +77,19 @@ check("two-sign code, crossings +12.5 and -7.5 codes give +3 (2.5 rounded away f
 check("two-sign code, crossings +12.5 and -5.0 codes (steps 2 and 3) give +4",
       lambda: lc.two_sign_code(0.0, 25.0, -15.0, (2.0, 3.0)), 4)
 check("two-sign code, a crossing beyond 31 codes: None", lambda: lc.two_sign_code(0.0, 70.0, -10.0, (2.0, 2.0)), None)
+check("two-sign midpoint, not rounded: crossings +12.5 and -7.5 codes give +2.5",
+      lambda: lc.two_sign_midpoint(0.0, 25.0, -15.0, (2.0, 2.0)), 2.5)
+check("two-sign midpoint, steps 2 and 3: +12.5 and -5.0 give +3.75",
+      lambda: lc.two_sign_midpoint(0.0, 25.0, -15.0, (2.0, 3.0)), 3.75)
+check("two-sign midpoint, the offset's sign not swapped (+4 mV at 1 mV, taps +-20: -4)",
+      lambda: lc.two_sign_midpoint(4.0, 20.0, -20.0, (1.0, 1.0)), -4.0)
+check("two-sign midpoint, a crossing beyond 31 codes: None",
+      lambda: lc.two_sign_midpoint(0.0, 70.0, -10.0, (2.0, 2.0)), None)
+check("rounding margin: 1.8 lies 0.3 from 1.5", lambda: round(lc.rounding_margin(1.8), 9), 0.3)
+check("rounding margin: -2.1 lies 0.4 from -2.5", lambda: round(lc.rounding_margin(-2.1), 9), 0.4)
+check("rounding margin: 3.5 on the boundary", lambda: lc.rounding_margin(3.5), 0.0)
+check("rounding margin: an integer 0.5 away", lambda: lc.rounding_margin(-4.0), 0.5)
+check("rounding margin: NaN fails", lambda: lc.rounding_margin(float("nan")), raises=ValueError)
 check("signed code", lambda: (lc.signed_code(1, 7), lc.signed_code(0, 7), lc.signed_code(0, 0)), (7, -7, 0))
 check("signed code, magnitude 32 fails", lambda: lc.signed_code(1, 32), raises=ValueError)
 check("trim steps from a pair", lambda: lc.trim_steps_mv({"trim_step_mv": [1.93, 1.79]}), (1.93, 1.79))
@@ -99,6 +140,64 @@ rows_bad2 = list(rows); rows_bad2[0] = (0, 0, 0)
 check("empty row with lo, hi not at 63, 0 counted", lambda: lc.compare_rows(rows_bad2, model)[1], 1)
 check("too few rows fails", lambda: lc.compare_rows(rows[:63], model), raises=ValueError)
 
+# window lengths and the best row (rtl/margin_scan.sv's rule: the middle of the first run of longest windows)
+wm = np.zeros((64, 64), dtype=bool)
+wm[10:30, 5] = True                      # 20
+wm[40:45, 5] = True                      # 5 more in the column: the longest run counts
+wm[0:64, 20:27] = True                   # 64 in seven rows 20 .. 26
+wm[0:64, 40:50] = True                   # 64 again, later: not the first run
+wl = lc.window_lengths(wm)
+check("window lengths: the longest run of a column", lambda: (wl[5], wl[0], wl[20], wl[26], wl[27]), (20, 0, 64, 64, 0))
+check("window lengths: wrong shape fails", lambda: lc.window_lengths(np.zeros((63, 64), bool)), raises=ValueError)
+check("best window: the middle of the first run of longest rows (20 .. 26: 23), not its end or the later run",
+      lambda: lc.best_window(wl), (23, 64))
+check("best window: an even run's middle rounds down (rows 8 .. 11: 9)",
+      lambda: lc.best_window([0] * 8 + [30] * 4 + [29] * 52), (9, 30))
+check("best window: a longer window later wins", lambda: lc.best_window([40] * 10 + [41] + [0] * 53), (10, 41))
+check("best window: all empty gives (0, 0)", lambda: lc.best_window([0] * 64), (0, 0))
+check("best window: 63 lengths fail", lambda: lc.best_window([1] * 63), raises=ValueError)
+check("row lengths: hi - lo + 1, an empty row 0",
+      lambda: lc.row_lengths([(3, 10, 9)] + [(63, 0, 0)] * 63)[:2], [8, 0])
+check("row lengths: lo above hi fails", lambda: lc.row_lengths([(10, 3, 9)] + [(63, 0, 0)] * 63), raises=ValueError)
+
+# the lane's PRBS7 and the bit errors of a word against it
+check("PRBS7: from seven 1s it starts 0000001 0000011", lambda: lc.PRBS7_BITS[:14], [0] * 6 + [1] + [0] * 5 + [1, 1])
+check("PRBS7: 127 bits, 64 ones", lambda: (len(lc.PRBS7_BITS), sum(lc.PRBS7_BITS)), (127, 64))
+check("PRBS7: b[m] = b[m-7] xor b[m-6] around the period",
+      lambda: all(lc.PRBS7_BITS[m % 127] == lc.PRBS7_BITS[(m - 7) % 127] ^ lc.PRBS7_BITS[(m - 6) % 127]
+                  for m in range(127)), True)
+check("PRBS7 errors: bits 0 .. 7 sent (0b01000000) received so: none", lambda: lc.prbs7_errors(0b01000000, 0), 0)
+check("PRBS7 errors: all 0s against bits 0 .. 7: one", lambda: lc.prbs7_errors(0, 0), 1)
+check("PRBS7 errors: the inverse: eight", lambda: lc.prbs7_errors(0b10111111, 0), 8)
+check("PRBS7 errors: bits 6 .. 13 (0b11000001), a period later", lambda: lc.prbs7_errors(0b11000001, 6 + 127), 0)
+check("PRBS7 errors: a negative bit index fails", lambda: lc.prbs7_errors(0, -1), raises=ValueError)
+check("PRBS7 errors: a 9-bit word fails", lambda: lc.prbs7_errors(256, 0), raises=ValueError)
+
+# the scan's counted words from a record of the cycles (settle 3: four cycles at VREF 0, the last counts)
+def _sweep(settle=3, pre=5, post=4, err=lambda v, s, j: [v + s, 0, 0, 0, 0, 0, 0, 1]):
+    e = [(31, 20, [9] * 8)] * pre
+    for s in range(64):
+        for j in range(64 + settle):
+            v = max(0, j - settle)
+            e.append((v, s, err(v, s, j)))
+    return e + [(63, 63, [7] * 8)] * post
+pe = lc.scan_point_errors(_sweep(), 3)
+check("scan point errors: each point's counted word", lambda: (int(pe[5, 7, 0]), int(pe[63, 63, 0]), int(pe[0, 9, 7])),
+      (12, 126, 1))
+check("scan point errors: the total of one pin", lambda: int(pe[:, :, 0].sum()), 64 * 64 * 63)
+pe0 = lc.scan_point_errors(_sweep(err=lambda v, s, j: [100 if (v == 0 and j < 3) else 0] * 8), 3)
+check("scan point errors: the settling words of a row's first point do not count", lambda: int(pe0.sum()), 0)
+pe1 = lc.scan_point_errors(_sweep(err=lambda v, s, j: [5 if (v == 0 and j == 3) else 0] * 8), 3)
+check("scan point errors: the last word of a row's first point counts", lambda: int(pe1[0, :, 2].sum()), 5 * 64)
+short = _sweep(post=0)[:-1]
+check("scan point errors: a record that stops short fails", lambda: lc.scan_point_errors(short, 3), raises=ValueError)
+skipped = _sweep()
+del skipped[5 + 67 * 10 + 30]
+check("scan point errors: a point missing fails", lambda: lc.scan_point_errors(skipped, 3), raises=ValueError)
+check("scan point errors: a record with no sweep fails",
+      lambda: lc.scan_point_errors([(31, 20, [0] * 8)] * 5000, 3), raises=ValueError)
+check("scan point errors: another settle fails", lambda: lc.scan_point_errors(_sweep(), 2), raises=ValueError)
+
 # the memo of the model's pure results: one call a key, the key by content
 calls = []
 memo = lc.Memo()
@@ -122,6 +221,28 @@ check("memo: a float offset that differs in the last digit is another key",
 check("memo: arrays by shape and values", lambda: lc.freeze(np.zeros((2, 3))) == lc.freeze(np.zeros((3, 2))), False)
 check("memo: numpy and Python numbers alike", lambda: lc.freeze([np.int64(3), np.float64(0.5)]) == lc.freeze([3, 0.5]), True)
 check("memo: a key that cannot be read fails", lambda: memo.get({"model": object()}, lambda: 1), raises=TypeError)
+
+# the read FIFO's counting pattern: entry n = (low + 1, low), low = first + 2n (mod 256)
+def _count(first, n):
+    return [((((first + 2 * i + 1) & 255) << 8) | ((first + 2 * i) & 255)) for i in range(n)]
+clean = _count(37 * 3 + 2, 300)           # wraps through 255
+check("counting pattern: a clean run", lambda: lc.count_faults(clean, 37 * 3 + 2),
+      {"words": 300, "first_ok": True, "repeated": 0, "lost": 0, "garbled": 0})
+check("counting pattern: a first word one entry late is not the first",
+      lambda: lc.count_faults(clean[1:], 113)["first_ok"], False)
+check("counting pattern: the bytes of a pair swapped are garbled",
+      lambda: lc.count_faults(clean[:5] + [((clean[5] & 255) << 8) | (clean[5] >> 8)] + clean[6:], 113)["garbled"], 1)
+check("counting pattern: a word read twice", lambda: lc.count_faults(clean[:10] + clean[9:], 113)["repeated"], 1)
+check("counting pattern: three words lost at one place",
+      lambda: lc.count_faults(clean[:10] + clean[13:], 113), {"words": 297, "first_ok": True, "repeated": 0,
+                                                              "lost": 3, "garbled": 0})
+check("counting pattern: one 8-bit word lost mid-run (the pairing one word off after it): one odd step, garbled",
+      lambda: lc.count_faults(clean[:10] + _count(113 + 21, 20), 113),
+      {"words": 30, "first_ok": True, "repeated": 0, "lost": 0, "garbled": 1})
+check("counting pattern: paired one word off from the start: the first word is not the first",
+      lambda: lc.count_faults(_count(114, 20), 113)["first_ok"], False)
+check("counting pattern: no words fails", lambda: lc.count_faults([], 0), raises=ValueError)
+check("counting pattern: a 17-bit word fails", lambda: lc.count_faults([0x10000], 0), raises=ValueError)
 
 # the first failed case of a run's results (a failed case ends the run)
 ok_line = '{"case": "regs", "checks": 132, "failed": 0, "notes": [], "figures": {}}'

@@ -1,12 +1,18 @@
 """Own test of rtl/tap_train's ranking with known answers (Icarus, tests/logic/tb_tap_rank.sv).
     python3 tests/logic/test_tap_rank.py      prints "N passed, N failed", exits 1 on a failure
 Each pin's passing VREF span over the tap codes is a made-up profile (a peak, a plateau, a slope to either end,
-an eye taller than the VREF range, a pin that never passes, and for h2 a 'flaky' band: points just above the
-eye whose words fail one cycle in four); the answers come from the rule in rtl/tap_train.sv's header, written
-again here in a few lines: h1 the middle of the codes with the most passing points; h2 the middle of the codes
-with the largest mean over five neighbouring codes (cut at the range's ends), a point passing only if all its
-words pass. Then the same bench with one word a point for h2 (H2_DWELL = 1) must miss the flaky pin's answer
-(the four words are what the rule needs), and a missing table must fail the run."""
+an eye taller than the VREF range, a pin that never passes, best codes in two or three separate runs of different
+or equal lengths, and for h2 a 'flaky' band: points just above the eye whose words fail one cycle in four); the
+answers come from the rule in rtl/tap_train.sv's header, written again here in a few lines: h1 the middle of the
+longest run of consecutive codes with the most passing points; h2 the same with each code ranked by the mean over
+five neighbouring codes (cut at the range's ends), a point passing only if all its words pass; the middle
+(first + last) // 2, rounded down, and the lowest run of equal length. The reference rule is itself checked on
+hand-worked answers. Two tables (eight pins each) run through the bench. Then the same bench with one word a
+point for h2 (H2_DWELL = 1) must miss the flaky pin's answer (the four words are what the rule needs), and a
+missing table must fail the run. Last, a table with no flaky band at a VREF sweep of 9 codes (28 .. 36, the
+heights divided by 6: a narrow sweep, where the driver waits at each code's end for the rank engine) and of 32
+codes (16 .. 47, heights halved): N is then each span's overlap with the sweep, and the answers are the rule's
+on those counts."""
 import os
 import shutil
 import subprocess
@@ -34,9 +40,17 @@ def profile(kind):
     c = np.arange(64)
     if kind == "peak10":
         return 40 - np.abs(c - 10)
-    if kind == "noisy":          # the old rule's middle of the first and last best code would be (0 + 9) // 2 = 4
+    if kind == "noisy":          # best codes 0-2 and 9: the longest run's middle 1 (not (0 + 9) // 2 = 4)
         n = np.full(64, 50); n[:3] = 55; n[9] = 55; n[3:9] = 54
         return n
+    if kind == "runs2":          # plateaus 5-11 and 30-42, the upper longer: h1 36, h2 (runs 7-9, 32-40) 36
+        return np.where(((c >= 5) & (c <= 11)) | ((c >= 30) & (c <= 42)), 46, 40)
+    if kind == "runs2lo":        # plateaus 4-16 and 40-46, the lower longer: h1 10, h2 (runs 6-14, 42-44) 10
+        return np.where(((c >= 4) & (c <= 16)) | ((c >= 40) & (c <= 46)), 46, 40)
+    if kind == "runstie":        # plateaus 10-17 and 40-47, as long: the lower, rounded down: h1 13, h2 (12-15) 13
+        return np.where(((c >= 10) & (c <= 17)) | ((c >= 40) & (c <= 47)), 46, 40)
+    if kind == "runs3":          # plateaus 2-4, 20-30, 50-56, the middle longest: h1 25, h2 (runs 22-28, 52-54) 25
+        return np.where(((c >= 2) & (c <= 4)) | ((c >= 20) & (c <= 30)) | ((c >= 50) & (c <= 56)), 46, 40)
     if kind == "flat64":
         return np.full(64, 64)
     if kind == "none":
@@ -55,38 +69,61 @@ def profile(kind):
 
 
 def rule(n, half):
-    """The middle of the codes with the largest mean of N over codes c - HALF .. c + HALF (cut at 0 and 63);
-    the mean in the RTL's integer scale (sum x 60 // count)."""
+    """The middle of the longest run of consecutive codes with the largest mean of N over codes c - HALF ..
+    c + HALF (cut at 0 and 63), the mean in the RTL's integer scale (sum x 60 // count); (first + last) // 2, the
+    lowest run of equal length."""
     s = np.array([n[max(0, c - half):min(63, c + half) + 1].sum() * 60 // (min(63, c + half) - max(0, c - half) + 1)
                   for c in range(64)])
-    i = np.nonzero(s == s.max())[0]
-    return (i[0] + i[-1]) // 2
+    top = s == s.max()
+    best, c = None, 0
+    while c < 64:
+        if top[c]:
+            e = c
+            while e + 1 < 64 and top[e + 1]:
+                e += 1
+            if best is None or e - c > best[1] - best[0]:
+                best = (c, e)
+            c = e + 1
+        else:
+            c += 1
+    return (best[0] + best[1]) // 2
 
 
-KINDS = [["peak10", "noisy", "flat64", "none", "edge0", "edge63", "asym", "plateau"],
-         ["flaky", "peak10", "asym", "plateau", "edge63", "edge0", "none", "flat64"]]
+# the two tables: [h1 profiles of pins 0..7, h2 profiles of pins 0..7]
+KINDS = [[["peak10", "noisy", "flat64", "none", "edge0", "edge63", "asym", "plateau"],
+          ["flaky", "peak10", "asym", "plateau", "edge63", "edge0", "none", "flat64"]],
+         [["runs2", "runs2lo", "runstie", "runs3", "noisy", "peak10", "flat64", "edge0"],
+          ["runs3", "runstie", "runs2lo", "runs2", "flaky", "plateau", "none", "edge63"]]]
 
 
-def table(path):
+def table(path, kinds, vlo=0, vhi=63, scale=1):
+    """The spans' table for the bench and the rule's answers at a VREF sweep of vlo .. vhi (N: each span's
+    overlap with the sweep; no flaky band allowed in a cut sweep), the profiles' heights divided by scale."""
     words, want = [], []
     for t in (0, 1):
         for p in range(8):
-            n = np.minimum(profile(KINDS[t][p]), 64)
+            n = np.minimum(profile(kinds[t][p]) // scale, 64)
+            ncut = np.zeros(64, int)
             for c in range(64):
-                fl = 2 if (KINDS[t][p] == "flaky" and 40 <= c <= 45) else 0
+                fl = 2 if (kinds[t][p] == "flaky" and 40 <= c <= 45) else 0
+                if fl and (vlo, vhi) != (0, 63):
+                    raise ValueError("a flaky band in a cut sweep")
                 if n[c] == 0:
                     words += [63, 0, 0]          # lo > hi: no point passes
                 else:
-                    words += [32 - n[c] // 2, 32 - n[c] // 2 + n[c] - 1, fl]
-            want.append(int(rule(n, 0 if t == 0 else 2)))
+                    lo, hi = 32 - n[c] // 2, 32 - n[c] // 2 + n[c] - 1
+                    words += [lo, hi, fl]
+                    ncut[c] = max(0, min(hi, vhi) - max(lo, vlo) + 1)
+            want.append(int(rule(ncut, 0 if t == 0 else 2)))
     with open(path, "w") as f:
         f.write("\n".join(f"{x:x}" for x in words) + "\n")
     return want[:8], want[8:]
 
 
-def run(work, spans, dwell):
-    vvp = os.path.join(work, f"tb_{dwell}.vvp")
-    r = subprocess.run(["iverilog", "-g2012", f"-DH2DW={dwell}", f'-DSPANS_FILE="{spans}"', "-o", vvp,
+def run(work, spans, dwell, vlo=0, vhi=63):
+    vvp = os.path.join(work, f"tb_{dwell}_{vlo}_{vhi}.vvp")
+    r = subprocess.run(["iverilog", "-g2012", f"-DH2DW={dwell}", f'-DSPANS_FILE="{spans}"', f"-DVLO={vlo}",
+                        f"-DVHI={vhi}", "-o", vvp,
                         os.path.join(HERE, "tb_tap_rank.sv"), os.path.join(ROOT, "rtl", "tap_train.sv")],
                        capture_output=True, text=True)
     if r.returncode:
@@ -95,27 +132,51 @@ def run(work, spans, dwell):
     got = [line.split() for line in r.stdout.splitlines() if line.startswith("pin ")]
     if "TIMEOUT" in r.stdout or len(got) != 8:
         raise RuntimeError(f"the bench gave {len(got)} pins (output: {r.stdout.strip()[-200:]} {r.stderr.strip()[-200:]})")
-    return [int(g[3]) for g in got], [int(g[5]) for g in got]
+    try:
+        return [int(g[3]) for g in got], [int(g[5]) for g in got]
+    except ValueError:
+        raise RuntimeError(f"the bench gave codes that are not numbers: {got}")
 
+
+# the reference rule on answers worked by hand (the profiles' comments), h1 (HALF 0) and h2 (HALF 2)
+HAND = [("noisy", 0, 1), ("runs2", 0, 36), ("runs2", 2, 36), ("runs2lo", 0, 10), ("runs2lo", 2, 10),
+        ("runstie", 0, 13), ("runstie", 2, 13), ("runs3", 0, 25), ("runs3", 2, 25), ("flat64", 2, 31),
+        ("none", 0, 31), ("peak10", 2, 10)]
 
 work = tempfile.mkdtemp(prefix="tap_rank_")
 try:
-    spans = os.path.join(work, "spans.hex")
-    w1, w2 = table(spans)
-    check("the rule itself: the noisy plateau's five-code mean is not the old middle 4", rule(np.minimum(profile("noisy"), 64), 2) != 4)
-    check("the rule itself: an eye taller than the range gives the middle code", rule(np.full(64, 64), 2) == 31)
-    try:
-        g1, g2 = run(work, spans, 4)
-        for p in range(8):
-            check(f"h1, pin {p} ({KINDS[0][p]}): {g1[p]} against {w1[p]}", g1[p] == w1[p])
-            check(f"h2, pin {p} ({KINDS[1][p]}): {g2[p]} against {w2[p]}", g2[p] == w2[p])
-    except RuntimeError as e:
-        check("the bench runs at H2_DWELL = 4", False, str(e))
+    for kind, half, want in HAND:
+        got = int(rule(np.minimum(profile(kind), 64), half))
+        check(f"the rule itself: {kind}, half-window {half}: {got} against {want}", got == want)
+    for k, kinds in enumerate(KINDS):
+        spans = os.path.join(work, f"spans_{k}.hex")
+        w1, w2 = table(spans, kinds)
+        try:
+            g1, g2 = run(work, spans, 4)
+            for p in range(8):
+                check(f"table {k}, h1, pin {p} ({kinds[0][p]}): {g1[p]} against {w1[p]}", g1[p] == w1[p])
+                check(f"table {k}, h2, pin {p} ({kinds[1][p]}): {g2[p]} against {w2[p]}", g2[p] == w2[p])
+        except RuntimeError as e:
+            check(f"table {k}: the bench runs at H2_DWELL = 4", False, str(e))
+    spans = os.path.join(work, "spans_0.hex")
+    w1, w2 = table(spans, KINDS[0])
     try:
         g1, g2 = run(work, spans, 1)
         check("one word a point misses the flaky pin's h2 (pin 0)", g2[0] != w2[0], f"got {g2[0]}")
     except RuntimeError as e:
         check("the bench runs at H2_DWELL = 1", False, str(e))
+    # a cut sweep: the table with no flaky band (table 1's h2 pin 4 made a plateau), narrow and wide
+    cut = [KINDS[1][0], [k if k != "flaky" else "plateau" for k in KINDS[1][1]]]
+    for vlo, vhi, scale in ((28, 36, 6), (16, 47, 2)):
+        spans = os.path.join(work, f"spans_cut_{vlo}_{vhi}.hex")
+        w1, w2 = table(spans, cut, vlo, vhi, scale)
+        try:
+            g1, g2 = run(work, spans, 4, vlo, vhi)
+            for p in range(8):
+                check(f"sweep {vlo}..{vhi}, h1, pin {p} ({cut[0][p]}): {g1[p]} against {w1[p]}", g1[p] == w1[p])
+                check(f"sweep {vlo}..{vhi}, h2, pin {p} ({cut[1][p]}): {g2[p]} against {w2[p]}", g2[p] == w2[p])
+        except RuntimeError as e:
+            check(f"sweep {vlo}..{vhi}: the bench runs", False, str(e))
     try:
         run(work, os.path.join(work, "missing.hex"), 4)
         check("a missing table fails", False, "the run gave eight pins")

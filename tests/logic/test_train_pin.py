@@ -4,8 +4,9 @@ Runs it once on model/params_default.json (pin 0 at its own board length, seed 1
 checks the codes against the model's own figures: h1 within one code and h2 within two (the logic bench's
 H2_TOL, for the same reason) of the model's best taps at the training strobe and the search's conditions (no
 jitter, the contour where a 16-bit point passes half the time, trims at 0 as in training); every trim code
-within one code of the two-sign midpoint of the model's noise-free crossings at the calibration's h1 (the trained
-code or train_pin.H1_CAL, whichever is smaller); the final strobe
+within one code of the two-sign midpoint of the model's noise-free crossings at the calibration's h1, which the
+trace must give as the logic drove it: min(trained h1, 10), CAL_H1's reset value (rtl/regs.sv), with CAL_H1 read
+as 10; the final strobe
 and VREF inside the model's passing region at the specification's contour (1e-12, 8 ps rms jitter) with the
 final codes; h1_sign 1; zero errors over at least 30,000 bits; the final strobe at the eye's centre among all codes
 with a window (best_aligned_row over them), the pin's bit slip the logic's reading there (CODES.json "slip", the
@@ -160,9 +161,12 @@ if codes is not None:
     check("h2 within two codes of the model's best", abs(codes["h2"] - b2) <= 2, f"{codes['h2']} against {b2}")
     m = PinModel(params, 0, 0)
     steps = lanecheck.trim_steps_mv(params)
-    # the calibration runs with h1 at the trained code or train_pin.H1_CAL, whichever is smaller
-    h1c = min(codes["h1"], train_pin.H1_CAL)
-    check("the trace names the calibration's h1", tr["offset_cal"].get("h1_cal") == h1c)
+    # the logic calibrates with h1 at min(trained, CAL_H1), CAL_H1 at its reset value 10 (rtl/regs.sv)
+    h1c = min(codes["h1"], 10)
+    check("the trace reads CAL_H1 at its reset value 10", tr["offset_cal"].get("cal_h1_reg") == 10,
+          f"{tr['offset_cal'].get('cal_h1_reg')}")
+    check("the trace gives the h1 driven in calibration as min(trained, 10)", tr["offset_cal"].get("h1_cal") == h1c,
+          f"{tr['offset_cal'].get('h1_cal')} against {h1c}")
     for k in range(4):
         want = lanecheck.two_sign_code(m.offset_mv(k), m.tap_mv(k, h1c, 1), m.tap_mv(k, h1c, 0), steps)
         got = lanecheck.signed_code(codes["trim_sign"][k], codes["trim_mag"][k])

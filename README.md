@@ -14,14 +14,19 @@ transconductor, the tap and trim DACs, the summer and slicers, the mux) is one s
 offset calibration's input mode) a PMOS joins the transconductor's two input dividers, so the slicers see
 zero input while the pad sits where the read leaves it (at VDDQ, termination on, both drivers off).
 
-Beside the bit: the byte-lane SystemVerilog logic (`rtl/`: gearbox, PRBS7 generators and checkers,
-two-sign offset calibration with a time-out, tap training by code search, margin scan, registers) with a
-cocotb bench that closes its loops around the model, and the NumPy statistical-eye model (`model/`: the
-channel in scikit-rf from the same per-unit-length values as the ngspice ladder, the front end, taps,
-offsets, strobe table and the slicers' sampling instant fitted to block simulations at the corner, margin
-maps for the eight pins of the byte). The lane bench fits the model at its corner, lets the logic (RTL in
-Icarus) train a pin on it, and runs the transistor lane with the codes the logic found. Not built yet: the
-OpenROAD flow, the layout and the datasheet; `signoff/pending` lists them, and every row not met.
+Beside the bit: the byte-lane SystemVerilog logic (`rtl/`: read FIFOs and gearboxes on the deserialisers' word
+clocks, PRBS7 generators and checkers, two-sign offset calibration with a time-out, tap training by code
+search, margin scan, registers) with a cocotb bench that closes its loops around the model, and the NumPy
+statistical-eye model (`model/`: the channel in scikit-rf from the same per-unit-length values as the ngspice
+ladder, the front end, taps, offsets, strobe table and the slicers' sampling instant fitted to block
+simulations at the corner, margin maps for the eight pins of the byte). The lane bench fits the model at its
+corner, lets the logic (RTL in Icarus) train a pin on it, and runs the transistor lane with the codes the
+logic found. The summer and its four slicers (`dfe_core`) are drawn in KLayout from the kit's PCells
+(`layout/dfe_core.py`, picture in `docs/img/dfe_core_layout.png`), DRC and LVS clean
+(`signoff/dfe_core.toml`); the lane's benches simulate that block's extraction (its layout key in
+`signoff/lane.toml`; the schematic's wiring estimates gone from `circuits/dq_eq.spice`). The datasheet is `docs/datasheet.md` (its results table, `docs/results.md`, generated from a
+sign-off run's folder by `scripts/datasheet_results.py`). Not built yet: the OpenROAD flow; `signoff/pending`
+lists it, and every row not met.
 
 ## Block diagram
 
@@ -42,34 +47,43 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet, so nothing is extracted) or, where the
-row says so, from the model (an estimate). Run I is `.ci/run` on a fresh clone of commit 4f407a7 with an empty
-HOME (2026-12-20; SIGNOFF OPEN, exit 0); every row below is from it unless the row names another run. A run of
+Run L (`.ci/run` on a fresh clone of commit 8467c6d, 2026-12-21, exit 0, SIGNOFF OPEN on both configurations)
+is the first whole run with dfe_core extracted: every row at each corner is in `docs/results.md` (generated from
+its folder) and in short in `docs/datasheet.md` (inner eye 182.73 / 193.05 / 175.44 mV, model against the lane
+0.64 / 1.17 / 10.76 %, trimmed offsets at most 4.61 / 6.59 / 4.94 mV, 0 errors in 254 bits at each corner). The
+table below is still run K's. Every figure below is from the schematic or, where the row says so, from the model
+(an estimate): run K simulated dfe_core's schematic with its wiring estimates; the lane's configuration now simulates its extraction
+(by hand on the extraction, 2026-12-20 and 21, before the model's channel took the fitted termination: the lane
+at typical 0 errors in 254 bits, inner eye 182.73 mV, model against transistors 0.84 %; at fast 0 in 254,
+175.62 mV, 19.53 %, which the fitted termination brings to 10.64 % on the same run's blocks and codes, and a
+run with it of this commit's sources gave 0 in 254, 175.44 mV, 10.76 %; at slow 0 in 254, 193.2 mV; the taps
+rows at slow met). Run K is `.ci/run` on a fresh clone of commit 93b6353 with an empty HOME (2026-12-20 to 21; SIGNOFF OPEN on both
+configurations, exit 0); every row below is from it unless the row names another run. A run of
 254 bits shows the lane working; it proves no error rate.
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run I |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 183.78 mV | 188.99 mV | 185.24 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run I |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 196.8 mV; 7.11 % | 169.5 mV; 10.31 % | 217.3 mV; 17.30 % | at most 20 % | model fitted at the corner (lane bench), run I |
-| read energy, termination excluded | 3.864 pJ/bit | 3.244 pJ/bit | 4.213 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run I |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 21, 7; (0,0) (0,0) (0,0) (0,0); 32; 30; 1 | 15, 5; (0,0) (0,0) (0,0) (0,0); 31; 20; 2 | 23, 8; (0,0) (0,0) (0,0) (0,0); 32; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run I |
-| where strobe samples, from the pulse centre | -24.0 ps | -32.7 ps | -32.0 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run I |
-| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.41 dB | 16.10 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, run I |
-| slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 4.97 mV | 5.34 mV | 4.87 mV | at most 12 mV at the slicer input, 8 mismatch samples | schematic, offset bench, run I (8 samples a corner) |
-| slicer offset before trim, worst of four (h1 code 10) | 20.55 mV | 19.67 mV | 22.82 mV | reported (stretch) | the same run |
-| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, run I |
-| statistical eye at 1e-12, width and height | 0.744 UI, 250.39 mV (by hand) | 0.744 UI, 240.40 mV | 0.744 UI, 254.4 mV (run E) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs: slow run I; typical by hand on the same circuits and model bench (`signoff sim ... model`, 2026-12-20); fast run E, before the slicer and DAC changes |
-| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 182.53, 5.55, 2.30 mV | 0.125, 223.78, 6.55, 2.80 mV | 0.125, 175.53, 5.55, 2.55 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench on dq_eq (20 codes, 13 of the 63 steps), run I |
-| second tap: at code 0, at code 63, largest step, smallest step | 0, 67.30, 1.35, 0.85 mV | 0.25, 72.55, 1.60, 0.60 mV | 0, 62.55, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.544 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run I |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run K |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 182.60 mV | 187.95 mV | 187.08 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run K |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 198.7 mV; 8.82 % | 169.2 mV; 9.98 % | 219.3 mV; 17.21 % | at most 20 % | model fitted at the corner (lane bench), run K |
+| read energy, termination excluded | 3.835 pJ/bit | 3.245 pJ/bit | 4.193 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run K |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 19, 6; (0,0) (0,0) (0,0) (0,0); 32; 30; 1 | 16, 5; (0,0) (0,0) (0,0) (0,0); 32; 20; 2 | 22, 9; (0,0) (0,0) (0,0) (0,0); 32; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run K |
+| where strobe samples, from the pulse centre | -24.0 ps | -32.7 ps | -32.0 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run K |
+| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.41 dB | 16.10 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, run K |
+| slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 5.43 mV | 6.80 mV | 4.99 mV | at most 12 mV at the slicer input, 8 mismatch samples | schematic, offset bench, run K (8 samples a corner; typical sample 8's operating point taken a second time: design notes) |
+| slicer offset before trim, worst of four (h1 code 10) | 20.84 mV | 19.92 mV | 23.61 mV | reported (stretch) | the same run |
+| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, run K |
+| statistical eye at 1e-12, width and height | 0.744 UI, 250.38 mV (by hand) | 0.748 UI, 240.40 mV | 0.744 UI, 254.06 mV (by hand) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs: slow run K; typical and fast by hand on the same circuits and model bench (`signoff sim signoff/lane.toml model --corner C`, 2026-12-20) |
+| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 188.28, 5.55, 2.55 mV | 0.375, 230.28, 6.55, 2.80 mV | 0.125, 181.78, 5.55, 2.55 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench on dq_eq (20 codes, 13 of the 63 steps), run K |
+| second tap: at code 0, at code 63, largest step, smallest step | 0, 67.05, 1.35, 0.85 mV | 0, 72.55, 1.60, 0.85 mV | 0.25, 62.55, 1.35, 0.60 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.544 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run K (one listed miss, 0 missed: signoff/pending logic_cal_exact) |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
 full sweep of every code (`make taps-full`, `docs/taps-full.md`) is of commit 29c1e41's circuits and the old taps
-bench; it was not rerun on the present slicer, DACs and bench. On a copy with the candidate port mirror
-(`docs/attempts/port-mirrors.md`, attempt 3; not in `circuits/`) the full sweep met every taps row at the three
-corners (2026-12-20).
+bench; it was not rerun on the present slicer, DACs and bench. On a copy with the port mirror of
+`docs/attempts/port-mirrors.md`, attempt 3, the full sweep met every taps row at the three corners
+(2026-12-20); that mirror is not adopted (its gate node drifts with the decisions and stopped the offset bench).
 
 How the lane gets its codes: at its corner the lane bench runs the model bench's block simulations (deck A: the
 front end's ac, the pad load, the h2 tap; deck K: the summing nodes at the sampling instant with the slicers
@@ -77,7 +91,7 @@ clocking; the threshold session: the slicers' clocked thresholds after a fixed h
 and with the trims at +-8; before them the strobe path's clke edge at every eighth code, one run stepping the
 code), fits the model, and runs `benches/train_pin.py`: rx_byte in Icarus
 with eight pins of that model in the loop runs a margin scan at taps 0, tap training, the two-sign offset
-calibration (h1 held at most at code 10 for it), a second scan, the read alignment (the DRAM sends a fixed
+calibration (started by the logic at the end of training; the logic holds h1 at most at code 10 for it, CAL_H1), a second scan, the read alignment (the DRAM sends a fixed
 16-bit training pattern; `rtl/read_align.sv` compares the words at every bit shift and reads each strobe code
 aligned, slipped by k UI or no match), the final strobe at the eye's centre among all codes with a window, the
 pin's bit slip set by the logic from its own check (a second check then reads it aligned), and a PRBS7 check on
@@ -89,26 +103,27 @@ scales the summing nodes' differential by 0.896 / 0.838 / 0.999 and pulls it 2.6
 
 Known weak point of the training (`signoff/pending`: tap_training_phase): the taps are trained where the
 eye's edges lie inside the VREF range (the eye at the slicer input is taller than the 64 codes of VREF), about
-175 ps before the pulse centre, so the trained h1 (21 at typical) is about four times what the post-cursor asks
+175 ps before the pulse centre, so the trained h1 (19 at typical) is about four times what the post-cursor asks
 at the final strobe (the model's best there: h1 5).
 
-CI's cost, measured (run I: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 4f407a7 with an empty
-HOME, 8 cores, 2026-12-20): 107 minutes on the wall clock and 693 CPU minutes (user 41,366 s, system 212 s);
-during its first 30 minutes the machine also ran up to three other simulations, and CPU seconds here follow the
-machine's load by up to 1.5 times (design notes). Each bench's share, from its processes sampled every 2 s (runs
-shorter than that are missed): the offset bench 441 CPU minutes (138 / 146 / 157 at typical / slow / fast, 17 to
-20 a sample, 24 samples), the three lanes 105 (the lane's own log: 2,062 to 2,170 CPU s a corner, 8.1 to 8.5 a
-compared bit: model part 479 to 534, training 93 to 97, PRBS run 1,486 to 1,542), the taps bench 90 (28 to 31 a
-corner), the strobe bench 34 (11 to 12 a corner), the model bench 8, pad_ac 5.5, the logic bench 3.6, the faults'
-reruns about 1, the own tests about 5. By hand on a lightly loaded machine the typical lane took 1,196 CPU s (4.7 a
-compared bit) and an offset sample 744 CPU s (2026-12-20). That is far above the 160 CPU minutes that would let a two-core machine
-finish within CI's 120 minutes, and above the specification's aim of 30 minutes on the wall clock; on 8 cores the
-run came within 13 minutes of CI's 120. Three attempts and the floors of the offset, lane and taps benches are
-in `docs/attempts/ci-time.md`; signoff/pending: ci_time. The read energy follows the strobe code (the delay
-line's switched loads).
+CI's cost, measured (run L: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 8467c6d with an empty
+HOME, 8 cores, nothing else running, 2026-12-21, dfe_core extracted): 113 minutes on the wall clock (1:53:27) and
+729 CPU minutes (user 43,522 s, system 217 s); exit 0, SIGNOFF OPEN on both configurations. Each bench's share,
+from its processes sampled every 2 s (runs shorter than that are missed): the offset bench 426 CPU minutes (24
+samples of the whole DQ bit on the extraction: 1.29 times the schematic's a clock, less attempt 6's 20 %), the
+three lanes 120 (the lane's own log: 2,279 to 2,525 CPU s a corner, 8.97 to 9.94 a compared bit: model part 692
+to 780, training 122 to 149, PRBS run 1,463 to 1,594), the taps bench 107, the strobe bench 36, pad_ac 12, the model bench 12, the logic bench 7, the
+own tests and the drawn block's configuration about 5. The three taps runs started 62 to 73 minutes in and were
+the last work (the last ended at 108 minutes). Run K (commit 93b6353, dfe_core's schematic, 2026-12-20 to 21) took
+102 minutes and 682 CPU minutes. That is far above the 160 CPU minutes that would let a two-core machine finish
+within CI's 120 minutes, and above the specification's aim of 30 minutes on the wall clock; on 8 cores the run
+came within 7 minutes of CI's 120. Six attempts and the floors of the offset, lane and taps benches are in
+`docs/attempts/ci-time.md`; signoff/pending: ci_time. `make test` runs the own tests beside the sign-off and the
+two configurations side by side (the drawn block's DRC, LVS, extraction and layout fault take under a minute).
+The read energy follows the strobe code (the delay line's switched loads).
 
-What the DFE buys, from the model fitted at each corner in run E (before the slicer and DAC changes; run I's codes differ at
-slow and fast, h1 15 and 23; not rerun), (90 mm, at the strobe code the logic chose, 1 mV rms
+What the DFE buys, from the model fitted at each corner in run E (before the slicer and DAC changes; run K's codes differ,
+h1 19, 16 and 22 at typical, slow and fast; not rerun), (90 mm, at the strobe code the logic chose, 1 mV rms
 noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2
 --strobe S --dfe-study` on each corner's fitted parameters, 2026-12-19; model estimates):
 
@@ -154,7 +169,7 @@ has the rest):
 |---|---|
 | `odt40` | 40.15 ohm at 0.55 V, 40.04 ohm at 0.88 V (pad to VDDQ), typical; 43.4 / 36.9 ohm at the resistor corners (untrimmed) |
 | `gm_deg` | Gm 0.913 / 1.020 / 1.119 mS (slow / typical / fast); gain within -0.4 to -1.4 % (large signal) and -1.9 to -4.2 % (incremental) at +-0.35 V; step 46 ps 10-90 %; 156 to 184 fF at the pad |
-| `dfe_core` | threshold shift 1.32 mV/uA (typical, first 19 uA; 1.71 slow, 1.10 fast), compressive and monotonic, jkp and jkn alike (the port mirrors: first h1 step 3.4 times the mean step, typical, `slicer_jk_thresh_tb`); jk ports held at 0.61 V (slow, 75 uA), 0.517 V with the full h1 beside the full trim; memory after its own 1 and after the other phase's 1 within 0.31 mV at the slicer input with the h2 sign held (typical and slow, `make memory`, 2026-12-20); clock to q at 5 mV 247 / 286 ps (typical), 350 / 403 ps (slow; the memory bench, 2026-12-20); offset sigma 6.75 mV (typical), 7.42 mV (slow), 16 seeds (previous latch) |
+| `dfe_core` | threshold shift 1.32 mV/uA (typical, first 19 uA; 1.71 slow, 1.10 fast), compressive and monotonic, jkp and jkn alike (the port mirrors: first h1 step 3.4 times the mean step, typical, `slicer_jk_thresh_tb`); jk ports held at 0.61 V (slow, 75 uA), 0.517 V with the full h1 beside the full trim; memory with the h2 sign from unroll_mux after its own 1 -1.83 / -0.58 mV (slow) and -0.26 / -0.08 mV (typical), after the other phase's 1 within 0.56 mV, at the slicer input (`make memory MEMORY_ARGS=loop` on copies, 2026-12-20); clock to q at 5 mV 247 / 286 ps (typical), 350 / 403 ps (slow; the memory bench, 2026-12-20); offset sigma 6.75 mV (typical), 7.42 mV (slow), 16 seeds (previous latch) |
 | `tap_dac` | 6 bits, LSB 1.285 uA (ib/16) typical, 1.275 slow, 1.295 fast; steps within 1.269 to 1.296 uA; h2 sign settles in 149 ps (2 %); static sign (h1) draws under 0.002 uA (the previous cut's figures); in the h1 use (switches 8 times wider, reference rppd 17u) every cascode keeps 135 mV or more with the full h1 beside the full trim at slow (`trim_port_tb`, 2026-12-20) |
 | `trim_dac` | sign and 5 bits, LSB 2.938 uA (ib/7), full code 91.1 uA (typical), one unit (ib/14) bled from each side; with its switches twice as wide and its rppd 19u every cascode keeps 126 mV or more beside the full h1 at slow (`trim_port_tb`, 2026-12-20) |
 | `unroll_mux` | loop margin against 1000 ps: 318 ps typical, 236 slow, 365 fast (dfe_loop_tb); q to de 118 / 107 ps (typical) with the latch open |
@@ -163,13 +178,14 @@ has the rest):
 | `deser28` | clke to wclk 404 ps, wclk to word 120 ps; 0 errors over 16 words |
 | `pod_wdrv` | pull-down 33.4 / 37.0 ohm at 0.55 / 0.88 V; in high impedance 2.1 nA and 147 fF at the pad |
 
-Known limits, not results: with the h2 sign from unroll_mux at the slow corner a slicer's threshold still moves
--2.13 mV at the slicer input after its own 1 (the h2 DAC's sign changes while a near-threshold decision
-regenerates; signoff/pending: slicer_memory); the jk-port mirrors are compressive (port_mirror_ratio) and the
+Known limits, not results: with the h2 sign from unroll_mux at the slow corner a slicer's threshold moves -1.83
+mV at the slicer input after its own 1 (the h2 DAC's sign kicks the summing nodes while the sampled slicer
+still regenerates; neutralising dummies in tap_dac cure it on a copy but are not adopted; signoff/pending:
+slicer_memory); the jk-port mirrors are compressive (port_mirror_ratio) and the
 loaded integration node precharges to 0.976 V at slow with the full port current, though the threshold moves
 under 1 mV between 45 and 55 % clock duty (slicer_precharge); with h1 at code 23
 (the training's) the trim leaves room for a slicer offset of 38 to 49 mV at the slicer input, 3.4 to 5.1 sigma of
-the offset bench's spread, so the calibration runs with h1 at most at code 10 (signoff/pending: cal_h1_range); gm_deg's input
+the offset bench's spread, so the logic calibrates with h1 at most at code 10 (min(trained, CAL_H1), CAL_H1 reset 10; signoff/pending: cal_h1_range); gm_deg's input
 divider has a 6.6 ns tail of +1.7 to -2.6 % with the capacitor corner; the calibration input mode leaves 0.87 mV
 at the summing nodes with the pad at VDDQ (typical), which the calibrated offset carries.
 
@@ -179,7 +195,11 @@ at the summing nodes with the pad at VDDQ (typical), which the calibrated offset
 (`signoff help`). Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that everything that
 failed stands in `signoff/pending`, which is the list of what is not met yet. The configuration is
 `signoff/lane.toml`, which includes the locked `signoff/lane.limits.toml` (the specification's corners and
-rows) and names every leaf block as a cell with its schematic, and the benches:
+rows) and names every leaf block as a cell with its schematic, and the benches below; and
+`signoff/dfe_core.toml`, the drawn block's (the locked `signoff/dfe_core.limits.toml`: its DRC with the kit's
+KLayout deck, its LVS and extraction by Magic and netgen, and one row, the offset after trim on the extracted block
+alone, whose bench is not built yet: `signoff/pending`, dfe_core:spec:offset_trimmed_drawn). `make test` builds
+the GDS from the script first, and runs both configurations side by side:
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -191,7 +211,8 @@ rows) and names every leaf block as a cell with its schematic, and the benches:
 | `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | the equaliser as `dq_bit` holds it (`circuits/dq_eq.spice`: gm_deg, the real DACs, dfe_core, unroll_mux as the slicers' load; the h2 sign from bench sources); each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
 
-Two faults are planted: the logic's
+Three faults are planted: the layout's (`tests/faults/dfe_core_missing_via.patch`, slicer 0's sump feed
+drawn without its Via3) must fail the drawn block's LVS; the logic's
 (`tests/faults/offset_cal_no_timeout.patch`, an offset calibration whose time-out never fires) must fail
 logic_bench, and a circuit slip (`tests/faults/odt40_leg_width.patch`, the termination's legs drawn 1 um wide
 in place of 2 um, about 75 ohm) must fail return_loss at every corner (9.33 / 8.23 / 10.58 dB with it, by hand
@@ -200,8 +221,9 @@ the model's eye (gm_deg's divider capacitors at a tenth of their sides) stops th
 with no figure, which is an error, not a catch (seven attempts in `docs/attempts/fault_circuit_model.md`;
 `signoff/pending`: fault_circuit_model).
 
-`inner_eye` is met on the schematic, while the specification asks for the summer and slicers extracted from a
-layout; the project's key `inner_eye_extracted` stands for what is left.
+`inner_eye` asks for the summer and slicers extracted from a layout: the lane's configuration simulates
+dfe_core's extraction (run K's figure, 187.95 mV at slow, is the schematic's; 193.2 mV on the extraction by
+hand, 2026-12-20).
 
 ## Use
 
@@ -228,12 +250,17 @@ The model alone (seconds; model estimates): `python3 -m model.stateye` (statisti
 typical parameters), `python3 -m model.margin` (the eight pins' margin maps and the byte's common window),
 `python3 scripts/plot_stateye.py` (eye contours and bathtub).
 
-The tests, as CI runs them (the own tests, then `signoff run` whole on each `signoff/*.toml`):
+The tests, as CI runs them (the GDS built from `layout/`, then the own tests beside `signoff run` whole on each
+`signoff/*.toml`):
 
     make test
 
 `make` alone lists every target. `.ci/run` is what CI runs: it installs what it uses, runs `make test` and
 prints `signoff/pending`.
+
+The logic bench also runs checks that the logic does not meet yet, as listed misses (`LISTED_MISSES` in
+`tests/logic/logic_bench.py`, each with its reason): each is printed with its misses and not counted in the bench's
+`failures`, and each stands in `signoff/pending` (logic_cal_exact).
 
 ## Layout of the repository
 
@@ -246,6 +273,7 @@ prints `signoff/pending`.
 | `rtl/` | the byte-lane logic (SystemVerilog) |
 | `scripts/` | running ngspice, the lane's measurements and arithmetic, the model bench's decks, the PRBS sources, plots |
 | `tests/` | the own tests (Tcl and Python), `tests/logic/` the logic's synthesis, reset and arithmetic tests and its cocotb bench, `tests/cases/` inputs the project wrote, `tests/faults/` the planted faults |
-| `signoff/` | the sign-off configuration, the locked limits, the pending list |
+| `layout/` | the drawn block's layout script (`dfe_core.py`; `make layout` writes the GDS to `build/layout/`) |
+| `signoff/` | the sign-off configurations (the lane's, the drawn block's), the locked limits, the pending list |
 | `docs/` | the project's copy of the block page with its choices, design notes, `attempts/` (the records of rows and items tried and not met), images |
 | `dev/` | the behavioural stand-ins used to bring the lane up (development only, never a signoff cell) |

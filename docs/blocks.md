@@ -46,33 +46,112 @@ Port changes from the list above, with their reasons:
 ## Logic (SystemVerilog, rtl/)
 | module | function |
 |---|---|
-| rx_byte | top: eight pins and one DQS; register bus at 125 MHz |
-| gearbox | 8:16 per pin, 250 MHz words in, 125 MHz words out, twice: as the deserialiser's word boundary gives them (to offset_cal) and slipped by the pin's bit slip, 0 to 15 bits (to the checker and read_align) |
+| rx_byte | top: eight pins and one DQS; register bus at 125 MHz; the reset synchroniser, deser28's rstb, the read path's start and the strobe code's steps (see "Clocking and reset") |
+| gearbox | per pin, the read FIFO and 8:16: 8-bit words in on the pin's wclk (falling edge), 16 entries of 16 bits with Gray pointers, 125 MHz words out on clk125, twice: as the deserialiser's word boundary gives them (to offset_cal) and slipped by the pin's bit slip, 0 to 15 bits (to the checker and read_align) |
 | prbs7_gen, prbs7_chk | PRBS7 on 16-bit words; the checker locks and counts errors, and takes up a slip (a bit dropped or repeated) |
 | offset_cal | per slicer, two-sign: force the pick, hold the pad at VREF with h1 on the ports, step the trim code to the decision's change at each h1 sign, set the middle of the two crossings; a time-out and a failure flag |
-| tap_train | h1 and h2 per pin by code search on the checker's errors: each code ranked by its eye height in VREF codes (points with no error); for h2 four words a point near the last code's edges and the mean over five codes |
+| tap_train | h1 and h2 per pin by code search on the checker's errors: each code ranked by its eye height in VREF codes (points with no error), the middle of the longest run of best codes; for h2 four words a point near the last code's edges and the mean over five codes |
 | margin_scan | steps the VREF code and the strobe delay, records the error count at each point (each row's first point held until a slip across a UI boundary has settled) |
 | read_align | read alignment: with the DRAM sending its read-training pattern, compares a number of captured 16-bit words per pin with the pattern at every bit shift; per pin aligned, slipped by k UI, or no match |
-| regs | codes, modes, status, scan and alignment results, the pins' bit slips (set from the alignment check by `CTRL.slip_apply`, or written) |
+| regs | codes, modes, status, scan and alignment results, the pins' bit slips (set from the alignment check by `CTRL.slip_apply`, or written), offset calibration's h1 clamp (CAL_H1); one command at a time and no code write while an engine runs (refused, flagged at `ALIGN_STATUS[2]`) |
 
-rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin 0 in the low byte); out, for each pin, the trim codes of its four slicers, its h1, h2 and VREF codes and its h1 sign `h1_sign[p]` (to the DQ bit's `h1s`/`h1sb`), and for the byte the strobe delay code and the modes `cal_en odt_en wr_oe fsel fval`; the register bus `reg_addr[7:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`; status `cal_done cal_timeout train_done`. Outputs are packed vectors, pin 0 lowest.
+rx_byte ports: in `wclk[7:0] clk125 rst_n rx_word[63:0]` (the eight deser28 word clocks and words, pin p's wclk at
+bit p and its 8 bits at `[8p +: 8]`; `rst_n` asynchronous); out `deser_rstb` (the eight deser28's `rstb`), and, for each pin, the trim codes of its four slicers, its h1, h2 and VREF codes and its h1 sign `h1_sign[p]` (to the DQ bit's `h1s`/`h1sb`), and for the byte the strobe delay code and the modes `cal_en odt_en wr_oe fsel fval`; the register bus `reg_addr[7:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`; status `cal_done cal_timeout train_done`. Outputs are packed vectors, pin 0 lowest.
 
 ## Logic (the project's choices)
 - `rx_byte` parameters `H1_BITS` and `H2_BITS` (6 and 6 by default, the DQ bit's 6-bit tap DACs; the logic bench
   runs at the widths of the model's parameter set, model/params_default.json, now 6 and 6; the reset test runs at
-  H1_BITS 5 and 6, the synthesis test at 6 and at 5), `LAT_RESET` (4: cycles from a code change to the error
-  count of its first word). Every output is a flip-flop. The register map is in `rtl/regs.sv`'s header.
+  H1_BITS 5 and 6, the synthesis test at 6 and at 5), `LAT_RESET` (12: cycles from a code change to the error
+  count of its first word in the logic bench's loop, about 8 of them the read FIFO's). Every output is a flip-flop. The register map is in `rtl/regs.sv`'s header.
 - `h1_sign` (one per pin, all eight the same): 1 after reset and in use, 0 only in the offset calibration's
   pass-B phases; it reads back as STATUS[7].
-- Clocks: `clk125` = `clk250` / 2 with rising edges aligned; the gearbox's two 8-bit words cross on a timed
-  path (4 ns of setup), no synchroniser.
+- Commands and code writes (`rtl/regs.sv`): a CTRL write is one command, exactly one of its bits [6:0] (train_go,
+  cal_go, scan_go, relock, err_clear, align_go, slip_apply) and no other bit, taken only while no engine runs
+  (tap training, calibration, margin scan, alignment check: from the cycle a start is taken to the cycle its
+  results load, so the cycle between training's end and the calibration it starts counts as running). Writes of
+  the code registers (STROBE, VREF, H1, H2, TRIM, SLIP_LO/HI, CAL_H1) while an engine runs are dropped. A CTRL write of
+  two or more bits, of none or of an unused bit, a command while an engine runs (relock and err_clear included)
+  and a dropped code write do nothing and set the sticky refused flag, `ALIGN_STATUS[2]` (STATUS's 16 bits are
+  taken); reset and the next start taken (train_go, cal_go, scan_go, align_go) clear it, as a start clears the
+  engines' done flags. The other registers (MODE, CAL_TIMEOUT, LOOP_LAT, CAL_WORDS, SCAN_MASK, SCAN_SEL,
+  TRAIN_VLO/VHI) take writes at any time.
+- Clocks: the eight deser28 word clocks and `clk125` are asynchronous; each pin's words cross in its read FIFO
+  (see "Clocking and reset" below).
+- Size (for the flow, `flow/`): the engines share what they can without changing a result. tap_train records
+  every pin's points side by side but ranks the eight pins in turn, one a cycle, in three pipelined stages (sum,
+  times 60 / codes, comparison with the pin's best; 11 cycles a rank from a code's end, about 45 cycles more
+  a training; a sweep of fewer than 16 VREF codes waits at each code's end for the rank). offset_cal decides per pin and parity (16
+  units: a phase sweeps one slicer of each), the pass-A crossing kept per unit; read_align keeps, per pin, the
+  rotation its first word matched and whether every word since matched the same one (a word is at most one
+  rotation) instead of a flag for each of the 16 shifts. Pipelined for the slow corner: tap_train's window
+  shifts a cycle after a code's last point (the shift registered: it enables some 300 registers); offset_cal
+  registers each unit's ones at t and t - 1 during the measurement, so that the decision's crossing and
+  midpoint start from a register; the margin scan registers the masked error sum before the row's record (the
+  scan one cycle longer) and writes a row into the map a cycle after its last point (the last row with done).
+  Registers that are written before they are read (the engines' working values) have no reset; outputs, registers and states keep theirs. The
+  flip-flops of the library all have an asynchronous reset pin, so each still gets a tie cell in the flow.
+  Results (codes, map, registers) are those of the engines side by side: checked by running both versions on
+  the same random inputs (tap_train at VREF sweeps of 1 to 64 codes, offset_cal with failing and timed-out
+  slicers, margin_scan, prbs7_chk with errors and slips), and by the logic bench. Two timings moved by a
+  cycle: the margin scan ends a cycle later, and a checker's error total (ERRCNT) follows its words by a
+  cycle (a word's errors are registered before they are added; a clear or relock acts on the same words).
+  Counts (yosys's `synth`, then dfflibmap and abc on the typical Liberty, hierarchy kept): 27,407 cells with
+  4,733 flip-flops, 468,000 um2 (margin_scan 5,731 with its 1,216 map bits, offset_cal 6,722, tap_train 5,382,
+  regs 2,653, read_align 1,241, a checker 274, a gearbox 200), against 34,145 cells with 4,744 flip-flops
+  before (margin_scan 5,631, offset_cal 9,131, tap_train 8,827, read_align 1,598, a checker 307, a gearbox
+  254); these counts are of the RTL before the read FIFOs (the gearbox then a 250 MHz shift register on a clock
+  related to clk125; the FIFO of a pin is larger and is not counted yet). The pipeline registers cost about 850 cells (26,563 without them). The margin map stays a register file (64 rows of 19 bits, read at any row): without its reset, with a written flag a row, it
+  came to more cells, not fewer.
+- Flow (`flow/`; `tclsh flow/flow.tcl OUTDIR`, the work folder outside the repository): OpenROAD-flow-scripts
+  as installed ($FLOW_HOME, platform ihp-sg13g2) on rtl/ with `flow/config.mk` and `flow/constraint.sdc`:
+  yosys's built-in read_slang, ABC's area script at 8 ns, ABC's buffers removed at the floorplan, a 940 um die
+  (61 to 63 % of the core after the floorplan), global placement routability-driven only, repairs at CORNERS = slow
+  fast with 0.6 ns of setup and 0.15 ns of hold margin, the kit's settings of `signoff help closing` (clock-tree
+  clusters of 8, buffer distance 100 um, tracks 0.48 x 0.42, layer adjustment 0.3, fill cells without decaps).
+  The SDC: see "Clocking and reset" below; the register bus and rst_n 2.0 ns after clk125, outputs 2.0 ns
+  before clk125 with 5 fF. Then
+  OpenSTA on 6_final.odb with its SPEF, slow_1p08V_125C and fast_1p32V_m40C one at a time, with a 5 % derate
+  (`flow/sta_corner.tcl`); it prints setup_slack_ns, hold_slack_ns, route_violations, the cell counts and the
+  flow's CPU time, and fails with no figure when a stage or a report is missing.
+  Runs so far, on the RTL before the read FIFOs (its SDC then had clk250 and clk125 on a common edge; the SDC
+  now follows "Clocking and reset" below and has not been through the flow; NUM_CORES=4, OR_SEED 1, two flows
+  sharing four cores, so the CPU times below are upper bounds; none ran to its end, so the script's figures
+  exist for no run yet):
+  - An RTL without the pipeline registers above, margins 0.4 / 0.1 ns: 41,987 cells out of synthesis (ABC's
+    buffers included; about 10,000 of them removed at the floorplan), 4,488 tie cells, 497,000 um2 placed.
+    CPU by stage: synthesis 42 s, floorplan 35 s, placement 405 s (global placement 234 s), CTS 214 s (168
+    hold buffers), global route 911 s (pin access 199 s of wall time on 4 threads), then detailed routing's pin
+    access again and its first pass: 16,831 violations (Metal2: 7,592 shorts, 4,065 spacing, 2,612 recheck;
+    Metal3 1,960), 65 CPU minutes for that pass alone (28 minutes of wall time); stopped there. Wire: Metal2
+    644 mm, Metal3 653 mm, Metal4 158 mm, Metal5 55 mm. On the
+    global-routed design with a 5 % derate: setup -0.25 ns at slow_1p08V_125C (95 endpoints: offset_cal's
+    codes held 62, the map's row write 20, tap_train's window shift 6, regs 6), +2.98 ns at fast; hold +0.20 ns slow, +0.02 ns fast (the
+    gearbox's crossing). Those three paths are what the pipeline registers above take.
+  - This RTL, margins 0.6 / 0.15 ns: 42,852 cells out of synthesis, 4,731 tie cells, 513,000 um2 (63 % of the
+    core); 227 hold buffers at CTS; 1,924 CPU s to the end of global routing (global route 1,121 s); stopped
+    there. On the global-routed design with a 5 % derate: setup -0.23 ns at slow_1p08V_125C (TNS -1.78 ns, all
+    on offset_cal's codes held, fz: from CAL_WORDS through the derived 3 N, 5 N and half, fanned out to the 16
+    units, to the crossing and the midpoint), +2.97 ns at fast; hold +0.24 ns slow, +0.07 ns fast.
+  So the flow as set up here takes well over the 20 CPU minutes aimed at on 4 cores (27 CPU minutes before
+  detailed routing in the first run); the largest costs measured are pin access, which runs twice, and
+  detailed routing, on about 40,000 instances at CTS (an eighth of them tie cells), whose first pass leaves
+  most of its violations on Metal2. Not tried yet: one tie cell for several flip-flops (repair_tie_fanout
+  -max_fanout), another die size or density, other layer adjustments; and for timing, offset_cal's 3 N, 5 N
+  and half registered (they follow CAL_WORDS, a setting).
 - Training order: `CTRL.train_go` clears the trims, then tap training (per pin, for each h1 code the VREF
-  codes with no error at the register's strobe; the middle of the codes with the most; then h2 the same way,
+  codes with no error at the register's strobe; the middle of the longest run of consecutive codes with the
+  most (rounded down; the lowest of equal runs); then h2 the same way,
   but with four words at each point near the previous code's eye edges and each code ranked by the mean over
   five codes, since an h2 step is a fifth of a VREF step),
-  then the two-sign offset calibration with h1 and h2 at the trained codes (`MODE.cal_after_train`, reset 1).
+  then the two-sign offset calibration with h2 at the trained code and h1 clamped, min(trained, CAL_H1) per pin
+  (`MODE.cal_after_train`, reset 1; CAL_H1 reset 10).
+- CAL_H1 (0x58, `[H1_BITS-1:0]`, reset 10): while offset calibration runs, each pin's h1 output is
+  min(its H1 register, CAL_H1); the H1 registers keep the trained codes, which the outputs take again at the
+  calibration's end. 10 is the code at which the offset bench calibrates (benches/offset.tcl, `off::h1cal`).
+  The minimum rather than CAL_H1 itself: a pin trained below CAL_H1 is within the trim's reach as it is, and its
+  trim is then found at the h1 current in use; only the pins whose h1 the trim cannot carry are moved.
 - Offset calibration (`rtl/offset_cal.sv`), two-sign, the offset bench's algorithm: zero input at the slicers under `cal_en` (gm_deg's two input dividers joined, the pad left at VDDQ),
-  the h1 current on the slicers' ports at the trained code, the pick forced (`fsel` = 1); four phases: `fval` = 1
+  the h1 current on the slicers' ports at min(trained, CAL_H1), the pick forced (`fsel` = 1); four phases: `fval` = 1
   (slicers 0 and 2) with `h1_sign` = 1 (pass A), then 0 (pass B), then `fval` = 0 (slicers 1 and 3) the same. In
   each phase the trim steps from -31 to +31, `LOOP_LAT` cycles then the majority over `CAL_WORDS` words a step; a
   slicer's pass ends at the first majority 1 after a majority 0; its crossing c (half steps) lies between the
@@ -82,9 +161,12 @@ rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin
   the bench takes it: where the trim's steps differ by sign (the model bench measures them: 3.18 and 3.33 mV a
   value at the slicer input, typical) and the two crossings lie either side of zero, the midpoint in mV is off by
   |c_B| (step0 - step1) / 2 (under 1 mV at h1 22, model). Each pass must reach the offset plus h1: h1 x 2.23 mV
-  + |offset| within 31 x 3.18 = 98 mV (model, typical, a step measured at trim value 8 and taken as linear; on
-  the transistors the shift per uA falls as the port's current grows, and the reach is 71 to 79 mV at the typical
-  corner and 68 to 76 mV at the fast one, circuits/trim_dac.spice) bounds the h1 at which the calibration can run.
+  + |offset| within the trim's reach (the model bench measures it at full scale, on the port without that
+  slicer's h1: 86.5 mV at the typical corner, 0.83 of 31 steps of 3.36 mV, schematic, 2026-12-21; the model's
+  trim follows the step to 8 values, then a straight line to it; with the h1 current on the same port the shift
+  per uA falls further, and the reach is 71 to 79 mV at the typical corner and 68 to 76 mV at the fast one,
+  circuits/trim_dac.spice) bounds the h1 at which the calibration can run:
+  hence the clamp CAL_H1 (the trained h1 was up to 28 in CI run E; signoff/pending cal_h1_range).
 - Read alignment (`rtl/read_align.sv`, `CTRL.align_go`, results at 0x52 to 0x55): the strobe code decides which
   UI clke samples, and a code one UI off gives the same eye with every bit of the words slipped by one UI, which
   the self-synchronising PRBS7 checker cannot see. So the DRAM sends a read-training pattern whose place in the
@@ -120,6 +202,94 @@ rx_byte ports: in `clk250 clk125 rst_n rx_word[63:0]` (eight pins of 8 bits, pin
   rows outside the eye, a code whose eye is seen whole before one at a range end), VREF at that row's window;
   there the check again, `CTRL.slip_apply`, and a second check that must read the pin aligned; the DRAM back to
   PRBS7 and a PRBS7 check. `scripts/plot_training.py` draws its trace (docs/img/training_trace.png).
+
+## Clocking and reset (rtl/rx_byte.sv, rtl/gearbox.sv)
+Domains. `clk125`, the controller's clock (125 MHz): the register bus, every engine, the checkers, the FIFOs' read
+sides and every output. `wclk[p]`, p = 0..7: pin p's deser28 word clock, the delayed, forwarded DQS divided by 4
+(250 MHz), with q (`rx_word[8p +: 8]`) changing on its rising edge and held 4 ns; it toggles only while the DQS
+does and after `rstb` rises. The eight wclks share one dqs_dly (the strobe moves all eight together: 614 to 1536
+ps over the 64 codes) and differ by their routes and the DQ bits' places (skew, up to 1.5 ns assumed); against
+`clk125` they are mesochronous in use (the DQS is the DRAM's copy of the controller's clock) and are treated as
+asynchronous: the logic bench runs them 250 ppm off in either direction with a wandering phase.
+
+Crossings, all in `gearbox` (one per pin; nothing else crosses):
+- wclk[p] to clk125: the FIFO's memory (16 entries of 16 bits, written on wclk's falling edge, read only at entries
+  the read side has seen written), the write pointer in Gray code through two clk125 flip-flops, and the write
+  side's sticky overflow flag through two clk125 flip-flops.
+- clk125 to wclk[p]: the read pointer in Gray code through two flip-flops on wclk's falling edge; the reset of the
+  write side (below).
+- q into the write side: captured on the falling edge of wclk, opposite the rising edge that launches it (about
+  1.9 ns of setup and 2 ns of hold against deser28's 0.12 ns clock to q, whatever the q-to-wclk route skew).
+  Two consecutive words make one entry, the earlier in the low byte (the gearbox's 8:16); the bit slip
+  is applied on the read side, from the entry read and the one before it.
+
+FIFO depth: 16 entries a pin; the read side starts when all eight FIFOs hold 5 entries as it sees them
+(`FIFO_START`), then reads one entry a cycle from all eight at once. The read side sees the write pointer 2 to 3
+entries late, the write side the read pointer up to 1 late, and a Gray pointer caught changing reads one entry
+either way: at the logic bench's skews and 0 ppm the read side sees 6 or 7 entries before each read and the write
+side 8 or 9 before each write (case fifo; over its 10,400 words at +-250 ppm, 4 to 9 and 6 to 12). The strobe's 922
+ps (0.12 of an 8 ns entry) and the pin skew (0.19 entry: the pins' fills differ by one at most) move an entry
+across a sampling edge at most, so underflow and overflow each lie at least 4 entries away: 16,000 words at 250
+ppm, and any length with mesochronous clocks. The bench checks 10,400 words each way at 250 ppm, and that 20,000
+ppm (beyond the FIFO's reach) is flagged and seen as lost or repeated words. A FIFO that over- or underflowed sets
+its flag in `RDPATH` (0x59) until the read path restarts.
+
+Reset and its release, in order:
+1. `rst_n` (asynchronous, active low) clears a two-flip-flop synchroniser on `clk125` at once; every `clk125`
+   register takes its reset at the next `clk125` edge (the clock runs in reset; the engines' resets are
+   synchronous to it): the codes at their reset values (strobe 0), `deser_rstb` 0.
+2. `deser_rstb` 0 holds the eight deser28 (dividers and registers cleared: wclk and q stop at 0), clears each
+   FIFO's write-side reset synchroniser asynchronously (through `rstb_w`, a second flip-flop of the same value,
+   so that no net is both a reset and data) and holds the FIFOs' read side in reset.
+3. The synchroniser releases `clk125`'s reset at the second `clk125` edge after `rst_n` rises.
+4. `RSTB_WAIT` (3) cycles later `deser_rstb` rises, unless `MODE.rd_hold` (MODE[3]) is 1. One flip-flop drives all
+   eight deser28, so with the DQS quiet (before the first read) their dividers start on the same clke edge and
+   the entries of one index hold the same DQS time on every pin; released while the DQS toggles, a divider may
+   start one clke edge late and its pin's words move by 2 UI, which the read alignment and the bit slip take up.
+5. A wclk domain has a clock only while the DQS toggles: its reset synchroniser (two falling-edge flip-flops) is
+   released by the first two falling edges of its wclk after `deser_rstb` rises, and its write side takes the
+   deserialiser's third word first (the first two may hold bits from before the release). The first entry so
+   holds the third and fourth words on every pin.
+6. The read side starts (`RDPATH[0]` = 1) when every FIFO holds 5 entries as it sees them; at the logic bench's
+   skews, 16 `clk125` cycles after `rst_n` rises.
+`MODE.rd_hold` written 1 then 0 restarts the read path from step 4 (a restart re-centres the FIFOs and clears
+their flags).
+
+Strobe code update: a jump of the delay line's code while the DQS runs moves the edges in flight by up to 922 ps,
+more than a clke half period, so a clke or wclk pulse could be lost or cut short. The strobe output therefore
+moves one code a `clk125` cycle towards the code asked for (STROBE, or the scan's while it drives): each step
+moves every edge by one delay step at most (about 15 ps, 25 ps at the slow corner), no pulse is lost or made,
+and the FIFOs' fill moves by 0.003 entry a step. While `deser_rstb` is 0 (reset or `MODE.rd_hold`) the code asked
+for is taken at once. `RDPATH[1]` reads 1 while the output is still stepping; a user waits for it to read 0
+after a STROBE write before starting an engine (the benches do: `RxLoop.write_strobe`), and the margin scan waits
+for the output to reach code 0 before its first row (its rows then step one code each).
+
+Loop latency: the read FIFO adds about 8 cycles (its fill) to the loop from a code to the checker's count: 12 in
+the logic bench (`LOOP_LAT`'s reset value, `LAT_RESET`; case latency). Where the wclks' edges fall against
+clk125's when the read side starts moves the cycle in which an entry is first seen, so another phase may give one
+cycle more (not measured over phases); LOOP_LAT is to be set to the largest.
+
+Constraints a flow needs (written from the crossings above; not yet run through the flow):
+- Clocks: `create_clock -period 4` on each `wclk[p]` (eight clocks, each its own tree) and
+  `create_clock -period 8 clk125`; a wclk first, since the platform's ABC takes the first `-period` in the file as
+  its target and the fastest clock must come first (the clk125 logic is then synthesised for 4 ns: safe, at some
+  area).
+- Relation: asynchronous. No `set_clock_groups` (OpenSTA then ignores a `set_max_delay` on the same paths,
+  ../shared/notes/flow-orfs.md): instead `set_false_path -hold` between `clk125` and each `wclk[p]` both ways, and
+  on each crossing a `set_max_delay -ignore_clock_latency` from the launching to the first receiving flip-flops:
+  `*u_gb.wgray*` to `*u_gb.wg1*` and `*u_gb.rgray*` to `*u_gb.rg1*` at 4 ns (under a wclk period, so that the Gray
+  pointer's bits arrive within one change of each other), `*u_gb.mem*` to `*u_gb.dout*` and `*u_gb.dslip*` at
+  8 ns (an entry is read at least two `clk125` cycles after it is written), `*u_gb.ovf_w*` to `*u_gb.ovf_s*`
+  at 8 ns; `set_false_path -setup` for every other path between the clocks (there should be none: a path the
+  report then shows is a design error).
+- The write side's reset: `rstb_w` into the asynchronous clears of `*u_gb.wrs*` is a false path (its release is
+  synchronised by `wrs` itself); `*u_gb.wrs[1]*` into the write side's clears is timed (recovery and removal) on
+  the falling edge of its wclk.
+- Inputs: `rx_word[8p +: 8]` with `set_input_delay -clock wclk[p]` (deser28's clock to q plus the route, about
+  0.12 ns to 0.3 ns, from the rising edge; the capture is on the falling edge); `rst_n` asynchronous (a false path
+  into the synchroniser's clears); the register bus against `clk125`.
+- Outputs: the codes against `clk125`; `deser_rstb` into deser28's asynchronous `rstb` a false path (released
+  with the DQS quiet, step 4).
 
 ## Model (model/)
 NumPy statistical eye from pulse responses of the same channel ladder in scikit-rf, with front-end gain, bandwidth, tap steps, slicer offset and delay steps fitted to block simulations at the corner; 1 mV rms noise and 8 ps rms strobe jitter at the slicer; margin maps (VREF code by strobe delay) for the eight pins and the byte's common window.
@@ -200,7 +370,9 @@ another port or level changes this section first, with the reason.
 - `deser28`: samples `de` on the rising edge of `clko` and `do` on the rising edge of `clke`, at the latch's
   opening, one period after the bit's own half period; `wclk` = `clke`/4
   (250 MHz) after `rstb` (active low) is released; `q0 .. q7` change on the rising edge of `wclk` and hold for
-  4 ns; within a word `q0` is the earliest bit (even, odd, even, ...).
+  4 ns; within a word `q0` is the earliest bit (even, odd, even, ...). The eight deser28 of the byte take their
+  `rstb` from the logic's `deser_rstb` and their `wclk` and `q` go to the logic's read FIFOs, which capture `q` on
+  `wclk`'s falling edge ("Clocking and reset").
 - Latency: the `wclk` edge that follows `clke` edge T holds in `q0` the even bit that the `clke` edge six
   periods before T sampled (benches/lane.tcl, lane::depth).
 
@@ -213,3 +385,43 @@ another port or level changes this section first, with the reason.
   (b[n] = b[n-9] xor b[n-5]) and PRBS11 (b[n] = b[n-11] xor b[n-9]); the seed is the register before the first
   bit; seed 0x7F starts 0000001000001100. PWL edges are linear ramps of 60 ps from 0 to 100 % (48 ps from 10 to
   90 %) from the bit boundary. The forwarded DQS toggles 8 times (a preamble) before the first data bit.
+
+## The drawn block: dfe_core
+`layout/dfe_core.py` draws the summer's two rppd loads, the ib diode and the four slicers from the kit's PCells
+(`make layout` writes `build/layout/dfe_core.gds`, never committed; `make plots` draws `docs/img/dfe_core_layout.png`).
+`signoff run signoff/dfe_core.toml` (2026-12-20): DRC 0 errors (the kit's KLayout deck; density and antenna rules
+not run), LVS matched (Magic and netgen, 186 devices with the dummies), 192.56 x 44.16 um = 8,503 um2 (the
+first drawing: 203.44 x 50.87 um); the layout's fault (`tests/faults/dfe_core_missing_via.patch`, slicer 0's sump
+feed without its Via3) fails LVS. The lane's benches simulate the extraction (signoff/lane.toml's layout key for dfe_core, 2026-12-21; the
+schematic's wiring estimates in circuits/dq_eq.spice are gone).
+
+Wiring capacitance, the schematic's estimate against the extraction (Magic, capacitance only, the sum of every C
+line on the net, the part to vss or the largest coupling in brackets; the four slicers alike and each p/n twin
+within 0.03 fF; `signoff extract`, 2026-12-20). The first drawing ran every net on a Metal4 track across the
+whole slicer; the present one keeps the regeneration and integration nodes local to their devices:
+
+| node | estimate (schematic) | first drawing | present drawing |
+|---|---|---|---|
+| sump, sumn | 16 fF each | 40.86, 40.93 fF (6.35 between them) | 37.01, 37.07 fF (29.8 to vss, 5.92 between them) |
+| clke, clko | 12 fF each | 64.41 fF each | 29.53 fF each (17.5 to vss; 0.76 to each of its slicers' tail nodes) |
+| xpi, xni (integration nodes) | 1 fF each | 12.59, 12.57 fF (1.70 between them) | 7.94, 7.95 fF (4.0 to vss, 0.97 between them) |
+| ap, an (regeneration nodes) | 1 fF each | 16.45 fF each (4.70 between them) | 4.79, 4.81 fF (0.89 between them) |
+| bp, bn | (none) | 17.3 fF | 15.51, 15.48 fF |
+| s, sb (SR latch) | (none) | 23.3 fF | 19.75, 19.74 fF |
+| jNp, jNn (jk ports) | 3 fF each (in dq_eq) | 7.73 fF each | 7.43 fF each (4.86 to vdd, 1.92 to nbp/nbn) |
+| qN | (in unroll_mux's load) | 6.46 fF | 4.47 fF |
+| nbp, nbn (beside the 97 fF MIM) | (none) | 18.0 fF | 14.63 fF (0.73 to the clock, each alike) |
+
+The systematic offset of each slicer, no mismatch, typical corner, slicer input (the offset bench with
+`--samples 0`, `signoff sim signoff/lane.toml offset`, 2026-12-20), slicers 0 / 1 / 2 / 3:
+
+| | untrimmed (h1 code 10) | trimmed at h1 10 | trimmed at h1 28 |
+|---|---|---|---|
+| schematic, no wiring | 0.38 / 0.38 / 0.38 / 0.38 mV | 3.98 / 3.96 / 3.72 / 3.96 mV | 3.98 / 3.96 / 3.98 / 3.96 mV |
+| extraction of the first drawing | 0.38 / 0.89 / 0.64 / 0.13 mV | 0.76 / 4.34 / 3.83 / 0.51 mV | 0.25 / 3.83 / 4.34 / 1.02 mV |
+
+(The trimmed figures lie near one trim step from zero where the calibration input mode's own residual puts the
+crossing: the untrimmed offsets here are under half a step.) On the first drawing's extraction a slicer at the
+slow corner did not resolve 1 to 2 mV within its half period (design notes). On the present one, the offset
+bench at the slow corner, mismatch sample 2 (the sample that had stopped): untrimmed 20.85 mV, trimmed 4.34 mV,
+all 24 thresholds found (`signoff sim` on a copy of signoff/lane.toml with dfe_core's layout key, 2026-12-20).

@@ -492,6 +492,43 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   - The known-answer test of the ranking (tests/logic/test_tap_rank.py) first let a missing table through
     ($readmemh warns and leaves zeros): the bench now stops when its table does not open.
 
+## The logic's tap pick: the longest run of best codes (rtl/tap_train.sv, 2026-12-20)
+- The pick could fall off the best codes. Cause: the tap was the middle of the first and the last code with the
+  highest rank; with best codes in separate runs that middle lies between them (test_tap_rank's 'noisy' h1
+  profile: best codes 0 to 2 and 9 gave 4, not a best code). Fix: the middle of the longest run of consecutive
+  best codes, (first + last) / 2 rounded down, the lowest of equal runs; two registers a pin more (the open
+  run's first code and whether it is open). test_tap_rank has profiles with two and three runs of different
+  lengths and one with two equal runs; it fails 10 of its 46 checks on the old RTL, 2 with ties going to the
+  upper run, 12 with an even run's middle rounded up.
+- Result: benches/train_pin.py (pin 3, 90 mm, seed 1) on the model bench's parameters of each corner gives the
+  same codes with either rule (h1, h2, strobe, VREF, trims: typical 19, 6, 30, 32, all 0; slow 16, 5, 20, 32,
+  all 0; fast 22, 9, 25, 32, all 0), and the logic bench the same figures (0 failures, scan_us 34.544,
+  reset_unknowns 0; train_cal's h1 and h2 of every pin unchanged).
+
+## One command at a time (rtl/regs.sv, 2026-12-20)
+- Cause: each CTRL bit made its own go pulse, and only the starts were gated, by busy_any: one write of 0x27
+  started tap training, calibration, margin scan and the alignment check together (the logic bench's regs case
+  on the old regs.sv: all four engines busy after that write). relock and err_clear were not gated at all, and
+  the code registers took writes under a running engine. busy_any also rose a cycle after the go pulse (align_go
+  then scan_go on the next cycle started both) and was low in the cycle between tap training's end and the
+  calibration it starts.
+- Fix (rtl/regs.sv alone, the map's addresses unchanged): a CTRL write is one command, exactly one of bits [6:0]
+  and no other bit, taken only when no engine runs; an engine runs from the cycle its start is taken (its go
+  pulse) to the cycle its results load (busy_any, the go pulses, train_load, cal_load). relock, err_clear and
+  writes of STROBE, VREF, H1, H2, TRIM, SLIP_LO/HI and CAL_H1 (the calibration's clamp, added beside it) are
+  dropped while one runs. Anything not taken sets a
+  sticky refused flag at ALIGN_STATUS[2] (STATUS's 16 bits are all used); reset and the next start taken clear
+  it, as a start clears the done flags.
+- Result: the logic bench's regs case has 270 checks (132 before; CTRL 0x27, 0x03, 0x18, 0 and an unused bit
+  idle; train_go, scan_go, cal_go, relock, err_clear and one write of each code register during an alignment
+  check; two starts on consecutive cycles; the same commands and writes idle), 0 failed; on the old regs.sv 73
+  fail, with the busy term lacking the go pulses 47, with SLIP left writable 4. The other cases' figures are the
+  same as before (failures 0, scan_us 34.544, reset_unknowns 0); run side by side, 168 CPU s against 153.
+  With CAL_H1 among the code writes tested, the regs case has 283 checks, 0 failed (the logic bench, 2026-12-21).
+  test_synth 24 passed, test_reset 7 passed. benches/train_pin.py (typ_1p20V_25C, pin 3, 90 mm, seed 1) writes
+  the same codes.json as before, trace included: h1 19, h2 6, strobe 30, VREF 32, trims 0, slip 1 (it writes no
+  code and gives no command while an engine runs).
+
 ## The equaliser core before the drawing (2026-12-20; schematic)
 - Slicer memory, own part. Cause: the SR latch's pull-up PMOS (xsu, xsbu) had their gates on the regeneration
   nodes ap/an, so the load on those nodes followed the latch's state: a slicer's threshold after its own 1 lay
@@ -531,6 +568,13 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   be sunk), the full h1 moved the threshold only 18 to 23 mV, and the slicer was 48 % slower. A DC bench that
   holds the integration node cannot see it. Fix: none found; check any port mirror with the clocked bench
   benches/blocks/slicer_jk_thresh_tb.tcl (30 or more clocks a step where a design has cascode inner nodes).
+- A port mirror whose reference's drain a loop holds near vdd (docs/attempts/port-mirrors.md, attempt 3). It met
+  the clocked step target and every taps row, but on the whole bit's offset bench (slow) a parked decision came
+  out 1. Cause: the loop pulls the sink's gate node up through a PMOS but down only through a 0.1 uA bleed into
+  its 97 fF, so the integration node's kicks through the sink's gate-drain capacitance are rectified into a
+  drift of about 1 mV a ns that follows the decisions (slicer 0's gate 0.382 to 0.391 V over 10 ns from the
+  operating point). The block benches, which step the code with a fixed history, did not show it. Fix: not
+  adopted; a gate node in a mirror must be driven both ways, and a mirror is judged on the offset bench too.
 - A cascode on the integration node without steering. Cause of its failure: the integration node falls to 0 V
   every cycle and drags the cascode's inner node, which recovers at the copied current's pace: the full h1 moved
   the threshold 38.2 mV after 4 clocks and 51.2 mV after 30 (typical), still settling.
@@ -639,6 +683,212 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   3 (the deck's first operating point failed). Fix: a nodeset of a decision 1 on slicers 2 and 3 (ap at 0 V, an
   at vdd), with which that step's operating point and the deck's first one converged at the first dynamic gmin
   stepping; the retry is removed (a failed operating point ends the bench).
+- The model's front-end fit on dfe_core's extraction (by hand, a copy of signoff/lane.toml with the layout key,
+  2026-12-20): the lane bench at typical ("no stable fit") and the model bench at fast (the summing pole at
+  9,418 GHz, outside its bounds) stopped in it. Cause: the extraction's front end peaks less (|H| 0.537 at 2 GHz
+  over 0.504 at 0.1 GHz, typical; the schematic's 0.574), and the fit's Sanathanan-Koerner iteration
+  (model/fitbench.py, fit_rational) settles there on a first-order solution (no zero; the second pole's
+  coefficient near 0 or below it) at every delay tried. Fix (2026-12-21): the fit is the least squares of the
+  complex misfit over all five parameters (G, zero, pole pair, damping, delay; Levenberg-Marquardt, fit_lsq),
+  started from the linear fit's best and a fixed grid of starts. On the two extraction runs' blocks
+  (python3 -m model.fitbench, by hand): typical zero 1.48 GHz, pole pair 3.35 GHz, damping 1.21, misfit 1.61 %;
+  fast 1.81 GHz, 3.83 GHz, 1.21, 1.85 %. On run K's schematic blocks the misfit fell (typical 2.10 % to
+  1.92 %) and the model's conditioned eye at run K's codes moved by +0.5 to +0.9 mV (model.lanecmp on run K's
+  streams, 2026-12-21). Test: tests/test_model_fitbench.py (the typical extraction's response in
+  tests/cases/fe_ac_dfe_core_extracted_typ.txt, on which the linear fit alone fails at every delay).
+- The same sample failed again in the landing CI run of commit 2b944e8 (2026-12-20, exit 2 after 6,256 s: the
+  row offset_trimmed had 23 of its 24 samples): typical sample 8 stopped at another calibration step (slicers 1
+  and 3, fval 0, at h1 sign 0) with "Transient op failed, timestep too small" (ngspice: "trouble with node
+  iref"), the same four methods failing in turn. Replayed on copies (the bench by hand with that sample's seed,
+  2026-12-20): on the schematic it stopped at that step after 617 CPU s; on dfe_core's extraction the same seed
+  ran through (its devices draw their mismatch in another order). With both clocks low at the operating point
+  (no slicer evaluating) the schematic's sample ran through (untrimmed 18.52 mV, trimmed 4.31 mV, 907 CPU s),
+  but the extraction's stopped at another such step: the slicers were not the cause. That step's deck and
+  controls alone (`op` in batch): dynamic and true gmin stepping, spice3 gmin stepping with 50 steps, source
+  stepping with 50 steps, gmin 1e-10 and itl1 1,000 all failed, and ngspice's transient operating point at its
+  defaults (100 ns steps for 10 us) had not ended after minutes; the transient operating point alone at 1 ns
+  steps for 2 us (`optran 0 0 0 1n 2u 0`) converged, under `op` and under the bench's `tran`. Fix
+  (benches/threshold.tcl, thr::first_stop): an operating point that fails so is taken once more by the
+  transient operating point alone at those steps, ngspice's defaults set again after it (a second failure
+  still ends the bench); the deck's clocks are as before. Its first replay stopped at the retry's first
+  command: the pipe (scripts/ngspice.tcl) raised its error at the failed command's first error line and left
+  the rest of that command's output, error lines among it, to the next command. The pipe now reads a failed
+  command's output to its marker before it raises the first error line. Tests: tests/test_threshold.tcl (a
+  failed operating point once: the same thresholds, the two commands in order; twice: fails; another error:
+  fails at once), tests/test_ngspice_pipe.tcl (the pipe against a stand-in process: after a failed command the
+  next one reads only its own output). With both, the sample ran through, its step's second try converging
+  (untrimmed 18.54 mV, trimmed 4.31 mV, 961 CPU s; by hand, and the same in run K, .ci/run on commit 93b6353).
 - benches/blocks/slicer_jk_thresh_tb.tcl read its SET argument only when given exactly three arguments, so a run
   with CYCLES (four arguments) ran the lin set whatever SET said (found running the mirror's third attempt,
   2026-12-20). Fix: SET is read whenever three or more arguments are given.
+
+## The drawn block (dfe_core, layout/dfe_core.py; DRC and LVS by signoff run signoff/dfe_core.toml, 2026-12-20)
+- DRC Cnt.g and Cnt.d (96): the gate contacts were wider than the 0.13 and 0.15 um poly fingers. Fix: the poly
+  bar is widened by 0.07 um around each contact.
+- DRC M4.c1 (8): only the first vss shield level of each channel was drawn, so a Metal4 track ended unshielded
+  within the rule's reach. Fix: shields at every level.
+- DRC M1.b (12): notches between the Metal1 rails and the ptap1/ntap1 metal. Fix: rails 0.64 um (NMOS rows) and
+  0.94 um (PMOS rows) tall, so they hold the tap metal.
+- DRC V1.b (8): two Via1 0.03 um apart on the supply straps. Fix: one via.
+- DRC V3.a (6): Via3 of one net from the rows above and below overlapped. Fix: the script's placement check counts
+  same-net vias as clashes too.
+- DRC LU.a, NW.b1, NBL.d and floating wells in LVS: PMOS pushed outside the row's n-well. Fix: the n-well follows
+  its row's devices.
+- DRC M4.b (2): the MIM's via stack pad touched the next Metal4 track. Fix: a Metal5 stack and one Via4.
+- DRC pSD.b (2) on the guard ring, pSD.b and EXTB.b (5) between the two rppd loads: too close. Fix: wider gaps.
+- LVS, 21 NMOS against 19 and 22 PMOS against 20: the script drew a port mirror that the schematic no longer held.
+  Fix: the script reads circuits/dfe_core_strongarm.spice and draws the cut it finds.
+- LVS, clke, clko and vss shorted: the dummy feeds' Metal4 stubs in the gaps touched the full-width clock tracks.
+  Fix: the stubs stop 0.4 um short.
+- LVS refused the schematic's wire estimates (cw_* capacitors, ideal elements). Fix: they are gone from
+  dfe_core's schematic; every bench of signoff/lane.toml simulates the extraction instead (layout key).
+- Extraction, the first cut (no check failed): xpi / xni 15.85 / 14.13 fF, ap / an 22.35 / 21.53 fF, sump / sumn
+  141 / 145 fF, and the clock coupled 0.12 fF to nbp against 0.55 fF to nbn. Cause: tracks with unequal
+  neighbours, risers of one net only, unshielded tree tracks and a clock feed on one side. Fix: symmetric track
+  neighbours, each riser run on to its twin's level, vss shields 0.71 um beside the tree, clock tracks across the
+  whole slicer: xpi / xni 12.59 / 12.57 fF, ap / an 16.45 / 16.45 fF, sump / sumn 40.86 / 40.93 fF; the clock
+  couples 0.31 fF to nbp and 0.41 fF to nbn (each slicer's clock feed is on its n side).
+- The wire estimates of the schematic were far below the drawing: sump / sumn 16 fF estimated against 40.9 fF,
+  clke / clko 12 against 64.4, xpi / xni 1 against 12.6, ap / an 1 against 16.5 (4.7 fF of it between ap and an,
+  which a regenerating pair sees twice). The clocks' load: the DQ bit with the extraction takes 151.1 fF of
+  charge a clock edge at the slow corner against 74.8 fF on the schematic (`tclsh benches/strobe.tcl clkload`
+  on the lane bench's netlists, 2026-12-20), so the strobe bench's MIM equivalent (strobe::load, sized on the
+  schematic) made the edges 20.7 ps early against it; it is resized when the lane takes the extraction.
+- The first drawing's slicer is too slow. Cause: the channel style runs every net, ap, an, xpi and xni too, on a
+  Metal4 track across the whole slicer (about 47 um), so the regeneration nodes carry 16.45 fF each and couple
+  4.70 fF to each other. On the extraction, the offset bench at the slow corner (sample 2, 2026-12-20) read
+  decisions 1 to 2 mV from the threshold still unresolved 470 ps after the clock edge (an - ap between -0.77 and
+  +0.82 V, where a resolved one is 1.14 V) and a parked decision, 15 mV below the threshold, came out 1 (the SR
+  latch keeps the last decision when ap and an do not separate before the reset). Fix: a second floorplan
+  (each regeneration NMOS facing its PMOS across a 1.7 um gap that carries ap and an, the input pair directly
+  under xm3/xm4, the reset PMOS and first inverters in the same columns, one clock track a slicer): ap / an 4.79
+  / 4.81 fF (0.89 fF between them), xpi / xni 7.94 fF, clke / clko 29.5 fF, the block 8,503 um2 against 10,349.
+  On its extraction the same offset sample at slow found all its thresholds (trimmed 4.34 mV). Left: ap/an and
+  xpi/xni above the schematic's 1 fF; what remains of the ap-an coupling is each column's drain wire beside its
+  gate stub (a vss shield between the tracks took 0.44 fF off the coupling but put 1.8 fF more on each to vss).
+- The second floorplan draws xm1/xm2 as 2 fingers of 3 um and xr1/xr2 as 2 of 1.5 um, where the schematic
+  had 3 of 2 um and 1 of 3 um; LVS compares the total width, so it passed. The schematic took the drawn
+  finger counts (ng 2) for CI run J and gave them back (above, the h2 sign's kick): it keeps 3 x 2 um and 1 x
+  3 um, with which its benches were run; the extraction carries the drawn ones. The input pair's islands A B | A B keep the slicer its own mirror image with A and B
+  exchanged (each twin net the same wire), at the cost of a common centroid: the pair's centroids lie one
+  finger pitch (1.71 um) apart, so a gradient along the row gives a systematic offset that the mismatch runs do
+  not hold; the trim covers it.
+- The h2 sign's kick (slicer_memory, own part at slow, -1.83 mV with the h2 sign from unroll_mux). Cause: in
+  tap_dac the steering lines gp and gn couple through the switches' gate-drain overlap into outp only and outn
+  only; unroll_mux drives dh2 through the weak heb/hob inverters and dh2b not, so after a 1 then a 0 gp falls
+  245 to 281 ps and gn rises 282 to 328 ps after the edge, and sump - sumn took -4.1 to -4.75 mV at 296 to
+  340 ps, while the slicer that had just sampled was still regenerating (|an - ap| reached 0.6 V only at 341
+  to 357 ps; slow, code 0, probe decks). Fix: in tap_dac an NMOS dummy on each output with its gate on the
+  opposite steering line (W half the switches' 2.55 um: its two overlaps match their one), so the kick is
+  common mode (the differential at most 0.18 mV up to 340 ps): own part +0.075 / +0.050 mV at slow. Cost: 2 %
+  settling after a sign edge at full code 47 ps longer (247 ps), 2 fF more on each output; the lane at slow 0
+  errors in 254 bits (copies). Not adopted: in CI run J (with the dummies and the input pair's schematic at the
+  drawn 2 x 3 um) the lane bench at the fast corner stopped in its model fit (the front end's rms misfit 3.28 %
+  against the fit's sanity bound of 3 %; 2.40 % with neither, signoff sim model at fast on a copy); the two were
+  not separated. Retiming the sign instead: no window was found at slow (the sampled slicer resolves until
+  350 to 400 ps, and the DAC needs about 200 ps before the edge at 500 ps). A first form with the dummies at
+  m = 0 in the h1 use left their internal nodes with no DC path (tap_dac_tb's operating point failed).
+- CI run J (.ci/run on a fresh clone of commit 65653f7, 2026-12-20) stopped after 37 minutes by hand, when it
+  had failed: the lane at the fast corner (the model fit above) and the offset bench's slow samples 1 and 3
+  ("a parked decision (far below the threshold) was 1"; in run I every sample gave figures). Cause of the
+  second (sample 1 replayed on copies): the untrimmed thresholds at h1 sign 0 start from sign 1 less twice the
+  design h1, which at slow and with a sample's offset can lie more than the park (15 mV) above the threshold;
+  when the first decision there does not count (the other phase's last was 1), the finder parks 15 mV lower,
+  and a parked 1 was an error. With the inner 1 fF estimates back, or the finger counts and tap_dac as before,
+  that sample passed the point, so the circuits only moved the start. Fix (benches/threshold.tcl): a parked 1
+  means the threshold lies below the park: the finder goes down by its jump as for a start too high (six parked
+  1s in a row, or a parked 1 below a threshold already found, are still errors); a run that never parks a 1 is
+  unchanged.
+
+## The calibration's h1 clamp (rtl/offset_cal.sv, rtl/regs.sv, benches/train_pin.py; 2026-12-20)
+- Cause: after reset (MODE.cal_after_train = 1) offset_cal ran the two-sign calibration with h1 at the trained
+  code, 16 to 22 on the model at the three corners and up to 28 in run E, where the transistors' trim cannot
+  reach the slicer's offset plus h1 (cal_h1_range); only benches/train_pin.py held h1 at most at 10 in software,
+  and the logic bench passed at the trained h1 because the model's trim is linear.
+- Fix: a register CAL_H1 (0x58, H1_BITS bits, reset 10, the offset bench's calibration code off::h1cal); while
+  offset_cal runs each pin's h1 output is min(H1 of the pin, CAL_H1), and the H1 registers are not written, so
+  the outputs take the trained codes again at its end. The minimum rather than CAL_H1 itself: a pin trained
+  below 10 is within reach as it is and is then trimmed at the h1 current in use. train_pin.py runs the logic's
+  own order (CTRL.train_go, the calibration started by the logic) with no h1 written by software.
+- Result: benches/logic.tcl failures = 0 (train_cal 129 checks; regs 135), reset_unknowns = 0,
+  tests/logic/test_synth.tcl 24 passed. On copies of rtl/ the case train_cal fails 34 checks with the clamp
+  taken out (h1 and, through the model's unequal h1 steps, every trim), 1 with CAL_H1 itself driven as h1
+  (the pin below CAL_H1 in the second calibration) and 2 with the clamp left on the outputs after the
+  calibration. train_pin.py (pin 3, 90 mm, seed 1) on the typical, slow
+  and fast parameter sets gives the same codes as with the software clamp: h1 19 / 16 / 22, h2 6 / 5 / 9,
+  strobe 30 / 20 / 25, VREF 32, trims 0, slip 1 / 2 / 2, 0 errors in 31,984 bits; the second scan's rows move by
+  1 to 3 codes at their edges, since the calibration now starts a few cycles earlier and the model's noise
+  falls on other words. Left: the trim found at h1 10 leaves the asymmetric part of h1 above 10 untrimmed in use
+  ((h1 - 10)(step+ - step-) / 2 at the slicer input; about 4 mV at h1 32 on the logic bench's model), and the
+  model does not saturate the trim (cal_h1_range).
+
+## The clock and reset plan (rtl/gearbox.sv, rtl/rx_byte.sv, benches/rxloop_top.sv; 2026-12-21)
+- Cause: rtl/gearbox.sv took the words on a clk250 that rx_byte shared with clk125 (clk125 = clk250 / 2, one
+  source), while each pin's words come from its own deser28 on its own wclk (the delayed DQS divided by 4, its
+  phase moved by the strobe's 614 to 1536 ps, the pin's route and the DQ bit's place); rst_n had no synchroniser
+  and nothing released deser28's rstb.
+- Fix: a read FIFO per pin inside gearbox (16 entries of 16 bits, written on wclk's falling edge, opposite the
+  rising edge that launches q; Gray pointers through two flip-flops each way; the 8:16 pairing on the write side,
+  the bit slip on the read side); the read side of all eight starts together when each holds 5 entries as it
+  sees them. rx_byte: a reset synchroniser on clk125, deser_rstb (one flip-flop for the byte) released 3 cycles
+  after it and held by MODE.rd_hold (MODE[3]), a write-side synchroniser per wclk cleared by a copy of it, the
+  strobe output stepping one code a cycle towards the code asked for (at once while deser_rstb is 0), and RDPATH
+  (0x59) with the read path's state and the FIFOs' sticky flags. margin_scan waits for the strobe to reach code
+  0 before its first row (a state S_RAMP, its input strobe_at). The loop from a code to the checker's count is
+  12 cycles (LAT_RESET; 4 before).
+- Bench: benches/rxloop_top.sv, the simulation top of both RxLoop benches, holds a stand-in of the eight deser28
+  (each wclk at its own skew, all moved by the strobe delay; a frequency offset and a phase wander settable;
+  the loop's words or a counting pattern); the strobe writes wait for the output (RxLoop.write_strobe); the
+  latency case measures the loop from cal_en's rise (a code applied in one step); the new case fifo.
+- Result: `PDK=ihp-sg13g2 tclsh benches/logic.tcl` failures = 0, scan_us = 34.864, reset_unknowns = 0 (237 to
+  299 CPU s over three runs on the shared machine; the listed miss spread_exact 1 of 17, pin 2 slicer 0); case
+  fifo: no word lost, repeated or garbled in 10,400 words a pin at +250 and at -250 ppm with 300 ps of wander
+  and unequal skews; at 0 ppm the read side sees 6 or 7 entries before each read, the write side 8 or 9 of 16
+  before each write; at +-20,000 ppm the flags are set and lost (repeated) words found on every pin. On copies
+  of rtl/: the write side on wclk's rising edge fails the case (every run's first word one word off), FIFO_START
+  2 fails 1 (the fill seen at 0 ppm 3 to 4); the census of tests/logic/test_synth.tcl finds a rising-edge write
+  side. Left: the crossings' constraints (docs/blocks.md) are not in a flow script and not checked by STA; a
+  simulation shows no metastability, so a pointer that is not Gray-coded would pass the bench; the one-code
+  strobe step is argued from the delay step, not simulated on dqs_dly and deser28.
+- The calibration's reach (2026-12-21): the model took the trim as linear (31 x 3.18 = 98 mV at the typical
+  corner), so no model or logic bench could fail a calibration that the transistors fail. Fix: the model bench
+  measures the trim at full scale as well (+-31, the same ports as at +-8, the trim opposing h1 as at the
+  calibration's crossings: 86.5 / 86.3 mV lowering / raising at the typical corner, 0.83 of the straight line;
+  schematic, `signoff sim signoff/lane.toml model --corner typ_1p20V_25C`), and the model's trim follows the
+  step to 8 values, then a straight line to that reach (model/frontend.py trim_shift_mv), in PinModel, the
+  statistical eye, the calibrated trims and the logic bench's arithmetic; the logic bench's case cal_reach
+  calibrates at h1 28 with one slicer needing a trim between the reach and 31 steps and finds exactly that slicer
+  flagged. The calibration runs at min(trained h1, CAL_H1), reset 10 (rtl/offset_cal.sv). What stays: the trim
+  found at h1 10 leaves the asymmetric part of h1 above code 10, (h1 - 10) (step+ - step-) / 2 at the slicer
+  input, untrimmed in use; the offset bench's trimmed offsets at h1 28 carry it (offset_trimmed, met).
+- The model against the lane on dfe_core's extraction at the fast corner (2026-12-21, by hand: signoff sim on a
+  copy of signoff/lane.toml with the layout key): 0 errors in 254 bits, but model_error 19.53 % against the row's
+  20 % (the model 209.9 mV at the sampling instant, the lane 175.6 mV). Read off the lane's own waveforms
+  (prbs0/prbs.txt, the summing-node differential at each compared bit's instant less 57, 37 and 20 ps): the
+  transistors' inner eye just before the clock edge is 171.7 to 177.6 mV at fast and 181.4 to 187.5 mV at
+  typical, where the model puts 222.3 and 210.0 mV before the edge; run K's schematic at fast: 161.3 to 178.5 mV
+  against the model's 222.0. So the model's eye before the edge is 13 % (typical) to 25 % (fast) too tall, and
+  deck K's kickback scale (0.8748 at typical, 0.9447 at fast, static levels) brings it near the lane at typical
+  only; the lane shows little kickback at the instant (its eye at the instant within 5 mV of that before the
+  edge). Cause not established. Not compression in the front end: the dc sweep's slope (run K's blocks.json)
+  lies within 1.5 % of its value at VREF out to +-100 mV at the slicer input at typical and fast. Found: the
+  model's channel kept the specification's 40 ohm of termination, where the DQ bit's rppd termination, as the
+  model bench's pad admittance fit reads it, is 35.42 ohm at fast, 39.84 at typical and 44.93 at slow (run K);
+  the pad's swing follows the divider of the 34 ohm driver into it. Fix: the model's channel takes the fitted
+  termination (odt_ohm; model/channel.py, Route z_odt). On the same blocks and codes (model.fitbench, then
+  model.lanecmp on the runs' streams, 2026-12-21): model against the lane 8.98 / 4.53 / 8.64 % (typical / slow /
+  fast) on run K's schematic runs against 8.82 / 9.98 / 17.21 %, and 0.64 / 10.64 % on the extraction's typical
+  and fast runs against 0.84 / 19.53 %. The lane's configuration then takes dfe_core's extraction.
+- The landing CI of commit 94d396e failed (exit 2 after 5,770 s) on tests/test_ngspice_pipe.tcl: the case "the
+  process ending before the marker" met "error writing ...: broken pipe" when the stand-in process had ended
+  before the command's lines were written, so scripts/ngspice.tcl raised the write's error in place of "ngspice
+  ended". Fix (2026-12-21): a failed write is kept in the log and the output read to its end, so the error is
+  "ngspice ended" either way; a case with the process ended for certain (300 ms later) fails on the old code.
+- The logic's fault patch (tests/faults/offset_cal_no_timeout.patch) applied to offset_cal.sv with its sixteen
+  decision units only with fuzz (its context named the old per-slicer arm flags). Fix: the patch made again
+  against the present file; `git apply --check` takes it, and on a copy the logic bench's cal_fail case fails on
+  it (4 checks, 2026-12-21).
+- Three own tests failed once the default parameter set carried the trim's reach (2026-12-21, make tests): a
+  fitted set kept the base set's reach where its blocks had none (now dropped: the reach belongs to the steps
+  it was measured with), and two tests that state linear trim steps inherited the default reach (they now take
+  the trim as linear explicitly); test_modelbench expected three threshold sets where there are four.

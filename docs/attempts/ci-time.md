@@ -1,4 +1,4 @@
-# CI's cost: attempts at 160 CPU minutes (schematic, 2026-12-20)
+# CI's cost: attempts at 160 CPU minutes (schematic, 2026-12-20 to 21)
 
 Target (the project's, for a two-core machine): `.ci/run` on a fresh clone at most 160 CPU minutes, so that the
 drawn block's runs keep it under about 200 and a two-core machine finishes within CI's 120 minutes; each bench's
@@ -50,6 +50,68 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
 - Tried on a copy (the offset bench by hand on typical sample 1, 2026-12-20): ngspice ended at the third fresh
   transient's first time step, with no error line (the session closed), as at 50 ps in docs/attempts/taps-cost.md;
   not usable. KLU failed before (the same record).
+
+## Attempt 4: the wall clock's tail (2026-12-20)
+- Seen in run I's folders (each run's start and end from its files' times): signoff starts the benches in the
+  rows' order, so the three taps runs (29 to 33 minutes each) started 58 to 75 minutes in and were the only
+  work left from 79 to 103 minutes (5 of the 8 cores idle), and the faults' reruns began only after them.
+- Tried: the taps bench in two sessions side by side (`benches/taps.tcl ci --parts 2`; the cut between codes 32
+  and 47, so that every step is taken within one session). Typical: 18.2 minutes on the wall clock against 29 to
+  33, 33.2 CPU minutes (about 10 % more: the second session starts without the codes that its predictions build
+  on), every row met. Slow: h2's smallest step -0.338 mV (55 to 56, in the second session), against 0.60 mV in
+  run I's one session: the row h2_monotonic missed. Not adopted: h2's smallest true step is a few tenths of a mV,
+  within the bench's resolution (each threshold +-0.25 mV), and a second session's cold start moved it below 0.
+- Adopted: `make test` runs the own tests beside the sign-off (make -j2), and the sign-off's configurations
+  side by side (the drawn block's DRC, LVS and extraction take seconds): the own tests' 5 minutes leave the
+  wall clock's path. Run J (commit 65653f7, 2026-12-20), which would have measured it, was stopped after 37
+  minutes when two rows had failed (design notes); the own tests had passed by then (23 of 23 files), and the
+  drawn block's configuration ended SIGNOFF OPEN beside the lane's run.
+
+## Attempt 5: KLU in the threshold decks, with the 1 Tohm shunts (2026-12-20)
+- Tried on a copy (the offset bench by hand, typical sample 8, on dfe_core's extraction, `.option rshunt=1e12
+  klu noopiter` as the lane's decks have it): the first operating point stopped with "singular matrix" at a PSP
+  noise node (n.xdq.xeq.xcore.x157.nsg13_lv_pmos#NOI); not usable, as in the taps bench's attempt without the
+  shunts (docs/attempts/taps-cost.md).
+
+## Attempt 6: the offset bench's operating points straight to gmin stepping, gminfactor 100 (2026-12-21)
+- Measured first (typical sample 1 by hand, ngspice's own `rusage all` at every restart, the process's CPU
+  before and after each command): 886 CPU s, of which the 20 operating points 244 s (28 %; 18,637 Newton
+  iterations, 266 to 2,808 each), the 140 clocks' transients 624 s (70 %; 51,663 iterations over 13,584 time
+  points, 3.8 a point, 85 % of the run in device evaluation), the deck's load about 5 s; slow sample 1: the
+  operating points 258 of 923 s. With ngspice's defaults (`optran 1 1 1 100n 10u 0`) the plain Newton try
+  fails at most operating points of this deck, and the dynamic gmin stepping after it takes many iterations.
+- Changed: the offset bench's session sets `optran 0 1 1 100n 10u 0` and `option gminfactor=100` (no plain
+  try first, gmin a hundred times smaller a step); true gmin stepping, source stepping, the transient
+  operating point and the bench's retry (`optran 0 0 0 1n 2u 0`) stay (benches/offset.tcl, thr::optran_default).
+- Figures before and after, identical to the last digit: typical sample 1 untrimmed 19.365 mV, trimmed 3.281
+  mV; slow sample 1 untrimmed 16.749 mV, trimmed 4.901 mV; offset_table.txt, offset_cal.txt and
+  offset_ramps.txt identical, the clocks (140 and 156) and calibration steps (10 and 14) too. Typical sample 8
+  ran through without its retry (18.526 and 4.308 mV; no run before it at the same time to compare with).
+- Iterations: the operating points 18,637 to 5,414 at typical, 23,489 to 8,004 at slow; the transients'
+  unchanged (51,663 to 51,671, 57,275 to 57,240).
+- CPU: typical sample 1 side by side on a machine loaded past its 8 cores, 1,178 to 947 CPU s (-19.6 %); by
+  the iteration counts about -19 % at typical and -18 % at slow. Adopted.
+- Not usable: gminfactor 1000 (514 to 3,322 iterations, gmin stepping failing more often); a start from the
+  last solution (`wrnodev` writes a nodeset file, and a nodeset needs the deck reloaded: 3.8 to 4.8 CPU s, more
+  than an operating point now costs); no two successive operating points share codes and levels.
+- What bounds it now: the transients, about 83 time points a ns (the stimulus's breakpoints, against 50 from
+  tmax), which the method fixes.
+- The same setting on the taps bench (a copy, `signoff sim signoff/lane.toml taps --corner slow_1p14V_105C`,
+  2026-12-21): every figure the same as run K's, 1,772 CPU s against run K's 1,769 (its processes sampled):
+  no saving there (its sessions take few fresh operating points); not adopted.
+- On dfe_core's extraction (a copy with the layout key, typical sample 8 by hand, 2026-12-21): untrimmed 5.030
+  mV, trimmed 4.611 mV, the same as with ngspice's defaults (2026-12-20), 1,136 CPU s against 1,325.
+
+## The extraction's cost (2026-12-20)
+The lane's benches on dfe_core's extraction (a copy of signoff/lane.toml with the layout key): the offset bench's
+typical sample 8 took 1,325 CPU s for 156 clocks of threshold runs and 12 calibration operating points; the
+schematic's, 907 CPU s for 138 and 10 (both by hand, about six runs on the 8 cores): 7.9 against 6.1 CPU s a
+clock or operating point, 1.29 times. With the lane and taps benches alike (the strobe, pad_ac and logic benches
+do not hold dfe_core), CI would take about 880 CPU minutes against run I's 693, past 120 minutes on the wall
+clock even on 8 cores (run I: 107). So signoff/lane.toml kept dfe_core's schematic until CI's cost fell;
+attempt 6 (about 20 % off the offset bench's sample, 2026-12-21) about pays for the offset bench's 1.29, the lane
+and taps benches on the extraction cost about what they do on the schematic (the lane at typical 2,241 CPU s
+against 2,214 to 2,301; the taps at slow 1,705 CPU s), and signoff/lane.toml now has dfe_core's layout key.
 
 ## What follows
 CI measured in run I (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit 4f407a7, 8 cores, 2026-12-20):

@@ -98,12 +98,21 @@ of W 4u L 0.3u on the integration node).
   +-0.25 mV, and over two steps at a time at most 1.41); h2 at code 63 67.0 / 67.6, 72.6 / 73.3, 62.5 / 62.6 mV,
   largest step 1.60 to 1.85 mV, smallest 0.10 mV (fast, slicer 2) to 0.85 mV. Every taps row is met at every
   corner; h1 steepens with the code (its mean step over codes 32 to 63 is 17 to 22 % above that over 0 to 31).
-- Not run: the trim's reach and the duty set with this mirror, the fast corner of the speed bench, the lane and the
-  offset bench, mismatch.
+- The offset bench on the product with this mirror (`signoff sim signoff/lane.toml offset --corner
+  slow_1p14V_105C --samples 2`, the mirror applied to circuits/, 2026-12-20): sample 2 stopped in its first
+  threshold run (untrimmed, h1 code 10) with "a parked decision (far below the threshold) was 1". A replay of
+  that session's commands with the gate nodes saved: after the transient's operating point the sink's gate node
+  moves about 1 mV a ns and has not settled after 10 ns (slicer 0's nbp 0.3817 V at 0.2 ns, 0.3850 at 2 ns,
+  0.3911 at 10 ns; slicer 2's 0.3783, 0.3754, 0.3689 V). Cause: the loop drives the gate node up through xa
+  but down only through the bleed (about 0.1 uA into 97 fF, about 1 mV a ns), so the integration node's kicks
+  through the sink's gate-drain capacitance, whose size follows the slicer's decisions, are rectified into a
+  slow, decision-dependent shift of the sink's current: a memory of tens of ns that the block benches (30 clocks
+  a step, a fixed history) and the taps bench did not show. Sample 1 and the lane were stopped there.
+- Not run: the trim's reach and the duty set with this mirror, the fast corner of the speed bench, mismatch.
 - Why it missed: the DC ratio (above) and the precharge; the largest h1 step at fast, slicer 2, lies 1.58 times
   the mean step, above the target 1.5 by less than the bench's resolution. It meets the clocked step target on the block
-  bench at three corners and every taps row over every code with the slicer's speed kept, so it is the candidate
-  for the product's mirror; it is not in circuits/ (the lane and the offset bench have not run on it).
+  bench at three corners and every taps row over every code with the slicer's speed kept, but its gate node slews
+  one way only (above): the offset bench on the whole bit failed on it, so it is not adopted.
 
 ## What follows
 - Kept from the attempts: the DAC side of the headroom. tap_dac's steering switches 8 times wider in the h1 use
@@ -116,5 +125,7 @@ of W 4u L 0.3u on the integration node).
   Three attempts are recorded; the DC ratio of 3 % needs a sink of about L 10 um or more in this kit (attempt 3),
   and the precharge within 20 mV a sink that does not draw the port current through the reset PMOS (attempts 1
   and 2 steered it and failed in the clocked slicer). Attempt 3's mirror meets the clocked step target (1.5) on
-  the block bench at three corners and every taps row over every code, and is the candidate for the product,
-  pending the lane and the offset bench on it.
+  the block bench at three corners and every taps row over every code, but its gate node, pulled down only by a
+  bleed, drifts for tens of ns with the decisions and stopped the offset bench; it is not adopted. A gate node
+  driven both ways (a bleed fed back by a matched source into the reference's drain, or an amplifier) is the
+  known lead; with three attempts recorded, the row stays pending until the rest of the specification is built.

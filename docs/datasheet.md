@@ -1,0 +1,145 @@
+# Read-DFE lane: datasheet
+
+The read side of one DRAM data slice (eight DQ bits and one DQS) in the style of a DDR5 read path: a half-rate
+2 Gb/s receiver a DQ bit, on IHP SG13G2 1.2 V CMOS, at transistor level (ngspice), with the byte-lane logic in
+synthesisable SystemVerilog and a NumPy statistical model. Every figure here says where it comes from: the
+schematic, the drawn block's extraction, or the model (an estimate). A transistor run of 254 compared bits shows
+the lane working at a corner; it proves no error rate. A rate from the model is an estimate that assumes 1 mV rms
+Gaussian noise at the slicer inputs and 8 ps rms strobe jitter, independent equiprobable bits and correct past
+decisions.
+
+Status: sign-off is OPEN (`signoff run`, last whole run: run L, below); `signoff/pending` lists every row and part
+not met or not built. Not built yet: the logic's OpenROAD flow (the three flow rows). The lane's configuration
+simulates dfe_core's extraction; the margin maps and the DFE study below are from run K's parameters (dfe_core's
+schematic), not yet redrawn.
+
+## What it does
+- Receives DQ at 2 Gb/s from the DRAM through the package, a 90 mm board route and the 200 fF pad, terminated by
+  40 ohm to VDDQ (rppd), and samples it with two clock phases at 1 GHz (clke, clko) from the forwarded DQS through
+  a receiver and a 6-bit switched-load delay line.
+- Equalises with a current-domain decision-feedback equaliser: a degenerated NMOS transconductor (pad against
+  VREF) into summing loads; h2 subtracted by a binary cascoded current-steering DAC (6 bits, low-swing
+  positive-feedback switch drivers), h1 loop-unrolled on four StrongARM slicers (+h1 and -h1 on each phase, the
+  same kind of DAC), a mux picking on the previous decision; an offset trim DAC per slicer (sign + 5 bits).
+- Deserialises 2:8 (deser28) onto the DQS-derived word clock, 250 MHz; the logic crosses each pin's words in a
+  read FIFO to the controller's 125 MHz clock, checks PRBS7, calibrates the slicer offsets (two h1 signs, a
+  time-out), trains h1 and h2 by code search, scans the margin (VREF code by strobe code), checks read alignment
+  on the DRAM's training pattern and slips bits.
+- Writes through a two-segment pseudo-open-drain driver, held in high impedance during reads.
+
+## Block diagram
+
+```
+ DQ pad --+-- odt40 (40 ohm rppd to VDDQ, switched)
+ (200 fF) +-- pod_wdrv (2 segments, high impedance in reads)
+          +-- gm_deg (pad - VREF) ==current==> dfe_core: summing loads, 4 StrongARM slicers (+h1/-h1 even, odd)
+                                       ^ tap_dac h2 (sign d[n-2])   ^ tap_dac h1 x4, trim_dac x4 (jk ports)
+              unroll_mux (picks on d[n-1]) --de, do--> deser28 --8 bits on wclk (250 MHz)--> rx_byte (rtl/)
+ DQS_t/c pads -- odt40 x2 -- dqs_rx -- dqs_dly (6-bit code) -- clke, clko (1 GHz) -> the eight DQ bits
+ bias_gen: one 20 uA reference in, every block's bias out
+ rx_byte: read FIFO per pin (wclk -> clk125) -> PRBS7 check, offset_cal, tap_train, margin_scan, read_align, regs
+```
+
+The blocks, their ports, polarities and timing: `docs/blocks.md`; one subcircuit a file in `circuits/`.
+
+## Pins and modes (one DQ bit, `circuits/dq_bit.spice`)
+- Analog: `pad` (DQ), `vref` (from the 6-bit VREF code: 0.600 VDDQ + 0.0045 VDDQ a code), `clke clko` (the
+  delayed DQS phases).
+- Codes from the logic: `h1c0..5` (h1), `h1s h1sb` (h1's sign: 1 in use), `h2c0..5` (h2), `t<k>s t<k>c0..4`
+  (slicer k's trim: sign, magnitude), `fsel fval` (the mux's pick forced, for calibration), `cal_en` (the
+  calibration input mode: gm_deg's dividers joined, zero input at the slicers), `odt_en`, `wr_d wr_oe wr_seg0
+  wr_seg1` (the write driver), `rstb` (deser28, released by the logic: `deser_rstb`).
+- Out: `dq0..dq7` (the 8-bit word, bit 0 earliest) and `wclk`.
+- Bias: `ib_gm ib_h1 ib_h2 ib_trim ib_core` from bias_gen; supplies `vdd` (1.2 V core), `vddq` (1.2 V I/O),
+  `vddq_odt` (the termination's VDDQ), `vss`.
+- Modes: read (termination on, writer off, codes from the logic), offset calibration (`cal_en`, the pick forced,
+  the pad left at VDDQ by the termination), write (`wr_oe`).
+
+## Registers (`rtl/regs.sv`, 8-bit addresses, 16-bit data, on clk125)
+| address | name | use |
+|---|---|---|
+| 0x00 | ID | 0x4C42, read only |
+| 0x01 | CTRL | one command a write, taken only while no engine runs: train_go, cal_go, scan_go, relock, err_clear, align_go, slip_apply |
+| 0x02 | MODE | cal_after_train (reset 1), rd_hold (holds deser_rstb low), and the modes |
+| 0x03 | STATUS | done, time-out, busy flags, checkers locked, h1 sign |
+| 0x04 to 0x06 | CAL_TIMEOUT, LOOP_LAT, CAL_WORDS | calibration's time-out (2048), loop latency (12), words a trim step (2) |
+| 0x07 | STROBE | the byte's strobe delay code (the output steps one code a cycle while the read path runs) |
+| 0x08, 0x09 | CAL_FAIL_LO/HI | slicers not calibrated |
+| 0x0A to 0x0F | SCAN_MASK, SCAN_SEL, SCAN_LOHI, SCAN_N, SCAN_BEST, SCAN_ERRS | margin scan: pins, row readout, best row, error total |
+| 0x10+p, 0x18+p, 0x20+p | VREF, H1, H2 | pin p's codes |
+| 0x28+4p+k | TRIM | pin p, slicer k: sign, magnitude |
+| 0x48+p | ERRCNT | pin p's checker error total |
+| 0x50, 0x51 | TRAIN_VLO/VHI | the tap search's VREF range |
+| 0x52 to 0x57 | ALIGN_STATUS, ALIGN_MATCH, ALIGN_SHIFT_LO/HI, SLIP_LO/HI | read alignment, refused-command flag, bit slips |
+| 0x58 | CAL_H1 | the calibration's h1 clamp (reset 10) |
+| 0x59 | RDPATH | the read path: running, strobe stepping, deser released, FIFO flags |
+
+The bit fields: `rtl/regs.sv`'s header. The training sequence a user runs (scan, train, calibrate, scan, align,
+slip, check): `benches/train_pin.py`.
+
+## Supplies and power
+VDD 1.2 V (1.14 to 1.26 V over the corners), VDDQ 1.2 V. Read energy a bit, termination excluded (the lane
+bench's supply currents over its PRBS run; run L, dfe_core extracted): 4.003 pJ/bit typical, 3.411 slow, 4.354
+fast, against the specification's stretch bar of 9 pJ/bit. The energy a block is not
+broken down yet: the lane bench measures the DQ bit's supplies together (not built).
+
+## Results
+Run L: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 8467c6d (2026-12-21, 8 cores), SIGNOFF OPEN on
+both configurations, exit 0, with dfe_core extracted (its layout key) and every other block schematic. The
+whole table, every row at each corner with its limit and verdict, is generated from that run's folder:
+[results.md](results.md) (`scripts/datasheet_results.py`). In short (transistors unless marked):
+
+| row | typical | slow | fast | limit |
+|---|---|---|---|---|
+| PRBS7 errors, logic's codes, 254 bits compared | 0 | 0 | 0 | 0 |
+| conditioned inner eye (mV) | 182.73 | 193.05 | 175.44 | >= 50 at slow, extracted |
+| model against transistors (%) | 0.64 | 1.17 | 10.76 | <= 20 |
+| read energy, termination excluded (pJ/bit) | 4.003 | 3.411 | 4.354 | <= 9 at typical (stretch) |
+| slicer offset after trim, worst of 8 samples (mV) | 4.61 | 6.59 | 4.94 | <= 12 |
+| slicer offset before trim, worst of 8 (mV, reported) | 20.54 | 20.72 | 22.22 | stretch |
+| pad return loss, 0.1 to 2 GHz (dB) | 17.42 | 16.11 | 17.18 | >= 12 |
+| strobe range (ps) | 973.8 | 1536.1 | 614.5 | >= 600 slow, >= 550 fast |
+| statistical eye at 1e-12 (model) | - | 0.744 UI, 248.5 mV | - | >= 0.3 UI, >= 25 mV |
+| margin scan time (us, logic bench) | 34.9 | - | - | <= 50 (stretch) |
+
+## Margin maps (model estimates)
+The margin at the 1e-12 contour, mV at the slicer input, over VREF code by strobe code, for each of the eight pins
+on its own board length (89 to 91 mm) and the byte's common window; each pin's taps are its model's best at the
+lane's trained strobe code, its trims the calibrated ones (`scripts/plot_margin.py` on run K's parameters fitted at
+each corner; 1 mV rms noise, 8 ps rms strobe jitter, the neighbours' crosstalk). The eye at the slicer input is
+taller than the VREF range (64 codes, about 175 mV), so a column passes every VREF code where the eye is open and
+the maps do not yet show each pin's whole vertical margin (`signoff/pending`: tap_training_phase).
+
+Byte common window: 2,235 of 4,096 points at typical, 2,397 at slow, 1,882 at fast.
+
+![margin maps, typical](img/margin_typ_1p20V_25C.png)
+![margin maps, slow](img/margin_slow_1p14V_105C.png)
+![margin maps, fast](img/margin_fast_1p26V_0C.png)
+
+## Eye, bathtub, training, channel, layout
+![route loss](img/channel_loss.png) ![eye at the slicer inputs, typical corner, transistors](img/eye_typ_1p20V_25C.png)
+
+![statistical eye, bathtub and common window at the slow corner (model estimate)](img/stateye_slow_1p14V_105C.png)
+
+![training trace, typical corner (model figures)](img/training_trace.png) ![dfe_core layout](img/dfe_core_layout.png)
+
+## What the DFE buys (model estimates, run K's parameters, 90 mm, 1e-12)
+`python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2 --strobe S --dfe-study` on each
+corner's parameters from run K, at the logic's codes from run K (2026-12-21):
+
+| corner (logic's h1, h2, strobe) | taps at 0: height at the strobe / best over phase | the logic's taps: height at the strobe / best over phase | conditioned eye, taps 0 / logic's |
+|---|---|---|---|
+| typical (19, 6, 30) | 100.8 / 247.4 mV | 156.4 / 170.3 mV | 223.3 / 230.0 mV |
+| slow (16, 5, 20) | 96.4 / 238.1 mV | 148.7 / 163.4 mV | 206.9 / 212.9 mV |
+| fast (22, 9, 25) | 92.8 / 250.4 mV | 157.5 / 167.3 mV | 222.8 / 231.9 mV |
+
+At the strobe the training chooses, the taps buy 52 to 65 mV of statistical-eye height; but the taps at 0 at their
+best phase give more (238 to 250 mV): the training places the strobe where the eye's edges lie inside the VREF
+range, not at the eye's best point (`signoff/pending`: tap_training_phase). The transistor lane ran at the logic's
+codes only.
+
+## What each estimate assumes
+Model figures assume 1 mV rms Gaussian noise at the slicer inputs, 8 ps rms strobe jitter, independent
+equiprobable bits, correct past decisions and a linear front end fitted to block simulations at the corner (the
+model bench). The transistor lane compares 254 bits a corner after 40 settling bits (PRBS7, with PRBS9 and PRBS11
+on the two neighbours); the logic's training on the model checks 31,984 bits.
