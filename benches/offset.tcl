@@ -7,8 +7,12 @@
 #   tclsh benches/offset.tcl        (from the project's root; signoff runs it so)
 #
 # Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_VDDQ.
-# Deck (thr::deck, kind bit): circuits/dq_bit.spice itself (odt40 on, pod_wdrv in high
-# impedance, the equaliser, deser28 running, the h2 loop closed inside, h2 at code 0), bias_gen
+# Deck (thr::deck, kind front): circuits/dq_bit.spice's own netlist with its deser28 instance
+# replaced by deser28's measured input load, kit MIMs on de, do, clke and clko (odt40 on,
+# pod_wdrv in high impedance, the equaliser, the h2 loop closed inside, h2 at code 0; deser28 is
+# two stages past the slicers and 416 of the bit's 1,338 MOS devices: compared against the deck
+# with deser28 at each corner in docs/design-notes.md), the generator's select a smooth wave
+# (thr::select), bias_gen
 # from the benches' one reference (benches/bias_ref.spice); the pad driven by the DRAM model
 # with an output enable (benches/dram_model.spice, dram_pod_oe: 34 ohm from a bench generator)
 # into the specification's 200 fF of pad and ESD, directly (no route); VREF from its code 31
@@ -53,6 +57,14 @@
 # loaded past its 8 cores, 2026-12-21): 945 CPU s against 1,176, the operating points 5,414 Newton
 # iterations against 18,637, the 140 clocks' transients the same; about 70 % of a sample is now
 # its transients (51,671 iterations, 13,592 time points), which the method fixes.
+# On dfe_core's extraction, typical samples 1 and 2, each pair side by side on a machine with 5 to 7
+# processes on its 8 cores (`/usr/bin/time -v signoff sim signoff/lane.toml offset --corner
+# typ_1p20V_25C --samples 2 -j 2`, 2026-12-21): the whole DQ bit 464 CPU s a sample (at a load of
+# 2); the front deck 329; with KLU (not taken, below) 308, and with the smooth select too 280
+# against 311 beside it. Slow and fast pairs side by side: the front deck with the smooth select
+# 346 and 351 CPU s a sample against the whole bit's 617 and 538. Of one sample's 262 s (typical,
+# the session's commands timed by hand at a load of 5): 14 fresh transients with their operating
+# points 34 s, 312 stops 220 s (1.4 s a clock of the 163), 4 operating points 7 s.
 # Prints untrimmed_mv and trimmed_mv: the worst magnitude over the four slicers (and, trimmed,
 # over both h1 codes), mV at the slicer input. Writes offset_table.txt, offset_cal.txt (the
 # calibration's decisions) and offset_ramps.txt (each threshold's prediction and decisions) in
@@ -81,6 +93,12 @@ namespace eval off {
 
 # the first clock edge 0.3 ns after each fresh operating point (the deck starts in reset)
 set thr::t0 0.3e-9
+# (the sparse solver KLU, thr::klu, gave the same figures to the last digit at typical, 6 % cheaper,
+# but at slow sample 2 an operating point of the level map met a singular matrix at an rppd's inner
+# node under it, 2026-12-21: not taken; docs/attempts/ci-time.md)
+# the generator's select as a smooth wave (thr::select): the same trims and thresholds but one of 48 a
+# 1 mV step apart (typical samples 1 and 2 side by side, 2026-12-21), 10 % less CPU
+set thr::select smooth
 # Every fresh operating point goes straight to dynamic gmin stepping (optran's first flag 0: no
 # plain Newton try first) with gmin a hundred times smaller a step (gminfactor 100 in place of
 # ngspice's 10); true gmin stepping, source stepping and the transient operating point follow as
@@ -318,7 +336,7 @@ proc off::main {} {
     set run [file join $dir session]
     file mkdir $run
     set deck [file join $run offset.sp]
-    set f [open $deck w]; puts $f [join [thr::deck "offset bench" {} bit] \n]; close $f
+    set f [open $deck w]; puts $f [join [thr::deck "offset bench" {} front] \n]; close $f
     thr::open_session $deck $run
     thr::set_ctl [dict merge [thr::h1_ctl $h1cal 1] [thr::trims_ctl {0 0 0 0}]]
     thr::level_map

@@ -28,12 +28,20 @@
 #            (measured: see thr::deck). The pad is driven from a bench generator through
 #            40 ohm into the specification's 200 fF of pad and ESD (plus dq_bit's 12 fF of
 #            pad wire); a level is the generator minus VREF's source (pad minus VREF).
-#   kind bit (the offset bench): circuits/dq_bit.spice (instance xdq: odt40, pod_wdrv, the
+#   kind bit (block benches): circuits/dq_bit.spice (instance xdq: odt40, pod_wdrv, the
 #            equaliser, deser28, the h2 loop closed inside), the pad driven by the DRAM model
 #            with an output enable (benches/dram_model.spice, dram_pod_oe: 34 ohm from the
 #            generator, an ideal switch in the bench model) into the 200 fF, the termination
 #            on; a level is pad minus VREF, set through the map from the generator to the pad
 #            that thr::level_map measures at two operating points.
+#   kind front (the offset bench): the same, but the DQ bit's own netlist with its deser28
+#            instance replaced by deser28's measured input load (thr::front_lines: dq_bit's
+#            subcircuit as circuits/dq_bit.spice has it, every other line unchanged, written
+#            into the deck as dq_bit_front; de and do each loaded by a kit MIM of deser28's
+#            input capacitance with its sampler open, clke and clko by one of its clock
+#            inputs'). deser28 is two stages past the slicers (after unroll_mux's latches) and
+#            416 of the bit's 1,338 MOS devices; the equaliser, the termination, the write
+#            driver and their draws of mismatch are the DQ bit's (the deser28 line was its last).
 # Both: bias_gen fed by the bench reference of benches/bias_ref.spice (the one feed of every
 # bench), clocks at 1 GHz through 50 ohm with 40 ps edges, VREF from its 6-bit code through
 # 200 ohm with 2 pF of bench decoupling, every CMOS control a bench source through 1 kohm.
@@ -85,6 +93,28 @@ namespace eval thr {
     # signs (typical, 2026-12-20): it does not reach the slicers through de and do
     variable c_deser 3.6e-15
     variable c_h2sign 7.3e-15
+    # the front deck's stand-in for deser28 (kind front): square cap_cmim sides. deser28 alone
+    # (schematic with its wiring estimates, .ac at 1 GHz, rstb = 1, both clock states; typical /
+    # slow / fast, 2026-12-21): de and do 0.61 to 0.66 fF with the sampler closed, 3.692 /
+    # 3.698 / 3.702 fF open, the larger taken: 1.52 um gives 3.71 fF (1.5 fF/um2 and 0.04 fF/um
+    # of edge); clke and clko 1.54 to 1.86 fF, below the kit's least MIM side (1.14 um, 2.13 fF),
+    # which they take
+    variable front_sides {de 1.52 do 1.52 clke 1.14 clko 1.14}
+    # the deck's solver and source shapes, which a bench may set before thr::deck (the offset
+    # bench sets both; the taps and model benches keep the defaults):
+    #   klu     1: `.option klu` (the sparse solver KLU, no other option with it)
+    #   select  pulse: the generator's select (which of the two levels is on the pad) is a
+    #           PULSE source with linear 40 ps edges, like the clocks (each corner a breakpoint,
+    #           where ngspice cuts its step: about 85 time points a ns at tmax 20 ps); smooth: the
+    #           same wave as a bench B source of time with tanh(k sin) edges of the same 50 %
+    #           instants and 10-90 % time (thr::smooth_src; no breakpoints: about 66 time points
+    #           a ns). The select switches the pad 230 ps before the next sampling edge, where
+    #           the pad's level has settled. The clocks stay PULSE sources: with smooth clock
+    #           edges too (about 52 time points a ns) the untrimmed thresholds moved by up to
+    #           5 mV at the pad (docs/attempts/ci-time.md)
+    variable klu 0
+    variable select pulse
+    variable smooth_k 10.93     ;# tanh(k sin): 10-90 % in 32 ps at 1 GHz, as the 40 ps linear edge
 }
 
 proc thr::fail {msg} {
@@ -348,6 +378,57 @@ proc thr::subckt_ports {file name} {
     return $ports
 }
 
+# The front deck's DQ bit (kind front): the .subckt dq_bit of FILE (circuits/dq_bit.spice) as
+# the lines of a subcircuit dq_bit_front, every line of its body as it is but the one deser28
+# instance, whose place takes a kit MIM on each of that instance's nets de, do, clke and clko
+# (its first four nodes, by deser28's own port order in DFILE) of the side SIDES gives (a dict
+# port -> um); the ports that only the deser28 instance used (its reset and word outputs) leave
+# the port list. Returns {ports lines}. No dq_bit, no deser28 instance or two of them, a
+# deser28 port order other than de do clke clko first, or a side missing is an error.
+proc thr::front_lines {file dfile sides} {
+    foreach f [list $file $dfile] { if {![file readable $f]} { thr::fail "missing file $f" } }
+    set dports [thr::subckt_ports $dfile deser28]
+    if {[lrange $dports 0 3] ne {de do clke clko}} { thr::fail "deser28's ports begin '[lrange $dports 0 3]', not de do clke clko" }
+    set ports [thr::subckt_ports $file dq_bit]
+    set fh [open $file r]; set lines [split [read $fh] \n]; close $fh
+    # the body's statements, + continuations joined
+    set body {}; set in 0
+    foreach l $lines {
+        if {!$in} { if {[regexp -nocase {^\.subckt\s+dq_bit\s} $l]} { set in 1 }; continue }
+        if {$in == 1} { if {[regexp {^\+} $l]} continue; set in 2 }
+        if {[regexp -nocase {^\.ends} $l]} { set in 3; break }
+        if {[regexp {^\s*\*} $l] || [string trim $l] eq ""} continue
+        if {[regexp {^\+\s*(.*)$} $l -> more]} {
+            if {![llength $body]} { thr::fail "dq_bit: a continuation line before any statement" }
+            lset body end "[lindex $body end] $more"
+        } else { lappend body [string trim $l] }
+    }
+    if {$in != 3} { thr::fail "no complete .subckt dq_bit in $file" }
+    set keep {}; set des {}
+    foreach st $body {
+        set w [regexp -all -inline {\S+} $st]
+        if {[string match -nocase x* [lindex $w 0]] && [lindex $w end] eq "deser28"} { lappend des $w } else { lappend keep $st }
+    }
+    if {[llength $des] != 1} { thr::fail "dq_bit holds [llength $des] deser28 instances, not one" }
+    set des [lindex $des 0]
+    if {[llength $des] != [llength $dports] + 2} { thr::fail "dq_bit's deser28 instance has [expr {[llength $des] - 2}] nodes for deser28's [llength $dports] ports" }
+    set used {}
+    foreach st $keep { foreach w [lrange [regexp -all -inline {\S+} $st] 1 end] { dict set used $w 1 } }
+    set fports [lmap p $ports {expr {[dict exists $used $p] ? $p : [continue]}}]
+    set vss [lindex $des end-1]
+    set out [list "* dq_bit with its deser28 instance replaced by deser28's measured input load (benches/threshold.tcl," \
+                 "* thr::front_lines, from [file tail $file]; every other line as it is)" ".subckt dq_bit_front [join $fports { }]"]
+    lappend out {*}$keep
+    foreach p {de do clke clko} net [lrange $des 1 4] {
+        if {![dict exists $sides $p]} { thr::fail "front_lines: no MIM side for deser28's $p" }
+        set a [dict get $sides $p]
+        if {![string is double -strict $a] || $a < 1.14} { thr::fail "front_lines: MIM side '$a' um for $p is not a number of at least 1.14 um" }
+        lappend out "xcl_des_$p $net $vss cap_cmim w=${a}u l=${a}u"
+    }
+    lappend out ".ends dq_bit_front"
+    return [list $fports $out]
+}
+
 # The instance line of subckt NAME with ports PORTS, each port on the bench node of the same
 # name (MAP renames some: a dict port -> node). Every port must be one the bench drives or
 # loads (KNOWN), and every port in REQUIRED must be there: a port list the bench does not know
@@ -404,46 +485,79 @@ proc thr::widths {ports} {
     return [list $nt $nm]
 }
 
-# The deck (a list of lines). KIND: eq (circuits/dq_eq.spice, instance xeq) or bit
-# (circuits/dq_bit.spice, instance xdq; see the header). SIGNS (eq only): a dict "h2sg ->
+# A bench B source NAME from node NODE to ground holding V0 until the wave starts, then the
+# wave of a PULSE(V0 V1 TD 40p 40p 460p 1n) with its linear edges replaced by smooth ones:
+# V0 + (V1 - V0) (1 + tanh(k sin(2 pi (time - TD - 20 ps) / 1 ns))) / 2, k thr::smooth_k, so
+# that each edge crosses 50 % where the PULSE edge does (TD + 20 ps, then every half period)
+# and rises 10-90 % in 32 ps as the 40 ps linear edge does; before TD - 250 ps it holds V0
+# (the wave sits within 1e-9 of V0 there, so the switch-over is continuous). A B source of time
+# sets no breakpoints. V0, V1 as the deck writes them (numbers or {vdd}).
+proc thr::smooth_src {name node v0 v1 td} {
+    variable tclk; variable tedge; variable smooth_k
+    if {abs($tedge - 40e-12) > 1e-15 || abs($tclk - 1e-9) > 1e-15} { thr::fail "smooth_src: its k is for 40 ps edges at 1 GHz" }
+    if {![string is double -strict $td]} { thr::fail "smooth_src: delay '$td' is not a number" }
+    set tm [thr::fmt [expr {$td + 0.5 * $tedge}]]
+    set tg [thr::fmt [expr {$td - 250e-12}]]
+    set w "($v0) + (($v1) - ($v0)) * 0.5 * (1 + tanh([thr::fmt $smooth_k] * sin(2 * pi * (time - $tm) / [thr::fmt $tclk])))"
+    return "$name $node 0 v = time < $tg ? ($v0) : $w"
+}
+
+# The deck (a list of lines). KIND: eq (circuits/dq_eq.spice, instance xeq), bit
+# (circuits/dq_bit.spice, instance xdq) or front (dq_bit with deser28's load in its place,
+# instance xdq; see the header). SIGNS (eq only): a dict "h2sg ->
 # dc 0|1" or a PULSE spec for h2sg (h2sgb gets the complement); not given, dc 1. Sets
 # thr::prefix (the equaliser's path), thr::tap_bits, thr::trim_bits and, for eq, the level map.
 proc thr::deck {title signs {kind eq}} {
     variable tclk; variable t0; variable tedge; variable root; variable prefix
     variable level_a; variable level_b; variable tap_bits; variable trim_bits
-    variable c_deser; variable c_h2sign; variable sep
-    if {$kind ni {eq bit}} { thr::fail "deck: kind '$kind' is not eq or bit" }
+    variable c_deser; variable c_h2sign; variable sep; variable front_sides
+    if {$kind ni {eq bit front}} { thr::fail "deck: kind '$kind' is not eq, bit or front" }
     dict for {node spec} $signs { if {$node ne "h2sg"} { thr::fail "deck: sign '$node' is not one the deck holds (only h2sg, in the eq deck)" } }
-    if {$kind eq "bit" && [dict size $signs]} { thr::fail "deck: the bit deck's h2 sign is its own loop's" }
+    if {$kind ne "eq" && [dict size $signs]} { thr::fail "deck: the $kind deck's h2 sign is its own loop's" }
+    set pad_kind [expr {$kind eq "eq" ? "eq" : "bit"}]
     set h [thr::env SIGNOFF_HEADER]
     set n [thr::env SIGNOFF_NETLIST]
     set top [file join $root circuits [expr {$kind eq "eq" ? "dq_eq.spice" : "dq_bit.spice"}]]
+    if {$kind eq "front"} {
+        lassign [thr::front_lines $top [file join $root circuits deser28.spice] $front_sides] fports flines
+        set top [file join $root circuits dq_eq.spice]
+    }
     set bref [file join $root benches bias_ref.spice]
     set dram [file join $root benches dram_model.spice]
     foreach f [list $h $n $top $bref $dram] { if {![file readable $f]} { thr::fail "missing file $f" } }
     set sep [thr::core_sep $n]
     set vdd [thr::env SIGNOFF_VDD]
     set l [list "* $title (written by benches/threshold.tcl; corner [thr::env SIGNOFF_CORNER])" ".include $h" ".include $n" ".include $top" ".include $bref"]
-    if {$kind eq "bit"} { lappend l ".include $dram" }
+    if {$pad_kind eq "bit"} { lappend l ".include $dram" }
+    if {$kind eq "front"} { lappend l {*}$flines }
     # 1 Tohm from every node to ground (1 pA a volt): a DAC cell that is off leaves its tail
     # node held by one steering switch only, and a fresh operating point's gmin stepping
     # once found the matrix singular there (xh1s2.xc4.tail, typical corner, h1 code 58)
     lappend l ".option rshunt=1e12"
+    variable klu
+    if {$klu ni {0 1}} { thr::fail "deck: klu '$klu' is not 0 or 1" }
+    if {$klu} { lappend l ".option klu" }
     lappend l "vvdd vdd 0 {vdd}" "vvss vss 0 0"
-    if {$kind eq "bit"} { lappend l "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}" }
+    if {$pad_kind eq "bit"} { lappend l "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}" }
     lappend l "* the bench's reference current into bias_gen (benches/bias_ref.spice, shared by every bench)" "xiref iref bias_ref"
     lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd vss bias_gen"
     lappend l "* ib_dqs feeds the strobe path in the lane: here a bench rppd" "xrl_dqs ib_dqs 0 0 rppd w=1u l=20u b=0 m=1"
     # clocks: 1 GHz complements, real edges through 50 ohm
     set tp [expr {$tclk / 2 - $tedge}]
-    lappend l "vcke ckes 0 pulse(0 {vdd} [thr::fmt $t0] [thr::fmt $tedge] [thr::fmt $tedge] [thr::fmt $tp] [thr::fmt $tclk])" "rcke ckes clke 50"
-    lappend l "vcko ckos 0 pulse({vdd} 0 [thr::fmt $t0] [thr::fmt $tedge] [thr::fmt $tedge] [thr::fmt $tp] [thr::fmt $tclk])" "rcko ckos clko 50"
-    # the pad generator: le around the even samples, lo around the odd ones
     set vr [thr::vref]
     set tw [expr {$t0 + $tclk / 2 + 250e-12}]
     set pw [expr {$tclk / 2 - $tedge}]
+    variable select
+    if {$select ni {pulse smooth}} { thr::fail "deck: select '$select' is not pulse or smooth" }
+    lappend l "vcke ckes 0 pulse(0 {vdd} [thr::fmt $t0] [thr::fmt $tedge] [thr::fmt $tedge] [thr::fmt $tp] [thr::fmt $tclk])" "rcke ckes clke 50"
+    lappend l "vcko ckos 0 pulse({vdd} 0 [thr::fmt $t0] [thr::fmt $tedge] [thr::fmt $tedge] [thr::fmt $tp] [thr::fmt $tclk])" "rcko ckos clko 50"
+    # the pad generator: le around the even samples, lo around the odd ones
     lappend l "vle le 0 dc [thr::fmt $vr]" "vlo lo 0 dc [thr::fmt $vr]"
-    lappend l "vsel sel 0 pulse(0 1 [thr::fmt $tw] [thr::fmt $tedge] [thr::fmt $tedge] [thr::fmt $pw] [thr::fmt $tclk])"
+    if {$select eq "pulse"} {
+        lappend l "vsel sel 0 pulse(0 1 [thr::fmt $tw] [thr::fmt $tedge] [thr::fmt $tedge] [thr::fmt $pw] [thr::fmt $tclk])"
+    } else {
+        lappend l [thr::smooth_src bsel sel 0 1 $tw]
+    }
     lappend l "bgen gen 0 v = v(lo) + (v(le) - v(lo)) * v(sel)"
     if {$kind eq "eq"} {
         lappend l "* 40 ohm source, the specification's 200 fF of pad and ESD, dq_bit's 12 fF of pad wire" "rgen gen pad 40" "cpad pad 0 200f" "cw_pad pad 0 12f"
@@ -453,7 +567,7 @@ proc thr::deck {title signs {kind eq}} {
     }
     lappend l "* VREF from its 6-bit code through 200 ohm, with 2 pF of bench decoupling" "vvref vref_s 0 dc [thr::fmt $vr]" "rvref vref_s vref 200" "cvref vref 0 2p"
     # the controls: every port that is a code, a sign or a mode, at its start value
-    set ports [thr::subckt_ports $top [expr {$kind eq "eq" ? "dq_eq" : "dq_bit"}]]
+    set ports [expr {$kind eq "front" ? $fports : [thr::subckt_ports $top [expr {$kind eq "eq" ? "dq_eq" : "dq_bit"}]]}]
     lassign [thr::widths $ports] tap_bits trim_bits
     set start [dict create h1s 1 h1sb 0 cal_en 0 fsel 0 fval 0 odt_en 1 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 rstb 1]
     foreach p $ports {
@@ -480,11 +594,15 @@ proc thr::deck {title signs {kind eq}} {
         lappend l "cl_de de 0 [thr::fmt $c_deser]" "cl_do do 0 [thr::fmt $c_deser]" "cl_dh2 dh2 0 [thr::fmt $c_h2sign]" "cl_dh2b dh2b 0 [thr::fmt $c_h2sign]"
         set prefix xeq
         set level_a 1.0; set level_b {}
-    } else {
+    } elseif {$kind eq "bit"} {
         set words {q0 dq0 q1 dq1 q2 dq2 q3 dq3 q4 dq4 q5 dq5 q6 dq6 q7 dq7}
         lappend l [thr::instance xdq dq_bit $ports [concat $known odt_en wr_d wr_oe wr_seg0 wr_seg1 rstb q? wclk vddq vddq_odt] {pad vref clke clko cal_en odt_en wr_oe rstb} $words]
         lappend l "* the logic's inputs load the word outputs: about 5 fF each"
         foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
+        set prefix xdq.xeq
+    } else {
+        # no word outputs, reset or word clock: deser28's load sits inside dq_bit_front
+        lappend l [thr::instance xdq dq_bit_front $ports [concat $known odt_en wr_d wr_oe wr_seg0 wr_seg1 vddq vddq_odt] {pad vref clke clko cal_en odt_en wr_oe} {}]
         set prefix xdq.xeq
     }
     # clko is high at time 0, so slicers 2 and 3 evaluate at the operating point; in the
@@ -554,7 +672,8 @@ proc thr::parse_stop {rest t half} {
     if {[llength $vals] != 9} { thr::fail "garbled decisions '$rest'" }
     foreach v $vals { if {![ngs::finite $v]} { thr::fail "decision '$v' is not a finite number" } }
     set tt [lindex $vals 0]
-    if {$tt < $t} { thr::fail "the transient stopped at [thr::fmt $tt], before [thr::fmt $t]" }
+    # ngspice's echo gives the time to 6 digits: a stop just past T may read a hair below it
+    if {$tt < $t * (1 - 1e-5)} { thr::fail "the transient stopped at [thr::fmt $tt], before [thr::fmt $t]" }
     set out {}
     foreach v [lrange $vals 1 4] { lappend out [expr {$v > 0}] }
     foreach v [lrange $vals 5 8] { lappend out [expr {$v > $half}] }

@@ -149,6 +149,8 @@ check "stop: decisions from the regenerating nodes and the latch outputs" {thr::
 fails "stop: a short line" {thr::parse_stop "1.77e-09 0.8 -0.9 1e-3" 1.77e-9 0.6} "*garbled*"
 fails "stop: a nan" {thr::parse_stop "1.77e-09 nan -0.9 1e-3 -2e-3 1.19 0.01 0.7 0.5" 1.77e-9 0.6} "*not a finite*"
 fails "stop: stopped before its time" {thr::parse_stop "1.70e-09 0.8 -0.9 1e-3 -2e-3 1.19 0.01 0.7 0.5" 1.77e-9 0.6} "*before*"
+check "stop: a time read to echo's 6 digits just past the stop (18.77 ns)" {thr::parse_stop "1.877e-08 0.8 -0.9 1e-3 -2e-3 1.19 0.01 0.7 0.5" [expr {0.3e-9 + 18e-9 + 0.47e-9}] 0.6} {1 0 1 0 1 0 1 0}
+fails "stop: 1 ps before its time at 18.77 ns" {thr::parse_stop "1.876e-08 0.8 -0.9 1e-3 -2e-3 1.19 0.01 0.7 0.5" 1.877e-08 0.6} "*before*"
 
 # --- port lists and instances
 set tmp [file join $root build tests threshold]

@@ -892,3 +892,30 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   fitted set kept the base set's reach where its blocks had none (now dropped: the reach belongs to the steps
   it was measured with), and two tests that state linear trim steps inherited the default reach (they now take
   the trim as linear explicitly); test_modelbench expected three threshold sets where there are four.
+
+## The offset bench's deck without deser28 (benches/threshold.tcl kind front, benches/offset.tcl; 2026-12-21)
+- The offset bench now runs dq_bit's own netlist with its deser28 instance replaced by deser28's measured input
+  load (kit MIMs: de and do 3.71 fF, clke and clko 2.13 fF; deser28 alone measured 3.69 to 3.70 fF on de and do
+  with its sampler open, 0.61 to 0.66 fF closed, 1.54 to 1.86 fF on the clocks, .ac at 1 GHz at the three
+  corners). One whole pair of samples at each corner against the whole bit (dfe_core extracted, side by side,
+  `signoff sim signoff/lane.toml offset --corner C --samples 2 -j 2`): the trims are the same in all six samples;
+  at typical and fast every offset lies within 0.77 mV at the slicer input; at slow sample 2 the trimmed
+  thresholds, at the same trims, moved by up to 7 mV at the pad: slicer 0's trimmed offset at h1 code 10 3.85
+  against 2.07 mV, slicer 2's at code 28 2.76 against 4.07 mV (worst of the sample 4.04 against 4.58 mV; limit
+  12). The select of the generator was not the cause (the whole bit with the smooth select gave the whole bit's
+  figures to the last digit; the front deck with the PULSE select gave the front deck's). Cause not established.
+  de and do are not only deser28's inputs: in unroll_mux each also sets the other phase's select mux (Xsmo,
+  Xsme), whose output steers the h2 sign (dh2, dh2b), and at slow a near-threshold decision still regenerates
+  while the h2 DAC's sign moves (signoff/pending slicer_memory), so the timing of de and do, which deser28's
+  sampler loads by 0.6 or 3.7 fF with the clock, reaches a slicer's decision. The front deck's constant load is
+  the larger of the two. Kept: the row's verdict and margin hold on both decks at every corner, and the deck
+  costs 0.56 to 0.68 of the whole bit's a sample (docs/attempts/ci-time.md, attempt 7).
+- With smooth clock edges as well (tanh edges of the same 50 % instants and 10-90 % times), the untrimmed
+  thresholds moved by up to 5 mV at the pad at typical: the shape of the clock edge, not only its instant and
+  slope, moves the slicers' thresholds (attempt 9); the clocks stay PULSE sources.
+- A first run of the front deck with the smooth select stopped with "the transient stopped at 1.877e-08, before
+  1.877e-08": ngspice's echo gives the time to 6 digits, and with fewer breakpoints a stop landed within that
+  rounding of its time. Fix: thr::parse_stop allows 1e-5 of the stop's time (a test at 18.77 ns, and one that a
+  stop 1 ps early still fails).
+- KLU on the front deck met a singular matrix at an rppd's inner node in a level-map operating point at slow
+  (attempt 8): the offset bench keeps ngspice's default solver.

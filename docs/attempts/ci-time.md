@@ -102,6 +102,55 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
 - On dfe_core's extraction (a copy with the layout key, typical sample 8 by hand, 2026-12-21): untrimmed 5.030
   mV, trimmed 4.611 mV, the same as with ngspice's defaults (2026-12-20), 1,136 CPU s against 1,325.
 
+## Attempt 7: the offset bench on the DQ bit with deser28's input load in its place (2026-12-21)
+- Changed: the offset bench's deck (thr::deck, kind front) is circuits/dq_bit.spice's own subcircuit with its
+  one deser28 instance replaced by kit MIMs of deser28's measured input capacitance (de and do 3.71 fF, the
+  larger of its two sampler states, 3.69 to 3.70 fF measured at the three corners; clke and clko 2.13 fF, the
+  kit's least MIM, against 1.54 to 1.86 fF measured; .ac at 1 GHz of deser28 alone, rstb 1). 922 MOS devices
+  against 1,338; the draws of mismatch of every other device are the same (deser28 was dq_bit's last line).
+- Compared, each pair side by side (`signoff sim signoff/lane.toml offset --corner C --samples 2 -j 2`, dfe_core's
+  extraction; the whole bit's deck on the tree of commit 3687f04 against the front deck with the select of
+  attempt 10):
+  - typical samples 1 and 2: the same trims and untrimmed offsets to the last digit; 9 of 32 trimmed
+    thresholds one 1 mV step apart, trimmed offsets within 0.26 mV; worst trimmed 2.807 / 2.833 mV both;
+  - slow samples 1 and 2: the same trims; sample 1 the same but one threshold a step apart; sample 2 untrimmed
+    within a step, but trimmed thresholds at h1 code 10 and 28 up to 7 mV apart at the pad with the same trims:
+    slicer 0's trimmed offset at h1 10 3.85 against 2.07 mV, slicer 2's at 28 2.76 against 4.07 mV at the slicer
+    input; worst trimmed 4.04 against 4.58 mV (design notes);
+  - fast samples 1 and 2: the same trims; offsets within 0.77 mV; worst trimmed 4.836 against 4.845 mV.
+  - CPU of each pair: slow 691 against 1,233 s, fast 701 against 1,075 s.
+- Adopted: the row's verdict holds either way with the same margin (worst trimmed 2.8 to 4.8 mV against 12 mV),
+  and the deck costs 0.56 to 0.68 of the whole bit's.
+- The model bench's threshold session and deck K take the same front (mb::fixture, front): at slow
+  (`signoff sim signoff/lane.toml model --corner slow_1p14V_105C` side by side) the block simulations 196
+  against 282 CPU s, the session's thresholds within 1.07 mV at the slicer input (one or two of its 2 mV
+  generator steps), deck K's levels within 0.01 mV, the statistical eye 0.744 UI and 248.13 against 248.46 mV.
+
+## Attempt 8: KLU in the offset bench's front deck (2026-12-21)
+- Tried (`.option klu`, no noopiter): at typical samples 1 and 2 the same tables to the last digit, 615 against
+  657 CPU s; at slow sample 2 an operating point of the level map (thr::op_at, not the first stop, which
+  retries) stopped on "singular matrix" at an rppd's inner node (xtr0.xrb.nr1#i1). Not adopted; thr::klu stays
+  0 for it.
+
+## Attempt 9: smooth clock edges in the threshold decks (2026-12-21)
+- Tried: the clocks and the generator's select as B sources of time with tanh(k sin) edges of the PULSE
+  edges' 50 % instants and 10-90 % times (no breakpoints). A deck of 20.3 ns took 1,055 time points against
+  1,745 (30.3 against 39.0 CPU s). On the offset bench (typical samples 1 and 2) the untrimmed thresholds moved
+  by up to 5 mV at the pad and two trims by one value: the clock edge's shape moves the slicers' thresholds.
+  Not adopted.
+
+## Attempt 10: the generator's select alone as a smooth wave (2026-12-21)
+- Changed (thr::select smooth, the offset bench): the select switches the pad's level 230 ps before the next
+  sampling edge, with the clocks still PULSE sources. The 20.3 ns deck: 1,344 time points, 32.7 CPU s. On the
+  offset bench at typical samples 1 and 2 side by side: the same trims; one of 48 thresholds a 1 mV step apart
+  (sample 1) in one of two runs; 560 against 621 CPU s. Adopted for the offset bench.
+
+## Attempt 11: bisection in place of the ramps (2026-12-21)
+- Tried (a bisection finder on a 1 mV grid from the prediction, windows 32, 8 and 4 mV): each decision 1 costs
+  a parked clock of its own phase and makes the other phase's next decision not count (the history rule), so a
+  search that takes half 1s loses most of what its fewer decisions gain; typical sample 2 took more stops (386
+  against about 300). Not adopted: the staged ramps climb through 0s and take one 1 a stage.
+
 ## The extraction's cost (2026-12-20)
 The lane's benches on dfe_core's extraction (a copy of signoff/lane.toml with the layout key): the offset bench's
 typical sample 8 took 1,325 CPU s for 156 clocks of threshold runs and 12 calibration operating points; the
