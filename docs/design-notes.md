@@ -919,3 +919,19 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   stop 1 ps early still fails).
 - KLU on the front deck met a singular matrix at an rppd's inner node in a level-map operating point at slow
   (attempt 8): the offset bench keeps ngspice's default solver.
+
+## Before the drawing's second pass: the port mirror and the h2 remedy chosen (2026-12-21)
+- The jk-port mirror: the present mirror (circuits/dfe_core_strongarm.spice: the PMOS diode at the port, its
+  PMOS copy into an NMOS diode held by a MIM, a lone NMOS copy on the integration node) is kept for the drawn
+  block. Reasons: every taps row is met with it over CI's code set at three corners (run L, 2026-12-21); the
+  candidate of docs/attempts/port-mirrors.md attempt 3, which met the clocked step target, has a sink gate
+  node pulled down only by a 0.1 uA bleed, which drifted about 1 mV a ns with the decisions and gave a parked
+  decision 1 on the whole bit's offset bench at slow; a gate node must be driven both ways. Left: its DC
+  ratio (signoff/pending port_mirror_ratio, three attempts) and the compression of h1 over its codes, which the
+  model's h1 does not follow yet (the model bench fits h1 as a straight line from codes 0 and 5; signoff/pending
+  model_h1_compression).
+- The h2 sign's kick (slicer_memory): the remedy chosen is outside dfe_core, the neutralising NMOS dummies in
+  tap_dac that made the kick common mode on a copy (the own part at slow +0.075 / +0.050 mV, the lane at slow 0
+  errors in 254 bits; design notes above), to be taken after the drawing once the model bench's front-end fit
+  at the fast corner holds its 3 % bound with them (it read 3.28 % with the dummies and the wider input pair
+  together, CI run J). Per-phase summing nodes, which would change dfe_core and so the drawing, are not taken.
