@@ -419,7 +419,8 @@ proc mb::gen_for_sum {dc vsum} {
 # the termination: about twice the pad's swing, four times the slicer input's), so the
 # library's ramps are scaled by GEN_SCALE: a fine step of 2 mV at the generator, about 0.5 mV
 # at the slicer input, as the bracket before; a parked phase sits 30 mV of generator below its
-# ramp (the slicer's memory is up to 5.5 mV at the pad, 11 mV of generator).
+# ramp (the slicer's memory was up to 5.5 mV at the pad, 11 mV of generator, in the circuit of
+# 2026-12-19; design notes).
 variable mb::gen_scale 4.0
 variable mb::gen_park 30e-3
 
@@ -709,18 +710,24 @@ proc mb::fit {dir blocks} {
     return $out
 }
 
-# The fit's output checked: every line of it, the figures last; the figures are printed only
-# when both are present and finite and no other line holds an '='. Returns the text to print.
+# The fit's output checked: every line of it. A line NAME = VALUE is a figure: NAME must be
+# one of the model bench's figures (stateye_width_ui, stateye_height_mv), each exactly once,
+# with a finite value; an unknown name, a repeated one or a missing one is an error, so the
+# figures are printed only when both are there once. Returns the text to print.
+variable mb::figure_names {stateye_width_ui stateye_height_mv}
 proc mb::figures {out} {
-    set figs 0
+    variable figure_names
+    set seen [dict create]
     foreach line [split $out \n] {
-        if {[regexp {^(stateye_width_ui|stateye_height_mv) = (\S+)$} $line -> n v]} {
-            if {![ngs::finite $v]} { error "the figure $n is not a finite number: '$v'" }
-            incr figs
-        } elseif {[string first = $line] >= 0} {
-            error "unexpected line from the fit: $line"
-        }
+        if {[string first = $line] < 0} continue
+        if {![regexp {^(\w+) = (\S+)$} $line -> n v]} { error "unexpected line from the fit: $line" }
+        if {$n ni $figure_names} { error "the fit printed a figure the bench does not have: $line" }
+        if {[dict exists $seen $n]} { error "the fit printed the figure $n twice" }
+        if {![ngs::finite $v]} { error "the figure $n is not a finite number: '$v'" }
+        dict set seen $n $v
     }
-    if {$figs != 2} { error "the fit printed $figs of the two figures:\n$out" }
+    foreach n $figure_names {
+        if {![dict exists $seen $n]} { error "the fit printed no $n:\n$out" }
+    }
     return $out
 }

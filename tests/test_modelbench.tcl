@@ -7,7 +7,8 @@
 # and the trim's predicted thresholds (the step of 3.3 mV a value at the slicer input
 # times 8, down for 0 and 2, up for 1 and 3, through a map of slope 0.25: 105.6 mV at the
 # generator; a magnitude of 0 or 32 fails); the h2 sweep's states and PWL points; the JSON
-# writer refusing a NaN.
+# writer refusing a NaN; deck K's reading; the block results as mb::blocks composes them (the
+# runs replaced by a stub that writes their tables); the fit's figures read by name.
 set root [pwd]
 source [file join $root tests harness.tcl]
 source [file join $root scripts ngspice.tcl]
@@ -174,5 +175,84 @@ check "deck K: at the sampling instant, 0.8 v less 3 mV toward zero" {lmap x [di
 set kr2 [mb::kick_measure $kt $kv $kce $kco 0.6 4 4e-9 2e-9 120e-12]
 check "deck K: read after the kick, the levels" {lmap x [dict get $kr2 sampled] {format %.4f $x}} {-0.1000 -0.0250 0.0250 0.1000}
 fails "deck K: a level window with too few edges" {mb::kick_measure $kt $kv $kce $kco 0.6 5 4e-9 2e-9 37e-12} "*clock edges*"
+
+# --- mb::blocks: decks A and K and the threshold session composed into the block results. The
+# runs' stub writes deck A's tables (the ac: H = 0.5 - j 0.01 i, Y = 1 mS i + j 2 uS at row i;
+# the static map of slope 0.25 through generator 0.2 V, the session mock's; the h2 sweep's states
+# with vsum 0.01 x the state's index, each sign forced as the state's) and deck K's waveforms
+# (kick_waves above); the session is the mock above (offsets, +-1.8 mV a code of h1, 4.1 mV a
+# trim value at the slicer input).
+proc ngs::run_parallel {jobs} {
+    set logs {}
+    foreach job $jobs {
+        lassign $job deck run log
+        if {![file readable $deck]} { error "stub: no deck $deck" }
+        switch -- [file tail $run] {
+            dcac {
+                set g [open [file join $run ac.txt] w]
+                puts $g " fr hre him yre yim"
+                for {set i 0} {$i < 25} {incr i} { puts $g "[expr {1e7 * (1 + $i)}] 0.5 [expr {-0.01 * $i}] [expr {1e-3 * $i}] 2e-6" }
+                close $g
+                set g [open [file join $run dcpad.txt] w]
+                puts $g " vg vpad vsum"
+                for {set i -10} {$i <= 10} {incr i} { set vg [expr {0.1 * $i}]; puts $g "$vg [expr {0.5 * ($vg - 0.2)}] [expr {0.25 * ($vg - 0.2)}]" }
+                close $g
+                set g [open [file join $run h2.txt] w]
+                puts $g " hxv sign vsum"
+                set j 0
+                foreach st [mb::h2_states 6] {
+                    set sg [expr {[lindex $st 1] ? 1.2 : 0.0}]
+                    puts $g "[expr {10 * $j}] $sg [expr {0.01 * $j}]"
+                    if {$j < 7} { puts $g "[expr {10 * $j + 5}] 0.6 0.0" }
+                    incr j
+                }
+                close $g
+            }
+            kick {
+                set g [open [file join $run kick.txt] w]
+                puts $g " time vd v(clke) v(clko)"
+                foreach x $::kt v $::kv a $::kce b $::kco { puts $g "$x $v $a $b" }
+                close $g
+            }
+            default { error "stub: a run not known: $run" }
+        }
+        set g [open [file join $run $log] w]; puts $g "stub"; close $g
+        lappend logs [file join $run $log]
+    }
+    return $logs
+}
+set ::mk_ctl {}; set ::mk_preds {}; set ::mk_restarts 0; set ::mk_closed 0
+set bl [mb::blocks $::root $tmp]
+proc mvs {l} { lmap x $l {format %.2f [expr {$x * 1e3}]} }
+set th [dict get $bl thresholds]
+check "blocks: the h1 codes of the session" {dict get $th code} {0 5}
+check "blocks: code 0 at the slicer input, the offsets (mV)" {mvs [dict get $th sum0]} {0.50 -0.30 0.20 0.10}
+check "blocks: h1 code 5, +-9 mV about them" {mvs [dict get $th sumc]} {9.50 -9.30 9.20 -8.90}
+check "blocks: the trims +-8 (4.1 mV a value) on top" {mvs [dict get $th sumt]} {-23.30 23.50 -23.60 23.90}
+check "blocks: the trims at full scale, 31" {mvs [dict get $th sumf]} {-117.60 117.80 -117.90 118.20}
+check "blocks: the generator levels beside them (code 0: 0.2 V + 4 x the slicer input)" {lmap x [dict get $th gen0] {format %.4f $x}} {0.2020 0.1988 0.2008 0.2004}
+check "blocks: the trim values" {list [dict get $th trim] [dict get $th full]} {8 31}
+check "blocks: the static map as deck A wrote it" {lmap x [lrange [dict get $bl dcpad vsum] 0 1] {format %.4f $x}} {-0.3000 -0.2750}
+check "blocks: the front end's ac, real and imaginary parts" {list [lindex [dict get $bl fe_ac hre] 3] [lindex [dict get $bl fe_ac him] 3] [lindex [dict get $bl fe_ac f] 3]} {0.5 -0.03 40000000.0}
+check "blocks: the pad's admittance, conductance and susceptance" {list [lindex [dict get $bl pad_y yre] 3] [lindex [dict get $bl pad_y yim] 3]} {0.003 2e-6}
+check "blocks: the h2 states" {list [dict get $bl h2 code] [lmap x [dict get $bl h2 vsum] {format %.2f $x}]} {{0 21 42 63 63 42 21 0} {0.00 0.01 0.02 0.03 0.04 0.05 0.06 0.07}}
+check "blocks: deck K's levels before the edges and at the sampling instant" {list [mvs [dict get $bl kick before]] [mvs [dict get $bl kick sampled]]} {{-100.00 -25.00 25.00 100.00} {-77.00 -17.00 17.00 77.00}}
+check "blocks: deck K's generator levels and the aperture" {list [lmap x [dict get $bl kick gen] {format %.4f [expr {$x - [mb::gen0]}]}] [format %.1f [expr {[dict get $bl kick aperture_s] * 1e12}]]} {{-0.4000 -0.1000 0.1000 0.4000} 37.0}
+check "blocks: the corner, VDDQ and the widths" {list [dict get $bl corner] [dict get $bl vddq_v] [dict get $bl tap_bits] [dict get $bl trim_bits]} {typ 1.2 6 5}
+check "blocks: one session, closed" {list $::mk_restarts $::mk_closed} {4 1}
+
+# --- mb::figures: the fit's figures by name, each once
+set fit "fit: front end rms 1.2 %\nstateye_width_ui = 0.744\nstateye_height_mv = 240.4"
+check "figures: both figures once, the text returned as it is" {mb::figures $fit} $fit
+check "figures: in the other order" {mb::figures "stateye_height_mv = 240.4\nstateye_width_ui = 0.744"} "stateye_height_mv = 240.4\nstateye_width_ui = 0.744"
+fails "figures: the width missing" {mb::figures "fit: x\nstateye_height_mv = 240.4"} "*printed no stateye_width_ui*"
+fails "figures: the height missing" {mb::figures "stateye_width_ui = 0.744"} "*printed no stateye_height_mv*"
+fails "figures: one figure printed twice (two lines, the other missing)" {mb::figures "stateye_width_ui = 0.744\nstateye_width_ui = 0.744"} "*stateye_width_ui twice*"
+fails "figures: both and one of them again" {mb::figures "$fit\nstateye_height_mv = 240.4"} "*stateye_height_mv twice*"
+fails "figures: an unknown figure name" {mb::figures "$fit\nstateye_area = 3"} "*does not have*stateye_area*"
+fails "figures: an unknown name in place of one" {mb::figures "stateye_width_ui = 0.744\nstateye_heigth_mv = 240.4"} "*does not have*"
+fails "figures: a value that is not a number" {mb::figures "stateye_width_ui = nan\nstateye_height_mv = 240.4"} "*not a finite number*"
+fails "figures: a line with an '=' that is no figure" {mb::figures "$fit\nrms=3"} "*unexpected line*"
+fails "figures: nothing printed" {mb::figures ""} "*printed no*"
 
 done

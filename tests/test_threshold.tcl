@@ -54,8 +54,9 @@ near "finder: memory of the other sign, prediction too high" {lindex $r 0 0} 1.0
 near "finder: memory of the other sign, prediction too low" {lindex $r 1 0} 1.2e-3 0.25e-3
 # one slicer alone (its own memory only), the finder returned
 proc mock_one {t own f} {
-    set p {}
+    set p {}; set n 0
     while {![thr::finder_done $f]} {
+        if {[incr n] > 500} { error "mock: the finder did not finish in 500 decisions" }
         set w [thr::finder_want $f]; set lv [expr {$w eq "park" ? [thr::finder_level $f] - 15e-3 : $w}]
         set d [expr {$lv > $t + ($p eq "1" ? $own : 0)}]
         set f [thr::finder_update $f $w $d [expr {$p eq "0"}]]; set p $d
@@ -66,8 +67,9 @@ set f [mock_one -10.1e-3 5e-3 [thr::finder_new 0.0 {0.5e-3} 1.25e-3]]
 near "finder: a close ramp 10 mV above its threshold (jumps, then a coarser climb back)" {lindex [thr::finder_result $f] 0} -10.1e-3 0.25e-3
 check "finder: the climb back takes a quarter of the jump a step (11 levels asked, the first without history; 16 at 0.5 mV)" {llength [lsearch -all -index 0 -not [dict get $f hist] park]} 11
 proc mock_norule {t own} {
-    set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3]; set p {}
+    set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3]; set p {}; set n 0
     while {![thr::finder_done $f]} {
+        if {[incr n] > 500} { error "mock: the finder did not finish in 500 decisions" }
         set w [thr::finder_want $f]; set lv [expr {$w eq "park" ? [thr::finder_level $f] - 15e-3 : $w}]
         set d [expr {$lv > $t + ($p eq "1" ? $own : 0)}]
         set f [thr::finder_update $f $w $d 1]; set p $d
@@ -79,8 +81,9 @@ check "finder: validity needs both earlier decisions 0" {list [thr::valid_histor
 # a start 40 mV above the threshold whose first decisions do not count (the other phase's last was 1):
 # the parks come out 1 too, and the finder goes down until a park is 0, then finds the threshold after 0s
 proc mock_parked {t nbad} {
-    set f [thr::finder_new 0.0 {2e-3 0.5e-3} 6e-3]; set p {}; set k 0
+    set f [thr::finder_new 0.0 {2e-3 0.5e-3} 6e-3]; set p {}; set k 0; set n 0
     while {![thr::finder_done $f]} {
+        if {[incr n] > 500} { error "mock: the finder did not finish in 500 decisions" }
         set w [thr::finder_want $f]; set lv [expr {$w eq "park" ? [thr::finder_level $f] - 15e-3 : $w}]
         set d [expr {$lv > $t}]
         set f [thr::finder_update $f $w $d [expr {$p eq "0" && [incr k] > $nbad}]]; set p $d
@@ -91,10 +94,11 @@ set f [mock_parked -46.3e-3 1]
 near "finder: parked 1s go down by the jump, then the threshold after 0s" {lindex [thr::finder_result $f] 0} -46.3e-3 0.25e-3
 check "finder: it went through a parked 1" {expr {[lsearch -exact [dict get $f hist] {park 1 0}] >= 0}} 1
 near "finder: parked 1s, a threshold 120 mV below the start" {lindex [thr::finder_result [mock_parked -125.9e-3 2]] 0} -125.9e-3 0.25e-3
+# (the loops below end by their count: a finder that never fails returns, and the test fails)
 fails "finder: a slicer stuck at 1 fails after six parked 1s" {
     set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3]
     set f [thr::finder_update $f -0.75e-3 1 0]
-    while 1 { set f [thr::finder_update $f park 1 0] }
+    for {set i 0} {$i < 20} {incr i} { set f [thr::finder_update $f park 1 0] }
 } "*parked decision was 1 six times*"
 fails "finder: a parked 1 below a threshold already found is an error" {
     set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3]
@@ -111,7 +115,7 @@ fails "finder: a step of zero" {thr::finder_new 0.0 {0} 0.75e-3} "*not a positiv
 fails "finder: no step" {thr::finder_new 0.0 {} 0.75e-3} "*no ramp steps*"
 fails "finder: a limit on decisions (a slicer that never decides 1)" {
     set f [thr::finder_new 0.0 {0.5e-3} 0.75e-3 10]
-    while 1 { set w [thr::finder_want $f]; set f [thr::finder_update $f $w 0 1] }
+    for {set i 0} {$i < 100} {incr i} { set w [thr::finder_want $f]; set f [thr::finder_update $f $w 0 1] }
 } "*did not find the threshold*"
 check "ramps: the fine step of every kind is 0.5 mV" {lmap k {close near medium wide} {expr {[lindex [thr::ramp $k] 0 end] * 1e3}}} {0.5 0.5 0.5 0.5}
 near "ramps: a wide ramp starts 48 mV below" {lindex [thr::ramp wide] 1} 48e-3 1e-15

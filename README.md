@@ -81,7 +81,10 @@ configurations, exit 0); every row below is from it unless the row names another
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
 full sweep of every code (`make taps-full`, `docs/taps-full.md`) is of commit 29c1e41's circuits and the old taps
-bench; it was not rerun on the present slicer, DACs and bench. On a copy with the port mirror of
+bench; it was not rerun on the present slicer, DACs and bench. That file is a generated record of that run, kept as
+it is; the next `make taps-full` regenerates it in the present form: each corner's `signoff sim` output copied as it
+printed it (its figures and each row's verdict are signoff sim's; nothing in the project judges a row) and the
+bench's table. On a copy with the port mirror of
 `docs/attempts/port-mirrors.md`, attempt 3, the full sweep met every taps row at the three corners
 (2026-12-20); that mirror is not adopted (its gate node drifts with the decisions and stopped the offset bench).
 
@@ -169,7 +172,7 @@ has the rest):
 |---|---|
 | `odt40` | 40.15 ohm at 0.55 V, 40.04 ohm at 0.88 V (pad to VDDQ), typical; 43.4 / 36.9 ohm at the resistor corners (untrimmed) |
 | `gm_deg` | Gm 0.913 / 1.020 / 1.119 mS (slow / typical / fast); gain within -0.4 to -1.4 % (large signal) and -1.9 to -4.2 % (incremental) at +-0.35 V; step 46 ps 10-90 %; 156 to 184 fF at the pad |
-| `dfe_core` | threshold shift 1.32 mV/uA (typical, first 19 uA; 1.71 slow, 1.10 fast), compressive and monotonic, jkp and jkn alike (the port mirrors: first h1 step 3.4 times the mean step, typical, `slicer_jk_thresh_tb`); jk ports held at 0.61 V (slow, 75 uA), 0.517 V with the full h1 beside the full trim; memory with the h2 sign from unroll_mux after its own 1 -1.83 / -0.58 mV (slow) and -0.26 / -0.08 mV (typical), after the other phase's 1 within 0.56 mV, at the slicer input (`make memory MEMORY_ARGS=loop` on copies, 2026-12-20); clock to q at 5 mV 247 / 286 ps (typical), 350 / 403 ps (slow; the memory bench, 2026-12-20); offset sigma 6.75 mV (typical), 7.42 mV (slow), 16 seeds (previous latch) |
+| `dfe_core` | threshold shift 1.32 mV/uA (typical, first 19 uA; 1.71 slow, 1.10 fast), compressive and monotonic, jkp and jkn alike (the port mirrors: largest listed h1 step 1.87 times the mean step, typical; 1.62 slow, 1.97 fast; clocked, 4 clocks a step, `slicer_jk_thresh_tb`, schematic, 2026-12-20); jk ports held at 0.61 V (slow, 75 uA), 0.517 V with the full h1 beside the full trim; memory with the h2 sign from unroll_mux after its own 1 -1.83 / -0.58 mV (slow) and -0.26 / -0.08 mV (typical), after the other phase's 1 within 0.56 mV, at the slicer input (`make memory MEMORY_ARGS=loop` on copies, 2026-12-20); clock to q at 5 mV 247 / 286 ps (typical), 350 / 403 ps (slow; the memory bench, 2026-12-20); offset sigma 6.75 mV (typical), 7.42 mV (slow), 16 seeds (previous latch) |
 | `tap_dac` | 6 bits, LSB 1.285 uA (ib/16) typical, 1.275 slow, 1.295 fast; steps within 1.269 to 1.296 uA; h2 sign settles in 149 ps (2 %); static sign (h1) draws under 0.002 uA (the previous cut's figures); in the h1 use (switches 8 times wider, reference rppd 17u) every cascode keeps 135 mV or more with the full h1 beside the full trim at slow (`trim_port_tb`, 2026-12-20) |
 | `trim_dac` | sign and 5 bits, LSB 2.938 uA (ib/7), full code 91.1 uA (typical), one unit (ib/14) bled from each side; with its switches twice as wide and its rppd 19u every cascode keeps 126 mV or more beside the full h1 at slow (`trim_port_tb`, 2026-12-20) |
 | `unroll_mux` | loop margin against 1000 ps: 318 ps typical, 236 slow, 365 fast (dfe_loop_tb); q to de 118 / 107 ps (typical) with the latch open |
