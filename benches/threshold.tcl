@@ -5,9 +5,12 @@
 #   source scripts/ngspice.tcl; source benches/threshold.tcl
 #
 # One meaning of a threshold. A slicer's threshold moves with the decisions taken just before
-# it: its own previous decision (1 ns before) and the other phase's last one (0.5 ns before)
-# each lift it by about 4 to 5.5 mV at the pad after a 1 (typical, code 0; design notes). So a
-# threshold here is always the one "after 0s": it is taken only from decisions whose two
+# it: its own previous decision (1 ns before) and the other phase's last one (0.5 ns before).
+# In the circuit of 2026-12-19 each lifted it by about 4 to 5.5 mV at the pad after a 1
+# (typical, code 0); after the latch and reset changes of 2026-12-20 the memory bench
+# (benches/blocks/dfe_core_memory.tcl, schematic, typical, code 0) gave -0.18 mV (own) and
+# -0.31 mV (other phase) at the slicer input, more with the h2 sign from unroll_mux at the slow
+# corner (design notes; signoff/pending: slicer_memory). So a threshold here is always the one "after 0s": it is taken only from decisions whose two
 # preceding decisions (the slicer's own previous one, and the last decision of the slicer the
 # other phase was measuring) were both 0, a parked clock (a level far below the threshold)
 # forcing that 0 where needed. The search is a ramp (thr::finder_*): it rises from a start

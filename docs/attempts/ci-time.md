@@ -33,9 +33,9 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
 - Figures: the typical lane 1,196 CPU s by hand on a lightly loaded machine (3,418 before, two segments); in run H
   (`.ci/run` on commit 79a7658, 2026-12-20) the three lanes 122 CPU minutes and the offset bench 530 to 1,360 CPU s
   a sample on a machine loaded past its 8 cores; the whole run about 600 CPU minutes (estimated from its shares).
-- Why it missed: the same issue put the offset bench on the whole DQ bit (3.3 against 2.2 CPU s a clock), every
-  threshold after a fixed history, and the trimmed thresholds at two h1 codes: the bench grew from 3 to 5.5 CPU
-  minutes a sample to 12 to 19.
+- Why it missed: commit 712553a itself put the offset bench on the whole DQ bit (3.3 against 2.2 CPU s a
+  clock), every threshold after a fixed history, and the trimmed thresholds at two h1 codes: the bench grew from
+  3 to 5.5 CPU minutes a sample to 12 to 19.
 
 ## Attempt 2: the offset bench with deser28 held in reset
 - Tried on a copy (the offset bench by hand on typical sample 1, rstb = 0 in the bit deck, beside the bench as it

@@ -1,9 +1,9 @@
 # Attempts: a circuit fault that moves a row of the model (pending key fault_circuit_model)
 
-The issue asks for a planted circuit slip that a model row catches, for instance a slip in gm_deg's
-degeneration resistor caught by the statistical-eye rows (model bench, slow corner: at least 0.3 UI and
-25 mV; the product gives 0.744 UI and 240.4 mV, model estimate). signoff counts a fault as caught only when
-the row prints a figure past its limit; a bench that stops with no figure is an error, not a catch.
+The aim (signoff/pending: fault_circuit_model): a planted circuit slip that a model row catches, for
+instance a slip in gm_deg's degeneration resistor caught by the statistical-eye rows (model bench, slow
+corner: at least 0.3 UI and 25 mV; the product gives 0.744 UI and 240.4 mV, model estimate). signoff counts
+a fault as caught only when the row prints a figure past its limit; a bench that stops with no figure is an error, not a catch.
 All runs below: 2026-12-19, schematic, `signoff sim signoff/lane.toml model --corner slow_1p14V_105C` on a
 patched copy of the tree, and offline fits of those runs' block tables with the
 project's model/fitbench.py (model estimates).
