@@ -1,0 +1,179 @@
+# test_offset_main.tcl: known answers for the offset bench as a whole (benches/offset.tcl: its
+# untrimmed thresholds, the calibration, the trimmed thresholds at h1 codes 10 and 28, the
+# offsets, the files and the printed figures), run as signoff runs it (`tclsh
+# benches/offset.tcl`), its ngspice session answered by a stand-in: an `ngspice` first on PATH
+# (a tclsh script written here) that answers the threshold library's pipe-mode commands as a DQ
+# bit with known slicer thresholds would. Nothing is simulated.
+#   tclsh tests/test_offset_main.tcl     (from the project's root)
+# The stand-in's DQ bit (volts):
+#   pad - VREF = 0.54 (generator - 0.8312); sump - sumn = 0.48 (pad - VREF) + 2 mV (the gain 0.48);
+#   slicer k's threshold, as pad minus VREF: OFF(k) + A(k, c) + s H(c) - v G, with OFF = 15.2,
+#   -21.7, 9.3, -4.1 mV, A(k, c) = a(k) (c - 10) / 18 (a = 0.8, 5.6, -1.1, 0.3 mV: 0 at code 10,
+#   a at code 28), H(c) = 3.9 mV a code of h1, s = +1 for slicers 0 and 2 at h1 sign 1 (-1 for 1
+#   and 3, all swapped at sign 0), v the signed trim value (positive lowers it), G = 5.5 mV a value;
+#   a decision is 1 when the slicer's phase level lies above the threshold; in the calibration
+#   input mode (cal_en 1, the DRAM off, the pick forced) the input is zero: 1 when the threshold
+#   lies below 0.
+# So (arithmetic): untrimmed offsets OFF x 0.48 = 7.296, -10.416, 4.464, -1.968 mV (worst
+# 10.416); first values with decision 1 at sign 1: floor((OFF + s H(10)) / G) + 1 = 10, -11, 9,
+# -7, at sign 0: -4, 4, -5, 7; trims round((V1 + V0 - 1) / 2), half away from zero: 3, -4, 2,
+# -1; trimmed offsets (OFF + A - trim G) x 0.48: at code 10 -0.624, 0.144, -0.816, 0.672 mV, at
+# code 28 -0.240, 2.832, -1.344, 0.816 mV (worst 2.832, slicer 1 at code 28). The thresholds
+# come from ramps of 1 mV last step, so each offset is known to +-0.24 mV at the slicer input.
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here harness.tcl]
+cd $root
+
+set tmp [file join $root build tests offset_main]
+file delete -force $tmp
+file mkdir [file join $tmp bin]
+set f [open [file join $tmp header.spice] w]; puts $f "* a header (not simulated)"; close $f
+file copy -force [file join $root circuits dfe_core.spice] [file join $tmp cells.spice]
+
+# --- the stand-in ngspice (pipe mode: `ngspice -p DECK`, commands on stdin)
+set fake [file join $tmp bin ngspice]
+set f [open $fake w]
+puts $f "#!/bin/sh\n# the next line is a comment for tclsh \\\nexec [info nameofexecutable] \"\$0\" \"\$@\""
+puts $f {
+fconfigure stdout -buffering line
+set case [expr {[info exists ::env(OFFSET_STUB_CASE)] ? $::env(OFFSET_STUB_CASE) : "normal"}]
+set OFF {15.2e-3 -21.7e-3 9.3e-3 -4.1e-3}
+if {$case eq "reach"} { lset OFF 2 0.25 }
+set A {0.8e-3 5.6e-3 -1.1e-3 0.3e-3}
+set S 0.54; set G0 0.8312; set GAIN 0.48; set GT 5.5e-3; set H1 3.9e-3
+# the deck: the controls' start values, the clocks
+set deck [lindex $argv end]
+set fh [open $deck r]; set text [read $fh]; close $fh
+set ctl {}
+foreach line [split $text \n] {
+    if {[regexp {^v_(\S+) \S+ 0 dc (\S+)$} $line -> n v]} { dict set ctl $n [expr {$v ne "0"}] }
+    if {[regexp {^vcke ckes 0 pulse\(0 \S+ (\S+) \S+ \S+ \S+ (\S+)\)$} $line -> t0 per]} { set ::t0 $t0; set ::per $per }
+    if {[regexp {^vle le 0 dc (\S+)$} $line -> v]} { set ::le $v }
+    if {[regexp {^vlo lo 0 dc (\S+)$} $line -> v]} { set ::lo $v }
+}
+foreach n {h1s h1sb cal_en dram_oe fsel fval t0s h1c0 t3c4} { if {![dict exists $ctl $n]} { puts "Error: stand-in: the deck has no control $n"; exit 1 } }
+if {![info exists ::t0]} { puts "Error: stand-in: no clke source in the deck"; exit 1 }
+proc code {p n} { global ctl; set c 0; for {set i 0} {$i < $n} {incr i} { if {[dict get $ctl $p$i]} { incr c [expr {1 << $i}] } }; return $c }
+proc thresh {k} {
+    global ctl OFF A GT H1
+    if {[dict get $ctl h1sb] == [dict get $ctl h1s]} { return -code error "h1s and h1sb alike" }
+    set c [code h1c 6]
+    set s [expr {([dict get $ctl h1s] ? 1 : -1) * ($k in {0 2} ? 1 : -1)}]
+    set v [expr {([dict get $ctl t${k}s] ? 1 : -1) * [code t${k}c 5]}]
+    return [expr {[lindex $OFF $k] + [lindex $A $k] * ($c - 10) / 18.0 + $s * $H1 * $c - $v * $GT}]
+}
+proc u_of {gen} { global S G0; return [expr {$S * ($gen - $G0)}] }
+set dec {0 0 0 0}
+set tstop 0
+while {[gets stdin line] >= 0} {
+    set line [string trim $line]
+    if {$line eq "quit"} { exit 0 }
+    if {[regexp {^alter (\S+) dc = (\S+)$} $line -> src v]} {
+        if {$src eq "vle"} { set ::le $v } elseif {$src eq "vlo"} { set ::lo $v } elseif {[regexp {^v_(\S+)$} $src -> n]} {
+            if {![dict exists $ctl $n]} { puts "Error: stand-in: no source $src"; continue }
+            dict set ctl $n [expr {$v > 0.6}]
+        } else { puts "Error: stand-in: no source $src" }
+        continue
+    }
+    if {[regexp {^stop when v\(tnow\) > (\S+)$} $line -> t]} { set tstop $t; continue }
+    if {$line eq "destroy all"} { set dec {0 0 0 0}; continue }
+    if {[string match "echo @@g *" $line]} {
+        if {abs($::le - $::lo) > 1e-12} { puts "Error: stand-in: an operating point with two levels"; continue }
+        set u [u_of $::le]
+        puts "@@g [format %.6g $u] [format %.6g [expr {$GAIN * $u + 0.002}]]"
+        continue
+    }
+    if {[string match "echo @@q *" $line]} {
+        if {$case eq "garbled"} { puts "@@q $tstop 1 0"; continue }
+        if {$case eq "die" && [incr ::stops] > 40} { exit 0 }
+        # the sampling edge the stop follows: clke's (even: slicers 0, 1) or clko's (odd: 2, 3)
+        set e [expr {int(floor(($tstop - $::t0) / ($::per / 2.0)))}]
+        set cal [dict get $ctl cal_en]
+        if {$cal && ([dict get $ctl dram_oe] || ![dict get $ctl fsel])} { puts "Error: stand-in: the calibration mode with the DRAM on or the pick free"; continue }
+        set ks [expr {$e % 2 ? {2 3} : {0 1}}]
+        set u [u_of [expr {$e % 2 ? $::lo : $::le}]]
+        foreach k $ks { lset dec $k [expr {$cal ? [thresh $k] < 0 : $u > [thresh $k]}] }
+        puts "@@q [format %.12g [expr {$tstop + 1e-12}]] [join [lmap d $dec {expr {$d ? 0.5 : -0.5}}] { }] [join [lmap d $dec {expr {$d ? 1.2 : 0.0}}] { }]"
+        continue
+    }
+    if {[regexp {^echo (.*)$} $line -> t]} { puts $t; continue }
+}
+}
+close $f
+file attributes $fake -permissions 0755
+
+proc run_offset {case dir} {
+    global env root tmp
+    set keep $env(PATH)
+    set env(PATH) "[file join $tmp bin]:$env(PATH)"
+    array set env [list SIGNOFF_HEADER [file join $tmp header.spice] SIGNOFF_NETLIST [file join $tmp cells.spice] \
+        SIGNOFF_DIR $dir SIGNOFF_VDD 1.2 SIGNOFF_VDDQ 1.2 SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_SEED 1 OFFSET_STUB_CASE $case]
+    set rc [catch {exec tclsh [file join $root benches offset.tcl] 2>@1} out]
+    set env(PATH) $keep
+    return [list $rc $out]
+}
+proc fig {out name} {
+    if {![regexp -line "^$name = (\\S+)\$" $out -> v]} { error "no $name printed" }
+    return $v
+}
+
+lassign [run_offset normal [file join $tmp normal]] rc out
+check "offset bench on the stand-in: exit 0" {set rc} 0
+near "untrimmed_mv: the worst of 7.296, -10.416, 4.464, -1.968 mV" {fig $out untrimmed_mv} 10.416 0.25
+near "trimmed_mv: the worst over codes 10 and 28 (slicer 1 at code 28, 2.832 mV)" {fig $out trimmed_mv} 2.832 0.25
+check "printed: the gain, the trims" {regexp {offset: gain pad to summing nodes 0.4800 V/V; trims 3 -4 2 -1;} $out} 1
+check "one line a figure, no other '='" {llength [regexp -all -line -inline {=} $out]} 2
+set g [open [file join $tmp normal offset_table.txt] r]; set tab [read $g]; close $g
+set rows [lmap l [split [string trim $tab] \n] { expr {[string index $l 0] eq "#" ? [continue] : $l} }]
+check "table: a row a slicer" {lmap r $rows {lindex $r 0}} {0 1 2 3}
+check "table: the first values with decision 1 at sign 1 and 0, and the trims" {lmap r $rows {lrange $r 4 6}} {{10 -4 3} {-11 4 -4} {9 -5 2} {-7 7 -1}}
+check "table: the untrimmed offsets (mV at the slicer input)" {
+    set bad {}
+    foreach r $rows want {7.296 -10.416 4.464 -1.968} { if {abs([lindex $r 3] * 1e3 - $want) > 0.25} { lappend bad "[lindex $r 0]: [lindex $r 3]" } }
+    set bad
+} {}
+check "table: the trimmed offsets at code 10 and at code 28, each from its own code's thresholds" {
+    set bad {}
+    foreach r $rows w10 {-0.624 0.144 -0.816 0.672} w28 {-0.240 2.832 -1.344 0.816} {
+        if {abs([lindex $r 10] * 1e3 - $w10) > 0.25 || abs([lindex $r 13] * 1e3 - $w28) > 0.25} { lappend bad "[lindex $r 0]: [lindex $r 10] [lindex $r 13]" }
+    }
+    set bad
+} {}
+check "table: the untrimmed thresholds at sign 1 and 0, OFF +- 39 mV (pad minus VREF)" {
+    set bad {}
+    foreach r $rows off {15.2 -21.7 9.3 -4.1} s {1 -1 1 -1} {
+        if {abs([lindex $r 1] * 1e3 - ($off + $s * 39)) > 0.5 || abs([lindex $r 2] * 1e3 - ($off - $s * 39)) > 0.5} { lappend bad [lindex $r 0] }
+    }
+    set bad
+} {}
+check "table: the trimmed thresholds at code 28 lie H(28) = 109.2 mV about their middle" {
+    set bad {}
+    foreach r $rows s {1 -1 1 -1} { if {abs(0.5 * ([lindex $r 11] - [lindex $r 12]) * 1e3 - $s * 109.2) > 0.5} { lappend bad [lindex $r 0] } }
+    set bad
+} {}
+check "table: the gain and the level map in its header" {regexp {pad-to-summing gain 0.4800 V/V; level map: generator = 1.8519 x \(pad - VREF\) \+ 0.8312 V} $tab} 1
+check "files: the calibration's decisions and the ramps written" {
+    list [file exists [file join $tmp normal offset_cal.txt]] [llength [lrange [split [string trim [read [set g [open [file join $tmp normal offset_ramps.txt] r]]]] \n] 1 end]] [close $g]
+} {1 24 {}}
+
+# --- failures print no figure and exit 1
+lassign [run_offset reach [file join $tmp reach]] rc out
+check "a slicer beyond the trim's reach: exit 1, no figure" {list $rc [regexp -line {^\w+_mv =} $out]} {1 0}
+check "and it says so" {regexp {beyond the trim's range} $out} 1
+lassign [run_offset garbled [file join $tmp garbled]] rc out
+check "a garbled answer from ngspice: exit 1, no figure" {list $rc [regexp -line {^\w+_mv =} $out] [regexp {garbled decisions} $out]} {1 0 1}
+lassign [run_offset die [file join $tmp die]] rc out
+check "ngspice ending in the session: exit 1, no figure" {list $rc [regexp -line {^\w+_mv =} $out] [regexp {ngspice ended} $out]} {1 0 1}
+set keep $env(SIGNOFF_NETLIST)
+set g [open [file join $tmp nocore.spice] w]; puts $g "* no dfe_core"; close $g
+set env(SIGNOFF_NETLIST) [file join $tmp nocore.spice]
+file rename [file join $tmp cells.spice] [file join $tmp cells.keep]
+file copy [file join $tmp nocore.spice] [file join $tmp cells.spice]
+lassign [run_offset normal [file join $tmp nocore]] rc out
+check "a netlist with no dfe_core: exit 1, no figure" {list $rc [regexp -line {^\w+_mv =} $out] [regexp {no .subckt dfe_core} $out]} {1 0 1}
+file delete [file join $tmp cells.spice]
+file rename [file join $tmp cells.keep] [file join $tmp cells.spice]
+
+file delete -force $tmp
+done
