@@ -2,8 +2,8 @@
 # untrimmed thresholds, the calibration, the trimmed thresholds at h1 codes 10 and 28, the
 # offsets, the files and the printed figures), run as signoff runs it (`tclsh
 # benches/offset.tcl`), its ngspice session answered by a stand-in: an `ngspice` first on PATH
-# (a tclsh script written here) that answers the threshold library's pipe-mode commands as a DQ
-# bit with known slicer thresholds would. Nothing is simulated.
+# that runs tests/stand_in_ngspice.tcl (model bit), which answers the threshold library's
+# pipe-mode commands as a DQ bit with known slicer thresholds would. Nothing is simulated.
 #   tclsh tests/test_offset_main.tcl     (from the project's root)
 # The stand-in's DQ bit (volts):
 #   pad - VREF = 0.54 (generator - 0.8312); sump - sumn = 0.48 (pad - VREF) + 2 mV (the gain 0.48);
@@ -31,75 +31,10 @@ file mkdir [file join $tmp bin]
 set f [open [file join $tmp header.spice] w]; puts $f "* a header (not simulated)"; close $f
 file copy -force [file join $root circuits dfe_core.spice] [file join $tmp cells.spice]
 
-# --- the stand-in ngspice (pipe mode: `ngspice -p DECK`, commands on stdin)
+# --- the stand-in ngspice (tests/stand_in_ngspice.tcl, its model bit), first on PATH
 set fake [file join $tmp bin ngspice]
 set f [open $fake w]
-puts $f "#!/bin/sh\n# the next line is a comment for tclsh \\\nexec [info nameofexecutable] \"\$0\" \"\$@\""
-puts $f {
-fconfigure stdout -buffering line
-set case [expr {[info exists ::env(OFFSET_STUB_CASE)] ? $::env(OFFSET_STUB_CASE) : "normal"}]
-set OFF {15.2e-3 -21.7e-3 9.3e-3 -4.1e-3}
-if {$case eq "reach"} { lset OFF 2 0.25 }
-set A {0.8e-3 5.6e-3 -1.1e-3 0.3e-3}
-set S 0.54; set G0 0.8312; set GAIN 0.48; set GT 5.5e-3; set H1 3.9e-3
-# the deck: the controls' start values, the clocks
-set deck [lindex $argv end]
-set fh [open $deck r]; set text [read $fh]; close $fh
-set ctl {}
-foreach line [split $text \n] {
-    if {[regexp {^v_(\S+) \S+ 0 dc (\S+)$} $line -> n v]} { dict set ctl $n [expr {$v ne "0"}] }
-    if {[regexp {^vcke ckes 0 pulse\(0 \S+ (\S+) \S+ \S+ \S+ (\S+)\)$} $line -> t0 per]} { set ::t0 $t0; set ::per $per }
-    if {[regexp {^vle le 0 dc (\S+)$} $line -> v]} { set ::le $v }
-    if {[regexp {^vlo lo 0 dc (\S+)$} $line -> v]} { set ::lo $v }
-}
-foreach n {h1s h1sb cal_en dram_oe fsel fval t0s h1c0 t3c4} { if {![dict exists $ctl $n]} { puts "Error: stand-in: the deck has no control $n"; exit 1 } }
-if {![info exists ::t0]} { puts "Error: stand-in: no clke source in the deck"; exit 1 }
-proc code {p n} { global ctl; set c 0; for {set i 0} {$i < $n} {incr i} { if {[dict get $ctl $p$i]} { incr c [expr {1 << $i}] } }; return $c }
-proc thresh {k} {
-    global ctl OFF A GT H1
-    if {[dict get $ctl h1sb] == [dict get $ctl h1s]} { return -code error "h1s and h1sb alike" }
-    set c [code h1c 6]
-    set s [expr {([dict get $ctl h1s] ? 1 : -1) * ($k in {0 2} ? 1 : -1)}]
-    set v [expr {([dict get $ctl t${k}s] ? 1 : -1) * [code t${k}c 5]}]
-    return [expr {[lindex $OFF $k] + [lindex $A $k] * ($c - 10) / 18.0 + $s * $H1 * $c - $v * $GT}]
-}
-proc u_of {gen} { global S G0; return [expr {$S * ($gen - $G0)}] }
-set dec {0 0 0 0}
-set tstop 0
-while {[gets stdin line] >= 0} {
-    set line [string trim $line]
-    if {$line eq "quit"} { exit 0 }
-    if {[regexp {^alter (\S+) dc = (\S+)$} $line -> src v]} {
-        if {$src eq "vle"} { set ::le $v } elseif {$src eq "vlo"} { set ::lo $v } elseif {[regexp {^v_(\S+)$} $src -> n]} {
-            if {![dict exists $ctl $n]} { puts "Error: stand-in: no source $src"; continue }
-            dict set ctl $n [expr {$v > 0.6}]
-        } else { puts "Error: stand-in: no source $src" }
-        continue
-    }
-    if {[regexp {^stop when v\(tnow\) > (\S+)$} $line -> t]} { set tstop $t; continue }
-    if {$line eq "destroy all"} { set dec {0 0 0 0}; continue }
-    if {[string match "echo @@g *" $line]} {
-        if {abs($::le - $::lo) > 1e-12} { puts "Error: stand-in: an operating point with two levels"; continue }
-        set u [u_of $::le]
-        puts "@@g [format %.6g $u] [format %.6g [expr {$GAIN * $u + 0.002}]]"
-        continue
-    }
-    if {[string match "echo @@q *" $line]} {
-        if {$case eq "garbled"} { puts "@@q $tstop 1 0"; continue }
-        if {$case eq "die" && [incr ::stops] > 40} { exit 0 }
-        # the sampling edge the stop follows: clke's (even: slicers 0, 1) or clko's (odd: 2, 3)
-        set e [expr {int(floor(($tstop - $::t0) / ($::per / 2.0)))}]
-        set cal [dict get $ctl cal_en]
-        if {$cal && ([dict get $ctl dram_oe] || ![dict get $ctl fsel])} { puts "Error: stand-in: the calibration mode with the DRAM on or the pick free"; continue }
-        set ks [expr {$e % 2 ? {2 3} : {0 1}}]
-        set u [u_of [expr {$e % 2 ? $::lo : $::le}]]
-        foreach k $ks { lset dec $k [expr {$cal ? [thresh $k] < 0 : $u > [thresh $k]}] }
-        puts "@@q [format %.12g [expr {$tstop + 1e-12}]] [join [lmap d $dec {expr {$d ? 0.5 : -0.5}}] { }] [join [lmap d $dec {expr {$d ? 1.2 : 0.0}}] { }]"
-        continue
-    }
-    if {[regexp {^echo (.*)$} $line -> t]} { puts $t; continue }
-}
-}
+puts $f "#!/bin/sh\nexec [info nameofexecutable] [file join $here stand_in_ngspice.tcl] \"\$@\""
 close $f
 file attributes $fake -permissions 0755
 
@@ -108,7 +43,7 @@ proc run_offset {case dir} {
     set keep $env(PATH)
     set env(PATH) "[file join $tmp bin]:$env(PATH)"
     array set env [list SIGNOFF_HEADER [file join $tmp header.spice] SIGNOFF_NETLIST [file join $tmp cells.spice] \
-        SIGNOFF_DIR $dir SIGNOFF_VDD 1.2 SIGNOFF_VDDQ 1.2 SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_SEED 1 OFFSET_STUB_CASE $case]
+        SIGNOFF_DIR $dir SIGNOFF_VDD 1.2 SIGNOFF_VDDQ 1.2 SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_SEED 1 STANDIN_MODEL bit STANDIN_CASE $case]
     set rc [catch {exec tclsh [file join $root benches offset.tcl] 2>@1} out]
     set env(PATH) $keep
     return [list $rc $out]

@@ -3,7 +3,9 @@
 # figures, the table), against a stubbed session: each child is a stand-in script that sources
 # benches/taps.tcl and answers every threshold from known tap tables (thr::measure replaced: the
 # threshold of slicer 0 or 2 is its offset +- h1 at the h1 code +- h2 at the h2 code, by the
-# signs the controls set, exact), then runs taps::child as the bench's own child does. No ngspice.
+# signs the controls set, exact), then runs taps::child as the bench's own child does; then the
+# whole bench as signoff runs it (`tclsh benches/taps.tcl`: its printed figures), its ngspice
+# answered by tests/stand_in_ngspice.tcl from the same tables. No ngspice is run.
 #   tclsh tests/test_taps_main.tcl     (from the project's root)
 # The tables (mV; h2 at code c, h1 at code k), chosen so that every figure comes from one place:
 #   h2, table A: 0.3 + 1.05 c, 3.0 more at code 63 (the last step, 62-63, 4.05: the largest)
@@ -115,6 +117,45 @@ check "main, every code: 64 rows" {llength [lrange $tab 3 end]} 64
 fails "main: a part that fails fails the bench, with its log's last line" {run_main ci 2 {TAPS_STUB_FAIL 1}} "*part1.log: taps: stub: part 1 failed*"
 fails "main: a part that leaves out a code fails the bench" {run_main ci 2 {TAPS_STUB_DROP 0}} "*codes measured*not the mode's*"
 fails "main: a mode not known" {run_main some 1} "*not ci or full*"
+
+# --- the whole bench, as signoff runs it (`tclsh benches/taps.tcl`): its own part sessions on the
+# threshold library, ngspice answered by tests/stand_in_ngspice.tcl (model eq: the same tables,
+# slicer 0 on A and 2 on B, offsets 3.0 and -2.0 mV), first on PATH. The ramps bracket each
+# threshold within +-0.25 mV, so a tap value within 0.25 mV and a step within 0.5 mV.
+file mkdir [file join $tmp bin]
+set g [open [file join $tmp bin ngspice] w]
+puts $g "#!/bin/sh\nexec [info nameofexecutable] [file join $here stand_in_ngspice.tcl] \"\$@\""
+close $g
+file attributes [file join $tmp bin ngspice] -permissions 0755
+set g [open [file join $tmp header.spice] w]; puts $g "* a header (not simulated)"; close $g
+file copy -force [file join $root circuits dfe_core.spice] [file join $tmp cells.spice]
+proc run_bench {dir args} {
+    global env tmp root
+    set keep $env(PATH)
+    set env(PATH) "[file join $tmp bin]:$env(PATH)"
+    array set env [list SIGNOFF_HEADER [file join $tmp header.spice] SIGNOFF_NETLIST [file join $tmp cells.spice] \
+        SIGNOFF_DIR $dir SIGNOFF_VDD 1.2 SIGNOFF_VDDQ 1.2 STANDIN_MODEL eq]
+    set rc [catch {exec tclsh [file join $root benches taps.tcl] {*}$args 2>@1} out]
+    set env(PATH) $keep
+    set env(SIGNOFF_DIR) $tmp
+    return [list $rc $out]
+}
+proc printed {out} {
+    set d {}
+    foreach {- n v} [regexp -all -line -inline {^(\w+) = (\S+)$} $out] { dict lappend d $n $v }
+    return $d
+}
+set want {h1_least_mv 0.9 h1_most_mv 185.1 h1_step_mv 4.4 h1_least_step_mv 0.4 h2_least_mv 0.6 h2_most_mv 68.6 h2_step_mv 4.05 h2_least_step_mv 0.3}
+lassign [run_bench [file join $tmp whole]] rc out
+check "whole bench, CI's mode: exit 0" {set rc} 0
+set pr [printed $out]
+check "whole bench: the eight figures, each printed once, in the bench's order" {dict keys $pr} [dict keys $want]
+check "whole bench: each once" {lsort -unique [lmap {n v} $pr {llength $v}]} 1
+foreach {n w} $want {
+    near "whole bench: $n (the stand-in's $w mV)" {dict get $pr $n} $w 0.5
+}
+lassign [run_bench [file join $tmp whole_bad] full --parts 7] rc out
+check "whole bench: a part count out of range prints no figure" {list $rc [dict size [printed $out]]} {1 0}
 
 file delete -force $tmp
 done
