@@ -40,6 +40,7 @@ set ::syn(currents) {{-2.5e-3 -1.0e-3 -0.4e-3}}
 set ::syn(words_from) 0     ;# the first word clock edge (m = 4 j from this m)
 set ::syn(tend) {}          ;# the table's end (empty: the deck's tstop)
 set ::syn(gap) 0.4e-9       ;# the word clock's edge after its clke edge
+set ::syn(clk_from) -16     ;# the clocks' first edge, in bits from bit 0
 
 # the sample value of a bit B after a bit P
 proc level_of {p b} { return [lindex {-0.080 0.060 -0.040 0.090} [expr {2 * $p + $b}]] }
@@ -93,7 +94,7 @@ proc write_table {file k vbits o} {
     lassign [lindex $syn(currents) $k] idq idqs iio
     set ta [expr {round(($t0 + $settle * $ui) * 1e12)}]
     set tb [expr {round(($t0 + $stop * $ui) * 1e12)}]
-    set te0 [expr {$t0 + $delta - $ap - 16 * $ui}]
+    set te0 [expr {$t0 + $delta - $ap + $syn(clk_from) * $ui}]
     set g [open $file w]
     puts $g " time v(xdq.xeq.sump) v(xdq.xeq.sumn) v(clke) v(clko) v(wclk) v(dq0) v(dq1) v(dq2) v(dq3) v(dq4) v(dq5) v(dq6) v(dq7) i(vvdd_dq) i(vvdd_dqs) i(vvddq_io)"
     set nrow [expr {round($tend * 1e12) / 10}]
@@ -164,6 +165,18 @@ check "received: a whole number of words" {expr {[llength $rx] % 8}} 0
 fails "received: the logic's bit slip odd where clke samples the even bits" {lane::received $t $d $delta 1} "*bit slip says odd*"
 set dn [dict map {k v} $d { lrange $v 0 1500 }]
 fails "received: a table that ends before the reset plus 8 ns has no word" {lane::received [dict get $dn time] $dn $delta 0} "*no word after reset*"
+# clocks that start late (the first clke edge at 14.28 ns, bit 8's): the words of 14.68 and
+# 18.68 ns follow fewer than seven clke edges, so word_bases leaves them out; the first placed
+# word (22.68 ns) holds bits 12 to 19 and the bit being sent then is 25: the same latency, the
+# received stream from bit 12
+set ::syn(clk_from) 8
+file mkdir [file join $tmp late]
+write_table [file join $tmp late prbs.txt] 0 [lrange $stream 0 [expr {$nb - 1}]] 0
+set ::syn(clk_from) -16
+set dl [ngs::read_table [file join $tmp late prbs.txt] [linsert [lane::prbs_vecs] 0 time]]
+lassign [lane::received [dict get $dl time] $dl $delta 0] rxl firstl latl
+check "received, clocks from bit 8: the first placed word's bit and the latency" {list $firstl $latl} {25 13}
+check "received, clocks from bit 8: the stream from bit 12, the words word_bases left out not in it" {lrange $rxl 0 31} [lrange $stream 12 43]
 # the clke edge 12 bits before: the cursor placed one UI later shifts which bit each edge takes
 fails "received: a cursor one UI off puts clke on the odd bits" {lane::received $t $d [expr {$delta + $lane::ui}] 0} "*bit slip says even*"
 
@@ -240,6 +253,18 @@ near "two segments: the read power weighted by the segments' bits" {set p} [expr
 near "two segments: energy a bit" {set epb} [expr {500e-12 * (128 * 4.64e-3 + 126 * (4.64e-3 + 1.2 * 2.5e-3)) / 254}] 1e-20
 set g [open [file join $tmp eye_samples.txt] r]; set es [split [string trim [read $g]] \n]; close $g
 check "two segments: eye samples of both, segment 1 from bit 168" {list [llength $es] [lindex $es 128 4] [lindex $es 129 4]} {255 0 1}
+# the latency check's report: the segment whose closest other latency lies nearest to failing
+# (the least errors there beyond its own), each segment's figures from its own table
+set segs {}
+foreach k {0 1} {
+    set o [lindex [lane::offsets] $k]
+    set vbk [lrange [lindex [lane::streams [expr {$o + 40 + [lindex $lane::segbits $k] + $tail}]] 0] $o end]
+    lassign [lane::prbs_measure $tmp $k $vbk $delta 0] ek - - - - - l2k e2k n2k
+    lappend segs [list $k $l2k $e2k $n2k $ek [expr {$e2k - $ek}]]
+}
+set closest [lindex [lsort -integer -index 5 $segs] 0]
+check "two segments: the segments' closest other latencies lie apart (the case tells them apart)" {expr {[lindex $segs 0 5] != [lindex $segs 1 5]}} 1
+check "two segments: the report is the segment nearest to failing, {lat errors bits errors-at-13 segment}" {set near} [list [lindex $closest 1] [lindex $closest 2] [lindex $closest 3] [lindex $closest 4] [lindex $closest 0]]
 # the segments' pipelines must agree
 set ::syn(words_from) 0
 rename write_table write_table_real

@@ -240,6 +240,16 @@ check "blocks: deck K's levels before the edges and at the sampling instant" {li
 check "blocks: deck K's generator levels and the aperture" {list [lmap x [dict get $bl kick gen] {format %.4f [expr {$x - [mb::gen0]}]}] [format %.1f [expr {[dict get $bl kick aperture_s] * 1e12}]]} {{-0.4000 -0.1000 0.1000 0.4000} 37.0}
 check "blocks: the corner, VDDQ and the widths" {list [dict get $bl corner] [dict get $bl vddq_v] [dict get $bl tap_bits] [dict get $bl trim_bits]} {typ 1.2 6 5}
 check "blocks: one session, closed" {list $::mk_restarts $::mk_closed} {4 1}
+# the decks that mb::blocks wrote read the slicer input as sump minus sumn, as the lane does
+proc deck_text {f} { set g [open $f r]; set t [read $g]; close $g; return $t }
+set dka [deck_text [file join $tmp dcac dcac.sp]]
+set dkk [deck_text [file join $tmp kick kick.sp]]
+check "decks: deck A's transfer, its static map and its h2 sweep read sump - sumn" {
+    list [regexp -all {v\(xdq\.xeq\.sump\) - v\(xdq\.xeq\.sumn\)} $dka] [regexp -all {sumn\) - v\(} $dka]
+} {3 0}
+check "decks: deck K's differential is sump - sumn, written with the clocks" {
+    list [regexp -line {^let vd = v\(xdq\.xeq\.sump\) - v\(xdq\.xeq\.sumn\)$} $dkk] [regexp -line {^wrdata \S+kick\.txt vd v\(clke\) v\(clko\)$} $dkk]
+} {1 1}
 
 # --- mb::figures: the fit's figures by name, each once
 set fit "fit: front end rms 1.2 %\nstateye_width_ui = 0.744\nstateye_height_mv = 240.4"
