@@ -1,5 +1,6 @@
 # test_lane_prbs.tcl: known answers for the lane bench's PRBS figures (benches/lane.tcl:
-# lane::received, lane::prbs_measure, lane::prbs), on synthetic waveform tables written as the
+# lane::received, lane::prbs_measure, lane::prbs, and lane::main's printed figures with its
+# model, training and comparison parts stubbed), on synthetic waveform tables written as the
 # PRBS deck's wrdata writes them (prbsK/prbs.txt), the simulation replaced by a stub of
 # ngs::run_parallel that writes those tables. Nothing is simulated.
 #   tclsh tests/test_lane_prbs.tcl     (from the project's root)
@@ -277,6 +278,36 @@ fails "two segments: pipelines that differ by a bit fail" {lane::prbs $tmp $code
 rename write_table {}
 rename write_table_real write_table
 set lane::segbits {254}
+
+# --- lane::main: the printed figures composed from the parts (the model part, the training and
+# the model's comparison replaced by stubs that return what they would; the PRBS run as above,
+# one segment; the model's conditioned eye 130 mV against the lane's 125 mV: 4 %)
+set lane::segbits {254}
+set ::syn(outliers) [list [list $pos01 0.045]]
+set ::syn(currents) {{-2.5e-3 -1.0e-3 -0.4e-3}}
+set ::syn(flips) {57 58 201}
+proc lane::model_part {dir} { return [list "fit: a line of the fit\nstateye_width_ui = 0.7\nstateye_height_mv = 200" [file join $dir params.json]] }
+proc lane::train {dir params} { return [file join $dir codes.json] }
+proc lane::model_compare {dir params codesfile} {
+    return [list $::codes [dict create cursor_ps 317.0 phase_ps 1.5 eye_mv 130.0 eye_after_0_mv 131.0 eye_after_1_mv 135.0 \
+        eye_before_edge_mv 150.0 sample_gain 0.87 sample_pull_mv 2.7 bits 254]]
+}
+proc lane::fail {msg} { error "lane: $msg" }
+rename puts puts_real
+set ::printed {}
+proc puts {args} { if {[llength $args] == 1} { append ::printed [lindex $args 0] \n; return } else { puts_real {*}$args } }
+set rc [catch {lane::main} m]
+rename puts {}
+rename puts_real puts
+check "main: runs" {expr {$rc ? $m : 0}} 0
+proc printed_fig {name} { if {![regexp -line "^$name = (\\S+)\$" $::printed -> v]} { return "no $name" }; return $v }
+check "main: errors" {printed_fig errors} 3
+check "main: bits" {printed_fig bits} 254
+check "main: inner_eye_mv" {printed_fig inner_eye_mv} 125.00
+check "main: model_error_pct, |130 - 125| / 125" {printed_fig model_error_pct} 4.00
+check "main: energy_pj_per_bit" {printed_fig energy_pj_per_bit} 2.320
+check "main: five figures, each once; the fit's figures not printed in the lane" {llength [regexp -all -line -inline {^\w+ = } $::printed]} 5
+check "main: the fit's other lines printed" {regexp -line {^fit: a line of the fit$} $::printed} 1
 
 file delete -force $tmp
 done

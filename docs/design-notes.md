@@ -892,3 +892,21 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   fitted set kept the base set's reach where its blocks had none (now dropped: the reach belongs to the steps
   it was measured with), and two tests that state linear trim steps inherited the default reach (they now take
   the trim as linear explicitly); test_modelbench expected three threshold sets where there are four.
+
+## The bench code's own tests (benches/, scripts/modelbench.tcl, tests/; 2026-12-21)
+- The procs that compose the printed figures had no test: thr::gain, thr::op_at and thr::level_map (the
+  pad-to-summing gain that scales every offset and memory figure: a doubled gain stayed inside its guard of 0.1
+  to 2 V/V), off::main, lane::prbs, lane::prbs_measure, lane::received, taps::main, mb::blocks; mb::figures counted
+  lines, not names. Planted slips there (a doubled gain or energy, code 28's offsets from code 10's thresholds,
+  sumn - sump, a latency two bits off, the last taps step dropped) passed every own test. Fix: known-answer tests
+  for each (tests/test_threshold_gain.tcl on an ideal deck in pipe mode, tests/test_lane_prbs.tcl on synthetic
+  waveform tables, tests/test_taps_main.tcl and tests/test_offset_main.tcl on a stand-in ngspice,
+  tests/stand_in_ngspice.tcl, that answers as a DQ bit with known thresholds, the benches run whole); mb::figures
+  reads each of its two figures by name, once. The mutants run on a copy and what caught each:
+  docs/attempts/bench-mutants.md.
+- Two loops of tests/test_threshold.tcl (`while 1` around a finder that must fail) hung under a slip that took
+  the finder's limit away, where they should fail. Fix: every finder loop in that file ends by a count.
+- taps::verdicts and taps::report read signoff sim's verdict lines and failed on a row not met, and a test
+  checked that parser on a made-up log: a wrapper of the sign-off command. Fix: both removed with the test;
+  `make taps-full` copies each corner's signoff sim output as it printed it and the bench's table into
+  docs/taps-full.md, and fails on signoff sim's own exit code.
