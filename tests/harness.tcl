@@ -2,6 +2,8 @@
 #   check NAME SCRIPT EXPECTED      passes when SCRIPT returns EXPECTED
 #   near NAME SCRIPT VALUE TOL      passes when |result - VALUE| <= TOL
 #   fails NAME SCRIPT PATTERN       passes when SCRIPT raises an error matching PATTERN
+#   runs NAME SCRIPT ?DEFAULT?      passes when SCRIPT returns; returns its result, or DEFAULT
+#                                   after an error (so the checks after it still run, and fail)
 #   done                            prints "N passed, N failed" and exits 1 on a failure
 set ::h_pass 0
 set ::h_fail 0
@@ -20,6 +22,11 @@ proc near {name script value tol} {
 proc fails {name script pattern} {
     if {![catch {uplevel 1 $script} r]} { h_report 0 $name "no error (returned {$r})"; return }
     h_report [string match -nocase $pattern $r] $name "error {$r} does not match {$pattern}"
+}
+proc runs {name script {default {}}} {
+    if {[catch {uplevel 1 $script} r]} { h_report 0 $name "error: $r"; return $default }
+    h_report 1 $name ""
+    return $r
 }
 proc done {} {
     puts "$::h_pass passed, $::h_fail failed"

@@ -157,7 +157,7 @@ file mkdir [file join $tmp r]
 write_table [file join $tmp r prbs.txt] 0 [lrange $stream 0 [expr {$nb - 1}]] 0
 set d [ngs::read_table [file join $tmp r prbs.txt] [linsert [lane::prbs_vecs] 0 time]]
 set t [dict get $d time]
-lassign [lane::received $t $d $delta 0] rx first lat
+lassign [runs "received: runs" {lane::received $t $d $delta 0} {{} {} {}}] rx first lat
 check "received: the bit being sent at the first word after reset (bit 9)" {set first} 9
 check "received: the latency, 13 bits (the first word holds bits -4 to 3)" {set lat} 13
 check "received: the words' bits in order, bits 0 to 39 of the stream after the first word's four before 0" {lrange $rx 4 43} [lrange $stream 0 39]
@@ -175,7 +175,7 @@ file mkdir [file join $tmp late]
 write_table [file join $tmp late prbs.txt] 0 [lrange $stream 0 [expr {$nb - 1}]] 0
 set ::syn(clk_from) -16
 set dl [ngs::read_table [file join $tmp late prbs.txt] [linsert [lane::prbs_vecs] 0 time]]
-lassign [lane::received [dict get $dl time] $dl $delta 0] rxl firstl latl
+lassign [runs "received, clocks from bit 8: runs" {lane::received [dict get $dl time] $dl $delta 0} {{} {} {}}] rxl firstl latl
 check "received, clocks from bit 8: the first placed word's bit and the latency" {list $firstl $latl} {25 13}
 check "received, clocks from bit 8: the stream from bit 12, the words word_bases left out not in it" {lrange $rxl 0 31} [lrange $stream 12 43]
 # the clke edge 12 bits before: the cursor placed one UI later shifts which bit each edge takes
@@ -185,7 +185,7 @@ fails "received: a cursor one UI off puts clke on the odd bits" {lane::received 
 file mkdir [file join $tmp prbs0]
 file copy -force [file join $tmp r prbs.txt] [file join $tmp prbs0 prbs.txt]
 set vb [lrange $stream 0 [expr {$nb - 1}]]
-lassign [lane::prbs_measure $tmp 0 $vb $delta 0] e n l ts vs p l2 e2 n2
+lassign [runs "prbs_measure: runs" {lane::prbs_measure $tmp 0 $vb $delta 0} {{} {} {} {} {} {} {} {} {}}] e n l ts vs p l2 e2 n2
 check "prbs_measure: three errors (the flipped bits)" {set e} 3
 check "prbs_measure: 254 bits compared" {set n} 254
 check "prbs_measure: the latency, 13 bits" {set l} 13
@@ -215,7 +215,7 @@ set lane::segbits {254}
 
 # --- lane::prbs: the deck written, the stub's table, the figures (one segment)
 set ::syn(outliers) [list [list $pos01 0.045] {30 -0.2} {296 -0.2}]
-lassign [lane::prbs $tmp $codes $delta] errors nbits lat eye eye0 eye1 epb p near tail
+lassign [runs "prbs: runs" {lane::prbs $tmp $codes $delta} [lrepeat 10 {}]] errors nbits lat eye eye0 eye1 epb p near tail
 check "prbs: errors" {set errors} 3
 check "prbs: bits" {set nbits} 254
 check "prbs: latency" {set lat} 13
@@ -243,7 +243,7 @@ set lane::segbits {128 126}
 set ::syn(outliers) [list [list $pos10 -0.030]]
 set ::syn(currents) {{-2.5e-3 -1.0e-3 -0.4e-3} {-5.0e-3 -1.0e-3 -0.4e-3}}
 set ::syn(flips) {41 170 171 293}
-lassign [lane::prbs $tmp $codes $delta] errors nbits lat eye eye0 eye1 epb p near tail
+lassign [runs "two segments: runs" {lane::prbs $tmp $codes $delta} [lrepeat 10 {}]] errors nbits lat eye eye0 eye1 epb p near tail
 check "two segments: errors of both" {set errors} 4
 check "two segments: bits of both" {set nbits} 254
 check "two segments: one latency" {set lat} 13
@@ -260,7 +260,7 @@ set segs {}
 foreach k {0 1} {
     set o [lindex [lane::offsets] $k]
     set vbk [lrange [lindex [lane::streams [expr {$o + 40 + [lindex $lane::segbits $k] + $tail}]] 0] $o end]
-    lassign [lane::prbs_measure $tmp $k $vbk $delta 0] ek - - - - - l2k e2k n2k
+    lassign [runs "two segments: segment $k measured alone" {lane::prbs_measure $tmp $k $vbk $delta 0} [lrepeat 9 0]] ek - - - - - l2k e2k n2k
     lappend segs [list $k $l2k $e2k $n2k $ek [expr {$e2k - $ek}]]
 }
 set closest [lindex [lsort -integer -index 5 $segs] 0]

@@ -222,9 +222,9 @@ proc ngs::run_parallel {jobs} {
     return $logs
 }
 set ::mk_ctl {}; set ::mk_preds {}; set ::mk_restarts 0; set ::mk_closed 0
-set bl [mb::blocks $::root $tmp]
+set bl [runs "blocks: runs on the stub runs" {mb::blocks $::root $tmp} {}]
 proc mvs {l} { lmap x $l {format %.2f [expr {$x * 1e3}]} }
-set th [dict get $bl thresholds]
+set th [expr {[dict exists $bl thresholds] ? [dict get $bl thresholds] : {}}]
 check "blocks: the h1 codes of the session" {dict get $th code} {0 5}
 check "blocks: code 0 at the slicer input, the offsets (mV)" {mvs [dict get $th sum0]} {0.50 -0.30 0.20 0.10}
 check "blocks: h1 code 5, +-9 mV about them" {mvs [dict get $th sumc]} {9.50 -9.30 9.20 -8.90}

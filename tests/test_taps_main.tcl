@@ -92,7 +92,7 @@ proc run_main {mode nparts {envs {}}} {
 }
 proc mv {figs tap} { lmap x [dict get $figs $tap] {format %.4f [expr {$x * 1e3}]} }
 
-set r [run_main ci 1]
+set r [runs "main, CI's codes, one session: runs" {run_main ci 1} {h1 {0 0 0 0} h2 {0 0 0 0}}]
 check "main, CI's codes, one session: h2 least, most, step, least step (mV)" {mv $r h2} {0.6000 68.6000 4.0500 0.3000}
 check "main: h1 least, most, step, least step (mV)" {mv $r h1} {0.9000 185.1000 4.4000 0.4000}
 set g [open [file join $tmp taps_table.txt] r]; set tab [split [string trim [read $g]] \n]; close $g
@@ -105,10 +105,10 @@ check "main: the clocks, 7 a segment, three segments a code" {tcl::mathop::+ {*}
 set g [open [file join $tmp taps_ramps.txt] r]; set ramps [split [string trim [read $g]] \n]; close $g
 check "main: the ramps file, six ramps a code" {llength [lrange $ramps 1 end]} 120
 
-set r2 [run_main ci 2 {TAPS_STUB_SWAP 1}]
+set r2 [runs "main, two sessions, swapped: runs" {run_main ci 2 {TAPS_STUB_SWAP 1}} {h1 {0 0 0 0} h2 {0 0 0 0}}]
 check "main, two sessions, the slicers' tables swapped: the same h2 figures" {mv $r2 h2} {0.6000 68.6000 4.0500 0.3000}
 check "main, two sessions, swapped: the same h1 figures" {mv $r2 h1} {0.9000 185.1000 4.4000 0.4000}
-set rf [run_main full 3]
+set rf [runs "main, every code, three sessions: runs" {run_main full 3} {h1 {0 0 0 0} h2 {0 0 0 0}}]
 check "main, every code, three sessions: h2 figures" {mv $rf h2} {0.6000 68.6000 4.0500 0.3000}
 check "main, every code, three sessions: h1 figures" {mv $rf h1} {0.9000 185.1000 4.4000 0.4000}
 set g [open [file join $tmp taps_table.txt] r]; set tab [split [string trim [read $g]] \n]; close $g

@@ -71,13 +71,13 @@ proc session {name gain offset {slope_sign 1}} {
 # --- the real session: the map first, as the offset bench takes them
 session ideal 0.7 0.004
 set g1 [expr {$vr - 40e-3}]
-set a [thr::op_at 0.0]
+set a [runs "op_at: level 0 runs" {thr::op_at 0.0} {0 0}]
 near "op_at: level 0 with the eq deck's map (the generator at VREF's source): the pad" {lindex $a 0} [pad_u $vr] 1e-6
 near "op_at: and the summing nodes, 0.7 of it plus the 4 mV offset" {lindex $a 1} [expr {0.7 * [pad_u $vr] + 0.004}] 1e-6
-set a [thr::op_at 0.0123]
+set a [runs "op_at: level 12.3 mV runs" {thr::op_at 0.0123} {0 0}]
 near "op_at: level 12.3 mV, the pad" {lindex $a 0} [pad_u [expr {$vr + 0.0123}]] 1e-6
 near "op_at: level 12.3 mV, the summing nodes" {lindex $a 1} [expr {0.7 * [pad_u [expr {$vr + 0.0123}]] + 0.004}] 1e-6
-set m [thr::level_map]
+set m [runs "level_map: runs on the ideal deck" {thr::level_map} {0 0}]
 near "level_map: a = 84 / 50 (the pad follows 50/84 of the generator)" {lindex $m 0} 1.68 1e-5
 near "level_map: b, the generator that puts the pad at VREF" {lindex $m 1} [expr {(84.0 * $vr - 34.0 * 1.2) / 50.0}] 1e-6
 check "level_map: sets the library's map" {list [format %.4f $thr::level_a] [format %.5f $thr::level_b]} [list [format %.4f 1.68] [format %.5f [expr {(84.0 * $vr - 34.0 * 1.2) / 50.0}]]]
