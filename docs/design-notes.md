@@ -935,3 +935,21 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   errors in 254 bits; design notes above), to be taken after the drawing once the model bench's front-end fit
   at the fast corner holds its 3 % bound with them (it read 3.28 % with the dummies and the wider input pair
   together, CI run J). Per-phase summing nodes, which would change dfe_core and so the drawing, are not taken.
+
+## The bench code's own tests (benches/, scripts/modelbench.tcl, tests/; 2026-12-21)
+- The procs that compose the printed figures had no test: thr::gain, thr::op_at and thr::level_map (the
+  pad-to-summing gain that scales every offset and memory figure: a doubled gain stayed inside its guard of 0.1
+  to 2 V/V), off::main, lane::prbs, lane::prbs_measure, lane::received, taps::main, mb::blocks; mb::figures counted
+  lines, not names. Planted slips there (a doubled gain or energy, code 28's offsets from code 10's thresholds,
+  sumn - sump, a latency two bits off, the last taps step dropped) passed every own test. Fix: known-answer tests
+  for each (tests/test_threshold_gain.tcl on an ideal deck in pipe mode, tests/test_lane_prbs.tcl on synthetic
+  waveform tables, tests/test_taps_main.tcl and tests/test_offset_main.tcl on a stand-in ngspice,
+  tests/stand_in_ngspice.tcl, that answers as a DQ bit with known thresholds, the benches run whole); mb::figures
+  reads each of its two figures by name, once. The mutants run on a copy and what caught each:
+  docs/attempts/bench-mutants.md.
+- Two loops of tests/test_threshold.tcl (`while 1` around a finder that must fail) hung under a slip that took
+  the finder's limit away, where they should fail. Fix: every finder loop in that file ends by a count.
+- taps::verdicts and taps::report read signoff sim's verdict lines and failed on a row not met, and a test
+  checked that parser on a made-up log: a wrapper of the sign-off command. Fix: both removed with the test;
+  `make taps-full` copies each corner's signoff sim output as it printed it and the bench's table into
+  docs/taps-full.md, and fails on signoff sim's own exit code.
