@@ -42,10 +42,16 @@
 # T(c) = T(a) + T(c - a) - T(0) for a code a whose bits are a part of c's (both DACs are
 # binary in c: h2 at c, h1 at 63 - c, the bitwise complement); a power of two from the bit
 # below, T(2^k) = T(0) + 2 (T(2^(k-1)) - T(0)); otherwise a straight line through the last
-# four measured codes. The PM and MP ramps are placed from this code's PP threshold less
-# twice the predicted tap value (PM = PP - 2 h2(c), MP = PP - 2 h1(63 - c)), which cancels the
-# error common to the three. A session's first PP and MP, and a line over a gap, take coarse
-# stages (8, 2 mV). In the full mode a part after the first warms up on the code before its share.
+# four measured codes; in CI's mode a superposition or a power of two corrected by the series'
+# last superposition residual. The PM ramp is placed from this code's PP threshold less twice
+# the predicted h2 (PM = PP - 2 h2(c)), which cancels the error common to the two; the MP ramp
+# from this code's PM and the slicer's offset at the code measured last (MP = 2 offset - PM:
+# PM + MP = 2 offset, h1 and h2 cancel; the offset moves by 0.3 mV a code or less). Every ramp
+# from a prediction starts 0.75 mV below it and, from a 1 with no 0 below, jumps 1 mV down
+# (doubling). A session's first PP takes coarse stages (8, 2 mV) from 8 mV below its design
+# guess, its first MP (at - PM, the offset unknown) a 2 mV stage from 6 mV below, a line over a
+# gap the coarse stages from 48 mV below. In the full mode a part after the first warms up on
+# the code before its share.
 #
 # Codes. One run (fresh operating point: a code change kicks the DACs' shared bias lines
 # for tens of ns) a code c and h1 sign: the h2 DAC at code c, the one h1 code of the four h1
@@ -74,15 +80,18 @@
 # the worse of the two slicers for each; code 0, code 63 or a pair missing is an error.
 # Writes taps_table.txt (every threshold) and taps_ramps.txt (each ramp's prediction,
 # result and decisions) in $SIGNOFF_DIR. On any failure it prints no figure and exits 1.
-# Cost (schematic, one session, one thread): on the product's equaliser with unroll_mux, CI's
-# mode took 526 clocks and 18.7 CPU minutes at the typical corner and 564 clocks and 26.3 CPU
-# minutes at the slow one (`/usr/bin/time -v signoff sim signoff/lane.toml taps --corner C`,
-# 2026-12-20, user plus system time of the whole command, fresh operating points included, on a
-# machine shared with other runs: 2.1 and 2.8 CPU s a clock; on the netlist before the slicer
-# and DAC changes of that day, 495 clocks and 13.0 CPU minutes at the typical corner). Before, on
-# the bench's own deck with 10 fF for unroll_mux (2026-12-19, docs/attempts/taps-cost.md,
-# attempt 4): 432 to 519 clocks and 14.9 to 17.4 CPU minutes a corner; the full mode 1123 to
-# 1241 clocks and 72 to 80 CPU minutes a corner before the predictions above.
+# Cost (dfe_core's extraction, one session, one thread, KLU): CI's mode took 450 clocks and 739
+# CPU s at the typical corner, 454 and 715 at the slow one, 460 and 804 at the fast one
+# (`/usr/bin/time -v signoff sim signoff/lane.toml taps --corner C`, 2026-12-21, commit 3687f04's
+# benches with the KLU and ramp changes of docs/attempts/ci-time.md attempts 7 and 8, user plus
+# system time of the whole command, fresh operating points included, on a machine loaded to about
+# 6 by other runs: 1.6 to 1.75 CPU s a clock); 624 and 787 CPU s at slow and typical at a load of 1
+# to 5 (a session's CPU moves by about 10 % with the machine's state); before those changes 522 to
+# 548 clocks and 907 to 985 CPU s at a load of about 6. With every prediction exact the loop would
+# take about 300 clocks (replayed on mock slicers at the measured thresholds). Before, on the
+# bench's own deck with 10 fF for unroll_mux (2026-12-19, docs/attempts/taps-cost.md, attempt 4):
+# 432 to 519 clocks; the full mode 1123 to 1241 clocks and 72 to 80 CPU minutes a corner before
+# the predictions above.
 
 set root [pwd]
 source [file join $root scripts ngspice.tcl]
@@ -92,8 +101,8 @@ namespace eval taps {
     # CI's code set: every carry of the binary DACs at its lightest and heaviest instance
     variable ci_codes {0 1 2 3 4 7 8 15 16 31 32 47 48 55 56 59 60 61 62 63}
     variable delta 0.5e-3       ;# the ramp's last step (V at the pad a clock)
-    variable start 0.75e-3      ;# a ramp starts this far below a close prediction (sup, line, off)
-    variable start_wide 1.25e-3 ;# and this far below a looser one (dbl, guess)
+    variable start 0.75e-3      ;# a fine ramp starts this far below its prediction
+    variable jump 1e-3          ;# and goes this far down (doubled each time) from a 1 with no 0 below
     # first-code guesses (typical corner, design values): tap steps at the pad, volts a code
     variable guess_h2 1.1e-3
     variable guess_h1 2.8e-3
@@ -103,6 +112,10 @@ namespace eval taps {
 }
 # the first clock edge 0.3 ns after the operating point (the deck starts in reset)
 set thr::t0 0.3e-9
+# KLU in place of Sparse 1.3 (docs/attempts/ci-time.md, attempt 7): 7.7 % less CPU a clock on this
+# deck, every figure the same at the typical corner; the operating points keep ngspice's plain
+# Newton try first (no noopiter)
+set thr::deck_options {{.option klu}}
 
 proc taps::fail {msg} {
     catch {thr::close_session}
@@ -248,15 +261,15 @@ proc taps::figures {rows pairs} {
 proc taps::predict {hist c slope} {
     variable residual
     lassign [taps::predict_raw $hist $c $slope] p kind
-    if {$kind ne "sup" || !$residual} { return [list $p $kind] }
+    if {$kind ni {sup dbl} || !$residual} { return [list $p $kind] }
     set have [dict keys $hist]
     for {set i [expr {[llength $have] - 1}]} {$i >= 1} {incr i -1} {
         set x [lindex $have $i]
         set before [dict filter $hist script {k v} { expr {[lsearch -exact [lrange $have 0 [expr {$i - 1}]] $k] >= 0} }]
         lassign [taps::predict_raw $before $x $slope] q qk
-        if {$qk eq "sup"} { return [list [expr {$p + [dict get $hist $x] - $q}] sup] }
+        if {$qk eq "sup"} { return [list [expr {$p + [dict get $hist $x] - $q}] $kind] }
     }
-    return [list $p sup]
+    return [list $p $kind]
 }
 
 # The same without the correction.
@@ -293,13 +306,19 @@ proc taps::predict_raw {hist c slope} {
     return [list [expr {$a0 + $k * $c}] [expr {$c - [lindex $xs end] == 1 ? "line" : "gap"}]]
 }
 
-# The ramp of a prediction's kind: {deltas start maxn}.
+# The ramp of a prediction's kind: {deltas start maxn}. A prediction from measured codes (sup,
+# dbl, line, guess, off, offset) gets the fine ramp alone; a line over a gap the coarse stages
+# from 48 mV below; a session's first PP (none: the design guess, which missed by -6 to +43 mV on
+# the tables of 2026-12-21) the coarse stages from 8 mV below (a start too high costs a jump
+# down, a start too low a coarse step a clock); a session's first MP (mirror: at - PM, the
+# offset unknown) a 2 mV stage from 6 mV below.
 proc taps::ramp_of {kind} {
-    variable delta; variable start; variable start_wide
+    variable delta; variable start
     switch -- $kind {
-        sup - line - off { return [list [list $delta] $start 60] }
-        dbl - guess { return [list [list $delta] $start_wide 60] }
-        gap - none { return [list [list 8e-3 2e-3 $delta] 48e-3 120] }
+        sup - dbl - line - guess - off - offset { return [list [list $delta] $start 60] }
+        gap { return [list [list 8e-3 2e-3 $delta] 48e-3 120] }
+        none { return [list [list 8e-3 2e-3 $delta] 8e-3 120] }
+        mirror { return [list [list 2e-3 $delta] 6e-3 80] }
     }
     thr::fail "ramp_of: kind '$kind'"
 }
@@ -320,24 +339,27 @@ proc taps::predict_key {key c rows now} {
     }
     if {![dict exists $now PP$sl]} { thr::fail "predict_key: $key before PP$sl at code $c" }
     set pp [dict get $now PP$sl]
-    # the tap's value (h2 at c, or h1 at 63 - c) by row code c: both are binary in c
-    set other [expr {$col + ($kind eq "PM" ? -1 : -2)}]
-    set h {}
-    foreach r $rows { dict set h [lindex $r 0] [thr::tap_value [lindex $r $other] [lindex $r $col]] }
     if {$kind eq "PM"} {
+        # PM = PP - 2 h2(c), h2 by row code c from the rows' (PP - PM) / 2 (binary in c)
+        set h {}
+        foreach r $rows { dict set h [lindex $r 0] [thr::tap_value [lindex $r [expr {$col - 1}]] [lindex $r $col]] }
         lassign [taps::predict $h $c $guess_h2] v k
         # h2 at a first code: a guess, close at code 0 (the DAC off)
         if {$k eq "none"} { set v [expr {$guess_h2 * $c}]; set k [expr {$c == 0 ? "off" : "guess"}] }
+        return [list [expr {$pp - 2.0 * $v}] $k]
     } else {
-        lassign [taps::predict $h $c [expr {-$guess_h1}]] v k
-        # a session's first MP: PP + MP = 2 (offset + h2) and PP - PM = 2 h2, so MP = 2 offset - PM,
-        # placed at - PM (the offset unknown: the coarse stages)
-        if {$k eq "none"} {
-            if {![dict exists $now PM$sl]} { thr::fail "predict_key: $key before PM$sl at a first code" }
-            return [list [expr {-[dict get $now PM$sl]}] none]
-        }
+        # MP: PM + MP = 2 offset (the h1 and h2 terms cancel), so MP = 2 offset - PM, from this
+        # code's PM and the slicer's offset (PM + MP) / 2 at the code measured last, which moves
+        # by 0.3 mV a code or less (on the tables of 2026-12-21 its mean miss was 0.69 mV, that of
+        # PP less twice a superposed h1 1.72 mV); at a session's first code at - PM (the mirror
+        # ramp: the offset unknown)
+        if {![dict exists $now PM$sl]} { thr::fail "predict_key: $key before PM$sl at code $c" }
+        set pm [dict get $now PM$sl]
+        if {![llength $rows]} { return [list [expr {-$pm}] mirror] }
+        set r [lindex $rows end]
+        set o [expr {0.5 * ([lindex $r [expr {$col - 1}]] + [lindex $r $col])}]
+        return [list [expr {2.0 * $o - $pm}] offset]
     }
-    return [list [expr {$pp - 2.0 * $v}] $k]
 }
 
 # The controls of one run: h2 at code C with sign H2S, the one h1 code 63 - C of the four h1
@@ -353,11 +375,15 @@ proc taps::controls {c h1s h2s} {
 # The two finders {slicer 0, slicer 2} of segment KIND (PP, PM or MP) at code C, placed
 # from the session's ROWS and NOW (the thresholds found at C so far, dict key -> value).
 proc taps::finders {kind c rows now} {
+    variable jump
     set out {}
     foreach sl {0 2} {
         lassign [taps::predict_key $kind$sl $c $rows $now] p k
         lassign [taps::ramp_of $k] deltas st maxn
         set f [thr::finder_new $p $deltas $st $maxn]
+        # a fine ramp's jump down from a 1 with no 0 below: taps::jump (the library's default is four
+        # fine steps; its misses are mostly within 1 mV here, so a shorter jump climbs back sooner)
+        if {[llength $deltas] == 1} { dict set f jump $jump }
         dict set f kind $k
         dict set f p0 $p
         lappend out $f

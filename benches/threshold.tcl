@@ -85,6 +85,9 @@ namespace eval thr {
     # signs (typical, 2026-12-20): it does not reach the slicers through de and do
     variable c_deser 3.6e-15
     variable c_h2sign 7.3e-15
+    # more option lines that a bench puts in its deck after the shunts (thr::deck); none here, so
+    # that every bench's solver is its own choice (the taps bench sets KLU: benches/taps.tcl)
+    variable deck_options {}
 }
 
 proc thr::fail {msg} {
@@ -411,7 +414,7 @@ proc thr::widths {ports} {
 proc thr::deck {title signs {kind eq}} {
     variable tclk; variable t0; variable tedge; variable root; variable prefix
     variable level_a; variable level_b; variable tap_bits; variable trim_bits
-    variable c_deser; variable c_h2sign; variable sep
+    variable c_deser; variable c_h2sign; variable sep; variable deck_options
     if {$kind ni {eq bit}} { thr::fail "deck: kind '$kind' is not eq or bit" }
     dict for {node spec} $signs { if {$node ne "h2sg"} { thr::fail "deck: sign '$node' is not one the deck holds (only h2sg, in the eq deck)" } }
     if {$kind eq "bit" && [dict size $signs]} { thr::fail "deck: the bit deck's h2 sign is its own loop's" }
@@ -429,6 +432,7 @@ proc thr::deck {title signs {kind eq}} {
     # node held by one steering switch only, and a fresh operating point's gmin stepping
     # once found the matrix singular there (xh1s2.xc4.tail, typical corner, h1 code 58)
     lappend l ".option rshunt=1e12"
+    lappend l {*}$deck_options
     lappend l "vvdd vdd 0 {vdd}" "vvss vss 0 0"
     if {$kind eq "bit"} { lappend l "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}" }
     lappend l "* the bench's reference current into bias_gen (benches/bias_ref.spice, shared by every bench)" "xiref iref bias_ref"

@@ -152,20 +152,38 @@ set hr [dict create 0 0.0 1 1.0 2 2.0 3 3.5 4 4.0]
 check "predict: a superposition corrected by the last residual" {taps::predict $hr 7 0.1} {8.0 sup}
 check "predict: the same without the correction (full mode)" {set taps::residual 0; set r [taps::predict $hr 7 0.1]; set taps::residual 1; set r} {7.5 sup}
 check "predict: no residual before a first superposition" {taps::predict {0 0.0 1 1.0 2 2.5} 3 0.1} {3.5 sup}
-check "predict: a series' first MP from its PM (MP = 2 offset - PM, at - PM)" {taps::predict_key MP0 0 {} {PP0 0.2 PM0 0.19}} {-0.19 none}
+check "predict: a power of two corrected by the last superposition's residual (8 = 0 + 2 (4 - 0), +0.5 from 3 = 2 + 1)" {taps::predict $hr 8 0.1} {8.5 dbl}
+check "predict: the same without the correction (full mode)" {set taps::residual 0; set r [taps::predict $hr 8 0.1]; set taps::residual 1; set r} {8.0 dbl}
+check "predict: a series' first MP from its PM (MP = 2 offset - PM, at - PM, the mirror ramp)" {taps::predict_key MP0 0 {} {PP0 0.2 PM0 0.19}} {-0.19 mirror}
 near "predict: PM from this code's PP less twice the predicted h2" {
     set r [rows_of {0 1} h2a h2b h1a h1b]
     set pp [expr {0.003 + [h1a 61] + [h2a 2]}]
     lindex [taps::predict_key PM0 2 $r [dict create PP0 $pp]] 0
 } [expr {0.003 + [h1a 61] + [h2a 2] - 2 * (2 * [h2a 1] - [h2a 0])}] 1e-12
-near "predict: MP from this code's PP less twice the predicted h1 at 63 - c" {
-    set r [rows_of {0 1} h2a h2b h1a h1b]
-    set pp 0.1
-    lindex [taps::predict_key MP2 2 $r [dict create PP2 $pp]] 0
-} [expr {0.1 - 2 * (2 * [h1b 62] - [h1b 63])}] 1e-12
+# MP = 2 offset - PM: the rows' offsets are 3 mV (slicer 0) and -2 mV (slicer 2), so with this
+# code's PM at 50 mV, MP is 2 (-2) - 50 = -54 mV on slicer 2 (not -50 + 4, 54 or -52)
+near "predict: MP from this code's PM and the slicer's offset at the last code (2 o - PM)" {
+    lindex [taps::predict_key MP2 2 [rows_of {0 1} h2a h2b h1a h1b] [dict create PP2 0.1 PM2 0.05]] 0
+} -0.054 1e-12
+check "predict: MP's kind from the offset" {lindex [taps::predict_key MP0 2 [rows_of {0 1} h2a h2b h1a h1b] [dict create PP0 0.1 PM0 0.05]] 1} offset
+# the offset of the code measured last, in the order measured: slicer 0's offset 3 mV at code 0
+# and 1 mV at code 1 (PM and MP both 2 mV lower), rows in either order
+set rlast [rows_of {0 1} h2a h2b h1a h1b]
+lset rlast 1 2 [expr {[lindex $rlast 1 2] - 0.002}]
+lset rlast 1 3 [expr {[lindex $rlast 1 3] - 0.002}]
+near "predict: MP from the offset of the code measured last (code 1: 1 mV)" {lindex [taps::predict_key MP0 2 $rlast {PP0 0.1 PM0 0.05}] 0} -0.048 1e-12
+near "predict: MP from the offset of the code measured last (code 0: 3 mV)" {lindex [taps::predict_key MP0 2 [lreverse $rlast] {PP0 0.1 PM0 0.05}] 0} -0.044 1e-12
+fails "predict: MP before this code's PM" {taps::predict_key MP0 2 $rlast {PP0 0.1}} "*before PM0*"
 fails "predict: PM before its PP" {taps::predict_key PM0 3 {} {}} "*before PP0*"
 check "ramp: a good prediction gets the fine ramp alone" {lmap x [lindex [taps::ramp_of sup] 0] {expr {$x * 1e3}}} {0.5}
-check "ramp: a first code gets the coarse stages" {lmap x [lindex [taps::ramp_of none] 0] {expr {$x * 1e3}}} {8.0 2.0 0.5}
+check "ramp: a first code's PP gets the coarse stages, from 8 mV below" {lmap x [lrange [taps::ramp_of none] 0 1] {lmap y $x {expr {$y * 1e3}}}} {{8.0 2.0 0.5} 8.0}
+check "ramp: a first code's MP (the offset unknown) a 2 mV stage from 6 mV below" {lmap x [lrange [taps::ramp_of mirror] 0 1] {lmap y $x {expr {$y * 1e3}}}} {{2.0 0.5} 6.0}
+check "ramp: a line over a gap the coarse stages from 48 mV below" {lmap x [lrange [taps::ramp_of gap] 0 1] {lmap y $x {expr {$y * 1e3}}}} {{8.0 2.0 0.5} 48.0}
+check "ramp: every prediction from measured codes the fine ramp from 0.75 mV below" {lsort -unique [lmap k {sup dbl line guess off offset} {lmap y [lrange [taps::ramp_of $k] 0 1] {expr {$y * 1e3}}}]} {{0.5 0.75}}
+check "finders: a fine ramp jumps 1 mV down from a 1 with no 0 below, a coarse one the library's four steps" {
+    set r [rows_of {0 1} h2a h2b h1a h1b]
+    list [lmap f [taps::finders PP 2 $r {}] {expr {[dict get $f jump] * 1e3}}] [lmap f [taps::finders PP 0 {} {}] {expr {[dict get $f jump] * 1e3}}]
+} {{1.0 1.0} {32.0 32.0}}
 fails "ramp: a kind not known" {taps::ramp_of what} "*kind*"
 
 # --- the full sweep's results file: tables written as the bench writes them, read back
@@ -223,6 +241,21 @@ fails "command line: a mode not known" {exec tclsh benches/taps.tcl fast} "*usag
 fails "command line: parts out of range" {exec tclsh benches/taps.tcl full --parts 9} "*--parts '9'*"
 fails "command line: report without its folders" {exec tclsh benches/taps.tcl report x.md} "*usage*"
 
+# --- the deck: the product's equaliser with KLU after the 1 Tohm shunts (the bench's option);
+# the library's own default adds no option line
+set dk [file join $tmp deck_test]
+file mkdir $dk
+set g [open [file join $dk h.spice] w]; puts $g "* empty"; close $g
+file copy -force [file join $root circuits dfe_core.spice] [file join $dk n.spice]
+array set env [list SIGNOFF_HEADER [file join $dk h.spice] SIGNOFF_NETLIST [file join $dk n.spice] SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_VDD 1.2 SIGNOFF_VDDQ 1.2]
+set dl [thr::deck "taps bench" {}]
+check "deck: KLU right after the shunts, once" {list [lsearch -all -exact $dl ".option klu"] [expr {[lsearch -exact $dl ".option klu"] - [lsearch -exact $dl ".option rshunt=1e12"]}]} [list [lsearch -exact $dl ".option klu"] 1]
+check "deck: no noopiter (the operating points keep ngspice's plain Newton try)" {llength [lsearch -all -regexp $dl {noopiter}]} 0
+set keepo $thr::deck_options
+set thr::deck_options {}
+check "deck: the library's default adds no option line" {lsearch -all -regexp [thr::deck "taps bench" {}] {^\.option} } [lsearch -all -regexp $dl {^\.option rshunt}]
+set thr::deck_options $keepo
+
 # --- the measuring loop against mock slicers (thr::run_to and the session replaced). Each
 # slicer's threshold: its offset, +-h1 (its DAC's code and sign), +-h2, and the memory of the
 # bench's header (+5 mV after its own 1, +4 mV after the other phase's 1); binary DACs with
@@ -275,7 +308,7 @@ foreach tap {h2 h1} w [list $mock::w2 $mock::w1] {
 check "mock loop: every tap value within 0.25 mV of the mock's (memory excluded)" {expr {$worst <= 0.25e-3 + 1e-9}} 1
 set nclk [tcl::mathop::+ {*}[lmap r $mrows {lindex $r 7}]]
 check "mock loop: the clocks counted in the rows are the clocks run" {expr {$nclk == $mock::clocks}} 1
-check "mock loop: CI's set in fewer than 520 clocks (was 15 to 19 a code and 60 for a first)" {expr {$nclk < 520}} 1
+check "mock loop: CI's set in fewer than 400 clocks (432 with the predictions before 2026-12-21, 371 with these)" {expr {$nclk < 400}} 1
 near "mock loop: h2 most from the loop's table" {lindex [dict get [taps::figures $mrows [taps::adjacent_pairs $ci]] h2] 1} [mock::dac $mock::w2 63] 0.25e-3
 # a fresh operating point that warns of a singular matrix: the run is started once more
 rename thr::run_to mock_run_to
