@@ -36,6 +36,11 @@
 # Prints range_ps (code 63 less code 0), step_ps (largest step between adjacent codes),
 # least_step_ps (smallest), and lines with no '=' that say what it found. On any ngspice error,
 # missing file or unparsed line it prints no figure and exits 1.
+# Cost (schematic; `/usr/bin/time -v signoff sim signoff/lane.toml strobe --corner C`, 2026-12-21,
+# on a machine loaded to about 6 by other runs): 339 / 327 / 309 CPU s at typical / slow / fast and
+# 104 MB, each run saving only the vectors it reads (every node of every code's run was kept before:
+# 345 CPU s and 1,009 MB at typical beside it). The 64 transients are most of it; the operating points
+# are about 6 % and the reloads that alterparam needs about 8 % (docs/attempts/ci-time.md, attempt 9).
 
 set root [pwd]
 source [file join $root scripts ngspice.tcl]
@@ -263,7 +268,7 @@ proc strobe::settle_deck {dir code} {
     set tstop [expr {$t0 + $settle_periods * $period + $dmax}]
     lappend l ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     lappend l {*}[strobe::code_params $code]
-    lappend l "tran 5p [strobe::fmt $tstop] 0 10p"
+    lappend l "save v(clke) v(sdt)" "tran 5p [strobe::fmt $tstop] 0 10p"
     lappend l "wrdata [file join $run settle.txt] v(clke) v(sdt)"
     lappend l "echo settle_done $code" ".endc" ".end"
     set deck [file join $run settle.sp]
@@ -327,7 +332,7 @@ proc strobe::sweep_deck {dir d0 codes} {
         lappend l {*}[strobe::code_params $code]
         lappend l "let const.tm = [strobe::fmt $tref] + const.dprev - [strobe::fmt [expr {0.4 * $period}]]"
         lappend l "let const.ts = [strobe::fmt $tref] + const.dprev + [strobe::fmt [expr {0.15 * $period}]]"
-        lappend l "tran 5p \$&const.ts 0 10p"
+        lappend l "save v(clke)" "tran 5p \$&const.ts 0 10p"
         lappend l "meas tran tc$code when v(clke)=[strobe::fmt [expr {$vdd / 2.0}]] rise=1 from=\$&const.tm"
         lappend l "echo strobe_code $code \$&tc$code"
         lappend l "let const.dprev = tc$code - [strobe::fmt $tref]"
