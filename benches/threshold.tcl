@@ -103,9 +103,8 @@ namespace eval thr {
     # of edge); clke and clko 1.54 to 1.86 fF, below the kit's least MIM side (1.14 um, 2.13 fF),
     # which they take
     variable front_sides {de 1.52 do 1.52 clke 1.14 clko 1.14}
-    # the deck's solver and source shapes, which a bench may set before thr::deck (the offset
-    # bench sets both; the taps and model benches keep the defaults):
-    #   klu     1: `.option klu` (the sparse solver KLU, no other option with it)
+    # the generator's select, which a bench may set before thr::deck (the offset bench sets it;
+    # the taps bench keeps the default):
     #   select  pulse: the generator's select (which of the two levels is on the pad) is a
     #           PULSE source with linear 40 ps edges, like the clocks (each corner a breakpoint,
     #           where ngspice cuts its step: about 85 time points a ns at tmax 20 ps); smooth: the
@@ -115,9 +114,11 @@ namespace eval thr {
     #           the pad's level has settled. The clocks stay PULSE sources: with smooth clock
     #           edges too (about 52 time points a ns) the untrimmed thresholds moved by up to
     #           5 mV at the pad (docs/attempts/ci-time.md)
-    variable klu 0
     variable select pulse
     variable smooth_k 10.93     ;# tanh(k sin): 10-90 % in 32 ps at 1 GHz, as the 40 ps linear edge
+    # more option lines that a bench puts in its deck after the shunts (thr::deck); none here, so
+    # that every bench's solver is its own choice (the taps bench sets KLU: benches/taps.tcl)
+    variable deck_options {}
 }
 
 proc thr::fail {msg} {
@@ -513,7 +514,7 @@ proc thr::smooth_src {name node v0 v1 td} {
 proc thr::deck {title signs {kind eq}} {
     variable tclk; variable t0; variable tedge; variable root; variable prefix
     variable level_a; variable level_b; variable tap_bits; variable trim_bits
-    variable c_deser; variable c_h2sign; variable sep; variable front_sides
+    variable c_deser; variable c_h2sign; variable sep; variable front_sides; variable deck_options
     if {$kind ni {eq bit front}} { thr::fail "deck: kind '$kind' is not eq, bit or front" }
     dict for {node spec} $signs { if {$node ne "h2sg"} { thr::fail "deck: sign '$node' is not one the deck holds (only h2sg, in the eq deck)" } }
     if {$kind ne "eq" && [dict size $signs]} { thr::fail "deck: the $kind deck's h2 sign is its own loop's" }
@@ -537,9 +538,7 @@ proc thr::deck {title signs {kind eq}} {
     # node held by one steering switch only, and a fresh operating point's gmin stepping
     # once found the matrix singular there (xh1s2.xc4.tail, typical corner, h1 code 58)
     lappend l ".option rshunt=1e12"
-    variable klu
-    if {$klu ni {0 1}} { thr::fail "deck: klu '$klu' is not 0 or 1" }
-    if {$klu} { lappend l ".option klu" }
+    lappend l {*}$deck_options
     lappend l "vvdd vdd 0 {vdd}" "vvss vss 0 0"
     if {$pad_kind eq "bit"} { lappend l "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}" }
     lappend l "* the bench's reference current into bias_gen (benches/bias_ref.spice, shared by every bench)" "xiref iref bias_ref"
