@@ -622,21 +622,44 @@ set mem::nmeas 0
 set mem::qnodes {q0 q2}
 
 # One session in DIR/NAME: the deck of the present arguments (mem::loop, mem::h2code), the
-# gain, the search on CONDS (SETSIGN for a held sign) and, with SPEED 1, the speed after it.
-# Returns a dict: gain, th (thresholds), fd (finders), slots, speed.
-proc mem::session {dir name title conds setsign speed} {
+# gain (GAIN if given, else from the deck's own operating points), the search on CONDS
+# (SETSIGN for a held sign) and, with SPEED 1, the speed after it. Returns a dict: gain, th
+# (thresholds), fd (finders), slots, speed.
+proc mem::session {dir name title conds setsign speed {gain {}}} {
     set run [file join $dir $name]
     file mkdir $run
     set deck [file join $run memory.sp]
     set f [open $deck w]; puts $f [join [mem::deck $title] \n]; close $f
     thr::open_session $deck $run
-    set g [thr::gain]
+    set g [expr {$gain eq "" ? [thr::gain] : $gain}]
     lassign [mem::drive mem::set_level mem::decide [mem::predictions $conds $mem::h2code $mem::loop] $setsign $conds] fd nslots
     set th [mem::thresholds $fd]
     set out [dict create gain $g th $th fd $fd slots $nslots speed {}]
     if {$speed} { dict set out speed [mem::speed mem::set_level mem::decide mem::clk_to_q $th $g $nslots] }
     thr::close_session
     return $out
+}
+
+# The gain pad to summing nodes for a loop session at an h2 code above 0, from the held deck's
+# operating points at the same code (DIR/NAME; no transient): at the loop deck's operating
+# points the h2 sign follows the slicers' and unroll_mux's DC latch states, which may differ
+# between the two points, and the h2 current then moves sump - sumn with them (at code 5,
+# slow, the loop deck's own points gave 0.199 V/V against 0.501 from the held deck; at code 7,
+# typical, 0.900 against 0.509; 2026-12-21). At code 0 the DAC carries no current and the loop
+# deck's own points serve (0.5013 slow, 0.5089 typical).
+proc mem::held_gain {dir name} {
+    variable loop
+    set keep $loop
+    set loop 0
+    set run [file join $dir $name]
+    file mkdir $run
+    set deck [file join $run memory.sp]
+    set f [open $deck w]; puts $f [join [mem::deck "slicer memory bench, the gain with the h2 sign held"] \n]; close $f
+    set loop $keep
+    thr::open_session $deck $run
+    set g [thr::gain]
+    thr::close_session
+    return $g
 }
 
 # A session's thresholds into the open table file F.
@@ -663,7 +686,8 @@ proc mem::main {} {
     puts $tf "# session, phase (0: slicer 0, 1: slicer 2), condition {b\[n-4\] b\[n-3\] b\[n-2\] b\[n-1\] in units of $mem::prime V at the pad ?held h2 sign?}, threshold (V at the pad), half bracket, decisions"
     if {$mode eq "memory"} {
         set conds [mem::conditions memory]
-        set r [mem::session $dir session "slicer memory bench" $conds {} 1]
+        set g [expr {$loop && $h2code > 0 ? [mem::held_gain $dir session_gain] : {}}]
+        set r [mem::session $dir session "slicer memory bench" $conds {} 1 $g]
         mem::table $tf session $conds $r
         close $tf
         set th [dict get $r th]
@@ -679,21 +703,22 @@ proc mem::main {} {
         puts "memory: gain pad to summing nodes [format %.4f [dict get $r gain]] V/V, [dict get $r slots] slots of 0.5 ns, brackets +-[format %.3f [expr {[lindex $mem::deltas end] / 2 * 1e3}]] mV at the pad"
         return [list memory $parts]
     }
-    set loop 1
-    set cl [mem::conditions loop]
-    set rl [mem::session $dir session_loop "h2 delivery bench, the h2 sign from the loop" $cl {} 0]
-    mem::table $tf session_loop $cl $rl
+    # the held sign first: its gain serves the loop's session too (mem::held_gain)
     set loop 0
     set ch [mem::conditions held]
     set rh [mem::session $dir session_held "h2 delivery bench, the h2 sign held" $ch mem::set_sign 0]
     mem::table $tf session_held $ch $rh
+    set loop 1
+    set cl [mem::conditions loop]
+    set rl [mem::session $dir session_loop "h2 delivery bench, the h2 sign from the loop" $cl {} 0 [dict get $rh gain]]
+    mem::table $tf session_loop $cl $rl
     close $tf
     set dv [mem::delivery [dict get $rl th] [dict get $rl gain] [dict get $rh th] [dict get $rh gain]]
     set lp [mem::parts [dict get $rl th] [dict get $rl gain] [mem::terms loop]]
     foreach p {0 1} sl {0 2} {
         puts "delivery: slicer $sl at h2 code $h2code (slicer input, mV): loop [mem::mv [dict get $dv $p loop]] (own change [mem::mv [dict get $lp $p own_raw]], its level part [mem::mv [dict get $lp $p own_level]]), held [mem::mv [dict get $dv $p held]], delivered [format %.1f [expr {100 * [dict get $dv $p ratio]}]] %"
     }
-    puts "delivery: gains pad to summing nodes [format %.4f [dict get $rl gain]] (loop) and [format %.4f [dict get $rh gain]] (held) V/V; [dict get $rl slots] and [dict get $rh slots] slots of 0.5 ns"
+    puts "delivery: gain pad to summing nodes [format %.4f [dict get $rh gain]] V/V (the held session's, both sessions); [dict get $rh slots] (held) and [dict get $rl slots] (loop) slots of 0.5 ns"
     return [list delivery $dv]
 }
 
