@@ -6,7 +6,7 @@
 #                                                $SIGNOFF_HEADER, $SIGNOFF_NETLIST, ...)
 #   loop: the h2 DAC's sign from the equaliser's own unroll_mux (dh2/dh2b), as dq_bit wires the
 #   loop; without it the bench holds the h2 sign at 1; h2code=N: the h2 DAC at code N (default 0)
-#   delivery: two sessions at h2 code N (1 to 63): the sign from the loop, then held by bench sources
+#   delivery: two sessions at h2 code N (1 to 63): the sign held by bench sources, then from the loop
 #
 # What it measures. The memory mode: a slicer's threshold after a 1 at one bit of its four-bit
 # history against after 0s, every DAC at code 0 (or the h2 DAC at h2code=N), for each history
@@ -53,18 +53,20 @@
 # the history they follow, q rising after an own 0 and falling after an own 1, twice each, q
 # read up to 960 ps after the edge (after the next slot's stop).
 #
-# The delivery mode (argument delivery, h2code=N): two sessions at h2 code N. The loop's: the
-# sign from unroll_mux, conditions base, own1 and ownlv (b[n-2] 0 and 1, every other bit 0):
-# h2 in the loop is half the own decision part. The held one's: the sign from bench sources,
-# set right after the count before each frame, which then starts with two guard slots (frames
-# of seven, still odd) so that the count lies 3 ns after the sign's step; conditions hs1 and
-# hs0 (sign 1 and 0, after 0s), every frame's primes set from the lower of the two ramps, so
-# that both signs' frames put the same levels on the pad: h2 held is half the change between
-# the signs (as the taps bench takes a tap's value, there with the sign held for the whole
-# ramp). The delivery is the loop's value over the held one's.
+# The delivery mode (argument delivery, h2code=N): two sessions at h2 code N, the held sign's
+# first, whose gain both take (mem::held_gain). The loop's: the sign from unroll_mux,
+# conditions base, own1 and ownlv (b[n-2] 0 and 1, every other bit 0): h2 in the loop is half
+# the own decision part. The held one's: the sign from bench sources, set right after the count
+# before each frame, which then starts with two guard slots (frames of seven, still odd) so that
+# the count lies 3 ns after the sign's step; conditions hs1 and hs0 (sign 1 and 0, after 0s),
+# every frame's primes set from the lower of the two ramps, so that both signs' frames put the
+# same levels on the pad: h2 held is half the change between the signs (as the taps bench takes
+# a tap's value, there with the sign held for the whole ramp). The delivery is the loop's value
+# over the held one's.
 #
 # Figures, at the slicer input (v(sump) - v(sumn)): a pad threshold's shift times the
-# pad-to-summing-node gain (thr::gain, from two operating points of the session's deck); each
+# pad-to-summing-node gain (thr::gain, from two operating points of the session's deck, or of
+# the held deck for a loop session above code 0: mem::held_gain); each
 # the worse of slicers 0 and 2 (the larger magnitude, sign kept; for the delivery the lower):
 #   memory_own_mv        T(own1) - T(base) less the own prime's level part
 #   memory_other_mv      T(oth1) - T(base) less the other prime's level part
@@ -78,7 +80,20 @@
 # Each slicer's values and thresholds are printed in the log and written to memory_table.txt in
 # $SIGNOFF_DIR. Any failure (a ramp that does not end, a garbled decision, a missing file, a
 # failed measure) prints no figure and exits 1.
-# FIGURES_AND_COST
+# Figures (dfe_core extracted, `signoff sim` on a copy of signoff/lane.toml with this bench, as
+# `make memory` writes it, two runs side by side, 2026-12-21; slicers 0 / 2, at the slicer input):
+#   memory, loop, code 0 (commit d190bc1): slow, own -1.178 / -1.203 mV, other -0.777 / -0.752,
+#     b[n-3] +0.301 / +0.226, clock to q 591 / 683 ps (rising / falling); typical, own -0.331 /
+#     -0.331, other -0.992 / -0.992, b[n-3] +0.127 / +0.127, clock to q 403 / 469 ps
+#   memory, the sign held at 1, code 0 (commit a77a122): slow, own -0.276, other -0.702, b[n-3]
+#     +0.050 (both slicers); typical, own -0.076, other -1.044 / -1.095, b[n-3] 0.000
+#   delivery (commit a77a122), delivered over held: slow, code 5 7.6 / 5.2 %, code 20 23.9 / 23.2 %;
+#     typical, code 7 91.1 / 89.5 %, code 20 93.5 / 92.4 %
+#   (signoff/pending: slicer_memory, h2_loop_delivery; docs/design-notes.md)
+# Cost (the same runs: user CPU of the whole signoff sim, extraction included, at a load of about
+# 4): the memory mode 468 to 563 slots (0.23 to 0.28 us of transient), 366 to 489 CPU s, 6 to 8
+# minutes on the wall clock; the delivery mode two sessions of 198 to 293 slots, 405 to 465 CPU s,
+# 7 to 8 minutes.
 # Tests: tests/test_dfe_core_memory.tcl (a mock slicer pair, no ngspice).
 
 set root [pwd]
@@ -283,9 +298,10 @@ proc mem::phase {s} { return [expr {$s % 2}] }
 # (mem::refs) plus the prime's multiple of A, its count's level is {*}LEVEL PHASE C, and after the
 # count {*}COUNT S PHASE C D OK is called (D the measured slicer's decision, OK 1 when the
 # four primes before it came out as asked on both slicers of their phases); a true result
-# ends the run, as does a true result of {*}AFTER S (if given), called after every slot. A frame whose condition holds the h2 sign has it set by {*}SETSIGN SIGN right
-# after the count before the frame (its guard slots run while the DAC settles). SETLEV and
-# DECIDE as in mem::drive. The level of slot S1 is set already when PRESET is 1. Fillers
+# ends the run, as does a true result of {*}AFTER S (if given), called after every slot. A
+# frame whose condition holds the h2 sign has it set by {*}SETSIGN SIGN right after the count
+# before the frame (its guard slots run while the DAC settles). SETLEV and DECIDE as in
+# mem::drive. The level of slot S1 is set already when PRESET is 1. Fillers
 # (warm-up, guards, the slots of a frame with no count) lie A below the lowest reference of
 # their phase. Returns the slots run from slot 0 (S1 plus those run here), or -1 when LIMIT
 # slots did not end it.

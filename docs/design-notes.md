@@ -919,3 +919,49 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   stop 1 ps early still fails).
 - KLU on the front deck met a singular matrix at an rppd's inner node in a level-map operating point at slow
   (attempt 8): the offset bench keeps ngspice's default solver.
+
+## The slicers' four-bit history and the h2 tap in the loop (benches/blocks/dfe_core_memory.tcl; 2026-12-21)
+Every figure here is from dfe_core's extraction (gm_deg, the DACs, bias_gen and unroll_mux as schematics), `signoff sim`
+on a copy of signoff/lane.toml with the memory bench added (as `make memory` writes it), one run a corner, two
+runs side by side; slicers 0 / 2, at the slicer input. Runs: the memory mode at commit d190bc1, the delivery mode
+and the held-sign memory mode at a77a122; the probe decks are the memory mode's own deck with fixed levels.
+- The memory bench left b[n-3] to chance. Cause: its frames of three slots (own prime, other prime, count) put the
+  previous frame's count, a decision near the threshold, three bits before each count; in the loop b[n-3] is the
+  h2 sign until the other phase's edge 0.5 ns before the count. Fix: frames of five, a prime for each of b[n-4]
+  .. b[n-1] and then the count (odd, so the counts still alternate between the phases), and a third term, b[n-3]
+  = 1 against 0s (in the loop the sign then changes before the count's edge), each with its level part.
+- The bench as it stood stopped on the extraction at both corners (`measure mq1 ... out of interval`, its
+  speed segment, commit ef3c05f). Cause: a slicer's q came later than the slot's stop, 470 ps after the edge.
+  Fix: the clock to q is read after the next slot's stop (q up to 960 ps after the edge).
+- The slicers' clock to q at 5 mV beyond the threshold, rising / falling: 591 / 683 ps at slow and 403 / 469 ps
+  at typical (the memory mode), against 350 / 403 and 247 / 286 ps on the schematic (2026-12-20). Cause (a probe
+  deck at slow, the even phase deciding 1 0 1 0, the odd phase 0): ap falls through vdd / 2 117 ps after the
+  clock, bp 334 ps, sb 489 ps, q 595 ps; the drawn wiring of bp / bn (15.5 fF) and s / sb (19.7 fF, docs/blocks.md)
+  hangs on the 1u / 0.5u inverters and the 1u SR drivers, which the schematic left unloaded. Not fixed here (the
+  latch's drive or the drawing).
+- Memory, the h2 sign from the loop, code 0: slow, own (b[n-2]) -1.178 / -1.203 mV, other phase (b[n-1]) -0.777 /
+  -0.752, b[n-3] against b[n-2] +0.301 / +0.226; typical, own -0.331 / -0.331, other -0.992 / -0.992, b[n-3]
+  +0.127 / +0.127 (level parts at most 0.40 mV, the other prime's; brackets +-0.05 mV at the pad). With the sign
+  held at 1 (same bench, no `loop`): slow, own -0.276 / -0.276, other -0.702 / -0.702, b[n-3] +0.050 / +0.050;
+  typical, own -0.076 / -0.076, other -1.044 / -1.095, b[n-3] 0.000 / 0.000. So the loop's sign adds about -0.9 mV
+  to the own part at slow (the sign's kick, the cause found on the schematic: tap_dac's steering lines couple into
+  one output each) and +0.25 to the b[n-3] part; the other phase's part (up to -1.1 mV at typical, -0.56 on the
+  schematic) is the slicers' own, with the held sign as with the loop's, in line with the reset balance of the
+  earlier note, whose nodes the extraction loads (ap / an 4.8 fF, xpi / xni 7.9 fF against 1 fF estimates; not
+  probed here). signoff/pending: slicer_memory.
+- The h2 tap in the loop (the delivery mode: half the threshold change between b[n-2] = 1 and 0 through
+  unroll_mux, the other bits 0, against half the change between the held signs): slow, code 5 0.213 / 0.150 of
+  2.820 / 2.883 mV (7.6 / 5.2 %), code 20 2.694 / 2.632 of 11.279 / 11.342 mV (23.9 / 23.2 %); typical, code 7
+  3.375 / 3.375 of 3.706 / 3.769 mV (91.1 / 89.5 %), code 20 9.996 / 10.060 of 10.697 / 10.888 mV (93.5 / 92.4 %).
+  Cause at slow: the sign that serves the edge of bit n + 2 is bit n's q, picked through unroll_mux's he, and dh2
+  goes through heb and hb before its inverter; with q at about 590 ps that path has not switched when clke rises
+  at the edge it serves and turns the h2 mux over to the other phase. In the probe deck at slow dh2 peaked at 0.20 V
+  (vdd 1.14 V), and dh2b fell through vdd / 2 only 80 ps before the edge and rose again 123 ps after it; at
+  typical dh2 rose 232 ps before the edge and fell 160 ps after it. Not fixed here (a faster latch, or the sign
+  picked from an earlier node). signoff/pending: h2_loop_delivery.
+- The loop deck's gain from its own operating points was wrong above code 0 (0.199 V/V at slow, code 5, and 0.900
+  at typical, code 7, against 0.501 and 0.509 from the held deck; the first delivery runs). Cause: at the
+  operating point the loop's h2 sign follows the slicers' and unroll_mux's DC latch states, which differed between
+  the two points, and the h2 current moved sump - sumn with them. Fix: a loop session above code 0 takes the held
+  deck's gain at the same code (mem::held_gain; the delivery mode runs the held session first). The delivery's
+  ratio does not depend on the gain.
