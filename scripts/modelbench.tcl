@@ -220,20 +220,13 @@ proc mb::ctl {node level} {
 # The deck's fixed part. CLOCKS: static (both low) or clocked (1 GHz complements from T0);
 # H1, H2: the h1 and h2 codes (sources v_h1cI, v_h2cI, altered by the decks' control); H2
 # "hx": deck A's h2 sweep (mb::h2_sources).
-proc mb::fixture {root title clocks h1 h2 nt nm {bit whole}} {
+proc mb::fixture {root title clocks h1 h2 nt nm} {
     set root [file normalize $root]
     variable tclk; variable tedge; variable t0; variable rgen
     set h [mb::env SIGNOFF_HEADER]
     set n [mb::env SIGNOFF_NETLIST]
     foreach f [list $h $n [file join $root circuits dq_bit.spice] [file join $root circuits dq_eq.spice] [file join $root benches bias_ref.spice]] { if {![file readable $f]} { mb::fail "missing file $f" } }
-    if {$bit ni {whole front}} { mb::fail "fixture: the DQ bit '$bit' is neither whole nor front" }
     set l [list "* $title (written by scripts/modelbench.tcl; corner [mb::env SIGNOFF_CORNER])" ".include $h" ".include $n" ".include [file join $root circuits dq_bit.spice]"]
-    if {$bit eq "front"} {
-        # the DQ bit with its deser28 instance replaced by deser28's measured input load (the
-        # threshold library's front deck, thr::front_lines)
-        lassign [thr::front_lines [file join $root circuits dq_bit.spice] [file join $root circuits deser28.spice] $thr::front_sides] fports flines
-        lappend l {*}$flines
-    }
     lappend l "vvdd vdd 0 {vdd}" "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}"
     lappend l ".include [file join $root benches bias_ref.spice]"
     lappend l "* the bench's reference current into bias_gen (benches/bias_ref.spice, shared by every bench)" "xiref iref bias_ref"
@@ -280,25 +273,9 @@ proc mb::fixture {root title clocks h1 h2 nt nm {bit whole}} {
         for {set i 0} {$i < $nm} {incr i} { lappend l {*}[mb::ctl t${k}c$i 0]; lappend tp t${k}c$i }
     }
     foreach {node v} {odt_en 1 cal_en 0 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0 rstb 0} { lappend l {*}[mb::ctl $node $v] }
-    set xdq "xdq pad vref clke clko [join $hp { }] h1s h1sb [join $h2p { }] [join $tp { }] odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq vddq_odt 0 dq_bit"
-    if {$bit eq "whole"} {
-        lappend l $xdq
-        lappend l "* the logic's inputs load the word outputs: about 5 fF each"
-        foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
-        return $l
-    }
-    # the front: dq_bit's nets, by port name, for the ports that dq_bit_front keeps
-    set ports [mb::expected_ports $nt $nm]
-    set nets [lrange [regexp -all -inline {\S+} $xdq] 1 end-1]
-    if {[llength $nets] != [llength $ports]} { mb::fail "fixture: the dq_bit line has [llength $nets] nodes for [llength $ports] ports" }
-    set map [dict create]
-    foreach p $ports x $nets { dict set map $p $x }
-    set fn {}
-    foreach p $fports {
-        if {![dict exists $map $p]} { mb::fail "fixture: dq_bit_front's port $p is not one of dq_bit's" }
-        lappend fn [dict get $map $p]
-    }
-    lappend l "xdq [join $fn { }] dq_bit_front"
+    lappend l "xdq pad vref clke clko [join $hp { }] h1s h1sb [join $h2p { }] [join $tp { }] odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq vddq_odt 0 dq_bit"
+    lappend l "* the logic's inputs load the word outputs: about 5 fF each"
+    foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
     return $l
 }
 
@@ -512,7 +489,7 @@ proc mb::thr_session {root dir nt nm dc code} {
     variable t0; variable trim_value; variable gen_park; variable h1_ratio; variable first_kind
     set run [file join $dir session]
     file mkdir $run
-    set l [mb::fixture $root "model bench: slicer thresholds at h1 codes 0 and $code" clocked 0 0 $nt $nm front]
+    set l [mb::fixture $root "model bench: slicer thresholds at h1 codes 0 and $code" clocked 0 0 $nt $nm]
     # KLU, and gmin stepping first for the operating point (as benches/lane.tcl, whose first
     # plain Newton pass met a singular matrix under KLU)
     lappend l ".option klu noopiter"
@@ -690,7 +667,7 @@ proc mb::kick_deck {root dir nt nm} {
     variable kick_levels; variable kick_hold; variable t0; variable tclk; variable tedge
     set run [file join $dir kick]
     file mkdir $run
-    set l [mb::fixture $root "model bench deck K: the summing-node differential at the sampling instant" clocked 0 0 $nt $nm front]
+    set l [mb::fixture $root "model bench deck K: the summing-node differential at the sampling instant" clocked 0 0 $nt $nm]
     set g0 [mb::gen0]
     set pts [list 0 [mb::fmt [expr {$g0 + [lindex $kick_levels 0]}]]]
     for {set i 1} {$i < [llength $kick_levels]} {incr i} {

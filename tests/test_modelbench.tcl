@@ -62,13 +62,6 @@ check "fixture: the nodes of the dq_bit line follow the port order" {
 fails "fixture: a missing header fails" { set ::env(SIGNOFF_HEADER) /nonexistent/h.spice; mb::fixture $::root t static 0 0 6 5 } "*missing file*"
 set ::env(SIGNOFF_HEADER) [file join $tmp h.spice]
 fails "fixture: unknown clocks fail" { mb::fixture $::root t running 0 0 6 5 } "*neither static nor clocked*"
-check "fixture: the front's dq_bit_front line, a node for each of its ports, no word outputs" {
-    set l [mb::fixture $::root t clocked 5 0 6 5 front]
-    set x [regexp -all -inline {\S+} [lsearch -inline -regexp $l {^xdq }]]
-    set s [regexp -all -inline {\S+} [lsearch -inline -regexp $l {^\.subckt dq_bit_front }]]
-    list [lindex $x end] [expr {[llength $x] - 2 == [llength $s] - 2}] [expr {"dq0" in $x || "wclk" in $x || "rstb" in $x}] [lindex $x 5]
-} {dq_bit_front 1 0 h1c0}
-fails "fixture: a DQ bit neither whole nor front fails" { mb::fixture $::root t clocked 0 0 6 5 half } "*neither whole nor front*"
 
 # --- the static map ------------------------------------------------------------------------
 set dc [dict create vg {0.0 0.1 0.2 0.3} vsum {-0.05 -0.025 0.0 0.025}]
@@ -156,10 +149,10 @@ check "session: the full-scale ramps from the +-8 step over 23 more values, time
 } [list s0 [format %.4f [expr {((9.5e-3 - 32.8e-3) - 4.1e-3 * 23 * 0.8) / 0.25 + 0.2}]] medium]
 check "session: the code-0 ramps from the level of a zero slicer input, near" {lassign [lindex $::mk_preds 0] a b c; list $a [format %.4f $b] $c} {s0 0.2000 near}
 check "session: the trim ramps from the step of 3.3 mV (0 and 2 down by 8 x 3.3 mV)" {format %.4f [lindex $::mk_preds 8 1]} [format %.4f [expr {0.2380 - 8 * 3.3e-3 / 0.25}]]
-check "session: the deck reads the slicers inside dq_bit's equaliser, deser28's load in its place" {
+check "session: the deck reads the slicers inside dq_bit's equaliser" {
     set g [open $::mk_deck r]; set t [read $g]; close $g
-    list [regexp {v\(xdq\.xeq\.xcore\.xs3\.an\)} $t] [regexp {xiref iref bias_ref} $t] [regexp {(?n)^xdq .* dq_bit_front$} $t] [regexp {(?n)^xcl_des_de de vss cap_cmim} $t] [regexp {(?n)^xdes } $t]
-} {1 1 1 1 0}
+    list [regexp {v\(xdq\.xeq\.xcore\.xs3\.an\)} $t] [regexp {xiref iref bias_ref} $t] [regexp {(?n)^xdq .* dq_bit$} $t]
+} {1 1 1}
 
 # --- JSON ----------------------------------------------------------------------------------
 check "json: numbers, lists, nested dicts and names" { mb::json [dict create a 1.5 b {1 2} c [dict create d {3 4}] e typ_1p20V_25C] } "\{\n  \"a\": 1.5,\n  \"b\": \[1, 2\],\n  \"c\": \{\n    \"d\": \[3, 4\]\n  \},\n  \"e\": \"typ_1p20V_25C\"\n\}"

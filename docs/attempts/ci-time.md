@@ -121,10 +121,14 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
   - CPU of each pair: slow 691 against 1,233 s, fast 701 against 1,075 s.
 - Adopted: the row's verdict holds either way with the same margin (worst trimmed 2.8 to 4.8 mV against 12 mV),
   and the deck costs 0.56 to 0.68 of the whole bit's.
-- The model bench's threshold session and deck K take the same front (mb::fixture, front): at slow
+- Tried in the model bench's threshold session and deck K as well (mb::fixture with the same front): at slow
   (`signoff sim signoff/lane.toml model --corner slow_1p14V_105C` side by side) the block simulations 196
   against 282 CPU s, the session's thresholds within 1.07 mV at the slicer input (one or two of its 2 mV
-  generator steps), deck K's levels within 0.01 mV, the statistical eye 0.744 UI and 248.13 against 248.46 mV.
+  generator steps), deck K's levels within 0.01 mV, the statistical eye 0.744 UI and 248.13 against 248.46 mV;
+  but under the model decks' KLU with noopiter, deck K's operating point met "singular matrix" at PSP noise
+  nodes at typical and fast (the first CI run of it, on commit 40c2fc5, 2026-12-21: two lanes gave no figure),
+  and at fast the session's every operating point met it at one trim cell's noise node
+  (n.xdq.xeq.xtr0.xc0.xmtg_n), the retry too. Not adopted there: the model decks keep the whole bit.
 
 ## Attempt 8: KLU in the offset bench's front deck (2026-12-21)
 - Tried (`.option klu`, no noopiter): at typical samples 1 and 2 the same tables to the last digit, 615 against
@@ -260,6 +264,13 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
   with the same eye (0.744, 248.46 mV); in one session the four slicers' code-0 thresholds, alike in the circuit,
   lay up to 1.07 mV apart at the slicer input (two brackets). Adopted. The lane bench runs the same model part
   (benches/lane.tcl, lane::model_part); it was not run with the change.
+
+## Attempt 16: the benches' start order (2026-12-21)
+- Tried: signoff/lane.toml's [[bench]] entries put longest-first (the lanes, taps, strobe, model and logic before
+  the offset samples), so that no long run starts last. In the CI run on commit 40c2fc5 signoff still started
+  the runs in the order of the locked rows (lane, pad_ac, the 24 offset samples, taps, strobe, model, logic; a
+  configuration of three toy benches gave the same order whatever their entries' order): the taps, started
+  27.5 minutes in, were the last long runs. Not kept (the entries are back in their order).
 
 ## The extraction's cost (2026-12-20)
 The lane's benches on dfe_core's extraction (a copy of signoff/lane.toml with the layout key): the offset bench's
