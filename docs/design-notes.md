@@ -458,7 +458,7 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - Thresholds repeat only to about ±0.8 mV between sessions. CI's slow table against the first full sweep, on the 20 shared codes: up to 1.66 mV (PM of slicer 2 at code 61), tap values up to 0.91 mV. Two ±0.25 mV brackets allow 0.5. So a step figure is good to about ±1 mV. Cause: not found. Candidates: bias settling in a run's first tens of ns after the fresh operating point, the other phase's level, older decisions at this corner. Fix: open.
 - A session's first code read h2 about 0.7 mV high in a full sweep in parts. Code 42: 51 clocks of coarse ramps. Fix: the warm-up code. After it, the step 41-42 reads 1.57 to 1.67 mV (was 2.10), still a little above its neighbours.
 - ngspice's "Warning: singular matrix" at xh2.xc2.tail at a fresh operating point (slow, code 27), with dynamic gmin stepping then converging. The project's pipe treats the line as an error. Fix in the taps bench: one restart with the parks 1 mV lower. The `rshunt` line in the deck does not prevent it.
-- A threshold also moves with its time in the run (2026-12-21, typical, dfe_core's extraction, the taps session of commit 3687f04 and the same with KLU). At code 8's MP run both sessions had the same decisions up to 7.8 ns; there, at -149.45 mV after 0s, slicer 0 decided 1 under Sparse 1.3 (threshold read -149.70 mV) and 0 under KLU, and under KLU 0 again at -148.95 and -148.45 mV at 8.8 and 9.8 ns, each after 0s (threshold read -148.20 mV): the threshold lay near -149.45 mV at 7.8 ns and above -148.45 mV two clocks later. In code 1's MP run slicers 0 and 2 decided 1 at -174.75 mV at 1.8 and 2.3 ns (after a 1, which lifts a threshold), and slicer 0 decided 0 there at 3.8 ns after 0s (threshold read -174.00 mV); the run's first, parked clock decided 1 15 mV below the ramp in several MP runs. So ramps that finish sooner or later move thresholds by up to 1.5 mV and figures by up to 0.5 mV (docs/attempts/ci-time.md, attempts 7 and 8). Cause: not established; a candidate is the bias lines settling from the operating point, where no slicer switches, to the clocked state. Fix: open (the repeat above stands).
+- A threshold also moves with its time in the run (2026-12-21, typical, dfe_core's extraction, the taps session of commit 3687f04 and the same with KLU). At code 8's MP run both sessions had the same decisions up to 7.8 ns; there, at -149.45 mV after 0s, slicer 0 decided 1 under Sparse 1.3 (threshold read -149.70 mV) and 0 under KLU, and under KLU 0 again at -148.95 and -148.45 mV at 8.8 and 9.8 ns, each after 0s (threshold read -148.20 mV): the threshold lay near -149.45 mV at 7.8 ns and above -148.45 mV two clocks later. In code 1's MP run slicers 0 and 2 decided 1 at -174.75 mV at 1.8 and 2.3 ns (after a 1, which lifts a threshold), and slicer 0 decided 0 there at 3.8 ns after 0s (threshold read -174.00 mV); the run's first, parked clock decided 1 15 mV below the ramp in several MP runs. So ramps that finish sooner or later move thresholds by up to 2 mV and figures by up to 0.5 mV (docs/attempts/ci-time.md, attempts 7 and 8). Cause: not established; a candidate is the bias lines settling from the operating point, where no slicer switches, to the clocked state. Fix: open (the repeat above stands).
 
 ## The model bench and a slow front end (scripts/modelbench.tcl; the circuit fault that a model row catches)
 - A front end with a slow tail (gm_deg's divider capacitors at a tenth of their sides: a 160 MHz pole at the slow

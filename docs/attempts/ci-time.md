@@ -107,15 +107,14 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
   thr::deck_options in benches/threshold.tcl; its default adds nothing), the operating points keeping ngspice's
   plain Newton try (no noopiter).
 - Figures (`/usr/bin/time -v signoff sim signoff/lane.toml taps --corner typ_1p20V_25C`, the tree of commit
-  3687f04 with and without the option, side by side on a machine loaded to about 6 by other runs): 855.8 against 953.3 CPU s, 533 against 548 clocks, 1.61 against
-  1.74 CPU s a clock (-7.7 %). Every figure the same (h1 0.125 / 174.28 / 5.30 / 2.05, h2 0.25 / 67.30 / 1.60 /
-  0.85 mV); 118 of the 120 thresholds the same, MP of slicer 0 at code 8 1.5 mV higher (-148.20 against -149.70
-  mV: at -149.45 mV the slicer decided 1 at 7.8 ns under Sparse 1.3 and 0 under KLU, and its ramp went on to
-  -147.95) and MP of slicer 2 at code 32 0.5 mV higher. No singular matrix in any of the six KLU sessions run here
-  (typical three times, slow twice, fast once, 40 operating points each; all 40 went through dynamic gmin
-  stepping, as under Sparse).
-  The Sparse session repeated the baseline run before it (the same command, tree and corner) to the last
-  digit. Adopted (benches/taps.tcl).
+  3687f04 with and without the option, side by side on a machine loaded to about 6 by other runs): 855.8 against
+  953.3 CPU s, 533 against 548 clocks, 1.61 against 1.74 CPU s a clock (-7.7 %). Every figure the same (h1 0.125 /
+  174.28 / 5.30 / 2.05, h2 0.25 / 67.30 / 1.60 / 0.85 mV); 118 of the 120 thresholds the same, MP of slicer 0 at
+  code 8 1.5 mV higher (-148.20 against -149.70 mV: at -149.45 mV the slicer decided 1 at 7.8 ns under Sparse 1.3
+  and 0 under KLU, and its ramp went on to -147.95) and MP of slicer 2 at code 32 0.5 mV higher. No singular
+  matrix in any of the six KLU sessions run here (typical three times, slow twice, fast once, 40 operating points
+  each; all 40 went through dynamic gmin stepping, as under Sparse). The Sparse session repeated the baseline run
+  before it (the same command, tree and corner) to the last digit. Adopted (benches/taps.tcl).
 
 ## Attempt 8: the taps bench's ramps placed closer (2026-12-21, dfe_core's extraction)
 - Measured first: the floor of the method. The bench's loop replayed against mock slicers at the thresholds of
@@ -134,11 +133,11 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
   and dropped: a parallelogram superposition with the least curvature product, with and without a fitted
   curvature (PP 0.87 to 0.95 mV, MP 1.99 to 2.28 mV); the residual scaled by the product (PP 0.72 to 1.41 mV);
   MP directly from its own series (1.15 mV), or from an offset fitted over the codes (0.72 mV); starts of 0.25,
-  0.5 and 1.0 mV (403 to 453 clocks against 402 at 0.75 mV); jumps of 0.5 and 1.5 mV (418 and 433 against 418 at 1 mV, before the
-  start change).
-- Figures with attempt 7's KLU (the same command at each corner, 2026-12-21; before: the tree of commit 3687f04;
-  every pair on the same machine at a load of 5 to 6, fast side by side, typical and slow 40 minutes apart), mV input-referred, h1 least / most / step /
-  least step, h2 the same:
+  0.5 and 1.0 mV (403 to 453 clocks against 402 at 0.75 mV); jumps of 0.5 and 1.5 mV (418 and 433 against 418
+  at 1 mV, before the start change).
+- Figures with attempt 7's KLU (the same command at each corner, 2026-12-21; before: the tree of commit
+  3687f04; every pair on the same machine at a load of 5 to 6, fast side by side, typical and slow 40 minutes
+  apart), mV input-referred, h1 least / most / step / least step, h2 the same:
 
   | corner | clocks | CPU s | h1 | h2 |
   |---|---|---|---|---|
@@ -149,17 +148,18 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
   | fast_1p26V_0C before | 522 | 984.8 | 0.375 / 166.28 / 5.55 / 2.05 | 0.25 / 62.30 / 1.35 / 0.60 |
   | fast_1p26V_0C after | 460 | 804.1 | 0.125 / 166.28 / 5.55 / 2.05 | 0.00 / 62.80 / 1.35 / 0.85 |
 
-  Every taps row met at the three corners. The predictions alone (Sparse, typical, beside the run with KLU): 461
-  clocks, 822.7 CPU s. Run again an hour later at a load of 1 to 5, the same
-  figures to the last digit: 623.8 CPU s (10.4 minutes) at slow, 786.7 (13.1) at typical: one session's CPU
-  moves by about 10 % with the machine's state, either way.
+  Every taps row met at the three corners. The predictions alone (Sparse, typical, beside the run with KLU):
+  461 clocks, 822.7 CPU s. Run again an hour later at a load of 1 to 5, the same figures to the last digit:
+  623.8 CPU s (10.4 minutes) at slow, 786.7 (13.1) at typical: one session's CPU moves by about 10 % with the
+  machine's state, either way.
 - The bench's own repeat, for comparison: the bench before (commit 3687f04) with only its ramps' start moved
-  from 0.75 to 1.0 mV below the predictions (slow, beside the fast runs): 0.375 / 222.65 /
-  6.925 / 2.925 and 0.125 / 72.55 / 1.60 / 0.725 mV, the figures within 0.375 mV of the bench's; its thresholds
-  within 1.5 mV of them. The changes above moved a figure by 0.5 mV at most (h1's largest step at slow, 6.55 to
-  6.05, the step 0-1 of slicer 2; h2 at code 63 at fast, 62.30 to 62.80) and a threshold by 1.5 mV at most
-  (MP of slicer 2 at code 8, slow), as KLU alone did at typical. h2's smallest step, the fragile row, read 0.60
-  mV at typical and slow after (0.85 before; 0.725 in the repeat; 0.60 in run I's session). Adopted.
+  from 0.75 to 1.0 mV below the predictions (slow, beside the fast runs): 0.375 / 222.65 / 6.925 / 2.925 and
+  0.125 / 72.55 / 1.60 / 0.725 mV, the figures within 0.375 mV of the bench's, its tap values within 0.875 mV
+  and its thresholds within 1.75 mV. The changes above moved a figure by 0.5 mV at most (h1's largest step at
+  slow, 6.55 to 6.05, step 0-1 in both; h2 at code 63 at fast, 62.30 to 62.80), a tap value by 1.0 mV and a
+  threshold by 2.0 mV at most (MP of slicer 2 at code 1, fast); KLU alone moved one by 1.5 mV at typical. h2's
+  smallest step, the fragile row, read 0.60 mV at typical and slow after (0.85 before; 0.725 in the repeat;
+  0.60 in run I's session). Adopted.
 
 ## Attempt 9: the strobe bench's 64 operating points and its saved vectors (2026-12-21)
 - Measured first, on 8 codes of the sweep's deck by hand (ngspice -b, typical, decks of the operating points
@@ -176,21 +176,22 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
   adopted. `alter` of the code's sources in place of alterparam and reset: delays 1.5 to 2.2 ps apart from the
   bench's and 73.6 against 40.6 CPU s; not usable.
 - Adopted: `save v(clke)` (and v(sdt) in the settle runs) before each transient (ngspice kept every node of
-  every code's run: 1.0 GB at the sweep's end). Side by side at typical (`signoff sim signoff/lane.toml
-  strobe`, the tree of commit 3687f04 with and without it, a load of about 6): 338.9 against 345.2 CPU s, 104 MB against 1,009 MB, the figures the same
-  to the last digit (973.75 / 15.86 / 14.76 ps); at slow 326.7 CPU s (370.1 before, not side by
-  side), 1536.1 / 25.53 / 22.61 ps, the same as before; at fast 309.4 CPU s,
-  614.45 / 9.95 / 9.38 ps. The bench was already under 8 CPU minutes a corner on this
-  machine (about 6 under a load of 6): its cost is its 64 transients, which the method fixes.
+  every code's run: 1.0 GB at the sweep's end). Side by side at typical (`signoff sim signoff/lane.toml strobe`,
+  the tree of commit 3687f04 with and without it, a load of about 6): 338.9 against 345.2 CPU s, 104 MB against
+  1,009 MB, the figures the same to the last digit (973.75 / 15.86 / 14.76 ps); at slow 326.7 CPU s (370.1
+  before, not side by side), 1536.1 / 25.53 / 22.61 ps, the same as before; at fast 309.4 CPU s, 614.45 / 9.95 /
+  9.38 ps, the same as before (420.4 CPU s, later, beside the lane bench). The bench was already under 8 CPU
+  minutes a corner on this machine (about 6 under a load of 6): its cost is its 64 transients, which the method
+  fixes.
 
 ## Attempt 10: the model bench's threshold session, each slicer's partner placed from it (2026-12-21)
-- Measured first (`signoff sim signoff/lane.toml model --corner C`, the tree of commit 3687f04): the session took 99 and 96 clocks of the whole DQ bit's deck at typical
-  and slow, about 255 of the bench's 400 CPU s at typical (from its files' times; the strobe table 52 s, decks A
-  and K 33 and 58 s side by side). Its ramps started from design values (h1 2.2 mV a code, the trim 3.3 mV a
-  value, the full-scale trim 0.8 of the straight line) with 8 mV stages at the generator: the misses, at the
-  generator, -6 mV at code 0, -5 to +7 at code 5, -19 to +13 with the trims at 8, -17 to +17 at full scale. The
-  two slicers of a phase are taken one after the other, each from its own design prediction; replayed on mock
-  slicers at the two runs' thresholds, 96 and 92 clocks.
+- Measured first (`signoff sim signoff/lane.toml model --corner C`, the tree of commit 3687f04): the session took
+  99 and 96 clocks of the whole DQ bit's deck at typical and slow, about 255 of the bench's 400 CPU s at typical
+  (from its files' times; the strobe table 52 s, decks A and K 33 and 58 s side by side). Its ramps started from
+  design values (h1 2.2 mV a code, the trim 3.3 mV a value, the full-scale trim 0.8 of the straight line) with 8
+  mV stages at the generator: the misses, at the generator, -6 mV at code 0, -5 to +7 at code 5, -19 to +13 with
+  the trims at 8, -17 to +17 at full scale. The two slicers of a phase are taken one after the other, each from
+  its own design prediction; replayed on mock slicers at the two runs' thresholds, 96 and 92 clocks.
 - Changed (scripts/modelbench.tcl, mb::session_thresholds; the method unchanged, every threshold the bracket of
   a ramp after 0s): two calls of thr::measure in each fresh transient, the slicer of each phase with the lower
   prediction first (the order one call took), then its partner, placed from it: at code 0 at the first one's
@@ -202,15 +203,16 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
   session). Replayed: 71 and 75 clocks. Tried there and dropped: the trim predictions scaled
   by the measured h1 step over its design value (70 and 73), a full-scale compression of 0.75 or 0.7 (70 / 72 and
   68 / 77 against 71 / 75).
-- Figures, side by side with the bench before (the same command, a load of about 5): typical 74 against 99 clocks, 308.9 against 348.0 CPU s; slow 76 against
-  96 clocks, 271.7 against 309.6 CPU s (-11 and -12 %; the block simulations 258 against 298 s and 230 against
-  265 s). stateye_width_ui 0.744 and stateye_height_mv 245.76 at typical, the same as before; at slow 0.744 and
-  248.50 mV against 248.46. The fit moved within the session's repeat: at slow the -h1 step 2.626 against 2.467 mV
-  a code and the raising trim step 3.765 against 3.699 mV a value, where the bench before with only its code-5
-  ramps' start moved (h1's design value 2.5 in place of 2.2 mV a code, the same day) gave 2.607 and 3.832
-  with the same eye (0.744, 248.46 mV); in one session the four slicers' code-0 thresholds, alike in the circuit,
-  lay up to 1.07 mV apart at the slicer input (two brackets). Adopted. The lane bench runs the same model part
-  (benches/lane.tcl, lane::model_part); it was not run with the change.
+- Figures, side by side with the bench before (the same command, a load of about 5): typical 74 against 99 clocks,
+  308.9 against 348.0 CPU s; slow 76 against 96 clocks, 271.7 against 309.6 CPU s (-11 and -12 %; the block
+  simulations 258 against 298 s and 230 against 265 s). stateye_width_ui 0.744 and stateye_height_mv 245.76 at
+  typical, the same as before; at slow 0.744 and 248.50 mV against 248.46. The fit moved within the session's
+  repeat: at slow the -h1 step 2.626 against 2.467 mV a code and the raising trim step 3.765 against 3.699 mV a
+  value, where the bench before with only its code-5 ramps' start moved (h1's design value 2.5 in place of 2.2 mV
+  a code, the same day) gave 2.607 and 3.832 with the same eye (0.744, 248.46 mV); in one session the four
+  slicers' code-0 thresholds, alike in the circuit, lay up to 1.07 mV apart at the slicer input (two brackets).
+  Adopted. The lane bench runs the same model part (benches/lane.tcl, lane::model_part); it was not run with the
+  change.
 
 ## The extraction's cost (2026-12-20)
 The lane's benches on dfe_core's extraction (a copy of signoff/lane.toml with the layout key): the offset bench's
