@@ -62,11 +62,7 @@
 # 2.4 s each); the session with the bisection it had then took 39 clocks (363 CPU s for the
 # whole bench with the strobe table and deck K). On the threshold library the session took 61 to
 # 70 clocks (typical corner, 2026-12-20) and the whole bench 251 to 477 CPU s (the strobe table
-# 47 and 100 s of it: the higher figures on a loaded machine); on dfe_core's extraction 99 and 96
-# clocks at typical and slow (2026-12-21, commit 3687f04), with each slicer's partner placed from
-# it (mb::session_thresholds) 74 and 76 clocks, the whole bench 309 and 272 CPU s against 348 and 310
-# beside it (`/usr/bin/time -v signoff sim signoff/lane.toml model --corner C`, a load of about 5;
-# docs/attempts/ci-time.md, attempt 10).
+# 47 and 100 s of it: the higher figures on a loaded machine).
 
 # the threshold library (its procs only)
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches threshold.tcl]
@@ -426,50 +422,20 @@ proc mb::gen_for_sum {dc vsum} {
 # ramp (the slicer's memory is up to 5.5 mV at the pad, 11 mV of generator).
 variable mb::gen_scale 4.0
 variable mb::gen_park 30e-3
-# The session's operating point methods (thr::open_session sends them): no plain Newton try, gmin
-# a hundred times smaller a step, then ngspice's others, as the offset bench's (benches/offset.tcl,
-# docs/attempts/ci-time.md attempt 6); the deck's own options are KLU and noopiter.
-variable mb::optran "optran 0 1 1 100n 10u 0\noption gminfactor=100"
 
 # Closes the session (the library's).
 proc mb::close_session {} { thr::close_session }
 
 # The thresholds of the four slicers (generator levels) from a fresh operating point at the
-# controls set now, in two calls of thr::measure in that one transient: first the slicer of each
-# phase with the lower prediction (PREDS, ramps of KIND: thr::ramp at mb::gen_scale), as one call
-# orders them, then its partner, placed from what the first gave (PARTNER): "same", at the first
-# one's threshold (code 0: nothing parts the two), or {BASE RATIO}: moved from its own threshold in
-# BASE (the set before) by RATIO times the first one's move from its own, the other way (an h1
-# code or a trim moves the two of a phase apart); the partner's ramp is KIND2. (One call for all
-# four placed each partner from the design values alone: 96 to 99 clocks a session against 74
-# to 80 so, on mock slicers at the thresholds of the typical session of 2026-12-21; the second
-# call adds a parked clock.) Returns {thresholds clocks}.
-proc mb::session_thresholds {preds kind partner kind2} {
+# controls set now: PREDS, KIND place each ramp (thr::ramp at mb::gen_scale). Returns
+# {thresholds clocks}.
+proc mb::session_thresholds {preds kind} {
     variable gen_scale
     thr::restart
-    set first {}; set second {}
-    foreach {a b} {0 1 2 3} {
-        if {[lindex $preds $a] <= [lindex $preds $b]} { lappend first $a; lappend second $b } else { lappend first $b; lappend second $a }
-    }
     set jobs {}
-    foreach k $first { lappend jobs [list s$k $k [thr::finder_for [lindex $preds $k] $kind $gen_scale]] }
-    lassign [thr::measure $jobs] r n1
-    set th {}
-    foreach k $first { dict set th $k [lindex [thr::finder_result [dict get $r s$k]] 0] }
-    set jobs {}
-    foreach k $second f $first {
-        if {$partner eq "same"} {
-            set p [dict get $th $f]
-        } elseif {[llength $partner] == 2} {
-            lassign $partner base ratio
-            mb::num session_thresholds {*}$base $ratio
-            set p [expr {[lindex $base $k] - $ratio * ([dict get $th $f] - [lindex $base $f])}]
-        } else { mb::fail "session_thresholds: partner '$partner' is neither same nor {BASE RATIO}" }
-        lappend jobs [list s$k $k [thr::finder_for $p $kind2 $gen_scale]]
-    }
-    lassign [thr::measure $jobs] r n2
-    foreach k $second { dict set th $k [lindex [thr::finder_result [dict get $r s$k]] 0] }
-    return [list [lmap k {0 1 2 3} {dict get $th $k}] [expr {$n1 + $n2}]]
+    foreach k {0 1 2 3} p $preds { lappend jobs [list s$k $k [thr::finder_for $p $kind $gen_scale]] }
+    lassign [thr::measure $jobs] r n
+    return [list [lmap k {0 1 2 3} {lindex [thr::finder_result [dict get $r s$k]] 0}] $n]
 }
 
 # The thresholds of the four slicers at h1 code 0 and at CODE, as generator levels, each set
@@ -485,7 +451,7 @@ proc mb::session_thresholds {preds kind partner kind2} {
 # the step they showed over the further values, compressed (mb::predict_full).
 # Returns {code0 {t0 t1 t2 t3} codeC {t0 t1 t2 t3} trim {t0 t1 t2 t3} full {t0 t1 t2 t3} clocks}.
 proc mb::thr_session {root dir nt nm dc code} {
-    variable t0; variable trim_value; variable gen_park; variable h1_ratio; variable first_kind
+    variable t0; variable trim_value; variable gen_park
     set run [file join $dir session]
     file mkdir $run
     set l [mb::fixture $root "model bench: slicer thresholds at h1 codes 0 and $code" clocked 0 0 $nt $nm]
@@ -503,39 +469,33 @@ proc mb::thr_session {root dir nt nm dc code} {
     set thr::level_a 1.0; set thr::level_b 0.0
     set thr::park $gen_park
     set thr::tap_bits $nt; set thr::trim_bits $nm
-    # the operating points straight to dynamic gmin stepping with gmin a hundred times smaller a
-    # step (mb::optran, the offset bench's setting); the library's own setting back after
-    set keep $thr::optran_default
-    set thr::optran_default $mb::optran
     thr::open_session $deck $run
     set result {}
     set clocks 0
     # code 0: every ramp from the generator level of a zero slicer input
     set g0 [mb::gen_for_sum $dc 0.0]
-    lassign [mb::session_thresholds [lrepeat 4 $g0] near same close] th n
+    lassign [mb::session_thresholds [lrepeat 4 $g0] near] th n
     dict set result code0 $th
     incr clocks $n
     # code CODE
     thr::set_ctl [thr::code_ctl h1c $code $nt]
-    set th0 $th
-    lassign [mb::session_thresholds [mb::predict_code $dc $th $code] $first_kind [list $th0 $h1_ratio] near] th n
+    lassign [mb::session_thresholds [mb::predict_code $dc $th $code] medium] th n
     dict set result codeC $th
     incr clocks $n
     # code CODE and the trims
     thr::set_ctl [mb::trim_ctl $trim_value $nm]
     set thc $th
-    lassign [mb::session_thresholds [mb::predict_trim $dc $th $trim_value] medium [list $thc 1.0] near] th n
+    lassign [mb::session_thresholds [mb::predict_trim $dc $th $trim_value] medium] th n
     dict set result trim $th
     incr clocks $n
     # code CODE and the trims at full scale (the trim's reach)
     set full [expr {(1 << $nm) - 1}]
     thr::set_ctl [mb::trim_ctl $full $nm]
-    lassign [mb::session_thresholds [mb::predict_full $dc $thc $th $trim_value $full] medium [list $thc 1.0] near] th n
+    lassign [mb::session_thresholds [mb::predict_full $dc $thc $th $trim_value $full] medium] th n
     dict set result full $th
     incr clocks $n
     dict set result clocks $clocks
     thr::close_session
-    set thr::optran_default $keep
     return $result
 }
 
@@ -544,13 +504,6 @@ proc mb::thr_session {root dir nt nm dc code} {
 # this session at the typical corner, 2026-12-20), up for +h1 slicers 0 and 2, down for 1 and
 # 3, read through the static map. Only where the ramps start follows it.
 variable mb::h1_design_v 2.2e-3
-# The +h1 partner's move at code CODE over the -h1 slicer's, which the session measures first
-# (mb::session_thresholds; 2.098 against 2.302 mV a code at the typical corner, 2026-12-21), and
-# the ramp of those first ones (near: their predictions from the design step missed by 1 to 5 mV
-# at the generator at the typical and slow corners, the same day). Only where the ramps start
-# follows them.
-variable mb::h1_ratio 0.91
-variable mb::first_kind near
 proc mb::predict_code {dc th0 code} {
     variable h1_design_v
     set out {}

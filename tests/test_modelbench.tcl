@@ -102,7 +102,7 @@ fails "h2 table: a missing row fails" { mb::h2_table [dict create hxv {0 10 20} 
 # slicers whose thresholds follow the controls: offsets, +-1.8 mV a code of h1 at the slicer
 # input, +-4.1 mV a trim value, through a map of slope 0.25 from the generator)
 set ::mk_ctl {}
-proc thr::open_session {deck rundir} { set ::mk_deck $deck; set ::mk_optran $thr::optran_default; thr::sess_init }
+proc thr::open_session {deck rundir} { set ::mk_deck $deck; thr::sess_init }
 proc thr::close_session {} { incr ::mk_closed }
 proc thr::restart {} { incr ::mk_restarts; thr::fresh }
 proc thr::set_ctl {d} { set ::mk_ctl [dict merge $::mk_ctl $d] }
@@ -130,19 +130,7 @@ check "session: code 0, the four offsets (generator levels)" {lmap x [dict get $
 check "session: h1 code 5, +-9 mV at the slicer input" {lmap x [dict get $r codeC] {format %.4f $x}} {0.2380 0.1628 0.2368 0.1644}
 check "session: trims +8 on 0 and 2 (down), -8 on 1 and 3 (up)" {lmap x [dict get $r trim] {format %.4f $x}} {0.1068 0.2940 0.1056 0.2956}
 check "session: trims at full scale, +31 on 0 and 2 (down), -31 on 1 and 3 (up)" {lmap x [dict get $r full] {format %.4f $x}} {-0.2704 0.6712 -0.2716 0.6728}
-check "session: four fresh operating points, one session closed, two calls of 7 clocks each" {list $::mk_restarts $::mk_closed [dict get $r clocks]} {4 1 56}
-check "session: its operating points straight to gmin stepping at gminfactor 100, the library's setting back after" {list $::mk_optran $thr::optran_default} [list "optran 0 1 1 100n 10u 0\noption gminfactor=100" $thr::optran_ngspice]
-# the partners: the slicer of each phase with the lower prediction first, then the other, placed
-# from what the first gave (the keys in the order measured: s0 s2, then s1 s3 at code 0)
-check "session: the order measured in each set (the lower prediction of each phase first)" {lmap x $::mk_preds {lindex $x 0}} {s0 s2 s1 s3 s1 s3 s0 s2 s0 s2 s1 s3 s0 s2 s1 s3}
-check "session: code 0, each partner from its phase's first threshold, close" {lmap i {2 3} {lassign [lindex $::mk_preds $i] a b c; list $a [format %.4f $b] $c}} {{s1 0.2020 close} {s3 0.2008 close}}
-# code 5: slicer 1 moved 0.1628 - 0.1988 = -36 mV, so slicer 0 is placed 0.91 x 36 mV above its code-0 0.2020
-check "session: code C, the +h1 partner moved up by 0.91 times the -h1 slicer's move down, near" {lassign [lindex $::mk_preds 6] a b c; list $a [format %.5f $b] $c} [list s0 [format %.5f [expr {0.2020 + 0.91 * (0.1988 - 0.1628)}]] near]
-# trims: slicer 0 moved 0.1068 - 0.2380 = -131.2 mV, so slicer 1 is placed 131.2 mV above its code-C 0.1628
-check "session: trims, the raised partner moved up by the lowered slicer's move down" {lassign [lindex $::mk_preds 10] a b c; list $a [format %.4f $b] $c} [list s1 [format %.4f [expr {0.1628 + (0.2380 - 0.1068)}]] near]
-check "session: full scale, the partners from the code-C thresholds the same way" {lassign [lindex $::mk_preds 14] a b c; list $a [format %.4f $b] $c} [list s1 [format %.4f [expr {0.1628 + (0.2380 - -0.2704)}]] near]
-fails "session: a partner rule not known" {mb::session_thresholds {0.1 0.2 0.1 0.2} near mirror near} "*partner 'mirror'*"
-fails "session: a partner base that is not numbers" {mb::session_thresholds {0.1 0.2 0.1 0.2} near {{a b c d} 1.0} near} "*not a finite*"
+check "session: four fresh operating points, one session closed, 28 clocks" {list $::mk_restarts $::mk_closed [dict get $r clocks]} {4 1 28}
 check "session: the full-scale ramps from the +-8 step over 23 more values, times 0.8, medium" {
     lassign [lindex $::mk_preds 12] a b c; list $a [format %.4f $b] $c
 } [list s0 [format %.4f [expr {((9.5e-3 - 32.8e-3) - 4.1e-3 * 23 * 0.8) / 0.25 + 0.2}]] medium]
