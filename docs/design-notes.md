@@ -108,6 +108,19 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - Lane cost: 15.9 CPU s per compared bit before; 8.26 after KLU, two segments side by side in place of
   three, a 24-bit tail derived from the pipeline and a strobe fine pass of one to three interpolated codes
   in place of nine (typical corner, 2026-12-19, /usr/bin/time -v signoff sim ... lane).
+- The PRBS deck's operating point fails at h2 code 5 (typical, 2026-12-21, `signoff sim signoff/lane.toml lane
+  --corner typ_1p20V_25C` on commit 89ce206, whose model session placed its thresholds otherwise, so that the
+  logic trained h2 5 where the tree before it trained 7): under `klu noopiter` dynamic gmin stepping failed, true
+  gmin stepping met "singular matrix" at a PSP noise node of gm_deg (xgm.xm2) and in the h2 driver's resistor
+  (xh2.xdrv.xrn), and source stepping converged; the bench counts the warnings as a failure and printed no
+  figure. The operating point alone by hand (`op`): 1,927 iterations at h2 code 5; 1,273 by dynamic gmin
+  stepping at code 7. Cause: that operating point's dynamic gmin stepping at ngspice's factor of 10. Fix tried,
+  not installed: `.option gminfactor=100` in the PRBS deck (lane::control) converged at h2 code 5 in 459
+  iterations (at 7 in 1,484), and the lane at typical and slow with it met every row (0 errors in 254 bits,
+  180.85 and 193.61 mV, model error 0.61 and 0.22 %); but gminfactor 100 made the model session's first
+  operating point fail at the fast corner (dynamic and true gmin stepping both, singular matrix in trim_dac
+  0's cell 0), so the PRBS deck needs it checked at the fast corner first. Open: a trained h2 code of 5 at
+  typical stops the lane bench.
 
 ## The model bench (benches/lane.tcl model, scripts/modelbench.tcl, model/fitbench.py)
 - The slicers' early differential (ap - an when their common mode reaches 1.6 V) crossed zero at +0.45 mV

@@ -185,34 +185,41 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
   fixes.
 
 ## Attempt 10: the model bench's threshold session, each slicer's partner placed from it (2026-12-21)
-- Measured first (`signoff sim signoff/lane.toml model --corner C`, the tree of commit 3687f04): the session took
-  99 and 96 clocks of the whole DQ bit's deck at typical and slow, about 255 of the bench's 400 CPU s at typical
-  (from its files' times; the strobe table 52 s, decks A and K 33 and 58 s side by side). Its ramps started from
-  design values (h1 2.2 mV a code, the trim 3.3 mV a value, the full-scale trim 0.8 of the straight line) with 8
-  mV stages at the generator: the misses, at the generator, -6 mV at code 0, -5 to +7 at code 5, -19 to +13 with
-  the trims at 8, -17 to +17 at full scale. The two slicers of a phase are taken one after the other, each from
-  its own design prediction; replayed on mock slicers at the two runs' thresholds, 96 and 92 clocks.
-- Changed (scripts/modelbench.tcl, mb::session_thresholds; the method unchanged, every threshold the bracket of
-  a ramp after 0s): two calls of thr::measure in each fresh transient, the slicer of each phase with the lower
-  prediction first (the order one call took), then its partner, placed from it: at code 0 at the first one's
-  threshold (close ramp), at code 5 moved from its code-0 threshold by 0.91 times the first one's move the other
-  way (the +h1 and -h1 steps, 2.098 and 2.302 mV a code at typical), with the trims by the first one's move from
-  code 5, the other way (near ramps); the code-5 ramps of the first slicers near in place of medium; the
-  operating points straight to dynamic gmin stepping at gminfactor 100 (mb::optran, attempt 6's setting; the
-  deck already had noopiter; its share of the saving below was not measured apart: five operating points a
-  session). Replayed: 71 and 75 clocks. Tried there and dropped: the trim predictions scaled
-  by the measured h1 step over its design value (70 and 73), a full-scale compression of 0.75 or 0.7 (70 / 72 and
-  68 / 77 against 71 / 75).
-- Figures, side by side with the bench before (the same command, a load of about 5): typical 74 against 99 clocks,
-  308.9 against 348.0 CPU s; slow 76 against 96 clocks, 271.7 against 309.6 CPU s (-11 and -12 %; the block
-  simulations 258 against 298 s and 230 against 265 s). stateye_width_ui 0.744 and stateye_height_mv 245.76 at
-  typical, the same as before; at slow 0.744 and 248.50 mV against 248.46. The fit moved within the session's
-  repeat: at slow the -h1 step 2.626 against 2.467 mV a code and the raising trim step 3.765 against 3.699 mV a
-  value, where the bench before with only its code-5 ramps' start moved (h1's design value 2.5 in place of 2.2 mV
-  a code, the same day) gave 2.607 and 3.832 with the same eye (0.744, 248.46 mV); in one session the four
-  slicers' code-0 thresholds, alike in the circuit, lay up to 1.07 mV apart at the slicer input (two brackets).
-  Adopted. The lane bench runs the same model part (benches/lane.tcl, lane::model_part); it was not run with the
-  change.
+- Measured first (`/usr/bin/time -v signoff sim signoff/lane.toml model --corner C`, the tree of commit
+  3687f04): the session took 99 and 96 clocks of the whole DQ bit's deck at typical and slow, about 255 of the
+  bench's 400 CPU s at typical (from its files' times; the strobe table 52 s, decks A and K 33 and 58 s side by
+  side). Its ramps started from design values (h1 2.2 mV a code, the trim 3.3 mV a value, the full-scale trim
+  0.8 of the straight line) with 8 mV stages at the generator: the misses, at the generator, -6 to -2 mV at code
+  0, -5 to +7 at code 5, -19 to +13 with the trims at 8, -17 to +17 at full scale. The two slicers of a phase
+  are taken one after the other, each from its own design prediction; replayed on mock slicers at the two
+  runs' thresholds, 96 and 92 clocks.
+- Tried (scripts/modelbench.tcl, mb::session_thresholds, commit 92db1b8, reverted in a7dd3ee; every threshold
+  still the bracket of a ramp after 0s): two calls of thr::measure in each fresh transient, the slicer of each
+  phase with the lower prediction first (the order one call took), then its partner placed from it: at code 0 at
+  the first one's threshold (close ramp), at code 5 moved from its code-0 threshold by 0.91 times the first
+  one's move the other way (the +h1 and -h1 steps, 2.098 and 2.302 mV a code at typical), with the trims by the
+  first one's move from code 5, the other way (near ramps); the code-5 ramps of the first slicers near in
+  place of medium; the operating points straight to dynamic gmin stepping at gminfactor 100 (attempt 6's
+  setting; the deck already had noopiter). Replayed: 71 and 75 clocks. Also tried on the mock and dropped: the
+  trim predictions scaled by the measured h1 step over its design value (70 and 73), a full-scale compression
+  of 0.75 or 0.7 (70 / 72 and 68 / 77 against 71 / 75).
+- Figures, side by side with the bench before (the same command, a load of about 5): typical 74 against 99
+  clocks, 308.9 against 348.0 CPU s; slow 76 against 96 clocks, 271.7 against 309.6 CPU s (-11 and -12 %).
+  stateye_width_ui 0.744 and stateye_height_mv 245.76 at typical, the same as before; at slow 0.744 and 248.50 mV
+  against 248.46. The fit moved within the session's repeat: at slow the -h1 step 2.626 against 2.467 mV a code
+  and the raising trim step 3.765 against 3.699 mV a value, where the bench before with only its code-5 ramps'
+  start moved (h1's design value 2.5 in place of 2.2 mV a code, the same day) gave 2.607 and 3.832 with the same
+  eye (0.744, 248.46 mV); in one session the four slicers' code-0 thresholds, alike in the circuit, lay up to
+  1.07 mV apart at the slicer input (two brackets).
+- Why it was not adopted: the lane bench runs the same model part. At typical (`signoff sim signoff/lane.toml
+  lane --corner typ_1p20V_25C`, commit 89ce206) the logic, trained on the moved fit, chose h2 5 where the tree
+  before chose 7 (h1 22, trims 1, VREF 33, strobe 29 alike), and the PRBS deck's operating point then failed
+  under the bench's rules (design notes, lane bench); with gminfactor 100 in that deck the lane met every row at
+  typical and slow (1,193 and 1,129 CPU s against 1,392 at typical the same day for the tree before, of which
+  the model part 362 against 431), but at the fast corner the model session's own first operating point failed
+  at gminfactor 100 (dynamic and true gmin stepping, singular matrix in trim_dac 0's cell 0, twice). A session
+  whose thresholds move by its own repeat moves the lane's trained codes, and the lane's operating points are
+  not robust to that yet; the session stays as it was until they are.
 
 ## The extraction's cost (2026-12-20)
 The lane's benches on dfe_core's extraction (a copy of signoff/lane.toml with the layout key): the offset bench's
