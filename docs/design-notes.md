@@ -108,6 +108,19 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - Lane cost: 15.9 CPU s per compared bit before; 8.26 after KLU, two segments side by side in place of
   three, a 24-bit tail derived from the pipeline and a strobe fine pass of one to three interpolated codes
   in place of nine (typical corner, 2026-12-19, /usr/bin/time -v signoff sim ... lane).
+- The PRBS deck's operating point fails at h2 code 5 (typical, 2026-12-21, `signoff sim signoff/lane.toml lane
+  --corner typ_1p20V_25C` on commit 89ce206, whose model session placed its thresholds otherwise, so that the
+  logic trained h2 5 where the tree before it trained 7): under `klu noopiter` dynamic gmin stepping failed, true
+  gmin stepping met "singular matrix" at a PSP noise node of gm_deg (xgm.xm2) and in the h2 driver's resistor
+  (xh2.xdrv.xrn), and source stepping converged; the bench counts the warnings as a failure and printed no
+  figure. The operating point alone by hand (`op`): 1,927 iterations at h2 code 5; 1,273 by dynamic gmin
+  stepping at code 7. Cause: that operating point's dynamic gmin stepping at ngspice's factor of 10. Fix tried,
+  not installed: `.option gminfactor=100` in the PRBS deck (lane::control) converged at h2 code 5 in 459
+  iterations (at 7 in 1,484), and the lane at typical and slow with it met every row (0 errors in 254 bits,
+  180.85 and 193.61 mV, model error 0.61 and 0.22 %); but gminfactor 100 made the model session's first
+  operating point fail at the fast corner (dynamic and true gmin stepping both, singular matrix in trim_dac
+  0's cell 0), so the PRBS deck needs it checked at the fast corner first. Open: a trained h2 code of 5 at
+  typical stops the lane bench.
 
 ## The model bench (benches/lane.tcl model, scripts/modelbench.tcl, model/fitbench.py)
 - The slicers' early differential (ap - an when their common mode reaches 1.6 V) crossed zero at +0.45 mV
@@ -458,7 +471,7 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
 - Thresholds repeat only to about ±0.8 mV between sessions. CI's slow table against the first full sweep, on the 20 shared codes: up to 1.66 mV (PM of slicer 2 at code 61), tap values up to 0.91 mV. Two ±0.25 mV brackets allow 0.5. So a step figure is good to about ±1 mV. Cause: not found. Candidates: bias settling in a run's first tens of ns after the fresh operating point, the other phase's level, older decisions at this corner. Fix: open.
 - A session's first code read h2 about 0.7 mV high in a full sweep in parts. Code 42: 51 clocks of coarse ramps. Fix: the warm-up code. After it, the step 41-42 reads 1.57 to 1.67 mV (was 2.10), still a little above its neighbours.
 - ngspice's "Warning: singular matrix" at xh2.xc2.tail at a fresh operating point (slow, code 27), with dynamic gmin stepping then converging. The project's pipe treats the line as an error. Fix in the taps bench: one restart with the parks 1 mV lower. The `rshunt` line in the deck does not prevent it.
-- A threshold also moves with its time in the run (2026-12-21, typical, dfe_core's extraction, the taps session of commit 3687f04 and the same with KLU). At code 8's MP run both sessions had the same decisions up to 7.8 ns; there, at -149.45 mV after 0s, slicer 0 decided 1 under Sparse 1.3 (threshold read -149.70 mV) and 0 under KLU, and under KLU 0 again at -148.95 and -148.45 mV at 8.8 and 9.8 ns, each after 0s (threshold read -148.20 mV): the threshold lay near -149.45 mV at 7.8 ns and above -148.45 mV two clocks later. In code 1's MP run slicers 0 and 2 decided 1 at -174.75 mV at 1.8 and 2.3 ns (after a 1, which lifts a threshold), and slicer 0 decided 0 there at 3.8 ns after 0s (threshold read -174.00 mV); the run's first, parked clock decided 1 15 mV below the ramp in several MP runs. So ramps that finish sooner or later move thresholds by up to 1.5 mV and figures by up to 0.5 mV (docs/attempts/ci-time.md, attempts 12 and 13). Cause: not established; a candidate is the bias lines settling from the operating point, where no slicer switches, to the clocked state. Fix: open (the repeat above stands).
+- A threshold also moves with its time in the run (2026-12-21, typical, dfe_core's extraction, the taps session of commit 3687f04 and the same with KLU). At code 8's MP run both sessions had the same decisions up to 7.8 ns; there, at -149.45 mV after 0s, slicer 0 decided 1 under Sparse 1.3 (threshold read -149.70 mV) and 0 under KLU, and under KLU 0 again at -148.95 and -148.45 mV at 8.8 and 9.8 ns, each after 0s (threshold read -148.20 mV): the threshold lay near -149.45 mV at 7.8 ns and above -148.45 mV two clocks later. In code 1's MP run slicers 0 and 2 decided 1 at -174.75 mV at 1.8 and 2.3 ns (after a 1, which lifts a threshold), and slicer 0 decided 0 there at 3.8 ns after 0s (threshold read -174.00 mV); the run's first, parked clock decided 1 15 mV below the ramp in several MP runs. So ramps that finish sooner or later move thresholds by up to 2 mV and figures by up to 0.5 mV (docs/attempts/ci-time.md, attempts 12 and 13). Cause: not established; a candidate is the bias lines settling from the operating point, where no slicer switches, to the clocked state. Fix: open (the repeat above stands).
 
 ## The model bench and a slow front end (scripts/modelbench.tcl; the circuit fault that a model row catches)
 - A front end with a slow tail (gm_deg's divider capacitors at a tenth of their sides: a 160 MHz pole at the slow
