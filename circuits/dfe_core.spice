@@ -73,6 +73,10 @@
 *     with the h2 sign held; with the h2 sign from unroll_mux (dq_bit's loop) slow -2.13 / +0.48 mV
 *     (the h2 DAC's sign changes while a decision near the threshold still regenerates). The
 *     previous slicer cut: typ +2.62 / +1.48 mV, slow +2.08 / +1.95 mV (same bench, h2 from the mux).
+*     These are the schematic's, from frames that left b[n-3] free. On the drawn block's extraction with
+*     the four-bit history (make memory MEMORY_ARGS=loop, 2026-12-21; README, signoff/pending
+*     slicer_memory): own -1.18 / -1.20 mV and other phase -0.78 / -0.75 mV at slow, -0.33 and -0.99 mV at
+*     typical; clock to q at 5 mV 591 / 683 ps at slow, 403 / 469 ps at typical.
 .subckt dfe_core sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ib vdd vss
 * summing loads
 xrlp vdd sump vss rppd w=2u l=3.6u b=0 m=1

@@ -108,7 +108,9 @@
 *     (not a part of this block; docs/design-notes.md: the h2 sign's kick)
 *   after the 1 fF wire estimates left this schematic, the loop mode (make memory MEMORY_ARGS=loop, on
 *     copies, 2026-12-20): slow own -1.830 / -0.577, other +0.050 / -0.251 mV; typical own -0.255 / -0.076,
-*     other -0.560 / -0.484 mV (the reset's balance moved with the a-nodes' load)
+*     other -0.560 / -0.484 mV (the reset's balance moved with the a-nodes' load); these frames left
+*     b[n-3] free: on the drawn block's extraction with the four-bit history (2026-12-21) own -1.18 / -1.20,
+*     other -0.78 / -0.75 mV at slow (dfe_core.spice's header, signoff/pending slicer_memory)
 *   clock (50 %) to q (50 %) at 5 mV beyond the threshold, q rising / falling (same bench, worse of
 *     slicers 0 and 2): typical 247 / 286 ps, slow 350 / 403 ps (the previous cut, same bench: slow 329 /
 *     378 ps)

@@ -47,36 +47,32 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 
 ## Results
 
-Run L (`.ci/run` on a fresh clone of commit 8467c6d, 2026-12-21, exit 0, SIGNOFF OPEN on both configurations)
-is the first whole run with dfe_core extracted: every row at each corner is in `docs/results.md` (generated from
-its folder) and in short in `docs/datasheet.md` (inner eye 182.73 / 193.05 / 175.44 mV, model against the lane
-0.64 / 1.17 / 10.76 %, trimmed offsets at most 4.61 / 6.59 / 4.94 mV, 0 errors in 254 bits at each corner). The
-table below is still run K's. Every figure below is from the schematic or, where the row says so, from the model
-(an estimate): run K simulated dfe_core's schematic with its wiring estimates; the lane's configuration now simulates its extraction
-(by hand on the extraction, 2026-12-20 and 21, before the model's channel took the fitted termination: the lane
-at typical 0 errors in 254 bits, inner eye 182.73 mV, model against transistors 0.84 %; at fast 0 in 254,
-175.62 mV, 19.53 %, which the fitted termination brings to 10.64 % on the same run's blocks and codes, and a
-run with it of this commit's sources gave 0 in 254, 175.44 mV, 10.76 %; at slow 0 in 254, 193.2 mV; the taps
-rows at slow met). Run K is `.ci/run` on a fresh clone of commit 93b6353 with an empty HOME (2026-12-20 to 21; SIGNOFF OPEN on both
-configurations, exit 0); every row below is from it unless the row names another run. A run of
+Run M (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit 1d83338 with an empty HOME, 8 cores, nothing else
+running, 2026-12-21; exit 0, SIGNOFF OPEN on both configurations: the lane's three flow rows open, the drawn block's
+own offset row open) is the run of the table below: every row at each corner is in `docs/results.md` (generated from
+its folder by `scripts/datasheet_results.py`). In it dfe_core is simulated from its extraction in every bench that
+holds it, every other block from its schematic; the offset bench runs the DQ bit's netlist with deser28 replaced
+by deser28's measured input load (kit MIMs; design notes); figures are the transistors' unless the row says model.
+Run L (commit 8467c6d, the same day, the offset bench on the whole bit) gave the same lane, pad and strobe figures
+to the last digit, trimmed offsets at most 4.61 / 6.59 / 4.94 mV, and the taps within the bench's repeat. A run of
 254 bits shows the lane working; it proves no error rate.
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | schematic, lane bench, run K |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 182.60 mV | 187.95 mV | 187.08 mV | at least 50 mV at the slow corner, summer and slicers extracted | schematic, lane bench, run K |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 198.7 mV; 8.82 % | 169.2 mV; 9.98 % | 219.3 mV; 17.21 % | at most 20 % | model fitted at the corner (lane bench), run K |
-| read energy, termination excluded | 3.835 pJ/bit | 3.245 pJ/bit | 4.193 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | schematic, lane bench, run K |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 19, 6; (0,0) (0,0) (0,0) (0,0); 32; 30; 1 | 16, 5; (0,0) (0,0) (0,0) (0,0); 32; 20; 2 | 22, 9; (0,0) (0,0) (0,0) (0,0); 32; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run K |
-| where strobe samples, from the pulse centre | -24.0 ps | -32.7 ps | -32.0 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run K |
-| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.41 dB | 16.10 dB | 17.18 dB | at least 12 dB | schematic, pad_ac bench, run K |
-| slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 5.43 mV | 6.80 mV | 4.99 mV | at most 12 mV at the slicer input, 8 mismatch samples | schematic, offset bench, run K (8 samples a corner; typical sample 8's operating point taken a second time: design notes) |
-| slicer offset before trim, worst of four (h1 code 10) | 20.84 mV | 19.92 mV | 23.61 mV | reported (stretch) | the same run |
-| strobe delay range, largest step, smallest step | 973.75 ps; 15.84, 14.82 ps | 1536.13 ps; 25.54, 22.61 ps | 614.30 ps; 9.95, 9.34 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | schematic, strobe bench, run K |
-| statistical eye at 1e-12, width and height | 0.744 UI, 250.38 mV (by hand) | 0.748 UI, 240.40 mV | 0.744 UI, 254.06 mV (by hand) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs: slow run K; typical and fast by hand on the same circuits and model bench (`signoff sim signoff/lane.toml model --corner C`, 2026-12-20) |
-| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 188.28, 5.55, 2.55 mV | 0.375, 230.28, 6.55, 2.80 mV | 0.125, 181.78, 5.55, 2.55 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | schematic, taps bench on dq_eq (20 codes, 13 of the 63 steps), run K |
-| second tap: at code 0, at code 63, largest step, smallest step | 0, 67.05, 1.35, 0.85 mV | 0, 72.55, 1.60, 0.85 mV | 0.25, 62.55, 1.35, 0.60 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.544 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run K (one listed miss, 0 missed: signoff/pending logic_cal_exact) |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, run M |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 182.73 mV | 193.05 mV | 175.44 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, run M |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 183.9 mV; 0.64 % | 195.3 mV; 1.17 % | 194.3 mV; 10.76 % | at most 20 % | model fitted at the corner (lane bench), run M |
+| read energy, termination excluded | 4.003 pJ/bit | 3.411 pJ/bit | 4.354 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, run M |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 22, 7; (0,1) (0,1) (0,1) (0,1); 33; 29; 1 | 19, 6; (0,0) (0,1) (0,1) (0,1); 31; 20; 2 | 21, 7; (0,1) (0,1) (0,1) (0,1); 35; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run M |
+| where strobe samples, from the pulse centre | -42.3 ps | -34.9 ps | -34.5 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run M |
+| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, run M |
+| slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 4.13 mV | 6.35 mV | 4.93 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, deser28 as its input load, offset bench, run M (8 samples a corner) |
+| slicer offset before trim, worst of four (h1 code 10) | 20.54 mV | 20.47 mV | 22.22 mV | reported (stretch) | the same run |
+| strobe delay range, largest step, smallest step | 973.75 ps; 15.86, 14.76 ps | 1536.14 ps; 25.53, 22.61 ps | 614.45 ps; 9.95, 9.38 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench, run M |
+| statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV (by hand, 2026-12-21) | 0.744 UI, 248.46 mV | (not run) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow run M; typical `signoff sim signoff/lane.toml model --corner typ_1p20V_25C` on commit 3687f04's model bench |
+| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.05, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), run M |
+| second tap: at code 0, at code 63, largest step, smallest step | 0.25, 67.55, 1.35, 0.60 mV | 0.25, 73.05, 1.60, 0.60 mV | 0, 62.80, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run M (one listed miss: signoff/pending logic_cal_exact) |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
@@ -101,28 +97,40 @@ pin's bit slip set by the logic from its own check (a second check then reads it
 the model (0 errors in 31,984 bits). Its codes drive the transistor lane, which takes the slip's parity from
 them: with an odd slip clke samples the odd bits, and the lane fails if its own edges say otherwise. The model's conditioned eye for the lane's
 own bit runs (the neighbours' crosstalk in) is given at the sampling instant, where the slicers' kickback
-scales the summing nodes' differential by 0.896 / 0.838 / 0.999 and pulls it 2.65 / 1.50 / 3.70 mV toward zero
-(typical / slow / fast, deck K); before the clock edge it is the static map's.
+scales the summing nodes' differential by 0.8748 / 0.8906 / 0.9447 and pulls it -0.29 / -0.39 / +0.04 mV
+(typical / slow / fast, deck K, run M); before the clock edge it is the static map's.
 
 Known weak point of the training (`signoff/pending`: tap_training_phase): the taps are trained where the
 eye's edges lie inside the VREF range (the eye at the slicer input is taller than the 64 codes of VREF), about
-175 ps before the pulse centre, so the trained h1 (19 at typical) is about four times what the post-cursor asks
+175 ps before the pulse centre, so the trained h1 (22 at typical in run M) is about four times what the post-cursor asks
 at the final strobe (the model's best there: h1 5).
 
-CI's cost, measured (run L: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 8467c6d with an empty
-HOME, 8 cores, nothing else running, 2026-12-21, dfe_core extracted): 113 minutes on the wall clock (1:53:27) and
-729 CPU minutes (user 43,522 s, system 217 s); exit 0, SIGNOFF OPEN on both configurations. Each bench's share,
-from its processes sampled every 2 s (runs shorter than that are missed): the offset bench 426 CPU minutes (24
-samples of the whole DQ bit on the extraction: 1.29 times the schematic's a clock, less attempt 6's 20 %), the
-three lanes 120 (the lane's own log: 2,279 to 2,525 CPU s a corner, 8.97 to 9.94 a compared bit: model part 692
-to 780, training 122 to 149, PRBS run 1,463 to 1,594), the taps bench 107, the strobe bench 36, pad_ac 12, the model bench 12, the logic bench 7, the
-own tests and the drawn block's configuration about 5. The three taps runs started 62 to 73 minutes in and were
-the last work (the last ended at 108 minutes). Run K (commit 93b6353, dfe_core's schematic, 2026-12-20 to 21) took
-102 minutes and 682 CPU minutes. That is far above the 160 CPU minutes that would let a two-core machine finish
-within CI's 120 minutes, and above the specification's aim of 30 minutes on the wall clock; on 8 cores the run
-came within 7 minutes of CI's 120. Six attempts and the floors of the offset, lane and taps benches are in
-`docs/attempts/ci-time.md`; signoff/pending: ci_time. `make test` runs the own tests beside the sign-off and the
-two configurations side by side (the drawn block's DRC, LVS, extraction and layout fault take under a minute).
+CI's cost, measured (run M: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 1d83338 with an empty
+HOME, 8 cores, nothing else running, 2026-12-21, dfe_core extracted): **39 minutes on the wall clock (39:04) and
+279 CPU minutes** (user 16,693 s, system 61 s); exit 0, SIGNOFF OPEN on both configurations. Each bench's share,
+from its processes sampled every 2 s (CPU minutes; wall minutes of each run; a load of about 8 throughout):
+
+| bench | runs | CPU minutes | wall minutes a run | started, minutes into the run |
+|---|---|---|---|---|
+| offset | 24 samples | 132.7 (4.5 to 6.6 a sample) | 4.4 to 6.6 | 0.1 to 23.3 |
+| lane | 3 corners | 68.4 (the lane's own log: 1,315 to 1,426 CPU s a corner; model part 392 to 452, training 69 to 79, PRBS run 842 to 906) | 22.2 to 23.7 | 0.1 |
+| taps | 3 corners | 39.1 | 12.4 to 14.0 | 23.8 to 24.1 |
+| strobe | 3 corners | 18.7 | 5.9 to 6.6 | 24.2 to 28.7 |
+| model | slow | 6.4 | 6.1 | 28.8 |
+| pad_ac | 3 corners and the termination fault's 3 reruns | 5.2 | under 1 a run | 0.1 and at the end |
+| logic | 1, and the logic fault's rerun | 3.7 | 3 to 4 | 28.9 |
+| the own tests, signoff itself, the drawn block's configuration (DRC, LVS, extraction, its fault) | | 3.1 | | 0 |
+
+The longest bench is the lane at the fast corner (23.7 minutes, 23.6 CPU minutes). signoff starts the runs in the
+order of the locked rows (the lanes, pad_ac, the 24 offset samples, then taps, strobe, model and logic), so the
+taps, started 24 minutes in, end the run. Run L (commit 8467c6d, the same day, before this commit's levers) took
+113 minutes and 729 CPU minutes under the same conditions; the levers are in `docs/attempts/ci-time.md` (attempts
+7, 10, 12 to 14 adopted; 8, 9, 11, 15 and 16 not): the offset bench on the DQ bit with deser28's measured input
+load and a smooth select (0.56 to 0.68 of a sample's CPU), KLU and closer ramps in the taps bench, the strobe
+bench saving only what it reads. A two-core machine would need about 220 to 279 CPU minutes for the same work
+(less contention than eight runs at once; the offset sample took 4.6 to 5.9 CPU minutes at a load of 5 to 7 by
+hand against 4.5 to 6.6 here), so 110 to 140 minutes on the wall clock: an estimate, not run, past CI's 120;
+signoff/pending: ci_time (the specification's aim is 30 minutes).
 The read energy follows the strobe code (the delay line's switched loads).
 
 What the DFE buys, from the model fitted at each corner in run E (before the slicer and DAC changes; run K's codes differ,
@@ -172,7 +180,7 @@ has the rest):
 |---|---|
 | `odt40` | 40.15 ohm at 0.55 V, 40.04 ohm at 0.88 V (pad to VDDQ), typical; 43.4 / 36.9 ohm at the resistor corners (untrimmed) |
 | `gm_deg` | Gm 0.913 / 1.020 / 1.119 mS (slow / typical / fast); gain within -0.4 to -1.4 % (large signal) and -1.9 to -4.2 % (incremental) at +-0.35 V; step 46 ps 10-90 %; 156 to 184 fF at the pad |
-| `dfe_core` | threshold shift 1.32 mV/uA (typical, first 19 uA; 1.71 slow, 1.10 fast), compressive and monotonic, jkp and jkn alike (the port mirrors: largest listed h1 step 1.87 times the mean step, typical; 1.62 slow, 1.97 fast; clocked, 4 clocks a step, `slicer_jk_thresh_tb`, schematic, 2026-12-20); jk ports held at 0.61 V (slow, 75 uA), 0.517 V with the full h1 beside the full trim; memory with the h2 sign from unroll_mux after its own 1 -1.83 / -0.58 mV (slow) and -0.26 / -0.08 mV (typical), after the other phase's 1 within 0.56 mV, at the slicer input (`make memory MEMORY_ARGS=loop` on copies, 2026-12-20); clock to q at 5 mV 247 / 286 ps (typical), 350 / 403 ps (slow; the memory bench, 2026-12-20); offset sigma 6.75 mV (typical), 7.42 mV (slow), 16 seeds (previous latch) |
+| `dfe_core` | threshold shift 1.32 mV/uA (typical, first 19 uA; 1.71 slow, 1.10 fast), compressive and monotonic, jkp and jkn alike (the port mirrors: largest listed h1 step 1.87 times the mean step, typical; 1.62 slow, 1.97 fast; clocked, 4 clocks a step, `slicer_jk_thresh_tb`, schematic, 2026-12-20); jk ports held at 0.61 V (slow, 75 uA), 0.517 V with the full h1 beside the full trim; memory with the four-bit history and the h2 sign from unroll_mux, on the extraction: after its own 1 (two bits back) -1.18 / -1.20 mV (slow, slicers 0 / 2) and -0.33 mV (typical), after the other phase's last 1 -0.75 to -0.99 mV, at the slicer input (`make memory MEMORY_ARGS=loop`, 2026-12-21); clock to q at 5 mV 403 / 469 ps (typical), 591 / 683 ps (slow) on the extraction, 247 / 286 and 350 / 403 ps on the schematic (the memory bench, 2026-12-21 and 20); offset sigma 6.75 mV (typical), 7.42 mV (slow), 16 seeds (previous latch) |
 | `tap_dac` | 6 bits, LSB 1.285 uA (ib/16) typical, 1.275 slow, 1.295 fast; steps within 1.269 to 1.296 uA; h2 sign settles in 149 ps (2 %); static sign (h1) draws under 0.002 uA (the previous cut's figures); in the h1 use (switches 8 times wider, reference rppd 17u) every cascode keeps 135 mV or more with the full h1 beside the full trim at slow (`trim_port_tb`, 2026-12-20) |
 | `trim_dac` | sign and 5 bits, LSB 2.938 uA (ib/7), full code 91.1 uA (typical), one unit (ib/14) bled from each side; with its switches twice as wide and its rppd 19u every cascode keeps 126 mV or more beside the full h1 at slow (`trim_port_tb`, 2026-12-20) |
 | `unroll_mux` | loop margin against 1000 ps: 318 ps typical, 236 slow, 365 fast (dfe_loop_tb); q to de 118 / 107 ps (typical) with the latch open |
@@ -181,16 +189,25 @@ has the rest):
 | `deser28` | clke to wclk 404 ps, wclk to word 120 ps; 0 errors over 16 words |
 | `pod_wdrv` | pull-down 33.4 / 37.0 ohm at 0.55 / 0.88 V; in high impedance 2.1 nA and 147 fF at the pad |
 
-Known limits, not results: with the h2 sign from unroll_mux at the slow corner a slicer's threshold moves -1.83
-mV at the slicer input after its own 1 (the h2 DAC's sign kicks the summing nodes while the sampled slicer
-still regenerates; neutralising dummies in tap_dac cure it on a copy but are not adopted; signoff/pending:
-slicer_memory); the jk-port mirrors are compressive (port_mirror_ratio) and the
+Known limits, not results: on dfe_core's extraction a slicer's clock to q at 5 mV beyond its threshold is 591 /
+683 ps at slow and 403 / 469 ps at typical (rising / falling; 350 / 403 and 247 / 286 ps on the schematic), the
+drawn wiring on the regeneration and latch nodes being the likely cause, and at slow unroll_mux's h2 sign has not
+switched when the edge it serves comes: in the loop the second tap delivers 5 to 8 % of its held-sign value at
+code 5 and 23 to 24 % at code 20 at slow, 89 to 94 % at typical (`make memory MEMORY_ARGS='delivery h2code=N'`,
+extracted dfe_core, 2026-12-21; signoff/pending: h2_loop_delivery; the taps rows measure the held sign); with
+the four-bit history controlled, a slicer's threshold after a 1 two bits back moves -1.2 mV at the slicer input at
+slow with the loop's h2 sign (-0.28 mV with the sign held) and after the other phase's last 1 -0.75 to -1.1 mV at
+slow and typical (signoff/pending: slicer_memory; neutralising dummies in tap_dac, which cured the h2 sign's kick
+on a copy, are the remedy chosen for after the drawing); the jk-port mirrors are compressive (port_mirror_ratio) and the
 loaded integration node precharges to 0.976 V at slow with the full port current, though the threshold moves
 under 1 mV between 45 and 55 % clock duty (slicer_precharge); with h1 at code 23
 (the training's) the trim leaves room for a slicer offset of 38 to 49 mV at the slicer input, 3.4 to 5.1 sigma of
 the offset bench's spread, so the logic calibrates with h1 at most at code 10 (min(trained, CAL_H1), CAL_H1 reset 10; signoff/pending: cal_h1_range); gm_deg's input
-divider has a 6.6 ns tail of +1.7 to -2.6 % with the capacitor corner; the calibration input mode leaves 0.87 mV
-at the summing nodes with the pad at VDDQ (typical), which the calibrated offset carries.
+divider has a 6.6 ns tail of +1.7 to -2.6 % with the capacitor corner; the calibration input mode leaves a part
+common to the four slicers, which every calibrated offset carries: the 32 trimmed offsets of a corner average +1.77
+/ +1.93 / +2.08 mV at the slicer input (typical / slow / fast, standard deviation 1.8 / 2.5 / 2.1 mV; h1 code 10,
+run M), about 3.5 to 4 mV at the pad, three quarters of a VREF code (5.4 mV), which the logic's order of work
+absorbs: the second margin scan, after the calibration, sets VREF (design notes).
 
 ## Sign-off
 
@@ -210,7 +227,7 @@ the GDS from the script first, and runs both configurations side by side:
 | `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | on the whole DQ bit: the front end (.ac), h2 (dc), the summing nodes at the sampling instant (deck K), the slicer thresholds at two h1 codes (the same threshold library as the taps and offset benches) and the strobe table at the corner, the model fitted to them, the statistical eye | stateye_width, stateye_height |
 | `pad_ac` (`benches/pad_ac.tcl`) | the whole DQ bit at the pad, .ac against 40 ohm, termination untrimmed | return_loss |
 | `strobe` (`benches/strobe.tcl`) | the strobe path over every delay code, after a 4-period preamble | strobe_range_fast, strobe_range_slow, strobe_step, strobe_monotonic |
-| `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | the whole DQ bit (`circuits/dq_bit.spice`) with mismatch, 8 samples: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order in the calibration input mode (cal_en = 1, termination on, the write driver and the DRAM driver in high impedance, no bench source on the pad) at h1 code 10, then the trimmed offsets at h1 codes 10 and 28 (the largest h1 the training gave); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
+| `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | the DQ bit's own netlist (`circuits/dq_bit.spice`) with its deser28 replaced by deser28's measured input load (kit MIMs on de, do and the clocks), with mismatch, 8 samples: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order in the calibration input mode (cal_en = 1, termination on, the write driver and the DRAM driver in high impedance, no bench source on the pad) at h1 code 10, then the trimmed offsets at h1 codes 10 and 28 (the largest h1 the training gave); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
 | `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | the equaliser as `dq_bit` holds it (`circuits/dq_eq.spice`: gm_deg, the real DACs, dfe_core, unroll_mux as the slicers' load; the h2 sign from bench sources); each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
 
@@ -225,8 +242,7 @@ with no figure, which is an error, not a catch (seven attempts in `docs/attempts
 `signoff/pending`: fault_circuit_model).
 
 `inner_eye` asks for the summer and slicers extracted from a layout: the lane's configuration simulates
-dfe_core's extraction (run K's figure, 187.95 mV at slow, is the schematic's; 193.2 mV on the extraction by
-hand, 2026-12-20).
+dfe_core's extraction (193.05 mV at slow in run M; run K's 187.95 mV was the schematic's).
 
 ## Use
 
@@ -235,8 +251,8 @@ Set-up on a fresh machine of this kind (ngspice 45, the kit under `$PDK_ROOT` an
     git clone <this repository> lane && cd lane
     bash .ci/setup --plots
 
-The lane at the typical corner (one bench, one corner: 20 to 30 CPU minutes, about as long on the wall clock;
-2026-12-20):
+The lane at the typical corner (one bench, one corner: 22 to 24 CPU minutes in run M, about as long on the wall
+clock; 2026-12-21):
 
     make lane CORNER=typ_1p20V_25C
 
@@ -244,8 +260,9 @@ Any other bench at one corner, for instance the model bench at the slow corner:
 
     make sim BENCH=model CORNER=slow_1p14V_105C
 
-Block benches while designing (not in CI): `make memory CORNER=...` (the slicers' memory,
-`benches/blocks/dfe_core_memory.tcl`), `tclsh benches/blocks/slicer_jk_thresh_tb.tcl RUNDIR` (one slicer's
+Block benches while designing (not in CI): `make memory CORNER=...` (the slicers' memory with a four-bit
+history, `benches/blocks/dfe_core_memory.tcl`; `MEMORY_ARGS=loop` takes the h2 sign from unroll_mux, `MEMORY_ARGS='delivery
+h2code=N'` the h2 tap in the loop against its held sign), `tclsh benches/blocks/slicer_jk_thresh_tb.tcl RUNDIR` (one slicer's
 threshold over h1 codes, trims and clock duty), the plain decks of `benches/blocks/` (`tclsh
 scripts/spice_run.tcl DECK RUNDIR`).
 
