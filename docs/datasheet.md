@@ -87,7 +87,7 @@ broken down yet: the lane bench measures the DQ bit's supplies together (not bui
 Run M: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 1d83338 (2026-12-21, 8 cores, 39 minutes), SIGNOFF
 OPEN on both configurations, exit 0, with dfe_core extracted (its layout key) and every other block schematic; the
 offset bench runs the DQ bit with deser28's measured input load in deser28's place. The
-whole table, every row at each corner with its limit and verdict, is generated from that run's folder:
+whole table, every row's figure at each corner with its limit, followed by signoff's own table of the run with each row's status, is generated from that run's folder:
 [results.md](results.md) (`scripts/datasheet_results.py`). In short (transistors unless marked):
 
 | row | typical | slow | fast | limit |
