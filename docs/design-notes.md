@@ -1028,9 +1028,9 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   the calibration in the normal mode, carry a part common to the four slicers. Over run M's 24 offset samples the
   32 trimmed offsets of a corner at h1 code 10 average +1.77 / +1.93 / +2.08 mV at the slicer input (typical /
   slow / fast; standard deviation 1.76 / 2.47 / 2.09 mV; at h1 code 28 +1.57 / +1.75 / +2.04 mV), against an
-  untrimmed mean of -2.2 to -2.5 mV. A review's closed-loop decks put half of it to the cal switch's on-resistance
-  and half to the VREF-side divider current through the VREF source's 200 ohm, which a read sees and the
-  calibration mode does not; that split was not measured here. The order of work absorbs the common part: the
+  untrimmed mean of -2.2 to -2.5 mV. Two sources are likely, neither measured apart here: the cal switch's
+  on-resistance between the divider midpoints, and the VREF-side divider current through the VREF source's
+  200 ohm, which a read sees and the calibration mode does not. The order of work absorbs the common part: the
   logic calibrates first and sets VREF afterwards, in its second margin scan (benches/train_pin.py, rtl/), and
   +2 mV at the slicer input is about 4 mV at the pad, under one VREF code of 5.4 mV. What it does not absorb is
   the slicer-to-slicer part (the standard deviation above), which the offset rows hold.
