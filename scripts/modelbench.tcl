@@ -705,7 +705,7 @@ proc mb::fit {dir blocks} {
     set bf [file join $dir blocks.json]
     set f [open $bf w]; puts $f [mb::json $blocks]; close $f
     set pf [file join $dir params.json]
-    if {[catch {exec python3 -m model.fitbench --blocks $bf --out $pf 2>1} out]} { error "the fit or the eye failed: $out" }
+    if {[catch {exec python3 -m model.fitbench --blocks $bf --out $pf 2>@1} out]} { error "the fit or the eye failed: $out" }
     if {![file readable $pf]} { error "the fit wrote no $pf" }
     return $out
 }

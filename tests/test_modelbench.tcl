@@ -265,4 +265,11 @@ fails "figures: a value that is not a number" {mb::figures "stateye_width_ui = n
 fails "figures: a line with an '=' that is no figure" {mb::figures "$fit\nrms=3"} "*unexpected line*"
 fails "figures: nothing printed" {mb::figures ""} "*printed no*"
 
+# --- the fit: model/fitbench.py's own message reaches the error (its standard error is read with
+# its output), and no file is written in the working folder (the project's root) by a redirection
+set fdir [file join $tmp fit]; file mkdir $fdir
+set before [lsort [glob -nocomplain -directory [pwd] -tails *]]
+fails "fit: block results the fit rejects fail with the fit's own message" {mb::fit $fdir [dict create corner typ_1p20V_25C]} "*fitbench: fit: block results: vddq_v missing*"
+check "fit: nothing new in the working folder" {lsort [glob -nocomplain -directory [pwd] -tails *]} $before
+
 done

@@ -1034,3 +1034,10 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   logic calibrates first and sets VREF afterwards, in its second margin scan (benches/train_pin.py, rtl/), and
   +2 mV at the slicer input is about 4 mV at the pad, under one VREF code of 5.4 mV. What it does not absorb is
   the slicer-to-slicer part (the standard deviation above), which the offset rows hold.
+- scripts/modelbench.tcl's fit call lost the `@` of its `2>@1` in a merge (a text substitution over the merged
+  files used `@` as a placeholder and deleted every `@` after it; commit e039f0d to 1d83338, so run M ran with it):
+  `2>1` sent model/fitbench.py's standard error to a file named 1 in the project's root, so a failed fit's error
+  no longer carried the fit's own message; the figures, read from its standard output, were not touched. Found
+  reading the change again (2026-12-21). Fix: `2>@1` again, and a test of mb::fit on block results the fit
+  rejects (its message must reach the error, and no file may appear in the working folder); the test fails on
+  the slip.
