@@ -121,7 +121,9 @@ from its processes sampled every 2 s (CPU minutes; wall minutes of each run; a l
 | logic | 1, and the logic fault's rerun | 3.7 | 3 to 4 | 28.9 |
 | the own tests, signoff itself, the drawn block's configuration (DRC, LVS, extraction, its fault) | | 3.1 | | 0 |
 
-The longest bench is the lane at the fast corner (23.7 minutes, 23.6 CPU minutes). signoff starts the runs in the
+Run N, the same command on commit 1dece2a (the fit's standard error read again, design notes), gave every
+figure and verdict of run M to the last digit (signoff's spec/table.md and values.csv identical) in 36 minutes on
+the wall clock and 253 CPU minutes. The longest bench is the lane at the fast corner (23.7 minutes, 23.6 CPU minutes). signoff starts the runs in the
 order of the locked rows (the lanes, pad_ac, the 24 offset samples, then taps, strobe, model and logic), so the
 taps, started 24 minutes in, end the run. Run L (commit 8467c6d, the same day, before this commit's levers) took
 113 minutes and 729 CPU minutes under the same conditions; the levers are in `docs/attempts/ci-time.md` (attempts
