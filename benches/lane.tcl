@@ -208,7 +208,7 @@ proc lane::dqs_inst {dcode} {
         for {set i 0} {$i < 6} {incr i} { lappend l [lane::ctl d$i sd$i [lindex $d $i]] }
     }
     lappend l [lane::ctl odten odt_en 1]
-    lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke clko ib_gm ib_h1 ib_h2 ib_trim ib_core vdd_dqs vddq_odt 0 dqs_path"
+    lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke clko ib_gm ib_h1 ib_h2 ib_trim vdd_dqs vddq_odt 0 dqs_path"
     return $l
 }
 
@@ -248,7 +248,7 @@ proc lane::dq_inst {vbits a1bits a2bits codes} {
     }
     foreach {n v} {cal_en 0 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0} { lappend l [lane::ctl $n $n $v] }
     lappend l "vrstb rstb_s 0 PWL(0 0 [lane::fmt $trst] 0 [lane::fmt [expr {$trst + 0.1e-9}]] {vdd})" "rrstb rstb_s rstb 1k"
-    lappend l "xdq pad vref clke clko [join $hports { }] [join $tports { }] odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd_dq vddq_io vddq_odt 0 dq_bit"
+    lappend l "xdq pad vref clke clko [join $hports { }] [join $tports { }] odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim vdd_dq vddq_io vddq_odt 0 dq_bit"
     lappend l "* the logic's inputs load the word outputs: about 5 fF each"
     foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
     return $l
@@ -321,7 +321,7 @@ proc lane::strobe_deck {dir codes tag} {
     lassign [strobe::load_sides] se so
     lappend lines "xclde clke 0 cap_cmim w=${se}u l=${se}u" "xcldo clko 0 cap_cmim w=${so}u l=${so}u"
     # a dummy DQ bias load: the bias outputs end in diodes in the DQ bit; here in rppd
-    foreach b {ib_gm ib_h1 ib_h2 ib_trim ib_core} { lappend lines "xrl_$b $b 0 0 rppd w=1u l=20u b=0 m=1" }
+    foreach b {ib_gm ib_h1 ib_h2 ib_trim} { lappend lines "xrl_$b $b 0 0 rppd w=1u l=20u b=0 m=1" }
     lappend lines [lane::solver]
     set half [expr {[lane::env SIGNOFF_VDD] / 2.0}]
     set ctl [list ".control" "set num_threads=1" "save v(clke)" "tran 5p [lane::fmt $tstop] 0 10p"]

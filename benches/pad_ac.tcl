@@ -123,7 +123,7 @@ proc padac::deck {dir} {
     lappend l "vvdd vdd 0 {vdd}" "vvddq_io vddq_io 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}"
     lappend l "* bias: bias_gen from 20 uA with 1 Mohm beside it (docs/blocks.md); ib_dqs into a dummy rppd"
     lappend l "iiref 0 iref 20u" "riref iref 0 1meg"
-    lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd 0 bias_gen"
+    lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_dqs vdd 0 bias_gen"
     lappend l "xrl_ib_dqs ib_dqs 0 0 rppd w=1u l=20u b=0 m=1"
     lappend l "* VREF from its 6-bit code, through 200 ohm, with 2 pF of bench decoupling (as in the lane)"
     lappend l "vvref vref_s 0 {vddq*(0.600+0.0045*$vref_code)}" "rvref vref_s vref 200" "cvref vref 0 2p"

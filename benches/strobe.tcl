@@ -193,19 +193,19 @@ proc strobe::deck_lines {title load nper} {
     lappend l "vodt odt_s 0 {vdd}" "rodt odt_s odt_en 1k"
     if {$load in {mim mimdq}} {
         set tab [strobe::load_sides]
-        lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke clko ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq_odt 0 dqs_path"
+        lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke clko ib_gm ib_h1 ib_h2 ib_trim vdd vddq_odt 0 dqs_path"
         lassign $tab se so
         lappend l "* the DQ bit's clock inputs as their measured MIM equivalent (strobe::load)"
         lappend l "xclde clke 0 cap_cmim w=${se}u l=${se}u" "xcldo clko 0 cap_cmim w=${so}u l=${so}u"
         if {$load eq "mim"} {
             lappend l "* the bias outputs end in dummy rppd loads (the DQ bit's diodes are not here)"
-            foreach b {ib_gm ib_h1 ib_h2 ib_trim ib_core} { lappend l "xrl_$b $b 0 0 rppd w=1u l=20u b=0 m=1" }
+            foreach b {ib_gm ib_h1 ib_h2 ib_trim} { lappend l "xrl_$b $b 0 0 rppd w=1u l=20u b=0 m=1" }
         } else {
             lappend l "* the DQ bit on the bias outputs, its clocks held (clke low, clko high)"
             lappend l {*}[strobe::dqbit_lines static]
         }
     } elseif {$load eq "dqbit"} {
-        lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke_p clko_p ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq_odt 0 dqs_path"
+        lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke_p clko_p ib_gm ib_h1 ib_h2 ib_trim vdd vddq_odt 0 dqs_path"
         lappend l "vse clke_p clke 0" "vso clko_p clko 0"
         lappend l {*}[strobe::dqbit_lines real]
     } else {

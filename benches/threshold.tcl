@@ -542,7 +542,7 @@ proc thr::deck {title signs {kind eq}} {
     lappend l "vvdd vdd 0 {vdd}" "vvss vss 0 0"
     if {$pad_kind eq "bit"} { lappend l "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}" }
     lappend l "* the bench's reference current into bias_gen (benches/bias_ref.spice, shared by every bench)" "xiref iref bias_ref"
-    lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd vss bias_gen"
+    lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_dqs vdd vss bias_gen"
     lappend l "* ib_dqs feeds the strobe path in the lane: here a bench rppd" "xrl_dqs ib_dqs 0 0 rppd w=1u l=20u b=0 m=1"
     # clocks: 1 GHz complements, real edges through 50 ohm
     set tp [expr {$tclk / 2 - $tedge}]
@@ -579,7 +579,7 @@ proc thr::deck {title signs {kind eq}} {
             lappend l {*}[thr::ctl $p [dict get $start $p]]
         }
     }
-    set known {pad vref clke clko h1c* h1s h1sb h2c* t?s t?c* cal_en fsel fval ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vss}
+    set known {pad vref clke clko h1c* h1s h1sb h2c* t?s t?c* cal_en fsel fval ib_gm ib_h1 ib_h2 ib_trim vdd vss}
     if {$kind eq "eq"} {
         set spec [expr {[dict exists $signs h2sg] ? [dict get $signs h2sg] : "dc 1"}]
         if {[lindex $spec 0] eq "dc"} {

@@ -7,8 +7,9 @@
 * slicer's jk ports, which end in diode-connected PMOS inside the slicer (DC nodes); a mirror pair (sized 1:1,
 * compressive in use: dfe_core_strongarm.spice) copies each port's current out of the slicer's integration node (drain of its input pair), so the
 * DACs neither see the evaluation nor load the integration nodes.
-* ib ends in an NMOS diode: no block inside needs a bias in this cut (the summing common mode sits at
-* 0.98 V with the loads alone, so no PMOS current source beside the loads is needed).
+* No bias input: nothing inside needs one (the summing common mode sits at 0.98 V with the loads alone,
+* so no PMOS current source beside the loads is needed; the slicers are clocked, their ports fed by the
+* DACs). An earlier cut took 20 uA from bias_gen into a diode that biased nothing; pin and diode are gone.
 *
 * Ports
 *   sump, sumn  inout  analog, summing nodes (loads inside, about 0.98 V common mode at 0.88 mA of
@@ -21,13 +22,11 @@
 *               55 fF of gate a clock (estimate; the previous cut about 31 fF)
 *   q0 .. q3    out  CMOS slicer decisions, each held from its clock's rising edge plus the resolution
 *               time to the next; loaded by unroll_mux (about 8 fF each)
-*   ib          in   bias current, 20 uA flowing in (bias_gen ib_core), ended in the diode xmb
 *   vdd, vss    supply
 *
 * Sizes
 *   xrlp, xrln  rppd w=2u l=3.6u : R = 260 x 3.6/2.006 + 2 x 17.5 = 502 ohm (500 ohm measured), so 5 uA
 *               of tap current moves v(sump) - v(sumn) by 2.5 mV; 0.44 mA in 2 um is 0.22 mA/um
-*   xmb         w=2u l=0.5u : diode for 20 uA
 *   slicers     see dfe_core_strongarm.spice
 * Junction areas and perimeters: as/ad/ps/pd are left at 0, so the kit model computes them from w and ng.
 * The jk and q wires to the DACs and to unroll_mux are counted in the benches' loads, not here.
@@ -77,12 +76,10 @@
 *     the four-bit history (make memory MEMORY_ARGS=loop, 2026-12-21; README, signoff/pending
 *     slicer_memory): own -1.18 / -1.20 mV and other phase -0.78 / -0.75 mV at slow, -0.33 and -0.99 mV at
 *     typical; clock to q at 5 mV 591 / 683 ps at slow, 403 / 469 ps at typical.
-.subckt dfe_core sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ib vdd vss
+.subckt dfe_core sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 vdd vss
 * summing loads
 xrlp vdd sump vss rppd w=2u l=3.6u b=0 m=1
 xrln vdd sumn vss rppd w=2u l=3.6u b=0 m=1
-* ib ends in a diode (nothing else needs a bias here)
-xmb ib ib vss vss sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 * slicers: 0 even +h1, 1 even -h1, 2 odd +h1, 3 odd -h1
 xs0 sump sumn j0p j0n clke q0 vdd vss dfe_core_strongarm
 xs1 sump sumn j1p j1n clke q1 vdd vss dfe_core_strongarm

@@ -23,7 +23,7 @@
 * codes h1c0..5, h1s, h1sb, h2c0..5, t0s t0c0..4 .. t3s t3c0..4 (CMOS, static); cal_en (CMOS, 1 =
 * calibration input mode); fsel, fval (CMOS, the forced pick of unroll_mux); h2sg, h2sgb (in, the h2
 * DAC's sign: dh2/dh2b in dq_bit); de, do (out, decisions); dh2, dh2b (out, unroll_mux's h2 sign);
-* ib_gm ib_h1 ib_h2 ib_trim ib_core (bias currents in, from bias_gen); vdd, vss.
+* ib_gm ib_h1 ib_h2 ib_trim (bias currents in, from bias_gen); vdd, vss.
 *
 * Estimated wire loads between blocks (0.2 fF/um, lower metal): the summing nodes run 40 um from
 * gm_deg and the h2 DAC into dfe_core -> 8 fF each (dfe_core carries its own inner wiring); j nets
@@ -34,7 +34,7 @@
 + t0s t0c0 t0c1 t0c2 t0c3 t0c4 t1s t1c0 t1c1 t1c2 t1c3 t1c4
 + t2s t2c0 t2c1 t2c2 t2c3 t2c4 t3s t3c0 t3c1 t3c2 t3c3 t3c4
 + cal_en fsel fval h2sg h2sgb de do dh2 dh2b
-+ ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vss
++ ib_gm ib_h1 ib_h2 ib_trim vdd vss
 xgm pad vref sump sumn ib_gm cal_en vdd vss gm_deg
 xh2 h2sg h2sgb vss h2c0 h2c1 h2c2 h2c3 h2c4 h2c5 sump sumn ib_h2 vdd vss tap_dac
 * h1: with h1s = 1, +h1 slicers 0 and 2 take the current on jkn, -h1 slicers 1 and 3 on jkp
@@ -46,7 +46,7 @@ xtr0 t0s t0c0 t0c1 t0c2 t0c3 t0c4 j0p j0n ib_trim vdd vss trim_dac
 xtr1 t1s t1c0 t1c1 t1c2 t1c3 t1c4 j1p j1n ib_trim vdd vss trim_dac
 xtr2 t2s t2c0 t2c1 t2c2 t2c3 t2c4 j2p j2n ib_trim vdd vss trim_dac
 xtr3 t3s t3c0 t3c1 t3c2 t3c3 t3c4 j3p j3n ib_trim vdd vss trim_dac
-xcore sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko s0 s1 s2 s3 ib_core vdd vss dfe_core
+xcore sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko s0 s1 s2 s3 vdd vss dfe_core
 xmux s0 s1 s2 s3 clke clko fsel fval de do dh2 dh2b vdd vss unroll_mux
 cw_sump sump vss 8f
 cw_sumn sumn vss 8f

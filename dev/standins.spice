@@ -124,12 +124,11 @@ bo clke vss V = v(b1) > 0.6 ? 1.2 : 0
 bob clko vss V = 1.2 - v(clke)
 .ends dqs_dly
 
-.subckt bias_gen iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd vss
+.subckt bias_gen iref ib_gm ib_h1 ib_h2 ib_trim ib_dqs vdd vss
 rref iref vss 25k
 i1 vdd ib_gm 20u
 i2 vdd ib_h1 80u
 i3 vdd ib_h2 20u
 i4 vdd ib_trim 80u
-i5 vdd ib_core 20u
 i6 vdd ib_dqs 20u
 .ends bias_gen

@@ -1,4 +1,4 @@
-# dfe_core layout: the summer's two rppd loads, the ib diode and four StrongARM slicers, drawn from the
+# dfe_core layout: the summer's two rppd loads and four StrongARM slicers, drawn from the
 # kit's SG13_dev PCells (nmos, pmos, rppd, cmim, ptap1, ntap1, via_stack); every wire is a rectangle
 # placed by this script.  Run from the project root (PDK=ihp-sg13g2):
 #     $PYTHON_EXE layout/dfe_core.py            -> build/layout/dfe_core.gds, top cell dfe_core
@@ -798,7 +798,7 @@ HLEV = ['sump_h1', '-', 'vss', '-', 'sumn_h1', '-', 'vss', '-', 'sump_h2', '-', 
 
 def block(s):
     """dfe_core: four slicers in a row (1 and 3 mirrored), the H tree of sump/sumn below them, the loads at
-    its root, ib's diode, rails and feeds.  Port names as in the .subckt line of circuits/dfe_core.spice."""
+    its root, rails and feeds.  Port names as in the .subckt line of circuits/dfe_core.spice."""
     top = ly.create_cell('dfe_core')
     hr = s.hr
     pitch = 2 * hr + GAP
@@ -902,25 +902,12 @@ def block(s):
         labels.append((M4, net, xh, hy[net + '_h2']))
     y_vdd_b = ylo - 0.28
     R(top, M1, m01 - 2.5, y_vdd_b - 0.32, m23 + 2.5, y_vdd_b + 0.32)
-    # ib: NMOS diode under slicer 3, on the bottom vss rail
+    # the bottom vss rail with its substrate taps (the block has no bias input)
     y_vss_b = y_vdd_b - 1.6
     R(top, M1, xl, y_vss_b - 0.32, xr, y_vss_b + 0.32)
     for i in range(int((xr - xl) // 2.5)):
         x = xl + 1.5 + i * 2.5
         top.insert(db.DCellInstArray(pcell('ptap1', {}).cell_index(), db.DTrans(x - 0.39, y_vss_b - 0.39)))
-    dmb = N('xmb', 2.0, 0.5, 1, ['vss', 'ib'], 'ib', {'ib': ('I', +1), 'G': 'I'})
-    c, acc = build_dev(dmb)
-    xm = cx[3]
-    top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(xm, y_vss_b + RAIL_D)))
-    yib = y_vss_b + RAIL_D + 2.0 + 1.6
-    xs = []
-    for (n, x, y, sd, ch) in acc:
-        via(top, V2, xm + x, y_vss_b + RAIL_D + y)
-        R(top, M3, xm + x - RW / 2, y_vss_b + RAIL_D + y - 0.145, xm + x + RW / 2, yib + 0.2)
-        via(top, V3, xm + x, yib)
-        xs.append(xm + x)
-    R(top, M4, min(xs) - 0.25, yib - TW / 2, max(xs) + 0.25, yib + TW / 2)
-    labels.append((M4, 'ib', min(xs), yib))
     # supply straps down to the bottom rails, at the block ends and the clock gaps (not in the centre gap,
     # where the loads sit); each joins its own rails and the vss shields of the tree
     ybot = y_vss_b - 0.5

@@ -112,7 +112,7 @@ proc mb::expected_ports {nt nm} {
         for {set i 0} {$i < $nm} {incr i} { lappend p t${k}c$i }
     }
     lappend p odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb q0 q1 q2 q3 q4 q5 q6 q7 wclk
-    lappend p ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq vddq_odt vss
+    lappend p ib_gm ib_h1 ib_h2 ib_trim vdd vddq vddq_odt vss
     return $p
 }
 
@@ -226,7 +226,7 @@ proc mb::fixture {root title clocks h1 h2 nt nm} {
     lappend l "vvdd vdd 0 {vdd}" "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}"
     lappend l ".include [file join $root benches bias_ref.spice]"
     lappend l "* the bench's reference current into bias_gen (benches/bias_ref.spice, shared by every bench)" "xiref iref bias_ref"
-    lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd 0 bias_gen"
+    lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_dqs vdd 0 bias_gen"
     lappend l "* ib_dqs feeds the strobe path in the lane: here a bench rppd" "xrl_dqs ib_dqs 0 0 rppd w=1u l=20u b=0 m=1"
     if {$clocks eq "static"} {
         lappend l "* clocks static low: the slicers in precharge" "vcke ckes 0 dc 0" "rcke ckes clke 50" "vcko ckos 0 dc 0" "rcko ckos clko 50"
@@ -269,7 +269,7 @@ proc mb::fixture {root title clocks h1 h2 nt nm} {
         for {set i 0} {$i < $nm} {incr i} { lappend l {*}[mb::ctl t${k}c$i 0]; lappend tp t${k}c$i }
     }
     foreach {node v} {odt_en 1 cal_en 0 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0 rstb 0} { lappend l {*}[mb::ctl $node $v] }
-    lappend l "xdq pad vref clke clko [join $hp { }] h1s h1sb [join $h2p { }] [join $tp { }] odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim ib_core vdd vddq vddq_odt 0 dq_bit"
+    lappend l "xdq pad vref clke clko [join $hp { }] h1s h1sb [join $h2p { }] [join $tp { }] odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim vdd vddq vddq_odt 0 dq_bit"
     lappend l "* the logic's inputs load the word outputs: about 5 fF each"
     foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
     return $l

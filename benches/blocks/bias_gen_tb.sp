@@ -14,14 +14,12 @@ iref vbb irefx 20u
 rref vbb irefx 1meg
 
 * ---- DUT ----
-XDUT irefx gm h1 h2 tr co dq vdd 0 bias_gen
+XDUT irefx gm h1 h2 tr dq vdd 0 bias_gen
 
 * ---- loads: diode-connected NMOS like the blocks' (5 uA units of W 1.5u L 3u), 0 V ammeters ----
 * gm, core, dqs: one 20 uA diode (4 units), about 0.47 V
 vmgm gm lgm 0
 XLgm lgm lgm 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=4
-vmco co lco 0
-XLco lco lco 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=4
 vmdq dq ldq 0
 XLdq ldq ldq 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=4
 * h2: the tap_dac input stack (rppd over a 16-unit cascode over a 16-unit source), about 0.66 V
@@ -45,10 +43,9 @@ iref2 vbb iref2 20u
 rref2 vbb iref2 1meg
 vo_gm o_gm 0 0.6
 vo_h1 o_h1 0 0.6
-XD2 iref2 o_gm o_h1 o2_h2 o2_tr o2_co o2_dq vbb 0 bias_gen
+XD2 iref2 o_gm o_h1 o2_h2 o2_tr o2_dq vbb 0 bias_gen
 XL2h2 o2_h2 o2_h2 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=4
 XL2tr o2_tr o2_tr 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=16
-XL2co o2_co o2_co 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=4
 XL2dq o2_dq o2_dq 0 0 sg13_lv_nmos w=1.5u l=3u ng=1 m=4
 
 .control
@@ -58,7 +55,6 @@ let i_gm = i(vmgm) * 1e6
 let i_h1 = i(vmh1) * 1e6
 let i_h2 = i(vmh2) * 1e6
 let i_tr = i(vmtr) * 1e6
-let i_co = i(vmco) * 1e6
 let i_dq = i(vmdq) * 1e6
 let i_vdd = -i(vdd) * 1e6
 let i_refin = (v(vbb) - v(irefx)) / 1e6 * 1e6 + 20
@@ -67,7 +63,6 @@ echo "ib_gm_uA = $&i_gm"
 echo "ib_h1_uA = $&i_h1"
 echo "ib_h2_uA = $&i_h2"
 echo "ib_trim_uA = $&i_tr"
-echo "ib_core_uA = $&i_co"
 echo "ib_dqs_uA = $&i_dq"
 echo "idd_vdd_uA = $&i_vdd"
 let v_gm = v(gm)

@@ -36,7 +36,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 iiref 0 iref 20u
 riref iref 0 1meg
-xbg iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd vss bias_gen
+xbg iref ib_gm ib_h1 ib_h2 ib_trim ib_dqs vdd vss bias_gen
 xdqsl ib_dqs vss vss rppd w=0.5u l=22u b=0 m=1
 * the h2 DAC on the summing nodes, code 0 (its output capacitance and its bias)
 xh2 vss vdd vss vss vss vss vss vss vss sump sumn ib_h2 vdd vss tap_dac
@@ -86,7 +86,7 @@ vvref vr 0 {vref}
 rvref vr inn 50
 
 xgm inp inn sump sumn ib_gm 0 vdd 0 gm_deg
-xdut sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ib_core vdd 0 dfe_core
+xdut sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 vdd 0 dfe_core
 * h1 DACs as in dq_bit (sign 1): +h1 slicers on jkn, -h1 slicers on jkp
 xh1s0 ctl1 ctl0 ctl1 ca0 ca1 ca2 ca3 ca4 ca5 j0nm j0p ib_h1 vdd vss tap_dac
 vm0 j0n j0nm 0

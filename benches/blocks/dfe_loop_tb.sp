@@ -68,7 +68,7 @@ vddb vddb 0 {vdd}
 vss vss 0 0
 iiref 0 iref 20u
 riref iref 0 1meg
-xbg iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vddb vss bias_gen
+xbg iref ib_gm ib_h1 ib_h2 ib_trim ib_dqs vddb vss bias_gen
 xdqsl ib_dqs vss vss rppd w=0.5u l=22u b=0 m=1
 * codes and static controls through 1 kohm (a logic output)
 vh1c0 h1c0s 0 {h1b0*vdd}
@@ -141,7 +141,7 @@ xtr0 ctl0 ctl0 ctl0 ctl0 ctl0 ctl0 j0p j0n ib_trim vdd vss trim_dac
 xtr1 ctl0 ctl0 ctl0 ctl0 ctl0 ctl0 j1p j1n ib_trim vdd vss trim_dac
 xtr2 ctl0 ctl0 ctl0 ctl0 ctl0 ctl0 j2p j2n ib_trim vdd vss trim_dac
 xtr3 ctl0 ctl0 ctl0 ctl0 ctl0 ctl0 j3p j3n ib_trim vdd vss trim_dac
-xcore sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko s0 s1 s2 s3 ib_core vdd vss dfe_core
+xcore sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko s0 s1 s2 s3 vdd vss dfe_core
 xmux s0 s1 s2 s3 clke clko ctl0 ctl0 de do dh2 dh2b vdd vss unroll_mux
 xdes de do clke clko rstb w0 w1 w2 w3 w4 w5 w6 w7 wclk vdd vss deser28
 * wires of dq_bit: summing nodes 40 um, j nets 15 um, q nets 25 um

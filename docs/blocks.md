@@ -34,7 +34,7 @@ One DQ bit is built at transistor level; the byte lane (eight DQ, one DQS) is se
 | dqs_rx | differential DQS receiver to CMOS | inp inn out outb ib vdd vss |
 | dqs_dly | switched-load delay line into the half-rate clocks | in d0 .. dK clke clko vdd vss |
 | deser28 | 2:8 deserialiser, word clock 250 MHz | de do clke clko rstb q0 .. q7 wclk vdd vss |
-| bias_gen | bias distribution from one reference current | iref ib_gm ib_h1 ib_h2 ib_trim ib_core ib_dqs vdd vss |
+| bias_gen | bias distribution from one reference current | iref ib_gm ib_h1 ib_h2 ib_trim ib_dqs vdd vss |
 
 Slicer k of `dfe_core`: 0 = even +h1, 1 = even -h1, 2 = odd +h1, 3 = odd -h1; `jkp/jkn` take its h1 and trim currents. Widths N, M, K are the design's, chosen so the rows hold at every corner (15 steps of 8 mV give exactly 120 mV: a 4-bit first tap has no room).
 
@@ -329,7 +329,7 @@ another port or level changes this section first, with the reason.
   the pin at 0.4 to 0.8 V. Nominal 20 uA for each instance.
 - A port that serves several instances carries their sum: `ib_h1` 100 uA (four `tap_dac`, 25 uA each: the h1
   LSB is ib/16 = 1.56 uA), `ib_trim` 80 uA
-  (four `trim_dac`, 20 uA each: the trim LSB is ib/7 = 2.86 uA); `ib_gm`, `ib_h2`, `ib_core`, `ib_dqs` 20 uA each. The diodes of the sharing instances
+  (four `trim_dac`, 20 uA each: the trim LSB is ib/7 = 2.86 uA); `ib_gm`, `ib_h2`, `ib_dqs` 20 uA each (`dfe_core` has no bias input). The diodes of the sharing instances
   stand in parallel and split it.
 
 ## Polarities

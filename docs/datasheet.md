@@ -50,7 +50,7 @@ The blocks, their ports, polarities and timing: `docs/blocks.md`; one subcircuit
   calibration input mode: gm_deg's dividers joined, zero input at the slicers), `odt_en`, `wr_d wr_oe wr_seg0
   wr_seg1` (the write driver), `rstb` (deser28, released by the logic: `deser_rstb`).
 - Out: `dq0..dq7` (the 8-bit word, bit 0 earliest) and `wclk`.
-- Bias: `ib_gm ib_h1 ib_h2 ib_trim ib_core` from bias_gen; supplies `vdd` (1.2 V core), `vddq` (1.2 V I/O),
+- Bias: `ib_gm ib_h1 ib_h2 ib_trim` from bias_gen; supplies `vdd` (1.2 V core), `vddq` (1.2 V I/O),
   `vddq_odt` (the termination's VDDQ), `vss`.
 - Modes: read (termination on, writer off, codes from the logic), offset calibration (`cal_en`, the pick forced,
   the pad left at VDDQ by the termination), write (`wr_oe`).

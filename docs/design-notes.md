@@ -1041,3 +1041,14 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   reading the change again (2026-12-21). Fix: `2>@1` again, and a test of mb::fit on block results the fit
   rejects (its message must reach the error, and no file may appear in the working folder); the test fails on
   the slip.
+
+## dfe_core's bias pin (2026-12-21)
+- dfe_core had a port `ib` that ended in a diode-connected NMOS (xmb, 2u / 0.5u): nothing inside used it. It
+  cost 20 uA from bias_gen's output ib_core (about 24 uW at typical, from the strobe path's vdd, so outside the
+  DQ bit's measured supplies), a port of the drawn block, a wire through dq_eq and dq_bit and a device in the
+  layout. Cause: an early cut planned a PMOS current source beside the summing loads; the loads alone set the
+  summing common mode (0.98 V), so the source was never built and the pin stayed. Fix: the pin, the diode,
+  bias_gen's ib_core output (its two PMOS) and every wire to it are gone; the specification's block table
+  (dfe_core without a bias input, bias_gen without ib_core) now holds as written. The drawn block keeps its
+  bottom vss rail and substrate taps; signoff run signoff/dfe_core.toml after `make layout` (2026-12-21): DRC,
+  LVS, pex and the layout fault pass, area 8,503.4 um2 as before.
