@@ -27,7 +27,7 @@ One DQ bit is built at transistor level; the byte lane (eight DQ, one DQS) is se
 | odt40 | 40 ohm rppd termination to VDDQ, switched | pad vddq vss en |
 | pod_wdrv | two-segment pseudo-open-drain write driver; high impedance while oe = 0 | pad vddq vss d oe seg0 seg1 |
 | gm_deg | source-degenerated NMOS transconductor: pad against VREF into differential current; `cal` = 1 joins its two input dividers (zero differential input: the offset calibration's input mode) | inp inn outp outn ib cal vdd vss |
-| dfe_core | the summer (summing-node loads) and four StrongARM slicers with their output latches; the block to be drawn | sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ib vdd vss |
+| dfe_core | the summer (summing-node loads) and four StrongARM slicers with their output latches; the block to be drawn | sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 vdd vss (no bias input: nothing inside needs one) |
 | tap_dac | binary cascoded current-steering DAC, low-swing positive-feedback switch drivers; sign from `sg`/`sgb` | sg sgb c0 .. cN outp outn ib vdd vss |
 | trim_dac | offset trim DAC of one slicer, sign and magnitude | s c0 .. cM outp outn ib vdd vss |
 | unroll_mux | per phase, picks the +h1 or -h1 slicer by the previous decision; gives the h2 sign d[n-2]; `fsel`/`fval` force the pick for calibration | q0 q1 q2 q3 clke clko fsel fval de do dh2 dh2b vdd vss |
