@@ -390,7 +390,7 @@ another port or level changes this section first, with the reason.
 `layout/dfe_core.py` draws the summer's two rppd loads and the four slicers from the kit's PCells
 (`make layout` writes `build/layout/dfe_core.gds`, never committed; `make plots` draws `docs/img/dfe_core_layout.png`).
 `signoff run signoff/dfe_core.toml` (2026-12-20): DRC 0 errors (the kit's KLayout deck; density and antenna rules
-not run), LVS matched (Magic and netgen, 186 devices with the dummies; 185 since the ib diode went, 2026-12-21), 192.56 x 44.16 um = 8,503 um2 (the
+not run), LVS matched (Magic and netgen, 186 devices with the dummies; netgen counts 184 on each side since the ib diode went, signoff run of 2026-12-21), 192.56 x 44.16 um = 8,503 um2 (the
 first drawing: 203.44 x 50.87 um); the layout's fault (`tests/faults/dfe_core_missing_via.patch`, slicer 0's sump
 feed without its Via3) fails LVS. The lane's benches simulate the extraction (signoff/lane.toml's layout key for dfe_core, 2026-12-21; the
 schematic's wiring estimates in circuits/dq_eq.spice are gone).
