@@ -5,6 +5,7 @@
 # finds each threshold).
 #
 #   tclsh benches/offset.tcl        (from the project's root; signoff runs it so)
+#   tclsh benches/offset.tcl core   the drawn block alone (mode core, below; signoff/dfe_core.toml)
 #
 # Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_VDDQ.
 # Deck (thr::deck, kind front): circuits/dq_bit.spice's own netlist with its deser28 instance
@@ -69,6 +70,24 @@
 # over both h1 codes), mV at the slicer input. Writes offset_table.txt, offset_cal.txt (the
 # calibration's decisions) and offset_ramps.txt (each threshold's prediction and decisions) in
 # $SIGNOFF_DIR. On any failure it prints no figure and exits 1.
+#
+# Mode core: the same offsets on dfe_core alone with its neighbours that set its offset
+# (thr::deck kind core: dfe_core as the configuration gives it, its extraction where the cell has
+# a layout key; gm_deg on the summing nodes and the four trim_dacs at the jk ports as schematics;
+# bias_gen from the bench reference; the left-out h1 and h2 tap_dacs and unroll_mux as kit MIMs
+# of their measured loads; the pad from the generator through 40 ohm into 200 fF, VREF through
+# 200 ohm). h1 at code 0 (no h1 DAC), so a slicer's offset is its one threshold after 0s (pad
+# minus VREF, from a fresh operating point at its trims) times the pad-to-summing-node gain:
+#   untrimmed: every trim 0; trimmed: the calibration's trims.
+# The calibration in the calibration input mode (cal_en = 1; the pad held at VDDQ by the
+# generator through its 40 ohm, as the lane's 40 ohm termination holds it with both drivers off),
+# in the logic's order: slicers 0 and 2, then 1 and 3 with 0 and 2 at their final trims. Each
+# pair as the logic sweeps it (off::cal_sweep: both at one trim value until one is done, which
+# then holds its first value with decision 1, so that each slicer's decision follows its
+# partner's as in the logic); pass B (h1 sign 0) equals pass A here (off::calibrate_core), so the
+# trim is round(V - 1/2), half away from zero. Prints untrimmed_mv and trimmed_mv, the worst
+# magnitude over the four slicers (mV at the slicer input); writes offset_table.txt,
+# offset_cal.txt and offset_ramps.txt as above.
 
 set root [pwd]
 source [file join $root scripts ngspice.tcl]
@@ -89,6 +108,11 @@ namespace eval off {
     variable ops 0              ;# the calibration's operating points
     variable clocks 0           ;# the threshold runs' clocks
     variable ramps {}           ;# each threshold: {h1 code, sign, slicer, ramp, prediction, threshold, decisions}
+    variable trim_guess_core 7.5e-3 ;# the same at h1 code 0 (mode core), where the port mirrors' first
+                                ;# steps are their largest: 6.6 to 8.6 mV a value over the first 1 to 4
+                                ;# values, typical samples 1 and 2 (2026-12-21); only predictions follow it
+    variable kind front         ;# the deck (thr::deck): front (the DQ bit) or core (the drawn block alone)
+    variable cal_level 0.0      ;# the pad generator's level during a calibration step (level units)
 }
 
 # the first clock edge 0.3 ns after each fresh operating point (the deck starts in reset)
@@ -125,6 +149,23 @@ proc off::fail {msg} {
 
 # The sign of slicer K's h1 with h1s = 1: +1 for slicers 0 and 2, -1 for 1 and 3.
 proc off::h1_sign_of {k} { return [expr {$k in {0 2} ? 1 : -1}] }
+
+# The deck's controls (a dict node -> bit, thr::set_ctl) for the normal input mode (CAL 0) or the
+# calibration input mode (CAL 1) at h1 code CODE, h1 sign SIGN, trims TRIMS (four signed values)
+# and the forced pick FVAL. The front deck: the h1 code and sign, the trims, cal_en, the DRAM
+# driver on in the normal mode and off in the calibration one, the pick forced (fsel) in the
+# calibration mode. The core deck holds no h1 DAC, DRAM driver or unroll_mux: the trims and
+# cal_en alone, and an h1 code other than 0 is an error (the h1 sign and the pick drive nothing there).
+proc off::ctl {cal code sign trims fval} {
+    variable kind
+    if {$cal ne "0" && $cal ne "1"} { thr::fail "ctl: mode '$cal' is not 0 or 1" }
+    if {$kind eq "core"} {
+        if {$code != 0} { thr::fail "ctl: the core deck has no h1 DAC (h1 code $code asked for)" }
+        return [dict merge [thr::trims_ctl $trims] [dict create cal_en $cal]]
+    }
+    if {$kind ne "front"} { thr::fail "ctl: deck '$kind' is not front or core" }
+    return [dict merge [thr::h1_ctl $code $sign] [thr::trims_ctl $trims] [dict create cal_en $cal dram_oe [expr {!$cal}] fsel $cal fval [expr {$cal ? $fval : 0}]]]
+}
 
 # The predicted first value with decision 1 (signed trim value) for an untrimmed threshold T
 # (pad minus VREF) and a trim step G at the pad (volts a value, a positive value lowering the
@@ -249,7 +290,7 @@ proc off::predict_trimmed {t1 t0 v1 v0 v g kappa} {
 proc off::thresholds {code sign trims preds kinds} {
     variable clocks
     thr::restart
-    thr::set_ctl [dict merge [thr::h1_ctl $code $sign] [thr::trims_ctl $trims] [dict create cal_en 0 dram_oe 1 fsel 0 fval 0]]
+    thr::set_ctl [off::ctl 0 $code $sign $trims 0]
     set jobs {}
     foreach k {0 1 2 3} p $preds kd $kinds {
         lassign [off::ramp $kd] deltas start maxn
@@ -280,8 +321,9 @@ proc off::cal_pass {group sign fval trims pred tag} {
         foreach k $group {
             lset cur $k [expr {[dict exists $done $k] ? [dict get $done $k] : [dict get $probe $k]}]
         }
-        thr::set_ctl [dict merge [thr::h1_ctl $h1cal $sign] [thr::trims_ctl $cur] [dict create cal_en 1 dram_oe 0 fsel 1 fval $fval]]
-        set ds [lindex [thr::decide_fresh $cal_clocks] end]
+        thr::set_ctl [off::ctl 1 $h1cal $sign $cur $fval]
+        variable cal_level
+        set ds [lindex [thr::decide_fresh $cal_clocks $cal_level] end]
         incr ops
         foreach k $group {
             if {[dict exists $done $k]} continue
@@ -396,9 +438,149 @@ proc off::main {} {
     return [off::figures $un $tr]
 }
 
+# --- the drawn block alone (mode core) ------------------------------------------------------
+
+# One calibration pass of slicers GROUP (0 2 or 1 3) as the logic sweeps it: every slicer of the
+# pair that is not done at the one trim value T of the step, a done one holding its V (the first
+# value with decision 1 above a 0), the others at TRIMS. So at every step each slicer's partner
+# in the other phase, whose last decision comes 0.5 ns before the slicer's own (a near-threshold
+# decision moves with it: the slicers' memory), stands where the logic's would, at T deciding 0
+# below its crossing or at its V deciding 1. The logic sweeps T from -31 up; the bench starts at
+# the lower prediction less 1 (PRED: a dict slicer -> predicted V) and takes, after each step,
+# the lowest value that a slicer not done asks for (off::cal_next's next value, or, while a slicer
+# has decided only 0s, its prediction less 1 where that lies higher), which finds the logic's V
+# wherever the decisions rise with the trim value. Returns a dict slicer -> V.
+proc off::cal_sweep {group sign fval trims pred tag} {
+    variable h1cal; variable cal_clocks; variable steps; variable ops; variable cal_level
+    set tested [dict create]; set done [dict create]
+    foreach k $group { dict set tested $k {} }
+    set t [expr {[tcl::mathfunc::min {*}[lmap k $group {dict get $pred $k}]] - 1}]
+    for {set step 0} {$step < 64} {incr step} {
+        if {$t < -31 || $t > 31} { thr::fail "$tag: the sweep left the trim's range at $t" }
+        set cur $trims
+        foreach k $group { lset cur $k [expr {[dict exists $done $k] ? [dict get $done $k] : $t}] }
+        thr::set_ctl [off::ctl 1 $h1cal $sign $cur $fval]
+        set ds [lindex [thr::decide_fresh $cal_clocks $cal_level] end]
+        incr ops
+        set want {}
+        foreach k $group {
+            if {[dict exists $done $k]} continue
+            set d [lindex $ds $k]
+            lappend steps [list $tag $k $t $d]
+            set tk [dict get $tested $k]; dict set tk $t $d; dict set tested $k $tk
+            if {[catch {off::cal_next $tk} nx]} { thr::fail "slicer $k, $tag (h1 sign $sign): $nx" }
+            lassign $nx what x
+            if {$what eq "done"} { dict set done $k $x; continue }
+            set zeros [expr {"1" ni [dict values $tk]}]
+            if {$zeros && [dict get $pred $k] - 1 > $x} { set x [expr {[dict get $pred $k] - 1}] }
+            lappend want $x
+        }
+        if {[dict size $done] == [llength $group]} { return $done }
+        set t [tcl::mathfunc::min {*}$want]
+    }
+    thr::fail "$tag: the calibration did not finish in 64 steps"
+}
+
+# The calibration on the core deck, in the logic's order (rtl/offset_cal.sv): slicers 0 and 2
+# (fval = 1), then 1 and 3 (fval = 0) with 0 and 2 at their final trims, each pair from the
+# trim's reset value. At h1 code 0 the logic's pass B (h1 sign 0) meets the same circuit as its
+# pass A here (the h1 sign drives only the h1 DACs, which this deck does not hold; the pick
+# drives only unroll_mux, which it does not hold either): every control of the deck is the same
+# in both passes, so pass B's first value with decision 1 is pass A's, and the trim is
+# off::trim_from of that value twice (the middle of two equal crossings, rounded half away from
+# zero, as the logic rounds it). TU: the four untrimmed thresholds. Returns {trims, V}.
+proc off::calibrate_core {tu} {
+    variable trim_guess
+    set trims {0 0 0 0}
+    set v {{} {} {} {}}
+    set g [lrepeat 4 $trim_guess]
+    foreach group {{0 2} {1 3}} fval {1 0} tag {{0 2} {1 3}} {
+        set pred [dict create]
+        foreach k $group { dict set pred $k [off::predict_v [lindex $tu $k] [lindex $g $k]] }
+        set a [off::cal_sweep $group 1 $fval $trims $pred "slicers $tag pass A"]
+        foreach k $group {
+            lset v $k [dict get $a $k]
+            lset trims $k [off::trim_from [lindex $v $k] [lindex $v $k]]
+        }
+        # slicers 1 and 3 start from the trim's step that 0 and 2 showed
+        if {$group eq {0 2}} {
+            set gs [off::gains_from [lmap k $group {lindex $tu $k}] [lmap k $group {lindex $v $k}] $trim_guess]
+            foreach k {1 3} { lset g $k [expr {0.5 * ([lindex $gs 0] + [lindex $gs 1])}] }
+        }
+    }
+    return [list $trims $v]
+}
+
+# The predicted trimmed threshold (pad minus VREF) of a slicer from its untrimmed threshold T,
+# its trim value V and the trim's step G at the pad (a positive value lowering the threshold).
+proc off::predict_core {t v g} {
+    foreach x [list $t $v $g] { if {![string is double -strict $x]} { thr::fail "predict_core: '$x' is not a number" } }
+    return [expr {$t - $v * $g}]
+}
+
+# The figures of the core mode from the untrimmed and trimmed offsets (four values each): {the
+# worst untrimmed magnitude, the worst trimmed magnitude}.
+proc off::figures_core {un tr} {
+    return [off::figures $un [dict create 0 $tr]]
+}
+
+proc off::core_main {} {
+    variable kind; variable cal_level; variable trim_guess; variable trim_guess_core; variable h1cal
+    variable steps; variable ops; variable clocks; variable ramps
+    set kind core
+    set trim_guess $trim_guess_core
+    # the calibration at h1 code 0 (no h1 DAC here)
+    set h1cal 0
+    set dir [thr::env SIGNOFF_DIR]
+    file mkdir $dir
+    set run [file join $dir session]
+    file mkdir $run
+    set deck [file join $run offset_core.sp]
+    set f [open $deck w]; puts $f [join [thr::deck "offset bench, the drawn block alone" {} core] \n]; close $f
+    thr::open_session $deck $run
+    thr::set_ctl [off::ctl 0 0 1 {0 0 0 0} 0]
+    thr::level_map
+    set gain [thr::gain]
+    # the calibration's pad: the generator at VDDQ through its 40 ohm, where the lane's 40 ohm
+    # termination to VDDQ holds the pad with both drivers off
+    set cal_level [expr {([thr::env SIGNOFF_VDDQ] - $thr::level_b) / $thr::level_a}]
+    # untrimmed thresholds (the offset unknown: a wide ramp about 0)
+    set tu [off::thresholds 0 1 {0 0 0 0} {0 0 0 0} [lrepeat 4 wide]]
+    set un [lmap t $tu { off::offset_of $t $t $gain }]
+    lassign [off::calibrate_core $tu] trims v
+    set g [off::gains_from $tu $v $trim_guess]
+    # trimmed thresholds, from the untrimmed ones less the trims' steps
+    set tt [off::thresholds 0 1 $trims [lmap t $tu x $trims y $g { off::predict_core $t $x $y }] [lrepeat 4 medium]]
+    thr::close_session
+    set tr [lmap t $tt { off::offset_of $t $t $gain }]
+    set f [open [file join $dir offset_table.txt] w]
+    puts $f "# written by benches/offset.tcl (mode core: the drawn block alone, h1 code 0), corner [thr::env SIGNOFF_CORNER], seed '[expr {[info exists ::env(SIGNOFF_SEED)] ? $::env(SIGNOFF_SEED) : {}}]'; pad-to-summing gain [format %.4f $gain] V/V; level map: generator = [format %.4f $thr::level_a] x (pad - VREF) + [format %.4f $thr::level_b] V"
+    puts $f "# slicer; untrimmed threshold (V, pad minus VREF), offset (V, slicer input); first value with decision 1; trim value; trim step (V at the pad a value); trimmed threshold, trimmed offset"
+    foreach k {0 1 2 3} {
+        puts $f [list $k [lindex $tu $k] [lindex $un $k] [lindex $v $k] [lindex $trims $k] [thr::fmt [lindex $g $k]] [lindex $tt $k] [lindex $tr $k]]
+    }
+    close $f
+    set f [open [file join $dir offset_ramps.txt] w]
+    puts $f "# written by benches/offset.tcl (mode core): each threshold's h1 code, h1 sign, slicer, ramp, prediction (V), threshold found (V), decisions asked (parks included)"
+    foreach x $ramps { puts $f $x }
+    close $f
+    set f [open [file join $dir offset_cal.txt] w]
+    puts $f "# written by benches/offset.tcl (mode core): the calibration's decisions in order: phase, slicer, trim value, decision ($ops operating points)"
+    foreach x $steps { puts $f $x }
+    close $f
+    puts "offset: gain pad to summing nodes [format %.4f $gain] V/V; trims [join $trims { }]; $ops calibration operating points, $clocks clocks of threshold runs"
+    puts "offset: offsets untrimmed [join [lmap x $un {format %.2f [expr {$x * 1e3}]}] { }] mV; trimmed [join [lmap x $tr {format %.2f [expr {$x * 1e3}]}] { }] mV (slicers 0 to 3, slicer input, h1 code 0)"
+    return [off::figures_core $un $tr]
+}
+
 # (a script that sets ::thr_no_main first gets the procs alone, for tests and development)
 if {[info exists ::thr_no_main]} return
-if {[catch {off::main} r]} { off::fail $r }
+if {$argv eq {}} {
+    set main off::main
+} elseif {$argv eq {core}} {
+    set main off::core_main
+} else { off::fail "usage: tclsh benches/offset.tcl ?core? (got '$argv')" }
+if {[catch {$main} r]} { off::fail $r }
 lassign $r u t
 puts "untrimmed_mv = [format %.3f [expr {$u * 1e3}]]"
 puts "trimmed_mv = [format %.3f [expr {$t * 1e3}]]"

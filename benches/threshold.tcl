@@ -45,7 +45,20 @@
 #            inputs'). deser28 is two stages past the slicers (after unroll_mux's latches) and
 #            416 of the bit's 1,338 MOS devices; the equaliser, the termination, the write
 #            driver and their draws of mismatch are the DQ bit's (the deser28 line was its last).
-# Both: bias_gen fed by the bench reference of benches/bias_ref.spice (the one feed of every
+#   kind core (the drawn block's own offset bench, signoff/dfe_core.toml): the equaliser's own
+#            netlist without its five tap_dacs and its unroll_mux (thr::core_lines: dq_eq's
+#            subcircuit as circuits/dq_eq.spice has it, every other line unchanged, written into
+#            the deck as dq_eq_core): gm_deg on the summing nodes, the four trim_dacs at the jk
+#            ports, dfe_core and dq_eq's wire estimates between them; kit MIMs of the measured
+#            loads of the left-out blocks on their nets (the h2 DAC's outputs on the summing
+#            nodes, each h1 DAC's on its slicer's jk ports, unroll_mux's inputs on s0 .. s3:
+#            thr::core_sides), bench rppds on bias_gen's ib_h1 and ib_h2 outputs; no h1 or h2
+#            current (h1 and h2 at code 0), no pick, no decisions out. The pad as in the eq deck
+#            (40 ohm from the generator, 200 fF, 12 fF of pad wire), a level through the level
+#            map (thr::level_map, as the bit deck). Cells that $SIGNOFF_NETLIST does not hold
+#            (the drawn block's configuration lists dfe_core alone) come from their schematics,
+#            circuits/NAME.spice.
+# All: bias_gen fed by the bench reference of benches/bias_ref.spice (the one feed of every
 # bench), clocks at 1 GHz through 50 ohm with 40 ps edges, VREF from its 6-bit code through
 # 200 ohm with 2 pF of bench decoupling, every CMOS control a bench source through 1 kohm.
 #
@@ -103,6 +116,34 @@ namespace eval thr {
     # of edge); clke and clko 1.54 to 1.86 fF, below the kit's least MIM side (1.14 um, 2.13 fF),
     # which they take
     variable front_sides {de 1.52 do 1.52 clke 1.14 clko 1.14}
+    # the core deck's stand-ins (kind core: dq_eq without its five tap_dacs and unroll_mux,
+    # thr::core_lines): square cap_cmim sides (um; 1.5 fF/um2 and 0.04 fF/um of edge, checked by
+    # .ac of the kit's MIM: +-9.7 % at cap_wcs / cap_bcs). Measured on the schematics, no mismatch,
+    # at the three corners (2026-12-21), each output held by a DC source at its net's voltage in the
+    # core deck's own operating point (jk ports 0.872 / 0.819 / 0.977 V, summing nodes 0.982 /
+    # 0.912 / 1.047 V, typical / slow / fast), .ac at 1 GHz, one output excited at a time, the DACs
+    # fed by bias_gen from the bench reference as in the lane:
+    #   an h1 tap_dac (fsw 8, static driver, code 0) at h1 sign 1, the sign in use: the output whose
+    #     steering switch is on (outp) 16.18 / 16.21 / 16.11 fF, the other (outn) 14.53 / 14.79 /
+    #     14.17 fF (the two swap at sign 0); the largest taken: 3.24 um (16.26 fF), 3.09 um (14.82)
+    #   the h2 tap_dac (fsw 1, dynamic driver, code 0), whose sign toggles every bit: outp 3.94 /
+    #     3.96 / 3.93 fF at sign 1 and 3.84 / 3.86 / 3.83 at sign 0 (outn the other way round); the
+    #     mean of the two signs, the largest: 1.56 um (3.90 fF) on each
+    #   unroll_mux's inputs q0 .. q3 (unroll_mux alone clocked at 1 GHz through 50 ohm with 40 ps
+    #     edges, de and do on deser28's stand-in, dh2, dh2b on 7.3 fF, the pick forced both ways): the
+    #     charge an ideal source driving q delivers from 100 ps before to 150 ps after its 40 ps edge,
+    #     300 ps after its own clock's edge, less the same window with q held, over vdd: 18.0 to 19.8
+    #     fF where unroll_mux's pick passes that q into its h2 pick (he, ho), 7.6 to 8.2 fF where it
+    #     does not (q0 and q2, q1 and q3 alike); the larger state at its largest (rising, fast): 3.58
+    #     um (19.80 fF) on each. (A window to 500 ps also holds the next clock edge, at which the h2
+    #     mux charges its output from the passed q: 37 to 41 fF, a load of the clock's, not the edge's.)
+    variable core_sides {sum_outp 1.56 sum_outn 1.56 jk_outp 3.24 jk_outn 3.09 q0 3.58 q1 3.58 q2 3.58 q3 3.58}
+    # bias_gen's ib_h1 and ib_h2 outputs, which feed the left-out DACs' reference stacks in the lane:
+    # a bench rppd each (um of length, 1 um wide), sized at typical to hold the output where the four
+    # h1 stacks (0.656 V) and the h2 stack (0.589 V) held it in the same .ac decks' operating point
+    # (slow 0.715 / 0.638 V, fast 0.595 / 0.535 V); bias_gen's outputs are cascoded, so the other
+    # outputs do not see the difference
+    variable core_ib_loads {ib_h1 26.2 ib_h2 118.5}
     # the generator's select, which a bench may set before thr::deck (the offset bench sets it;
     # the taps bench keeps the default):
     #   select  pulse: the generator's select (which of the two levels is on the pad) is a
@@ -365,8 +406,9 @@ proc thr::ctl {node level} {
     return [list "v_$node ${node}_s 0 dc [expr {$level ? {{vdd}} : 0}]" "r_$node ${node}_s $node 1k"]
 }
 
-# The port list of .subckt NAME in FILE (its + continuation lines joined).
-proc thr::subckt_ports {file name} {
+# The port list of .subckt NAME in FILE (its + continuation lines joined). Parameters on the
+# .subckt line (NAME=VALUE) are an error, or with PARAMS 1 left out of the list.
+proc thr::subckt_ports {file name {params 0}} {
     if {![file readable $file]} { thr::fail "missing file $file" }
     set f [open $file r]; set lines [split [read $f] \n]; close $f
     set ports {}; set in 0
@@ -378,8 +420,30 @@ proc thr::subckt_ports {file name} {
         if {[regexp -nocase "^\\.subckt\\s+$name\\s+(.*)\$" $l -> rest]} { set in 1; set ports [regexp -all -inline {\S+} $rest] }
     }
     if {!$in} { thr::fail "no .subckt $name in $file" }
+    if {$params} { set ports [lsearch -all -inline -not -glob $ports *=*] }
     if {[lsearch -regexp $ports {=}] >= 0} { thr::fail "$name: parameters on the .subckt line are not expected" }
     return $ports
+}
+
+# The statements of the body of .subckt NAME in FILE, in order, each with its + continuation
+# lines joined; comments and blank lines left out. No complete .subckt NAME, or a continuation
+# before any statement, is an error.
+proc thr::subckt_body {file name} {
+    if {![file readable $file]} { thr::fail "missing file $file" }
+    set fh [open $file r]; set lines [split [read $fh] \n]; close $fh
+    set body {}; set in 0
+    foreach l $lines {
+        if {!$in} { if {[regexp -nocase "^\\.subckt\\s+$name\\s" $l]} { set in 1 }; continue }
+        if {$in == 1} { if {[regexp {^\+} $l]} continue; set in 2 }
+        if {[regexp -nocase {^\.ends} $l]} { set in 3; break }
+        if {[regexp {^\s*\*} $l] || [string trim $l] eq ""} continue
+        if {[regexp {^\+\s*(.*)$} $l -> more]} {
+            if {![llength $body]} { thr::fail "$name: a continuation line before any statement" }
+            lset body end "[lindex $body end] $more"
+        } else { lappend body [string trim $l] }
+    }
+    if {$in != 3} { thr::fail "no complete .subckt $name in $file" }
+    return $body
 }
 
 # The front deck's DQ bit (kind front): the .subckt dq_bit of FILE (circuits/dq_bit.spice) as
@@ -394,20 +458,7 @@ proc thr::front_lines {file dfile sides} {
     set dports [thr::subckt_ports $dfile deser28]
     if {[lrange $dports 0 3] ne {de do clke clko}} { thr::fail "deser28's ports begin '[lrange $dports 0 3]', not de do clke clko" }
     set ports [thr::subckt_ports $file dq_bit]
-    set fh [open $file r]; set lines [split [read $fh] \n]; close $fh
-    # the body's statements, + continuations joined
-    set body {}; set in 0
-    foreach l $lines {
-        if {!$in} { if {[regexp -nocase {^\.subckt\s+dq_bit\s} $l]} { set in 1 }; continue }
-        if {$in == 1} { if {[regexp {^\+} $l]} continue; set in 2 }
-        if {[regexp -nocase {^\.ends} $l]} { set in 3; break }
-        if {[regexp {^\s*\*} $l] || [string trim $l] eq ""} continue
-        if {[regexp {^\+\s*(.*)$} $l -> more]} {
-            if {![llength $body]} { thr::fail "dq_bit: a continuation line before any statement" }
-            lset body end "[lindex $body end] $more"
-        } else { lappend body [string trim $l] }
-    }
-    if {$in != 3} { thr::fail "no complete .subckt dq_bit in $file" }
+    set body [thr::subckt_body $file dq_bit]
     set keep {}; set des {}
     foreach st $body {
         set w [regexp -all -inline {\S+} $st]
@@ -431,6 +482,114 @@ proc thr::front_lines {file dfile sides} {
     }
     lappend out ".ends dq_bit_front"
     return [list $fports $out]
+}
+
+# The subcircuits that the instance lines (x...) of LINES name, each once, in order of first use.
+proc thr::cells_used {lines} {
+    set out {}
+    foreach st $lines {
+        set w [regexp -all -inline {\S+} $st]
+        if {![string match -nocase x* [lindex $w 0]]} continue
+        set c [lindex [lsearch -all -inline -not -glob [lrange $w 1 end] *=*] end]
+        if {$c ni $out} { lappend out $c }
+    }
+    return $out
+}
+
+# Whether the netlist FILE defines .subckt NAME.
+proc thr::defines {file name} {
+    if {![file readable $file]} { thr::fail "missing file $file" }
+    set f [open $file r]; set t [read $f]; close $f
+    return [regexp -nocase -line "^\\.subckt\\s+${name}(\\s|\$)" $t]
+}
+
+# A cell's schematic, circuits/NAME.spice, which must define .subckt NAME; a kit device (the
+# MOS, resistor and MIM subcircuits of the header) is no cell and is not asked for.
+proc thr::schematic_of {name} {
+    variable root
+    set f [file join $root circuits $name.spice]
+    if {![file readable $f]} { thr::fail "no schematic circuits/$name.spice for the cell $name, which the netlist does not hold" }
+    if {![thr::defines $f $name]} { thr::fail "circuits/$name.spice does not define .subckt $name" }
+    return $f
+}
+
+# The core deck's equaliser (kind core): the .subckt dq_eq of FILE (circuits/dq_eq.spice) as the
+# lines of a subcircuit dq_eq_core, every line of its body as it is but its tap_dac instances and
+# its one unroll_mux instance, whose places take kit MIMs (to that instance's last node, vss) of
+# their measured loads, the side of each (um) from SIDES:
+#   a tap_dac whose outputs (outp, outn by tap_dac's port order in TFILE) are the nets on
+#     dfe_core's ports sump and sumn (by dfe_core's port order in CFILE; the h2 DAC) takes
+#     sum_outp and sum_outn on them; one whose outputs are two of dfe_core's jk ports (j0p ..
+#     j3n; an h1 DAC) takes jk_outp and jk_outn;
+#   unroll_mux (MFILE) takes q0 .. q3 on the nets of its inputs q0 .. q3.
+# The ports that only the removed instances used (the tap codes and signs, the h1 and h2 bias
+# inputs, the forced pick, the decisions) leave the port list. No dq_eq, no
+# dfe_core instance or two, no unroll_mux instance or two, a tap_dac whose outputs are neither, a
+# port order other than the one named, or a side missing or under the kit's least (1.14 um) is an
+# error. Returns {ports lines cells}, CELLS the subcircuits that the kept lines instantiate.
+proc thr::core_lines {file cfile tfile mfile sides} {
+    foreach f [list $file $cfile $tfile $mfile] { if {![file readable $f]} { thr::fail "missing file $f" } }
+    set cports [thr::subckt_ports $cfile dfe_core]
+    set tports [thr::subckt_ports $tfile tap_dac 1]
+    set mports [thr::subckt_ports $mfile unroll_mux]
+    if {[lrange $mports 0 3] ne {q0 q1 q2 q3}} { thr::fail "unroll_mux's ports begin '[lrange $mports 0 3]', not q0 q1 q2 q3" }
+    set io [lsearch -exact $tports outp]; set in [lsearch -exact $tports outn]
+    if {$io < 0 || $in < 0} { thr::fail "tap_dac has no ports outp and outn" }
+    foreach p {sump sumn} { if {$p ni $cports} { thr::fail "dfe_core has no port $p" } }
+    set ports [thr::subckt_ports $file dq_eq]
+    set body [thr::subckt_body $file dq_eq]
+    set keep {}; set taps {}; set mux {}; set core {}
+    foreach st $body {
+        set w [regexp -all -inline {\S+} $st]
+        set sub [lindex [lsearch -all -inline -not -glob [lrange $w 1 end] *=*] end]
+        if {![string match -nocase x* [lindex $w 0]]} { lappend keep $st; continue }
+        switch -- $sub {
+            tap_dac { lappend taps $w }
+            unroll_mux { lappend mux $w }
+            dfe_core { lappend core $w; lappend keep $st }
+            default { lappend keep $st }
+        }
+    }
+    if {[llength $core] != 1} { thr::fail "dq_eq holds [llength $core] dfe_core instances, not one" }
+    if {[llength $mux] != 1} { thr::fail "dq_eq holds [llength $mux] unroll_mux instances, not one" }
+    if {![llength $taps]} { thr::fail "dq_eq holds no tap_dac instance" }
+    set core [lindex $core 0]
+    if {[llength $core] != [llength $cports] + 2} { thr::fail "dq_eq's dfe_core instance has [expr {[llength $core] - 2}] nodes for dfe_core's [llength $cports] ports" }
+    # dfe_core's net at each of its ports
+    set cnet {}
+    foreach p $cports n [lrange $core 1 end-1] { dict set cnet $p $n }
+    set jk [lmap p $cports {expr {[regexp {^j[0-3][pn]$} $p] ? [dict get $cnet $p] : [continue]}}]
+    set caps {}
+    foreach w $taps {
+        set nodes [lrange [lsearch -all -inline -not -glob [lrange $w 1 end] *=*] 0 end-1]
+        if {[llength $nodes] != [llength $tports]} { thr::fail "dq_eq's tap_dac [lindex $w 0] has [llength $nodes] nodes for tap_dac's [llength $tports] ports" }
+        set op [lindex $nodes $io]; set on [lindex $nodes $in]
+        if {$op eq [dict get $cnet sump] && $on eq [dict get $cnet sumn]} {
+            set place sum
+        } elseif {$op in $jk && $on in $jk} {
+            set place jk
+        } else { thr::fail "dq_eq's tap_dac [lindex $w 0] has its outputs on $op and $on: neither dfe_core's summing nodes nor its jk ports" }
+        lappend caps [list [lindex $w 0] outp $op ${place}_outp [lindex $nodes end]] [list [lindex $w 0] outn $on ${place}_outn [lindex $nodes end]]
+    }
+    set mux [lindex $mux 0]
+    set mnodes [lrange [lsearch -all -inline -not -glob [lrange $mux 1 end] *=*] 0 end-1]
+    if {[llength $mnodes] != [llength $mports]} { thr::fail "dq_eq's unroll_mux instance has [llength $mnodes] nodes for unroll_mux's [llength $mports] ports" }
+    foreach p {q0 q1 q2 q3} net [lrange $mnodes 0 3] { lappend caps [list [lindex $mux 0] $p $net $p [lindex $mnodes end]] }
+    set used {}
+    foreach st $keep { foreach w [lrange [regexp -all -inline {\S+} $st] 1 end] { dict set used $w 1 } }
+    set cports_out [lmap p $ports {expr {[dict exists $used $p] ? $p : [continue]}}]
+    set out [list "* dq_eq with its tap_dac and unroll_mux instances replaced by their measured loads (benches/threshold.tcl," \
+                 "* thr::core_lines, from [file tail $file]; every other line as it is)" ".subckt dq_eq_core [join $cports_out { }]"]
+    lappend out {*}$keep
+    foreach c $caps {
+        lassign $c inst port net key vss
+        if {![dict exists $sides $key]} { thr::fail "core_lines: no MIM side for $key ($inst's $port)" }
+        set a [dict get $sides $key]
+        if {![string is double -strict $a] || $a < 1.14} { thr::fail "core_lines: MIM side '$a' um for $key is not a number of at least 1.14 um" }
+        lappend out "xcl_[string tolower $inst]_$port $net $vss cap_cmim w=${a}u l=${a}u"
+    }
+    lappend out ".ends dq_eq_core"
+    return [list $cports_out $out [thr::cells_used $keep]]
 }
 
 # The instance line of subckt NAME with ports PORTS, each port on the bench node of the same
@@ -482,10 +641,11 @@ proc thr::core_node {k n} {
 }
 
 # The tap and trim widths from a port list: {tap bits, trim magnitude bits}.
-proc thr::widths {ports} {
+proc thr::widths {ports {h1 1}} {
     set nt [llength [lsearch -all -regexp $ports {^h1c[0-9]+$}]]
     set nm [llength [lsearch -all -regexp $ports {^t0c[0-9]+$}]]
-    if {$nt < 1 || $nm < 1} { thr::fail "no h1 code or trim ports in the port list" }
+    if {$nm < 1 || ($h1 && $nt < 1)} { thr::fail "no h1 code or trim ports in the port list" }
+    if {!$h1 && $nt} { thr::fail "h1 code ports in a port list that has no h1 DAC" }
     return [list $nt $nm]
 }
 
@@ -515,25 +675,39 @@ proc thr::deck {title signs {kind eq}} {
     variable tclk; variable t0; variable tedge; variable root; variable prefix
     variable level_a; variable level_b; variable tap_bits; variable trim_bits
     variable c_deser; variable c_h2sign; variable sep; variable front_sides; variable deck_options
-    if {$kind ni {eq bit front}} { thr::fail "deck: kind '$kind' is not eq, bit or front" }
+    variable core_sides
+    if {$kind ni {eq bit front core}} { thr::fail "deck: kind '$kind' is not eq, bit, front or core" }
     dict for {node spec} $signs { if {$node ne "h2sg"} { thr::fail "deck: sign '$node' is not one the deck holds (only h2sg, in the eq deck)" } }
     if {$kind ne "eq" && [dict size $signs]} { thr::fail "deck: the $kind deck's h2 sign is its own loop's" }
-    set pad_kind [expr {$kind eq "eq" ? "eq" : "bit"}]
+    set pad_kind [expr {$kind in {eq core} ? "eq" : "bit"}]
     set h [thr::env SIGNOFF_HEADER]
     set n [thr::env SIGNOFF_NETLIST]
-    set top [file join $root circuits [expr {$kind eq "eq" ? "dq_eq.spice" : "dq_bit.spice"}]]
+    set top [file join $root circuits [expr {$kind in {eq core} ? "dq_eq.spice" : "dq_bit.spice"}]]
     if {$kind eq "front"} {
         lassign [thr::front_lines $top [file join $root circuits deser28.spice] $front_sides] fports flines
         set top [file join $root circuits dq_eq.spice]
     }
+    if {$kind eq "core"} {
+        set cdir [file join $root circuits]
+        lassign [thr::core_lines $top [file join $cdir dfe_core.spice] [file join $cdir tap_dac.spice] [file join $cdir unroll_mux.spice] $core_sides] fports flines cells
+        # the cells that the netlist does not hold (the drawn block's configuration lists dfe_core
+        # alone) come from their schematics
+        set top {}
+        foreach c [concat $cells bias_gen] {
+            if {$c eq "dfe_core"} continue
+            if {![thr::defines $n $c]} { lappend top [thr::schematic_of $c] }
+        }
+    }
     set bref [file join $root benches bias_ref.spice]
     set dram [file join $root benches dram_model.spice]
-    foreach f [list $h $n $top $bref $dram] { if {![file readable $f]} { thr::fail "missing file $f" } }
+    foreach f [list $h $n {*}$top $bref $dram] { if {![file readable $f]} { thr::fail "missing file $f" } }
     set sep [thr::core_sep $n]
     set vdd [thr::env SIGNOFF_VDD]
-    set l [list "* $title (written by benches/threshold.tcl; corner [thr::env SIGNOFF_CORNER])" ".include $h" ".include $n" ".include $top" ".include $bref"]
+    set l [list "* $title (written by benches/threshold.tcl; corner [thr::env SIGNOFF_CORNER])" ".include $h" ".include $n"]
+    foreach f $top { lappend l ".include $f" }
+    lappend l ".include $bref"
     if {$pad_kind eq "bit"} { lappend l ".include $dram" }
-    if {$kind eq "front"} { lappend l {*}$flines }
+    if {$kind in {front core}} { lappend l {*}$flines }
     # 1 Tohm from every node to ground (1 pA a volt): a DAC cell that is off leaves its tail
     # node held by one steering switch only, and a fresh operating point's gmin stepping
     # once found the matrix singular there (xh1s2.xc4.tail, typical corner, h1 code 58)
@@ -544,6 +718,16 @@ proc thr::deck {title signs {kind eq}} {
     lappend l "* the bench's reference current into bias_gen (benches/bias_ref.spice, shared by every bench)" "xiref iref bias_ref"
     lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_dqs vdd vss bias_gen"
     lappend l "* ib_dqs feeds the strobe path in the lane: here a bench rppd" "xrl_dqs ib_dqs 0 0 rppd w=1u l=20u b=0 m=1"
+    if {$kind eq "core"} {
+        # ib_h1 and ib_h2 feed the h1 and h2 tap_dacs' reference stacks in the lane, which the core
+        # deck leaves out: bench rppds that hold each output near the stacks' pin voltage
+        # (thr::core_ib_loads)
+        variable core_ib_loads
+        foreach p {ib_h1 ib_h2} {
+            if {![dict exists $core_ib_loads $p]} { thr::fail "deck: no bench load for bias_gen's $p" }
+            lappend l "xrl_$p $p 0 0 rppd w=1u l=[dict get $core_ib_loads $p]u b=0 m=1"
+        }
+    }
     # clocks: 1 GHz complements, real edges through 50 ohm
     set tp [expr {$tclk / 2 - $tedge}]
     set vr [thr::vref]
@@ -561,7 +745,7 @@ proc thr::deck {title signs {kind eq}} {
         lappend l [thr::smooth_src bsel sel 0 1 $tw]
     }
     lappend l "bgen gen 0 v = v(lo) + (v(le) - v(lo)) * v(sel)"
-    if {$kind eq "eq"} {
+    if {$pad_kind eq "eq"} {
         lappend l "* 40 ohm source, the specification's 200 fF of pad and ESD, dq_bit's 12 fF of pad wire" "rgen gen pad 40" "cpad pad 0 200f" "cw_pad pad 0 12f"
     } else {
         lappend l "* the DRAM model with its output enable (34 ohm from the generator), the specification's 200 fF of pad and ESD"
@@ -569,8 +753,8 @@ proc thr::deck {title signs {kind eq}} {
     }
     lappend l "* VREF from its 6-bit code through 200 ohm, with 2 pF of bench decoupling" "vvref vref_s 0 dc [thr::fmt $vr]" "rvref vref_s vref 200" "cvref vref 0 2p"
     # the controls: every port that is a code, a sign or a mode, at its start value
-    set ports [expr {$kind eq "front" ? $fports : [thr::subckt_ports $top [expr {$kind eq "eq" ? "dq_eq" : "dq_bit"}]]}]
-    lassign [thr::widths $ports] tap_bits trim_bits
+    set ports [expr {$kind in {front core} ? $fports : [thr::subckt_ports $top [expr {$kind eq "eq" ? "dq_eq" : "dq_bit"}]]}]
+    lassign [thr::widths $ports [expr {$kind ne "core"}]] tap_bits trim_bits
     set start [dict create h1s 1 h1sb 0 cal_en 0 fsel 0 fval 0 odt_en 1 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 rstb 1]
     foreach p $ports {
         if {[regexp {^(h1c|h2c)[0-9]+$|^t[0-3]s$|^t[0-3]c[0-9]+$} $p]} {
@@ -602,10 +786,15 @@ proc thr::deck {title signs {kind eq}} {
         lappend l "* the logic's inputs load the word outputs: about 5 fF each"
         foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
         set prefix xdq.xeq
-    } else {
+    } elseif {$kind eq "front"} {
         # no word outputs, reset or word clock: deser28's load sits inside dq_bit_front
         lappend l [thr::instance xdq dq_bit_front $ports [concat $known odt_en wr_d wr_oe wr_seg0 wr_seg1 vddq vddq_odt] {pad vref clke clko cal_en odt_en wr_oe} {}]
         set prefix xdq.xeq
+    } else {
+        # no tap code, sign or pick and no decisions: the DACs' and unroll_mux's loads sit inside dq_eq_core
+        lappend l [thr::instance xeq dq_eq_core $ports {pad vref clke clko t?s t?c* cal_en ib_gm ib_trim vdd vss} {pad vref clke clko cal_en ib_gm ib_trim} {}]
+        set prefix xeq
+        set level_a 1.0; set level_b {}
     }
     # clko is high at time 0, so slicers 2 and 3 evaluate at the operating point; in the
     # calibration mode (no input) with the trim at the crossing their regeneration nodes sit
