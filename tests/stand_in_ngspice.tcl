@@ -3,8 +3,9 @@
 # that a bench runs whole with known answers and nothing is simulated. Run by a test through a
 # file `ngspice` first on PATH that execs `tclsh tests/stand_in_ngspice.tcl "$@"`
 # (tests/test_offset_main.tcl, tests/test_taps_main.tcl).
-#   STANDIN_MODEL  bit (the offset bench's deck: dq_bit, the DRAM model, the calibration mode) or
-#                  eq (the taps bench's deck: dq_eq, the h2 sign held by bench sources)
+#   STANDIN_MODEL  bit (the offset bench's deck: dq_bit, the DRAM model, the calibration mode),
+#                  eq (the taps bench's deck: dq_eq, the h2 sign held by bench sources) or core
+#                  (the offset bench's mode core: dq_eq_core, trims and cal_en only, no h1 DAC)
 #   STANDIN_CASE   normal; reach (slicer 2's offset 250 mV: beyond the trim); garbled (a short
 #                  decision line); die (the process ends at its 41st stop)
 # What it reads of the deck: every control source `v_NODE NODE_s 0 dc V` (its start value), the
@@ -21,6 +22,12 @@
 #        slicers 0 and 2 at h1 sign 1 (-1 for 1 and 3; all swapped at sign 0), v the signed trim
 #        value; OFF = 15.2, -21.7, 9.3, -4.1 mV, A = 0.8, 5.6, -1.1, 0.3 mV; in the calibration
 #        mode (cal_en 1, dram_oe 0, fsel 1) the input is zero: 1 when the threshold lies below 0.
+#   core: pad - VREF = 0.98 (generator - VREF's source); sump - sumn = 0.51 (pad - VREF) + 1 mV;
+#        threshold OFF(k) - v 7 mV, v the signed trim value; OFF = 9.1, -17.3, 4.2, -26.6 mV; in
+#        the calibration mode (cal_en 1) the input is zero and the slicer decides as at a level
+#        of +2 mV: 1 when the threshold lies below 2 mV; a calibration step whose generator is
+#        not at VDDQ (the pad where the termination holds it) is an error line. The deck must hold
+#        no h1 control.
 #   eq:  pad - VREF = generator - VREF's source; sump - sumn = 0.5 (pad - VREF);
 #        threshold OFF(k) + s1 H1(k, c1) + s2 H2(k, c2), c1 the h1 code and c2 the h2 code, s1 as
 #        s above, s2 = +1 at h2 sign 1 (h2sg), OFF = 3.0, 1.0, -2.0, 0.5 mV; tables (mV) A for
@@ -31,7 +38,7 @@ fconfigure stdout -buffering line
 set model [expr {[info exists ::env(STANDIN_MODEL)] ? $::env(STANDIN_MODEL) : "bit"}]
 set case [expr {[info exists ::env(STANDIN_CASE)] ? $::env(STANDIN_CASE) : "normal"}]
 set swap [expr {[info exists ::env(STANDIN_SWAP)] && $::env(STANDIN_SWAP)}]
-if {$model ni {bit eq}} { puts "Error: stand-in: model '$model' is not bit or eq"; exit 1 }
+if {$model ni {bit eq core}} { puts "Error: stand-in: model '$model' is not bit, eq or core"; exit 1 }
 
 set deck [lindex $argv end]
 if {[catch {open $deck r} fh]} { puts "Error: stand-in: no deck $deck"; exit 1 }
@@ -44,8 +51,12 @@ foreach line [split $text \n] {
     if {[regexp {^vlo lo 0 dc (\S+)$} $line -> v]} { set ::lo $v }
     if {[regexp {^vvref vref_s 0 dc (\S+)$} $line -> v]} { set ::vref $v }
 }
-set need [expr {$model eq "bit" ? {h1s h1sb cal_en dram_oe fsel fval t0s h1c0 t3c4} : {h1s h1sb h2sg h2sgb h2c0 h2c5 h1c5 t0s}}]
+set need [dict get {bit {h1s h1sb cal_en dram_oe fsel fval t0s h1c0 t3c4} eq {h1s h1sb h2sg h2sgb h2c0 h2c5 h1c5 t0s} core {cal_en t0s t0c0 t3s t3c4}} $model]
 foreach n $need { if {![dict exists $ctl $n]} { puts "Error: stand-in: the deck has no control $n"; exit 1 } }
+if {$model eq "core"} {
+    foreach n {h1s h1sb h1c0 dram_oe fsel fval} { if {[dict exists $ctl $n]} { puts "Error: stand-in: the core deck has a control $n"; exit 1 } }
+    if {![regexp -line {^vvddq\s} $text] && ![info exists ::env(SIGNOFF_VDDQ)]} { puts "Error: stand-in: no VDDQ"; exit 1 }
+}
 foreach v {t0 le lo vref} { if {![info exists ::$v]} { puts "Error: stand-in: the deck has no $v"; exit 1 } }
 
 proc code {p n} { global ctl; set c 0; for {set i 0} {$i < $n} {incr i} { if {[dict get $ctl $p$i]} { incr c [expr {1 << $i}] } }; return $c }
@@ -60,6 +71,12 @@ proc h1A {c} { expr {(0.9 + 2.9 * $c + ($c >= 16 ? 1.5 : 0)) * 1e-3} }
 proc h1B {c} { expr {(0.2 + 3.0 * $c + ($c == 63 ? -2.6 : 0)) * 1e-3} }
 proc thresh {k} {
     global ctl model case swap
+    if {$model eq "core"} {
+        set off [lindex {9.1e-3 -17.3e-3 4.2e-3 -26.6e-3} $k]
+        if {$case eq "reach" && $k == 2} { set off 0.25 }
+        set v [expr {([dict get $ctl t${k}s] ? 1 : -1) * [code t${k}c 5]}]
+        return [expr {$off - $v * 7e-3}]
+    }
     if {$model eq "bit"} {
         set off [lindex {15.2e-3 -21.7e-3 9.3e-3 -4.1e-3} $k]
         if {$case eq "reach" && $k == 2} { set off 0.25 }
@@ -76,6 +93,7 @@ proc thresh {k} {
 proc u_of {gen} {
     global model
     if {$model eq "bit"} { return [expr {0.54 * ($gen - 0.8312)}] }
+    if {$model eq "core"} { return [expr {0.98 * ($gen - $::vref)}] }
     return [expr {$gen - $::vref}]
 }
 
@@ -97,7 +115,7 @@ while {[gets stdin line] >= 0} {
     if {[string match "echo @@g *" $line]} {
         if {abs($::le - $::lo) > 1e-12} { puts "Error: stand-in: an operating point with two levels"; continue }
         set u [u_of $::le]
-        puts "@@g [format %.6g $u] [format %.6g [expr {$model eq "bit" ? 0.48 * $u + 0.002 : 0.5 * $u}]]"
+        puts "@@g [format %.6g $u] [format %.6g [dict get [dict create bit [expr {0.48 * $u + 0.002}] eq [expr {0.5 * $u}] core [expr {0.51 * $u + 0.001}]] $model]]"
         continue
     }
     if {[string match "echo @@q *" $line]} {
@@ -107,10 +125,12 @@ while {[gets stdin line] >= 0} {
         set e [expr {int(floor(($tstop - $::t0) / ($::per / 2.0)))}]
         if {$e != $lastedge && $e >= 0} {
             set lastedge $e
-            set cal [expr {$model eq "bit" && [dict get $ctl cal_en]}]
-            if {$cal && ([dict get $ctl dram_oe] || ![dict get $ctl fsel])} { puts "Error: stand-in: the calibration mode with the DRAM on or the pick free"; continue }
+            set cal [expr {$model in {bit core} && [dict get $ctl cal_en]}]
+            if {$cal && $model eq "bit" && ([dict get $ctl dram_oe] || ![dict get $ctl fsel])} { puts "Error: stand-in: the calibration mode with the DRAM on or the pick free"; continue }
+            if {$cal && $model eq "core" && (abs($::le - $::env(SIGNOFF_VDDQ)) > 1e-3 || abs($::lo - $::env(SIGNOFF_VDDQ)) > 1e-3)} { puts "Error: stand-in: a calibration step with the generator at $::le / $::lo, not at VDDQ"; continue }
+            set z [expr {$model eq "core" ? 2e-3 : 0.0}]
             set u [u_of [expr {$e % 2 ? $::lo : $::le}]]
-            if {[catch {foreach k [expr {$e % 2 ? {2 3} : {0 1}}] { lset dec $k [expr {$cal ? [thresh $k] < 0 : $u > [thresh $k]}] }} m]} { puts "Error: stand-in: $m"; continue }
+            if {[catch {foreach k [expr {$e % 2 ? {2 3} : {0 1}}] { lset dec $k [expr {$cal ? [thresh $k] < $z : $u > [thresh $k]}] }} m]} { puts "Error: stand-in: $m"; continue }
         }
         puts "@@q [format %.12g [expr {$tstop + 1e-12}]] [join [lmap d $dec {expr {$d ? 0.5 : -0.5}}] { }] [join [lmap d $dec {expr {$d ? 1.2 : 0.0}}] { }]"
         continue
