@@ -68,6 +68,7 @@ to the last digit, trimmed offsets at most 4.61 / 6.59 / 4.94 mV, and the taps w
 | pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, run M |
 | slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 4.13 mV | 6.35 mV | 4.93 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, deser28 as its input load, offset bench, run M (8 samples a corner) |
 | slicer offset before trim, worst of four (h1 code 10) | 20.54 mV | 20.47 mV | 22.22 mV | reported (stretch) | the same run |
+| slicer offset after trim on the drawn block alone, worst of four at h1 code 0 (before trim: 23.32 / 22.99 / 26.15 mV) | 5.33 mV | 6.23 mV | 5.12 mV | at most 12 mV at the slicer input, 8 mismatch samples | dfe_core extracted, gm_deg and the trim_dacs as schematics, the drawn block's offset bench (`signoff sim signoff/dfe_core.toml offset --corner C --samples 8`, commit 5ae6d01, 2026-12-21; not run M) |
 | strobe delay range, largest step, smallest step | 973.75 ps; 15.86, 14.76 ps | 1536.14 ps; 25.53, 22.61 ps | 614.45 ps; 9.95, 9.38 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench, run M |
 | statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV (by hand, 2026-12-21) | 0.744 UI, 248.46 mV | (not run) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow run M; typical `signoff sim signoff/lane.toml model --corner typ_1p20V_25C` on commit 3687f04's model bench |
 | first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.05, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), run M |
@@ -220,8 +221,8 @@ failed stands in `signoff/pending`, which is the list of what is not met yet. Th
 rows) and names every leaf block as a cell with its schematic, and the benches below; and
 `signoff/dfe_core.toml`, the drawn block's (the locked `signoff/dfe_core.limits.toml`: its DRC with the kit's
 KLayout deck, its LVS and extraction by Magic and netgen, and one row, the offset after trim on the extracted block
-alone, whose bench is not built yet: `signoff/pending`, dfe_core:spec:offset_trimmed_drawn). `make test` builds
-the GDS from the script first, and runs both configurations side by side:
+alone, with its own offset bench, the last line of the table below). `make test` builds the GDS from the script
+first, and runs both configurations side by side:
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -232,6 +233,7 @@ the GDS from the script first, and runs both configurations side by side:
 | `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | the DQ bit's own netlist (`circuits/dq_bit.spice`) with its deser28 replaced by deser28's measured input load (kit MIMs on de, do and the clocks), with mismatch, 8 samples: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order in the calibration input mode (cal_en = 1, termination on, the write driver and the DRAM driver in high impedance, no bench source on the pad) at h1 code 10, then the trimmed offsets at h1 codes 10 and 28 (the largest h1 the training gave); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
 | `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | the equaliser as `dq_bit` holds it (`circuits/dq_eq.spice`: gm_deg, the real DACs, dfe_core, unroll_mux as the slicers' load; the h2 sign from bench sources); each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
+| `offset` of `signoff/dfe_core.toml` (`benches/offset.tcl core`, `benches/threshold.tcl` kind core) | dfe_core's extraction alone with gm_deg on its summing nodes, its four trim_dacs and bias_gen as schematics, the left-out h1 and h2 tap_dacs and unroll_mux as kit MIMs of their measured loads (`docs/blocks.md`, the drawn block), with mismatch, 8 samples a corner: h1 at code 0, each slicer's threshold after 0s untrimmed, the calibration in the calibration input mode in the logic's order and sweep, the trimmed threshold; 61 to 64 CPU s a sample (2026-12-21, under a load of 4 to 6; not in runs M and N); signoff run holds the row at the typical corner (8 samples), the whole configuration 443 CPU s | offset_trimmed_drawn |
 
 Three faults are planted: the layout's (`tests/faults/dfe_core_missing_via.patch`, slicer 0's sump feed
 drawn without its Via3) must fail the drawn block's LVS; the logic's

@@ -419,9 +419,69 @@ The systematic offset of each slicer, no mismatch, typical corner, slicer input 
 |---|---|---|---|
 | schematic, no wiring | 0.38 / 0.38 / 0.38 / 0.38 mV | 3.98 / 3.96 / 3.72 / 3.96 mV | 3.98 / 3.96 / 3.98 / 3.96 mV |
 | extraction of the first drawing | 0.38 / 0.89 / 0.64 / 0.13 mV | 0.76 / 4.34 / 3.83 / 0.51 mV | 0.25 / 3.83 / 4.34 / 1.02 mV |
+| extraction of the present drawing, the block alone (its own bench), h1 code 0 | untrimmed at h1 0: -1.78 / -1.78 / -1.78 / -1.78 mV | trimmed at h1 0: +2.80 / +2.80 / +2.80 / +2.80 mV (trims -1) | (no h1 DAC in this bench) |
 
 (The trimmed figures lie near one trim step from zero where the calibration input mode's own residual puts the
-crossing: the untrimmed offsets here are under half a step.) On the first drawing's extraction a slicer at the
+crossing: the untrimmed offsets here are under half a step.) The last row: `signoff sim signoff/dfe_core.toml offset
+--corner typ_1p20V_25C --samples 0` (commit 5ae6d01, 2026-12-21), extraction, no mismatch, signed (a threshold
+above zero positive). There the calibration input mode's zero lies between trims -1 and 0 (decision 0 at -1, 1 at
+0); with no h1 the logic's two passes find the same crossing, c = -1/2, and its rounding, half away from zero,
+takes -1: one step of the trim at code 0 (about 4.6 mV at the slicer input, the port mirrors' first step, their
+largest), which with the calibration mode's common part (below) leaves +2.80 mV against -1.78 mV untrimmed. On the first drawing's extraction a slicer at the
 slow corner did not resolve 1 to 2 mV within its half period (design notes). On the present one, the offset
 bench at the slow corner, mismatch sample 2 (the sample that had stopped): untrimmed 20.85 mV, trimmed 4.34 mV,
 all 24 thresholds found (`signoff sim` on a copy of signoff/lane.toml with dfe_core's layout key, 2026-12-20).
+
+### The drawn block's own offset bench (signoff/dfe_core.toml, row offset_trimmed_drawn)
+`benches/offset.tcl core` on the deck kind `core` of `benches/threshold.tcl`: the equaliser's own netlist
+(`circuits/dq_eq.spice`, its lines as they are, written into the deck as `dq_eq_core` by `thr::core_lines`) without
+its five tap_dacs and its unroll_mux: dfe_core as the configuration gives it (its extraction, the layout key),
+gm_deg on the summing nodes and the four trim_dacs at the jk ports as schematics, dq_eq's wire estimates between
+them (8 fF on each summing node, 3 fF on each jk port, 5 fF on each slicer output), bias_gen from the benches'
+reference (`benches/bias_ref.spice`). The left-out blocks' loads stand in as kit MIMs (cap_cmim; their values move
+-9.7 / +9.7 % at cap_bcs / cap_wcs), measured on the schematics, no mismatch, at the three corners (2026-12-21;
+`thr::core_sides` has the method):
+
+| stand-in | on | measured (typical / slow / fast) | MIM |
+|---|---|---|---|
+| an h1 tap_dac at code 0 (fsw 8, static driver), sign 1 | the slicer's port on the conducting switch's side (j0n, j1p, j2n, j3p) | 16.18 / 16.21 / 16.11 fF (.ac at 1 GHz, the port's DC voltage) | 3.24 um, 16.26 fF |
+| the same | the other port | 14.53 / 14.79 / 14.17 fF | 3.09 um, 14.82 fF |
+| the h2 tap_dac at code 0 (dynamic driver), the mean of its two signs | each summing node | 3.89 / 3.91 / 3.88 fF | 1.56 um, 3.90 fF |
+| unroll_mux's input, the pick passing it to the h2 sign (the larger state) | q0 .. q3 | charge a rising edge over vdd, within 150 ps of it: 19.27 / 18.72 / 19.76 fF (7.6 to 8.2 fF where the pick does not pass it) | 3.58 um, 19.80 fF |
+
+bias_gen's ib_h1 and ib_h2 outputs, which feed the left-out DACs' reference stacks, end in bench rppds sized to hold
+them where those stacks held them at typical (0.656 and 0.589 V). The pad is driven from the generator through
+40 ohm into the specification's 200 fF and 12 fF of pad wire, VREF through 200 ohm with 2 pF, the clocks at 1 GHz
+through 50 ohm with 40 ps edges, every control through 1 kohm; a level is pad minus VREF through the level map.
+h1 is at code 0 (no h1 DAC): a slicer's offset is its one threshold after 0s (a ramp of 1 mV last step at the
+pad, about +-0.26 mV at the slicer input) times the pad-to-summing gain. The calibration runs in the calibration
+input mode (cal_en = 1; the generator at VDDQ through its 40 ohm holds the pad where the lane's 40 ohm
+termination holds it with both drivers off), in the logic's order and sweep (rtl/offset_cal.sv): slicers 0 and 2,
+both at one trim value until one is done, which then holds its first value with decision 1, then 1 and 3 with 0
+and 2 at their trims; pass B (h1 sign 0) meets the same circuit as pass A here, so the trim is round(V - 1/2),
+half away from zero.
+
+Figures (extraction, 8 mismatch samples a corner; `signoff sim signoff/dfe_core.toml offset --corner C --samples 8
+-j 4`, commit 5ae6d01, 2026-12-21, one corner after the other; samples 1 and 2 at typical gave the same figures
+with `--samples 2 -j 2` before them), mV at the slicer input:
+
+| corner | trimmed, worst (sample) | trimmed, least to greatest sample | trimmed, mean / sd of the 32 | untrimmed, worst | untrimmed, mean / sd of the 32 | CPU s a sample |
+|---|---|---|---|---|---|---|
+| typ_1p20V_25C | 5.33 (8) | 2.61 to 5.33 | +1.77 / 2.25 | 23.32 | -1.35 / 8.83 | 64 |
+| slow_1p14V_105C | 6.23 (6) | 2.71 to 6.23 | +1.82 / 2.87 | 22.99 | -1.49 / 8.76 | 61 |
+| fast_1p26V_0C | 5.12 (6) | 2.08 to 5.12 | +2.25 / 2.19 | 26.15 | -1.52 / 10.71 | 63 |
+
+Every sample meets the row's 12 mV. The trimmed offsets lean positive by about +2 mV, the calibration input mode's
+common part that the lane's offset bench shows too (design notes, run M), plus the rounding above. A sample took 56
+to 68 clocks of threshold runs and 5 to 9 calibration operating points; its CPU (the user time of the whole signoff
+sim over its 8 samples, 490 to 512 CPU s a corner, four runs side by side on a machine loaded to 4 to 6 with
+other runs; 2.2 minutes on the wall clock a corner) is dominated by its transients: of one sample's
+61 s (typical sample 1 by hand at a load of 4) the 134 stops took 49.5 s (0.74 s a clock), the 8 fresh transients
+with their operating points 8.6 s, the level map's and gain's operating points 2 s. At the typical corner
+without mismatch (the row above) a run took 46 CPU s. `signoff run signoff/dfe_core.toml` holds the row at the typical
+corner alone (its locked row names no corners, and signoff runs a mismatch row at the typical corner): with `-j 4`
+the whole configuration (DRC, LVS, extraction, the 8 typical samples, the layout fault) took 443 CPU s and 2.0
+minutes on the wall clock, SIGNOFF PASS (commit 5ae6d01, 2026-12-21); the slow and fast rows of the table are
+`signoff sim`'s.
+What was tried for its cost is in `docs/attempts/ci-time.md` (attempt 17).
+

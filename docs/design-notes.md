@@ -1052,3 +1052,26 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   (dfe_core without a bias input, bias_gen without ib_core) now holds as written. The drawn block keeps its
   bottom vss rail and substrate taps; signoff run signoff/dfe_core.toml after `make layout` (2026-12-21): DRC,
   LVS, pex and the layout fault pass, area 8,503.4 um2 as before.
+
+## The drawn block's own offset bench (benches/offset.tcl core, signoff/dfe_core.toml; 2026-12-21)
+- The bench's first version took each pair's calibration as the lane's offset bench takes it (off::cal_pass: each
+  slicer of the pair at its own predicted value, both decided at each step). At typical sample 1 (`signoff sim
+  signoff/dfe_core.toml offset --corner typ_1p20V_25C --samples 2 -j 2`, that version, not committed) slicer 2
+  got trim -3 where the logic's sweep gives -2, trimmed offset 5.56 against 1.52 mV. Cause: at trim -2 slicer 2
+  lay within about a millivolt of its zero in the calibration mode, where its decision follows the other phase's
+  last one 0.5 ns before (the slicers' memory, signoff/pending slicer_memory); that step had its partner, slicer 0,
+  at its own crossing (trim 1, deciding 1), where the logic, which steps both at one value, has it at -2 deciding 0.
+  The same sample by hand with another prediction of the trim's step gave -2. Fix: the core mode sweeps each pair
+  as the logic does (off::cal_sweep: both at one trim value until one is done, which then holds its first value
+  with decision 1); with it the trims were the same under both predictions (typical samples 1 and 2, by hand), and
+  a test holds the sweep to a brute-force sweep from -31 on mock slicers whose decision follows their partner's
+  (tests/test_offset_core.tcl). Not changed: the lane's offset bench (benches/offset.tcl, off::cal_pass), whose
+  trims can therefore differ from the logic's where a slicer's decision lies within its memory of its zero; how
+  often that happens there was not measured.
+- With h1 at code 0 the trimmed offset can exceed the untrimmed one: with no mismatch at typical -1.78 mV untrimmed,
+  +2.80 mV trimmed (docs/blocks.md, the drawn block). Cause: with no h1 both passes of the logic find the same
+  crossing, c = V - 1/2, always half a step from a code, and the logic rounds it half away from zero; so the trim
+  lands half a step from the crossing's middle, on the code whose decision in the calibration mode was 0 for a
+  crossing at or below zero, and the trim's first step is its largest (about 4.6 mV at the slicer input: the port
+  mirrors' compression). Not a failure (every sample meets 12 mV, at most 6.23 mV); at the calibration's code 10
+  the two crossings differ and their middle falls on a code as often as between two.

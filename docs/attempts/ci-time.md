@@ -281,6 +281,37 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
   configuration of three toy benches gave the same order whatever their entries' order): the taps, started
   27.5 minutes in, were the last long runs. Not kept (the entries are back in their order).
 
+## Attempt 17: the drawn block's own offset bench (2026-12-21, dfe_core's extraction)
+- Target (the project's): at most 150 CPU s a sample at typical on a quiet machine, at most 40 CPU minutes for the
+  configuration in CI (24 samples if it ran 8 at each corner; signoff run holds its row at the typical corner, 8
+  samples: the whole configuration took 443 CPU s with -j 4, 2026-12-21). Built on the deck kind core (dfe_core with gm_deg, the trim_dacs and bias_gen;
+  about a third of the front deck's devices), h1 at code 0: 8 thresholds a sample against the lane bench's 24.
+- Measured (`signoff sim signoff/dfe_core.toml offset --corner C --samples 8 -j 4`, commit 5ae6d01, a load of 4 to
+  6): 512 / 490 / 503 CPU s for 8 samples at typical / slow / fast, 61 to 64 a sample; 56 to 68 clocks of threshold
+  runs and 5 to 9 calibration operating points. Of typical sample 1's 61 CPU s (the bench run outside signoff on
+  that sample's header and netlist, `/usr/bin/time -v`, each ngspice command timed by a wrapper; the bench's code
+  of commit fb532eb, the same as 5ae6d01's): the 134 stops 49.5 s (0.74 s a clock), the 8 fresh transients with their operating points 8.6 s, the
+  level map's and gain's 4 operating points 2.0 s. Without mismatch, 46 CPU s.
+- KLU (`.option klu` in the deck, thr::deck_options; no noopiter): every figure, trim and threshold the same to the
+  last digit; typical sample 1 58.2 against 61.1 CPU s (side by side), slow samples 1 and 2 56.6 / 59.8 against
+  58.2 / 60.1 (all four side by side): -5, -2.7 and -0.5 %, within what the load moves a run. Not adopted: the saving
+  is within the noise, and KLU met a singular matrix at slow on the front deck (attempt 8).
+- A .nodeset of the mode's first solution: not tried; all of a sample's operating points together take about 15 %
+  of it (above), so they bound what it could save.
+- The logic's pass B (h1 sign 0) at h1 code 0: not simulated (the deck's controls are the same as in pass A: the h1
+  sign drives only the h1 DACs, which the deck does not hold). Checked once, the bench's first version with pass B
+  simulated (typical sample 2, outside signoff, on a copy): the same first values in both passes, 8 against 4 calibration operating
+  points, 61.5 against 52.4 CPU s.
+- The prediction of the trim's step at h1 code 0 (off::trim_guess_core, 7.5 mV at the pad a value, against the lane
+  bench's 6.0 at code 10): 6.6 to 8.6 mV a value measured over the first 1 to 4 values (typical samples 1 and 2);
+  with the logic's sweep (design notes) both predictions gave the same trims; the trimmed thresholds moved by one
+  1 mV ramp step at the pad (0.25 mV at the slicer input) with the prediction, as a threshold moves with its time
+  in the run. Kept at 7.5: one calibration operating point fewer at typical samples 1 and 2 (6 against 7; 58.3
+  and 59.2 against 60.3 and 60.8 CPU s, side by side).
+- Not tried, as the bench is within both targets at this load (about 25 CPU minutes for 24 samples): the
+  second slicer of a phase placed from the first one's threshold (attempt 15's idea); the quiet-machine figure was
+  not measured (another run shared the machine throughout).
+
 ## The extraction's cost (2026-12-20)
 The lane's benches on dfe_core's extraction (a copy of signoff/lane.toml with the layout key): the offset bench's
 typical sample 8 took 1,325 CPU s for 156 clocks of threshold runs and 12 calibration operating points; the
