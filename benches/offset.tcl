@@ -39,12 +39,16 @@
 # final trims. A pass finds the first trim value V (signed, s = 1 lowering the threshold) whose
 # decision is 1 right above a value whose decision is 0, as the logic's sweep from -31 up does;
 # its crossing is c = V - 1/2 (the logic's middle case); the trim set is round((c_A + c_B) / 2),
-# half away from zero, so h1 cancels. The bench does not sweep: each pass takes its first two
-# decisions at the predicted crossing (V - 1 and V, predicted from the untrimmed threshold at
-# that sign and the trim's step at the pad) and steps one value only on a miss (a 1 at V - 1:
-# down; a 0 at V: up), which finds the logic's V wherever the decisions rise with the trim
-# value. A done slicer holds V in pass A (the logic's nearer code) while the other of the pair
-# steps on. Each decision comes from a fresh operating point at its codes (a trim code change
+# half away from zero, so h1 cancels. Each pass sweeps the pair as the logic does (off::cal_sweep,
+# below): both slicers at one trim value until one is done, which then holds its V (the logic's
+# nearer code) while the other steps on, so each slicer's partner in the other phase, whose last
+# decision a near-threshold decision follows (the slicers' memory), stands where the logic's
+# would. The bench does not visit every value from -31: it starts at the lower prediction less 1
+# (V predicted from the untrimmed threshold at that sign and the trim's step at the pad) and jumps
+# to the lowest value a slicer not done asks for, which finds the logic's V wherever the
+# decisions rise with the trim value. (An earlier cut put each slicer at its own prediction, so
+# the partner stood where the logic's would not: on the drawn block alone one slicer took a trim
+# one value off the logic's; docs/design-notes.md.) Each decision comes from a fresh operating point at its codes (a trim code change
 # kicks the trim's bias for tens of ns): the slicer's second decision at that code, after its
 # first there (the logic counts 8 or more decisions a step, each after the one before at that
 # step; the bench takes one).
@@ -308,38 +312,6 @@ proc off::thresholds {code sign trims preds kinds} {
     return [lmap k {0 1 2 3} {lindex [thr::finder_result [dict get $r s$k]] 0}]
 }
 
-# One calibration pass of slicers GROUP (0 2 or 1 3) at h1 sign SIGN, the others at TRIMS,
-# each slicer's first two decisions at its predicted value PRED (a dict slicer -> V): V - 1,
-# then the next value of off::cal_next. Returns a dict slicer -> V (the first value with
-# decision 1 above a 0).
-proc off::cal_pass {group sign fval trims pred tag} {
-    variable h1cal; variable cal_clocks; variable steps; variable ops
-    set tested [dict create]; set probe [dict create]; set done [dict create]
-    foreach k $group { dict set tested $k {}; dict set probe $k [expr {[dict get $pred $k] - 1}] }
-    for {set step 0} {$step < 64} {incr step} {
-        set cur $trims
-        foreach k $group {
-            lset cur $k [expr {[dict exists $done $k] ? [dict get $done $k] : [dict get $probe $k]}]
-        }
-        thr::set_ctl [off::ctl 1 $h1cal $sign $cur $fval]
-        variable cal_level
-        set ds [lindex [thr::decide_fresh $cal_clocks $cal_level] end]
-        incr ops
-        foreach k $group {
-            if {[dict exists $done $k]} continue
-            set v [dict get $probe $k]
-            set d [lindex $ds $k]
-            lappend steps [list $tag $k $v $d]
-            set t [dict get $tested $k]; dict set t $v $d; dict set tested $k $t
-            if {[catch {off::cal_next $t} nx]} { thr::fail "slicer $k, $tag (h1 sign $sign): $nx" }
-            lassign $nx what x
-            if {$what eq "done"} { dict set done $k $x } else { dict set probe $k $x }
-        }
-        if {[dict size $done] == [llength $group]} { return $done }
-    }
-    thr::fail "$tag: the calibration did not finish in 64 steps"
-}
-
 # The calibration (see the header). TU: a dict sign -> the four untrimmed thresholds.
 # Returns {trims, V at sign 1, V at sign 0} (each a list over the four slicers).
 proc off::calibrate {tu} {
@@ -351,7 +323,7 @@ proc off::calibrate {tu} {
         # pass A, h1 sign 1
         set pred [dict create]
         foreach k $group { dict set pred $k [off::predict_v [lindex [dict get $tu 1] $k] [lindex $g $k]] }
-        set a [off::cal_pass $group 1 $fval $trims $pred "slicers $tag pass A"]
+        set a [off::cal_sweep $group 1 $fval $trims $pred "slicers $tag pass A"]
         foreach k $group { lset v1 $k [dict get $a $k] }
         # the trim's step of these slicers from pass A, for pass B's predictions; the others' (not
         # yet calibrated) the median of those
@@ -359,7 +331,7 @@ proc off::calibrate {tu} {
         foreach k $group x $gs { lset g $k $x }
         set pred [dict create]
         foreach k $group { dict set pred $k [off::predict_v [lindex [dict get $tu 0] $k] [lindex $g $k]] }
-        set b [off::cal_pass $group 0 $fval $trims $pred "slicers $tag pass B"]
+        set b [off::cal_sweep $group 0 $fval $trims $pred "slicers $tag pass B"]
         foreach k $group {
             lset v0 $k [dict get $b $k]
             lset trims $k [off::trim_from [lindex $v1 $k] [lindex $v0 $k]]

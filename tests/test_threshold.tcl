@@ -374,10 +374,11 @@ proc thr::decide_fresh {nclk {lv 0}} {
 set ::mctl {}; set ::mops 0
 set ::moff {0.0412 0 -0.0177 0}
 set off::steps {}
-check "calibration pass: from good predictions, two decisions a slicer" {list [off::cal_pass {0 2} 1 1 {0 0 0 0} {0 7 2 -2} A] $::mops} {{0 7 2 -2} 2}
+# the sweep from the lower prediction less 1 (-3): both 0; -2 (both there): slicer 2 done; 6 and 7 for slicer 0
+check "calibration sweep: from good predictions, four steps for the pair" {list [off::cal_sweep {0 2} 1 1 {0 0 0 0} {0 7 2 -2} A] $::mops} {{2 -2 0 7} 4}
 set ::mops 0
-check "calibration pass: predictions 2 high and 3 low, the same crossings" {list [dict get [off::cal_pass {0 2} 1 1 {0 0 0 0} {0 9 2 -5} A] 0] [dict get [off::cal_pass {0 2} 1 1 {0 0 0 0} {0 9 2 -5} A] 2]} {7 -2}
-fails "calibration pass: a slicer beyond the trim's reach" {set ::moff {0.5 0 0 0}; off::cal_pass {0 2} 1 1 {0 0 0 0} {0 30 2 1} A} "*beyond the trim's range*"
+check "calibration sweep: predictions 2 high and 3 low, the same crossings" {list [dict get [off::cal_sweep {0 2} 1 1 {0 0 0 0} {0 9 2 -5} A] 0] [dict get [off::cal_sweep {0 2} 1 1 {0 0 0 0} {0 9 2 -5} A] 2]} {7 -2}
+fails "calibration sweep: a slicer beyond the trim's reach" {set ::moff {0.5 0 0 0}; off::cal_sweep {0 2} 1 1 {0 0 0 0} {0 30 2 1} A} "*beyond the trim's range*"
 
 # --- the whole calibration against mock slicers with h1 on: slicer k's threshold at zero input
 # is OFF(k) + s(k) x H1 - v x 6 mV, s(k) = +1 for 0 and 2 with h1s = 1 (-1 for 1 and 3), swapped
@@ -411,6 +412,8 @@ check "calibration: the logic's order: slicers 0 and 2 (fval 1) at h1 sign 1, th
 check "calibration: phases in order A0 B0 A1 B1" {set o {}; foreach x $::mphases { set p [lrange $x 0 1]; if {[lindex $o end] ne $p} { lappend o $p } }; set o} {{1 1} {1 0} {0 1} {0 0}}
 check "calibration: slicers 1 and 3 at the reset trim while 0 and 2 calibrate" {lsort -unique [lmap x $::mphases {expr {[lindex $x 0] == 1 ? [lmap k {1 3} {lindex $x 2 $k}] : [continue]}}]} {{0 0}}
 check "calibration: 0 and 2 at their final trims while 1 and 3 calibrate" {lsort -unique [lmap x $::mphases {expr {[lindex $x 0] == 0 ? [lmap k {0 2} {lindex $x 2 $k}] : [continue]}}]} {{3 4}}
-check "calibration: from the untrimmed thresholds, two or three decisions a pass (10 operating points)" {expr {$::mops <= 10}} 1
+# the sweep (both slicers of a pair at one value until one is done) from the predictions: three or
+# four decisions a pass here, where the pair's first values lie 1 to 3 apart
+check "calibration: from the untrimmed thresholds, 15 operating points in all" {set ::mops} 15
 
 done

@@ -1065,9 +1065,13 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   as the logic does (off::cal_sweep: both at one trim value until one is done, which then holds its first value
   with decision 1); with it the trims were the same under both predictions (typical samples 1 and 2, by hand), and
   a test holds the sweep to a brute-force sweep from -31 on mock slicers whose decision follows their partner's
-  (tests/test_offset_core.tcl). Not changed: the lane's offset bench (benches/offset.tcl, off::cal_pass), whose
-  trims can therefore differ from the logic's where a slicer's decision lies within its memory of its zero; how
-  often that happens there was not measured.
+  (tests/test_offset_core.tcl). The lane's offset bench (benches/offset.tcl on the DQ bit's front) took each
+  pass the same way, so it now sweeps as well (off::cal_pass is gone). Both ways side by side on the same eight
+  mismatch samples at typical (`signoff sim signoff/lane.toml offset --corner typ_1p20V_25C --samples 8 -j 4`,
+  dfe_core extracted, commit 289bf80 against it with the sweep, 2026-12-21): 2 of the 32 trims moved by one
+  value (sample 6 slicer 2: -2 to -1; sample 7 slicer 0: -3 to -2), worst trimmed offset 5.531 against 5.597 mV
+  (untrimmed 24.387 mV in both), calibration operating points 12 to 22 a sample against 9 to 15, user time of the
+  eight samples 2,522 against 2,164 CPU s (+17 %, at a load of about 7).
 - With h1 at code 0 the trimmed offset can exceed the untrimmed one: with no mismatch at typical -1.78 mV untrimmed,
   +2.80 mV trimmed (docs/blocks.md, the drawn block). Cause: with no h1 both passes of the logic find the same
   crossing, c = V - 1/2, always half a step from a code, and the logic rounds it half away from zero; so the trim
