@@ -10,10 +10,11 @@ BLOCKS (SI units): corner, vddq_v, tap_bits, trim_bits;
   dcpad      {vg, vpad, vsum}: the generator's dc sweep: pad less VREF and the summing-node
              differential;
   h2         {code, sign, vsum}: the h2 sweep, sign 0 or vdd (the forced dh2), vsum as above;
-  thresholds {code: [0, C], gen0: [4 generator levels], genc: [4], sum0: [4 slicer inputs, V],
-             sumc: [4], trim: T, gent: [4], sumt: [4], full: F, genf: [4], sumf: [4]}: the four
-             slicers' thresholds at h1 codes 0 and C, then at code C with trims +T (slicers 0, 2) and
-             -T (slicers 1, 3), then (optional) with trims +F and -F at full scale.
+  thresholds {code: [0, c_1, .., 2^tap_bits - 1], gen: {s0: [a generator level a code], s1, s2, s3},
+             sum: {s0: [a slicer input a code, V], s1, s2, s3}, trim_h1: C (one of the codes), trim: T,
+             gent: [4], sumt: [4], full: F, genf: [4], sumf: [4]}: the four slicers' thresholds at each
+             listed h1 code, then at code C with trims +T (slicers 0, 2) and -T (slicers 1, 3), then
+             (optional) with trims +F and -F at full scale.
 The fits (each with its sanity bounds; a fit outside them is an error, and no figure is printed):
   front end: H(s) = G (1 + s/wz) / (1 + 2 zeta s/wn + (s/wn)^2) exp(-s tau) fitted to fe_ac
              below FE_FMAX: the least squares of the complex misfit over G, wz, wn, zeta and tau
@@ -29,9 +30,12 @@ The fits (each with its sanity bounds; a fit outside them is an error, and no fi
   h2:        the tap's value at code c is half the change of vsum between its signs (dh2 = 1
              takes h2 off v(sump) - v(sumn)); the step per code is the line through code 0's
              value (frontend.fit's line, monotonic);
-  h1:        the +h1 slicers' (0, 2) threshold rise and the -h1 slicers' (1, 3) fall from code 0
-             to C, per code, each pair's mean; offsets: minus the code-0 thresholds;
-  trim:      measured (the session's third set of thresholds): lowering (s = 1, jkp) = the fall of
+  h1:        the table h1_tap_mv (frontend.h1_tap_mv: linear between the listed codes): side plus the
+             +h1 slicers' (0, 2) threshold rise from code 0 at each listed code, side minus the -h1
+             slicers' (1, 3) fall, each pair's mean; each slicer's mean step from code 0 and its step
+             between listed codes within their bounds, the two sides within the pair ratio at every
+             code; offsets: minus the code-0 thresholds;
+  trim:      measured (the session's set with the trims at +-T, at h1 code C): lowering (s = 1, jkp) = the fall of
              slicers 0 and 2 from code C to trim +T, per value, their mean; raising (s = 0, jkn) =
              the rise of slicers 1 and 3 to trim -T, per value (each on the port without that
              slicer's h1); a straight line over T values; with a fourth set at full scale (full: F
@@ -77,8 +81,9 @@ BOUNDS = {
     "odt_ohm": (30.0, 60.0),
     "pad_rms_rel": (0.0, 0.10),
     "h2_step_mv": (0.1, 5.0),
-    "h1_step_mv": (0.3, 10.0),
-    "h1_pair_ratio": (0.67, 1.5),     # +h1 step against -h1 step
+    "h1_mean_step_mv": (0.3, 10.0),   # a slicer's threshold change from code 0, per code
+    "h1_local_step_mv": (0.1, 10.0),  # its change between two listed codes, per code
+    "h1_pair_ratio": (0.67, 1.5),     # +h1 against -h1 at each listed code
     "trim_step_mv": (0.5, 15.0),
     "trim_pair_ratio": (0.67, 1.5),   # lowering step against raising step
     "trim_reach_rel": (0.3, 1.2),     # the change at full scale over full scale x the step
@@ -368,6 +373,54 @@ def fit_kick(kick):
     return float(k), float(c) * 1e3, rms * 1e3
 
 
+def h1_thresholds(th, nbits):
+    """The h1 codes and the four slicers' thresholds there (mV at the slicer input) from the block results'
+    thresholds: code, a list of integers rising from 0 to full scale (2^NBITS - 1), and sum {s0 .. s3}, one
+    threshold a code each. Returns (codes, [4 arrays])."""
+    if not isinstance(th, dict):
+        raise FitError("fit: thresholds: not an object")
+    cs = th.get("code")
+    full = (1 << nbits) - 1
+    if not (isinstance(cs, list) and len(cs) >= 2 and all(isinstance(c, int) and not isinstance(c, bool) for c in cs)):
+        raise FitError(f"fit: thresholds: code must be a list of two or more integers, got {cs!r}")
+    if any(b <= a for a, b in zip(cs, cs[1:])):
+        raise FitError(f"fit: thresholds: the h1 codes {cs} must rise")
+    if cs[0] != 0 or cs[-1] != full:
+        raise FitError(f"fit: thresholds: the h1 codes {cs} must run from 0 to full scale {full}")
+    sm = th.get("sum")
+    if not isinstance(sm, dict):
+        raise FitError("fit: thresholds: sum must be an object of the slicers s0 .. s3")
+    return list(cs), [_arr(sm, f"s{k}", "thresholds sum", len(cs)) * 1e3 for k in range(4)]
+
+
+def h1_table(codes, sums, nbits):
+    """The first tap's table (frontend.h1_tap_mv) from the four slicers' thresholds SUMS (mV, one a code) at
+    CODES (0 first): plus = the mean rise of slicers 0 and 2 from code 0 (their h1 on jkn), minus = the mean
+    fall of 1 and 3 (on jkp), at each code; each slicer's change over the code and its step between listed
+    codes within their sanity bounds, plus against minus within the pair ratio at every code. Returns (the
+    table, the four code-0 thresholds)."""
+    s0 = [float(sums[k][0]) for k in range(4)]
+    for k in range(4):
+        _bound(f"slicer {k} threshold at code 0 (mV)", s0[k], "offset_mv")
+    sg = (1.0, -1.0, 1.0, -1.0)
+    d = [sg[k] * (np.asarray(sums[k], float) - s0[k]) for k in range(4)]
+    for k in range(4):
+        for i in range(1, len(codes)):
+            _bound(f"slicer {k}'s h1 change from code 0 over code {codes[i]} (mV a code)", float(d[k][i] / codes[i]),
+                   "h1_mean_step_mv")
+            _bound(f"slicer {k}'s h1 step from code {codes[i - 1]} to {codes[i]} (mV a code)",
+                   float((d[k][i] - d[k][i - 1]) / (codes[i] - codes[i - 1])), "h1_local_step_mv")
+    plus = [0.0] + [float((d[0][i] + d[2][i]) / 2) for i in range(1, len(codes))]
+    minus = [0.0] + [float((d[1][i] + d[3][i]) / 2) for i in range(1, len(codes))]
+    for i in range(1, len(codes)):
+        _bound(f"h1 at code {codes[i]}, +h1 against -h1", plus[i] / minus[i], "h1_pair_ratio")
+    try:
+        table = frontend.check_h1_table({"code": list(codes), "plus": plus, "minus": minus}, nbits)
+    except frontend.ParamError as e:
+        raise FitError(f"fit: thresholds: {e}") from e
+    return table, s0
+
+
 def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
     """The parameter set at the bench's corner and the lines (no '=') that say what was fitted."""
     if not isinstance(blocks, dict):
@@ -431,24 +484,14 @@ def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
                  f"{step2 / G:.4f} mV input-referred; {v[0]:.3f} mV at code 0, {v[-1]:.2f} mV at code {codes[-1]}")
 
     th = blocks["thresholds"]
-    cs = th.get("code") if isinstance(th, dict) else None
-    if not (isinstance(cs, list) and len(cs) == 2 and cs[0] == 0 and isinstance(cs[1], int) and cs[1] > 0):
-        raise FitError("fit: thresholds: code must be [0, C] with C > 0")
-    C1 = cs[1]
-    s0 = _arr(th, "sum0", "thresholds", 4) * 1e3
-    sc = _arr(th, "sumc", "thresholds", 4) * 1e3
-    for k in range(4):
-        _bound(f"slicer {k} threshold at code 0 (mV)", float(s0[k]), "offset_mv")
-    d = (sc - s0) / C1
-    plus = float((d[0] + d[2]) / 2)
-    minus = float(-(d[1] + d[3]) / 2)
-    for k, x in ((0, d[0]), (2, d[2])):
-        _bound(f"slicer {k}'s h1 step (mV a code)", float(x), "h1_step_mv")
-    for k, x in ((1, -d[1]), (3, -d[3])):
-        _bound(f"slicer {k}'s h1 step (mV a code)", float(x), "h1_step_mv")
-    _bound("h1 step, +h1 against -h1", plus / minus, "h1_pair_ratio")
-    p["h1_step_mv"] = [plus, minus]
+    codes, sums = h1_thresholds(th, nt)
+    table, s0 = h1_table(codes, sums, nt)
+    p["h1_tap_mv"] = table
     p["slicer_offset_mv"] = [float(-x) for x in s0]
+    C1 = th.get("trim_h1")
+    if not (isinstance(C1, int) and not isinstance(C1, bool) and C1 in codes):
+        raise FitError(f"fit: thresholds: trim_h1 {C1!r} must be one of the h1 codes {codes}")
+    sc = np.array([sums[k][codes.index(C1)] for k in range(4)])
     T = th.get("trim")
     if not (isinstance(T, int) and not isinstance(T, bool) and T > 0):
         raise FitError("fit: thresholds: trim must be an integer above 0")
@@ -484,9 +527,13 @@ def fit_blocks(blocks: dict, base: dict) -> tuple[dict, list[str]]:
         p["trim_step_at"] = T
         reach_note = (f"; at full scale ({Tf}) lower {reach[0]:.3f} mV, raise {reach[1]:.3f} mV "
                       f"({reach[0] / (Tf * lower):.3f} and {reach[1] / (Tf * raise_):.3f} of the straight line)")
-    notes.append(f"h1 (clocked thresholds at codes 0 and {C1}): +h1 {plus:.4f} mV a code (slicers 0, 2: "
-                 f"{d[0]:.4f}, {d[2]:.4f}), -h1 {minus:.4f} (slicers 1, 3: {-d[1]:.4f}, {-d[3]:.4f}) at the slicer input; "
-                 f"input-referred {plus / G:.4f} and {minus / G:.4f} mV a code")
+    notes.append(f"h1 (clocked thresholds at codes {' '.join(str(c) for c in codes)}), the change from code 0 at the "
+                 f"slicer input, mV: +h1 (slicers 0, 2) {' '.join(f'{x:.3f}' for x in table['plus'])}; -h1 (slicers 1, 3) "
+                 f"{' '.join(f'{x:.3f}' for x in table['minus'])}; linear between the codes; at code {codes[-1]} "
+                 f"input-referred {table['plus'][-1] / G:.2f} and {table['minus'][-1] / G:.2f} mV")
+    notes.append("h1 slicer by slicer, the change from code 0 over the code (mV a code): "
+                 + "; ".join(f"code {c}: " + " ".join(f"{(sums[k][i] - sums[k][0]) / c * (1 if k in (0, 2) else -1):.4f}"
+                                                     for k in range(4)) for i, c in enumerate(codes) if c > 0))
     notes.append("slicer thresholds at code 0 (systematic, no mismatch), mV at the slicer input: "
                  + " ".join(f"{x:.3f}" for x in s0))
     notes.append(f"trim (clocked thresholds at h1 code {C1} with trims +-{T}): lower (s 1, jkp) {lower:.4f} mV a value "

@@ -6,6 +6,14 @@ slicer input, the summing-node differential v(sump) - v(sumn) (the project's rea
 specification's "input-referred" tap steps; divide by gm_gain for the pad). check() rejects a missing,
 garbled or out-of-range parameter. fit() turns block-simulation results (plain arrays) into a set.
 
+The first tap (h1_tap_mv): the threshold change of a slicer from h1 code 0 to code c, on each side,
+measured at a few codes and interpolated linearly between them:
+    H1_side(c) = v_i + (c - c_i) (v_(i+1) - v_i) / (c_(i+1) - c_i),   c_i <= c <= c_(i+1)
+with the listed codes c_0 = 0 < c_1 < ... < c_n = 2^h1_bits - 1 and their values v_0 = 0 < v_1 < ... < v_n
+(mV at the slicer input): side "plus", the threshold raised (the h1 current on jkn), and side "minus",
+the threshold lowered (on jkp). The tap's current compresses over its codes through the slicers' jk-port
+mirrors, so the change is not a straight line in the code (h1_tap_mv).
+
 The front end's effect on the channel's pad pulse p_pad(t) (volts per volt of VDDQ):
     p_slicer(f) = 1000 VDDQ gm_gain p_pad(f) / ((1 + j f / f_gm) (1 + j f / f_sum)) * sinc(f w_ap)
 in mV: two real poles (the transconductor's and the summing node's) and a centred box-car window of
@@ -24,7 +32,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 DEFAULT = os.path.join(HERE, "params_default.json")
 
 # name: (kind, low, high); kind "num" a finite number, "int" an integer, "list4" four numbers,
-# "list2" two numbers, "list8" eight numbers
+# "list2" two numbers, "list8" eight numbers, "h1table" the first tap's table (check_h1_table)
 SCHEMA = {
     "vddq_v": ("num", 0.9, 1.5),
     "ui_ps": ("num", 100.0, 2000.0),
@@ -34,7 +42,7 @@ SCHEMA = {
     "h1_bits": ("int", 1, 8),
     "h2_bits": ("int", 1, 8),
     "trim_bits": ("int", 1, 8),
-    "h1_step_mv": ("list2", 0.0, 100.0),
+    "h1_tap_mv": ("h1table", 0.0, 1000.0),
     "h2_step_mv": ("num", 0.0, 100.0),
     "trim_step_mv": ("list2", 0.0, 50.0),
     "slicer_offset_mv": ("list4", -500.0, 500.0),
@@ -107,6 +115,8 @@ def check(params: dict) -> dict:
                 continue
             raise ParamError(f"params: {name} missing")
         v = params[name]
+        if kind == "h1table":
+            continue            # after the widths (check_h1_table)
         if kind == "int":
             if not (isinstance(v, int) and not isinstance(v, bool)) or not (lo <= v <= hi):
                 raise ParamError(f"params: {name} must be an integer {lo}..{hi}, got {v!r}")
@@ -120,6 +130,10 @@ def check(params: dict) -> dict:
             if not isinstance(v, (list, tuple)) or len(v) != n or not all(_finite(x) and lo <= x <= hi for x in v):
                 raise ParamError(f"params: {name} must be {n} numbers {lo}..{hi}, got {v!r}")
             out[name] = [float(x) for x in v]
+    if "h1_step_mv" in params:
+        raise ParamError("params: h1_step_mv (a straight line of the first tap) is no longer read: the first tap is "
+                         "the table h1_tap_mv")
+    out["h1_tap_mv"] = check_h1_table(params["h1_tap_mv"], out["h1_bits"])
     if ("trim_reach_mv" in out) != ("trim_step_at" in out):
         raise ParamError("params: trim_reach_mv and trim_step_at go together")
     if "trim_step_at" in out:
@@ -132,6 +146,60 @@ def check(params: dict) -> dict:
                 raise ParamError(f"params: trim_reach_mv {out['trim_reach_mv']} lies below the change at "
                                  f"trim_step_at ({at} values): the trim would not rise with its code")
     return out
+
+
+H1_SIDES = ("plus", "minus")
+
+
+def check_h1_table(t, bits: int) -> dict:
+    """The first tap's table {"code": [...], "plus": [...], "minus": [...]} checked: the codes integers,
+    rising, from 0 to full scale (2^BITS - 1), two or more; each side one number a code, 0 at code 0 and
+    rising with the code, within 0 .. 1000 mV. Returns a clean copy or raises ParamError."""
+    lo, hi = SCHEMA["h1_tap_mv"][1:]
+    if not isinstance(t, dict) or set(t) != {"code", *H1_SIDES}:
+        raise ParamError(f"params: h1_tap_mv must be an object with code, plus and minus, got {t!r}")
+    codes = t["code"]
+    full = 2 ** bits - 1
+    if not isinstance(codes, (list, tuple)) or len(codes) < 2 or not all(
+            isinstance(c, int) and not isinstance(c, bool) for c in codes):
+        raise ParamError(f"params: h1_tap_mv code must be a list of two or more integers, got {codes!r}")
+    if any(b <= a for a, b in zip(codes, codes[1:])):
+        raise ParamError(f"params: h1_tap_mv codes {list(codes)} must rise")
+    if codes[0] != 0 or codes[-1] != full:
+        raise ParamError(f"params: h1_tap_mv codes {list(codes)} must run from 0 to full scale {full} (h1_bits {bits})")
+    out = {"code": [int(c) for c in codes]}
+    for side in H1_SIDES:
+        v = t[side]
+        if not isinstance(v, (list, tuple)) or len(v) != len(codes) or not all(_finite(x) and lo <= x <= hi for x in v):
+            raise ParamError(f"params: h1_tap_mv {side} must be {len(codes)} numbers {lo}..{hi}, one a code, got {v!r}")
+        if v[0] != 0:
+            raise ParamError(f"params: h1_tap_mv {side} must be 0 at code 0 (the change from code 0), got {v[0]!r}")
+        if any(b <= a for a, b in zip(v, v[1:])):
+            raise ParamError(f"params: h1_tap_mv {side} {list(v)} must rise with the code")
+        out[side] = [float(x) for x in v]
+    return out
+
+
+def h1_tap_mv(params: dict, side: int, code) -> float:
+    """The first tap's threshold change (mV at the slicer input, positive) at h1 code CODE on SIDE (0:
+    plus, the threshold raised, the current on jkn; 1: minus, lowered, on jkp): the table h1_tap_mv
+    interpolated linearly between its two listed codes around CODE (the module's equation)."""
+    if isinstance(side, bool) or side not in (0, 1):
+        raise ValueError(f"h1_tap_mv: side must be 0 (plus) or 1 (minus), got {side!r}")
+    t = params["h1_tap_mv"]
+    codes, v = t["code"], t[H1_SIDES[side]]
+    if not isinstance(code, (int, np.integer)) or isinstance(code, bool) or not 0 <= code <= codes[-1]:
+        raise ValueError(f"h1_tap_mv: code must be an integer 0..{codes[-1]}, got {code!r}")
+    i = max(j for j in range(len(codes) - 1) if codes[j] <= code)
+    c0, c1 = codes[i], codes[i + 1]
+    return v[i] + (int(code) - c0) * (v[i + 1] - v[i]) / (c1 - c0)
+
+
+def h1_code_for(params: dict, mv: float) -> int:
+    """The h1 code whose tap, the mean of its two sides (h1_tap_mv), lies nearest MV (mV), within 0 ..
+    full scale (the lower code on a tie)."""
+    full = params["h1_tap_mv"]["code"][-1]
+    return min(range(full + 1), key=lambda c: abs(0.5 * (h1_tap_mv(params, 0, c) + h1_tap_mv(params, 1, c)) - mv))
 
 
 def trim_shift_mv(params: dict, side: int, mag) -> float:
@@ -213,8 +281,9 @@ def fit(blocks: dict, base: dict | None = None) -> dict:
                  ln(v_final - v) = a - t / tau over the samples between 10 % and 90 %;
                  sum_pole_ghz = 1 / (2 pi tau).
       h1:        {"code": [...], "plus_mv": [...], "minus_mv": [...]}  threshold shift of a +h1 slicer
-                 (up) and a -h1 slicer (down) against code.  Fit: a line through the origin,
-                 step = sum(code x) / sum(code^2); each must rise with code (monotonic).
+                 (up) and a -h1 slicer (down) at each code, code 0 and full scale among them.  Fit:
+                 the table h1_tap_mv, each side's shifts less its shift at code 0, the codes in order
+                 (check_h1_table: each must rise with code).
       h2:        {"code": [...], "mv": [...]}  the summing-node differential shift against code; same fit.
       trim:      {"code": [...], "lower_mv": [...], "raise_mv": [...]}  threshold change for s = 1
                  (down) and s = 0 (up) against magnitude code; same fit.
@@ -282,9 +351,21 @@ def fit(blocks: dict, base: dict | None = None) -> dict:
         done["gm_pole_ghz"] = "gm_ac with sum_pole_ghz"
     if "h1" in blocks:
         b = blocks["h1"]
-        p["h1_step_mv"] = [line0(b.get("code", []), b.get("plus_mv", []), "h1 plus"),
-                           line0(b.get("code", []), b.get("minus_mv", []), "h1 minus")]
-        done["h1_step_mv"] = "h1"
+        c = arr(b, "code", "h1")
+        if np.any(c != np.round(c)):
+            raise ParamError("fit: h1: codes must be integers")
+        order = np.argsort(c)
+        t = {"code": [int(x) for x in c[order]]}
+        if t["code"][0] != 0:
+            raise ParamError(f"fit: h1: codes {t['code']} must start at code 0")
+        for side, key in (("plus", "plus_mv"), ("minus", "minus_mv")):
+            v = arr(b, key, "h1")
+            if v.shape != c.shape:
+                raise ParamError(f"fit: h1: {key} has {v.size} values for {c.size} codes")
+            v = v[order]
+            t[side] = [float(x - v[0]) for x in v]
+        p["h1_tap_mv"] = check_h1_table(t, p["h1_bits"])
+        done["h1_tap_mv"] = "h1"
     if "h2" in blocks:
         p["h2_step_mv"] = line0(blocks["h2"].get("code", []), blocks["h2"].get("mv", []), "h2")
         done["h2_step_mv"] = "h2"
@@ -329,6 +410,10 @@ def describe(p: dict) -> str:
     lines = []
     for k in list(SCHEMA) + [k for k in OPTIONAL if k in p]:
         v = p[k]
+        if k == "h1_tap_mv":
+            lines.append(f"{k} = codes {' '.join(str(c) for c in v['code'])}; "
+                         + "; ".join(f"{side} {' '.join(f'{x:.6g}' for x in v[side])}" for side in H1_SIDES))
+            continue
         lines.append(f"{k} = {' '.join(f'{x:.6g}' for x in v) if isinstance(v, list) else f'{v:.6g}'}")
     return "\n".join(lines)
 

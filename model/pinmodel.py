@@ -6,10 +6,13 @@ Model figures (an estimate): the channel's pulse for the pin's board length thro
   d[n] = 1 when y[n] + offset_k + trim_k > tap_k(h1, h1_sign)
 where k is the slicer that the previous decision picks (even bits: slicer 0 after a 1, 1 after a 0;
 odd bits: 2 and 3), and c_k the cursors of the pulse at the strobe code's sampling phase. The tap
-threshold: with h1_sign = 1 (in use) +h1 x step+ for slicers 0 and 2 (their h1 current on jkn) and
--h1 x step- for 1 and 3 (on jkp); h1_sign = 0 swaps the ports of all four (the DQ bit's one h1 sign
-pin), so slicers 0 and 2 get -h1 x step- and 1 and 3 +h1 x step+ (step+ = h1_step_mv[0], step- =
-h1_step_mv[1]). The noise is Gaussian, params "noise_mv_rms" (1 mV), from numpy's Generator seeded by
+threshold: with h1_sign = 1 (in use) +H1+(h1) for slicers 0 and 2 (their h1 current on jkn) and
+-H1-(h1) for 1 and 3 (on jkp); h1_sign = 0 swaps the ports of all four (the DQ bit's one h1 sign
+pin), so slicers 0 and 2 get -H1-(h1) and 1 and 3 +H1+(h1). H1+ and H1- are the sides "plus" and
+"minus" of the table h1_tap_mv (the threshold change from code 0, measured at a few codes by the model
+bench), linear between its listed codes c_i <= h1 <= c_(i+1):
+  H1(h1) = v_i + (h1 - c_i) (v_(i+1) - v_i) / (c_(i+1) - c_i)        (frontend.h1_tap_mv)
+The noise is Gaussian, params "noise_mv_rms" (1 mV), from numpy's Generator seeded by
 SEED. Strobe jitter is not in word8 (it is in the statistical eye and margin_map).
 
 Which bit a decision takes (the read alignment): clke's edge at strobe code s samples the UI
@@ -34,7 +37,7 @@ current stays on the slicer's ports, so slicer k decides sign(offset_k + trim_k 
 + noise). A one-pass calibration would cancel tap_k with the offset; the two-sign calibration's
 midpoint (rtl/offset_cal.sv) cancels cal_offset_mv(k) = offset_k - (tap_k(h1, 1) + tap_k(h1, 0)) / 2,
 the slicer's offset with h1 taken out as the offset bench (benches/offset.tcl) defines it (the
-asymmetric part of h1, step+ against step-, goes into the trim).
+asymmetric part of h1, H1+ against H1-, goes into the trim).
 
 Conventions: VREF = VDDQ x (0.600 + 0.0045 x code); strobe code s samples at strobe_t0_ps + s x
 strobe_step_ps after the pulse's centre (modulo the UI); trim sign 1 lowers the threshold (the
@@ -128,13 +131,12 @@ class PinModel:
             self._thr = [base[k] + self._tap[k] for k in range(4)]
 
     def tap_mv(self, k: int, h1: int, h1_sign: int = 1) -> float:
-        """The tap threshold of slicer k (mV at the slicer input) at h1 code H1 and the h1 sign: +h1 step+
-        for slicers 0 and 2 and -h1 step- for 1 and 3 with sign 1, the ports swapped with sign 0."""
+        """The tap threshold of slicer k (mV at the slicer input) at h1 code H1 and the h1 sign: +H1+(h1)
+        for slicers 0 and 2 and -H1-(h1) for 1 and 3 with sign 1, the ports swapped with sign 0."""
         if k not in (0, 1, 2, 3) or h1_sign not in (0, 1):
             raise ValueError(f"PinModel.tap_mv: k 0..3 and h1_sign 0/1, got {k!r}, {h1_sign!r}")
-        up, down = self.p["h1_step_mv"]
         plus = (k in (0, 2)) == bool(h1_sign)     # current on jkn: the threshold rises
-        return h1 * up if plus else -h1 * down
+        return frontend.h1_tap_mv(self.p, 0, h1) if plus else -frontend.h1_tap_mv(self.p, 1, h1)
 
     def set_source(self, kind: str) -> None:
         """What the DRAM sends from the next bit not yet generated: "prbs7", "idle" or "pattern" (TRAIN_PATTERN)."""

@@ -166,14 +166,15 @@ class Eye:
 
     def thresholds(self, h1: int, trim_sign=(0, 0, 0, 0), trim_mag=(0, 0, 0, 0), offsets=None):
         """Effective thresholds (mV) of slicers 0..3 against y: thr_tap - offset - trim, where
-        thr_tap = +h1 x step+ for slicers 0 and 2, -h1 x step- for 1 and 3; trim s = 1 lowers the
+        thr_tap = +H1_plus(h1) for slicers 0 and 2, -H1_minus(h1) for 1 and 3 (frontend.h1_tap_mv: the
+        measured table interpolated between its codes); trim s = 1 lowers the
         threshold by frontend.trim_shift_mv on its lowering side, s = 0 raises it by that on its raising
         side (mag x step, then towards trim_reach_mv at full scale where the set has it)."""
         p = self.p
         off = p["slicer_offset_mv"] if offsets is None else offsets
         out = []
         for k in range(4):
-            tap = h1 * p["h1_step_mv"][0] if k in (0, 2) else -h1 * p["h1_step_mv"][1]
+            tap = frontend.h1_tap_mv(p, 0, h1) if k in (0, 2) else -frontend.h1_tap_mv(p, 1, h1)
             trim = frontend.trim_shift_mv(p, 0, trim_mag[k]) if trim_sign[k] else -frontend.trim_shift_mv(p, 1, trim_mag[k])
             out.append(tap - off[k] - trim)
         return out
@@ -371,8 +372,8 @@ class Eye:
 
     def best_taps(self, phase_ps: float | None = None, **kw) -> tuple[int, int]:
         """(h1, h2) codes that maximise the eye height at PHASE (ps from the centre; default the best
-        phase of the eye with the codes from the cursors). Searched within +-2 codes of
-        round(c1 / 2 / step) and round(c2 / 2 / step)."""
+        phase of the eye with the codes from the cursors). Searched within +-2 codes of the h1 code whose
+        tap (the mean of its two sides) lies nearest c1 / 2 (frontend.h1_code_for) and of round(c2 / 2 / step)."""
         p = self.p
         if phase_ps is None:
             phase_ps = self._best_phase_guess()
@@ -380,7 +381,7 @@ class Eye:
         c1 = c[int(np.nonzero(self.ks == 1)[0][0])]
         c2 = c[int(np.nonzero(self.ks == 2)[0][0])]
         n1, n2 = 2 ** p["h1_bits"] - 1, 2 ** p["h2_bits"] - 1
-        g1 = int(round(c1 / 2 / (0.5 * sum(p["h1_step_mv"])))) if sum(p["h1_step_mv"]) > 0 else 0
+        g1 = frontend.h1_code_for(p, c1 / 2)
         g2 = int(round(c2 / 2 / p["h2_step_mv"])) if p["h2_step_mv"] > 0 else 0
         ts, tm = self.calibrated_trims(kw.get("offsets"))
         ts = kw.get("trim_sign") or ts

@@ -6,8 +6,9 @@
 #   mb::check_ports ROOT           ;# dq_bit's port list as these decks wire it, or an error
 #   mb::dcac_deck ROOT DIR NT NM   ;# deck A: op, .ac, the pad's dc sweep, the h2 sweep
 #   mb::dcac_read DIR NT           ;# its tables as a dict of lists
-#   mb::thr_session ROOT DIR NT NM DC CODE ;# slicer thresholds at h1 codes 0 and CODE (pipe mode,
-#                                  ;# the threshold library of benches/threshold.tcl)
+#   mb::thr_session ROOT DIR NT NM DC CODES TRIM_H1 ;# slicer thresholds at the h1 codes CODES, then
+#                                  ;# the trims at h1 code TRIM_H1 (pipe mode, the threshold library
+#                                  ;# of benches/threshold.tcl; mb::session_open, mb::h1_sets)
 #   mb::json DICT                  ;# the block results as JSON for model/fitbench.py
 #   mb::kick_deck ROOT DIR NT NM   ;# deck K: the summing-node differential at the sampling instant
 #   mb::kick_read DIR              ;# its means per level: before the edges and at the sampling instant
@@ -45,9 +46,13 @@
 #     counted decision follows a 0 of the slicer and of the other phase's measured slicer: the
 #     slicers' memory of their own and the other phase's last decisions does not enter), each
 #     set from a fresh operating point, first at h1 code 0 (the slicers' systematic offsets: no
-#     mismatch in this bench), then at h1 code 5 (the h1 step per code: a straight line from
-#     code 0 to code 5; the DAC's linearity over the other codes is not measured here, it is
-#     the taps bench's), then, h1 still at code 5, with the trims of slicers 0 and 2 at +8
+#     mismatch in this bench), then at h1 codes 5, 16 and 63 (mb::h1_codes: the h1 tap's change
+#     from code 0 on each side, which the model interpolates linearly between these codes; the
+#     tap compresses over its codes through the jk-port mirrors, so a straight line from code 5
+#     put the model's h1 at code 22 10 to 12 mV above the transistors'; the set was chosen on the
+#     session's own thresholds at every code, dev/h1_curve.tcl: README, the model's h1; each
+#     step of the binary DAC is the taps bench's), then, h1 back at code 5 (mb::trim_h1), with
+#     the trims of slicers 0 and 2 at +8
 #     (s = 1, current on jkp, threshold down) and of slicers 1 and 3 at -8 (s = 0, on jkn,
 #     threshold up): the trim step per value on each port side, a straight line over 8 values,
 #     each on the port that does not carry that slicer's h1 (as at the calibration's crossings,
@@ -62,10 +67,15 @@
 # 2.4 s each); the session with the bisection it had then took 39 clocks (363 CPU s for the
 # whole bench with the strobe table and deck K). On the threshold library the session took 61 to
 # 70 clocks (typical corner, 2026-12-20) and the whole bench 251 to 477 CPU s (the strobe table
-# 47 and 100 s of it: the higher figures on a loaded machine).
+# 47 and 100 s of it: the higher figures on a loaded machine). With the h1 codes 0, 5, 16 and 63
+# (2026-12-21, dfe_core extracted, `signoff sim signoff/lane.toml model`, the bench before and
+# after side by side on a machine loaded to about 5 to 7): 149 clocks and 389 CPU s for the
+# session at typical against 99 clocks before (about 228 CPU s); the whole bench 511 against 355
+# CPU s; at slow 148 clocks, 322 CPU s (README, the model's h1).
 
-# the threshold library (its procs only)
+# the threshold library (its procs only) and lanecalc::stat_cpu (mb::cpu)
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches threshold.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] scripts lanecalc.tcl]
 
 namespace eval mb {
     variable ui 500e-12
@@ -74,9 +84,13 @@ namespace eval mb {
     variable t0 2e-9            ;# first rising edge of clke in the session
     variable vref_code 31
     variable rgen 40            ;# generator source resistance (ohm)
-    variable h1_code 5          ;# the second h1 code of the session (bits 0 and 2)
+    variable h1_codes {0 5 16 63} ;# the session's h1 codes (mb::thr_session; README, the model's h1)
+    variable trim_h1 5          ;# the h1 code of the session's trim sets (one of h1_codes)
     variable trim_value 8       ;# the session's trim magnitude (slicers 0, 2 at +8, 1, 3 at -8)
-    variable gen_span 0.8       ;# the dc sweep: generator within +-gen_span/2 of its VREF level
+    # the dc sweep: generator within +-gen_span/2 of its VREF level; +-0.6 V reaches about +-0.15 V at
+    # the slicer input, beyond the h1 tap's thresholds at code 63 (about +-110 mV at the slow corner,
+    # which +-0.4 V, +0.096 V there, did not reach; design notes)
+    variable gen_span 1.2
     variable gen_step 20e-3
 }
 
@@ -439,23 +453,14 @@ proc mb::session_thresholds {preds kind} {
     return [list [lmap k {0 1 2 3} {lindex [thr::finder_result [dict get $r s$k]] 0}] $n]
 }
 
-# The thresholds of the four slicers at h1 code 0 and at CODE, as generator levels, each set
-# from a fresh operating point in one pipe-mode session of the DQ bit (the h2 loop closed in
-# dq_bit at code 0, the deserialiser in reset), by the threshold library: every threshold after
-# 0s (each counted decision follows a 0 of the slicer and of the other phase's measured slicer),
-# slicers 0 and 1 on the even phase and 2 and 3 on the odd one, side by side. The code-0 ramps
-# start at the level of a zero slicer input (DC: deck A's static map); the code-CODE ones at
-# the code-0 thresholds moved by the design value of the h1 step (mb::predict_code). Then, h1 at
-# CODE still, the trims at +-TRIM (mb::trim_ctl: slicers 0, 2 at +TRIM, 1, 3 at -TRIM), from the
-# code-CODE thresholds moved by the design value of the trim step (mb::predict_trim).
-# Last, the trims at full scale (2^NM - 1, the same signs), from the +-TRIM thresholds moved by
-# the step they showed over the further values, compressed (mb::predict_full).
-# Returns {code0 {t0 t1 t2 t3} codeC {t0 t1 t2 t3} trim {t0 t1 t2 t3} full {t0 t1 t2 t3} clocks}.
-proc mb::thr_session {root dir nt nm dc code} {
-    variable t0; variable trim_value; variable gen_park
+# The session's deck written and the threshold library's session opened on it (its clocks from
+# mb::t0, the generator levels as they are, parks of mb::gen_park, NT tap and NM trim bits). TITLE
+# names the deck. Returns the run folder.
+proc mb::session_open {root dir nt nm title} {
+    variable t0; variable gen_park
     set run [file join $dir session]
     file mkdir $run
-    set l [mb::fixture $root "model bench: slicer thresholds at h1 codes 0 and $code" clocked 0 0 $nt $nm]
+    set l [mb::fixture $root $title clocked 0 0 $nt $nm]
     # KLU, and gmin stepping first for the operating point (as benches/lane.tcl, whose first
     # plain Newton pass met a singular matrix under KLU)
     lappend l ".option klu noopiter"
@@ -471,25 +476,77 @@ proc mb::thr_session {root dir nt nm dc code} {
     set thr::park $gen_park
     set thr::tap_bits $nt; set thr::trim_bits $nm
     thr::open_session $deck $run
-    set result {}
+    return $run
+}
+
+# The session's h1 codes: ascending integers from 0 to full scale 2^NT - 1, or an error.
+proc mb::check_codes {codes nt} {
+    set full [expr {(1 << $nt) - 1}]
+    if {[llength $codes] < 2} { mb::fail "h1 codes '$codes': two or more are needed" }
+    set last -1
+    foreach c $codes {
+        if {![string is integer -strict $c] || $c <= $last} { mb::fail "h1 codes '$codes' must be rising integers" }
+        set last $c
+    }
+    if {[lindex $codes 0] != 0 || $last != $full} { mb::fail "h1 codes '$codes' must run from 0 to full scale $full" }
+    return $codes
+}
+
+# The four slicers' thresholds (generator levels) at each h1 code of CODES (rising, 0 first), in
+# the session open now, each set from a fresh operating point: code 0's ramps from the level of a
+# zero slicer input (DC: deck A's static map), kind near; each further code's from the code
+# before it moved as mb::predict_code says, kind mb::h1_kind. Returns {codes {t0 t1 t2 t3} ...
+# clocks N}: a dict of the codes' thresholds and the clocks they took.
+proc mb::h1_sets {dc codes nt} {
+    variable h1_kind
+    set out [dict create]
     set clocks 0
-    # code 0: every ramp from the generator level of a zero slicer input
-    set g0 [mb::gen_for_sum $dc 0.0]
-    lassign [mb::session_thresholds [lrepeat 4 $g0] near] th n
-    dict set result code0 $th
-    incr clocks $n
-    # code CODE
-    thr::set_ctl [thr::code_ctl h1c $code $nt]
-    lassign [mb::session_thresholds [mb::predict_code $dc $th $code] medium] th n
-    dict set result codeC $th
-    incr clocks $n
-    # code CODE and the trims
-    thr::set_ctl [mb::trim_ctl $trim_value $nm]
-    set thc $th
-    lassign [mb::session_thresholds [mb::predict_trim $dc $th $trim_value] medium] th n
+    set th0 {}; set thp {}; set cp 0
+    foreach c $codes {
+        thr::set_ctl [thr::code_ctl h1c $c $nt]
+        if {$c == 0} {
+            set g0 [mb::gen_for_sum $dc 0.0]
+            lassign [mb::session_thresholds [lrepeat 4 $g0] near] th n
+            set th0 $th
+        } else {
+            if {$th0 eq ""} { mb::fail "h1 sets: code $c before code 0" }
+            lassign [mb::session_thresholds [mb::predict_code $dc $th0 $thp $cp $c] $h1_kind] th n
+        }
+        dict set out $c $th
+        incr clocks $n
+        set thp $th; set cp $c
+    }
+    return [list $out $clocks]
+}
+
+# The thresholds of the four slicers as generator levels, each set from a fresh operating point
+# in one pipe-mode session of the DQ bit (the h2 loop closed in dq_bit at code 0, the deserialiser
+# in reset), by the threshold library: every threshold after 0s (each counted decision follows a
+# 0 of the slicer and of the other phase's measured slicer), slicers 0 and 1 on the even phase and
+# 2 and 3 on the odd one, side by side. First at each h1 code of CODES (mb::h1_sets: 0, then
+# upwards to full scale). Then, h1 at code TRIM_H1 (one of CODES), the trims at +-TRIM
+# (mb::trim_ctl: slicers 0, 2 at +TRIM, 1, 3 at -TRIM), from the code-TRIM_H1 thresholds moved by
+# the design value of the trim step (mb::predict_trim). Last, the trims at full scale (2^NM - 1,
+# the same signs), from the +-TRIM thresholds moved by the step they showed over the further
+# values, compressed (mb::predict_full).
+# Returns {h1 {code {t0 t1 t2 t3} ...} trim {t0 t1 t2 t3} full {t0 t1 t2 t3} clocks N cpu_s S}
+# (cpu_s: the session's ngspice, read once it has ended; "" where the CPU can't be read).
+proc mb::thr_session {root dir nt nm dc codes trim_h1} {
+    variable trim_value
+    mb::check_codes $codes $nt
+    if {$trim_h1 ni $codes} { mb::fail "the trims' h1 code $trim_h1 is not one of the session's h1 codes ($codes)" }
+    set cpu0 [mb::cpu]
+    mb::session_open $root $dir $nt $nm "model bench: slicer thresholds at h1 codes [join $codes {, }] and the trims"
+    set result {}
+    lassign [mb::h1_sets $dc $codes $nt] h1 clocks
+    dict set result h1 $h1
+    # h1 at TRIM_H1 and the trims
+    thr::set_ctl [dict merge [thr::code_ctl h1c $trim_h1 $nt] [mb::trim_ctl $trim_value $nm]]
+    set thc [dict get $h1 $trim_h1]
+    lassign [mb::session_thresholds [mb::predict_trim $dc $thc $trim_value] medium] th n
     dict set result trim $th
     incr clocks $n
-    # code CODE and the trims at full scale (the trim's reach)
+    # the trims at full scale (the trim's reach)
     set full [expr {(1 << $nm) - 1}]
     thr::set_ctl [mb::trim_ctl $full $nm]
     lassign [mb::session_thresholds [mb::predict_full $dc $thc $th $trim_value $full] medium] th n
@@ -497,21 +554,62 @@ proc mb::thr_session {root dir nt nm dc code} {
     incr clocks $n
     dict set result clocks $clocks
     thr::close_session
+    set cpu1 [mb::cpu]
+    dict set result cpu_s [expr {$cpu0 eq "" || $cpu1 eq "" ? "" : $cpu1 - $cpu0}]
     return $result
 }
 
-# Predicted thresholds at CODE (generator levels): the code-0 ones moved by the value of the
-# h1 step at the slicer input (2.36 and 2.11 mV a code on the +h1 and -h1 slicers up to code 5,
-# this session at the typical corner, 2026-12-20), up for +h1 slicers 0 and 2, down for 1 and
-# 3, read through the static map. Only where the ramps start follows it.
-variable mb::h1_design_v 2.2e-3
-proc mb::predict_code {dc th0 code} {
-    variable h1_design_v
+# The CPU seconds of this process and its reaped children (lanecalc::stat_cpu), or "" where
+# /proc can't be read (a figure for the log, not a check).
+proc mb::cpu {} {
+    if {[catch {
+        set f [open /proc/self/stat r]; set text [read $f]; close $f
+        lanecalc::stat_cpu $text [string trim [exec getconf CLK_TCK]]
+    } r]} { return "" }
+    return $r
+}
+
+# The design curve of the h1 tap (mV at the slicer input, the mean of its two sides, the change
+# from code 0) at the typical corner, linear between its codes: {code mV ...}. From the session's
+# own thresholds at every code 0 to 63 (dev/h1_curve.tcl, dfe_core extracted, typical, 2026-12-21;
+# README, the model's h1). Only where the ramps start follows it.
+variable mb::h1_design {0 0.0 1 2.71 5 10.61 16 27.71 32 48.86 63 88.81}
+# the ramp of every h1 code after 0 (thr::ramp)
+variable mb::h1_kind medium
+
+proc mb::h1_design_mv {code} {
+    variable h1_design
+    set prev {}
+    foreach {c v} $h1_design {
+        if {$code == $c} { return $v }
+        if {$prev ne "" && $code < $c} {
+            lassign $prev pc pv
+            return [expr {$pv + ($code - $pc) * ($v - $pv) / double($c - $pc)}]
+        }
+        set prev [list $c $v]
+    }
+    mb::fail "h1 design curve: code $code lies outside its codes"
+}
+
+# Predicted thresholds at CODE (generator levels), from the code-0 thresholds TH0 and those at the
+# code measured last, CP, THP (CP = 0: TH0 again): the change that each slicer showed from code 0
+# to CP, scaled by the design curve from CP to CODE (mb::h1_design_mv; from code 0, the design
+# change itself), up for the +h1 slicers 0 and 2, down for 1 and 3, read through the static map.
+# Only where the ramps start follows it.
+proc mb::predict_code {dc th0 thp cp code} {
+    if {![string is integer -strict $code] || ![string is integer -strict $cp] || $cp < 0 || $code <= $cp} {
+        mb::fail "predict_code: codes '$cp' and '$code' are not 0 <= CP < CODE"
+    }
+    set dn [expr {[mb::h1_design_mv $code] * 1e-3}]
     set out {}
     foreach k {0 1 2 3} sg {1 -1 1 -1} {
-        # the code-0 threshold as a slicer input, then moved
         set s0 [mb::sum_for_gen $dc [lindex $th0 $k]]
-        lappend out [mb::gen_for_sum $dc [expr {$s0 + $sg * $code * $h1_design_v}]]
+        if {$cp == 0} {
+            set m $dn
+        } else {
+            set m [expr {$sg * ([mb::sum_for_gen $dc [lindex $thp $k]] - $s0) * $dn / ([mb::h1_design_mv $cp] * 1e-3)}]
+        }
+        lappend out [mb::gen_for_sum $dc [expr {$s0 + $sg * $m}]]
     }
     return $out
 }
@@ -684,13 +782,19 @@ proc mb::blocks {root dir} {
     set kick [mb::kick_read $dir]
     set dc [dict get $dcac dcpad]
     # the thresholds (generator levels), then as slicer inputs through the static map
-    set code $mb::h1_code
-    set r [mb::thr_session $root $dir $nt $nm $dc $code]
-    set th [dict create code [list 0 $code] gen0 [dict get $r code0] genc [dict get $r codeC] \
-        sum0 [lmap g [dict get $r code0] {mb::sum_for_gen $dc $g}] sumc [lmap g [dict get $r codeC] {mb::sum_for_gen $dc $g}] \
+    set codes $mb::h1_codes
+    set r [mb::thr_session $root $dir $nt $nm $dc $codes $mb::trim_h1]
+    set gen {}; set sum {}
+    foreach k {0 1 2 3} {
+        set g [lmap c $codes {lindex [dict get $r h1 $c] $k}]
+        dict set gen s$k $g
+        dict set sum s$k [lmap x $g {mb::sum_for_gen $dc $x}]
+    }
+    set th [dict create code $codes gen $gen sum $sum trim_h1 $mb::trim_h1 \
         trim $mb::trim_value gent [dict get $r trim] sumt [lmap g [dict get $r trim] {mb::sum_for_gen $dc $g}] \
         full [expr {(1 << $nm) - 1}] genf [dict get $r full] sumf [lmap g [dict get $r full] {mb::sum_for_gen $dc $g}]]
-    puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes 0 and $code, then trims +-$mb::trim_value and +-[expr {(1 << $nm) - 1}] (thresholds after 0s, brackets of +-[format %.2f [expr {0.25 * $mb::gen_scale}]] mV at the generator)"
+    set cpu [dict get $r cpu_s]
+    puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes [join $codes {, }], then at h1 code $mb::trim_h1 the trims +-$mb::trim_value and +-[expr {(1 << $nm) - 1}] (thresholds after 0s, brackets of +-[format %.2f [expr {0.25 * $mb::gen_scale}]] mV at the generator)[expr {$cpu eq "" ? "" : "; [format %.0f $cpu] CPU s"}]"
     return [dict create corner [mb::env SIGNOFF_CORNER] vddq_v [mb::env SIGNOFF_VDDQ] tap_bits $nt trim_bits $nm \
         fe_ac [dict create f [dict get $dcac ac f] hre [dict get $dcac ac hre] him [dict get $dcac ac him]] \
         pad_y [dict create f [dict get $dcac ac f] yre [dict get $dcac ac yre] yim [dict get $dcac ac yim]] \

@@ -47,7 +47,9 @@ def qinv(p):
 
 def params(**kw):
     p = copy.deepcopy(BASE)
-    p.update(jitter_ps_rms=0.0, noise_mv_rms=1.0, h1_step_mv=[5.0, 5.0], h2_step_mv=2.0,
+    # h1: 5 mV a code on both sides, a straight table from code 0 to full scale
+    p.update(jitter_ps_rms=0.0, noise_mv_rms=1.0, h1_tap_mv={"code": [0, 63], "plus": [0.0, 315.0], "minus": [0.0, 315.0]},
+             h2_step_mv=2.0,
              slicer_offset_mv=[0.0, 0.0, 0.0, 0.0], strobe_t0_ps=0.0, strobe_step_ps=10.0)
     p.update(kw)
     return p
@@ -153,7 +155,7 @@ check("margin map is 64 x 64", lambda: mm.shape, (64, 64))
 # ---- parameters ---------------------------------------------------------------------------------------
 check("default parameters load (gm_gain as the file types it)", lambda: frontend.load()["gm_gain"],
       json.load(open(frontend.DEFAULT))["gm_gain"])
-for key, val, pat in (("gm_gain", "0.5", "gm_gain"), ("h1_step_mv", [7.0], "h1_step_mv"),
+for key, val, pat in (("gm_gain", "0.5", "gm_gain"), ("h1_tap_mv", {"code": [0, 63], "plus": [0.0]}, "h1_tap_mv"),
                       ("noise_mv_rms", float("nan"), "noise_mv_rms"), ("h1_bits", 5.0, "h1_bits"),
                       ("slicer_offset_mv", [1, 2, 3], "slicer_offset_mv"), ("ber", 2.0, "ber")):
     p = copy.deepcopy(BASE)
@@ -177,11 +179,12 @@ f = np.logspace(8, 11.5, 200)
 tau = 1 / (2 * math.pi * KNOWN["sum_pole_ghz"] * 1e9)
 ts = np.linspace(0, 100e-12, 201)
 codes = np.arange(32)
+codes64 = np.arange(64)      # the h1 table runs to its full scale (6 bits)
 blocks = {
     "gm_dc": {"vd": vd.tolist(), "vsum": (KNOWN["gm_gain"] * vd + 0.003 - 0.05 * vd ** 3).tolist()},
     "gm_ac": {"f": f.tolist(), "mag": (KNOWN["gm_gain"] / np.sqrt((1 + (f / 30e9) ** 2) * (1 + (f / 50e9) ** 2))).tolist()},
     "sum_step": {"t": ts.tolist(), "v": (0.3 * (1 - np.exp(-ts / tau))).tolist()},
-    "h1": {"code": codes.tolist(), "plus_mv": (KNOWN["h1"][0] * codes).tolist(), "minus_mv": (KNOWN["h1"][1] * codes).tolist()},
+    "h1": {"code": codes64.tolist(), "plus_mv": (KNOWN["h1"][0] * codes64).tolist(), "minus_mv": (KNOWN["h1"][1] * codes64).tolist()},
     "h2": {"code": codes.tolist(), "mv": (KNOWN["h2"] * codes).tolist()},
     "trim": {"code": codes.tolist(), "lower_mv": (KNOWN["trim"][0] * codes).tolist(), "raise_mv": (KNOWN["trim"][1] * codes).tolist()},
     "offsets": {"threshold_mv": list(KNOWN["thr"])},
@@ -194,8 +197,9 @@ print(frontend.describe(fit))
 near("fit: gm_gain (cubic term and offset in the sweep)", lambda: fit["gm_gain"], KNOWN["gm_gain"], 0.003)
 near("fit: summing-node pole from the step", lambda: fit["sum_pole_ghz"], 50.0, 0.5)
 near("fit: transconductor pole from the ac sweep", lambda: fit["gm_pole_ghz"], 30.0, 0.6)
-near("fit: h1 step, +h1 slicers", lambda: fit["h1_step_mv"][0], 6.5, 1e-9)
-near("fit: h1 step, -h1 slicers", lambda: fit["h1_step_mv"][1], 7.25, 1e-9)
+near("fit: h1 table, +h1 slicers at code 37", lambda: frontend.h1_tap_mv(fit, 0, 37), 6.5 * 37, 1e-9)
+near("fit: h1 table, -h1 slicers at code 37", lambda: frontend.h1_tap_mv(fit, 1, 37), 7.25 * 37, 1e-9)
+check("fit: h1 table at every code 0 to 63", lambda: fit["h1_tap_mv"]["code"], list(range(64)))
 near("fit: h2 step", lambda: fit["h2_step_mv"], 2.4, 1e-9)
 check("fit: trim steps", lambda: [round(x, 9) for x in fit["trim_step_mv"]], [1.7, 1.6])
 check("fit: offsets are minus the thresholds", lambda: fit["slicer_offset_mv"], [4.0, -2.0, 1.5, -0.5])
@@ -204,7 +208,10 @@ near("fit: strobe step", lambda: fit["strobe_step_ps"], 14.0, 1e-9)
 near("fit: strobe t0", lambda: fit["strobe_t0_ps"], -20.0, 1e-9)
 bad = copy.deepcopy(blocks)
 bad["h1"]["plus_mv"][5] = 0.0
-fails("fit: a non-monotonic tap fails", lambda: frontend.fit(bad, BASE), "not monotonic")
+fails("fit: a non-monotonic h1 fails", lambda: frontend.fit(bad, BASE), "must rise")
+bad = copy.deepcopy(blocks)
+bad["h2"]["mv"][5] = 0.0
+fails("fit: a non-monotonic h2 fails", lambda: frontend.fit(bad, BASE), "not monotonic")
 bad = copy.deepcopy(blocks)
 bad["h2"]["mv"] = bad["h2"]["mv"][:-1]
 fails("fit: arrays of unequal length fail", lambda: frontend.fit(bad, BASE), "one length")

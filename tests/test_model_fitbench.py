@@ -9,8 +9,15 @@ Known answers:
   - the pad Y = 1/43 + j w 340 fF comes back as 43 ohm and 340 fF;
   - h2: tap values 0.6 mV a code (v(sump) - v(sumn) lower by h2 at sign 1) give 0.6; the signs
     swapped give a falling tap, which fails;
-  - h1: +h1 slicers rising 2.0 mV a code and -h1 slicers falling 1.5 mV a code land in
-    h1_step_mv = [2.0, 1.5]; the other way round, [1.5, 2.0]; offsets are minus the code-0 thresholds;
+  - h1: the four slicers at codes 0 1 4 16 63, the +h1 slicers 0 and 2 rising 0 2 7.6 26 80 mV from code 0
+    (slicer 0 0.4 mV above those at every code but 0, slicer 2 0.4 below) and the -h1 slicers 1 and 3
+    falling 0 1.5 5.8 20 62 (1 by 0.3 mV less, 3 by 0.3 more), land in the table h1_tap_mv with plus
+    0 2 7.6 26 80 and minus 0 1.5 5.8 20 62 (each pair's mean); the sides given the other way round come
+    back swapped; offsets are minus the code-0 thresholds; the trims are read from the code that trim_h1
+    names (4: the trims' thresholds are built on code 4's, so reading code 1's or 16's takes the lowering
+    step (7.6 - 2) / 8 mV a value lower or (26 - 7.6) / 8 higher);
+  - h1 garbled: codes without full scale (63) or code 0, out of order, a code 4.0, a slicer's list one value
+    short or missing, trim_h1 not among the codes, 20 mV a code, +h1 twice -h1, a falling side: all fail;
   - trim: slicers 0, 2 falling 3.6 mV a value to trim +8 and slicers 1, 3 rising 4.1 land in
     trim_step_mv = [3.6, 4.1], whatever the h1 steps; swapped, [4.1, 3.6]; a step half or twice
     that on one side fails the pair bound, a missing sumt, a trim of 0 and a step of 40 mV fail;
@@ -42,8 +49,13 @@ def fe(f, g=0.5, fz=1e9, p1=2.2e9, p2=30e9):
     return g * (1 + s / fz) / ((1 + s / p1) * (1 + s / p2))
 
 
-def blocks(plus=2.0, minus=1.5, h2=0.6, g=0.5, off=(-3.0, -1.0, 2.0, 0.5), code=21, r=43.0, c=340e-15,
-           lower=3.6, rise=4.1, trim=8):
+H1_CODES = [0, 1, 4, 16, 63]
+H1_PLUS = [0.0, 2.0, 7.6, 26.0, 80.0]
+H1_MINUS = [0.0, 1.5, 5.8, 20.0, 62.0]
+
+
+def blocks(plus=H1_PLUS, minus=H1_MINUS, h2=0.6, g=0.5, off=(-3.0, -1.0, 2.0, 0.5), h1codes=H1_CODES, trim_h1=4,
+           r=43.0, c=340e-15, lower=3.6, rise=4.1, trim=8):
     h = fe(F, g)
     y = 1 / r + 1j * 2 * math.pi * F * c
     vp = np.linspace(-0.15, 0.15, 61)
@@ -54,15 +66,21 @@ def blocks(plus=2.0, minus=1.5, h2=0.6, g=0.5, off=(-3.0, -1.0, 2.0, 0.5), code=
             # dh2 = 1 (sign vdd) takes h2 off v(sump) - v(sumn)
             h2c.append(cc); h2s.append(sgn); h2v.append(-0.8e-3 + (-1 if sgn else 1) * cc * h2 * 1e-3)
     s0 = [x * 1e-3 for x in off]
-    sc = [s0[0] + code * plus * 1e-3, s0[1] - code * minus * 1e-3, s0[2] + code * plus * 1e-3, s0[3] - code * minus * 1e-3]
+    # slicers 0 and 2 +-0.4 mV about the plus side at every code but 0, 1 and 3 -+0.3 about the minus side
+    sums = {"s0": [s0[0] + (x + (0.4 if x else 0.0)) * 1e-3 for x in plus],
+            "s1": [s0[1] - (x - (0.3 if x else 0.0)) * 1e-3 for x in minus],
+            "s2": [s0[2] + (x - (0.4 if x else 0.0)) * 1e-3 for x in plus],
+            "s3": [s0[3] - (x + (0.3 if x else 0.0)) * 1e-3 for x in minus]}
+    i = list(h1codes).index(trim_h1) if trim_h1 in h1codes else 0
+    sc = [sums[f"s{k}"][i] for k in range(4)]
     st = [sc[0] - trim * lower * 1e-3, sc[1] + trim * rise * 1e-3, sc[2] - trim * lower * 1e-3, sc[3] + trim * rise * 1e-3]
     return {"corner": "typ_1p20V_25C", "vddq_v": 1.2, "tap_bits": 6, "trim_bits": 5,
             "fe_ac": {"f": F.tolist(), "hre": h.real.tolist(), "him": h.imag.tolist()},
             "pad_y": {"f": F.tolist(), "yre": y.real.tolist(), "yim": y.imag.tolist()},
             "dcpad": {"vg": (2 * vp).tolist(), "vpad": vp.tolist(), "vsum": (g * vp - 0.8e-3).tolist()},
             "h2": {"code": h2c, "sign": h2s, "vsum": h2v},
-            "thresholds": {"code": [0, code], "gen0": [0, 0, 0, 0], "genc": [0, 0, 0, 0], "sum0": s0, "sumc": sc,
-                           "trim": trim, "gent": [0, 0, 0, 0], "sumt": st}}
+            "thresholds": {"code": list(h1codes), "gen": {k: [0.0] * len(v) for k, v in sums.items()}, "sum": sums,
+                           "trim_h1": trim_h1, "trim": trim, "gent": [0, 0, 0, 0], "sumt": st}}
 
 
 # ---- the front end -------------------------------------------------------------------------------
@@ -157,17 +175,55 @@ check("fit: real poles need no fe_zeta", lambda: "fe_zeta" in p, False)
 near("fit: pad_extra_ff", lambda: p["pad_extra_ff"], 340.0, 0.1)
 near("fit: the termination the pad shows, 43 ohm, for the model's channel", lambda: p["odt_ohm"], 43.0, 0.01)
 near("fit: h2 step 0.6 mV a code", lambda: p["h2_step_mv"], 0.6, 1e-9)
-near("fit: +h1 step 2.0", lambda: p["h1_step_mv"][0], 2.0, 1e-9)
-near("fit: -h1 step 1.5", lambda: p["h1_step_mv"][1], 1.5, 1e-9)
+check("fit: the h1 table's codes", lambda: p["h1_tap_mv"]["code"], H1_CODES)
+check("fit: +h1, the mean rise of slicers 0 and 2", lambda: [round(x, 9) for x in p["h1_tap_mv"]["plus"]], H1_PLUS)
+check("fit: -h1, the mean fall of slicers 1 and 3", lambda: [round(x, 9) for x in p["h1_tap_mv"]["minus"]], H1_MINUS)
+near("fit: the model's +h1 at code 10 between codes 4 and 16", lambda: frontend.h1_tap_mv(p, 0, 10), 7.6 + 6 * 18.4 / 12, 1e-9)
 near("fit: trim lower (s 1, jkp) 3.6, measured, not the h1 step", lambda: p["trim_step_mv"][0], 3.6, 1e-9)
 near("fit: trim raise (s 0, jkn) 4.1", lambda: p["trim_step_mv"][1], 4.1, 1e-9)
 check("fit: offsets are minus the code-0 thresholds", lambda: [round(x, 9) for x in p["slicer_offset_mv"]], [3.0, 1.0, -2.0, -0.5])
 check("fit: tap bits 6", lambda: (p["h1_bits"], p["h2_bits"], p["trim_bits"]), (6, 6, 5))
 check("fit: the notes hold no '='", lambda: any("=" in n for n in notes), False)
-p2, _ = fitbench.fit_blocks(blocks(plus=1.5, minus=2.0), BASE)
-check("fit: the h1 steps the other way round, the trim steps unchanged", lambda: (
-    round(p2["h1_step_mv"][0], 9), round(p2["h1_step_mv"][1], 9), round(p2["trim_step_mv"][0], 9), round(p2["trim_step_mv"][1], 9)),
-      (1.5, 2.0, 3.6, 4.1))
+p2, _ = fitbench.fit_blocks(blocks(plus=H1_MINUS, minus=H1_PLUS), BASE)
+check("fit: the h1 sides the other way round, the trim steps unchanged", lambda: (
+    [round(x, 9) for x in p2["h1_tap_mv"]["plus"]], [round(x, 9) for x in p2["h1_tap_mv"]["minus"]],
+    round(p2["trim_step_mv"][0], 9), round(p2["trim_step_mv"][1], 9)), (H1_MINUS, H1_PLUS, 3.6, 4.1))
+
+
+def fit_trim_h1(at):
+    """The trim steps read from code AT's thresholds, the trims' own built on code 4's."""
+    b = blocks()
+    b["thresholds"]["trim_h1"] = at
+    return fitbench.fit_blocks(b, BASE)[0]["trim_step_mv"]
+
+
+near("fit: the lowering trim read from code 1's thresholds is (7.6 - 2) / 8 a value less (the name is used)",
+     lambda: fit_trim_h1(1)[0], 3.6 - (7.6 - 2.0) / 8, 1e-9)
+near("fit: read from code 16's, (26 - 7.6) / 8 a value more",
+     lambda: fit_trim_h1(16)[0], 3.6 + (26.0 - 7.6) / 8, 1e-9)
+
+
+def th_edit(fn):
+    b = blocks()
+    fn(b["thresholds"])
+    return fitbench.fit_blocks(b, BASE)
+
+
+def drop_code(th, c):
+    i = th["code"].index(c)
+    th["code"].pop(i)
+    for k in th["sum"]:
+        th["sum"][k].pop(i)
+
+
+fails("fit: h1 codes without full scale (63) fail", lambda: th_edit(lambda th: drop_code(th, 63)), "full scale")
+fails("fit: h1 codes without code 0 fail", lambda: th_edit(lambda th: drop_code(th, 0)), "from 0")
+fails("fit: h1 codes out of order fail", lambda: th_edit(lambda th: th.update(code=[0, 4, 1, 16, 63])), "rise")
+fails("fit: a slicer's thresholds one short fail", lambda: th_edit(lambda th: th["sum"]["s2"].pop()), "s2")
+fails("fit: a slicer missing fails", lambda: th_edit(lambda th: th["sum"].pop("s3")), "s3")
+fails("fit: trim_h1 not among the codes fails", lambda: th_edit(lambda th: th.update(trim_h1=5)), "trim_h1")
+fails("fit: a code 4.0 (not an integer) fails", lambda: th_edit(lambda th: th.update(code=[0, 1, 4.0, 16, 63])), "integers")
+fails("fit: a falling -h1 side fails", lambda: fitbench.fit_blocks(blocks(minus=[0.0, 1.5, 5.8, 5.0, 62.0]), BASE), "sanity")
 p3, _ = fitbench.fit_blocks(blocks(lower=4.1, rise=3.6, trim=5), BASE)
 check("fit: the trim steps the other way round (trim 5)", lambda: (round(p3["trim_step_mv"][0], 9), round(p3["trim_step_mv"][1], 9)),
       (4.1, 3.6))
@@ -180,7 +236,8 @@ fails("fit: trim steps of 40 mV fail their bounds", lambda: fitbench.fit_blocks(
 def with_full(low=60.0, rise=66.0, full=31, b=None):
     b = copy.deepcopy(b or blocks())
     th = b["thresholds"]
-    sc = th["sumc"]
+    i = th["code"].index(th["trim_h1"])
+    sc = [th["sum"][f"s{k}"][i] for k in range(4)]
     th["full"] = full
     th["sumf"] = [sc[0] - low * 1e-3, sc[1] + rise * 1e-3, sc[2] - low * 1e-3, sc[3] + rise * 1e-3]
     th["genf"] = [0, 0, 0, 0]
@@ -233,8 +290,10 @@ def swapped_h2():
 
 
 fails("fit: h2 with its signs swapped (falling) fails", swapped_h2, "monotonic")
-fails("fit: an h1 step off by a factor of 20 fails its bounds", lambda: fitbench.fit_blocks(blocks(plus=20.0, minus=20.0), BASE), "sanity")
-fails("fit: +h1 twice -h1 fails the pair bound", lambda: fitbench.fit_blocks(blocks(plus=3.0, minus=1.5), BASE), "sanity")
+fails("fit: an h1 of 20 mV a code fails its bounds", lambda: fitbench.fit_blocks(
+    blocks(plus=[20.0 * c for c in H1_CODES], minus=[20.0 * c for c in H1_CODES]), BASE), "sanity")
+fails("fit: +h1 twice -h1 fails the pair bound", lambda: fitbench.fit_blocks(
+    blocks(plus=[2 * x for x in H1_MINUS]), BASE), "sanity")
 fails("fit: a gain off from the dc sweep fails", lambda: fitbench.fit_blocks(
     dict(blocks(), dcpad=blocks(g=1.0)["dcpad"]), BASE), "dc sweep")
 
@@ -251,7 +310,7 @@ for k in ("fe_ac", "pad_y", "h2", "thresholds", "tap_bits"):
 
 def nan_threshold():
     b = blocks()
-    b["thresholds"]["sumc"][2] = float("nan")
+    b["thresholds"]["sum"]["s2"][2] = float("nan")
     return fitbench.fit_blocks(b, BASE)
 
 

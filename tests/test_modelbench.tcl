@@ -2,13 +2,18 @@
 #   tclsh tests/test_modelbench.tcl     (from the project's root)
 # Known answers: dq_bit's port list as the decks wire it (and a changed list, a renamed sign
 # net, an open h2 loop in dq_bit, a moved slicer output, a missing dq_eq fail); the static map
-# both ways; the threshold session's three sets on mock slicers (the library's procs replaced); the session's
+# both ways; the threshold session's sets on mock slicers (the library's procs replaced): h1 codes 0 1 4 16 63
+# (1.8 mV a code), the trims at code 4, the predictions of each code from the code before it on a stated
+# design curve (the change at the code before, scaled, per slicer and sign), a code set without full scale
+# or out of order and a trim code outside the set failing; the session's
 # trim controls (slicers 0, 2 at +8 with s = 1, 1, 3 at -8 with s = 0: magnitude bit 3 alone)
 # and the trim's predicted thresholds (the step of 3.3 mV a value at the slicer input
 # times 8, down for 0 and 2, up for 1 and 3, through a map of slope 0.25: 105.6 mV at the
 # generator; a magnitude of 0 or 32 fails); the h2 sweep's states and PWL points; the JSON
 # writer refusing a NaN; deck K's reading; the block results as mb::blocks composes them (the
-# runs replaced by a stub that writes their tables); the fit's figures read by name.
+# runs replaced by a stub that writes their tables); the fit's figures read by name; dev/h1_curve.tcl's
+# range (0, then FIRST .. LAST; a FIRST of 0, a LAST below it or past full scale failing) and its table on
+# the mocks.
 set root [pwd]
 source [file join $root tests harness.tcl]
 source [file join $root scripts ngspice.tcl]
@@ -126,17 +131,37 @@ proc thr::measure {jobs args} {
 set ::env(SIGNOFF_VDDQ) 1.2
 set dcl [dict create vg {-1.0 1.0} vsum {-0.3 0.2}]
 set ::mk_preds {}; set ::mk_restarts 0; set ::mk_closed 0
-set r [mb::thr_session $::root $tmp 6 5 $dcl 5]
-check "session: code 0, the four offsets (generator levels)" {lmap x [dict get $r code0] {format %.4f $x}} {0.2020 0.1988 0.2008 0.2004}
-check "session: h1 code 5, +-9 mV at the slicer input" {lmap x [dict get $r codeC] {format %.4f $x}} {0.2380 0.1628 0.2368 0.1644}
-check "session: trims +8 on 0 and 2 (down), -8 on 1 and 3 (up)" {lmap x [dict get $r trim] {format %.4f $x}} {0.1068 0.2940 0.1056 0.2956}
-check "session: trims at full scale, +31 on 0 and 2 (down), -31 on 1 and 3 (up)" {lmap x [dict get $r full] {format %.4f $x}} {-0.2704 0.6712 -0.2716 0.6728}
-check "session: four fresh operating points, one session closed, 28 clocks" {list $::mk_restarts $::mk_closed [dict get $r clocks]} {4 1 28}
-check "session: the full-scale ramps from the +-8 step over 23 more values, times 0.8, medium" {
-    lassign [lindex $::mk_preds 12] a b c; list $a [format %.4f $b] $c
-} [list s0 [format %.4f [expr {((9.5e-3 - 32.8e-3) - 4.1e-3 * 23 * 0.8) / 0.25 + 0.2}]] medium]
+# a stated design curve of the h1 tap (mV at the slicer input) for the predictions
+set mb::h1_design {0 0.0 1 2.0 4 7.0 16 25.0 63 90.0}
+near "design curve: code 10 between 4 and 16, 7 + 6 x 18/12" {mb::h1_design_mv 10} 16.0 1e-12
+near "design curve: a listed code" {mb::h1_design_mv 63} 90.0 1e-12
+fails "design curve: code 64 lies outside it" {mb::h1_design_mv 64} "*outside*"
+set r [mb::thr_session $::root $tmp 6 5 $dcl {0 1 4 16 63} 4]
+proc gens {r c} { lmap x [dict get $r h1 $c] {format %.4f $x} }
+check "session: code 0, the four offsets (generator levels)" {gens $r 0} {0.2020 0.1988 0.2008 0.2004}
+check "session: h1 code 1, +-1.8 mV at the slicer input" {gens $r 1} {0.2092 0.1916 0.2080 0.1932}
+check "session: h1 code 63, +-113.4 mV at the slicer input" {gens $r 63} {0.6556 -0.2548 0.6544 -0.2532}
+check "session: the codes measured" {dict keys [dict get $r h1]} {0 1 4 16 63}
+check "session: trims +8 on 0 and 2 (down), -8 on 1 and 3 (up), at h1 code 4" {lmap x [dict get $r trim] {format %.4f $x}} {0.0996 0.3012 0.0984 0.3028}
+check "session: trims at full scale, +31 on 0 and 2 (down), -31 on 1 and 3 (up)" {lmap x [dict get $r full] {format %.4f $x}} {-0.2776 0.6784 -0.2788 0.6800}
+check "session: seven fresh operating points, one session closed, 49 clocks" {list $::mk_restarts $::mk_closed [dict get $r clocks]} {7 1 49}
+check "session: the trim sets with h1 back at code 4" {lmap i {0 1 2 3 4 5} {dict get $::mk_ctl h1c$i}} {0 0 1 0 0 0}
 check "session: the code-0 ramps from the level of a zero slicer input, near" {lassign [lindex $::mk_preds 0] a b c; list $a [format %.4f $b] $c} {s0 0.2000 near}
-check "session: the trim ramps from the step of 3.3 mV (0 and 2 down by 8 x 3.3 mV)" {format %.4f [lindex $::mk_preds 8 1]} [format %.4f [expr {0.2380 - 8 * 3.3e-3 / 0.25}]]
+proc pred {i} { lassign [lindex $::mk_preds $i] a b c; list $a [format %.6f $b] $c }
+check "session: code 1's ramps from the design change at code 1 (2 mV up on slicer 0)" {pred 4} [list s0 [format %.6f [expr {(0.5e-3 + 2.0e-3) / 0.25 + 0.2}]] $mb::h1_kind]
+check "session: ... and 2 mV down on slicer 1" {pred 5} [list s1 [format %.6f [expr {(-0.3e-3 - 2.0e-3) / 0.25 + 0.2}]] $mb::h1_kind]
+check "session: code 4's ramps from code 1's change (1.8 mV) scaled by 7 / 2, slicer 0 up" {pred 8} [list s0 [format %.6f [expr {(0.5e-3 + 1.8e-3 * 3.5) / 0.25 + 0.2}]] $mb::h1_kind]
+check "session: ... slicer 3 down" {pred 11} [list s3 [format %.6f [expr {(0.1e-3 - 1.8e-3 * 3.5) / 0.25 + 0.2}]] $mb::h1_kind]
+check "session: code 16's from code 4's change (7.2 mV) scaled by 25 / 7, slicer 2 up" {pred 14} [list s2 [format %.6f [expr {(0.2e-3 + 7.2e-3 * 25.0 / 7.0) / 0.25 + 0.2}]] $mb::h1_kind]
+check "session: the trim ramps from code 4's thresholds and the step of 3.3 mV (0 and 2 down by 8 x 3.3 mV)" {format %.4f [lindex $::mk_preds 20 1]} [format %.4f [expr {(0.5e-3 + 7.2e-3 - 8 * 3.3e-3) / 0.25 + 0.2}]]
+check "session: the full-scale ramps from the +-8 step over 23 more values, times 0.8, medium" {
+    lassign [lindex $::mk_preds 24] a b c; list $a [format %.4f $b] $c
+} [list s0 [format %.4f [expr {((7.7e-3 - 32.8e-3) - 4.1e-3 * 23 * 0.8) / 0.25 + 0.2}]] medium]
+fails "session: codes without full scale fail" {mb::thr_session $::root $tmp 6 5 $dcl {0 1 4 16} 4} "*full scale 63*"
+fails "session: codes out of order fail" {mb::thr_session $::root $tmp 6 5 $dcl {0 4 1 16 63} 4} "*rising*"
+fails "session: codes without 0 fail" {mb::thr_session $::root $tmp 6 5 $dcl {1 4 16 63} 4} "*from 0*"
+fails "session: a trim code outside the codes fails" {mb::thr_session $::root $tmp 6 5 $dcl {0 1 4 16 63} 5} "*not one of*"
+fails "predict_code: a code not above the code before fails" {mb::predict_code $dcl {0.2 0.2 0.2 0.2} {0.2 0.2 0.2 0.2} 4 4} "*0 <= CP < CODE*"
 check "session: the deck reads the slicers inside dq_bit's equaliser" {
     set g [open $::mk_deck r]; set t [read $g]; close $g
     list [regexp {v\(xdq\.xeq\.xcore\.xs3\.an\)} $t] [regexp {xiref iref bias_ref} $t] [regexp {(?n)^xdq .* dq_bit$} $t]
@@ -222,15 +247,17 @@ proc ngs::run_parallel {jobs} {
     return $logs
 }
 set ::mk_ctl {}; set ::mk_preds {}; set ::mk_restarts 0; set ::mk_closed 0
+set mb::h1_codes {0 5 63}; set mb::trim_h1 5
 set bl [runs "blocks: runs on the stub runs" {mb::blocks $::root $tmp} {}]
 proc mvs {l} { lmap x $l {format %.2f [expr {$x * 1e3}]} }
 set th [expr {[dict exists $bl thresholds] ? [dict get $bl thresholds] : {}}]
-check "blocks: the h1 codes of the session" {dict get $th code} {0 5}
-check "blocks: code 0 at the slicer input, the offsets (mV)" {mvs [dict get $th sum0]} {0.50 -0.30 0.20 0.10}
-check "blocks: h1 code 5, +-9 mV about them" {mvs [dict get $th sumc]} {9.50 -9.30 9.20 -8.90}
+check "blocks: the h1 codes of the session and the trims' code" {list [dict get $th code] [dict get $th trim_h1]} {{0 5 63} 5}
+check "blocks: slicer 0 at codes 0, 5 and 63 (mV at the slicer input)" {mvs [dict get $th sum s0]} {0.50 9.50 113.90}
+check "blocks: slicer 1 at the codes, +-1.8 mV a code down" {mvs [dict get $th sum s1]} {-0.30 -9.30 -113.70}
+check "blocks: slicers 2 and 3 at code 5" {list [mvs [lindex [dict get $th sum s2] 1]] [mvs [lindex [dict get $th sum s3] 1]]} {9.20 -8.90}
 check "blocks: the trims +-8 (4.1 mV a value) on top" {mvs [dict get $th sumt]} {-23.30 23.50 -23.60 23.90}
 check "blocks: the trims at full scale, 31" {mvs [dict get $th sumf]} {-117.60 117.80 -117.90 118.20}
-check "blocks: the generator levels beside them (code 0: 0.2 V + 4 x the slicer input)" {lmap x [dict get $th gen0] {format %.4f $x}} {0.2020 0.1988 0.2008 0.2004}
+check "blocks: the generator levels beside them (code 0: 0.2 V + 4 x the slicer input)" {lmap k {0 1 2 3} {format %.4f [lindex [dict get $th gen s$k] 0]}} {0.2020 0.1988 0.2008 0.2004}
 check "blocks: the trim values" {list [dict get $th trim] [dict get $th full]} {8 31}
 check "blocks: the static map as deck A wrote it" {lmap x [lrange [dict get $bl dcpad vsum] 0 1] {format %.4f $x}} {-0.3000 -0.2750}
 check "blocks: the front end's ac, real and imaginary parts" {list [lindex [dict get $bl fe_ac hre] 3] [lindex [dict get $bl fe_ac him] 3] [lindex [dict get $bl fe_ac f] 3]} {0.5 -0.03 40000000.0}
@@ -239,7 +266,11 @@ check "blocks: the h2 states" {list [dict get $bl h2 code] [lmap x [dict get $bl
 check "blocks: deck K's levels before the edges and at the sampling instant" {list [mvs [dict get $bl kick before]] [mvs [dict get $bl kick sampled]]} {{-100.00 -25.00 25.00 100.00} {-77.00 -17.00 17.00 77.00}}
 check "blocks: deck K's generator levels and the aperture" {list [lmap x [dict get $bl kick gen] {format %.4f [expr {$x - [mb::gen0]}]}] [format %.1f [expr {[dict get $bl kick aperture_s] * 1e12}]]} {{-0.4000 -0.1000 0.1000 0.4000} 37.0}
 check "blocks: the corner, VDDQ and the widths" {list [dict get $bl corner] [dict get $bl vddq_v] [dict get $bl tap_bits] [dict get $bl trim_bits]} {typ 1.2 6 5}
-check "blocks: one session, closed" {list $::mk_restarts $::mk_closed} {4 1}
+check "blocks: one session, closed" {list $::mk_restarts $::mk_closed} {5 1}
+check "blocks: the thresholds as JSON: a dict of the four slicers' lists" {
+    set j [mb::json [dict create thresholds $th]]
+    list [regexp {"sum": \{\s*"s0": \[0.0005} $j] [regexp {"code": \[0, 5, 63\]} $j]
+} {1 1}
 # the decks that mb::blocks wrote read the slicer input as sump minus sumn, as the lane does
 proc deck_text {f} { set g [open $f r]; set t [read $g]; close $g; return $t }
 set dka [deck_text [file join $tmp dcac dcac.sp]]
@@ -247,6 +278,10 @@ set dkk [deck_text [file join $tmp kick kick.sp]]
 check "decks: deck A's transfer, its static map and its h2 sweep read sump - sumn" {
     list [regexp -all {v\(xdq\.xeq\.sump\) - v\(xdq\.xeq\.sumn\)} $dka] [regexp -all {sumn\) - v\(} $dka]
 } {3 0}
+check "decks: deck A's generator sweep spans 0.6 V either side of its VREF level, in 20 mV steps" {
+    regexp -line {^dc vlo (\S+) (\S+) (\S+)$} $dka -> ga gb gs
+    list [format %.4f [expr {[mb::gen0] - $ga}]] [format %.4f [expr {$gb - [mb::gen0]}]] $gs
+} {0.6000 0.6000 0.02}
 check "decks: deck K's differential is sump - sumn, written with the clocks" {
     list [regexp -line {^let vd = v\(xdq\.xeq\.sump\) - v\(xdq\.xeq\.sumn\)$} $dkk] [regexp -line {^wrdata \S+kick\.txt vd v\(clke\) v\(clko\)$} $dkk]
 } {1 1}
@@ -264,6 +299,29 @@ fails "figures: an unknown name in place of one" {mb::figures "stateye_width_ui 
 fails "figures: a value that is not a number" {mb::figures "stateye_width_ui = nan\nstateye_height_mv = 240.4"} "*not a finite number*"
 fails "figures: a line with an '=' that is no figure" {mb::figures "$fit\nrms=3"} "*unexpected line*"
 fails "figures: nothing printed" {mb::figures ""} "*printed no*"
+
+# --- dev/h1_curve.tcl: the session at every code of a range, on the mock slicers and the stub runs above
+# (1.8 mV a code of h1 at the slicer input): code 0, then 1 to 3, written as a table
+set ::h1_curve_library 1
+source [file join $root dev h1_curve.tcl]
+check "h1 curve: the codes of a range, 0 first" {h1curve::codes 2 5 63} {0 2 3 4 5}
+fails "h1 curve: FIRST 0 fails" {h1curve::codes 0 5 63} "*1 <= FIRST*"
+fails "h1 curve: LAST below FIRST fails" {h1curve::codes 5 2 63} "*1 <= FIRST*"
+fails "h1 curve: LAST past full scale fails" {h1curve::codes 1 64 63} "*<= 63*"
+fails "h1 curve: a garbled code fails" {h1curve::codes 1 x 63} "*LAST 'x'*"
+fails "h1 curve: one argument fails" {h1curve::main {1}} "*usage*"
+set cdir [file join $tmp curve]; file mkdir $cdir
+set ::env(SIGNOFF_DIR) $cdir
+set ::mk_ctl {}; set ::mk_restarts 0; set ::mk_closed 0
+runs "h1 curve: codes 0 to 3 on the mock slicers" {h1curve::main {1 3}} {}
+set rows {}
+set g [open [file join $cdir h1curve.txt] r]
+foreach line [split [read $g] \n] { if {$line ne "" && ![string match "#*" $line]} { lappend rows $line } }
+close $g
+check "h1 curve: a row a code" {lmap r $rows {lindex $r 0}} {0 1 2 3}
+check "h1 curve: code 3, slicers 0 to 3 at the slicer input (mV)" {lmap x [lrange [lindex $rows 3] 1 4] {format %.2f [expr {$x * 1e3}]}} {5.90 -5.70 5.60 -5.30}
+check "h1 curve: code 3's generator levels (0.2 V + 4 x the slicer input)" {lmap x [lrange [lindex $rows 3] 5 8] {format %.4f $x}} {0.2236 0.1772 0.2224 0.1788}
+check "h1 curve: four fresh operating points, the session closed" {list $::mk_restarts $::mk_closed} {4 1}
 
 # --- the fit: model/fitbench.py's own message reaches the error (its standard error is read with
 # its output), and no file is written in the working folder (the project's root) by a redirection

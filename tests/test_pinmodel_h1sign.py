@@ -45,7 +45,9 @@ def fails(name, fn, word):
 
 
 P = copy.deepcopy(frontend.load())
-P.update(h1_bits=6, h2_bits=6, trim_bits=5, h1_step_mv=[3.0, 2.0], trim_step_mv=[1.5, 2.5],
+# h1: 3.0 mV a code on the plus side, 2.0 on the minus side, a straight table from code 0 to full scale
+P.update(h1_bits=6, h2_bits=6, trim_bits=5, h1_tap_mv={"code": [0, 63], "plus": [0.0, 189.0], "minus": [0.0, 126.0]},
+         trim_step_mv=[1.5, 2.5],
          slicer_offset_mv=[4.0, -3.0, 1.0, -6.0], noise_mv_rms=0.5)
 # the stated steps taken as linear over every code (the default set's reach belongs to its own steps)
 P.pop("trim_reach_mv", None)
