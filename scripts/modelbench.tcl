@@ -50,7 +50,7 @@
 #     from code 0 on each side, which the model interpolates linearly between these codes; the
 #     tap compresses over its codes through the jk-port mirrors, so a straight line from code 5
 #     put the model's h1 at code 22 10 to 12 mV above the transistors'; the set was chosen on the
-#     session's own thresholds at every code, dev/h1_curve.tcl: README, the model's h1; each
+#     session's own thresholds at every code, dev/h1_curve.tcl: README, the model's first tap; each
 #     step of the binary DAC is the taps bench's), then, h1 back at code 5 (mb::trim_h1), with
 #     the trims of slicers 0 and 2 at +8
 #     (s = 1, current on jkp, threshold down) and of slicers 1 and 3 at -8 (s = 0, on jkn,
@@ -71,7 +71,8 @@
 # (2026-12-21, dfe_core extracted, `signoff sim signoff/lane.toml model`, the bench before and
 # after side by side on a machine loaded to about 5 to 7): 149 clocks and 389 CPU s for the
 # session at typical against 99 clocks before (about 228 CPU s); the whole bench 511 against 355
-# CPU s; at slow 148 clocks, 322 CPU s (README, the model's h1).
+# CPU s (550 against 404 side by side on a quiet machine, commit 9270e44 against e9ff966); at slow 148
+# clocks, 322 CPU s (README, the model's first tap).
 
 # the threshold library (its procs only) and lanecalc::stat_cpu (mb::cpu)
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches threshold.tcl]
@@ -84,7 +85,7 @@ namespace eval mb {
     variable t0 2e-9            ;# first rising edge of clke in the session
     variable vref_code 31
     variable rgen 40            ;# generator source resistance (ohm)
-    variable h1_codes {0 5 16 63} ;# the session's h1 codes (mb::thr_session; README, the model's h1)
+    variable h1_codes {0 5 16 63} ;# the session's h1 codes (mb::thr_session; README, the model's first tap)
     variable trim_h1 5          ;# the h1 code of the session's trim sets (one of h1_codes)
     variable trim_value 8       ;# the session's trim magnitude (slicers 0, 2 at +8, 1, 3 at -8)
     # the dc sweep: generator within +-gen_span/2 of its VREF level; +-0.6 V reaches about +-0.15 V at
@@ -572,7 +573,7 @@ proc mb::cpu {} {
 # The design curve of the h1 tap (mV at the slicer input, the mean of its two sides, the change
 # from code 0) at the typical corner, linear between its codes: {code mV ...}. From the session's
 # own thresholds at every code 0 to 63 (dev/h1_curve.tcl, dfe_core extracted, typical, 2026-12-21;
-# README, the model's h1). Only where the ramps start follows it.
+# README, the model's first tap). Only where the ramps start follows it.
 variable mb::h1_design {0 0.0 1 2.71 5 10.61 16 27.71 32 48.86 63 88.81}
 # the ramp of every h1 code after 0 (thr::ramp)
 variable mb::h1_kind medium

@@ -86,8 +86,8 @@ bench's table. On a copy with the port mirror of
 
 How the lane gets its codes: at its corner the lane bench runs the model bench's block simulations (deck A: the
 front end's ac, the pad load, the h2 tap; deck K: the summing nodes at the sampling instant with the slicers
-clocking; the threshold session: the slicers' clocked thresholds after a fixed history at h1 codes 0 and 5
-and with the trims at +-8; before them the strobe path's clke edge at every eighth code, one run stepping the
+clocking; the threshold session: the slicers' clocked thresholds after a fixed history at h1 codes 0, 5, 16
+and 63 and, at h1 code 5, with the trims at +-8 and +-31; before them the strobe path's clke edge at every eighth code, one run stepping the
 code), fits the model, and runs `benches/train_pin.py`: rx_byte in Icarus
 with eight pins of that model in the loop runs a margin scan at taps 0, tap training, the two-sign offset
 calibration (started by the logic at the end of training; the logic holds h1 at most at code 10 for it, CAL_H1), a second scan, the read alignment (the DRAM sends a fixed
@@ -100,9 +100,49 @@ own bit runs (the neighbours' crosstalk in) is given at the sampling instant, wh
 scales the summing nodes' differential by 0.8748 / 0.8906 / 0.9447 and pulls it -0.29 / -0.39 / +0.04 mV
 (typical / slow / fast, deck K, run M); before the clock edge it is the static map's.
 
+The model's first tap (`model/frontend.py`, h1_tap_mv): the tap compresses over its codes through the slicers'
+jk-port mirrors (`signoff/pending`: port_mirror_ratio), so the model holds each side's threshold change from code
+0 (+h1: slicers 0 and 2, the threshold raised; -h1: slicers 1 and 3, lowered; each pair's mean) at the session's
+codes 0, 5, 16 and 63 and interpolates linearly between them; it was a straight line through codes 0 and 5. The
+set was chosen on the whole curve: the session's own thresholds at every code 0 to 63 at the typical corner
+(`dev/h1_curve.tcl`, two parts side by side through `signoff sim` on a configuration that adds it as a bench,
+dfe_core extracted, commit e9ff966's circuits, 2026-12-21; 3,803 CPU s). There the change from code 0 at the
+slicer input is 2.46 / 2.97 mV at code 1 (+h1 / -h1), 10.33 / 10.88 at 5, 27.37 / 28.04 at 16, 35.53 / 36.22 at 22
+and 88.21 / 89.40 at 63. The straight line from code 5 lay 9.9 / 11.7 mV above the curve at code 22 and up to
+15.9 / 18.8 mV above it over codes 5 to 30; the table on codes 0, 5, 16 and 63 lies within 0.68 / 0.82 mV of it
+over codes 5 to 30, 0.50 / 0.65 mV over 18 to 28 (where the training lands) and 1.02 mV at worst over every code
+(codes 1 to 4), about the curve's own repeat (slicers 0 and 2 differ by up to 1 mV at one code; a threshold moves
+with its time in the run, design notes). Codes 0, 1, 4, 16 and 63 gave about the same worst error over codes 5 to 30
+(0.65 / 0.82 mV) with one set more; one code between 0 and 63 (the best, 9) 1.4 mV; three (the best, 0, 6, 12, 22 and 63) 0.41
+mV; code 5 stays, so the trims are measured where they were. The session's tables (the model bench, dfe_core
+extracted, `/usr/bin/time -v signoff sim signoff/lane.toml model --corner C`, 2026-12-21; typical on commit 9270e44
+beside the same bench on commit e9ff966, on a quiet machine; slow and fast on commit 9270e44's benches and model in
+its working tree before the commit, on a machine loaded to about 5 to 7; mV at the slicer input):
+
+| corner | +h1 at codes 5, 16, 63 | -h1 at codes 5, 16, 63 | session clocks; the bench's CPU s | statistical eye (model) |
+|---|---|---|---|---|
+| typical | 10.355, 27.808, 87.862 | 11.375, 28.178, 90.057 | 149 (before: 99); 550 (before: 404) | 0.744 UI, 245.76 mV (before: the same) |
+| slow | 11.940, 32.245, 109.359 | 13.275, 33.336, 111.896 | 148; 431 | 0.744 UI, 248.46 mV (run M: the same) |
+| fast | 10.372, 26.849, 83.924 | 10.372, 26.849, 83.922 | 137 (before: 97); 412 (before: 348, not side by side) | 0.740 UI, 233.00 mV (before: the same) |
+
+The model bench's figures do not move: its eye's best taps are h1 0 (h2 3 or 4) at every corner. The lane at the
+typical corner (`signoff sim signoff/lane.toml lane --corner typ_1p20V_25C`, 2026-12-21, before on commit e9ff966
+and after on commit 9270e44's benches and model in its working tree before the commit, one after the other): the logic now trains h1 32 in place of 22 (h2 6 in place of
+7; trims, VREF 33 and strobe 29 unchanged): the model's h1 at code 32 (48.3 / 49.2 mV) is about what the straight
+line of the run before gave at 22 (46.2 / 50.6). The PRBS run gave 0 errors in 254 bits before and after; the inner eye 181.98 mV
+(182.74 before), the model's conditioned eye 182.9 mV (183.9), model_error_pct 0.53 % (0.64 %), read energy 4.085
+pJ/bit (3.992); the lane took 1,317 CPU s (1,220 before; its model part 448 against 337). The logic bench on the
+renewed `model/params_default.json` gave 0 failures, 0 reset unknowns and 34.872 us of scan (`signoff sim
+signoff/lane.toml logic`, 2026-12-21; the same as run M). CI's cost: the session runs in the model bench and in
+each of the three lanes, 40 to 50 clocks more a run (two sets), 111 to 161 CPU s more a run (the lane at typical
+111; the model bench at typical side by side with the one before it 146 on a quiet machine and 156 on one loaded to
+5 to 7): about 7 to 11 CPU minutes more for CI (an estimate from these runs; CI was not rerun). Not run: the lane at
+the slow and fast corners with the table; the offset bench trims at h1 codes 10 and 28, and 28 now lies below the
+trained h1 at typical (`signoff/pending`: offset_h1_codes).
+
 Known weak point of the training (`signoff/pending`: tap_training_phase): the taps are trained where the
 eye's edges lie inside the VREF range (the eye at the slicer input is taller than the 64 codes of VREF), about
-175 ps before the pulse centre, so the trained h1 (22 at typical in run M) is about four times what the post-cursor asks
+175 ps before the pulse centre, so the trained h1 (22 at typical in run M; 32 with the model's h1 table, above) is about four times what the post-cursor asks
 at the final strobe (the model's best there: h1 5).
 
 CI's cost, measured (run M: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 1d83338 with an empty
@@ -226,7 +266,7 @@ the GDS from the script first, and runs both configurations side by side:
 | bench | what it runs | rows |
 |---|---|---|
 | `lane` (`benches/lane.tcl`) | the model part below, the logic trained on that model (`benches/train_pin.py`), then the whole bit and the strobe path on transistors with the logic's codes, PRBS7 from the DRAM model through the channel (one segment: 40 settling bits, 254 compared), and the model's conditioned eye for the same bits (`model/lanecmp.py`) | prbs_errors_typical, prbs_errors, prbs_bits, inner_eye, model_agreement, read_energy |
-| `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | on the whole DQ bit: the front end (.ac), h2 (dc), the summing nodes at the sampling instant (deck K), the slicer thresholds at two h1 codes (the same threshold library as the taps and offset benches) and the strobe table at the corner, the model fitted to them, the statistical eye | stateye_width, stateye_height |
+| `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | on the whole DQ bit: the front end (.ac), h2 (dc), the summing nodes at the sampling instant (deck K), the slicer thresholds at h1 codes 0, 5, 16 and 63 and with the trims (the same threshold library as the taps and offset benches) and the strobe table at the corner, the model fitted to them, the statistical eye | stateye_width, stateye_height |
 | `pad_ac` (`benches/pad_ac.tcl`) | the whole DQ bit at the pad, .ac against 40 ohm, termination untrimmed | return_loss |
 | `strobe` (`benches/strobe.tcl`) | the strobe path over every delay code, after a 4-period preamble | strobe_range_fast, strobe_range_slow, strobe_step, strobe_monotonic |
 | `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | the DQ bit's own netlist (`circuits/dq_bit.spice`) with its deser28 replaced by deser28's measured input load (kit MIMs on de, do and the clocks), with mismatch, 8 samples: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order in the calibration input mode (cal_en = 1, termination on, the write driver and the DRAM driver in high impedance, no bench source on the pad) at h1 code 10, then the trimmed offsets at h1 codes 10 and 28 (the largest h1 the training gave); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
@@ -298,4 +338,4 @@ The logic bench also runs checks that the logic does not meet yet, as listed mis
 | `layout/` | the drawn block's layout script (`dfe_core.py`; `make layout` writes the GDS to `build/layout/`) |
 | `signoff/` | the sign-off configurations (the lane's, the drawn block's), the locked limits, the pending list |
 | `docs/` | the project's copy of the block page with its choices, design notes, `attempts/` (the records of rows and items tried and not met), images |
-| `dev/` | the behavioural stand-ins used to bring the lane up (development only, never a signoff cell) |
+| `dev/` | the behavioural stand-ins used to bring the lane up (development only, never a signoff cell); `h1_curve.tcl`, the model bench's threshold session at every h1 code of a range (a one-off measurement, not a CI bench) |

@@ -135,6 +135,23 @@ Short notes, newest last. Figures are schematic unless a note says otherwise; ea
   four codes and one sign flip.
 - A top-level source on a hierarchical net (xdq.dh2) drives that net in ngspice 45: the h2 sign is forced
   so, with the DAC's real driver behind it.
+- The model's first tap was a straight line through the session's thresholds at h1 codes 0 and 5, while the
+  tap compresses over its codes through the slicers' jk-port mirrors: on the session's own thresholds at every
+  code (dev/h1_curve.tcl, typical, dfe_core extracted, commit e9ff966's circuits, 2026-12-21) the change from
+  code 0 is 10.33 / 10.88 mV at code 5 (+h1 / -h1 at the slicer input), 35.53 / 36.22 at 22 and 88.21 / 89.40
+  at 63, and the line from code 5 lay 9.9 / 11.7 mV above it at code 22 (the training's codes lie about 18 to
+  32). Cause: the straight line from code 5. Fix: the session measures codes 0, 5, 16 and 63 and the model
+  interpolates each side linearly between them (h1_tap_mv, model/frontend.py): within 0.68 / 0.82 mV of the
+  curve over codes 5 to 30, about the curve's own repeat. The logic trained h1 32 in place of 22 at typical
+  and the lane kept 0 errors in 254 bits, model_error_pct 0.53 % against 0.64 % (`signoff sim
+  signoff/lane.toml lane --corner typ_1p20V_25C`, 2026-12-21; README, the model's first tap).
+- With the session at h1 code 63 the model bench stopped at the slow corner: "the slicer input 0.103262956 V
+  lies outside the static map (-1.16245036e-01 to 9.62654374e-02 V)" (`signoff sim signoff/lane.toml model
+  --corner slow_1p14V_105C`, 2026-12-21): the +h1 slicers' predicted threshold at code 63 (their h1 there is
+  about 110 mV at the slicer input) lay past the top of deck A's generator sweep. Cause: the sweep's +-0.4 V
+  about the generator's VREF level (about +-0.1 V at the slicer input; the map is straight over it, slope
+  0.266 at slow). Fix: +-0.6 V (mb::gen_span 1.2; the same 20 mV steps, so the points near VREF and the
+  typical tables are unchanged); the bench then ran at the three corners.
 
 ## tap_dac, trim_dac, bias_gen (benches/blocks/tap_dac_tb.sp, trim_dac_tb.sp, bias_gen_tb.sp)
 - A slow resistive-load switch driver let the steering pair's common source follow the slowly rising gate;

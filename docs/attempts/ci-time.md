@@ -281,6 +281,22 @@ Their floors add to about 280 CPU minutes before the model, strobe, pad_ac and l
   configuration of three toy benches gave the same order whatever their entries' order): the taps, started
   27.5 minutes in, were the last long runs. Not kept (the entries are back in their order).
 
+## Attempt 17: the model session's h1 codes (2026-12-21, dfe_core's extraction)
+- The model's first tap became a table over the session's h1 codes (README, the model's first tap). Each code
+  is one set of the four slicers from a fresh operating point, about 23 to 26 clocks with the medium ramps
+  (the session's own thresholds at every code, dev/h1_curve.tcl, typical: 1,586 clocks for 65 sets, 3,803 CPU s
+  in two parts side by side). The sets weighed against that curve, the worst error of the linear table over
+  codes 5 to 30 (+h1 / -h1): 0, 5, 63 (one set more than before): 2.39 / 2.41 mV; 0, 5, 16, 63 (two):
+  0.68 / 0.82 mV; 0, 1, 4, 16, 63 (three): 0.65 / 0.82 mV, its code 1 changing nothing there; 0, 5, 12, 24, 63
+  (three): 0.37 / 0.54 mV. Adopted: 0, 5, 16, 63 (its code 5 keeps the trims where they were); the errors of
+  the sets with more codes lie within the curve's own repeat (slicers 0 and 2 differ by up to 1 mV at a code).
+  Measured cost, the model bench before and after side by side at typical: 99 and 149 clocks, 355 and 511 CPU s
+  for the bench; at fast 97 and 137 clocks; at slow 148 clocks after; the lane at typical 1,220 and 1,317 CPU s
+  (its model part 337 and 448), one after the other. Not tried: near ramps (about half the clocks of a
+  medium one) at codes 16 and 63: their predictions (the change at the code before, scaled by the design curve)
+  missed each pair's mean by -0.8 to +1.5 mV at typical, and a near ramp that starts above its threshold
+  costs a jump.
+
 ## The extraction's cost (2026-12-20)
 The lane's benches on dfe_core's extraction (a copy of signoff/lane.toml with the layout key): the offset bench's
 typical sample 8 took 1,325 CPU s for 156 clocks of threshold runs and 12 calibration operating points; the
