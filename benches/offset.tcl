@@ -27,8 +27,9 @@
 # threshold is taken after 0s (thr::measure: each counted decision follows a 0 of the slicer
 # and of the other phase's measured slicer), from a fresh operating point at its codes.
 #   untrimmed: h1 at the calibration's code 10, every trim 0;
-#   trimmed: the calibration's trims, at h1 code 10 and at h1 code 28 (the largest h1 the
-#     training gave at any corner: 21 / 18 / 28 typical / slow / fast in the lane's run E).
+#   trimmed: the calibration's trims, at h1 code 10 and at h1 code 35 (the largest h1 the
+#     training gave at any corner: 32 / 23 / 35 typical / slow / fast in the lane's run O, with
+#     the model's first tap as a table over h1 codes; 21 / 18 / 28 in run E, with a straight line).
 #
 # The calibration (rtl/offset_cal.sv, in its order): the calibration input mode throughout:
 # cal_en = 1 (gm_deg's divider midpoints joined: zero differential at the slicers), the pad
@@ -99,12 +100,14 @@ source [file join $root benches threshold.tcl]
 
 namespace eval off {
     variable h1cal 10           ;# the calibration's h1 code (the logic's CAL_H1 reset value, rtl/regs.sv)
-    variable h1codes {10 28}    ;# the trimmed thresholds' h1 codes
+    variable h1codes {10 35}    ;# the trimmed thresholds' h1 codes
     variable h1_guess 3.9e-3    ;# h1 at the pad per code up to code 10 (typical, 2026-12-20;
                                 ;# only predictions follow it)
     variable h1_trimmed 0.9     ;# h1 with the trim on the ports over h1 untrimmed, code 10 (the
                                 ;# same runs: 0.87 to 0.95; only predictions follow it)
-    variable h1_ratio 2.45      ;# h1(28) / h1(10), trimmed (the same runs; only predictions follow it)
+    variable h1_ratio 2.95      ;# h1(35) / h1(10), trimmed: 2.45 measured for h1(28) (the same runs),
+                                ;# times the model's table's h1(35) / h1(28) at typical (1.21, model
+                                ;# bench, 2026-12-21); only predictions follow it
     variable trim_guess 6.0e-3  ;# trim step at the pad, volts a value: trim_dac's LSB of ib/7 (2.86 uA)
                                 ;# typical; only the first pass's predictions follow it
     variable cal_clocks 2       ;# clocks from a calibration step's operating point; the last is read

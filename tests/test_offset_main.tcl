@@ -1,5 +1,5 @@
 # test_offset_main.tcl: known answers for the offset bench as a whole (benches/offset.tcl: its
-# untrimmed thresholds, the calibration, the trimmed thresholds at h1 codes 10 and 28, the
+# untrimmed thresholds, the calibration, the trimmed thresholds at h1 codes 10 and 35, the
 # offsets, the files and the printed figures), run as signoff runs it (`tclsh
 # benches/offset.tcl`), its ngspice session answered by a stand-in: an `ngspice` first on PATH
 # that runs tests/stand_in_ngspice.tcl (model bit), which answers the threshold library's
@@ -9,7 +9,7 @@
 #   pad - VREF = 0.54 (generator - 0.8312); sump - sumn = 0.48 (pad - VREF) + 2 mV (the gain 0.48);
 #   slicer k's threshold, as pad minus VREF: OFF(k) + A(k, c) + s H(c) - v G, with OFF = 15.2,
 #   -21.7, 9.3, -4.1 mV, A(k, c) = a(k) (c - 10) / 18 (a = 0.8, 5.6, -1.1, 0.3 mV: 0 at code 10,
-#   a at code 28), H(c) = 3.9 mV a code of h1, s = +1 for slicers 0 and 2 at h1 sign 1 (-1 for 1
+#   a at code 28, 25/18 a at code 35), H(c) = 3.9 mV a code of h1, s = +1 for slicers 0 and 2 at h1 sign 1 (-1 for 1
 #   and 3, all swapped at sign 0), v the signed trim value (positive lowers it), G = 5.5 mV a value;
 #   a decision is 1 when the slicer's phase level lies above the threshold; in the calibration
 #   input mode (cal_en 1, the DRAM off, the pick forced) the input is zero: 1 when the threshold
@@ -18,7 +18,7 @@
 # 10.416); first values with decision 1 at sign 1: floor((OFF + s H(10)) / G) + 1 = 10, -11, 9,
 # -7, at sign 0: -4, 4, -5, 7; trims round((V1 + V0 - 1) / 2), half away from zero: 3, -4, 2,
 # -1; trimmed offsets (OFF + A - trim G) x 0.48: at code 10 -0.624, 0.144, -0.816, 0.672 mV, at
-# code 28 -0.240, 2.832, -1.344, 0.816 mV (worst 2.832, slicer 1 at code 28). The thresholds
+# code 35 -0.091, 3.877, -1.549, 0.872 mV (worst 3.877, slicer 1 at code 35). The thresholds
 # come from ramps of 1 mV last step, so each offset is known to +-0.24 mV at the slicer input.
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
@@ -56,7 +56,7 @@ proc fig {out name} {
 lassign [run_offset normal [file join $tmp normal]] rc out
 check "offset bench on the stand-in: exit 0" {set rc} 0
 near "untrimmed_mv: the worst of 7.296, -10.416, 4.464, -1.968 mV" {fig $out untrimmed_mv} 10.416 0.25
-near "trimmed_mv: the worst over codes 10 and 28 (slicer 1 at code 28, 2.832 mV)" {fig $out trimmed_mv} 2.832 0.25
+near "trimmed_mv: the worst over codes 10 and 35 (slicer 1 at code 35, 3.877 mV)" {fig $out trimmed_mv} 3.877 0.25
 check "printed: the gain, the trims" {regexp {offset: gain pad to summing nodes 0.4800 V/V; trims 3 -4 2 -1;} $out} 1
 check "one line a figure, no other '='" {llength [regexp -all -line -inline {=} $out]} 2
 set g [open [file join $tmp normal offset_table.txt] r]; set tab [read $g]; close $g
@@ -68,10 +68,10 @@ check "table: the untrimmed offsets (mV at the slicer input)" {
     foreach r $rows want {7.296 -10.416 4.464 -1.968} { if {abs([lindex $r 3] * 1e3 - $want) > 0.25} { lappend bad "[lindex $r 0]: [lindex $r 3]" } }
     set bad
 } {}
-check "table: the trimmed offsets at code 10 and at code 28, each from its own code's thresholds" {
+check "table: the trimmed offsets at code 10 and at code 35, each from its own code's thresholds" {
     set bad {}
-    foreach r $rows w10 {-0.624 0.144 -0.816 0.672} w28 {-0.240 2.832 -1.344 0.816} {
-        if {abs([lindex $r 10] * 1e3 - $w10) > 0.25 || abs([lindex $r 13] * 1e3 - $w28) > 0.25} { lappend bad "[lindex $r 0]: [lindex $r 10] [lindex $r 13]" }
+    foreach r $rows w10 {-0.624 0.144 -0.816 0.672} w35 {-0.091 3.877 -1.549 0.872} {
+        if {abs([lindex $r 10] * 1e3 - $w10) > 0.25 || abs([lindex $r 13] * 1e3 - $w35) > 0.25} { lappend bad "[lindex $r 0]: [lindex $r 10] [lindex $r 13]" }
     }
     set bad
 } {}
@@ -82,9 +82,9 @@ check "table: the untrimmed thresholds at sign 1 and 0, OFF +- 39 mV (pad minus 
     }
     set bad
 } {}
-check "table: the trimmed thresholds at code 28 lie H(28) = 109.2 mV about their middle" {
+check "table: the trimmed thresholds at code 35 lie H(35) = 136.5 mV about their middle" {
     set bad {}
-    foreach r $rows s {1 -1 1 -1} { if {abs(0.5 * ([lindex $r 11] - [lindex $r 12]) * 1e3 - $s * 109.2) > 0.5} { lappend bad [lindex $r 0] } }
+    foreach r $rows s {1 -1 1 -1} { if {abs(0.5 * ([lindex $r 11] - [lindex $r 12]) * 1e3 - $s * 136.5) > 0.5} { lappend bad [lindex $r 0] } }
     set bad
 } {}
 check "table: the gain and the level map in its header" {regexp {pad-to-summing gain 0.4800 V/V; level map: generator = 1.8519 x \(pad - VREF\) \+ 0.8312 V} $tab} 1

@@ -47,33 +47,35 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 
 ## Results
 
-Run M (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit 1d83338 with an empty HOME, 8 cores, nothing else
-running, 2026-12-21; exit 0, SIGNOFF OPEN on both configurations: the lane's three flow rows open, the drawn block's
-own offset row open) is the run of the table below: every row at each corner is in `docs/results.md` (generated from
-its folder by `scripts/datasheet_results.py`). In it dfe_core is simulated from its extraction in every bench that
-holds it, every other block from its schematic; the offset bench runs the DQ bit's netlist with deser28 replaced
-by deser28's measured input load (kit MIMs; design notes); figures are the transistors' unless the row says model.
-Run L (commit 8467c6d, the same day, the offset bench on the whole bit) gave the same lane, pad and strobe figures
-to the last digit, trimmed offsets at most 4.61 / 6.59 / 4.94 mV, and the taps within the bench's repeat. A run of
-254 bits shows the lane working; it proves no error rate.
+Run O (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit 13673af with an empty HOME, 8 cores, nothing else
+running, 2026-12-21; exit 0; the lane's configuration SIGNOFF OPEN, its three flow rows open; the drawn block's
+SIGNOFF PASS) is the run of the table below: every row at each corner is in `docs/results.md` and
+`docs/results-dfe_core.md` (generated from its folders by `scripts/datasheet_results.py`). In it dfe_core is
+simulated from its extraction in every bench that holds it, every other block from its schematic; the offset bench
+runs the DQ bit's netlist with deser28 replaced by deser28's measured input load (kit MIMs; design notes); figures
+are the transistors' unless the row says model. Since run M (commit 1d83338) dfe_core lost its unused bias pin and
+diode, so ngspice draws the mismatch samples over a different device list and the offset figures are of other
+samples; the model's first tap became a table over h1 codes (below), so the logic trains other h1 codes; the offset
+bench sweeps each calibration pair as the logic does. A run of 254 bits shows the lane working; it proves no error
+rate.
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, run M |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 182.73 mV | 193.05 mV | 175.44 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, run M |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 183.9 mV; 0.64 % | 195.3 mV; 1.17 % | 194.3 mV; 10.76 % | at most 20 % | model fitted at the corner (lane bench), run M |
-| read energy, termination excluded | 4.003 pJ/bit | 3.411 pJ/bit | 4.354 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, run M |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 22, 7; (0,1) (0,1) (0,1) (0,1); 33; 29; 1 | 19, 6; (0,0) (0,1) (0,1) (0,1); 31; 20; 2 | 21, 7; (0,1) (0,1) (0,1) (0,1); 35; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run M |
-| where strobe samples, from the pulse centre | -42.3 ps | -34.9 ps | -34.5 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run M |
-| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, run M |
-| slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 4.13 mV | 6.35 mV | 4.93 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, deser28 as its input load, offset bench, run M (8 samples a corner) |
-| slicer offset before trim, worst of four (h1 code 10) | 20.54 mV | 20.47 mV | 22.22 mV | reported (stretch) | the same run |
-| slicer offset after trim on the drawn block alone, worst of four at h1 code 0 (before trim: 23.32 / 22.99 / 26.15 mV) | 5.33 mV | 6.23 mV | 5.12 mV | at most 12 mV at the slicer input, 8 mismatch samples | dfe_core extracted, gm_deg and the trim_dacs as schematics, the drawn block's offset bench (`signoff sim signoff/dfe_core.toml offset --corner C --samples 8`, commit 5ae6d01, 2026-12-21; not run M) |
-| strobe delay range, largest step, smallest step | 973.75 ps; 15.86, 14.76 ps | 1536.14 ps; 25.53, 22.61 ps | 614.45 ps; 9.95, 9.38 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench, run M |
-| statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV (by hand, 2026-12-21) | 0.744 UI, 248.46 mV | (not run) | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow run M; typical `signoff sim signoff/lane.toml model --corner typ_1p20V_25C` on commit 3687f04's model bench |
-| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.05, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), run M |
-| second tap: at code 0, at code 63, largest step, smallest step | 0.25, 67.55, 1.35, 0.60 mV | 0.25, 73.05, 1.60, 0.60 mV | 0, 62.80, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run M (one listed miss: signoff/pending logic_cal_exact) |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, run O |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 181.98 mV | 193.01 mV | 176.02 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, run O |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 182.9 mV; 0.53 % | 195.3 mV; 1.19 % | 193.7 mV; 10.02 % | at most 20 % | model fitted at the corner (lane bench), run O |
+| read energy, termination excluded | 4.085 pJ/bit | 3.434 pJ/bit | 4.490 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, run O |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 32, 6; (0,1) (0,1) (0,1) (0,1); 33; 29; 1 | 23, 6; (0,0) (0,1) (0,1) (0,1); 31; 20; 2 | 35, 6; (0,1) (0,1) (0,1) (0,1); 36; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run O |
+| where strobe samples, from the pulse centre | -42.3 ps | -34.9 ps | -34.5 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run O |
+| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, run O |
+| slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 5.531 mV | 5.806 mV | 5.741 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, deser28 as its input load, offset bench, run O (8 samples a corner; the bench's second code is 35 since, see below) |
+| slicer offset before trim, worst of four (h1 code 10) | 24.39 mV | 23.78 mV | 28.92 mV | reported (stretch) | the same run |
+| slicer offset after trim on the drawn block alone, worst of four at h1 code 0 | 5.328 mV (before trim 23.32 mV) | 6.226 mV (22.99 mV) | 5.124 mV (26.15 mV) | at most 12 mV at the slicer input, 8 mismatch samples | dfe_core extracted, gm_deg and the trim_dacs as schematics, the drawn block's offset bench: typical run O (signoff run holds the row there only: its locked row names no corners); slow and fast `signoff sim signoff/dfe_core.toml offset --corner C --samples 8`, commit 5ae6d01, 2026-12-21 |
+| strobe delay range, largest step, smallest step | 973.75 ps; 15.86, 14.76 ps | 1536.14 ps; 25.53, 22.61 ps | 614.45 ps; 9.95, 9.38 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench, run O |
+| statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV | 0.744 UI, 248.46 mV | 0.740 UI, 233.00 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow run O; typical and fast `signoff sim signoff/lane.toml model --corner C` on commit 9270e44's model bench, 2026-12-21 |
+| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.80, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), run O |
+| second tap: at code 0, at code 63, largest step, smallest step | 0.25, 67.30, 1.60, 0.85 mV | 0.25, 72.80, 2.35, 0.60 mV | 0, 62.80, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run O (one listed miss: signoff/pending logic_cal_exact) |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
@@ -99,7 +101,7 @@ the model (0 errors in 31,984 bits). Its codes drive the transistor lane, which 
 them: with an odd slip clke samples the odd bits, and the lane fails if its own edges say otherwise. The model's conditioned eye for the lane's
 own bit runs (the neighbours' crosstalk in) is given at the sampling instant, where the slicers' kickback
 scales the summing nodes' differential by 0.8748 / 0.8906 / 0.9447 and pulls it -0.29 / -0.39 / +0.04 mV
-(typical / slow / fast, deck K, run M); before the clock edge it is the static map's.
+(typical / slow / fast, deck K, runs M and O alike); before the clock edge it is the static map's.
 
 The model's first tap (`model/frontend.py`, h1_tap_mv): the tap compresses over its codes through the slicers'
 jk-port mirrors (`signoff/pending`: port_mirror_ratio), so the model holds each side's threshold change from code
@@ -137,43 +139,55 @@ renewed `model/params_default.json` gave 0 failures, 0 reset unknowns and 34.872
 signoff/lane.toml logic`, 2026-12-21; the same as run M). CI's cost: the session runs in the model bench and in
 each of the three lanes, 40 to 50 clocks more a run (two sets), 111 to 161 CPU s more a run (the lane at typical
 111; the model bench at typical side by side with the one before it 146 on a quiet machine and 156 on one loaded to
-5 to 7): about 7 to 11 CPU minutes more for CI (an estimate from these runs; CI was not rerun). Not run: the lane at
-the slow and fast corners with the table; the offset bench trims at h1 codes 10 and 28, and 28 now lies below the
-trained h1 at typical (`signoff/pending`: offset_h1_codes).
+5 to 7): about 7 to 11 CPU minutes more for CI (an estimate from these runs). Run O (below) ran the lanes at the
+three corners with the table: the logic trained h1 32 / 23 / 35 (typical / slow / fast; run M 22 / 19 / 21), h2 6 at
+each, and the lane carried PRBS7 with 0 errors in 254 bits at each corner. The offset bench's second h1 code, 28
+when it was the largest trained h1, is 35 since run O (below).
 
 Known weak point of the training (`signoff/pending`: tap_training_phase): the taps are trained where the
 eye's edges lie inside the VREF range (the eye at the slicer input is taller than the 64 codes of VREF), about
-175 ps before the pulse centre, so the trained h1 (22 at typical in run M; 32 with the model's h1 table, above) is about four times what the post-cursor asks
+175 ps before the pulse centre, so the trained h1 (22 at typical in run M; 32 in run O, with the model's h1 table, above) is about four times what the post-cursor asks
 at the final strobe (the model's best there: h1 5).
 
-CI's cost, measured (run M: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 1d83338 with an empty
-HOME, 8 cores, nothing else running, 2026-12-21, dfe_core extracted): **39 minutes on the wall clock (39:04) and
-279 CPU minutes** (user 16,693 s, system 61 s); exit 0, SIGNOFF OPEN on both configurations. Each bench's share,
-from its processes sampled every 2 s (CPU minutes; wall minutes of each run; a load of about 8 throughout):
+CI's cost, measured (run O: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 13673af with an empty
+HOME, 8 cores, nothing else running, 2026-12-21, dfe_core extracted): **49 minutes on the wall clock (49:17) and
+345 CPU minutes** (user 20,658 s, system 77 s); exit 0; the lane's configuration SIGNOFF OPEN (its three flow rows),
+the drawn block's SIGNOFF PASS. `make test` runs the own tests and both configurations side by side: the drawn
+block's configuration (`signoff run signoff/dfe_core.toml`: DRC, LVS, extraction, its layout fault and its offset
+bench's 8 samples) ended 4.2 minutes in, the lane's (`signoff run signoff/lane.toml`) 49.3 minutes in. Each bench's
+share, from its processes sampled every 2 s (CPU minutes; wall minutes of each run; a load of about 8 throughout):
 
-| bench | runs | CPU minutes | wall minutes a run | started, minutes into the run |
+| configuration: bench | runs | CPU minutes | wall minutes a run | started, minutes into the run |
 |---|---|---|---|---|
-| offset | 24 samples | 132.7 (4.5 to 6.6 a sample) | 4.4 to 6.6 | 0.1 to 23.3 |
-| lane | 3 corners | 68.4 (the lane's own log: 1,315 to 1,426 CPU s a corner; model part 392 to 452, training 69 to 79, PRBS run 842 to 906) | 22.2 to 23.7 | 0.1 |
-| taps | 3 corners | 39.1 | 12.4 to 14.0 | 23.8 to 24.1 |
-| strobe | 3 corners | 18.7 | 5.9 to 6.6 | 24.2 to 28.7 |
-| model | slow | 6.4 | 6.1 | 28.8 |
-| pad_ac | 3 corners and the termination fault's 3 reruns | 5.2 | under 1 a run | 0.1 and at the end |
-| logic | 1, and the logic fault's rerun | 3.7 | 3 to 4 | 28.9 |
-| the own tests, signoff itself, the drawn block's configuration (DRC, LVS, extraction, its fault) | | 3.1 | | 0 |
+| lane: offset | 24 samples | 162.9 (5.6 to 9.5 a sample) | 5.6 to 9.6 | 0.1 to 29.5 |
+| lane: lane | 3 corners | 82.9 (the lane's own log: 1,595 to 1,712 CPU s a corner; model part 600 to 660, training 82 to 88, PRBS run 913 to 981) | 28.5 to 30.3 | 0.1 |
+| lane: taps | 3 corners | 41.7 | 13.8 to 14.2 | 30.2 to 33.9 |
+| lane: strobe | 3 corners | 18.6 | 6.2 to 6.5 | 34.1 to 35.3 |
+| lane: model | slow | 8.4 | 8.0 | 35.4 |
+| lane: pad_ac | 3 corners and the termination fault's 3 reruns | 7.3 | 2 to 4 a run | 0.1 and at the end |
+| lane: logic | 1, and the logic fault's rerun | 3.8 | 3.2 | 36.4 |
+| dfe_core: offset | 8 samples at typical | 13.6 (96 to 110 CPU s a sample) | 3.4 to 3.9 | 0.1 to 0.3 |
+| the own tests, signoff itself, the drawn block's DRC, LVS, extraction and fault | | 4.4 | | 0 |
 
-Run N, the same command on commit 1dece2a (the fit's standard error read again, design notes), gave every
-figure and verdict of run M to the last digit (signoff's spec/table.md and values.csv identical) in 36 minutes on
-the wall clock and 253 CPU minutes. The longest bench is the lane at the fast corner (23.7 minutes, 23.6 CPU minutes). signoff starts the runs in the
+The longest bench is the lane at the fast corner (30.3 minutes, 28.4 CPU minutes). signoff starts the runs in the
 order of the locked rows (the lanes, pad_ac, the 24 offset samples, then taps, strobe, model and logic), so the
-taps, started 24 minutes in, end the run. Run L (commit 8467c6d, the same day, before this commit's levers) took
-113 minutes and 729 CPU minutes under the same conditions; the levers are in `docs/attempts/ci-time.md` (attempts
-7, 10, 12 to 14 adopted; 8, 9, 11, 15 and 16 not): the offset bench on the DQ bit with deser28's measured input
-load and a smooth select (0.56 to 0.68 of a sample's CPU), KLU and closer ramps in the taps bench, the strobe
-bench saving only what it reads. A two-core machine would need about 220 to 279 CPU minutes for the same work
-(less contention than eight runs at once; the offset sample took 4.6 to 5.9 CPU minutes at a load of 5 to 7 by
-hand against 4.5 to 6.6 here), so 110 to 140 minutes on the wall clock: an estimate, not run, past CI's 120;
-signoff/pending: ci_time (the specification's aim is 30 minutes).
+taps, started 30 to 34 minutes in, end the run (the taps at fast ended 48.1 minutes in). Against run M (commit
+1d83338: 39 minutes, 279 CPU minutes, the lane's configuration alone with the drawn block's DRC and LVS) the run
+adds the drawn block's offset bench (13.6 CPU minutes), the model's h1 table (the threshold session at two h1
+codes more in the three lanes and the model bench; measured by hand at 111 to 161 CPU s a run) and the offset
+bench's sweep of each calibration pair as the logic sweeps it (12 to 22 calibration operating points a sample
+against 9 to 15; +17 % by hand at typical). The lanes took 82.9 against 68.4 CPU minutes, the model bench 8.4
+against 6.4 and the offset bench 162.9 against 132.7: more than those two changes account for by the hand
+measurements; the rest is not attributed (the machine ran eight to nine processes throughout, as in run M). Run L (commit 8467c6d, before the
+levers of `docs/attempts/ci-time.md`, attempts 7, 10, 12 to 14) took 113 minutes and 729 CPU minutes. A two-core
+machine would need about 300 to 345 CPU minutes for the same work, so 150 to 175 minutes on the wall clock: an
+estimate, not run, past CI's 120; signoff/pending: ci_time (the specification's aim is 30 minutes).
+After run O the offset bench's second h1 code went from 28 to 35 (the largest h1 the training gave in run O: 32 /
+23 / 35 at typical / slow / fast); the bench takes as many thresholds as before. At the fast corner with it
+(`signoff sim signoff/lane.toml offset --corner fast_1p26V_0C --samples 8 -j 8` on commit 13673af's tree with
+the change, dfe_core extracted, 2026-12-21): the same trims and worst trimmed offset as run O (5.741 mV, sample 5,
+at h1 code 10), at code 35 at most 4.97 mV (at code 28 in run O at most 5.23 mV); 442 CPU s a sample at a load of
+8. Typical and slow were not rerun with it.
 The read energy follows the strobe code (the delay line's switched loads).
 
 What the DFE buys, from the model fitted at each corner in run E (before the slicer and DAC changes; run K's codes differ,
@@ -270,7 +284,7 @@ first, and runs both configurations side by side:
 | `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | on the whole DQ bit: the front end (.ac), h2 (dc), the summing nodes at the sampling instant (deck K), the slicer thresholds at h1 codes 0, 5, 16 and 63 and with the trims (the same threshold library as the taps and offset benches) and the strobe table at the corner, the model fitted to them, the statistical eye | stateye_width, stateye_height |
 | `pad_ac` (`benches/pad_ac.tcl`) | the whole DQ bit at the pad, .ac against 40 ohm, termination untrimmed | return_loss |
 | `strobe` (`benches/strobe.tcl`) | the strobe path over every delay code, after a 4-period preamble | strobe_range_fast, strobe_range_slow, strobe_step, strobe_monotonic |
-| `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | the DQ bit's own netlist (`circuits/dq_bit.spice`) with its deser28 replaced by deser28's measured input load (kit MIMs on de, do and the clocks), with mismatch, 8 samples: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order in the calibration input mode (cal_en = 1, termination on, the write driver and the DRAM driver in high impedance, no bench source on the pad) at h1 code 10, then the trimmed offsets at h1 codes 10 and 28 (the largest h1 the training gave); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
+| `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | the DQ bit's own netlist (`circuits/dq_bit.spice`) with its deser28 replaced by deser28's measured input load (kit MIMs on de, do and the clocks), with mismatch, 8 samples: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order in the calibration input mode (cal_en = 1, termination on, the write driver and the DRAM driver in high impedance, no bench source on the pad) at h1 code 10, then the trimmed offsets at h1 codes 10 and 35 (the largest h1 the training gave in run O); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
 | `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | the equaliser as `dq_bit` holds it (`circuits/dq_eq.spice`: gm_deg, the real DACs, dfe_core, unroll_mux as the slicers' load; the h2 sign from bench sources); each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
 | `offset` of `signoff/dfe_core.toml` (`benches/offset.tcl core`, `benches/threshold.tcl` kind core) | dfe_core's extraction alone with gm_deg on its summing nodes, its four trim_dacs and bias_gen as schematics, the left-out h1 and h2 tap_dacs and unroll_mux as kit MIMs of their measured loads (`docs/blocks.md`, the drawn block), with mismatch, 8 samples a corner: h1 at code 0, each slicer's threshold after 0s untrimmed, the calibration in the calibration input mode in the logic's order and sweep, the trimmed threshold; 61 to 64 CPU s a sample (2026-12-21, under a load of 4 to 6; not in runs M and N); signoff run holds the row at the typical corner (8 samples), the whole configuration 443 CPU s | offset_trimmed_drawn |

@@ -347,3 +347,11 @@ at the operating point) was for a failure, not for cost: at typical the operatin
 gmin stepping were 1 to 9 a sample in run I against 2 to 5 in a run of the same 8 samples before it. The
 floors above show that 160 CPU minutes is out of reach while the offset rows run 24 samples of the whole DQ
 bit's transistors with every threshold after a fixed history, and the lane and taps rows run at three corners; the row stays in signoff/pending (ci_time) with the measured figure.
+
+## Run O: CI with both configurations (2026-12-21)
+- `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 13673af, empty HOME, 8 cores, nothing else running:
+  49:17 on the wall clock, 345 CPU minutes, exit 0. The drawn block's configuration (its offset bench at typical, 8
+  samples, 13.6 CPU minutes) ended 4.2 minutes in; the lane's 49.3 minutes in. The bench shares are in the README.
+- The tail: the taps (13.8 to 14.2 minutes a corner) start 30 to 34 minutes in, after the lanes (28.5 to 30.3
+  minutes), since signoff starts runs in the locked rows' order (attempt 16). With the same CPU the run could not
+  end before about 43 minutes (345 CPU minutes over 8 cores), so the order costs at most about 6 minutes here.
