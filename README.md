@@ -169,6 +169,12 @@ share, from its processes sampled every 2 s (CPU minutes; wall minutes of each r
 | dfe_core: offset | 8 samples at typical | 13.6 (96 to 110 CPU s a sample) | 3.4 to 3.9 | 0.1 to 0.3 |
 | the own tests, signoff itself, the drawn block's DRC, LVS, extraction and fault | | 4.4 | | 0 |
 
+Against the benches' cost targets (the project's): taps 13.7 to 14.1 CPU minutes a corner here (at most 15),
+strobe 6.1 to 6.4 (at most 8), the lane's offset bench 315 CPU s a sample at typical by hand (`signoff sim
+signoff/lane.toml offset --corner typ_1p20V_25C --samples 8 -j 4`, commit 289bf80 with the pair sweep, a load of
+about 7, 2026-12-21; at most 350 on a quiet machine) and 5.6 to 9.5 CPU minutes a sample here at a load of 8, the
+drawn block's offset bench 96 to 110 CPU s a sample here (at most 150 on a quiet machine) and 13.6 CPU minutes for
+its configuration's 8 samples (at most 40). No figure here is from a quiet machine.
 The longest bench is the lane at the fast corner (30.3 minutes, 28.4 CPU minutes). signoff starts the runs in the
 order of the locked rows (the lanes, pad_ac, the 24 offset samples, then taps, strobe, model and logic), so the
 taps, started 30 to 34 minutes in, end the run (the taps at fast ended 48.1 minutes in). Against run M (commit
