@@ -171,7 +171,7 @@ share, from its processes sampled every 2 s (CPU minutes; wall minutes of each r
 
 Against the benches' cost targets (the project's): taps 13.7 to 14.1 CPU minutes a corner here (at most 15),
 strobe 6.1 to 6.4 (at most 8), the lane's offset bench 315 CPU s a sample at typical by hand (`signoff sim
-signoff/lane.toml offset --corner typ_1p20V_25C --samples 8 -j 4`, commit 289bf80 with the pair sweep, a load of
+signoff/lane.toml offset --corner typ_1p20V_25C --samples 8 -j 4`, the bench of commit 578b442, run before that commit on its tree, a load of
 about 7, 2026-12-21; at most 350 on a quiet machine) and 5.6 to 9.5 CPU minutes a sample here at a load of 8, the
 drawn block's offset bench 96 to 110 CPU s a sample here (at most 150 on a quiet machine) and 13.6 CPU minutes for
 its configuration's 8 samples (at most 40). No figure here is from a quiet machine.

@@ -1085,7 +1085,7 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   (tests/test_offset_core.tcl). The lane's offset bench (benches/offset.tcl on the DQ bit's front) took each
   pass the same way, so it now sweeps as well (off::cal_pass is gone). Both ways side by side on the same eight
   mismatch samples at typical (`signoff sim signoff/lane.toml offset --corner typ_1p20V_25C --samples 8 -j 4`,
-  dfe_core extracted, commit 289bf80 against it with the sweep, 2026-12-21): 2 of the 32 trims moved by one
+  dfe_core extracted, commit 289bf80 against its tree with the sweep, committed as 578b442, 2026-12-21): 2 of the 32 trims moved by one
   value (sample 6 slicer 2: -2 to -1; sample 7 slicer 0: -3 to -2), worst trimmed offset 5.531 against 5.597 mV
   (untrimmed 24.387 mV in both), calibration operating points 12 to 22 a sample against 9 to 15, user time of the
   eight samples 2,522 against 2,164 CPU s (+17 %, at a load of about 7).
