@@ -345,6 +345,20 @@ proc off::calibrate {tu} {
     return [list $trims $v1 $v0]
 }
 
+# The bench's records in DIR: offset_ramps.txt (each threshold's ramp) and offset_cal.txt (the
+# calibration's decisions in order); NOTE goes into their first lines after the script's name.
+proc off::write_records {dir note} {
+    variable ramps; variable steps; variable ops
+    set f [open [file join $dir offset_ramps.txt] w]
+    puts $f "# written by benches/offset.tcl$note: each threshold's h1 code, h1 sign, slicer, ramp, prediction (V), threshold found (V), decisions asked (parks included)"
+    foreach x $ramps { puts $f $x }
+    close $f
+    set f [open [file join $dir offset_cal.txt] w]
+    puts $f "# written by benches/offset.tcl$note: the calibration's decisions in order: phase, slicer, trim value, decision ($ops operating points)"
+    foreach x $steps { puts $f $x }
+    close $f
+}
+
 proc off::main {} {
     variable h1cal; variable h1codes; variable h1_guess; variable h1_ratio; variable trim_guess
     variable steps; variable ops; variable clocks; variable ramps
@@ -400,14 +414,7 @@ proc off::main {} {
         puts $f $row
     }
     close $f
-    set f [open [file join $dir offset_ramps.txt] w]
-    puts $f "# written by benches/offset.tcl: each threshold's h1 code, h1 sign, slicer, ramp, prediction (V), threshold found (V), decisions asked (parks included)"
-    foreach x $ramps { puts $f $x }
-    close $f
-    set f [open [file join $dir offset_cal.txt] w]
-    puts $f "# written by benches/offset.tcl: the calibration's decisions in order: phase, slicer, trim value, decision ($ops operating points)"
-    foreach s $steps { puts $f $s }
-    close $f
+    off::write_records $dir ""
     puts "offset: gain pad to summing nodes [format %.4f $gain] V/V; trims [join $trims { }]; $ops calibration operating points, $clocks clocks of threshold runs"
     puts "offset: offsets untrimmed [join [lmap x $un {format %.2f [expr {$x * 1e3}]}] { }] mV; trimmed [join [lmap c $h1codes {format "at h1 %d: %s" $c [join [lmap x [dict get $tr $c] {format %.2f [expr {$x * 1e3}]}] { }]}] {; }] mV (slicers 0 to 3, slicer input)"
     return [off::figures $un $tr]
@@ -535,14 +542,7 @@ proc off::core_main {} {
         puts $f [list $k [lindex $tu $k] [lindex $un $k] [lindex $v $k] [lindex $trims $k] [thr::fmt [lindex $g $k]] [lindex $tt $k] [lindex $tr $k]]
     }
     close $f
-    set f [open [file join $dir offset_ramps.txt] w]
-    puts $f "# written by benches/offset.tcl (mode core): each threshold's h1 code, h1 sign, slicer, ramp, prediction (V), threshold found (V), decisions asked (parks included)"
-    foreach x $ramps { puts $f $x }
-    close $f
-    set f [open [file join $dir offset_cal.txt] w]
-    puts $f "# written by benches/offset.tcl (mode core): the calibration's decisions in order: phase, slicer, trim value, decision ($ops operating points)"
-    foreach x $steps { puts $f $x }
-    close $f
+    off::write_records $dir " (mode core)"
     puts "offset: gain pad to summing nodes [format %.4f $gain] V/V; trims [join $trims { }]; $ops calibration operating points, $clocks clocks of threshold runs"
     puts "offset: offsets untrimmed [join [lmap x $un {format %.2f [expr {$x * 1e3}]}] { }] mV; trimmed [join [lmap x $tr {format %.2f [expr {$x * 1e3}]}] { }] mV (slicers 0 to 3, slicer input, h1 code 0)"
     return [off::figures_core $un $tr]
