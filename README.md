@@ -50,7 +50,8 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 Run O (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit 13673af with an empty HOME, 8 cores, nothing else
 running, 2026-12-21; exit 0; the lane's configuration SIGNOFF OPEN, its three flow rows open; the drawn block's
 SIGNOFF PASS) is the run of the table below: every row at each corner is in `docs/results.md` and
-`docs/results-dfe_core.md` (generated from its folders by `scripts/datasheet_results.py`). In it dfe_core is
+`docs/results-dfe_core.md` (generated from its folders by `scripts/datasheet_results.py`; the latter since from the
+drawn block's configuration run by hand with its project row at three corners, below). In it dfe_core is
 simulated from its extraction in every bench that holds it, every other block from its schematic; the offset bench
 runs the DQ bit's netlist with deser28 replaced by deser28's measured input load (kit MIMs; design notes); figures
 are the transistors' unless the row says model. Since run M (commit 1d83338) dfe_core lost its unused bias pin and
@@ -70,7 +71,7 @@ rate.
 | pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, run O |
 | slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 5.531 mV | 5.806 mV | 5.741 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, deser28 as its input load, offset bench, run O (8 samples a corner; the bench's second code is 35 since, see below) |
 | slicer offset before trim, worst of four (h1 code 10) | 24.39 mV | 23.78 mV | 28.92 mV | reported (stretch) | the same run |
-| slicer offset after trim on the drawn block alone, worst of four at h1 code 0 | 5.328 mV (before trim 23.32 mV) | 6.226 mV (22.99 mV) | 5.124 mV (26.15 mV) | at most 12 mV at the slicer input, 8 mismatch samples | dfe_core extracted, gm_deg and the trim_dacs as schematics, the drawn block's offset bench: typical run O (signoff run holds the row there only: its locked row names no corners); slow and fast `signoff sim signoff/dfe_core.toml offset --corner C --samples 8`, commit 5ae6d01, 2026-12-21 |
+| slicer offset after trim on the drawn block alone, worst of four at h1 code 0 | 5.328 mV (before trim 23.32 mV) | 6.226 mV (22.99 mV) | 5.124 mV (26.15 mV) | at most 12 mV at the slicer input, 8 mismatch samples | dfe_core extracted, gm_deg and the trim_dacs as schematics, the drawn block's offset bench: typical run O (the locked row names no corners, so signoff runs its samples at typical only); slow and fast `signoff sim signoff/dfe_core.toml offset --corner C --samples 8`, commit 5ae6d01, and the project's row offset_trimmed_drawn_corners at all three in `signoff run signoff/dfe_core.toml` by hand (commit 1c6be63's tree with the row, 2026-12-21): the same figures |
 | strobe delay range, largest step, smallest step | 973.75 ps; 15.86, 14.76 ps | 1536.14 ps; 25.53, 22.61 ps | 614.45 ps; 9.95, 9.38 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench, run O |
 | statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV | 0.744 UI, 248.46 mV | 0.740 UI, 233.00 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow run O; typical and fast `signoff sim signoff/lane.toml model --corner C` on commit 9270e44's model bench, 2026-12-21 |
 | first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.80, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), run O |
@@ -193,7 +194,11 @@ After run O the offset bench's second h1 code went from 28 to 35 (the largest h1
 (`signoff sim signoff/lane.toml offset --corner fast_1p26V_0C --samples 8 -j 8` on commit 13673af's tree with
 the change, dfe_core extracted, 2026-12-21): the same trims and worst trimmed offset as run O (5.741 mV, sample 5,
 at h1 code 10), at code 35 at most 4.97 mV (at code 28 in run O at most 5.23 mV); 442 CPU s a sample at a load of
-8. Typical and slow were not rerun with it.
+8. Typical and slow were not rerun with it. Since run O the drawn block's configuration also holds the project's row
+offset_trimmed_drawn_corners (the locked row's figure and bar at slow and fast too: 16 samples more): by hand the
+whole configuration took 1,732 CPU s (29 CPU minutes) and 4.0 minutes on the wall clock at a load of about 9
+(2026-12-21), against run O's 13.6 CPU minutes for its offset bench; CI was not rerun with it (an estimated 360
+CPU minutes in all; the configuration ends long before the lane's).
 The read energy follows the strobe code (the delay line's switched loads).
 
 What the DFE buys, from the model fitted at each corner in run E (before the slicer and DAC changes; run K's codes differ,
@@ -281,7 +286,8 @@ failed stands in `signoff/pending`, which is the list of what is not met yet. Th
 rows) and names every leaf block as a cell with its schematic, and the benches below; and
 `signoff/dfe_core.toml`, the drawn block's (the locked `signoff/dfe_core.limits.toml`: its DRC with the kit's
 KLayout deck, its LVS and extraction by Magic and netgen, and one row, the offset after trim on the extracted block
-alone, with its own offset bench, the last line of the table below). `make test` builds the GDS from the script
+alone, with its own offset bench, the last line of the table below; the locked row names no corners, so the
+configuration adds the project's own row offset_trimmed_drawn_corners, the same figure and bar at the three corners). `make test` builds the GDS from the script
 first, and runs both configurations side by side:
 
 | bench | what it runs | rows |
@@ -293,7 +299,7 @@ first, and runs both configurations side by side:
 | `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | the DQ bit's own netlist (`circuits/dq_bit.spice`) with its deser28 replaced by deser28's measured input load (kit MIMs on de, do and the clocks), with mismatch, 8 samples: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order in the calibration input mode (cal_en = 1, termination on, the write driver and the DRAM driver in high impedance, no bench source on the pad) at h1 code 10, then the trimmed offsets at h1 codes 10 and 35 (the largest h1 the training gave in run O); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
 | `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | the equaliser as `dq_bit` holds it (`circuits/dq_eq.spice`: gm_deg, the real DACs, dfe_core, unroll_mux as the slicers' load; the h2 sign from bench sources); each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
-| `offset` of `signoff/dfe_core.toml` (`benches/offset.tcl core`, `benches/threshold.tcl` kind core) | dfe_core's extraction alone with gm_deg on its summing nodes, its four trim_dacs and bias_gen as schematics, the left-out h1 and h2 tap_dacs and unroll_mux as kit MIMs of their measured loads (`docs/blocks.md`, the drawn block), with mismatch, 8 samples a corner: h1 at code 0, each slicer's threshold after 0s untrimmed, the calibration in the calibration input mode in the logic's order and sweep, the trimmed threshold; 61 to 64 CPU s a sample (2026-12-21, under a load of 4 to 6; not in runs M and N); signoff run holds the row at the typical corner (8 samples), the whole configuration 443 CPU s | offset_trimmed_drawn |
+| `offset` of `signoff/dfe_core.toml` (`benches/offset.tcl core`, `benches/threshold.tcl` kind core) | dfe_core's extraction alone with gm_deg on its summing nodes, its four trim_dacs and bias_gen as schematics, the left-out h1 and h2 tap_dacs and unroll_mux as kit MIMs of their measured loads (`docs/blocks.md`, the drawn block), with mismatch, 8 samples a corner: h1 at code 0, each slicer's threshold after 0s untrimmed, the calibration in the calibration input mode in the logic's order and sweep, the trimmed threshold; 61 to 64 CPU s a sample by hand (2026-12-21, under a load of 4 to 6), 96 to 110 in run O; the locked row runs at the typical corner (8 samples: run O), the project's row at the three (24 samples; since run O: 1,732 CPU s and 4.0 minutes for the whole configuration by hand at a load of about 9) | offset_trimmed_drawn, offset_trimmed_drawn_corners |
 
 Three faults are planted: the layout's (`tests/faults/dfe_core_missing_via.patch`, slicer 0's sump feed
 drawn without its Via3) must fail the drawn block's LVS; the logic's
