@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Study of the training's place (model estimates): eye height at the logic's codes, the model's best, and an emulated training by eye height over a VREF range stretched by a common trim offset.
 
-    python3 dev/train_study.py --case PARAMS.json CODES.json [--case ...] [--passes N]
+    python3 dev/train_study.py --case PARAMS.json CODES.json [--case ...] [--passes N] [--rule-ber B] [--no-best]
 
 PARAMS   a parameter set fitted at a corner by the model bench (it must hold the strobe table strobe_sample_ps);
 CODES    the logic's codes for one pin at that corner (benches/train_pin.py's output; its board_mm is the pin's).
@@ -28,6 +28,9 @@ For each case it prints, at the BER contour of the parameters (1e-12) with their
          ranked by that height (h2 by its mean over five codes, as rtl/tap_train.sv), the tap the middle of the
          longest run of the best rank; then a margin scan at the trained taps picks the strobe by the same
          rule. The rule's codes are then scored like the best (trims calibrated).
+  --rule-ber B: the rule's points pass at the contour of BER B instead of the parameters' (the logic's points
+  pass where a 16-bit word has no error, far above 1e-12); the scores stay at the parameters' BER. --no-best:
+  skip the search for the best (about 6 CPU minutes a case).
   "+x ps" is the strobe's sampling phase from the pulse centre (Eye.strobe_phase).
 Exits 2 with a message on a missing or garbled input, or when a self-check of the emulation fails.
 """
@@ -218,6 +221,7 @@ class Rule:
 
 
 def emulate(eye, rows_half, passes):
+    """The rule's sequence on EYE (whose parameters' BER is the points' pass contour)."""
     rule = Rule(eye)
     h1 = h2 = 0
     steps = []
@@ -243,7 +247,7 @@ def fmt(r):
             f"{r['height_mv']:6.1f} mV, {r['width_ui']:.3f} UI{'' if r['margin_ok'] else ' (margin NOT kept)'}")
 
 
-def study(params_path, codes_path, passes, out=sys.stdout):
+def study(params_path, codes_path, passes, rule_ber=None, do_best=True, out=sys.stdout):
     t0 = time.process_time()
     params, codes, board = load_case(params_path, codes_path)
     eye = stateye.Eye(params, board_mm=board)
@@ -260,7 +264,9 @@ def study(params_path, codes_path, passes, out=sys.stdout):
           f"sign {ts} mag {tm}", file=out)
     logic = score(eye, codes["h1"], codes["h2"], codes["strobe"], codes["trim_sign"], codes["trim_mag"], margin_ps)
     print(f"{corner} logic: {fmt(logic)} (the logic's trims sign {codes['trim_sign']} mag {codes['trim_mag']})", file=out)
-    rule, steps, final = emulate(eye, rows_half, passes)
+    reye = eye if rule_ber is None else stateye.Eye(dict(params, ber=rule_ber), board_mm=board)
+    print(f"# rule: points pass at the contour of BER {reye.p['ber']:g}", file=out)
+    rule, steps, final = emulate(reye, rows_half, passes)
     print(f"# rule: VREF step {rule.vstep:.3f} mV; offsets' shifts in VREF codes "
           f"{', '.join(f'{T:+d}: {rule.shift[T]:+d}' for T in OFFSETS)}; stretched range codes "
           f"{rule.lo_end} .. {rule.hi_end} ({(rule.hi_end - rule.lo_end + 1) * rule.vstep:.1f} mV)", file=out)
@@ -270,18 +276,21 @@ def study(params_path, codes_path, passes, out=sys.stdout):
         else:
             print(f"# rule pass {st['pass']}: training strobe {st['train_strobe']}, h1 {st['h1']} h2 {st['h2']}, "
                   f"strobe {st['strobe']} (its row {st['row_codes']} codes, {st['row_mv']:.1f} mV)", file=out)
-    free, best = model_best(eye, ts, tm, margin_ps)
-    b = score(eye, best["h1"], best["h2"], best["strobe"], ts, tm, margin_ps)
-    print(f"# best without the margin: h1 {free['h1']} h2 {free['h2']} strobe {free['strobe']} "
-          f"({eye.strobe_phase(free['strobe']):+.1f} ps): {free['height_mv']:.1f} mV; with it, "
-          f"{best['checked']} candidates checked", file=out)
-    print(f"{corner} best:  {fmt(b)}", file=out)
+    b = None
+    if do_best:
+        free, best = model_best(eye, ts, tm, margin_ps)
+        b = score(eye, best["h1"], best["h2"], best["strobe"], ts, tm, margin_ps)
+        print(f"# best without the margin: h1 {free['h1']} h2 {free['h2']} strobe {free['strobe']} "
+              f"({eye.strobe_phase(free['strobe']):+.1f} ps): {free['height_mv']:.1f} mV; with it, "
+              f"{best['checked']} candidates checked", file=out)
+        print(f"{corner} best:  {fmt(b)}", file=out)
     if final is None:
         print(f"{corner} rule:  no codes (the emulated training found no strobe row)", file=out)
         r = None
     else:
         r = score(eye, *final, ts, tm, margin_ps)
-        print(f"{corner} rule:  {fmt(r)}; best less rule {b['height_mv'] - r['height_mv']:.1f} mV", file=out)
+        gap = "" if b is None else f"; best less rule {b['height_mv'] - r['height_mv']:.1f} mV"
+        print(f"{corner} rule:  {fmt(r)}{gap}", file=out)
     print(f"# {corner}: {time.process_time() - t0:.0f} CPU s", file=out)
     return logic, b, r
 
@@ -290,14 +299,19 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--case", nargs=2, action="append", required=True, metavar=("PARAMS", "CODES"))
     ap.add_argument("--passes", type=int, default=2, help="passes of the emulated training (1 .. 4)")
+    ap.add_argument("--rule-ber", type=float, default=None, help="the rule's points' pass contour (1e-15 .. 0.1)")
+    ap.add_argument("--no-best", action="store_true", help="skip the search for the model's best")
     a = ap.parse_args(argv)
+    if a.rule_ber is not None and not (math.isfinite(a.rule_ber) and 1e-15 <= a.rule_ber <= 0.1):
+        print("train_study: --rule-ber must lie in 1e-15 .. 0.1", file=sys.stderr)
+        return 2
     if not 1 <= a.passes <= 4:
         print("train_study: --passes must be 1 .. 4", file=sys.stderr)
         return 2
     print(f"# {stateye.ESTIMATE}")
     try:
         for pp, cp in a.case:
-            study(pp, cp, a.passes)
+            study(pp, cp, a.passes, a.rule_ber, not a.no_best)
     except (StudyError, OSError, json.JSONDecodeError) as e:
         print(f"train_study: {e}", file=sys.stderr)
         return 2
