@@ -47,11 +47,12 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 
 ## Results
 
-Run O (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit 13673af with an empty HOME, 8 cores, nothing else
+Run P (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit 73d8854 with an empty HOME, 8 cores, nothing else
 running, 2026-12-21; exit 0; the lane's configuration SIGNOFF OPEN, its three flow rows open; the drawn block's
-SIGNOFF PASS) is the run of the table below: every row at each corner is in `docs/results.md` and
-`docs/results-dfe_core.md` (generated from its folders by `scripts/datasheet_results.py`; the latter since from the
-drawn block's configuration run by hand with its project row at three corners, below). In it dfe_core is
+SIGNOFF PASS, its project row at three corners included) is the run of the table below: every row at each corner
+is in `docs/results.md` and `docs/results-dfe_core.md` (generated from its folders by
+`scripts/datasheet_results.py`). Run O (commit 13673af, the same day) gave every figure of run P to the last digit
+but the lane's trimmed offsets, whose second h1 code went from 28 to 35 between them. In it dfe_core is
 simulated from its extraction in every bench that holds it, every other block from its schematic; the offset bench
 runs the DQ bit's netlist with deser28 replaced by deser28's measured input load (kit MIMs; design notes); figures
 are the transistors' unless the row says model. Since run M (commit 1d83338) dfe_core lost its unused bias pin and
@@ -62,21 +63,21 @@ rate.
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, run O |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 181.98 mV | 193.01 mV | 176.02 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, run O |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 182.9 mV; 0.53 % | 195.3 mV; 1.19 % | 193.7 mV; 10.02 % | at most 20 % | model fitted at the corner (lane bench), run O |
-| read energy, termination excluded | 4.085 pJ/bit | 3.434 pJ/bit | 4.490 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, run O |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 32, 6; (0,1) (0,1) (0,1) (0,1); 33; 29; 1 | 23, 6; (0,0) (0,1) (0,1) (0,1); 31; 20; 2 | 35, 6; (0,1) (0,1) (0,1) (0,1); 36; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run O |
-| where strobe samples, from the pulse centre | -42.3 ps | -34.9 ps | -34.5 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run O |
-| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, run O |
-| slicer offset after trim, worst of four and of h1 codes 10 and 28 (calibrated at 10 in the calibration input mode) | 5.531 mV | 5.806 mV | 5.741 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, deser28 as its input load, offset bench, run O (8 samples a corner; the bench's second code is 35 since, see below) |
-| slicer offset before trim, worst of four (h1 code 10) | 24.39 mV | 23.78 mV | 28.92 mV | reported (stretch) | the same run |
-| slicer offset after trim on the drawn block alone, worst of four at h1 code 0 | 5.328 mV (before trim 23.32 mV) | 6.226 mV (22.99 mV) | 5.124 mV (26.15 mV) | at most 12 mV at the slicer input, 8 mismatch samples | dfe_core extracted, gm_deg and the trim_dacs as schematics, the drawn block's offset bench: typical run O (the locked row names no corners, so signoff runs its samples at typical only); slow and fast `signoff sim signoff/dfe_core.toml offset --corner C --samples 8`, commit 5ae6d01, and the project's row offset_trimmed_drawn_corners at all three in `signoff run signoff/dfe_core.toml` by hand (commit 1c6be63's tree with the row, 2026-12-21): the same figures |
-| strobe delay range, largest step, smallest step | 973.75 ps; 15.86, 14.76 ps | 1536.14 ps; 25.53, 22.61 ps | 614.45 ps; 9.95, 9.38 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench, run O |
-| statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV | 0.744 UI, 248.46 mV | 0.740 UI, 233.00 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow run O; typical and fast `signoff sim signoff/lane.toml model --corner C` on commit 9270e44's model bench, 2026-12-21 |
-| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.80, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), run O |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, runs O and P |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 181.98 mV | 193.01 mV | 176.02 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, runs O and P |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 182.9 mV; 0.53 % | 195.3 mV; 1.19 % | 193.7 mV; 10.02 % | at most 20 % | model fitted at the corner (lane bench), runs O and P |
+| read energy, termination excluded | 4.085 pJ/bit | 3.434 pJ/bit | 4.490 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, runs O and P |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 32, 6; (0,1) (0,1) (0,1) (0,1); 33; 29; 1 | 23, 6; (0,0) (0,1) (0,1) (0,1); 31; 20; 2 | 35, 6; (0,1) (0,1) (0,1) (0,1); 36; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), runs O and P |
+| where strobe samples, from the pulse centre | -42.3 ps | -34.9 ps | -34.5 ps | (none) | model, the strobe table fitted at the corner by the lane bench, runs O and P |
+| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, runs O and P |
+| slicer offset after trim, worst of four and of h1 codes 10 and 35 (calibrated at 10 in the calibration input mode) | 5.531 mV | 6.274 mV | 5.741 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, deser28 as its input load, offset bench, run P (8 samples a corner; run O, at codes 10 and 28: 5.531 / 5.806 / 5.741 mV) |
+| slicer offset before trim, worst of four (h1 code 10) | 24.39 mV | 23.78 mV | 28.92 mV | reported (stretch) | runs O and P |
+| slicer offset after trim on the drawn block alone, worst of four at h1 code 0 | 5.328 mV (before trim 23.32 mV) | 6.226 mV (22.99 mV) | 5.124 mV (26.15 mV) | at most 12 mV at the slicer input, 8 mismatch samples | dfe_core extracted, gm_deg and the trim_dacs as schematics, the drawn block's offset bench, run P: the locked row at typical (it names no corners, so signoff runs its samples there only), the project's row offset_trimmed_drawn_corners at all three (the same figures as `signoff sim signoff/dfe_core.toml offset --corner C --samples 8`, commit 5ae6d01) |
+| strobe delay range, largest step, smallest step | 973.75 ps; 15.86, 14.76 ps | 1536.14 ps; 25.53, 22.61 ps | 614.45 ps; 9.95, 9.38 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench, runs O and P |
+| statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV | 0.744 UI, 248.46 mV | 0.740 UI, 233.00 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow runs O and P; typical and fast `signoff sim signoff/lane.toml model --corner C` on commit 9270e44's model bench, 2026-12-21 |
+| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.80, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), runs O and P |
 | second tap: at code 0, at code 63, largest step, smallest step | 0.25, 67.30, 1.60, 0.85 mV | 0.25, 72.80, 2.35, 0.60 mV | 0, 62.80, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run O (one listed miss: signoff/pending logic_cal_exact) |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), runs O and P (one listed miss: signoff/pending logic_cal_exact) |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
@@ -143,62 +144,55 @@ each of the three lanes, 40 to 50 clocks more a run (two sets), 111 to 161 CPU s
 5 to 7): about 7 to 11 CPU minutes more for CI (an estimate from these runs). Run O (below) ran the lanes at the
 three corners with the table: the logic trained h1 32 / 23 / 35 (typical / slow / fast; run M 22 / 19 / 21), h2 6 at
 each, and the lane carried PRBS7 with 0 errors in 254 bits at each corner. The offset bench's second h1 code, 28
-when it was the largest trained h1, is 35 since run O (below).
+when it was the largest trained h1, is 35 since run O (below; run P ran it).
 
 Known weak point of the training (`signoff/pending`: tap_training_phase): the taps are trained where the
 eye's edges lie inside the VREF range (the eye at the slicer input is taller than the 64 codes of VREF), about
 175 ps before the pulse centre, so the trained h1 (22 at typical in run M; 32 in run O, with the model's h1 table, above) is about four times what the post-cursor asks
 at the final strobe (the model's best there: h1 5).
 
-CI's cost, measured (run O: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 13673af with an empty
-HOME, 8 cores, nothing else running, 2026-12-21, dfe_core extracted): **49 minutes on the wall clock (49:17) and
-345 CPU minutes** (user 20,658 s, system 77 s); exit 0; the lane's configuration SIGNOFF OPEN (its three flow rows),
+CI's cost, measured (run P: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 73d8854 with an empty
+HOME, 8 cores, nothing else running, 2026-12-21, dfe_core extracted): **47 minutes on the wall clock (46:33) and
+329 CPU minutes** (user 19,677 s, system 71 s); exit 0; the lane's configuration SIGNOFF OPEN (its three flow rows),
 the drawn block's SIGNOFF PASS. `make test` runs the own tests and both configurations side by side: the drawn
 block's configuration (`signoff run signoff/dfe_core.toml`: DRC, LVS, extraction, its layout fault and its offset
-bench's 8 samples) ended 4.2 minutes in, the lane's (`signoff run signoff/lane.toml`) 49.3 minutes in. Each bench's
-share, from its processes sampled every 2 s (CPU minutes; wall minutes of each run; a load of about 8 throughout):
+bench's 24 samples, 8 a corner) ended 6.8 minutes in, the lane's (`signoff run signoff/lane.toml`) 46.5 minutes in.
+Each bench's share, from its processes sampled every 2 s (CPU minutes; wall minutes of each run; a load of about 8
+throughout):
 
 | configuration: bench | runs | CPU minutes | wall minutes a run | started, minutes into the run |
 |---|---|---|---|---|
-| lane: offset | 24 samples | 162.9 (5.6 to 9.5 a sample) | 5.6 to 9.6 | 0.1 to 29.5 |
-| lane: lane | 3 corners | 82.9 (the lane's own log: 1,595 to 1,712 CPU s a corner; model part 600 to 660, training 82 to 88, PRBS run 913 to 981) | 28.5 to 30.3 | 0.1 |
-| lane: taps | 3 corners | 41.7 | 13.8 to 14.2 | 30.2 to 33.9 |
-| lane: strobe | 3 corners | 18.6 | 6.2 to 6.5 | 34.1 to 35.3 |
-| lane: model | slow | 8.4 | 8.0 | 35.4 |
-| lane: pad_ac | 3 corners and the termination fault's 3 reruns | 7.3 | 2 to 4 a run | 0.1 and at the end |
-| lane: logic | 1, and the logic fault's rerun | 3.8 | 3.2 | 36.4 |
-| dfe_core: offset | 8 samples at typical | 13.6 (96 to 110 CPU s a sample) | 3.4 to 3.9 | 0.1 to 0.3 |
-| the own tests, signoff itself, the drawn block's DRC, LVS, extraction and fault | | 4.4 | | 0 |
+| lane: offset | 24 samples | 158.0 (4.3 to 10.5 a sample) | 4.8 to 10.5 | 0.1 to 28.3 |
+| lane: lane | 3 corners | 74.5 (23.5 to 25.6 a corner) | 26.6 to 28.6 | 0.1 |
+| lane: taps | 3 corners | 37.8 (12.4 to 12.9 a corner) | 12.4 to 12.9 | 28.6 to 33.0 |
+| lane: strobe | 3 corners | 15.8 (5.1 to 5.4 a corner) | 5.2 to 5.5 | 33.8 to 34.7 |
+| lane: model | slow | 7.0 | 6.7 | 34.8 |
+| lane: pad_ac | 3 corners | 2.3 | 1.0 to 2.1 | 0.1 |
+| lane: logic | 1 | 2.5 | 2.6 | 35.4 |
+| dfe_core: offset | 24 samples | 23.2 (51 to 72 CPU s a sample) | 1.8 to 2.4 | 0.1 to 4.8 |
+| the own tests, signoff itself, the drawn block's DRC, LVS, extraction and fault, the faults' reruns | | 6.3 | | 0 |
 
-Against the benches' cost targets (the project's): taps 13.7 to 14.1 CPU minutes a corner here (at most 15),
-strobe 6.1 to 6.4 (at most 8), the lane's offset bench 315 CPU s a sample at typical by hand (`signoff sim
-signoff/lane.toml offset --corner typ_1p20V_25C --samples 8 -j 4`, the bench of commit 578b442, run before that commit on its tree, a load of
-about 7, 2026-12-21; at most 350 on a quiet machine) and 5.6 to 9.5 CPU minutes a sample here at a load of 8, the
-drawn block's offset bench 96 to 110 CPU s a sample here (at most 150 on a quiet machine) and 13.6 CPU minutes for
-its configuration's 8 samples (at most 40). No figure here is from a quiet machine.
-The longest bench is the lane at the fast corner (30.3 minutes, 28.4 CPU minutes). signoff starts the runs in the
+Against the benches' cost targets (the project's): taps 12.4 to 12.9 CPU minutes a corner here (at most 15),
+strobe 5.1 to 5.4 (at most 8), the lane's offset bench 315 CPU s a sample at typical by hand (`signoff sim
+signoff/lane.toml offset --corner typ_1p20V_25C --samples 8 -j 4`, the bench of commit 578b442, run before that
+commit on its tree, a load of about 7, 2026-12-21; at most 350 on a quiet machine) and 4.3 to 10.5 CPU minutes a
+sample here at a load of 8, the drawn block's offset bench 51 to 72 CPU s a sample here (at most 150 on a quiet
+machine) and 23.2 CPU minutes for its configuration's 24 samples (at most 40). No figure here is from a quiet
+machine.
+The longest bench is the lane at the fast corner (28.6 minutes, 25.6 CPU minutes). signoff starts the runs in the
 order of the locked rows (the lanes, pad_ac, the 24 offset samples, then taps, strobe, model and logic), so the
-taps, started 30 to 34 minutes in, end the run (the taps at fast ended 48.1 minutes in). Against run M (commit
-1d83338: 39 minutes, 279 CPU minutes, the lane's configuration alone with the drawn block's DRC and LVS) the run
-adds the drawn block's offset bench (13.6 CPU minutes), the model's h1 table (the threshold session at two h1
-codes more in the three lanes and the model bench; measured by hand at 111 to 161 CPU s a run) and the offset
-bench's sweep of each calibration pair as the logic sweeps it (12 to 22 calibration operating points a sample
-against 9 to 15; +17 % by hand at typical). The lanes took 82.9 against 68.4 CPU minutes, the model bench 8.4
-against 6.4 and the offset bench 162.9 against 132.7: more than those two changes account for by the hand
-measurements; the rest is not attributed (the machine ran eight to nine processes throughout, as in run M). Run L (commit 8467c6d, before the
-levers of `docs/attempts/ci-time.md`, attempts 7, 10, 12 to 14) took 113 minutes and 729 CPU minutes. A two-core
-machine would need about 300 to 345 CPU minutes for the same work, so 150 to 175 minutes on the wall clock: an
-estimate, not run, past CI's 120; signoff/pending: ci_time (the specification's aim is 30 minutes).
-After run O the offset bench's second h1 code went from 28 to 35 (the largest h1 the training gave in run O: 32 /
-23 / 35 at typical / slow / fast); the bench takes as many thresholds as before. At the fast corner with it
-(`signoff sim signoff/lane.toml offset --corner fast_1p26V_0C --samples 8 -j 8` on commit 13673af's tree with
-the change, dfe_core extracted, 2026-12-21): the same trims and worst trimmed offset as run O (5.741 mV, sample 5,
-at h1 code 10), at code 35 at most 4.97 mV (at code 28 in run O at most 5.23 mV); 442 CPU s a sample at a load of
-8. Typical and slow were not rerun with it. Since run O the drawn block's configuration also holds the project's row
-offset_trimmed_drawn_corners (the locked row's figure and bar at slow and fast too: 16 samples more): by hand the
-whole configuration took 1,732 CPU s (29 CPU minutes) and 4.0 minutes on the wall clock at a load of about 9
-(2026-12-21), against run O's 13.6 CPU minutes for its offset bench; CI was not rerun with it (an estimated 360
-CPU minutes in all; the configuration ends long before the lane's).
+taps, started 29 to 33 minutes in, end the run (the taps at typical ended 45.4 minutes in). Run O (commit 13673af,
+the same day, before the drawn block's project row and the offset bench's second code 35) took 49 minutes and 345
+CPU minutes; run M (commit 1d83338, before the drawn block's offset bench, the model's h1 table and the offset
+bench's sweep of each calibration pair as the logic sweeps it) 39 minutes and 279 CPU minutes; run L (commit
+8467c6d, before the levers of `docs/attempts/ci-time.md`, attempts 7, 10, 12 to 14) 113 minutes and 729 CPU
+minutes. Between runs M and P the model's h1 table added the threshold session's two h1 codes in the three lanes
+and the model bench (111 to 161 CPU s a run by hand) and the pair sweep added 12 to 22 calibration operating
+points a sample against 9 to 15 (+17 % by hand at typical). A two-core machine would need about 300 to 330 CPU
+minutes for the same work, so 150 to 165 minutes on the wall clock: an estimate, not run, past CI's 120;
+signoff/pending: ci_time (the specification's aim is 30 minutes).
+The offset bench's second h1 code is 35, the largest h1 the training gave in run O (32 / 23 / 35 at typical / slow
+/ fast; 28 before, the largest in run E); the bench takes as many thresholds as before.
 The read energy follows the strobe code (the delay line's switched loads).
 
 What the DFE buys, from the model fitted at each corner in run E (before the slicer and DAC changes; run K's codes differ,
@@ -299,7 +293,7 @@ first, and runs both configurations side by side:
 | `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | the DQ bit's own netlist (`circuits/dq_bit.spice`) with its deser28 replaced by deser28's measured input load (kit MIMs on de, do and the clocks), with mismatch, 8 samples: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order in the calibration input mode (cal_en = 1, termination on, the write driver and the DRAM driver in high impedance, no bench source on the pad) at h1 code 10, then the trimmed offsets at h1 codes 10 and 35 (the largest h1 the training gave in run O); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
 | `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | the equaliser as `dq_bit` holds it (`circuits/dq_eq.spice`: gm_deg, the real DACs, dfe_core, unroll_mux as the slicers' load; the h2 sign from bench sources); each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
-| `offset` of `signoff/dfe_core.toml` (`benches/offset.tcl core`, `benches/threshold.tcl` kind core) | dfe_core's extraction alone with gm_deg on its summing nodes, its four trim_dacs and bias_gen as schematics, the left-out h1 and h2 tap_dacs and unroll_mux as kit MIMs of their measured loads (`docs/blocks.md`, the drawn block), with mismatch, 8 samples a corner: h1 at code 0, each slicer's threshold after 0s untrimmed, the calibration in the calibration input mode in the logic's order and sweep, the trimmed threshold; 61 to 64 CPU s a sample by hand (2026-12-21, under a load of 4 to 6), 96 to 110 in run O; the locked row runs at the typical corner (8 samples: run O), the project's row at the three (24 samples; since run O: 1,732 CPU s and 4.0 minutes for the whole configuration by hand at a load of about 9) | offset_trimmed_drawn, offset_trimmed_drawn_corners |
+| `offset` of `signoff/dfe_core.toml` (`benches/offset.tcl core`, `benches/threshold.tcl` kind core) | dfe_core's extraction alone with gm_deg on its summing nodes, its four trim_dacs and bias_gen as schematics, the left-out h1 and h2 tap_dacs and unroll_mux as kit MIMs of their measured loads (`docs/blocks.md`, the drawn block), with mismatch, 8 samples a corner: h1 at code 0, each slicer's threshold after 0s untrimmed, the calibration in the calibration input mode in the logic's order and sweep, the trimmed threshold; 61 to 64 CPU s a sample by hand (2026-12-21, under a load of 4 to 6), 51 to 72 in run P; the locked row runs at the typical corner, the project's row at the three (24 samples in all: 23.2 CPU minutes in run P) | offset_trimmed_drawn, offset_trimmed_drawn_corners |
 
 Three faults are planted: the layout's (`tests/faults/dfe_core_missing_via.patch`, slicer 0's sump feed
 drawn without its Via3) must fail the drawn block's LVS; the logic's
