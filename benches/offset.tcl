@@ -359,16 +359,23 @@ proc off::write_records {dir note} {
     close $f
 }
 
-proc off::main {} {
-    variable h1cal; variable h1codes; variable h1_guess; variable h1_ratio; variable trim_guess
-    variable steps; variable ops; variable clocks; variable ramps
+# Writes the deck of KIND (thr::deck) titled TITLE as NAME in $SIGNOFF_DIR/session and opens the
+# threshold library's session on it; returns $SIGNOFF_DIR.
+proc off::open_deck {name title kind} {
     set dir [thr::env SIGNOFF_DIR]
     file mkdir $dir
     set run [file join $dir session]
     file mkdir $run
-    set deck [file join $run offset.sp]
-    set f [open $deck w]; puts $f [join [thr::deck "offset bench" {} front] \n]; close $f
+    set deck [file join $run $name]
+    set f [open $deck w]; puts $f [join [thr::deck $title {} $kind] \n]; close $f
     thr::open_session $deck $run
+    return $dir
+}
+
+proc off::main {} {
+    variable h1cal; variable h1codes; variable h1_guess; variable h1_ratio; variable trim_guess
+    variable steps; variable ops; variable clocks; variable ramps
+    set dir [off::open_deck offset.sp "offset bench" front]
     thr::set_ctl [dict merge [thr::h1_ctl $h1cal 1] [thr::trims_ctl {0 0 0 0}]]
     thr::level_map
     set gain [thr::gain]
@@ -513,13 +520,7 @@ proc off::core_main {} {
     set trim_guess $trim_guess_core
     # the calibration at h1 code 0 (no h1 DAC here)
     set h1cal 0
-    set dir [thr::env SIGNOFF_DIR]
-    file mkdir $dir
-    set run [file join $dir session]
-    file mkdir $run
-    set deck [file join $run offset_core.sp]
-    set f [open $deck w]; puts $f [join [thr::deck "offset bench, the drawn block alone" {} core] \n]; close $f
-    thr::open_session $deck $run
+    set dir [off::open_deck offset_core.sp "offset bench, the drawn block alone" core]
     thr::set_ctl [off::ctl 0 0 1 {0 0 0 0} 0]
     thr::level_map
     set gain [thr::gain]
