@@ -564,22 +564,24 @@ proc lane::prbs {dir codes delta} {
 }
 
 # --- 1. the model: block simulations, the strobe table, the fit ---------------------
-# The strobe table runs first, then the block simulations (decks A and K side by side, then
-# the threshold session: mb::blocks), so that at most two ngspice run at once; its delays
+# The strobe table and deck K run beside deck A and then the threshold session (mb::blocks,
+# which starts them first: the session reads only deck A's static map), so that at most three
+# ngspice run at once and the session starts once deck A has ended; the strobe table's delays
 # (modulo the 1 ns period) go into the block results, which model/fitbench.py fits. Returns
-# the fit's output (checked by mb::figures) and the parameter file's path.
+# the fit's output (checked by mb::figures) and the parameter file's path. (Until 2026-12-22
+# the strobe table ran first, alone, then decks A and K side by side, then the session: the
+# same decks one after the other.)
 proc lane::model_part {dir} {
     variable coarse; variable aperture; variable ui
     set per [expr {2 * $ui}]
     set c0 [lane::cpu]
-    set log [lindex [ngs::run_parallel [list [lane::strobe_deck $dir $coarse coarse]]] 0]
-    set tab [lane::strobe_parse $log $coarse]
-    set c1 [lane::cpu]
-    if {[catch {mb::blocks $::root $dir} blocks]} {
+    set job [lane::strobe_deck $dir $coarse coarse]
+    if {[catch {mb::blocks $::root $dir [list $job]} blocks]} {
         catch {mb::close_session}
         error $blocks
     }
-    puts "lane: model part's CPU s: the strobe table [format %.0f [expr {$c1 - $c0}]] ([llength $coarse] codes in one run), the block simulations [format %.0f [expr {[lane::cpu] - $c1}]]"
+    set tab [lane::strobe_parse [file join [lindex $job 1] [lindex $job 2]] $coarse]
+    puts "lane: model part's CPU s: [format %.0f [expr {[lane::cpu] - $c0}]] (the strobe table, [llength $coarse] codes in one run, and deck K beside deck A and the threshold session)"
     set dl [lmap c $coarse {expr {fmod(fmod([dict get $tab $c], $per) + $per, $per)}}]
     dict set blocks strobe [dict create code $coarse delay_s $dl aperture_s $aperture]
     set out [mb::figures [mb::fit $dir $blocks]]

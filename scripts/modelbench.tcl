@@ -12,7 +12,8 @@
 #   mb::json DICT                  ;# the block results as JSON for model/fitbench.py
 #   mb::kick_deck ROOT DIR NT NM   ;# deck K: the summing-node differential at the sampling instant
 #   mb::kick_read DIR              ;# its means per level: before the edges and at the sampling instant
-#   mb::blocks ROOT DIR            ;# decks A and K, the threshold session: the block results (a dict)
+#   mb::blocks ROOT DIR ?EXTRA?    ;# decks A and K, the threshold session: the block results (a dict);
+#                                  ;# deck K and EXTRA's runs beside deck A and the session
 #   mb::fit DIR BLOCKS             ;# blocks.json, the fit and the eye (model/fitbench.py): params.json
 #   mb::figures OUT                ;# the fit's output checked, for printing
 # The model bench's top is benches/lane.tcl (mode model), which adds the strobe table.
@@ -775,16 +776,26 @@ proc mb::kick_measure {t vd ce co half n hold t0 aperture} {
 # the model and lane benches) -----------------------------------------------------------
 # The block results at the corner (deck A and the threshold session) as a dict for
 # model/fitbench.py. The caller may add entries (the lane's strobe table) before mb::fit.
-proc mb::blocks {root dir} {
+proc mb::blocks {root dir {extra {}}} {
     lassign [mb::check_ports $root] nt nm
-    # deck A and deck K side by side
-    ngs::run_parallel [list [mb::dcac_deck $root $dir $nt $nm] [mb::kick_deck $root $dir $nt $nm]]
-    set dcac [mb::dcac_read $dir $nt]
+    # deck K, and the caller's EXTRA jobs ({deck rundir log} each: the lane's strobe table), run
+    # beside deck A and then the threshold session, which reads deck A's static map; deck K's
+    # results enter only the fit. Every run here must end clean; on a failure the runs still
+    # going are ended (ngs::stop) before the error goes on.
+    set bg [ngs::start [concat [list [mb::kick_deck $root $dir $nt $nm]] $extra]]
+    if {[catch {
+        ngs::run_parallel [list [mb::dcac_deck $root $dir $nt $nm]]
+        set dcac [mb::dcac_read $dir $nt]
+        set dc [dict get $dcac dcpad]
+        # the thresholds (generator levels), then as slicer inputs through the static map
+        set codes $mb::h1_codes
+        set r [mb::thr_session $root $dir $nt $nm $dc $codes $mb::trim_h1]
+    } msg opts]} {
+        ngs::stop $bg
+        return -options $opts $msg
+    }
+    ngs::wait $bg
     set kick [mb::kick_read $dir]
-    set dc [dict get $dcac dcpad]
-    # the thresholds (generator levels), then as slicer inputs through the static map
-    set codes $mb::h1_codes
-    set r [mb::thr_session $root $dir $nt $nm $dc $codes $mb::trim_h1]
     set gen {}; set sum {}
     foreach k {0 1 2 3} {
         set g [lmap c $codes {lindex [dict get $r h1 $c] $k}]

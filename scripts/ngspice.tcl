@@ -4,6 +4,7 @@
 #   ngs::run DECK RUNDIR       ;# ngspice -b DECK in RUNDIR; error unless it ran clean
 #   ngs::run_parallel JOBS     ;# several decks side by side, each in its own folder
 #   ngs::start JOBS / ngs::wait H ;# the same, started and waited for apart
+#   ngs::stop H                ;# ends a handle's runs that have not ended (a caller's error path)
 #   ngs::read_table FILE NAMES ;# a wrdata file written with wr_singlescale and wr_vecnames
 #   ngs::pipe_open ARR DECK RUNDIR / ngs::pipe_cmd ARR CMDS / ngs::pipe_close ARR ?FINAL?
 #                              ;# a long-lived ngspice in pipe mode (searches that pick their
@@ -64,6 +65,30 @@ proc ngs::start {jobs} {
         lappend pipes [list $ch $deck $logp]
     }
     return $pipes
+}
+
+# Ends the runs of a handle from ngs::start that are still going (a caller that fails while they
+# run), and closes their pipes; their logs stay. Returns the number of processes that were still
+# running (not ended: /proc/PID/stat present and its state not Z) and were signalled.
+proc ngs::stop {pipes} {
+    set n 0
+    foreach p $pipes {
+        set ch [lindex $p 0]
+        foreach id [pid $ch] {
+            if {[ngs::running $id] && ![catch {exec kill $id}]} { incr n }
+        }
+        catch {close $ch}
+    }
+    return $n
+}
+
+# Whether process ID is running: its /proc/ID/stat readable and its state (the field after the
+# command name in parentheses) not Z (ended, not yet waited for).
+proc ngs::running {id} {
+    if {[catch {set f [open /proc/$id/stat r]; set t [read $f]; close $f}]} { return 0 }
+    set r [string last ")" $t]
+    if {$r < 0} { return 0 }
+    return [expr {[lindex [string range $t [expr {$r + 1}] end] 0] ne "Z"}]
 }
 
 proc ngs::wait {pipes} {

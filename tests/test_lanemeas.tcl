@@ -188,5 +188,25 @@ check "two clean decks side by side" {
 } {2 2}
 fails "a bad deck among clean ones fails and is named" {ngs::run_parallel [list [list $dir/good.sp $dir/par_c c.log] [list $dir/bad.sp $dir/par_d d.log]]} "*failed on bad.sp*"
 fails "a missing deck among clean ones fails" {ngs::run_parallel [list [list $dir/good.sp $dir/par_e e.log] [list $dir/none.sp $dir/par_f f.log]]} "*no deck*"
+# ngs::stop ends a run that has not ended (a long transient of an RC: about a minute of CPU
+# unstopped) and leaves no ngspice of it behind; a run that has ended is not signalled
+set f [open $dir/long.sp w]; puts $f "long deck"; puts $f "v1 1 0 sin(0 1 1g)"; puts $f "r1 1 2 1k"; puts $f "c1 2 0 1p"; puts $f ".control"; puts $f "tran 1p 100u"; puts $f ".endc"; puts $f ".end"; close $f
+check "stop: a running deck is signalled and gone" {
+    set h [ngs::start [list [list $dir/long.sp $dir/run_long long.log]]]
+    after 300
+    set ids [pid [lindex $h 0 0]]
+    set before [llength [lmap id $ids {expr {[ngs::running $id] ? $id : [continue]}}]]
+    set n [ngs::stop $h]
+    after 300
+    list $before $n [llength [lmap id $ids {expr {[ngs::running $id] ? $id : [continue]}}]]
+} {1 1 0}
+check "stop: a run that has ended is not signalled" {
+    set h [ngs::start [list [list $dir/good.sp $dir/run_ended g.log]]]
+    set ids [pid [lindex $h 0 0]]
+    # up to 200 looks 50 ms apart for the short run to end
+    for {set i 0} {$i < 200 && [ngs::running [lindex $ids 0]]} {incr i} { after 50 }
+    list [ngs::running [lindex $ids 0]] [ngs::stop $h]
+} {0 0}
+check "running: no such process" {ngs::running 999999999} 0
 
 done

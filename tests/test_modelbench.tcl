@@ -246,9 +246,39 @@ proc ngs::run_parallel {jobs} {
     }
     return $logs
 }
+# ngs::start runs the stub at once and records the order of the runs (a started run's name with
+# "start", a run waited for with "wait", deck A's with "run", the session's first restart with
+# "session"); a run named extra stands for the lane's strobe table (a log, no table)
+set ::runlog {}
+rename ngs::run_parallel ngs::run_stub
+proc ngs::run_parallel {jobs} {
+    foreach j $jobs { lappend ::runlog "run [file tail [lindex $j 1]]" }
+    return [ngs::run_stub $jobs]
+}
+proc ngs::start {jobs} {
+    set logs {}
+    foreach j $jobs {
+        lassign $j deck run log
+        lappend ::runlog "start [file tail $run]"
+        if {[file tail $run] eq "extra"} {
+            file mkdir $run; set g [open [file join $run $log] w]; puts $g "stub"; close $g
+            lappend logs [file join $run $log]
+        } else { lappend logs {*}[ngs::run_stub [list $j]] }
+    }
+    return [list stubbed $logs]
+}
+proc ngs::wait {h} { lappend ::runlog "wait [llength [lindex $h 1]]"; return [lindex $h 1] }
+proc ngs::stop {h} { lappend ::runlog "stop [llength [lindex $h 1]]"; return 0 }
 set ::mk_ctl {}; set ::mk_preds {}; set ::mk_restarts 0; set ::mk_closed 0
 set mb::h1_codes {0 5 63}; set mb::trim_h1 5
-set bl [runs "blocks: runs on the stub runs" {mb::blocks $::root $tmp} {}]
+set xdeck [file join $tmp extra.sp]; set g [open $xdeck w]; puts $g "* stub"; close $g
+rename thr::restart thr::restart_counted
+proc thr::restart {} { lappend ::runlog restart; thr::restart_counted }
+set bl [runs "blocks: runs on the stub runs" {mb::blocks $::root $tmp [list [list $xdeck [file join $tmp extra] extra.log]]} {}]
+check "blocks: deck K and the extra run started first, deck A run, the session's five sets, then both waited for" \
+    {set ::runlog} {{start kick} {start extra} {run dcac} restart restart restart restart restart {wait 2}}
+rename thr::restart {}
+rename thr::restart_counted thr::restart
 proc mvs {l} { lmap x $l {format %.2f [expr {$x * 1e3}]} }
 set th [expr {[dict exists $bl thresholds] ? [dict get $bl thresholds] : {}}]
 check "blocks: the h1 codes of the session and the trims' code" {list [dict get $th code] [dict get $th trim_h1]} {{0 5 63} 5}
@@ -271,6 +301,14 @@ check "blocks: the thresholds as JSON: a dict of the four slicers' lists" {
     set j [mb::json [dict create thresholds $th]]
     list [regexp {"sum": \{\s*"s0": \[0.0005} $j] [regexp {"code": \[0, 5, 63\]} $j]
 } {1 1}
+# a session that fails ends the runs still going (ngs::stop) and its error goes on, with no wait
+set ::runlog {}
+rename thr::restart thr::restart_mock
+proc thr::restart {} { error "mock: the session failed" }
+fails "blocks: a failing session fails the blocks" {mb::blocks $::root $tmp} "*mock: the session failed*"
+check "blocks: ... after ending deck K, not waiting for it" {lrange $::runlog 0 end} {{start kick} {run dcac} {stop 1}}
+rename thr::restart {}
+rename thr::restart_mock thr::restart
 # the decks that mb::blocks wrote read the slicer input as sump minus sumn, as the lane does
 proc deck_text {f} { set g [open $f r]; set t [read $g]; close $g; return $t }
 set dka [deck_text [file join $tmp dcac dcac.sp]]
