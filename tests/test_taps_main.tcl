@@ -15,6 +15,13 @@
 # slicer 0 on tables A, slicer 2 on B (swapped in a second run: the same figures):
 #   h2: least 0.6 (|code 0| of B), most 68.6 (code 63 of B, below A's 69.45), step 4.05, least step 0.3
 #   h1: least 0.9 (A), most 185.1 (A, below B's 186.6), step 4.4, least step 0.4
+# A second set (TAPS_STUB_TABLES=first) puts both taps' extreme step at 0-1, the step the design
+# notes name as h1's largest at every corner:
+#   h2, table A: 0.3 + 1.05 c, 0.75 less from code 1 (step 0-1 0.3: the smallest); table B: -0.6 + 1.1 c
+#   h1, table A: 0.9 + 2.9 k, 2.9 more from code 1 (step 0-1 5.8: the largest); table B: 0.2 + 3.0 k
+#   h2: least 0.6 (B), most 65.7 (A, below B's 68.7), step 1.1 (B), least step 0.3 (A's 0-1)
+#   h1: least 0.9 (A), most 186.5 (A, below B's 189.2), step 5.8 (A's 0-1), least step 2.9 (A)
+# (without the 0-1 step: h2's least step 1.05 and h1's step 3.0)
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here harness.tcl]
@@ -39,6 +46,14 @@ proc h2A {c} { expr {(0.3 + 1.05 * $c + ($c == 63 ? 3.0 : 0)) * 1e-3} }
 proc h2B {c} { expr {(-0.6 + 1.1 * $c + ($c >= 32 ? 0.7 : 0) + ($c >= 48 ? -0.8 : 0)) * 1e-3} }
 proc h1A {k} { expr {(0.9 + 2.9 * $k + ($k >= 16 ? 1.5 : 0)) * 1e-3} }
 proc h1B {k} { expr {(0.2 + 3.0 * $k + ($k == 63 ? -2.6 : 0)) * 1e-3} }
+if {[info exists ::env(TAPS_STUB_TABLES)] && $::env(TAPS_STUB_TABLES) eq "first"} {
+    proc h2A {c} { expr {(0.3 + 1.05 * $c - ($c >= 1 ? 0.75 : 0)) * 1e-3} }
+    proc h2B {c} { expr {(-0.6 + 1.1 * $c) * 1e-3} }
+    proc h1A {k} { expr {(0.9 + 2.9 * $k + ($k >= 1 ? 2.9 : 0)) * 1e-3} }
+    proc h1B {k} { expr {(0.2 + 3.0 * $k) * 1e-3} }
+} elseif {[info exists ::env(TAPS_STUB_TABLES)]} {
+    error "stub: tables '$::env(TAPS_STUB_TABLES)' not known"
+}
 set ::swap [expr {[info exists ::env(TAPS_STUB_SWAP)] && $::env(TAPS_STUB_SWAP)}]
 set ::ctl {}
 proc code_of {p} { set c 0; for {set i 0} {$i < 6} {incr i} { if {[dict get $::ctl $p$i]} { incr c [expr {1 << $i}] } }; return $c }
@@ -108,6 +123,11 @@ check "main: the ramps file, six ramps a code" {llength [lrange $ramps 1 end]} 1
 set r2 [runs "main, two sessions, swapped: runs" {run_main ci 2 {TAPS_STUB_SWAP 1}} {h1 {0 0 0 0} h2 {0 0 0 0}}]
 check "main, two sessions, the slicers' tables swapped: the same h2 figures" {mv $r2 h2} {0.6000 68.6000 4.0500 0.3000}
 check "main, two sessions, swapped: the same h1 figures" {mv $r2 h1} {0.9000 185.1000 4.4000 0.4000}
+# the 0-1 step (h1's largest at every corner, design notes) is one of CI's steps: the extreme step
+# of both taps there
+set r01 [runs "main, CI's codes, both taps' extreme step at 0-1: runs" {run_main ci 1 {TAPS_STUB_TABLES first}} {h1 {0 0 0 0} h2 {0 0 0 0}}]
+check "main, the extreme steps at 0-1: h2 least, most, step, least step (0.3 at 0-1)" {mv $r01 h2} {0.6000 65.7000 1.1000 0.3000}
+check "main, the extreme steps at 0-1: h1 least, most, step (5.8 at 0-1), least step" {mv $r01 h1} {0.9000 186.5000 5.8000 2.9000}
 set rf [runs "main, every code, three sessions: runs" {run_main full 3} {h1 {0 0 0 0} h2 {0 0 0 0}}]
 check "main, every code, three sessions: h2 figures" {mv $rf h2} {0.6000 68.6000 4.0500 0.3000}
 check "main, every code, three sessions: h1 figures" {mv $rf h1} {0.9000 185.1000 4.4000 0.4000}
