@@ -281,7 +281,8 @@ set lane::segbits {254}
 
 # --- lane::main: the printed figures composed from the parts (the model part, the training and
 # the model's comparison replaced by stubs that return what they would; the PRBS run as above,
-# one segment; the model's conditioned eye 130 mV against the lane's 125 mV: 4 %)
+# one segment; the model's conditioned eye 130 mV against the lane's 125 mV: 4 %); then with the eye
+# after a 1 the smaller (120 mV against 140 after a 0: 8.33 %)
 set lane::segbits {254}
 set ::syn(outliers) [list [list $pos01 0.045]]
 set ::syn(currents) {{-2.5e-3 -1.0e-3 -0.4e-3}}
@@ -293,14 +294,18 @@ proc lane::model_compare {dir params codesfile} {
         eye_before_edge_mv 150.0 sample_gain 0.87 sample_pull_mv 2.7 bits 254]]
 }
 proc lane::fail {msg} { error "lane: $msg" }
-rename puts puts_real
-set ::printed {}
-proc puts {args} { if {[llength $args] == 1} { append ::printed [lindex $args 0] \n; return } else { puts_real {*}$args } }
-set rc [catch {lane::main} m]
-rename puts {}
-rename puts_real puts
-check "main: runs" {expr {$rc ? $m : 0}} 0
+# lane::main's printed text (its lines with one argument to puts) and its error, "" when none
+proc run_main {} {
+    rename ::puts ::puts_real
+    set ::printed {}
+    proc ::puts {args} { if {[llength $args] == 1} { append ::printed [lindex $args 0] \n; return } else { puts_real {*}$args } }
+    set rc [catch {lane::main} m]
+    rename ::puts {}
+    rename ::puts_real ::puts
+    return [expr {$rc ? $m : ""}]
+}
 proc printed_fig {name} { if {![regexp -line "^$name = (\\S+)\$" $::printed -> v]} { return "no $name" }; return $v }
+check "main: runs" {run_main} ""
 check "main: errors" {printed_fig errors} 3
 check "main: bits" {printed_fig bits} 254
 check "main: inner_eye_mv" {printed_fig inner_eye_mv} 125.00
@@ -308,6 +313,14 @@ check "main: model_error_pct, |130 - 125| / 125" {printed_fig model_error_pct} 4
 check "main: energy_pj_per_bit" {printed_fig energy_pj_per_bit} 2.320
 check "main: five figures, each once; the fit's figures not printed in the lane" {llength [regexp -all -line -inline {^\w+ = } $::printed]} 5
 check "main: the fit's other lines printed" {regexp -line {^fit: a line of the fit$} $::printed} 1
+# the eye after a 1 the smaller (an outlier of a 0 after a 1: 90 mV less its -30 mV, 120 mV; after
+# a 0 140 mV): the figures from the eye after a 1, the model's error against it
+set ::syn(outliers) [list [list $pos10 -0.030]]
+check "main, the eye after a 1 the smaller: runs" {run_main} ""
+check "main, the eye after a 1 the smaller: the PRBS line's two eyes" {regexp -line {conditioned eye 140\.0 mV after a 0, 120\.0 mV after a 1;} $::printed} 1
+check "main, the eye after a 1 the smaller: inner_eye_mv, 120 (not the 140 after a 0)" {printed_fig inner_eye_mv} 120.00
+check "main, the eye after a 1 the smaller: model_error_pct, |130 - 120| / 120 (not / 140: 7.14)" {printed_fig model_error_pct} 8.33
+check "main, the eye after a 1 the smaller: the comparison line" {regexp -line {^lane: model against transistors, conditioned inner eye: 130\.0 mV against 120\.0 mV$} $::printed} 1
 
 file delete -force $tmp
 done
