@@ -22,9 +22,14 @@ Known answers:
     trim_step_mv = [3.6, 4.1], whatever the h1 steps; swapped, [4.1, 3.6]; a step half or twice
     that on one side fails the pair bound, a missing sumt, a trim of 0 and a step of 40 mV fail;
   - a missing key, a NaN, a value outside the sanity bounds fail; the command line prints both
-    figures on good input and none (exit non-zero) on bad input.
+    figures on good input and none (exit non-zero) on bad input;
+  - the printed figures by name: main() with the statistical eye replaced by one whose width is 0.6125 UI
+    and height 87.25 mV prints stateye_width_ui = 0.6125 and stateye_height_mv = 87.250 (each under its
+    own name), and the real eye's width on the good input is a fraction of a UI, its height above 1 mV.
 """
+import contextlib
 import copy
+import io
 import json
 import math
 import os
@@ -354,6 +359,9 @@ with tempfile.TemporaryDirectory() as td:
     check("command line: the two figures and no other '=' line", lambda: [l.split(" = ")[0] for l in figs],
           ["stateye_width_ui", "stateye_height_mv"])
     check("command line: the figures are finite", lambda: all(math.isfinite(float(l.split(" = ")[1])) for l in figs), True)
+    fig = dict(l.split(" = ") for l in figs)
+    check("command line: the width a fraction of a UI (0 to 1), the height above 1 mV (not the other way round)",
+          lambda: (0.0 < float(fig["stateye_width_ui"]) <= 1.0, float(fig["stateye_height_mv"]) > 1.0), (True, True))
     check("command line: the parameter file reads back", lambda: frontend.load(out)["h2_step_mv"] == 0.6, True)
     run = subprocess.run([sys.executable, "-m", "model.fitbench", "--blocks", bad], cwd=ROOT, capture_output=True, text=True)
     check("command line: non-zero exit on a garbled value", lambda: run.returncode != 0, True)
@@ -361,5 +369,44 @@ with tempfile.TemporaryDirectory() as td:
     run = subprocess.run([sys.executable, "-m", "model.fitbench", "--blocks", os.path.join(td, "none.json")], cwd=ROOT,
                          capture_output=True, text=True)
     check("command line: non-zero exit on a missing file", lambda: run.returncode != 0, True)
+
+
+
+# ---- the printed figures by name: main() on the good input with the statistical eye replaced by one of
+# known width and height (unequal, and a swap of the two would show in both)
+class KnownEye:
+    board_mm = 90.0
+
+    def __init__(self, params, *a, **kw):
+        pass
+
+    def best_taps(self, *a, **kw):
+        return 7, 3
+
+    def stateye(self, h1, h2, **kw):
+        return {"width_ui": 0.6125, "height_mv": 87.25, "pairs": {"p": {"phase_ps": -12.5}}, "worst": "p"}
+
+
+def main_with(eye_cls, argv):
+    real = fitbench.stateye.Eye
+    fitbench.stateye.Eye = eye_cls
+    buf = io.StringIO()
+    try:
+        with contextlib.redirect_stdout(buf):
+            rc = fitbench.main(argv)
+    finally:
+        fitbench.stateye.Eye = real
+    return rc, buf.getvalue()
+
+
+with tempfile.TemporaryDirectory() as td:
+    good = os.path.join(td, "good.json")
+    with open(good, "w") as f:
+        json.dump(blocks(), f)
+    rc, text = main_with(KnownEye, ["--blocks", good])
+    check("printed figures: main() exits 0 with the known eye", lambda: rc, 0)
+    check("printed figures: the width under its own name, the height under its own (0.6125 UI, 87.25 mV)",
+          lambda: [l for l in text.splitlines() if " = " in l], ["stateye_width_ui = 0.6125", "stateye_height_mv = 87.250"])
+    check("printed figures: the known eye's best taps in the log", lambda: "best taps h1 7 h2 3 (model)" in text, True)
 
 done()
