@@ -3,11 +3,16 @@
     near(name, fn, value, tol)  passes when |fn() - value| <= tol
     fails(name, fn, pattern)    passes when fn() raises an exception whose text contains pattern
     done()                      prints "N passed, N failed" and exits 1 on a failure
+    scratch(prefix)             a new folder in the system's temporary folder, removed with all in it
+                                when the test ends (done(), a failure, an uncaught error)
 """
 from __future__ import annotations
 
+import atexit
 import math
+import shutil
 import sys
+import tempfile
 import traceback
 
 _count = {"pass": 0, "fail": 0}
@@ -55,3 +60,11 @@ def fails(name, fn, pattern):
 def done():
     print(f"{_count['pass']} passed, {_count['fail']} failed")
     sys.exit(1 if _count["fail"] else 0)
+
+
+def scratch(prefix: str = "test_") -> str:
+    """A folder of the system's temporary folder for one test file's files. It is removed with everything
+    in it when the interpreter exits: after done(), and after an uncaught error (atexit)."""
+    d = tempfile.mkdtemp(prefix=prefix)
+    atexit.register(shutil.rmtree, d, True)
+    return d

@@ -17,6 +17,7 @@ import copy
 import json
 import math
 import os
+import shutil
 import subprocess
 import sys
 import tempfile
@@ -27,7 +28,9 @@ sys.path.insert(0, ROOT)
 import numpy as np  # noqa: E402
 
 from model import frontend, stateye  # noqa: E402
-from model.checks import check, done, fails, near  # noqa: E402
+from model.checks import check, done, fails, near, scratch  # noqa: E402
+
+TMP = scratch("test_model_")  # every file this test writes, removed when it ends
 from model.pinmodel import PinModel  # noqa: E402
 
 BASE = frontend.load()
@@ -164,7 +167,7 @@ for key, val, pat in (("gm_gain", "0.5", "gm_gain"), ("h1_tap_mv", {"code": [0, 
 p = copy.deepcopy(BASE)
 del p["strobe_step_ps"]
 fails("missing parameter fails", lambda: frontend.check(p), "strobe_step_ps missing")
-fd, bad = tempfile.mkstemp(suffix=".json")
+fd, bad = tempfile.mkstemp(suffix=".json", dir=TMP)
 with os.fdopen(fd, "w") as f:
     f.write("{ not json")
 fails("a parameter file that is not JSON fails", lambda: frontend.load(bad), "not JSON")
@@ -321,7 +324,7 @@ check("command line: prints stateye_width_ui and stateye_height_mv as numbers",
       lambda: all(any(l.startswith(n + " = ") and math.isfinite(float(l.split("=")[1])) for l in r.stdout.splitlines())
                   for n in ("stateye_width_ui", "stateye_height_mv")), True)
 check("command line: says it is an estimate", lambda: "estimate" in r.stdout, True)
-with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as f:
+with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False, dir=TMP) as f:
     f.write(" ".join(str(x) for x in stateye.prbs7(127)))
 rb = subprocess.run([sys.executable, "-m", "model.stateye", "--h1", "2", "--h2", "2", "--strobe", "0", "--bits", f.name],
                     cwd=ROOT, capture_output=True, text=True)
@@ -329,19 +332,40 @@ e90 = stateye.Eye(BASE)
 near("command line: conditioned eye for given bits and codes = Eye.conditioned_eye",
      lambda: float([l for l in rb.stdout.splitlines() if l.startswith("conditioned_eye_mv = ")][0].split("=")[1]),
      e90.conditioned_eye(stateye.prbs7(127), 2, e90.strobe_phase(0))[0], 0.001)
-with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False) as f:
+with tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False, dir=TMP) as f:
     f.write("0 1 2 1")
 rb = subprocess.run([sys.executable, "-m", "model.stateye", "--bits", f.name], cwd=ROOT, capture_output=True, text=True)
 check("command line: a garbled bit file exits 2", lambda: rb.returncode, 2)
-with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as f:
+with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False, dir=TMP) as f:
     json.dump(blocks, f)
 rf = subprocess.run([sys.executable, "-m", "model.frontend", "--fit", f.name], cwd=ROOT, capture_output=True, text=True)
 check("command line: the fit prints the fitted h2 step", lambda: "h2_step_mv = 2.4" in rf.stdout, True)
-with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False) as f:
+with tempfile.NamedTemporaryFile("w", suffix=".json", delete=False, dir=TMP) as f:
     p = copy.deepcopy(BASE)
     p["gm_gain"] = "high"
     json.dump(p, f)
 r = subprocess.run([sys.executable, "-m", "model.stateye", "--params", f.name], cwd=ROOT, capture_output=True, text=True)
 check("command line: garbled parameters exit 2 and print no figure",
       lambda: (r.returncode, "stateye_height_mv" in r.stdout), (2, False))
+
+# ---- the tests' scratch folder (model/checks.py scratch): removed when a test ends, failed or not -----------
+def scratch_left(ending):
+    """A child that writes a file into a scratch folder and ends by ENDING; returns whether the folder is left."""
+    code = ("import sys; sys.path.insert(0, sys.argv[1]); from model.checks import scratch; d = scratch(); "
+            "open(d + '/x.txt', 'w').write('x'); print(d, flush=True); " + ending)
+    r = subprocess.run([sys.executable, "-c", code, ROOT], capture_output=True, text=True)
+    d = r.stdout.splitlines()[0] if r.stdout else ""
+    if not d.startswith(tempfile.gettempdir()) or not os.path.basename(d).startswith("test_"):
+        raise RuntimeError(f"the child printed no scratch folder: {r.stdout!r} {r.stderr!r}")
+    left = os.path.exists(d)
+    shutil.rmtree(d, ignore_errors=True)  # (the case that leaves it)
+    return left
+
+
+check("scratch: removed after a test that passes (done)", lambda: scratch_left("from model.checks import done; done()"), False)
+check("scratch: removed after a failed check", lambda: scratch_left(
+    "from model.checks import check, done; check('x', lambda: 1, 2); done()"), False)
+check("scratch: removed after an uncaught error", lambda: scratch_left("raise RuntimeError('boom')"), False)
+check("scratch: the check sees a folder that is left (a child killed past its exit handlers)",
+      lambda: scratch_left("import os; os._exit(1)"), True)
 done()

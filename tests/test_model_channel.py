@@ -25,14 +25,17 @@ sys.path.insert(0, ROOT)
 import numpy as np  # noqa: E402
 
 from model import channel, rlgc  # noqa: E402
-from model.checks import check, done, fails, near  # noqa: E402
+from model.checks import check, done, fails, near, scratch  # noqa: E402
 
 REF = os.path.join(ROOT, "tests", "cases", "channel_pulse_ref.txt")
 UI = 500e-12
 
 
+TMP = scratch("test_model_channel_")  # write_tmp's files, removed when the test ends
+
+
 def write_tmp(text):
-    fd, path = tempfile.mkstemp(suffix=".txt")
+    fd, path = tempfile.mkstemp(suffix=".txt", dir=TMP)
     with os.fdopen(fd, "w") as f:
         f.write(text)
     return path

@@ -9,7 +9,6 @@ import json
 import os
 import subprocess
 import sys
-import tempfile
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -17,7 +16,7 @@ sys.path.insert(0, ROOT)
 import numpy as np  # noqa: E402
 
 from model import fitbench, frontend, lanecmp, stateye  # noqa: E402
-from model.checks import check, done, fails, near  # noqa: E402
+from model.checks import check, done, fails, near, scratch  # noqa: E402
 
 BASE = frontend.load()
 PER = 1e-9
@@ -184,7 +183,7 @@ fails("conditioned run: an aggressor of another length",
       lambda: ex.conditioned_run(bits, 0, 0.0, 10, aggressors=(agg[:-1],), count=100), "long")
 
 # ---- the command line (model/lanecmp.py) --------------------------------------------------------------------------
-tmp = tempfile.mkdtemp()
+tmp = scratch("test_model_lane_")  # removed with its files when the test ends
 pp = copy.deepcopy(BASE)
 pp.update(h1_bits=6, h2_bits=6, strobe_sample_ps=[900.0 + 15.0 * s for s in range(64)], fe_delay_ps=6.0,
           sample_gain=0.8, sample_pull_mv=3.0)

@@ -8,7 +8,9 @@ set root [file dirname $here]
 source [file join $here harness.tcl]
 source [file join $root scripts ngspice.tcl]
 
-set dir [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] ngspice_pipe_test_[pid]]
+# its files under build/, as the other Tcl tests keep theirs (cleared first, removed at the end)
+set dir [file join $root build tests ngspice_pipe]
+file delete -force $dir
 file mkdir $dir
 set fake [file join $dir fake_ngspice.tcl]
 set f [open $fake w]
