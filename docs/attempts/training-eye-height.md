@@ -44,7 +44,7 @@ strobe at the eye's horizontal centre. Both choices are made away from the place
 
 ## Results (model estimates; 1 mV rms noise, 8 ps rms jitter, 1e-12; run O's parameter sets)
 Command: `PDK=ihp-sg13g2 python3 dev/train_study.py --case $O/typ_1p20V_25C/params.json $O/typ_1p20V_25C/codes.json --case $O/fast_1p26V_0C/params.json $O/fast_1p26V_0C/codes.json`
-and the same with `--case` for slow_1p14V_105C, side by side (`O=/work/cirun_O/build/signoff/lane/spec/lane`),
+and the same with `--case` for slow_1p14V_105C, side by side (`O` the lane's results folder of run O's sign-off, `build/signoff/lane/spec/lane` in its clone),
 dev/train_study.py at commit e30d09a, 2026-12-21; 375 (typical), 382 (slow) and 356 (fast) CPU s, two
 processes at once on the shared machine.
 
