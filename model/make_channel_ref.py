@@ -62,7 +62,9 @@ def prepare(rundir: str) -> dict:
     """The run folder with the kit's .spiceinit and one thread (as ngs::prepare); the environment."""
     os.makedirs(rundir, exist_ok=True)
     env = dict(os.environ, PDK="ihp-sg13g2")
-    kit = os.path.join(env.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    if not env.get("PDK_ROOT"):
+        raise RuntimeError("$PDK_ROOT is not set: it names the folder that holds the kit (ihp-sg13g2)")
+    kit = os.path.join(env["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     if not os.path.isfile(kit):
         raise RuntimeError(f"no kit .spiceinit at {kit}")
     with open(kit) as f:

@@ -5,7 +5,7 @@
 # Reads GDS with the klayout module, loads the kit's layer properties
 # ($PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp), fits the top cell and writes OUT.png
 # (WIDTH_PX wide, 900 by default, height by the cell's aspect). Fails (exit 1) on a missing file,
-# a top cell that the GDS does not hold or an empty cell.
+# $PDK_ROOT not set, a top cell that the GDS does not hold or an empty cell.
 import os
 import sys
 
@@ -20,7 +20,9 @@ def main(argv):
     width = int(argv[4]) if len(argv) == 5 else 900
     if not os.path.isfile(gds):
         sys.exit(f"layout_png: no GDS {gds}")
-    lyp = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("layout_png: $PDK_ROOT is not set: it names the folder that holds the kit (ihp-sg13g2)")
+    lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
     if not os.path.isfile(lyp):
         sys.exit(f"layout_png: no layer properties {lyp}")
     ly = db.Layout()

@@ -19,6 +19,7 @@ proc ngs::prepare {rundir} {
     # This machine's environment names another kit in PDK; the kit's .spiceinit builds
     # its paths from PDK, so it is set here for every run.
     set env(PDK) ihp-sg13g2
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { error "ngspice: \$PDK_ROOT is not set: it names the folder that holds the kit (ihp-sg13g2)" }
     set kitinit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     if {![file readable $kitinit]} { error "ngspice: no kit .spiceinit at $kitinit" }
     set f [open $kitinit r]; set init [read $f]; close $f
