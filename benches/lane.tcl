@@ -121,13 +121,13 @@ proc lane::env {name} {
 proc lane::fmt {x} { return [format %.6g $x] }
 
 # CPU seconds so far of this script and of every run it has waited for (ngspice, the fit,
-# the training with its Icarus): /proc/self/stat (lanecalc::stat_cpu). For the log of the
-# parts' cost; it is no figure.
+# the training with its Icarus): lane::stat_file, /proc/self/stat (lanecalc::cpu_now). For the
+# log of the parts' cost; it is no figure. "" where it can't be read (no /proc): the cost lines
+# then say so and the bench goes on.
+variable lane::stat_file /proc/self/stat
 proc lane::cpu {} {
-    variable clk_tck
-    if {![info exists clk_tck]} { set clk_tck [string trim [exec getconf CLK_TCK]] }
-    set f [open /proc/self/stat r]; set text [read $f]; close $f
-    return [lanecalc::stat_cpu $text $clk_tck]
+    variable stat_file
+    return [lanecalc::cpu_now $stat_file]
 }
 
 # A PWL source line from a list of time-value pairs.
@@ -579,7 +579,12 @@ proc lane::model_part {dir} {
         catch {mb::close_session}
         error $blocks
     }
-    puts "lane: model part's CPU s: the strobe table [format %.0f [expr {$c1 - $c0}]] ([llength $coarse] codes in one run), the block simulations [format %.0f [expr {[lane::cpu] - $c1}]]"
+    set c2 [lane::cpu]
+    if {[lanecalc::cpu_known $c0 $c1 $c2]} {
+        puts "lane: model part's CPU s: the strobe table [format %.0f [expr {$c1 - $c0}]] ([llength $coarse] codes in one run), the block simulations [format %.0f [expr {$c2 - $c1}]]"
+    } else {
+        puts "lane: model part's CPU s: not read ($lane::stat_file unreadable)"
+    }
     set dl [lmap c $coarse {expr {fmod(fmod([dict get $tab $c], $per) + $per, $per)}}]
     dict set blocks strobe [dict create code $coarse delay_s $dl aperture_s $aperture]
     set out [mb::figures [mb::fit $dir $blocks]]
@@ -715,7 +720,11 @@ proc lane::main {} {
         set merr [lane::model_error_pct [dict get $mc eye_mv] [expr {$eye * 1e3}]]
         puts "lane: model against transistors, conditioned inner eye: [format %.1f [dict get $mc eye_mv]] mV against [format %.1f [expr {$eye * 1e3}]] mV"
         set c5 [lane::cpu]
-        puts "lane: CPU s by part (this script and the runs it waited for): model part [format %.0f [expr {$c1 - $c0}]], training [format %.0f [expr {$c2 - $c1}]], model comparison [format %.0f [expr {$c3 - $c2}]], PRBS run [format %.0f [expr {$c4 - $c3}]], the rest [format %.0f [expr {$c0 + $c5 - $c4}]]; [format %.0f $c5] in all, [format %.2f [expr {$c5 / double($nbits)}]] a compared bit"
+        if {[lanecalc::cpu_known $c0 $c1 $c2 $c3 $c4 $c5]} {
+            puts "lane: CPU s by part (this script and the runs it waited for): model part [format %.0f [expr {$c1 - $c0}]], training [format %.0f [expr {$c2 - $c1}]], model comparison [format %.0f [expr {$c3 - $c2}]], PRBS run [format %.0f [expr {$c4 - $c3}]], the rest [format %.0f [expr {$c0 + $c5 - $c4}]]; [format %.0f $c5] in all, [format %.2f [expr {$c5 / double($nbits)}]] a compared bit"
+        } else {
+            puts "lane: CPU s by part: not read ($lane::stat_file unreadable)"
+        }
     } msg]
     if {$rc} { lane::fail $msg }
     puts "errors = $errors"

@@ -9,6 +9,8 @@
 #   lanecalc::transitions V A1 A2 POSITIONS    count of each (victim, neighbour 1, neighbour 2) edge combination
 #   lanecalc::shift_distance A V POSITIONS SHIFTS  fewest bits in which A differs from V shifted by any of SHIFTS
 #   lanecalc::stat_cpu TEXT TICKS              CPU seconds of a process and its reaped children, from /proc/PID/stat
+#   lanecalc::cpu_now FILE                     the same read from FILE (/proc/self/stat), or "" where it can't be read
+#   lanecalc::cpu_known X ...                  1 when every X is a number (a CPU reading), else 0
 #   lanecalc::strobe_plan CODES FIRST WINDOW SETTLE PERIOD  when one run sets and reads each strobe code
 #   lanecalc::strobe_delay TA TB TREAD PERIOD TOL  a code's delay, its edge checked against the one a period before
 namespace eval lanecalc {}
@@ -165,6 +167,24 @@ proc lanecalc::stat_cpu {text ticks} {
         incr sum $x
     }
     return [expr {$sum / double($ticks)}]
+}
+
+# The CPU seconds of this process and of its reaped children, from FILE (/proc/self/stat) and
+# getconf CLK_TCK, or "" where either can't be read or parsed (a machine without /proc). For cost
+# lines in a bench's log, never a figure: a caller prints a reading only when it has one
+# (lanecalc::cpu_known) and goes on without it.
+proc lanecalc::cpu_now {file} {
+    if {[catch {
+        set f [open $file r]; set text [read $f]; close $f
+        lanecalc::stat_cpu $text [string trim [exec getconf CLK_TCK]]
+    } r]} { return "" }
+    return $r
+}
+
+# 1 when every argument is a number (CPU readings that can be printed), else 0.
+proc lanecalc::cpu_known {args} {
+    foreach x $args { if {![string is double -strict $x]} { return 0 } }
+    return 1
 }
 
 # The strobe table in one transient: the delay code steps through CODES. The first is held from time 0 and read at

@@ -556,18 +556,26 @@ proc mb::thr_session {root dir nt nm dc codes trim_h1} {
     dict set result clocks $clocks
     thr::close_session
     set cpu1 [mb::cpu]
-    dict set result cpu_s [expr {$cpu0 eq "" || $cpu1 eq "" ? "" : $cpu1 - $cpu0}]
+    dict set result cpu_s [expr {[lanecalc::cpu_known $cpu0 $cpu1] ? $cpu1 - $cpu0 : ""}]
     return $result
 }
 
-# The CPU seconds of this process and its reaped children (lanecalc::stat_cpu), or "" where
-# /proc can't be read (a figure for the log, not a check).
+# The CPU seconds of this process and its reaped children (lanecalc::cpu_now on mb::stat_file),
+# or "" where /proc can't be read: a cost for the log, not a figure; the session's line then
+# leaves it out (mb::session_note) and the bench goes on.
+variable mb::stat_file /proc/self/stat
 proc mb::cpu {} {
-    if {[catch {
-        set f [open /proc/self/stat r]; set text [read $f]; close $f
-        lanecalc::stat_cpu $text [string trim [exec getconf CLK_TCK]]
-    } r]} { return "" }
-    return $r
+    variable stat_file
+    return [lanecalc::cpu_now $stat_file]
+}
+
+# The threshold session's log line from its result R (mb::thr_session), its h1 CODES and the
+# trims' width NM: its clocks, and its CPU seconds where they were read (none otherwise).
+proc mb::session_note {r codes nm} {
+    set cpu [dict get $r cpu_s]
+    set text "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes [join $codes {, }], then at h1 code $mb::trim_h1 the trims +-$mb::trim_value and +-[expr {(1 << $nm) - 1}] (thresholds after 0s, brackets of +-[format %.2f [expr {0.25 * $mb::gen_scale}]] mV at the generator)"
+    if {[lanecalc::cpu_known $cpu]} { append text "; [format %.0f $cpu] CPU s" }
+    return $text
 }
 
 # The design curve of the h1 tap (mV at the slicer input, the mean of its two sides, the change
@@ -794,8 +802,7 @@ proc mb::blocks {root dir} {
     set th [dict create code $codes gen $gen sum $sum trim_h1 $mb::trim_h1 \
         trim $mb::trim_value gent [dict get $r trim] sumt [lmap g [dict get $r trim] {mb::sum_for_gen $dc $g}] \
         full [expr {(1 << $nm) - 1}] genf [dict get $r full] sumf [lmap g [dict get $r full] {mb::sum_for_gen $dc $g}]]
-    set cpu [dict get $r cpu_s]
-    puts "model: threshold session: [dict get $r clocks] clocks of 1 ns for four slicers at h1 codes [join $codes {, }], then at h1 code $mb::trim_h1 the trims +-$mb::trim_value and +-[expr {(1 << $nm) - 1}] (thresholds after 0s, brackets of +-[format %.2f [expr {0.25 * $mb::gen_scale}]] mV at the generator)[expr {$cpu eq "" ? "" : "; [format %.0f $cpu] CPU s"}]"
+    puts [mb::session_note $r $codes $nm]
     return [dict create corner [mb::env SIGNOFF_CORNER] vddq_v [mb::env SIGNOFF_VDDQ] tap_bits $nt trim_bits $nm \
         fe_ac [dict create f [dict get $dcac ac f] hre [dict get $dcac ac hre] him [dict get $dcac ac him]] \
         pad_y [dict create f [dict get $dcac ac f] yre [dict get $dcac ac yre] yim [dict get $dcac ac yim]] \

@@ -321,6 +321,23 @@ check "main, the eye after a 1 the smaller: the PRBS line's two eyes" {regexp -l
 check "main, the eye after a 1 the smaller: inner_eye_mv, 120 (not the 140 after a 0)" {printed_fig inner_eye_mv} 120.00
 check "main, the eye after a 1 the smaller: model_error_pct, |130 - 120| / 120 (not / 140: 7.14)" {printed_fig model_error_pct} 8.33
 check "main, the eye after a 1 the smaller: the comparison line" {regexp -line {^lane: model against transistors, conditioned inner eye: 130\.0 mV against 120\.0 mV$} $::printed} 1
+# the parts' CPU (lane::cpu, a cost line, no figure) from lane::stat_file: a file that does not move
+# gives 0 a part and its total as the rest (the time before the first part) and in all; where it can't be read (no /proc) the line says so, the same five
+# figures are printed and nothing else with an '='
+set g [open [file join $tmp stat] w]; puts $g "4242 (tclsh) S 1 4242 4242 0 -1 4194304 100 0 0 0 250 50 1200 30 20 0 1 0 7540 3366912 420"; close $g
+set keep_stat $lane::stat_file
+set lane::stat_file [file join $tmp stat]
+set cpu_total [format %.0f [expr {1530.0 / [string trim [exec getconf CLK_TCK]]}]]
+check "main, a stat file that does not move: runs" {run_main} ""
+check "main, a stat file that does not move: 0 CPU s a part, its total in all" {
+    regexp -line "^lane: CPU s by part \\(this script and the runs it waited for\\): model part 0, training 0, model comparison 0, PRBS run 0, the rest $cpu_total; $cpu_total in all," $::printed
+} 1
+set lane::stat_file [file join $tmp no_stat]
+check "main, no stat file: runs" {run_main} ""
+check "main, no stat file: the CPU line says it was not read" {regexp -line {^lane: CPU s by part: not read \(\S+no_stat unreadable\)$} $::printed} 1
+check "main, no stat file: the five figures and no other '=' line" {lmap l [regexp -all -line -inline {^.*=.*$} $::printed] {lindex $l 0}} {errors bits inner_eye_mv model_error_pct energy_pj_per_bit}
+check "main, no stat file: inner_eye_mv as before" {printed_fig inner_eye_mv} 120.00
+set lane::stat_file $keep_stat
 
 file delete -force $tmp
 done

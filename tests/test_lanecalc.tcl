@@ -107,6 +107,20 @@ fails "stat cpu: a line cut short" {lanecalc::stat_cpu "4242 (tclsh) S 1 4242 42
 fails "stat cpu: no command name" {lanecalc::stat_cpu "4242 tclsh S 1" 100} "*no command name*"
 fails "stat cpu: a garbled count" {lanecalc::stat_cpu "1 (x) S 1 1 1 0 -1 0 0 0 0 0 12x 30 250 50 20" 100} "*tick count*"
 fails "stat cpu: no clock rate" {lanecalc::stat_cpu $st 0} "*positive*"
+# --- the same read from a file (lanecalc::cpu_now): the stat line above in a file, at this machine's
+# clock rate; "" (no error) where the file is missing or garbled, as on a machine without /proc
+set cdir [file join $root build tests lanecalc_cpu]
+file delete -force $cdir; file mkdir $cdir
+set g [open [file join $cdir stat] w]; puts $g $st; close $g
+set g [open [file join $cdir garbled] w]; puts $g "4242 (tclsh) S 1"; close $g
+set tck [string trim [exec getconf CLK_TCK]]
+near "cpu now: the file's four fields at the machine's clock rate" {lanecalc::cpu_now [file join $cdir stat]} [expr {1530.0 / $tck}] 1e-9
+check "cpu now: a missing file gives no reading, and no error" {lanecalc::cpu_now [file join $cdir none]} ""
+check "cpu now: a garbled file gives no reading" {lanecalc::cpu_now [file join $cdir garbled]} ""
+check "cpu known: numbers" {lanecalc::cpu_known 1.5 0 12} 1
+check "cpu known: one empty reading among them" {lanecalc::cpu_known 1.5 "" 12} 0
+check "cpu known: the empty reading first" {lanecalc::cpu_known "" 1.5} 0
+file delete -force $cdir
 # --- the strobe table in one run: codes 0, 8, 16 read at 14 ns, 21 ns, 28 ns, set 5.5 ns before
 set pl [lanecalc::strobe_plan {0 8 16} 14e-9 7e-9 5.5e-9 1e-9]
 check "strobe plan: one entry a code, in order" {lmap x $pl {lindex $x 0}} {0 8 16}

@@ -271,6 +271,44 @@ check "blocks: the thresholds as JSON: a dict of the four slicers' lists" {
     set j [mb::json [dict create thresholds $th]]
     list [regexp {"sum": \{\s*"s0": \[0.0005} $j] [regexp {"code": \[0, 5, 63\]} $j]
 } {1 1}
+# the threshold session's CPU (mb::cpu, a cost for the log, no figure): read from mb::stat_file; where
+# that can't be read (no /proc) no reading, the session's line without it, and the bench goes on
+set sdir [file join $tmp stat]; file mkdir $sdir
+set g [open [file join $sdir stat] w]; puts $g "4242 (tclsh) S 1 4242 4242 0 -1 4194304 100 0 0 0 250 50 1200 30 20 0 1 0 7540 3366912 420"; close $g
+set keep_stat $mb::stat_file
+set mb::stat_file [file join $sdir stat]
+near "cpu: read from the stat file (1530 ticks)" {mb::cpu} [expr {1530.0 / [string trim [exec getconf CLK_TCK]]}] 1e-9
+set mb::stat_file [file join $sdir none]
+check "cpu: no stat file, no reading and no error" {mb::cpu} ""
+set note_r [dict create clocks 149 cpu_s 388.6]
+check "session note: its CPU s where read" {regexp {; 389 CPU s$} [mb::session_note $note_r {0 5 16 63} 5]} 1
+dict set note_r cpu_s ""
+check "session note: no reading, no CPU in it and no '='" {
+    set t [mb::session_note $note_r {0 5 16 63} 5]
+    list [regexp {CPU} $t] [string first = $t] [regexp {^model: threshold session: 149 clocks of 1 ns} $t]
+} {0 -1 1}
+# the whole block results on the stub runs with no stat file: the same results, the line without CPU
+proc capture {script} {
+    rename ::puts ::puts_real
+    set ::printed {}
+    proc ::puts {args} { if {[llength $args] == 1} { append ::printed [lindex $args 0] \n; return } else { puts_real {*}$args } }
+    set rc [catch {uplevel #0 $script} r]
+    rename ::puts {}
+    rename ::puts_real ::puts
+    if {$rc} { error $r }
+    return $r
+}
+set ::mk_ctl {}; set ::mk_preds {}; set ::mk_restarts 0; set ::mk_closed 0
+set bl2 [runs "blocks, no stat file: runs" {capture {mb::blocks $::root $tmp}} {}]
+check "blocks, no stat file: the same thresholds" {expr {[dict exists $bl2 thresholds] && [dict get $bl2 thresholds] eq $th}} 1
+check "blocks, no stat file: the session's line, no CPU in it, no '=' line printed" {
+    list [regexp -line {^model: threshold session: .*at the generator\)$} $::printed] [regexp {CPU} $::printed] [regexp -line {=} $::printed]
+} {1 0 0}
+set mb::stat_file [file join $sdir stat]
+set ::mk_ctl {}; set ::mk_preds {}; set ::mk_restarts 0; set ::mk_closed 0
+runs "blocks, a stat file that does not move: runs" {capture {mb::blocks $::root $tmp}} {}
+check "blocks, a stat file that does not move: the session's 0 CPU s" {regexp -line {^model: threshold session: .*; 0 CPU s$} $::printed} 1
+set mb::stat_file $keep_stat
 # the decks that mb::blocks wrote read the slicer input as sump minus sumn, as the lane does
 proc deck_text {f} { set g [open $f r]; set t [read $g]; close $g; return $t }
 set dka [deck_text [file join $tmp dcac dcac.sp]]
