@@ -21,8 +21,6 @@
 vdd vdd 0 {vdd}
 iibg 0 ibg 20u
 ribg ibg 0 1meg
-iibc 0 ibc 20u
-ribc ibc 0 1meg
 * 1 GHz complementary clocks, 50 ps edges, 50 ohm, into real inverters (as dfe_core_tb)
 vck ckin 0 pulse({vdd} 0 0.2n 50p 50p 450p 1n)
 vckb ckinb 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
@@ -42,7 +40,7 @@ rvref vr inn 50
 
 * ---- DUT ----
 xgm inp inn sump sumn ibg 0 vdd 0 gm_deg
-xdut sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ibc vdd 0 dfe_core
+xdut sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 vdd 0 dfe_core
 
 * ---- loads (as dfe_core_tb): h2 DAC on the summing nodes, unroll_mux on each q, DAC drains on jk ----
 xcsp sump 0 cap_cmim w=2.5u l=2.5u

@@ -18,11 +18,9 @@
 
 * ---- sources ----
 vdd vdd 0 {vdd}
-* bias currents, 20 uA each, 1 Mohm source impedance
+* gm_deg's bias current, 20 uA, 1 Mohm source impedance (dfe_core has no bias input)
 iibg 0 ibg 20u
 ribg ibg 0 1meg
-iibc 0 ibc 20u
-ribc ibc 0 1meg
 * 1 GHz complementary clocks, 50 ps edges, 50 ohm, into real inverters
 vck ckin 0 pulse({vdd} 0 0.2n 50p 50p 450p 1n)
 vckb ckinb 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
@@ -43,7 +41,7 @@ rvref vr inn 50
 
 * ---- DUT: gm_deg drives the summing nodes of dfe_core ----
 xgm inp inn sump sumn ibg 0 vdd 0 gm_deg
-xdut sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ibc vdd 0 dfe_core
+xdut sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 vdd 0 dfe_core
 
 * ---- loads ----
 * h2 tap_dac output capacitance on the summing nodes, about 10 fF each

@@ -24,11 +24,9 @@
 
 * ---- sources ----
 vdd vdd 0 {vdd}
-* bias currents, 20 uA each, 1 Mohm source impedance
+* gm_deg's bias current, 20 uA, 1 Mohm source impedance (dfe_core has no bias input)
 iibg 0 ibg 20u
 ribg ibg 0 1meg
-iibc 0 ibc 20u
-ribc ibc 0 1meg
 * clocks held: clke low, clko high, through real inverters
 vck cki0 0 {vdd}
 vckb ckib0 0 0
@@ -53,7 +51,7 @@ vmp sump outp 0
 vmn sumn outn 0
 
 * ---- loads: dfe_core and the h2 tap_dac capacitance ----
-xcore sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ibc vdd 0 dfe_core
+xcore sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 vdd 0 dfe_core
 xcsp sump 0 cap_cmim w=2.5u l=2.5u
 xcsn sumn 0 cap_cmim w=2.5u l=2.5u
 * jk ports: two DAC outputs of about 10 fF each
