@@ -6,6 +6,15 @@
 * the decision flips: a step that crosses zero before it is seen, one that crosses after it is not.
 * Both step directions: dir=1 falls (1 to 0), dir=0 rises. Taps and trims carry no current (code 0).
 *   ngspice -b dfe_core_aperture_tb.sp   (from benches/blocks, with the kit's .spiceinit and PDK set)
+* Figures (schematic, typical as written here: tt / res_typ / cap_typ, 1.2 V, 25 C; `tclsh
+* scripts/spice_run.tcl benches/blocks/dfe_core_aperture_tb.sp RUNDIR`, 2026-12-22, commit 5215444,
+* 393 CPU s): the falling step is seen up to tau = 22.97 ps and not from 27.43 ps; the rising step up
+* to 24.41 ps and not from 28.88 ps (the 5 ps grid): an aperture of about 23 to 27 ps (falling) and 24 to
+* 29 ps (rising) after the clke edge, about 26 ps in the middle. It moved: on 2026-12-19 this deck gave
+* 30 to 35 ps (falling) and 38 to 43 ps (rising) (benches/lane.tcl, whose 37 ps aperture, mb::aperture,
+* is that run's middle), 8 to 14 ps later than now. Cause not checked; the slicer's latch and reset
+* changed on 2026-12-20 (design notes). Those figures and these are the schematic's; the lane runs
+* dfe_core's extraction, whose aperture this deck does not measure.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

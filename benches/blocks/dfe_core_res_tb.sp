@@ -4,6 +4,19 @@
 * 5 mV and about 50 mV at the summing nodes (the figure printed is the measured v(sump)-v(sumn)).
 * Resolution: clock rising edge (50 %) to qk (50 %), rising and falling. Kickback: peak-to-peak of the
 * differential and the common-mode summing voltage over one clock period with the input held.
+* Figures (schematic, typical as written here: tt / res_typ / cap_typ, 1.2 V, 25 C; `tclsh
+* scripts/spice_run.tcl benches/blocks/dfe_core_res_tb.sp RUNDIR`, 2026-12-22, commit 5215444, 87 CPU s):
+*                                             run 1        run 2
+*   input, v(sump) - v(sumn) held             4.89 mV      49.6 mV
+*   resolution, q0 rising / falling           244 / 282 ps 188 / 227 ps
+*   resolution, q2 rising / falling           246 / 284 ps 189 / 227 ps
+*   kickback, differential / common mode pp   6.4 / 45.8 mV 17.4 / 46.5 mV
+*   left of it at the next sampling instant   0.005 mV     -0.004 mV
+*   current from vdd (dfe_core, gm_deg)       1296 uA      1271 uA
+* Before, on the previous slicer cut (circuits/dfe_core.spice quotes it): 307 / 341 ps at 5 mV and
+* 220 / 245 ps at 50 mV. The slicer has changed since (the cuts of 2026-12-19 and 2026-12-20); that
+* header's own resolution figures (237 / 257 and 180 / 200 ps) are from another deck (the real DACs on
+* the ports, overdrive beyond the measured threshold), not from this one.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -10,6 +10,21 @@
 * input dividers' capacitive ratio to their resistive one; cin: the input capacitance on the pad
 * side) and a pad step. The corner is set by editing the .lib lines, .temp and the vdd/vddq
 * parameters; VREF follows vddq.
+* Figures (schematic, typical as written here: tt / res_typ / cap_typ, 1.2 V, 25 C; `tclsh
+* scripts/spice_run.tcl benches/blocks/gm_deg_tb.sp RUNDIR`, 2026-12-22, commit 5215444, 27 CPU s):
+*   operating point: summing nodes 0.979 V, 883 uA through the loads, 2020 uA from vdd in all
+*   Gm at vd = 0 1.020 mS; v(sump) - v(sumn) / vd 0.510 V/V
+*   inn at VREF, vd = -0.35 / +0.35 V: large-signal gain -0.9 / -1.2 %, incremental Gm -3.0 / -3.8 %
+*   symmetric inputs: -1.0 / -1.0 %, incremental Gm -3.1 / -3.0 %
+*   ac into the loads: -5.86 dB at 10 MHz, -3 dB at 10.7 GHz; against 10 MHz +0.43 dB at 1 GHz,
+*     +1.32 at 3.16 GHz, -2.58 at 10 GHz; the gain at 300 MHz against DC -0.4 %
+*   input capacitance at inp 169 fF at 1 GHz, 170 fF at 2 GHz
+*   pad step 329 mV, 10-90 % 45 ps, within 1 % 51 ps after the input edge's midpoint, -0.5 % left at 1 UI
+* These are circuits/gm_deg.spice's typical figures (this deck, 2026-12-19, dfe_core then with its bias
+* pin wired) to their last digit but four: the incremental Gm at +0.35 V -3.8 % (-3.7 then), the gain at
+* 300 MHz -0.4 % (-0.5), -2.6 dB at 10 GHz (-2.7) and the step's 45 / 51 ps (46 / 52). Cause not
+* checked; dfe_core, the load here, has changed since (the slicers' latch and reset on 2026-12-20, the
+* unused bias diode removed).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
