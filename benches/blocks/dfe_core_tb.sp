@@ -5,6 +5,16 @@
 * found from the flip time, so the resolution time does not enter (it must stay under one clock period).
 * Three runs: A no current; B 20 uA from j0p, 20 uA from j1n, 100 uA from j2p, 100 uA from j3n;
 * C the mirror image (j0n, j1p, j2n, j3p). Shifts are taken against each slicer's own run-A threshold.
+* Figures (schematic, typical as written here: tt / res_typ / cap_typ, 1.2 V, 25 C, no mismatch; `tclsh
+* scripts/spice_run.tcl benches/blocks/dfe_core_tb.sp RUNDIR`, 2026-12-22, commit 5215444, 733 CPU s):
+*   thresholds with no port current: -0.40, -0.40, +0.15, +0.15 mV (slicers 0 to 3; +-0.5 mV)
+*   shift per uA, 20 uA (slicers 0, 1): jkp -1.53, jkn +1.58 mV/uA (-30.5 / +31.7 mV)
+*   shift per uA, 100 uA (slicers 2, 3): jkp -1.13, jkn +1.12 mV/uA (-113.4 / +112.2 mV)
+*   (slicers 0 and 1, and 2 and 3, give the same figures to the last digit: one circuit, one input)
+* The design notes' figures from this deck (thresholds within +-0.5 mV of zero, about 1.1 mV/uA, jkp and
+* jkn 13 % apart at 20 uA) are of the first slicer cuts; the thresholds still hold, the shifts moved: the
+* jk ports now end in PMOS diodes with a 1:1 mirror out of the integration node (circuits/dfe_core.spice,
+* compressive with current: 1.53 to 1.58 mV/uA at 20 uA, 1.12 to 1.13 at 100 uA, 4 % apart at 20 uA).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
