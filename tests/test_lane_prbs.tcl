@@ -281,7 +281,8 @@ set lane::segbits {254}
 
 # --- lane::main: the printed figures composed from the parts (the model part, the training and
 # the model's comparison replaced by stubs that return what they would; the PRBS run as above,
-# one segment; the model's conditioned eye 130 mV against the lane's 125 mV: 4 %)
+# one segment; the model's conditioned eye 130 mV against the lane's 125 mV: 4 %); then with the eye
+# after a 1 the smaller (120 mV against 140 after a 0: 8.33 %)
 set lane::segbits {254}
 set ::syn(outliers) [list [list $pos01 0.045]]
 set ::syn(currents) {{-2.5e-3 -1.0e-3 -0.4e-3}}
@@ -293,14 +294,18 @@ proc lane::model_compare {dir params codesfile} {
         eye_before_edge_mv 150.0 sample_gain 0.87 sample_pull_mv 2.7 bits 254]]
 }
 proc lane::fail {msg} { error "lane: $msg" }
-rename puts puts_real
-set ::printed {}
-proc puts {args} { if {[llength $args] == 1} { append ::printed [lindex $args 0] \n; return } else { puts_real {*}$args } }
-set rc [catch {lane::main} m]
-rename puts {}
-rename puts_real puts
-check "main: runs" {expr {$rc ? $m : 0}} 0
+# lane::main's printed text (its lines with one argument to puts) and its error, "" when none
+proc run_main {} {
+    rename ::puts ::puts_real
+    set ::printed {}
+    proc ::puts {args} { if {[llength $args] == 1} { append ::printed [lindex $args 0] \n; return } else { puts_real {*}$args } }
+    set rc [catch {lane::main} m]
+    rename ::puts {}
+    rename ::puts_real ::puts
+    return [expr {$rc ? $m : ""}]
+}
 proc printed_fig {name} { if {![regexp -line "^$name = (\\S+)\$" $::printed -> v]} { return "no $name" }; return $v }
+check "main: runs" {run_main} ""
 check "main: errors" {printed_fig errors} 3
 check "main: bits" {printed_fig bits} 254
 check "main: inner_eye_mv" {printed_fig inner_eye_mv} 125.00
@@ -308,6 +313,31 @@ check "main: model_error_pct, |130 - 125| / 125" {printed_fig model_error_pct} 4
 check "main: energy_pj_per_bit" {printed_fig energy_pj_per_bit} 2.320
 check "main: five figures, each once; the fit's figures not printed in the lane" {llength [regexp -all -line -inline {^\w+ = } $::printed]} 5
 check "main: the fit's other lines printed" {regexp -line {^fit: a line of the fit$} $::printed} 1
+# the eye after a 1 the smaller (an outlier of a 0 after a 1: 90 mV less its -30 mV, 120 mV; after
+# a 0 140 mV): the figures from the eye after a 1, the model's error against it
+set ::syn(outliers) [list [list $pos10 -0.030]]
+check "main, the eye after a 1 the smaller: runs" {run_main} ""
+check "main, the eye after a 1 the smaller: the PRBS line's two eyes" {regexp -line {conditioned eye 140\.0 mV after a 0, 120\.0 mV after a 1;} $::printed} 1
+check "main, the eye after a 1 the smaller: inner_eye_mv, 120 (not the 140 after a 0)" {printed_fig inner_eye_mv} 120.00
+check "main, the eye after a 1 the smaller: model_error_pct, |130 - 120| / 120 (not / 140: 7.14)" {printed_fig model_error_pct} 8.33
+check "main, the eye after a 1 the smaller: the comparison line" {regexp -line {^lane: model against transistors, conditioned inner eye: 130\.0 mV against 120\.0 mV$} $::printed} 1
+# the parts' CPU (lane::cpu, a cost line, no figure) from lane::stat_file: a file that does not move
+# gives 0 a part and its total as the rest (the time before the first part) and in all; where it can't be read (no /proc) the line says so, the same five
+# figures are printed and nothing else with an '='
+set g [open [file join $tmp stat] w]; puts $g "4242 (tclsh) S 1 4242 4242 0 -1 4194304 100 0 0 0 250 50 1200 30 20 0 1 0 7540 3366912 420"; close $g
+set keep_stat $lane::stat_file
+set lane::stat_file [file join $tmp stat]
+set cpu_total [format %.0f [expr {1530.0 / [string trim [exec getconf CLK_TCK]]}]]
+check "main, a stat file that does not move: runs" {run_main} ""
+check "main, a stat file that does not move: 0 CPU s a part, its total in all" {
+    regexp -line "^lane: CPU s by part \\(this script and the runs it waited for\\): model part 0, training 0, model comparison 0, PRBS run 0, the rest $cpu_total; $cpu_total in all," $::printed
+} 1
+set lane::stat_file [file join $tmp no_stat]
+check "main, no stat file: runs" {run_main} ""
+check "main, no stat file: the CPU line says it was not read" {regexp -line {^lane: CPU s by part: not read \(\S+no_stat unreadable\)$} $::printed} 1
+check "main, no stat file: the five figures and no other '=' line" {lmap l [regexp -all -line -inline {^.*=.*$} $::printed] {lindex $l 0}} {errors bits inner_eye_mv model_error_pct energy_pj_per_bit}
+check "main, no stat file: inner_eye_mv as before" {printed_fig inner_eye_mv} 120.00
+set lane::stat_file $keep_stat
 
 file delete -force $tmp
 done

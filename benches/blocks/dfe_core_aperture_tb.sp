@@ -6,6 +6,15 @@
 * the decision flips: a step that crosses zero before it is seen, one that crosses after it is not.
 * Both step directions: dir=1 falls (1 to 0), dir=0 rises. Taps and trims carry no current (code 0).
 *   ngspice -b dfe_core_aperture_tb.sp   (from benches/blocks, with the kit's .spiceinit and PDK set)
+* Figures (schematic, typical as written here: tt / res_typ / cap_typ, 1.2 V, 25 C; `tclsh
+* scripts/spice_run.tcl benches/blocks/dfe_core_aperture_tb.sp RUNDIR`, 2026-12-22, commit 5215444,
+* 393 CPU s): the falling step is seen up to tau = 22.97 ps and not from 27.43 ps; the rising step up
+* to 24.41 ps and not from 28.88 ps (the 5 ps grid): an aperture of about 23 to 27 ps (falling) and 24 to
+* 29 ps (rising) after the clke edge, about 26 ps in the middle. It moved: on 2026-12-19 this deck gave
+* 30 to 35 ps (falling) and 38 to 43 ps (rising) (benches/lane.tcl, whose 37 ps aperture, mb::aperture,
+* is that run's middle), 8 to 14 ps later than now. Cause not checked; the slicer's latch and reset
+* changed on 2026-12-20 (design notes). Those figures and these are the schematic's; the lane runs
+* dfe_core's extraction, whose aperture this deck does not measure.
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -21,8 +30,6 @@
 vdd vdd 0 {vdd}
 iibg 0 ibg 20u
 ribg ibg 0 1meg
-iibc 0 ibc 20u
-ribc ibc 0 1meg
 * 1 GHz complementary clocks, 50 ps edges, 50 ohm, into real inverters (as dfe_core_tb)
 vck ckin 0 pulse({vdd} 0 0.2n 50p 50p 450p 1n)
 vckb ckinb 0 pulse(0 {vdd} 0.2n 50p 50p 450p 1n)
@@ -42,7 +49,7 @@ rvref vr inn 50
 
 * ---- DUT ----
 xgm inp inn sump sumn ibg 0 vdd 0 gm_deg
-xdut sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 ibc vdd 0 dfe_core
+xdut sump sumn j0p j0n j1p j1n j2p j2n j3p j3n clke clko q0 q1 q2 q3 vdd 0 dfe_core
 
 * ---- loads (as dfe_core_tb): h2 DAC on the summing nodes, unroll_mux on each q, DAC drains on jk ----
 xcsp sump 0 cap_cmim w=2.5u l=2.5u
