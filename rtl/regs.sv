@@ -17,7 +17,9 @@
 //   0x02 MODE         [0] cal_after_train [1]: offset calibration starts when tap training ends;
 //                     [1] odt_en [1]; [2] wr_oe [0] (the write driver stays in high impedance in reads);
 //                     [3] rd_hold [0]: 1 holds the read path (deser_rstb low: the eight deserialisers and the read
-//                     FIFOs in reset, the strobe code taken at once); written back to 0 it restarts it (rx_byte)
+//                     FIFOs in reset, the strobe code taken at once); written back to 0 it restarts it (rx_byte).
+//                     A MODE write while an engine runs is dropped (all four bits) and sets ALIGN_STATUS[2]
+//                     (refused; see below)
 //   0x03 STATUS       [0] cal_done [1] cal_timeout [2] train_done [3] scan_done [4] cal busy [5] train busy
 //                     [6] scan busy [7] the h1 sign driven (h1_sign: 1 outside calibration)
 //                     [15:8] checker locked, pin p at bit 8+p; read only (its 16 bits are taken: the refused
@@ -44,8 +46,8 @@
 //   0x51 TRAIN_VHI    [5:0] highest VREF code of the tap search [63]
 //   0x52 ALIGN_STATUS [0] align_done (set at the check's end, cleared by align_go) [1] align busy
 //                     [2] refused: sticky, set by a CTRL write not taken (see CTRL) or by a write of a code register
-//                     while an engine runs, cleared by reset and by the next start taken (train_go, cal_go, scan_go
-//                     or align_go, as the engines' done flags are); read only
+//                     or of MODE while an engine runs, cleared by reset and by the next start taken (train_go,
+//                     cal_go, scan_go or align_go, as the engines' done flags are); read only
 //   0x53 ALIGN_MATCH  [7:0] pin p aligned (the training pattern at shift 0) at bit p, [15:8] pin p matched the
 //                     pattern at some shift at bit 8+p (no match: 0); read only, 0 after reset
 //   0x54 ALIGN_SHIFT_LO  [4p+3:4p] pin p's shift (k UI late; 15 is one UI early), pins 0..3; read only
@@ -70,7 +72,11 @@
 // are not written while an engine runs: the write is dropped and refused set. An engine runs from the cycle its
 // start is taken (its go pulse) to the cycle its results load (busy_any, the go pulses, train_load, cal_load),
 // which covers the cycle between tap training's end and the calibration it starts (MODE.cal_after_train).
-// The other registers (modes, limits, SCAN_MASK, SCAN_SEL, TRAIN_VLO/VHI) take writes at any time.
+// MODE is held the same way, the whole write dropped and refused set: rd_hold would put the deserialisers and the
+// read FIFOs in reset under the engine (every pin's words lost, the FIFOs restarted, the checkers' counts and so
+// the engine's results taken from no data), cal_after_train is read at training's end, and odt_en and wr_oe
+// change the pad's load and drive under the words the engine counts.
+// The other registers (limits, SCAN_MASK, SCAN_SEL, TRAIN_VLO/VHI) take writes at any time.
 // The engines' results come in through the load inputs: offset_cal's trims and fail flags, tap_train's h1
 // and h2. train_go clears the trims to their reset value, so that tap training always runs with untrimmed
 // slicers and the calibration follows it (the order offset_cal's header gives).
@@ -140,8 +146,8 @@ module regs #(
 );
     logic wr;
 
-    // one command at a time, and no code write under a running engine
-    logic       running, ctrl_wr, ctrl_one, code_addr, refuse, refused;
+    // one command at a time, and no code or MODE write under a running engine
+    logic       running, ctrl_wr, ctrl_one, code_addr, held_addr, refuse, refused;
     logic [6:0] cmd;
     assign running   = busy_any | train_go | cal_go | scan_go | align_go | train_load | cal_load;
     assign cmd       = reg_wdata[6:0];
@@ -149,7 +155,9 @@ module regs #(
     assign ctrl_one  = cmd != 7'd0 && (cmd & (cmd - 7'd1)) == 7'd0 && reg_wdata[15:7] == 9'd0;
     assign code_addr = reg_addr == 8'h07 || (reg_addr >= 8'h10 && reg_addr <= 8'h47)
                        || reg_addr == 8'h56 || reg_addr == 8'h57 || reg_addr == 8'h58;
-    assign refuse    = reg_we && ((reg_addr == 8'h01 && (!ctrl_one || running)) || (code_addr && running));
+    // the registers an engine's run holds: the codes and MODE
+    assign held_addr = code_addr || reg_addr == 8'h02;
+    assign refuse    = reg_we && ((reg_addr == 8'h01 && (!ctrl_one || running)) || (held_addr && running));
     // the register writes taken: every write but CTRL's and a refused one
     assign wr        = reg_we && reg_addr != 8'h01 && !refuse;
 

@@ -27,7 +27,8 @@
 // asynchronously while deser_rstb is low; since wclk toggles only after deser28's rstb rises, its first two
 // falling edges release it, and the write side takes its first word at the third (the deserialiser's third word;
 // its first two hold bits from before the release). The FIFOs' read side is held in reset while deser_rstb is
-// low, and starts again as above after it rises: MODE.rd_hold 1 then 0 restarts the whole read path.
+// low, and starts again as above after it rises: MODE.rd_hold 1 then 0 restarts the whole read path (regs takes
+// a MODE write only while no engine runs, so a hold neither starts nor ends under one).
 // Strobe code: a jump of the delay line's code while the DQS runs moves the edges in flight by up to 922 ps, more
 // than a clke half period (500 ps): a clke or wclk pulse may be lost or shortened below what deser28's divider
 // and the FIFO's write side can take. So the strobe output steps by one code a clk125 cycle towards the code asked
