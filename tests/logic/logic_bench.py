@@ -27,7 +27,15 @@ ones at the same codes:
               refused: no engine starts, the checkers keep their lock and totals, the register and the codes
               out keep their values, the flag is set; align_go then scan_go on two consecutive cycles starts
               the check alone; a start taken clears the flag; idle, relock, err_clear and each code write are
-              taken with the flag left at 0 (the codes out follow, the slip reaches the gearboxes)
+              taken with the flag left at 0 (the codes out follow, the slip reaches the gearboxes); MODE held
+              under a running engine (mode_held), with the stand-in's counting pattern in place of the model:
+              a short tap training with the calibration it starts and the alignment check, each with MODE
+              written (every bit flipped, rd_hold 1) on every cycle from its start to its end, and the margin
+              scan's first 64 cycles the same way, leave MODE, odt_en and wr_oe as they were, deser_rstb at 1,
+              the read side running and every pin's words in order (none lost, repeated or garbled: the FIFOs
+              never reset), and set the flag; after the check's end MODE.rd_hold written 1 idle is taken
+              (deser_rstb 0, the read side stopped) with the flag left at 0, and written back to 0 the read path
+              runs again
   latency     the loop's latency, measured, against LOOP_LAT's reset value: from the cycle cal_en rises (a
               calibration's start: zero input at the slicers, so every word after it fails the locked checkers; a
               code applied in one step, as the strobe is not) to the first error counted
@@ -447,6 +455,7 @@ async def regs(dut):
     c.check(pc["cal_en"] == 0 and pc["fsel"] == 0, "cal_en and fsel low outside calibration")
     c.check(not (await lane.read(A_ALIGN_STATUS)) & AL_REFUSED, "no write refused so far (every one idle)")
     await one_command(c, lane, dut)
+    await mode_held(c, lane, dut)
     c.write()
 
 
@@ -625,6 +634,157 @@ async def one_command(c, lane, dut):
                     f"{what} written idle: the codes out or the slips follow")
         c.check(not await refused(), f"{what} written idle: the flag stays 0")
         await lane.write(addr, old)
+    lane.hooks.remove(watch)
+
+
+# mode_held: engine runs with MODE written on every cycle. The VREF range of the short tap training (16 codes: the
+# least that takes no wait at each code's end, rtl/tap_train.sv) and the calibration's time-out (a few trim steps a
+# phase) keep the training and the calibration it starts to about 3,200 cycles; the counting pattern has no eye, so
+# no result of theirs is checked. The margin scan (about 4,400 cycles) is written under for its first
+# HELD_SCAN_CYCLES cycles only (its start, lock wait and first points) and left running at the case's end.
+HELD_VLO, HELD_VHI, HELD_CAL_TIMEOUT = 24, 39, 64
+HELD_MAX_CYCLES = {"train_go": 6000, "align_go": 400}
+HELD_SCAN_CYCLES = 64
+
+
+async def mode_held(c, lane, dut):
+    """The regs case's last part: MODE held under a running engine (rtl/regs.sv: a MODE write while an engine runs
+    is dropped and sets ALIGN_STATUS[2]), so that MODE.rd_hold cannot reset the read FIFOs under one. The stand-in
+    sends its counting pattern (benches/rxloop_top.sv; no model) after a restart of the read path idle (MODE
+    written idle, taken), and the bench records every pin's 16-bit words at the FIFO's output (word_raw) from then
+    on. Each run is started by its CTRL write and followed at once, on every cycle, by a write of MODE with all
+    four bits flipped (rd_hold 1, cal_after_train 0, odt_en 0, wr_oe 1): tap training with the calibration it
+    starts (MODE.cal_after_train 1), written under from the go pulse through the training, the cycle between it
+    and the calibration, the calibration and the cycle its trims load, until cal_done rises; the alignment check
+    until its done flag rises; then, after the idle checks below, the margin scan for its first HELD_SCAN_CYCLES
+    cycles. Each: the engines ran (training and calibration both; the scan still running at the last write), MODE
+    reads its old value, odt_en and wr_oe never moved, deser_rstb never fell, the read side never stopped, the
+    flag is set; over the runs no word lost, repeated or garbled on any pin (the FIFOs never reset). Between the
+    check and the scan, idle, after the engines' end: MODE.rd_hold written 1 is taken (MODE reads it, deser_rstb
+    falls, RDPATH stops) with the flag left at 0, and written back to 0 the read path runs again."""
+    mode = 0b011                    # cal_after_train 1, odt_en 1, wr_oe 0, rd_hold 0 (MODE's reset value)
+    flipped = mode ^ 0xF
+    seen = {"busy": set(), "rstb_low": 0, "run_low": 0, "pins_moved": 0, "on": False, "prev": False,
+            "w": [[] for _ in range(8)], "cycles": 0}
+
+    def watch(ln):
+        for name in ("train_busy", "cal_busy", "scan_busy", "align_busy"):
+            if int(getattr(ln.rx, name).value):
+                seen["busy"].add(name)
+        if seen["on"]:
+            seen["cycles"] += 1
+            seen["rstb_low"] += int(ln.dut.deser_rstb.value) == 0
+            seen["run_low"] += int(ln.rx.rd_run.value) == 0
+            seen["pins_moved"] += (int(ln.dut.odt_en.value), int(ln.dut.wr_oe.value)) != (1, 0)
+            if seen["prev"]:
+                v = int(ln.rx.word_raw.value)
+                for p in range(8):
+                    seen["w"][p].append((v >> (16 * p)) & 0xFFFF)
+        seen["prev"] = int(ln.rx.rd_run.value) == 1
+
+    async def refused():
+        return bool((await lane.read(A_ALIGN_STATUS)) & AL_REFUSED)
+
+    async def clear_flag(what):
+        """A start taken (align_go) clears the flag; the check run to its end."""
+        await lane.write(A_CTRL, C_ALIGN)
+        start, ended = lane.cycle, False
+        while not ended and lane.cycle - start < 200:
+            ended = bool((await lane.read(A_ALIGN_STATUS)) & AL_DONE)
+        c.check(ended, f"{what}: the alignment check ends within 200 cycles")
+        c.check(not await refused(), f"{what}: the flag reads 0 after a start taken (align_go)")
+
+    async def held_run(cmd, what, want, done=None, cycles=None):
+        """Starts an engine (CTRL CMD) and writes MODE flipped on every cycle from the next one on (the start's
+        go pulse first) until DONE() reads 1 (bounded by HELD_MAX_CYCLES) or for CYCLES cycles; then checks the
+        run: the engines WANT seen busy, MODE kept, the pins and the read path untouched, the flag set."""
+        if await refused():
+            await clear_flag(f"before {what}")
+        seen["busy"] = set()
+        rstb0, run0, moved0 = seen["rstb_low"], seen["run_low"], seen["pins_moved"]
+        await FallingEdge(dut.clk125)
+        dut.reg_addr.value = A_CTRL
+        dut.reg_wdata.value = cmd
+        dut.reg_we.value = 1
+        await FallingEdge(dut.clk125)
+        dut.reg_addr.value = A_MODE
+        dut.reg_wdata.value = flipped
+        n, limit = 0, cycles if cycles is not None else HELD_MAX_CYCLES[what]
+        while n < limit:
+            await FallingEdge(dut.clk125)
+            n += 1
+            if done is not None and done():
+                break
+        dut.reg_we.value = 0
+        if done is not None:
+            c.check(n < limit, f"{what} under MODE writes: the run ends within {limit} cycles ({n})")
+            c.figures[f"mode_held_{what}_cycles"] = n
+        c.check(seen["busy"] == want, f"{what} under MODE writes: the engines that ran {sorted(seen['busy'])}, "
+                                      f"want {sorted(want)}")
+        got = await lane.read(A_MODE)
+        c.check(got == mode, f"{what}: MODE written on every cycle of the run reads {got:#x}, kept {mode:#x} "
+                             f"(wrote {flipped:#x})")
+        c.check(seen["pins_moved"] == moved0, f"{what}: odt_en and wr_oe kept through the run "
+                                              f"({seen['pins_moved'] - moved0} cycles moved)")
+        c.check(seen["rstb_low"] == rstb0, f"{what}: deser_rstb stayed 1 through the run "
+                                           f"({seen['rstb_low'] - rstb0} cycles low)")
+        c.check(seen["run_low"] == run0, f"{what}: the read side ran through the run "
+                                         f"({seen['run_low'] - run0} cycles stopped)")
+        c.check(await refused(), f"{what}: MODE written during the run: the refused flag set")
+
+    def words_in_order(what):
+        """Every pin's words recorded so far: one a cycle, none lost, repeated or garbled."""
+        faults = [lanecheck.count_faults(w, 0) if w else None for w in seen["w"]]
+        c.check(all(f is not None and f["words"] + 8 >= seen["cycles"] for f in faults),
+                f"{what}: a word read on every pin each cycle ({[f and f['words'] for f in faults]} words, "
+                f"{seen['cycles']} cycles)")
+        bad = {p: f for p, f in enumerate(faults) if f and (f["repeated"] or f["lost"] or f["garbled"])}
+        c.check(not bad, f"{what}: no word lost, repeated or garbled on any pin, the FIFOs never reset ({bad})")
+
+    lane.feed = False
+    lane.set_wclks(count=0xFF)
+    await lane.write(A_TRAIN_VLO, HELD_VLO)
+    await lane.write(A_TRAIN_VHI, HELD_VHI)
+    await lane.write(A_CAL_TIMEOUT, HELD_CAL_TIMEOUT)
+    await lane.write(A_MODE, mode)
+    got = await lane.read(A_MODE)
+    c.check(got == mode, f"MODE written idle: reads {got:#x}, wrote {mode:#x}")
+    await lane.cycles(2)
+    c.check((int(dut.odt_en.value), int(dut.wr_oe.value)) == (1, 0), "MODE written idle: odt_en, wr_oe follow")
+    c.check(await lane.restart_read_path(), "MODE.rd_hold 1 then 0 idle: the read path runs again (counting)")
+    lane.hooks.append(watch)
+    seen["on"] = True
+    # (cal_done clears only when a calibration starts: none ran since reset, so it reads 0 before the run)
+    c.check(int(lane.rx.cal_done.value) == 0, "train_go: cal_done reads 0 before the run")
+    await held_run(C_TRAIN, "train_go", {"train_busy", "cal_busy"}, done=lambda: int(lane.rx.cal_done.value))
+    # (the check's done flag clears at its start, before the first cycle the loop reads it)
+    await held_run(C_ALIGN, "align_go", {"align_busy"}, done=lambda: int(lane.rx.align_dn.value))
+    rd = await lane.read(A_RDPATH)
+    c.check(rd & 0xFF1F == RD_RUN | 4, f"after the held runs: RDPATH {rd:#06x}: running, released, no FIFO "
+                                      f"over- or underflowed")
+    words_in_order("training, calibration and the alignment check under MODE writes")
+
+    # idle, after the engines' end: MODE taken, rd_hold holds the read path, the flag left at 0
+    seen["on"] = False
+    await clear_flag("MODE written after the runs")
+    await lane.write(A_MODE, mode | M_RD_HOLD)
+    got = await lane.read(A_MODE)
+    c.check(got == mode | M_RD_HOLD, f"MODE.rd_hold written idle after the runs: reads {got:#x}")
+    await lane.cycles(4)
+    c.check(int(dut.deser_rstb.value) == 0, "MODE.rd_hold written idle after the runs: deser_rstb 0")
+    rd = await lane.read(A_RDPATH)
+    c.check(not rd & RD_RUN, f"MODE.rd_hold written idle after the runs: the read side stopped (RDPATH {rd:#06x})")
+    c.check(not await refused(), "MODE written idle after the runs: the flag stays 0")
+    await lane.write(A_MODE, mode)
+    c.check(await lane.wait_read_path(100), "MODE.rd_hold written back to 0: the read path runs again")
+
+    # the margin scan's start under MODE writes (its whole run is not waited for)
+    seen["w"], seen["cycles"], seen["on"] = [[] for _ in range(8)], 0, True
+    await held_run(C_SCAN, "scan_go", {"scan_busy"}, cycles=HELD_SCAN_CYCLES)
+    c.check(int(lane.rx.scan_busy.value) == 1, f"scan_go: the scan still runs after {HELD_SCAN_CYCLES} cycles "
+                                               f"of MODE writes and the reads after them")
+    words_in_order("the margin scan's start under MODE writes")
+    seen["on"] = False
     lane.hooks.remove(watch)
 
 
