@@ -53,7 +53,7 @@ Port changes from the list above, with their reasons:
 | tap_train | h1 and h2 per pin by code search on the checker's errors: each code ranked by its eye height in VREF codes (points with no error), the middle of the longest run of best codes; for h2 four words a point near the last code's edges and the mean over five codes |
 | margin_scan | steps the VREF code and the strobe delay, records the error count at each point (each row's first point held until a slip across a UI boundary has settled) |
 | read_align | read alignment: with the DRAM sending its read-training pattern, compares a number of captured 16-bit words per pin with the pattern at every bit shift; per pin aligned, slipped by k UI, or no match |
-| regs | codes, modes, status, scan and alignment results, the pins' bit slips (set from the alignment check by `CTRL.slip_apply`, or written), offset calibration's h1 clamp (CAL_H1); one command at a time and no code write while an engine runs (refused, flagged at `ALIGN_STATUS[2]`) |
+| regs | codes, modes, status, scan and alignment results, the pins' bit slips (set from the alignment check by `CTRL.slip_apply`, or written), offset calibration's h1 clamp (CAL_H1); one command at a time and no code or MODE write while an engine runs (refused, flagged at `ALIGN_STATUS[2]`) |
 
 rx_byte ports: in `wclk[7:0] clk125 rst_n rx_word[63:0]` (the eight deser28 word clocks and words, pin p's wclk at
 bit p and its 8 bits at `[8p +: 8]`; `rst_n` asynchronous); out `deser_rstb` (the eight deser28's `rstb`), and, for each pin, the trim codes of its four slicers, its h1, h2 and VREF codes and its h1 sign `h1_sign[p]` (to the DQ bit's `h1s`/`h1sb`), and for the byte the strobe delay code and the modes `cal_en odt_en wr_oe fsel fval`; the register bus `reg_addr[7:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`; status `cal_done cal_timeout train_done`. Outputs are packed vectors, pin 0 lowest.
@@ -69,12 +69,14 @@ bit p and its 8 bits at `[8p +: 8]`; `rst_n` asynchronous); out `deser_rstb` (th
   cal_go, scan_go, relock, err_clear, align_go, slip_apply) and no other bit, taken only while no engine runs
   (tap training, calibration, margin scan, alignment check: from the cycle a start is taken to the cycle its
   results load, so the cycle between training's end and the calibration it starts counts as running). Writes of
-  the code registers (STROBE, VREF, H1, H2, TRIM, SLIP_LO/HI, CAL_H1) while an engine runs are dropped. A CTRL write of
-  two or more bits, of none or of an unused bit, a command while an engine runs (relock and err_clear included)
-  and a dropped code write do nothing and set the sticky refused flag, `ALIGN_STATUS[2]` (STATUS's 16 bits are
-  taken); reset and the next start taken (train_go, cal_go, scan_go, align_go) clear it, as a start clears the
-  engines' done flags. The other registers (MODE, CAL_TIMEOUT, LOOP_LAT, CAL_WORDS, SCAN_MASK, SCAN_SEL,
-  TRAIN_VLO/VHI) take writes at any time.
+  the code registers (STROBE, VREF, H1, H2, TRIM, SLIP_LO/HI, CAL_H1) and of MODE while an engine runs are
+  dropped (a MODE write whole: `rd_hold` would put the deserialisers and the read FIFOs in reset under the engine,
+  `cal_after_train` is read at training's end, `odt_en` and `wr_oe` change the pad under the words it counts). A
+  CTRL write of two or more bits, of none or of an unused bit, a command while an engine runs (relock and
+  err_clear included) and a dropped code or MODE write do nothing and set the sticky refused flag,
+  `ALIGN_STATUS[2]` (STATUS's 16 bits are taken); it stays set until reset or the next start taken (train_go,
+  cal_go, scan_go, align_go), as a start clears the engines' done flags; reading it does not clear it. The other
+  registers (CAL_TIMEOUT, LOOP_LAT, CAL_WORDS, SCAN_MASK, SCAN_SEL, TRAIN_VLO/VHI) take writes at any time.
 - Clocks: the eight deser28 word clocks and `clk125` are asynchronous; each pin's words cross in its read FIFO
   (see "Clocking and reset" below).
 - Size (for the flow, `flow/`): the engines share what they can without changing a result. tap_train records
@@ -253,7 +255,8 @@ Reset and its release, in order:
 6. The read side starts (`RDPATH[0]` = 1) when every FIFO holds 5 entries as it sees them; at the logic bench's
    skews, 16 `clk125` cycles after `rst_n` rises.
 `MODE.rd_hold` written 1 then 0 restarts the read path from step 4 (a restart re-centres the FIFOs and clears
-their flags).
+their flags). A MODE write is taken only while no engine runs (see "Logic"), so no hold starts or ends under
+one.
 
 Strobe code update: a jump of the delay line's code while the DQS runs moves the edges in flight by up to 922 ps,
 more than a clke half period, so a clke or wclk pulse could be lost or cut short. The strobe output therefore

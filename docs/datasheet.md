@@ -60,7 +60,7 @@ The blocks, their ports, polarities and timing: `docs/blocks.md`; one subcircuit
 |---|---|---|
 | 0x00 | ID | 0x4C42, read only |
 | 0x01 | CTRL | one command a write, taken only while no engine runs: train_go, cal_go, scan_go, relock, err_clear, align_go, slip_apply |
-| 0x02 | MODE | cal_after_train (reset 1), rd_hold (holds deser_rstb low), and the modes |
+| 0x02 | MODE | cal_after_train (reset 1), rd_hold (holds deser_rstb low), and the modes; taken only while no engine runs |
 | 0x03 | STATUS | done, time-out, busy flags, checkers locked, h1 sign |
 | 0x04 to 0x06 | CAL_TIMEOUT, LOOP_LAT, CAL_WORDS | calibration's time-out (2048), loop latency (12), words a trim step (2) |
 | 0x07 | STROBE | the byte's strobe delay code (the output steps one code a cycle while the read path runs) |
@@ -70,7 +70,7 @@ The blocks, their ports, polarities and timing: `docs/blocks.md`; one subcircuit
 | 0x28+4p+k | TRIM | pin p, slicer k: sign, magnitude |
 | 0x48+p | ERRCNT | pin p's checker error total |
 | 0x50, 0x51 | TRAIN_VLO/VHI | the tap search's VREF range |
-| 0x52 to 0x57 | ALIGN_STATUS, ALIGN_MATCH, ALIGN_SHIFT_LO/HI, SLIP_LO/HI | read alignment, refused-command flag, bit slips |
+| 0x52 to 0x57 | ALIGN_STATUS, ALIGN_MATCH, ALIGN_SHIFT_LO/HI, SLIP_LO/HI | read alignment, refused flag (sticky: a command, code or MODE write not taken), bit slips |
 | 0x58 | CAL_H1 | the calibration's h1 clamp (reset 10) |
 | 0x59 | RDPATH | the read path: running, strobe stepping, deser released, FIFO flags |
 
