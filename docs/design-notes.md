@@ -1115,7 +1115,7 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   (rd_hold 1) on every cycle from the cycle after the start's write: through a short tap training (TRAIN_VLO/VHI
   24 to 39) and the calibration it starts (CAL_TIMEOUT 64) until cal_done rises (3,218 cycles: the go pulse, the
   cycle between training and calibration, the trims' load), through an alignment check until its done flag rises
-  (47 cycles), and over the margin scan's first 64 cycles (its whole 4,400 would cost about 30 CPU s more; the
+  (47 cycles), and over the margin scan's first 64 cycles (its whole 4,400 cost 22 to 31 CPU s more in two trial runs at a load of about 17; the
   scan is left running at the case's end). Each: MODE, odt_en and wr_oe unchanged, deser_rstb never low, the
   read side never stopped, the flag set; every pin's words one a cycle, none lost, repeated or garbled. After
   the check's end an idle write of rd_hold is taken (deser_rstb 0, RDPATH stopped, the flag left at 0) and the
