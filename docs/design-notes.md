@@ -1110,20 +1110,24 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   wr_oe change the pad under the words the engine counts) and sets the refused flag. The flag is the map's one
   refused flag, ALIGN_STATUS[2], sticky (not clear-on-read): STATUS has no free bit, and a refused MODE write is
   one more write not taken, as a dropped code write is; reset and the next start taken clear it.
-- Test: the regs case's last part (mode_held), with the stand-in's counting pattern in place of the model, so
-  that every pin's words at the FIFO's output can be checked in order. MODE is written with every bit flipped
-  (rd_hold 1) on every cycle from the cycle after the start's write: through a short tap training (TRAIN_VLO/VHI
-  24 to 39) and the calibration it starts (CAL_TIMEOUT 64) until cal_done rises (3,218 cycles: the go pulse, the
-  cycle between training and calibration, the trims' load), through an alignment check until its done flag rises
-  (47 cycles), and over the margin scan's first 64 cycles (its whole 4,400 cost 22 to 31 CPU s more in two trial runs at a load of about 17; the
-  scan is left running at the case's end). Each: MODE, odt_en and wr_oe unchanged, deser_rstb never low, the
-  read side never stopped, the flag set; every pin's words one a cycle, none lost, repeated or garbled. After
-  the check's end an idle write of rd_hold is taken (deser_rstb 0, RDPATH stopped, the flag left at 0) and the
-  read path restarts when it is written back. 322 checks in the regs case (283 before), 0 failed. The same case
-  on the old regs.sv: 22 failed; with MODE refused only on busy_any: 19 failed (the go pulse's cycle lets the
-  write through); with the go pulses but not train_load and cal_load: 11 failed (the cycle between training and
-  calibration lets it through: deser_rstb low for 139 cycles, 2,958 of 3,207 words recorded).
+- Test: the regs case's last part (mode_held), with the stand-in's counting pattern in place of the model, so that
+  every pin's words at the FIFO's output can be checked in order. MODE is written with every bit flipped (rd_hold
+  1) on every cycle from the cycle after the start's write: through a short tap training (TRAIN_VLO/VHI 24 to 39)
+  and the calibration it starts (CAL_TIMEOUT 64) until cal_done rises (3,218 cycles: the go pulse, the cycle
+  between training and calibration, the trims' load), through an alignment check until its done flag rises (47
+  cycles), and over the margin scan's first 64 cycles (its whole 4,400 cost 22 to 31 CPU s more in two trial runs
+  at a load of about 17; the scan is left running at the case's end). Each: MODE, odt_en and wr_oe unchanged,
+  deser_rstb never low, the read side never stopped, the flag set; every pin's words one a cycle, none lost,
+  repeated or garbled. After the check's end an idle write of rd_hold is taken (deser_rstb 0, RDPATH stopped, the
+  flag left at 0) and the read path restarts when it is written back. 322 checks in the regs case (283 before), 0
+  failed. The same case on the old regs.sv: 22 failed; with MODE refused only on busy_any: 19 failed (the go
+  pulse's cycle lets the write through); with the go pulses but not train_load and cal_load: 11 failed (the cycle
+  between training and calibration lets it through: deser_rstb low for 139 cycles, 2,958 of 3,207 words recorded).
 - Run: `signoff sim signoff/lane.toml logic -j 1` on commit 04d0cba, side by side with the same command on commit
   6f474e6 (2026-12-22, load about 8 to 13 on 8 cores): failures 0, reset_unknowns 0, scan_us 34.872 (the same as
   before), the listed miss spread_exact 0 of 14; the regs case 89.7 s of wall time against 59.4 s, the whole
-  bench 577 CPU s against 526 (10.1 against 9.3 minutes).
+  bench 577 CPU s against 526 (10.1 against 9.3 minutes). The planted fault (offset_cal_no_timeout) still
+  applies and fails the bench, now already in the regs case: the calibration under the MODE writes, which the
+  counting pattern lets end only by its time-out, never ends (11 failed, the later cases not run; 89.6 CPU s, the
+  same command on a copy with the fault); cal_fail alone on that copy (LOGIC_BENCH_ONLY=cal_fail) fails 4 checks
+  as before. `make tests`: 32 test files passed (test_synth 29 checks, test_reset 11).
