@@ -355,3 +355,20 @@ bit's transistors with every threshold after a fixed history, and the lane and t
 - The tail: the taps (13.8 to 14.2 minutes a corner) start 30 to 34 minutes in, after the lanes (28.5 to 30.3
   minutes), since signoff starts runs in the locked rows' order (attempt 16). With the same CPU the run could not
   end before about 43 minutes (345 CPU minutes over 8 cores), so the order costs at most about 6 minutes here.
+
+## The logic bench's cost of the MODE hold in the regs case (2026-12-22)
+- What changed: rtl/regs.sv refuses a MODE write while an engine runs, and the logic bench's regs case checks it
+  (design notes, "MODE held while an engine runs"): with the stand-in's counting pattern, MODE written on every
+  cycle of a short tap training and its calibration (3,218 cycles), an alignment check (47) and the margin scan's
+  first 64 cycles. A cost, not a lever: no figure of a row moves.
+- Measured side by side (`/usr/bin/time -v signoff sim signoff/lane.toml logic -j 1`, commit 04d0cba against
+  6f474e6, 2026-12-22, `uptime` load 8 to 13 on 8 cores): the whole bench 577 against 526 CPU s, 10.1 against
+  9.3 minutes on the wall clock; the regs case 89.7 against 59.4 s of wall time (cocotb's results); the other cases
+  within 3 to 7 % of each other (the load). The planted fault's rerun (offset_cal_no_timeout) now fails in the
+  regs case (its calibration ends only by the time-out): 89.6 CPU s, about what regs and cal_fail cost before it
+  (59.4 + 31.9 s side by side).
+- Not taken: the scan's whole run under the writes (about 4,400 cycles, 22 to 31 CPU s more in two trial runs at
+  a load of about 17). Possible: cal_fail before regs in the cases' order (tests/logic/run_cocotb.py, CASES) would
+  bring the planted fault's rerun to cal_fail's own cost (about 30 s here), the verdict unchanged; not tried.
+- Note for the time-outs: on this machine the logic bench took 9.3 to 10.1 minutes at a load of 8 to 13 against its
+  `minutes = 20`; on the slower machine, at 43 % of a core, 526 to 577 CPU s would be 20 to 22 minutes.
