@@ -370,5 +370,7 @@ bit's transistors with every threshold after a fixed history, and the lane and t
 - Not taken: the scan's whole run under the writes (about 4,400 cycles, 22 to 31 CPU s more in two trial runs at
   a load of about 17). Possible: cal_fail before regs in the cases' order (tests/logic/run_cocotb.py, CASES) would
   bring the planted fault's rerun to cal_fail's own cost (about 30 s here), the verdict unchanged; not tried.
-- Note for the time-outs: on this machine the logic bench took 9.3 to 10.1 minutes at a load of 8 to 13 against its
-  `minutes = 20`; on the slower machine, at 43 % of a core, 526 to 577 CPU s would be 20 to 22 minutes.
+- Note for the time-outs: the machine of these runs is of the slower kind (AMD EPYC, 8 MiB of L3, 8 cores); there
+  the logic bench took 9.3 to 10.1 minutes at a load of 8 to 13 against its `minutes = 20`, and at the 43 % of a
+  core that CI's 17 to 19 processes leave each, its 526 to 577 CPU s would take 20 to 22 minutes (an estimate
+  from these runs), before and after this change alike.
