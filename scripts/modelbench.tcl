@@ -88,6 +88,11 @@ namespace eval mb {
     variable rgen 40            ;# generator source resistance (ohm)
     variable h1_codes {0 5 16 63} ;# the session's h1 codes (mb::thr_session; README, the model's first tap)
     variable trim_h1 5          ;# the h1 code of the session's trim sets (one of h1_codes)
+    # the threshold session's DQ bit (mb::session_open): front, dq_bit with its deser28 instance
+    # replaced by deser28's measured input load (the offset bench's front deck; deser28 is held in
+    # reset in this session and is two stages past the slicers), Sparse 1.3; whole, the whole
+    # dq_bit under KLU, as before 2026-12-22 (docs/attempts/ci-time.md)
+    variable session_bit front
     variable trim_value 8       ;# the session's trim magnitude (slicers 0, 2 at +8, 1, 3 at -8)
     # the dc sweep: generator within +-gen_span/2 of its VREF level; +-0.6 V reaches about +-0.15 V at
     # the slicer input, beyond the h1 tap's thresholds at code 63 (about +-110 mV at the slow corner,
@@ -232,13 +237,21 @@ proc mb::ctl {node level} {
 # The deck's fixed part. CLOCKS: static (both low) or clocked (1 GHz complements from T0);
 # H1, H2: the h1 and h2 codes (sources v_h1cI, v_h2cI, altered by the decks' control); H2
 # "hx": deck A's h2 sweep (mb::h2_sources).
-proc mb::fixture {root title clocks h1 h2 nt nm} {
+proc mb::fixture {root title clocks h1 h2 nt nm {bit whole}} {
     set root [file normalize $root]
     variable tclk; variable tedge; variable t0; variable rgen
     set h [mb::env SIGNOFF_HEADER]
     set n [mb::env SIGNOFF_NETLIST]
     foreach f [list $h $n [file join $root circuits dq_bit.spice] [file join $root circuits dq_eq.spice] [file join $root benches bias_ref.spice]] { if {![file readable $f]} { mb::fail "missing file $f" } }
+    if {$bit ni {whole front}} { mb::fail "fixture: bit '$bit' is neither whole nor front" }
     set l [list "* $title (written by scripts/modelbench.tcl; corner [mb::env SIGNOFF_CORNER])" ".include $h" ".include $n" ".include [file join $root circuits dq_bit.spice]"]
+    if {$bit eq "front"} {
+        # dq_bit with its deser28 instance replaced by deser28's measured input load (the offset
+        # bench's front deck, benches/threshold.tcl thr::front_lines): no reset, word outputs or
+        # word clock
+        lassign [thr::front_lines [file join $root circuits dq_bit.spice] [file join $root circuits deser28.spice] $thr::front_sides] fports flines
+        lappend l {*}$flines
+    }
     lappend l "vvdd vdd 0 {vdd}" "vvddq vddq 0 {vddq}" "vvddq_odt vddq_odt 0 {vddq}"
     lappend l ".include [file join $root benches bias_ref.spice]"
     lappend l "* the bench's reference current into bias_gen (benches/bias_ref.spice, shared by every bench)" "xiref iref bias_ref"
@@ -284,10 +297,18 @@ proc mb::fixture {root title clocks h1 h2 nt nm} {
         lappend l {*}[mb::ctl t${k}s 0]; lappend tp t${k}s
         for {set i 0} {$i < $nm} {incr i} { lappend l {*}[mb::ctl t${k}c$i 0]; lappend tp t${k}c$i }
     }
-    foreach {node v} {odt_en 1 cal_en 0 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0 rstb 0} { lappend l {*}[mb::ctl $node $v] }
-    lappend l "xdq pad vref clke clko [join $hp { }] h1s h1sb [join $h2p { }] [join $tp { }] odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim vdd vddq vddq_odt 0 dq_bit"
-    lappend l "* the logic's inputs load the word outputs: about 5 fF each"
-    foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
+    if {$bit eq "whole"} {
+        foreach {node v} {odt_en 1 cal_en 0 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0 rstb 0} { lappend l {*}[mb::ctl $node $v] }
+        lappend l "xdq pad vref clke clko [join $hp { }] h1s h1sb [join $h2p { }] [join $tp { }] odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval rstb dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk ib_gm ib_h1 ib_h2 ib_trim vdd vddq vddq_odt 0 dq_bit"
+        lappend l "* the logic's inputs load the word outputs: about 5 fF each"
+        foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
+    } else {
+        foreach {node v} {odt_en 1 cal_en 0 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 fsel 0 fval 0} { lappend l {*}[mb::ctl $node $v] }
+        # the same nodes as the whole bit's line, for the ports that dq_bit_front keeps
+        set want [concat pad vref clke clko $hp h1s h1sb $h2p $tp odt_en cal_en wr_d wr_oe wr_seg0 wr_seg1 fsel fval ib_gm ib_h1 ib_h2 ib_trim vdd vddq vddq_odt vss]
+        if {$fports ne $want} { mb::fail "fixture: dq_bit_front's ports are not the ones wired here: $fports" }
+        lappend l "xdq [join [lreplace $want end end 0] { }] dq_bit_front"
+    }
     return $l
 }
 
@@ -462,10 +483,15 @@ proc mb::session_open {root dir nt nm title} {
     variable t0; variable gen_park
     set run [file join $dir session]
     file mkdir $run
-    set l [mb::fixture $root $title clocked 0 0 $nt $nm]
-    # KLU, and gmin stepping first for the operating point (as benches/lane.tcl, whose first
-    # plain Newton pass met a singular matrix under KLU)
-    lappend l ".option klu noopiter"
+    variable session_bit
+    set l [mb::fixture $root $title clocked 0 0 $nt $nm $session_bit]
+    if {$session_bit eq "whole"} {
+        # KLU, and gmin stepping first for the operating point (as benches/lane.tcl, whose first
+        # plain Newton pass met a singular matrix under KLU)
+        lappend l ".option klu noopiter"
+    }
+    # the front deck keeps ngspice's Sparse 1.3 (under KLU its operating points met a singular
+    # matrix at a trim cell's noise node at the fast corner: docs/attempts/ci-time.md, attempt 7)
     set thr::prefix xdq.xeq
     # the slicers' node names as the netlist has them (schematic or flat extraction)
     set thr::sep [thr::core_sep [thr::env SIGNOFF_NETLIST]]

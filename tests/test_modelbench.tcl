@@ -164,8 +164,22 @@ fails "session: a trim code outside the codes fails" {mb::thr_session $::root $t
 fails "predict_code: a code not above the code before fails" {mb::predict_code $dcl {0.2 0.2 0.2 0.2} {0.2 0.2 0.2 0.2} 4 4} "*0 <= CP < CODE*"
 check "session: the deck reads the slicers inside dq_bit's equaliser" {
     set g [open $::mk_deck r]; set t [read $g]; close $g
-    list [regexp {v\(xdq\.xeq\.xcore\.xs3\.an\)} $t] [regexp {xiref iref bias_ref} $t] [regexp {(?n)^xdq .* dq_bit$} $t]
+    list [regexp {v\(xdq\.xeq\.xcore\.xs3\.an\)} $t] [regexp {xiref iref bias_ref} $t] [regexp {(?n)^xdq .* dq_bit_front$} $t]
 } {1 1 1}
+check "session: the front deck: dq_bit without its deser28 (MIMs on de, do and the clocks), under Sparse" {
+    set g [open $::mk_deck r]; set t [read $g]; close $g
+    list [regexp {(?n)^\.subckt dq_bit_front } $t] [regexp {(?n)^xdes .*deser28$} $t] [regexp -all {(?n)^xcl_des_(de|do|clke|clko) } $t] [regexp -nocase {(?n)^\.option.*klu} $t]
+} {1 0 4 0}
+check "fixture: the whole bit keeps its deser28 and word loads" {
+    set l [mb::fixture $::root t clocked 0 0 6 5 whole]
+    list [llength [lsearch -all -regexp $l {^cl_dq[0-7] }]] [llength [lsearch -all -regexp $l {^xdq .* dq_bit$}]]
+} {8 1}
+check "fixture: the front bit's line has a node for each port of dq_bit_front, vss on ground" {
+    set l [mb::fixture $::root t clocked 0 0 6 5 front]
+    set x [regexp -all -inline {\S+} [lsearch -inline -regexp $l {^xdq }]]
+    list [llength $x] [lindex $x end-1] [lindex $x end] [expr {"rstb" in $x}] [llength [lsearch -all -regexp $l {^cl_dq}]]
+} [list [expr {[llength [mb::expected_ports 6 5]] - 10 + 2}] 0 dq_bit_front 0 0]
+fails "fixture: a bit neither whole nor front fails" {mb::fixture $::root t clocked 0 0 6 5 half} "*neither whole nor front*"
 
 # --- JSON ----------------------------------------------------------------------------------
 check "json: numbers, lists, nested dicts and names" { mb::json [dict create a 1.5 b {1 2} c [dict create d {3 4}] e typ_1p20V_25C] } "\{\n  \"a\": 1.5,\n  \"b\": \[1, 2\],\n  \"c\": \{\n    \"d\": \[3, 4\]\n  \},\n  \"e\": \"typ_1p20V_25C\"\n\}"

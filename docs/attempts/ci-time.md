@@ -374,3 +374,49 @@ bit's transistors with every threshold after a fixed history, and the lane and t
   the logic bench took 9.3 to 10.1 minutes at a load of 8 to 13 against its `minutes = 20`, and at the 43 % of a
   core that CI's 17 to 19 processes leave each, its 526 to 577 CPU s would take 20 to 22 minutes (an estimate
   from these runs), before and after this change alike.
+
+## 2026-12-22: CI on the slower machine (issue "CI that lands on a slower machine")
+The machine of these runs: 8 cores, AMD EPYC at 2.0 GHz, 8 MiB of L3 shared by the 8 cores, the kind on which
+commit 6d7497b's CI took 129 minutes and 784 CPU minutes (its lanes timed out). Its speed by one reference:
+`/usr/bin/time -v signoff sim signoff/lane.toml taps --corner typ_1p20V_25C` on a clone of commit 6d7497b took 1,696
+CPU s (28.3 CPU minutes) and 28:13 on the wall clock (2026-12-22; alone for its first 10 minutes, then beside
+other runs at a load of up to 12), against 12.4 CPU minutes in run P's CI: 2.28 times. Its figures were run P's to
+the last digit (h1 0.125 / 174.28 / 5.55 / 2.30, h2 0.25 / 67.30 / 1.60 / 0.85 mV). Target: CI's CPU at most half of
+6d7497b's on this kind (about 392 CPU minutes) and at most 60 minutes on the wall clock.
+
+### Attempt 19: the model part's strobe table and deck K beside deck A and the threshold session
+- Changed (scripts/modelbench.tcl mb::blocks, benches/lane.tcl lane::model_part): deck K and the lane's strobe table
+  start first and run beside deck A and then the threshold session, which needs only deck A's static map; they are
+  waited for after it (ngs::stop ends them if the session fails). Before, the strobe table ran alone, then decks A
+  and K side by side, then the session. The same decks and the same figures; at most three ngspice at once for
+  the first minutes of a lane or model run.
+- A wall-clock lever, not a CPU one: the model bench at slow (`signoff sim signoff/lane.toml model --corner
+  slow_1p14V_105C -j 1`, commit 6e6ce7e) gave the figures of run P to the last digit (0.744 UI, 248.459 mV; the
+  session's h1 table +h1 11.940, 32.245, 109.359 and -h1 13.275, 33.336, 111.896 mV, as in the README) in 15:57 on
+  the wall clock and 1,202 CPU s at a load of 5 to 7. Adopted.
+
+### Attempt 20: the threshold session on the front deck (the DQ bit with deser28's input load in its place)
+- Changed (scripts/modelbench.tcl, mb::session_bit front): the session's DQ bit is the offset bench's front deck
+  (thr::front_lines: dq_bit with its deser28 instance replaced by kit MIMs of deser28's measured input load; deser28
+  is held in reset in this session, two stages past the slicers), 922 MOS devices against 1,338, under Sparse 1.3
+  (under KLU the front deck's operating points met a singular matrix at a trim cell's noise node at the fast corner:
+  attempt 7). Decks A and K keep the whole bit.
+- Measured at slow, the two trees (commit 6e6ce7e and the change on it) one after the other, `signoff sim
+  signoff/lane.toml model --corner slow_1p14V_105C -j 1` (2026-12-22):
+
+  | | whole bit, KLU (load 5 to 7) | front deck, Sparse (load 10 to 14) |
+  |---|---|---|
+  | session clocks; CPU s | 148; 876 | 151; 676 |
+  | model part; the bench's CPU s | 1,193; 1,202 | 988; 995 |
+  | +h1 at codes 5, 16, 63 (mV at the slicer input) | 11.940, 32.245, 109.359 | 12.206, 32.940, 109.754 |
+  | -h1 at codes 5, 16, 63 | 13.275, 33.336, 111.896 | 13.008, 33.173, 111.907 |
+  | thresholds at code 0 | -0.533, -1.598, -1.598, -1.598 | -1.065, -1.598, -1.598, -1.598 |
+  | trim step lower / raise (mV a value) | 3.8664 / 3.8318 | 3.8664 / 3.6988 |
+  | statistical eye (model) | 0.744 UI, 248.459 mV | 0.744 UI, 248.459 mV |
+
+  The session's thresholds moved by at most 0.70 mV at the slicer input (1.4 of its 0.5 mV brackets), within its
+  own repeat (the four slicers' code-0 thresholds, alike in the circuit, lie up to 1.07 mV apart in one session;
+  attempt 7 saw 1.07 mV between the two decks at slow); the eye did not move. CPU: the session -23 %, the bench
+  -17 %, on a more loaded machine (so the saving is if anything larger). Adopted for the model bench; the lane
+  runs the same model part, whose fit moves by the same amounts: its trained codes and the PRBS run at the three
+  corners are in attempt 21 below.
