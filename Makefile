@@ -20,7 +20,7 @@ help:
 	@echo "make test     the own tests beside signoff run on each signoff/*.toml, the layouts built first (what CI runs)"
 	@echo "make layout   build/layout/*.gds from the layout scripts (layout/*.py); make plots draws docs/img/dfe_core_layout.png"
 	@echo "make tests    the own tests alone (measurement code, PRBS source, channel loss, the model)"
-	@echo "make signoff  signoff run, whole, on each signoff/*.toml"
+	@echo "make signoff  signoff run, whole, on each signoff/*.toml, one after the other (the drawn block's first)"
 	@echo "make lane     the lane bench at one corner: CORNER=$(CORNER) (20 to 30 CPU minutes)"
 	@echo "make sim      any bench at one corner: BENCH=$(BENCH) CORNER=$(CORNER)"
 	@echo "make taps-full  the taps bench over every code 0 to 63 at each of TAPS_CORNERS (the three), into"
@@ -48,21 +48,26 @@ tests:
 	  if $(PYTHON) $$t; then pass=$$((pass+1)); else fail=$$((fail+1)); echo "FAILED: $$t"; fi; \
 	done; echo "test files: $$pass passed, $$fail failed"; test $$fail -eq 0
 
-# signoff run on every configuration side by side (the drawn block's few checks fill the cores
-# that the lane's last benches leave idle), each into build/signoff-NAME.log, printed in turn
-# when all have ended; a configuration whose run failed fails the target.
-SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# signoff run on every configuration, one after the other, each with every core (signoff runs as many bench
+# commands at once as the machine has cores): the drawn block's short configuration first, then the lane's, so
+# that no more simulations run than there are cores (side by side, the two took 17 to 19 processes on 8 cores,
+# each ngspice at 43 % of a core: docs/attempts/ci-time.md, attempt 22). Each into build/signoff-NAME.log, printed
+# in turn when all have ended; a configuration whose run failed fails the target, after every one has run.
+SIGNOFF_CONFIGS := signoff/dfe_core.toml signoff/lane.toml
+SIGNOFF_ALL := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: layout
 	@mkdir -p build; \
+	for c in $(SIGNOFF_ALL); do case " $(SIGNOFF_CONFIGS) " in *" $$c "*) ;; *) echo "signoff: $$c is not in SIGNOFF_CONFIGS"; exit 1;; esac; done; \
 	for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); rm -f build/signoff-$$n.rc; \
-	  ( signoff run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc ) & \
-	done; wait; rc=0; \
+	  signoff run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc; \
+	done; rc=0; \
 	for c in $(SIGNOFF_CONFIGS); do n=$$(basename $$c .toml); echo "==== signoff run $$c"; cat build/signoff-$$n.log; \
 	  r=$$(cat build/signoff-$$n.rc 2>/dev/null || echo missing); echo "==== $$c: exit $$r"; \
 	  [ "$$r" = 0 ] || rc=1; done; exit $$rc
 
-# The own tests beside the sign-off (two jobs; -Otarget keeps each one's output together).
+# The own tests beside the sign-off (two jobs; -Otarget keeps each one's output together): the tests take one
+# core for their minutes while the first configuration runs.
 test:
 	@$(MAKE) --no-print-directory -j2 -Otarget tests signoff
 
