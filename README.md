@@ -280,9 +280,9 @@ failed stands in `signoff/pending`, which is the list of what is not met yet. Th
 rows) and names every leaf block as a cell with its schematic, and the benches below; and
 `signoff/dfe_core.toml`, the drawn block's (the locked `signoff/dfe_core.limits.toml`: its DRC with the kit's
 KLayout deck, its LVS and extraction by Magic and netgen, and one row, the offset after trim on the extracted block
-alone, with its own offset bench, the last line of the table below; the locked row names no corners, so the
-configuration adds the project's own row offset_trimmed_drawn_corners, the same figure and bar at the three corners). `make test` builds the GDS from the script
-first, and runs both configurations side by side:
+alone, with its own offset bench, the last line of the table below, at the three corners). `make test` builds the GDS
+from the script first, and runs the own tests beside the two configurations, which run one after the other (the
+drawn block's first), each with every core:
 
 | bench | what it runs | rows |
 |---|---|---|

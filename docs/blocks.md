@@ -474,9 +474,10 @@ with `--samples 2 -j 2` before them), mV at the slicer input:
 | slow_1p14V_105C | 6.23 (6) | 2.71 to 6.23 | +1.82 / 2.87 | 22.99 | -1.49 / 8.76 | 61 |
 | fast_1p26V_0C | 5.12 (6) | 2.08 to 5.12 | +2.25 / 2.19 | 26.15 | -1.52 / 10.71 | 63 |
 
-Every sample meets the row's 12 mV. signoff runs the locked row's samples at the typical corner only (the row names
-no corners); signoff/dfe_core.toml adds the project's row offset_trimmed_drawn_corners, the same figure and bar at
-the three corners, which `signoff run signoff/dfe_core.toml` by hand met with the figures above (2026-12-21). The trimmed offsets lean positive by about +2 mV, the calibration input mode's
+Every sample meets the row's 12 mV. These figures are of `signoff run signoff/dfe_core.toml` by hand (2026-12-21), when
+the locked row named no corners and the configuration added a row of its own (offset_trimmed_drawn_corners) with the
+same figure and bar at the three corners; the renewed lock (2026-12-22) names the three corners in the row itself,
+and the project's row is gone. The trimmed offsets lean positive by about +2 mV, the calibration input mode's
 common part that the lane's offset bench shows too (design notes, run M), plus the rounding above. A sample took 56
 to 68 clocks of threshold runs and 5 to 9 calibration operating points; its CPU (the user time of the whole signoff
 sim over its 8 samples, 490 to 512 CPU s a corner, four runs side by side on a machine loaded to 4 to 6 with
