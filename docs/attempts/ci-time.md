@@ -420,3 +420,17 @@ the last digit (h1 0.125 / 174.28 / 5.55 / 2.30, h2 0.25 / 67.30 / 1.60 / 0.85 m
   -17 %, on a more loaded machine (so the saving is if anything larger). Adopted for the model bench; the lane
   runs the same model part, whose fit moves by the same amounts: its trained codes and the PRBS run at the three
   corners are in attempt 21 below.
+
+### Attempt 21: the lane at the three corners with attempts 19 and 20
+- Run: `/usr/bin/time -v signoff sim signoff/lane.toml lane --corner C -j 1` at the three corners side by side on a
+  clone of commit fe3e664 (its time-out raised for the run), 2026-12-22, a load of 7 to 9 (helpers' runs beside).
+- The logic's codes are run P's but one: slow slicer 0's trim (0, 1) against (0, 0), the session's code-0
+  threshold of slicer 0 having moved 0.53 mV (attempt 20). typical h1 32, h2 6, trims (0, 1) x 4, VREF 33, strobe 29;
+  slow 23, 6, (0, 1) x 4, 31, 20; fast 35, 6, (0, 1) x 4, 36, 25.
+- Figures (transistors, dfe_core extracted), typical / slow / fast: 0 errors in 254 bits at each; inner eye 181.98 /
+  193.03 / 176.02 mV (run P 181.98 / 193.01 / 176.02); model error 0.53 / 1.18 / 10.02 % (0.53 / 1.19 / 10.02); read
+  energy 4.085 / 3.438 / 4.490 pJ/bit (4.085 / 3.434 / 4.490). Attempt 20 adopted for the lane too.
+- Cost on this machine (the lane's own lines; CPU s): model part 1,095 / 1,068 / 1,074 (the session 739 / 743 / 711),
+  training 178 / 212 / 209, the PRBS run 1,949 / 1,880 / 2,050; the lane 3,224 / 3,162 / 3,336 CPU s and 51.7 / 51.1 /
+  53.8 minutes on the wall clock. The PRBS run is 60 % of a lane and the lane alone is near CI's 60-minute target
+  here: the lane's wall time is the next lever (the channel, attempt 23 below).
