@@ -155,13 +155,20 @@ proc mock_decide {vals} {
 }
 set ::mock_log {}
 set ::mock_lv {}
+set ::mock_first_wrong 0
 proc thr::set_ctl {ctl} { set ::mock_ctl $ctl }
+# with ::mock_first_wrong 1, the first clock after the fresh operating point decides the opposite
+# of every true decision (the slicers start from the operating point's state); the later ones true
 proc thr::decide_fresh {nclk {lv 0.0}} {
     lappend ::mock_lv $lv
+    set ::mock_nclk $nclk
     set vals [mock_vals $::mock_ctl]
     if {[dict get $::mock_ctl cal_en] ne "1"} { error "mock: a calibration step outside the calibration mode" }
     lappend ::mock_log $vals
-    return [lrepeat $nclk [mock_decide $vals]]
+    set d [mock_decide $vals]
+    set out [lrepeat $nclk $d]
+    if {$::mock_first_wrong} { lset out 0 [lmap x $d {expr {!$x}}] }
+    return $out
 }
 # the logic: from -31 up, every slicer of the pair not done at the same value, a done one holding its V
 proc logic_sweep {group others} {
@@ -193,6 +200,39 @@ set ::mock_log {}
 set got [runs "sweep: pass A of 1 and 3" {off::cal_sweep {1 3} 1 0 {3 0 1 0} {1 -1 3 2} "slicers 1 3 pass A"} {1 {} 3 {}}]
 check "sweep: slicers 1 and 3 with 0 and 2 held at their trims" {list [dict get $got 1] [dict get $got 3] [lsort -unique [lmap v $::mock_log {list [lindex $v 0] [lindex $v 2]}]]} {-1 2 {{3 1}}}
 check "sweep: the same as the logic's for 1 and 3" {logic_sweep {1 3} {3 0 1 0}} {1 -1 3 2}
+# the decision read is the second after each fresh operating point (the first follows the operating
+# point's state): with every first decision the opposite of the true one, the same V as the logic's
+set ::mock_log {}
+set ::mock_first_wrong 1
+set got [runs "sweep: pass A of 0 and 2, the first decision after each operating point wrong" {off::cal_sweep {0 2} 1 1 {0 0 0 0} {0 3 2 1} "slicers 0 2 pass A"} {0 {} 2 {}}]
+check "sweep: the second decision after each operating point read, the logic's V (3 and 1)" {list [dict get $got 0] [dict get $got 2]} {3 1}
+set got [runs "sweep: pass A of 1 and 3, the first decision wrong" {off::cal_sweep {1 3} 1 0 {3 0 1 0} {1 -1 3 2} "slicers 1 3 pass A"} {1 {} 3 {}}]
+check "sweep: the same for 1 and 3 (-1 and 2)" {list [dict get $got 1] [dict get $got 3]} {-1 2}
+check "sweep: two clocks asked at each step" {set ::mock_nclk} 2
+set ::mock_first_wrong 0
+# the calibration whole (off::calibrate_core): slicers 1 and 3 swept with 0 and 2 at their final
+# trims, as the logic holds them. Here slicer 3 follows slicer 0 (+2 mV after its 1): slicer 0 at its
+# final trim 3 decides 1 (20 - 21 mV), at reset 0 (20 mV); so slicer 3 (12.5 mV) first decides 1 at
+# 3 (14.5 - 21) behind slicer 0's final trim, at 2 (12.5 - 14) behind its reset: trims 3 against 2
+set keep_mem $mock_mem; set keep_partner $mock_partner; set keep_off $mock_off; set keep_g $off::trim_guess
+set mock_off {20e-3 -9e-3 6e-3 12.5e-3}
+set mock_mem {0 0 2e-3 2e-3}
+set mock_partner {2 3 0 0}
+set off::trim_guess 7e-3
+set w02 [logic_sweep {0 2} {0 0 0 0}]
+set fin [list [off::trim_from [dict get $w02 0] [dict get $w02 0]] 0 [off::trim_from [dict get $w02 2] [dict get $w02 2]] 0]
+check "calibrate: the logic's trims of 0 and 2 on this mock (3 and 1)" {set fin} {3 0 1 0}
+set w13 [logic_sweep {1 3} $fin]
+check "calibrate: the logic's V of 1 and 3 behind 0 and 2 at their trims (-1 and 3), and behind them at reset 3's V is 2" \
+    {list [dict get $w13 1] [dict get $w13 3] [dict get [logic_sweep {1 3} {0 0 0 0}] 3]} {-1 3 2}
+set ::mock_log {}
+lassign [runs "calibrate: the core calibration on the mock" {off::calibrate_core $mock_off} {{} {}}] trims vv
+check "calibrate: the first values with decision 1 are the logic's" {set vv} [list [dict get $w02 0] [dict get $w13 1] [dict get $w02 2] [dict get $w13 3]]
+check "calibrate: the trims (3 -2 1 3: slicer 3 swept behind slicer 0's final trim)" {set trims} {3 -2 1 3}
+check "calibrate: every step of 1 and 3 with 0 and 2 at their final trims" {
+    lsort -unique [lmap v $::mock_log { expr {[lindex $v 1] == 0 && [lindex $v 3] == 0 ? [continue] : [list [lindex $v 0] [lindex $v 2]]} }]
+} {{3 1}}
+set mock_mem $keep_mem; set mock_partner $keep_partner; set mock_off $keep_off; set off::trim_guess $keep_g
 set mock_off {0.25 -9e-3 6e-3 12e-3}
 fails "sweep: a slicer beyond the trim's reach" {off::cal_sweep {0 2} 1 1 {0 0 0 0} {0 31 2 1} "slicers 0 2 pass A"} "*beyond the trim's range*"
 set mock_off {20e-3 -9e-3 6e-3 12e-3}
