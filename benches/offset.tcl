@@ -170,7 +170,10 @@ proc off::ctl {cal code sign trims fval} {
         if {$code != 0} { thr::fail "ctl: the core deck has no h1 DAC (h1 code $code asked for)" }
         return [dict merge [thr::trims_ctl $trims] [dict create cal_en $cal]]
     }
-    if {$kind ne "front"} { thr::fail "ctl: deck '$kind' is not front or core" }
+    if {$kind eq "core_h1"} {
+        return [dict merge [thr::h1_ctl $code $sign] [thr::trims_ctl $trims] [dict create cal_en $cal]]
+    }
+    if {$kind ne "front"} { thr::fail "ctl: deck '$kind' is not core_h1, front or core" }
     return [dict merge [thr::h1_ctl $code $sign] [thr::trims_ctl $trims] [dict create cal_en $cal dram_oe [expr {!$cal}] fsel $cal fval [expr {$cal ? $fval : 0}]]]
 }
 
@@ -293,8 +296,11 @@ proc off::predict_trimmed {t1 t0 v1 v0 v g kappa} {
 
 # The four thresholds (pad minus VREF) at h1 code CODE, sign SIGN and trims TRIMS from a fresh
 # operating point in the normal input mode; PREDS and KINDS place each slicer's ramp
-# (off::ramp). Returns the four thresholds.
-proc off::thresholds {code sign trims preds kinds} {
+# (off::ramp). MODEL, if given (a dict: A, B four values each, kind a ramp kind), places the
+# second slicer of each phase from the thresholds found before it in the same run
+# (off::place_job): its prediction A(k) + B(k) r, r fitted to the slicers done. Returns the four
+# thresholds.
+proc off::thresholds {code sign trims preds kinds {model {}}} {
     variable clocks
     thr::restart
     thr::set_ctl [off::ctl 0 $code $sign $trims 0]
@@ -303,16 +309,50 @@ proc off::thresholds {code sign trims preds kinds} {
         lassign [off::ramp $kd] deltas start maxn
         set f [thr::finder_new $p $deltas $start $maxn]
         dict set f p0 $p
+        dict set f kind $kd
         lappend jobs [list s$k $k $f]
     }
-    lassign [thr::measure $jobs] r n
+    if {[dict size $model]} {
+        foreach x {A B kind} { if {![dict exists $model $x]} { thr::fail "thresholds: the placing model has no $x" } }
+        lassign [thr::measure $jobs {} sorted {} [list off::place_job $model]] r n
+    } else {
+        lassign [thr::measure $jobs] r n
+    }
     incr clocks $n
     variable ramps
-    foreach k {0 1 2 3} kd $kinds {
+    foreach k {0 1 2 3} {
         set f [dict get $r s$k]
-        lappend ramps [list $code $sign $k $kd [thr::fmt [dict get $f p0]] [thr::fmt [lindex [thr::finder_result $f] 0]] [llength [dict get $f hist]]]
+        lappend ramps [list $code $sign $k [dict get $f kind] [thr::fmt [dict get $f p0]] [thr::fmt [lindex [thr::finder_result $f] 0]] [llength [dict get $f hist]]]
     }
     return [lmap k {0 1 2 3} {lindex [thr::finder_result [dict get $r s$k]] 0}]
+}
+
+# The finder of a slicer placed from the thresholds found so far in its run (thr::measure's PLACE):
+# with MODEL's A and B (four values each: slicer k's threshold is A(k) + B(k) r, one unknown r for
+# the run), r is the mean of (T(j) - A(j)) / B(j) over the slicers j done (RES: key sj -> finder,
+# those whose B is 0 left out), and slicer K's ramp (MODEL's kind, off::ramp) starts from A(K) +
+# B(K) r. With no slicer done to fit r, F as it is. The finder's kind reads KIND+placed.
+proc off::place_job {model res key k f} {
+    foreach x {A B} {
+        if {[llength [dict get $model $x]] != 4} { thr::fail "place_job: $x '[dict get $model $x]' is not four values" }
+        foreach v [dict get $model $x] { if {![string is double -strict $v]} { thr::fail "place_job: $x value '$v' is not a number" } }
+    }
+    set rs {}
+    dict for {kk ff} $res {
+        if {![regexp {^s([0-3])$} $kk -> j]} { thr::fail "place_job: job '$kk' is not s0 to s3" }
+        set b [lindex [dict get $model B] $j]
+        if {abs($b) < 1e-12} continue
+        lappend rs [expr {([lindex [thr::finder_result $ff] 0] - [lindex [dict get $model A] $j]) / $b}]
+    }
+    if {![llength $rs]} { return $f }
+    set r [expr {[tcl::mathop::+ {*}$rs] / double([llength $rs])}]
+    set p [expr {[lindex [dict get $model A] $k] + [lindex [dict get $model B] $k] * $r}]
+    set kd [dict get $model kind]
+    lassign [off::ramp $kd] deltas start maxn
+    set g [thr::finder_new $p $deltas $start $maxn]
+    dict set g p0 $p
+    dict set g kind $kd+placed
+    return $g
 }
 
 # The calibration (see the header). TU: a dict sign -> the four untrimmed thresholds.
@@ -374,17 +414,24 @@ proc off::open_deck {name title kind} {
 
 proc off::main {} {
     variable h1cal; variable h1codes; variable h1_guess; variable h1_ratio; variable trim_guess
-    variable steps; variable ops; variable clocks; variable ramps
-    set dir [off::open_deck offset.sp "offset bench" front]
-    thr::set_ctl [dict merge [thr::h1_ctl $h1cal 1] [thr::trims_ctl {0 0 0 0}]]
+    variable steps; variable ops; variable clocks; variable ramps; variable kind; variable cal_level
+    set kind core_h1
+    set thr::core_h1 1
+    set dir [off::open_deck offset.sp "offset bench" core]
+    thr::set_ctl [off::ctl 0 $h1cal 1 {0 0 0 0} 0]
     thr::level_map
     set gain [thr::gain]
+    # the calibration's pad: the generator at VDDQ through its 40 ohm, where the lane's 40 ohm
+    # termination to VDDQ holds the pad with both drivers off
+    set cal_level [expr {([thr::env SIGNOFF_VDDQ] - $thr::level_b) / $thr::level_a}]
     # untrimmed thresholds at both h1 signs: sign 1 from the design h1 (the offset unknown: a
     # wide ramp), sign 0 from sign 1 less twice the design h1
     set h1p [expr {$h1cal * $h1_guess}]
     set tu [dict create]
     dict set tu 1 [off::thresholds $h1cal 1 {0 0 0 0} [lmap k {0 1 2 3} {expr {[off::h1_sign_of $k] * $h1p}}] [lrepeat 4 wide]]
-    dict set tu 0 [off::thresholds $h1cal 0 {0 0 0 0} [lmap k {0 1 2 3} t [dict get $tu 1] {expr {$t - 2.0 * [off::h1_sign_of $k] * $h1p}}] [lrepeat 4 medium]]
+    # (the second slicer of each phase from the h1 that the slicers done gave: off::place_job)
+    set m [dict create A [dict get $tu 1] B [lmap k {0 1 2 3} {expr {-2.0 * [off::h1_sign_of $k]}}] kind close]
+    dict set tu 0 [off::thresholds $h1cal 0 {0 0 0 0} [lmap k {0 1 2 3} t [dict get $tu 1] {expr {$t - 2.0 * [off::h1_sign_of $k] * $h1p}}] [lrepeat 4 medium] $m]
     set un [lmap a [dict get $tu 1] b [dict get $tu 0] { off::offset_of $a $b $gain }]
     # the calibration
     lassign [off::calibrate $tu] trims v1 v0
@@ -400,11 +447,15 @@ proc off::main {} {
     set pt [lmap k {0 1 2 3} { off::predict_trimmed [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
     dict set tt $h1cal 1 [off::thresholds $h1cal 1 $trims [lmap x $pt {lindex $x 0}] [lrepeat 4 close]]
     # sign 0 from sign 1 as measured, less twice the predicted h1
-    dict set tt $h1cal 0 [off::thresholds $h1cal 0 $trims [lmap t [dict get $tt $h1cal 1] x $pt { expr {$t - ([lindex $x 0] - [lindex $x 1])} }] [lrepeat 4 close]]
+    # (the second slicer of each phase with the h1's compression that the slicers done gave)
+    set m [dict create A [dict get $tt $h1cal 1] B [lmap x $pt { expr {[lindex $x 1] - [lindex $x 0]} }] kind close]
+    dict set tt $h1cal 0 [off::thresholds $h1cal 0 $trims [lmap t [dict get $tt $h1cal 1] x $pt { expr {$t - ([lindex $x 0] - [lindex $x 1])} }] [lrepeat 4 close] $m]
     foreach c [lrange $h1codes 1 end] {
         set a1 [dict get $tt $h1cal 1]; set a0 [dict get $tt $h1cal 0]
         set pred [lmap x $a1 y $a0 { expr {0.5 * ($x + $y) + $h1_ratio * 0.5 * ($x - $y)} }]
-        dict set tt $c 1 [off::thresholds $c 1 $trims $pred [lrepeat 4 medium]]
+        # (the second slicer of each phase with the ratio of h1 that the slicers done gave)
+        set m [dict create A [lmap x $a1 y $a0 { expr {0.5 * ($x + $y)} }] B [lmap x $a1 y $a0 { expr {0.5 * ($x - $y)} }] kind close]
+        dict set tt $c 1 [off::thresholds $c 1 $trims $pred [lrepeat 4 medium] $m]
         set pred [lmap x $a1 y $a0 z [dict get $tt $c 1] { expr {($x + $y) - $z} }]
         dict set tt $c 0 [off::thresholds $c 0 $trims $pred [lrepeat 4 close]]
     }

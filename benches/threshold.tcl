@@ -144,6 +144,10 @@ namespace eval thr {
     # (slow 0.715 / 0.638 V, fast 0.595 / 0.535 V); bias_gen's outputs are cascoded, so the other
     # outputs do not see the difference
     variable core_ib_loads {ib_h1 26.2 ib_h2 118.5}
+    # the core deck with dq_eq's four h1 tap_dacs in (1: the lane's offset bench sets it before
+    # thr::deck; thr::core_lines): their lines as dq_eq has them, fed by bias_gen's ib_h1, which then
+    # takes no bench rppd; the h2 tap_dac and unroll_mux stay out, their loads as above
+    variable core_h1 0
     # the generator's select, which a bench may set before thr::deck (the offset bench sets it;
     # the taps bench keeps the default):
     #   select  pulse: the generator's select (which of the two levels is on the pad) is a
@@ -522,12 +526,15 @@ proc thr::schematic_of {name} {
 #     sum_outp and sum_outn on them; one whose outputs are two of dfe_core's jk ports (j0p ..
 #     j3n; an h1 DAC) takes jk_outp and jk_outn;
 #   unroll_mux (MFILE) takes q0 .. q3 on the nets of its inputs q0 .. q3.
-# The ports that only the removed instances used (the tap codes and signs, the h1 and h2 bias
-# inputs, the forced pick, the decisions) leave the port list. No dq_eq, no
-# dfe_core instance or two, no unroll_mux instance or two, a tap_dac whose outputs are neither, a
-# port order other than the one named, or a side missing or under the kit's least (1.14 um) is an
-# error. Returns {ports lines cells}, CELLS the subcircuits that the kept lines instantiate.
-proc thr::core_lines {file cfile tfile mfile sides} {
+# With H1 1 the h1 DACs (the tap_dacs on jk ports) stay, their lines as they are and where they
+# are (so that the kept devices are drawn in dq_eq's order), and take no stand-in: the lane's
+# offset bench, which needs h1 at codes 10 and 35. The ports that only the removed instances used
+# (the tap codes and signs, the h1 and h2 bias inputs, the forced pick, the decisions) leave the
+# port list. No dq_eq, no dfe_core instance or two, no unroll_mux instance or two, a tap_dac whose
+# outputs are neither, with H1 1 no h1 DAC, a port order other than the one named, or a side
+# missing or under the kit's least (1.14 um) is an error. Returns {ports lines cells}, CELLS the
+# subcircuits that the kept lines instantiate.
+proc thr::core_lines {file cfile tfile mfile sides {h1 0}} {
     foreach f [list $file $cfile $tfile $mfile] { if {![file readable $f]} { thr::fail "missing file $f" } }
     set cports [thr::subckt_ports $cfile dfe_core]
     set tports [thr::subckt_ports $tfile tap_dac 1]
@@ -536,41 +543,48 @@ proc thr::core_lines {file cfile tfile mfile sides} {
     set io [lsearch -exact $tports outp]; set in [lsearch -exact $tports outn]
     if {$io < 0 || $in < 0} { thr::fail "tap_dac has no ports outp and outn" }
     foreach p {sump sumn} { if {$p ni $cports} { thr::fail "dfe_core has no port $p" } }
+    if {$h1 ne "0" && $h1 ne "1"} { thr::fail "core_lines: h1 '$h1' is not 0 or 1" }
     set ports [thr::subckt_ports $file dq_eq]
     set body [thr::subckt_body $file dq_eq]
-    set keep {}; set taps {}; set mux {}; set core {}
+    # dfe_core's instance first (the tap_dacs are told apart by its nets)
+    set core {}
     foreach st $body {
         set w [regexp -all -inline {\S+} $st]
-        set sub [lindex [lsearch -all -inline -not -glob [lrange $w 1 end] *=*] end]
-        if {![string match -nocase x* [lindex $w 0]]} { lappend keep $st; continue }
-        switch -- $sub {
-            tap_dac { lappend taps $w }
-            unroll_mux { lappend mux $w }
-            dfe_core { lappend core $w; lappend keep $st }
-            default { lappend keep $st }
-        }
+        if {[string match -nocase x* [lindex $w 0]] && [lindex [lsearch -all -inline -not -glob [lrange $w 1 end] *=*] end] eq "dfe_core"} { lappend core $w }
     }
     if {[llength $core] != 1} { thr::fail "dq_eq holds [llength $core] dfe_core instances, not one" }
-    if {[llength $mux] != 1} { thr::fail "dq_eq holds [llength $mux] unroll_mux instances, not one" }
-    if {![llength $taps]} { thr::fail "dq_eq holds no tap_dac instance" }
     set core [lindex $core 0]
     if {[llength $core] != [llength $cports] + 2} { thr::fail "dq_eq's dfe_core instance has [expr {[llength $core] - 2}] nodes for dfe_core's [llength $cports] ports" }
     # dfe_core's net at each of its ports
     set cnet {}
     foreach p $cports n [lrange $core 1 end-1] { dict set cnet $p $n }
     set jk [lmap p $cports {expr {[regexp {^j[0-3][pn]$} $p] ? [dict get $cnet $p] : [continue]}}]
-    set caps {}
-    foreach w $taps {
-        set nodes [lrange [lsearch -all -inline -not -glob [lrange $w 1 end] *=*] 0 end-1]
-        if {[llength $nodes] != [llength $tports]} { thr::fail "dq_eq's tap_dac [lindex $w 0] has [llength $nodes] nodes for tap_dac's [llength $tports] ports" }
-        set op [lindex $nodes $io]; set on [lindex $nodes $in]
-        if {$op eq [dict get $cnet sump] && $on eq [dict get $cnet sumn]} {
-            set place sum
-        } elseif {$op in $jk && $on in $jk} {
-            set place jk
-        } else { thr::fail "dq_eq's tap_dac [lindex $w 0] has its outputs on $op and $on: neither dfe_core's summing nodes nor its jk ports" }
-        lappend caps [list [lindex $w 0] outp $op ${place}_outp [lindex $nodes end]] [list [lindex $w 0] outn $on ${place}_outn [lindex $nodes end]]
+    set keep {}; set mux {}; set caps {}; set ntaps 0; set nh1 0
+    foreach st $body {
+        set w [regexp -all -inline {\S+} $st]
+        set sub [lindex [lsearch -all -inline -not -glob [lrange $w 1 end] *=*] end]
+        if {![string match -nocase x* [lindex $w 0]]} { lappend keep $st; continue }
+        switch -- $sub {
+            tap_dac {
+                incr ntaps
+                set nodes [lrange [lsearch -all -inline -not -glob [lrange $w 1 end] *=*] 0 end-1]
+                if {[llength $nodes] != [llength $tports]} { thr::fail "dq_eq's tap_dac [lindex $w 0] has [llength $nodes] nodes for tap_dac's [llength $tports] ports" }
+                set op [lindex $nodes $io]; set on [lindex $nodes $in]
+                if {$op eq [dict get $cnet sump] && $on eq [dict get $cnet sumn]} {
+                    set place sum
+                } elseif {$op in $jk && $on in $jk} {
+                    set place jk
+                } else { thr::fail "dq_eq's tap_dac [lindex $w 0] has its outputs on $op and $on: neither dfe_core's summing nodes nor its jk ports" }
+                if {$place eq "jk" && $h1} { incr nh1; lappend keep $st; continue }
+                lappend caps [list [lindex $w 0] outp $op ${place}_outp [lindex $nodes end]] [list [lindex $w 0] outn $on ${place}_outn [lindex $nodes end]]
+            }
+            unroll_mux { lappend mux $w }
+            default { lappend keep $st }
+        }
     }
+    if {[llength $mux] != 1} { thr::fail "dq_eq holds [llength $mux] unroll_mux instances, not one" }
+    if {!$ntaps} { thr::fail "dq_eq holds no tap_dac instance" }
+    if {$h1 && !$nh1} { thr::fail "dq_eq holds no h1 tap_dac (a tap_dac on dfe_core's jk ports) to keep" }
     set mux [lindex $mux 0]
     set mnodes [lrange [lsearch -all -inline -not -glob [lrange $mux 1 end] *=*] 0 end-1]
     if {[llength $mnodes] != [llength $mports]} { thr::fail "dq_eq's unroll_mux instance has [llength $mnodes] nodes for unroll_mux's [llength $mports] ports" }
@@ -578,7 +592,8 @@ proc thr::core_lines {file cfile tfile mfile sides} {
     set used {}
     foreach st $keep { foreach w [lrange [regexp -all -inline {\S+} $st] 1 end] { dict set used $w 1 } }
     set cports_out [lmap p $ports {expr {[dict exists $used $p] ? $p : [continue]}}]
-    set out [list "* dq_eq with its tap_dac and unroll_mux instances replaced by their measured loads (benches/threshold.tcl," \
+    set what [expr {$h1 ? "its h2 tap_dac and unroll_mux instances" : "its tap_dac and unroll_mux instances"}]
+    set out [list "* dq_eq with $what replaced by their measured loads (benches/threshold.tcl," \
                  "* thr::core_lines, from [file tail $file]; every other line as it is)" ".subckt dq_eq_core [join $cports_out { }]"]
     lappend out {*}$keep
     foreach c $caps {
@@ -675,7 +690,7 @@ proc thr::deck {title signs {kind eq}} {
     variable tclk; variable t0; variable tedge; variable root; variable prefix
     variable level_a; variable level_b; variable tap_bits; variable trim_bits
     variable c_deser; variable c_h2sign; variable sep; variable front_sides; variable deck_options
-    variable core_sides
+    variable core_sides; variable core_h1
     if {$kind ni {eq bit front core}} { thr::fail "deck: kind '$kind' is not eq, bit, front or core" }
     dict for {node spec} $signs { if {$node ne "h2sg"} { thr::fail "deck: sign '$node' is not one the deck holds (only h2sg, in the eq deck)" } }
     if {$kind ne "eq" && [dict size $signs]} { thr::fail "deck: the $kind deck's h2 sign is its own loop's" }
@@ -689,7 +704,7 @@ proc thr::deck {title signs {kind eq}} {
     }
     if {$kind eq "core"} {
         set cdir [file join $root circuits]
-        lassign [thr::core_lines $top [file join $cdir dfe_core.spice] [file join $cdir tap_dac.spice] [file join $cdir unroll_mux.spice] $core_sides] fports flines cells
+        lassign [thr::core_lines $top [file join $cdir dfe_core.spice] [file join $cdir tap_dac.spice] [file join $cdir unroll_mux.spice] $core_sides $core_h1] fports flines cells
         # the cells that the netlist does not hold (the drawn block's configuration lists dfe_core
         # alone) come from their schematics
         set top {}
@@ -719,11 +734,12 @@ proc thr::deck {title signs {kind eq}} {
     lappend l "xbias iref ib_gm ib_h1 ib_h2 ib_trim ib_dqs vdd vss bias_gen"
     lappend l "* ib_dqs feeds the strobe path in the lane: here a bench rppd" "xrl_dqs ib_dqs 0 0 rppd w=1u l=20u b=0 m=1"
     if {$kind eq "core"} {
-        # ib_h1 and ib_h2 feed the h1 and h2 tap_dacs' reference stacks in the lane, which the core
-        # deck leaves out: bench rppds that hold each output near the stacks' pin voltage
-        # (thr::core_ib_loads)
+        # ib_h1 and ib_h2 feed the h1 and h2 tap_dacs' reference stacks in the lane; where the core
+        # deck leaves those DACs out (ib_h2 always, ib_h1 unless thr::core_h1 keeps the h1 DACs):
+        # bench rppds that hold each output near the stacks' pin voltage (thr::core_ib_loads)
         variable core_ib_loads
         foreach p {ib_h1 ib_h2} {
+            if {$p in $fports} continue
             if {![dict exists $core_ib_loads $p]} { thr::fail "deck: no bench load for bias_gen's $p" }
             lappend l "xrl_$p $p 0 0 rppd w=1u l=[dict get $core_ib_loads $p]u b=0 m=1"
         }
@@ -754,7 +770,7 @@ proc thr::deck {title signs {kind eq}} {
     lappend l "* VREF from its 6-bit code through 200 ohm, with 2 pF of bench decoupling" "vvref vref_s 0 dc [thr::fmt $vr]" "rvref vref_s vref 200" "cvref vref 0 2p"
     # the controls: every port that is a code, a sign or a mode, at its start value
     set ports [expr {$kind in {front core} ? $fports : [thr::subckt_ports $top [expr {$kind eq "eq" ? "dq_eq" : "dq_bit"}]]}]
-    lassign [thr::widths $ports [expr {$kind ne "core"}]] tap_bits trim_bits
+    lassign [thr::widths $ports [expr {$kind ne "core" || $core_h1}]] tap_bits trim_bits
     set start [dict create h1s 1 h1sb 0 cal_en 0 fsel 0 fval 0 odt_en 1 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 rstb 1]
     foreach p $ports {
         if {[regexp {^(h1c|h2c)[0-9]+$|^t[0-3]s$|^t[0-3]c[0-9]+$} $p]} {
@@ -791,8 +807,12 @@ proc thr::deck {title signs {kind eq}} {
         lappend l [thr::instance xdq dq_bit_front $ports [concat $known odt_en wr_d wr_oe wr_seg0 wr_seg1 vddq vddq_odt] {pad vref clke clko cal_en odt_en wr_oe} {}]
         set prefix xdq.xeq
     } else {
-        # no tap code, sign or pick and no decisions: the DACs' and unroll_mux's loads sit inside dq_eq_core
-        lappend l [thr::instance xeq dq_eq_core $ports {pad vref clke clko t?s t?c* cal_en ib_gm ib_trim vdd vss} {pad vref clke clko cal_en ib_gm ib_trim} {}]
+        # no h2 code, h2 sign or pick and no decisions: the left-out DACs' and unroll_mux's loads sit
+        # inside dq_eq_core; the h1 code and sign and ib_h1 where the h1 DACs stay in (thr::core_h1)
+        set ck {pad vref clke clko t?s t?c* cal_en ib_gm ib_trim vdd vss}
+        set cr {pad vref clke clko cal_en ib_gm ib_trim}
+        if {$core_h1} { lappend ck h1c* h1s h1sb ib_h1; lappend cr h1c0 h1s h1sb ib_h1 }
+        lappend l [thr::instance xeq dq_eq_core $ports $ck $cr {}]
         set prefix xeq
         set level_a 1.0; set level_b {}
     }
@@ -1074,8 +1094,11 @@ proc thr::first_stop {lv} {
 # (of both its slicers, if that phase has had no job). A parked phase sits thr::park below
 # its finder's level; a phase whose jobs are done, below its last threshold. CHECK, if given,
 # is called at every stop with the phase, the clock and the four decisions (a bench's own
-# checks). Returns {dict key -> finder (done), clocks}.
-proc thr::measure {jobs {switch {}} {order sorted} {check {}}} {
+# checks). PLACE, if given, is called as {*}PLACE RES KEY K F when a phase takes its next job (not
+# its first), RES the jobs done so far (dict key -> finder), KEY, K, F that job's: it returns the
+# finder that the job runs (a prediction placed from the thresholds found, or F), which must be
+# one still to run. Returns {dict key -> finder (done), clocks}.
+proc thr::measure {jobs {switch {}} {order sorted} {check {}} {place {}}} {
     variable sess; variable park; variable tread
     if {![llength $jobs]} { thr::fail "measure: no jobs" }
     set queue(e) {}; set queue(o) {}
@@ -1145,7 +1168,15 @@ proc thr::measure {jobs {switch {}} {order sorted} {check {}}} {
                         dict set res $key $f
                         set lastpark($ph) [expr {[lindex [thr::finder_result $f] 0] - $park}]
                         set cur($ph) {}
-                        if {[llength $queue($ph)]} { set cur($ph) [lindex $queue($ph) 0]; set queue($ph) [lrange $queue($ph) 1 end] }
+                        if {[llength $queue($ph)]} {
+                            set cur($ph) [lindex $queue($ph) 0]; set queue($ph) [lrange $queue($ph) 1 end]
+                            if {$place ne ""} {
+                                lassign $cur($ph) nkey nk nf
+                                set nf [{*}$place $res $nkey $nk $nf]
+                                if {[catch {dict get $nf L}] || [dict get $nf done]} { thr::fail "measure: the placed job $nkey has no finder that is still to run" }
+                                set cur($ph) [list $nkey $nk $nf]
+                            }
+                        }
                     } else {
                         set cur($ph) [list $key $k $f]
                     }

@@ -3,9 +3,10 @@
 # that a bench runs whole with known answers and nothing is simulated. Run by a test through a
 # file `ngspice` first on PATH that execs `tclsh tests/stand_in_ngspice.tcl "$@"`
 # (tests/test_offset_main.tcl, tests/test_taps_main.tcl).
-#   STANDIN_MODEL  bit (the offset bench's deck: dq_bit, the DRAM model, the calibration mode),
-#                  eq (the taps bench's deck: dq_eq, the h2 sign held by bench sources) or core
-#                  (the offset bench's mode core: dq_eq_core, trims and cal_en only, no h1 DAC)
+#   STANDIN_MODEL  lane (the offset bench's deck: dq_eq_core with the h1 DACs, h1 code and sign,
+#                  trims and cal_en, no DRAM driver or pick), eq (the taps bench's deck: dq_eq, the
+#                  h2 sign held by bench sources) or core (the offset bench's mode core: dq_eq_core,
+#                  trims and cal_en only, no h1 DAC)
 #   STANDIN_CASE   normal; reach (slicer 2's offset 250 mV: beyond the trim); garbled (a short
 #                  decision line); die (the process ends at its 41st stop)
 # What it reads of the deck: every control source `v_NODE NODE_s 0 dc V` (its start value), the
@@ -17,11 +18,14 @@
 # Anything else is taken as ngspice would take it silently. An unknown source is an error line.
 #
 # The slicers (volts; a threshold is pad minus VREF; a decision is 1 above it):
-#   bit: pad - VREF = 0.54 (generator - 0.8312); sump - sumn = 0.48 (pad - VREF) + 2 mV;
+#   lane: pad - VREF = 0.98 (generator - VREF's source); sump - sumn = 0.48 (pad - VREF) + 2 mV;
 #        threshold OFF(k) + A(k) (c - 10) / 18 + s 3.9 mV c - v 5.5 mV, c the h1 code, s = +1 for
 #        slicers 0 and 2 at h1 sign 1 (-1 for 1 and 3; all swapped at sign 0), v the signed trim
 #        value; OFF = 15.2, -21.7, 9.3, -4.1 mV, A = 0.8, 5.6, -1.1, 0.3 mV; in the calibration
-#        mode (cal_en 1, dram_oe 0, fsel 1) the input is zero: 1 when the threshold lies below 0.
+#        mode (cal_en 1) the input is zero: 1 when the threshold lies below 0; a calibration step
+#        whose generator is not at VDDQ is an error line. The deck must hold no DRAM or pick control.
+#        STANDIN_FIRST=1: the first decision of each slicer after a fresh operating point (clock 0)
+#        in the calibration mode is the opposite of its true one (a bench must read the second).
 #   core: pad - VREF = 0.98 (generator - VREF's source); sump - sumn = 0.51 (pad - VREF) + 1 mV;
 #        threshold OFF(k) - v 7 mV, v the signed trim value; OFF = 9.1, -17.3, 4.2, -26.6 mV; in
 #        the calibration mode (cal_en 1) the input is zero and the slicer decides as at a level
@@ -38,7 +42,8 @@ fconfigure stdout -buffering line
 set model [expr {[info exists ::env(STANDIN_MODEL)] ? $::env(STANDIN_MODEL) : "bit"}]
 set case [expr {[info exists ::env(STANDIN_CASE)] ? $::env(STANDIN_CASE) : "normal"}]
 set swap [expr {[info exists ::env(STANDIN_SWAP)] && $::env(STANDIN_SWAP)}]
-if {$model ni {bit eq core}} { puts "Error: stand-in: model '$model' is not bit, eq or core"; exit 1 }
+if {$model ni {lane eq core}} { puts "Error: stand-in: model '$model' is not lane, eq or core"; exit 1 }
+set first_wrong [expr {[info exists ::env(STANDIN_FIRST)] && $::env(STANDIN_FIRST)}]
 
 set deck [lindex $argv end]
 if {[catch {open $deck r} fh]} { puts "Error: stand-in: no deck $deck"; exit 1 }
@@ -51,8 +56,11 @@ foreach line [split $text \n] {
     if {[regexp {^vlo lo 0 dc (\S+)$} $line -> v]} { set ::lo $v }
     if {[regexp {^vvref vref_s 0 dc (\S+)$} $line -> v]} { set ::vref $v }
 }
-set need [dict get {bit {h1s h1sb cal_en dram_oe fsel fval t0s h1c0 t3c4} eq {h1s h1sb h2sg h2sgb h2c0 h2c5 h1c5 t0s} core {cal_en t0s t0c0 t3s t3c4}} $model]
+set need [dict get {lane {h1s h1sb cal_en t0s h1c0 t3c4} eq {h1s h1sb h2sg h2sgb h2c0 h2c5 h1c5 t0s} core {cal_en t0s t0c0 t3s t3c4}} $model]
 foreach n $need { if {![dict exists $ctl $n]} { puts "Error: stand-in: the deck has no control $n"; exit 1 } }
+if {$model eq "lane"} {
+    foreach n {dram_oe fsel fval} { if {[dict exists $ctl $n]} { puts "Error: stand-in: the lane deck has a control $n"; exit 1 } }
+}
 if {$model eq "core"} {
     foreach n {h1s h1sb h1c0 dram_oe fsel fval} { if {[dict exists $ctl $n]} { puts "Error: stand-in: the core deck has a control $n"; exit 1 } }
     if {![regexp -line {^vvddq\s} $text] && ![info exists ::env(SIGNOFF_VDDQ)]} { puts "Error: stand-in: no VDDQ"; exit 1 }
@@ -77,7 +85,7 @@ proc thresh {k} {
         set v [expr {([dict get $ctl t${k}s] ? 1 : -1) * [code t${k}c 5]}]
         return [expr {$off - $v * 7e-3}]
     }
-    if {$model eq "bit"} {
+    if {$model eq "lane"} {
         set off [lindex {15.2e-3 -21.7e-3 9.3e-3 -4.1e-3} $k]
         if {$case eq "reach" && $k == 2} { set off 0.25 }
         set c [code h1c 6]
@@ -92,8 +100,7 @@ proc thresh {k} {
 # pad minus VREF for a generator level
 proc u_of {gen} {
     global model
-    if {$model eq "bit"} { return [expr {0.54 * ($gen - 0.8312)}] }
-    if {$model eq "core"} { return [expr {0.98 * ($gen - $::vref)}] }
+    if {$model in {lane core}} { return [expr {0.98 * ($gen - $::vref)}] }
     return [expr {$gen - $::vref}]
 }
 
@@ -115,7 +122,7 @@ while {[gets stdin line] >= 0} {
     if {[string match "echo @@g *" $line]} {
         if {abs($::le - $::lo) > 1e-12} { puts "Error: stand-in: an operating point with two levels"; continue }
         set u [u_of $::le]
-        puts "@@g [format %.6g $u] [format %.6g [dict get [dict create bit [expr {0.48 * $u + 0.002}] eq [expr {0.5 * $u}] core [expr {0.51 * $u + 0.001}]] $model]]"
+        puts "@@g [format %.6g $u] [format %.6g [dict get [dict create lane [expr {0.48 * $u + 0.002}] eq [expr {0.5 * $u}] core [expr {0.51 * $u + 0.001}]] $model]]"
         continue
     }
     if {[string match "echo @@q *" $line]} {
@@ -125,12 +132,12 @@ while {[gets stdin line] >= 0} {
         set e [expr {int(floor(($tstop - $::t0) / ($::per / 2.0)))}]
         if {$e != $lastedge && $e >= 0} {
             set lastedge $e
-            set cal [expr {$model in {bit core} && [dict get $ctl cal_en]}]
-            if {$cal && $model eq "bit" && ([dict get $ctl dram_oe] || ![dict get $ctl fsel])} { puts "Error: stand-in: the calibration mode with the DRAM on or the pick free"; continue }
-            if {$cal && $model eq "core" && (abs($::le - $::env(SIGNOFF_VDDQ)) > 1e-3 || abs($::lo - $::env(SIGNOFF_VDDQ)) > 1e-3)} { puts "Error: stand-in: a calibration step with the generator at $::le / $::lo, not at VDDQ"; continue }
+            set cal [expr {$model in {lane core} && [dict get $ctl cal_en]}]
+            if {$cal && (abs($::le - $::env(SIGNOFF_VDDQ)) > 1e-3 || abs($::lo - $::env(SIGNOFF_VDDQ)) > 1e-3)} { puts "Error: stand-in: a calibration step with the generator at $::le / $::lo, not at VDDQ"; continue }
             set z [expr {$model eq "core" ? 2e-3 : 0.0}]
             set u [u_of [expr {$e % 2 ? $::lo : $::le}]]
             if {[catch {foreach k [expr {$e % 2 ? {2 3} : {0 1}}] { lset dec $k [expr {$cal ? [thresh $k] < $z : $u > [thresh $k]}] }} m]} { puts "Error: stand-in: $m"; continue }
+            if {$cal && $first_wrong && $e < 2} { foreach k [expr {$e % 2 ? {2 3} : {0 1}}] { lset dec $k [expr {![lindex $dec $k]}] } }
         }
         puts "@@q [format %.12g [expr {$tstop + 1e-12}]] [join [lmap d $dec {expr {$d ? 0.5 : -0.5}}] { }] [join [lmap d $dec {expr {$d ? 1.2 : 0.0}}] { }]"
         continue

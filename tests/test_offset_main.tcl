@@ -2,7 +2,7 @@
 # untrimmed thresholds, the calibration, the trimmed thresholds at h1 codes 10 and 35, the
 # offsets, the files and the printed figures), run as signoff runs it (`tclsh
 # benches/offset.tcl`), its ngspice session answered by a stand-in: an `ngspice` first on PATH
-# that runs tests/stand_in_ngspice.tcl (model bit), which answers the threshold library's
+# that runs tests/stand_in_ngspice.tcl (model lane), which answers the threshold library's
 # pipe-mode commands as a DQ bit with known slicer thresholds would. Nothing is simulated.
 #   tclsh tests/test_offset_main.tcl     (from the project's root)
 # The stand-in's DQ bit (volts):
@@ -31,7 +31,7 @@ file mkdir [file join $tmp bin]
 set f [open [file join $tmp header.spice] w]; puts $f "* a header (not simulated)"; close $f
 file copy -force [file join $root circuits dfe_core.spice] [file join $tmp cells.spice]
 
-# --- the stand-in ngspice (tests/stand_in_ngspice.tcl, its model bit), first on PATH
+# --- the stand-in ngspice (tests/stand_in_ngspice.tcl, its model lane), first on PATH
 set fake [file join $tmp bin ngspice]
 set f [open $fake w]
 puts $f "#!/bin/sh\nexec [info nameofexecutable] [file join $here stand_in_ngspice.tcl] \"\$@\""
@@ -43,7 +43,7 @@ proc run_offset {case dir} {
     set keep $env(PATH)
     set env(PATH) "[file join $tmp bin]:$env(PATH)"
     array set env [list SIGNOFF_HEADER [file join $tmp header.spice] SIGNOFF_NETLIST [file join $tmp cells.spice] \
-        SIGNOFF_DIR $dir SIGNOFF_VDD 1.2 SIGNOFF_VDDQ 1.2 SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_SEED 1 STANDIN_MODEL bit STANDIN_CASE $case]
+        SIGNOFF_DIR $dir SIGNOFF_VDD 1.2 SIGNOFF_VDDQ 1.2 SIGNOFF_CORNER typ_1p20V_25C SIGNOFF_SEED 1 STANDIN_MODEL lane STANDIN_CASE $case]
     set rc [catch {exec tclsh [file join $root benches offset.tcl] 2>@1} out]
     set env(PATH) $keep
     return [list $rc $out]
@@ -87,10 +87,17 @@ check "table: the trimmed thresholds at code 35 lie H(35) = 136.5 mV about their
     foreach r $rows s {1 -1 1 -1} { if {abs(0.5 * ([lindex $r 11] - [lindex $r 12]) * 1e3 - $s * 136.5) > 0.5} { lappend bad [lindex $r 0] } }
     set bad
 } {}
-check "table: the gain and the level map in its header" {regexp {pad-to-summing gain 0.4800 V/V; level map: generator = 1.8519 x \(pad - VREF\) \+ 0.8312 V} $tab} 1
+check "table: the gain and the level map in its header" {regexp {pad-to-summing gain 0.4800 V/V; level map: generator = 1.0204 x \(pad - VREF\) \+ 0.8874 V} $tab} 1
 check "files: the calibration's decisions and the ramps written" {
     list [file exists [file join $tmp normal offset_cal.txt]] [llength [lrange [split [string trim [read [set g [open [file join $tmp normal offset_ramps.txt] r]]]] \n] 1 end]] [close $g]
 } {1 24 {}}
+
+# the calibration reads each step's second decision after its fresh operating point: a stand-in whose
+# first decision there is the opposite of the true one (STANDIN_FIRST) gives the same trims
+set env(STANDIN_FIRST) 1
+lassign [run_offset normal [file join $tmp first]] rc out
+unset env(STANDIN_FIRST)
+check "the first decision after each calibration operating point wrong: the same trims" {list $rc [regexp {; trims 3 -4 2 -1;} $out]} {0 1}
 
 # --- failures print no figure and exit 1
 lassign [run_offset reach [file join $tmp reach]] rc out

@@ -249,6 +249,40 @@ lassign [run_measure [lreverse $th4] {-0.030 0.030 -0.030 0.030} {near near near
 check "measure: the same thresholds on the other slicers" {within $got [lreverse $th4] 0.25e-3} 1
 lassign [run_measure {0.0123 0.5 -0.0417 0.5} {0.0 {} 0.0 {}} {wide {} wide {}}] got n
 check "measure: a wide ramp from either side of its prediction, one slicer a phase" {within $got {0.0123 {} -0.0417 {}} 0.25e-3} 1
+# PLACE: each phase's second job placed from what was found before it (a callback that records what
+# it was given and returns a finder at a known prediction), the thresholds still the brackets
+set ::placed {}
+proc place_mock {res key k f} {
+    lappend ::placed [list $key $k [lsort [dict keys $res]] [dict get $f p0]]
+    # the partner's threshold in this phase, from the slicer done in it: the second's from the first's
+    set j [expr {$k < 2 ? 1 - $k : 5 - $k}]
+    set t [lindex [thr::finder_result [dict get $res s$j]] 0]
+    return [thr::finder_for [expr {$t + ($k in {0 2} ? 0.060 : -0.060)}] close]
+}
+proc run_placed {th preds kinds place} {
+    set mock::th $th; set mock::own 5e-3; set mock::other 0.0; set mock::oref {2 3 0 1}
+    thr::restart
+    set jobs {}
+    foreach k {0 1 2 3} p $preds kd $kinds { lappend jobs [list s$k $k [thr::finder_for $p $kd]] }
+    lassign [thr::measure $jobs {} sorted {} $place] r n
+    return [list [lmap k {0 1 2 3} {lindex [thr::finder_result [dict get $r s$k]] 0}] $n [lmap k {0 1 2 3} {dict get $r s$k p0}]]
+}
+lassign [run_placed $th4 {0.030 -0.030 0.030 -0.030} {medium medium medium medium} {}] got nplain
+lassign [run_placed $th4 {0.030 -0.030 0.030 -0.030} {near medium near medium} place_mock] got n p0
+check "measure, placed: the thresholds within the bracket" {within $got $th4 0.25e-3} 1
+check "measure, placed: called once a phase, for its second job (the higher: 0 and 2), the first's job done" {lsort [lmap x $::placed {lrange $x 0 1}]} {{s0 0} {s2 2}}
+check "measure, placed: each got the job's own finder and the jobs done (its phase's first among them)" {
+    set bad {}
+    foreach x $::placed { lassign $x key k done p; if {$p != 0.030 || ($k == 0 && "s1" ni $done) || ($k == 2 && "s3" ni $done)} { lappend bad $x } }
+    set bad
+} {}
+check "measure, placed: the placed finders ran (their predictions from the first ones' thresholds)" \
+    {list [format %.4f [lindex $p0 0]] [format %.4f [lindex $p0 2]]} [list [format %.4f [expr {[lindex $got 1] + 0.060}]] [format %.4f [expr {[lindex $got 3] + 0.060}]]]
+check "measure, placed: fewer clocks than the medium ramps unplaced" {expr {$n < $nplain}} 1
+proc place_done {res key k f} { return [dict get $res [lindex [dict keys $res] 0]] }
+fails "measure, placed: a placed finder that is done already" {run_placed $th4 {0.030 -0.030 0.030 -0.030} {near near near near} place_done} "*placed job*no finder that is still to run*"
+proc place_garbled {res key k f} { return garbled }
+fails "measure, placed: a garbled finder" {run_placed $th4 {0.030 -0.030 0.030 -0.030} {near near near near} place_garbled} "*placed job*"
 # the other phase's memory: +4 mV after a 1 of the slicer the other phase measures, its partner far
 lassign [run_measure {0.0031 0.5 0.0029 0.5} {0.003 {} 0.003 {}} {close {} close {}} sorted 5e-3 4e-3 {2 3 0 1}] got n
 check "measure: own +5 mV and other phase +4 mV ignored (after 0s)" {within $got {0.0031 {} 0.0029 {}} 0.25e-3} 1
@@ -349,6 +383,19 @@ check "figures: the codes in the other order" {off::figures {0.001 -0.018 0.004 
 fails "figures: three slicers" {off::figures {0.001 0.002 0.003} {10 {0 0 0 0}}} "*not four*"
 fails "figures: no trimmed offsets" {off::figures {0.001 0.002 0.003 0.004} {}} "*no trimmed*"
 
+# placing a slicer from those found: threshold A + B r with one r; two done give r 0.040 and 0.042
+set pm [dict create A {0.010 -0.020 0.005 0.001} B {-2.0 2.0 -2.0 2.0} kind close]
+set pres [dict create s1 [dict create done 1 th {0.064 0.0005}] s2 [dict create done 1 th {-0.075 0.0005}]]
+set pf [off::place_job $pm $pres s3 3 [thr::finder_new 0.0 {3e-3 1e-3} 6e-3 80]]
+near "place: slicer 3 from r = 0.041 (the mean of slicer 1's 0.042 and slicer 2's 0.040): 0.001 + 2 x 0.041" {dict get $pf p0} 0.083 1e-12
+set pres [dict create s1 [dict create done 1 th {0.100 0.0005}]]
+near "place: one slicer done, r = (0.100 + 0.020) / 2 = 0.060; slicer 0 at 0.010 - 2 x 0.060" {dict get [off::place_job $pm $pres s0 0 [thr::finder_new 0.0 {1e-3} 2.5e-3 60]] p0} -0.110 1e-12
+check "place: the placed ramp is the model's kind (close: 1 mV from 2.5 mV below)" {list [dict get $pf kind] [expr {[dict get $pf deltas] * 1e3}] [format %.4f [dict get $pf L]]} {close+placed 1.0 0.0805}
+set f0 [thr::finder_new 0.0 {1e-3} 2.5e-3 60]
+check "place: nothing done, the finder as it was" {expr {[off::place_job $pm {} s0 0 $f0] eq $f0}} 1
+check "place: a slicer whose B is 0 gives no r" {expr {[off::place_job [dict replace $pm B {0 0 0 1.0}] $pres s0 0 $f0] eq $f0}} 1
+fails "place: three values of A" {off::place_job [dict replace $pm A {0 0 0}] $pres s0 0 $f0} "*not four values*"
+fails "place: a garbled B" {off::place_job [dict replace $pm B {0 x 0 0}] $pres s0 0 $f0} "*not a number*"
 check "offset ramps: a last step of 1 mV" {lmap k {wide medium close} {expr {round([lindex [off::ramp $k] 0 end] * 1e4)}}} {10 10 10}
 fails "offset ramps: a kind not known" {off::ramp near} "*not wide, medium or close*"
 # trimmed prediction: h1 39 mV untrimmed, 0.9 of it trimmed; crossings 8 and -5 (middle 1.0), trim 1: no residual
