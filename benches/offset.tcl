@@ -103,7 +103,7 @@ namespace eval off {
     variable h1codes {10 35}    ;# the trimmed thresholds' h1 codes
     variable h1_guess 3.9e-3    ;# h1 at the pad per code up to code 10 (typical, 2026-12-20;
                                 ;# only predictions follow it)
-    variable h1_trimmed 0.9     ;# h1 with the trim on the ports over h1 untrimmed, code 10 (the
+    variable h1_trimmed 0.95     ;# h1 with the trim on the ports over h1 untrimmed, code 10 (the
                                 ;# same runs: 0.87 to 0.95; only predictions follow it)
     variable h1_ratio 2.95      ;# h1(35) / h1(10), trimmed: 2.45 measured for h1(28) (the same runs),
                                 ;# times the model's table's h1(35) / h1(28) at typical (1.21, model
@@ -120,6 +120,8 @@ namespace eval off {
                                 ;# values, typical samples 1 and 2 (2026-12-21); only predictions follow it
     variable kind front         ;# the deck (thr::deck): front (the DQ bit) or core (the drawn block alone)
     variable cal_level 0.0      ;# the pad generator's level during a calibration step (level units)
+    variable trim_predict untrimmed ;# the trimmed thresholds' predictions: untrimmed or crossing
+    variable place_c10 1        ;# the trimmed thresholds at the calibration's code, sign 1, placed
 }
 
 # the first clock edge 0.3 ns after each fresh operating point (the deck starts in reset)
@@ -274,10 +276,11 @@ proc off::figures {un tr} {
 proc off::ramp {kind} {
     switch -- $kind {
         wide { return {{8e-3 2e-3 1e-3} 40e-3 100} }
+        wide2 { return {{6e-3 1e-3} 30e-3 100} }
         medium { return {{3e-3 1e-3} 6e-3 80} }
         close { return {{1e-3} 2.5e-3 60} }
     }
-    thr::fail "offset ramp: kind '$kind' is not wide, medium or close"
+    thr::fail "offset ramp: kind '$kind' is not wide, wide2, medium or close"
 }
 
 # The predicted trimmed threshold (pad minus VREF) at the calibration's code and h1 sign 1 of a
@@ -290,6 +293,17 @@ proc off::predict_trimmed {t1 t0 v1 v0 v g kappa} {
     set h [expr {$kappa * 0.5 * ($t1 - $t0)}]
     set r [expr {$g * (0.5 * (($v1 - 0.5) + ($v0 - 0.5)) - $v)}]
     return [list [expr {$r + $h}] [expr {$r - $h}]]
+}
+
+# The predicted trimmed thresholds (pad minus VREF) at the calibration's code, h1 sign 1 and 0, of a
+# slicer from its untrimmed thresholds T1, T0 (its normal mode's middle and h1), its trim value V
+# and the trim's step G (a positive value lowering the threshold): the middle moved by V G, the h1
+# times KAPPA (its compression by the trim current).
+proc off::predict_trimmed_u {t1 t0 v g kappa} {
+    foreach x [list $t1 $t0 $v $g $kappa] { if {![string is double -strict $x]} { thr::fail "predict_trimmed_u: '$x' is not a number" } }
+    set m [expr {0.5 * ($t1 + $t0) - $v * $g}]
+    set h [expr {$kappa * 0.5 * ($t1 - $t0)}]
+    return [list [expr {$m + $h}] [expr {$m - $h}]]
 }
 
 # --- the session ------------------------------------------------------------------------
@@ -428,10 +442,10 @@ proc off::main {} {
     # wide ramp), sign 0 from sign 1 less twice the design h1
     set h1p [expr {$h1cal * $h1_guess}]
     set tu [dict create]
-    dict set tu 1 [off::thresholds $h1cal 1 {0 0 0 0} [lmap k {0 1 2 3} {expr {[off::h1_sign_of $k] * $h1p}}] [lrepeat 4 wide]]
+    dict set tu 1 [off::thresholds $h1cal 1 {0 0 0 0} [lmap k {0 1 2 3} {expr {[off::h1_sign_of $k] * $h1p}}] [lrepeat 4 wide2]]
     # (the second slicer of each phase from the h1 that the slicers done gave: off::place_job)
     set m [dict create A [dict get $tu 1] B [lmap k {0 1 2 3} {expr {-2.0 * [off::h1_sign_of $k]}}] kind close]
-    dict set tu 0 [off::thresholds $h1cal 0 {0 0 0 0} [lmap k {0 1 2 3} t [dict get $tu 1] {expr {$t - 2.0 * [off::h1_sign_of $k] * $h1p}}] [lrepeat 4 medium] $m]
+    dict set tu 0 [off::thresholds $h1cal 0 {0 0 0 0} [lmap k {0 1 2 3} t [dict get $tu 1] {expr {$t - 2.0 * [off::h1_sign_of $k] * $h1p}}] [lrepeat 4 close] $m]
     set un [lmap a [dict get $tu 1] b [dict get $tu 0] { off::offset_of $a $b $gain }]
     # the calibration
     lassign [off::calibrate $tu] trims v1 v0
@@ -444,8 +458,15 @@ proc off::main {} {
     # the first code's trimmed middle
     set tt [dict create]
     variable h1_trimmed
-    set pt [lmap k {0 1 2 3} { off::predict_trimmed [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
-    dict set tt $h1cal 1 [off::thresholds $h1cal 1 $trims [lmap x $pt {lindex $x 0}] [lrepeat 4 close]]
+    variable trim_predict; variable place_c10
+    if {$trim_predict eq "crossing"} {
+        set pt [lmap k {0 1 2 3} { off::predict_trimmed [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
+    } else {
+        set pt [lmap k {0 1 2 3} { off::predict_trimmed_u [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
+    }
+    # (the second slicer of each phase with the h1's compression that the slicers done gave)
+    set m [expr {$place_c10 ? [dict create A [lmap x $pt {expr {0.5 * ([lindex $x 0] + [lindex $x 1])}}] B [lmap a [dict get $tu 1] b [dict get $tu 0] {expr {0.5 * ($a - $b)}}] kind close] : {}}]
+    dict set tt $h1cal 1 [off::thresholds $h1cal 1 $trims [lmap x $pt {lindex $x 0}] [lrepeat 4 close] $m]
     # sign 0 from sign 1 as measured, less twice the predicted h1
     # (the second slicer of each phase with the h1's compression that the slicers done gave)
     set m [dict create A [dict get $tt $h1cal 1] B [lmap x $pt { expr {[lindex $x 1] - [lindex $x 0]} }] kind close]
@@ -455,7 +476,7 @@ proc off::main {} {
         set pred [lmap x $a1 y $a0 { expr {0.5 * ($x + $y) + $h1_ratio * 0.5 * ($x - $y)} }]
         # (the second slicer of each phase with the ratio of h1 that the slicers done gave)
         set m [dict create A [lmap x $a1 y $a0 { expr {0.5 * ($x + $y)} }] B [lmap x $a1 y $a0 { expr {0.5 * ($x - $y)} }] kind close]
-        dict set tt $c 1 [off::thresholds $c 1 $trims $pred [lrepeat 4 medium] $m]
+        dict set tt $c 1 [off::thresholds $c 1 $trims $pred [lrepeat 4 close] $m]
         set pred [lmap x $a1 y $a0 z [dict get $tt $c 1] { expr {($x + $y) - $z} }]
         dict set tt $c 0 [off::thresholds $c 0 $trims $pred [lrepeat 4 close]]
     }

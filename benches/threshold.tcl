@@ -57,7 +57,10 @@
 #            (40 ohm from the generator, 200 fF, 12 fF of pad wire), a level through the level
 #            map (thr::level_map, as the bit deck). Cells that $SIGNOFF_NETLIST does not hold
 #            (the drawn block's configuration lists dfe_core alone) come from their schematics,
-#            circuits/NAME.spice.
+#            circuits/NAME.spice. With thr::core_h1 1 (the lane's offset bench) the four h1
+#            tap_dacs stay in, their lines as dq_eq has them (fed by bias_gen's ib_h1, which then
+#            takes no bench rppd; the h1 code and sign are controls): only the h2 tap_dac and
+#            unroll_mux are left out, their loads as above.
 # All: bias_gen fed by the bench reference of benches/bias_ref.spice (the one feed of every
 # bench), clocks at 1 GHz through 50 ohm with 40 ps edges, VREF from its 6-bit code through
 # 200 ohm with 2 pF of bench decoupling, every CMOS control a bench source through 1 kohm.

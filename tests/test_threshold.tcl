@@ -396,8 +396,8 @@ check "place: nothing done, the finder as it was" {expr {[off::place_job $pm {} 
 check "place: a slicer whose B is 0 gives no r" {expr {[off::place_job [dict replace $pm B {0 0 0 1.0}] $pres s0 0 $f0] eq $f0}} 1
 fails "place: three values of A" {off::place_job [dict replace $pm A {0 0 0}] $pres s0 0 $f0} "*not four values*"
 fails "place: a garbled B" {off::place_job [dict replace $pm B {0 x 0 0}] $pres s0 0 $f0} "*not a number*"
-check "offset ramps: a last step of 1 mV" {lmap k {wide medium close} {expr {round([lindex [off::ramp $k] 0 end] * 1e4)}}} {10 10 10}
-fails "offset ramps: a kind not known" {off::ramp near} "*not wide, medium or close*"
+check "offset ramps: a last step of 1 mV" {lmap k {wide wide2 medium close} {expr {round([lindex [off::ramp $k] 0 end] * 1e4)}}} {10 10 10 10}
+fails "offset ramps: a kind not known" {off::ramp near} "*not wide, wide2, medium or close*"
 # trimmed prediction: h1 39 mV untrimmed, 0.9 of it trimmed; crossings 8 and -5 (middle 1.0), trim 1: no residual
 check "trimmed prediction: about zero by the trimmed h1" {lmap x [off::predict_trimmed 0.0458 -0.0330 8 -5 1 0.006 0.9] {format %.5f $x}} {0.03546 -0.03546}
 # crossings 8 and -4 (middle 1.5), trim 2 (rounded away from zero): half a value below, -3 mV
