@@ -101,13 +101,19 @@ source [file join $root benches threshold.tcl]
 namespace eval off {
     variable h1cal 10           ;# the calibration's h1 code (the logic's CAL_H1 reset value, rtl/regs.sv)
     variable h1codes {10 35}    ;# the trimmed thresholds' h1 codes
-    variable h1_guess 3.9e-3    ;# h1 at the pad per code up to code 10 (typical, 2026-12-20;
-                                ;# only predictions follow it)
+    variable h1_guess 1.9e-3    ;# h1 at the summing nodes per code up to code 10 (h1 at the pad
+                                ;# times the gain: 18.98 and 19.0 mV at code 10, typical without
+                                ;# and with mismatch, 2026-12-22; only predictions follow it)
     variable h1_trimmed 0.95     ;# h1 with the trim on the ports over h1 untrimmed, code 10 (the
                                 ;# same runs: 0.87 to 0.95; only predictions follow it)
-    variable h1_ratio 2.95      ;# h1(35) / h1(10), trimmed: 2.45 measured for h1(28) (the same runs),
-                                ;# times the model's table's h1(35) / h1(28) at typical (1.21, model
-                                ;# bench, 2026-12-21); only predictions follow it
+    variable h1_ratio 2.9       ;# h1(35) / h1(10), trimmed: 2.87 typical without mismatch, 2.88 to 3.0
+                                ;# with (2026-12-22); only predictions follow it
+    variable trim_sum 3.45e-3   ;# the trim's step at the summing nodes, volts a value (its step at the
+                                ;# pad times the gain: 3.45 mV typical without mismatch, 3.16 to 3.54
+                                ;# with, 2026-12-22); only the calibration's predictions follow it
+    variable cal_shift 3e-3     ;# the calibration input mode's zero less the normal mode's middle, at
+                                ;# the pad (typical without mismatch, 2026-12-22: the trimmed middle
+                                ;# 3 mV where the crossings put 0); only predictions follow it
     variable trim_guess 6.0e-3  ;# trim step at the pad, volts a value: trim_dac's LSB of ib/7 (2.86 uA)
                                 ;# typical; only the first pass's predictions follow it
     variable cal_clocks 2       ;# clocks from a calibration step's operating point; the last is read
@@ -369,32 +375,27 @@ proc off::place_job {model res key k f} {
     return $g
 }
 
-# The calibration (see the header). TU: a dict sign -> the four untrimmed thresholds.
-# Returns {trims, V at sign 1, V at sign 0} (each a list over the four slicers).
-proc off::calibrate {tu} {
-    variable trim_guess
+# The calibration (see the header). TU: a dict sign -> the four untrimmed thresholds; GAIN: the
+# pad-to-summing-node gain. Each pass's first values predicted from the untrimmed threshold at its
+# sign less the calibration mode's zero (off::cal_shift), over the trim's step at the pad
+# (off::trim_sum over GAIN). Returns {trims, V at sign 1, V at sign 0} (each a list over the four
+# slicers).
+proc off::calibrate {tu gain} {
+    variable trim_sum; variable cal_shift
+    foreach x [list $gain $trim_sum $cal_shift] { if {![string is double -strict $x]} { thr::fail "calibrate: '$x' is not a number" } }
+    if {$gain <= 0} { thr::fail "calibrate: gain '$gain' is not positive" }
+    set g [expr {$trim_sum / $gain}]
     set trims {0 0 0 0}
     set v1 {{} {} {} {}}; set v0 {{} {} {} {}}
-    set g [lrepeat 4 $trim_guess]
     foreach group {{0 2} {1 3}} fval {1 0} tag {{0 2} {1 3}} {
-        # pass A, h1 sign 1
-        set pred [dict create]
-        foreach k $group { dict set pred $k [off::predict_v [lindex [dict get $tu 1] $k] [lindex $g $k]] }
-        set a [off::cal_sweep $group 1 $fval $trims $pred "slicers $tag pass A"]
-        foreach k $group { lset v1 $k [dict get $a $k] }
-        # the trim's step of these slicers from pass A, for pass B's predictions; the others' (not
-        # yet calibrated) the median of those
-        set gs [off::gains_from [lmap k $group {lindex [dict get $tu 1] $k}] [lmap k $group {dict get $a $k}] [lindex $g [lindex $group 0]]]
-        foreach k $group x $gs { lset g $k $x }
-        set pred [dict create]
-        foreach k $group { dict set pred $k [off::predict_v [lindex [dict get $tu 0] $k] [lindex $g $k]] }
-        set b [off::cal_sweep $group 0 $fval $trims $pred "slicers $tag pass B"]
-        foreach k $group {
-            lset v0 $k [dict get $b $k]
-            lset trims $k [off::trim_from [lindex $v1 $k] [lindex $v0 $k]]
+        # pass A, h1 sign 1; pass B, h1 sign 0
+        foreach sign {1 0} pass {A B} {
+            set pred [dict create]
+            foreach k $group { dict set pred $k [off::predict_v [expr {[lindex [dict get $tu $sign] $k] - $cal_shift}] $g] }
+            set r [off::cal_sweep $group $sign $fval $trims $pred "slicers $tag pass $pass"]
+            foreach k $group { if {$sign} { lset v1 $k [dict get $r $k] } else { lset v0 $k [dict get $r $k] } }
         }
-        # slicers 1 and 3 start from the mean step of 0 and 2
-        if {$group eq {0 2}} { foreach k {1 3} { lset g $k [expr {0.5 * ([lindex $gs 0] + [lindex $gs 1])}] } }
+        foreach k $group { lset trims $k [off::trim_from [lindex $v1 $k] [lindex $v0 $k]] }
     }
     return [list $trims $v1 $v0]
 }
@@ -440,7 +441,7 @@ proc off::main {} {
     set cal_level [expr {([thr::env SIGNOFF_VDDQ] - $thr::level_b) / $thr::level_a}]
     # untrimmed thresholds at both h1 signs: sign 1 from the design h1 (the offset unknown: a
     # wide ramp), sign 0 from sign 1 less twice the design h1
-    set h1p [expr {$h1cal * $h1_guess}]
+    set h1p [expr {$h1cal * $h1_guess / $gain}]
     set tu [dict create]
     dict set tu 1 [off::thresholds $h1cal 1 {0 0 0 0} [lmap k {0 1 2 3} {expr {[off::h1_sign_of $k] * $h1p}}] [lrepeat 4 wide2]]
     # (the second slicer of each phase from the h1 that the slicers done gave: off::place_job)
@@ -448,7 +449,7 @@ proc off::main {} {
     dict set tu 0 [off::thresholds $h1cal 0 {0 0 0 0} [lmap k {0 1 2 3} t [dict get $tu 1] {expr {$t - 2.0 * [off::h1_sign_of $k] * $h1p}}] [lrepeat 4 close] $m]
     set un [lmap a [dict get $tu 1] b [dict get $tu 0] { off::offset_of $a $b $gain }]
     # the calibration
-    lassign [off::calibrate $tu] trims v1 v0
+    lassign [off::calibrate $tu $gain] trims v1 v0
     # the trim's step of each slicer from its two passes (the table's record)
     set g0 [off::gains_from [dict get $tu 1] $v1 $trim_guess]
     set g [lmap k {0 1 2 3} { off::gain_two [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $g0 $k] }]

@@ -429,11 +429,13 @@ fails "calibration sweep: a slicer beyond the trim's reach" {set ::moff {0.5 0 0
 
 # --- the whole calibration against mock slicers with h1 on: slicer k's threshold at zero input
 # is OFF(k) + s(k) x H1 - v x 6 mV, s(k) = +1 for 0 and 2 with h1s = 1 (-1 for 1 and 3), swapped
-# with h1s = 0; it decides 1 below zero. In the calibration input mode (cal_en 1, the DRAM off)
-# only, and the pick forced to the pair calibrated (fval 1: 0 and 2; 0: 1 and 3).
+# with h1s = 0; it decides 1 below zero. In the calibration input mode (cal_en 1) only, on the lane's
+# deck (kind core_h1: no DRAM driver or pick controls).
+set off::kind core_h1
 proc thr::decide_fresh {nclk {lv 0}} {
     incr ::mops
-    foreach {n v} {cal_en 1 dram_oe 0 fsel 1} { if {[dict get $::mctl $n] != $v} { error "mock: $n is [dict get $::mctl $n], not $v, in the calibration" } }
+    if {[dict get $::mctl cal_en] != 1} { error "mock: cal_en is [dict get $::mctl cal_en], not 1, in the calibration" }
+    foreach n {dram_oe fsel fval} { if {[dict exists $::mctl $n]} { error "mock: a control $n on the lane's deck" } }
     set ds {}
     foreach k {0 1 2 3} {
         set v [expr {[dict get $::mctl t${k}s] ? 1 : -1}]
@@ -441,26 +443,34 @@ proc thr::decide_fresh {nclk {lv 0}} {
         set sg [expr {([dict get $::mctl h1s] ? 1 : -1) * ($k in {0 2} ? 1 : -1)}]
         lappend ds [expr {[lindex $::moff $k] + $sg * 0.039 - $v * $m * 0.006 < 0}]
     }
-    lappend ::mphases [list [dict get $::mctl fval] [dict get $::mctl h1s] [lmap k {0 1 2 3} {expr {([dict get $::mctl t${k}s] ? 1 : -1) * (([dict get $::mctl t${k}c0]) + 2 * [dict get $::mctl t${k}c1] + 4 * [dict get $::mctl t${k}c2] + 8 * [dict get $::mctl t${k}c3] + 16 * [dict get $::mctl t${k}c4])}}]]
+    lappend ::mphases [list $::mphase_pair [dict get $::mctl h1s] [lmap k {0 1 2 3} {expr {([dict get $::mctl t${k}s] ? 1 : -1) * (([dict get $::mctl t${k}c0]) + 2 * [dict get $::mctl t${k}c1] + 4 * [dict get $::mctl t${k}c2] + 8 * [dict get $::mctl t${k}c3] + 16 * [dict get $::mctl t${k}c4])}}]]
     return [lrepeat $nclk $ds]
 }
+# the pair a pass calibrates (1: slicers 0 and 2, 0: 1 and 3), recorded from each sweep's call
+rename off::cal_sweep off::cal_sweep_real
+proc off::cal_sweep {group args} { set ::mphase_pair [expr {$group eq {0 2}}]; return [off::cal_sweep_real $group {*}$args] }
 set ::mctl {}; set ::mops 0; set ::mphases {}; set off::steps {}
 set ::moff {0.0152 -0.0211 0.0265 -0.0037}
 # the untrimmed thresholds a normal-mode run would give (offset +- h1)
 set tu [dict create 1 [lmap o $::moff k {0 1 2 3} {expr {$o + ($k in {0 2} ? 1 : -1) * 0.039}}] 0 [lmap o $::moff k {0 1 2 3} {expr {$o - ($k in {0 2} ? 1 : -1) * 0.039}}]]
-lassign [off::calibrate $tu] trims v1 v0
+# the gain that puts the trim's step at the pad at 6 mV (the mock's), the calibration mode's zero at the middle (the mock's)
+set off::cal_shift 0.0
+lassign [off::calibrate $tu [expr {$off::trim_sum / 6e-3}]] trims v1 v0
 # slicer 0: 54.2 mV at sign 1 crosses at 9.03 (V 10), -23.8 mV at sign 0 at -3.97 (V -3): trim
 # round((9.5 - 3.5) / 2) = 3; slicer 1: -60.1 mV, -10.02 (V -10), 17.9 mV, 2.98 (V 3): -4; slicer 2:
 # 10.92 (V 11), -2.08 (V -2): 4; slicer 3: -7.12 (V -7), 5.88 (V 6): -1
 check "calibration: the first values with decision 1 at sign 1" {set v1} {10 -10 11 -7}
 check "calibration: at sign 0" {set v0} {-3 3 -2 6}
 check "calibration: the trims, the middle of the two crossings" {set trims} {3 -4 4 -1}
-check "calibration: the logic's order: slicers 0 and 2 (fval 1) at h1 sign 1, then 0; then 1 and 3 (fval 0)" {lsort -unique [lmap x $::mphases {lrange $x 0 1}]} {{0 0} {0 1} {1 0} {1 1}}
+check "calibration: the logic's order: slicers 0 and 2 at h1 sign 1, then 0; then 1 and 3" {lsort -unique [lmap x $::mphases {lrange $x 0 1}]} {{0 0} {0 1} {1 0} {1 1}}
 check "calibration: phases in order A0 B0 A1 B1" {set o {}; foreach x $::mphases { set p [lrange $x 0 1]; if {[lindex $o end] ne $p} { lappend o $p } }; set o} {{1 1} {1 0} {0 1} {0 0}}
 check "calibration: slicers 1 and 3 at the reset trim while 0 and 2 calibrate" {lsort -unique [lmap x $::mphases {expr {[lindex $x 0] == 1 ? [lmap k {1 3} {lindex $x 2 $k}] : [continue]}}]} {{0 0}}
 check "calibration: 0 and 2 at their final trims while 1 and 3 calibrate" {lsort -unique [lmap x $::mphases {expr {[lindex $x 0] == 0 ? [lmap k {0 2} {lindex $x 2 $k}] : [continue]}}]} {{3 4}}
 # the sweep (both slicers of a pair at one value until one is done) from the predictions: three or
 # four decisions a pass here, where the pair's first values lie 1 to 3 apart
-check "calibration: from the untrimmed thresholds, 15 operating points in all" {set ::mops} 15
+check "calibration: from the untrimmed thresholds, 14 operating points in all" {set ::mops} 14
+set off::cal_shift 3e-3
+fails "calibration: a garbled gain" {off::calibrate $tu x} "*not a number*"
+fails "calibration: a gain of 0" {off::calibrate $tu 0.0} "*not positive*"
 
 done
