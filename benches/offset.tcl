@@ -1,6 +1,6 @@
 # offset.tcl: the offset bench. The four slicers' offsets at the slicer input before and
-# after the trim that the two-sign offset calibration finds, on the transistors of the whole
-# DQ bit with mismatch (signoff runs this once a sample, SIGNOFF_SEED set and the _mismatch
+# after the trim that the two-sign offset calibration finds, on the transistors of the DQ bit's
+# equaliser with mismatch (signoff runs this once a sample, SIGNOFF_SEED set and the _mismatch
 # model sections loaded; benches/threshold.tcl writes the deck, runs the ngspice session and
 # finds each threshold).
 #
@@ -8,17 +8,20 @@
 #   tclsh benches/offset.tcl core   the drawn block alone (mode core, below; signoff/dfe_core.toml)
 #
 # Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_VDDQ.
-# Deck (thr::deck, kind front): circuits/dq_bit.spice's own netlist with its deser28 instance
-# replaced by deser28's measured input load, kit MIMs on de, do, clke and clko (odt40 on,
-# pod_wdrv in high impedance, the equaliser, the h2 loop closed inside, h2 at code 0; deser28 is
-# two stages past the slicers and 416 of the bit's 1,338 MOS devices: compared against the deck
-# with deser28 at each corner in docs/design-notes.md), the generator's select a smooth wave
-# (thr::select), bias_gen
-# from the benches' one reference (benches/bias_ref.spice); the pad driven by the DRAM model
-# with an output enable (benches/dram_model.spice, dram_pod_oe: 34 ohm from a bench generator)
-# into the specification's 200 fF of pad and ESD, directly (no route); VREF from its code 31
-# through 200 ohm. A level is pad minus VREF, through the map from the generator that two
-# operating points give (thr::level_map).
+# Deck (thr::deck, kind core with thr::core_h1 1): circuits/dq_eq.spice's own lines less its h2
+# tap_dac and unroll_mux: gm_deg on the summing nodes, the four h1 tap_dacs (xh1s0 .. xh1s3 with
+# h1s/h1sb and the h1 code, fed by bias_gen's ib_h1) and the four trim_dacs at the jk ports,
+# dfe_core (its extraction where the cell has a layout key) and dq_eq's wire estimates; the h2
+# DAC's outputs (3.9 fF on each summing node) and unroll_mux's inputs (19.8 fF on s0 .. s3) as kit
+# MIMs of their measured loads (thr::core_sides), ib_h2 on a bench rppd (thr::core_ib_loads);
+# bias_gen from the benches' one reference (benches/bias_ref.spice); the pad from the generator
+# through 40 ohm into the specification's 200 fF of pad and ESD and dq_bit's 12 fF of pad wire;
+# VREF from its code 31 through 200 ohm; the generator's select a smooth wave (thr::select). A
+# level is pad minus VREF, through the map from the generator that two operating points give
+# (thr::level_map). 688 MOS devices on the schematics (the DQ bit less deser28, the deck before:
+# 922; it also held odt40, pod_wdrv in high impedance, the DRAM driver, the h2 DAC at code 0 and
+# unroll_mux, none of which sets a slicer's offset here): the two decks compared without mismatch
+# at the three corners in docs/attempts/ci-time.md (the lane's offset bench on the core deck).
 #
 # A slicer's offset at h1 code C is the middle of its two thresholds with the h1 sign + and -
 # (h1s = 1 and 0: the DQ bit's one sign swaps all four slicers), times the pad-to-summing-node
@@ -30,47 +33,43 @@
 #   trimmed: the calibration's trims, at h1 code 10 and at h1 code 35 (the largest h1 the
 #     training gave at any corner: 32 / 23 / 35 typical / slow / fast in the lane's run O, with
 #     the model's first tap as a table over h1 codes; 21 / 18 / 28 in run E, with a straight line).
+# The ramps (off::ramp): the untrimmed thresholds at h1 sign 1 from the design h1 (a wide ramp of
+# two stages, 6 then 1 mV, from 30 mV below: fewer 1s, each of which costs the other phase a
+# decision); every other one a close ramp (1 mV steps from 2.5 mV below its prediction): the
+# untrimmed at sign 0 from sign 1 less twice the design h1 (off::h1_guess over the gain); the
+# trimmed at the calibration's code from the untrimmed middle moved by the trim (its value times
+# its step from the two passes, off::gain_two) and the untrimmed h1 times its compression by the
+# trim current (off::h1_trimmed), sign 0 from sign 1 as measured; at the second code from the
+# first code's middle and h1 times the design ratio, sign 0 about the first code's middle. In each
+# run the second slicer of a phase is placed from the thresholds found before it in that run
+# (off::place_job): the one unknown of its prediction (h1, h1's compression, the ratio of the two
+# codes' h1) fitted to the slicers done. A prediction only places a ramp's start.
 #
 # The calibration (rtl/offset_cal.sv, in its order): the calibration input mode throughout:
 # cal_en = 1 (gm_deg's divider midpoints joined: zero differential at the slicers), the pad
-# pulled up by the termination, pod_wdrv and the DRAM driver in high impedance (no bench
-# source holds the pad), the pick forced (fsel = 1), h1 at code 10. Four phases: slicers 0
-# and 2 (fval = 1) with h1 sign 1 (pass A), then 0 (pass B), while slicers 1 and 3 sit at the
-# trim's reset value; then slicers 1 and 3 (fval = 0), passes A and B, while 0 and 2 hold their
-# final trims. A pass finds the first trim value V (signed, s = 1 lowering the threshold) whose
-# decision is 1 right above a value whose decision is 0, as the logic's sweep from -31 up does;
-# its crossing is c = V - 1/2 (the logic's middle case); the trim set is round((c_A + c_B) / 2),
-# half away from zero, so h1 cancels. Each pass sweeps the pair as the logic does (off::cal_sweep,
-# below): both slicers at one trim value until one is done, which then holds its V (the logic's
-# nearer code) while the other steps on, so each slicer's partner in the other phase, whose last
-# decision a near-threshold decision follows (the slicers' memory), stands where the logic's
-# would. The bench does not visit every value from -31: it starts at the lower prediction less 1
-# (V predicted from the untrimmed threshold at that sign and the trim's step at the pad) and jumps
-# to the lowest value a slicer not done asks for, which finds the logic's V wherever the
-# decisions rise with the trim value. (An earlier cut put each slicer at its own prediction, so
-# the partner stood where the logic's would not: on the drawn block alone one slicer took a trim
-# one value off the logic's; docs/design-notes.md.) Each decision comes from a fresh operating point at its codes (a trim code change
-# kicks the trim's bias for tens of ns): the slicer's second decision at that code, after its
-# first there (the logic counts 8 or more decisions a step, each after the one before at that
-# step; the bench takes one).
-# Cost (schematic, one sample a command, one thread; `/usr/bin/time -v signoff sim
-# signoff/lane.toml offset --corner C --samples 2 -j 1`, 2026-12-20): 128 to 169 clocks of
-# threshold runs and 9 to 12 calibration operating points a sample; 8 to 12 CPU minutes a sample
-# at the typical corner, 8.4 to 19 at the slow one (the higher figures on a machine loaded past
-# its cores; the DQ bit's deck costs about 3.3 CPU s a clock on a quiet one, the equaliser's 2.2).
-# With the operating point setting below (the bench by hand, `/usr/bin/time -v tclsh
-# benches/offset.tcl`, typical sample 1 beside the setting before it at the same time on a machine
-# loaded past its 8 cores, 2026-12-21): 945 CPU s against 1,176, the operating points 5,414 Newton
-# iterations against 18,637, the 140 clocks' transients the same; about 70 % of a sample is now
-# its transients (51,671 iterations, 13,592 time points), which the method fixes.
-# On dfe_core's extraction, typical samples 1 and 2, each pair side by side on a machine with 5 to 7
-# processes on its 8 cores (`/usr/bin/time -v signoff sim signoff/lane.toml offset --corner
-# typ_1p20V_25C --samples 2 -j 2`, 2026-12-21): the whole DQ bit 464 CPU s a sample (at a load of
-# 2); the front deck 329; with KLU (not taken, below) 308, and with the smooth select too 280
-# against 311 beside it. Slow and fast pairs side by side: the front deck with the smooth select
-# 346 and 351 CPU s a sample against the whole bit's 617 and 538. Of one sample's 262 s (typical,
-# the session's commands timed by hand at a load of 5): 14 fresh transients with their operating
-# points 34 s, 312 stops 220 s (1.4 s a clock of the 163), 4 operating points 7 s.
+# held at VDDQ by the generator through its 40 ohm (as the lane's 40 ohm termination to VDDQ
+# holds it with pod_wdrv and the DRAM driver in high impedance), h1 at code 10. Four phases:
+# slicers 0 and 2 with h1 sign 1 (pass A), then 0 (pass B), while slicers 1 and 3 sit at the
+# trim's reset value; then slicers 1 and 3, passes A and B, while 0 and 2 hold their final trims
+# (the logic's pick, fsel/fval, drives only unroll_mux, which this deck does not hold). A pass
+# finds the first trim value V (signed, s = 1 lowering the threshold) whose decision is 1 right
+# above a value whose decision is 0, as the logic's sweep from -31 up does; its crossing is
+# c = V - 1/2 (the logic's middle case); the trim set is round((c_A + c_B) / 2), half away from
+# zero, so h1 cancels. Each pass sweeps the pair as the logic does (off::cal_sweep, below): both
+# slicers at one trim value until one is done, which then holds its V (the logic's nearer code)
+# while the other steps on, so each slicer's partner in the other phase, whose last decision a
+# near-threshold decision follows (the slicers' memory), stands where the logic's would. The
+# bench does not visit every value from -31: it starts at the lower prediction less 1 (V
+# predicted from the untrimmed threshold at that sign less the calibration mode's zero,
+# off::cal_shift, over the trim's step, off::trim_sum over the gain) and jumps to the lowest
+# value a slicer not done asks for, which finds the logic's V wherever the decisions rise with
+# the trim value. (An earlier cut put each slicer at its own prediction, so the partner stood
+# where the logic's would not: on the drawn block alone one slicer took a trim one value off the
+# logic's; docs/design-notes.md.) Each decision comes from a fresh operating point at its codes
+# (a trim code change kicks the trim's bias for tens of ns): the slicer's second decision at
+# that code, after its first there (the logic counts 8 or more decisions a step, each after the
+# one before at that step; the bench takes one).
+# Cost: COST_PLACEHOLDER
 # Prints untrimmed_mv and trimmed_mv: the worst magnitude over the four slicers (and, trimmed,
 # over both h1 codes), mV at the slicer input. Writes offset_table.txt, offset_cal.txt (the
 # calibration's decisions) and offset_ramps.txt (each threshold's prediction and decisions) in
@@ -124,7 +123,8 @@ namespace eval off {
     variable trim_guess_core 7.5e-3 ;# the same at h1 code 0 (mode core), where the port mirrors' first
                                 ;# steps are their largest: 6.6 to 8.6 mV a value over the first 1 to 4
                                 ;# values, typical samples 1 and 2 (2026-12-21); only predictions follow it
-    variable kind front         ;# the deck (thr::deck): front (the DQ bit) or core (the drawn block alone)
+    variable kind front         ;# the deck (off::ctl): core_h1 (the lane's: the core deck with the h1
+                                ;# DACs, off::main), core (the drawn block alone) or front (the DQ bit)
     variable cal_level 0.0      ;# the pad generator's level during a calibration step (level units)
     variable trim_predict untrimmed ;# the trimmed thresholds' predictions: untrimmed or crossing
     variable place_c10 1        ;# the trimmed thresholds at the calibration's code, sign 1, placed
@@ -167,10 +167,13 @@ proc off::h1_sign_of {k} { return [expr {$k in {0 2} ? 1 : -1}] }
 
 # The deck's controls (a dict node -> bit, thr::set_ctl) for the normal input mode (CAL 0) or the
 # calibration input mode (CAL 1) at h1 code CODE, h1 sign SIGN, trims TRIMS (four signed values)
-# and the forced pick FVAL. The front deck: the h1 code and sign, the trims, cal_en, the DRAM
-# driver on in the normal mode and off in the calibration one, the pick forced (fsel) in the
-# calibration mode. The core deck holds no h1 DAC, DRAM driver or unroll_mux: the trims and
-# cal_en alone, and an h1 code other than 0 is an error (the h1 sign and the pick drive nothing there).
+# and the forced pick FVAL. The lane's deck (core_h1: the core deck with the h1 DACs): the h1 code
+# and sign, the trims and cal_en (no DRAM driver or unroll_mux: FVAL drives nothing there). The
+# front deck (the DQ bit less deser28, which the bench before used): the h1 code and sign, the
+# trims, cal_en, the DRAM driver on in the normal mode and off in the calibration one, the pick
+# forced (fsel) in the calibration mode. The core deck holds no h1 DAC, DRAM driver or unroll_mux:
+# the trims and cal_en alone, and an h1 code other than 0 is an error (the h1 sign and the pick
+# drive nothing there).
 proc off::ctl {cal code sign trims fval} {
     variable kind
     if {$cal ne "0" && $cal ne "1"} { thr::fail "ctl: mode '$cal' is not 0 or 1" }
