@@ -37,15 +37,16 @@
 #            generator, an ideal switch in the bench model) into the 200 fF, the termination
 #            on; a level is pad minus VREF, set through the map from the generator to the pad
 #            that thr::level_map measures at two operating points.
-#   kind front (the offset bench): the same, but the DQ bit's own netlist with its deser28
-#            instance replaced by deser28's measured input load (thr::front_lines: dq_bit's
+#   kind front (the offset bench before 2026-12-22): the same, but the DQ bit's own netlist
+#            with its deser28 instance replaced by deser28's measured input load (thr::front_lines: dq_bit's
 #            subcircuit as circuits/dq_bit.spice has it, every other line unchanged, written
 #            into the deck as dq_bit_front; de and do each loaded by a kit MIM of deser28's
 #            input capacitance with its sampler open, clke and clko by one of its clock
 #            inputs'). deser28 is two stages past the slicers (after unroll_mux's latches) and
 #            416 of the bit's 1,338 MOS devices; the equaliser, the termination, the write
 #            driver and their draws of mismatch are the DQ bit's (the deser28 line was its last).
-#   kind core (the drawn block's own offset bench, signoff/dfe_core.toml): the equaliser's own
+#   kind core (the drawn block's own offset bench, signoff/dfe_core.toml, and with the h1 DACs in
+#            the lane's, benches/offset.tcl): the equaliser's own
 #            netlist without its five tap_dacs and its unroll_mux (thr::core_lines: dq_eq's
 #            subcircuit as circuits/dq_eq.spice has it, every other line unchanged, written into
 #            the deck as dq_eq_core): gm_deg on the summing nodes, the four trim_dacs at the jk
@@ -60,7 +61,9 @@
 #            circuits/NAME.spice. With thr::core_h1 1 (the lane's offset bench) the four h1
 #            tap_dacs stay in, their lines as dq_eq has them (fed by bias_gen's ib_h1, which then
 #            takes no bench rppd; the h1 code and sign are controls): only the h2 tap_dac and
-#            unroll_mux are left out, their loads as above.
+#            unroll_mux are left out, their loads as above. 688 MOS devices on the schematics
+#            against the front deck's 922: about 0.7 of its CPU a clock (the lane's offset bench,
+#            2026-12-22; docs/attempts/ci-time.md, attempt 19).
 # All: bias_gen fed by the bench reference of benches/bias_ref.spice (the one feed of every
 # bench), clocks at 1 GHz through 50 ohm with 40 ps edges, VREF from its 6-bit code through
 # 200 ohm with 2 pF of bench decoupling, every CMOS control a bench source through 1 kohm.
