@@ -69,7 +69,14 @@
 # (a trim code change kicks the trim's bias for tens of ns): the slicer's second decision at
 # that code, after its first there (the logic counts 8 or more decisions a step, each after the
 # one before at that step; the bench takes one).
-# Cost: COST_PLACEHOLDER
+# Cost (dfe_core's extraction, one thread; `/usr/bin/time -v signoff sim signoff/lane.toml offset
+# --corner C --samples 2 -j 1`, 2026-12-22, a machine loaded to 3 to 12 by other runs): 666 CPU s a
+# sample at the slow corner against 1,041 for the bench before on the DQ bit's front deck beside it
+# (10.6 and 11.6 minutes on the wall clock a sample against 18.5 and 16.2); 546 at the typical one
+# (9.0 and 9.4 minutes) against 803 before, earlier at a higher load; without mismatch 377 / 477 / 402
+# CPU s at typical / slow / fast against 674 / 761 / 800. 94 to 162 clocks of threshold runs and 8
+# to 20 calibration operating points a sample; the deck about 0.65 to 0.7 of the front deck's CPU a
+# clock. docs/attempts/ci-time.md, attempt 19.
 # Prints untrimmed_mv and trimmed_mv: the worst magnitude over the four slicers (and, trimmed,
 # over both h1 codes), mV at the slicer input. Writes offset_table.txt, offset_cal.txt (the
 # calibration's decisions) and offset_ramps.txt (each threshold's prediction and decisions) in

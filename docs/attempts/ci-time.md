@@ -355,3 +355,88 @@ bit's transistors with every threshold after a fixed history, and the lane and t
 - The tail: the taps (13.8 to 14.2 minutes a corner) start 30 to 34 minutes in, after the lanes (28.5 to 30.3
   minutes), since signoff starts runs in the locked rows' order (attempt 16). With the same CPU the run could not
   end before about 43 minutes (345 CPU minutes over 8 cores), so the order costs at most about 6 minutes here.
+
+## Attempt 19: the lane's offset bench on the core deck with the h1 DACs, fewer clocks a sample (2026-12-22, dfe_core's extraction)
+- Target (the issue's): a lane offset sample at most about 40 % of the bench's CPU at commit 6f474e6 (the front
+  deck: the DQ bit less deser28, 922 MOS devices), every row met with margin, the figures within the bench's repeat
+  without mismatch.
+- Changed (benches/threshold.tcl, benches/offset.tcl):
+  - The deck: thr::deck kind core with thr::core_h1 1: circuits/dq_eq.spice's own lines less its h2 tap_dac and
+    unroll_mux (thr::core_lines keeps the four h1 tap_dacs where dq_eq has them, fed by bias_gen's ib_h1, which
+    then takes no bench rppd; the h2 DAC's and unroll_mux's measured loads as the core deck has them): 688 MOS
+    devices on the schematics. The pad from the generator through 40 ohm; the calibration input mode the core
+    deck's (the generator at VDDQ through its 40 ohm). signoff/lane.toml's offset `cell` list: gm_deg,
+    dfe_core, tap_dac, trim_dac, bias_gen.
+  - The ramps: the untrimmed thresholds at h1 sign 1 a two-stage wide ramp (6 then 1 mV from 30 mV below, in
+    place of 8, 2, 1 mV from 40 mV below: each 1 costs the other phase a decision under the history rule);
+    every other threshold a close ramp (1 mV from 2.5 mV below) where three sets had medium ones (3 then 1 mV
+    from 6 mV below). Replayed on mock slicers (thr::measure, four slicers, no memory): the wide set 30.2
+    against 36.7 clocks with offsets of 12 mV sigma; a set with predictions 3 mV off 16.9 clocks close against
+    22.0 medium.
+  - The predictions (only a ramp's start or a sweep's first value follows them): the second slicer of each
+    phase placed from the thresholds found before it in the same run (thr::measure's new PLACE, off::place_job:
+    h1, h1's trimmed compression or the ratio of the two codes' h1 fitted to the slicers done); the trimmed
+    thresholds at code 10 from the untrimmed middle moved by the trim (off::predict_trimmed_u: the calibration
+    mode's zero sits about 3 mV from the normal mode's middle, which the crossing-based prediction missed) with
+    h1's compression 0.95 (0.953 measured at typical without mismatch); h1 at the summing nodes over the gain
+    (off::h1_guess); the calibration's first values from the untrimmed threshold less the calibration mode's
+    zero over the trim's step at the summing nodes over the gain (off::cal_shift, off::trim_sum).
+  - The method is the same: every threshold the bracket of a ramp after 0s with a 1 mV last step, each
+    calibration decision the second after a fresh operating point at its codes, the logic's order and sweep.
+- Without mismatch (the plain corner sections: `signoff sim signoff/lane.toml offset --corner C --samples 0
+  -j 1`, the bench before on the tree of commit 6f474e6, after on commit 9319041, one ngspice each, two at a
+  time on a machine loaded to 4 to 16 by other runs, 2026-12-22). Thresholds mV at the pad, offsets mV at the
+  slicer input; "alike" is the bench's own repeat in the same run: slicers 0 and 2, 1 and 3, the same circuit
+  without mismatch, differ by up to that much:
+
+  | corner | bench | worst untrimmed / trimmed | trims | clocks / calibration operating points | CPU s | largest difference from before: thresholds / offsets | alike: thresholds / offsets |
+  |---|---|---|---|---|---|---|---|
+  | typ_1p20V_25C | before | 1.910 / 1.783 | -1 -1 -1 -1 | 133 / 8 | 674.1 | | 1.38 / 0.51 |
+  | typ_1p20V_25C | after | 2.037 / 1.718 | -1 -1 -1 -1 | 94 / 8 | 377.3 | 1.65 / 0.57 | 1.00 / 0.25 |
+  | slow_1p14V_105C | before | 2.131 / 3.008 | -1 -1 -1 -1 | 159 / 9 | 760.8 | | 7.03 / 1.50 |
+  | slow_1p14V_105C | after | 2.507 / 2.444 | -1 -1 -1 -1 | 127 / 10 | 477.0 | 7.22 / 0.79 | 4.60 / 0.40 |
+  | fast_1p26V_0C | before | 2.663 / 4.343 | -2 -2 -2 -2 | 132 / 10 | 799.6 | | 1.00 / 0.51 |
+  | fast_1p26V_0C | after | 2.785 / 4.308 | -2 -2 -2 -2 | 98 / 8 | 401.8 | 2.51 / 0.54 | 1.00 / 0.51 |
+
+  The first values with decision 1 are the same at each corner (5 / -6 for slicers 0 and 2 and -6 / 5 for 1
+  and 3 at typical and slow, 5 / -7 and -7 / 5 at fast), so are the trims. At fast the new deck's h1 at the
+  pad is about 1 to 1.5 % larger (every threshold 0.5 to 1.5 mV further out at both signs, 2.5 mV at code 35),
+  which the middles cancel: the offsets within 0.54 mV, the repeat's 0.51. At slow the trimmed thresholds at code 35 lie up to 7 mV apart between alike slicers
+  in both decks (the bench's known spread there, attempt 7), and the decks' differences lie within it. The deck
+  alone (commit 94dedc0, the old ramps but the second slicer placed) at typical: 126 clocks, 8 operating
+  points, 455.0 CPU s, every threshold within 1.08 mV and every offset within 0.27 mV of the bench before.
+- With mismatch (`/usr/bin/time -v signoff sim signoff/lane.toml offset --corner C --samples 2 -j 1 --out ...`;
+  the new deck draws other circuits from the same seeds, so the samples compare by their spread and worst):
+
+  | corner | bench | untrimmed_mv | trimmed_mv | clocks / operating points a sample | CPU s for 2 samples (a sample) | wall a sample | load |
+  |---|---|---|---|---|---|---|---|
+  | typ_1p20V_25C | before (05:10 to 05:39) | 5.235, 10.718 | 3.575, 4.681 | 136 / 17, 143 / 13 | 1,606.6 (803) | 14.6, 14.1 min | 0.7 to 16 |
+  | typ_1p20V_25C | after (06:28 to 06:47) | 14.666, 22.154 | 2.997, 2.187 | 130 / 18, 144 / 20 | 1,091.0 (546) | 9.0, 9.4 min | 3 to 7 |
+  | slow_1p14V_105C | before (05:56 to 06:31) | 4.899, 11.023 | 3.015, 5.374 | 172 / 14, 161 / 14 | 2,081.5 (1,041) | 18.5, 16.2 min | 6 to 12 |
+  | slow_1p14V_105C | after (06:05 to 06:28, beside it) | 13.867, 21.574 | 4.921, 4.369 | 157 / 18, 162 / 17 | 1,332.7 (666) | 10.6, 11.6 min | 6 to 12 |
+
+  Every trimmed figure within the row's 12 mV with the margin of before; the untrimmed spread of the new draws
+  lies within CI's (24.39 / 23.78 / 28.92 mV worst of 8 in run P).
+- Replayed on mock slicers at the thresholds and first values of the measured tables (the bench's loop and
+  ramps with ngspice's answers replaced, no memory; clocks / calibration operating points, before against
+  after, the same circuit each): typical samples 1 and 2 131 / 17 against 111 / 16, 139 / 13 against 115 / 12;
+  slow samples of the bench before 152 / 14 against 131 / 18, 135 / 14 against 127 / 15; the new deck's
+  samples (larger offsets, trims to -9) typical 143 / 19 against 127 / 18, 146 / 18 against 142 / 20, slow
+  153 / 18 against 152 / 18, 147 / 20 against 145 / 17; without mismatch 125 / 8 against 100 / 8 (typical),
+  138 / 9 against 116 / 10 (slow), 126 / 10 against 98 / 8 (fast). So the clocks fall by about a sixth where the
+  predictions hold (typical, and without mismatch) and hardly at slow with large offsets, where h1 at the pad is
+  45 mV (the typical-based guess 38) and h1's compression falls with the trim's magnitude (0.86 to 0.94 against
+  the 0.95 taken).
+- CPU: after against before, a sample: with mismatch 0.64 at slow side by side, 0.68 at typical (not side by
+  side: the pair before ran at loads up to 16); without mismatch 0.56 / 0.63 / 0.50 at typical / slow / fast (not
+  side by side). The deck alone costs about 0.65 to 0.7 of the front deck a clock (688 against 922 devices).
+  The target of 40 % is missed: the clocks fall by 0 to 20 % with mismatch, by a fifth to a quarter without. For
+  CI's 24 samples at the fast machine's 4.3 to 10.5 CPU minutes a sample before, about 3 to 7 after.
+- Not taken, measured only on the replay: the slow corner's own values for the predictions (h1 2.25 mV at the
+  summing nodes a code, the trim's step 4.07 mV there): slow replays 131 / 18 to 119 / 15, 127 / 15 to 116 / 13,
+  152 / 18 to 142 / 19, 145 / 17 to 138 / 19, 116 / 10 to 101 / 8 (about -8 %); the trim step learned from pass A
+  for pass B (as the bench before did): 72 against 69 calibration operating points over six tables, not worth
+  it. Not tried: the h1 sign switched inside a running transient (thr::measure's SWITCH; it would save three
+  fresh operating points a sample, about 2 %, and needs its own check that the jk ports settle); the level map's
+  two operating points on this deck, where the pad equals the generator at DC (about 1 %).
+- Adopted: the deck and the ramps and predictions above (commits 94dedc0, af2344d, 9319041).
