@@ -1,6 +1,6 @@
 # offset.tcl: the offset bench. The four slicers' offsets at the slicer input before and
-# after the trim that the two-sign offset calibration finds, on the transistors of the whole
-# DQ bit with mismatch (signoff runs this once a sample, SIGNOFF_SEED set and the _mismatch
+# after the trim that the two-sign offset calibration finds, on the transistors of the DQ bit's
+# equaliser with mismatch (signoff runs this once a sample, SIGNOFF_SEED set and the _mismatch
 # model sections loaded; benches/threshold.tcl writes the deck, runs the ngspice session and
 # finds each threshold).
 #
@@ -8,17 +8,20 @@
 #   tclsh benches/offset.tcl core   the drawn block alone (mode core, below; signoff/dfe_core.toml)
 #
 # Reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_VDDQ.
-# Deck (thr::deck, kind front): circuits/dq_bit.spice's own netlist with its deser28 instance
-# replaced by deser28's measured input load, kit MIMs on de, do, clke and clko (odt40 on,
-# pod_wdrv in high impedance, the equaliser, the h2 loop closed inside, h2 at code 0; deser28 is
-# two stages past the slicers and 416 of the bit's 1,338 MOS devices: compared against the deck
-# with deser28 at each corner in docs/design-notes.md), the generator's select a smooth wave
-# (thr::select), bias_gen
-# from the benches' one reference (benches/bias_ref.spice); the pad driven by the DRAM model
-# with an output enable (benches/dram_model.spice, dram_pod_oe: 34 ohm from a bench generator)
-# into the specification's 200 fF of pad and ESD, directly (no route); VREF from its code 31
-# through 200 ohm. A level is pad minus VREF, through the map from the generator that two
-# operating points give (thr::level_map).
+# Deck (thr::deck, kind core with thr::core_h1 1): circuits/dq_eq.spice's own lines less its h2
+# tap_dac and unroll_mux: gm_deg on the summing nodes, the four h1 tap_dacs (xh1s0 .. xh1s3 with
+# h1s/h1sb and the h1 code, fed by bias_gen's ib_h1) and the four trim_dacs at the jk ports,
+# dfe_core (its extraction where the cell has a layout key) and dq_eq's wire estimates; the h2
+# DAC's outputs (3.9 fF on each summing node) and unroll_mux's inputs (19.8 fF on s0 .. s3) as kit
+# MIMs of their measured loads (thr::core_sides), ib_h2 on a bench rppd (thr::core_ib_loads);
+# bias_gen from the benches' one reference (benches/bias_ref.spice); the pad from the generator
+# through 40 ohm into the specification's 200 fF of pad and ESD and dq_bit's 12 fF of pad wire;
+# VREF from its code 31 through 200 ohm; the generator's select a smooth wave (thr::select). A
+# level is pad minus VREF, through the map from the generator that two operating points give
+# (thr::level_map). 688 MOS devices on the schematics (the DQ bit less deser28, the deck before:
+# 922; it also held odt40, pod_wdrv in high impedance, the DRAM driver, the h2 DAC at code 0 and
+# unroll_mux, none of which sets a slicer's offset here): the two decks compared without mismatch
+# at the three corners in docs/attempts/ci-time.md (the lane's offset bench on the core deck).
 #
 # A slicer's offset at h1 code C is the middle of its two thresholds with the h1 sign + and -
 # (h1s = 1 and 0: the DQ bit's one sign swaps all four slicers), times the pad-to-summing-node
@@ -30,47 +33,50 @@
 #   trimmed: the calibration's trims, at h1 code 10 and at h1 code 35 (the largest h1 the
 #     training gave at any corner: 32 / 23 / 35 typical / slow / fast in the lane's run O, with
 #     the model's first tap as a table over h1 codes; 21 / 18 / 28 in run E, with a straight line).
+# The ramps (off::ramp): the untrimmed thresholds at h1 sign 1 from the design h1 (a wide ramp of
+# two stages, 6 then 1 mV, from 30 mV below: fewer 1s, each of which costs the other phase a
+# decision); every other one a close ramp (1 mV steps from 2.5 mV below its prediction): the
+# untrimmed at sign 0 from sign 1 less twice the design h1 (off::h1_guess over the gain); the
+# trimmed at the calibration's code from the untrimmed middle moved by the trim (its value times
+# its step from the two passes, off::gain_two) and the untrimmed h1 times its compression by the
+# trim current (off::h1_trimmed), sign 0 from sign 1 as measured; at the second code from the
+# first code's middle and h1 times the design ratio, sign 0 about the first code's middle. In each
+# run the second slicer of a phase is placed from the thresholds found before it in that run
+# (off::place_job): the one unknown of its prediction (h1, h1's compression, the ratio of the two
+# codes' h1) fitted to the slicers done. A prediction only places a ramp's start.
 #
 # The calibration (rtl/offset_cal.sv, in its order): the calibration input mode throughout:
 # cal_en = 1 (gm_deg's divider midpoints joined: zero differential at the slicers), the pad
-# pulled up by the termination, pod_wdrv and the DRAM driver in high impedance (no bench
-# source holds the pad), the pick forced (fsel = 1), h1 at code 10. Four phases: slicers 0
-# and 2 (fval = 1) with h1 sign 1 (pass A), then 0 (pass B), while slicers 1 and 3 sit at the
-# trim's reset value; then slicers 1 and 3 (fval = 0), passes A and B, while 0 and 2 hold their
-# final trims. A pass finds the first trim value V (signed, s = 1 lowering the threshold) whose
-# decision is 1 right above a value whose decision is 0, as the logic's sweep from -31 up does;
-# its crossing is c = V - 1/2 (the logic's middle case); the trim set is round((c_A + c_B) / 2),
-# half away from zero, so h1 cancels. Each pass sweeps the pair as the logic does (off::cal_sweep,
-# below): both slicers at one trim value until one is done, which then holds its V (the logic's
-# nearer code) while the other steps on, so each slicer's partner in the other phase, whose last
-# decision a near-threshold decision follows (the slicers' memory), stands where the logic's
-# would. The bench does not visit every value from -31: it starts at the lower prediction less 1
-# (V predicted from the untrimmed threshold at that sign and the trim's step at the pad) and jumps
-# to the lowest value a slicer not done asks for, which finds the logic's V wherever the
-# decisions rise with the trim value. (An earlier cut put each slicer at its own prediction, so
-# the partner stood where the logic's would not: on the drawn block alone one slicer took a trim
-# one value off the logic's; docs/design-notes.md.) Each decision comes from a fresh operating point at its codes (a trim code change
-# kicks the trim's bias for tens of ns): the slicer's second decision at that code, after its
-# first there (the logic counts 8 or more decisions a step, each after the one before at that
-# step; the bench takes one).
-# Cost (schematic, one sample a command, one thread; `/usr/bin/time -v signoff sim
-# signoff/lane.toml offset --corner C --samples 2 -j 1`, 2026-12-20): 128 to 169 clocks of
-# threshold runs and 9 to 12 calibration operating points a sample; 8 to 12 CPU minutes a sample
-# at the typical corner, 8.4 to 19 at the slow one (the higher figures on a machine loaded past
-# its cores; the DQ bit's deck costs about 3.3 CPU s a clock on a quiet one, the equaliser's 2.2).
-# With the operating point setting below (the bench by hand, `/usr/bin/time -v tclsh
-# benches/offset.tcl`, typical sample 1 beside the setting before it at the same time on a machine
-# loaded past its 8 cores, 2026-12-21): 945 CPU s against 1,176, the operating points 5,414 Newton
-# iterations against 18,637, the 140 clocks' transients the same; about 70 % of a sample is now
-# its transients (51,671 iterations, 13,592 time points), which the method fixes.
-# On dfe_core's extraction, typical samples 1 and 2, each pair side by side on a machine with 5 to 7
-# processes on its 8 cores (`/usr/bin/time -v signoff sim signoff/lane.toml offset --corner
-# typ_1p20V_25C --samples 2 -j 2`, 2026-12-21): the whole DQ bit 464 CPU s a sample (at a load of
-# 2); the front deck 329; with KLU (not taken, below) 308, and with the smooth select too 280
-# against 311 beside it. Slow and fast pairs side by side: the front deck with the smooth select
-# 346 and 351 CPU s a sample against the whole bit's 617 and 538. Of one sample's 262 s (typical,
-# the session's commands timed by hand at a load of 5): 14 fresh transients with their operating
-# points 34 s, 312 stops 220 s (1.4 s a clock of the 163), 4 operating points 7 s.
+# held at VDDQ by the generator through its 40 ohm (as the lane's 40 ohm termination to VDDQ
+# holds it with pod_wdrv and the DRAM driver in high impedance), h1 at code 10. Four phases:
+# slicers 0 and 2 with h1 sign 1 (pass A), then 0 (pass B), while slicers 1 and 3 sit at the
+# trim's reset value; then slicers 1 and 3, passes A and B, while 0 and 2 hold their final trims
+# (the logic's pick, fsel/fval, drives only unroll_mux, which this deck does not hold). A pass
+# finds the first trim value V (signed, s = 1 lowering the threshold) whose decision is 1 right
+# above a value whose decision is 0, as the logic's sweep from -31 up does; its crossing is
+# c = V - 1/2 (the logic's middle case); the trim set is round((c_A + c_B) / 2), half away from
+# zero, so h1 cancels. Each pass sweeps the pair as the logic does (off::cal_sweep, below): both
+# slicers at one trim value until one is done, which then holds its V (the logic's nearer code)
+# while the other steps on, so each slicer's partner in the other phase, whose last decision a
+# near-threshold decision follows (the slicers' memory), stands where the logic's would. The
+# bench does not visit every value from -31: it starts at the lower prediction less 1 (V
+# predicted from the untrimmed threshold at that sign less the calibration mode's zero,
+# off::cal_shift, over the trim's step, off::trim_sum over the gain) and jumps to the lowest
+# value a slicer not done asks for, which finds the logic's V wherever the decisions rise with
+# the trim value. (An earlier cut put each slicer at its own prediction, so the partner stood
+# where the logic's would not: on the drawn block alone one slicer took a trim one value off the
+# logic's; docs/design-notes.md.) Each decision comes from a fresh operating point at its codes
+# (a trim code change kicks the trim's bias for tens of ns): the slicer's second decision at
+# that code, after its first there (the logic counts 8 or more decisions a step, each after the
+# one before at that step; the bench takes one).
+# Cost (dfe_core's extraction, one thread; `/usr/bin/time -v signoff sim signoff/lane.toml offset
+# --corner C --samples 2 -j 1`, 2026-12-22, a machine loaded to 3 to 12 by other runs): 666 CPU s a
+# sample at the slow corner against 1,041 for the bench before on the DQ bit's front deck beside it
+# (10.6 and 11.6 minutes on the wall clock a sample against 18.5 and 16.2); 546 at the typical one
+# (9.0 and 9.4 minutes) against 803 before, earlier at a higher load; without mismatch 377 / 477 / 402
+# CPU s at typical / slow / fast against 674 / 761 / 800. 94 to 162 clocks of threshold runs and 8
+# to 20 calibration operating points a sample; the deck about 0.65 to 0.7 of the front deck's CPU a
+# clock. docs/attempts/ci-time.md, attempt 24.
 # Prints untrimmed_mv and trimmed_mv: the worst magnitude over the four slicers (and, trimmed,
 # over both h1 codes), mV at the slicer input. Writes offset_table.txt, offset_cal.txt (the
 # calibration's decisions) and offset_ramps.txt (each threshold's prediction and decisions) in
@@ -101,13 +107,19 @@ source [file join $root benches threshold.tcl]
 namespace eval off {
     variable h1cal 10           ;# the calibration's h1 code (the logic's CAL_H1 reset value, rtl/regs.sv)
     variable h1codes {10 35}    ;# the trimmed thresholds' h1 codes
-    variable h1_guess 3.9e-3    ;# h1 at the pad per code up to code 10 (typical, 2026-12-20;
-                                ;# only predictions follow it)
-    variable h1_trimmed 0.9     ;# h1 with the trim on the ports over h1 untrimmed, code 10 (the
+    variable h1_guess 1.9e-3    ;# h1 at the summing nodes per code up to code 10 (h1 at the pad
+                                ;# times the gain: 18.98 and 19.0 mV at code 10, typical without
+                                ;# and with mismatch, 2026-12-22; only predictions follow it)
+    variable h1_trimmed 0.95     ;# h1 with the trim on the ports over h1 untrimmed, code 10 (the
                                 ;# same runs: 0.87 to 0.95; only predictions follow it)
-    variable h1_ratio 2.95      ;# h1(35) / h1(10), trimmed: 2.45 measured for h1(28) (the same runs),
-                                ;# times the model's table's h1(35) / h1(28) at typical (1.21, model
-                                ;# bench, 2026-12-21); only predictions follow it
+    variable h1_ratio 2.9       ;# h1(35) / h1(10), trimmed: 2.87 typical without mismatch, 2.88 to 3.0
+                                ;# with (2026-12-22); only predictions follow it
+    variable trim_sum 3.45e-3   ;# the trim's step at the summing nodes, volts a value (its step at the
+                                ;# pad times the gain: 3.45 mV typical without mismatch, 3.16 to 3.54
+                                ;# with, 2026-12-22); only the calibration's predictions follow it
+    variable cal_shift 3e-3     ;# the calibration input mode's zero less the normal mode's middle, at
+                                ;# the pad (typical without mismatch, 2026-12-22: the trimmed middle
+                                ;# 3 mV where the crossings put 0); only predictions follow it
     variable trim_guess 6.0e-3  ;# trim step at the pad, volts a value: trim_dac's LSB of ib/7 (2.86 uA)
                                 ;# typical; only the first pass's predictions follow it
     variable cal_clocks 2       ;# clocks from a calibration step's operating point; the last is read
@@ -118,8 +130,11 @@ namespace eval off {
     variable trim_guess_core 7.5e-3 ;# the same at h1 code 0 (mode core), where the port mirrors' first
                                 ;# steps are their largest: 6.6 to 8.6 mV a value over the first 1 to 4
                                 ;# values, typical samples 1 and 2 (2026-12-21); only predictions follow it
-    variable kind front         ;# the deck (thr::deck): front (the DQ bit) or core (the drawn block alone)
+    variable kind front         ;# the deck (off::ctl): core_h1 (the lane's: the core deck with the h1
+                                ;# DACs, off::main), core (the drawn block alone) or front (the DQ bit)
     variable cal_level 0.0      ;# the pad generator's level during a calibration step (level units)
+    variable trim_predict untrimmed ;# the trimmed thresholds' predictions: untrimmed or crossing
+    variable place_c10 1        ;# the trimmed thresholds at the calibration's code, sign 1, placed
 }
 
 # the first clock edge 0.3 ns after each fresh operating point (the deck starts in reset)
@@ -159,10 +174,13 @@ proc off::h1_sign_of {k} { return [expr {$k in {0 2} ? 1 : -1}] }
 
 # The deck's controls (a dict node -> bit, thr::set_ctl) for the normal input mode (CAL 0) or the
 # calibration input mode (CAL 1) at h1 code CODE, h1 sign SIGN, trims TRIMS (four signed values)
-# and the forced pick FVAL. The front deck: the h1 code and sign, the trims, cal_en, the DRAM
-# driver on in the normal mode and off in the calibration one, the pick forced (fsel) in the
-# calibration mode. The core deck holds no h1 DAC, DRAM driver or unroll_mux: the trims and
-# cal_en alone, and an h1 code other than 0 is an error (the h1 sign and the pick drive nothing there).
+# and the forced pick FVAL. The lane's deck (core_h1: the core deck with the h1 DACs): the h1 code
+# and sign, the trims and cal_en (no DRAM driver or unroll_mux: FVAL drives nothing there). The
+# front deck (the DQ bit less deser28, which the bench before used): the h1 code and sign, the
+# trims, cal_en, the DRAM driver on in the normal mode and off in the calibration one, the pick
+# forced (fsel) in the calibration mode. The core deck holds no h1 DAC, DRAM driver or unroll_mux:
+# the trims and cal_en alone, and an h1 code other than 0 is an error (the h1 sign and the pick
+# drive nothing there).
 proc off::ctl {cal code sign trims fval} {
     variable kind
     if {$cal ne "0" && $cal ne "1"} { thr::fail "ctl: mode '$cal' is not 0 or 1" }
@@ -170,7 +188,10 @@ proc off::ctl {cal code sign trims fval} {
         if {$code != 0} { thr::fail "ctl: the core deck has no h1 DAC (h1 code $code asked for)" }
         return [dict merge [thr::trims_ctl $trims] [dict create cal_en $cal]]
     }
-    if {$kind ne "front"} { thr::fail "ctl: deck '$kind' is not front or core" }
+    if {$kind eq "core_h1"} {
+        return [dict merge [thr::h1_ctl $code $sign] [thr::trims_ctl $trims] [dict create cal_en $cal]]
+    }
+    if {$kind ne "front"} { thr::fail "ctl: deck '$kind' is not core_h1, front or core" }
     return [dict merge [thr::h1_ctl $code $sign] [thr::trims_ctl $trims] [dict create cal_en $cal dram_oe [expr {!$cal}] fsel $cal fval [expr {$cal ? $fval : 0}]]]
 }
 
@@ -271,10 +292,11 @@ proc off::figures {un tr} {
 proc off::ramp {kind} {
     switch -- $kind {
         wide { return {{8e-3 2e-3 1e-3} 40e-3 100} }
+        wide2 { return {{6e-3 1e-3} 30e-3 100} }
         medium { return {{3e-3 1e-3} 6e-3 80} }
         close { return {{1e-3} 2.5e-3 60} }
     }
-    thr::fail "offset ramp: kind '$kind' is not wide, medium or close"
+    thr::fail "offset ramp: kind '$kind' is not wide, wide2, medium or close"
 }
 
 # The predicted trimmed threshold (pad minus VREF) at the calibration's code and h1 sign 1 of a
@@ -289,12 +311,26 @@ proc off::predict_trimmed {t1 t0 v1 v0 v g kappa} {
     return [list [expr {$r + $h}] [expr {$r - $h}]]
 }
 
+# The predicted trimmed thresholds (pad minus VREF) at the calibration's code, h1 sign 1 and 0, of a
+# slicer from its untrimmed thresholds T1, T0 (its normal mode's middle and h1), its trim value V
+# and the trim's step G (a positive value lowering the threshold): the middle moved by V G, the h1
+# times KAPPA (its compression by the trim current).
+proc off::predict_trimmed_u {t1 t0 v g kappa} {
+    foreach x [list $t1 $t0 $v $g $kappa] { if {![string is double -strict $x]} { thr::fail "predict_trimmed_u: '$x' is not a number" } }
+    set m [expr {0.5 * ($t1 + $t0) - $v * $g}]
+    set h [expr {$kappa * 0.5 * ($t1 - $t0)}]
+    return [list [expr {$m + $h}] [expr {$m - $h}]]
+}
+
 # --- the session ------------------------------------------------------------------------
 
 # The four thresholds (pad minus VREF) at h1 code CODE, sign SIGN and trims TRIMS from a fresh
 # operating point in the normal input mode; PREDS and KINDS place each slicer's ramp
-# (off::ramp). Returns the four thresholds.
-proc off::thresholds {code sign trims preds kinds} {
+# (off::ramp). MODEL, if given (a dict: A, B four values each, kind a ramp kind), places the
+# second slicer of each phase from the thresholds found before it in the same run
+# (off::place_job): its prediction A(k) + B(k) r, r fitted to the slicers done. Returns the four
+# thresholds.
+proc off::thresholds {code sign trims preds kinds {model {}}} {
     variable clocks
     thr::restart
     thr::set_ctl [off::ctl 0 $code $sign $trims 0]
@@ -303,44 +339,73 @@ proc off::thresholds {code sign trims preds kinds} {
         lassign [off::ramp $kd] deltas start maxn
         set f [thr::finder_new $p $deltas $start $maxn]
         dict set f p0 $p
+        dict set f kind $kd
         lappend jobs [list s$k $k $f]
     }
-    lassign [thr::measure $jobs] r n
+    if {[dict size $model]} {
+        foreach x {A B kind} { if {![dict exists $model $x]} { thr::fail "thresholds: the placing model has no $x" } }
+        lassign [thr::measure $jobs {} sorted {} [list off::place_job $model]] r n
+    } else {
+        lassign [thr::measure $jobs] r n
+    }
     incr clocks $n
     variable ramps
-    foreach k {0 1 2 3} kd $kinds {
+    foreach k {0 1 2 3} {
         set f [dict get $r s$k]
-        lappend ramps [list $code $sign $k $kd [thr::fmt [dict get $f p0]] [thr::fmt [lindex [thr::finder_result $f] 0]] [llength [dict get $f hist]]]
+        lappend ramps [list $code $sign $k [dict get $f kind] [thr::fmt [dict get $f p0]] [thr::fmt [lindex [thr::finder_result $f] 0]] [llength [dict get $f hist]]]
     }
     return [lmap k {0 1 2 3} {lindex [thr::finder_result [dict get $r s$k]] 0}]
 }
 
-# The calibration (see the header). TU: a dict sign -> the four untrimmed thresholds.
-# Returns {trims, V at sign 1, V at sign 0} (each a list over the four slicers).
-proc off::calibrate {tu} {
-    variable trim_guess
+# The finder of a slicer placed from the thresholds found so far in its run (thr::measure's PLACE):
+# with MODEL's A and B (four values each: slicer k's threshold is A(k) + B(k) r, one unknown r for
+# the run), r is the mean of (T(j) - A(j)) / B(j) over the slicers j done (RES: key sj -> finder,
+# those whose B is 0 left out), and slicer K's ramp (MODEL's kind, off::ramp) starts from A(K) +
+# B(K) r. With no slicer done to fit r, F as it is. The finder's kind reads KIND+placed.
+proc off::place_job {model res key k f} {
+    foreach x {A B} {
+        if {[llength [dict get $model $x]] != 4} { thr::fail "place_job: $x '[dict get $model $x]' is not four values" }
+        foreach v [dict get $model $x] { if {![string is double -strict $v]} { thr::fail "place_job: $x value '$v' is not a number" } }
+    }
+    set rs {}
+    dict for {kk ff} $res {
+        if {![regexp {^s([0-3])$} $kk -> j]} { thr::fail "place_job: job '$kk' is not s0 to s3" }
+        set b [lindex [dict get $model B] $j]
+        if {abs($b) < 1e-12} continue
+        lappend rs [expr {([lindex [thr::finder_result $ff] 0] - [lindex [dict get $model A] $j]) / $b}]
+    }
+    if {![llength $rs]} { return $f }
+    set r [expr {[tcl::mathop::+ {*}$rs] / double([llength $rs])}]
+    set p [expr {[lindex [dict get $model A] $k] + [lindex [dict get $model B] $k] * $r}]
+    set kd [dict get $model kind]
+    lassign [off::ramp $kd] deltas start maxn
+    set g [thr::finder_new $p $deltas $start $maxn]
+    dict set g p0 $p
+    dict set g kind $kd+placed
+    return $g
+}
+
+# The calibration (see the header). TU: a dict sign -> the four untrimmed thresholds; GAIN: the
+# pad-to-summing-node gain. Each pass's first values predicted from the untrimmed threshold at its
+# sign less the calibration mode's zero (off::cal_shift), over the trim's step at the pad
+# (off::trim_sum over GAIN). Returns {trims, V at sign 1, V at sign 0} (each a list over the four
+# slicers).
+proc off::calibrate {tu gain} {
+    variable trim_sum; variable cal_shift
+    foreach x [list $gain $trim_sum $cal_shift] { if {![string is double -strict $x]} { thr::fail "calibrate: '$x' is not a number" } }
+    if {$gain <= 0} { thr::fail "calibrate: gain '$gain' is not positive" }
+    set g [expr {$trim_sum / $gain}]
     set trims {0 0 0 0}
     set v1 {{} {} {} {}}; set v0 {{} {} {} {}}
-    set g [lrepeat 4 $trim_guess]
     foreach group {{0 2} {1 3}} fval {1 0} tag {{0 2} {1 3}} {
-        # pass A, h1 sign 1
-        set pred [dict create]
-        foreach k $group { dict set pred $k [off::predict_v [lindex [dict get $tu 1] $k] [lindex $g $k]] }
-        set a [off::cal_sweep $group 1 $fval $trims $pred "slicers $tag pass A"]
-        foreach k $group { lset v1 $k [dict get $a $k] }
-        # the trim's step of these slicers from pass A, for pass B's predictions; the others' (not
-        # yet calibrated) the median of those
-        set gs [off::gains_from [lmap k $group {lindex [dict get $tu 1] $k}] [lmap k $group {dict get $a $k}] [lindex $g [lindex $group 0]]]
-        foreach k $group x $gs { lset g $k $x }
-        set pred [dict create]
-        foreach k $group { dict set pred $k [off::predict_v [lindex [dict get $tu 0] $k] [lindex $g $k]] }
-        set b [off::cal_sweep $group 0 $fval $trims $pred "slicers $tag pass B"]
-        foreach k $group {
-            lset v0 $k [dict get $b $k]
-            lset trims $k [off::trim_from [lindex $v1 $k] [lindex $v0 $k]]
+        # pass A, h1 sign 1; pass B, h1 sign 0
+        foreach sign {1 0} pass {A B} {
+            set pred [dict create]
+            foreach k $group { dict set pred $k [off::predict_v [expr {[lindex [dict get $tu $sign] $k] - $cal_shift}] $g] }
+            set r [off::cal_sweep $group $sign $fval $trims $pred "slicers $tag pass $pass"]
+            foreach k $group { if {$sign} { lset v1 $k [dict get $r $k] } else { lset v0 $k [dict get $r $k] } }
         }
-        # slicers 1 and 3 start from the mean step of 0 and 2
-        if {$group eq {0 2}} { foreach k {1 3} { lset g $k [expr {0.5 * ([lindex $gs 0] + [lindex $gs 1])}] } }
+        foreach k $group { lset trims $k [off::trim_from [lindex $v1 $k] [lindex $v0 $k]] }
     }
     return [list $trims $v1 $v0]
 }
@@ -374,20 +439,27 @@ proc off::open_deck {name title kind} {
 
 proc off::main {} {
     variable h1cal; variable h1codes; variable h1_guess; variable h1_ratio; variable trim_guess
-    variable steps; variable ops; variable clocks; variable ramps
-    set dir [off::open_deck offset.sp "offset bench" front]
-    thr::set_ctl [dict merge [thr::h1_ctl $h1cal 1] [thr::trims_ctl {0 0 0 0}]]
+    variable steps; variable ops; variable clocks; variable ramps; variable kind; variable cal_level
+    set kind core_h1
+    set thr::core_h1 1
+    set dir [off::open_deck offset.sp "offset bench" core]
+    thr::set_ctl [off::ctl 0 $h1cal 1 {0 0 0 0} 0]
     thr::level_map
     set gain [thr::gain]
+    # the calibration's pad: the generator at VDDQ through its 40 ohm, where the lane's 40 ohm
+    # termination to VDDQ holds the pad with both drivers off
+    set cal_level [expr {([thr::env SIGNOFF_VDDQ] - $thr::level_b) / $thr::level_a}]
     # untrimmed thresholds at both h1 signs: sign 1 from the design h1 (the offset unknown: a
     # wide ramp), sign 0 from sign 1 less twice the design h1
-    set h1p [expr {$h1cal * $h1_guess}]
+    set h1p [expr {$h1cal * $h1_guess / $gain}]
     set tu [dict create]
-    dict set tu 1 [off::thresholds $h1cal 1 {0 0 0 0} [lmap k {0 1 2 3} {expr {[off::h1_sign_of $k] * $h1p}}] [lrepeat 4 wide]]
-    dict set tu 0 [off::thresholds $h1cal 0 {0 0 0 0} [lmap k {0 1 2 3} t [dict get $tu 1] {expr {$t - 2.0 * [off::h1_sign_of $k] * $h1p}}] [lrepeat 4 medium]]
+    dict set tu 1 [off::thresholds $h1cal 1 {0 0 0 0} [lmap k {0 1 2 3} {expr {[off::h1_sign_of $k] * $h1p}}] [lrepeat 4 wide2]]
+    # (the second slicer of each phase from the h1 that the slicers done gave: off::place_job)
+    set m [dict create A [dict get $tu 1] B [lmap k {0 1 2 3} {expr {-2.0 * [off::h1_sign_of $k]}}] kind close]
+    dict set tu 0 [off::thresholds $h1cal 0 {0 0 0 0} [lmap k {0 1 2 3} t [dict get $tu 1] {expr {$t - 2.0 * [off::h1_sign_of $k] * $h1p}}] [lrepeat 4 close] $m]
     set un [lmap a [dict get $tu 1] b [dict get $tu 0] { off::offset_of $a $b $gain }]
     # the calibration
-    lassign [off::calibrate $tu] trims v1 v0
+    lassign [off::calibrate $tu $gain] trims v1 v0
     # the trim's step of each slicer from its two passes (the table's record)
     set g0 [off::gains_from [dict get $tu 1] $v1 $trim_guess]
     set g [lmap k {0 1 2 3} { off::gain_two [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $g0 $k] }]
@@ -397,14 +469,25 @@ proc off::main {} {
     # the first code's trimmed middle
     set tt [dict create]
     variable h1_trimmed
-    set pt [lmap k {0 1 2 3} { off::predict_trimmed [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
-    dict set tt $h1cal 1 [off::thresholds $h1cal 1 $trims [lmap x $pt {lindex $x 0}] [lrepeat 4 close]]
+    variable trim_predict; variable place_c10
+    if {$trim_predict eq "crossing"} {
+        set pt [lmap k {0 1 2 3} { off::predict_trimmed [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
+    } else {
+        set pt [lmap k {0 1 2 3} { off::predict_trimmed_u [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
+    }
+    # (the second slicer of each phase with the h1's compression that the slicers done gave)
+    set m [expr {$place_c10 ? [dict create A [lmap x $pt {expr {0.5 * ([lindex $x 0] + [lindex $x 1])}}] B [lmap a [dict get $tu 1] b [dict get $tu 0] {expr {0.5 * ($a - $b)}}] kind close] : {}}]
+    dict set tt $h1cal 1 [off::thresholds $h1cal 1 $trims [lmap x $pt {lindex $x 0}] [lrepeat 4 close] $m]
     # sign 0 from sign 1 as measured, less twice the predicted h1
-    dict set tt $h1cal 0 [off::thresholds $h1cal 0 $trims [lmap t [dict get $tt $h1cal 1] x $pt { expr {$t - ([lindex $x 0] - [lindex $x 1])} }] [lrepeat 4 close]]
+    # (the second slicer of each phase with the h1's compression that the slicers done gave)
+    set m [dict create A [dict get $tt $h1cal 1] B [lmap x $pt { expr {[lindex $x 1] - [lindex $x 0]} }] kind close]
+    dict set tt $h1cal 0 [off::thresholds $h1cal 0 $trims [lmap t [dict get $tt $h1cal 1] x $pt { expr {$t - ([lindex $x 0] - [lindex $x 1])} }] [lrepeat 4 close] $m]
     foreach c [lrange $h1codes 1 end] {
         set a1 [dict get $tt $h1cal 1]; set a0 [dict get $tt $h1cal 0]
         set pred [lmap x $a1 y $a0 { expr {0.5 * ($x + $y) + $h1_ratio * 0.5 * ($x - $y)} }]
-        dict set tt $c 1 [off::thresholds $c 1 $trims $pred [lrepeat 4 medium]]
+        # (the second slicer of each phase with the ratio of h1 that the slicers done gave)
+        set m [dict create A [lmap x $a1 y $a0 { expr {0.5 * ($x + $y)} }] B [lmap x $a1 y $a0 { expr {0.5 * ($x - $y)} }] kind close]
+        dict set tt $c 1 [off::thresholds $c 1 $trims $pred [lrepeat 4 close] $m]
         set pred [lmap x $a1 y $a0 z [dict get $tt $c 1] { expr {($x + $y) - $z} }]
         dict set tt $c 0 [off::thresholds $c 0 $trims $pred [lrepeat 4 close]]
     }

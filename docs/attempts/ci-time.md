@@ -356,25 +356,6 @@ bit's transistors with every threshold after a fixed history, and the lane and t
   minutes), since signoff starts runs in the locked rows' order (attempt 16). With the same CPU the run could not
   end before about 43 minutes (345 CPU minutes over 8 cores), so the order costs at most about 6 minutes here.
 
-## The logic bench's cost of the MODE hold in the regs case (2026-12-22)
-- What changed: rtl/regs.sv refuses a MODE write while an engine runs, and the logic bench's regs case checks it
-  (design notes, "MODE held while an engine runs"): with the stand-in's counting pattern, MODE written on every
-  cycle of a short tap training and its calibration (3,218 cycles), an alignment check (47) and the margin scan's
-  first 64 cycles. A cost, not a lever: no figure of a row moves.
-- Measured side by side (`/usr/bin/time -v signoff sim signoff/lane.toml logic -j 1`, commit 04d0cba against
-  6f474e6, 2026-12-22, `uptime` load 8 to 13 on 8 cores): the whole bench 577 against 526 CPU s, 10.1 against
-  9.3 minutes on the wall clock; the regs case 89.7 against 59.4 s of wall time (cocotb's results); the other cases
-  within 3 to 7 % of each other (the load). The planted fault's rerun (offset_cal_no_timeout) now fails in the
-  regs case (its calibration ends only by the time-out): 89.6 CPU s, about what regs and cal_fail cost before it
-  (59.4 + 31.9 s side by side).
-- Not taken: the scan's whole run under the writes (about 4,400 cycles, 22 to 31 CPU s more in two trial runs at
-  a load of about 17). Possible: cal_fail before regs in the cases' order (tests/logic/run_cocotb.py, CASES) would
-  bring the planted fault's rerun to cal_fail's own cost (about 30 s here), the verdict unchanged; not tried.
-- Note for the time-outs: the machine of these runs is of the slower kind (AMD EPYC, 8 MiB of L3, 8 cores); there
-  the logic bench took 9.3 to 10.1 minutes at a load of 8 to 13 against its `minutes = 20`, and at the 43 % of a
-  core that CI's 17 to 19 processes leave each, its 526 to 577 CPU s would take 20 to 22 minutes (an estimate
-  from these runs), before and after this change alike.
-
 ## 2026-12-22: CI on the slower machine (issue "CI that lands on a slower machine")
 The machine of these runs: 8 cores, AMD EPYC at 2.0 GHz, 8 MiB of L3 shared by the 8 cores, the kind on which
 commit 6d7497b's CI took 129 minutes and 784 CPU minutes (its lanes timed out). Its speed by one reference:
@@ -434,3 +415,192 @@ the last digit (h1 0.125 / 174.28 / 5.55 / 2.30, h2 0.25 / 67.30 / 1.60 / 0.85 m
   training 178 / 212 / 209, the PRBS run 1,949 / 1,880 / 2,050; the lane 3,224 / 3,162 / 3,336 CPU s and 51.7 / 51.1 /
   53.8 minutes on the wall clock. The PRBS run is 60 % of a lane and the lane alone is near CI's 60-minute target
   here: the lane's wall time is the next lever (the channel, attempt 23 below).
+
+### Attempt 23: a vector-fitted channel in the lane's PRBS run, and its largest step at 20 ps (2026-12-22)
+The lane's PRBS run (one ngspice transient of the DQ bit and the strobe path, 170 ns) is about two thirds of
+the lane's CPU, at 131 time points a ns against 80 in the offset deck. Tried: the RLGC ladders
+(channel/route_dq.spice, channel/route_dqs.spice) replaced by vector-fitted macromodels with the delay as a
+lossless T line, and separately the PRBS deck's largest step at 20 ps in place of 10 ps. Neither is adopted.
+
+What was tried (on a copy of the project; not kept, as it is not adopted: a generator channel/fit_channel.py with
+its outputs route_dq_fit.spice and route_dqs_fit.spice, the ladders' subcircuit names and ports, and a test of
+them). It fitted the ladder's own S-parameters from an ngspice .ac of the ladder (not model/channel.py's network:
+the ladder is what the decks run, and the same code serves both routes) with scikit-rf's VectorFitting at 40 ohm,
+the delay taken out (the through impulse's 10 % point less 50 ps: 652 ps) and put back as 1 ohm T lines (rel=10)
+behind the rational part, in a state-space subcircuit whose states were scaled to their contribution. The lumped
+elements at the pins stayed real elements as the ladder writes them (the pads' 200 fF, the pin capacitances, the
+idle rank's 240 ohm to VDDQ); the fit held its DC point exactly. Passivity of the delayed model (T lines in) was
+sampled from DC to 200 GHz and enforced by residue perturbation. The lane's PRBS deck took the fitted routes or
+the ladder by a choice in benches/lane.tcl (the strobe table, and so the model and the training, kept the
+ladder), and its largest step by another (10 ps, at most 20 ps); the test held the fitted files to the ladder at
+the errors below and failed on a missing or garbled file.
+
+What the fit reached (schematic ladder, ngspice-45, 2026-12-22):
+- The whole route as one 9-port (pads, DRAM pins, idle-rank pins; a first try on model/channel.py's network of
+  the ladder's cells, not committed): 40 pole pairs took 15 minutes and missed the ladder's S by up to 0.09
+  (reflections; the far-end crosstalk by 0.005 of its 0.013), not passive (1.65 at 24 GHz). The reflections
+  carry the echoes of the 1.8 ns round trip, which common poles over 81 entries do not follow.
+- Cut at the via nodes: part p (package and board, 6 ports) fits its through path within 7e-4 to 1e-2 with
+  41 pole pairs, but its reflections within only 0.13 at 10 GHz. Fitted to 15 GHz with no window it was within
+  1e-3 in band on model/channel.py's network, but 1.75 out of band (22 GHz, the ladder's own .ac), where the
+  perturbation diverged. Part f (stub,
+  connector, tee, branches, 9 ports): nearly lossless, its largest singular value within a few 1e-3 of 1 over
+  the band; with 50 pole pairs 1.027 at 0.54 GHz, not made passive. So the model tried fits part p only
+  (480 states, 2,916 output sources for route_dq) and keeps part f as the ladder's own elements.
+- That route against the ladder, 10 MHz to 10 GHz, 40 ohm at every end: S21 (victim) within 0.69 dB and 2.98
+  degrees to 5 GHz, 0.77 dB and 6.9 degrees to 10 GHz (-4.63 dB against -4.28 dB at 1 GHz); the far-end crosstalk
+  within 5.8 dB where it is above -60 dB. The pad's pulse (34 ohm driver, one 500 ps bit) against the FFT of the
+  ladder's transfer: within 16.3 mV (peak 558.9 against 561.9 mV, same time), the settled swing within 0.34 mV
+  (the ladder's own transient is within 0.67 mV of that FFT). Not good enough for the lane.
+
+Time points, the channel alone (the DQ route with its three 34 ohm drivers, 200 random bits at 2 Gb/s, 40 ohm
+at the pads, 102 ns, KLU; a stand-in for the PRBS deck, 2026-12-22), time points a ns at tmax 10 / 20 ps:
+a 1 ohm and 1 pF stand-in for the route 110 / 60 (the floor the sources' breakpoints and the largest step
+set); three ideal T lines (rel=10) 110 / 60 (rel=1: 2,491 at 20 ps); the ladder 126 / 121; package and board
+fitted, the rest the ladder 123 / 113; the rest of the ladder alone (package and board as 1 ohm) 114 at 20 ps.
+So at 10 ps no channel model can take more than 13 % of the points, the ladder's short branch, stub and connector
+sections keep most of its demand, and a smooth model pays only with the largest step at 20 ps.
+
+The lane at typical, side by side (figures from the transistors, dfe_core extracted; the base run is `/usr/bin/time
+-v signoff sim signoff/lane.toml lane --corner typ_1p20V_25C -j 1` on commit 6bab813 (the lane before attempts 19 and 20), 05:10 to 06:17; each variant is
+its PRBS deck, prbs0/prbs.sp of that run, with only the route includes or the tran line changed (and `rusage
+all` added), run alone by
+`ngspice -b` beside the others, its table measured by the lane's own procs (lane::prbs with the run's codes and
+model; on the base run's table they give its figures to the last digit); the machine's load 7 to 11 throughout,
+other projects' runs included):
+
+| PRBS run | time points (a ns) | CPU s | errors, bits | inner_eye_mv | model_error_pct | energy_pj_per_bit | summing voltages at the 254 instants against the base |
+|---|---|---|---|---|---|---|---|
+| ladder, tmax 10 ps (the base run, in its lane, 05:43 to 06:17) | 22,265 (131) | 2,019 | 0, 254 | 181.98 | 0.53 | 4.085 | |
+| ladder, tmax 20 ps (05:57 to 06:34) | 21,893 (129) | 2,163 | 0, 254 | 181.68 | 0.69 | 4.085 | max 1.44 mV, rms 0.44 mV |
+| fitted package and board, tmax 10 ps (06:17 to 06:49) | 21,683 (128) | 1,880 | 0, 254 | 174.55 | 4.81 | 4.084 | max 12.36 mV, rms 6.66 mV; clock edges up to 6.0 ps |
+
+The base run's codes (h1 32, h2 6, trims (0,1) x4, VREF 33, strobe 29, slip 1) and figures are run P's to the
+last digit: the lane repeats exactly at the same deck, so its own repeat is nil, and a deck change that moves
+the inner eye by 0.3 mV or the model error by 0.16 points is past it. The base lane took 3,609 CPU s (67.7
+minutes on the wall clock): model part 1,350, training 239, PRBS run 2,019.
+
+Not adopted. The largest step at 20 ps does not pay on the ladder (1.7 % fewer points, 4.6 iterations a point,
+7 % more CPU beside the base) and moves the inner eye by 0.3 mV. The fitted model as it stands misses the
+ladder's S21 by up to 0.7 dB and its pulse by 16 mV, and keeps the ladder's short sections, which hold most of
+the time points: 2.6 % fewer points and 7 % less CPU than the base (the load fell from about 7 to 3 in its last
+minutes, so part of that is the machine), while the inner eye fell by 7.4 mV and the model error rose to 4.81 %
+(the route_dqs model of that run was an earlier fit, the via nodes' shunts outside part p). What would be needed: a fit of the short sections that stays passive (their
+singular values lie within 1e-3 of 1; a fit in Y or with the pin capacitances inside may help), reflections
+of the package and board within about 1e-3, and then the run at tmax 20 ps, where the channel-only figures
+put the ceiling (60 points a ns against 121 for the ladder) — the transistors' own demand (the offset deck's 80
+a ns) sets the real floor. Slow and fast were not run.
+
+### Attempt 24: the lane's offset bench on the core deck with the h1 DACs, fewer clocks a sample (2026-12-22, dfe_core's extraction)
+- Target (the issue's): a lane offset sample at most about 40 % of the bench's CPU at commit 6f474e6 (the front
+  deck: the DQ bit less deser28, 922 MOS devices), every row met with margin, the figures within the bench's repeat
+  without mismatch.
+- Changed (benches/threshold.tcl, benches/offset.tcl):
+  - The deck: thr::deck kind core with thr::core_h1 1: circuits/dq_eq.spice's own lines less its h2 tap_dac and
+    unroll_mux (thr::core_lines keeps the four h1 tap_dacs where dq_eq has them, fed by bias_gen's ib_h1, which
+    then takes no bench rppd; the h2 DAC's and unroll_mux's measured loads as the core deck has them): 688 MOS
+    devices on the schematics. The pad from the generator through 40 ohm; the calibration input mode the core
+    deck's (the generator at VDDQ through its 40 ohm). signoff/lane.toml's offset `cell` list: gm_deg,
+    dfe_core, tap_dac, trim_dac, bias_gen.
+  - The ramps: the untrimmed thresholds at h1 sign 1 a two-stage wide ramp (6 then 1 mV from 30 mV below, in
+    place of 8, 2, 1 mV from 40 mV below: each 1 costs the other phase a decision under the history rule);
+    every other threshold a close ramp (1 mV from 2.5 mV below) where three sets had medium ones (3 then 1 mV
+    from 6 mV below). Replayed on mock slicers (thr::measure, four slicers, no memory): the wide set 30.2
+    against 36.7 clocks with offsets of 12 mV sigma; a set with predictions 3 mV off 16.9 clocks close against
+    22.0 medium.
+  - The predictions (only a ramp's start or a sweep's first value follows them): the second slicer of each
+    phase placed from the thresholds found before it in the same run (thr::measure's new PLACE, off::place_job:
+    h1, h1's trimmed compression or the ratio of the two codes' h1 fitted to the slicers done); the trimmed
+    thresholds at code 10 from the untrimmed middle moved by the trim (off::predict_trimmed_u: the calibration
+    mode's zero sits about 3 mV from the normal mode's middle, which the crossing-based prediction missed) with
+    h1's compression 0.95 (0.953 measured at typical without mismatch); h1 at the summing nodes over the gain
+    (off::h1_guess); the calibration's first values from the untrimmed threshold less the calibration mode's
+    zero over the trim's step at the summing nodes over the gain (off::cal_shift, off::trim_sum).
+  - The method is the same: every threshold the bracket of a ramp after 0s with a 1 mV last step, each
+    calibration decision the second after a fresh operating point at its codes, the logic's order and sweep.
+- Without mismatch (the plain corner sections: `signoff sim signoff/lane.toml offset --corner C --samples 0
+  -j 1`, the bench before on the tree of commit 6f474e6, after on commit 9319041, one ngspice each, two at a
+  time on a machine loaded to 4 to 16 by other runs, 2026-12-22). Thresholds mV at the pad, offsets mV at the
+  slicer input; "alike" is the bench's own repeat in the same run: slicers 0 and 2, 1 and 3, the same circuit
+  without mismatch, differ by up to that much:
+
+  | corner | bench | worst untrimmed / trimmed | trims | clocks / calibration operating points | CPU s | largest difference from before: thresholds / offsets | alike: thresholds / offsets |
+  |---|---|---|---|---|---|---|---|
+  | typ_1p20V_25C | before | 1.910 / 1.783 | -1 -1 -1 -1 | 133 / 8 | 674.1 | | 1.38 / 0.51 |
+  | typ_1p20V_25C | after | 2.037 / 1.718 | -1 -1 -1 -1 | 94 / 8 | 377.3 | 1.65 / 0.57 | 1.00 / 0.25 |
+  | slow_1p14V_105C | before | 2.131 / 3.008 | -1 -1 -1 -1 | 159 / 9 | 760.8 | | 7.03 / 1.50 |
+  | slow_1p14V_105C | after | 2.507 / 2.444 | -1 -1 -1 -1 | 127 / 10 | 477.0 | 7.22 / 0.79 | 4.60 / 0.40 |
+  | fast_1p26V_0C | before | 2.663 / 4.343 | -2 -2 -2 -2 | 132 / 10 | 799.6 | | 1.00 / 0.51 |
+  | fast_1p26V_0C | after | 2.785 / 4.308 | -2 -2 -2 -2 | 98 / 8 | 401.8 | 2.51 / 0.54 | 1.00 / 0.51 |
+
+  The first values with decision 1 are the same at each corner (5 / -6 for slicers 0 and 2 and -6 / 5 for 1
+  and 3 at typical and slow, 5 / -7 and -7 / 5 at fast), so are the trims. At fast the new deck's h1 at the
+  pad is about 1 to 1.5 % larger (every threshold 0.5 to 1.5 mV further out at both signs, 2.5 mV at code 35),
+  which the middles cancel: the offsets within 0.54 mV, the repeat's 0.51. At slow the trimmed thresholds at code 35 lie up to 7 mV apart between alike slicers
+  in both decks (the bench's known spread there, attempt 7), and the decks' differences lie within it. The deck
+  alone (commit 94dedc0, the old ramps but the second slicer placed) at typical: 126 clocks, 8 operating
+  points, 455.0 CPU s, every threshold within 1.08 mV and every offset within 0.27 mV of the bench before.
+- With mismatch (`/usr/bin/time -v signoff sim signoff/lane.toml offset --corner C --samples 2 -j 1 --out ...`;
+  the new deck draws other circuits from the same seeds, so the samples compare by their spread and worst):
+
+  | corner | bench | untrimmed_mv | trimmed_mv | clocks / operating points a sample | CPU s for 2 samples (a sample) | wall a sample | load |
+  |---|---|---|---|---|---|---|---|
+  | typ_1p20V_25C | before (05:10 to 05:39) | 5.235, 10.718 | 3.575, 4.681 | 136 / 17, 143 / 13 | 1,606.6 (803) | 14.6, 14.1 min | 0.7 to 16 |
+  | typ_1p20V_25C | after (06:28 to 06:47) | 14.666, 22.154 | 2.997, 2.187 | 130 / 18, 144 / 20 | 1,091.0 (546) | 9.0, 9.4 min | 3 to 7 |
+  | slow_1p14V_105C | before (05:56 to 06:31) | 4.899, 11.023 | 3.015, 5.374 | 172 / 14, 161 / 14 | 2,081.5 (1,041) | 18.5, 16.2 min | 6 to 12 |
+  | slow_1p14V_105C | after (06:05 to 06:28, beside it) | 13.867, 21.574 | 4.921, 4.369 | 157 / 18, 162 / 17 | 1,332.7 (666) | 10.6, 11.6 min | 6 to 12 |
+
+  Every trimmed figure within the row's 12 mV with the margin of before; the untrimmed spread of the new draws
+  lies within CI's (24.39 / 23.78 / 28.92 mV worst of 8 in run P).
+- Replayed on mock slicers at the thresholds and first values of the measured tables (the bench's loop and
+  ramps with ngspice's answers replaced, no memory; clocks / calibration operating points, before against
+  after, the same circuit each): typical samples 1 and 2 131 / 17 against 111 / 16, 139 / 13 against 115 / 12;
+  slow samples of the bench before 152 / 14 against 131 / 18, 135 / 14 against 127 / 15; the new deck's
+  samples (larger offsets, trims to -9) typical 143 / 19 against 127 / 18, 146 / 18 against 142 / 20, slow
+  153 / 18 against 152 / 18, 147 / 20 against 145 / 17; without mismatch 125 / 8 against 100 / 8 (typical),
+  138 / 9 against 116 / 10 (slow), 126 / 10 against 98 / 8 (fast). So the clocks fall by about a sixth where the
+  predictions hold (typical, and without mismatch) and hardly at slow with large offsets, where h1 at the pad is
+  45 mV (the typical-based guess 38) and h1's compression falls with the trim's magnitude (0.86 to 0.94 against
+  the 0.95 taken).
+- CPU: after against before, a sample: with mismatch 0.64 at slow side by side, 0.68 at typical (not side by
+  side: the pair before ran at loads up to 16); without mismatch 0.56 / 0.63 / 0.50 at typical / slow / fast (not
+  side by side). The deck alone costs about 0.65 to 0.7 of the front deck a clock (688 against 922 devices).
+  The target of 40 % is missed: the clocks fall by 0 to 20 % with mismatch, by a fifth to a quarter without. For
+  CI's 24 samples at the fast machine's 4.3 to 10.5 CPU minutes a sample before, about 3 to 7 after.
+- Not taken, measured only on the replay: the slow corner's own values for the predictions (h1 2.25 mV at the
+  summing nodes a code, the trim's step 4.07 mV there): slow replays 131 / 18 to 119 / 15, 127 / 15 to 116 / 13,
+  152 / 18 to 142 / 19, 145 / 17 to 138 / 19, 116 / 10 to 101 / 8 (about -8 %); the trim step learned from pass A
+  for pass B (as the bench before did): 72 against 69 calibration operating points over six tables, not worth
+  it. Not tried: the h1 sign switched inside a running transient (thr::measure's SWITCH; it would save three
+  fresh operating points a sample, about 2 %, and needs its own check that the jk ports settle); the level map's
+  two operating points on this deck, where the pad equals the generator at DC (about 1 %).
+- Adopted: the deck and the ramps and predictions above (commits 94dedc0, af2344d, 9319041).
+
+### Attempt 25: looser time-step and Newton tolerances in the threshold decks
+- Tried on copies (thr::deck_options, the drawn block's offset bench: `signoff sim signoff/dfe_core.toml offset
+  --corner typ_1p20V_25C --samples 2 -j 2`, commit 4c6bf36's tree, the three side by side, a load of about 6,
+  2026-12-22): `.option trtol=20` (ngspice's 7) and, apart, `.option reltol=2e-3` (1e-3).
+- CPU for the two samples: 282.0 s (as it is), 277.7 s (trtol 20), 278.3 s (reltol 2e-3): no saving beyond the
+  noise. The time points of these decks follow the sources' breakpoints and the largest step, not the truncation
+  error. Thresholds moved: sample 1's slicer 1 untrimmed -16.5 mV at the pad as it is against -20.5 mV with either
+  option (slicer 3 -15.5 against -19.5 mV), its trims by one value; the worst trimmed offsets 5.13 against 4.69 and
+  4.28 mV. Not adopted.
+
+### The logic bench's cost of the MODE hold in the regs case (2026-12-22)
+- What changed: rtl/regs.sv refuses a MODE write while an engine runs, and the logic bench's regs case checks it
+  (design notes, "MODE held while an engine runs"): with the stand-in's counting pattern, MODE written on every
+  cycle of a short tap training and its calibration (3,218 cycles), an alignment check (47) and the margin scan's
+  first 64 cycles. A cost, not a lever: no figure of a row moves.
+- Measured side by side (`/usr/bin/time -v signoff sim signoff/lane.toml logic -j 1`, commit 04d0cba against
+  6f474e6, 2026-12-22, `uptime` load 8 to 13 on 8 cores): the whole bench 577 against 526 CPU s, 10.1 against
+  9.3 minutes on the wall clock; the regs case 89.7 against 59.4 s of wall time (cocotb's results); the other cases
+  within 3 to 7 % of each other (the load). The planted fault's rerun (offset_cal_no_timeout) now fails in the
+  regs case (its calibration ends only by the time-out): 89.6 CPU s, about what regs and cal_fail cost before it
+  (59.4 + 31.9 s side by side).
+- Not taken: the scan's whole run under the writes (about 4,400 cycles, 22 to 31 CPU s more in two trial runs at
+  a load of about 17). Possible: cal_fail before regs in the cases' order (tests/logic/run_cocotb.py, CASES) would
+  bring the planted fault's rerun to cal_fail's own cost (about 30 s here), the verdict unchanged; not tried.
+- Note for the time-outs: the machine of these runs is of the slower kind (AMD EPYC, 8 MiB of L3, 8 cores); there
+  the logic bench took 9.3 to 10.1 minutes at a load of 8 to 13 against its `minutes = 20`, and at the 43 % of a
+  core that CI's 17 to 19 processes leave each, its 526 to 577 CPU s would take 20 to 22 minutes (an estimate
+  from these runs), before and after this change alike.
