@@ -47,37 +47,38 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 
 ## Results
 
-Run P (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit 73d8854 with an empty HOME, 8 cores, nothing else
-running, 2026-12-21; exit 0; the lane's configuration SIGNOFF OPEN, its three flow rows open; the drawn block's
-SIGNOFF PASS, its project row at three corners included) is the run of the table below: every row at each corner
-is in `docs/results.md` and `docs/results-dfe_core.md` (generated from its folders by
-`scripts/datasheet_results.py`). Run O (commit 13673af, the same day) gave every figure of run P to the last digit
-but the lane's trimmed offsets, whose second h1 code went from 28 to 35 between them. In it dfe_core is
-simulated from its extraction in every bench that holds it, every other block from its schematic; the offset bench
-runs the DQ bit's netlist with deser28 replaced by deser28's measured input load (kit MIMs; design notes); figures
-are the transistors' unless the row says model. Since run M (commit 1d83338) dfe_core lost its unused bias pin and
-diode, so ngspice draws the mismatch samples over a different device list and the offset figures are of other
-samples; the model's first tap became a table over h1 codes (below), so the logic trains other h1 codes; the offset
-bench sweeps each calibration pair as the logic does. A run of 254 bits shows the lane working; it proves no error
-rate.
+Run Q (`/usr/bin/time -v bash .ci/run`, sampled by `dev/ci_cpu.py`, on a fresh clone of commit 08a12b8 with an
+empty HOME, 8 cores of the slower kind (AMD EPYC at 2.0 GHz, 8 MiB of L3), nothing else running, 2026-12-22; exit 0;
+the lane's configuration SIGNOFF OPEN, its three flow rows open; the drawn block's SIGNOFF PASS, its locked row at
+the three corners) is the run of the table below: every row at each corner is in `docs/results.md` and
+`docs/results-dfe_core.md` (generated from its folders by `scripts/datasheet_results.py`). The clone of run Q lay
+where no `../shared` stood beside it, so signoff's lock check read "not applicable" there; `signoff lock` in the
+working tree of the same commit gave LOCK PASS. Run Q gave every figure of run P (commit 73d8854, 2026-12-21) to the
+last digit but these: slow slicer 0's trim (0, 1) against (0, 0), with the slow lane's inner eye 193.03 against
+193.01 mV, its model error 1.18 against 1.19 % and its read energy 3.438 against 3.434 pJ/bit (the model's threshold
+session now runs on the DQ bit with deser28's input load in its place: `docs/attempts/ci-time.md`, attempt 20); and
+the lane's offsets, whose bench now runs the equaliser without its h2 tap_dac and unroll_mux (their measured loads as
+kit MIMs), so that ngspice draws other mismatch samples from the same seeds (attempt 24). dfe_core is simulated from
+its extraction in every bench that holds it, every other block from its schematic; figures are the transistors'
+unless the row says model. A run of 254 bits shows the lane working; it proves no error rate.
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, runs O and P |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 181.98 mV | 193.01 mV | 176.02 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, runs O and P |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 182.9 mV; 0.53 % | 195.3 mV; 1.19 % | 193.7 mV; 10.02 % | at most 20 % | model fitted at the corner (lane bench), runs O and P |
-| read energy, termination excluded | 4.085 pJ/bit | 3.434 pJ/bit | 4.490 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, runs O and P |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 32, 6; (0,1) (0,1) (0,1) (0,1); 33; 29; 1 | 23, 6; (0,0) (0,1) (0,1) (0,1); 31; 20; 2 | 35, 6; (0,1) (0,1) (0,1) (0,1); 36; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), runs O and P |
-| where strobe samples, from the pulse centre | -42.3 ps | -34.9 ps | -34.5 ps | (none) | model, the strobe table fitted at the corner by the lane bench, runs O and P |
-| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, runs O and P |
-| slicer offset after trim, worst of four and of h1 codes 10 and 35 (calibrated at 10 in the calibration input mode) | 5.531 mV | 6.274 mV | 5.741 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, deser28 as its input load, offset bench, run P (8 samples a corner; run O, at codes 10 and 28: 5.531 / 5.806 / 5.741 mV) |
-| slicer offset before trim, worst of four (h1 code 10) | 24.39 mV | 23.78 mV | 28.92 mV | reported (stretch) | runs O and P |
-| slicer offset after trim on the drawn block alone, worst of four at h1 code 0 | 5.328 mV (before trim 23.32 mV) | 6.226 mV (22.99 mV) | 5.124 mV (26.15 mV) | at most 12 mV at the slicer input, 8 mismatch samples | dfe_core extracted, gm_deg and the trim_dacs as schematics, the drawn block's offset bench, run P: the locked row at typical (it names no corners, so signoff runs its samples there only), the project's row offset_trimmed_drawn_corners at all three (the same figures as `signoff sim signoff/dfe_core.toml offset --corner C --samples 8`, commit 5ae6d01) |
-| strobe delay range, largest step, smallest step | 973.75 ps; 15.86, 14.76 ps | 1536.14 ps; 25.53, 22.61 ps | 614.45 ps; 9.95, 9.38 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench, runs O and P |
-| statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV | 0.744 UI, 248.46 mV | 0.740 UI, 233.00 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow runs O and P; typical and fast `signoff sim signoff/lane.toml model --corner C` on commit 9270e44's model bench, 2026-12-21 |
-| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.80, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), runs O and P |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, run Q |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 181.98 mV | 193.03 mV | 176.02 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, run Q |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 182.9 mV; 0.53 % | 195.3 mV; 1.18 % | 193.7 mV; 10.02 % | at most 20 % | model fitted at the corner (lane bench), run Q |
+| read energy, termination excluded | 4.085 pJ/bit | 3.438 pJ/bit | 4.490 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, run Q |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 32, 6; (0,1) (0,1) (0,1) (0,1); 33; 29; 1 | 23, 6; (0,1) (0,1) (0,1) (0,1); 31; 20; 2 | 35, 6; (0,1) (0,1) (0,1) (0,1); 36; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run Q |
+| where strobe samples, from the pulse centre | -42.3 ps | -34.9 ps | -34.5 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run Q |
+| pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, run Q |
+| slicer offset after trim, worst of four and of h1 codes 10 and 35 (calibrated at 10 in the calibration input mode) | 4.492 mV | 6.468 mV | 4.231 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, the equaliser with its h2 tap_dac and unroll_mux as their measured loads, offset bench, run Q (8 samples a corner; run P on the DQ bit with deser28's input load, other draws: 5.531 / 6.274 / 5.741 mV) |
+| slicer offset before trim, worst of four (h1 code 10) | 22.15 mV | 21.57 mV | 25.52 mV | reported (stretch) | run Q (run P: 24.39 / 23.78 / 28.92 mV) |
+| slicer offset after trim on the drawn block alone, worst of four at h1 code 0 | 5.328 mV (before trim 23.32 mV) | 6.226 mV (23.00 mV) | 5.124 mV (26.14 mV) | at most 12 mV at the slicer input, 8 mismatch samples | dfe_core extracted, gm_deg and the trim_dacs as schematics, the drawn block's offset bench, run Q: the locked row at its three corners (run P's figures, then of a project row at the three corners) |
+| strobe delay range, largest step, smallest step | 973.75 ps; 15.86, 14.76 ps | 1536.14 ps; 25.53, 22.61 ps | 614.45 ps; 9.95, 9.38 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench, run Q |
+| statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV | 0.744 UI, 248.46 mV | 0.740 UI, 233.00 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow run Q (its threshold session on the bit with deser28's input load); typical and fast `signoff sim signoff/lane.toml model --corner C` on commit 9270e44's model bench, 2026-12-21 |
+| first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.80, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), run Q |
 | second tap: at code 0, at code 63, largest step, smallest step | 0.25, 67.30, 1.60, 0.85 mV | 0.25, 72.80, 2.35, 0.60 mV | 0, 62.80, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), runs O and P (one listed miss: signoff/pending logic_cal_exact) |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run Q (one listed miss: signoff/pending logic_cal_exact) |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
@@ -151,46 +152,46 @@ eye's edges lie inside the VREF range (the eye at the slicer input is taller tha
 175 ps before the pulse centre, so the trained h1 (22 at typical in run M; 32 in run O, with the model's h1 table, above) is about four times what the post-cursor asks
 at the final strobe (the model's best there: h1 5).
 
-CI's cost, measured (run P: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 73d8854 with an empty
-HOME, 8 cores, nothing else running, 2026-12-21, dfe_core extracted): **47 minutes on the wall clock (46:33) and
-329 CPU minutes** (user 19,677 s, system 71 s); exit 0; the lane's configuration SIGNOFF OPEN (its three flow rows),
-the drawn block's SIGNOFF PASS. `make test` runs the own tests and both configurations side by side: the drawn
-block's configuration (`signoff run signoff/dfe_core.toml`: DRC, LVS, extraction, its layout fault and its offset
-bench's 24 samples, 8 a corner) ended 6.8 minutes in, the lane's (`signoff run signoff/lane.toml`) 46.5 minutes in.
-Each bench's share, from its processes sampled every 2 s (CPU minutes; wall minutes of each run; a load of about 8
-throughout):
+CI's cost, measured (run Q, above: `/usr/bin/time -v python3 dev/ci_cpu.py --out ... --every 5 -- bash .ci/run` on a
+fresh clone of commit 08a12b8, empty HOME, 8 cores of the slower kind, nothing else running, 2026-12-22): **88.6
+minutes on the wall clock (1:28:38) and 657.5 CPU minutes** (user 39,228 s, system 225 s); exit 0. The machine's speed
+by one reference: `signoff sim signoff/lane.toml taps --corner typ_1p20V_25C` on a clone of commit 6d7497b took 28.3
+CPU minutes there (1,696 s; 2026-12-22, alone for its first 10 minutes, then beside other runs at a load of up to
+12), against 12.4 in run P's CI and 28.6 alone on the machine where 6d7497b's own CI took 129 minutes and 784 CPU
+minutes (its lanes timed out): this machine is of that kind, 2.28 times run P's per CPU second. Against 6d7497b on
+this kind, run Q is 0.84 of its CPU (the target was 0.5, about 392 CPU minutes) and 0.69 of its wall time (the
+target was at most 60 minutes): both missed (`signoff/pending` ci_time; the levers and their figures in
+`docs/attempts/ci-time.md`, attempts 19 to 25). `make test` runs the own tests beside the two configurations, which
+run one after the other, each with every core: the drawn block's (`signoff run signoff/dfe_core.toml`: DRC, LVS,
+extraction, its layout fault and its offset bench's 24 samples, 8 a corner) ended 10.0 minutes in, the lane's 88.6
+minutes in. Each bench's share, from its processes sampled every 5 s (`dev/ci_cpu.py`; 651 of the 657.5 CPU minutes
+attributed, the rest short processes; a load of about 8 throughout):
 
-| configuration: bench | runs | CPU minutes | wall minutes a run | started, minutes into the run |
-|---|---|---|---|---|
-| lane: offset | 24 samples | 158.0 (4.3 to 10.5 a sample) | 4.8 to 10.5 | 0.1 to 28.3 |
-| lane: lane | 3 corners | 74.5 (23.5 to 25.6 a corner) | 26.6 to 28.6 | 0.1 |
-| lane: taps | 3 corners | 37.8 (12.4 to 12.9 a corner) | 12.4 to 12.9 | 28.6 to 33.0 |
-| lane: strobe | 3 corners | 15.8 (5.1 to 5.4 a corner) | 5.2 to 5.5 | 33.8 to 34.7 |
-| lane: model | slow | 7.0 | 6.7 | 34.8 |
-| lane: pad_ac | 3 corners | 2.3 | 1.0 to 2.1 | 0.1 |
-| lane: logic | 1 | 2.5 | 2.6 | 35.4 |
-| dfe_core: offset | 24 samples | 23.2 (51 to 72 CPU s a sample) | 1.8 to 2.4 | 0.1 to 4.8 |
-| the own tests, signoff itself, the drawn block's DRC, LVS, extraction and fault, the faults' reruns | | 6.3 | | 0 |
+| configuration: bench | runs | CPU minutes | CPU minutes a run | wall minutes a run | minutes into the run (first start to last end) |
+|---|---|---|---|---|---|
+| lane: offset | 24 samples | 239.3 | 7.6 to 12.4 | 7.6 to 12.4 | 10.1 to 80.3 |
+| lane: lane | 3 corners | 164.3 | 51.2 to 56.9 | 49.9 to 55.3 | 10.1 to 65.4 |
+| lane: taps | 3 corners | 96.7 | 30.4 to 33.1 | 32.3 to 35.2 | 10.1 to 45.3 |
+| dfe_core: offset | 24 samples | 65.2 | 2.3 to 3.3 | 2.6 to 3.5 | 0.2 to 9.9 |
+| lane: strobe | 3 corners | 40.2 | 13.2 to 13.9 | 13.3 to 14.1 | 72.4 to 86.5 |
+| lane: model | slow | 16.6 | 16.6 | 14.7 | 10.1 to 24.8 |
+| lane: logic | 1 | 7.5 | 7.5 | 7.4 | 74.1 to 81.5 |
+| lane: pad_ac | 3 corners | 6.3 | 1.1 to 3.1 | 1.1 to 3.0 | 74.6 to 79.9 |
+| lane: the faults' reruns (pad_ac x 3, logic) | 4 | 6.6 | 1.0 to 2.0 | 1.0 to 2.0 | 86.6 to 88.6 |
+| the own tests, the drawn block's DRC, LVS, extraction and fault, signoff itself | | 8.5 | | | 0.1 to 9.1 |
 
-Against the benches' cost targets (the project's): taps 12.4 to 12.9 CPU minutes a corner here (at most 15),
-strobe 5.1 to 5.4 (at most 8), the lane's offset bench 315 CPU s a sample at typical by hand (`signoff sim
-signoff/lane.toml offset --corner typ_1p20V_25C --samples 8 -j 4`, the bench of commit 578b442, run before that
-commit on its tree, a load of about 7, 2026-12-21; at most 350 on a quiet machine) and 4.3 to 10.5 CPU minutes a
-sample here at a load of 8, the drawn block's offset bench 51 to 72 CPU s a sample here (at most 150 on a quiet
-machine) and 23.2 CPU minutes for its configuration's 24 samples (at most 40). No figure here is from a quiet
-machine.
-The longest bench is the lane at the fast corner (28.6 minutes, 25.6 CPU minutes). signoff starts the runs in the
-order of the locked rows (the lanes, pad_ac, the 24 offset samples, then taps, strobe, model and logic), so the
-taps, started 29 to 33 minutes in, end the run (the taps at typical ended 45.4 minutes in). Run O (commit 13673af,
-the same day, before the drawn block's project row and the offset bench's second code 35) took 49 minutes and 345
-CPU minutes; run M (commit 1d83338, before the drawn block's offset bench, the model's h1 table and the offset
-bench's sweep of each calibration pair as the logic sweeps it) 39 minutes and 279 CPU minutes; run L (commit
-8467c6d, before the levers of `docs/attempts/ci-time.md`, attempts 7, 10, 12 to 14) 113 minutes and 729 CPU
-minutes. Between runs M and P the model's h1 table added the threshold session's two h1 codes in the three lanes
-and the model bench (111 to 161 CPU s a run by hand) and the pair sweep added 12 to 22 calibration operating
-points a sample against 9 to 15 (+17 % by hand at typical). A two-core machine would need about 300 to 330 CPU
-minutes for the same work, so 150 to 165 minutes on the wall clock: an estimate, not run, past CI's 120;
-signoff/pending: ci_time (the specification's aim is 30 minutes).
+Against 6d7497b's on this kind (the review's run, CPU minutes): the lane's offset bench 239 against about 370 (its
+samples took 13.4 to 17.4 CPU minutes a sample here, by hand side by side: attempt 24), the lanes 164 against about
+180 (3,609 CPU s at typical by hand), the model bench 17 against 20; the taps, strobe and the drawn block's bench are
+as they were (the taps 30 to 33 CPU minutes a corner in CI against 28.3 alone: the eight runs share the 8 MiB of
+L3). The wall time is the CPU over the 8 cores (82 minutes) and a tail of 6: signoff starts the runs in the locked
+rows' order, and the strobe bench's three runs, after the 24 offset samples, start 72 minutes in. The lane's
+time-outs: each bench's `minutes` is at least three times its longest wall time in run Q (lane 180 against 55.3,
+taps 120 against 35.2, offset 60 against 12.4, model 60 against 14.7, strobe 60 against 14.1, logic 40 against 7.4,
+pad_ac 20 against 3.0, the drawn block's offset 20 against 3.5).
+Run P (commit 73d8854, 2026-12-21, on a faster machine: 47 minutes and 329 CPU minutes, both configurations side by
+side) is the last run on the other kind; run O (commit 13673af) 49 minutes and 345 CPU minutes, run M (commit
+1d83338) 39 and 279, run L (commit 8467c6d) 113 and 729, all on that kind.
 The offset bench's second h1 code is 35, the largest h1 the training gave in run O (32 / 23 / 35 at typical / slow
 / fast; 28 before, the largest in run E); the bench takes as many thresholds as before.
 The read energy follows the strobe code (the delay line's switched loads).
@@ -287,13 +288,13 @@ drawn block's first), each with every core:
 | bench | what it runs | rows |
 |---|---|---|
 | `lane` (`benches/lane.tcl`) | the model part below, the logic trained on that model (`benches/train_pin.py`), then the whole bit and the strobe path on transistors with the logic's codes, PRBS7 from the DRAM model through the channel (one segment: 40 settling bits, 254 compared), and the model's conditioned eye for the same bits (`model/lanecmp.py`) | prbs_errors_typical, prbs_errors, prbs_bits, inner_eye, model_agreement, read_energy |
-| `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | on the whole DQ bit: the front end (.ac), h2 (dc), the summing nodes at the sampling instant (deck K), the slicer thresholds at h1 codes 0, 5, 16 and 63 and with the trims (the same threshold library as the taps and offset benches) and the strobe table at the corner, the model fitted to them, the statistical eye | stateye_width, stateye_height |
+| `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | on the DQ bit: the front end (.ac), h2 (dc) and the summing nodes at the sampling instant (deck K) on the whole bit, the slicer thresholds at h1 codes 0, 5, 16 and 63 and with the trims on the bit with deser28's measured input load in its place (the same threshold library as the taps and offset benches), the strobe table at the corner (the strobe table and deck K beside deck A and the threshold session), the model fitted to them, the statistical eye | stateye_width, stateye_height |
 | `pad_ac` (`benches/pad_ac.tcl`) | the whole DQ bit at the pad, .ac against 40 ohm, termination untrimmed | return_loss |
 | `strobe` (`benches/strobe.tcl`) | the strobe path over every delay code, after a 4-period preamble | strobe_range_fast, strobe_range_slow, strobe_step, strobe_monotonic |
-| `offset` (`benches/offset.tcl`, `benches/threshold.tcl`) | the DQ bit's own netlist (`circuits/dq_bit.spice`) with its deser28 replaced by deser28's measured input load (kit MIMs on de, do and the clocks), with mismatch, 8 samples: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order in the calibration input mode (cal_en = 1, termination on, the write driver and the DRAM driver in high impedance, no bench source on the pad) at h1 code 10, then the trimmed offsets at h1 codes 10 and 35 (the largest h1 the training gave in run O); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
+| `offset` (`benches/offset.tcl`, `benches/threshold.tcl` kind core with its h1 DACs) | the equaliser's own netlist (`circuits/dq_eq.spice`) without its h2 tap_dac and unroll_mux, their measured loads as kit MIMs: gm_deg, the four h1 tap_dacs, the four trim_dacs, dfe_core (extracted), bias_gen; the pad from the generator through 40 ohm into 200 fF; with mismatch, 8 samples a corner: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order and sweep in the calibration input mode (cal_en = 1, the pad held at VDDQ through the 40 ohm) at h1 code 10, then the trimmed offsets at h1 codes 10 and 35 (the largest h1 the training gave in run O); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
 | `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | the equaliser as `dq_bit` holds it (`circuits/dq_eq.spice`: gm_deg, the real DACs, dfe_core, unroll_mux as the slicers' load; the h2 sign from bench sources); each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |
-| `offset` of `signoff/dfe_core.toml` (`benches/offset.tcl core`, `benches/threshold.tcl` kind core) | dfe_core's extraction alone with gm_deg on its summing nodes, its four trim_dacs and bias_gen as schematics, the left-out h1 and h2 tap_dacs and unroll_mux as kit MIMs of their measured loads (`docs/blocks.md`, the drawn block), with mismatch, 8 samples a corner: h1 at code 0, each slicer's threshold after 0s untrimmed, the calibration in the calibration input mode in the logic's order and sweep, the trimmed threshold; 61 to 64 CPU s a sample by hand (2026-12-21, under a load of 4 to 6), 51 to 72 in run P; the locked row runs at the typical corner, the project's row at the three (24 samples in all: 23.2 CPU minutes in run P) | offset_trimmed_drawn, offset_trimmed_drawn_corners |
+| `offset` of `signoff/dfe_core.toml` (`benches/offset.tcl core`, `benches/threshold.tcl` kind core) | dfe_core's extraction alone with gm_deg on its summing nodes, its four trim_dacs and bias_gen as schematics, the left-out h1 and h2 tap_dacs and unroll_mux as kit MIMs of their measured loads (`docs/blocks.md`, the drawn block), with mismatch, 8 samples a corner: h1 at code 0, each slicer's threshold after 0s untrimmed, the calibration in the calibration input mode in the logic's order and sweep, the trimmed threshold; 61 to 64 CPU s a sample by hand (2026-12-21, under a load of 4 to 6), 51 to 72 in run P; the locked row runs at the three corners (24 samples) | offset_trimmed_drawn |
 
 Three faults are planted: the layout's (`tests/faults/dfe_core_missing_via.patch`, slicer 0's sump feed
 drawn without its Via3) must fail the drawn block's LVS; the logic's
@@ -335,7 +336,7 @@ typical parameters), `python3 -m model.margin` (the eight pins' margin maps and 
 `python3 scripts/plot_stateye.py` (eye contours and bathtub).
 
 The tests, as CI runs them (the GDS built from `layout/`, then the own tests beside `signoff run` whole on each
-`signoff/*.toml`):
+`signoff/*.toml`, the configurations one after the other; 88.6 minutes on 8 cores of the slower kind in run Q):
 
     make test
 

@@ -8,7 +8,7 @@ the lane working at a corner; it proves no error rate. A rate from the model is 
 Gaussian noise at the slicer inputs and 8 ps rms strobe jitter, independent equiprobable bits and correct past
 decisions.
 
-Status: sign-off is OPEN (`signoff run`, last whole run: run P, below); `signoff/pending` lists every row and part
+Status: sign-off is OPEN (`signoff run`, last whole run: run Q, below); `signoff/pending` lists every row and part
 not met or not built. Not built yet: the logic's OpenROAD flow (the three flow rows). The lane's configuration
 simulates dfe_core's extraction; the margin maps and the DFE study below are from run K's parameters (dfe_core's
 schematic), not yet redrawn.
@@ -84,10 +84,10 @@ fast, against the specification's stretch bar of 9 pJ/bit. The energy a block is
 broken down yet: the lane bench measures the DQ bit's supplies together (not built).
 
 ## Results
-Run P: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 73d8854 (2026-12-21, 8 cores, 47 minutes), exit 0:
-the lane's configuration SIGNOFF OPEN (its three flow rows), the drawn block's SIGNOFF PASS, with dfe_core
-extracted (its layout key) and every other block schematic; the offset bench runs the DQ bit with deser28's
-measured input load in deser28's place. The whole table, every row's figure at each corner with its limit,
+Run Q: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 08a12b8 (2026-12-22, 8 cores of the slower kind,
+88.6 minutes), exit 0: the lane's configuration SIGNOFF OPEN (its three flow rows), the drawn block's SIGNOFF PASS,
+with dfe_core extracted (its layout key) and every other block schematic; the offset bench runs the equaliser with
+its h2 tap_dac and unroll_mux as their measured loads (kit MIMs). The whole table, every row's figure at each corner with its limit,
 followed by signoff's own table of the run with each row's status, is generated from that run's folders:
 [results.md](results.md) and, for the drawn block's own configuration, [results-dfe_core.md](results-dfe_core.md)
 (`scripts/datasheet_results.py`). In short (transistors unless marked):
@@ -95,11 +95,11 @@ followed by signoff's own table of the run with each row's status, is generated 
 | row | typical | slow | fast | limit |
 |---|---|---|---|---|
 | PRBS7 errors, logic's codes, 254 bits compared | 0 | 0 | 0 | 0 |
-| conditioned inner eye (mV) | 181.98 | 193.01 | 176.02 | >= 50 at slow, extracted |
-| model against transistors (%) | 0.53 | 1.19 | 10.02 | <= 20 |
-| read energy, termination excluded (pJ/bit) | 4.085 | 3.434 | 4.490 | <= 9 at typical (stretch) |
-| slicer offset after trim, worst of 8 samples, h1 codes 10 and 35 (mV) | 5.531 | 6.274 | 5.741 | <= 12 |
-| slicer offset before trim, worst of 8 (mV, reported) | 24.39 | 23.78 | 28.92 | stretch |
+| conditioned inner eye (mV) | 181.98 | 193.03 | 176.02 | >= 50 at slow, extracted |
+| model against transistors (%) | 0.53 | 1.18 | 10.02 | <= 20 |
+| read energy, termination excluded (pJ/bit) | 4.085 | 3.438 | 4.490 | <= 9 at typical (stretch) |
+| slicer offset after trim, worst of 8 samples, h1 codes 10 and 35 (mV) | 4.492 | 6.468 | 4.231 | <= 12 |
+| slicer offset before trim, worst of 8 (mV, reported) | 22.15 | 21.57 | 25.52 | stretch |
 | slicer offset after trim, the drawn block alone, worst of 8 (mV) | 5.328 | 6.226 | 5.124 | <= 12 |
 | pad return loss, 0.1 to 2 GHz (dB) | 17.42 | 16.11 | 17.18 | >= 12 |
 | strobe range (ps) | 973.8 | 1536.1 | 614.5 | >= 600 slow, >= 550 fast |

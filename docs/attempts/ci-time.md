@@ -416,6 +416,19 @@ the last digit (h1 0.125 / 174.28 / 5.55 / 2.30, h2 0.25 / 67.30 / 1.60 / 0.85 m
   53.8 minutes on the wall clock. The PRBS run is 60 % of a lane and the lane alone is near CI's 60-minute target
   here: the lane's wall time is the next lever (the channel, attempt 23 below).
 
+### Attempt 22: the two configurations one after the other
+- Changed (Makefile, `make signoff`): `signoff run` on signoff/dfe_core.toml, then on signoff/lane.toml, each with
+  every core, in place of both side by side (which ran 17 to 19 processes on 8 cores in 6d7497b's CI on this kind,
+  each ngspice at 43 % of a core, and let the lanes hit their 75-minute time-out); the own tests still run beside
+  the first. A configuration not in the Makefile's list fails the target.
+- Weighed first on a model of the run (processor sharing over 8 cores, the benches' measured costs, 8 % lost to
+  each process over the cores): one after the other, the drawn block's first, came within a minute or two of side
+  by side and of every split of signoff's -j tried (6 and 2, 7 and 1), as the run's wall time is its CPU over the
+  cores; it keeps the processes at the cores' number.
+- Run Q (below): the drawn block's configuration ended 10.0 minutes in, the lane's started then; `uptime` read a load
+  of 8.0 to 8.2 through the lane's configuration (dev/ci_cpu.py's samples once saw 16 processes runnable, the
+  lanes' model parts starting three ngspice each). Adopted.
+
 ### Attempt 23: a vector-fitted channel in the lane's PRBS run, and its largest step at 20 ps (2026-12-22)
 The lane's PRBS run (one ngspice transient of the DQ bit and the strobe path, 170 ns) is about two thirds of
 the lane's CPU, at 131 time points a ns against 80 in the offset deck. Tried: the RLGC ladders
@@ -585,6 +598,27 @@ a ns) sets the real floor. Slow and fast were not run.
   error. Thresholds moved: sample 1's slicer 1 untrimmed -16.5 mV at the pad as it is against -20.5 mV with either
   option (slicer 3 -15.5 against -19.5 mV), its trims by one value; the worst trimmed offsets 5.13 against 4.69 and
   4.28 mV. Not adopted.
+
+### Run Q: CI on this machine with attempts 19 to 24 (2026-12-22)
+- `/usr/bin/time -v python3 dev/ci_cpu.py --out ... --every 5 -- bash .ci/run` on a fresh clone of commit 08a12b8, empty
+  HOME, nothing else running: 88.6 minutes on the wall clock and 657.5 CPU minutes, exit 0; the lane's configuration
+  SIGNOFF OPEN (the three flow rows), the drawn block's SIGNOFF PASS. (The clone lay with no ../shared beside it, so
+  signoff's lock check read not applicable; `signoff lock` on the same commit: LOCK PASS.)
+- Against 6d7497b's CI on this kind (129 minutes, 784 CPU minutes): 0.69 of its wall time, 0.84 of its CPU. The
+  targets (60 minutes, about 392 CPU minutes) are missed; the shares by bench are in the README and in
+  signoff/pending ci_time. The CPU is the lane's offset bench (239 minutes, 24 samples), the lanes (164), the taps
+  (97), the drawn block's offset bench (65) and the strobe bench (40); the wall time is the CPU over the 8 cores
+  (82 minutes) and a tail of 6 (the strobe runs, ordered after the offset samples by the locked rows).
+- What half would need, from the figures above: the lane's offset bench at about 4 CPU minutes a sample (it takes
+  7.6 to 12.4; its method's floor, every threshold the bracket of a 1 mV ramp after 0s from a fresh operating point
+  at its codes and each calibration step two clocks from one, is about 100 clocks of the 688-device deck, about 6
+  to 7 CPU minutes here) and the lanes' PRBS run at about half (its time points, 131 a ns, are set by the channel
+  ladder's short stub, connector and branch sections, attempt 23; a passive fit of those with a 20 ps step would
+  bring it toward the transistors' own 80 a ns). Not tried in this round: the taps deck without unroll_mux (its
+  measured load as kit MIMs, 12 % of the deck's devices; the fragile h2_monotonic row, 0.6 mV at slow, is the risk),
+  a nodeset of each mode's first solution in the offset benches (their operating points are about 6 % of a sample),
+  the drawn block's offset bench with the lane bench's placed second slicer, and the logic bench's cal_fail before
+  regs (its fault's rerun, about a minute).
 
 ### The logic bench's cost of the MODE hold in the regs case (2026-12-22)
 - What changed: rtl/regs.sv refuses a MODE write while an engine runs, and the logic bench's regs case checks it
