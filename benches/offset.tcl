@@ -130,11 +130,9 @@ namespace eval off {
     variable trim_guess_core 7.5e-3 ;# the same at h1 code 0 (mode core), where the port mirrors' first
                                 ;# steps are their largest: 6.6 to 8.6 mV a value over the first 1 to 4
                                 ;# values, typical samples 1 and 2 (2026-12-21); only predictions follow it
-    variable kind front         ;# the deck (off::ctl): core_h1 (the lane's: the core deck with the h1
-                                ;# DACs, off::main), core (the drawn block alone) or front (the DQ bit)
+    variable kind core_h1       ;# the deck (off::ctl): core_h1 (the lane's: the core deck with the h1
+                                ;# DACs, off::main) or core (the drawn block alone)
     variable cal_level 0.0      ;# the pad generator's level during a calibration step (level units)
-    variable trim_predict untrimmed ;# the trimmed thresholds' predictions: untrimmed or crossing
-    variable place_c10 1        ;# the trimmed thresholds at the calibration's code, sign 1, placed
 }
 
 # the first clock edge 0.3 ns after each fresh operating point (the deck starts in reset)
@@ -176,11 +174,8 @@ proc off::h1_sign_of {k} { return [expr {$k in {0 2} ? 1 : -1}] }
 # calibration input mode (CAL 1) at h1 code CODE, h1 sign SIGN, trims TRIMS (four signed values)
 # and the forced pick FVAL. The lane's deck (core_h1: the core deck with the h1 DACs): the h1 code
 # and sign, the trims and cal_en (no DRAM driver or unroll_mux: FVAL drives nothing there). The
-# front deck (the DQ bit less deser28, which the bench before used): the h1 code and sign, the
-# trims, cal_en, the DRAM driver on in the normal mode and off in the calibration one, the pick
-# forced (fsel) in the calibration mode. The core deck holds no h1 DAC, DRAM driver or unroll_mux:
-# the trims and cal_en alone, and an h1 code other than 0 is an error (the h1 sign and the pick
-# drive nothing there).
+# core deck holds no h1 DAC, DRAM driver or unroll_mux: the trims and cal_en alone, and an h1 code
+# other than 0 is an error (the h1 sign and the pick drive nothing there).
 proc off::ctl {cal code sign trims fval} {
     variable kind
     if {$cal ne "0" && $cal ne "1"} { thr::fail "ctl: mode '$cal' is not 0 or 1" }
@@ -188,11 +183,8 @@ proc off::ctl {cal code sign trims fval} {
         if {$code != 0} { thr::fail "ctl: the core deck has no h1 DAC (h1 code $code asked for)" }
         return [dict merge [thr::trims_ctl $trims] [dict create cal_en $cal]]
     }
-    if {$kind eq "core_h1"} {
-        return [dict merge [thr::h1_ctl $code $sign] [thr::trims_ctl $trims] [dict create cal_en $cal]]
-    }
-    if {$kind ne "front"} { thr::fail "ctl: deck '$kind' is not core_h1, front or core" }
-    return [dict merge [thr::h1_ctl $code $sign] [thr::trims_ctl $trims] [dict create cal_en $cal dram_oe [expr {!$cal}] fsel $cal fval [expr {$cal ? $fval : 0}]]]
+    if {$kind ne "core_h1"} { thr::fail "ctl: deck '$kind' is not core_h1 or core" }
+    return [dict merge [thr::h1_ctl $code $sign] [thr::trims_ctl $trims] [dict create cal_en $cal]]
 }
 
 # The predicted first value with decision 1 (signed trim value) for an untrimmed threshold T
@@ -297,18 +289,6 @@ proc off::ramp {kind} {
         close { return {{1e-3} 2.5e-3 60} }
     }
     thr::fail "offset ramp: kind '$kind' is not wide, wide2, medium or close"
-}
-
-# The predicted trimmed threshold (pad minus VREF) at the calibration's code and h1 sign 1 of a
-# slicer: its untrimmed h1 (half the change of its untrimmed thresholds T1 - T0 between the
-# signs) less the trim current's compression (KAPPA), plus what the trim's rounding leaves:
-# the middle of the two crossings (V1 - 1/2, V0 - 1/2) less the trim value V, times the trim's
-# step G. At sign 0 it lies twice that h1 lower.
-proc off::predict_trimmed {t1 t0 v1 v0 v g kappa} {
-    foreach x [list $t1 $t0 $v1 $v0 $v $g $kappa] { if {![string is double -strict $x]} { thr::fail "predict_trimmed: '$x' is not a number" } }
-    set h [expr {$kappa * 0.5 * ($t1 - $t0)}]
-    set r [expr {$g * (0.5 * (($v1 - 0.5) + ($v0 - 0.5)) - $v)}]
-    return [list [expr {$r + $h}] [expr {$r - $h}]]
 }
 
 # The predicted trimmed thresholds (pad minus VREF) at the calibration's code, h1 sign 1 and 0, of a
@@ -469,14 +449,9 @@ proc off::main {} {
     # the first code's trimmed middle
     set tt [dict create]
     variable h1_trimmed
-    variable trim_predict; variable place_c10
-    if {$trim_predict eq "crossing"} {
-        set pt [lmap k {0 1 2 3} { off::predict_trimmed [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $v1 $k] [lindex $v0 $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
-    } else {
-        set pt [lmap k {0 1 2 3} { off::predict_trimmed_u [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
-    }
+    set pt [lmap k {0 1 2 3} { off::predict_trimmed_u [lindex [dict get $tu 1] $k] [lindex [dict get $tu 0] $k] [lindex $trims $k] [lindex $g $k] $h1_trimmed }]
     # (the second slicer of each phase with the h1's compression that the slicers done gave)
-    set m [expr {$place_c10 ? [dict create A [lmap x $pt {expr {0.5 * ([lindex $x 0] + [lindex $x 1])}}] B [lmap a [dict get $tu 1] b [dict get $tu 0] {expr {0.5 * ($a - $b)}}] kind close] : {}}]
+    set m [dict create A [lmap x $pt {expr {0.5 * ([lindex $x 0] + [lindex $x 1])}}] B [lmap a [dict get $tu 1] b [dict get $tu 0] {expr {0.5 * ($a - $b)}}] kind close]
     dict set tt $h1cal 1 [off::thresholds $h1cal 1 $trims [lmap x $pt {lindex $x 0}] [lrepeat 4 close] $m]
     # sign 0 from sign 1 as measured, less twice the predicted h1
     # (the second slicer of each phase with the h1's compression that the slicers done gave)

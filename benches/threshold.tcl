@@ -37,14 +37,13 @@
 #            generator, an ideal switch in the bench model) into the 200 fF, the termination
 #            on; a level is pad minus VREF, set through the map from the generator to the pad
 #            that thr::level_map measures at two operating points.
-#   kind front (the offset bench before 2026-12-22): the same, but the DQ bit's own netlist
-#            with its deser28 instance replaced by deser28's measured input load (thr::front_lines: dq_bit's
-#            subcircuit as circuits/dq_bit.spice has it, every other line unchanged, written
-#            into the deck as dq_bit_front; de and do each loaded by a kit MIM of deser28's
-#            input capacitance with its sampler open, clke and clko by one of its clock
-#            inputs'). deser28 is two stages past the slicers (after unroll_mux's latches) and
-#            416 of the bit's 1,338 MOS devices; the equaliser, the termination, the write
-#            driver and their draws of mismatch are the DQ bit's (the deser28 line was its last).
+#   (thr::front_lines, which the model bench's threshold session uses, scripts/modelbench.tcl
+#            mb::fixture: dq_bit's subcircuit as circuits/dq_bit.spice has it, every other line
+#            unchanged, written into the deck as dq_bit_front, with its deser28 instance replaced by
+#            deser28's measured input load: de and do each loaded by a kit MIM of deser28's input
+#            capacitance with its sampler open, clke and clko by one of its clock inputs'. deser28 is
+#            two stages past the slicers and 416 of the bit's 1,338 MOS devices. Until 2026-12-22 the
+#            lane's offset bench ran this front deck, a deck kind of its own here.)
 #   kind core (the drawn block's own offset bench, signoff/dfe_core.toml, and with the h1 DACs in
 #            the lane's, benches/offset.tcl): the equaliser's own
 #            netlist without its five tap_dacs and its unroll_mux (thr::core_lines: dq_eq's
@@ -115,7 +114,7 @@ namespace eval thr {
     # signs (typical, 2026-12-20): it does not reach the slicers through de and do
     variable c_deser 3.6e-15
     variable c_h2sign 7.3e-15
-    # the front deck's stand-in for deser28 (kind front): square cap_cmim sides. deser28 alone
+    # the front deck's stand-in for deser28 (thr::front_lines): square cap_cmim sides. deser28 alone
     # (schematic with its wiring estimates, .ac at 1 GHz, rstb = 1, both clock states; typical /
     # slow / fast, 2026-12-21): de and do 0.61 to 0.66 fF with the sampler closed, 3.692 /
     # 3.698 / 3.702 fF open, the larger taken: 1.52 um gives 3.71 fF (1.5 fF/um2 and 0.04 fF/um
@@ -456,7 +455,7 @@ proc thr::subckt_body {file name} {
     return $body
 }
 
-# The front deck's DQ bit (kind front): the .subckt dq_bit of FILE (circuits/dq_bit.spice) as
+# The front deck's DQ bit (the model bench's session): the .subckt dq_bit of FILE (circuits/dq_bit.spice) as
 # the lines of a subcircuit dq_bit_front, every line of its body as it is but the one deser28
 # instance, whose place takes a kit MIM on each of that instance's nets de, do, clke and clko
 # (its first four nodes, by deser28's own port order in DFILE) of the side SIDES gives (a dict
@@ -688,26 +687,22 @@ proc thr::smooth_src {name node v0 v1 td} {
 }
 
 # The deck (a list of lines). KIND: eq (circuits/dq_eq.spice, instance xeq), bit
-# (circuits/dq_bit.spice, instance xdq) or front (dq_bit with deser28's load in its place,
-# instance xdq; see the header). SIGNS (eq only): a dict "h2sg ->
+# (circuits/dq_bit.spice, instance xdq) or core (dq_eq without its tap_dacs and unroll_mux, or
+# with its h1 tap_dacs in under thr::core_h1, instance xeq; see the header). SIGNS (eq only): a dict "h2sg ->
 # dc 0|1" or a PULSE spec for h2sg (h2sgb gets the complement); not given, dc 1. Sets
 # thr::prefix (the equaliser's path), thr::tap_bits, thr::trim_bits and, for eq, the level map.
 proc thr::deck {title signs {kind eq}} {
     variable tclk; variable t0; variable tedge; variable root; variable prefix
     variable level_a; variable level_b; variable tap_bits; variable trim_bits
-    variable c_deser; variable c_h2sign; variable sep; variable front_sides; variable deck_options
+    variable c_deser; variable c_h2sign; variable sep; variable deck_options
     variable core_sides; variable core_h1
-    if {$kind ni {eq bit front core}} { thr::fail "deck: kind '$kind' is not eq, bit, front or core" }
+    if {$kind ni {eq bit core}} { thr::fail "deck: kind '$kind' is not eq, bit or core" }
     dict for {node spec} $signs { if {$node ne "h2sg"} { thr::fail "deck: sign '$node' is not one the deck holds (only h2sg, in the eq deck)" } }
     if {$kind ne "eq" && [dict size $signs]} { thr::fail "deck: the $kind deck's h2 sign is its own loop's" }
     set pad_kind [expr {$kind in {eq core} ? "eq" : "bit"}]
     set h [thr::env SIGNOFF_HEADER]
     set n [thr::env SIGNOFF_NETLIST]
     set top [file join $root circuits [expr {$kind in {eq core} ? "dq_eq.spice" : "dq_bit.spice"}]]
-    if {$kind eq "front"} {
-        lassign [thr::front_lines $top [file join $root circuits deser28.spice] $front_sides] fports flines
-        set top [file join $root circuits dq_eq.spice]
-    }
     if {$kind eq "core"} {
         set cdir [file join $root circuits]
         lassign [thr::core_lines $top [file join $cdir dfe_core.spice] [file join $cdir tap_dac.spice] [file join $cdir unroll_mux.spice] $core_sides $core_h1] fports flines cells
@@ -728,7 +723,7 @@ proc thr::deck {title signs {kind eq}} {
     foreach f $top { lappend l ".include $f" }
     lappend l ".include $bref"
     if {$pad_kind eq "bit"} { lappend l ".include $dram" }
-    if {$kind in {front core}} { lappend l {*}$flines }
+    if {$kind eq "core"} { lappend l {*}$flines }
     # 1 Tohm from every node to ground (1 pA a volt): a DAC cell that is off leaves its tail
     # node held by one steering switch only, and a fresh operating point's gmin stepping
     # once found the matrix singular there (xh1s2.xc4.tail, typical corner, h1 code 58)
@@ -775,7 +770,7 @@ proc thr::deck {title signs {kind eq}} {
     }
     lappend l "* VREF from its 6-bit code through 200 ohm, with 2 pF of bench decoupling" "vvref vref_s 0 dc [thr::fmt $vr]" "rvref vref_s vref 200" "cvref vref 0 2p"
     # the controls: every port that is a code, a sign or a mode, at its start value
-    set ports [expr {$kind in {front core} ? $fports : [thr::subckt_ports $top [expr {$kind eq "eq" ? "dq_eq" : "dq_bit"}]]}]
+    set ports [expr {$kind eq "core" ? $fports : [thr::subckt_ports $top [expr {$kind eq "eq" ? "dq_eq" : "dq_bit"}]]}]
     lassign [thr::widths $ports [expr {$kind ne "core" || $core_h1}]] tap_bits trim_bits
     set start [dict create h1s 1 h1sb 0 cal_en 0 fsel 0 fval 0 odt_en 1 wr_d 0 wr_oe 0 wr_seg0 1 wr_seg1 1 rstb 1]
     foreach p $ports {
@@ -807,10 +802,6 @@ proc thr::deck {title signs {kind eq}} {
         lappend l [thr::instance xdq dq_bit $ports [concat $known odt_en wr_d wr_oe wr_seg0 wr_seg1 rstb q? wclk vddq vddq_odt] {pad vref clke clko cal_en odt_en wr_oe rstb} $words]
         lappend l "* the logic's inputs load the word outputs: about 5 fF each"
         foreach q {dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 wclk} { lappend l "cl_$q $q 0 5f" }
-        set prefix xdq.xeq
-    } elseif {$kind eq "front"} {
-        # no word outputs, reset or word clock: deser28's load sits inside dq_bit_front
-        lappend l [thr::instance xdq dq_bit_front $ports [concat $known odt_en wr_d wr_oe wr_seg0 wr_seg1 vddq vddq_odt] {pad vref clke clko cal_en odt_en wr_oe} {}]
         set prefix xdq.xeq
     } else {
         # no h2 code, h2 sign or pick and no decisions: the left-out DACs' and unroll_mux's loads sit

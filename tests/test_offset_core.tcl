@@ -103,7 +103,7 @@ set env(SIGNOFF_NETLIST) [write_file nocore.spice "* no dfe_core\n.subckt other 
 fails "deck: a netlist with no dfe_core" {thr::deck t {} core} "*no .subckt dfe_core*"
 set env(SIGNOFF_NETLIST) $flat
 fails "deck: the core deck with an h2 sign" {thr::deck t {h2sg {dc 1}} core} "*own loop*"
-fails "deck: an unknown kind" {thr::deck t {} cores} "*not eq, bit, front or core*"
+fails "deck: an unknown kind" {thr::deck t {} cores} "*not eq, bit or core*"
 fails "widths: h1 ports where the deck has no h1 DAC" {thr::widths {h1c0 t0c0} 0} "*no h1 DAC*"
 check "widths: no h1 ports where the deck has no h1 DAC" {thr::widths {t0c0 t0c1 t0c2} 0} {0 3}
 fails "schematic: a cell with none" {thr::schematic_of no_such_cell} "*no schematic circuits/no_such_cell.spice*"
@@ -112,10 +112,12 @@ fails "schematic: a cell with none" {thr::schematic_of no_such_cell} "*no schema
 set off::kind core
 check "ctl: the core deck's controls are the trims and cal_en" {off::ctl 1 0 1 {-2 0 3 0} 1} [dict merge [thr::trims_ctl {-2 0 3 0}] {cal_en 1}]
 fails "ctl: an h1 code where the core deck has no h1 DAC" {off::ctl 0 10 1 {0 0 0 0} 0} "*no h1 DAC*"
-set off::kind front
+set off::kind core_h1
 set thr::tap_bits 6
-check "ctl: the front deck's calibration mode" {set d [off::ctl 1 10 0 {0 0 0 0} 1]; list [dict get $d cal_en] [dict get $d dram_oe] [dict get $d fsel] [dict get $d fval] [dict get $d h1s] [dict get $d h1c1]} {1 0 1 1 0 1}
-check "ctl: the front deck's normal mode" {set d [off::ctl 0 28 1 {0 0 0 0} 1]; list [dict get $d cal_en] [dict get $d dram_oe] [dict get $d fsel] [dict get $d fval] [dict get $d h1s]} {0 1 0 0 1}
+check "ctl: the lane's deck in the calibration mode: h1 code 10, sign 0, the trims, cal_en, no pick or DRAM driver" {set d [off::ctl 1 10 0 {-2 0 3 0} 1]; list [dict get $d cal_en] [dict get $d h1s] [dict get $d h1sb] [dict get $d h1c1] [dict get $d h1c3] [dict exists $d fsel] [dict exists $d dram_oe] [dict get $d t0s]} {1 0 1 1 1 0 0 0}
+check "ctl: the lane's deck in the normal mode at h1 code 35, sign 1" {set d [off::ctl 0 35 1 {0 0 0 0} 1]; list [dict get $d cal_en] [dict get $d h1s] [dict get $d h1c0] [dict get $d h1c1] [dict get $d h1c5]} {0 1 1 1 1}
+set off::kind front
+fails "ctl: a deck neither core_h1 nor core" {off::ctl 0 0 1 {0 0 0 0} 0} "*not core_h1 or core*"
 
 # --- the figure: the worst magnitude of the four, in any order and either sign
 check "figure: the worst of unequal values (a negative one largest)" {off::figures_core {1e-3 -5e-3 3e-3 2e-3} {0.5e-3 1e-3 -4e-3 2e-3}} {0.005 0.004}
@@ -239,7 +241,7 @@ set mock_off {20e-3 -9e-3 6e-3 12e-3}
 rename thr::decide_fresh {}
 rename thr::set_ctl {}
 source [file join $root benches threshold.tcl]
-set off::kind front; set off::h1cal 10; set off::cal_level 0.0
+set off::kind core_h1; set off::h1cal 10; set off::cal_level 0.0
 
 # --- the bench whole, as signoff runs it, on the stand-in ngspice (model core), first on PATH
 file copy -force [file join $root circuits dfe_core.spice] [file join $tmp cells.spice]

@@ -398,12 +398,13 @@ fails "place: three values of A" {off::place_job [dict replace $pm A {0 0 0}] $p
 fails "place: a garbled B" {off::place_job [dict replace $pm B {0 x 0 0}] $pres s0 0 $f0} "*not a number*"
 check "offset ramps: a last step of 1 mV" {lmap k {wide wide2 medium close} {expr {round([lindex [off::ramp $k] 0 end] * 1e4)}}} {10 10 10 10}
 fails "offset ramps: a kind not known" {off::ramp near} "*not wide, wide2, medium or close*"
-# trimmed prediction: h1 39 mV untrimmed, 0.9 of it trimmed; crossings 8 and -5 (middle 1.0), trim 1: no residual
-check "trimmed prediction: about zero by the trimmed h1" {lmap x [off::predict_trimmed 0.0458 -0.0330 8 -5 1 0.006 0.9] {format %.5f $x}} {0.03546 -0.03546}
-# crossings 8 and -4 (middle 1.5), trim 2 (rounded away from zero): half a value below, -3 mV
-check "trimmed prediction: the rounding's residual, half a value at 6 mV" {lmap x [off::predict_trimmed 0.0458 -0.0330 8 -4 2 0.006 0.9] {format %.5f $x}} {0.03246 -0.03846}
-check "trimmed prediction: a -h1 slicer (sign 1 below)" {lmap x [off::predict_trimmed -0.0330 0.0458 -5 8 1 0.006 0.9] {format %.5f $x}} {-0.03546 0.03546}
-fails "trimmed prediction: garbled" {off::predict_trimmed 0.04 x 8 -5 1 0.006 0.9} "*not a number*"
+# trimmed prediction from the untrimmed thresholds: 45.8 and -33.0 mV (middle 6.4 mV, h1 39.4 mV), trim 1 at
+# 6 mV a value (the middle to 0.4 mV), h1 times 0.9 (35.46 mV)
+check "trimmed prediction: the middle moved by the trim, h1 compressed" {lmap x [off::predict_trimmed_u 0.0458 -0.0330 1 0.006 0.9] {format %.5f $x}} {0.03586 -0.03506}
+# a trim of the other sign moves the middle up; no compression leaves h1 whole
+check "trimmed prediction: trim -2 moves the middle up by 12 mV" {lmap x [off::predict_trimmed_u 0.0458 -0.0330 -2 0.006 1.0] {format %.5f $x}} {0.05780 -0.02100}
+check "trimmed prediction: a -h1 slicer (sign 1 below)" {lmap x [off::predict_trimmed_u -0.0330 0.0458 1 0.006 0.9] {format %.5f $x}} {-0.03506 0.03586}
+fails "trimmed prediction: garbled" {off::predict_trimmed_u 0.04 x 1 0.006 0.9} "*not a number*"
 
 # --- a calibration pass against mock slicers: slicer k decides 1 at trim value v when its
 # offset OFF(k) less v x G lies below zero (G: 6 mV a value), so its V is floor(OFF / G) + 1
