@@ -30,8 +30,9 @@ import time
 
 def parse_stat(text: str) -> dict:
     """The fields of one /proc/PID/stat line that this needs: pid, state, ppid, the process's own
-    CPU time (utime + stime) and its reaped children's (cutime + cstime), in clock ticks. The command name may hold spaces and parentheses, so the fields are
-    counted after the last ')'. A line that does not parse is an error."""
+    CPU time (utime + stime) in clock ticks and its start time. The command name may hold spaces
+    and parentheses, so the fields are counted after the last ')'. A line that does not parse is
+    an error."""
     r = text.rfind(")")
     if r < 0 or "(" not in text[:r]:
         raise ValueError(f"stat: no command name in {text[:80]!r}")
@@ -45,7 +46,6 @@ def parse_stat(text: str) -> dict:
         "state": rest[0],
         "ppid": int(rest[1]),
         "ticks": int(rest[11]) + int(rest[12]),
-        "cticks": int(rest[13]) + int(rest[14]),
         "start": int(rest[19]),
     }
 
@@ -162,9 +162,7 @@ def main(argv: list[str]) -> int:
             break
         time.sleep(a.every)
     wall = (time.time() - t0) / 60.0
-    last: dict[str, int] = {}
-    for k, v in seen.values():
-        last[k] = last.get(k, 0) + v
+    last = totals(seen)
     with open(a.out, "w") as f:
         f.write(f"# dev/ci_cpu.py over: {' '.join(cmd)}; exit {child.returncode}; wall {wall:.1f} min; "
                 f"sampled every {a.every:g} s; peak {peak_running} processes running at one sample\n")

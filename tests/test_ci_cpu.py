@@ -14,7 +14,7 @@ def check(cond, what):
 line = "4242 (tcl sh) x) S 17 4242 17 0 -1 4194304 10 0 0 0 100 20 3000 7 20 0 1 0 555 0 0"
 st = c.parse_stat(line)
 check(st["pid"] == 4242 and st["ppid"] == 17 and st["state"] == "S", f"pid/ppid/state {st}")
-check(st["ticks"] == 120 and st["cticks"] == 3007, f"ticks 120 and 3007 expected, got {st}")
+check(st["ticks"] == 120, f"ticks 120 (utime 100 + stime 20, not the children's 3007) expected, got {st}")
 check(st["start"] == 555, f"start 555 expected, got {st['start']}")
 for bad in ["", "4242 tclsh S 1 2", "4242 (tclsh) S 17 1 2 3"]:
     try:
