@@ -1131,3 +1131,29 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   counting pattern lets end only by its time-out, never ends (11 failed, the later cases not run; 89.6 CPU s, the
   same command on a copy with the fault); cal_fail alone on that copy (LOGIC_BENCH_ONLY=cal_fail) fails 4 checks
   as before. `make tests`: 32 test files passed (test_synth 29 checks, test_reset 11).
+
+## The model bench past its time-out on the slower machine (signoff/lane.toml; 2026-12-22)
+- Cause: `minutes = 20` was set from runs on the faster kind of machine (6.4 to 8.7 minutes there). On the slower
+  kind (AMD EPYC at 2.0 GHz, 8 MiB of L3), at a load of 10 to 14, the model bench at slow (commit 6e6ce7e) had
+  finished its block simulations and was in its fit when signoff stopped it at 20 minutes; the same bench with a
+  larger time-out took 15:57 at a load of 5 to 7. 6d7497b's CI on that kind lost its three lanes the same way (75
+  minutes).
+- Fix: every bench's time-out set to at least three times its wall time in run Q's CI on the slower kind (the lane
+  180 minutes against 55.3, the model 60 against 14.7, the rest in signoff/lane.toml), and the configurations run
+  one after the other so that no more simulations run than there are cores (docs/attempts/ci-time.md, attempt 22).
+
+## A vector-fitted route not passive in its short sections (the lane's PRBS run; 2026-12-22)
+- Cause: the route's stub, connector and branch sections are nearly lossless (their largest singular value within
+  a few 1e-3 of 1 over the band); a vector fit of them with 50 pole pairs reached 1.027 at 0.54 GHz, and the
+  residue perturbation did not bring it to 1. Fitted alone, the package and board missed the ladder's reflections
+  by up to 0.13 at 10 GHz, and the lane's inner eye fell by 7.4 mV at typical.
+- Fix: none adopted; the PRBS run keeps the ladder (docs/attempts/ci-time.md, attempt 23). The short sections hold
+  most of the ladder's time points (about 120 a ns at a 20 ps step against 60 for a smooth route), so a passive fit
+  of them is what a cheaper PRBS run would need.
+
+## The slicer's aperture moved (benches/blocks/dfe_core_aperture_tb.sp; 2026-12-22)
+- Seen: rerun on the present slicer (schematic, typical, commit 5215444), the aperture block bench gives 23 to 27 ps
+  (falling) and 24 to 29 ps (rising) after the clock edge, about 26 ps; on 2026-12-19 it gave 30 to 35 and 38 to 43
+  ps, whose middle (37 ps) the lane and the model bench still read the summing nodes at.
+- Cause: not measured; the slicer's latch and reset changed on 2026-12-20. Not fixed: the instant is to be
+  measured on dfe_core's extraction before it moves (signoff/pending: slicer_aperture).
