@@ -404,7 +404,7 @@ the last digit (h1 0.125 / 174.28 / 5.55 / 2.30, h2 0.25 / 67.30 / 1.60 / 0.85 m
 
 ### Attempt 21: the lane at the three corners with attempts 19 and 20
 - Run: `/usr/bin/time -v signoff sim signoff/lane.toml lane --corner C -j 1` at the three corners side by side on a
-  clone of commit fe3e664 (its time-out raised for the run), 2026-12-22, a load of 7 to 9 (helpers' runs beside).
+  clone of commit fe3e664 (its time-out raised for the run), 2026-12-22, a load of 7 to 9 (other runs beside).
 - The logic's codes are run P's but one: slow slicer 0's trim (0, 1) against (0, 0), the session's code-0
   threshold of slicer 0 having moved 0.53 mV (attempt 20). typical h1 32, h2 6, trims (0, 1) x 4, VREF 33, strobe 29;
   slow 23, 6, (0, 1) x 4, 31, 20; fast 35, 6, (0, 1) x 4, 36, 25.
@@ -480,7 +480,7 @@ its PRBS deck, prbs0/prbs.sp of that run, with only the route includes or the tr
 all` added), run alone by
 `ngspice -b` beside the others, its table measured by the lane's own procs (lane::prbs with the run's codes and
 model; on the base run's table they give its figures to the last digit); the machine's load 7 to 11 throughout,
-other projects' runs included):
+other runs beside them):
 
 | PRBS run | time points (a ns) | CPU s | errors, bits | inner_eye_mv | model_error_pct | energy_pj_per_bit | summing voltages at the 254 instants against the base |
 |---|---|---|---|---|---|---|---|
