@@ -7,41 +7,49 @@
 PARAMS: a model parameter set fitted at a corner (model/frontend.py checks it; its h1_bits and h2_bits give
 rx_byte's H1_BITS and H2_BITS, its trim_bits must be the logic's 5); pin P's board length is replaced by L mm.
 Pin p's model is seeded S + p. The sequence (every wait bounded by a cycle count; a wait that runs out fails):
-  1. margin scan with the taps and trims at their reset value (0), pin P alone in SCAN_MASK: the 64 strobe rows;
-  2. the training strobe: the middle of the longest run of strobe codes whose window has both edges inside the
-     VREF range (lowest code above 0, highest below 63; the first such run on a tie); the VREF registers at the
-     middle of the best row's window. Why there: where the taps are small the eye is taller than the VREF range
-     (64 codes, about 175 mV at the slicer input at the typical corner) and an error count over VREF cannot rank
-     tap codes; where both edges lie inside the range at taps 0, a post-cursor closes the eye and the taps
-     matter, and the middle of that run keeps away from the eye's crossing (where no tap helps) and from the
-     codes where the trained eye would outgrow the range. (Its h1 must still leave the two-sign calibration in
-     the trim's range: step 3 fails otherwise.) No such run: the best row, where the search may not resolve
-     the taps (said in the output);
-  3. tap training there (CTRL.train_go, MODE at its reset value: h1, the middle of the longest run of codes with
-     the most passing VREF points; then h2, ranked by the mean over five neighbouring codes, with four words a point near
-     the eye's edges: rtl/tap_train.sv's header), then, started by the logic itself at the end of training
+  1. margin scan with the taps and trims at their reset value (0), pin P alone in SCAN_MASK, unstretched: the 64
+     strobe rows, each row's window in VREF codes;
+  2. the common trim offset: the same scan with pin P's four TRIM registers at (S_LO, M), then at (1 - S_LO, M),
+     M = 31; the window's shifts S1 (up) and S0 (down) in VREF codes, each the median over the rows whose edge lies
+     inside the range in both scans (measure_shifts; fewer than three rows, or a shift not positive, fails). Where
+     a shift exceeds 32 codes (the two halves of the stretched axis would leave codes between them untested) M
+     becomes 31 x 32 / the larger shift and the two scans run again. Then MODE.stretch = 1 and STRETCH = M: tap
+     training and the margin scan sweep the stretched code u (rtl/regs.sv: u below 64 at the trims (S_LO, M), at
+     or above 64 at (1 - S_LO, M), VREF u mod 64), which reaches both edges of an eye about 2 x S taller than the
+     VREF range;
+  3. the training strobe from a stretched scan at taps 0 (pick_half): the tallest row (hi - lo in u) among those
+     whose rows within HALF codes either side all have a window and share an open level. HALF = the horizontal
+     margin, 7 sigma of the specification's 8 ps rms strobe jitter plus two of the strobe table's largest steps,
+     plus (7.03 - 1.72) x 8 ps, the jitter's part of the distance from the 1e-12 contour to where a one-word scan
+     point passes half the time, over the table's mean step, rounded up (rows_half). The VREF registers at the
+     middle of that row's window, at offset 0 (centre_vref). Why: where the eye is tallest the taps matter most,
+     and the eye is about 250 mV tall there against the VREF range's 175 mV (docs/attempts/training-eye-height.md);
+  4. tap training there (CTRL.train_go, stretched: h1, the middle of the longest run of codes with the most
+     passing u points; then h2, ranked by the mean over five neighbouring codes, with four words a point near the
+     eye's edges: rtl/tap_train.sv's header), then, started by the logic itself at the end of training
      (MODE.cal_after_train = 1), the two-sign offset calibration with h2 at the trained code and each pin's h1 at
      min(trained, CAL_H1), the logic's clamp (rtl/offset_cal.sv; CAL_H1 at its reset value 10, the code at which
      the offset bench calibrates: each pass must reach the offset plus h1), the trained h1 on the outputs after it;
      the h1 driven on pin P during the calibration must be that one code; it must end with no time-out and none
      of pin P's slicers flagged;
-  4. a second margin scan at the trained codes (pin P alone); then the read alignment: the DRAM sends its
+  5. a stretched margin scan at the trained codes (pin P alone); then the read alignment: the DRAM sends its
      read-training pattern (PinModel's "pattern"; a controller would put the DRAM in that mode), and at every
-     strobe code whose row has a window, with pin P's VREF at the middle of that window, the logic's check
-     (CTRL.align_go, rtl/read_align.sv) tells whether pin P's words hold the burst at shift 0 (aligned), slipped
-     by k UI, or no match, read from its registers (a code one UI off gives the same eye with every bit slipped
-     by one UI, which the PRBS7 checker cannot see), recorded per code; the strobe register at the eye's centre:
-     among all codes with a window, the one farthest from the eye's horizontal edges (best_aligned_row), pin P's
-     VREF at the middle of that row's window; there the logic's check again, CTRL.slip_apply (each pin that
-     matched adds its shift to its bit slip, SLIP_LO/HI: the logic sets it from its own finding), and a second
-     check, which must read pin P aligned (else the training fails); the DRAM back to PRBS7;
-  5. a PRBS7 check: relock, pin P locked, its error count cleared, then CHECK_WORDS words of 16 bits counted.
+     strobe code whose row has a window, with pin P's VREF at the middle of that window (at offset 0), the logic's
+     check (CTRL.align_go, rtl/read_align.sv) tells whether pin P's words hold the burst at shift 0 (aligned),
+     slipped by k UI, or no match, read from its registers (a code one UI off gives the same eye with every bit
+     slipped by one UI, which the PRBS7 checker cannot see), recorded per code; the strobe register at the tallest
+     row with the margin (pick_half, as in 3), pin P's VREF at the middle of its window; there the logic's check
+     again, CTRL.slip_apply (each pin that matched adds its shift to its bit slip, SLIP_LO/HI: the logic sets it
+     from its own finding), and a second check, which must read pin P aligned (else the training fails); the DRAM
+     back to PRBS7;
+  6. a PRBS7 check: relock, pin P locked, its error count cleared, then CHECK_WORDS words of 16 bits counted.
 Writes CODES.json: {"pin", "board_mm", "h1", "h2", "h1_sign", "trim_sign": [4], "trim_mag": [4], "vref",
 "strobe", "slip" (pin P's bit slip, 0..15: the UI by which the logic's gearbox re-aligns its words), "model_errors",
 "model_bits", "trace": [...]}, pin P's codes as the logic's registers hold them at
-the end, read over the register bus (h1_sign from STATUS[7]); trace: the steps (the scans' rows, the tap
-search's passing VREF points per code of pin P as the bench saw them, the trims, the alignment check's reading
-per strobe code with the slip set and the reading after it, the PRBS check). Prints lines
+the end, read over the register bus (h1_sign from STATUS[7]); trace: the steps (the scans' rows, in VREF codes
+unstretched and in u stretched, the shifts and their scans, the tap search's passing u points per code of pin P
+as the bench saw them, the trims, the alignment check's reading and VREF per strobe code with the slip set and
+the reading after it, the PRBS check). Prints lines
 without '=' saying what it did. Exits non-zero and writes no CODES.json on any failure (a wait run out, pin P
 not locked or with errors, a calibration failure on pin P, a missing file, a parameter set PinModel rejects).
 Every figure is a model figure (the RTL around the statistical model), not a transistor figure.
@@ -64,6 +72,13 @@ ALIGN_WAIT = 8              # cycles from a strobe or VREF write to the alignmen
 A_CAL_FAIL_LO, A_CAL_FAIL_HI, A_SCAN_MASK, A_SCAN_SEL = 0x08, 0x09, 0x0A, 0x0B
 A_SCAN_LOHI, A_SCAN_N, A_SCAN_BEST = 0x0C, 0x0D, 0x0E
 A_VREF, A_H1, A_H2, A_TRIM, A_ERRCNT = 0x10, 0x18, 0x20, 0x28, 0x48
+A_MODE, A_STRETCH = 0x02, 0x5A
+M_STRETCH = 16              # MODE[4]: tap training and the margin scan on the stretched axis u (rtl/regs.sv)
+S_LO = 1                    # the trim sign that moves a pin's window to higher VREF codes (u below 64)
+MAG_FULL = 31               # the trim's full magnitude
+SHIFT_MAX = 32              # the largest shift (VREF codes) at which u's two halves still meet
+Q_WORD = 1.72               # Q of 0.69 / 16 = 4.3e-2: a one-word point (16 bits) passes half the time there
+JITTER_PS = 8.0             # the specification's strobe jitter, rms (the estimate's assumption)
 C_TRAIN, C_CAL, C_SCAN, C_RELOCK, C_ERRCLR = 1, 2, 4, 8, 16
 S_CAL_DONE, S_CAL_TIMEOUT, S_TRAIN_DONE, S_SCAN_DONE = 1, 2, 4, 8
 
@@ -110,29 +125,81 @@ def code_ranges(codes):
     return ", ".join(out)
 
 
-def best_aligned_row(rows, aligned):
-    """The final strobe from the scan's rows [lo, hi, n]: a row is inside the eye when its window (hi - lo + 1,
-    where the row passes anywhere) is at least half the longest; among the codes ALIGNED (the candidates) inside
-    the eye, the one farthest (in codes) from the nearest row outside the eye. A candidate with a row outside the
-    eye on both sides (its eye seen whole) is preferred; only when there is none do the ends of the code range
-    count as inside (the eye may go on beyond them), so that a code at a range end, whose distance is a bound,
-    does not win over a whole eye's centre. The lower code on a tie; None when no candidate is inside the eye.
-    (The scan's own best row, the middle of the first run of longest windows, lands near the eye's edge where the
-    eye is taller than the VREF range and every row inside it has the whole range.)"""
-    length = [r[1] - r[0] + 1 if r[2] > 0 and r[1] >= r[0] else 0 for r in rows]
-    top = max(length)
-    if top <= 0:
+def q_of(ber):
+    """Q such that the Gaussian tail beyond Q is BER."""
+    from statistics import NormalDist
+    return -NormalDist().inv_cdf(ber)
+
+
+def rows_half(table_ps, ber, jitter_ps=JITTER_PS, q_count=Q_WORD):
+    """The horizontal margin in strobe rows a side: 7 sigma (at BER, 7.03 at 1e-12) of the strobe jitter plus two
+    of the delay line's largest steps, plus the jitter's part of the distance between the scan's pass contour (a
+    one-word point: Q_WORD) and BER's, over the line's mean step, rounded up. TABLE_PS: the delay of each strobe
+    code (ps, 64 codes, increasing), which a controller knows from its delay line."""
+    if len(table_ps) != 64 or any(not b > a for a, b in zip(table_ps, table_ps[1:])):
+        raise TrainError("the strobe table must hold 64 increasing delays")
+    steps = [b - a for a, b in zip(table_ps, table_ps[1:])]
+    margin = q_of(ber) * jitter_ps + 2 * max(steps)
+    extra = (q_of(ber) - q_count) * jitter_ps
+    mean = (table_ps[-1] - table_ps[0]) / 63.0
+    return int(-(-(margin + extra) // mean)), margin, extra
+
+
+def pick_half(rows, half):
+    """The strobe code from a stretched scan's rows [lo, hi, n] (u codes): the tallest window (hi - lo) among the
+    rows whose rows within HALF codes either side all exist (inside 0..63), all have a window and share an open
+    level (the largest lo at most the smallest hi); the middle (rounded down) of the first run of the tallest.
+    None when no row qualifies."""
+    ok = [r[2] > 0 and r[1] >= r[0] for r in rows]
+    best, run, top = None, None, -1
+    hgt = [-1] * 64
+    for c in range(half, 64 - half):
+        nb = range(c - half, c + half + 1)
+        if all(ok[j] for j in nb) and max(rows[j][0] for j in nb) <= min(rows[j][1] for j in nb):
+            hgt[c] = rows[c][1] - rows[c][0]
+    top = max(hgt)
+    if top < 0:
         return None
-    inside = [x * 2 >= top for x in length]
-    outside = [c for c in range(64) if not inside[c]]
-    cands = [c for c in sorted(set(aligned)) if inside[c]]
-    whole = [c for c in cands if any(o < c for o in outside) and any(o > c for o in outside)]
-    best, bd = None, -1
-    for c in whole or cands:
-        d = min((abs(c - o) for o in outside), default=64)
-        if d > bd:
-            best, bd = c, d
-    return best
+    first = hgt.index(top)
+    last = first
+    while last + 1 < 64 and hgt[last + 1] == top:
+        last += 1
+    return (first + last) // 2
+
+
+def median_int(xs):
+    xs = sorted(xs)
+    return xs[len(xs) // 2]
+
+
+def measure_shifts(rows0, rows_up, rows_dn, min_rows=3):
+    """The common trim offset's window shifts in VREF codes, from an unstretched scan at offset 0 (ROWS0) and two
+    at the offsets (ROWS_UP: sign S_LO, which moves the window up; ROWS_DN: the other sign), taps the same: S1, the
+    median of (lo_up - lo0) over the rows whose lower edges lie strictly inside the range at both; S0, the
+    median of (hi0 - hi_dn) over the rows whose upper edges do. A shift seen on fewer than MIN_ROWS rows, or not
+    positive, fails."""
+    def inside(r, k):
+        return r[2] > 0 and 0 < r[k] < 63
+    up = [ru[0] - r0[0] for r0, ru in zip(rows0, rows_up) if inside(r0, 0) and inside(ru, 0)]
+    dn = [r0[1] - rd[1] for r0, rd in zip(rows0, rows_dn) if inside(r0, 1) and inside(rd, 1)]
+    if len(up) < min_rows or len(dn) < min_rows:
+        raise TrainError(f"the trim's shift seen on {len(up)} rows up and {len(dn)} down (at least {min_rows} each)")
+    s1, s0 = median_int(up), median_int(dn)
+    if s1 <= 0 or s0 <= 0:
+        raise TrainError(f"the trim's shifts {s1} (sign {S_LO}) and {s0} (sign {1 - S_LO}) are not positive: "
+                         f"the trim's sign or the scan is wrong")
+    return s1, s0
+
+
+def to_vref(u, s1, s0):
+    """The offset-0 VREF code of a stretched code u: u - S1 in u's lower half, u - 64 + S0 in its upper half."""
+    return u - s1 if u < 64 else u - 64 + s0
+
+
+def centre_vref(row, s1, s0):
+    """The VREF code (0..63) at the middle of a stretched row's window, at offset 0."""
+    v = (to_vref(row[0], s1, s0) + to_vref(row[1], s1, s0)) // 2
+    return min(63, max(0, v))
 
 
 def main(argv=None):
@@ -258,8 +325,12 @@ if os.environ.get("TRAIN_PIN_CONF"):
                 await self.write(A_SCAN_SEL, s)
                 lohi = await self.read(A_SCAN_LOHI)
                 n = await self.read(A_SCAN_N)
-                out.append([lohi & 63, (lohi >> 8) & 63, n])
+                out.append([lohi & 127, (lohi >> 8) & 127, n])
             return out
+
+        async def set_trims(self, pin, sign, mag):
+            for k in range(4):
+                await self.write(A_TRIM + 4 * pin + k, (sign << 5) | mag)
 
         async def scan(self, pin, what):
             await self.write(A_SCAN_MASK, 1 << pin)
@@ -268,6 +339,26 @@ if os.environ.get("TRAIN_PIN_CONF"):
             rows = await self.rows()
             b = await self.read(A_SCAN_BEST)
             return rows, b & 63, (b >> 8) & 127
+
+    _params_cache = {}
+
+    def params_of(conf):
+        """The parameter set the bench runs on: its BER (the specification's contour) and its strobe table, the
+        delay of each code, which a controller knows from its delay line (strobe_sample_ps, the model bench's
+        table; a set without one, such as model/params_default.json, gives the straight line of strobe_t0_ps
+        and strobe_step_ps that the model then uses)."""
+        if "p" not in _params_cache:
+            with open(conf["params"]) as fh:
+                p = json.load(fh)
+            if "strobe_sample_ps" not in p:
+                if "strobe_step_ps" not in p:
+                    raise TrainError("the parameter set has no strobe table and no strobe_step_ps")
+                p = dict(p, strobe_sample_ps=[float(p.get("strobe_t0_ps", 0.0)) + c * float(p["strobe_step_ps"])
+                                              for c in range(64)])
+            if "ber" not in p:
+                raise TrainError("the parameter set has no ber")
+            _params_cache["p"] = p
+        return _params_cache["p"]
 
     def inside_run(rows):
         """(first, last) strobe codes of the longest run of consecutive codes whose window has both edges inside
@@ -296,23 +387,46 @@ if os.environ.get("TRAIN_PIN_CONF"):
         try:
             lane = Lane(dut, conf)
             await lane.start()
-            # 1. the first scan, taps and trims at their reset value
+            # 1. the first scan, taps and trims at their reset value, unstretched
             rows1, best1, n1 = await lane.scan(pin, "the first margin scan")
             if n1 == 0:
                 raise TrainError(f"the first margin scan found no passing point on pin {pin}")
-            run = inside_run(rows1)
-            lo, hi, _ = rows1[best1]
-            v_c = (lo + hi) // 2
-            if run is None:
-                s_train = best1
-                why = "no row has both window edges inside the VREF range: the best row, taps maybe unresolved"
-            else:
-                s_train = (run[0] + run[1]) // 2
-                why = f"the middle of strobe codes {run[0]} to {run[1]}, whose windows lie inside the VREF range"
-            log.append(f"first margin scan (taps 0, trims 0): best row {best1} (window of {n1} VREF codes, {lo} to "
-                       f"{hi}); training strobe {s_train} ({why}), VREF {v_c}")
-            trace.append({"step": "scan_taps0", "rows": rows1, "best_row": best1,
-                          "run": None if run is None else list(run), "train_strobe": s_train, "vref": v_c})
+            log.append(f"first margin scan (taps 0, trims 0, unstretched): best row {best1} (window of {n1} VREF codes)")
+            trace.append({"step": "scan_taps0", "rows": rows1, "best_row": best1})
+            # 2. the common trim offset's shifts: the same scan with pin P's four trims at (S_LO, M), then at
+            # (1 - S_LO, M); M the full magnitude unless a shift exceeds SHIFT_MAX, then smaller and measured again
+            mag = MAG_FULL
+            for attempt in range(2):
+                await lane.set_trims(pin, S_LO, mag)
+                rows_up, _, _ = await lane.scan(pin, "the scan at the upward trim offset")
+                await lane.set_trims(pin, 1 - S_LO, mag)
+                rows_dn, _, _ = await lane.scan(pin, "the scan at the downward trim offset")
+                await lane.set_trims(pin, 0, 0)
+                s1, s0 = measure_shifts(rows1, rows_up, rows_dn)
+                log.append(f"trim offset {mag}: the window moves {s1} VREF codes up (sign {S_LO}) and {s0} down")
+                if max(s1, s0) <= SHIFT_MAX or attempt == 1:
+                    break
+                mag = (mag * SHIFT_MAX) // max(s1, s0)
+            if max(s1, s0) > SHIFT_MAX:
+                raise TrainError(f"the trim's shifts {s1}, {s0} exceed {SHIFT_MAX} codes at magnitude {mag}")
+            trace.append({"step": "shifts", "mag": mag, "s1": s1, "s0": s0, "rows_up": rows_up, "rows_dn": rows_dn})
+            # the stretched axis from here on: MODE.stretch, STRETCH = mag
+            mode = await lane.read(A_MODE)
+            await lane.write(A_MODE, mode | M_STRETCH)
+            await lane.write(A_STRETCH, mag)
+            half, margin_ps, extra_ps = rows_half(params_of(conf)["strobe_sample_ps"], params_of(conf)["ber"])
+            # 2b. the stretched scan at taps 0: the training strobe, the tallest row with the margin
+            rows1s, _, n1s = await lane.scan(pin, "the stretched margin scan at taps 0")
+            s_train = pick_half(rows1s, half)
+            if s_train is None:
+                raise TrainError(f"no row of the stretched scan at taps 0 keeps +-{half} rows of common window")
+            v_c = centre_vref(rows1s[s_train], s1, s0)
+            log.append(f"stretched margin scan (taps 0, trim offset {mag}): training strobe {s_train}, the tallest row "
+                       f"({rows1s[s_train][1] - rows1s[s_train][0]} u codes, u {rows1s[s_train][0]} to "
+                       f"{rows1s[s_train][1]}) whose +-{half} rows share a window ({margin_ps:.1f} ps + {extra_ps:.1f} ps "
+                       f"for the one-word points' contour); VREF {v_c}")
+            trace.append({"step": "scan_taps0_stretched", "rows": rows1s, "half": half, "margin_ps": margin_ps,
+                          "extra_ps": extra_ps, "train_strobe": s_train, "vref": v_c})
             await lane.strobe_to(s_train)
             for p in range(8):
                 await lane.write(A_VREF + p, v_c)
@@ -323,16 +437,18 @@ if os.environ.get("TRAIN_PIN_CONF"):
             def hook(ln):
                 pc = ln.pin_codes(ln.codes, pin)
                 e = (int(ln.rx.errw.value) >> (5 * pin)) & 31
+                # the point as the stretched code u: the VREF code, plus 64 at the downward trim offset
+                u = pc["vref"] + (64 if pc["trim_mag"][0] and pc["trim_sign"][0] != S_LO else 0)
                 seen.append((int(ln.rx.u_train.tap.value), int(ln.rx.u_train.drive_vref.value), pc["h1"],
-                             pc["h2"], pc["vref"], e, pc["cal_en"], pc["h1_sign"]))
+                             pc["h2"], u, e, pc["cal_en"], pc["h1_sign"]))
             lane.hooks.append(hook)
             # the logic's own order at its reset values: tap training, then (MODE.cal_after_train = 1) the
             # calibration with h1 clamped to CAL_H1 by the logic
             cal_h1 = await lane.read(A_CAL_H1)
             await lane.write(A_CTRL, C_TRAIN)
-            # the search's worst case: h1 64 x 64 cycles, h2 4 x 64 x 64 should its edge zones cover every
-            # point, and the waits (about 21,000; rtl/tap_train.sv's header)
-            t_train = await lane.wait_status(S_TRAIN_DONE, 24000, "tap training")
+            # the search's worst case on the stretched axis: h1 64 x 128 cycles, h2 4 x 64 x 128 should its edge
+            # zones cover every point, and the waits (about 42,000; rtl/tap_train.sv's header)
+            t_train = await lane.wait_status(S_TRAIN_DONE, 48000, "tap training")
             t_cal = await lane.wait_status(S_CAL_DONE, 8000, "the offset calibration after training")
             lane.hooks.remove(hook)
             h1_cal_seen = sorted({x[2] for x in seen if x[6]})
@@ -343,7 +459,7 @@ if os.environ.get("TRAIN_PIN_CONF"):
                                  f"flagged {fail:#010x}): a crossing beyond the trim's range at the calibration's h1")
             if fail:
                 log.append(f"note: the calibration flagged slicers of other pins ({fail:#010x})")
-            # the search's passing VREF points per code: the word lat - 1 loop cycles after its codes
+            # the search's passing points (stretched codes u) per code: the word lat - 1 loop cycles after its codes
             # (each point once: the driver holds the last point while the recorder catches up; where the h2
             # search takes four words a point near the eye's edges this keeps the point's last word, so a point
             # that the logic failed on an earlier word may show here as passed: a trace, not the logic's count)
@@ -371,21 +487,23 @@ if os.environ.get("TRAIN_PIN_CONF"):
                           "h2_search": sorted([c, n] for c, n in npass["h2"].items())})
             trace.append({"step": "offset_cal", "h1": h1, "h1_cal": h1_cal_seen[0], "cal_h1_reg": cal_h1, "trim_sign": [t >> 5 for t in trims],
                           "trim_mag": [t & 31 for t in trims], "h1_signs_driven": cal_signs})
-            # 4. the second scan at the trained codes
+            # 4. the second scan at the trained codes, stretched
             rows2, scan_best2, n2 = await lane.scan(pin, "the second margin scan")
             if n2 == 0:
                 raise TrainError(f"the second margin scan found no passing point on pin {pin}")
             # the read alignment: the DRAM sends its read-training pattern; at each strobe code with a window,
-            # pin P's VREF at the window's middle, the logic's check
+            # pin P's VREF at the window's middle (at offset 0), the logic's check
             lane.set_sources("pattern")
-            reading, aligned = [], []
+            reading, aligned, vrefs = [], [], []
             for sc in range(64):
                 lo, hi, n = rows2[sc]
                 if n == 0:
                     reading.append(None)
+                    vrefs.append(None)
                     continue
                 await lane.strobe_to(sc)
-                await lane.write(A_VREF + pin, (lo + hi) // 2)
+                vrefs.append(centre_vref(rows2[sc], s1, s0))
+                await lane.write(A_VREF + pin, vrefs[-1])
                 await lane.cycles(ALIGN_WAIT)
                 r = await lane.read_alignment()
                 if r is None:
@@ -404,22 +522,22 @@ if os.environ.get("TRAIN_PIN_CONF"):
                        + "; ".join(f"slipped by {k} at {code_ranges(v)}" for k, v in sorted(slipped.items()))
                        + (f"; no match at {code_ranges(nomatch)}" if nomatch else "")
                        + "; codes with no window not checked")
-            # the final strobe: the eye's centre among every code with a window (the bit slip re-aligns the words
-            # at any of them)
-            windowed = [sc for sc in range(64) if rows2[sc][2] > 0]
-            best2 = best_aligned_row(rows2, windowed)
+            # the final strobe: the tallest row with the margin, as the training strobe (the bit slip re-aligns
+            # the words at any code with a window)
+            best2 = pick_half(rows2, half)
             if best2 is None:
-                raise TrainError("the second margin scan found no row inside the eye")
+                raise TrainError(f"no row of the second scan keeps +-{half} rows of common window")
             if best2 != scan_best2:
-                log.append(f"the scan's own best row is {scan_best2}; the strobe taken is {best2}, the code farthest "
-                           f"from the eye's edges")
+                log.append(f"the scan's own best row is {scan_best2} (its longest window); the strobe taken is "
+                           f"{best2}, the tallest row with the margin")
             lo, hi, _ = rows2[best2]
-            v_f = (lo + hi) // 2
+            v_f = centre_vref(rows2[best2], s1, s0)
             await lane.strobe_to(best2)
             await lane.write(A_VREF + pin, v_f)
-            log.append(f"second margin scan (trained codes): best row {best2}, window of {n2} VREF codes ({lo} to "
-                       f"{hi}); strobe {best2}, VREF {v_f}")
-            trace.append({"step": "scan_trained", "rows": rows2, "best_row": best2, "strobe": best2, "vref": v_f})
+            log.append(f"second margin scan (trained codes, stretched): strobe {best2}, its window {hi - lo} u codes "
+                       f"(u {lo} to {hi}); VREF {v_f}")
+            trace.append({"step": "scan_trained", "rows": rows2, "best_row": best2, "strobe": best2, "vref": v_f,
+                          "half": half, "s1": s1, "s0": s0})
             # the bit slip at the final codes, from the logic's own check (CTRL.slip_apply), and a second check
             await lane.cycles(ALIGN_WAIT)
             r = await lane.read_alignment()
@@ -439,7 +557,7 @@ if os.environ.get("TRAIN_PIN_CONF"):
                                  f"{(match2 >> pin) & 1}, shift {shifts2[pin]})")
             log.append(f"bit slip at strobe {best2}: the logic's check read pin {pin} slipped by {k_found}; slip_apply "
                        f"set its slip to {slips[pin]}; a second check reads it aligned")
-            trace.append({"step": "read_align", "shift": reading, "aligned": aligned, "final_strobe": best2,
+            trace.append({"step": "read_align", "shift": reading, "vref": vrefs, "aligned": aligned, "final_strobe": best2,
                           "final_shift": k_found, "slip": slips[pin], "after_slip_shift": shifts2[pin]})
             lane.set_sources("prbs7")
             # 5. the PRBS7 check (its words at the checker, LAT cycles on, before the relock)

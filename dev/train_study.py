@@ -2,6 +2,7 @@
 """Study of the training's place (model estimates): eye height at the logic's codes, the model's best, and an emulated training by eye height over a VREF range stretched by a common trim offset.
 
     python3 dev/train_study.py --case PARAMS.json CODES.json [--case ...] [--passes N] [--rule-ber B] [--no-best]
+        [--count-ber B [--tap-words W] [--scan-words 8] [--closure] [--ideal-edges]]
 
 PARAMS   a parameter set fitted at a corner by the model bench (it must hold the strobe table strobe_sample_ps);
 CODES    the logic's codes for one pin at that corner (benches/train_pin.py's output; its board_mm is the pin's).
@@ -30,7 +31,18 @@ For each case it prints, at the BER contour of the parameters (1e-12) with their
          rule. The rule's codes are then scored like the best (trims calibrated).
   --rule-ber B: the rule's points pass at the contour of BER B instead of the parameters' (the logic's points
   pass where a 16-bit word has no error, far above 1e-12); the scores stay at the parameters' BER. --no-best:
-  skip the search for the best (about 6 CPU minutes a case).
+  skip the search for the best (about 6 CPU minutes a case on a faster machine, 17 on the slower kind).
+  u rule (--count-ber B): the logic's stretched mode as rtl/tap_train.sv, rtl/margin_scan.sv and
+         benches/train_pin.py count it: the stretched code u (0..127: VREF u mod 64, all four trims at (S_LO, M)
+         below 64 and at (1 - S_LO, M) above), M the largest magnitude whose shifts are at most 32 VREF codes;
+         points pass at the contour of BER B (4.3e-2: a 16-bit word passes half the time there); the scan takes
+         the even u, a row's window the longest run's first and last u; the strobe the tallest row whose rows
+         within the margin share a window (pick_half; --closure: the closing phase interpolated between rows,
+         pick_rows), the margin 7 sigma + two steps plus the jitter's part of the distance between the contours,
+         (Q(1e-12) - Q(B)) x jitter; the taps ranked by the passing points over the 128 u. --tap-words W: the tap
+         search's points at W words (W >= 8: every PRBS7 pattern, the 1e-12 contour with noise and jitter at
+         Q(0.69 / 16 W) / Q(1e-12) of theirs); --scan-words 8: the rows at that contour too; --ideal-edges: the
+         rows qualify by the 1e-12 margin itself (an upper bound of any edge measurement).
   "+x ps" is the strobe's sampling phase from the pulse centre (Eye.strobe_phase).
 Exits 2 with a message on a missing or garbled input, or when a self-check of the emulation fails.
 """
@@ -241,13 +253,190 @@ def emulate(eye, rows_half, passes):
     return rule, steps, (h1, h2, s1)
 
 
+# ---- the logic's rule on the stretched axis u (rtl/tap_train.sv, rtl/margin_scan.sv with MODE.stretch) ----
+S_LO = 1                     # the trim sign that moves a pin's window to higher VREF codes (thresholds lowered)
+
+
+def q_of(ber: float) -> float:
+    """Q such that the Gaussian tail beyond Q is BER."""
+    from statistics import NormalDist
+    return -NormalDist().inv_cdf(ber)
+
+
+class URule:
+    """What the logic counts in stretch mode: the stretched code u (0..127) drives VREF u mod 64 with all four
+    trims at (S_LO, M) for u < 64 and (1 - S_LO, M) for u >= 64; a point passes where the model's margin at the
+    count contour is positive. Tap codes are ranked by N, the passing points over all 128 u (tap_train); the
+    scan takes the even u (64 points a row) and records the longest run's first and last u (margin_scan)."""
+
+    def __init__(self, eye, mag, tap_eye=None):
+        self.eye, self.mag = eye, int(mag)
+        self.tap_eye = eye if tap_eye is None else tap_eye
+        self.trims = {0: ([S_LO] * 4, [self.mag] * 4), 1: ([1 - S_LO] * 4, [self.mag] * 4)}
+
+    def passing(self, phases, h1, h2, eye=None):
+        """Boolean [128, len(phases)]: u by phase."""
+        eye = self.eye if eye is None else eye
+        m0 = eye.margins(phases, h1, h2, *self.trims[0]) > 0
+        m1 = eye.margins(phases, h1, h2, *self.trims[1]) > 0
+        return np.vstack([m0, m1])
+
+    def scan_rows(self, h1, h2):
+        """Per strobe code: (lo, hi) in u of the longest run of passing even u, or None."""
+        ok = self.passing([self.eye.strobe_phase(s) for s in range(NCODE)], h1, h2)[0::2]
+        out = []
+        for j in range(NCODE):
+            r = longest_run(ok[:, j])
+            out.append(None if r is None else (2 * r[0], 2 * r[1]))
+        return out
+
+    edge_eye = None          # set: the rows qualify by this eye's margin (edges measured at its contour)
+    closure = False          # the rows qualify by the interpolated closure (pick_rows), else by whole rows (pick_half)
+
+    def pick_strobe(self, h1, h2, margin_ps):
+        """pick_rows on this rule's scan at h1, h2 (the rows at the scan's pass contour)."""
+        rows = self.scan_rows(h1, h2)
+        if self.edge_eye is not None:
+            e = self.edge_eye
+            ts, tm = e.calibrated_trims()
+            ok = [r is not None and margin_ok(e, e.strobe_phase(s), h1, h2, ts, tm, self.edge_margin)
+                  for s, r in enumerate(rows)]
+            hgt = np.array([rows[s][1] - rows[s][0] if ok[s] else -1 for s in range(NCODE)])
+            if hgt.max() < 0:
+                return None, rows
+            top = hgt.max()
+            first = int(np.nonzero(hgt == top)[0][0])
+            last = first
+            while last + 1 < NCODE and hgt[last + 1] == top:
+                last += 1
+            return (first + last) // 2, rows
+        if self.closure:
+            return pick_rows(rows, [self.eye.strobe_phase(s) for s in range(NCODE)], margin_ps), rows
+        return pick_half(rows, int(math.ceil(margin_ps / self.eye.p["strobe_step_ps"]))), rows
+
+    def train_tap(self, strobe, which, h1, h2, half):
+        ph = [self.eye.strobe_phase(strobe)]
+        n = 2 ** self.eye.p["h1_bits" if which == "h1" else "h2_bits"]
+        te = self.tap_eye
+        N = [int(self.passing(ph, c, h2, te).sum()) if which == "h1" else int(self.passing(ph, h1, c, te).sum())
+             for c in range(n)]
+        rank = [sum(N[max(0, c - half): c + half + 1]) / len(N[max(0, c - half): c + half + 1]) for c in range(n)]
+        top = max(rank)
+        run = longest_run([abs(x - top) < 1e-9 for x in rank])
+        return (run[0] + run[1]) // 2, N
+
+
+def closure(rows, phases, s, step):
+    """The phase (ps) where, going from row s by STEP (+1 or -1), the rows' common open level closes: the gap
+    g = min hi - max lo (u codes) over rows s .. j, linear between the last row with g >= 0 and the first with
+    g < 0 or no window; None when no row closes it before the code range's end (the eye may go on)."""
+    lo, hi = rows[s]
+    g_prev, j = hi - lo, s
+    while True:
+        k = j + step
+        if not 0 <= k < NCODE:
+            return None
+        if rows[k] is None:
+            g = -1.0
+        else:
+            lo, hi = max(lo, rows[k][0]), min(hi, rows[k][1])
+            g = hi - lo
+        if g < 0:
+            f = g_prev / (g_prev - g) if g_prev - g > 0 else 0.0
+            return phases[j] + f * (phases[k] - phases[j])
+        g_prev, j = g, k
+
+
+def pick_half(rows, rows_half):
+    """The strobe as benches/train_pin.py picks it: the tallest row (hi - lo in u) among those whose rows within
+    ROWS_HALF codes all exist and share an open level (max lo <= min hi); the middle of the first run of the
+    tallest; None when no row qualifies."""
+    hgt = np.full(NCODE, -1)
+    for s in range(rows_half, NCODE - rows_half):
+        nb = rows[s - rows_half: s + rows_half + 1]
+        if all(r is not None for r in nb) and max(r[0] for r in nb) <= min(r[1] for r in nb):
+            hgt[s] = rows[s][1] - rows[s][0]
+    if hgt.max() < 0:
+        return None
+    top = hgt.max()
+    first = int(np.nonzero(hgt == top)[0][0])
+    last = first
+    while last + 1 < NCODE and hgt[last + 1] == top:
+        last += 1
+    return (first + last) // 2
+
+
+def pick_rows(rows, phases, margin_ps):
+    """The strobe: the tallest row (hi - lo in u) whose common open level reaches MARGIN_PS on both sides
+    (closure, each side's first row of no common level found and the closing phase interpolated; a side that
+    runs to the code range's end without closing does not qualify); the middle of the first run of the tallest.
+    None when no row qualifies. PHASES: each code's sampling phase (ps), increasing with the code."""
+    hgt = np.full(NCODE, -1)
+    for s in range(NCODE):
+        if rows[s] is None:
+            continue
+        r, l = closure(rows, phases, s, +1), closure(rows, phases, s, -1)
+        if r is None or l is None:
+            continue
+        if r - phases[s] >= margin_ps and phases[s] - l >= margin_ps:
+            hgt[s] = rows[s][1] - rows[s][0]
+    if hgt.max() < 0:
+        return None
+    top = hgt.max()
+    first = int(np.nonzero(hgt == top)[0][0])
+    last = first
+    while last + 1 < NCODE and hgt[last + 1] == top:
+        last += 1
+    return (first + last) // 2
+
+
+def shift_codes(eye, side, mag):
+    """The trim's window shift in whole VREF codes at magnitude MAG on SIDE (0 lowering, 1 raising)."""
+    vstep = float(eye.y_dc(0) - eye.y_dc(1))
+    return int(round(frontend.trim_shift_mv(eye.p, side, mag) / vstep))
+
+
+def stretch_mag(eye):
+    """The largest magnitude (at most 31) whose shifts on both sides are at most 32 VREF codes, so that the two
+    halves of u overlap or meet (the training sequence's choice, from the shifts it measures)."""
+    for m in range(31, 0, -1):
+        if max(shift_codes(eye, 0, m), shift_codes(eye, 1, m)) <= 32:
+            return m
+    raise StudyError("stretch: no magnitude keeps the shifts at most 32 codes")
+
+
+def emulate_u(eye, margin_ps, passes, tap_eye=None, edge_eye=None, edge_margin=None, closure=False):
+    mag = stretch_mag(eye)
+    rule = URule(eye, mag, tap_eye)
+    rule.closure = closure
+    rule.edge_eye, rule.edge_margin = edge_eye, edge_margin
+    h1 = h2 = 0
+    steps = []
+    s1 = None
+    for k in range(passes):
+        s0, _ = rule.pick_strobe(h1, h2, margin_ps)
+        if s0 is None:
+            steps.append({"pass": k + 1, "fail": f"no strobe row qualifies at h1 {h1} h2 {h2}"})
+            return rule, steps, None
+        h1, _ = rule.train_tap(s0, "h1", h1, h2, 0)
+        h2, _ = rule.train_tap(s0, "h2", h1, h2, 2)
+        s1, rows = rule.pick_strobe(h1, h2, margin_ps)
+        if s1 is None:
+            steps.append({"pass": k + 1, "fail": f"no strobe row qualifies at h1 {h1} h2 {h2}"})
+            return rule, steps, None
+        steps.append({"pass": k + 1, "train_strobe": s0, "h1": h1, "h2": h2, "strobe": s1,
+                      "row_codes": rows[s1][1] - rows[s1][0]})
+    return rule, steps, (h1, h2, s1)
+
+
 # ---- the table ------------------------------------------------------------------------------------------
 def fmt(r):
     return (f"h1 {r['h1']:2d} h2 {r['h2']:2d} strobe {r['strobe']:2d} ({r['phase_ps']:+6.1f} ps): "
             f"{r['height_mv']:6.1f} mV, {r['width_ui']:.3f} UI{'' if r['margin_ok'] else ' (margin NOT kept)'}")
 
 
-def study(params_path, codes_path, passes, rule_ber=None, do_best=True, out=sys.stdout):
+def study(params_path, codes_path, passes, rule_ber=None, do_best=True, out=sys.stdout, count_ber=None,
+          tap_words=None, ideal_edges=False, scan_words=None, closure=False):
     t0 = time.process_time()
     params, codes, board = load_case(params_path, codes_path)
     eye = stateye.Eye(params, board_mm=board)
@@ -291,6 +480,51 @@ def study(params_path, codes_path, passes, rule_ber=None, do_best=True, out=sys.
         r = score(eye, *final, ts, tm, margin_ps)
         gap = "" if b is None else f"; best less rule {b['height_mv'] - r['height_mv']:.1f} mV"
         print(f"{corner} rule:  {fmt(r)}{gap}", file=out)
+    u = None
+    if count_ber is not None:
+        ceye = stateye.Eye(dict(params, ber=count_ber), board_mm=board)
+        extra = (q_of(params["ber"]) - q_of(count_ber)) * params["jitter_ps_rms"]
+        if tap_words is None or tap_words < 8:
+            tb = count_ber if tap_words is None else 0.69 / (16 * tap_words)
+            teye = stateye.Eye(dict(params, ber=tb), board_mm=board)
+            tdesc = f"the tap search's points pass at the contour of BER {tb:.3g}"
+        else:
+            k = q_of(0.69 / (16 * tap_words)) / q_of(params["ber"])
+            teye = stateye.Eye(dict(params, noise_mv_rms=params["noise_mv_rms"] * k,
+                                    jitter_ps_rms=params["jitter_ps_rms"] * k), board_mm=board)
+            tdesc = (f"the tap search's points take {tap_words} words (every PRBS7 pattern): the contour of BER "
+                     f"{params['ber']:g} with the noise and jitter at {k:.3f} of theirs")
+        print(f"# u rule: {tdesc}", file=out)
+        if scan_words:
+            # the scan's (or the strobe refinement's) points take scan_words words: every PRBS7 pattern
+            ceye = teye
+            extra = (q_of(params["ber"]) - q_of(0.69 / (16 * scan_words))) * params["jitter_ps_rms"]
+            print(f"# u rule: the rows' points take {scan_words} words (the tap search's contour); the margin's "
+                  f"extra {extra:.1f} ps", file=out)
+        margin_u = margin_ps + extra
+        if ideal_edges:
+            print("# u rule: the rows qualify by the 1e-12 margin itself (edges measured exactly: an upper bound)", file=out)
+        print(f"# u rule: the rows qualify by {'the interpolated closure' if closure else 'whole rows'}: "
+              f"{margin_u:.1f} ps a side" + ("" if closure else f", +-{int(math.ceil(margin_u / params['strobe_step_ps']))} "
+                                              f"codes of {params['strobe_step_ps']:.2f} ps"), file=out)
+        urule, usteps, ufinal = emulate_u(ceye, margin_u, passes, teye, eye if ideal_edges else None, margin_ps,
+                                          closure)
+        print(f"# u rule: points pass at the contour of BER {count_ber:g}; the rows' margin {margin_ps:.1f} + "
+              f"{extra:.1f} ps (the count contour's Q {q_of(count_ber):.2f} against {q_of(params['ber']):.2f}); "
+              f"trim magnitude {urule.mag} (shifts {shift_codes(eye, 0, urule.mag)} and "
+              f"{shift_codes(eye, 1, urule.mag)} VREF codes)", file=out)
+        for st in usteps:
+            if "fail" in st:
+                print(f"# u rule pass {st['pass']}: {st['fail']}", file=out)
+            else:
+                print(f"# u rule pass {st['pass']}: training strobe {st['train_strobe']}, h1 {st['h1']} h2 "
+                      f"{st['h2']}, strobe {st['strobe']} (its row {st['row_codes']} u codes)", file=out)
+        if ufinal is None:
+            print(f"{corner} u rule: no codes", file=out)
+        else:
+            u = score(eye, *ufinal, ts, tm, margin_ps)
+            gap = "" if b is None else f"; best less u rule {b['height_mv'] - u['height_mv']:.1f} mV"
+            print(f"{corner} u rule: {fmt(u)}{gap}", file=out)
     print(f"# {corner}: {time.process_time() - t0:.0f} CPU s", file=out)
     return logic, b, r
 
@@ -301,9 +535,19 @@ def main(argv=None) -> int:
     ap.add_argument("--passes", type=int, default=2, help="passes of the emulated training (1 .. 4)")
     ap.add_argument("--rule-ber", type=float, default=None, help="the rule's points' pass contour (1e-15 .. 0.1)")
     ap.add_argument("--no-best", action="store_true", help="skip the search for the model's best")
+    ap.add_argument("--count-ber", type=float, default=None,
+                    help="also emulate the logic's rule on the stretched axis u, its points passing at this BER")
+    ap.add_argument("--ideal-edges", action="store_true", help="the u rule's rows qualify by the 1e-12 margin")
+    ap.add_argument("--closure", action="store_true", help="the u rule's rows qualify by the interpolated closure")
+    ap.add_argument("--scan-words", type=int, default=None, help="words a point of the u rule's rows (8: every pattern)")
+    ap.add_argument("--tap-words", type=int, default=None,
+                    help="words a point of the u rule's tap search (8 or more: every PRBS7 pattern)")
     a = ap.parse_args(argv)
     if a.rule_ber is not None and not (math.isfinite(a.rule_ber) and 1e-15 <= a.rule_ber <= 0.1):
         print("train_study: --rule-ber must lie in 1e-15 .. 0.1", file=sys.stderr)
+        return 2
+    if a.count_ber is not None and not (math.isfinite(a.count_ber) and 1e-15 <= a.count_ber <= 0.1):
+        print("train_study: --count-ber must lie in 1e-15 .. 0.1", file=sys.stderr)
         return 2
     if not 1 <= a.passes <= 4:
         print("train_study: --passes must be 1 .. 4", file=sys.stderr)
@@ -311,7 +555,8 @@ def main(argv=None) -> int:
     print(f"# {stateye.ESTIMATE}")
     try:
         for pp, cp in a.case:
-            study(pp, cp, a.passes, a.rule_ber, not a.no_best)
+            study(pp, cp, a.passes, a.rule_ber, not a.no_best, count_ber=a.count_ber, tap_words=a.tap_words,
+                  ideal_edges=a.ideal_edges, scan_words=a.scan_words, closure=a.closure)
     except (StudyError, OSError, json.JSONDecodeError) as e:
         print(f"train_study: {e}", file=sys.stderr)
         return 2

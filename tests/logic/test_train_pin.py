@@ -8,13 +8,16 @@ within one code of the two-sign midpoint of the model's noise-free crossings at 
 trace must give as the logic drove it: min(trained h1, 10), CAL_H1's reset value (rtl/regs.sv), with CAL_H1 read
 as 10; the final strobe
 and VREF inside the model's passing region at the specification's contour (1e-12, 8 ps rms jitter) with the
-final codes; h1_sign 1; zero errors over at least 30,000 bits; the final strobe at the eye's centre among all codes
-with a window (best_aligned_row over them), the pin's bit slip the logic's reading there (CODES.json "slip", the
-trace's), a second check reading shift 0 after it, and the model's slip at the final strobe (mod 16) the same; the
+final codes; h1_sign 1; zero errors over at least 30,000 bits; the trim offset's measured shifts within two codes
+of the model's; the final strobe the tallest row of the stretched scan that keeps its margin (pick_half) and the
+final VREF the middle of its window at offset 0 (centre_vref); the pin's bit slip the logic's reading there
+(CODES.json "slip", the trace's), a second check reading shift 0 after it, and the model's slip at the final strobe (mod 16) the same; the
 read alignment: at every code where the model's eye of the bit it samples is open at the VREF
 the check ran at, the logic reads the model's slip (PinModel.slip, the model's own answer), with open codes at an
 even and an odd slip; aligned and slipped codes both seen (the eye at the default parameters spans both). Then a missing, a garbled and a rejected
-parameter file must each fail with no CODES.json left behind (a stale one is removed)."""
+parameter file must each fail with no CODES.json left behind (a stale one is removed). Before the run, known
+answers for the sequence's arithmetic: the strobe pick (pick_half), the shifts (measure_shifts), the conversion
+to offset-0 codes (to_vref, centre_vref) and the margin in rows (rows_half), each with a case that must fail."""
 import json
 import os
 import subprocess
@@ -44,6 +47,14 @@ def check(name, ok, detail=""):
         print(f"FAIL {name}{': ' + detail if detail else ''}")
 
 
+def raises(fn):
+    try:
+        fn()
+    except train_pin.TrainError:
+        return True
+    return False
+
+
 def run(params, out, pin=0, board=None, tag="run"):
     board = 89.0 if board is None else board
     cmd = [sys.executable, TRAIN, "--params", params, "--pin", str(pin), "--board-mm", str(board), "--seed", "1",
@@ -56,34 +67,59 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import train_pin  # noqa: E402
 
 
-def rows_of(inside):
-    return [[0, 63, 64] if c in inside else [20, 30, 3] for c in range(64)]
+# the strobe pick (pick_half), known answers, no simulation: rows [lo, hi, n] in u codes
+def flat(lo, hi):
+    return [[lo, hi, (hi - lo) // 2 + 1] for _ in range(64)]
 
 
-# the eye over codes 0..13, 18..45 and 50..63 (crossings at 14..17 and 46..49)
-eye = set(range(0, 14)) | set(range(18, 46)) | set(range(50, 64))
-rw = rows_of(eye)
-# aligned 0..15 and 48..63: code 0 lies 14 from the crossing, 63 lies 14 from 49: the lower wins the tie
-check("best aligned row: farthest from the crossings, range ends inside (tie: lower code)",
-      train_pin.best_aligned_row(rw, list(range(0, 16)) + list(range(48, 64))) == 0)
-# aligned 16..47: the middle of the eye 18..45 (31 or 32: 31 lies 14 from 17 and 15 from 46)
-check("best aligned row: the middle of a whole eye",
-      train_pin.best_aligned_row(rw, list(range(16, 48))) == 31)
-# a row at half the longest window counts as inside; one below half does not
-rw2 = rows_of(eye)
-rw2[31] = [0, 31, 32]      # 32 of 64: inside
-rw2[20] = [0, 30, 31]      # 31 of 64: outside
-check("best aligned row: a window of half the longest is inside, below half outside",
-      train_pin.best_aligned_row(rw2, list(range(16, 48))) == 33)
-# every code a candidate: 0 and 63 (each 14 from a crossing, the range end beyond) tie with 31 (14 from 17),
-# but 31's eye is seen whole: 31 wins
-check("best aligned row: a whole eye's centre before a code at a range end",
-      train_pin.best_aligned_row(rw, sorted(eye)) == 31)
-# no candidate with a crossing on both sides: the range ends count as inside (63 lies 14 from 49, 2 lies 12 from 14)
-check("best aligned row: no whole eye among the candidates, the range end counts",
-      train_pin.best_aligned_row(rw, [2, 63]) == 63 and train_pin.best_aligned_row(rw, [63, 2]) == 63)
-check("best aligned row: no aligned row inside the eye", train_pin.best_aligned_row(rw, [14, 15, 16, 17]) is None)
-check("best aligned row: nothing passes", train_pin.best_aligned_row([[63, 0, 0]] * 64, list(range(64))) is None)
+rw = flat(40, 80)
+for c in range(64):
+    if c < 10 or c > 50:
+        rw[c] = [63, 0, 0]                  # no window
+rw[30] = [30, 100, 36]                      # the tallest, its neighbours open
+check("pick_half: the tallest row whose neighbours share a window", train_pin.pick_half(rw, 5) == 30)
+rw[12] = [0, 120, 61]                       # taller, but row 9 (within 3 codes) has no window
+check("pick_half: a taller row without its margin on one side is not taken", train_pin.pick_half(rw, 3) == 30)
+check("pick_half: with a margin of 2 rows it is", train_pin.pick_half(rw, 2) == 12)
+rw2 = flat(40, 80)
+rw2[30] = [30, 100, 36]
+rw2[33] = [90, 110, 11]                     # a neighbour whose window lies above row 30's lower rows' windows
+check("pick_half: a neighbour with no common level disqualifies the rows within the margin of it",
+      train_pin.pick_half(rw2, 3) not in range(30, 37))
+check("pick_half: a run of equal tallest rows gives its middle (rounded down)",
+      train_pin.pick_half([[40, 80, 21]] * 20 + [[30, 90, 31]] * 5 + [[40, 80, 21]] * 39, 2) == 22)
+check("pick_half: nothing qualifies", train_pin.pick_half([[63, 0, 0]] * 64, 1) is None)
+check("pick_half: a margin wider than the range", train_pin.pick_half(flat(0, 127), 32) is None)
+
+# the shifts (measure_shifts): unstretched rows [lo, hi, n] in VREF codes; the same eye up by 29 and down by 27
+base = [[20 + (c % 5), 40 - (c % 3), 10] for c in range(64)]
+up = [[r[0] + 29, min(63, r[1] + 29), 10] for r in base]
+dn = [[max(0, r[0] - 27), r[1] - 27, 10] for r in base]
+check("measure_shifts: 29 up, 27 down", train_pin.measure_shifts(base, up, dn) == (29, 27),
+      f"{train_pin.measure_shifts(base, up, dn)}")
+down10 = [[r[0] - 10, r[1] - 10, 10] for r in base]
+up10 = [[r[0] + 10, r[1] + 10, 10] for r in base]
+check("measure_shifts: the offsets' scans the wrong way round fail (shifts not positive)",
+      raises(lambda: train_pin.measure_shifts(base, down10, up10)))
+clipped = [[0, 63, 64]] * 64
+check("measure_shifts: no edge inside the range fails", raises(lambda: train_pin.measure_shifts(clipped, up, dn)))
+# the conversion back to offset-0 codes and the window's middle
+check("to_vref: lower half u - S1, upper half u - 64 + S0",
+      train_pin.to_vref(10, 29, 27) == -19 and train_pin.to_vref(70, 29, 27) == 33)
+check("centre_vref: the middle at offset 0 (u 9 .. 118 with S1 29, S0 27: -20 .. 81, middle 30)",
+      train_pin.centre_vref([9, 118, 55], 29, 27) == 30)
+check("centre_vref: clipped to 0..63", train_pin.centre_vref([100, 127, 14], 10, 30) == 63)
+# the margin in rows: 8 ps jitter, 1e-12 (Q 7.03), steps of 15 ps with one of 20 ps:
+# 7.03 x 8 + 2 x 20 + (7.03 - 1.72) x 8 = 96.3 + 42.5 = 138.7 ps over the mean step
+tbl = [100.0 + 15.0 * c for c in range(64)]
+tbl = tbl[:40] + [t + 5.0 for t in tbl[40:]]
+half, m_ps, x_ps = train_pin.rows_half(tbl, 1e-12)
+mean = (tbl[-1] - tbl[0]) / 63
+check("rows_half: (7 sigma + two largest steps + the contour's part) over the mean step, rounded up",
+      abs(m_ps - (7.034 * 8 + 40)) < 0.2 and abs(x_ps - (7.034 - 1.72) * 8) < 0.2
+      and half == -(-(m_ps + x_ps) // mean), f"{half} {m_ps:.2f} {x_ps:.2f}")
+check("rows_half: a table not increasing fails", raises(lambda: train_pin.rows_half(list(reversed(tbl)), 1e-12)))
+check("rows_half: a table of 63 codes fails", raises(lambda: train_pin.rows_half(tbl[:63], 1e-12)))
 check("code ranges", train_pin.code_ranges([0, 1, 2, 5, 7, 8]) == "0-2, 5, 7-8")
 
 os.makedirs(WORK, exist_ok=True)
@@ -106,14 +142,27 @@ if codes is not None:
           f"{codes['model_errors']} in {codes['model_bits']}")
     check("h1_sign 1 at the end", codes["h1_sign"] == 1)
     tr = {t["step"]: t for t in codes["trace"]}
-    check("the trace holds the six steps",
-          set(tr) == {"scan_taps0", "taps", "offset_cal", "scan_trained", "read_align", "prbs"})
-    ra = tr.get("read_align", {"shift": [None] * 64, "aligned": []})
-    rows2 = tr.get("scan_trained", {}).get("rows", [[63, 0, 0]] * 64)
-    windowed = [sc for sc in range(64) if rows2[sc][2] > 0]
-    check("the final strobe is the eye's centre among all codes with a window",
-          codes["strobe"] == train_pin.best_aligned_row(rows2, windowed) and ra.get("final_strobe") == codes["strobe"],
+    check("the trace holds the eight steps",
+          set(tr) == {"scan_taps0", "shifts", "scan_taps0_stretched", "taps", "offset_cal", "scan_trained",
+                      "read_align", "prbs"}, f"{sorted(tr)}")
+    ra = tr.get("read_align", {"shift": [None] * 64, "vref": [None] * 64, "aligned": []})
+    st2 = tr.get("scan_trained", {})
+    rows2 = st2.get("rows", [[63, 0, 0]] * 64)
+    half = tr.get("scan_taps0_stretched", {}).get("half", -1)
+    check("the final strobe is the tallest row of the stretched scan with the margin (pick_half)",
+          codes["strobe"] == train_pin.pick_half(rows2, half) and ra.get("final_strobe") == codes["strobe"],
           f"strobe {codes['strobe']}, trace {ra.get('final_strobe')}")
+    sh = tr.get("shifts", {})
+    # the model's shifts at the magnitude used: the trim's change over a VREF code's step, rounded
+    mq = PinModel(params, 0, 0)
+    vstep = float(mq.eye.y_dc(0) - mq.eye.y_dc(1))
+    want1 = frontend.trim_shift_mv(params, 0, sh.get("mag", 31)) / vstep
+    want0 = frontend.trim_shift_mv(params, 1, sh.get("mag", 31)) / vstep
+    check("the measured shifts within two codes of the model's (trim change over VREF step)",
+          abs(sh.get("s1", -99) - want1) <= 2 and abs(sh.get("s0", -99) - want0) <= 2,
+          f"measured {sh.get('s1')}, {sh.get('s0')}; model {want1:.2f}, {want0:.2f}")
+    check("the final VREF the middle of the final row's window at offset 0",
+          codes["vref"] == train_pin.centre_vref(rows2[codes["strobe"]], sh.get("s1", 0), sh.get("s0", 0)))
     check("the pin's slip is the logic's reading at the final strobe, and reads aligned after it",
           codes.get("slip") == ra.get("slip") == ra.get("final_shift") and ra.get("after_slip_shift") == 0
           and ra["shift"][codes["strobe"]] == codes.get("slip"),
@@ -132,7 +181,7 @@ if codes is not None:
     for sc, k in enumerate(ra["shift"]):
         if k is None:
             continue
-        v = (rows2[sc][0] + rows2[sc][1]) // 2
+        v = ra["vref"][sc]
         qa.set_codes(vref=v, strobe=sc, h1=codes["h1"], h2=codes["h2"], trim_sign=codes["trim_sign"],
                      trim_mag=codes["trim_mag"], fsel=0, fval=0, cal_en=0)
         if qa.margin_column()[v] > 0.0:

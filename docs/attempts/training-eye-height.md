@@ -118,3 +118,54 @@ rows (not tried here).
 - The RTL's own pass/fail statistics (16-bit words, dwell, the PRBS7's patterns) were not emulated; only the
   contour of a chosen BER.
 - Pins other than pin 3 (90 mm) were not studied.
+
+## The rule at the contour a word count reaches (2026-12-22)
+Every figure in this section is a **model estimate** (model/stateye.py, 1 mV rms noise, 8 ps rms strobe jitter,
+scored at 1e-12 under the horizontal margin of the method above), on the parameter sets that run Q fitted
+(`.ci/run` on commit 08a12b8, 2026-12-22; each corner's `build/signoff/lane/spec/lane/<corner>/params.json` and
+`codes.json`, pin 3 at 90 mm). Command: `PDK=ihp-sg13g2 python3 dev/train_study.py --case PARAMS CODES
+--count-ber 4.3e-2 [--tap-words W] [--scan-words 8] [--closure] [--ideal-edges] --no-best --passes 2` (one process
+a corner, 60 to 120 CPU s each; the best from a run with the best's search, 1,015 to 1,061 CPU s a corner, three
+processes at once). No RTL was run for this section; the "u rule" is the emulation of what the stretched logic
+counts (rtl/tap_train.sv and rtl/margin_scan.sv with MODE.stretch; benches/train_pin.py's sequence): the
+stretched code u (VREF u mod 64, all four trims at (1, M) below 64 and at (0, M) above), M the largest magnitude
+whose shifts stay at most 32 codes (31 at typical and fast, 25 at slow); the scan's rows on the even u (one word
+a point: the contour 4.3e-2, where a 16-bit word passes half the time); the strobe the tallest row whose
+neighbouring rows within the margin share a window, the margin 7 x 8 ps plus two of the table's largest steps
+plus (7.03 - 1.72) x 8 ps = 42.5 ps (the jitter's part of the distance between the two contours); the taps ranked
+by the passing points over all 128 u.
+
+| variant | typical h1 h2 strobe: height | slow | fast |
+|---|---|---|---|
+| the logic's codes in run Q | 32 6 29 (-42.3 ps): 144.8 mV | 23 6 20 (-34.9 ps): 157.6 mV | 35 6 25 (-34.5 ps): 130.4 mV |
+| the model's best under the margin | 1 5 5 (+87.7 ps): 247.5 mV | 2 5 4 (+68.4 ps): 242.4 mV | 2 5 37 (+83.0 ps): 234.4 mV |
+| 1. the earlier rule at 4e-2, rows widened by 42.5 ps | 0 4 37: 238.7 mV (-8.8) | 0 5 44: 227.6 mV (-14.8) | 0 4 38: 230.9 mV (-3.5) |
+| 2. u rule, whole rows, taps at one word (built) | 1 5 36 (+66.2 ps): 233.2 mV (-14.3) | 0 5 44 (+58.0 ps): 227.6 mV (-14.8) | 0 5 38 (+92.8 ps): 231.9 mV (-2.5) |
+| 3. as 2, taps at 4 words a point | 1 5 36: 233.2 mV (-14.3) | 1 5 44: 232.6 mV (-9.8) | 0 5 38: 231.9 mV (-2.5) |
+| 4. as 2, taps at 8 words (every PRBS7 pattern) | 1 6 36: 234.2 mV (-13.3) | 1 5 44: 232.6 mV (-9.8) | 0 5 38: 231.9 mV (-2.5) |
+| 5. as 4, the margin by the interpolated closure | 0 4 38 (+97.3 ps): margin not kept | 0 4 45 (+82.3 ps): margin not kept | 0 5 38: 231.9 mV |
+| 6. as 4, the rows at 8 words too, extra 35.9 ps | 0 5 37 (+81.8 ps): 239.8 mV (-7.7) | 1 5 44: 232.6 mV (-9.8) | 0 5 38: 231.9 mV (-2.5) |
+| 7. as 6, the rows qualified by the 1e-12 margin itself (an upper bound) | 0 5 5 (+87.7 ps): 243.5 mV (-4.0) | 0 5 4 (+68.4 ps): 235.7 mV (-6.7) | 0 5 38: 231.9 mV (-2.5) |
+
+(The emulated taps at 8 words are the 1e-12 contour with the noise and jitter at Q(5.4e-3) / Q(1e-12) = 0.362 of
+theirs: every pattern of PRBS7 seen, the Gaussian parts at the contour that 128 bits reach.)
+
+- Every variant that keeps the margin lies 80 to 100 mV above the logic's codes of run Q; none lies within 5 mV
+  of the best at typical and slow. Variant 2 is what the logic and benches/train_pin.py now do.
+- Why the last 8 to 15 mV are hard: the best lies where the margin's right side just holds (its next strobe code
+  fails it), and the height climbs 0.6 to 0.8 mV a ps towards it (typical, h1 1 h2 6: 234.2 mV at +66.2 ps, 245.0
+  at +81.8, 247.2 at +87.7, margin lost at +97.3). To be within 5 mV the rule must place the strobe within about
+  8 ps of that boundary: a fraction of a strobe step (15.5 ps typical, 24.3 ps slow), judged from an edge
+  measured at a contour 40 to 60 ps wider than the 1e-12 one. Variant 5 shows that the jitter's part alone (42.5
+  ps) leaves the pick 10 to 25 ps too late: the rest of the distance is the channel's patterns that a PRBS7 word
+  rarely holds, and the model's independent bits at 1e-12 hold every pattern of every cursor, which PRBS7's 127
+  bits do not. Even with the edges exact (variant 7) the taps ranked at the contour a count reaches choose h1 0
+  against the best's 1 or 2 (6.7 mV at slow): the jitter at 7 sigma moves the phase where the post-cursor is
+  sampled, and a count at 2.5 sigma does not see it.
+- At slow the strobe's steps (24.3 ps) leave three codes near the best phase (codes 4, 24 and 44 at +68.4, +65.2
+  and +58.0 ps); the rows' margin rounded up to whole rows (7 rows, 170 ps against 148.6 ps) keeps the rule off
+  code 24 (242.1 mV with h1 2 h2 5), and code 4 has no rows below it.
+- Not tried: a bathtub on the Q scale at the chosen level (long counts at two or three strobe codes beyond each
+  edge, extrapolated to Q 7.03), for the strobe's margin and for the taps' rank; it needs the logic or the
+  training sequence to count about 1,000 words a point at a few points, and its agreement with the model's
+  independent-bit contour is bounded by what PRBS7 holds.
