@@ -18,7 +18,10 @@ Pin p's model is seeded S + p. The sequence (every wait bounded by a cycle count
      or above 64 at (1 - S_LO, M), VREF u mod 64), which reaches both edges of an eye about 2 x S taller than the
      VREF range;
   3. the training strobe from a stretched scan at taps 0 (pick_half): the tallest row (hi - lo in u) among those
-     whose rows within HALF codes either side all have a window and share an open level. HALF = the horizontal
+     whose rows within HALF codes either side all have a window and share an open level at least OPEN u codes
+     tall, OPEN the specification's 50 mV of conditioned inner eye at the slicer inputs over the VREF code's step
+     there (open_codes; at the one-word contour an eye crossing still passes 5 or so points, so a bare shared
+     level does not see it: design notes). HALF = the horizontal
      margin, 7 sigma of the specification's 8 ps rms strobe jitter plus two of the strobe table's largest steps,
      plus (7.03 - 1.72) x 8 ps, the jitter's part of the distance from the 1e-12 contour to where a one-word scan
      point passes half the time, over the table's mean step, rounded up (rows_half). The VREF registers at the
@@ -79,6 +82,8 @@ MAG_FULL = 31               # the trim's full magnitude
 SHIFT_MAX = 32              # the largest shift (VREF codes) at which u's two halves still meet
 Q_WORD = 1.72               # Q of 0.69 / 16 = 4.3e-2: a one-word point (16 bits) passes half the time there
 JITTER_PS = 8.0             # the specification's strobe jitter, rms (the estimate's assumption)
+INNER_EYE_MV = 50.0         # the specification's conditioned inner eye at the slicer inputs (at least, mV)
+VREF_STEP = 0.0045          # the VREF code's step, a fraction of VDDQ (model/pinmodel.py's conventions)
 C_TRAIN, C_CAL, C_SCAN, C_RELOCK, C_ERRCLR = 1, 2, 4, 8, 16
 S_CAL_DONE, S_CAL_TIMEOUT, S_TRAIN_DONE, S_SCAN_DONE = 1, 2, 4, 8
 
@@ -145,17 +150,26 @@ def rows_half(table_ps, ber, jitter_ps=JITTER_PS, q_count=Q_WORD):
     return int(-(-(margin + extra) // mean)), margin, extra
 
 
-def pick_half(rows, half):
+def open_codes(params, inner_mv=INNER_EYE_MV):
+    """The common window (u codes) that the rows within the margin must share: INNER_MV at the slicer inputs over
+    the VREF code's step there, 1000 x gm_gain x VDDQ x VREF_STEP mV (the front end's gain on the pad's VREF
+    step), rounded up. A gain or VDDQ not positive fails."""
+    g, v = float(params.get("gm_gain", 0.0)), float(params.get("vddq_v", 0.0))
+    if not (g > 0.0 and v > 0.0):
+        raise TrainError(f"the parameter set's gm_gain {g} and vddq_v {v} must be positive")
+    return int(-(-inner_mv // (1000.0 * g * v * VREF_STEP)))
+
+
+def pick_half(rows, half, open_min=0):
     """The strobe code from a stretched scan's rows [lo, hi, n] (u codes): the tallest window (hi - lo) among the
     rows whose rows within HALF codes either side all exist (inside 0..63), all have a window and share an open
-    level (the largest lo at most the smallest hi); the middle (rounded down) of the first run of the tallest.
-    None when no row qualifies."""
+    level OPEN_MIN u codes tall or more (the smallest hi less the largest lo; 0: one level); the middle (rounded
+    down) of the first run of the tallest. None when no row qualifies."""
     ok = [r[2] > 0 and r[1] >= r[0] for r in rows]
-    best, run, top = None, None, -1
     hgt = [-1] * 64
     for c in range(half, 64 - half):
         nb = range(c - half, c + half + 1)
-        if all(ok[j] for j in nb) and max(rows[j][0] for j in nb) <= min(rows[j][1] for j in nb):
+        if all(ok[j] for j in nb) and min(rows[j][1] for j in nb) - max(rows[j][0] for j in nb) >= open_min:
             hgt[c] = rows[c][1] - rows[c][0]
     top = max(hgt)
     if top < 0:
@@ -415,17 +429,20 @@ if os.environ.get("TRAIN_PIN_CONF"):
             await lane.write(A_MODE, mode | M_STRETCH)
             await lane.write(A_STRETCH, mag)
             half, margin_ps, extra_ps = rows_half(params_of(conf)["strobe_sample_ps"], params_of(conf)["ber"])
+            open_min = open_codes(params_of(conf))
             # 2b. the stretched scan at taps 0: the training strobe, the tallest row with the margin
             rows1s, _, n1s = await lane.scan(pin, "the stretched margin scan at taps 0")
-            s_train = pick_half(rows1s, half)
+            s_train = pick_half(rows1s, half, open_min)
             if s_train is None:
-                raise TrainError(f"no row of the stretched scan at taps 0 keeps +-{half} rows of common window")
+                raise TrainError(f"no row of the stretched scan at taps 0 keeps +-{half} rows of common window "
+                                 f"{open_min} u codes tall")
             v_c = centre_vref(rows1s[s_train], s1, s0)
             log.append(f"stretched margin scan (taps 0, trim offset {mag}): training strobe {s_train}, the tallest row "
                        f"({rows1s[s_train][1] - rows1s[s_train][0]} u codes, u {rows1s[s_train][0]} to "
-                       f"{rows1s[s_train][1]}) whose +-{half} rows share a window ({margin_ps:.1f} ps + {extra_ps:.1f} ps "
-                       f"for the one-word points' contour); VREF {v_c}")
-            trace.append({"step": "scan_taps0_stretched", "rows": rows1s, "half": half, "margin_ps": margin_ps,
+                       f"{rows1s[s_train][1]}) whose +-{half} rows share a window of {open_min} u codes or more "
+                       f"({margin_ps:.1f} ps + {extra_ps:.1f} ps for the one-word points' contour); VREF {v_c}")
+            trace.append({"step": "scan_taps0_stretched", "rows": rows1s, "half": half, "open_min": open_min,
+                          "margin_ps": margin_ps,
                           "extra_ps": extra_ps, "train_strobe": s_train, "vref": v_c})
             await lane.strobe_to(s_train)
             for p in range(8):
@@ -524,9 +541,10 @@ if os.environ.get("TRAIN_PIN_CONF"):
                        + "; codes with no window not checked")
             # the final strobe: the tallest row with the margin, as the training strobe (the bit slip re-aligns
             # the words at any code with a window)
-            best2 = pick_half(rows2, half)
+            best2 = pick_half(rows2, half, open_min)
             if best2 is None:
-                raise TrainError(f"no row of the second scan keeps +-{half} rows of common window")
+                raise TrainError(f"no row of the second scan keeps +-{half} rows of common window {open_min} u codes "
+                                 f"tall")
             if best2 != scan_best2:
                 log.append(f"the scan's own best row is {scan_best2} (its longest window); the strobe taken is "
                            f"{best2}, the tallest row with the margin")
@@ -537,7 +555,7 @@ if os.environ.get("TRAIN_PIN_CONF"):
             log.append(f"second margin scan (trained codes, stretched): strobe {best2}, its window {hi - lo} u codes "
                        f"(u {lo} to {hi}); VREF {v_f}")
             trace.append({"step": "scan_trained", "rows": rows2, "best_row": best2, "strobe": best2, "vref": v_f,
-                          "half": half, "s1": s1, "s0": s0})
+                          "half": half, "open_min": open_min, "s1": s1, "s0": s0})
             # the bit slip at the final codes, from the logic's own check (CTRL.slip_apply), and a second check
             await lane.cycles(ALIGN_WAIT)
             r = await lane.read_alignment()

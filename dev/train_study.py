@@ -37,8 +37,8 @@ For each case it prints, at the BER contour of the parameters (1e-12) with their
          below 64 and at (1 - S_LO, M) above), M the largest magnitude whose shifts are at most 32 VREF codes;
          points pass at the contour of BER B (4.3e-2: a 16-bit word passes half the time there); the scan takes
          the even u, a row's window the longest run's first and last u; the strobe the tallest row whose rows
-         within the margin share a window (pick_half; --closure: the closing phase interpolated between rows,
-         pick_rows), the margin 7 sigma + two steps plus the jitter's part of the distance between the contours,
+         within the margin share a window of 50 mV at the slicer inputs (pick_half; --closure: the closing phase
+         interpolated between rows, pick_rows), the margin 7 sigma + two steps plus the jitter's part of the distance between the contours,
          (Q(1e-12) - Q(B)) x jitter; the taps ranked by the passing points over the 128 u. --tap-words W: the tap
          search's points at W words (W >= 8: every PRBS7 pattern, the 1e-12 contour with noise and jitter at
          Q(0.69 / 16 W) / Q(1e-12) of theirs); --scan-words 8: the rows at that contour too; --ideal-edges: the
@@ -312,7 +312,9 @@ class URule:
             return (first + last) // 2, rows
         if self.closure:
             return pick_rows(rows, [self.eye.strobe_phase(s) for s in range(NCODE)], margin_ps), rows
-        return pick_half(rows, int(math.ceil(margin_ps / self.eye.p["strobe_step_ps"]))), rows
+        p = self.eye.p
+        open_min = int(math.ceil(50.0 / (1000.0 * p["gm_gain"] * p["vddq_v"] * 0.0045)))
+        return pick_half(rows, int(math.ceil(margin_ps / p["strobe_step_ps"])), open_min), rows
 
     def train_tap(self, strobe, which, h1, h2, half):
         ph = [self.eye.strobe_phase(strobe)]
@@ -347,14 +349,15 @@ def closure(rows, phases, s, step):
         g_prev, j = g, k
 
 
-def pick_half(rows, rows_half):
+def pick_half(rows, rows_half, open_min=0):
     """The strobe as benches/train_pin.py picks it: the tallest row (hi - lo in u) among those whose rows within
-    ROWS_HALF codes all exist and share an open level (max lo <= min hi); the middle of the first run of the
-    tallest; None when no row qualifies."""
+    ROWS_HALF codes all exist and share an open level OPEN_MIN u codes tall or more (min hi - max lo; the
+    training's open_codes, 50 mV at the slicer inputs); the middle of the first run of the tallest; None when no
+    row qualifies."""
     hgt = np.full(NCODE, -1)
     for s in range(rows_half, NCODE - rows_half):
         nb = rows[s - rows_half: s + rows_half + 1]
-        if all(r is not None for r in nb) and max(r[0] for r in nb) <= min(r[1] for r in nb):
+        if all(r is not None for r in nb) and min(r[1] for r in nb) - max(r[0] for r in nb) >= open_min:
             hgt[s] = rows[s][1] - rows[s][0]
     if hgt.max() < 0:
         return None

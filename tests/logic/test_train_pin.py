@@ -16,7 +16,7 @@ read alignment: at every code where the model's eye of the bit it samples is ope
 the check ran at, the logic reads the model's slip (PinModel.slip, the model's own answer), with open codes at an
 even and an odd slip; aligned and slipped codes both seen (the eye at the default parameters spans both). Then a missing, a garbled and a rejected
 parameter file must each fail with no CODES.json left behind (a stale one is removed). Before the run, known
-answers for the sequence's arithmetic: the strobe pick (pick_half), the shifts (measure_shifts), the conversion
+answers for the sequence's arithmetic: the strobe pick (pick_half, its common window open_codes), the shifts (measure_shifts), the conversion
 to offset-0 codes (to_vref, centre_vref) and the margin in rows (rows_half), each with a case that must fail."""
 import json
 import os
@@ -90,6 +90,27 @@ check("pick_half: a run of equal tallest rows gives its middle (rounded down)",
       train_pin.pick_half([[40, 80, 21]] * 20 + [[30, 90, 31]] * 5 + [[40, 80, 21]] * 39, 2) == 22)
 check("pick_half: nothing qualifies", train_pin.pick_half([[63, 0, 0]] * 64, 1) is None)
 check("pick_half: a margin wider than the range", train_pin.pick_half(flat(0, 127), 32) is None)
+# the common window's height (open_min): an eye crossing within the margin that still passes a narrow level
+rw3 = flat(40, 80)
+rw3[30] = [30, 100, 36]
+rw3[33] = [56, 62, 4]                       # a crossing row: open 6 u codes, inside every row's window
+check("pick_half: a neighbour sharing 6 u codes passes with open_min 6", train_pin.pick_half(rw3, 3, 6) == 30)
+check("pick_half: and disqualifies the rows within the margin of it with open_min 7",
+      train_pin.pick_half(rw3, 3, 7) not in range(30, 37))
+check("pick_half: open_min 0 is the bare shared level", train_pin.pick_half(rw3, 3, 0) == 30)
+# open_codes: 50 mV over 1000 x gain x VDDQ x 0.0045 mV, rounded up; against the model's own VREF step
+pd = {"gm_gain": 0.5, "vddq_v": 1.2}        # 2.7 mV a code: 50 / 2.7 = 18.5, so 19
+check("open_codes: 50 mV at 2.7 mV a code is 19 u codes", train_pin.open_codes(pd) == 19,
+      f"{train_pin.open_codes(pd)}")
+check("open_codes: twice the gain, about half (10)", train_pin.open_codes(dict(pd, gm_gain=1.0)) == 10)
+with open(os.path.join(ROOT, "model", "params_default.json")) as fh:
+    pdef = json.load(fh)
+mq0 = PinModel(pdef, 0, 0)
+vs0 = float(mq0.eye.y_dc(0) - mq0.eye.y_dc(1))
+check("open_codes: the model's VREF step at the slicer input gives the same count",
+      train_pin.open_codes(pdef) == -(-50.0 // vs0), f"{train_pin.open_codes(pdef)} against 50 / {vs0:.4f}")
+check("open_codes: a gain of 0 fails", raises(lambda: train_pin.open_codes(dict(pd, gm_gain=0.0))))
+check("open_codes: no VDDQ fails", raises(lambda: train_pin.open_codes({"gm_gain": 0.5})))
 
 # the shifts (measure_shifts): unstretched rows [lo, hi, n] in VREF codes; the same eye up by 29 and down by 27
 base = [[20 + (c % 5), 40 - (c % 3), 10] for c in range(64)]
@@ -149,8 +170,11 @@ if codes is not None:
     st2 = tr.get("scan_trained", {})
     rows2 = st2.get("rows", [[63, 0, 0]] * 64)
     half = tr.get("scan_taps0_stretched", {}).get("half", -1)
+    open_min = tr.get("scan_taps0_stretched", {}).get("open_min", -1)
+    check("the trace's common window is open_codes of the parameter set",
+          open_min == train_pin.open_codes(params), f"{open_min}")
     check("the final strobe is the tallest row of the stretched scan with the margin (pick_half)",
-          codes["strobe"] == train_pin.pick_half(rows2, half) and ra.get("final_strobe") == codes["strobe"],
+          codes["strobe"] == train_pin.pick_half(rows2, half, open_min) and ra.get("final_strobe") == codes["strobe"],
           f"strobe {codes['strobe']}, trace {ra.get('final_strobe')}")
     sh = tr.get("shifts", {})
     # the model's shifts at the magnitude used: the trim's change over a VREF code's step, rounded

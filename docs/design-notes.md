@@ -1157,3 +1157,15 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   ps, whose middle (37 ps) the lane and the model bench still read the summing nodes at.
 - Cause: not measured; the slicer's latch and reset changed on 2026-12-20. Not fixed: the instant is to be
   measured on dfe_core's extraction before it moves (signoff/pending: slicer_aperture).
+
+## The training's strobe past its margin at slow (benches/train_pin.py, pick_half; 2026-12-22)
+- Seen: the first run of the stretched training (train_pin on the model bench's parameter set at slow, pin 3 at 90
+  mm, seed 1; the set's model bench gave the same eye as run Q's) put the strobe at code 25, +89.9 ps after the
+  pulse centre, where the model's 1e-12 eye keeps less than its 106 ps margin on the right side (dev/train_study.py
+  --case, model estimate); 0 errors in 31,984 bits on the model there.
+- Cause: the rule asked the rows within 7 codes (170 ps) either side to share one open level, but at the contour a
+  one-word point counts (4.3e-2) the eye's crossing rows 31 and 32 still passed 5 points (u 60 to 68 and 62 to 70),
+  so the crossing looked open and every row qualified; the tallest, 25, lies 6.5 rows from the crossing.
+- Fix: the rows within the margin must share a window of the specification's 50 mV inner eye at the slicer inputs
+  (open_codes: 19 to 20 u codes at the three corners), which a crossing does not hold; on the same scans' rows the
+  pick moves to 23 at slow and stays within a code at typical and fast (the runs after the fix: README, training).
