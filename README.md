@@ -95,12 +95,19 @@ front end's ac, the pad load, the h2 tap; deck K: the summing nodes at the sampl
 clocking; the threshold session: the slicers' clocked thresholds after a fixed history at h1 codes 0, 5, 16
 and 63 and, at h1 code 5, with the trims at +-8 and +-31; before them the strobe path's clke edge at every eighth code, one run stepping the
 code), fits the model, and runs `benches/train_pin.py`: rx_byte in Icarus
-with eight pins of that model in the loop runs a margin scan at taps 0, tap training, the two-sign offset
-calibration (started by the logic at the end of training; the logic holds h1 at most at code 10 for it, CAL_H1), a second scan, the read alignment (the DRAM sends a fixed
-16-bit training pattern; `rtl/read_align.sv` compares the words at every bit shift and reads each strobe code
-aligned, slipped by k UI or no match), the final strobe at the eye's centre among all codes with a window, the
-pin's bit slip set by the logic from its own check (a second check then reads it aligned), and a PRBS7 check on
-the model (0 errors in 31,984 bits). Its codes drive the transistor lane, which takes the slip's parity from
+with eight pins of that model in the loop runs a margin scan at taps 0, two more with the pin's trims at a common
+offset of each sign (the window's shift in VREF codes, about 29 to 32 codes at magnitude 31, or 25 at slow), then
+sets MODE.stretch: tap training and the margin scan sweep the stretched code u (0..127: VREF u mod 64, every trim
+at the offset's one sign below 64 and the other above), which reaches both edges of the eye (about 250 mV at the
+slicer input against the VREF range's 175 mV). The training strobe is the tallest row of the stretched scan at taps
+0 whose rows within the horizontal margin (7 sigma of the 8 ps jitter, two strobe steps and the jitter's part of
+the distance from the 1e-12 contour to the one-word points' contour, rounded up to whole rows) share a window of
+the specification's 50 mV inner eye; there the tap training, then the two-sign offset calibration (started by
+the logic at the end of training; the logic holds h1 at most at code 10 for it, CAL_H1), a second stretched scan,
+the read alignment (the DRAM sends a fixed 16-bit training pattern; `rtl/read_align.sv` compares the words at
+every bit shift and reads each strobe code aligned, slipped by k UI or no match), the final strobe by the same
+rule on the second scan, VREF at the middle of its window, the pin's bit slip set by the logic from its own check
+(a second check then reads it aligned), and a PRBS7 check on the model (0 errors in 31,984 bits). Its codes drive the transistor lane, which takes the slip's parity from
 them: with an odd slip clke samples the odd bits, and the lane fails if its own edges say otherwise. The model's conditioned eye for the lane's
 own bit runs (the neighbours' crosstalk in) is given at the sampling instant, where the slicers' kickback
 scales the summing nodes' differential by 0.8748 / 0.8906 / 0.9447 and pulls it -0.29 / -0.39 / +0.04 mV
@@ -147,10 +154,26 @@ three corners with the table: the logic trained h1 32 / 23 / 35 (typical / slow 
 each, and the lane carried PRBS7 with 0 errors in 254 bits at each corner. The offset bench's second h1 code, 28
 when it was the largest trained h1, is 35 since run O (below; run P ran it).
 
-Known weak point of the training (`signoff/pending`: tap_training_phase): the taps are trained where the
-eye's edges lie inside the VREF range (the eye at the slicer input is taller than the 64 codes of VREF), about
-175 ps before the pulse centre, so the trained h1 (22 at typical in run M; 32 in run O, with the model's h1 table, above) is about four times what the post-cursor asks
-at the final strobe (the model's best there: h1 5).
+Where the training lands (`signoff/pending`: tap_training_phase). On the stretched axis the logic trains the
+taps and places the strobe where the eye is tallest, within the margin. Its codes and their statistical-eye height
+against the model's best under the same margin (7 x 8 ps plus two strobe steps a side), model estimates at 1e-12
+with 1 mV rms noise and 8 ps rms strobe jitter, pin 3 at 90 mm: the parameter sets from `signoff sim
+signoff/lane.toml model --corner C` on commit e09d794's circuits (2026-12-22; the same statistical eyes as run Q's
+model bench, 245.76 / 248.46 / 233.00 mV), the codes from `python3 benches/train_pin.py --params PARAMS --pin 3
+--board-mm 90 --seed 1` on commit ef8fae3, the heights from `python3 dev/train_study.py --case PARAMS CODES`:
+
+| corner | the logic's h1, h2, strobe (phase from the pulse centre) | height | the model's best under the margin | short by | run Q's logic (before the stretched axis) |
+|---|---|---|---|---|---|
+| typical | 0, 5, 37 (+81.8 ps) | 239.8 mV | 247.5 mV (h1 1, h2 5, strobe 5, +87.7 ps) | 7.7 mV | 144.8 mV (h1 32, h2 6, strobe 29) |
+| slow | 1, 5, 23 (+40.2 ps) | 212.5 mV | 242.4 mV (h1 2, h2 5, strobe 4, +68.4 ps) | 29.9 mV | 157.6 mV (h1 23, h2 6, strobe 20) |
+| fast | 1, 5, 37 (+83.0 ps) | 230.4 mV | 234.4 mV (h1 2, h2 5, strobe 37, +83.0 ps) | 4.0 mV | 130.4 mV (h1 35, h2 6, strobe 25) |
+
+The issue's target, within 5 mV of the best at every corner, is met at fast only. At slow the strobe's steps
+(24.3 ps) and the margin rounded up to whole rows (7 rows, 170 ps against 148.8 ps) leave no row between +40 and
++89 ps that keeps the rows within its margin clear of the eye's crossing; rows 23 and 44 tie at 104 u codes and
+the first is taken (the second, +58.0 ps, gave 227.6 mV at h1 0, h2 5 in the emulation of the attempts below). What was tried, each as a model estimate:
+`docs/attempts/training-eye-height.md`. Each training (one pin, eight pins of the model in the loop) took 157 to
+189 CPU s.
 
 CI's cost, measured (run Q, above: `/usr/bin/time -v python3 dev/ci_cpu.py --out ... --every 5 -- bash .ci/run` on a
 fresh clone of commit 08a12b8, empty HOME, 8 cores of the slower kind, nothing else running, 2026-12-22): **88.6
@@ -196,25 +219,22 @@ The offset bench's second h1 code is 35, the largest h1 the training gave in run
 / fast; 28 before, the largest in run E); the bench takes as many thresholds as before.
 The read energy follows the strobe code (the delay line's switched loads).
 
-What the DFE buys, from the model fitted at each corner in run E (before the slicer and DAC changes; run K's codes differ,
-h1 19, 16 and 22 at typical, slow and fast; not rerun), (90 mm, at the strobe code the logic chose, 1 mV rms
-noise and 8 ps rms strobe jitter, 1e-12; `python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2
---strobe S --dfe-study` on each corner's fitted parameters, 2026-12-19; model estimates):
+What the DFE buys (model estimates, 90 mm, 1 mV rms noise and 8 ps rms strobe jitter, 1e-12; `python3 -m
+model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2 --strobe S --dfe-study` on the parameter sets and codes
+of the table above, 2026-12-22): the taps at 0 against the logic's taps, each at its best strobe phase and at the
+logic's strobe:
 
-| corner | cursors c0 / c1 / c2 at the strobe (mV) | taps at 0: stat-eye height at the strobe, conditioned eye | the logic's taps: height at the strobe, conditioned eye | width (UI), taps 0 / the logic's |
+| corner (the logic's h1, h2, strobe) | cursors c0 / c1 / c2 at the strobe (mV) | taps 0: best over phase / at the strobe | the logic's taps: best over phase / at the strobe | conditioned eye, taps 0 / the logic's |
 |---|---|---|---|---|
-| typical (h1 21, h2 7, strobe 30) | 238.6 / 41.0 / 10.0 | 101.2 mV, 223.6 mV | 157.3 mV, 231.4 mV | 0.744 / 0.748 |
-| slow (h1 18, h2 4, strobe 20) | 221.8 / 42.5 / 10.1 | 96.0 mV, 207.1 mV | 146.2 mV, 211.8 mV | 0.744 / 0.748 |
-| fast (h1 28, h2 8, strobe 25) | 238.9 / 49.4 / 10.3 | 93.4 mV, 223.5 mV | 153.8 mV, 231.6 mV | 0.744 / 0.748 |
+| typical (0, 5, 37) | 282.7 / -0.1 / 5.4 | 242.8 / 234.2 mV | 246.7 / 239.8 mV | 272.6 / 277.4 mV |
+| slow (1, 5, 23) | 276.5 / 6.9 / 7.2 | 245.1 / 201.5 mV | 248.6 / 212.5 mV | 262.1 / 268.1 mV |
+| fast (1, 5, 37) | 271.2 / 1.9 / 5.1 | 229.5 / 221.2 mV | 234.5 / 230.4 mV | 259.2 / 263.8 mV |
 
-At the chosen strobe the taps buy 50 to 60 mV of statistical-eye height on this route (the first post-cursor
-is 17 to 21 % of the cursor there); the conditioned eye (noise-free, conditioned on the previous bit, which
-the unrolled h1 serves) gains only the h2 part, 5 to 8 mV. The stat eye's best height over all phases with
-the taps at 0 is larger (247 mV at typical, at a phase about 90 ps after the centre where c1 is small) than
-with the logic's over-large h1 (169 mV): the logic does not choose that phase (see the weak point above).
-The parameters are run E's, fitted by each corner's lane bench (`python3 -m model.stateye --params
-build/signoff/lane/spec/lane/CORNER/params.json --board-mm 90 --h1 H1 --h2 H2 --strobe S --dfe-study`,
-2026-12-19). The transistor lane ran only at the logic's codes in this commit.
+On the lane's 90 mm board the strobe now lies where the first post-cursor is small (0 to 7 mV), so h1 trains to
+0 or 1 and the taps buy 4 to 5 mV at the best phase (h2's part) and 6 to 11 mV at the logic's strobe. On 250 mm
+(the same command's second part) c1 is 48 to 67 mV at the same strobe codes, and these taps (trained on 90 mm) buy
+5 to 11 mV at the best phase; a longer board would train a larger h1 (not run). The transistor lane was not run
+with the taps at 0 (not built: the lane runs at the logic's codes only; `signoff/pending`: tap_training_phase).
 
 ![route loss](docs/img/channel_loss.png) ![eye at the slicer inputs, typical corner](docs/img/eye_typ_1p20V_25C.png)
 
@@ -228,9 +248,10 @@ and the two neighbours' crosstalk, from the parameters that run B's model bench 
 (`python3 scripts/plot_stateye.py --params build/signoff/lane/spec/model/slow_1p14V_105C/params.json --out
 docs/img/stateye_slow_1p14V_105C.png`); its strobe codes are the typed line of that parameter set, not the
 strobe table the model bench now fits (the figure is not redrawn in this commit). The training trace is the
-lane bench's training at the typical corner in run C (`python3 scripts/plot_training.py
-build/signoff/lane/spec/lane/typ_1p20V_25C/codes.json --run ... --out docs/img/training_trace.png`): the first
-scan, the tap search, the trims, the second scan with the point chosen.
+typical corner's training above (`python3 scripts/plot_training.py CODES.json --run ... --best "1,5,5,247.5"
+--ours-mv 239.8 --out docs/img/training_trace.png`, 2026-12-22): the stretched scan at taps 0 drawn in VREF codes
+at offset 0 with the training strobe and its margin, the tap search over the 128 stretched codes, the trims,
+the stretched scan at the trained codes with the point chosen and the model's best strobe.
 
 The route is mild for a DDR5-style read (4.28 dB at 1 GHz). The eye plot is from the first lane (run A, before
 the repairs; `scripts/plot_eye.py`), folded on the sampling edges plus the slicer's aperture and coloured by

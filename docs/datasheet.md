@@ -23,7 +23,8 @@ schematic), not yet redrawn.
   same kind of DAC), a mux picking on the previous decision; an offset trim DAC per slicer (sign + 5 bits).
 - Deserialises 2:8 (deser28) onto the DQS-derived word clock, 250 MHz; the logic crosses each pin's words in a
   read FIFO to the controller's 125 MHz clock, checks PRBS7, calibrates the slicer offsets (two h1 signs, a
-  time-out), trains h1 and h2 by code search, scans the margin (VREF code by strobe code), checks read alignment
+  time-out), trains h1 and h2 by code search, scans the margin (VREF code by strobe code), both also on a
+  stretched axis (VREF with a common trim offset) that reaches the eye's top and bottom, checks read alignment
   on the DRAM's training pattern and slips bits.
 - Writes through a two-segment pseudo-open-drain driver, held in high impedance during reads.
 
@@ -60,22 +61,26 @@ The blocks, their ports, polarities and timing: `docs/blocks.md`; one subcircuit
 |---|---|---|
 | 0x00 | ID | 0x4C42, read only |
 | 0x01 | CTRL | one command a write, taken only while no engine runs: train_go, cal_go, scan_go, relock, err_clear, align_go, slip_apply |
-| 0x02 | MODE | cal_after_train (reset 1), rd_hold (holds deser_rstb low), and the modes; taken only while no engine runs |
+| 0x02 | MODE | cal_after_train (reset 1), rd_hold (holds deser_rstb low), stretch (tap training and the margin scan on the stretched axis), and the modes; taken only while no engine runs |
 | 0x03 | STATUS | done, time-out, busy flags, checkers locked, h1 sign |
 | 0x04 to 0x06 | CAL_TIMEOUT, LOOP_LAT, CAL_WORDS | calibration's time-out (2048), loop latency (12), words a trim step (2) |
 | 0x07 | STROBE | the byte's strobe delay code (the output steps one code a cycle while the read path runs) |
 | 0x08, 0x09 | CAL_FAIL_LO/HI | slicers not calibrated |
-| 0x0A to 0x0F | SCAN_MASK, SCAN_SEL, SCAN_LOHI, SCAN_N, SCAN_BEST, SCAN_ERRS | margin scan: pins, row readout, best row, error total |
+| 0x0A to 0x0F | SCAN_MASK, SCAN_SEL, SCAN_LOHI, SCAN_N, SCAN_BEST, SCAN_ERRS | margin scan: pins, row readout (the window's codes: the stretched code u 0..127 after a stretched scan, else VREF), best row, error total |
 | 0x10+p, 0x18+p, 0x20+p | VREF, H1, H2 | pin p's codes |
 | 0x28+4p+k | TRIM | pin p, slicer k: sign, magnitude |
 | 0x48+p | ERRCNT | pin p's checker error total |
-| 0x50, 0x51 | TRAIN_VLO/VHI | the tap search's VREF range |
+| 0x50, 0x51 | TRAIN_VLO/VHI | the tap search's VREF range (in stretch mode u from {0, VLO} to {1, VHI}) |
 | 0x52 to 0x57 | ALIGN_STATUS, ALIGN_MATCH, ALIGN_SHIFT_LO/HI, SLIP_LO/HI | read alignment, refused flag (sticky: a command, code or MODE write not taken), bit slips |
 | 0x58 | CAL_H1 | the calibration's h1 clamp (reset 10) |
 | 0x59 | RDPATH | the read path: running, strobe stepping, deser released, FIFO flags |
+| 0x5A | STRETCH | the common trim offset's magnitude in stretch mode (reset 31); taken only while no engine runs |
 
-The bit fields: `rtl/regs.sv`'s header. The training sequence a user runs (scan, train, calibrate, scan, align,
-slip, check): `benches/train_pin.py`.
+The bit fields: `rtl/regs.sv`'s header. The training sequence a user runs (scan, the trim offset's shifts, stretched
+scan, train, calibrate, stretched scan, align, slip, check): `benches/train_pin.py`. Stretch mode: at the stretched
+code u every pin's four trims take a common offset (u below 64 the sign that moves the window up, at or above 64
+the other) and VREF is u mod 64, so the search and the scan reach both edges of an eye taller than the VREF range
+(about 250 mV at the slicer input against 175 mV).
 
 ## Supplies and power
 VDD 1.2 V (1.14 to 1.26 V over the corners), VDDQ 1.2 V. Read energy a bit, termination excluded (the lane
@@ -127,20 +132,22 @@ Byte common window: 2,235 of 4,096 points at typical, 2,397 at slow, 1,882 at fa
 
 ![training trace, typical corner (model figures)](img/training_trace.png) ![dfe_core layout](img/dfe_core_layout.png)
 
-## What the DFE buys (model estimates, run K's parameters, 90 mm, 1e-12)
-`python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2 --strobe S --dfe-study` on each
-corner's parameters from run K, at the logic's codes from run K (2026-12-21):
+## Where the training lands and what the DFE buys (model estimates, 90 mm, 1e-12)
+The logic's codes on the model fitted at each corner (`signoff sim signoff/lane.toml model --corner C`, 2026-12-22;
+`benches/train_pin.py`, pin 3, seed 1), their height (`dev/train_study.py --case`) against the model's best under
+the same margin (7 x 8 ps plus two strobe steps a side), and the taps at 0 against the logic's taps
+(`python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2 --strobe S --dfe-study`):
 
-| corner (logic's h1, h2, strobe) | taps at 0: height at the strobe / best over phase | the logic's taps: height at the strobe / best over phase | conditioned eye, taps 0 / logic's |
-|---|---|---|---|
-| typical (19, 6, 30) | 100.8 / 247.4 mV | 156.4 / 170.3 mV | 223.3 / 230.0 mV |
-| slow (16, 5, 20) | 96.4 / 238.1 mV | 148.7 / 163.4 mV | 206.9 / 212.9 mV |
-| fast (22, 9, 25) | 92.8 / 250.4 mV | 157.5 / 167.3 mV | 222.8 / 231.9 mV |
+| corner (the logic's h1, h2, strobe) | the logic's point | the best under the margin | taps 0: best over phase / at the strobe | the logic's taps: best over phase / at the strobe |
+|---|---|---|---|---|
+| typical (0, 5, 37) | 239.8 mV | 247.5 mV | 242.8 / 234.2 mV | 246.7 / 239.8 mV |
+| slow (1, 5, 23) | 212.5 mV | 242.4 mV | 245.1 / 201.5 mV | 248.6 / 212.5 mV |
+| fast (1, 5, 37) | 230.4 mV | 234.4 mV | 229.5 / 221.2 mV | 234.5 / 230.4 mV |
 
-At the strobe the training chooses, the taps buy 52 to 65 mV of statistical-eye height; but the taps at 0 at their
-best phase give more (238 to 250 mV): the training places the strobe where the eye's edges lie inside the VREF
-range, not at the eye's best point (`signoff/pending`: tap_training_phase). The transistor lane ran at the logic's
-codes only.
+The training reaches within 5 mV of the best at fast only (7.7 mV short at typical, 29.9 at slow: the strobe's
+steps there; `signoff/pending`: tap_training_phase). On the 90 mm board, at the eye's tallest phase the first
+post-cursor is small, so h1 trains to 0 or 1 and the taps buy 4 to 5 mV at the best phase and 6 to 11 mV at the
+logic's strobe. The transistor lane ran at the logic's codes only.
 
 ## What each estimate assumes
 Model figures assume 1 mV rms Gaussian noise at the slicer inputs, 8 ps rms strobe jitter, independent

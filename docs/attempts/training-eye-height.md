@@ -169,3 +169,33 @@ theirs: every pattern of PRBS7 seen, the Gaussian parts at the contour that 128 
   edge, extrapolated to Q 7.03), for the strobe's margin and for the taps' rank; it needs the logic or the
   training sequence to count about 1,000 words a point at a few points, and its agreement with the model's
   independent-bit contour is bounded by what PRBS7 holds.
+
+## The built rule, run on the RTL (2026-12-22)
+The stretched axis built in rtl/ (MODE.stretch, STRETCH; rtl/tap_train.sv, rtl/margin_scan.sv, rtl/rx_byte.sv) and
+benches/train_pin.py's sequence (variant 2 above), run: `python3 benches/train_pin.py --params PARAMS --pin 3
+--board-mm 90 --seed 1` (rx_byte in Icarus with eight PinModels), PARAMS from `signoff sim signoff/lane.toml model
+--corner C` on commit e09d794's circuits (2026-12-22; statistical eyes 245.76 / 248.46 / 233.00 mV, as run Q's
+model bench gave), the heights from `python3 dev/train_study.py --case PARAMS CODES --no-best` (model estimates,
+1 mV rms noise, 8 ps rms jitter, 1e-12, margin 7 x 8 ps plus two strobe steps a side). The best under the margin
+is that of the table above (run Q's parameter sets give the same eyes).
+
+| attempt | typical | slow | fast |
+|---|---|---|---|
+| 8. the rule as built: rows within the margin share one open level | 0 5 37 (+81.8 ps): 239.8 mV (-7.7) | 0 4 25 (+89.9 ps): 248.0 mV, margin not kept | 1 5 37 (+83.0 ps): 230.4 mV (-4.0) |
+| 9. as 8, the rows within the margin share 50 mV at the slicer inputs (built) | 0 5 37 (+81.8 ps): 239.8 mV (-7.7) | 1 5 23 (+40.2 ps): 212.5 mV (-29.9) | 1 5 37 (+83.0 ps): 230.4 mV (-4.0) |
+| 9 emulated (`--count-ber 4.3e-2 --passes 2`) | 1 5 36 (+66.2 ps): 233.2 mV | 1 6 23 (+40.2 ps): 213.7 mV | 0 5 37 (+83.0 ps): 226.2 mV |
+
+- Attempt 8 at slow: at the one-word contour the eye's crossing rows (31 and 32) still passed 5 points (u 60 to 68
+  and 62 to 70), so every row's margin looked clear and the tallest row, 25, was taken 6.5 rows from the crossing;
+  the model's 1e-12 eye keeps less than the 106 ps margin on its right there (design notes). 0 errors in 31,984
+  bits on the model at those codes.
+- Attempt 9 asks the rows within the margin to share the specification's 50 mV inner eye (19, 20 and 18 u codes at
+  typical, slow and fast), which no crossing row holds. At typical and fast the pick is unchanged; at slow row 24
+  (+65.2 ps) has the crossing 7 rows away, row 4 has no rows below it, and rows 23 and 44 tie at 104 u codes (the
+  first run is taken). The emulation gives the same slow pick (213.7 against 212.5 mV); at typical and fast the
+  logic's one-word counts placed the strobe a code later than the emulation and gained 4 to 7 mV.
+- The target of 5 mV is met at fast only. At slow what would reach it is a finer horizontal measure than whole rows
+  of 24.3 ps: the closing phase between rows (variant 5 above lost the margin, its edge measured at the one-word
+  contour) or long counts near the edges (not tried; above). The tie between rows one UI apart (23 and 44, 517.8 ps
+  of delay apart, so 17.8 ps apart in the eye) is not broken by the scan's heights, which are the same.
+- Each training took 157 to 189 CPU s (the process and the simulator).
