@@ -107,14 +107,38 @@ followed by signoff's own table of the run with each row's status, is generated 
 | margin scan time (us, logic bench) | 34.9 | - | - | <= 50 (stretch) |
 
 ## Margin maps (model estimates)
-The margin at the 1e-12 contour, mV at the slicer input, over VREF code by strobe code, for each of the eight pins
-on its own board length (89 to 91 mm) and the byte's common window; each pin's taps are its model's best at the
-lane's trained strobe code, its trims the calibrated ones (`scripts/plot_margin.py` on run K's parameters fitted at
-each corner; 1 mV rms noise, 8 ps rms strobe jitter, the neighbours' crosstalk). The eye at the slicer input is
-taller than the VREF range (64 codes, about 175 mV), so a column passes every VREF code where the eye is open and
-the maps do not yet show each pin's whole vertical margin (`signoff/pending`: tap_training_phase).
+The margin at the 1e-12 contour, mV at the slicer input, over the decision level by strobe code (0..63), for each
+of the eight pins on its own board length (89 to 91 mm) and the byte's common window. The level axis is the
+VREF-equivalent code from -32 to 95 (128 levels): the model's VREF level is linear in the code, codes 0..63 (between
+the dashed lines) are the VREF DAC's own, and a code outside them is the level the logic's stretched margin scan
+reaches with every pin's trims at a common offset (about -30 to +93 in offset-0 codes), not a DAC code. On 0..63 the
+maps are the former VREF-code maps, point for point. Each pin's taps are its model's best at the lane's trained
+strobe code, its trims the calibrated ones. Drawn by `python3 scripts/plot_margin.py --params PARAMS --strobe S
+--title TEXT --out docs/img/margin_CORNER.png` (TEXT: "byte margin maps, CORNER" and a second line naming the
+parameters' run) on the parameter sets the model bench fitted at each corner
+(`signoff sim signoff/lane.toml model --corner CORNER`, 2026-12-22), S the strobe code that `benches/train_pin.py`
+trained on each set (pin 3 at 90 mm, seed 1): 37 at typical, 23 at slow, 37 at fast. Model estimates: 1 mV rms
+noise, 8 ps rms strobe jitter, the neighbours' crosstalk.
 
-Byte common window: 2,235 of 4,096 points at typical, 2,397 at slow, 1,882 at fast.
+On this axis the column through each pin's best point fails both below and above, so the maps hold each pin's
+whole vertical margin: both edges of every eye lie inside -32..95 (and inside the stretched scan's levels). The
+vertical margin at the best point (the largest margin; the byte's: the common window's largest least margin), its
+lowest and highest passing level in codes and in mV at the slicer input from VREF code 0's level, and the opening
+between the margin's zero crossings:
+
+| corner | byte common window, points: VREF 0..63 (of 4,096) / levels -32..95 (of 8,192) | byte: best point (level, strobe) | byte: passing levels, codes (mV) | byte opening (mV) | pins' openings (mV) |
+|---|---|---|---|---|---|
+| typical 1.20 V 25 C | 1,907 / 2,118 | 35, 37 | -9 .. 80 (-24.6 .. +218.3) | 245.1 | 245.1 to 248.0 |
+| slow 1.14 V 105 C | 2,195 / 2,448 | 32, 45 | -11 .. 76 (-28.5 .. +196.8) | 230.1 | 230.1 to 235.4 |
+| fast 1.26 V 0 C | 1,421 / 1,534 | 37, 37 | -3 .. 78 (-8.4 .. +219.0) | 231.3 | 231.7 to 234.5 |
+
+Every pin's lowest passing level lies below code 0 (-13 to -4) and its highest above 63 (76 to 80): the VREF DAC's
+range alone holds neither edge. A code is 2.73 mV at typical, 2.59 at slow, 2.81 at fast. Pin 3's opening (247.1,
+235.2 and 234.5 mV) is within 0.3 mV of the statistical eye's height from `python3 -m model.stateye` at the same
+taps and strobe (247.2, 235.4, 234.8 mV). At slow the best points lie at strobe 4 (pins 0 to 2) or 45 (pins 3 to 7
+and the byte), in the eyes about a UI either side of the trained code 23 (462 and 535 ps from it); at code 23 the
+byte passes levels -10 .. 75 with 109.6 mV of least margin (113.9 at strobe 45). At typical pin 7's best point lies
+at strobe 5.
 
 ![margin maps, typical](img/margin_typ_1p20V_25C.png)
 ![margin maps, slow](img/margin_slow_1p14V_105C.png)
