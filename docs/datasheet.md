@@ -10,8 +10,8 @@ decisions.
 
 Status: sign-off is OPEN (`signoff run`, last whole run: run Q, below); `signoff/pending` lists every row and part
 not met or not built. Not built yet: the logic's OpenROAD flow (the three flow rows). The lane's configuration
-simulates dfe_core's extraction; the margin maps and the DFE study below are from run K's parameters (dfe_core's
-schematic), not yet redrawn.
+simulates dfe_core's extraction; the margin maps, the training's place and the DFE study below are from the model
+bench's parameter sets of 2026-12-22 (dfe_core extracted; `signoff sim signoff/lane.toml model --corner C`).
 
 ## What it does
 - Receives DQ at 2 Gb/s from the DRAM through the package, a 90 mm board route and the 200 fF pad, terminated by
