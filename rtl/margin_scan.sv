@@ -20,9 +20,23 @@
 // The strobe output steps one code a cycle towards the code driven (rx_byte's header: no jump of the delay line
 // while the DQS runs), so after the lock the scan drives strobe 0 with VREF 63 (as at a row's end) until strobe_at
 // says the output has reached it, and only then starts the sweep at VREF 0; row to row the code steps by one.
-// Storage: per row 6 + 6 + 7 bits, 64 rows (1,216 flip-flops); a full map of error counts (4096 points x 8
-// pins) would be some 160,000 and is the model's to give.
-// Widths: VREF and strobe codes are 6 bits; n is 0 to 64 (7 bits); the total 16 bits, saturating.
+// Stretch mode (stretch = 1 at the start, MODE.stretch; held for the scan): a row's 64 points are the stretched
+// codes u = 0, 2, 4, .., 126 (point i is u = 2i), one word each as above (the row's first point held SETTLE words),
+// so the scan takes the same cycles as the unstretched one. At u every pin's four trims take the common offset
+// (trim_s, mag) with drive_trim = 1 (rx_byte drives them, mag from STRETCH) and VREF = u[5:0]: u[6] = 0 the sign
+// S_LO, u[6] = 1 the other. S_LO = 1, the sign that moves a pin's window in VREF codes up: the trim's sign 1
+// lowers the slicers' thresholds, and a VREF code up lowers the signal against them (model/pinmodel.py's header;
+// held by tests/test_stretch_sign.py on PinModel: at trims (1, 31) the window moves up by about 31 codes, at
+// (0, 31) down by about 32). An eye whose window at no offset is [a, b] in VREF codes (beyond 0..63 where it is
+// taller than the range) passes at u in [a + S1, 64 + b - S0] (S1, S0 the offset's shifts in VREF codes), one
+// run: both edges inside the axis for an eye up to 64 + S1 + S0 codes tall. The row's record is then in u: lo
+// and hi of the longest run of passing points (even codes), n the passing points (0..64, each two codes of u); a
+// row with no passing point reads lo = 127, hi = 0, n = 0. The ramp to strobe 0 drives the row's end point
+// (u = 126). The record's axis is that of the last scan started (read through sel).
+// Storage: per row 6 + 6 + 7 bits (the points' indices, in either mode), 64 rows (1,216 flip-flops), plus the
+// mode bit; a full map of error counts (4096 points x 8 pins) would be some 160,000 and is the model's to give.
+// Widths: VREF and strobe codes are 6 bits, the point index 6 bits, u 7 bits (the row's lo and hi out); n is 0
+// to 64 (7 bits); the total 16 bits, saturating.
 module margin_scan #(
     parameter int LOCK_WAIT = 24,
     parameter int SETTLE    = 3     // words a row's first point is held before it counts
@@ -35,21 +49,28 @@ module margin_scan #(
     input  logic [39:0] errw,        // the checkers' errors of the last word, pin p at [5p +: 5]
     input  logic [5:0]  sel,         // the row read out
     input  logic        strobe_at,   // the strobe output equals the code driven (rx_byte)
+    input  logic        stretch,     // MODE.stretch, taken at the start: the stretched axis u
     output logic        busy,
     output logic        done,        // set at the end, cleared by start
     output logic        relock,
     output logic        drive,       // the scan drives vref and strobe (the registers' values otherwise)
     output logic [5:0]  vref,        // the VREF code driven on every pin while busy
     output logic [5:0]  strobe,      // the strobe code driven while busy
-    output logic [5:0]  row_lo,      // row sel: the window's lowest VREF code
-    output logic [5:0]  row_hi,      //          the window's highest VREF code
+    output logic        drive_trim,  // stretch mode: the scan drives every pin's trims (rx_byte: {trim_s, STRETCH})
+    output logic        trim_s,      //   with this sign, in the cycle of the VREF code of the same point
+    output logic [6:0]  row_lo,      // row sel: the window's lowest code (u in stretch mode, else VREF)
+    output logic [6:0]  row_hi,      //          the window's highest code
     output logic [6:0]  row_n,       //          passing points in the row
     output logic [5:0]  best_row,    // strobe row with the longest window
     output logic [6:0]  best_n,      // that window's length
     output logic [15:0] total        // errors over the scan (masked pins)
 );
+    // the trim sign that moves a pin's window in VREF codes up (the header; tests/test_stretch_sign.py)
+    localparam logic S_LO = 1'b1;
+
     typedef enum logic [2:0] {S_IDLE, S_LOCK, S_RAMP, S_SWEEP, S_FINISH} state_t;
     state_t st;
+    logic        sq;                     // this scan's mode: 1 the stretched axis
 
     logic [5:0]  dv, ds, rv, rs;
     logic        rec_on, drv_end;
@@ -66,12 +87,15 @@ module margin_scan #(
     logic        in_best;                // still in the first run of best rows
     logic [5:0]  run_lo;
 
-    assign drive  = (st == S_SWEEP) || (st == S_RAMP);
-    assign vref   = dv;
-    assign strobe = ds;
-    assign row_lo = lo_m[sel];
-    assign row_hi = hi_m[sel];
-    assign row_n  = n_m[sel];
+    // point dv: VREF dv, or in stretch mode u = 2 dv (VREF u[5:0] = {dv[4:0], 0}, the trims' sign from u[6] = dv[5])
+    assign drive      = (st == S_SWEEP) || (st == S_RAMP);
+    assign vref       = sq ? {dv[4:0], 1'b0} : dv;
+    assign drive_trim = drive && sq;
+    assign trim_s     = dv[5] ? ~S_LO : S_LO;
+    assign strobe     = ds;
+    assign row_n      = n_m[sel];
+    assign row_lo     = !sq ? {1'b0, lo_m[sel]} : ((n_m[sel] == 7'd0) ? 7'd127 : {lo_m[sel], 1'b0});
+    assign row_hi     = !sq ? {1'b0, hi_m[sel]} : {hi_m[sel], 1'b0};
 
     // the masked pins' errors of a word, registered (no reset: read only by the recorder, which starts a cycle
     // after its first word is in): the recorder takes each point one cycle after the word's errors arrive
@@ -111,6 +135,7 @@ module margin_scan #(
     always_ff @(posedge clk) begin
         if (!rst_n) begin
             st       <= S_IDLE;
+            sq       <= 1'b0;
             dv       <= 6'd0;
             ds       <= 6'd0;
             rv       <= 6'd0;
@@ -148,6 +173,7 @@ module margin_scan #(
             rw_v   <= 1'b0;
             case (st)
                 S_IDLE: if (start) begin
+                    sq     <= stretch;
                     busy   <= 1'b1;
                     done   <= 1'b0;
                     relock <= 1'b1;

@@ -18,7 +18,10 @@
 //                     [1] odt_en [1]; [2] wr_oe [0] (the write driver stays in high impedance in reads);
 //                     [3] rd_hold [0]: 1 holds the read path (deser_rstb low: the eight deserialisers and the read
 //                     FIFOs in reset, the strobe code taken at once); written back to 0 it restarts it (rx_byte).
-//                     A MODE write while an engine runs is dropped (all four bits) and sets ALIGN_STATUS[2]
+//                     [4] stretch [0]: 1 makes tap training and the margin scan sweep the stretched axis u (0..127:
+//                     every pin's four trims at a common offset of magnitude STRETCH and a sign set by u[6], VREF =
+//                     u[5:0]; rx_byte's header), so that they see both edges of an eye taller than the VREF range.
+//                     A MODE write while an engine runs is dropped (all five bits) and sets ALIGN_STATUS[2]
 //                     (refused; see below)
 //   0x03 STATUS       [0] cal_done [1] cal_timeout [2] train_done [3] scan_done [4] cal busy [5] train busy
 //                     [6] scan busy [7] the h1 sign driven (h1_sign: 1 outside calibration)
@@ -32,8 +35,9 @@
 //   0x09 CAL_FAIL_HI  the same for pins 4..7 (bit 4(p-4)+k); read only
 //   0x0A SCAN_MASK    [7:0] pins the margin scan counts [8'hFF]
 //   0x0B SCAN_SEL     [5:0] the strobe row read at 0x0C, 0x0D [0]
-//   0x0C SCAN_LOHI    [5:0] lowest, [13:8] highest VREF code of row SCAN_SEL's window (its longest run of
-//                     passing VREF codes); read only
+//   0x0C SCAN_LOHI    [6:0] lowest, [14:8] highest code of row SCAN_SEL's window (its longest run of passing
+//                     points): the stretched code u (0..127) when the last scan ran in stretch mode, the VREF code
+//                     (0..63) otherwise; read only
 //   0x0D SCAN_N       [6:0] passing points of row SCAN_SEL; read only
 //   0x0E SCAN_BEST    [5:0] the strobe row with the longest window, [14:8] its length; read only
 //   0x0F SCAN_ERRS    errors over the last scan, saturating; read only
@@ -43,10 +47,11 @@
 //   0x28+4p+k TRIM    [5] sign, [4:0] magnitude [0, 0]
 //   0x48+p ERRCNT     the checker's error total of pin p since its last clear or relock; read only
 //   0x50 TRAIN_VLO    [5:0] lowest VREF code of the tap search [0]
-//   0x51 TRAIN_VHI    [5:0] highest VREF code of the tap search [63]
+//   0x51 TRAIN_VHI    [5:0] highest VREF code of the tap search [63]; in stretch mode the search's u runs from
+//                     {0, TRAIN_VLO} to {1, TRAIN_VHI} (0..127 at the reset values)
 //   0x52 ALIGN_STATUS [0] align_done (set at the check's end, cleared by align_go) [1] align busy
-//                     [2] refused: sticky, set by a CTRL write not taken (see CTRL) or by a write of a code register
-//                     or of MODE while an engine runs, cleared by reset and by the next start taken (train_go,
+//                     [2] refused: sticky, set by a CTRL write not taken (see CTRL) or by a write of a code register,
+//                     of MODE or of STRETCH while an engine runs, cleared by reset and by the next start taken (train_go,
 //                     cal_go, scan_go or align_go, as the engines' done flags are); read only
 //   0x53 ALIGN_MATCH  [7:0] pin p aligned (the training pattern at shift 0) at bit p, [15:8] pin p matched the
 //                     pattern at some shift at bit 8+p (no match: 0); read only, 0 after reset
@@ -67,6 +72,8 @@
 //                     deserialisers released), [3] a FIFO overflowed, [4] a FIFO underflowed, [15:8] pin p's FIFO
 //                     over- or underflowed at bit 8+p; the flags are sticky until the read path's restart
 //                     (MODE.rd_hold) or reset
+//   0x5A STRETCH      [4:0] the magnitude M of the common trim offset in stretch mode (MODE.stretch) [31]; held
+//                     like MODE and the codes (a write while an engine runs is dropped and sets ALIGN_STATUS[2])
 //
 // Code registers (STROBE, VREF, H1, H2, TRIM, SLIP_LO/HI, CAL_H1: the codes the lane's analog side and gearboxes use)
 // are not written while an engine runs: the write is dropped and refused set. An engine runs from the cycle its
@@ -74,13 +81,14 @@
 // which covers the cycle between tap training's end and the calibration it starts (MODE.cal_after_train).
 // MODE is held the same way, the whole write dropped and refused set: rd_hold would put the deserialisers and the
 // read FIFOs in reset under the engine (every pin's words lost, the FIFOs restarted, the checkers' counts and so
-// the engine's results taken from no data), cal_after_train is read at training's end, and odt_en and wr_oe
-// change the pad's load and drive under the words the engine counts.
+// the engine's results taken from no data), cal_after_train is read at training's end, odt_en and wr_oe
+// change the pad's load and drive under the words the engine counts, and stretch, with STRETCH (held too), sets
+// the axis the engine sweeps and the trims it drives.
 // The other registers (limits, SCAN_MASK, SCAN_SEL, TRAIN_VLO/VHI) take writes at any time.
 // The engines' results come in through the load inputs: offset_cal's trims and fail flags, tap_train's h1
 // and h2. train_go clears the trims to their reset value, so that tap training always runs with untrimmed
 // slicers and the calibration follows it (the order offset_cal's header gives).
-// Widths: addresses 8 bits (0x00 .. 0x59 used), data 16 bits; each field's width is that of the code it holds.
+// Widths: addresses 8 bits (0x00 .. 0x5A used), data 16 bits; each field's width is that of the code it holds.
 module regs #(
     parameter int H1_BITS   = 6,
     parameter int H2_BITS   = 6,
@@ -106,6 +114,8 @@ module regs #(
     output logic                 odt_en,
     output logic                 wr_oe,
     output logic                 rd_hold,    // MODE[3]
+    output logic                 stretch,    // MODE[4]
+    output logic [4:0]           stretch_mag, // STRETCH (0x5A)
     output logic [15:0]          cal_timeout_lim,
     output logic [3:0]           loop_lat,
     output logic [2:0]           cal_words,
@@ -131,8 +141,8 @@ module regs #(
     input  logic [15:0]          status,
     input  logic [15:0]          rdpath,     // RDPATH (0x59)
     input  logic [31:0]          cal_fail,
-    input  logic [5:0]           scan_lo,
-    input  logic [5:0]           scan_hi,
+    input  logic [6:0]           scan_lo,
+    input  logic [6:0]           scan_hi,
     input  logic [6:0]           scan_n,
     input  logic [5:0]           scan_best,
     input  logic [6:0]           scan_best_n,
@@ -155,8 +165,8 @@ module regs #(
     assign ctrl_one  = cmd != 7'd0 && (cmd & (cmd - 7'd1)) == 7'd0 && reg_wdata[15:7] == 9'd0;
     assign code_addr = reg_addr == 8'h07 || (reg_addr >= 8'h10 && reg_addr <= 8'h47)
                        || reg_addr == 8'h56 || reg_addr == 8'h57 || reg_addr == 8'h58;
-    // the registers an engine's run holds: the codes and MODE
-    assign held_addr = code_addr || reg_addr == 8'h02;
+    // the registers an engine's run holds: the codes, MODE and STRETCH
+    assign held_addr = code_addr || reg_addr == 8'h02 || reg_addr == 8'h5A;
     assign refuse    = reg_we && ((reg_addr == 8'h01 && (!ctrl_one || running)) || (held_addr && running));
     // the register writes taken: every write but CTRL's and a refused one
     assign wr        = reg_we && reg_addr != 8'h01 && !refuse;
@@ -202,6 +212,8 @@ module regs #(
             odt_en          <= 1'b1;
             wr_oe           <= 1'b0;
             rd_hold         <= 1'b0;
+            stretch         <= 1'b0;
+            stretch_mag     <= 5'd31;
             cal_timeout_lim <= 16'd2048;
             loop_lat        <= 4'(LAT_RESET);
             cal_words       <= 3'd2;
@@ -228,6 +240,7 @@ module regs #(
                         odt_en <= reg_wdata[1];
                         wr_oe  <= reg_wdata[2];
                         rd_hold <= reg_wdata[3];
+                        stretch <= reg_wdata[4];
                     end
                     8'h04: cal_timeout_lim <= reg_wdata;
                     8'h05: loop_lat  <= reg_wdata[3:0];
@@ -240,6 +253,7 @@ module regs #(
                     8'h56: slip[15:0]  <= reg_wdata;
                     8'h57: slip[31:16] <= reg_wdata;
                     8'h58: cal_h1_r    <= reg_wdata[H1_BITS-1:0];
+                    8'h5A: stretch_mag <= reg_wdata[4:0];
                     default: ;
                 endcase
                 for (int p = 0; p < 8; p++) begin
@@ -288,7 +302,7 @@ module regs #(
         rd = 16'd0;
         case (reg_addr)
             8'h00: rd = 16'h4C42;
-            8'h02: rd = {12'd0, rd_hold, wr_oe, odt_en, mode_cal_after_train};
+            8'h02: rd = {11'd0, stretch, rd_hold, wr_oe, odt_en, mode_cal_after_train};
             8'h03: rd = status;
             8'h04: rd = cal_timeout_lim;
             8'h05: rd = {12'd0, loop_lat};
@@ -298,7 +312,7 @@ module regs #(
             8'h09: rd = fail_hi;
             8'h0A: rd = {8'd0, scan_mask};
             8'h0B: rd = {10'd0, scan_sel};
-            8'h0C: rd = {2'd0, scan_hi, 2'd0, scan_lo};
+            8'h0C: rd = {1'b0, scan_hi, 1'b0, scan_lo};
             8'h0D: rd = {9'd0, scan_n};
             8'h0E: rd = {1'b0, scan_best_n, 2'd0, scan_best};
             8'h0F: rd = scan_errs;
@@ -312,6 +326,7 @@ module regs #(
             8'h57: rd = slip[31:16];
             8'h58: rd = 16'(cal_h1_r);
             8'h59: rd = rdpath;
+            8'h5A: rd = {11'd0, stretch_mag};
             default: ;
         endcase
         for (int p = 0; p < 8; p++) begin

@@ -38,7 +38,18 @@
 // while the output has not reached the code asked for; the margin scan waits for it before its first row.
 // Codes out: the registers' values, except while an engine runs: offset_cal drives the trims, h1 (clamped:
 // min(H1, CAL_H1) per pin, offset_cal's header) and cal_en, fsel, fval; tap_train drives h1, h2 and every pin's
-// VREF; margin_scan drives every pin's VREF and the strobe.
+// VREF; margin_scan drives every pin's VREF and the strobe; in stretch mode both also drive the trims.
+// Stretch mode (MODE.stretch = 1; the magnitude M in STRETCH, 0x5A, 31 at reset): where the eye at the slicer
+// input is taller than the VREF range (64 codes, about 175 mV; at 2 Gb/s about 250 mV at its best phase, model),
+// tap training and the margin scan sweep a stretched code u of 7 bits instead of VREF: at each point every pin's
+// 32 trim outputs take {trim_s, M}, the engine's sign (u[6] = 0: the sign that moves a pin's window up in VREF
+// codes, 1; u[6] = 1: the other), with VREF = u[5:0], registered in the same cycle as that point's VREF code.
+// The common offset moves a pin's window by about 27 to 39 VREF codes at M = 31 (model), so an eye taller than
+// the range passes over one run of u with both its edges inside (margin_scan's header). What it costs: tap
+// training sweeps 128 points a code instead of 64 (about twice its time, about 13,300 cycles; tap_train's header);
+// the margin scan takes 64 points of u a row (the even ones), the same time as unstretched (34.3 us), each
+// point two codes of u apart; the trims of the registers and of offset_cal stay untouched, and train_go still
+// clears the TRIM registers (only the outputs take the common offset while an engine drives them).
 // Every output is a flip-flop (codes reach the analog side glitch-free, and are known from the first edge of
 // reset: the reset test holds that). Outputs are packed vectors, pin 0 lowest:
 //   trim_sign[4p+k], trim_mag[5(4p+k) +: 5]  slicer k of pin p (0 even +h1, 1 even -h1, 2 odd +h1, 3 odd -h1)
@@ -172,10 +183,13 @@ module rx_byte #(
     logic [31:0]  trim_sign_r, cal_sign, cal_fail;
     logic [159:0] trim_mag_r, cal_mag;
     logic        cal_busy, cal_dn, cal_tmo, cal_load, cal_en_c, fsel_c, fval_c, h1s_c;
-    logic        train_busy, train_dn, train_load, train_relock, train_drive;
+    logic        train_busy, train_dn, train_load, train_relock, train_drive, train_dtrim, train_ts;
     logic [5:0]  train_vref;
-    logic        scan_busy, scan_dn, scan_relock, scan_drive;
-    logic [5:0]  scan_vref, scan_strobe, scan_lo, scan_hi, scan_best;
+    logic        scan_busy, scan_dn, scan_relock, scan_drive, scan_dtrim, scan_ts;
+    logic        stretch;
+    logic [4:0]  stretch_mag;
+    logic [5:0]  scan_vref, scan_strobe, scan_best;
+    logic [6:0]  scan_lo, scan_hi;
     logic [6:0]  scan_n, scan_best_n;
     logic [15:0] scan_errs, status;
 
@@ -196,6 +210,7 @@ module rx_byte #(
         .align_go(align_go), .slip(slip),
         .busy_any(cal_busy | train_busy | scan_busy | align_busy),
         .mode_cal_after_train(mode_cal_after_train), .odt_en(odt_en_r), .wr_oe(wr_oe_r), .rd_hold(rd_hold),
+        .stretch(stretch), .stretch_mag(stretch_mag),
         .cal_timeout_lim(cal_timeout_lim), .loop_lat(loop_lat), .cal_words(cal_words),
         .strobe_r(strobe_r), .scan_mask(scan_mask), .scan_sel(scan_sel),
         .train_vlo(train_vlo), .train_vhi(train_vhi),
@@ -225,17 +240,18 @@ module rx_byte #(
     tap_train #(.H1_BITS(H1_BITS), .H2_BITS(H2_BITS)) u_train (
         .clk(clk125), .rst_n(rst_c),
         .start(train_go), .lat(loop_lat), .v_lo(train_vlo), .v_hi(train_vhi),
-        .h1_reg(h1_r), .h2_reg(h2_r), .errw(errw),
+        .h1_reg(h1_r), .h2_reg(h2_r), .errw(errw), .stretch(stretch),
         .busy(train_busy), .done(train_dn), .load(train_load), .relock(train_relock),
-        .drive_vref(train_drive), .vref(train_vref), .h1(train_h1), .h2(train_h2)
+        .drive_vref(train_drive), .vref(train_vref), .drive_trim(train_dtrim), .trim_s(train_ts),
+        .h1(train_h1), .h2(train_h2)
     );
 
     margin_scan u_scan (
         .clk(clk125), .rst_n(rst_c),
         .start(scan_go), .lat(loop_lat), .mask(scan_mask), .errw(errw), .sel(scan_sel),
-        .strobe_at(strobe == scan_strobe),
+        .strobe_at(strobe == scan_strobe), .stretch(stretch),
         .busy(scan_busy), .done(scan_dn), .relock(scan_relock), .drive(scan_drive),
-        .vref(scan_vref), .strobe(scan_strobe),
+        .vref(scan_vref), .strobe(scan_strobe), .drive_trim(scan_dtrim), .trim_s(scan_ts),
         .row_lo(scan_lo), .row_hi(scan_hi), .row_n(scan_n),
         .best_row(scan_best), .best_n(scan_best_n), .total(scan_errs)
     );
@@ -273,8 +289,14 @@ module rx_byte #(
             cal_timeout <= 1'b0;
             train_done  <= 1'b0;
         end else begin
-            trim_sign   <= cal_busy ? cal_sign : trim_sign_r;
-            trim_mag    <= cal_busy ? cal_mag  : trim_mag_r;
+            // the stretched axis: every pin's four trims at the engine's common offset {trim_s, STRETCH}
+            if (scan_dtrim || train_dtrim) begin
+                trim_sign <= {32{scan_dtrim ? scan_ts : train_ts}};
+                trim_mag  <= {32{stretch_mag}};
+            end else begin
+                trim_sign <= cal_busy ? cal_sign : trim_sign_r;
+                trim_mag  <= cal_busy ? cal_mag  : trim_mag_r;
+            end
             h1          <= train_busy ? train_h1 : (cal_busy ? cal_h1_out : h1_r);
             h2          <= train_busy ? train_h2 : h2_r;
             vref        <= scan_drive ? {8{scan_vref}} : (train_drive ? {8{train_vref}} : vref_r);

@@ -58,11 +58,28 @@
 // h2's K flush steps and its end): about 6,650 cycles; at most 4 x 64 x 64 should the zones cover every point
 // (pins whose edges lie far apart). (The whole training took 10,817 cycles in the logic bench's train_cal and
 // 10,667 in benches/train_pin.py, which wait 12,000, with the ranks in one cycle; the engine adds about 45.)
+// Stretch mode (stretch = 1 at the start, MODE.stretch; held for the search): where the eye is taller than the VREF
+// range, N = 64 for many codes and the search cannot rank them; in stretch mode each candidate code sweeps the
+// stretched code u (7 bits) from {0, v_lo} to {1, v_hi} (0 .. 127 at the registers' reset values) instead of VREF,
+// one word a point as above (DWELL words in the edge zones, which are in u): at u every pin's four trims take the
+// common offset (trim_s, STRETCH's magnitude; drive_trim = 1, rx_byte drives them) with VREF = u[5:0], the sign
+// S_LO (1, the sign that moves a pin's window up in VREF codes; margin_scan's header) for u[6] = 0 and the other
+// for u[6] = 1. An eye whose window at no offset is [a, b] in VREF codes passes at u in [a + S1, 64 + b - S0] (S1,
+// S0 the offset's shifts, about 31 codes each at M = 31, model), so N, the passing points over u (0 .. 128), is
+// the eye's height in VREF codes plus a constant, with both edges inside u up to about 127 codes of height. The
+// rank, the longest run, the dwell zones (their edges in u) and h2's window mean work on that N unchanged; the
+// trims of the registers are not touched (train_go clears them, rx_byte). A narrow sweep is one of fewer than 16
+// points of u. Outside stretch mode the search is the one above, cycle for cycle.
+// Time in stretch mode: twice the points a code, about 2 x 6,650 = 13,300 cycles (h1 64 x 128; h2 64 x 128 plus
+// 3 a zone point and the waits); at most 4 x 64 x 128 should the zones cover every point.
 // Widths: H1_BITS and H2_BITS are the tap DACs' code widths (6 and 6 by default, the DQ bit's DACs); N is 0 to
-// 64 (7 bits); H1_HALF and H2_HALF 0 to 2 (a window of at most five codes); the window's sum is 0 to 320 (9
-// bits) and the rank compares sum x 60 / (codes in the window), an integer (60 is a multiple of 1 to 5), 0 to
-// 3,840 (12 bits); H1_DWELL and H2_DWELL 1 to 4 (a 2-bit word count); VREF, the zones and strobe 6 bits; the
-// runs' first and last codes CW bits (the wider tap's code width), and one bit a pin for a run in progress.
+// 128 (8 bits: 64 points of VREF, 128 of u in stretch mode); H1_HALF and H2_HALF 0 to 2 (a window of at most
+// five codes); the window's sum is 0 to 640 (10 bits) and the rank compares sum x 60 / (codes in the window), an
+// integer (60 is a multiple of 1 to 5), 0 to 7,680 (13 bits); H1_DWELL and H2_DWELL 1 to 4 (a 2-bit word count);
+// the points driven and recorded, the edges and the zones 7 bits (u; the VREF code in its low 6 bits outside
+// stretch mode); VREF and strobe 6 bits; the runs' first and last codes CW bits (the wider tap's code width), and
+// one bit a pin for a run in progress. (Stretch mode widened N from 7 bits, the sum from 9, the score from 12, the
+// points, edges and zones from 6.)
 module tap_train #(
     parameter int H1_BITS   = 6,
     parameter int H2_BITS   = 6,
@@ -82,16 +99,21 @@ module tap_train #(
     input  logic [8*H1_BITS-1:0] h1_reg,
     input  logic [8*H2_BITS-1:0] h2_reg,
     input  logic [39:0]          errw,       // the checkers' errors of the last word, pin p at [5p +: 5]
+    input  logic                 stretch,    // MODE.stretch, taken at the start: the stretched axis u
     output logic                 busy,
     output logic                 done,       // set at the end, cleared by start
     output logic                 load,       // one cycle: take h1, h2 into the registers
     output logic                 relock,     // to the checkers
     output logic                 drive_vref, // the search drives every pin's VREF
     output logic [5:0]           vref,
+    output logic                 drive_trim, // stretch mode: the search drives every pin's trims (rx_byte: {trim_s,
+    output logic                 trim_s,     //   STRETCH}) with the sign of the point, in the cycle of its VREF code
     output logic [8*H1_BITS-1:0] h1,
     output logic [8*H2_BITS-1:0] h2
 );
     localparam int CW = (H1_BITS > H2_BITS) ? H1_BITS : H2_BITS;
+    // the trim sign that moves a pin's window in VREF codes up (margin_scan's header; tests/test_stretch_sign.py)
+    localparam logic S_LO = 1'b1;
 
     typedef enum logic [2:0] {S_IDLE, S_LOCK, S_SWEEP, S_FLUSH, S_TAPEND, S_FINISH} state_t;
     state_t st;
@@ -99,15 +121,17 @@ module tap_train #(
     logic          tap;                  // 0: h1, 1: h2
     logic [CW-1:0] last;                 // the tap's highest code
     logic [CW-1:0] dc, rc;               // the driven and the recorded candidate code
-    logic [5:0]    ds, rs;               // the driven and the recorded VREF code
+    logic          sq;                   // this search's mode: 1 the stretched axis
+    logic [6:0]    ds, rs;               // the driven and the recorded point: u in stretch mode, else the VREF code
+    logic [6:0]    u_lo, u_hi;           // the sweep's first and last point
     logic          rec_on, drv_end;
     logic [4:0]    wcnt;                 // lock wait, then the lag of the recorder
-    logic [6:0]    npass [8];            // passing VREF points of this code
-    logic [6:0]    nh [8][5];            // N of the last five codes ranked into the window, [0] the newest
+    logic [7:0]    npass [8];            // passing points of this code (0..128)
+    logic [7:0]    nh [8][5];            // N of the last five codes ranked into the window, [0] the newest
     logic [4:0]    nv;                   // which of nh hold a code (the same for every pin)
     logic [CW-1:0] ctr;                  // the code the next rank is for (the window's centre)
     logic [1:0]    fcnt;                 // the ranks left after the last code
-    logic [11:0]   best [8];
+    logic [12:0]   best [8];
     logic [1:0]    dcnt, rcnt;           // the driver's and the recorder's word within a point
     logic          drv_wait;             // the driver waits at a code's end for the recorder (the zones)
     logic          narrow;               // fewer than 16 VREF points a code: the driver waits at each code's end
@@ -115,11 +139,11 @@ module tap_train #(
     logic          rec_hold;             // narrow: the recorder took the code's last point, waiting for the engine
     logic [7:0]    pclean;               // every word of this point clean so far, per pin
     logic [7:0]    fany;                 // a passing point seen in this code, per pin
-    logic [5:0]    flo [8];              // this code's lowest and highest passing VREF code, per pin
-    logic [5:0]    fhi [8];
+    logic [6:0]    flo [8];              // this code's lowest and highest passing point, per pin
+    logic [6:0]    fhi [8];
     logic          zfirst, zvalid;       // the first code of a sweep (no zones yet); zones known
-    logic [5:0]    zlo_min, zlo_max;     // the last code's lower edges over the pins
-    logic [5:0]    zhi_min, zhi_max;     // and upper edges
+    logic [6:0]    zlo_min, zlo_max;     // the last code's lower edges over the pins
+    logic [6:0]    zhi_min, zhi_max;     // and upper edges
     logic [CW-1:0] blo [8];              // the longest run of codes at the best rank so far, first and last
     logic [CW-1:0] bhi [8];
     logic [CW-1:0] clo [8];              // the first code of the run that the last ranked code is in
@@ -142,7 +166,17 @@ module tap_train #(
         end
     end
     assign drive_vref = busy && st == S_SWEEP;
-    assign vref       = ds;
+    assign vref       = ds[5:0];
+    assign drive_trim = drive_vref && sq;
+    assign trim_s     = ds[6] ? ~S_LO : S_LO;
+    // the sweep's points: v_lo .. v_hi (modulo 64), or in stretch mode u from {0, v_lo} to {1, v_hi}
+    assign u_lo = {1'b0, v_lo};
+    assign u_hi = {sq, v_hi};
+    function automatic logic [6:0] u_next(input logic [6:0] u, input logic s);
+        return s ? u + 7'd1 : {1'b0, u[5:0] + 6'd1};
+    endfunction
+    logic [6:0] span;                    // points in the sweep less one
+    assign span = sq ? u_hi - u_lo : {1'b0, v_hi - v_lo};
 
     // the passing points of this code including the present word
     // the words a point takes: DWELL at the first code and in the zones around the last code's edges, else one
@@ -150,15 +184,15 @@ module tap_train #(
     logic       stall_en;
     assign dwell_n  = tap ? 3'(H2_DWELL) : 3'(H1_DWELL);
     assign stall_en = (dwell_n > 3'd1);
-    assign narrow    = (6'(v_hi - v_lo) < 6'd15);
+    assign narrow    = (span < 7'd15);
     assign wait_mode = stall_en || narrow;
-    function automatic logic in_zone(input logic [5:0] v, input logic first, input logic valid,
-                                     input logic [5:0] a0, input logic [5:0] a1, input logic [5:0] b0,
-                                     input logic [5:0] b1);
-        logic [6:0] vm;
-        vm = {1'b0, v} + 7'(DWELL_M);
-        return first || (valid && ((vm >= {1'b0, a0} && {1'b0, v} <= {1'b0, a1} + 7'(DWELL_M)) ||
-                                   (vm >= {1'b0, b0} && {1'b0, v} <= {1'b0, b1} + 7'(DWELL_M))));
+    function automatic logic in_zone(input logic [6:0] v, input logic first, input logic valid,
+                                     input logic [6:0] a0, input logic [6:0] a1, input logic [6:0] b0,
+                                     input logic [6:0] b1);
+        logic [7:0] vm;
+        vm = {1'b0, v} + 8'(DWELL_M);
+        return first || (valid && ((vm >= {1'b0, a0} && {1'b0, v} <= {1'b0, a1} + 8'(DWELL_M)) ||
+                                   (vm >= {1'b0, b0} && {1'b0, v} <= {1'b0, b1} + 8'(DWELL_M))));
     endfunction
     logic [2:0] dw_d, dw_r;
     assign dw_d = (stall_en && in_zone(ds, zfirst, zvalid, zlo_min, zlo_max, zhi_min, zhi_max)) ? dwell_n : 3'd1;
@@ -167,35 +201,36 @@ module tap_train #(
     assign pt_end = rec_on && ({1'b0, rcnt} + 3'd1 >= dw_r);
     // a point passes for a pin when every word it took is clean
     logic [7:0] pass_now;
-    logic [6:0] n_now [8];
+    logic [7:0] n_now [8];
     always_comb begin
         for (int p = 0; p < 8; p++) begin
             pass_now[p] = pclean[p] && (errw[5*p +: 5] == 5'd0);
-            n_now[p]    = npass[p] + (pass_now[p] ? 7'd1 : 7'd0);
+            n_now[p]    = npass[p] + (pass_now[p] ? 8'd1 : 8'd0);
         end
     end
     // at a code's end: the zones of the next code, from this code's edges (the pins with a passing point): the
-    // lowest and highest of the pins' lower and upper edges, a pin without a passing point left out (63 for a
-    // minimum, 0 for a maximum, as the empty result); a tree of pairs, three levels deep
+    // lowest and highest of the pins' lower and upper edges, a pin without a passing point left out (127 for a
+    // minimum, 0 for a maximum, as the empty result; a pin with one makes the minimum 63 or less outside stretch
+    // mode, so 127 gives the zones that 63 gave); a tree of pairs, three levels deep
     logic       z_any;
-    logic [5:0] z_lo_min, z_lo_max, z_hi_min, z_hi_max;
-    function automatic logic [5:0] min8(input logic [47:0] v);
-        logic [5:0] a [4];
-        logic [5:0] b [2];
-        for (int i = 0; i < 4; i++) a[i] = (v[12*i +: 6] < v[12*i+6 +: 6]) ? v[12*i +: 6] : v[12*i+6 +: 6];
+    logic [6:0] z_lo_min, z_lo_max, z_hi_min, z_hi_max;
+    function automatic logic [6:0] min8(input logic [55:0] v);
+        logic [6:0] a [4];
+        logic [6:0] b [2];
+        for (int i = 0; i < 4; i++) a[i] = (v[14*i +: 7] < v[14*i+7 +: 7]) ? v[14*i +: 7] : v[14*i+7 +: 7];
         for (int i = 0; i < 2; i++) b[i] = (a[2*i] < a[2*i+1]) ? a[2*i] : a[2*i+1];
         return (b[0] < b[1]) ? b[0] : b[1];
     endfunction
-    function automatic logic [5:0] max8(input logic [47:0] v);
-        logic [5:0] a [4];
-        logic [5:0] b [2];
-        for (int i = 0; i < 4; i++) a[i] = (v[12*i +: 6] > v[12*i+6 +: 6]) ? v[12*i +: 6] : v[12*i+6 +: 6];
+    function automatic logic [6:0] max8(input logic [55:0] v);
+        logic [6:0] a [4];
+        logic [6:0] b [2];
+        for (int i = 0; i < 4; i++) a[i] = (v[14*i +: 7] > v[14*i+7 +: 7]) ? v[14*i +: 7] : v[14*i+7 +: 7];
         for (int i = 0; i < 2; i++) b[i] = (a[2*i] > a[2*i+1]) ? a[2*i] : a[2*i+1];
         return (b[0] > b[1]) ? b[0] : b[1];
     endfunction
-    logic [47:0] lo_mn, lo_mx, hi_mn, hi_mx;
+    logic [55:0] lo_mn, lo_mx, hi_mn, hi_mx;
     always_comb begin
-        logic [5:0] lo_p, hi_p;
+        logic [6:0] lo_p, hi_p;
         logic       in_p;
         z_any = 1'b0;
         for (int p = 0; p < 8; p++) begin
@@ -203,10 +238,10 @@ module tap_train #(
             hi_p = pass_now[p] ? rs : fhi[p];
             in_p = fany[p] || pass_now[p];
             if (in_p) z_any = 1'b1;
-            lo_mn[6*p +: 6] = in_p ? lo_p : 6'd63;
-            lo_mx[6*p +: 6] = in_p ? lo_p : 6'd0;
-            hi_mn[6*p +: 6] = in_p ? hi_p : 6'd63;
-            hi_mx[6*p +: 6] = in_p ? hi_p : 6'd0;
+            lo_mn[7*p +: 7] = in_p ? lo_p : 7'd127;
+            lo_mx[7*p +: 7] = in_p ? lo_p : 7'd0;
+            hi_mn[7*p +: 7] = in_p ? hi_p : 7'd127;
+            hi_mx[7*p +: 7] = in_p ? hi_p : 7'd0;
         end
         z_lo_min = min8(lo_mn);
         z_lo_max = max8(lo_mx);
@@ -219,9 +254,9 @@ module tap_train #(
     logic        shift_now;              // the window shifts next cycle (a code's last point, or a flush step)
     logic        in_new;                 // the entry shifted in holds a code
     logic        sh_q, sh_new_q;         // the shift, a cycle later (registered: it enables some 300
-    logic [6:0]  ent_q [8];              //   registers), whether its entry holds a code, and the entry
+    logic [7:0]  ent_q [8];              //   registers), whether its entry holds a code, and the entry
     logic [4:0]  nv_nx;
-    logic [6:0]  nh_nx [8][5];
+    logic [7:0]  nh_nx [8][5];
     logic [4:0]  wsel;                   // the entries of the window that hold a code
     logic [2:0]  wcodes;
     logic [5:0]  wmul;
@@ -229,7 +264,7 @@ module tap_train #(
     logic        flush_go;               // a flush step this cycle
     assign half      = tap ? 2'(H2_HALF) : 2'(H1_HALF);
     assign flush_go  = (st == S_FLUSH) && !rk_active;
-    assign shift_now = (st == S_SWEEP && pt_end && rs == v_hi) || flush_go;
+    assign shift_now = (st == S_SWEEP && pt_end && rs == u_hi) || flush_go;
     assign in_new    = (st == S_SWEEP);
     assign nv_nx     = {nv[3:0], sh_new_q};
     always_comb begin
@@ -247,7 +282,7 @@ module tap_train #(
             default: wmul = 6'd0;
         endcase
         for (int p = 0; p < 8; p++) begin
-            nh_nx[p][0] = sh_new_q ? ent_q[p] : 7'd0;
+            nh_nx[p][0] = sh_new_q ? ent_q[p] : 8'd0;
             for (int j = 1; j < 5; j++) nh_nx[p][j] = nh[p][j-1];
         end
     end
@@ -268,16 +303,16 @@ module tap_train #(
     logic [5:0]    rk_mul;
     logic [CW-1:0] rk_ctr;               // the code ranked
     logic          sa_v, sb_v;           // stages B and C have a pin
-    logic [8:0]    sa_sum;
-    logic [11:0]   sb_score;
+    logic [9:0]    sa_sum;
+    logic [12:0]   sb_score;
     assign rk_active = sh_q || rk_on || sa_v || sb_v;
-    logic [8:0]    ra_sum;
+    logic [9:0]    ra_sum;
     always_comb begin
-        ra_sum = 9'd0;
-        for (int j = 0; j < 5; j++) if (rk_sel[j]) ra_sum = ra_sum + 9'(nh[rk_p][j]);
+        ra_sum = 10'd0;
+        for (int j = 0; j < 5; j++) if (rk_sel[j]) ra_sum = ra_sum + 10'(nh[rk_p][j]);
     end
     // stage C on the head of the ring: the pin's best, its longest run and its present run after this code
-    logic [11:0]   c_best;
+    logic [12:0]   c_best;
     logic [CW-1:0] c_blo, c_bhi, c_clo;
     logic          c_con;
     always_comb begin
@@ -319,8 +354,9 @@ module tap_train #(
             tap     <= 1'b0;
             dc      <= '0;
             rc      <= '0;
-            ds      <= 6'd0;
-            rs      <= 6'd0;
+            sq      <= 1'b0;
+            ds      <= 7'd0;
+            rs      <= 7'd0;
             rec_on  <= 1'b0;
             drv_end <= 1'b0;
             wcnt    <= 5'd0;
@@ -344,12 +380,12 @@ module tap_train #(
             fany    <= 8'h00;
             zfirst  <= 1'b1;
             zvalid  <= 1'b0;
-            zlo_min <= 6'd0;
-            zlo_max <= 6'd0;
-            zhi_min <= 6'd0;
-            zhi_max <= 6'd0;
+            zlo_min <= 7'd0;
+            zlo_max <= 7'd0;
+            zhi_min <= 7'd0;
+            zhi_max <= 7'd0;
             for (int p = 0; p < 8; p++) begin
-                npass[p] <= 7'd0;
+                npass[p] <= 8'd0;
                 h1_t[p] <= '0;
                 h2_t[p] <= '0;
             end
@@ -358,6 +394,7 @@ module tap_train #(
             relock <= 1'b0;
             case (st)
                 S_IDLE: if (start) begin
+                    sq     <= stretch;
                     busy   <= 1'b1;
                     done   <= 1'b0;
                     relock <= 1'b1;
@@ -371,8 +408,8 @@ module tap_train #(
                         wcnt    <= 5'd0;
                         dc      <= '0;
                         rc      <= '0;
-                        ds      <= v_lo;
-                        rs      <= v_lo;
+                        ds      <= u_lo;
+                        rs      <= u_lo;
                         rec_on  <= 1'b0;
                         drv_end <= 1'b0;
                         nv      <= 5'd0;
@@ -385,7 +422,7 @@ module tap_train #(
                         fany    <= 8'h00;
                         zfirst  <= 1'b1;
                         zvalid  <= 1'b0;
-                        for (int p = 0; p < 8; p++) npass[p] <= 7'd0;
+                        for (int p = 0; p < 8; p++) npass[p] <= 8'd0;
                         st <= S_SWEEP;
                     end else wcnt <= wcnt + 5'd1;
                 end
@@ -397,21 +434,21 @@ module tap_train #(
                         if ({1'b0, dcnt} + 3'd1 < dw_d) dcnt <= dcnt + 2'd1;
                         else begin
                             dcnt <= 2'd0;
-                            if (ds == v_hi) begin
+                            if (ds == u_hi) begin
                                 if (dc == last) drv_end <= 1'b1;
                                 else if (wait_mode) drv_wait <= 1'b1;
                                 else begin
                                     dc <= dc + 1'b1;
-                                    ds <= v_lo;
+                                    ds <= u_lo;
                                 end
-                            end else ds <= ds + 6'd1;
+                            end else ds <= u_next(ds, sq);
                         end
                     end
-                    if (drv_wait && ((!narrow && pt_end && rs == v_hi) || (rec_hold && !rk_active))) begin
+                    if (drv_wait && ((!narrow && pt_end && rs == u_hi) || (rec_hold && !rk_active))) begin
                         drv_wait <= 1'b0;
                         rec_hold <= 1'b0;
                         dc       <= dc + 1'b1;
-                        ds       <= v_lo;
+                        ds       <= u_lo;
                     end
                     // recorder: the same sequence, lat cycles later (after a driver's wait, lat cycles again)
                     if (!rec_on && !rec_hold) begin
@@ -426,8 +463,8 @@ module tap_train #(
                         rcnt   <= 2'd0;
                         pclean <= 8'hFF;
                         for (int p = 0; p < 8; p++) if (pass_now[p]) fany[p] <= 1'b1;
-                        if (rs == v_hi) begin
-                            for (int p = 0; p < 8; p++) npass[p] <= 7'd0;
+                        if (rs == u_hi) begin
+                            for (int p = 0; p < 8; p++) npass[p] <= 8'd0;
                             fany    <= 8'h00;
                             zfirst  <= 1'b0;
                             zvalid  <= z_any;
@@ -446,10 +483,10 @@ module tap_train #(
                                 else              st <= S_FLUSH;
                             end else begin
                                 rc <= rc + 1'b1;
-                                rs <= v_lo;
+                                rs <= u_lo;
                             end
                         end else begin
-                            rs <= rs + 6'd1;
+                            rs <= u_next(rs, sq);
                             for (int p = 0; p < 8; p++) npass[p] <= n_now[p];
                         end
                     end
@@ -468,8 +505,8 @@ module tap_train #(
                         tap     <= 1'b1;
                         dc      <= '0;
                         rc      <= '0;
-                        ds      <= v_lo;
-                        rs      <= v_lo;
+                        ds      <= u_lo;
+                        rs      <= u_lo;
                         rec_on  <= 1'b0;
                         drv_end <= 1'b0;
                         wcnt    <= 5'd0;
@@ -483,7 +520,7 @@ module tap_train #(
                         fany    <= 8'h00;
                         zfirst  <= 1'b1;
                         zvalid  <= 1'b0;
-                        for (int p = 0; p < 8; p++) npass[p] <= 7'd0;
+                        for (int p = 0; p < 8; p++) npass[p] <= 8'd0;
                         st <= S_SWEEP;
                     end else st <= S_FINISH;
                 end
@@ -532,7 +569,7 @@ module tap_train #(
             rk_ctr <= ctr;
         end else if (rk_on) rk_p <= rk_p + 3'd1;
         sa_sum   <= ra_sum;
-        sb_score <= 12'(sa_sum) * 12'(rk_mul);
+        sb_score <= 13'(sa_sum) * 13'(rk_mul);
         if (sb_v) begin
             for (int p = 0; p < 7; p++) begin
                 best[p] <= best[p+1];
