@@ -393,3 +393,74 @@ def first_failed(lines):
         if n > 0:
             return r["case"]
     return None
+
+
+# ---- the stretched axis (MODE.stretch: rtl/tap_train.sv, rtl/margin_scan.sv, rtl/rx_byte.sv) ----------------------
+def stretch_u(vref, sign, s_lo):
+    """The stretched code u (0..127) of a point driven at VREF code VREF with every trim's sign SIGN: VREF on the
+    half of sign S_LO (u < 64), VREF + 64 on the other."""
+    for name, v, top in (("vref", vref, 63), ("sign", sign, 1), ("s_lo", s_lo, 1)):
+        if not isinstance(v, (int, np.integer)) or isinstance(v, bool) or not 0 <= int(v) <= top:
+            raise ValueError(f"stretch_u: {name} must be 0..{top}, got {v!r}")
+    return int(vref) + (0 if int(sign) == int(s_lo) else 64)
+
+
+def stretch_point_map(map_lo, map_hi):
+    """The [point, strobe] pass map of a stretched margin scan (point i is u = 2i) from the two [VREF, strobe] pass
+    maps at the trims' common offset: MAP_LO at the sign S_LO (u < 64: point i at VREF 2i), MAP_HI at the other
+    (point 32 + j at VREF 2j)."""
+    lo = np.asarray(map_lo, dtype=bool)
+    hi = np.asarray(map_hi, dtype=bool)
+    if lo.shape != (64, 64) or hi.shape != (64, 64):
+        raise ValueError(f"maps of shape {lo.shape} and {hi.shape}, expected (64, 64)")
+    return np.concatenate([lo[0::2, :], hi[0::2, :]], axis=0)
+
+
+def stretched_n(col_lo, col_hi):
+    """A stretched sweep's passing points over u = 0..127 (N, 0..128) from the two pass columns over VREF (64 each)
+    at the sign S_LO (u < 64) and at the other (u >= 64)."""
+    a = np.asarray(col_lo, dtype=bool)
+    b = np.asarray(col_hi, dtype=bool)
+    if a.shape != (64,) or b.shape != (64,):
+        raise ValueError(f"columns of shape {a.shape} and {b.shape}, expected (64,)")
+    return int(a.sum() + b.sum())
+
+
+def stretched_rows(rows):
+    """A stretched scan's rows (lo, hi in u, n points, as SCAN_LOHI and SCAN_N give them) as rows on the point axis
+    (lo / 2, hi / 2, n; an empty row, which reads (127, 0, 0), as (63, 0, 0)), for rows_to_map and compare_rows;
+    and the number of rows that cannot be (an odd lo or hi, one beyond 0..126, lo above hi, n below the window's
+    points or above 64, an empty row not at 127, 0), which are given as empty."""
+    if len(rows) != 64:
+        raise ValueError(f"{len(rows)} rows, expected 64")
+    out, bad = [], 0
+    for lo, hi, n in rows:
+        if n == 0:
+            bad += (lo, hi) != (127, 0)
+            out.append((63, 0, 0))
+        elif lo % 2 or hi % 2 or not 0 <= lo <= hi <= 126 or not (hi - lo) // 2 + 1 <= n <= 64:
+            bad += 1
+            out.append((63, 0, 0))
+        else:
+            out.append((lo // 2, hi // 2, n))
+    return out, bad
+
+
+def tap_rank(n, half):
+    """Tap training's pick from N over the candidate codes (rtl/tap_train.sv's header): each code ranked by the
+    mean of N over codes c - HALF .. c + HALF that exist (sum x 60 // codes, the engine's integer scale), the middle
+    (first + last) // 2 of the longest run of consecutive codes at the highest rank, the lowest of equal runs."""
+    n = [int(x) for x in n]
+    if not n or any(x < 0 for x in n):
+        raise ValueError("tap_rank: N must be a non-empty list of counts >= 0")
+    if half not in (0, 1, 2):
+        raise ValueError(f"tap_rank: half must be 0, 1 or 2, got {half!r}")
+    last = len(n) - 1
+    score = []
+    for c in range(len(n)):
+        a, b = max(0, c - half), min(last, c + half)
+        score.append(sum(n[a:b + 1]) * 60 // (b - a + 1))
+    top = max(score)
+    runs = _runs(np.array([s == top for s in score]))
+    start, length = max(runs, key=lambda r: (r[1], -r[0]))
+    return start + (length - 1) // 2

@@ -1432,3 +1432,294 @@ async def scan(dut):
         c.figures["scan_us"] = (rec["fall"] - rec["rise"]) / 1000.0
     c.check("scan_us" in c.figures, "the whole-byte scan's time was measured")
     c.write()
+
+
+# ---- the stretched axis (MODE.stretch, STRETCH: rtl/rx_byte.sv, rtl/tap_train.sv, rtl/margin_scan.sv) -------------
+A_STRETCH = 0x5A            # STRETCH: [4:0] the common trim magnitude M
+M_STRETCH = 16              # MODE[4] stretch
+STRETCH_M_RESET = 31        # STRETCH's reset value
+# the trim sign that moves a pin's window in VREF codes up, the lower half of u (the RTL's S_LO; tests/
+# test_stretch_sign.py holds both RTL files to it and it to PinModel)
+S_LO = 1
+# the stretched scan against the model's map on the point axis (point i is u = 2i): one point (two codes of u),
+# in u and in strobe. A point takes one word of 16 bits and the model's contour is where such a word passes half
+# the time, so a point next to an edge passes or fails at random (a stray pass); the next point out is two codes
+# of u (about 5.6 mV at the slicer input, twice the noise's reach at 1 mV rms) beyond it and fails
+STRETCH_SCAN_TOL = 1
+# the scan's time in stretch mode against the unstretched scan's, cycles (the same 64 points a row: 0 expected;
+# the registered start and end may move by a cycle)
+STRETCH_SCAN_CYCLES = 2
+# the stretched training's strobe: the unstretched N (passing VREF codes) saturates at 64 for at least this many h1
+# codes there, so that the old training could not rank them
+STRETCH_SAT = 8
+# h1's tolerance against the model's pick on the stretched N: near the best h1 the stretched N changes by one or two
+# points a code and holds its maximum for one to three codes, and each of the two edges' points passes or fails at
+# random with one word a point (H1_DWELL = 1), so the logic's N is the model's within about one point at each
+# edge and its maximum may move by two codes along a flat top; h2 keeps H2_TOL (four words a point near the edges
+# and a five-code mean, rtl/tap_train.sv)
+STRETCH_H1_TOL = 2
+
+
+def stretch_cols(q, codes, mag):
+    """The pass columns over VREF of model Q at CODES (vref, strobe, h1, h2, fsel, fval, cal_en) with every trim at
+    (S_LO, MAG) and at (not S_LO, MAG): the two halves of the stretched axis."""
+    out = []
+    for sign in (S_LO, 1 - S_LO):
+        q.set_codes(**dict(codes, trim_sign=[sign] * 4, trim_mag=[mag] * 4))
+        mc = q.margin_column()
+        if mc.shape != (64,) or not np.all(np.isfinite(mc)):
+            raise ValueError("the model's margin column is not 64 finite numbers")
+        out.append(mc > 0.0)
+    return out
+
+
+def stretch_curve(q, strobe, mag, tap, fixed):
+    """The model's stretched N (passing points over u = 0..127, as the engine counts them) over the 64 codes of
+    TAP ("h1" or "h2") at STROBE, the other tap at FIXED; and the lowest and highest passing u at each code."""
+    n, edges = [], []
+    for code in range(64):
+        taps = dict(h1=code, h2=fixed) if tap == "h1" else dict(h1=fixed, h2=code)
+        a, b = stretch_cols(q, dict(vref=31, strobe=strobe, fsel=0, fval=0, cal_en=0, **taps), mag)
+        n.append(lanecheck.stretched_n(a, b))
+        u = np.concatenate([a, b])
+        edges.append((int(u.argmax()), 127 - int(u[::-1].argmax())) if u.any() else None)
+    return n, edges
+
+
+def stretch_strobe(lane, mag):
+    """The strobe code for the stretched training: the earliest sampling phase before pin 0's pulse centre where,
+    at h2 0 (the register's code during the h1 sweep) and untrimmed slicers, the unstretched eye is taller than
+    the VREF range at STRETCH_SAT h1 codes or more (N = 64 there: the unstretched training cannot rank them),
+    while on the stretched axis, at the h1 code the model's stretched N picks (tap_rank), the eye is taller than
+    64 points and both its edges lie inside u (lowest passing u at least 1, highest at most 126), and that pick
+    leaves codes on both sides (4 to 59). Returns (code, h1 codes saturated, the pick, its N, its edges) or Nones."""
+    q = lane.scan_model(0)
+    base = dict(vref=31, h2=0, fsel=0, fval=0, cal_en=0, trim_sign=[0] * 4, trim_mag=[0] * 4)
+    early = sorted((s for s in range(64) if q.eye.strobe_phase(s) < 0.0), key=q.eye.strobe_phase)
+    for s in early:
+        sat = 0
+        for h1 in range(64):
+            q.set_codes(strobe=s, h1=h1, **base)
+            sat += int((q.margin_column() > 0.0).sum()) == 64
+        if sat < STRETCH_SAT:
+            continue
+        n, edges = stretch_curve(q, s, mag, "h1", 0)
+        h1 = lanecheck.tap_rank(n, 0)
+        if edges[h1] and n[h1] > 64 and edges[h1][0] >= 1 and edges[h1][1] <= 126 and 4 <= h1 <= 59:
+            return s, sat, h1, n[h1], edges[h1]
+    return None, None, None, None, None
+
+
+@cocotb.test()
+async def stretch(dut):
+    c = Case("stretch")
+    if c.not_run():
+        return
+    lane = Lane(dut, 700)
+    await lane.start()
+    mag = STRETCH_M_RESET
+    # the registers: STRETCH's reset value and width, MODE.stretch's reset value, idle writes taken
+    got = await lane.read(A_STRETCH)
+    c.check(got == STRETCH_M_RESET, f"STRETCH reads its reset value {STRETCH_M_RESET} (reads {got})")
+    mode0 = await lane.read(A_MODE)
+    c.check(mode0 & M_STRETCH == 0, f"MODE.stretch 0 after reset (MODE reads {mode0:#x})")
+    await lane.write(A_STRETCH, 0xFFE7)
+    got = await lane.read(A_STRETCH)
+    c.check(got == 0x07, f"STRETCH holds 5 bits: 0xFFE7 written reads {got:#x}, 0x07 wanted")
+    await lane.write(A_STRETCH, mag)
+    c.check(await lane.read(A_STRETCH) == mag, f"STRETCH written {mag} idle reads {mag}")
+    c.check(not (await lane.read(A_ALIGN_STATUS)) & AL_REFUSED, "idle STRETCH writes not refused")
+
+    # what the outputs carry each cycle: (cycle, scan busy, train busy, vref, strobe, trim signs, trim magnitudes),
+    # pin 0's codes and whether the 32 trims are one code
+    log = {"on": False, "rows": []}
+
+    def hook(ln):
+        if not log["on"]:
+            return
+        vref, strobe, h1, h2, ts, tm, fsel, fval, cal_en, h1s = ln.codes
+        uniform = ts in (0, (1 << 32) - 1) and all(((tm >> (5 * j)) & 31) == (tm & 31) for j in range(32))
+        log["rows"].append((ln.cycle, int(ln.rx.scan_busy.value), int(ln.rx.train_busy.value), vref & 63, strobe,
+                            ts & 1, tm & 31, uniform))
+
+    def record(ln):
+        # the scan's tally on the point axis: point i (u = 2i) from VREF and the trims' sign
+        if ln.tally is not None:
+            pc = ln.pin_codes(ln.codes, 0)
+            u = lanecheck.stretch_u(pc["vref"], pc["trim_sign"][0], S_LO)
+            ln.tally.append((u // 2, pc["strobe"], [0] * 8))
+    lane.hooks += [hook, record]
+
+    def busy_span(rows, k):
+        on = [r[0] for r in rows if r[k]]
+        return (on[0], on[-1]) if on else None
+
+    # (c) first the unstretched scan of pin 0 at taps 0 (its time, and no trim driven outside stretch mode)
+    await lane.write(A_SCAN_MASK, 0x01)
+    log.update(on=True, rows=[])
+    await lane.write(A_CTRL, C_SCAN)
+    c.check(await lane.wait_status(S_SCAN_DONE, 6000), "the unstretched scan ends within 6000 cycles")
+    log["on"] = False
+    plain = busy_span(log["rows"], 1)
+    c.check(all(r[5] == 0 and r[6] == 0 for r in log["rows"]),
+            "outside stretch mode the scan drives no trim (the registers' 0, 0 throughout)")
+
+    # (a) the stretched scan of pin 0 at taps 0, with (d) a STRETCH write under it
+    await lane.write(A_MODE, mode0 | M_STRETCH)
+    got = await lane.read(A_MODE)
+    c.check(got == mode0 | M_STRETCH, f"MODE.stretch written 1 idle: MODE reads {got:#x}")
+    log.update(on=True, rows=[])
+    lane.tally = []
+    await lane.write(A_CTRL, C_SCAN)
+    await lane.cycles(40)
+    await lane.write(A_STRETCH, 9)
+    got = await lane.read(A_STRETCH)
+    c.check(got == mag, f"(d) a STRETCH write (9) under the running scan dropped: reads {got}, {mag} wanted")
+    c.check(bool((await lane.read(A_ALIGN_STATUS)) & AL_REFUSED), "(d) the STRETCH write under the scan refused")
+    ok = await lane.wait_status(S_SCAN_DONE, 6000)
+    log["on"] = False
+    tally, lane.tally = lane.tally, None
+    c.check(ok, "the stretched scan ends within 6000 cycles")
+    rows_log = log["rows"]
+    stretched = busy_span(rows_log, 1)
+    c.check(all(r[7] for r in rows_log), "the 32 trims one code in every cycle of the stretched scan")
+    n_m = sum(1 for r in rows_log if r[1] and r[6] == mag)
+    c.check(n_m >= 64 * (64 + SCAN_SETTLE), f"the trims at magnitude {mag} in {n_m} cycles of the scan, "
+                                           f"{64 * (64 + SCAN_SETTLE)} at least (every point)")
+    c.check(all(r[6] in (0, mag) for r in rows_log if r[1]), f"the trims at magnitude 0 or {mag} alone in the scan")
+    # (c) the scan's time
+    if plain and stretched:
+        dp, ds_ = plain[1] - plain[0], stretched[1] - stretched[0]
+        c.figures["stretch_scan_cycles_plain_stretched"] = [dp, ds_]
+        c.figures["stretch_scan_us"] = round(ds_ * 8e-3, 3)
+        c.check(abs(ds_ - dp) <= STRETCH_SCAN_CYCLES, f"(c) the stretched scan takes {ds_} cycles, the unstretched "
+                                                      f"{dp} (within {STRETCH_SCAN_CYCLES})")
+    else:
+        c.check(False, "(c) both scans' busy spans seen")
+    if ok:
+        rows_u = []
+        for s in range(64):
+            await lane.write(A_SCAN_SEL, s)
+            lohi = await lane.read(A_SCAN_LOHI)
+            n = await lane.read(A_SCAN_N)
+            rows_u.append((lohi & 127, (lohi >> 8) & 127, n))
+        rows, incons = lanecheck.stretched_rows(rows_u)
+        # the model's map on the point axis at the scan's conditions, taps 0
+        q = lane.scan_model(0)
+        maps = []
+        for sign in (S_LO, 1 - S_LO):
+            q.set_codes(vref=31, strobe=0, h1=0, h2=0, trim_sign=[sign] * 4, trim_mag=[mag] * 4, fsel=0, fval=0,
+                        cal_en=0)
+            maps.append(lanecheck.pass_map(q.margin_map()))
+        pm = lanecheck.stretch_point_map(*maps)
+        q.set_codes(vref=31, strobe=0, h1=0, h2=0, trim_sign=[0] * 4, trim_mag=[0] * 4, fsel=0, fval=0, cal_en=0)
+        plain_map = lanecheck.pass_map(q.margin_map())
+        np.savez(os.path.join(os.path.dirname(RESULTS), "stretch_scan.npz"), rows_u=np.array(rows_u), model=pm,
+                 plain=plain_map)
+        bad, incons2 = lanecheck.compare_rows(rows, pm, tol=STRETCH_SCAN_TOL)
+        c.figures["stretch_scan_points_off"] = bad
+        c.check(incons == 0 and incons2 == 0, f"the stretched scan: {incons} rows whose lo, hi, n in u cannot be")
+        c.check(bad == 0, f"the stretched scan: {bad} points differ from the model's map on u beyond "
+                          f"{STRETCH_SCAN_TOL} point of its edge")
+        # each row's lo and hi in u against the model's window on u, where the model's eye is open at that row and
+        # at both neighbours (4 points or more), so that the strobe's own edge does not count
+        mlen = lanecheck.window_lengths(pm)
+        worst, n_rows, both = 0, 0, 0
+        for s in range(64):
+            if min(mlen[max(0, s - 1):s + 2]) < 4:
+                continue
+            runs = lanecheck._runs(pm[:, s])
+            st, ln_ = max(runs, key=lambda r: (r[1], -r[0]))
+            lo_m, hi_m = 2 * st, 2 * (st + ln_ - 1)
+            lo, hi, n = rows_u[s]
+            n_rows += 1
+            d = max(abs(lo - lo_m), abs(hi - hi_m))
+            worst = max(worst, d)
+            c.check(d <= 2 * STRETCH_SCAN_TOL, f"stretched row {s}: lo, hi {lo}, {hi} in u against the model's "
+                                               f"{lo_m}, {hi_m} (within {2 * STRETCH_SCAN_TOL})")
+            # the premise: rows where the eye is taller than the VREF range unstretched and has both edges in u
+            if plain_map[:, s].all() and lo_m >= 2 and hi_m <= 124:
+                both += 1
+        c.figures["stretch_scan_rows_compared_worst_u"] = [n_rows, worst]
+        c.figures["stretch_scan_rows_taller_than_vref_both_edges_in_u"] = both
+        c.check(both >= 4, f"{both} rows where the unstretched eye fills the VREF range and the stretched one has "
+                           f"both edges inside u (at least 4: the premise)")
+        # SCAN_BEST: the rule on the scan's own rows exactly; on the model's map within one point
+        sb = await lane.read(A_SCAN_BEST)
+        b_row, b_n = sb & 63, (sb >> 8) & 127
+        r_row, r_n = lanecheck.best_window(lanecheck.row_lengths(rows)) if incons == 0 else (None, None)
+        m_row, m_n = lanecheck.best_window(mlen)
+        c.figures["stretch_best_row_n_rows_model"] = [b_row, b_n, r_row, r_n, m_row, m_n]
+        c.check((b_row, b_n) == (r_row, r_n), f"stretched SCAN_BEST row {b_row} length {b_n} points, the scan's own "
+                                              f"rows give row {r_row} length {r_n}")
+        c.check(abs(b_n - m_n) <= STRETCH_SCAN_TOL, f"stretched best window {b_n} points, the model's {m_n} "
+                                                    f"(within {STRETCH_SCAN_TOL})")
+        c.check(b_n > 32, f"the stretched best window ({b_n} points) longer than the VREF range (32 points)")
+        # SCAN_ERRS: the model's own bit errors in the counted words, the points taken in order on u
+        errs = await lane.read(A_SCAN_ERRS)
+        try:
+            pe = lanecheck.scan_point_errors(tally, SCAN_SETTLE)
+            truth = int(pe[:, :, [0]].sum())
+            want = min(truth, 0xFFFF)
+            c.figures["stretch_scan_errs_model_errs"] = [errs, truth]
+            c.check(truth > 0, "the model's words hold errors in the stretched scan (a premise)")
+            c.check(abs(errs - want) <= ERRS_TOL * want, f"stretched SCAN_ERRS {errs} against the model's {truth} "
+                                                         f"bit errors in the counted words (within {ERRS_TOL:.0%})")
+        except ValueError as e:
+            c.check(False, f"the stretched scan's points did not reach the model as u = 0, 2, .., 126 in order "
+                           f"on every row ({e})")
+
+    # (b) the stretched tap training at a strobe where the unstretched eye fills the VREF range
+    s_tr, sat, h1_0, n_0, e_0 = stretch_strobe(lane, mag)
+    c.check(s_tr is not None, f"the model has a strobe code where the unstretched N saturates at 64 for "
+                              f"{STRETCH_SAT} h1 codes or more and the stretched eye has both edges in u")
+    if s_tr is None:
+        c.write()
+        return
+    c.figures["stretch_train_strobe_h1_codes_saturated_pick_n_edges"] = [s_tr, sat, h1_0, n_0, list(e_0)]
+    c.check(await lane.write_strobe(s_tr), f"the strobe output reaches {s_tr}")
+    mode_tr = (mode0 & ~1) | M_STRETCH          # no calibration after training: the taps alone
+    await lane.write(A_MODE, mode_tr)
+    await lane.cycles(8)
+    log.update(on=True, rows=[])
+    await lane.write(A_CTRL, C_TRAIN)
+    await lane.cycles(40)
+    await lane.write(A_MODE, mode_tr & ~M_STRETCH)
+    got = await lane.read(A_MODE)
+    c.check(got == mode_tr, f"(d) a MODE write (stretch 0) under the running training dropped: MODE reads {got:#x}, "
+                            f"{mode_tr:#x} wanted")
+    c.check(bool((await lane.read(A_ALIGN_STATUS)) & AL_REFUSED), "(d) the MODE write under the training refused")
+    # the search's worst case (rtl/tap_train.sv's header, stretch mode): h1 64 x 128, h2 4 x 64 x 128, the waits
+    ok = await lane.wait_status(S_TRAIN_DONE, 44000)
+    log["on"] = False
+    c.check(ok, "the stretched training ends within 44000 cycles")
+    rows_log = log["rows"]
+    span = busy_span(rows_log, 2)
+    if span:
+        c.figures["stretch_train_cycles"] = span[1] - span[0]
+    drv = [r for r in rows_log if r[2] and r[6] == mag]
+    c.check(all(r[7] for r in rows_log), "the 32 trims one code in every cycle of the stretched training")
+    c.check(all(r[6] in (0, mag) for r in rows_log if r[2]), f"the trims at magnitude 0 or {mag} alone in training")
+    first = [lanecheck.stretch_u(r[3], r[5], S_LO) for r in drv[:128]]
+    c.check(first == list(range(128)), f"the training's first code sweeps u = 0 .. 127 in order, one word a point "
+                                       f"(seen {first[:4]} .. {first[-4:]}, {len(first)} points)")
+    await lane.cycles(3)
+    pc = lane.pin_codes(lane.codes, 0)
+    c.check(pc["trim_sign"] == [0] * 4 and pc["trim_mag"] == [0] * 4,
+            f"after training the trims are the registers' again (0, 0): {pc['trim_sign']}, {pc['trim_mag']}")
+    if ok:
+        for p in range(8):
+            h1 = await lane.read(A_H1 + p)
+            h2 = await lane.read(A_H2 + p)
+            q = lane.scan_model(p)
+            n1, _ = stretch_curve(q, s_tr, mag, "h1", 0)
+            w1 = lanecheck.tap_rank(n1, 0)
+            # h2 is swept with h1 at the trained code (the engine's), so the model's h2 is taken there
+            n2, _ = stretch_curve(q, s_tr, mag, "h2", h1)
+            w2 = lanecheck.tap_rank(n2, 2)
+            c.figures[f"stretch_pin{p}_h1_h2_model"] = [h1, h2, w1, w2, n1[w1], n2[w2]]
+            c.check(abs(h1 - w1) <= STRETCH_H1_TOL, f"pin {p}: stretched h1 {h1} against the model's pick {w1} on the "
+                                                    f"stretched N (within {STRETCH_H1_TOL})")
+            c.check(abs(h2 - w2) <= H2_TOL, f"pin {p}: stretched h2 {h2} against the model's pick {w2} on the "
+                                            f"stretched N at h1 {h1} (within {H2_TOL})")
+    c.write()

@@ -19,7 +19,7 @@ import xml.etree.ElementTree as ET
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 # the order of the cases in tests/logic/logic_bench.py, in which cocotb runs them
-CASES = ["regs", "cal_fail", "cal_reach", "latency", "prbs", "fifo", "align", "train_cal", "scan"]
+CASES = ["regs", "cal_fail", "cal_reach", "latency", "prbs", "fifo", "align", "train_cal", "scan", "stretch"]
 TOP = "rxloop_top"          # benches/rxloop_top.sv: rx_byte as u_rx and the eight deser28's stand-in
 SEED = 20261219
 

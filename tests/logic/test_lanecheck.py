@@ -244,6 +244,42 @@ check("counting pattern: paired one word off from the start: the first word is n
 check("counting pattern: no words fails", lambda: lc.count_faults([], 0), raises=ValueError)
 check("counting pattern: a 17-bit word fails", lambda: lc.count_faults([0x10000], 0), raises=ValueError)
 
+# the stretched axis: u of a point, the scan's point map, N over u, the rows on the point axis, the taps' rank
+check("stretch u: the sign S_LO is the lower half", lambda: lc.stretch_u(17, 1, 1), 17)
+check("stretch u: the other sign the upper", lambda: lc.stretch_u(17, 0, 1), 81)
+check("stretch u: with S_LO 0 the halves trade", lambda: (lc.stretch_u(17, 0, 0), lc.stretch_u(17, 1, 0)), (17, 81))
+check("stretch u: VREF 64 fails", lambda: lc.stretch_u(64, 1, 1), raises=ValueError)
+_ML = np.zeros((64, 64), bool); _ML[40:64, 3] = True; _ML[41, 5] = True
+_MH = np.zeros((64, 64), bool); _MH[0:11, 3] = True; _MH[1, 5] = True
+_PM = lc.stretch_point_map(_ML, _MH)
+check("stretch map: strobe 3 passes at the points of u 40..62 and 64..74 (even u)",
+      lambda: [int(i) for i in np.nonzero(_PM[:, 3])[0]], list(range(20, 32)) + list(range(32, 38)))
+check("stretch map: an odd VREF code is no point", lambda: bool(_PM[:, 5].any()), False)
+check("stretch map: the maps not swapped (lower half from MAP_LO)",
+      lambda: [int(i) for i in np.nonzero(lc.stretch_point_map(_MH, _ML)[:, 3])[0]], list(range(0, 6)) + list(range(52, 64)))
+check("stretch map: a map of the wrong shape fails", lambda: lc.stretch_point_map(_ML[:32], _MH), raises=ValueError)
+check("stretched N: 24 + 11 points", lambda: lc.stretched_n(_ML[:, 3], _MH[:, 3]), 35)
+check("stretched N: every point of both halves is 128 (past 7 bits)",
+      lambda: lc.stretched_n(np.ones(64, bool), np.ones(64, bool)), 128)
+check("stretched N: a short column fails", lambda: lc.stretched_n(np.ones(63, bool), np.ones(64, bool)), raises=ValueError)
+_SR = [(40, 74, 18)] + [(127, 0, 0)] * 62 + [(0, 126, 64)]
+check("stretched rows: u halved, an empty row at (63, 0)", lambda: lc.stretched_rows(_SR),
+      ([(20, 37, 18)] + [(63, 0, 0)] * 62 + [(0, 63, 64)], 0))
+check("stretched rows: an odd lo, an empty row at (63, 0) and n below the window are inconsistent",
+      lambda: lc.stretched_rows([(41, 75, 18), (63, 0, 0), (40, 74, 17)] + [(127, 0, 0)] * 61)[1], 3)
+check("stretched rows: 63 rows fail", lambda: lc.stretched_rows(_SR[:63]), raises=ValueError)
+check("tap rank: a peak at 3", lambda: lc.tap_rank([70, 72, 75, 80, 76, 71], 0), 3)
+check("tap rank: the longest run of the best, not the first", lambda: lc.tap_rank([90, 80, 90, 90, 90, 80], 0), 3)
+check("tap rank: two runs as long, the lower, rounded down", lambda: lc.tap_rank([5, 9, 9, 5, 9, 9], 0), 1)
+_SPIKE = [60, 60, 100, 60, 60, 60, 90, 90, 90, 90, 90, 60, 60]
+check("tap rank: one code, the lone spike at 2", lambda: lc.tap_rank(_SPIKE, 0), 2)
+check("tap rank: the mean over five codes, the plateau's middle 8 (450 x 60 / 5)", lambda: lc.tap_rank(_SPIKE, 2), 8)
+check("tap rank: the window cut at the ends (codes 8, 9 of a ramp's end: 5400 both, the lower)",
+      lambda: lc.tap_rank([80, 80, 100, 60, 60, 60, 90, 90, 90, 90], 2), 8)
+check("tap rank: N past 64 ranks (100 above 99)", lambda: lc.tap_rank([99, 100, 99], 0), 1)
+check("tap rank: half 3 fails", lambda: lc.tap_rank([1, 2], 3), raises=ValueError)
+check("tap rank: no codes fails", lambda: lc.tap_rank([], 0), raises=ValueError)
+
 # the first failed case of a run's results (a failed case ends the run)
 ok_line = '{"case": "regs", "checks": 132, "failed": 0, "notes": [], "figures": {}}'
 bad_line = '{"case": "cal_fail", "checks": 36, "failed": 4, "notes": ["x"], "figures": {}}'

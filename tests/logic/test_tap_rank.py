@@ -12,7 +12,11 @@ point for h2 (H2_DWELL = 1) must miss the flaky pin's answer (the four words are
 missing table must fail the run. Last, a table with no flaky band at a VREF sweep of 9 codes (28 .. 36, the
 heights divided by 6: a narrow sweep, where the driver waits at each code's end for the rank engine) and of 32
 codes (16 .. 47, heights halved): N is then each span's overlap with the sweep, and the answers are the rule's
-on those counts."""
+on those counts. Then the stretched axis (STRETCH = 1, the sweep u = 0 .. 127): both tables with every height
+doubled (up to 128, about the middle u = 64; the flaky band kept), so that N runs past 64 and the window's sum
+past 320 (the widths of tap_train's header: N 8 bits, the sum 10, the score 13) and the answers are the rule's on
+N over u; in the second table pin 6 is a 'tall' one for both taps (N 128 over a plateau of codes, less on either
+side), whose answers a width of N or of the sum too narrow for 128 moves."""
 import os
 import shutil
 import subprocess
@@ -53,6 +57,8 @@ def profile(kind):
         return np.where(((c >= 2) & (c <= 4)) | ((c >= 20) & (c <= 30)) | ((c >= 50) & (c <= 56)), 46, 40)
     if kind == "flat64":
         return np.full(64, 64)
+    if kind == "tall":           # doubled on the stretched axis: N 128 at codes 20-30 (h1 and h2 25), 112-118 beyond
+        return np.where((c >= 20) & (c <= 30), 64, 60 - np.abs(c - 25) // 2)
     if kind == "none":
         return np.zeros(64, int)
     if kind == "edge0":
@@ -96,22 +102,26 @@ KINDS = [[["peak10", "noisy", "flat64", "none", "edge0", "edge63", "asym", "plat
           ["runs3", "runstie", "runs2lo", "runs2", "flaky", "plateau", "none", "edge63"]]]
 
 
-def table(path, kinds, vlo=0, vhi=63, scale=1):
+def table(path, kinds, vlo=0, vhi=63, scale=1, up=1):
     """The spans' table for the bench and the rule's answers at a VREF sweep of vlo .. vhi (N: each span's
-    overlap with the sweep; no flaky band allowed in a cut sweep), the profiles' heights divided by scale."""
+    overlap with the sweep; no flaky band allowed in a cut sweep), the profiles' heights divided by scale; with
+    up = 2 the stretched axis: heights doubled (at most 128), the spans about u = 64, the sweep vlo .. 64 + vhi."""
     words, want = [], []
+    mid, top = 32 * up, 64 * up
+    if up == 2:
+        vhi = 64 + vhi
     for t in (0, 1):
         for p in range(8):
-            n = np.minimum(profile(kinds[t][p]) // scale, 64)
+            n = np.minimum(up * profile(kinds[t][p]) // scale, top)
             ncut = np.zeros(64, int)
             for c in range(64):
                 fl = 2 if (kinds[t][p] == "flaky" and 40 <= c <= 45) else 0
-                if fl and (vlo, vhi) != (0, 63):
+                if fl and (vlo, vhi) != (0, top - 1):
                     raise ValueError("a flaky band in a cut sweep")
                 if n[c] == 0:
-                    words += [63, 0, 0]          # lo > hi: no point passes
+                    words += [top - 1, 0, 0]     # lo > hi: no point passes
                 else:
-                    lo, hi = 32 - n[c] // 2, 32 - n[c] // 2 + n[c] - 1
+                    lo, hi = mid - n[c] // 2, mid - n[c] // 2 + n[c] - 1
                     words += [lo, hi, fl]
                     ncut[c] = max(0, min(hi, vhi) - max(lo, vlo) + 1)
             want.append(int(rule(ncut, 0 if t == 0 else 2)))
@@ -120,10 +130,10 @@ def table(path, kinds, vlo=0, vhi=63, scale=1):
     return want[:8], want[8:]
 
 
-def run(work, spans, dwell, vlo=0, vhi=63):
-    vvp = os.path.join(work, f"tb_{dwell}_{vlo}_{vhi}.vvp")
+def run(work, spans, dwell, vlo=0, vhi=63, stretch=0):
+    vvp = os.path.join(work, f"tb_{dwell}_{vlo}_{vhi}_{stretch}.vvp")
     r = subprocess.run(["iverilog", "-g2012", f"-DH2DW={dwell}", f'-DSPANS_FILE="{spans}"', f"-DVLO={vlo}",
-                        f"-DVHI={vhi}", "-o", vvp,
+                        f"-DVHI={vhi}", f"-DSTRETCH={stretch}", "-o", vvp,
                         os.path.join(HERE, "tb_tap_rank.sv"), os.path.join(ROOT, "rtl", "tap_train.sv")],
                        capture_output=True, text=True)
     if r.returncode:
@@ -141,7 +151,7 @@ def run(work, spans, dwell, vlo=0, vhi=63):
 # the reference rule on answers worked by hand (the profiles' comments), h1 (HALF 0) and h2 (HALF 2)
 HAND = [("noisy", 0, 1), ("runs2", 0, 36), ("runs2", 2, 36), ("runs2lo", 0, 10), ("runs2lo", 2, 10),
         ("runstie", 0, 13), ("runstie", 2, 13), ("runs3", 0, 25), ("runs3", 2, 25), ("flat64", 2, 31),
-        ("none", 0, 31), ("peak10", 2, 10)]
+        ("none", 0, 31), ("peak10", 2, 10), ("tall", 0, 25), ("tall", 2, 25)]
 
 work = tempfile.mkdtemp(prefix="tap_rank_")
 try:
@@ -177,6 +187,19 @@ try:
                 check(f"sweep {vlo}..{vhi}, h2, pin {p} ({cut[1][p]}): {g2[p]} against {w2[p]}", g2[p] == w2[p])
         except RuntimeError as e:
             check(f"sweep {vlo}..{vhi}: the bench runs", False, str(e))
+    # the stretched axis: heights doubled, N up to 128 over u = 0 .. 127
+    for k, kinds in enumerate(KINDS):
+        if k == 1:                       # pin 6: tall for h1 and for h2 (there in place of none)
+            kinds = [[("tall" if p == 6 else x) for p, x in enumerate(row)] for row in kinds]
+        spans = os.path.join(work, f"spans_u_{k}.hex")
+        w1, w2 = table(spans, kinds, up=2)
+        try:
+            g1, g2 = run(work, spans, 4, stretch=1)
+            for p in range(8):
+                check(f"stretched, table {k}, h1, pin {p} ({kinds[0][p]}): {g1[p]} against {w1[p]}", g1[p] == w1[p])
+                check(f"stretched, table {k}, h2, pin {p} ({kinds[1][p]}): {g2[p]} against {w2[p]}", g2[p] == w2[p])
+        except RuntimeError as e:
+            check(f"stretched, table {k}: the bench runs", False, str(e))
     try:
         run(work, os.path.join(work, "missing.hex"), 4)
         check("a missing table fails", False, "the run gave eight pins")
