@@ -446,6 +446,25 @@ def stretched_rows(rows):
     return out, bad
 
 
+def point_rows(passes):
+    """The rows a margin scan records from its points' verdicts: PASSES a boolean [point, strobe] array (64 x 64;
+    a point passes when the counted word of every masked pin is clean), each strobe row's (lo, hi, n) as
+    rtl/margin_scan.sv keeps them: the longest run of passing points (the lowest of equal runs, as its strict
+    'longer than' keeps the first), n the passing points; a row with none (63, 0, 0)."""
+    a = np.asarray(passes)
+    if a.shape != (64, 64) or a.dtype != bool:
+        raise ValueError(f"point_rows: a boolean map of shape (64, 64) expected, got {a.dtype} {a.shape}")
+    out = []
+    for s in range(64):
+        runs = _runs(a[:, s])
+        if not runs:
+            out.append((63, 0, 0))
+            continue
+        st, ln = max(runs, key=lambda r: (r[1], -r[0]))
+        out.append((st, st + ln - 1, int(a[:, s].sum())))
+    return out
+
+
 def tap_rank(n, half):
     """Tap training's pick from N over the candidate codes (rtl/tap_train.sv's header): each code ranked by the
     mean of N over codes c - HALF .. c + HALF that exist (sum x 60 // codes, the engine's integer scale), the middle

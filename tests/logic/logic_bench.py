@@ -12,7 +12,7 @@ waits until it has arrived (RxLoop.write_strobe).
 
 Cases (each starts from reset with fresh models of fixed seeds; each counts its failed checks; every wait is
 bounded by a cycle count, and a wait that runs out is a failed check). They run cheap ones first, in the order regs,
-cal_fail, cal_reach, latency, prbs, fifo, align, train_cal, scan (tests/logic/run_cocotb.py, CASES); a case that fails a check ends
+cal_fail, cal_reach, latency, prbs, fifo, align, train_cal, scan, stretch (tests/logic/run_cocotb.py, CASES); a case that fails a check ends
 the run, the cases after it writing "not run" (the verdict is known; LOGIC_BENCH_ALL=1 runs every case). The
 model's margin maps and best taps are kept by their inputs for the whole run (MEMO), as the cases ask for the same
 ones at the same codes:
@@ -99,6 +99,16 @@ ones at the same codes:
               PRBS7 no error; unequal slips written read back, a slip_apply after the write changes nothing, the
               check reads 2 - slip (mod 16) on each pin, and slip_apply brings every pin to 2, aligned again. A
               swapped slip direction (slip - shift, or the word taken later instead of earlier) fails the case
+  stretch     the stretched axis (MODE.stretch, STRETCH): STRETCH's reset value 31 and width, MODE.stretch 0 after
+              reset; pin 0's margin scan at taps 0 unstretched (no trim driven) and stretched, both started with
+              the strobe output at 0: the same cycles (STRETCH_SCAN_CYCLES), the 32 trims one code at magnitude
+              STRETCH in every point, the points reaching the model as u = 0, 2, .., 126 in order on every row,
+              the rows in u exactly the rule on the counted words (the rows where the strobe crosses a UI boundary
+              left out), against the model's map on u within STRETCH_SCAN_TOL, SCAN_BEST, SCAN_ERRS; a STRETCH
+              write under the scan refused; then the stretched tap training at a strobe code where the unstretched
+              N saturates at 64 (stretch_strobe): its first code sweeps u = 0 .. 127, a MODE write under it refused,
+              the trims the registers' again after it, each pin's h1 and h2 against the model's pick on the
+              stretched N (lanecheck.tap_rank)
 Results go to the JSON-lines file $LOGIC_RESULTS, one line a case; tests/logic/run_cocotb.py sums them.
 """
 import json
@@ -1444,7 +1454,10 @@ S_LO = 1
 # the stretched scan against the model's map on the point axis (point i is u = 2i): one point (two codes of u),
 # in u and in strobe. A point takes one word of 16 bits and the model's contour is where such a word passes half
 # the time, so a point next to an edge passes or fails at random (a stray pass); the next point out is two codes
-# of u (about 5.6 mV at the slicer input, twice the noise's reach at 1 mV rms) beyond it and fails
+# of u (about 5.6 mV at the slicer input, twice the noise's reach at 1 mV rms) beyond it and fails. (In the runs
+# of this case on 2026-12-22 that did not hold at every row: pin 0's word model passed points outside the
+# statistical eye's contour in 0.3 % to 19 % of its words, and at row 13 its edge lay two points outside; the
+# checks against the map below failed there, while the rows matched the counted words exactly.)
 STRETCH_SCAN_TOL = 1
 # the scan's time in stretch mode against the unstretched scan's, cycles (the same 64 points a row: 0 expected;
 # the registered start and end may move by a cycle)
@@ -1543,11 +1556,13 @@ async def stretch(dut):
                             ts & 1, tm & 31, uniform))
 
     def record(ln):
-        # the scan's tally on the point axis: point i (u = 2i) from VREF and the trims' sign
+        # the scan's tally on the point axis: point i (u = 2i) from VREF and the trims' sign; an odd u is
+        # recorded as 100 + u, no point, so that the check of the sequence below fails on it (a point index
+        # alone would take u = 2i + 1 for point i)
         if ln.tally is not None:
             pc = ln.pin_codes(ln.codes, 0)
             u = lanecheck.stretch_u(pc["vref"], pc["trim_sign"][0], S_LO)
-            ln.tally.append((u // 2, pc["strobe"], [0] * 8))
+            ln.tally.append((u // 2 if u % 2 == 0 else 100 + u, pc["strobe"], [0] * 8))
     lane.hooks += [hook, record]
 
     def busy_span(rows, k):
@@ -1568,6 +1583,10 @@ async def stretch(dut):
     await lane.write(A_MODE, mode0 | M_STRETCH)
     got = await lane.read(A_MODE)
     c.check(got == mode0 | M_STRETCH, f"MODE.stretch written 1 idle: MODE reads {got:#x}")
+    # the unstretched scan started with the strobe output at 0 (its reset value); after it the output steps back
+    # from 63 one code a cycle, and a scan started before it arrives waits for it in its ramp (27 cycles in the
+    # first run of this case), which (c) would count as the stretched scan's own: start this one from 0 too
+    c.check(await lane.write_strobe(0), "the strobe output back at 0 before the stretched scan")
     log.update(on=True, rows=[])
     lane.tally = []
     await lane.write(A_CTRL, C_SCAN)
@@ -1614,8 +1633,10 @@ async def stretch(dut):
         pm = lanecheck.stretch_point_map(*maps)
         q.set_codes(vref=31, strobe=0, h1=0, h2=0, trim_sign=[0] * 4, trim_mag=[0] * 4, fsel=0, fval=0, cal_en=0)
         plain_map = lanecheck.pass_map(q.margin_map())
+        # kept for a look afterwards: the rows read, the model's maps, and each cycle's (point, strobe, pin 0's bit
+        # errors in the word the models gave)
         np.savez(os.path.join(os.path.dirname(RESULTS), "stretch_scan.npz"), rows_u=np.array(rows_u), model=pm,
-                 plain=plain_map)
+                 plain=plain_map, tally=np.array([(t[0], t[1], t[2][0]) for t in tally], dtype=int).reshape(-1, 3))
         bad, incons2 = lanecheck.compare_rows(rows, pm, tol=STRETCH_SCAN_TOL)
         c.figures["stretch_scan_points_off"] = bad
         c.check(incons == 0 and incons2 == 0, f"the stretched scan: {incons} rows whose lo, hi, n in u cannot be")
@@ -1659,6 +1680,25 @@ async def stretch(dut):
         errs = await lane.read(A_SCAN_ERRS)
         try:
             pe = lanecheck.scan_point_errors(tally, SCAN_SETTLE)
+            # the rows exactly as the rule gives them from the words the scan counted (pin 0's model's own bit
+            # errors in each point's counted word), no tolerance, on every row but those where the strobe steps
+            # across a UI boundary (the model's slip changes from the row before): there the checker takes up the
+            # new phase only at the first clean words after a failing stretch (rtl/prbs7_chk.sv: a reload needs 23
+            # clean bits received, and the reloading word counts), so a row whose first points fail loses one or
+            # two passing points at its lower edge against the model's truth (rows 16 and 48, in the first run
+            # of this check); elsewhere nothing but the recording lies between the two.
+            # (The comparisons with the model's map above hold the words against the statistical eye's contour
+            # too: pin 0's word model alone, swept as the scan sweeps, passed points outside that contour in 0.3 %
+            # to 19 % of its words at rows 13, 20, 26 and 55, and passed u = 48 at row 13 in 99.7 %, two points
+            # outside the contour's edge at 52; by hand, 300 sweeps a row.)
+            want_rows = lanecheck.point_rows(pe[:, :, 0] == 0)
+            slip_rows = [s for s in range(1, 64) if q.eye.strobe_ui(s) != q.eye.strobe_ui(s - 1)]
+            off_rows = [s for s in range(64) if rows[s] != want_rows[s] and s not in slip_rows]
+            c.figures["stretch_scan_rows_off_words_slip_rows"] = [len(off_rows), slip_rows]
+            c.check(incons == 0 and not off_rows and len(slip_rows) <= 4,
+                    f"the stretched rows against the rule on the counted words: rows {off_rows[:8]} differ "
+                    f"(first: {[(rows[s], want_rows[s]) for s in off_rows[:2]]}; {len(slip_rows)} slip rows left "
+                    f"out, 4 at most)")
             truth = int(pe[:, :, [0]].sum())
             want = min(truth, 0xFFFF)
             c.figures["stretch_scan_errs_model_errs"] = [errs, truth]

@@ -268,6 +268,23 @@ check("stretched rows: u halved, an empty row at (63, 0)", lambda: lc.stretched_
 check("stretched rows: an odd lo, an empty row at (63, 0) and n below the window are inconsistent",
       lambda: lc.stretched_rows([(41, 75, 18), (63, 0, 0), (40, 74, 17)] + [(127, 0, 0)] * 61)[1], 3)
 check("stretched rows: 63 rows fail", lambda: lc.stretched_rows(_SR[:63]), raises=ValueError)
+_PR = np.zeros((64, 64), dtype=bool)
+_PR[2:5, 0] = True                   # row 0: two runs of 3 (2..4, 10..12): the lower
+_PR[10:13, 0] = True
+_PR[5:7, 1] = True                   # row 1: a run of 2, then the longer 20..23
+_PR[20:24, 1] = True
+_PR[30:35, 2] = True                 # row 2: the longer run first (30..34), then 40..41
+_PR[40:42, 2] = True
+_PR[:, 3] = True                     # row 3: every point
+check("point rows: the lower of equal runs, n both", lambda: lc.point_rows(_PR)[0], (2, 4, 6))
+check("point rows: the longer run second", lambda: lc.point_rows(_PR)[1], (20, 23, 6))
+check("point rows: the longer run first", lambda: lc.point_rows(_PR)[2], (30, 34, 7))
+check("point rows: every point (0, 63, 64)", lambda: lc.point_rows(_PR)[3], (0, 63, 64))
+check("point rows: a row with no passing point (63, 0, 0)", lambda: lc.point_rows(_PR)[4], (63, 0, 0))
+check("point rows: the map transposed (strobe first) gives other rows", lambda: lc.point_rows(_PR.T)[2] != (30, 34, 7),
+      True)
+check("point rows: a 63-point map fails", lambda: lc.point_rows(_PR[:63]), raises=ValueError)
+check("point rows: error counts, not verdicts, fail", lambda: lc.point_rows(_PR.astype(int)), raises=ValueError)
 check("tap rank: a peak at 3", lambda: lc.tap_rank([70, 72, 75, 80, 76, 71], 0), 3)
 check("tap rank: the longest run of the best, not the first", lambda: lc.tap_rank([90, 80, 90, 90, 90, 80], 0), 3)
 check("tap rank: two runs as long, the lower, rounded down", lambda: lc.tap_rank([5, 9, 9, 5, 9, 9], 0), 1)
