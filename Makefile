@@ -9,7 +9,7 @@ KLAYOUT_PY ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 TAPS_PARTS ?= 1
 MEMORY_ARGS ?=
 TAPS_CORNERS := typ_1p20V_25C slow_1p14V_105C fast_1p26V_0C
-PYTESTS := tests/test_ci_cpu.py tests/test_datasheet_results.py tests/test_model.py tests/test_model_lane.py tests/test_pinmodel_h1sign.py tests/test_stretch_sign.py tests/test_pinmodel_kat.py tests/logic/test_train_pin.py tests/test_model_channel.py tests/test_model_fitbench.py tests/test_h1_table.py tests/logic/test_lanecheck.py tests/logic/test_tap_rank.py tests/test_pdk_root.py
+PYTESTS := tests/test_ci_cpu.py tests/test_datasheet_results.py tests/test_model.py tests/test_model_lane.py tests/test_pinmodel_h1sign.py tests/test_stretch_sign.py tests/test_pinmodel_kat.py tests/logic/test_train_pin.py tests/test_model_channel.py tests/test_model_fitbench.py tests/test_h1_table.py tests/logic/test_lanecheck.py tests/logic/test_tap_rank.py tests/logic/test_stretch_faults.py tests/test_pdk_root.py
 LOGICTESTS := tests/logic/test_synth.tcl tests/logic/test_reset.tcl
 TESTS  := tests/test_lane_model.tcl tests/test_lanemeas.tcl tests/test_lanecalc.tcl tests/test_prbs.tcl tests/test_lane_streams.tcl tests/test_channel.tcl tests/test_lane_inputs.tcl tests/test_modelbench.tcl tests/test_pad_ac.tcl tests/test_strobe.tcl tests/test_threshold.tcl tests/test_threshold_gain.tcl tests/test_ngspice_pipe.tcl tests/test_taps.tcl tests/test_taps_main.tcl tests/test_lane_prbs.tcl tests/test_offset_main.tcl tests/test_offset_core.tcl tests/test_dfe_core_memory.tcl
 
