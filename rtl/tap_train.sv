@@ -70,8 +70,10 @@
 // rank, the longest run, the dwell zones (their edges in u) and h2's window mean work on that N unchanged; the
 // trims of the registers are not touched (train_go clears them, rx_byte). A narrow sweep is one of fewer than 16
 // points of u. Outside stretch mode the search is the one above, cycle for cycle.
-// Time in stretch mode: twice the points a code, about 2 x 6,650 = 13,300 cycles (h1 64 x 128; h2 64 x 128 plus
-// 3 a zone point and the waits); at most 4 x 64 x 128 should the zones cover every point.
+// Time in stretch mode: twice the points a code, estimated at about 2 x 6,650 = 13,300 cycles (h1 64 x 128; h2 64 x
+// 128 plus 3 a zone point and the waits); at most 4 x 64 x 128 should the zones cover every point. The logic
+// bench's stretch case measured 19,823 and 19,916 cycles (two runs, at its strobe code 61, every pin's eye there
+// taller than the VREF range), more than the estimate.
 // Widths: H1_BITS and H2_BITS are the tap DACs' code widths (6 and 6 by default, the DQ bit's DACs); N is 0 to
 // 128 (8 bits: 64 points of VREF, 128 of u in stretch mode); H1_HALF and H2_HALF 0 to 2 (a window of at most
 // five codes); the window's sum is 0 to 640 (10 bits) and the rank compares sum x 60 / (codes in the window), an

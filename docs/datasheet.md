@@ -60,19 +60,20 @@ The blocks, their ports, polarities and timing: `docs/blocks.md`; one subcircuit
 |---|---|---|
 | 0x00 | ID | 0x4C42, read only |
 | 0x01 | CTRL | one command a write, taken only while no engine runs: train_go, cal_go, scan_go, relock, err_clear, align_go, slip_apply |
-| 0x02 | MODE | cal_after_train (reset 1), rd_hold (holds deser_rstb low), and the modes; taken only while no engine runs |
+| 0x02 | MODE | cal_after_train (reset 1), rd_hold (holds deser_rstb low), stretch (the stretched axis u for training and the scan, reset 0), and the modes; taken only while no engine runs |
 | 0x03 | STATUS | done, time-out, busy flags, checkers locked, h1 sign |
 | 0x04 to 0x06 | CAL_TIMEOUT, LOOP_LAT, CAL_WORDS | calibration's time-out (2048), loop latency (12), words a trim step (2) |
 | 0x07 | STROBE | the byte's strobe delay code (the output steps one code a cycle while the read path runs) |
 | 0x08, 0x09 | CAL_FAIL_LO/HI | slicers not calibrated |
-| 0x0A to 0x0F | SCAN_MASK, SCAN_SEL, SCAN_LOHI, SCAN_N, SCAN_BEST, SCAN_ERRS | margin scan: pins, row readout, best row, error total |
+| 0x0A to 0x0F | SCAN_MASK, SCAN_SEL, SCAN_LOHI, SCAN_N, SCAN_BEST, SCAN_ERRS | margin scan: pins, row readout (SCAN_LOHI in u, 0..127, after a stretched scan), best row, error total |
 | 0x10+p, 0x18+p, 0x20+p | VREF, H1, H2 | pin p's codes |
 | 0x28+4p+k | TRIM | pin p, slicer k: sign, magnitude |
 | 0x48+p | ERRCNT | pin p's checker error total |
-| 0x50, 0x51 | TRAIN_VLO/VHI | the tap search's VREF range |
-| 0x52 to 0x57 | ALIGN_STATUS, ALIGN_MATCH, ALIGN_SHIFT_LO/HI, SLIP_LO/HI | read alignment, refused flag (sticky: a command, code or MODE write not taken), bit slips |
+| 0x50, 0x51 | TRAIN_VLO/VHI | the tap search's VREF range (stretched: u from {0, TRAIN_VLO} to {1, TRAIN_VHI}) |
+| 0x52 to 0x57 | ALIGN_STATUS, ALIGN_MATCH, ALIGN_SHIFT_LO/HI, SLIP_LO/HI | read alignment, refused flag (sticky: a command, code, MODE or STRETCH write not taken), bit slips |
 | 0x58 | CAL_H1 | the calibration's h1 clamp (reset 10) |
 | 0x59 | RDPATH | the read path: running, strobe stepping, deser released, FIFO flags |
+| 0x5A | STRETCH | the common trim magnitude of the stretched axis (reset 31); taken only while no engine runs |
 
 The bit fields: `rtl/regs.sv`'s header. The training sequence a user runs (scan, train, calibrate, scan, align,
 slip, check): `benches/train_pin.py`.
