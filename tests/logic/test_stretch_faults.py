@@ -1,7 +1,7 @@
 """test_stretch_faults.py: the stretched axis's planted bugs (tests/faults/stretch_*.patch), each applied to a copy
 of the project's logic (rtl/, benches/, model/, channel/, tests/logic/ under build/logic/stretch_faults/NAME) and the logic
 bench's stretch case run on that copy alone (LOGIC_BENCH_ONLY=stretch, tests/logic/run_cocotb.py; about three
-CPU minutes a bug, one after the other, one simulator thread each):
+CPU minutes a bug, the three side by side, one simulator thread each):
   stretch_s_lo_flipped    tap_train's S_LO flipped: its sweep's halves of u swapped
   stretch_scan_odd_u      the stretched scan driving the odd u while its record reads the even ones
   stretch_register_trims  rx_byte driving the registers' trims instead of {trim_s, STRETCH} in a stretched run
@@ -79,17 +79,21 @@ def case_result(results, case):
     return got[0]
 
 
-def run_stretch(copy):
-    """The stretch case on COPY: its line of results. An error when the bench did not run to its end."""
+def start_stretch(copy):
+    """The stretch case started on COPY (one process, one thread): the process; the copies run side by side."""
     out = os.path.join(copy, "out")
     env = dict(os.environ, LOGIC_BENCH_ONLY="stretch", OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
     env.pop("LOGIC_BENCH_STANDIN", None)
-    r = subprocess.run([sys.executable, os.path.join(copy, "tests", "logic", "run_cocotb.py"), out], env=env,
-                       capture_output=True, text=True)
-    if r.returncode:
-        raise RuntimeError(f"the bench did not run to its end (exit {r.returncode}): "
-                           f"{(r.stdout + r.stderr).strip()[-400:]}")
-    return case_result(os.path.join(out, "cases.jsonl"), "stretch")
+    return subprocess.Popen([sys.executable, os.path.join(copy, "tests", "logic", "run_cocotb.py"), out], env=env,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+
+
+def finish_stretch(copy, proc):
+    """The stretch case's line of results on COPY once PROC ends. An error when the bench did not run to its end."""
+    text, _ = proc.communicate()
+    if proc.returncode:
+        raise RuntimeError(f"the bench did not run to its end (exit {proc.returncode}): {text.strip()[-400:]}")
+    return case_result(os.path.join(copy, "out", "cases.jsonl"), "stretch")
 
 
 def missed(notes, wanted):
@@ -136,10 +140,19 @@ shutil.rmtree(os.path.join(WORK, "known_no_header"), ignore_errors=True)
 shutil.rmtree(os.path.join(WORK, "known_no_apply"), ignore_errors=True)
 
 # ---- the planted bugs ----------------------------------------------------------------------------------------
+running = {}
 for name, wanted in FAULTS:
     patch = os.path.join(ROOT, "tests", "faults", name + ".patch")
     try:
-        res = run_stretch(make_copy(name, patch))
+        copy = make_copy(name, patch)
+        running[name] = (copy, start_stretch(copy))
+    except (OSError, ValueError, RuntimeError) as e:
+        check(f"{name}: the stretch case runs on the patched copy", False, str(e))
+for name, wanted in FAULTS:
+    if name not in running:
+        continue
+    try:
+        res = finish_stretch(*running[name])
     except (OSError, ValueError, RuntimeError) as e:
         check(f"{name}: the stretch case runs on the patched copy", False, str(e))
         continue
