@@ -366,7 +366,8 @@ prints `signoff/pending`.
 
 The logic bench also runs checks that the logic does not meet yet, as listed misses (`LISTED_MISSES` in
 `tests/logic/logic_bench.py`, each with its reason): each is printed with its misses and not counted in the bench's
-`failures`, and each stands in `signoff/pending` (logic_cal_exact).
+`failures`, and each stands in `signoff/pending` (logic_cal_exact; logic_stretch_map: the stretched scan's rows
+against the statistical contour at the eye's top and bottom, where a PRBS7 word's patterns decide).
 
 ## Layout of the repository
 

@@ -1169,3 +1169,21 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
 - Fix: the rows within the margin must share a window of the specification's 50 mV inner eye at the slicer inputs
   (open_codes: 19 to 20 u codes at the three corners), which a crossing does not hold; on the same scans' rows the
   pick moves to 23 at slow and stays within a code at typical and fast (the runs after the fix: README, training).
+
+## A fitted parameter set that described another (model/fitbench.py; 2026-12-22)
+- Seen: the params.json that the model bench fitted at slow and at fast carried the base set's `_comment` ("typed
+  by hand ... at the typical corner") and `_sources` (the typical corner's gain 0.5072 V/V among them), beside
+  their own fitted figures.
+- Cause: the fit starts from the base set (model/params_default.json) and overwrote the figures only.
+- Fix: the fit writes its own comment (generated, by model/fitbench.py, at its corner) and its notes as the sources
+  (tests/test_model_fitbench.py holds both).
+
+## The stretched scan against the statistical contour (tests/logic/logic_bench.py, case stretch; 2026-12-22)
+- Seen: the first runs of the case missed 7 of its checks against the model's map (1 point, 5 rows by 4 u codes,
+  the best window 52 points against 50), while the rows equalled the rule on the counted words exactly.
+- Cause: the map is the statistical eye's contour where a 16-bit word passes half the time with independent bits;
+  at the eye's top and bottom, which only the stretched axis reaches, a PRBS7 word holds some of the channel's
+  patterns and not others, so points up to two beyond the contour passed in 0.3 to 99.7 % of words (pin 0's word
+  model, 300 sweeps a row). The unstretched scan's edges lay near the eye's crossings, where the contour holds.
+- Fix: none in the logic; the exact check on the counted words gates the case and the map checks are a listed
+  miss (stretch_map_edges; signoff/pending logic_stretch_map) until a reference from the words' own patterns is built.
