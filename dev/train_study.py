@@ -302,14 +302,7 @@ class URule:
             ok = [r is not None and margin_ok(e, e.strobe_phase(s), h1, h2, ts, tm, self.edge_margin)
                   for s, r in enumerate(rows)]
             hgt = np.array([rows[s][1] - rows[s][0] if ok[s] else -1 for s in range(NCODE)])
-            if hgt.max() < 0:
-                return None, rows
-            top = hgt.max()
-            first = int(np.nonzero(hgt == top)[0][0])
-            last = first
-            while last + 1 < NCODE and hgt[last + 1] == top:
-                last += 1
-            return (first + last) // 2, rows
+            return middle_of_tallest(hgt), rows
         if self.closure:
             return pick_rows(rows, [self.eye.strobe_phase(s) for s in range(NCODE)], margin_ps), rows
         p = self.eye.p
@@ -349,6 +342,19 @@ def closure(rows, phases, s, step):
         g_prev, j = g, k
 
 
+def middle_of_tallest(hgt):
+    """The middle (rounded down) of the first run of the largest value in HGT (-1: a code that does not qualify);
+    None when none qualifies."""
+    if hgt.max() < 0:
+        return None
+    top = hgt.max()
+    first = int(np.nonzero(hgt == top)[0][0])
+    last = first
+    while last + 1 < NCODE and hgt[last + 1] == top:
+        last += 1
+    return (first + last) // 2
+
+
 def pick_half(rows, rows_half, open_min=0):
     """The strobe as benches/train_pin.py picks it: the tallest row (hi - lo in u) among those whose rows within
     ROWS_HALF codes all exist and share an open level OPEN_MIN u codes tall or more (min hi - max lo; the
@@ -359,14 +365,7 @@ def pick_half(rows, rows_half, open_min=0):
         nb = rows[s - rows_half: s + rows_half + 1]
         if all(r is not None for r in nb) and min(r[1] for r in nb) - max(r[0] for r in nb) >= open_min:
             hgt[s] = rows[s][1] - rows[s][0]
-    if hgt.max() < 0:
-        return None
-    top = hgt.max()
-    first = int(np.nonzero(hgt == top)[0][0])
-    last = first
-    while last + 1 < NCODE and hgt[last + 1] == top:
-        last += 1
-    return (first + last) // 2
+    return middle_of_tallest(hgt)
 
 
 def pick_rows(rows, phases, margin_ps):
@@ -383,14 +382,7 @@ def pick_rows(rows, phases, margin_ps):
             continue
         if r - phases[s] >= margin_ps and phases[s] - l >= margin_ps:
             hgt[s] = rows[s][1] - rows[s][0]
-    if hgt.max() < 0:
-        return None
-    top = hgt.max()
-    first = int(np.nonzero(hgt == top)[0][0])
-    last = first
-    while last + 1 < NCODE and hgt[last + 1] == top:
-        last += 1
-    return (first + last) // 2
+    return middle_of_tallest(hgt)
 
 
 def shift_codes(eye, side, mag):
