@@ -47,6 +47,12 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 
 ## Results
 
+Run R (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit 8e7c4d2 with an empty HOME, 8 cores of the faster
+kind (AMD EPYC, 16 MiB of L3), one other process at low priority beside it, 2026-12-22; exit 0, 46.7 minutes on the
+wall clock and 314 CPU minutes; the lane's configuration SIGNOFF OPEN, its three flow rows open; the drawn block's
+SIGNOFF PASS) is the run of the lane's and the logic bench's rows below, with the training on the stretched axis;
+it gave run Q's figure for every other row. Its cost is not set against the slower kind (ci_time stands on run Q).
+
 Run Q (`/usr/bin/time -v bash .ci/run`, sampled by `dev/ci_cpu.py`, on a fresh clone of commit 08a12b8 with an
 empty HOME, 8 cores of the slower kind (AMD EPYC at 2.0 GHz, 8 MiB of L3), nothing else running, 2026-12-22; exit 0;
 the lane's configuration SIGNOFF OPEN, its three flow rows open; the drawn block's SIGNOFF PASS, its locked row at
@@ -64,12 +70,12 @@ unless the row says model. A run of 254 bits shows the lane working; it proves n
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, run Q |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 181.98 mV | 193.03 mV | 176.02 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, run Q |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 182.9 mV; 0.53 % | 195.3 mV; 1.18 % | 193.7 mV; 10.02 % | at most 20 % | model fitted at the corner (lane bench), run Q |
-| read energy, termination excluded | 4.085 pJ/bit | 3.438 pJ/bit | 4.490 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, run Q |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 32, 6; (0,1) (0,1) (0,1) (0,1); 33; 29; 1 | 23, 6; (0,1) (0,1) (0,1) (0,1); 31; 20; 2 | 35, 6; (0,1) (0,1) (0,1) (0,1); 36; 25; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm), run Q |
-| where strobe samples, from the pulse centre | -42.3 ps | -34.9 ps | -34.5 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run Q |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, run R |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 238.71 mV | 241.55 mV | 222.04 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, run R (run Q, with the strobe 35 to 42 ps before the pulse centre: 181.98 / 193.03 / 176.02 mV) |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 238.1 mV; 0.27 % | 233.4 mV; 3.37 % | 244.5 mV; 10.10 % | at most 20 % | model fitted at the corner (lane bench), run R |
+| read energy, termination excluded | 3.920 pJ/bit | 3.289 pJ/bit | 4.336 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, run R |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 0, 5; (0,1) (0,1) (0,1) (0,1); 34; 37; 1 | 1, 5; (0,0) (0,0) (0,1) (0,1); 33; 23; 2 | 1, 5; (0,1) (0,1) (0,1) (0,1); 38; 37; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm, the stretched axis), run R |
+| where strobe samples, from the pulse centre | +81.8 ps | +40.2 ps | +83.0 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run R |
 | pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, run Q |
 | slicer offset after trim, worst of four and of h1 codes 10 and 35 (calibrated at 10 in the calibration input mode) | 4.492 mV | 6.468 mV | 4.231 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, the equaliser with its h2 tap_dac and unroll_mux as their measured loads, offset bench, run Q (8 samples a corner; run P on the DQ bit with deser28's input load, other draws: 5.531 / 6.274 / 5.741 mV) |
 | slicer offset before trim, worst of four (h1 code 10) | 22.15 mV | 21.57 mV | 25.52 mV | reported (stretch) | run Q (run P: 24.39 / 23.78 / 28.92 mV) |
@@ -78,7 +84,7 @@ unless the row says model. A run of 254 bits shows the lane working; it proves n
 | statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV | 0.744 UI, 248.46 mV | 0.740 UI, 233.00 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow run Q (its threshold session on the bit with deser28's input load); typical and fast `signoff sim signoff/lane.toml model --corner C` on commit 9270e44's model bench, 2026-12-21 |
 | first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.80, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), run Q |
 | second tap: at code 0, at code 63, largest step, smallest step | 0.25, 67.30, 1.60, 0.85 mV | 0.25, 72.80, 2.35, 0.60 mV | 0, 62.80, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run Q (one listed miss: signoff/pending logic_cal_exact) |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run R (listed misses: signoff/pending logic_cal_exact, logic_stretch_map) |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
@@ -173,7 +179,8 @@ The issue's target, within 5 mV of the best at every corner, is met at fast only
 +89 ps that keeps the rows within its margin clear of the eye's crossing; rows 23 and 44 tie at 104 u codes and
 the first is taken (the second, +58.0 ps, gave 227.6 mV at h1 0, h2 5 in the emulation of the attempts below). What was tried, each as a model estimate:
 `docs/attempts/training-eye-height.md`. Each training (one pin, eight pins of the model in the loop) took 157 to
-189 CPU s.
+189 CPU s. Run R's lanes (above) trained the same codes at the three corners and carried PRBS7 on them with 0
+errors in 254 bits a corner on the transistors (inner eye 238.71 / 241.55 / 222.04 mV).
 
 CI's cost, measured (run Q, above: `/usr/bin/time -v python3 dev/ci_cpu.py --out ... --every 5 -- bash .ci/run` on a
 fresh clone of commit 08a12b8, empty HOME, 8 cores of the slower kind, nothing else running, 2026-12-22): **88.6
