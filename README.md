@@ -240,8 +240,16 @@ logic's strobe:
 On the lane's 90 mm board the strobe now lies where the first post-cursor is small (0 to 7 mV), so h1 trains to
 0 or 1 and the taps buy 4 to 5 mV at the best phase (h2's part) and 6 to 11 mV at the logic's strobe. On 250 mm
 (the same command's second part) c1 is 48 to 67 mV at the same strobe codes, and these taps (trained on 90 mm) buy
-5 to 11 mV at the best phase; a longer board would train a larger h1 (not run). The transistor lane was not run
-with the taps at 0 (not built: the lane runs at the logic's codes only; `signoff/pending`: tap_training_phase).
+5 to 11 mV at the best phase; a longer board would train a larger h1 (not run).
+
+On the transistors (typical corner only; `tclsh dev/lane_codes.tcl RUNDIR CODES.json OUT`: the lane bench's own
+PRBS run, 254 bits after 40 settling bits, on run R's typical corner folder, with codes edited by hand from the
+logic's, 2026-12-22): at strobe 38 (+97.3 ps, the model's best code for either set of taps: statistical-eye
+height 242.45 mV with the taps at 0, 243.70 mV with the logic's) the lane gave 0 errors and a conditioned inner eye
+of 236.18 mV with the taps at 0 (the model's conditioned eye 238.2 mV) against 239.54 mV with the logic's h1 0,
+h2 5 (239.6 mV); at the logic's strobe 37, 238.71 mV with its taps (run R). The taps at 0 at strobe 37 did not run:
+ngspice's operating point warned of a singular matrix at the h2 DAC's cell tails (design notes). Slow and fast
+were not run.
 
 ![route loss](docs/img/channel_loss.png) ![eye at the slicer inputs, typical corner](docs/img/eye_typ_1p20V_25C.png)
 

@@ -171,7 +171,9 @@ the same margin (7 x 8 ps plus two strobe steps a side), and the taps at 0 again
 The training reaches within 5 mV of the best at fast only (7.7 mV short at typical, 29.9 at slow: the strobe's
 steps there; `signoff/pending`: tap_training_phase). On the 90 mm board, at the eye's tallest phase the first
 post-cursor is small, so h1 trains to 0 or 1 and the taps buy 4 to 5 mV at the best phase and 6 to 11 mV at the
-logic's strobe. The transistor lane ran at the logic's codes only.
+logic's strobe. On the transistor lane at the typical corner, strobe 38, the conditioned inner eye is 236.18 mV
+with the taps at 0 and 239.54 mV with the logic's (`dev/lane_codes.tcl` on run R's folder, 254 bits each, 0
+errors; slow and fast not run).
 
 ## What each estimate assumes
 Model figures assume 1 mV rms Gaussian noise at the slicer inputs, 8 ps rms strobe jitter, independent

@@ -1187,3 +1187,14 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   model, 300 sweeps a row). The unstretched scan's edges lay near the eye's crossings, where the contour holds.
 - Fix: none in the logic; the exact check on the counted words gates the case and the map checks are a listed
   miss (stretch_map_edges; signoff/pending logic_stretch_map) until a reference from the words' own patterns is built.
+
+## The lane's PRBS deck at h2 code 0 (dev/lane_codes.tcl; 2026-12-22)
+- Seen: the lane's PRBS run with h1 0, h2 0 at strobe 37 (typical, run R's folder) ended with its data written
+  but its log holding "singular matrix: check node xdq.xeq.xh2.xc3.tail" (six warnings in the operating point), so
+  the deck's reader (scripts/ngspice.tcl) failed it; at strobe 38 with the same taps, and at h2 5, no warning.
+- Cause (read from circuits/tap_dac_cell.spice, not simulated apart): at code 0 every h2 cell's code switch is
+  off, so each cell's cascode drain `tail` hangs on the off cascode and the steering pair with only its 1.6 fF
+  wire capacitor; the operating point's gmin steps found it singular. The lane never ran h2 at 0 before (the
+  logic trained 4 to 7).
+- Not fixed: a leak on the tail or the op's options would be the lever; the sign-off benches do not run the lane at
+  h2 code 0 (the taps bench runs code 0 on its own deck without the warning).
