@@ -1195,6 +1195,6 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
 - Cause (read from circuits/tap_dac_cell.spice, not simulated apart): at code 0 every h2 cell's code switch is
   off, so each cell's cascode drain `tail` hangs on the off cascode and the steering pair with only its 1.6 fF
   wire capacitor; the operating point's gmin steps found it singular. The lane never ran h2 at 0 before (the
-  logic trained 4 to 7).
+  logic trained 4 to 9 in the runs the README records).
 - Not fixed: a leak on the tail or the op's options would be the lever; the sign-off benches do not run the lane at
   h2 code 0 (the taps bench runs code 0 on its own deck without the warning).
