@@ -223,7 +223,10 @@ Run P (commit 73d8854, 2026-12-21, on a faster machine: 47 minutes and 329 CPU m
 side) is the last run on the other kind; run O (commit 13673af) 49 minutes and 345 CPU minutes, run M (commit
 1d83338) 39 and 279, run L (commit 8467c6d) 113 and 729, all on that kind.
 The offset bench's second h1 code is 35, the largest h1 the training gave in run O (32 / 23 / 35 at typical / slow
-/ fast; 28 before, the largest in run E); the bench takes as many thresholds as before.
+/ fast; 28 before, the largest in run E); the bench takes as many thresholds as before. Since the training
+moved to the stretched axis the logic trains h1 0 or 1 on the lane's 90 mm board (run R), so the bench's codes 10
+and 35 lie above what the lane trains; they stand for longer boards, whose larger post-cursor trains a larger h1
+(not run).
 The read energy follows the strobe code (the delay line's switched loads).
 
 What the DFE buys (model estimates, 90 mm, 1 mV rms noise and 8 ps rms strobe jitter, 1e-12; `python3 -m
