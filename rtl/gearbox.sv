@@ -41,6 +41,10 @@
 // after it. A change of SLIP repeats (up) or drops (down) bits once, like a strobe step.
 // dout (the deserialiser's own word boundary, whose even bits are clke's) feeds offset calibration, which tells
 // the slicers apart by bit parity; dslip feeds the checkers and the read-alignment check.
+// Storage (yosys synth, AW = 4): the memory's 256 bits (16 entries of 16) and 31 flip-flops on wclk's falling edge
+// (the write side's 29, its Gray pointer's top bit merged with the binary one's, and the reset synchroniser's 2);
+// 54 on clk125 (the read pointers and the write pointer's two synchroniser stages, the overflow flag's two, dout,
+// dslip, underflow). The slip is the upper half of {entry j, entry j - 1} shifted up by SLIP (a 4-bit shift).
 // Widths: 8 bits in is deser28's word (q0 .. q7), 16 out the logic's word at 125 MHz, SLIP 4 bits (0 to 15,
 // read_align's shifts); pointers AW + 1 bits (Gray-coded across the domains).
 module gearbox #(
@@ -121,12 +125,17 @@ module gearbox #(
 
     // ---- read side (rising edge of clk125)
     logic [1:0]   ovf_s;
+    logic [15:0]  rdat;                   // the entry at the read pointer
     logic [31:0]  win;
+    logic [15:0]  wsh;
     logic         empty;
     assign rbin_n = rbin + 1'b1;
     assign rfill  = gray2bin(wg2) - rbin;
     assign empty  = rfill == '0;
-    assign win    = {mem[rbin[AW-1:0]], dout};
+    assign rdat   = mem[rbin[AW-1:0]];
+    assign win    = {rdat, dout};
+    // win[16 - SLIP +: 16], as the upper half of win shifted up by SLIP
+    assign wsh    = 16'((win << slip) >> 16);
     assign overflow = ovf_s[1];
 
     always_ff @(posedge clk125) begin
@@ -146,8 +155,8 @@ module gearbox #(
             if (ren) begin
                 if (empty) underflow <= 1'b1;
                 else begin
-                    dout  <= mem[rbin[AW-1:0]];
-                    dslip <= win[5'd16 - 5'(slip) +: 16];
+                    dout  <= rdat;
+                    dslip <= wsh;
                     rbin  <= rbin_n;
                     rgray <= bin2gray(rbin_n);
                 end
