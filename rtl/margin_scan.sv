@@ -33,8 +33,11 @@
 // and hi of the longest run of passing points (even codes), n the passing points (0..64, each two codes of u); a
 // row with no passing point reads lo = 127, hi = 0, n = 0. The ramp to strobe 0 drives the row's end point
 // (u = 126). The record's axis is that of the last scan started (read through sel).
-// Storage: per row 6 + 6 + 7 bits (the points' indices, in either mode), 64 rows (1,216 flip-flops), plus the
-// mode bit; a full map of error counts (4096 points x 8 pins) would be some 160,000 and is the model's to give.
+// Storage: per row 6 + 6 + 6 bits (the window's lowest and highest point index, in either mode, and n modulo 64:
+// n = 64 only where every point passed, so that the window is the whole row, lo 0 and hi 63, and n is read as 64
+// there), 64 rows (1,152 flip-flops, no reset), a count of the rows written since reset (7 bits: a row not yet
+// written reads as a row with no passing point, lo 63, hi 0, n 0, as after reset) and the mode bit; a full map of
+// error counts (4096 points x 8 pins) would be some 160,000 and is the model's to give.
 // Widths: VREF and strobe codes are 6 bits, the point index 6 bits, u 7 bits (the row's lo and hi out); n is 0
 // to 64 (7 bits); the total 16 bits, saturating.
 module margin_scan #(
@@ -78,7 +81,7 @@ module margin_scan #(
     logic [1:0]  dhold, rskip;           // the driver's hold of a row's first point; the recorder's words to skip
     logic [5:0]  lo_m [64];
     logic [5:0]  hi_m [64];
-    logic [6:0]  n_m  [64];
+    logic [5:0]  n_m  [64];               // n modulo 64 (see the header)
     logic [5:0]  run_st;                 // the row being recorded: start and length of the present run,
     logic [6:0]  run_len;                //   start and length of its longest run, passing points
     logic [5:0]  win_lo;
@@ -86,6 +89,10 @@ module margin_scan #(
     logic [6:0]  cur_n;
     logic        in_best;                // still in the first run of best rows
     logic [5:0]  run_lo;
+    logic [6:0]  nrows;                  // rows written since reset (0 .. 64): a row not yet written reads as empty
+    logic [17:0] rd_m;                   // row sel as stored: n modulo 64, hi, lo
+    logic        rd_ok;
+    logic [6:0]  rd_n;
 
     // point dv: VREF dv, or in stretch mode u = 2 dv (VREF u[5:0] = {dv[4:0], 0}, the trims' sign from u[6] = dv[5])
     assign drive      = (st == S_SWEEP) || (st == S_RAMP);
@@ -93,9 +100,12 @@ module margin_scan #(
     assign drive_trim = drive && sq;
     assign trim_s     = dv[5] ? ~S_LO : S_LO;
     assign strobe     = ds;
-    assign row_n      = n_m[sel];
-    assign row_lo     = !sq ? {1'b0, lo_m[sel]} : ((n_m[sel] == 7'd0) ? 7'd127 : {lo_m[sel], 1'b0});
-    assign row_hi     = !sq ? {1'b0, hi_m[sel]} : {hi_m[sel], 1'b0};
+    assign rd_ok      = {1'b0, sel} < nrows;
+    assign rd_m       = rd_ok ? {n_m[sel], hi_m[sel], lo_m[sel]} : {6'd0, 6'd0, 6'd63};
+    assign rd_n       = (rd_m[11:0] == {6'd63, 6'd0}) ? 7'd64 : {1'b0, rd_m[17:12]};
+    assign row_n      = rd_n;
+    assign row_lo     = !sq ? {1'b0, rd_m[5:0]} : ((rd_n == 7'd0) ? 7'd127 : {rd_m[5:0], 1'b0});
+    assign row_hi     = !sq ? {1'b0, rd_m[11:6]} : {rd_m[11:6], 1'b0};
 
     // the masked pins' errors of a word, registered (no reset: read only by the recorder, which starts a cycle
     // after its first word is in): the recorder takes each point one cycle after the word's errors arrive
@@ -163,11 +173,7 @@ module margin_scan #(
             in_best  <= 1'b0;
             run_lo   <= 6'd0;
             total    <= 16'd0;
-            for (int i = 0; i < 64; i++) begin
-                lo_m[i] <= 6'd63;
-                hi_m[i] <= 6'd0;
-                n_m[i]  <= 7'd0;
-            end
+            nrows    <= 7'd0;
         end else begin
             relock <= 1'b0;
             rw_v   <= 1'b0;
@@ -269,9 +275,7 @@ module margin_scan #(
             // the last row's record: the map's row, and the best row (the middle of the first run of rows with
             // the longest window); the last row's lands with done
             if (rw_v) begin
-                lo_m[rw_row] <= (rw_n == 7'd0) ? 6'd63 : rw_lo;
-                hi_m[rw_row] <= (rw_n == 7'd0) ? 6'd0  : 6'(7'(rw_lo) + rw_len - 7'd1);
-                n_m[rw_row]  <= rw_n;
+                if (!nrows[6]) nrows <= nrows + 7'd1;
                 if (rw_len > best_n) begin
                     best_n   <= rw_len;
                     best_row <= rw_row;
@@ -283,6 +287,14 @@ module margin_scan #(
                     in_best  <= 1'b0;
                 end
             end
+        end
+    end
+    // the map: no reset (a row reads as empty until nrows counts it written; every scan writes rows 0 .. 63 in order)
+    always_ff @(posedge clk) begin
+        if (rw_v) begin
+            lo_m[rw_row] <= (rw_n == 7'd0) ? 6'd63 : rw_lo;
+            hi_m[rw_row] <= (rw_n == 7'd0) ? 6'd0  : 6'(7'(rw_lo) + rw_len - 7'd1);
+            n_m[rw_row]  <= rw_n[5:0];
         end
     end
 endmodule
