@@ -46,8 +46,8 @@
 // codes, 1; u[6] = 1: the other), with VREF = u[5:0], registered in the same cycle as that point's VREF code.
 // The common offset moves a pin's window by about 27 to 39 VREF codes at M = 31 (model), so an eye taller than
 // the range passes over one run of u with both its edges inside (margin_scan's header). What it costs: tap
-// training sweeps 128 points a code instead of 64 (about 19,900 cycles in the logic bench's stretch case, against
-// about 6,650 estimated unstretched; tap_train's header); the margin scan takes 64 points of u a row (the even
+// training sweeps 128 points a code instead of 64 (about 20,400 cycles in the logic bench's stretch case, against
+// about 7,150 estimated unstretched; tap_train's header); the margin scan takes 64 points of u a row (the even
 // ones), the same time as unstretched (4,327 cycles from busy to idle in both modes in that case), each
 // point two codes of u apart; the trims of the registers and of offset_cal stay untouched, and train_go still
 // clears the TRIM registers (only the outputs take the common offset while an engine drives them).

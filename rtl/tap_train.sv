@@ -13,8 +13,9 @@
 // and the mean is over the codes it holds); a pin's tap is the middle of the longest run of consecutive codes
 // with the highest mean: (first + last) / 2 of that run, rounded down (an even run gives the lower of its two
 // middle codes), and of two or more runs of the same length the lowest. With dwell the driver waits at each
-// code's end until the recorder has taken the code's last word (the next code's zones come from it), and the
-// recorder then waits lat cycles again. h2
+// code's end until the recorder has taken the code's last word and the zones' pass has taken the eight pins'
+// edges of that code, one pin a cycle (8 cycles: the next code's zones come from it), and the recorder then
+// waits lat cycles again. h2
 // follows h1 the same way with h1 at its trained code. During h1 the other tap and the trims stay as the
 // registers hold them (h2 at its register value), during h2 h1 is at its trained value. At the end done = 1
 // and load = 1 for one cycle with the results on h1 and h2; VREF goes back to the registers' values.
@@ -46,18 +47,22 @@
 // are recorded side by side; a pin that never locks sees 16 errors a word everywhere, so N = 0 for every code,
 // and it ends at the middle code; its lock status shows in regs (and it sets no zone).
 // The rank: one engine ranks the eight pins in turn, a pin a cycle, in three pipelined stages (the window's
-// sum; the sum times 60 / codes; the comparison with the pin's best and the runs), so that no path holds the
+// sum, an adder tree of pairs; the sum times 60 / codes, as the sum shifted twice and added or subtracted; the
+// comparison with the pin's best and the runs), so that no path holds the
 // whole rank step: the window shifts a cycle after a code's last point (the shift registered), and the rank is
 // done 10 cycles after the shift. A code's window shifts again no
 // earlier than its next code's points (at least 16 a code in a sweep of 16 VREF codes or more); a narrower
 // sweep (TRAIN_VHI - TRAIN_VLO below 15, modulo 64) makes the driver wait at each code's end until the rank is
 // done, the recorder then waiting lat cycles again, as with dwell; the flush steps and the tap's end wait for
 // the rank too. The codes found are the same as with eight pins ranked side by side in one cycle.
-// Time: h1 64 x 64 cycles plus lat; h2 64 x 64, plus 3 cycles for each point in the zones, plus about lat + 1
-// a code for the wait, plus the ranks of the last codes (about 10 cycles each, at h1's end and at each of
-// h2's K flush steps and its end): about 6,650 cycles; at most 4 x 64 x 64 should the zones cover every point
-// (pins whose edges lie far apart). (The whole training took 10,817 cycles in the logic bench's train_cal and
-// 10,667 in benches/train_pin.py, which wait 12,000, with the ranks in one cycle; the engine adds about 45.)
+// Time: h1 64 x 64 cycles plus lat; h2 64 x 64, plus 3 cycles for each point in the zones, plus about lat + 9
+// a code for the wait (the zones' pass, then the recorder's lat), plus the ranks of the last codes (about 10
+// cycles each, at h1's end and at each of h2's K flush steps and its end): about 7,150 cycles; at most 4 x 64 x
+// 64 should the zones cover every point (pins whose edges lie far apart). (The whole training took 10,817 cycles
+// in the logic bench's train_cal and 10,667 in benches/train_pin.py with the ranks in one cycle and the zones
+// found in the code's last cycle; the rank engine adds about 45, the zones' pass about 8 a code of h2: the
+// logic bench's regs case's short training went from 3,218 to 3,785 cycles with it, its stretch case's from
+// 19,916 to 20,396.)
 // Stretch mode (stretch = 1 at the start, MODE.stretch; held for the search): where the eye is taller than the VREF
 // range, N = 64 for many codes and the search cannot rank them; in stretch mode each candidate code sweeps the
 // stretched code u (7 bits) from {0, v_lo} to {1, v_hi} (0 .. 127 at the registers' reset values) instead of VREF,
@@ -70,18 +75,18 @@
 // rank, the longest run, the dwell zones (their edges in u) and h2's window mean work on that N unchanged; the
 // trims of the registers are not touched (train_go clears them, rx_byte). A narrow sweep is one of fewer than 16
 // points of u. Outside stretch mode the search is the one above, cycle for cycle.
-// Time in stretch mode: twice the points a code, estimated at about 2 x 6,650 = 13,300 cycles (h1 64 x 128; h2 64 x
-// 128 plus 3 a zone point and the waits); at most 4 x 64 x 128 should the zones cover every point. The logic
+// Time in stretch mode: twice the points a code, estimated at about 2 x 6,650 + 500 = 13,800 cycles (h1 64 x 128;
+// h2 64 x 128 plus 3 a zone point and the waits); at most 4 x 64 x 128 should the zones cover every point. The logic
 // bench's stretch case measured 19,823 and 19,916 cycles (two runs, at its strobe code 61, every pin's eye there
-// taller than the VREF range), more than the estimate.
+// taller than the VREF range) before the zones' pass and 20,396 with it, more than the estimate.
 // Widths: H1_BITS and H2_BITS are the tap DACs' code widths (6 and 6 by default, the DQ bit's DACs); N is 0 to
 // 128 (8 bits: 64 points of VREF, 128 of u in stretch mode); H1_HALF and H2_HALF 0 to 2 (a window of at most
 // five codes); the window's sum is 0 to 640 (10 bits) and the rank compares sum x 60 / (codes in the window), an
 // integer (60 is a multiple of 1 to 5), 0 to 7,680 (13 bits); H1_DWELL and H2_DWELL 1 to 4 (a 2-bit word count);
 // the points driven and recorded, the edges and the zones 7 bits (u; the VREF code in its low 6 bits outside
-// stretch mode); VREF and strobe 6 bits; the runs' first and last codes CW bits (the wider tap's code width), and
-// one bit a pin for a run in progress. (Stretch mode widened N from 7 bits, the sum from 9, the score from 12, the
-// points, edges and zones from 6.)
+// stretch mode), the zones' pass a 3-bit pin index; VREF and strobe 6 bits; the runs' first and last codes CW
+// bits (the wider tap's code width), and one bit a pin for a run in progress. (Stretch mode widened N from 7
+// bits, the sum from 9, the score from 12, the points, edges and zones from 6.)
 module tap_train #(
     parameter int H1_BITS   = 6,
     parameter int H2_BITS   = 6,
@@ -138,7 +143,10 @@ module tap_train #(
     logic          drv_wait;             // the driver waits at a code's end for the recorder (the zones)
     logic          narrow;               // fewer than 16 VREF points a code: the driver waits at each code's end
     logic          wait_mode;            //   for the rank engine too (a rank takes 11 cycles)
-    logic          rec_hold;             // narrow: the recorder took the code's last point, waiting for the engine
+    logic          rec_hold;             // the recorder took the code's last point and waits: for the zones' pass
+                                         //   (dwell) and, narrow, for the rank engine
+    logic          zp_on;                // the zones' pass: the pins' edges taken in turn, one a cycle
+    logic [2:0]    zp_p;
     logic [7:0]    pclean;               // every word of this point clean so far, per pin
     logic [7:0]    fany;                 // a passing point seen in this code, per pin
     logic [6:0]    flo [8];              // this code's lowest and highest passing point, per pin
@@ -210,46 +218,13 @@ module tap_train #(
             n_now[p]    = npass[p] + (pass_now[p] ? 8'd1 : 8'd0);
         end
     end
-    // at a code's end: the zones of the next code, from this code's edges (the pins with a passing point): the
-    // lowest and highest of the pins' lower and upper edges, a pin without a passing point left out (127 for a
-    // minimum, 0 for a maximum, as the empty result; a pin with one makes the minimum 63 or less outside stretch
-    // mode, so 127 gives the zones that 63 gave); a tree of pairs, three levels deep
-    logic       z_any;
-    logic [6:0] z_lo_min, z_lo_max, z_hi_min, z_hi_max;
-    function automatic logic [6:0] min8(input logic [55:0] v);
-        logic [6:0] a [4];
-        logic [6:0] b [2];
-        for (int i = 0; i < 4; i++) a[i] = (v[14*i +: 7] < v[14*i+7 +: 7]) ? v[14*i +: 7] : v[14*i+7 +: 7];
-        for (int i = 0; i < 2; i++) b[i] = (a[2*i] < a[2*i+1]) ? a[2*i] : a[2*i+1];
-        return (b[0] < b[1]) ? b[0] : b[1];
-    endfunction
-    function automatic logic [6:0] max8(input logic [55:0] v);
-        logic [6:0] a [4];
-        logic [6:0] b [2];
-        for (int i = 0; i < 4; i++) a[i] = (v[14*i +: 7] > v[14*i+7 +: 7]) ? v[14*i +: 7] : v[14*i+7 +: 7];
-        for (int i = 0; i < 2; i++) b[i] = (a[2*i] > a[2*i+1]) ? a[2*i] : a[2*i+1];
-        return (b[0] > b[1]) ? b[0] : b[1];
-    endfunction
-    logic [55:0] lo_mn, lo_mx, hi_mn, hi_mx;
-    always_comb begin
-        logic [6:0] lo_p, hi_p;
-        logic       in_p;
-        z_any = 1'b0;
-        for (int p = 0; p < 8; p++) begin
-            lo_p = fany[p] ? flo[p] : rs;
-            hi_p = pass_now[p] ? rs : fhi[p];
-            in_p = fany[p] || pass_now[p];
-            if (in_p) z_any = 1'b1;
-            lo_mn[7*p +: 7] = in_p ? lo_p : 7'd127;
-            lo_mx[7*p +: 7] = in_p ? lo_p : 7'd0;
-            hi_mn[7*p +: 7] = in_p ? hi_p : 7'd127;
-            hi_mx[7*p +: 7] = in_p ? hi_p : 7'd0;
-        end
-        z_lo_min = min8(lo_mn);
-        z_lo_max = max8(lo_mx);
-        z_hi_min = min8(hi_mn);
-        z_hi_max = max8(hi_mx);
-    end
+    // at a code's end, with dwell: the zones of the next code, from this code's edges (the pins with a passing
+    // point, fany): the lowest and highest of the pins' lower and upper edges, a pin without a passing point left
+    // out (127 for a minimum, 0 for a maximum, as the empty result), taken one pin a cycle after the code's last
+    // point (the zones' pass, zp_on: 8 cycles, while the driver and the recorder wait)
+    logic [6:0] zp_lo, zp_hi;
+    assign zp_lo = flo[zp_p];
+    assign zp_hi = fhi[zp_p];
 
     // the window of the next rank: N of this code (sweep) or no code (flush) shifted in, the centre at [K]
     logic [1:0]  half;
@@ -309,9 +284,23 @@ module tap_train #(
     logic [12:0]   sb_score;
     assign rk_active = sh_q || rk_on || sa_v || sb_v;
     logic [9:0]    ra_sum;
+    // sum x m for the window's factor m (60, 30, 20, 15 or 12) as two shifted copies of the sum, added or taken
+    function automatic logic [12:0] mul60(input logic [9:0] x, input logic [5:0] m);
+        logic [12:0] a, b;
+        case (m)
+            6'd60:   begin a = 13'(x) << 6; b = -(13'(x) << 2); end
+            6'd30:   begin a = 13'(x) << 5; b = -(13'(x) << 1); end
+            6'd20:   begin a = 13'(x) << 4; b = 13'(x) << 2; end
+            6'd15:   begin a = 13'(x) << 4; b = -13'(x); end
+            6'd12:   begin a = 13'(x) << 3; b = 13'(x) << 2; end
+            default: begin a = 13'd0; b = 13'd0; end
+        endcase
+        return a + b;
+    endfunction
+    logic [7:0] ra_e [5];
     always_comb begin
-        ra_sum = 10'd0;
-        for (int j = 0; j < 5; j++) if (rk_sel[j]) ra_sum = ra_sum + 10'(nh[rk_p][j]);
+        for (int j = 0; j < 5; j++) ra_e[j] = rk_sel[j] ? nh[rk_p][j] : 8'd0;
+        ra_sum = (10'(ra_e[0]) + 10'(ra_e[1])) + (10'(ra_e[2]) + 10'(ra_e[3])) + 10'(ra_e[4]);
     end
     // stage C on the head of the ring: the pin's best, its longest run and its present run after this code
     logic [12:0]   c_best;
@@ -373,6 +362,8 @@ module tap_train #(
             rcnt    <= 2'd0;
             drv_wait <= 1'b0;
             rec_hold <= 1'b0;
+            zp_on   <= 1'b0;
+            zp_p    <= 3'd0;
             sh_q    <= 1'b0;
             sh_new_q <= 1'b0;
             rk_on   <= 1'b0;
@@ -420,6 +411,7 @@ module tap_train #(
                         rcnt    <= 2'd0;
                         drv_wait <= 1'b0;
                         rec_hold <= 1'b0;
+                        zp_on   <= 1'b0;
                         pclean  <= 8'hFF;
                         fany    <= 8'h00;
                         zfirst  <= 1'b1;
@@ -431,7 +423,7 @@ module tap_train #(
                 S_SWEEP: begin
                     // driver: one word a cycle, dw_d words a point, VREF inner, code outer; holds the last point;
                     // with dwell (stall_en) it waits at each code's end until the recorder has taken that code
-                    // (the zones of the next code come from it)
+                    // and the zones' pass is done (the zones of the next code come from it)
                     if (!drv_end && !drv_wait) begin
                         if ({1'b0, dcnt} + 3'd1 < dw_d) dcnt <= dcnt + 2'd1;
                         else begin
@@ -446,7 +438,7 @@ module tap_train #(
                             end else ds <= u_next(ds, sq);
                         end
                     end
-                    if (drv_wait && ((!narrow && pt_end && rs == u_hi) || (rec_hold && !rk_active))) begin
+                    if (drv_wait && rec_hold && !zp_on && !(narrow && rk_active)) begin
                         drv_wait <= 1'b0;
                         rec_hold <= 1'b0;
                         dc       <= dc + 1'b1;
@@ -467,18 +459,22 @@ module tap_train #(
                         for (int p = 0; p < 8; p++) if (pass_now[p]) fany[p] <= 1'b1;
                         if (rs == u_hi) begin
                             for (int p = 0; p < 8; p++) npass[p] <= 8'd0;
-                            fany    <= 8'h00;
                             zfirst  <= 1'b0;
-                            zvalid  <= z_any;
-                            zlo_min <= z_lo_min;
-                            zlo_max <= z_lo_max;
-                            zhi_min <= z_hi_min;
-                            zhi_max <= z_hi_max;
                             if (wait_mode) begin
                                 rec_on <= 1'b0;
                                 wcnt   <= 5'd0;
                             end
-                            if (narrow && rc != last) rec_hold <= 1'b1;
+                            if (wait_mode && rc != last) rec_hold <= 1'b1;
+                            // with dwell the zones' pass follows (fany kept for it), else fany clears now
+                            if (stall_en && rc != last) begin
+                                zp_on   <= 1'b1;
+                                zp_p    <= 3'd0;
+                                zvalid  <= 1'b0;
+                                zlo_min <= 7'd127;
+                                zlo_max <= 7'd0;
+                                zhi_min <= 7'd127;
+                                zhi_max <= 7'd0;
+                            end else fany <= 8'h00;
                             if (rc == last) begin
                                 fcnt <= half;
                                 if (half == 2'd0) st <= S_TAPEND;
@@ -490,6 +486,21 @@ module tap_train #(
                         end else begin
                             rs <= u_next(rs, sq);
                             for (int p = 0; p < 8; p++) npass[p] <= n_now[p];
+                        end
+                    end
+                    // the zones' pass: pin zp_p's edges into the minima and maxima; fany clears at its end
+                    if (zp_on) begin
+                        if (fany[zp_p]) begin
+                            zvalid <= 1'b1;
+                            if (zp_lo < zlo_min) zlo_min <= zp_lo;
+                            if (zp_lo > zlo_max) zlo_max <= zp_lo;
+                            if (zp_hi < zhi_min) zhi_min <= zp_hi;
+                            if (zp_hi > zhi_max) zhi_max <= zp_hi;
+                        end
+                        zp_p <= zp_p + 3'd1;
+                        if (zp_p == 3'd7) begin
+                            zp_on <= 1'b0;
+                            fany  <= 8'h00;
                         end
                     end
                 end
@@ -518,6 +529,7 @@ module tap_train #(
                         rcnt    <= 2'd0;
                         drv_wait <= 1'b0;
                         rec_hold <= 1'b0;
+                        zp_on   <= 1'b0;
                         pclean  <= 8'hFF;
                         fany    <= 8'h00;
                         zfirst  <= 1'b1;
@@ -571,7 +583,7 @@ module tap_train #(
             rk_ctr <= ctr;
         end else if (rk_on) rk_p <= rk_p + 3'd1;
         sa_sum   <= ra_sum;
-        sb_score <= 13'(sa_sum) * 13'(rk_mul);
+        sb_score <= mul60(sa_sum, rk_mul);
         if (sb_v) begin
             for (int p = 0; p < 7; p++) begin
                 best[p] <= best[p+1];
