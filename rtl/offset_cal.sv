@@ -53,7 +53,8 @@
 //
 // Widths: h1 H1_BITS a pin (the parameter of rx_byte), CAL_H1 the same; trim sign + 5-bit magnitude (+-31
 // steps) is trim_dac's code; crossings in half steps -62 .. +62 (7 bits
-// signed); 16 bits of time-out reach 524 us at 125 MHz; lat (4 bits) up to 15 cycles of loop; nwords (3 bits) 1
+// signed); S, the ones at t and t - 1, 0 .. 112 (7 bits, not kept: a unit keeps, per step, where its crossing
+// lies, 2 bits, and S > 2 half, 1 bit); 16 bits of time-out reach 524 us at 125 MHz; lat (4 bits) up to 15 cycles of loop; nwords (3 bits) 1
 // to 7 words, that is 8 to 56 decisions a step, so that one noisy decision does not stop the sweep.
 module offset_cal #(
     parameter int H1_BITS = 6
@@ -171,21 +172,27 @@ module offset_cal #(
         end
     end
 
-    // the crossing of this step's change in half steps, per unit (see the header), from S_q: the ones at t and
-    // t - 1, registered in S_MEAS (each cycle the count with this word's ones added, so that it holds the step's
-    // at S_DECIDE)
-    logic [6:0] s_q [16];
+    // the crossing of this step's change in half steps, per unit (see the header), from S: the ones at t and
+    // t - 1. Each S_MEAS cycle takes S with this word's ones added (so that at S_DECIDE it holds the step's) and
+    // registers what the decision reads of it: dq, where the crossing lies (2c = 2t - dq: dq 2 when 4S > 5N, 0
+    // when 4S < 3N, else 1), and sa_q, S > 2 half (pass A's code: t - 1 when set, else t)
+    logic [6:0] s_c [16];
     logic [8:0] s4 [16];          // 4 S: four times the ones at t and t - 1
     logic [8:0] n3, n5;           // 3 N and 5 N, N = 8 nwords
+    logic [1:0] dq [16];
+    logic [15:0] sa_q;
     logic signed [6:0] c2 [16];
-    assign n3 = 9'(24 * nw);
-    assign n5 = 9'(40 * nw);
+    logic signed [6:0] t2, t2m1, t2m2;    // 2t, 2t - 1, 2t - 2, for every unit
+    assign n3   = 9'(24 * nw);
+    assign n5   = 9'(40 * nw);
+    assign t2   = 7'(2 * t);
+    assign t2m1 = t2 - 7'sd1;
+    assign t2m2 = t2 - 7'sd2;
     always_comb begin
         for (int u = 0; u < 16; u++) begin
-            s4[u] = {s_q[u], 2'b00};
-            if (s4[u] > n5)      c2[u] = 7'(2 * t) - 7'sd2;
-            else if (s4[u] < n3) c2[u] = 7'(2 * t);
-            else                 c2[u] = 7'(2 * t) - 7'sd1;
+            s_c[u] = 7'(acc[u]) + 7'(ones[u]) + 7'(prv[u]);
+            s4[u]  = {s_c[u], 2'b00};
+            c2[u]  = (dq[u] == 2'd2) ? t2m2 : ((dq[u] == 2'd0) ? t2 : t2m1);
         end
     end
     // round((c_A + c_B) / 2) from the half-step crossings, half away from zero as the bench's Tcl round(), as
@@ -302,8 +309,8 @@ module offset_cal #(
         end
     end
 
-    // Registers with no reset, each written before it is read: the step's counts (cleared in S_SETTLE; s_q at
-    // each S_MEAS cycle), the
+    // Registers with no reset, each written before it is read: the step's counts (cleared in S_SETTLE; dq and
+    // sa_q at each S_MEAS cycle), the
     // step before (read only from a pass's second step on, where armed can be set), the pass-A crossing (read
     // in pass B of the slicers that passed A) and the codes held (read only while done or finished is set,
     // both set with them).
@@ -313,7 +320,8 @@ module offset_cal #(
         if (st == S_MEAS)
             for (int u = 0; u < 16; u++) begin
                 acc[u] <= acc[u] + 6'(ones[u]);
-                s_q[u] <= 7'(acc[u]) + 7'(ones[u]) + 7'(prv[u]);
+                dq[u]   <= (s4[u] > n5) ? 2'd2 : ((s4[u] < n3) ? 2'd0 : 2'd1);
+                sa_q[u] <= s_c[u] > 7'({half, 1'b0});
             end
         if (st == S_DECIDE) begin
             for (int u = 0; u < 16; u++) begin
@@ -323,7 +331,7 @@ module offset_cal #(
                         // slicer 4p + 2q + k, k = phase[1]
                         if (32'(k) == 32'(phase[1])) begin
                             if (!pass_b) begin
-                                if (s_q[u] > 7'({half, 1'b0})) begin
+                                if (sa_q[u]) begin
                                     fz_sign[2*u + k]         <= tp_sign;
                                     fz_mag[5*(2*u + k) +: 5] <= tp_mag;
                                 end else begin
