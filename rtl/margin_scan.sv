@@ -110,10 +110,14 @@ module margin_scan #(
     // the masked pins' errors of a word, registered (no reset: read only by the recorder, which starts a cycle
     // after its first word is in): the recorder takes each point one cycle after the word's errors arrive
     logic [8:0] esum_c, esum;
+    logic [4:0] em [8];                  // the masked pins' counts, summed as a tree of pairs
+    logic [5:0] e2 [4];
+    logic [6:0] e4 [2];
     always_comb begin
-        esum_c = 9'd0;
-        for (int p = 0; p < 8; p++)
-            if (mask[p]) esum_c = esum_c + 9'(errw[5*p +: 5]);
+        for (int p = 0; p < 8; p++) em[p] = mask[p] ? errw[5*p +: 5] : 5'd0;
+        for (int i = 0; i < 4; i++) e2[i] = 6'(em[2*i]) + 6'(em[2*i+1]);
+        for (int i = 0; i < 2; i++) e4[i] = 7'(e2[2*i]) + 7'(e2[2*i+1]);
+        esum_c = 9'(e4[0]) + 9'(e4[1]);
     end
     always_ff @(posedge clk) esum <= esum_c;
     logic pass;
