@@ -158,8 +158,8 @@ module tap_train #(
     logic [CW-1:0] bhi [8];
     logic [CW-1:0] clo [8];              // the first code of the run that the last ranked code is in
     logic [7:0]    con;                  // the last code ranked was at the best rank (its run goes on), per pin
-    logic [H1_BITS-1:0] h1_t [8];        // trained h1
-    logic [H2_BITS-1:0] h2_t [8];
+    logic [H1_BITS-1:0] h1_t [8];        // trained h1 (h2's is the middle of the runs kept, mid, below)
+    logic [CW:0]   mid [8];              // the middle of each pin's longest run (at the end: h2's result)
 
     assign last = tap ? CW'((1 << H2_BITS) - 1) : CW'((1 << H1_BITS) - 1);
 
@@ -172,7 +172,7 @@ module tap_train #(
             else                               h1[H1_BITS*p +: H1_BITS] = h1_t[p];
             if (busy && st == S_SWEEP && tap)  h2[H2_BITS*p +: H2_BITS] = H2_BITS'(dc);
             else if (busy)                     h2[H2_BITS*p +: H2_BITS] = h2_reg[H2_BITS*p +: H2_BITS];
-            else                               h2[H2_BITS*p +: H2_BITS] = h2_t[p];
+            else                               h2[H2_BITS*p +: H2_BITS] = H2_BITS'(mid[p]);
         end
     end
     assign drive_vref = busy && st == S_SWEEP;
@@ -334,7 +334,6 @@ module tap_train #(
     end
 
     // the middle of the longest run of codes with the most passing points (rounded down)
-    logic [CW:0] mid [8];
     always_comb begin
         for (int p = 0; p < 8; p++) mid[p] = ({1'b0, blo[p]} + {1'b0, bhi[p]}) >> 1;
     end
@@ -380,7 +379,6 @@ module tap_train #(
             for (int p = 0; p < 8; p++) begin
                 npass[p] <= 8'd0;
                 h1_t[p] <= '0;
-                h2_t[p] <= '0;
             end
         end else begin
             load   <= 1'b0;
@@ -393,7 +391,6 @@ module tap_train #(
                     relock <= 1'b1;
                     tap    <= 1'b0;
                     wcnt   <= 5'd0;
-                    for (int p = 0; p < 8; p++) h1_t[p] <= h1_reg[H1_BITS*p +: H1_BITS];
                     st     <= S_LOCK;
                 end
                 S_LOCK: begin
@@ -510,10 +507,7 @@ module tap_train #(
                     fcnt <= fcnt - 2'd1;
                 end
                 S_TAPEND: if (!rk_active) begin
-                    for (int p = 0; p < 8; p++) begin
-                        if (!tap) h1_t[p] <= H1_BITS'(mid[p]);
-                        else      h2_t[p] <= H2_BITS'(mid[p]);
-                    end
+                    if (!tap) for (int p = 0; p < 8; p++) h1_t[p] <= H1_BITS'(mid[p]);
                     if (!tap) begin
                         tap     <= 1'b1;
                         dc      <= '0;
