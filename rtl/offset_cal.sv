@@ -30,8 +30,10 @@
 // every slicer of the phase not done is flagged in fail and left at the trim's reset value (sign 0, magnitude 0).
 // A slicer flagged in its pass A is not swept again in its pass B (so one bad slicer costs one time-out, not two).
 // A slicer whose crossing lies beyond the trim range in either pass (its decision never changes there) or that is
-// stuck therefore fails, and the rest of the byte is still calibrated. At the end, done = 1 and load = 1 for one
-// cycle with the results on trim_sign and trim_mag (regs takes them into the trim registers).
+// stuck therefore fails, and the rest of the byte is still calibrated. The codes found are kept in the TRIM
+// registers (regs): each slicer's is written there when found (tw_en, tw_code: its pass-A code, then its
+// midpoint), and read back while it is held; at the end, done = 1 and load = 1 for one cycle, which clears the
+// TRIM registers of the slicers not calibrated to the reset value.
 //
 // Start condition and order (a choice the analog offset bench mirrors): start comes from regs, either from the
 // command bit CTRL.cal_go or, with the mode bit MODE.cal_after_train = 1 (its reset value), from the end of tap
@@ -68,18 +70,22 @@ module offset_cal #(
     input  logic [127:0] din,          // the eight pins' gearbox words, pin p at [16p +: 16]
     input  logic [8*H1_BITS-1:0] h1_reg, // the H1 registers (the trained codes), pin p at [H1_BITS p +: H1_BITS]
     input  logic [H1_BITS-1:0]   cal_h1, // CAL_H1: the clamp
+    input  logic [31:0]  trim_r_sign,  // the TRIM registers (regs), where the codes found are kept: slicer 4p+k
+    input  logic [159:0] trim_r_mag,   //   at bit 4p+k and at [5(4p+k) +: 5]
     output logic         busy,
     output logic         done,         // set at the end, cleared by start
     output logic         timeout,      // a phase ended by the time-out (sticky until start)
     output logic [31:0]  fail,         // slicer 4p+k not calibrated (sticky until start)
-    output logic         load,         // one cycle: take trim_sign, trim_mag into the registers
+    output logic         load,         // one cycle, the end (the slicers not calibrated cleared: tw_en)
     output logic         cal_en,
     output logic         fsel,
     output logic         fval,
     output logic         h1_sign,      // the h1 sign the DQ bits take (1 outside calibration)
     output logic [8*H1_BITS-1:0] h1,   // busy: min(h1_reg, cal_h1) per pin; else h1_reg
-    output logic [31:0]  trim_sign,    // slicer 4p+k at bit 4p+k
-    output logic [159:0] trim_mag      // slicer 4p+k at [5(4p+k) +: 5]
+    output logic [31:0]  trim_sign,    // while busy, the code slicer 4p+k sees, at bit 4p+k
+    output logic [159:0] trim_mag,     //   and at [5(4p+k) +: 5]
+    output logic [31:0]  tw_en,        // write slicer j's TRIM register this cycle: its code found, or 0 at load
+    output logic [95:0]  tw_code       //   with unit u's code {sign, magnitude} at [6u +: 6] (slicer 2u + k)
 );
     typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_MEAS, S_DECIDE, S_PHEND, S_FINISH} state_t;
     state_t st;
@@ -88,15 +94,14 @@ module offset_cal #(
     // bits, slicers 0 and 1; q 1: the odd bits, slicers 2 and 3) serves slicer 4p + 2q + phase[1], the one of
     // the pin and parity that the phase sweeps. A slicer's done and armed flags and its pass-A crossing are
     // needed only while its two passes run (phases 0 and 1 for slicers 0 and 2, phases 2 and 3 for 1 and 3), so
-    // they are kept per unit; the codes held (fz), the finished and the fail flags per slicer.
+    // they are kept per unit; the finished and the fail flags per slicer. The codes held are written into the
+    // TRIM registers (regs) when found and read back from them (tw_en, tw_code; trim_r_sign, trim_r_mag).
     logic [1:0]  phase;           // [1]: 0 slicers 0 and 2 (fval 1), 1 slicers 1 and 3 (fval 0); [0]: pass B
     logic signed [5:0] t;         // the sweep's signed trim, -31 .. +31
     logic [3:0]  cnt;
     logic [15:0] tmo;
     logic [15:0] dn_u, armed_u;   // per unit, this pass: done; has seen a majority of 0
     logic [31:0] fin;             // per slicer: both passes done, the midpoint set
-    logic [31:0] fz_sign;
-    logic [159:0] fz_mag;
     logic signed [6:0] ca [16];   // per unit: pass A's crossing, half steps
     logic [5:0]  acc [16];        // per unit: ones among pin p's even (q 0) or odd (q 1) decisions in this step
     logic [5:0]  prv [16];        // the same at the step before
@@ -106,6 +111,7 @@ module offset_cal #(
     logic [4:0]  t_mag;
     logic [31:0] active, elig, dn;
     logic [15:0] elig_u;
+    logic [15:0] fnow;            // per unit: its pass's change this cycle (S_DECIDE)
     logic        pass_b;
 
     assign pass_b = phase[0];
@@ -131,19 +137,16 @@ module offset_cal #(
         for (int u = 0; u < 16; u++) elig_u[u] = elig[2*u + 32'(phase[1])];
     end
 
-    // the codes the slicers see: a done or finished slicer keeps its code, the slicers of the phase take the
-    // sweep, the rest stay at the reset value
+    // the codes the slicers see while busy: a done or finished slicer keeps its code (its TRIM register, written
+    // when it was found), the slicers of the phase take the sweep, the rest stay at the reset value
     always_comb begin
         for (int j = 0; j < 32; j++) begin
-            if (busy && (dn[j] || fin[j])) begin
-                trim_sign[j]       = fz_sign[j];
-                trim_mag[5*j +: 5] = fz_mag[5*j +: 5];
-            end else if (busy && elig[j]) begin
+            if (dn[j] || fin[j]) begin
+                trim_sign[j]       = trim_r_sign[j];
+                trim_mag[5*j +: 5] = trim_r_mag[5*j +: 5];
+            end else if (elig[j]) begin
                 trim_sign[j]       = t_sign;
                 trim_mag[5*j +: 5] = t_mag;
-            end else if (!busy && fin[j]) begin
-                trim_sign[j]       = fz_sign[j];
-                trim_mag[5*j +: 5] = fz_mag[5*j +: 5];
             end else begin
                 trim_sign[j]       = 1'b0;
                 trim_mag[5*j +: 5] = 5'd0;
@@ -311,9 +314,8 @@ module offset_cal #(
 
     // Registers with no reset, each written before it is read: the step's counts (cleared in S_SETTLE; dq and
     // sa_q at each S_MEAS cycle), the
-    // step before (read only from a pass's second step on, where armed can be set), the pass-A crossing (read
-    // in pass B of the slicers that passed A) and the codes held (read only while done or finished is set,
-    // both set with them).
+    // step before (read only from a pass's second step on, where armed can be set) and the pass-A crossing (read
+    // in pass B of the slicers that passed A).
     always_ff @(posedge clk) begin
         if (st == S_SETTLE)
             for (int u = 0; u < 16; u++) acc[u] <= 6'd0;
@@ -326,26 +328,23 @@ module offset_cal #(
         if (st == S_DECIDE) begin
             for (int u = 0; u < 16; u++) begin
                 prv[u] <= acc[u];
-                if (elig_u[u] && !dn_u[u] && acc[u] > half && armed_u[u]) begin
-                    for (int k = 0; k < 2; k++) begin
-                        // slicer 4p + 2q + k, k = phase[1]
-                        if (32'(k) == 32'(phase[1])) begin
-                            if (!pass_b) begin
-                                if (sa_q[u]) begin
-                                    fz_sign[2*u + k]         <= tp_sign;
-                                    fz_mag[5*(2*u + k) +: 5] <= tp_mag;
-                                end else begin
-                                    fz_sign[2*u + k]         <= t_sign;
-                                    fz_mag[5*(2*u + k) +: 5] <= t_mag;
-                                end
-                            end else begin
-                                {fz_sign[2*u + k], fz_mag[5*(2*u + k) +: 5]} <= midpoint(ca[u], c2[u]);
-                            end
-                        end
-                    end
-                    if (!pass_b) ca[u] <= c2[u];
-                end
+                if (fnow[u] && !pass_b) ca[u] <= c2[u];
             end
         end
+    end
+
+    // the codes found, into the TRIM registers: at a unit's change its slicer's (2u + phase[1], unit u = 2p + q
+    // serving slicer 4p + 2q + phase[1]) code, pass A the nearer of the two codes either side of the change,
+    // pass B the midpoint; at load 0 into every slicer not calibrated (a pass failed)
+    always_comb begin
+        for (int u = 0; u < 16; u++) begin
+            fnow[u] = (st == S_DECIDE) && elig_u[u] && !dn_u[u] && acc[u] > half && armed_u[u];
+            if (load)        tw_code[6*u +: 6] = 6'd0;
+            else if (pass_b) tw_code[6*u +: 6] = midpoint(ca[u], c2[u]);
+            else if (sa_q[u]) tw_code[6*u +: 6] = {tp_sign, tp_mag};
+            else             tw_code[6*u +: 6] = {t_sign, t_mag};
+        end
+        for (int j = 0; j < 32; j++)
+            tw_en[j] = (fnow[j/2] && (j % 2) == 32'(phase[1])) || (load && !fin[j]);
     end
 endmodule

@@ -44,7 +44,9 @@
 //   0x10+p VREF       [5:0] [31] (0.887 V at VDDQ = 1.2 V)
 //   0x18+p H1         [H1_BITS-1:0] [0]
 //   0x20+p H2         [H2_BITS-1:0] [0]
-//   0x28+4p+k TRIM    [5] sign, [4:0] magnitude [0, 0]
+//   0x28+4p+k TRIM    [5] sign, [4:0] magnitude [0, 0]; while offset calibration runs, a slicer's code found so
+//                     far (its pass-A code, then its midpoint), else its value before; at its end the codes found,
+//                     0 for a slicer not calibrated
 //   0x48+p ERRCNT     the checker's error total of pin p since its last clear or relock; read only
 //   0x50 TRAIN_VLO    [5:0] lowest VREF code of the tap search [0]
 //   0x51 TRAIN_VHI    [5:0] highest VREF code of the tap search [63]; in stretch mode the search's u runs from
@@ -85,8 +87,9 @@
 // change the pad's load and drive under the words the engine counts, and stretch, with STRETCH (held too), sets
 // the axis the engine sweeps and the trims it drives.
 // The other registers (limits, SCAN_MASK, SCAN_SEL, TRAIN_VLO/VHI) take writes at any time.
-// The engines' results come in through the load inputs: offset_cal's trims and fail flags, tap_train's h1
-// and h2. train_go clears the trims to their reset value, so that tap training always runs with untrimmed
+// The engines' results come in through the load inputs: tap_train's h1 and h2, offset_cal's fail flags; offset_cal
+// writes each slicer's TRIM register when it finds its code (its pass-A code, then its midpoint), reads it back
+// while it holds it, and at its end (load) clears the slicers it did not calibrate. train_go clears the trims to their reset value, so that tap training always runs with untrimmed
 // slicers and the calibration follows it (the order offset_cal's header gives).
 // Widths: addresses 8 bits (0x00 .. 0x5A used), data 16 bits; each field's width is that of the code it holds.
 module regs #(
@@ -132,8 +135,8 @@ module regs #(
     output logic [159:0]         trim_mag_r,
     // engine results
     input  logic                 cal_load,
-    input  logic [31:0]          cal_sign,
-    input  logic [159:0]         cal_mag,
+    input  logic [31:0]          cal_wen,    // offset_cal: write slicer j's TRIM with
+    input  logic [95:0]          cal_wcode,  //   {sign, magnitude} at [6 (j / 2) +: 6]
     input  logic                 train_load,
     input  logic [8*H1_BITS-1:0] train_h1,
     input  logic [8*H2_BITS-1:0] train_h2,
@@ -273,10 +276,8 @@ module regs #(
                 trim_sign_r <= 32'd0;
                 trim_mag_r  <= 160'd0;
             end
-            if (cal_load) begin
-                trim_sign_r <= cal_sign;
-                trim_mag_r  <= cal_mag;
-            end
+            for (int j = 0; j < 32; j++)
+                if (cal_wen[j]) {trim_sign_r[j], trim_mag_r[5*j +: 5]} <= cal_wcode[6*(j/2) +: 6];
             if (train_load) begin
                 h1_r <= train_h1;
                 h2_r <= train_h2;

@@ -181,8 +181,9 @@ module rx_byte #(
     logic [8*H1_BITS-1:0] h1_r, train_h1, cal_h1_out;
     logic [H1_BITS-1:0]   cal_h1_r;
     logic [8*H2_BITS-1:0] h2_r, train_h2;
-    logic [31:0]  trim_sign_r, cal_sign, cal_fail;
+    logic [31:0]  trim_sign_r, cal_sign, cal_fail, cal_wen;
     logic [159:0] trim_mag_r, cal_mag;
+    logic [95:0]  cal_wcode;
     logic        cal_busy, cal_dn, cal_tmo, cal_load, cal_en_c, fsel_c, fval_c, h1s_c;
     logic        train_busy, train_dn, train_load, train_relock, train_drive, train_dtrim, train_ts;
     logic [5:0]  train_vref;
@@ -217,7 +218,7 @@ module rx_byte #(
         .train_vlo(train_vlo), .train_vhi(train_vhi),
         .vref_r(vref_r), .h1_r(h1_r), .cal_h1_r(cal_h1_r), .h2_r(h2_r),
         .trim_sign_r(trim_sign_r), .trim_mag_r(trim_mag_r),
-        .cal_load(cal_load), .cal_sign(cal_sign), .cal_mag(cal_mag),
+        .cal_load(cal_load), .cal_wen(cal_wen), .cal_wcode(cal_wcode),
         .train_load(train_load), .train_h1(train_h1), .train_h2(train_h2),
         .status(status), .rdpath(rdpath), .cal_fail(cal_fail),
         .scan_lo(scan_lo), .scan_hi(scan_hi), .scan_n(scan_n),
@@ -232,10 +233,10 @@ module rx_byte #(
         .clk(clk125), .rst_n(rst_c),
         .start(cal_go | (mode_cal_after_train & train_load)),
         .timeout_lim(cal_timeout_lim), .lat(loop_lat), .nwords(cal_words),
-        .din(word_raw), .h1_reg(h1_r), .cal_h1(cal_h1_r),
+        .din(word_raw), .h1_reg(h1_r), .cal_h1(cal_h1_r), .trim_r_sign(trim_sign_r), .trim_r_mag(trim_mag_r),
         .busy(cal_busy), .done(cal_dn), .timeout(cal_tmo), .fail(cal_fail), .load(cal_load),
         .cal_en(cal_en_c), .fsel(fsel_c), .fval(fval_c), .h1_sign(h1s_c), .h1(cal_h1_out),
-        .trim_sign(cal_sign), .trim_mag(cal_mag)
+        .trim_sign(cal_sign), .trim_mag(cal_mag), .tw_en(cal_wen), .tw_code(cal_wcode)
     );
 
     tap_train #(.H1_BITS(H1_BITS), .H2_BITS(H2_BITS)) u_train (
