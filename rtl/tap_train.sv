@@ -149,8 +149,8 @@ module tap_train #(
     logic [2:0]    zp_p;
     logic [7:0]    pclean;               // every word of this point clean so far, per pin
     logic [7:0]    fany;                 // a passing point seen in this code, per pin
-    logic [6:0]    flo [8];              // this code's lowest and highest passing point, per pin
-    logic [6:0]    fhi [8];
+    logic [6:0]    fhi [8];              // this code's highest passing point, per pin
+    logic [6:0]    alo_min, alo_max;     // this code's lower edges (first passing points) so far, over the pins
     logic          zfirst, zvalid;       // the first code of a sweep (no zones yet); zones known
     logic [6:0]    zlo_min, zlo_max;     // the last code's lower edges over the pins
     logic [6:0]    zhi_min, zhi_max;     // and upper edges
@@ -220,11 +220,17 @@ module tap_train #(
     end
     // at a code's end, with dwell: the zones of the next code, from this code's edges (the pins with a passing
     // point, fany): the lowest and highest of the pins' lower and upper edges, a pin without a passing point left
-    // out (127 for a minimum, 0 for a maximum, as the empty result), taken one pin a cycle after the code's last
-    // point (the zones' pass, zp_on: 8 cycles, while the driver and the recorder wait)
-    logic [6:0] zp_lo, zp_hi;
-    assign zp_lo = flo[zp_p];
-    assign zp_hi = fhi[zp_p];
+    // out (127 for a minimum, 0 for a maximum, as the empty result); the upper edges taken one pin a cycle after
+    // the code's last point (the zones' pass, zp_on: 8 cycles, while the driver and the recorder wait)
+    // The lower edges need no pass: a pin's lower edge is the point of its first pass, so the lowest and the
+    // highest of them over the pins are the lowest and the highest point at which some pin passed for the first
+    // time in the code, kept as the points come (alo_min, alo_max, with this point's in alo_min_nx, alo_max_nx).
+    logic [6:0] zp_hi, alo_min_nx, alo_max_nx;
+    logic       lo_new;                  // a pin's first pass in this code at this point
+    assign zp_hi      = fhi[zp_p];
+    assign lo_new     = pt_end && ((pass_now & ~fany) != 8'd0);
+    assign alo_min_nx = (lo_new && rs < alo_min) ? rs : alo_min;
+    assign alo_max_nx = (lo_new && rs > alo_max) ? rs : alo_max;
 
     // the window of the next rank: N of this code (sweep) or no code (flush) shifted in, the centre at [K]
     logic [1:0]  half;
@@ -371,6 +377,8 @@ module tap_train #(
             pclean  <= 8'hFF;
             fany    <= 8'h00;
             zfirst  <= 1'b1;
+            alo_min <= 7'd127;
+            alo_max <= 7'd0;
             zvalid  <= 1'b0;
             zlo_min <= 7'd0;
             zlo_max <= 7'd0;
@@ -412,6 +420,8 @@ module tap_train #(
                         pclean  <= 8'hFF;
                         fany    <= 8'h00;
                         zfirst  <= 1'b1;
+                        alo_min <= 7'd127;
+                        alo_max <= 7'd0;
                         zvalid  <= 1'b0;
                         for (int p = 0; p < 8; p++) npass[p] <= 8'd0;
                         st <= S_SWEEP;
@@ -454,7 +464,11 @@ module tap_train #(
                         rcnt   <= 2'd0;
                         pclean <= 8'hFF;
                         for (int p = 0; p < 8; p++) if (pass_now[p]) fany[p] <= 1'b1;
+                        alo_min <= alo_min_nx;
+                        alo_max <= alo_max_nx;
                         if (rs == u_hi) begin
+                            alo_min <= 7'd127;
+                            alo_max <= 7'd0;
                             for (int p = 0; p < 8; p++) npass[p] <= 8'd0;
                             zfirst  <= 1'b0;
                             if (wait_mode) begin
@@ -467,8 +481,8 @@ module tap_train #(
                                 zp_on   <= 1'b1;
                                 zp_p    <= 3'd0;
                                 zvalid  <= 1'b0;
-                                zlo_min <= 7'd127;
-                                zlo_max <= 7'd0;
+                                zlo_min <= alo_min_nx;
+                                zlo_max <= alo_max_nx;
                                 zhi_min <= 7'd127;
                                 zhi_max <= 7'd0;
                             end else fany <= 8'h00;
@@ -489,8 +503,6 @@ module tap_train #(
                     if (zp_on) begin
                         if (fany[zp_p]) begin
                             zvalid <= 1'b1;
-                            if (zp_lo < zlo_min) zlo_min <= zp_lo;
-                            if (zp_lo > zlo_max) zlo_max <= zp_lo;
                             if (zp_hi < zhi_min) zhi_min <= zp_hi;
                             if (zp_hi > zhi_max) zhi_max <= zp_hi;
                         end
@@ -527,6 +539,8 @@ module tap_train #(
                         pclean  <= 8'hFF;
                         fany    <= 8'h00;
                         zfirst  <= 1'b1;
+                        alo_min <= 7'd127;
+                        alo_max <= 7'd0;
                         zvalid  <= 1'b0;
                         for (int p = 0; p < 8; p++) npass[p] <= 8'd0;
                         st <= S_SWEEP;
@@ -554,16 +568,13 @@ module tap_train #(
         end
     end
 
-    // Registers with no reset: each is written before it is read in a search (the edges flo, fhi with the
+    // Registers with no reset: each is written before it is read in a search (the upper edges fhi with the
     // first passing point of a code, the window nh where nv marks it valid, the pins' best rank and runs at
     // the first rank of a search, code 0, and the rank engine's stages at a rank).
     always_ff @(posedge clk) begin
         if (st == S_SWEEP && pt_end)
             for (int p = 0; p < 8; p++)
-                if (pass_now[p]) begin
-                    if (!fany[p]) flo[p] <= rs;
-                    fhi[p] <= rs;
-                end
+                if (pass_now[p]) fhi[p] <= rs;
         // the ranking window: shifts at each code's last point and at each flush step
         if (shift_now)
             for (int p = 0; p < 8; p++) ent_q[p] <= n_now[p];
