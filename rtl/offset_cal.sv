@@ -17,7 +17,8 @@
 // the 16 slicers of a phase side by side. In a phase the trim code steps, as a signed value t = (sign ? +mag :
 // -mag), from the most negative (-31) to the most positive (+31). At each step it waits lat cycles (the loop from
 // the trim code to the gearbox word), then counts the slicer's decisions over nwords words (8 decisions a word:
-// the pin's even or odd bits) and takes the majority. A slicer's pass is done at the first step whose majority is 1
+// the pin's even or odd bits) and takes the majority (the 16 slicers' counts side by side, their decisions four a
+// cycle: a step's decision takes four cycles). A slicer's pass is done at the first step whose majority is 1
 // after a step whose majority was 0 (the decision's change, as the bench's first value V deciding 1). Its crossing
 // c (in half steps, 2c an integer) lies between t - 1 and t: with S the ones counted at t and t - 1 together and
 // N = 8 nwords the decisions of one step, 2c = 2t - 2 when S > 5N/4 (the 50 % point near t - 1), 2t when S < 3N/4
@@ -54,10 +55,14 @@
 // h1_sign is 1 outside calibration and in the pass-A phases, 0 in the pass-B phases (rx_byte registers it).
 //
 // Widths: h1 H1_BITS a pin (the parameter of rx_byte), CAL_H1 the same; trim sign + 5-bit magnitude (+-31
-// steps) is trim_dac's code; crossings in half steps -62 .. +62 (7 bits
-// signed); S, the ones at t and t - 1, 0 .. 112 (7 bits, not kept: a unit keeps, per step, where its crossing
-// lies, 2 bits, and S > 2 half, 1 bit); 16 bits of time-out reach 524 us at 125 MHz; lat (4 bits) up to 15 cycles of loop; nwords (3 bits) 1
-// to 7 words, that is 8 to 56 decisions a step, so that one noisy decision does not stop the sweep.
+// steps) is trim_dac's code; crossings in half steps -62 .. +62 (7 bits signed); S, the ones at t and t - 1,
+// 0 .. 112 (7 bits, not kept: a unit keeps, per step, where its crossing lies, 2 bits, and S > 2 half, 1 bit);
+// the decision's group 2 bits (four lanes of four units); 16 bits of time-out reach 524 us at 125 MHz; lat
+// (4 bits) up to 15 cycles of loop; nwords (3 bits) 1 to 7 words, that is 8 to 56 decisions a step, so that one
+// noisy decision does not stop the sweep.
+// Storage: per unit the step's count and the one before (6 + 6 bits), the crossing's place and pass A's choice
+// (3), the pass-A crossing (7), done and armed (2); per slicer finished and fail (2); the codes found are kept
+// in the TRIM registers (regs), not here.
 module offset_cal #(
     parameter int H1_BITS = 6
 ) (
@@ -85,12 +90,13 @@ module offset_cal #(
     output logic [31:0]  trim_sign,    // while busy, the code slicer 4p+k sees, at bit 4p+k
     output logic [159:0] trim_mag,     //   and at [5(4p+k) +: 5]
     output logic [31:0]  tw_en,        // write slicer j's TRIM register this cycle: its code found, or 0 at load
-    output logic [95:0]  tw_code       //   with unit u's code {sign, magnitude} at [6u +: 6] (slicer 2u + k)
+    output logic [23:0]  tw_code       //   with lane (j / 2) mod 4's code {sign, magnitude} at [6i +: 6] (below)
 );
     typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_MEAS, S_DECIDE, S_PHEND, S_FINISH} state_t;
     state_t st;
 
-    // The decisions of a phase are made per pin and parity, 16 side by side: unit u = 2p + q (q 0: the even
+    // The decisions of a phase are counted per pin and parity, 16 side by side, and decided four units a cycle
+    // (four lanes, the group dg: four cycles of S_DECIDE a step): unit u = 2p + q (q 0: the even
     // bits, slicers 0 and 1; q 1: the odd bits, slicers 2 and 3) serves slicer 4p + 2q + phase[1], the one of
     // the pin and parity that the phase sweeps. A slicer's done and armed flags and its pass-A crossing are
     // needed only while its two passes run (phases 0 and 1 for slicers 0 and 2, phases 2 and 3 for 1 and 3), so
@@ -112,6 +118,7 @@ module offset_cal #(
     logic [31:0] active, elig, dn;
     logic [15:0] elig_u;
     logic [15:0] fnow;            // per unit: its pass's change this cycle (S_DECIDE)
+    logic [1:0]  dg;              // S_DECIDE: the group of four units decided this cycle (units 4 dg .. 4 dg + 3)
     logic        pass_b;
 
     assign pass_b = phase[0];
@@ -184,7 +191,7 @@ module offset_cal #(
     logic [8:0] n3, n5;           // 3 N and 5 N, N = 8 nwords
     logic [1:0] dq [16];
     logic [15:0] sa_q;
-    logic signed [6:0] c2 [16];
+    logic signed [6:0] c2 [4];    // per lane: the crossing of unit 4 dg + i
     logic signed [6:0] t2, t2m1, t2m2;    // 2t, 2t - 1, 2t - 2, for every unit
     assign n3   = 9'(24 * nw);
     assign n5   = 9'(40 * nw);
@@ -195,9 +202,22 @@ module offset_cal #(
         for (int u = 0; u < 16; u++) begin
             s_c[u] = 7'(acc[u]) + 7'(ones[u]) + 7'(prv[u]);
             s4[u]  = {s_c[u], 2'b00};
-            c2[u]  = (dq[u] == 2'd2) ? t2m2 : ((dq[u] == 2'd0) ? t2 : t2m1);
         end
     end
+    // The decision of a step: four lanes, one group of four units a cycle (dg), four cycles a step; lane i takes
+    // unit 4 dg + i: its majority, its change (fnow) and its crossing c2
+    logic [3:0] l_maj;
+    always_comb begin
+        for (int i = 0; i < 4; i++) begin
+            logic [3:0] ua;
+            ua       = {dg, 2'(i)};
+            l_maj[i] = acc[ua] > half;
+            c2[i]    = (dq[ua] == 2'd2) ? t2m2 : ((dq[ua] == 2'd0) ? t2 : t2m1);
+        end
+        for (int u = 0; u < 16; u++)
+            fnow[u] = (st == S_DECIDE) && (2'(u / 4) == dg) && elig_u[u] && !dn_u[u] && l_maj[u % 4] && armed_u[u];
+    end
+
     // round((c_A + c_B) / 2) from the half-step crossings, half away from zero as the bench's Tcl round(), as
     // sign and magnitude: s = 2c_A + 2c_B, magnitude (|s| + 2) >> 2 (within 31: |s| is at most 124), sign 1 when
     // s is positive and the magnitude not 0
@@ -225,6 +245,7 @@ module offset_cal #(
             dn_u    <= 16'd0;
             armed_u <= 16'd0;
             fin     <= 32'd0;
+            dg      <= 2'd0;
             busy    <= 1'b0;
             done    <= 1'b0;
             timeout <= 1'b0;
@@ -264,9 +285,10 @@ module offset_cal #(
                     end else cnt <= cnt + 4'd1;
                 end
                 S_DECIDE: begin
+                    // the units of group dg
                     for (int u = 0; u < 16; u++)
-                        if (elig_u[u] && !dn_u[u]) begin
-                            if (acc[u] > half) begin
+                        if (2'(u / 4) == dg && elig_u[u] && !dn_u[u]) begin
+                            if (l_maj[u % 4]) begin
                                 if (armed_u[u]) begin
                                     dn_u[u] <= 1'b1;
                                     if (pass_b) fin[2*u + 32'(phase[1])] <= 1'b1;
@@ -275,14 +297,18 @@ module offset_cal #(
                                 armed_u[u] <= 1'b1;
                             end
                         end
-                    // the next step: from +31 back to -31 for the slicers not done; only the time-out ends that
-                    if (t == 6'sd31) begin
-                        t <= -6'sd31;
-                        armed_u <= 16'd0;           // a new sweep must see a 0 again before its change
-                    end else t <= t + 6'sd1;
-                    st <= S_SETTLE;
-                    if (phase_done) st <= S_PHEND;
-                    if (timed_out)  st <= S_PHEND;
+                    dg <= dg + 2'd1;
+                    // after the last group, the next step: from +31 back to -31 for the slicers not done; only the
+                    // time-out ends that
+                    if (dg == 2'd3) begin
+                        if (t == 6'sd31) begin
+                            t <= -6'sd31;
+                            armed_u <= 16'd0;       // a new sweep must see a 0 again before its change
+                        end else t <= t + 6'sd1;
+                        st <= S_SETTLE;
+                        if (phase_done) st <= S_PHEND;
+                        if (timed_out)  st <= S_PHEND;
+                    end
                 end
                 S_PHEND: begin
                     // a phase ends when all its slicers are done, or by the time-out
@@ -328,7 +354,7 @@ module offset_cal #(
         if (st == S_DECIDE) begin
             for (int u = 0; u < 16; u++) begin
                 prv[u] <= acc[u];
-                if (fnow[u] && !pass_b) ca[u] <= c2[u];
+                if (fnow[u] && !pass_b) ca[u] <= c2[u % 4];
             end
         end
     end
@@ -337,12 +363,13 @@ module offset_cal #(
     // serving slicer 4p + 2q + phase[1]) code, pass A the nearer of the two codes either side of the change,
     // pass B the midpoint; at load 0 into every slicer not calibrated (a pass failed)
     always_comb begin
-        for (int u = 0; u < 16; u++) begin
-            fnow[u] = (st == S_DECIDE) && elig_u[u] && !dn_u[u] && acc[u] > half && armed_u[u];
-            if (load)        tw_code[6*u +: 6] = 6'd0;
-            else if (pass_b) tw_code[6*u +: 6] = midpoint(ca[u], c2[u]);
-            else if (sa_q[u]) tw_code[6*u +: 6] = {tp_sign, tp_mag};
-            else             tw_code[6*u +: 6] = {t_sign, t_mag};
+        for (int i = 0; i < 4; i++) begin
+            logic [3:0] ua;
+            ua = {dg, 2'(i)};
+            if (load)          tw_code[6*i +: 6] = 6'd0;
+            else if (pass_b)   tw_code[6*i +: 6] = midpoint(ca[ua], c2[i]);
+            else if (sa_q[ua]) tw_code[6*i +: 6] = {tp_sign, tp_mag};
+            else               tw_code[6*i +: 6] = {t_sign, t_mag};
         end
         for (int j = 0; j < 32; j++)
             tw_en[j] = (fnow[j/2] && (j % 2) == 32'(phase[1])) || (load && !fin[j]);

@@ -136,7 +136,7 @@ module regs #(
     // engine results
     input  logic                 cal_load,
     input  logic [31:0]          cal_wen,    // offset_cal: write slicer j's TRIM with
-    input  logic [95:0]          cal_wcode,  //   {sign, magnitude} at [6 (j / 2) +: 6]
+    input  logic [23:0]          cal_wcode,  //   {sign, magnitude} at [6 ((j / 2) mod 4) +: 6]
     input  logic                 train_load,
     input  logic [8*H1_BITS-1:0] train_h1,
     input  logic [8*H2_BITS-1:0] train_h2,
@@ -277,7 +277,7 @@ module regs #(
                 trim_mag_r  <= 160'd0;
             end
             for (int j = 0; j < 32; j++)
-                if (cal_wen[j]) {trim_sign_r[j], trim_mag_r[5*j +: 5]} <= cal_wcode[6*(j/2) +: 6];
+                if (cal_wen[j]) {trim_sign_r[j], trim_mag_r[5*j +: 5]} <= cal_wcode[6*((j/2)%4) +: 6];
             if (train_load) begin
                 h1_r <= train_h1;
                 h2_r <= train_h2;

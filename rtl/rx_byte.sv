@@ -183,7 +183,7 @@ module rx_byte #(
     logic [8*H2_BITS-1:0] h2_r, train_h2;
     logic [31:0]  trim_sign_r, cal_sign, cal_fail, cal_wen;
     logic [159:0] trim_mag_r, cal_mag;
-    logic [95:0]  cal_wcode;
+    logic [23:0]  cal_wcode;
     logic        cal_busy, cal_dn, cal_tmo, cal_load, cal_en_c, fsel_c, fval_c, h1s_c;
     logic        train_busy, train_dn, train_load, train_relock, train_drive, train_dtrim, train_ts;
     logic [5:0]  train_vref;
