@@ -133,7 +133,10 @@ module tap_train #(
     logic [6:0]    u_lo, u_hi;           // the sweep's first and last point
     logic          rec_on, drv_end;
     logic [4:0]    wcnt;                 // lock wait, then the lag of the recorder
-    logic [7:0]    npass [8];            // passing points of this code (0..128)
+    logic [7:0]    npass [8];            // passing points of this code (0..128); in the cycle after a code's last
+                                         //   point still that code's, which the window takes then (sh_new_q)
+    logic          sh_q, sh_new_q;       // the window's shift a cycle after a code's last point or a flush step
+                                         //   (registered: it enables some 300 registers), and whether it takes a code
     logic [7:0]    nh [8][5];            // N of the last five codes ranked into the window, [0] the newest
     logic [4:0]    nv;                   // which of nh hold a code (the same for every pin)
     logic [CW-1:0] ctr;                  // the code the next rank is for (the window's centre)
@@ -215,7 +218,7 @@ module tap_train #(
     always_comb begin
         for (int p = 0; p < 8; p++) begin
             pass_now[p] = pclean[p] && (errw[5*p +: 5] == 5'd0);
-            n_now[p]    = npass[p] + (pass_now[p] ? 8'd1 : 8'd0);
+            n_now[p]    = (sh_new_q ? 8'd0 : npass[p]) + (pass_now[p] ? 8'd1 : 8'd0);
         end
     end
     // at a code's end, with dwell: the zones of the next code, from this code's edges (the pins with a passing
@@ -236,8 +239,6 @@ module tap_train #(
     logic [1:0]  half;
     logic        shift_now;              // the window shifts next cycle (a code's last point, or a flush step)
     logic        in_new;                 // the entry shifted in holds a code
-    logic        sh_q, sh_new_q;         // the shift, a cycle later (registered: it enables some 300
-    logic [7:0]  ent_q [8];              //   registers), whether its entry holds a code, and the entry
     logic [4:0]  nv_nx;
     logic [7:0]  nh_nx [8][5];
     logic [4:0]  wsel;                   // the entries of the window that hold a code
@@ -265,7 +266,7 @@ module tap_train #(
             default: wmul = 6'd0;
         endcase
         for (int p = 0; p < 8; p++) begin
-            nh_nx[p][0] = sh_new_q ? ent_q[p] : 8'd0;
+            nh_nx[p][0] = sh_new_q ? npass[p] : 8'd0;
             for (int j = 1; j < 5; j++) nh_nx[p][j] = nh[p][j-1];
         end
     end
@@ -469,7 +470,7 @@ module tap_train #(
                         if (rs == u_hi) begin
                             alo_min <= 7'd127;
                             alo_max <= 7'd0;
-                            for (int p = 0; p < 8; p++) npass[p] <= 8'd0;
+                            for (int p = 0; p < 8; p++) npass[p] <= n_now[p];   // the window takes it next
                             zfirst  <= 1'b0;
                             if (wait_mode) begin
                                 rec_on <= 1'b0;
@@ -558,6 +559,10 @@ module tap_train #(
             // for the centre code once it holds one
             sh_q     <= shift_now;
             sh_new_q <= shift_now && in_new;
+            // the cycle after a code's last point: the window takes npass, which restarts from 0 (a point
+            // recorded in that cycle counts from 0 in n_now)
+            if (sh_new_q && !(st == S_SWEEP && pt_end))
+                for (int p = 0; p < 8; p++) npass[p] <= 8'd0;
             if (sh_q) nv <= nv_nx;
             if (rank_now) ctr <= ctr + 1'b1;
             // the rank engine's control
@@ -575,9 +580,7 @@ module tap_train #(
         if (st == S_SWEEP && pt_end)
             for (int p = 0; p < 8; p++)
                 if (pass_now[p]) fhi[p] <= rs;
-        // the ranking window: shifts at each code's last point and at each flush step
-        if (shift_now)
-            for (int p = 0; p < 8; p++) ent_q[p] <= n_now[p];
+        // the ranking window: shifts a cycle after each code's last point and each flush step
         if (sh_q)
             for (int p = 0; p < 8; p++)
                 for (int j = 0; j < 5; j++) nh[p][j] <= nh_nx[p][j];
