@@ -17,9 +17,10 @@
 // the 16 slicers of a phase side by side. In a phase the trim code steps, as a signed value t = (sign ? +mag :
 // -mag), from the most negative (-31) to the most positive (+31). At each step it waits lat cycles (the loop from
 // the trim code to the gearbox word), then counts the slicer's decisions over nwords words (8 decisions a word:
-// the pin's even or odd bits) and takes the majority (the 16 slicers' counts side by side, their decisions four a
-// cycle: a step's decision takes four cycles). A slicer's pass is done at the first step whose majority is 1
-// after a step whose majority was 0 (the decision's change, as the bench's first value V deciding 1). Its crossing
+// the pin's even or odd bits) and takes the majority (the 16 slicers' counts side by side, their decisions four
+// a cycle in a two-stage pipeline: a step's decision takes five cycles). A slicer's pass is done at the first
+// step whose majority is 1 after a step whose majority was 0 (the decision's change, as the bench's first value V
+// deciding 1). Its crossing
 // c (in half steps, 2c an integer) lies between t - 1 and t: with S the ones counted at t and t - 1 together and
 // N = 8 nwords the decisions of one step, 2c = 2t - 2 when S > 5N/4 (the 50 % point near t - 1), 2t when S < 3N/4
 // (near t), else 2t - 1 (the bench's c = V - 1/2). The trim set is round((c_A + c_B) / 2), half away from
@@ -56,13 +57,13 @@
 //
 // Widths: h1 H1_BITS a pin (the parameter of rx_byte), CAL_H1 the same; trim sign + 5-bit magnitude (+-31
 // steps) is trim_dac's code; crossings in half steps -62 .. +62 (7 bits signed); S, the ones at t and t - 1,
-// 0 .. 112 (7 bits, not kept: a unit keeps, per step, where its crossing lies, 2 bits, and S > 2 half, 1 bit);
-// the decision's group 2 bits (four lanes of four units); 16 bits of time-out reach 524 us at 125 MHz; lat
-// (4 bits) up to 15 cycles of loop; nwords (3 bits) 1 to 7 words, that is 8 to 56 decisions a step, so that one
-// noisy decision does not stop the sweep.
-// Storage: per unit the step's count and the one before (6 + 6 bits), the crossing's place and pass A's choice
-// (3), the pass-A crossing (7), done and armed (2); per slicer finished and fail (2); the codes found are kept
-// in the TRIM registers (regs), not here.
+// 0 .. 112 (7 bits, not kept: a lane keeps where its unit's crossing lies, 2 bits, S > 2 half and the majority,
+// 1 bit each); S_DECIDE's cycle 3 bits (0 .. 4); 16 bits of time-out reach 524 us at 125 MHz; lat (4 bits) up
+// to 15 cycles of loop; nwords (3 bits) 1 to 7 words, that is 8 to 56 decisions a step, so that one noisy
+// decision does not stop the sweep.
+// Storage: per unit the step's count and the one before (6 + 6 bits), the pass-A crossing (7), done and armed
+// (2); per lane (four) the crossing's place, pass A's choice and the majority (4); per slicer finished and fail
+// (2); the codes found are kept in the TRIM registers (regs), not here.
 module offset_cal #(
     parameter int H1_BITS = 6
 ) (
@@ -96,7 +97,7 @@ module offset_cal #(
     state_t st;
 
     // The decisions of a phase are counted per pin and parity, 16 side by side, and decided four units a cycle
-    // (four lanes, the group dg: four cycles of S_DECIDE a step): unit u = 2p + q (q 0: the even
+    // (four lanes, two stages: five cycles of S_DECIDE a step): unit u = 2p + q (q 0: the even
     // bits, slicers 0 and 1; q 1: the odd bits, slicers 2 and 3) serves slicer 4p + 2q + phase[1], the one of
     // the pin and parity that the phase sweeps. A slicer's done and armed flags and its pass-A crossing are
     // needed only while its two passes run (phases 0 and 1 for slicers 0 and 2, phases 2 and 3 for 1 and 3), so
@@ -118,7 +119,8 @@ module offset_cal #(
     logic [31:0] active, elig, dn;
     logic [15:0] elig_u;
     logic [15:0] fnow;            // per unit: its pass's change this cycle (S_DECIDE)
-    logic [1:0]  dg;              // S_DECIDE: the group of four units decided this cycle (units 4 dg .. 4 dg + 3)
+    logic [2:0]  dg;              // S_DECIDE's cycle, 0 .. 4: group dg's S taken (dg < 4), group dg - 1 decided
+    logic [1:0]  dg2;             //   (dg > 0), four units a group (units 4 g .. 4 g + 3)
     logic        pass_b;
 
     assign pass_b = phase[0];
@@ -182,40 +184,35 @@ module offset_cal #(
         end
     end
 
-    // the crossing of this step's change in half steps, per unit (see the header), from S: the ones at t and
-    // t - 1. Each S_MEAS cycle takes S with this word's ones added (so that at S_DECIDE it holds the step's) and
-    // registers what the decision reads of it: dq, where the crossing lies (2c = 2t - dq: dq 2 when 4S > 5N, 0
-    // when 4S < 3N, else 1), and sa_q, S > 2 half (pass A's code: t - 1 when set, else t)
-    logic [6:0] s_c [16];
-    logic [8:0] s4 [16];          // 4 S: four times the ones at t and t - 1
+    // The decision of a step: four lanes, one group of four units a cycle, in two stages (S_DECIDE's five
+    // cycles). Stage 1 (cycle dg, group dg) takes lane i's unit's S, the ones at t and t - 1, and registers what
+    // the decision reads of it: dq, where the crossing lies (2c = 2t - dq: dq 2 when 4S > 5N, 0 when 4S < 3N,
+    // else 1), sa, S > 2 half (pass A's code: t - 1 when set, else t), and maj, the step's majority. Stage 2
+    // (cycle dg, group dg - 1) decides: the unit's change (fnow), its crossing c2 and its code.
+    logic [6:0] s_c [4];
+    logic [8:0] s4 [4];           // 4 S: four times the ones at t and t - 1
     logic [8:0] n3, n5;           // 3 N and 5 N, N = 8 nwords
-    logic [1:0] dq [16];
-    logic [15:0] sa_q;
-    logic signed [6:0] c2 [4];    // per lane: the crossing of unit 4 dg + i
+    logic [1:0] dq [4];           // stage 1's results, per lane
+    logic [3:0] sa_q, maj_q;
+    logic signed [6:0] c2 [4];    // per lane: the crossing of unit 4 dg2 + i
     logic signed [6:0] t2, t2m1, t2m2;    // 2t, 2t - 1, 2t - 2, for every unit
     assign n3   = 9'(24 * nw);
     assign n5   = 9'(40 * nw);
     assign t2   = 7'(2 * t);
     assign t2m1 = t2 - 7'sd1;
     assign t2m2 = t2 - 7'sd2;
-    always_comb begin
-        for (int u = 0; u < 16; u++) begin
-            s_c[u] = 7'(acc[u]) + 7'(ones[u]) + 7'(prv[u]);
-            s4[u]  = {s_c[u], 2'b00};
-        end
-    end
-    // The decision of a step: four lanes, one group of four units a cycle (dg), four cycles a step; lane i takes
-    // unit 4 dg + i: its majority, its change (fnow) and its crossing c2
-    logic [3:0] l_maj;
+    assign dg2 = 2'(dg - 3'd1);
     always_comb begin
         for (int i = 0; i < 4; i++) begin
             logic [3:0] ua;
-            ua       = {dg, 2'(i)};
-            l_maj[i] = acc[ua] > half;
-            c2[i]    = (dq[ua] == 2'd2) ? t2m2 : ((dq[ua] == 2'd0) ? t2 : t2m1);
+            ua     = {dg[1:0], 2'(i)};
+            s_c[i] = 7'(acc[ua]) + 7'(prv[ua]);
+            s4[i]  = {s_c[i], 2'b00};
+            c2[i]  = (dq[i] == 2'd2) ? t2m2 : ((dq[i] == 2'd0) ? t2 : t2m1);
         end
         for (int u = 0; u < 16; u++)
-            fnow[u] = (st == S_DECIDE) && (2'(u / 4) == dg) && elig_u[u] && !dn_u[u] && l_maj[u % 4] && armed_u[u];
+            fnow[u] = (st == S_DECIDE) && dg != 3'd0 && (2'(u / 4) == dg2) && elig_u[u] && !dn_u[u] && maj_q[u % 4]
+                      && armed_u[u];
     end
 
     // round((c_A + c_B) / 2) from the half-step crossings, half away from zero as the bench's Tcl round(), as
@@ -245,7 +242,7 @@ module offset_cal #(
             dn_u    <= 16'd0;
             armed_u <= 16'd0;
             fin     <= 32'd0;
-            dg      <= 2'd0;
+            dg      <= 3'd0;
             busy    <= 1'b0;
             done    <= 1'b0;
             timeout <= 1'b0;
@@ -285,10 +282,10 @@ module offset_cal #(
                     end else cnt <= cnt + 4'd1;
                 end
                 S_DECIDE: begin
-                    // the units of group dg
+                    // stage 2: the units of group dg - 1
                     for (int u = 0; u < 16; u++)
-                        if (2'(u / 4) == dg && elig_u[u] && !dn_u[u]) begin
-                            if (l_maj[u % 4]) begin
+                        if (dg != 3'd0 && 2'(u / 4) == dg2 && elig_u[u] && !dn_u[u]) begin
+                            if (maj_q[u % 4]) begin
                                 if (armed_u[u]) begin
                                     dn_u[u] <= 1'b1;
                                     if (pass_b) fin[2*u + 32'(phase[1])] <= 1'b1;
@@ -297,10 +294,10 @@ module offset_cal #(
                                 armed_u[u] <= 1'b1;
                             end
                         end
-                    dg <= dg + 2'd1;
+                    dg <= (dg == 3'd4) ? 3'd0 : dg + 3'd1;
                     // after the last group, the next step: from +31 back to -31 for the slicers not done; only the
                     // time-out ends that
-                    if (dg == 2'd3) begin
+                    if (dg == 3'd4) begin
                         if (t == 6'sd31) begin
                             t <= -6'sd31;
                             armed_u <= 16'd0;       // a new sweep must see a 0 again before its change
@@ -338,22 +335,24 @@ module offset_cal #(
         end
     end
 
-    // Registers with no reset, each written before it is read: the step's counts (cleared in S_SETTLE; dq and
-    // sa_q at each S_MEAS cycle), the
+    // Registers with no reset, each written before it is read: the step's counts (cleared in S_SETTLE), stage 1's
+    // results (read by stage 2 a cycle later), the
     // step before (read only from a pass's second step on, where armed can be set) and the pass-A crossing (read
     // in pass B of the slicers that passed A).
     always_ff @(posedge clk) begin
         if (st == S_SETTLE)
             for (int u = 0; u < 16; u++) acc[u] <= 6'd0;
         if (st == S_MEAS)
-            for (int u = 0; u < 16; u++) begin
-                acc[u] <= acc[u] + 6'(ones[u]);
-                dq[u]   <= (s4[u] > n5) ? 2'd2 : ((s4[u] < n3) ? 2'd0 : 2'd1);
-                sa_q[u] <= s_c[u] > 7'({half, 1'b0});
-            end
+            for (int u = 0; u < 16; u++) acc[u] <= acc[u] + 6'(ones[u]);
         if (st == S_DECIDE) begin
+            // stage 1 (its results read by stage 2 the next cycle only)
+            for (int i = 0; i < 4; i++) begin
+                dq[i]    <= (s4[i] > n5) ? 2'd2 : ((s4[i] < n3) ? 2'd0 : 2'd1);
+                sa_q[i]  <= s_c[i] > 7'({half, 1'b0});
+                maj_q[i] <= acc[{dg[1:0], 2'(i)}] > half;
+            end
             for (int u = 0; u < 16; u++) begin
-                prv[u] <= acc[u];
+                if (dg == 3'd4) prv[u] <= acc[u];   // stage 1 has read the step before of every group
                 if (fnow[u] && !pass_b) ca[u] <= c2[u % 4];
             end
         end
@@ -365,10 +364,10 @@ module offset_cal #(
     always_comb begin
         for (int i = 0; i < 4; i++) begin
             logic [3:0] ua;
-            ua = {dg, 2'(i)};
+            ua = {dg2, 2'(i)};
             if (load)          tw_code[6*i +: 6] = 6'd0;
             else if (pass_b)   tw_code[6*i +: 6] = midpoint(ca[ua], c2[i]);
-            else if (sa_q[ua]) tw_code[6*i +: 6] = {tp_sign, tp_mag};
+            else if (sa_q[i])  tw_code[6*i +: 6] = {tp_sign, tp_mag};
             else               tw_code[6*i +: 6] = {t_sign, t_mag};
         end
         for (int j = 0; j < 32; j++)
