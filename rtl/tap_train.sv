@@ -87,6 +87,12 @@
 // stretch mode), the zones' pass a 3-bit pin index; VREF and strobe 6 bits; the runs' first and last codes CW
 // bits (the wider tap's code width), and one bit a pin for a run in progress. (Stretch mode widened N from 7
 // bits, the sum from 9, the score from 12, the points, edges and zones from 6.)
+// Storage (924 flip-flops in yosys synth at the default widths): per pin this code's N (8 bits), the window's
+// five N (40), the best rank (13), the longest run's first and last code and the present run's first (3 x CW),
+// a run-in-progress bit, the code's highest passing point (7), the trained h1 (H1_BITS) and the point's flags
+// (2); over the pins the zones (4 x 7), the first passes' lowest and highest point so far (2 x 7), the rank
+// engine's stages and the sweep's counters. h2's result is read from the runs kept (mid), with no copy; a code's
+// N goes into the window from npass itself, in the cycle after its last point.
 module tap_train #(
     parameter int H1_BITS   = 6,
     parameter int H2_BITS   = 6,
