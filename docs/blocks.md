@@ -120,8 +120,8 @@ bit p and its 8 bits at `[8p +: 8]`; `rst_n` asynchronous); out `deser_rstb` (th
   lane taking its unit's S and comparisons, and the codes it finds kept in the TRIM registers (written when
   found, the slicers not calibrated cleared at its end; while it runs TRIM reads the codes found so far).
   offset_cal's changes left the logic bench's train_cal figures as they were; tap_train's moved h2 on two pins
-  (by one and two codes, within the case's H2_TOL of 2; with the zones' pass its points take other words). Logic depth (gate levels into a register,
-  flattened): 39 before (tap_train's zones, offset_cal's codes held), 33 after (the TRIM registers from
+  (by one and two codes, within the case's H2_TOL of 2; with the zones' pass its points take other words).
+  Logic depth (gate levels into a register, flattened): 39 before (tap_train's zones, offset_cal's codes held), 33 after (the TRIM registers from
   offset_cal's midpoint); tap_train's rank step 31 (the window's sum), 24 (the score) and 17 (the comparison)
   before, 28, 24 and 17 after. The target of about 12,000 cells and 2,000 flip-flops is not reached: the read
   FIFOs' memories (2,048 bits and about 4,000 cells of read multiplexers) and the map (1,152 bits and about 2,300
