@@ -76,8 +76,6 @@ module offset_cal #(
     input  logic [127:0] din,          // the eight pins' gearbox words, pin p at [16p +: 16]
     input  logic [8*H1_BITS-1:0] h1_reg, // the H1 registers (the trained codes), pin p at [H1_BITS p +: H1_BITS]
     input  logic [H1_BITS-1:0]   cal_h1, // CAL_H1: the clamp
-    input  logic [31:0]  trim_r_sign,  // the TRIM registers (regs), where the codes found are kept: slicer 4p+k
-    input  logic [159:0] trim_r_mag,   //   at bit 4p+k and at [5(4p+k) +: 5]
     output logic         busy,
     output logic         done,         // set at the end, cleared by start
     output logic         timeout,      // a phase ended by the time-out (sticky until start)
@@ -88,8 +86,9 @@ module offset_cal #(
     output logic         fval,
     output logic         h1_sign,      // the h1 sign the DQ bits take (1 outside calibration)
     output logic [8*H1_BITS-1:0] h1,   // busy: min(h1_reg, cal_h1) per pin; else h1_reg
-    output logic [31:0]  trim_sign,    // while busy, the code slicer 4p+k sees, at bit 4p+k
-    output logic [159:0] trim_mag,     //   and at [5(4p+k) +: 5]
+    output logic [31:0]  ovr,          // slicer j (4p+k) sees the sweep's code or 0, not its TRIM register
+    output logic [31:0]  swp,          //   the sweep's code, t_code (else 0)
+    output logic [5:0]   t_code,       // the sweep's code {sign, magnitude}
     output logic [31:0]  tw_en,        // write slicer j's TRIM register this cycle: its code found, or 0 at load
     output logic [23:0]  tw_code       //   with lane (j / 2) mod 4's code {sign, magnitude} at [6i +: 6] (below)
 );
@@ -102,7 +101,7 @@ module offset_cal #(
     // the pin and parity that the phase sweeps. A slicer's done and armed flags and its pass-A crossing are
     // needed only while its two passes run (phases 0 and 1 for slicers 0 and 2, phases 2 and 3 for 1 and 3), so
     // they are kept per unit; the finished and the fail flags per slicer. The codes held are written into the
-    // TRIM registers (regs) when found and read back from them (tw_en, tw_code; trim_r_sign, trim_r_mag).
+    // TRIM registers (regs) when found (tw_en, tw_code), which the slicers see while they are held (ovr 0).
     logic [1:0]  phase;           // [1]: 0 slicers 0 and 2 (fval 1), 1 slicers 1 and 3 (fval 0); [0]: pass B
     logic signed [5:0] t;         // the sweep's signed trim, -31 .. +31
     logic [3:0]  cnt;
@@ -146,22 +145,12 @@ module offset_cal #(
         for (int u = 0; u < 16; u++) elig_u[u] = elig[2*u + 32'(phase[1])];
     end
 
-    // the codes the slicers see while busy: a done or finished slicer keeps its code (its TRIM register, written
-    // when it was found), the slicers of the phase take the sweep, the rest stay at the reset value
-    always_comb begin
-        for (int j = 0; j < 32; j++) begin
-            if (dn[j] || fin[j]) begin
-                trim_sign[j]       = trim_r_sign[j];
-                trim_mag[5*j +: 5] = trim_r_mag[5*j +: 5];
-            end else if (elig[j]) begin
-                trim_sign[j]       = t_sign;
-                trim_mag[5*j +: 5] = t_mag;
-            end else begin
-                trim_sign[j]       = 1'b0;
-                trim_mag[5*j +: 5] = 5'd0;
-            end
-        end
-    end
+    // the codes the slicers see (rx_byte: ovr ? (swp ? t_code : 0) : TRIM): while busy a done or finished slicer
+    // keeps its code (its TRIM register, written when it was found), the slicers of the phase take the sweep,
+    // the rest stay at the reset value; outside calibration every slicer its TRIM register
+    assign ovr    = {32{busy}} & ~(dn | fin);
+    assign swp    = elig;
+    assign t_code = {t_sign, t_mag};
 
     assign cal_en  = busy;
     assign fsel    = busy;

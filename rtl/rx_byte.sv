@@ -181,8 +181,9 @@ module rx_byte #(
     logic [8*H1_BITS-1:0] h1_r, train_h1, cal_h1_out;
     logic [H1_BITS-1:0]   cal_h1_r;
     logic [8*H2_BITS-1:0] h2_r, train_h2;
-    logic [31:0]  trim_sign_r, cal_sign, cal_fail, cal_wen;
-    logic [159:0] trim_mag_r, cal_mag;
+    logic [31:0]  trim_sign_r, cal_fail, cal_wen, cal_ovr, cal_swp;
+    logic [159:0] trim_mag_r;
+    logic [5:0]   cal_tcode;
     logic [23:0]  cal_wcode;
     logic        cal_busy, cal_dn, cal_tmo, cal_load, cal_en_c, fsel_c, fval_c, h1s_c;
     logic        train_busy, train_dn, train_load, train_relock, train_drive, train_dtrim, train_ts;
@@ -233,10 +234,10 @@ module rx_byte #(
         .clk(clk125), .rst_n(rst_c),
         .start(cal_go | (mode_cal_after_train & train_load)),
         .timeout_lim(cal_timeout_lim), .lat(loop_lat), .nwords(cal_words),
-        .din(word_raw), .h1_reg(h1_r), .cal_h1(cal_h1_r), .trim_r_sign(trim_sign_r), .trim_r_mag(trim_mag_r),
+        .din(word_raw), .h1_reg(h1_r), .cal_h1(cal_h1_r),
         .busy(cal_busy), .done(cal_dn), .timeout(cal_tmo), .fail(cal_fail), .load(cal_load),
         .cal_en(cal_en_c), .fsel(fsel_c), .fval(fval_c), .h1_sign(h1s_c), .h1(cal_h1_out),
-        .trim_sign(cal_sign), .trim_mag(cal_mag), .tw_en(cal_wen), .tw_code(cal_wcode)
+        .ovr(cal_ovr), .swp(cal_swp), .t_code(cal_tcode), .tw_en(cal_wen), .tw_code(cal_wcode)
     );
 
     tap_train #(.H1_BITS(H1_BITS), .H2_BITS(H2_BITS)) u_train (
@@ -296,8 +297,12 @@ module rx_byte #(
                 trim_sign <= {32{scan_dtrim ? scan_ts : train_ts}};
                 trim_mag  <= {32{stretch_mag}};
             end else begin
-                trim_sign <= cal_busy ? cal_sign : trim_sign_r;
-                trim_mag  <= cal_busy ? cal_mag  : trim_mag_r;
+                // the TRIM registers, but for the slicers that offset calibration sweeps (its code) or has not
+                // reached (0)
+                for (int j = 0; j < 32; j++) begin
+                    trim_sign[j]       <= cal_ovr[j] ? (cal_swp[j] & cal_tcode[5]) : trim_sign_r[j];
+                    trim_mag[5*j +: 5] <= cal_ovr[j] ? (cal_swp[j] ? cal_tcode[4:0] : 5'd0) : trim_mag_r[5*j +: 5];
+                end
             end
             h1          <= train_busy ? train_h1 : (cal_busy ? cal_h1_out : h1_r);
             h2          <= train_busy ? train_h2 : h2_r;
