@@ -304,7 +304,7 @@ module rx_byte #(
                     trim_mag[5*j +: 5] <= cal_ovr[j] ? (cal_swp[j] ? cal_tcode[4:0] : 5'd0) : trim_mag_r[5*j +: 5];
                 end
             end
-            h1          <= train_busy ? train_h1 : (cal_busy ? cal_h1_out : h1_r);
+            h1          <= train_busy ? train_h1 : cal_h1_out;   // offset_cal's h1: h1_r outside it
             h2          <= train_busy ? train_h2 : h2_r;
             vref        <= scan_drive ? {8{scan_vref}} : (train_drive ? {8{train_vref}} : vref_r);
             if (!deser_rstb || strobe == strobe_req) strobe <= strobe_req;
