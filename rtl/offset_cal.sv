@@ -34,8 +34,8 @@
 // A slicer whose crossing lies beyond the trim range in either pass (its decision never changes there) or that is
 // stuck therefore fails, and the rest of the byte is still calibrated. The codes found are kept in the TRIM
 // registers (regs): each slicer's is written there when found (tw_en, tw_code: its pass-A code, then its
-// midpoint), and read back while it is held; at the end, done = 1 and load = 1 for one cycle, which clears the
-// TRIM registers of the slicers not calibrated to the reset value.
+// midpoint), and rx_byte drives a slicer from its TRIM register while it is held (ovr 0); at the end, done = 1 and
+// load = 1 for one cycle, which clears the TRIM registers of the slicers not calibrated to the reset value.
 //
 // Start condition and order (a choice the analog offset bench mirrors): start comes from regs, either from the
 // command bit CTRL.cal_go or, with the mode bit MODE.cal_after_train = 1 (its reset value), from the end of tap

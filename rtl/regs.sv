@@ -88,9 +88,10 @@
 // the axis the engine sweeps and the trims it drives.
 // The other registers (limits, SCAN_MASK, SCAN_SEL, TRAIN_VLO/VHI) take writes at any time.
 // The engines' results come in through the load inputs: tap_train's h1 and h2, offset_cal's fail flags; offset_cal
-// writes each slicer's TRIM register when it finds its code (its pass-A code, then its midpoint), reads it back
-// while it holds it, and at its end (load) clears the slicers it did not calibrate. train_go clears the trims to their reset value, so that tap training always runs with untrimmed
-// slicers and the calibration follows it (the order offset_cal's header gives).
+// writes each slicer's TRIM register when it finds its code (its pass-A code, then its midpoint; the slicer is
+// driven from it while held, rx_byte), and at its end (load) clears the slicers it did not calibrate. train_go
+// clears the trims to their reset value, so that tap training always runs with untrimmed slicers and the
+// calibration follows it (the order offset_cal's header gives).
 // Widths: addresses 8 bits (0x00 .. 0x5A used), data 16 bits; each field's width is that of the code it holds.
 module regs #(
     parameter int H1_BITS   = 6,
