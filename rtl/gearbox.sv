@@ -43,8 +43,9 @@
 // the slicers apart by bit parity; dslip feeds the checkers and the read-alignment check.
 // Storage (yosys synth, AW = 4): the memory's 256 bits (16 entries of 16) and 31 flip-flops on wclk's falling edge
 // (the write side's 29, its Gray pointer's top bit merged with the binary one's, and the reset synchroniser's 2);
-// 54 on clk125 (the read pointers and the write pointer's two synchroniser stages, the overflow flag's two, dout,
-// dslip, underflow). The slip is the upper half of {entry j, entry j - 1} shifted up by SLIP (a 4-bit shift).
+// 54 on clk125 (the read pointers and the write pointer's two synchroniser stages, the overflow flag's two,
+// underflow, with a reset; dout and dslip, 32, without). The slip is the upper half of {entry j, entry j - 1}
+// shifted up by SLIP (a 4-bit shift).
 // Widths: 8 bits in is deser28's word (q0 .. q7), 16 out the logic's word at 125 MHz, SLIP 4 bits (0 to 15,
 // read_align's shifts); pointers AW + 1 bits (Gray-coded across the domains).
 module gearbox #(
@@ -145,8 +146,6 @@ module gearbox #(
             wg1       <= '0;
             wg2       <= '0;
             ovf_s     <= 2'b00;
-            dout      <= 16'd0;
-            dslip     <= 16'd0;
             underflow <= 1'b0;
         end else begin
             wg1   <= wgray;
@@ -155,12 +154,19 @@ module gearbox #(
             if (ren) begin
                 if (empty) underflow <= 1'b1;
                 else begin
-                    dout  <= rdat;
-                    dslip <= wsh;
                     rbin  <= rbin_n;
                     rgray <= bin2gray(rbin_n);
                 end
             end
+        end
+    end
+    // the words out, with no reset: until the read side's first read after a reset they hold no word of the
+    // stream (held words of before, or the power-up value), as the reset value 0 held none; a checker does not
+    // lock on a word repeated (prbs7_chk), and the engines count words only while they run
+    always_ff @(posedge clk125) begin
+        if (rst_n && ren && !empty) begin
+            dout  <= rdat;
+            dslip <= wsh;
         end
     end
 endmodule
