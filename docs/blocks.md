@@ -110,23 +110,25 @@ bit p and its 8 bits at `[8p +: 8]`; `rst_n` asynchronous); out `deser_rstb` (th
   eight gearboxes 9,034 / 2,728 and 8,166 / 2,728, offset_cal 6,640 / 739 and 3,636 / 456, tap_train 4,858 / 1,072
   and 3,611 / 924, margin_scan 4,642 / 1,364 and 4,576 / 1,307, regs 2,947 / 465 and 2,775 / 465, rx_byte 1,703 /
   357 and 1,523 / 357; the checkers and read_align unchanged). The changes: the gearbox's bit slip a 4-bit shift of
-  its two entries; the margin map without reset (a count of the rows written since reset reads an unwritten row as
-  one with no passing point) and its n kept modulo 64 (64 only with the whole row passing); the scan's masked error
-  sum a tree of pairs; tap_train's zones after a code's last point, the lower edges kept as the points come and the
-  upper ones taken one pin a cycle (8 cycles a code of h2: the logic bench's stretched training 19,916 to 20,396
-  cycles, its regs case's short one 3,218 to 3,785), the window's sum a tree of pairs and its score two shifted
-  sums, h2's result read from the runs kept, a code's N taken into the window from npass; offset_cal's decisions
-  four units a cycle in four lanes of a two-stage pipeline (five cycles a step instead of one), each lane taking
-  its unit's S and comparisons, the codes it finds kept in the TRIM registers (written when found, the slicers not
-  calibrated cleared at its end; while it runs TRIM reads the codes found so far), and rx_byte told which slicers
-  take the sweep's code or 0 rather than given every slicer's code. offset_cal's changes left the logic bench's
-  train_cal figures as they were; tap_train's moved h2 on two pins (by one and two codes, within the case's H2_TOL
-  of 2; with the zones' pass its points take other words). Logic depth (gate levels into a register, flattened): 39
-  before (tap_train's zones, offset_cal's codes held), 32 after (the TRIM registers from offset_cal's midpoint);
-  tap_train's rank step 31 (the window's sum), 24 (the score) and 17 (the comparison) before, 28, 24 and 17 after.
-  The target of about 12,000 cells and 2,000 flip-flops is not reached: the read FIFOs' memories (2,048 bits and
-  about 4,000 cells of read multiplexers) and the map (1,152 bits and about 2,300 cells) alone are above the
-  flip-flop figure, so it needs them out of flip-flops (a memory macro or latches) besides smaller engines.
+  its two entries, and, added after the counts above, its dout and dslip without reset (flattened, 2,379 to 2,123
+  flip-flops with a synchronous reset, 28,566 cells); the margin map without reset (a count of the rows written
+  since reset reads an unwritten row as one with no passing point) and its n kept modulo 64 (64 only with the whole
+  row passing); the scan's masked error sum a tree of pairs; tap_train's zones after a code's last point, the lower
+  edges kept as the points come and the upper ones taken one pin a cycle (8 cycles a code of h2: the logic bench's
+  stretched training 19,916 to 20,396 cycles, its regs case's short one 3,218 to 3,785), the window's sum a tree of
+  pairs and its score two shifted sums, h2's result read from the runs kept, a code's N taken into the window from
+  npass; offset_cal's decisions four units a cycle in four lanes of a two-stage pipeline (five cycles a step
+  instead of one), each lane taking its unit's S and comparisons, the codes it finds kept in the TRIM registers
+  (written when found, the slicers not calibrated cleared at its end; while it runs TRIM reads the codes found so
+  far), and rx_byte told which slicers take the sweep's code or 0 rather than given every slicer's code.
+  offset_cal's changes left the logic bench's train_cal figures as they were; tap_train's moved h2 on two pins (by
+  one and two codes, within the case's H2_TOL of 2; with the zones' pass its points take other words). Logic depth
+  (gate levels into a register, flattened): 39 before (tap_train's zones, offset_cal's codes held), 32 after (the
+  TRIM registers from offset_cal's midpoint); tap_train's rank step 31 (the window's sum), 24 (the score) and 17
+  (the comparison) before, 28, 24 and 17 after. The target of about 12,000 cells and 2,000 flip-flops is not
+  reached: the read FIFOs' memories (2,048 bits and about 4,000 cells of read multiplexers) and the map (1,152 bits
+  and about 2,300 cells) alone are above the flip-flop figure, so it needs them out of flip-flops (a memory macro
+  or latches) besides smaller engines.
 - Flow (`flow/`; `tclsh flow/flow.tcl OUTDIR`, the work folder outside the repository): OpenROAD-flow-scripts
   as installed ($FLOW_HOME, platform ihp-sg13g2) on rtl/ with `flow/config.mk` and `flow/constraint.sdc`:
   yosys's built-in read_slang, ABC's area script at 8 ns, ABC's buffers removed at the floorplan, a 940 um die
