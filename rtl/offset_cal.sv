@@ -17,8 +17,10 @@
 // the 16 slicers of a phase side by side. In a phase the trim code steps, as a signed value t = (sign ? +mag :
 // -mag), from the most negative (-31) to the most positive (+31). At each step it waits lat cycles (the loop from
 // the trim code to the gearbox word), then counts the slicer's decisions over nwords words (8 decisions a word:
-// the pin's even or odd bits) and takes the majority. A slicer's pass is done at the first step whose majority is 1
-// after a step whose majority was 0 (the decision's change, as the bench's first value V deciding 1). Its crossing
+// the pin's even or odd bits) and takes the majority (the 16 slicers' counts side by side, their decisions four
+// a cycle in a two-stage pipeline: a step's decision takes five cycles). A slicer's pass is done at the first
+// step whose majority is 1 after a step whose majority was 0 (the decision's change, as the bench's first value V
+// deciding 1). Its crossing
 // c (in half steps, 2c an integer) lies between t - 1 and t: with S the ones counted at t and t - 1 together and
 // N = 8 nwords the decisions of one step, 2c = 2t - 2 when S > 5N/4 (the 50 % point near t - 1), 2t when S < 3N/4
 // (near t), else 2t - 1 (the bench's c = V - 1/2). The trim set is round((c_A + c_B) / 2), half away from
@@ -30,8 +32,10 @@
 // every slicer of the phase not done is flagged in fail and left at the trim's reset value (sign 0, magnitude 0).
 // A slicer flagged in its pass A is not swept again in its pass B (so one bad slicer costs one time-out, not two).
 // A slicer whose crossing lies beyond the trim range in either pass (its decision never changes there) or that is
-// stuck therefore fails, and the rest of the byte is still calibrated. At the end, done = 1 and load = 1 for one
-// cycle with the results on trim_sign and trim_mag (regs takes them into the trim registers).
+// stuck therefore fails, and the rest of the byte is still calibrated. The codes found are kept in the TRIM
+// registers (regs): each slicer's is written there when found (tw_en, tw_code: its pass-A code, then its
+// midpoint), and rx_byte drives a slicer from its TRIM register while it is held (ovr 0); at the end, done = 1 and
+// load = 1 for one cycle, which clears the TRIM registers of the slicers not calibrated to the reset value.
 //
 // Start condition and order (a choice the analog offset bench mirrors): start comes from regs, either from the
 // command bit CTRL.cal_go or, with the mode bit MODE.cal_after_train = 1 (its reset value), from the end of tap
@@ -52,9 +56,14 @@
 // h1_sign is 1 outside calibration and in the pass-A phases, 0 in the pass-B phases (rx_byte registers it).
 //
 // Widths: h1 H1_BITS a pin (the parameter of rx_byte), CAL_H1 the same; trim sign + 5-bit magnitude (+-31
-// steps) is trim_dac's code; crossings in half steps -62 .. +62 (7 bits
-// signed); 16 bits of time-out reach 524 us at 125 MHz; lat (4 bits) up to 15 cycles of loop; nwords (3 bits) 1
-// to 7 words, that is 8 to 56 decisions a step, so that one noisy decision does not stop the sweep.
+// steps) is trim_dac's code; crossings in half steps -62 .. +62 (7 bits signed); S, the ones at t and t - 1,
+// 0 .. 112 (7 bits, not kept: a lane keeps where its unit's crossing lies, 2 bits, S > 2 half and the majority,
+// 1 bit each); S_DECIDE's cycle 3 bits (0 .. 4); 16 bits of time-out reach 524 us at 125 MHz; lat (4 bits) up
+// to 15 cycles of loop; nwords (3 bits) 1 to 7 words, that is 8 to 56 decisions a step, so that one noisy
+// decision does not stop the sweep.
+// Storage: per unit the step's count and the one before (6 + 6 bits), the pass-A crossing (7), done and armed
+// (2); per lane (four) the crossing's place, pass A's choice and the majority (4); per slicer finished and fail
+// (2); the codes found are kept in the TRIM registers (regs), not here.
 module offset_cal #(
     parameter int H1_BITS = 6
 ) (
@@ -71,31 +80,34 @@ module offset_cal #(
     output logic         done,         // set at the end, cleared by start
     output logic         timeout,      // a phase ended by the time-out (sticky until start)
     output logic [31:0]  fail,         // slicer 4p+k not calibrated (sticky until start)
-    output logic         load,         // one cycle: take trim_sign, trim_mag into the registers
+    output logic         load,         // one cycle, the end (the slicers not calibrated cleared: tw_en)
     output logic         cal_en,
     output logic         fsel,
     output logic         fval,
     output logic         h1_sign,      // the h1 sign the DQ bits take (1 outside calibration)
     output logic [8*H1_BITS-1:0] h1,   // busy: min(h1_reg, cal_h1) per pin; else h1_reg
-    output logic [31:0]  trim_sign,    // slicer 4p+k at bit 4p+k
-    output logic [159:0] trim_mag      // slicer 4p+k at [5(4p+k) +: 5]
+    output logic [31:0]  ovr,          // slicer j (4p+k) sees the sweep's code or 0, not its TRIM register
+    output logic [31:0]  swp,          //   the sweep's code, t_code (else 0)
+    output logic [5:0]   t_code,       // the sweep's code {sign, magnitude}
+    output logic [31:0]  tw_en,        // write slicer j's TRIM register this cycle: its code found, or 0 at load
+    output logic [23:0]  tw_code       //   with lane (j / 2) mod 4's code {sign, magnitude} at [6i +: 6] (below)
 );
     typedef enum logic [2:0] {S_IDLE, S_SETTLE, S_MEAS, S_DECIDE, S_PHEND, S_FINISH} state_t;
     state_t st;
 
-    // The decisions of a phase are made per pin and parity, 16 side by side: unit u = 2p + q (q 0: the even
+    // The decisions of a phase are counted per pin and parity, 16 side by side, and decided four units a cycle
+    // (four lanes, two stages: five cycles of S_DECIDE a step): unit u = 2p + q (q 0: the even
     // bits, slicers 0 and 1; q 1: the odd bits, slicers 2 and 3) serves slicer 4p + 2q + phase[1], the one of
     // the pin and parity that the phase sweeps. A slicer's done and armed flags and its pass-A crossing are
     // needed only while its two passes run (phases 0 and 1 for slicers 0 and 2, phases 2 and 3 for 1 and 3), so
-    // they are kept per unit; the codes held (fz), the finished and the fail flags per slicer.
+    // they are kept per unit; the finished and the fail flags per slicer. The codes held are written into the
+    // TRIM registers (regs) when found (tw_en, tw_code), which the slicers see while they are held (ovr 0).
     logic [1:0]  phase;           // [1]: 0 slicers 0 and 2 (fval 1), 1 slicers 1 and 3 (fval 0); [0]: pass B
     logic signed [5:0] t;         // the sweep's signed trim, -31 .. +31
     logic [3:0]  cnt;
     logic [15:0] tmo;
     logic [15:0] dn_u, armed_u;   // per unit, this pass: done; has seen a majority of 0
     logic [31:0] fin;             // per slicer: both passes done, the midpoint set
-    logic [31:0] fz_sign;
-    logic [159:0] fz_mag;
     logic signed [6:0] ca [16];   // per unit: pass A's crossing, half steps
     logic [5:0]  acc [16];        // per unit: ones among pin p's even (q 0) or odd (q 1) decisions in this step
     logic [5:0]  prv [16];        // the same at the step before
@@ -105,6 +117,9 @@ module offset_cal #(
     logic [4:0]  t_mag;
     logic [31:0] active, elig, dn;
     logic [15:0] elig_u;
+    logic [15:0] fnow;            // per unit: its pass's change this cycle (S_DECIDE)
+    logic [2:0]  dg;              // S_DECIDE's cycle, 0 .. 4: group dg's S taken (dg < 4), group dg - 1 decided
+    logic [1:0]  dg2;             //   (dg > 0), four units a group (units 4 g .. 4 g + 3)
     logic        pass_b;
 
     assign pass_b = phase[0];
@@ -130,25 +145,12 @@ module offset_cal #(
         for (int u = 0; u < 16; u++) elig_u[u] = elig[2*u + 32'(phase[1])];
     end
 
-    // the codes the slicers see: a done or finished slicer keeps its code, the slicers of the phase take the
-    // sweep, the rest stay at the reset value
-    always_comb begin
-        for (int j = 0; j < 32; j++) begin
-            if (busy && (dn[j] || fin[j])) begin
-                trim_sign[j]       = fz_sign[j];
-                trim_mag[5*j +: 5] = fz_mag[5*j +: 5];
-            end else if (busy && elig[j]) begin
-                trim_sign[j]       = t_sign;
-                trim_mag[5*j +: 5] = t_mag;
-            end else if (!busy && fin[j]) begin
-                trim_sign[j]       = fz_sign[j];
-                trim_mag[5*j +: 5] = fz_mag[5*j +: 5];
-            end else begin
-                trim_sign[j]       = 1'b0;
-                trim_mag[5*j +: 5] = 5'd0;
-            end
-        end
-    end
+    // the codes the slicers see (rx_byte: ovr ? (swp ? t_code : 0) : TRIM): while busy a done or finished slicer
+    // keeps its code (its TRIM register, written when it was found), the slicers of the phase take the sweep,
+    // the rest stay at the reset value; outside calibration every slicer its TRIM register
+    assign ovr    = {32{busy}} & ~(dn | fin);
+    assign swp    = elig;
+    assign t_code = {t_sign, t_mag};
 
     assign cal_en  = busy;
     assign fsel    = busy;
@@ -171,23 +173,37 @@ module offset_cal #(
         end
     end
 
-    // the crossing of this step's change in half steps, per unit (see the header), from S_q: the ones at t and
-    // t - 1, registered in S_MEAS (each cycle the count with this word's ones added, so that it holds the step's
-    // at S_DECIDE)
-    logic [6:0] s_q [16];
-    logic [8:0] s4 [16];          // 4 S: four times the ones at t and t - 1
+    // The decision of a step: four lanes, one group of four units a cycle, in two stages (S_DECIDE's five
+    // cycles). Stage 1 (cycle dg, group dg) takes lane i's unit's S, the ones at t and t - 1, and registers what
+    // the decision reads of it: dq, where the crossing lies (2c = 2t - dq: dq 2 when 4S > 5N, 0 when 4S < 3N,
+    // else 1), sa, S > 2 half (pass A's code: t - 1 when set, else t), and maj, the step's majority. Stage 2
+    // (cycle dg, group dg - 1) decides: the unit's change (fnow), its crossing c2 and its code.
+    logic [6:0] s_c [4];
+    logic [8:0] s4 [4];           // 4 S: four times the ones at t and t - 1
     logic [8:0] n3, n5;           // 3 N and 5 N, N = 8 nwords
-    logic signed [6:0] c2 [16];
-    assign n3 = 9'(24 * nw);
-    assign n5 = 9'(40 * nw);
+    logic [1:0] dq [4];           // stage 1's results, per lane
+    logic [3:0] sa_q, maj_q;
+    logic signed [6:0] c2 [4];    // per lane: the crossing of unit 4 dg2 + i
+    logic signed [6:0] t2, t2m1, t2m2;    // 2t, 2t - 1, 2t - 2, for every unit
+    assign n3   = 9'(24 * nw);
+    assign n5   = 9'(40 * nw);
+    assign t2   = 7'(2 * t);
+    assign t2m1 = t2 - 7'sd1;
+    assign t2m2 = t2 - 7'sd2;
+    assign dg2 = 2'(dg - 3'd1);
     always_comb begin
-        for (int u = 0; u < 16; u++) begin
-            s4[u] = {s_q[u], 2'b00};
-            if (s4[u] > n5)      c2[u] = 7'(2 * t) - 7'sd2;
-            else if (s4[u] < n3) c2[u] = 7'(2 * t);
-            else                 c2[u] = 7'(2 * t) - 7'sd1;
+        for (int i = 0; i < 4; i++) begin
+            logic [3:0] ua;
+            ua     = {dg[1:0], 2'(i)};
+            s_c[i] = 7'(acc[ua]) + 7'(prv[ua]);
+            s4[i]  = {s_c[i], 2'b00};
+            c2[i]  = (dq[i] == 2'd2) ? t2m2 : ((dq[i] == 2'd0) ? t2 : t2m1);
         end
+        for (int u = 0; u < 16; u++)
+            fnow[u] = (st == S_DECIDE) && dg != 3'd0 && (2'(u / 4) == dg2) && elig_u[u] && !dn_u[u] && maj_q[u % 4]
+                      && armed_u[u];
     end
+
     // round((c_A + c_B) / 2) from the half-step crossings, half away from zero as the bench's Tcl round(), as
     // sign and magnitude: s = 2c_A + 2c_B, magnitude (|s| + 2) >> 2 (within 31: |s| is at most 124), sign 1 when
     // s is positive and the magnitude not 0
@@ -215,6 +231,7 @@ module offset_cal #(
             dn_u    <= 16'd0;
             armed_u <= 16'd0;
             fin     <= 32'd0;
+            dg      <= 3'd0;
             busy    <= 1'b0;
             done    <= 1'b0;
             timeout <= 1'b0;
@@ -254,9 +271,10 @@ module offset_cal #(
                     end else cnt <= cnt + 4'd1;
                 end
                 S_DECIDE: begin
+                    // stage 2: the units of group dg - 1
                     for (int u = 0; u < 16; u++)
-                        if (elig_u[u] && !dn_u[u]) begin
-                            if (acc[u] > half) begin
+                        if (dg != 3'd0 && 2'(u / 4) == dg2 && elig_u[u] && !dn_u[u]) begin
+                            if (maj_q[u % 4]) begin
                                 if (armed_u[u]) begin
                                     dn_u[u] <= 1'b1;
                                     if (pass_b) fin[2*u + 32'(phase[1])] <= 1'b1;
@@ -265,14 +283,18 @@ module offset_cal #(
                                 armed_u[u] <= 1'b1;
                             end
                         end
-                    // the next step: from +31 back to -31 for the slicers not done; only the time-out ends that
-                    if (t == 6'sd31) begin
-                        t <= -6'sd31;
-                        armed_u <= 16'd0;           // a new sweep must see a 0 again before its change
-                    end else t <= t + 6'sd1;
-                    st <= S_SETTLE;
-                    if (phase_done) st <= S_PHEND;
-                    if (timed_out)  st <= S_PHEND;
+                    dg <= (dg == 3'd4) ? 3'd0 : dg + 3'd1;
+                    // after the last group, the next step: from +31 back to -31 for the slicers not done; only the
+                    // time-out ends that
+                    if (dg == 3'd4) begin
+                        if (t == 6'sd31) begin
+                            t <= -6'sd31;
+                            armed_u <= 16'd0;       // a new sweep must see a 0 again before its change
+                        end else t <= t + 6'sd1;
+                        st <= S_SETTLE;
+                        if (phase_done) st <= S_PHEND;
+                        if (timed_out)  st <= S_PHEND;
+                    end
                 end
                 S_PHEND: begin
                     // a phase ends when all its slicers are done, or by the time-out
@@ -302,42 +324,42 @@ module offset_cal #(
         end
     end
 
-    // Registers with no reset, each written before it is read: the step's counts (cleared in S_SETTLE; s_q at
-    // each S_MEAS cycle), the
-    // step before (read only from a pass's second step on, where armed can be set), the pass-A crossing (read
-    // in pass B of the slicers that passed A) and the codes held (read only while done or finished is set,
-    // both set with them).
+    // Registers with no reset, each written before it is read: the step's counts (cleared in S_SETTLE), stage 1's
+    // results (read by stage 2 a cycle later), the
+    // step before (read only from a pass's second step on, where armed can be set) and the pass-A crossing (read
+    // in pass B of the slicers that passed A).
     always_ff @(posedge clk) begin
         if (st == S_SETTLE)
             for (int u = 0; u < 16; u++) acc[u] <= 6'd0;
         if (st == S_MEAS)
-            for (int u = 0; u < 16; u++) begin
-                acc[u] <= acc[u] + 6'(ones[u]);
-                s_q[u] <= 7'(acc[u]) + 7'(ones[u]) + 7'(prv[u]);
-            end
+            for (int u = 0; u < 16; u++) acc[u] <= acc[u] + 6'(ones[u]);
         if (st == S_DECIDE) begin
+            // stage 1 (its results read by stage 2 the next cycle only)
+            for (int i = 0; i < 4; i++) begin
+                dq[i]    <= (s4[i] > n5) ? 2'd2 : ((s4[i] < n3) ? 2'd0 : 2'd1);
+                sa_q[i]  <= s_c[i] > 7'({half, 1'b0});
+                maj_q[i] <= acc[{dg[1:0], 2'(i)}] > half;
+            end
             for (int u = 0; u < 16; u++) begin
-                prv[u] <= acc[u];
-                if (elig_u[u] && !dn_u[u] && acc[u] > half && armed_u[u]) begin
-                    for (int k = 0; k < 2; k++) begin
-                        // slicer 4p + 2q + k, k = phase[1]
-                        if (32'(k) == 32'(phase[1])) begin
-                            if (!pass_b) begin
-                                if (s_q[u] > 7'({half, 1'b0})) begin
-                                    fz_sign[2*u + k]         <= tp_sign;
-                                    fz_mag[5*(2*u + k) +: 5] <= tp_mag;
-                                end else begin
-                                    fz_sign[2*u + k]         <= t_sign;
-                                    fz_mag[5*(2*u + k) +: 5] <= t_mag;
-                                end
-                            end else begin
-                                {fz_sign[2*u + k], fz_mag[5*(2*u + k) +: 5]} <= midpoint(ca[u], c2[u]);
-                            end
-                        end
-                    end
-                    if (!pass_b) ca[u] <= c2[u];
-                end
+                if (dg == 3'd4) prv[u] <= acc[u];   // stage 1 has read the step before of every group
+                if (fnow[u] && !pass_b) ca[u] <= c2[u % 4];
             end
         end
+    end
+
+    // the codes found, into the TRIM registers: at a unit's change its slicer's (2u + phase[1], unit u = 2p + q
+    // serving slicer 4p + 2q + phase[1]) code, pass A the nearer of the two codes either side of the change,
+    // pass B the midpoint; at load 0 into every slicer not calibrated (a pass failed)
+    always_comb begin
+        for (int i = 0; i < 4; i++) begin
+            logic [3:0] ua;
+            ua = {dg2, 2'(i)};
+            if (load)          tw_code[6*i +: 6] = 6'd0;
+            else if (pass_b)   tw_code[6*i +: 6] = midpoint(ca[ua], c2[i]);
+            else if (sa_q[i])  tw_code[6*i +: 6] = {tp_sign, tp_mag};
+            else               tw_code[6*i +: 6] = {t_sign, t_mag};
+        end
+        for (int j = 0; j < 32; j++)
+            tw_en[j] = (fnow[j/2] && (j % 2) == 32'(phase[1])) || (load && !fin[j]);
     end
 endmodule

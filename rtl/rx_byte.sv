@@ -46,8 +46,8 @@
 // codes, 1; u[6] = 1: the other), with VREF = u[5:0], registered in the same cycle as that point's VREF code.
 // The common offset moves a pin's window by about 27 to 39 VREF codes at M = 31 (model), so an eye taller than
 // the range passes over one run of u with both its edges inside (margin_scan's header). What it costs: tap
-// training sweeps 128 points a code instead of 64 (about 19,900 cycles in the logic bench's stretch case, against
-// about 6,650 estimated unstretched; tap_train's header); the margin scan takes 64 points of u a row (the even
+// training sweeps 128 points a code instead of 64 (about 20,400 cycles in the logic bench's stretch case, against
+// about 7,150 estimated unstretched; tap_train's header); the margin scan takes 64 points of u a row (the even
 // ones), the same time as unstretched (4,327 cycles from busy to idle in both modes in that case), each
 // point two codes of u apart; the trims of the registers and of offset_cal stay untouched, and train_go still
 // clears the TRIM registers (only the outputs take the common offset while an engine drives them).
@@ -181,8 +181,10 @@ module rx_byte #(
     logic [8*H1_BITS-1:0] h1_r, train_h1, cal_h1_out;
     logic [H1_BITS-1:0]   cal_h1_r;
     logic [8*H2_BITS-1:0] h2_r, train_h2;
-    logic [31:0]  trim_sign_r, cal_sign, cal_fail;
-    logic [159:0] trim_mag_r, cal_mag;
+    logic [31:0]  trim_sign_r, cal_fail, cal_wen, cal_ovr, cal_swp;
+    logic [159:0] trim_mag_r;
+    logic [5:0]   cal_tcode;
+    logic [23:0]  cal_wcode;
     logic        cal_busy, cal_dn, cal_tmo, cal_load, cal_en_c, fsel_c, fval_c, h1s_c;
     logic        train_busy, train_dn, train_load, train_relock, train_drive, train_dtrim, train_ts;
     logic [5:0]  train_vref;
@@ -217,7 +219,7 @@ module rx_byte #(
         .train_vlo(train_vlo), .train_vhi(train_vhi),
         .vref_r(vref_r), .h1_r(h1_r), .cal_h1_r(cal_h1_r), .h2_r(h2_r),
         .trim_sign_r(trim_sign_r), .trim_mag_r(trim_mag_r),
-        .cal_load(cal_load), .cal_sign(cal_sign), .cal_mag(cal_mag),
+        .cal_load(cal_load), .cal_wen(cal_wen), .cal_wcode(cal_wcode),
         .train_load(train_load), .train_h1(train_h1), .train_h2(train_h2),
         .status(status), .rdpath(rdpath), .cal_fail(cal_fail),
         .scan_lo(scan_lo), .scan_hi(scan_hi), .scan_n(scan_n),
@@ -235,7 +237,7 @@ module rx_byte #(
         .din(word_raw), .h1_reg(h1_r), .cal_h1(cal_h1_r),
         .busy(cal_busy), .done(cal_dn), .timeout(cal_tmo), .fail(cal_fail), .load(cal_load),
         .cal_en(cal_en_c), .fsel(fsel_c), .fval(fval_c), .h1_sign(h1s_c), .h1(cal_h1_out),
-        .trim_sign(cal_sign), .trim_mag(cal_mag)
+        .ovr(cal_ovr), .swp(cal_swp), .t_code(cal_tcode), .tw_en(cal_wen), .tw_code(cal_wcode)
     );
 
     tap_train #(.H1_BITS(H1_BITS), .H2_BITS(H2_BITS)) u_train (
@@ -295,10 +297,14 @@ module rx_byte #(
                 trim_sign <= {32{scan_dtrim ? scan_ts : train_ts}};
                 trim_mag  <= {32{stretch_mag}};
             end else begin
-                trim_sign <= cal_busy ? cal_sign : trim_sign_r;
-                trim_mag  <= cal_busy ? cal_mag  : trim_mag_r;
+                // the TRIM registers, but for the slicers that offset calibration sweeps (its code) or has not
+                // reached (0)
+                for (int j = 0; j < 32; j++) begin
+                    trim_sign[j]       <= cal_ovr[j] ? (cal_swp[j] & cal_tcode[5]) : trim_sign_r[j];
+                    trim_mag[5*j +: 5] <= cal_ovr[j] ? (cal_swp[j] ? cal_tcode[4:0] : 5'd0) : trim_mag_r[5*j +: 5];
+                end
             end
-            h1          <= train_busy ? train_h1 : (cal_busy ? cal_h1_out : h1_r);
+            h1          <= train_busy ? train_h1 : cal_h1_out;   // offset_cal's h1: h1_r outside it
             h2          <= train_busy ? train_h2 : h2_r;
             vref        <= scan_drive ? {8{scan_vref}} : (train_drive ? {8{train_vref}} : vref_r);
             if (!deser_rstb || strobe == strobe_req) strobe <= strobe_req;
