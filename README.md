@@ -28,6 +28,12 @@ logic found. The summer and its four slicers (`dfe_core`) are drawn in KLayout f
 sign-off run's folder by `scripts/datasheet_results.py`). Not built yet: the OpenROAD flow; `signoff/pending`
 lists it, and every row not met.
 
+The logic's size (yosys generic `synth -flatten` of rx_byte as `tests/logic/test_synth.tcl` runs it, 2026-12-22):
+28,566 cells and 6,691 flip-flops, at most 32 gate levels into a register (33,640 cells, 7,179 flip-flops and 39
+levels before the smaller calibration, zones, gearbox slip and resets of `docs/blocks.md`); the eight read FIFOs
+(2,048 bits) and the margin map (1,152 bits) are flip-flops. The aim for the flow, about 12,000 cells and 2,000
+flip-flops, is not reached; the flow has not run on this logic.
+
 ## Block diagram
 
 ```
