@@ -53,11 +53,14 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 
 ## Results
 
-Run R (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit 8e7c4d2 with an empty HOME, 8 cores of the faster
-kind (AMD EPYC, 16 MiB of L3), one other process at low priority beside it, 2026-12-22; exit 0, 46.7 minutes on the
-wall clock and 314 CPU minutes; the lane's configuration SIGNOFF OPEN, its three flow rows open; the drawn block's
-SIGNOFF PASS) is the run of the lane's and the logic bench's rows below, with the training on the stretched axis;
-it gave run Q's figure for every other row. Its cost is not set against the slower kind (ci_time stands on run Q).
+Run S (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit cfb74a3 with an empty HOME, 8 cores of the faster
+kind (AMD EPYC, 16 MiB of L3), other model-bench runs beside it on up to 3 cores, 2026-12-22; exit 0; the lane's
+configuration SIGNOFF OPEN, its three flow rows open; the drawn block's SIGNOFF PASS) is the run of the lane's and
+the logic bench's rows below, with the training on the stretched axis and the smaller logic; it gave run Q's
+figure for every other row. Run R (commit 8e7c4d2, before the smaller logic; exit 0, 46.7 minutes on the wall clock
+and 314 CPU minutes on that kind with one low-priority process beside it) trained the same codes at typical and
+other trims and VREF at slow and fast (below). Neither run's cost is set against the slower kind (ci_time stands on
+run Q).
 
 Run Q (`/usr/bin/time -v bash .ci/run`, sampled by `dev/ci_cpu.py`, on a fresh clone of commit 08a12b8 with an
 empty HOME, 8 cores of the slower kind (AMD EPYC at 2.0 GHz, 8 MiB of L3), nothing else running, 2026-12-22; exit 0;
@@ -76,12 +79,12 @@ unless the row says model. A run of 254 bits shows the lane working; it proves n
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, run R |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 238.71 mV | 241.55 mV | 222.04 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, run R (run Q, with the strobe 35 to 42 ps before the pulse centre: 181.98 / 193.03 / 176.02 mV) |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 238.1 mV; 0.27 % | 233.4 mV; 3.37 % | 244.5 mV; 10.10 % | at most 20 % | model fitted at the corner (lane bench), run R |
-| read energy, termination excluded | 3.920 pJ/bit | 3.289 pJ/bit | 4.336 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, run R |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 0, 5; (0,1) (0,1) (0,1) (0,1); 34; 37; 1 | 1, 5; (0,0) (0,0) (0,1) (0,1); 33; 23; 2 | 1, 5; (0,1) (0,1) (0,1) (0,1); 38; 37; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm, the stretched axis), run R |
-| where strobe samples, from the pulse centre | +81.8 ps | +40.2 ps | +83.0 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run R |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, run S |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 238.71 mV | 241.75 mV | 220.06 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, run S (run R: 238.71 / 241.55 / 222.04 mV; run Q, with the strobe 35 to 42 ps before the pulse centre: 181.98 / 193.03 / 176.02 mV) |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 238.1 mV; 0.27 % | 233.4 mV; 3.46 % | 242.7 mV; 10.29 % | at most 20 % | model fitted at the corner (lane bench), run S |
+| read energy, termination excluded | 3.920 pJ/bit | 3.294 pJ/bit | 4.316 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, run S |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 0, 5; (0,1) (0,1) (0,1) (0,1); 34; 37; 1 | 1, 5; (0,0) (0,1) (0,1) (0,1); 31; 23; 2 | 1, 5; (0,1) (0,1) (0,1) (0,1); 39; 36; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm, the stretched axis), run S |
+| where strobe samples, from the pulse centre | +81.8 ps | +40.2 ps | +73.2 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run S |
 | pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, run Q |
 | slicer offset after trim, worst of four and of h1 codes 10 and 35 (calibrated at 10 in the calibration input mode) | 4.492 mV | 6.468 mV | 4.231 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, the equaliser with its h2 tap_dac and unroll_mux as their measured loads, offset bench, run Q (8 samples a corner; run P on the DQ bit with deser28's input load, other draws: 5.531 / 6.274 / 5.741 mV) |
 | slicer offset before trim, worst of four (h1 code 10) | 22.15 mV | 21.57 mV | 25.52 mV | reported (stretch) | run Q (run P: 24.39 / 23.78 / 28.92 mV) |
@@ -90,7 +93,7 @@ unless the row says model. A run of 254 bits shows the lane working; it proves n
 | statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV | 0.744 UI, 248.46 mV | 0.740 UI, 233.00 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow run Q (its threshold session on the bit with deser28's input load); typical and fast `signoff sim signoff/lane.toml model --corner C` on commit 9270e44's model bench, 2026-12-21 |
 | first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.80, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), run Q |
 | second tap: at code 0, at code 63, largest step, smallest step | 0.25, 67.30, 1.60, 0.85 mV | 0.25, 72.80, 2.35, 0.60 mV | 0, 62.80, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
-| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run R (listed misses: signoff/pending logic_cal_exact, logic_stretch_map) |
+| logic bench: failed checks; outputs unknown after reset; margin-scan time | 0; 0; 34.872 us | | | 0; 0; 50 us (stretch) | logic bench (RTL around the model, Icarus), run S (listed misses: signoff/pending logic_cal_exact, logic_stretch_map) |
 | route loss at 1 GHz (channel ladder) | 4.28 dB | | | "about 5 dB"; held by `tests/test_channel.tcl` to 4 to 6 dB | ladder, `benches/channel_ac.sp`, `make tests`, 2026-12-18 |
 
 The taps' thresholds repeat between sessions only to about +-0.8 mV (steps to about +-1 mV; design notes). The
@@ -171,22 +174,25 @@ taps and places the strobe where the eye is tallest, within the margin. Its code
 against the model's best under the same margin (7 x 8 ps plus two strobe steps a side), model estimates at 1e-12
 with 1 mV rms noise and 8 ps rms strobe jitter, pin 3 at 90 mm: the parameter sets from `signoff sim
 signoff/lane.toml model --corner C` on commit e09d794's circuits (2026-12-22; the same statistical eyes as run Q's
-model bench, 245.76 / 248.46 / 233.00 mV), the codes from `python3 benches/train_pin.py --params PARAMS --pin 3
---board-mm 90 --seed 1` on commit ef8fae3, the heights from `python3 dev/train_study.py --case PARAMS CODES`:
+model bench, 245.76 / 248.46 / 233.00 mV, and the same parameter files as runs R's and S's lanes fitted), the codes
+those of run S's lanes (benches/train_pin.py, pin 3, 90 mm, seed 1; run R's beside them), the heights from `python3
+dev/train_study.py --case PARAMS CODES`:
 
-| corner | the logic's h1, h2, strobe (phase from the pulse centre) | height | the model's best under the margin | short by | run Q's logic (before the stretched axis) |
-|---|---|---|---|---|---|
-| typical | 0, 5, 37 (+81.8 ps) | 239.8 mV | 247.5 mV (h1 1, h2 5, strobe 5, +87.7 ps) | 7.7 mV | 144.8 mV (h1 32, h2 6, strobe 29) |
-| slow | 1, 5, 23 (+40.2 ps) | 212.5 mV | 242.4 mV (h1 2, h2 5, strobe 4, +68.4 ps) | 29.9 mV | 157.6 mV (h1 23, h2 6, strobe 20) |
-| fast | 1, 5, 37 (+83.0 ps) | 230.4 mV | 234.4 mV (h1 2, h2 5, strobe 37, +83.0 ps) | 4.0 mV | 130.4 mV (h1 35, h2 6, strobe 25) |
+| corner | the logic's h1, h2, strobe (phase from the pulse centre), run S | height | the model's best under the margin | short by | run R's logic (before the smaller logic) | run Q's logic (before the stretched axis) |
+|---|---|---|---|---|---|---|
+| typical | 0, 5, 37 (+81.8 ps) | 239.8 mV | 247.5 mV (h1 1, h2 5, strobe 5, +87.7 ps) | 7.7 mV | 0, 5, 37: 239.8 mV | 144.8 mV (h1 32, h2 6, strobe 29) |
+| slow | 1, 5, 23 (+40.2 ps) | 209.4 mV | 242.4 mV (h1 2, h2 5, strobe 4, +68.4 ps) | 33.0 mV | 1, 5, 23: 212.5 mV | 157.6 mV (h1 23, h2 6, strobe 20) |
+| fast | 1, 5, 36 (+73.2 ps) | 224.1 mV | 234.4 mV (h1 2, h2 5, strobe 37, +83.0 ps) | 10.3 mV | 1, 5, 37: 230.4 mV | 130.4 mV (h1 35, h2 6, strobe 25) |
 
-The issue's target, within 5 mV of the best at every corner, is met at fast only. At slow the strobe's steps
+The issue's target, within 5 mV of the best at every corner, is met at no corner in run S (at fast in run R:
+the smaller logic's other timing gave other one-word outcomes in the scans, and the pick moved by a strobe code;
+at slow slicer 1's trim (0, 1) against (0, 0) and VREF 31 against 33 cost 3.1 mV). At slow the strobe's steps
 (24.3 ps) and the margin rounded up to whole rows (7 rows, 170 ps against 148.8 ps) leave no row between +40 and
 +89 ps that keeps the rows within its margin clear of the eye's crossing; rows 23 and 44 tie at 104 u codes and
 the first is taken (the second, +58.0 ps, gave 227.6 mV at h1 0, h2 5 in the emulation of the attempts below). What was tried, each as a model estimate:
 `docs/attempts/training-eye-height.md`. Each training (one pin, eight pins of the model in the loop) took 157 to
-189 CPU s. Run R's lanes (above) trained the same codes at the three corners and carried PRBS7 on them with 0
-errors in 254 bits a corner on the transistors (inner eye 238.71 / 241.55 / 222.04 mV).
+189 CPU s. Run R's lanes trained run R's codes and run S's lanes run S's, and both carried PRBS7 on them with 0
+errors in 254 bits a corner on the transistors (inner eye, run S: 238.71 / 241.75 / 220.06 mV).
 
 CI's cost, measured (run Q, above: `/usr/bin/time -v python3 dev/ci_cpu.py --out ... --every 5 -- bash .ci/run` on a
 fresh clone of commit 08a12b8, empty HOME, 8 cores of the slower kind, nothing else running, 2026-12-22): **88.6
@@ -244,7 +250,7 @@ logic's strobe:
 |---|---|---|---|---|
 | typical (0, 5, 37) | 282.7 / -0.1 / 5.4 | 242.8 / 234.2 mV | 246.7 / 239.8 mV | 272.6 / 277.4 mV |
 | slow (1, 5, 23) | 276.5 / 6.9 / 7.2 | 245.1 / 201.5 mV | 248.6 / 212.5 mV | 262.1 / 268.1 mV |
-| fast (1, 5, 37) | 271.2 / 1.9 / 5.1 | 229.5 / 221.2 mV | 234.5 / 230.4 mV | 259.2 / 263.8 mV |
+| fast (1, 5, 36) | 269.1 / 3.9 / 5.4 | 229.5 / 214.9 mV | 234.5 / 224.1 mV | 256.8 / 261.8 mV |
 
 On the lane's 90 mm board the strobe now lies where the first post-cursor is small (0 to 7 mV), so h1 trains to
 0 or 1 and the taps buy 4 to 5 mV at the best phase (h2's part) and 6 to 11 mV at the logic's strobe. On 250 mm

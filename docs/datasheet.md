@@ -158,18 +158,19 @@ at strobe 5.
 
 ## Where the training lands and what the DFE buys (model estimates, 90 mm, 1e-12)
 The logic's codes on the model fitted at each corner (`signoff sim signoff/lane.toml model --corner C`, 2026-12-22;
-`benches/train_pin.py`, pin 3, seed 1), their height (`dev/train_study.py --case`) against the model's best under
+`benches/train_pin.py`, pin 3, seed 1, as run S's lanes trained them), their height (`dev/train_study.py --case`) against the model's best under
 the same margin (7 x 8 ps plus two strobe steps a side), and the taps at 0 against the logic's taps
 (`python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2 --strobe S --dfe-study`):
 
 | corner (the logic's h1, h2, strobe) | the logic's point | the best under the margin | taps 0: best over phase / at the strobe | the logic's taps: best over phase / at the strobe |
 |---|---|---|---|---|
 | typical (0, 5, 37) | 239.8 mV | 247.5 mV | 242.8 / 234.2 mV | 246.7 / 239.8 mV |
-| slow (1, 5, 23) | 212.5 mV | 242.4 mV | 245.1 / 201.5 mV | 248.6 / 212.5 mV |
-| fast (1, 5, 37) | 230.4 mV | 234.4 mV | 229.5 / 221.2 mV | 234.5 / 230.4 mV |
+| slow (1, 5, 23) | 209.4 mV | 242.4 mV | 245.1 / 201.5 mV | 248.6 / 212.5 mV |
+| fast (1, 5, 36) | 224.1 mV | 234.4 mV | 229.5 / 214.9 mV | 234.5 / 224.1 mV |
 
-The training reaches within 5 mV of the best at fast only (7.7 mV short at typical, 29.9 at slow: the strobe's
-steps there; `signoff/pending`: tap_training_phase). On the 90 mm board, at the eye's tallest phase the first
+The training reaches within 5 mV of the best at no corner (7.7 mV short at typical, 33.0 at slow: the strobe's
+steps there, 10.3 at fast: a strobe code early; the codes of the lanes of run S, the sign-off run of 2026-12-22;
+`signoff/pending`: tap_training_phase). On the 90 mm board, at the eye's tallest phase the first
 post-cursor is small, so h1 trains to 0 or 1 and the taps buy 4 to 5 mV at the best phase and 6 to 11 mV at the
 logic's strobe. On the transistor lane at the typical corner, strobe 38, the conditioned inner eye is 236.18 mV
 with the taps at 0 and 239.54 mV with the logic's (`dev/lane_codes.tcl` on run R's folder, 254 bits each, 0

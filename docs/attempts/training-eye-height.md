@@ -199,3 +199,10 @@ is that of the table above (run Q's parameter sets give the same eyes).
   contour) or long counts near the edges (not tried; above). The tie between rows one UI apart (23 and 44, 517.8 ps
   of delay apart, so 17.8 ps apart in the eye) is not broken by the scan's heights, which are the same.
 - Each training took 157 to 189 CPU s (the process and the simulator).
+
+Attempt 9 on the smaller logic (run S: `.ci/run` on commit cfb74a3, 2026-12-22, the lanes' own training on the
+same parameter files): typical 0 5 37, 239.8 mV (the same codes); slow 1 5 23 with slicer 1's trim (0, 1) against
+(0, 0) and VREF 31 against 33, 209.4 mV (-33.0); fast 1 5 36 (+73.2 ps), 224.1 mV (-10.3) against 37's 230.4. The
+logic's other timing (tap_train's zones a pin a cycle, offset_cal's five-cycle steps) gave other one-word outcomes
+in the scans, and at fast the pick moved by one strobe code: the rule's pick is itself uncertain by a code where
+two rows' heights lie within a point of each other.
