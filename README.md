@@ -54,7 +54,8 @@ Leaf blocks are one `.subckt` a file in `circuits/` (ports, widths, polarities a
 ## Results
 
 Run S (`/usr/bin/time -v bash .ci/run` on a fresh clone of commit cfb74a3 with an empty HOME, 8 cores of the faster
-kind (AMD EPYC, 16 MiB of L3), other model-bench runs beside it on up to 3 cores, 2026-12-22; exit 0; the lane's
+kind (AMD EPYC, 16 MiB of L3), other model-bench runs beside it on up to 3 cores for its first 18 minutes,
+2026-12-22; exit 0, 46.6 minutes on the wall clock and 314 CPU minutes (user 18,752 s, system 83 s); the lane's
 configuration SIGNOFF OPEN, its three flow rows open; the drawn block's SIGNOFF PASS) is the run of the lane's and
 the logic bench's rows below, with the training on the stretched axis and the smaller logic; it gave run Q's
 figure for every other row. Run R (commit 8e7c4d2, before the smaller logic; exit 0, 46.7 minutes on the wall clock
