@@ -232,25 +232,36 @@ class Rule:
         return (run[0] + run[1]) // 2, N
 
 
+def run_passes(rule, margin, passes, row_fig):
+    """PASSES passes of the training's sequence on RULE (a Rule or a URule): the strobe row at the taps so far
+    (pick_strobe with MARGIN), the taps trained there (h1, then h2 with a five-code mean), the strobe row at the
+    new taps. Returns (steps, (h1, h2, strobe) or None when no row qualifies); each step's row figures from
+    ROW_FIG(rows, strobe)."""
+    h1 = h2 = 0
+    steps = []
+    s1 = None
+    for k in range(passes):
+        s0, _ = rule.pick_strobe(h1, h2, margin)
+        if s0 is None:
+            steps.append({"pass": k + 1, "fail": f"no strobe row qualifies at h1 {h1} h2 {h2}"})
+            return steps, None
+        h1, _ = rule.train_tap(s0, "h1", h1, h2, 0)
+        h2, _ = rule.train_tap(s0, "h2", h1, h2, 2)
+        s1, rows = rule.pick_strobe(h1, h2, margin)
+        if s1 is None:
+            steps.append({"pass": k + 1, "fail": f"no strobe row qualifies at h1 {h1} h2 {h2}"})
+            return steps, None
+        steps.append(dict({"pass": k + 1, "train_strobe": s0, "h1": h1, "h2": h2, "strobe": s1},
+                          **row_fig(rows, s1)))
+    return steps, (h1, h2, s1)
+
+
 def emulate(eye, rows_half, passes):
     """The rule's sequence on EYE (whose parameters' BER is the points' pass contour)."""
     rule = Rule(eye)
-    h1 = h2 = 0
-    steps = []
-    for k in range(passes):
-        s0, _ = rule.pick_strobe(h1, h2, rows_half)
-        if s0 is None:
-            steps.append({"pass": k + 1, "fail": f"no strobe row qualifies at h1 {h1} h2 {h2}"})
-            return rule, steps, None
-        h1, _ = rule.train_tap(s0, "h1", h1, h2, 0)
-        h2, _ = rule.train_tap(s0, "h2", h1, h2, 2)
-        s1, rows = rule.pick_strobe(h1, h2, rows_half)
-        if s1 is None:
-            steps.append({"pass": k + 1, "fail": f"no strobe row qualifies at h1 {h1} h2 {h2}"})
-            return rule, steps, None
-        steps.append({"pass": k + 1, "train_strobe": s0, "h1": h1, "h2": h2, "strobe": s1,
-                      "row_codes": rows[s1][2], "row_mv": rows[s1][2] * rule.vstep})
-    return rule, steps, (h1, h2, s1)
+    steps, res = run_passes(rule, rows_half, passes,
+                            lambda rows, s: {"row_codes": rows[s][2], "row_mv": rows[s][2] * rule.vstep})
+    return rule, steps, res
 
 
 # ---- the logic's rule on the stretched axis u (rtl/tap_train.sv, rtl/margin_scan.sv with MODE.stretch) ----
@@ -405,23 +416,8 @@ def emulate_u(eye, margin_ps, passes, tap_eye=None, edge_eye=None, edge_margin=N
     rule = URule(eye, mag, tap_eye)
     rule.closure = closure
     rule.edge_eye, rule.edge_margin = edge_eye, edge_margin
-    h1 = h2 = 0
-    steps = []
-    s1 = None
-    for k in range(passes):
-        s0, _ = rule.pick_strobe(h1, h2, margin_ps)
-        if s0 is None:
-            steps.append({"pass": k + 1, "fail": f"no strobe row qualifies at h1 {h1} h2 {h2}"})
-            return rule, steps, None
-        h1, _ = rule.train_tap(s0, "h1", h1, h2, 0)
-        h2, _ = rule.train_tap(s0, "h2", h1, h2, 2)
-        s1, rows = rule.pick_strobe(h1, h2, margin_ps)
-        if s1 is None:
-            steps.append({"pass": k + 1, "fail": f"no strobe row qualifies at h1 {h1} h2 {h2}"})
-            return rule, steps, None
-        steps.append({"pass": k + 1, "train_strobe": s0, "h1": h1, "h2": h2, "strobe": s1,
-                      "row_codes": rows[s1][1] - rows[s1][0]})
-    return rule, steps, (h1, h2, s1)
+    steps, res = run_passes(rule, margin_ps, passes, lambda rows, s: {"row_codes": rows[s][1] - rows[s][0]})
+    return rule, steps, res
 
 
 # ---- the table ------------------------------------------------------------------------------------------
