@@ -37,15 +37,8 @@ from . import frontend, stateye
 
 def byte_maps(params: dict, strobe: int = 0):
     """Per pin: (board_mm, (h1, h2), trims, margin map [vref, strobe] in mV); and the common window
-    (bool [vref, strobe])."""
-    pins = []
-    for pin, bmm in enumerate(params["pin_board_mm"]):
-        e = stateye.Eye(params, board_mm=bmm)
-        ts, tm = e.calibrated_trims()
-        taps = e.best_taps(e.strobe_phase(strobe), trim_sign=ts, trim_mag=tm)
-        m = e.margin_map(taps[0], taps[1], ts, tm)
-        pins.append({"pin": pin, "board_mm": bmm, "taps": taps, "trims": (ts, tm), "map": m})
-    common = np.logical_and.reduce([p["map"] > 0 for p in pins])
+    (bool [vref, strobe]): byte_level_maps on the VREF DAC's codes 0..63."""
+    pins, common, _ = byte_level_maps(params, strobe, codes=np.arange(64))
     return pins, common
 
 
@@ -66,17 +59,10 @@ def _check_codes(codes) -> np.ndarray:
 def level_map(eye: stateye.Eye, h1: int, h2: int, trim_sign, trim_mag, codes=LEVEL_CODES,
               strobes=range(64)) -> np.ndarray:
     """Margin (mV at the slicer input, at the BER contour) over the decision level's VREF-equivalent CODES
-    (rows) by strobe code (columns): Eye.margins' formula, min over both slicer pairs of
-    min(U + Y_dc, -(L + Y_dc)), with Y_dc = Eye.y_dc(code) on any integer code (linear in the code);
+    (rows) by strobe code (columns): Eye.margins on those codes (Y_dc = Eye.y_dc(code), linear in the code);
     positive where the point passes. On codes 0..63 it is margin_map's. A model estimate."""
     c = _check_codes(codes)
-    b = eye.bounds(np.array([eye.strobe_phase(s) for s in strobes], float), h1, h2, trim_sign, trim_mag)
-    ydc = eye.y_dc(c)[:, None]
-    m = None
-    for U, L in b.values():
-        mm = np.minimum(U[None, :] + ydc, -(L[None, :] + ydc))
-        m = mm if m is None else np.minimum(m, mm)
-    return m
+    return eye.margins([eye.strobe_phase(s) for s in strobes], h1, h2, trim_sign, trim_mag, codes=c)
 
 
 def step_mv(eye: stateye.Eye) -> float:

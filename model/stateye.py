@@ -412,11 +412,13 @@ class Eye:
         the point passes. A model estimate."""
         return self.margins([self.strobe_phase(s) for s in range(64)], h1, h2, trim_sign, trim_mag, offsets)
 
-    def margins(self, phases, h1: int, h2: int, trim_sign=None, trim_mag=None, offsets=None) -> np.ndarray:
-        """Margin (mV, at the BER contour) over VREF code (rows 0..63) at the sampling PHASES (columns, ps from
-        the pulse centre): margin_map's columns at any phases. A model estimate."""
+    def margins(self, phases, h1: int, h2: int, trim_sign=None, trim_mag=None, offsets=None,
+                codes=None) -> np.ndarray:
+        """Margin (mV, at the BER contour) over VREF code (rows 0..63, or the VREF-equivalent CODES: y_dc is
+        linear in the code) at the sampling PHASES (columns, ps from the pulse centre): margin_map's columns at
+        any phases. A model estimate."""
         b = self.bounds(np.asarray(phases, float), h1, h2, trim_sign, trim_mag, offsets)
-        ydc = self.y_dc(np.arange(64))[:, None]
+        ydc = self.y_dc(np.arange(64) if codes is None else np.asarray(codes))[:, None]
         m = None
         for U, L in b.values():
             mm = np.minimum(U[None, :] + ydc, -(L[None, :] + ydc))
