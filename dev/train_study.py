@@ -61,6 +61,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from model import frontend, lanecmp, stateye  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import train_pin  # noqa: E402  (the training sequence's own strobe pick and common window)
+
 OFFSETS = (-31, 0, 31)       # common trim offsets; +31: s = 1, the thresholds lowered; -31: s = 0, raised
 NCODE = 64                   # VREF and strobe codes
 
@@ -317,7 +320,7 @@ class URule:
         if self.closure:
             return pick_rows(rows, [self.eye.strobe_phase(s) for s in range(NCODE)], margin_ps), rows
         p = self.eye.p
-        open_min = int(math.ceil(50.0 / (1000.0 * p["gm_gain"] * p["vddq_v"] * 0.0045)))
+        open_min = train_pin.open_codes(p)
         return pick_half(rows, int(math.ceil(margin_ps / p["strobe_step_ps"])), open_min), rows
 
     def train_tap(self, strobe, which, h1, h2, half):
@@ -367,16 +370,10 @@ def middle_of_tallest(hgt):
 
 
 def pick_half(rows, rows_half, open_min=0):
-    """The strobe as benches/train_pin.py picks it: the tallest row (hi - lo in u) among those whose rows within
-    ROWS_HALF codes all exist and share an open level OPEN_MIN u codes tall or more (min hi - max lo; the
-    training's open_codes, 50 mV at the slicer inputs); the middle of the first run of the tallest; None when no
-    row qualifies."""
-    hgt = np.full(NCODE, -1)
-    for s in range(rows_half, NCODE - rows_half):
-        nb = rows[s - rows_half: s + rows_half + 1]
-        if all(r is not None for r in nb) and min(r[1] for r in nb) - max(r[0] for r in nb) >= open_min:
-            hgt[s] = rows[s][1] - rows[s][0]
-    return middle_of_tallest(hgt)
+    """The strobe as benches/train_pin.py picks it (its pick_half, called here): ROWS as (lo, hi) in u or None
+    (no passing point), given to it as its [lo, hi, n] rows."""
+    return train_pin.pick_half([[127, 0, 0] if r is None else [r[0], r[1], (r[1] - r[0]) // 2 + 1] for r in rows],
+                               rows_half, open_min)
 
 
 def pick_rows(rows, phases, margin_ps):
