@@ -18,6 +18,7 @@ A_CTRL, A_MODE, A_STATUS, A_STROBE = 0x01, 0x02, 0x03, 0x07     # rtl/regs.sv
 A_RDPATH = 0x59                     # [0] run, [1] strobe stepping, [2] deser_rstb, [3] overflow, [4] underflow
 A_ALIGN_STATUS, A_ALIGN_MATCH, A_ALIGN_SHIFT_LO, A_ALIGN_SHIFT_HI = 0x52, 0x53, 0x54, 0x55
 A_SLIP_LO, A_SLIP_HI = 0x56, 0x57
+A_SCAN_SEL, A_SCAN_LOHI, A_SCAN_N = 0x0B, 0x0C, 0x0D
 C_ALIGN = 32                        # CTRL[5] align_go
 C_SLIP_APPLY = 64                   # CTRL[6] slip_apply
 M_RD_HOLD = 8                       # MODE[3] rd_hold
@@ -178,6 +179,17 @@ class RxLoop:
         await RisingEdge(d.clk125)
         await FallingEdge(d.clk125)
         return int(d.reg_rdata.value)
+
+    async def scan_rows(self):
+        """The last margin scan's 64 rows as SCAN_SEL, SCAN_LOHI and SCAN_N give them: [lo, hi, n] (lo and hi 7
+        bits: the stretched code u after a stretched scan, else the VREF code)."""
+        out = []
+        for s in range(64):
+            await self.write(A_SCAN_SEL, s)
+            lohi = await self.read(A_SCAN_LOHI)
+            n = await self.read(A_SCAN_N)
+            out.append([lohi & 127, (lohi >> 8) & 127, n])
+        return out
 
     async def poll_status(self, bits, max_cycles, gap=0):
         """Polls STATUS until all of BITS are set: the cycles it took, or None when MAX_CYCLES run out (GAP

@@ -333,15 +333,6 @@ if os.environ.get("TRAIN_PIN_CONF"):
             if not await self.write_strobe(code):
                 raise TrainError(f"the strobe output did not reach {code} within 80 cycles")
 
-        async def rows(self):
-            out = []
-            for s in range(64):
-                await self.write(A_SCAN_SEL, s)
-                lohi = await self.read(A_SCAN_LOHI)
-                n = await self.read(A_SCAN_N)
-                out.append([lohi & 127, (lohi >> 8) & 127, n])
-            return out
-
         async def set_trims(self, pin, sign, mag):
             for k in range(4):
                 await self.write(A_TRIM + 4 * pin + k, (sign << 5) | mag)
@@ -350,7 +341,7 @@ if os.environ.get("TRAIN_PIN_CONF"):
             await self.write(A_SCAN_MASK, 1 << pin)
             await self.write(A_CTRL, C_SCAN)
             await self.wait_status(S_SCAN_DONE, 6000, what)
-            rows = await self.rows()
+            rows = await self.scan_rows()
             b = await self.read(A_SCAN_BEST)
             return rows, b & 63, (b >> 8) & 127
 

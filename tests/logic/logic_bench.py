@@ -1405,12 +1405,7 @@ async def scan(dut):
         c.check(ok, f"scan (mask {mask:#04x}) ends within 6000 cycles")
         if not ok:
             continue
-        rows = []
-        for s in range(64):
-            await lane.write(A_SCAN_SEL, s)
-            lohi = await lane.read(A_SCAN_LOHI)
-            n = await lane.read(A_SCAN_N)
-            rows.append((lohi & 63, (lohi >> 8) & 63, n))
+        rows = [tuple(r) for r in await lane.scan_rows()]
         pins = [p for p in range(8) if mask >> p & 1]
         model = np.logical_and.reduce([lane.scan_map(p) for p in pins])
         np.savez(os.path.join(os.path.dirname(RESULTS), f"scan_{mask:02x}.npz"), rows=np.array(rows),
@@ -1625,12 +1620,7 @@ async def stretch(dut):
     else:
         c.check(False, "(c) both scans' busy spans seen")
     if ok:
-        rows_u = []
-        for s in range(64):
-            await lane.write(A_SCAN_SEL, s)
-            lohi = await lane.read(A_SCAN_LOHI)
-            n = await lane.read(A_SCAN_N)
-            rows_u.append((lohi & 127, (lohi >> 8) & 127, n))
+        rows_u = [tuple(r) for r in await lane.scan_rows()]
         rows, incons = lanecheck.stretched_rows(rows_u)
         # the model's map on the point axis at the scan's conditions, taps 0
         q = lane.scan_model(0)
