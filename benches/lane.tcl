@@ -13,8 +13,9 @@
 # strobe path has settled when the first data bit arrives (lane::npre). Plain decks
 # written here, each run by ngspice (one thread) in a folder of its own under $SIGNOFF_DIR:
 #   1. The model (both benches): the strobe table (strobe_coarse/: the strobe path alone,
-#      route, odt40 x2, dqs_rx, dqs_dly, bias_gen, in one run that steps the delay code
-#      through every eighth code and 63, the time of the clke rising edge at each), then
+#      route, odt40 x2, dqs_rx, dqs_dly, bias_gen, the byte's eight DQ bits' clock inputs as
+#      their MIM equivalent, in one run that steps the delay code through every eighth code
+#      and 63, the time of the clke rising edge at each), then
 #      the block simulations of scripts/modelbench.tcl (decks A and K, the threshold
 #      session). The model (model/fitbench.py) is fitted to them, params.json; the model
 #      bench prints its statistical eye and stops there. The lane prints each part's CPU
@@ -209,6 +210,8 @@ proc lane::dqs_inst {dcode} {
     }
     lappend l [lane::ctl odten odt_en 1]
     lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke clko ib_gm ib_h1 ib_h2 ib_trim vdd_dqs vddq_odt 0 dqs_path"
+    # the byte's other seven DQ bits on the clocks (strobe::byte_lines)
+    lappend l {*}[strobe::byte_lines]
     return $l
 }
 
@@ -316,7 +319,8 @@ proc lane::strobe_deck {dir codes tag} {
     lappend lines {*}[lane::supplies] {*}[lane::strobe_src $nbits]
     # The DQ bit's clock inputs as their MIM equivalent at this corner, measured by the
     # strobe bench (strobe::load: the edges into it come when they do into the real DQ bit,
-    # within 1.5 to 3 ps at typical; benches/strobe.tcl clkload).
+    # within 0.2 ps with the byte on the clocks; benches/strobe.tcl clkload), beside the
+    # byte's other seven (lane::dqs_inst).
     lappend lines {*}[lane::dqs_inst [lmap x $plan {lrange $x 0 1}]]
     lassign [strobe::load_sides] se so
     lappend lines "xclde clke 0 cap_cmim w=${se}u l=${se}u" "xcldo clko 0 cap_cmim w=${so}u l=${so}u"

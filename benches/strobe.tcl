@@ -1,7 +1,8 @@
 # strobe.tcl: the strobe bench. The strobe path on transistors over every delay code 0 to 63:
 # the DRAM model drives DQS_t/DQS_c through the strobe's route (channel/route_dqs.spice) into
 # the two pads with odt40 each, dqs_rx, dqs_dly and bias_gen (circuits/dqs_path.spice); clke
-# and clko carry the DQ bit's clock inputs as a measured MIM equivalent (below).
+# and clko carry the byte's eight DQ bits' clock inputs, each bit as a measured MIM equivalent
+# (below), and dqs_path's wire along the byte.
 #
 #   tclsh benches/strobe.tcl           the bench (signoff runs it so, from the project's root)
 #   tclsh benches/strobe.tcl clkload   by hand, with the same SIGNOFF_* variables: measures the
@@ -34,13 +35,20 @@
 # unwrapped over the codes, so that it grows with the code (strobe::unwrap); the windows'
 # absolute delays must agree with the unwrapped ones.
 # Prints range_ps (code 63 less code 0), step_ps (largest step between adjacent codes),
-# least_step_ps (smallest), and lines with no '=' that say what it found. On any ngspice error,
-# missing file or unparsed line it prints no figure and exits 1.
+# least_step_ps (smallest); from the settle runs, after the preamble, clk_swing_pct (the smaller
+# of clke's and clko's swings, highest less lowest value, as a share of vdd, the worse of codes 0
+# and 63) and clko_lag_err_ps (how far clko's rising edge lies from half a period after clke's,
+# at its farthest over the edges of both runs; strobe::clock_shape); and lines with no '=' that
+# say what it found (the slowest 20-80 % clock edge among them). On any ngspice error, missing
+# file or unparsed line it prints no figure and exits 1.
 # Cost (schematic; `/usr/bin/time -v signoff sim signoff/lane.toml strobe --corner C`, 2026-12-21,
 # on a machine loaded to about 6 by other runs): 339 / 327 / 309 CPU s at typical / slow / fast and
 # 104 MB, each run saving only the vectors it reads (every node of every code's run was kept before:
 # 345 CPU s and 1,009 MB at typical beside it). The 64 transients are most of it; the operating points
 # are about 6 % and the reloads that alterparam needs about 8 % (docs/attempts/ci-time.md, attempt 14).
+# With the byte on the clocks (dqs_dly's byte drivers, the seven bits' MIMs): 2,619 CPU s for the three
+# corners side by side (`signoff sim ... --corner typ,slow,fast -j 3`, 2026-12-23, a machine loaded to 6 to 14;
+# another kind of machine than the figures above).
 
 set root [pwd]
 source [file join $root scripts ngspice.tcl]
@@ -70,6 +78,11 @@ namespace eval strobe {
     # much of it late in the edge (the slicers' clock devices turning on), so the MIM that gives
     # the same edge time is smaller; these sides meet the edges within 1.3 ps.
     # The table holds {clke_side_um clko_side_um}.
+    # One strobe path clocks the byte's eight DQ bits (docs/blocks.md): the benches simulate one
+    # DQ bit (or its equivalent) and load clke and clko with the other OTHER_BITS bits' clock
+    # inputs, each bit as this equivalent (strobe::byte_lines); the wire along the byte to the
+    # eight bits is dqs_path's own estimate.
+    variable other_bits 7
     variable load {
         typ_1p20V_25C   {8.0 8.0}
         slow_1p14V_105C {7.5 7.5}
@@ -148,6 +161,69 @@ proc strobe::pair_edges {src clk period} {
     return [lmap s [lrange $src 0 [expr {[llength $clk] - 1}]] c $clk {expr {$c - $s}}]
 }
 
+# The clocks' shape over the window [T1, T2] of one run (T, VE for clke, VO for clko, the
+# supply VDD, the clock PERIOD). Returns {swing rise lag}:
+#   swing  the smaller of clke's and clko's swings (highest less lowest value in the window),
+#          as a share of VDD
+#   rise   the slowest 20-80 % edge of either clock, rising or falling: each 20 % (80 %)
+#          crossing to the next 80 % (20 %) crossing of the same direction
+#   lag    each clke rising crossing of VDD/2 to the clko rising crossing that follows it (every
+#          clke edge in the window with a clko edge after it in the window), the one farthest
+#          from PERIOD/2, less PERIOD/2 (signed)
+# An edge that crosses 20 % but not 80 % has no 20-80 % time: rise is then "" (no figure; the
+# swing says why). A window with no clke edge followed by a clko edge, fewer than two samples in
+# the window, a supply or period that is not positive, or an empty or garbled waveform is an error.
+proc strobe::clock_shape {t ve vo vdd period t1 t2} {
+    foreach {n x} [list vdd $vdd period $period] {
+        if {![string is double -strict $x] || !($x > 0)} { error "clock shape: $n must be a positive number, got '$x'" }
+    }
+    if {!($t2 > $t1)} { error "clock shape: the window \[$t1, $t2\] is empty" }
+    set wt {}; set we {}; set wo {}
+    foreach a $t e $ve o $vo {
+        if {![string is double -strict $a] || ![string is double -strict $e] || ![string is double -strict $o]} { error "clock shape: a sample is not a number ('$a' '$e' '$o')" }
+        if {$a >= $t1 && $a <= $t2} { lappend wt $a; lappend we $e; lappend wo $o }
+    }
+    if {[llength $wt] < 2} { error "clock shape: fewer than two samples in the window" }
+    set swing {}
+    foreach v [list $we $wo] {
+        lappend swing [expr {([tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]) / $vdd}]
+    }
+    set swing [tcl::mathfunc::min {*}$swing]
+    set lo [expr {0.2 * $vdd}]; set hi [expr {0.8 * $vdd}]
+    set rise 0.0
+    foreach v [list $we $wo] {
+        foreach {dir a b} [list rise $lo $hi fall $hi $lo] {
+            set ca [meas::crossings $wt $v $a $dir]
+            set cb [meas::crossings $wt $v $b $dir]
+            foreach x $ca {
+                set y ""
+                foreach z $cb { if {$z > $x} { set y $z; break } }
+                # the next crossing of A after X: an edge that never reaches B ends there
+                set nx ""
+                foreach z $ca { if {$z > $x} { set nx $z; break } }
+                if {$y eq "" && $nx eq ""} { continue }
+                if {$y eq "" || ($nx ne "" && $nx < $y)} { set rise ""; break }
+                set rise [expr {max($rise, $y - $x)}]
+            }
+            if {$rise eq ""} { break }
+        }
+        if {$rise eq ""} { break }
+    }
+    set half [expr {$vdd / 2.0}]
+    set ce [meas::crossings $wt $we $half rise]
+    set co [meas::crossings $wt $wo $half rise]
+    set lag ""
+    foreach x $ce {
+        set y ""
+        foreach z $co { if {$z > $x} { set y $z; break } }
+        if {$y eq ""} { continue }
+        set d [expr {$y - $x - $period / 2.0}]
+        if {$lag eq "" || abs($d) > abs($lag)} { set lag $d }
+    }
+    if {$lag eq ""} { error "clock shape: no clke rising edge with a clko rising edge after it in the window" }
+    return [list $swing $rise $lag]
+}
+
 # ---- decks -----------------------------------------------------------------------------
 
 proc strobe::bits_of {code n} {
@@ -164,7 +240,8 @@ proc strobe::pwl_line {name node pts} {
 
 # LOAD: "mim" (the equivalent), "mimdq" (the equivalent, and the DQ bit on the bias outputs
 # with its clocks held), or "dqbit" (the real DQ bit on both clocks, through 0 V
-# sources vse/vso for its charge). NPER: clock periods of toggling in the source.
+# sources vse/vso for its charge); in each, the byte's other seven DQ bits on the clocks
+# (strobe::byte_lines). NPER: clock periods of toggling in the source.
 proc strobe::deck_lines {title load nper} {
     variable ui; variable tr; variable t0; variable vref_code
     variable ::root
@@ -208,10 +285,22 @@ proc strobe::deck_lines {title load nper} {
         lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke_p clko_p ib_gm ib_h1 ib_h2 ib_trim vdd vddq_odt 0 dqs_path"
         lappend l "vse clke_p clke 0" "vso clko_p clko 0"
         lappend l {*}[strobe::dqbit_lines real]
+        # the other seven bits before the 0 V sources, which so measure the one DQ bit alone
+        lappend l {*}[strobe::byte_lines clke_p clko_p]
     } else {
         error "unknown load '$load'"
     }
+    if {$load ne "dqbit"} { lappend l {*}[strobe::byte_lines] }
     return $l
+}
+
+# The other seven DQ bits of the byte on the clock nets CE and CO: the MIM equivalent of one
+# bit's clock inputs at this corner (strobe::load), OTHER_BITS of them on each clock (m = 7).
+proc strobe::byte_lines {{ce clke} {co clko}} {
+    variable other_bits
+    lassign [strobe::load_sides] se so
+    return [list "* the byte's other $other_bits DQ bits' clock inputs, each as one bit's MIM equivalent (strobe::load)" \
+        "xclbe $ce 0 cap_cmim w=${se}u l=${se}u m=$other_bits" "xclbo $co 0 cap_cmim w=${so}u l=${so}u m=$other_bits"]
 }
 
 proc strobe::load_sides {} {
@@ -268,8 +357,8 @@ proc strobe::settle_deck {dir code} {
     set tstop [expr {$t0 + $settle_periods * $period + $dmax}]
     lappend l ".control" "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
     lappend l {*}[strobe::code_params $code]
-    lappend l "save v(clke) v(sdt)" "tran 5p [strobe::fmt $tstop] 0 10p"
-    lappend l "wrdata [file join $run settle.txt] v(clke) v(sdt)"
+    lappend l "save v(clke) v(clko) v(sdt)" "tran 5p [strobe::fmt $tstop] 0 10p"
+    lappend l "wrdata [file join $run settle.txt] v(clke) v(clko) v(sdt)"
     lappend l "echo settle_done $code" ".endc" ".end"
     set deck [file join $run settle.sp]
     strobe::write $deck $l
@@ -286,7 +375,7 @@ proc strobe::edge_times {t v lo hi k} {
 
 proc strobe::settle_measure {dir code} {
     variable period; variable npre; variable grow; variable settle_tol
-    set d [ngs::read_table [file join $dir settle$code settle.txt] {time v(clke) v(sdt)}]
+    set d [ngs::read_table [file join $dir settle$code settle.txt] {time v(clke) v(clko) v(sdt)}]
     set t [dict get $d time]
     set vdd [strobe::env SIGNOFF_VDD]; set vq [strobe::env SIGNOFF_VDDQ]
     set src [meas::crossings $t [dict get $d v(sdt)] [expr {$vq / 2.0}] rise]
@@ -307,7 +396,10 @@ proc strobe::settle_measure {dir code} {
     set sv [dict get $d v(sdt)]
     set s1090 [strobe::edge_times $t $sv [expr {0.1 * $vq}] [expr {0.9 * $vq}] $k]
     set s0199 [strobe::edge_times $t $sv [expr {0.01 * $vq}] [expr {0.99 * $vq}] $k]
-    return [list $dl $moves [list $s1090 [expr {$s0199 / 0.98}]]]
+    # the clocks' shape from a quarter period before the measured clke edge to the run's end
+    set tm [lindex $clk $npre]
+    set shape [strobe::clock_shape $t [dict get $d v(clke)] [dict get $d v(clko)] $vdd $period [expr {$tm - $period / 4.0}] [lindex $t end]]
+    return [list $dl $moves [list $s1090 [expr {$s0199 / 0.98}]] $shape]
 }
 
 # Step 2: every code in order, each from a fresh operating point; D0 the delay of code 0's
@@ -364,8 +456,8 @@ proc strobe::main {} {
         # 1. settle runs at codes 0 and 63, one after the other (one ngspice at a time)
         ngs::run [lindex [strobe::settle_deck $dir 0] 0] [file join $dir settle0] settle.log
         ngs::run [lindex [strobe::settle_deck $dir 63] 0] [file join $dir settle63] settle.log
-        lassign [strobe::settle_measure $dir 0] dl0 mv0 edge
-        lassign [strobe::settle_measure $dir 63] dl63 mv63
+        lassign [strobe::settle_measure $dir 0] dl0 mv0 edge shape0
+        lassign [strobe::settle_measure $dir 63] dl63 mv63 - shape63
         set d0 [lindex $dl0 $npre]; set d63 [lindex $dl63 $npre]
         # the figure itself must not move either: code 63 less code 0 after NPRE and after
         # NPRE + the longest growth
@@ -375,6 +467,15 @@ proc strobe::main {} {
         puts "strobe: settle runs: delay at code 0 [format %.1f [expr {[lindex $dl0 0] * 1e12}]] ps at the first edge, [format %.1f [expr {$d0 * 1e12}]] ps after $npre periods; code 63 [format %.1f [expr {[lindex $dl63 0] * 1e12}]] / [format %.1f [expr {$d63 * 1e12}]] ps"
         puts "strobe: code 63 less code 0 moves [format %+.2f [expr {$rmove * 1e12}]] ps when the preamble grows by $g periods"
         puts "strobe: preamble of $npre clock periods ([expr {2 * $npre}] transitions); the measured edge moves [join [lmap g $grow m $mv0 {format %+.2f [expr {$m * 1e12}]}] {, }] ps (code 0) and [join [lmap g $grow m $mv63 {format %+.2f [expr {$m * 1e12}]}] {, }] ps (code 63) when the preamble grows by [join $grow {, }] periods"
+        # the clocks' shape with the byte on them, the worse of codes 0 and 63
+        set swing [tcl::mathfunc::min [lindex $shape0 0] [lindex $shape63 0]]
+        set lag [lindex $shape0 2]
+        if {abs([lindex $shape63 2]) > abs($lag)} { set lag [lindex $shape63 2] }
+        foreach c {0 63} sh [list $shape0 $shape63] {
+            lassign $sh sw ri lg
+            set rtext [expr {$ri eq "" ? "no 20-80 % edge time (an edge stops between 20 and 80 %)" : "slowest 20-80 % edge [format %.1f [expr {$ri * 1e12}]] ps"}]
+            puts "strobe: clocks at code $c after $npre periods: swing [format %.1f [expr {$sw * 100}]] % of vdd (the smaller of clke and clko), $rtext, clko rising [format %.1f [expr {($lg + $period / 2.0) * 1e12}]] ps after clke at its farthest from half a period"
+        }
         lassign $edge s1090 s0100
         puts "strobe: DRAM edge at its source (the PWL behind its 34 ohm) [format %.1f [expr {$s0100 * 1e12}]] ps 0-100 %, [format %.1f [expr {$s1090 * 1e12}]] ps 10-90 %"
         # 2. the sweep, every code in order from code 0's delay
@@ -402,6 +503,8 @@ proc strobe::main {} {
         puts "strobe: delays (ps, codes 0 to 63): [join [lmap x $abs {format %.1f [expr {$x * 1e12}]}] { }]"
     } msg]
     if {$rc} { strobe::fail $msg }
+    puts "clk_swing_pct = [format %.2f [expr {$swing * 100}]]"
+    puts "clko_lag_err_ps = [format %.2f [expr {abs($lag) * 1e12}]]"
     puts "range_ps = [format %.2f [expr {$range * 1e12}]]"
     puts "step_ps = [format %.2f [expr {$step * 1e12}]]"
     puts "least_step_ps = [format %.2f [expr {$least * 1e12}]]"

@@ -65,6 +65,7 @@ check "first data bit after the preamble" {expr {abs($lane::t0 - ($lane::tstart 
 check "the deserialiser's reset is released inside the preamble" {expr {$lane::trst > $lane::tstart && $lane::trst < $lane::t0}} 1
 # the strobe table's one run (lane::strobe_plan, lane::dqs_inst with a schedule, lane::strobe_parse)
 set env(SIGNOFF_VDD) 1.2
+set env(SIGNOFF_CORNER) typ_1p20V_25C
 set pl [lane::strobe_plan $lane::coarse]
 check "strobe table: one reading a code" {llength $pl} 9
 near "strobe table: the first reading 7 ns after bit 8 (21 ns)" {lindex $pl 0 2} 21e-9 1e-18
@@ -74,6 +75,7 @@ set l [lane::dqs_inst {{0 0} {8 15.5e-9} {16 22.5e-9}}]
 check "strobe schedule: bit 3 (code 8) up at 15.5 ns, down at 22.5 ns" {lindex $l [lsearch -glob $l "vd3 *"]} "vd3 sd3_s 0 PWL(0 0 1.55e-08 0 1.555e-08 1.2 2.25e-08 1.2 2.255e-08 0)"
 check "strobe schedule: bit 4 (code 16) only from 22.5 ns" {lindex $l [lsearch -glob $l "vd4 *"]} "vd4 sd4_s 0 PWL(0 0 1.55e-08 0 1.555e-08 0 2.25e-08 0 2.255e-08 1.2)"
 check "strobe schedule: a plain code stays a static source" {lindex [lane::dqs_inst 8] 3} "vd3 sd3_s 0 {vdd}\nrd3 sd3_s sd3 1k"
+check "the strobe path carries the byte's other seven DQ bits (the corner's equivalent)" {lrange [lane::dqs_inst 8] end-1 end} {{xclbe clke 0 cap_cmim w=8.0u l=8.0u m=7} {xclbo clko 0 cap_cmim w=8.0u l=8.0u m=7}}
 set tl [file join $root build tests strobe_parse]
 file mkdir $tl
 proc strobe_log {lines} {

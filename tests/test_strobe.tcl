@@ -66,6 +66,82 @@ near "10-90 % of a 60 ps ramp" {strobe::edge_times $ts $vs 0.12 1.08 1} 48e-12 1
 near "1-99 % of a 60 ps ramp" {expr {[strobe::edge_times $ts $vs 0.012 1.188 1] / 0.98}} 60e-12 1e-14
 fails "no such edge" {strobe::edge_times $ts $vs 0.12 1.08 2} "*no rising edge 2*"
 
+# --- the clocks' shape (strobe::clock_shape): trapezoids on a 0.5 ps grid, 1 ns period.
+# A clock that rises from LO to HI in TRR from T0 + k ns, holds HI to half a period, falls in TRF.
+proc trap {x t0 lo hi trr trf} {
+    if {$x < $t0} { return $lo }
+    set p [expr {fmod($x - $t0, 1e-9)}]
+    if {$p < $trr} { return [expr {$lo + ($hi - $lo) * $p / $trr}] }
+    if {$p < 0.5e-9} { return $hi }
+    if {$p < 0.5e-9 + $trf} { return [expr {$hi - ($hi - $lo) * ($p - 0.5e-9) / $trf}] }
+    return $lo
+}
+# clke from 0.2 ns, clko DO later than half a period after it; each {lo hi trr trf}
+proc clocks {e o do} {
+    set t {}; set ve {}; set vo {}
+    for {set i 0} {$i <= 16000} {incr i} {
+        set x [expr {$i * 0.5e-12}]
+        lappend t $x
+        lappend ve [trap $x 0.2e-9 {*}$e]
+        lappend vo [trap $x [expr {0.7e-9 + $do}] {*}$o]
+    }
+    return [list $t $ve $vo]
+}
+set full {0 1.2 100e-12 100e-12}
+lassign [clocks $full $full 0] t ve vo
+set sh [strobe::clock_shape $t $ve $vo 1.2 1e-9 2e-9 7.9e-9]
+near "shape: full swing" {lindex $sh 0} 1.0 1e-9
+near "shape: a 100 ps ramp is 60 ps from 20 to 80 %" {lindex $sh 1} 60e-12 0.05e-12
+near "shape: clko half a period after clke" {lindex $sh 2} 0 0.05e-12
+lassign [clocks $full $full 40e-12] t ve vo
+near "shape: clko 540 ps after clke" {lindex [strobe::clock_shape $t $ve $vo 1.2 1e-9 2e-9 7.9e-9] 2} 40e-12 0.05e-12
+lassign [clocks $full $full -40e-12] t ve vo
+near "shape: clko 460 ps after clke (the sign)" {lindex [strobe::clock_shape $t $ve $vo 1.2 1e-9 2e-9 7.9e-9] 2} -40e-12 0.05e-12
+# a low swing: 0 to 0.94 V on 1.14 V (82.46 %), on either clock; its ramp of 100 ps crosses
+# 20 % and 80 % of 1.14 V at 24.26 and 97.02 ps (72.77 ps)
+set part {0 0.94 100e-12 100e-12}
+lassign [clocks $part {0 1.14 100e-12 100e-12} 0] t ve vo
+set sh [strobe::clock_shape $t $ve $vo 1.14 1e-9 2e-9 7.9e-9]
+near "shape: clke's low swing" {lindex $sh 0} [expr {0.94 / 1.14}] 1e-9
+near "shape: clke's low swing, its 20-80 % time" {lindex $sh 1} 72.77e-12 0.05e-12
+lassign [clocks {0 1.14 100e-12 100e-12} $part 0] t ve vo
+near "shape: clko's low swing" {lindex [strobe::clock_shape $t $ve $vo 1.14 1e-9 2e-9 7.9e-9] 0} [expr {0.94 / 1.14}] 1e-9
+lassign [clocks {0.15 1.14 100e-12 100e-12} {0 1.14 100e-12 100e-12} 0] t ve vo
+near "shape: a low that does not reach 0" {lindex [strobe::clock_shape $t $ve $vo 1.14 1e-9 2e-9 7.9e-9] 0} [expr {0.99 / 1.14}] 1e-9
+# the slowest edge, on either clock and either direction
+lassign [clocks {0 1.2 100e-12 100e-12} {0 1.2 200e-12 100e-12} 0] t ve vo
+near "shape: clko's slow rise" {lindex [strobe::clock_shape $t $ve $vo 1.2 1e-9 2e-9 7.9e-9] 1} 120e-12 0.05e-12
+lassign [clocks {0 1.2 100e-12 200e-12} {0 1.2 100e-12 100e-12} 0] t ve vo
+near "shape: clke's slow fall" {lindex [strobe::clock_shape $t $ve $vo 1.2 1e-9 2e-9 7.9e-9] 1} 120e-12 0.05e-12
+# an edge that stops at 70 %: no 20-80 % time
+lassign [clocks {0 0.84 100e-12 100e-12} $full 0] t ve vo
+check "shape: an edge that stops at 70 % has no 20-80 % time" {lindex [strobe::clock_shape $t $ve $vo 1.2 1e-9 2e-9 7.9e-9] 1} ""
+# the lag farthest from half a period, early or late, either order
+lassign [clocks $full $full 5e-12] t ve vo
+set vo2 {}; set vo3 {}
+foreach x $t y $vo {
+    lappend vo2 [expr {$x > 4.6e-9 && $x < 5.2e-9 ? [trap $x [expr {0.7e-9 + 30e-12}] {*}$full] : $y}]
+    lappend vo3 [expr {$x > 4.6e-9 && $x < 5.2e-9 ? [trap $x [expr {0.7e-9 - 30e-12}] {*}$full] : $y}]
+}
+near "shape: one late clko edge among +5 ps ones" {lindex [strobe::clock_shape $t $ve $vo2 1.2 1e-9 2e-9 7.9e-9] 2} 30e-12 0.05e-12
+near "shape: one early clko edge among +5 ps ones" {lindex [strobe::clock_shape $t $ve $vo3 1.2 1e-9 2e-9 7.9e-9] 2} -30e-12 0.05e-12
+# garbled or missing input
+fails "shape: a garbled sample" {strobe::clock_shape {0 1e-9 2e-9} {0 x 1} {1 0 1} 1.2 1e-9 0 2e-9} "*not a number*"
+fails "shape: an empty window" {strobe::clock_shape $t $ve $vo 1.2 1e-9 3e-9 3e-9} "*empty*"
+fails "shape: no sample in the window" {strobe::clock_shape $t $ve $vo 1.2 1e-9 9e-9 10e-9} "*fewer than two samples*"
+fails "shape: no clko edge" {strobe::clock_shape $t $ve [lrepeat [llength $t] 0.0] 1.2 1e-9 2e-9 7.9e-9} "*no clke rising edge with a clko*"
+fails "shape: no supply" {strobe::clock_shape $t $ve $vo 0 1e-9 2e-9 7.9e-9} "*vdd must be a positive*"
+fails "shape: no period" {strobe::clock_shape $t $ve $vo 1.2 {} 2e-9 7.9e-9} "*period must be a positive*"
+
+# --- the byte's other seven DQ bits on the clocks (strobe::byte_lines), from the corner's equivalent
+set env(SIGNOFF_CORNER) slow_1p14V_105C
+check "byte: seven bits' MIM on clke at slow" {lindex [strobe::byte_lines] 1} "xclbe clke 0 cap_cmim w=7.5u l=7.5u m=7"
+check "byte: seven bits' MIM on clko at slow" {lindex [strobe::byte_lines] 2} "xclbo clko 0 cap_cmim w=7.5u l=7.5u m=7"
+check "byte: a corner without the equivalent fails" {
+    set rc [catch {exec tclsh << "source [file join $root benches strobe.tcl]; set env(SIGNOFF_CORNER) nosuch_corner; strobe::byte_lines" 2>@1} out]
+    list $rc [string match "*no clock-load equivalent for corner nosuch_corner*" $out]
+} {1 1}
+
 # --- the bench: a missing input fails with exit 1 and prints no figure
 set dir [file join $root build tests strobe_inputs]
 file delete -force $dir

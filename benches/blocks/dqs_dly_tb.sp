@@ -30,9 +30,13 @@ rc3 c3s d3 1k
 rc4 c4s d4 1k
 rc5 c5s d5 1k
 xdut in d0 d1 d2 d3 d4 d5 clke clko vdd 0 dqs_dly
-* loads: 60 fF of kit MIM capacitance on each clock (6.3u x 6.3u = 60.5 fF)
-XCLE clke 0 cap_cmim w=6.3u l=6.3u
-XCLO clko 0 cap_cmim w=6.3u l=6.3u
+* loads: the byte on each clock: eight DQ bits' clock inputs, each as its kit MIM equivalent
+* at the typical corner (8.0u x 8.0u = 97.3 fF, benches/strobe.tcl strobe::load), and the
+* 240 fF wire along the byte that dqs_path estimates
+XCLE clke 0 cap_cmim w=8u l=8u m=8
+XCLO clko 0 cap_cmim w=8u l=8u m=8
+CWE clke 0 240f
+CWO clko 0 240f
 .control
 set num_threads=1
 let vh = 1.2

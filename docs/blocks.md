@@ -395,6 +395,11 @@ another port or level changes this section first, with the reason.
   pick is `fval` instead of the previous decision. `dh2` = (`clko` ? `he` : `ho`), with `he` = (`do` ? `q0` :
   `q1`) and `ho` = (`de` ? `q2` : `q3`) unlatched: at each sampling edge it holds the decision two bits back.
   `dh2b` is its complement.
+- `clke` and `clko` come from one `dqs_dly` for the byte and drive the eight DQ bits' clock inputs (each bit's
+  `dfe_core`, `unroll_mux` and `deser28`; a bit is worth a kit MIM of 8.0 / 7.5 / 8.7 um a side in edge time at
+  typical / slow / fast) and about 240 fF of wire along the byte (`dqs_path`): about 1.04 / 1.02 / 1.09 pF a
+  clock, through `dqs_dly`'s three-stage byte drivers (N 40u / P 88u last). The lane and strobe benches simulate
+  one DQ bit (or its equivalent) and load the clocks with the other seven as their equivalents.
 - `deser28`: samples `de` on the rising edge of `clko` and `do` on the rising edge of `clke`, at the latch's
   opening, one period after the bit's own half period; `wclk` = `clke`/4
   (250 MHz) after `rstb` (active low) is released; `q0 .. q7` change on the rising edge of `wclk` and hold for
