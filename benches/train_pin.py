@@ -13,7 +13,9 @@ Pin p's model is seeded S + p. The sequence (every wait bounded by a cycle count
      M = 31; the window's shifts S1 (up) and S0 (down) in VREF codes, each the median over the rows whose edge lies
      inside the range in both scans (measure_shifts; fewer than three rows, or a shift not positive, fails). Where
      a shift exceeds 32 codes (the two halves of the stretched axis would leave codes between them untested) M
-     becomes 31 x 32 / the larger shift and the two scans run again. Then MODE.stretch = 1 and STRETCH = M: tap
+     becomes M x 32 / the larger shift, rounded down (reduced_mag), and the two scans run again, at most twice
+     (the trim's first steps are its largest, so a smaller M can still shift a code over); a shift still over 32
+     fails. Then MODE.stretch = 1 and STRETCH = M: tap
      training and the margin scan sweep the stretched code u (rtl/regs.sv: u below 64 at the trims (S_LO, M), at
      or above 64 at (1 - S_LO, M), VREF u mod 64), which reaches both edges of an eye about 2 x S taller than the
      VREF range;
@@ -80,6 +82,7 @@ M_STRETCH = 16              # MODE[4]: tap training and the margin scan on the s
 S_LO = 1                    # the trim sign that moves a pin's window to higher VREF codes (u below 64)
 MAG_FULL = 31               # the trim's full magnitude
 SHIFT_MAX = 32              # the largest shift (VREF codes) at which u's two halves still meet
+SHIFT_TRIES = 3             # measurements of the shifts: at MAG_FULL, then at most twice at a smaller magnitude
 Q_WORD = 1.72               # Q of 0.69 / 16 = 4.3e-2: a one-word point (16 bits) passes half the time there
 JITTER_PS = 8.0             # the specification's strobe jitter, rms (the estimate's assumption)
 INNER_EYE_MV = 50.0         # the specification's conditioned inner eye at the slicer inputs (at least, mV)
@@ -203,6 +206,16 @@ def measure_shifts(rows0, rows_up, rows_dn, min_rows=3):
         raise TrainError(f"the trim's shifts {s1} (sign {S_LO}) and {s0} (sign {1 - S_LO}) are not positive: "
                          f"the trim's sign or the scan is wrong")
     return s1, s0
+
+
+def reduced_mag(mag, shift):
+    """The smaller common trim magnitude to measure again when the larger window shift SHIFT (VREF codes) at
+    magnitude MAG exceeds SHIFT_MAX: MAG x SHIFT_MAX / SHIFT, rounded down. The trim's first steps are its
+    largest, so the shift falls slower than the magnitude and the smaller magnitude can still measure a code
+    over (hence SHIFT_TRIES). A magnitude below 2, or a shift within SHIFT_MAX, fails."""
+    if mag < 2 or shift <= SHIFT_MAX:
+        raise TrainError(f"no smaller magnitude to try: magnitude {mag}, shift {shift} (at most {SHIFT_MAX})")
+    return (mag * SHIFT_MAX) // shift
 
 
 def to_vref(u, s1, s0):
@@ -401,7 +414,7 @@ if os.environ.get("TRAIN_PIN_CONF"):
             # 2. the common trim offset's shifts: the same scan with pin P's four trims at (S_LO, M), then at
             # (1 - S_LO, M); M the full magnitude unless a shift exceeds SHIFT_MAX, then smaller and measured again
             mag = MAG_FULL
-            for attempt in range(2):
+            for attempt in range(SHIFT_TRIES):
                 await lane.set_trims(pin, S_LO, mag)
                 rows_up, _, _ = await lane.scan(pin, "the scan at the upward trim offset")
                 await lane.set_trims(pin, 1 - S_LO, mag)
@@ -409,9 +422,9 @@ if os.environ.get("TRAIN_PIN_CONF"):
                 await lane.set_trims(pin, 0, 0)
                 s1, s0 = measure_shifts(rows1, rows_up, rows_dn)
                 log.append(f"trim offset {mag}: the window moves {s1} VREF codes up (sign {S_LO}) and {s0} down")
-                if max(s1, s0) <= SHIFT_MAX or attempt == 1:
+                if max(s1, s0) <= SHIFT_MAX or attempt == SHIFT_TRIES - 1:
                     break
-                mag = (mag * SHIFT_MAX) // max(s1, s0)
+                mag = reduced_mag(mag, max(s1, s0))
             if max(s1, s0) > SHIFT_MAX:
                 raise TrainError(f"the trim's shifts {s1}, {s0} exceed {SHIFT_MAX} codes at magnitude {mag}")
             trace.append({"step": "shifts", "mag": mag, "s1": s1, "s0": s0, "rows_up": rows_up, "rows_dn": rows_dn})

@@ -16,7 +16,7 @@ read alignment: at every code where the model's eye of the bit it samples is ope
 the check ran at, the logic reads the model's slip (PinModel.slip, the model's own answer), with open codes at an
 even and an odd slip; aligned and slipped codes both seen (the eye at the default parameters spans both). Then a missing, a garbled and a rejected
 parameter file must each fail with no CODES.json left behind (a stale one is removed). Before the run, known
-answers for the sequence's arithmetic: the strobe pick (pick_half, its common window open_codes), the shifts (measure_shifts), the conversion
+answers for the sequence's arithmetic: the strobe pick (pick_half, its common window open_codes), the shifts (measure_shifts), the smaller magnitude (reduced_mag), the conversion
 to offset-0 codes (to_vref, centre_vref) and the margin in rows (rows_half), each with a case that must fail."""
 import json
 import os
@@ -124,6 +124,12 @@ check("measure_shifts: the offsets' scans the wrong way round fail (shifts not p
       raises(lambda: train_pin.measure_shifts(base, down10, up10)))
 clipped = [[0, 63, 64]] * 64
 check("measure_shifts: no edge inside the range fails", raises(lambda: train_pin.measure_shifts(clipped, up, dn)))
+# the smaller magnitude after a shift over 32 codes (reduced_mag): in proportion, rounded down
+check("reduced_mag: 31 at a shift of 38 gives 26 (31 x 32 / 38 = 26.1)", train_pin.reduced_mag(31, 38) == 26)
+check("reduced_mag: 26 at a shift of 33 gives 25 (26 x 32 / 33 = 25.2)", train_pin.reduced_mag(26, 33) == 25)
+check("reduced_mag: 31 at a shift of 64 gives 15 (15.5), not 16", train_pin.reduced_mag(31, 64) == 15)
+check("reduced_mag: a shift within 32 fails", raises(lambda: train_pin.reduced_mag(31, 32)))
+check("reduced_mag: no magnitude left fails", raises(lambda: train_pin.reduced_mag(1, 40)))
 # the conversion back to offset-0 codes and the window's middle
 check("to_vref: lower half u - S1, upper half u - 64 + S0",
       train_pin.to_vref(10, 29, 27) == -19 and train_pin.to_vref(70, 29, 27) == 33)
