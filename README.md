@@ -44,7 +44,7 @@ flip-flops, is not reached; the flow has not run on this logic.
  DQS edge-aligned, preamble  rank at 240 ohm              |                                     4 StrongARM: +h1/-h1 even, +h1/-h1 odd
  VREF = f(6-bit code)        (coupled RLGC, skin and      |                                     <== tap_dac h1 x4, trim_dac x4 (jk ports: PMOS diodes, mirrors)
                               dielectric branches)        |          unroll_mux --de,do--> deser28 --8 bits, wclk 250 MHz--> rtl/rx_byte (run on the model)
- DQS_t/DQS_c ---- own copy of the route ------------- 2 PADs, odt40 x2 -> dqs_rx -> dqs_dly(6-bit code) -> clke, clko   (circuits/dqs_path.spice)
+ DQS_t/DQS_c ---- own copy of the route ------------- 2 PADs, odt40 x2 -> dqs_rx -> dqs_dly(6-bit code) -> clke, clko to the byte's 8 DQ bits (circuits/dqs_path.spice)
                                                            bias_gen: one 20 uA reference in, every block's bias out
 ```
 
@@ -63,6 +63,16 @@ and 314 CPU minutes on that kind with one low-priority process beside it) traine
 other trims and VREF at slow and fast (below). Neither run's cost is set against the slower kind (ci_time stands on
 run Q).
 
+The byte's runs (2026-12-23, a working tree of this change on 8 cores of an Intel Xeon at 2.0 GHz, other runs beside
+them): one strobe path clocks the byte's eight DQ bits, and the lane and strobe benches now load clke and clko with
+them (the simulated bit and seven more as its MIM equivalent; docs/design-notes.md, the strobe path sized for one DQ
+bit). `signoff sim signoff/lane.toml strobe --corner typ_1p20V_25C,slow_1p14V_105C,fast_1p26V_0C -j 3` and
+`signoff sim signoff/lane.toml lane --corner C` at the three corners (slow after the training's trim-offset
+measure, below) gave the lane's and the strobe bench's rows below; the other rows' benches do not hold the strobe
+path. With the byte on the clocks the lane's PRBS runs took 1,963 / 1,784 / 2,050 CPU s (typical / slow / fast;
+the lane 3,279 / 3,256 / 3,321 CPU s in all; typical and fast side by side on a machine loaded to 6 to 14, slow on
+one loaded to about 3), the strobe bench about 870 CPU s a corner (loaded to 6 to 14).
+
 Run Q (`/usr/bin/time -v bash .ci/run`, sampled by `dev/ci_cpu.py`, on a fresh clone of commit 08a12b8 with an
 empty HOME, 8 cores of the slower kind (AMD EPYC at 2.0 GHz, 8 MiB of L3), nothing else running, 2026-12-22; exit 0;
 the lane's configuration SIGNOFF OPEN, its three flow rows open; the drawn block's SIGNOFF PASS, its locked row at
@@ -80,17 +90,18 @@ unless the row says model. A run of 254 bits shows the lane working; it proves n
 
 | figure | typical | slow | fast | limit (specification) | source and run |
 |---|---|---|---|---|---|
-| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, lane bench, run S |
-| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 238.71 mV | 241.75 mV | 220.06 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, run S (run R: 238.71 / 241.55 / 222.04 mV; run Q, with the strobe 35 to 42 ps before the pulse centre: 181.98 / 193.03 / 176.02 mV) |
-| the model's conditioned eye for the same bits and codes; its error against the lane | 238.1 mV; 0.27 % | 233.4 mV; 3.46 % | 242.7 mV; 10.29 % | at most 20 % | model fitted at the corner (lane bench), run S |
-| read energy, termination excluded | 3.920 pJ/bit | 3.294 pJ/bit | 4.316 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, run S |
-| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 0, 5; (0,1) (0,1) (0,1) (0,1); 34; 37; 1 | 1, 5; (0,0) (0,1) (0,1) (0,1); 31; 23; 2 | 1, 5; (0,1) (0,1) (0,1) (0,1); 39; 36; 2 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm, the stretched axis), run S |
-| where strobe samples, from the pulse centre | +81.8 ps | +40.2 ps | +73.2 ps | (none) | model, the strobe table fitted at the corner by the lane bench, run S |
+| PRBS7 errors at 2 Gb/s with the logic's codes, bits compared after 40 settling bits | 0 of 254 | 0 of 254 | 0 of 254 | 0 errors in at least 254 bits | transistors, dfe_core extracted, the byte's eight DQ bits on the strobe path's clocks, lane bench, the byte's runs |
+| conditioned inner eye at the slicer inputs, differential, at the sampling instant | 238.33 mV | 244.93 mV | 223.34 mV | at least 50 mV at the slow corner, summer and slicers extracted | dfe_core extracted, lane bench, the byte's runs (run S, one DQ bit on the clocks: 238.71 / 241.75 / 220.06 mV) |
+| the model's conditioned eye for the same bits and codes; its error against the lane | 239.7 mV; 0.58 % | 236.6 mV; 3.39 % | 245.2 mV; 9.79 % | at most 20 % | model fitted at the corner (lane bench), the byte's runs (run S: 0.27 / 3.46 / 10.29 %) |
+| read energy, termination excluded | 5.709 pJ/bit | 5.263 pJ/bit | 6.387 pJ/bit | at most 9 pJ/bit at the typical corner (stretch) | transistors, dfe_core extracted, lane bench, the byte's runs: the DQ bit and the whole strobe path, which now drives the byte's eight bits' clocks (run S, one bit on the clocks: 3.920 / 3.294 / 4.316 pJ/bit) |
+| the logic's codes: h1, h2; trims (sign, magnitude) of slicers 0 to 3; VREF; strobe; bit slip | 0, 4; (0,1) (0,1) (0,1) (0,1); 35; 32; 1 | 0, 5; (0,0) (0,1) (0,1) (0,1); 31; 39; 3 | 0, 5; (0,1) (0,1) (0,1) (0,1); 39; 31; 0 | (none) | rtl/ in Icarus around the model fitted at the corner (benches/train_pin.py, pin 3 on 90 mm, the stretched axis), the byte's runs |
+| where strobe samples, from the pulse centre | +89.2 ps | +52.9 ps | +88.6 ps | (none) | model, the strobe table fitted at the corner by the lane bench, the byte's runs |
 | pad return loss to 40 ohm, 0.1 to 2 GHz, termination untrimmed | 17.42 dB | 16.11 dB | 17.18 dB | at least 12 dB | transistors, dfe_core extracted, pad_ac bench, run Q |
 | slicer offset after trim, worst of four and of h1 codes 10 and 35 (calibrated at 10 in the calibration input mode) | 4.492 mV | 6.468 mV | 4.231 mV | at most 12 mV at the slicer input, 8 mismatch samples | transistors, dfe_core extracted, the equaliser with its h2 tap_dac and unroll_mux as their measured loads, offset bench, run Q (8 samples a corner; run P on the DQ bit with deser28's input load, other draws: 5.531 / 6.274 / 5.741 mV) |
 | slicer offset before trim, worst of four (h1 code 10) | 22.15 mV | 21.57 mV | 25.52 mV | reported (stretch) | run Q (run P: 24.39 / 23.78 / 28.92 mV) |
 | slicer offset after trim on the drawn block alone, worst of four at h1 code 0 | 5.328 mV (before trim 23.32 mV) | 6.226 mV (23.00 mV) | 5.124 mV (26.14 mV) | at most 12 mV at the slicer input, 8 mismatch samples | dfe_core extracted, gm_deg and the trim_dacs as schematics, the drawn block's offset bench, run Q: the locked row at its three corners (run P's figures, then of a project row at the three corners) |
-| strobe delay range, largest step, smallest step | 973.75 ps; 15.86, 14.76 ps | 1536.14 ps; 25.53, 22.61 ps | 614.45 ps; 9.95, 9.38 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench, run Q |
+| strobe delay range, largest step, smallest step | 973.73 ps; 15.85, 14.93 ps | 1536.27 ps; 25.43, 22.64 ps | 614.47 ps; 10.07, 9.32 ps | at least 550 ps (fast) and 600 ps (slow); steps at most 30 ps, at least 0 | transistors, strobe bench with the byte's eight DQ bits on the clocks, the byte's runs (run Q, one bit: 973.75 / 1536.14 / 614.45 ps) |
+| the clocks with the byte on them: the smaller swing of clke and clko; clko's rising edge after clke's (codes 0 and 63) | 103.54 %; 508.4 to 511.5 ps | 103.65 %; 511.8 to 525.7 ps | 103.07 %; 494.8 to 497.9 ps | the project's: at least 95 % of vdd; within 30 ps of 500 ps | transistors, strobe bench, the byte's runs |
 | statistical eye at 1e-12, width and height | 0.744 UI, 245.76 mV | 0.744 UI, 248.46 mV | 0.740 UI, 233.00 mV | at least 0.3 UI and 25 mV at the slow corner | model estimate (1 mV rms noise, 8 ps rms strobe jitter) fitted to the model bench's block runs on dfe_core's extraction: slow run Q (its threshold session on the bit with deser28's input load); typical and fast `signoff sim signoff/lane.toml model --corner C` on commit 9270e44's model bench, 2026-12-21 |
 | first tap: at code 0, at code 63, largest step, smallest step | 0.125, 174.28, 5.55, 2.30 mV | 0.625, 222.53, 6.80, 3.05 mV | 0.125, 166.28, 5.55, 2.05 mV | at most 8; at least 120; at most 8; at least 0 (input-referred) | transistors, dfe_core extracted, taps bench on dq_eq (20 codes, 13 of the 63 steps), run Q |
 | second tap: at code 0, at code 63, largest step, smallest step | 0.25, 67.30, 1.60, 0.85 mV | 0.25, 72.80, 2.35, 0.60 mV | 0, 62.80, 1.35, 0.85 mV | at most 4; at least 60; at most 4; at least 0 | the same runs |
@@ -112,7 +123,9 @@ clocking; the threshold session: the slicers' clocked thresholds after a fixed h
 and 63 and, at h1 code 5, with the trims at +-8 and +-31; before them the strobe path's clke edge at every eighth code, one run stepping the
 code), fits the model, and runs `benches/train_pin.py`: rx_byte in Icarus
 with eight pins of that model in the loop runs a margin scan at taps 0, two more with the pin's trims at a common
-offset of each sign (the window's shift in VREF codes, about 29 to 32 codes at magnitude 31, or 25 at slow), then
+offset of each sign (the window's shift in VREF codes: 29 at typical and 27 to 28 at fast at magnitude 31; where a
+shift exceeds 32 codes the magnitude falls in proportion and the scans run again, at most twice: at slow 38 at 31,
+33 at 26, 31 to 32 at 25, the byte's runs), then
 sets MODE.stretch: tap training and the margin scan sweep the stretched code u (0..127: VREF u mod 64, every trim
 at the offset's one sign below 64 and the other above), which reaches both edges of the eye (about 250 mV at the
 slicer input against the VREF range's 175 mV). The training strobe is the tallest row of the stretched scan at taps
@@ -173,27 +186,24 @@ when it was the largest trained h1, is 35 since run O (below; run P ran it).
 Where the training lands (`signoff/pending`: tap_training_phase). On the stretched axis the logic trains the
 taps and places the strobe where the eye is tallest, within the margin. Its codes and their statistical-eye height
 against the model's best under the same margin (7 x 8 ps plus two strobe steps a side), model estimates at 1e-12
-with 1 mV rms noise and 8 ps rms strobe jitter, pin 3 at 90 mm: the parameter sets from `signoff sim
-signoff/lane.toml model --corner C` on commit e09d794's circuits (2026-12-22; the same statistical eyes as run Q's
-model bench, 245.76 / 248.46 / 233.00 mV, and the same parameter files as runs R's and S's lanes fitted), the codes
-those of run S's lanes (benches/train_pin.py, pin 3, 90 mm, seed 1; run R's beside them), the heights from `python3
-dev/train_study.py --case PARAMS CODES`:
+with 1 mV rms noise and 8 ps rms strobe jitter, pin 3 at 90 mm: the parameter sets and codes of the byte's runs'
+lanes (above; benches/train_pin.py, pin 3, 90 mm, seed 1), the heights from `python3 dev/train_study.py --case
+PARAMS CODES`; run S's (one DQ bit on the strobe path's clocks, its strobe table earlier: by 117 ps at slow) beside
+them:
 
-| corner | the logic's h1, h2, strobe (phase from the pulse centre), run S | height | the model's best under the margin | short by | run R's logic (before the smaller logic) | run Q's logic (before the stretched axis) |
+| corner | the logic's h1, h2, strobe (phase from the pulse centre) | height | the model's best under the margin | short by | run S's logic | run Q's logic (before the stretched axis) |
 |---|---|---|---|---|---|---|
-| typical | 0, 5, 37 (+81.8 ps) | 239.8 mV | 247.5 mV (h1 1, h2 5, strobe 5, +87.7 ps) | 7.7 mV | 0, 5, 37: 239.8 mV | 144.8 mV (h1 32, h2 6, strobe 29) |
-| slow | 1, 5, 23 (+40.2 ps) | 209.4 mV | 242.4 mV (h1 2, h2 5, strobe 4, +68.4 ps) | 33.0 mV | 1, 5, 23: 212.5 mV | 157.6 mV (h1 23, h2 6, strobe 20) |
-| fast | 1, 5, 36 (+73.2 ps) | 224.1 mV | 234.4 mV (h1 2, h2 5, strobe 37, +83.0 ps) | 10.3 mV | 1, 5, 37: 230.4 mV | 130.4 mV (h1 35, h2 6, strobe 25) |
+| typical | 0, 4, 32 (+89.2 ps) | 243.4 mV | 247.4 mV (h1 1, h2 4, strobe 32, +89.2 ps) | 4.0 mV | 0, 5, 37: 239.8 mV, 7.7 short | 144.8 mV (h1 32, h2 6, strobe 29) |
+| slow | 0, 5, 39 (+52.9 ps) | 219.8 mV | 245.8 mV (h1 1, h2 6, strobe 61, +74.5 ps) | 26.0 mV | 1, 5, 23: 209.4 mV, 33.0 short | 157.6 mV (h1 23, h2 6, strobe 20) |
+| fast | 0, 5, 31 (+88.6 ps) | 229.5 mV | 234.2 mV (h1 1, h2 6, strobe 31, +88.6 ps) | 4.7 mV | 1, 5, 36: 224.1 mV, 10.3 short | 130.4 mV (h1 35, h2 6, strobe 25) |
 
-The issue's target, within 5 mV of the best at every corner, is met at no corner in run S (at fast in run R:
-the smaller logic's other timing gave other one-word outcomes in the scans, and the pick moved by a strobe code;
-at slow slicer 1's trim (0, 1) against (0, 0) and VREF 31 against 33 cost 3.1 mV). At slow the strobe's steps
-(24.3 ps) and the margin rounded up to whole rows (7 rows, 170 ps against 148.8 ps) leave no row between +40 and
-+89 ps that keeps the rows within its margin clear of the eye's crossing; rows 23 and 44 tie at 104 u codes and
-the first is taken (the second, +58.0 ps, gave 227.6 mV at h1 0, h2 5 in the emulation of the attempts below). What was tried, each as a model estimate:
-`docs/attempts/training-eye-height.md`. Each training (one pin, eight pins of the model in the loop) took 157 to
-189 CPU s. Run R's lanes trained run R's codes and run S's lanes run S's, and both carried PRBS7 on them with 0
-errors in 254 bits a corner on the transistors (inner eye, run S: 238.71 / 241.75 / 220.06 mV).
+The target, within 5 mV of the best at every corner, is met at typical and fast in the byte's runs and missed at
+slow. At slow the strobe's steps (24.3 ps) and the margin rounded up to whole rows (7 rows, 170 ps against 148.8
+ps) leave the training at +52.9 ps, where the eye is 26 mV lower than at the best row the margin allows. What was
+tried, each as a model estimate: `docs/attempts/training-eye-height.md`. Each training (one pin, eight pins of the
+model in the loop) took 296 to 436 CPU s in the byte's runs (the slow one measuring the trim offset three times).
+The lanes carried PRBS7 on those codes with 0 errors in 254 bits a corner on the transistors (inner eye 238.33 /
+244.93 / 223.34 mV).
 
 CI's cost, measured (run Q, above: `/usr/bin/time -v python3 dev/ci_cpu.py --out ... --every 5 -- bash .ci/run` on a
 fresh clone of commit 08a12b8, empty HOME, 8 cores of the slower kind, nothing else running, 2026-12-22): **88.6
@@ -244,21 +254,22 @@ The read energy follows the strobe code (the delay line's switched loads).
 
 What the DFE buys (model estimates, 90 mm, 1 mV rms noise and 8 ps rms strobe jitter, 1e-12; `python3 -m
 model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2 --strobe S --dfe-study` on the parameter sets and codes
-of the table above, 2026-12-22): the taps at 0 against the logic's taps, each at its best strobe phase and at the
-logic's strobe:
+of the table above, the byte's runs, 2026-12-23): the taps at 0 against the logic's taps, each at its best strobe
+phase and at the logic's strobe:
 
 | corner (the logic's h1, h2, strobe) | cursors c0 / c1 / c2 at the strobe (mV) | taps 0: best over phase / at the strobe | the logic's taps: best over phase / at the strobe | conditioned eye, taps 0 / the logic's |
 |---|---|---|---|---|
-| typical (0, 5, 37) | 282.7 / -0.1 / 5.4 | 242.8 / 234.2 mV | 246.7 / 239.8 mV | 272.6 / 277.4 mV |
-| slow (1, 5, 23) | 276.5 / 6.9 / 7.2 | 245.1 / 201.5 mV | 248.6 / 212.5 mV | 262.1 / 268.1 mV |
-| fast (1, 5, 36) | 269.1 / 3.9 / 5.4 | 229.5 / 214.9 mV | 234.5 / 224.1 mV | 256.8 / 261.8 mV |
+| typical (0, 4, 32) | 284.1 / -1.4 / 5.1 | 242.8 / 239.0 mV | 246.5 / 243.5 mV | 274.2 / 278.6 mV |
+| slow (0, 5, 39) | 280.5 / 3.4 / 6.7 | 245.1 / 217.0 mV | 249.1 / 223.0 mV | 266.2 / 272.2 mV |
+| fast (0, 5, 31) | 272.3 / 0.8 / 4.9 | 229.5 / 224.4 mV | 233.2 / 229.5 mV | 260.4 / 264.6 mV |
 
-On the lane's 90 mm board the strobe now lies where the first post-cursor is small (0 to 7 mV), so h1 trains to
-0 or 1 and the taps buy 4 to 5 mV at the best phase (h2's part) and 6 to 11 mV at the logic's strobe. On 250 mm
-(the same command's second part) c1 is 48 to 67 mV at the same strobe codes, and these taps (trained on 90 mm) buy
-5 to 11 mV at the best phase; a longer board would train a larger h1 (not run).
+On the lane's 90 mm board the strobe lies where the first post-cursor is small (-1.4 to 3.4 mV), so h1 trains to
+0 and the taps buy about 4 mV at the best phase (h2's part) and 4 to 6 mV at the logic's strobe. On 250 mm
+(the same command's second part) c1 is 45 to 60 mV at the same strobe codes, and these taps (trained on 90 mm) buy
+4 to 6 mV at the best phase; a longer board would train a larger h1 (not run).
 
-On the transistors (typical corner only; `tclsh dev/lane_codes.tcl RUNDIR CODES.json OUT`: the lane bench's own
+On the transistors (typical corner only, one DQ bit on the strobe path's clocks, before the byte's load; not rerun
+with it; `tclsh dev/lane_codes.tcl RUNDIR CODES.json OUT`: the lane bench's own
 PRBS run, 254 bits after 40 settling bits, on run R's typical corner folder, with codes edited by hand from the
 logic's, 2026-12-22): at strobe 38 (+97.3 ps, the model's best code for either set of taps: statistical-eye
 height 242.45 mV with the taps at 0, 243.70 mV with the logic's) the lane gave 0 errors and a conditioned inner eye
@@ -300,7 +311,7 @@ has the rest):
 | `trim_dac` | sign and 5 bits, LSB 2.938 uA (ib/7), full code 91.1 uA (typical), one unit (ib/14) bled from each side; with its switches twice as wide and its rppd 19u every cascode keeps 126 mV or more beside the full h1 at slow (`trim_port_tb`, 2026-12-20) |
 | `unroll_mux` | loop margin against 1000 ps: 318 ps typical, 236 slow, 365 fast (dfe_loop_tb); q to de 118 / 107 ps (typical) with the latch open |
 | `dqs_rx` | 233 / 242 ps from the pad crossing, duty cycle 50.96 % |
-| `dqs_dly` | see the strobe rows |
+| `dqs_dly` | into the byte's eight DQ bits and their wire (about 1.04 pF a clock; 8 kit MIMs of one bit's equivalent and 240 fF in the block bench, 2026-12-23): range 974.70 ps, steps 14.87 to 15.69 ps, crossing skew at most 4.1 ps, 5.49 / 7.65 mA at codes 0 / 63 (typical); the byte drivers' 20-80 % edges 65 / 89 / 50 ps in the strobe path (typical / slow / fast); see the strobe rows |
 | `deser28` | clke to wclk 404 ps, wclk to word 120 ps; 0 errors over 16 words |
 | `pod_wdrv` | pull-down 33.4 / 37.0 ohm at 0.55 / 0.88 V; in high impedance 2.1 nA and 147 fF at the pad |
 
@@ -342,7 +353,7 @@ drawn block's first), each with every core:
 | `lane` (`benches/lane.tcl`) | the model part below, the logic trained on that model (`benches/train_pin.py`), then the whole bit and the strobe path on transistors with the logic's codes, PRBS7 from the DRAM model through the channel (one segment: 40 settling bits, 254 compared), and the model's conditioned eye for the same bits (`model/lanecmp.py`) | prbs_errors_typical, prbs_errors, prbs_bits, inner_eye, model_agreement, read_energy |
 | `model` (`benches/lane.tcl model`, `scripts/modelbench.tcl`, `model/fitbench.py`) | on the DQ bit: the front end (.ac), h2 (dc) and the summing nodes at the sampling instant (deck K) on the whole bit, the slicer thresholds at h1 codes 0, 5, 16 and 63 and with the trims on the bit with deser28's measured input load in its place (the same threshold library as the taps and offset benches), the strobe table at the corner (the strobe table and deck K beside deck A and the threshold session), the model fitted to them, the statistical eye | stateye_width, stateye_height |
 | `pad_ac` (`benches/pad_ac.tcl`) | the whole DQ bit at the pad, .ac against 40 ohm, termination untrimmed | return_loss |
-| `strobe` (`benches/strobe.tcl`) | the strobe path over every delay code, after a 4-period preamble | strobe_range_fast, strobe_range_slow, strobe_step, strobe_monotonic |
+| `strobe` (`benches/strobe.tcl`) | the strobe path over every delay code, after a 4-period preamble, the byte's eight DQ bits on its clocks (one bit's MIM equivalent each); the clocks' swing and clko's place against clke at codes 0 and 63 | strobe_range_fast, strobe_range_slow, strobe_step, strobe_monotonic; the project's clock_swing and clock_half_period |
 | `offset` (`benches/offset.tcl`, `benches/threshold.tcl` kind core with its h1 DACs) | the equaliser's own netlist (`circuits/dq_eq.spice`) without its h2 tap_dac and unroll_mux, their measured loads as kit MIMs: gm_deg, the four h1 tap_dacs, the four trim_dacs, dfe_core (extracted), bias_gen; the pad from the generator through 40 ohm into 200 fF; with mismatch, 8 samples a corner: the untrimmed thresholds at h1 code 10, the two-sign calibration in the logic's order and sweep in the calibration input mode (cal_en = 1, the pad held at VDDQ through the 40 ohm) at h1 code 10, then the trimmed offsets at h1 codes 10 and 35 (the largest h1 the training gave in run O); every threshold after a fixed history (the slicer's own and the other phase's last decisions 0) | offset_trimmed, offset_untrimmed |
 | `taps` (`benches/taps.tcl`, `benches/threshold.tcl`) | the equaliser as `dq_bit` holds it (`circuits/dq_eq.spice`: gm_deg, the real DACs, dfe_core, unroll_mux as the slicers' load; the h2 sign from bench sources); each slicer's threshold after 0s at both signs of each tap, at 20 codes that hold every carry of the binary DACs at its lightest and heaviest code (13 of the 63 steps); every code is `make taps-full` (results in `docs/taps-full.md`) | h1_least, h1_most, h1_step, h1_monotonic, h2_least, h2_most, h2_step, h2_monotonic |
 | `logic` (`benches/logic.tcl`) | the logic around the model (cocotb on Icarus) and the reset test | logic_bench, logic_reset, scan_time |

@@ -36,7 +36,7 @@ bench's parameter sets of 2026-12-22 (dfe_core extracted; `signoff sim signoff/l
           +-- gm_deg (pad - VREF) ==current==> dfe_core: summing loads, 4 StrongARM slicers (+h1/-h1 even, odd)
                                        ^ tap_dac h2 (sign d[n-2])   ^ tap_dac h1 x4, trim_dac x4 (jk ports)
               unroll_mux (picks on d[n-1]) --de, do--> deser28 --8 bits on wclk (250 MHz)--> rx_byte (rtl/)
- DQS_t/c pads -- odt40 x2 -- dqs_rx -- dqs_dly (6-bit code) -- clke, clko (1 GHz) -> the eight DQ bits
+ DQS_t/c pads -- odt40 x2 -- dqs_rx -- dqs_dly (6-bit code, byte drivers) -- clke, clko (1 GHz) -> the eight DQ bits
  bias_gen: one 20 uA reference in, every block's bias out
  rx_byte: read FIFO per pin (wclk -> clk125) -> PRBS7 check, offset_cal, tap_train, margin_scan, read_align, regs
 ```
@@ -84,9 +84,13 @@ the other) and VREF is u mod 64, so the search and the scan reach both edges of 
 
 ## Supplies and power
 VDD 1.2 V (1.14 to 1.26 V over the corners), VDDQ 1.2 V. Read energy a bit, termination excluded (the lane
-bench's supply currents over its PRBS run; runs O and P, dfe_core extracted): 4.085 pJ/bit typical, 3.434 slow, 4.490
-fast, against the specification's stretch bar of 9 pJ/bit. The energy a block is not
-broken down yet: the lane bench measures the DQ bit's supplies together (not built).
+bench's supply currents over its PRBS run, the DQ bit and the whole strobe path, whose clocks drive the byte's eight
+DQ bits, all charged to the one bit; the byte's runs, 2026-12-23, dfe_core extracted): 5.709 pJ/bit typical, 5.263
+slow, 6.387 fast, against the specification's stretch bar of 9 pJ/bit. Of the 11.42 mW at typical the DQ bit's
+supply takes 2.51 mW and the strobe path's 8.91 mW (its delay line's byte drivers and the byte's clock load about 3
+mW of it); over the byte, eight bits and one strobe path at 16 Gb/s, that is about 1.8 pJ/bit a bit (1.63 slow, 2.04
+fast; an estimate from the same currents, leaving out bias_gen's outputs to the seven bits not simulated, about
+0.3 mW each). The energy a block inside the DQ bit is not broken down (not built).
 
 ## Results
 Run Q: `/usr/bin/time -v bash .ci/run` on a fresh clone of commit 08a12b8 (2026-12-22, 8 cores of the slower kind,
@@ -95,19 +99,21 @@ with dfe_core extracted (its layout key) and every other block schematic; the of
 its h2 tap_dac and unroll_mux as their measured loads (kit MIMs). The whole table, every row's figure at each corner with its limit,
 followed by signoff's own table of the run with each row's status, is generated from that run's folders:
 [results.md](results.md) and, for the drawn block's own configuration, [results-dfe_core.md](results-dfe_core.md)
-(`scripts/datasheet_results.py`). In short (transistors unless marked):
+(`scripts/datasheet_results.py`). The lane's and the strobe bench's rows below are the byte's runs' (2026-12-23,
+README: the byte's eight DQ bits on the strobe path's clocks), not run Q's. In short (transistors unless marked):
 
 | row | typical | slow | fast | limit |
 |---|---|---|---|---|
 | PRBS7 errors, logic's codes, 254 bits compared | 0 | 0 | 0 | 0 |
-| conditioned inner eye (mV) | 181.98 | 193.03 | 176.02 | >= 50 at slow, extracted |
-| model against transistors (%) | 0.53 | 1.18 | 10.02 | <= 20 |
-| read energy, termination excluded (pJ/bit) | 4.085 | 3.438 | 4.490 | <= 9 at typical (stretch) |
+| conditioned inner eye (mV) | 238.33 | 244.93 | 223.34 | >= 50 at slow, extracted |
+| model against transistors (%) | 0.58 | 3.39 | 9.79 | <= 20 |
+| read energy, termination excluded, the whole strobe path on the one bit (pJ/bit) | 5.709 | 5.263 | 6.387 | <= 9 at typical (stretch) |
 | slicer offset after trim, worst of 8 samples, h1 codes 10 and 35 (mV) | 4.492 | 6.468 | 4.231 | <= 12 |
 | slicer offset before trim, worst of 8 (mV, reported) | 22.15 | 21.57 | 25.52 | stretch |
 | slicer offset after trim, the drawn block alone, worst of 8 (mV) | 5.328 | 6.226 | 5.124 | <= 12 |
 | pad return loss, 0.1 to 2 GHz (dB) | 17.42 | 16.11 | 17.18 | >= 12 |
-| strobe range (ps) | 973.8 | 1536.1 | 614.5 | >= 600 slow, >= 550 fast |
+| strobe range (ps) | 973.7 | 1536.3 | 614.5 | >= 600 slow, >= 550 fast |
+| clock swing with the byte on it (% of vdd); clko after clke (ps) | 103.5; 508 to 512 | 103.7; 512 to 526 | 103.1; 495 to 498 | the project's: >= 95; 500 +- 30 |
 | statistical eye at 1e-12 (model) | - | 0.744 UI, 248.5 mV | - | >= 0.3 UI, >= 25 mV |
 | margin scan time (us, logic bench) | 34.9 | - | - | <= 50 (stretch) |
 
@@ -120,10 +126,10 @@ reaches with every pin's trims at a common offset (about -30 to +93 in offset-0 
 maps are the former VREF-code maps, point for point. Each pin's taps are its model's best at the lane's trained
 strobe code, its trims the calibrated ones. Drawn by `python3 scripts/plot_margin.py --params PARAMS --strobe S
 --title TEXT --out docs/img/margin_CORNER.png` (TEXT: "byte margin maps, CORNER" and a second line naming the
-parameters' run) on the parameter sets the model bench fitted at each corner
-(`signoff sim signoff/lane.toml model --corner CORNER`, 2026-12-22), S the strobe code that `benches/train_pin.py`
-trained on each set (pin 3 at 90 mm, seed 1): 37 at typical, 23 at slow, 37 at fast. Model estimates: 1 mV rms
-noise, 8 ps rms strobe jitter, the neighbours' crosstalk.
+parameters' run) on the parameter sets the lane bench fitted at each corner with the byte's eight DQ bits on the strobe path's clocks
+(`signoff sim signoff/lane.toml lane --corner CORNER`, 2026-12-23: the byte's runs, README), S the strobe code that
+`benches/train_pin.py` trained on each set (pin 3 at 90 mm, seed 1): 32 at typical, 39 at slow, 31 at fast. Model
+estimates: 1 mV rms noise, 8 ps rms strobe jitter, the neighbours' crosstalk.
 
 On this axis the column through each pin's best point fails both below and above, so the maps hold each pin's
 whole vertical margin: both edges of every eye lie inside -32..95 (and inside the stretched scan's levels). The
@@ -133,17 +139,16 @@ between the margin's zero crossings:
 
 | corner | byte common window, points: VREF 0..63 (of 4,096) / levels -32..95 (of 8,192) | byte: best point (level, strobe) | byte: passing levels, codes (mV) | byte opening (mV) | pins' openings (mV) |
 |---|---|---|---|---|---|
-| typical 1.20 V 25 C | 1,907 / 2,118 | 35, 37 | -9 .. 80 (-24.6 .. +218.3) | 245.1 | 245.1 to 248.0 |
-| slow 1.14 V 105 C | 2,195 / 2,448 | 32, 45 | -11 .. 76 (-28.5 .. +196.8) | 230.1 | 230.1 to 235.4 |
-| fast 1.26 V 0 C | 1,421 / 1,534 | 37, 37 | -3 .. 78 (-8.4 .. +219.0) | 231.3 | 231.7 to 234.5 |
+| typical 1.20 V 25 C | 1,877 / 2,071 | 35, 32 | -9 .. 80 (-24.6 .. +218.3) | 246.2 | 246.3 to 247.5 |
+| slow 1.14 V 105 C | 2,196 / 2,497 | 32, 20 | -12 .. 77 (-31.1 .. +199.4) | 235.1 | 235.1 to 242.1 |
+| fast 1.26 V 0 C | 1,567 / 1,684 | 37, 31 | -4 .. 78 (-11.2 .. +219.0) | 233.1 | 233.1 to 234.3 |
 
-Every pin's lowest passing level lies below code 0 (-13 to -4) and its highest above 63 (76 to 80): the VREF DAC's
-range alone holds neither edge. A code is 2.73 mV at typical, 2.59 at slow, 2.81 at fast. Pin 3's opening (247.1,
-235.2 and 234.5 mV) is within 0.3 mV of the statistical eye's height from `python3 -m model.stateye` at the same
-taps and strobe (247.2, 235.4, 234.8 mV). At slow the best points lie at strobe 4 (pins 0 to 2) or 45 (pins 3 to 7
-and the byte), in the eyes about a UI either side of the trained code 23 (462 and 535 ps from it); at code 23 the
-byte passes levels -10 .. 75 with 109.6 mV of least margin (113.9 at strobe 45). At typical pin 7's best point lies
-at strobe 5.
+Every pin's lowest passing level lies below code 0 (-14 to -4) and its highest above 63 (77 to 80): the VREF DAC's
+range alone holds neither edge. A code is 2.73 mV at typical, 2.59 at slow, 2.81 at fast. Pin 3's opening (247.2,
+237.7 and 234.2 mV) is within 0.3 mV of the statistical eye's height from `python3 -m model.stateye` at the same
+taps and strobe (247.5, 237.7, 234.5 mV). At slow the pins' best points lie at strobe 20 (pins 4 to 7 and the
+byte), 40 (pins 1 to 3) or 61 (pin 0), in eyes about a UI apart (the strobe's range there is about 3 UI), beside
+the trained code 39.
 
 ![margin maps, typical](img/margin_typ_1p20V_25C.png)
 ![margin maps, slow](img/margin_slow_1p14V_105C.png)
@@ -157,24 +162,24 @@ at strobe 5.
 ![training trace, typical corner (model figures)](img/training_trace.png) ![dfe_core layout](img/dfe_core_layout.png)
 
 ## Where the training lands and what the DFE buys (model estimates, 90 mm, 1e-12)
-The logic's codes on the model fitted at each corner (`signoff sim signoff/lane.toml model --corner C`, 2026-12-22;
-`benches/train_pin.py`, pin 3, seed 1, as run S's lanes trained them), their height (`dev/train_study.py --case`) against the model's best under
+The logic's codes on the model fitted at each corner (the byte's runs' lane benches, `signoff sim signoff/lane.toml
+lane --corner C`, 2026-12-23; `benches/train_pin.py`, pin 3, seed 1, as those lanes trained them), their height (`dev/train_study.py --case`) against the model's best under
 the same margin (7 x 8 ps plus two strobe steps a side), and the taps at 0 against the logic's taps
 (`python3 -m model.stateye --params PARAMS --board-mm 90 --h1 H1 --h2 H2 --strobe S --dfe-study`):
 
 | corner (the logic's h1, h2, strobe) | the logic's point | the best under the margin | taps 0: best over phase / at the strobe | the logic's taps: best over phase / at the strobe |
 |---|---|---|---|---|
-| typical (0, 5, 37) | 239.8 mV | 247.5 mV | 242.8 / 234.2 mV | 246.7 / 239.8 mV |
-| slow (1, 5, 23) | 209.4 mV | 242.4 mV | 245.1 / 201.5 mV | 248.6 / 212.5 mV |
-| fast (1, 5, 36) | 224.1 mV | 234.4 mV | 229.5 / 214.9 mV | 234.5 / 224.1 mV |
+| typical (0, 4, 32) | 243.4 mV | 247.4 mV | 242.8 / 239.0 mV | 246.5 / 243.5 mV |
+| slow (0, 5, 39) | 219.8 mV | 245.8 mV | 245.1 / 217.0 mV | 249.1 / 223.0 mV |
+| fast (0, 5, 31) | 229.5 mV | 234.2 mV | 229.5 / 224.4 mV | 233.2 / 229.5 mV |
 
-The training reaches within 5 mV of the best at no corner (7.7 mV short at typical, 33.0 at slow: the strobe's
-steps there, 10.3 at fast: a strobe code early; the codes of the lanes of run S, the sign-off run of 2026-12-22;
-`signoff/pending`: tap_training_phase). On the 90 mm board, at the eye's tallest phase the first
-post-cursor is small, so h1 trains to 0 or 1 and the taps buy 4 to 5 mV at the best phase and 6 to 11 mV at the
-logic's strobe. On the transistor lane at the typical corner, strobe 38, the conditioned inner eye is 236.18 mV
-with the taps at 0 and 239.54 mV with the logic's (`dev/lane_codes.tcl` on run R's folder, 254 bits each, 0
-errors; slow and fast not run).
+The training reaches within 5 mV of the best at typical (4.0 mV short) and fast (4.7), not at slow (26.0 short: the
+strobe's 24.3 ps steps and the margin in whole rows; `signoff/pending`: tap_training_phase). On the 90 mm board, at
+the eye's tallest phase the first post-cursor is small, so h1 trains to 0 and the taps buy 4 mV at the best
+phase and 4 to 6 mV at the logic's strobe. On the transistor lane at the typical corner, with one DQ bit on the
+strobe path's clocks (before the byte's load), strobe 38, the conditioned inner eye was 236.18 mV with the taps at 0
+and 239.54 mV with the logic's (`dev/lane_codes.tcl` on run R's folder, 254 bits each, 0 errors; not rerun with
+the byte's load; slow and fast not run).
 
 ## What each estimate assumes
 Model figures assume 1 mV rms Gaussian noise at the slicer inputs, 8 ps rms strobe jitter, independent

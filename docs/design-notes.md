@@ -1198,3 +1198,36 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   logic trained 4 to 9 in the runs the README records).
 - Not fixed: a leak on the tail or the op's options would be the lever; the sign-off benches do not run the lane at
   h2 code 0 (the taps bench runs code 0 on its own deck without the warning).
+
+## The strobe path sized for one DQ bit, not the byte (circuits/dqs_dly.spice, benches/strobe.tcl, benches/lane.tcl; 2026-12-23)
+- Seen: one dqs_dly clocks the byte's eight DQ bits (docs/blocks.md), but its output inverters (N 6u / P 13.2u)
+  were sized for 80 fF, and every bench loaded clke and clko with one bit: the lane bench with one dq_bit, the
+  strobe bench and the lane's strobe table with one bit's MIM equivalent, the block bench with 60 fF; dqs_path's
+  wire estimate was 30 fF, to one bit. With the byte on the clocks (the simulated bit and seven more as the same
+  MIM, 240 fF of wire along the byte), the old output stage at slow: in a probe deck like the block bench's
+  (2026-12-23) clke and clko swung only 0.24 to 0.87 V of 1.14 V, with 20-80 % edges of about 340 ps (typical:
+  0.12 to 1.02 V, 369 ps); the lane bench at slow (`signoff sim signoff/lane.toml lane --corner slow_1p14V_105C`,
+  the benches with the byte, the old circuit) stopped in its strobe table: code 8's clke edge moved 0.74 ps in a
+  period (at most 0.5), so every lane row at slow had no figure. An earlier run of the lane's PRBS deck at slow
+  with the same load on the old stage (one extracted bit, the seven as MIMs; codes h1 1, h2 7, strobe 39, VREF 31)
+  gave no word: deser28's word clock stopped after its first edge, and none of the 254 bits came out.
+- Cause: deser28 takes clke and clko as each flip-flop's complementary clock pair; with clke's high time cut
+  short and clko late, the pair no longer holds and its Johnson divider stops.
+- Fix: the benches load the clocks with the byte (strobe::byte_lines: seven MIMs of one bit's equivalent a clock
+  beside the simulated bit; dqs_path's wire 240 fF), and dqs_dly ends each path in a three-stage tapered byte
+  driver (N 4u / 12u / 40u, P 2.2 times), after the keeper-aligned pair e2/o2, whose sizes and the line's stay.
+  Into the byte's 1.02 to 1.09 pF a clock its 20-80 % edges are 65 / 89 / 50 ps (typical / slow / fast, strobe
+  bench), about what the old stage gave into one bit; both clocks swing 103 to 104 % of vdd (highest less lowest:
+  a few tens of mV past each rail), clko rises 495 to 526 ps after clke. The strobe rows move by at most 0.13 ps
+  of range and 0.17 ps of step. The strobe bench's new rows clock_swing (at least 95 %) and clock_half_period
+  (clko within 30 ps of half a period after clke) fail on the old stage. With the new drivers the real bit and its
+  MIM equivalent, seven more beside it, give the same clock edges within 0.19 ps (clkload, three corners), and
+  the bit takes 116.9 fF of charge an edge at typical, as before.
+- Cost: dqs_dly draws 5.1 to 6.0 mA at code 0 against 2.2 to 2.5 (the byte's clocks, 2 x 1.04 pF at 1 GHz, are
+  about 3 mW of it at typical); the lane's read energy, which charges the whole strobe path to its one bit, is
+  5.709 pJ/bit at typical against 3.920.
+- Found beside it: the training's trim offset at slow. With the strobe table about 117 ps later, the training's
+  measure of the trim offset's shift at slow came out 33 codes at magnitude 26 (31 x 32 / 38), one over the 32
+  that the stretched axis allows, and the training failed (the model's own shift there is 32.8 codes: the trim's
+  first eight steps are its largest, so the shift falls slower than the magnitude). Fix: benches/train_pin.py
+  measures at most twice more, each at the magnitude in proportion (reduced_mag); at slow 25 gives 32 and 31.
