@@ -224,6 +224,27 @@ proc strobe::clock_shape {t ve vo vdd period t1 t2} {
     return [list $swing $rise $lag]
 }
 
+# The clocks' figures from the shapes (strobe::clock_shape) of the settle runs, SHAPES a dict code ->
+# {swing rise lag}, PERIOD the clock period. Returns {lines figures}: a line with no '=' for each
+# code, in code order, and the two figure lines, clk_swing_pct (the smallest swing, in % of vdd) and
+# clko_lag_err_ps (the largest |lag|, in ps). No shape, or a shape that is not three values with a
+# numeric swing and lag, is an error.
+proc strobe::clock_figures {shapes period} {
+    if {![dict size $shapes]} { error "clock figures: no shape" }
+    set lines {}; set swing ""; set lag ""
+    foreach c [lsort -integer [dict keys $shapes]] {
+        set sh [dict get $shapes $c]
+        if {[llength $sh] != 3} { error "clock figures: code $c's shape '$sh' is not {swing rise lag}" }
+        lassign $sh sw ri lg
+        foreach x [list $sw $lg] { if {![string is double -strict $x]} { error "clock figures: code $c: '$x' is not a number" } }
+        if {$swing eq "" || $sw < $swing} { set swing $sw }
+        if {$lag eq "" || abs($lg) > abs($lag)} { set lag $lg }
+        set rtext [expr {$ri eq "" ? "no 20-80 % edge time (an edge stops between 20 and 80 %)" : "slowest 20-80 % edge [format %.1f [expr {$ri * 1e12}]] ps"}]
+        lappend lines "at code $c after the preamble: swing [format %.1f [expr {$sw * 100}]] % of vdd (the smaller of clke and clko), $rtext, clko rising [format %.1f [expr {($lg + $period / 2.0) * 1e12}]] ps after clke at its farthest from half a period"
+    }
+    return [list $lines [list "clk_swing_pct = [format %.2f [expr {$swing * 100}]]" "clko_lag_err_ps = [format %.2f [expr {abs($lag) * 1e12}]]"]]
+}
+
 # ---- decks -----------------------------------------------------------------------------
 
 proc strobe::bits_of {code n} {
@@ -268,6 +289,7 @@ proc strobe::deck_lines {title load nper} {
     for {set i 0} {$i < 6} {incr i} { lappend l "vd$i sd${i}_s 0 {sdv$i}" "rd$i sd${i}_s sd$i 1k" }
     lappend l ".param [join [lmap i {0 1 2 3 4 5} {set x sdv$i=0}] { }]"
     lappend l "vodt odt_s 0 {vdd}" "rodt odt_s odt_en 1k"
+    set cn {clke clko}
     if {$load in {mim mimdq}} {
         set tab [strobe::load_sides]
         lappend l "xdqs dqs_t dqs_c sd0 sd1 sd2 sd3 sd4 sd5 odt_en iref clke clko ib_gm ib_h1 ib_h2 ib_trim vdd vddq_odt 0 dqs_path"
@@ -286,11 +308,11 @@ proc strobe::deck_lines {title load nper} {
         lappend l "vse clke_p clke 0" "vso clko_p clko 0"
         lappend l {*}[strobe::dqbit_lines real]
         # the other seven bits before the 0 V sources, which so measure the one DQ bit alone
-        lappend l {*}[strobe::byte_lines clke_p clko_p]
+        set cn {clke_p clko_p}
     } else {
         error "unknown load '$load'"
     }
-    if {$load ne "dqbit"} { lappend l {*}[strobe::byte_lines] }
+    lappend l {*}[strobe::byte_lines {*}$cn]
     return $l
 }
 
@@ -468,14 +490,8 @@ proc strobe::main {} {
         puts "strobe: code 63 less code 0 moves [format %+.2f [expr {$rmove * 1e12}]] ps when the preamble grows by $g periods"
         puts "strobe: preamble of $npre clock periods ([expr {2 * $npre}] transitions); the measured edge moves [join [lmap g $grow m $mv0 {format %+.2f [expr {$m * 1e12}]}] {, }] ps (code 0) and [join [lmap g $grow m $mv63 {format %+.2f [expr {$m * 1e12}]}] {, }] ps (code 63) when the preamble grows by [join $grow {, }] periods"
         # the clocks' shape with the byte on them, the worse of codes 0 and 63
-        set swing [tcl::mathfunc::min [lindex $shape0 0] [lindex $shape63 0]]
-        set lag [lindex $shape0 2]
-        if {abs([lindex $shape63 2]) > abs($lag)} { set lag [lindex $shape63 2] }
-        foreach c {0 63} sh [list $shape0 $shape63] {
-            lassign $sh sw ri lg
-            set rtext [expr {$ri eq "" ? "no 20-80 % edge time (an edge stops between 20 and 80 %)" : "slowest 20-80 % edge [format %.1f [expr {$ri * 1e12}]] ps"}]
-            puts "strobe: clocks at code $c after $npre periods: swing [format %.1f [expr {$sw * 100}]] % of vdd (the smaller of clke and clko), $rtext, clko rising [format %.1f [expr {($lg + $period / 2.0) * 1e12}]] ps after clke at its farthest from half a period"
-        }
+        lassign [strobe::clock_figures [dict create 0 $shape0 63 $shape63] $period] clklines clkfigs
+        foreach line $clklines { puts "strobe: clocks $line" }
         lassign $edge s1090 s0100
         puts "strobe: DRAM edge at its source (the PWL behind its 34 ohm) [format %.1f [expr {$s0100 * 1e12}]] ps 0-100 %, [format %.1f [expr {$s1090 * 1e12}]] ps 10-90 %"
         # 2. the sweep, every code in order from code 0's delay
@@ -503,8 +519,7 @@ proc strobe::main {} {
         puts "strobe: delays (ps, codes 0 to 63): [join [lmap x $abs {format %.1f [expr {$x * 1e12}]}] { }]"
     } msg]
     if {$rc} { strobe::fail $msg }
-    puts "clk_swing_pct = [format %.2f [expr {$swing * 100}]]"
-    puts "clko_lag_err_ps = [format %.2f [expr {abs($lag) * 1e12}]]"
+    foreach line $clkfigs { puts $line }
     puts "range_ps = [format %.2f [expr {$range * 1e12}]]"
     puts "step_ps = [format %.2f [expr {$step * 1e12}]]"
     puts "least_step_ps = [format %.2f [expr {$least * 1e12}]]"

@@ -133,6 +133,20 @@ fails "shape: no clko edge" {strobe::clock_shape $t $ve [lrepeat [llength $t] 0.
 fails "shape: no supply" {strobe::clock_shape $t $ve $vo 0 1e-9 2e-9 7.9e-9} "*vdd must be a positive*"
 fails "shape: no period" {strobe::clock_shape $t $ve $vo 1.2 {} 2e-9 7.9e-9} "*period must be a positive*"
 
+# --- the printed figures from the two settle runs' shapes (strobe::clock_figures): the smaller swing
+# and the farthest lag, whichever code has them, in % and ps
+proc figs {shapes} { lindex [strobe::clock_figures $shapes 1e-9] 1 }
+check "figures: both lines, once each, in order" {figs {0 {1.03 60e-12 8e-12} 63 {1.02 61e-12 -12e-12}}} {{clk_swing_pct = 102.00} {clko_lag_err_ps = 12.00}}
+check "figures: the smaller swing at code 0" {lindex [figs {0 {0.82 60e-12 1e-12} 63 {1.03 60e-12 1e-12}}] 0} "clk_swing_pct = 82.00"
+check "figures: the smaller swing at code 63" {lindex [figs {0 {1.03 60e-12 1e-12} 63 {0.82 60e-12 1e-12}}] 0} "clk_swing_pct = 82.00"
+check "figures: the farther lag early (negative) at code 0" {lindex [figs {0 {1.0 60e-12 -25e-12} 63 {1.0 60e-12 11e-12}}] 1} "clko_lag_err_ps = 25.00"
+check "figures: the farther lag late at code 63" {lindex [figs {0 {1.0 60e-12 -11e-12} 63 {1.0 60e-12 25.71e-12}}] 1} "clko_lag_err_ps = 25.71"
+check "figures: a code's line gives clko's place after clke in ps" {string match "*clko rising 525.7 ps after clke*" [lindex [strobe::clock_figures {63 {1.0 89e-12 25.7e-12}} 1e-9] 0 0]} 1
+check "figures: a code with no 20-80 % time says so" {string match "*no 20-80 % edge time*" [lindex [strobe::clock_figures {0 {0.7 {} 1e-12}} 1e-9] 0 0]} 1
+fails "figures: no shape" {strobe::clock_figures {} 1e-9} "*no shape*"
+fails "figures: a shape of two values" {strobe::clock_figures {0 {1.0 1e-12}} 1e-9} "*not {swing rise lag}*"
+fails "figures: a garbled swing" {strobe::clock_figures {0 {x 60e-12 1e-12}} 1e-9} "*not a number*"
+
 # --- the byte's other seven DQ bits on the clocks (strobe::byte_lines), from the corner's equivalent
 set env(SIGNOFF_CORNER) slow_1p14V_105C
 check "byte: seven bits' MIM on clke at slow" {lindex [strobe::byte_lines] 1} "xclbe clke 0 cap_cmim w=7.5u l=7.5u m=7"
@@ -141,6 +155,18 @@ check "byte: a corner without the equivalent fails" {
     set rc [catch {exec tclsh << "source [file join $root benches strobe.tcl]; set env(SIGNOFF_CORNER) nosuch_corner; strobe::byte_lines" 2>@1} out]
     list $rc [string match "*no clock-load equivalent for corner nosuch_corner*" $out]
 } {1 1}
+
+# --- the decks: the seven bits on the clock nets, and before the 0 V sources where the real bit's
+# charge is measured (strobe::deck_lines)
+set dk [file join $root build tests strobe_decks]
+file mkdir $dk
+set f [open $dk/empty.spice w]; puts $f "* empty"; close $f
+set env(SIGNOFF_HEADER) $dk/empty.spice; set env(SIGNOFF_NETLIST) $dk/empty.spice
+set env(SIGNOFF_VDDQ) 1.14; set env(SIGNOFF_CORNER) slow_1p14V_105C
+set lm [strobe::deck_lines "test" mim 4]
+set lq [strobe::deck_lines "test" dqbit 4]
+check "deck mim: the seven bits on clke and clko" {list [expr {"xclbe clke 0 cap_cmim w=7.5u l=7.5u m=7" in $lm}] [expr {"xclbo clko 0 cap_cmim w=7.5u l=7.5u m=7" in $lm}]} {1 1}
+check "deck dqbit: the seven bits before the 0 V sources, none on the measured side" {list [expr {"xclbe clke_p 0 cap_cmim w=7.5u l=7.5u m=7" in $lq}] [expr {"xclbo clko_p 0 cap_cmim w=7.5u l=7.5u m=7" in $lq}] [llength [lsearch -all -glob $lq "xclb* clk? *"]]} {1 1 0}
 
 # --- the bench: a missing input fails with exit 1 and prints no figure
 set dir [file join $root build tests strobe_inputs]
