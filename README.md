@@ -377,7 +377,7 @@ dfe_core's extraction (193.05 mV at slow in run M; run K's 187.95 mV was the sch
 Set-up on a fresh machine of this kind (ngspice 45, the kit under `$PDK_ROOT` and `signoff` come with it):
 
     git clone <this repository> lane && cd lane
-    bash .ci/setup --plots
+    bash .ci/setup
 
 The lane at the typical corner (one bench, one corner: 22 to 24 CPU minutes in run M, about as long on the wall
 clock; 2026-12-21):

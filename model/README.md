@@ -27,4 +27,4 @@ Commands (from the repository root):
     python3 tests/test_model.py; python3 tests/test_model_channel.py
 
 Packages: numpy 2.4.6, scikit-rf 2.3.0 (with scipy 1.17.1 and pandas 3.1.2 beneath it), matplotlib
-3.11.2 for the plot script only.
+3.11.2 for the plot scripts (installed by .ci/setup: the own tests run scripts/plot_margin.py).
