@@ -240,16 +240,19 @@ as they were (the taps 30 to 33 CPU minutes a corner in CI against 28.3 alone: t
 L3). The wall time is the CPU over the 8 cores (82 minutes) and a tail of 6: signoff starts the runs in the locked
 rows' order, and the strobe bench's three runs, after the 24 offset samples, start 72 minutes in. The lane's
 time-outs: each bench's `minutes` is at least three times its longest wall time in run Q (lane 200 against 55.3,
-taps 140 against 35.2, offset 60 against 12.4, model 70 against 14.7, strobe 60 against 14.1, logic 40 against 7.4,
+taps 140 against 35.2, offset 60 against 12.4, model 70 against 14.7, strobe 60 against 14.1, logic 45 against 7.4,
 pad_ac 20 against 3.0, the drawn block's offset 20 against 3.5) and in the CI run of commit a14c986 (a fresh clone,
 empty HOME, 8 cores of this kind, nothing else running, 2026-12-24: exit 0, 96.7 minutes on the wall clock and 716
 CPU minutes; commit 6d7497b's taps bench at typical alone there afterwards 18.5 CPU minutes; lane 200 against 63.5,
-taps 140 against 45.2, offset 60 against 16.5, model 70 against 22.4, strobe 60 against 11.5, logic 40 against
+taps 140 against 45.2, offset 60 against 16.5, model 70 against 22.4, strobe 60 against 11.5, logic 45 against
 11.8, pad_ac 20 against 1.8, the drawn block's offset 20 against 4.4; walls from `dev/ci_cpu.py`'s samples, every
 5 s). That run's CPU by bench (709.7 of its 716 CPU minutes attributed by `dev/ci_cpu.py`): the lane's offset
 bench 216.3 (24 samples), the lanes 180.7 (59.8 to 60.8 a corner), taps 109.3, the drawn block's offset bench 80.7,
 the own tests and short processes 45.5, strobe 34.2, model 20.3, logic 11.8, the faults' reruns 6.2, pad_ac 4.6;
-the longest bench was the lane at slow, 63.5 minutes on the wall clock. It missed ci_time as run Q did.
+the longest bench was the lane at slow, 63.5 minutes on the wall clock. It missed ci_time as run Q did. The
+CI run of commit 8854855 (the same set-up and machine, 2026-12-24): exit 0, 97.0 minutes on the wall clock and
+708.7 CPU minutes; its longest walls lane 61.0, taps 39.0, model 17.7, strobe 14.9, offset 13.9, logic 13.8 (the
+logic's time-out, 40 minutes then, is now 45), pad_ac 2.4, the drawn block's offset 3.5.
 Run P (commit 73d8854, 2026-12-21, on a faster machine: 47 minutes and 329 CPU minutes, both configurations side by
 side) is the last run on the other kind; run O (commit 13673af) 49 minutes and 345 CPU minutes, run M (commit
 1d83338) 39 and 279, run L (commit 8467c6d) 113 and 729, all on that kind.
