@@ -239,20 +239,18 @@ samples took 13.4 to 17.4 CPU minutes a sample here, by hand side by side: attem
 as they were (the taps 30 to 33 CPU minutes a corner in CI against 28.3 alone: the eight runs share the 8 MiB of
 L3). The wall time is the CPU over the 8 cores (82 minutes) and a tail of 6: signoff starts the runs in the locked
 rows' order, and the strobe bench's three runs, after the 24 offset samples, start 72 minutes in. The lane's
-time-outs: each bench's `minutes` is at least three times its longest wall time in run Q (lane 200 against 55.3,
-taps 140 against 35.2, offset 60 against 12.4, model 70 against 14.7, strobe 60 against 14.1, logic 45 against 7.4,
-pad_ac 20 against 3.0, the drawn block's offset 20 against 3.5) and in the CI run of commit a14c986 (a fresh clone,
-empty HOME, 8 cores of this kind, nothing else running, 2026-12-24: exit 0, 96.7 minutes on the wall clock and 716
-CPU minutes; commit 6d7497b's taps bench at typical alone there afterwards 18.5 CPU minutes; lane 200 against 63.5,
-taps 140 against 45.2, offset 60 against 16.5, model 70 against 22.4, strobe 60 against 11.5, logic 45 against
-11.8, pad_ac 20 against 1.8, the drawn block's offset 20 against 4.4; walls from `dev/ci_cpu.py`'s samples, every
-5 s). That run's CPU by bench (709.7 of its 716 CPU minutes attributed by `dev/ci_cpu.py`): the lane's offset
-bench 216.3 (24 samples), the lanes 180.7 (59.8 to 60.8 a corner), taps 109.3, the drawn block's offset bench 80.7,
-the own tests and short processes 45.5, strobe 34.2, model 20.3, logic 11.8, the faults' reruns 6.2, pad_ac 4.6;
-the longest bench was the lane at slow, 63.5 minutes on the wall clock. It missed ci_time as run Q did. The
-CI run of commit 8854855 (the same set-up and machine, 2026-12-24): exit 0, 97.0 minutes on the wall clock and
-708.7 CPU minutes; its longest walls lane 61.0, taps 39.0, model 17.7, strobe 14.9, offset 13.9, logic 13.8 (the
-logic's time-out, 40 minutes then, is now 45), pad_ac 2.4, the drawn block's offset 3.5.
+time-outs: each bench's `minutes` is at least three times its longest wall time in run Q and in three CI runs on
+a machine of this kind on 2026-12-24 (fresh clones, empty HOME, 8 cores, AMD EPYC with 8 MiB of L3, nothing else
+running; commit 6d7497b's taps bench at typical alone there 18.5 CPU minutes, run after the first): the longest
+walls of run Q / the three runs against the time-out are lane 55.3 / 63.5 against 200, taps 35.2 / 45.2 against
+140, offset 12.4 / 16.5 against 60, model 14.7 / 22.4 against 70, strobe 14.1 / 16.4 against 60, logic 7.4 / 16.0
+against 60, pad_ac 3.0 / 2.6 against 20, the drawn block's offset 3.5 / 4.4 against 20 (walls from `dev/ci_cpu.py`'s
+samples, every 5 s). The three runs, each exit 0: commit a14c986 96.7 minutes on the wall clock and 716 CPU
+minutes, commit 8854855 97.0 and 709, commit 781a944 102.1 and 744; the last one's CPU by bench (737 minutes
+attributed): the lane's offset bench 246 (24 samples), the lanes 180 (59.8 to 60.3 a corner), taps 99, the drawn
+block's offset bench 77, strobe 48, the own tests and short processes 39, model 17, logic 16, the faults' reruns 9,
+pad_ac 6; the longest bench is the lane, 56.5 to 63.5 minutes on the wall clock a corner. All three missed
+ci_time, as run Q did.
 Run P (commit 73d8854, 2026-12-21, on a faster machine: 47 minutes and 329 CPU minutes, both configurations side by
 side) is the last run on the other kind; run O (commit 13673af) 49 minutes and 345 CPU minutes, run M (commit
 1d83338) 39 and 279, run L (commit 8467c6d) 113 and 729, all on that kind.

@@ -1143,7 +1143,7 @@ and the held-sign memory mode at a77a122; the probe decks are the memory mode's 
   one after the other so that no more simulations run than there are cores (docs/attempts/ci-time.md, attempt 22).
   The CI run of commit a14c986 on the same kind (2026-12-24) took 63.5, 45.2 and 22.4 minutes on the wall clock
   for the lane, taps and model benches, over a third of 180, 120 and 60: those time-outs are now 200, 140 and 70.
-  The CI run of commit 8854855 took 13.8 minutes for the logic bench, over a third of 40: its time-out is now 45.
+  The logic bench took 11.8, 13.8 and 16.0 minutes in three CI runs that day, over a third of 40: its time-out is now 60.
 
 ## A vector-fitted route not passive in its short sections (the lane's PRBS run; 2026-12-22)
 - Cause: the route's stub, connector and branch sections are nearly lossless (their largest singular value within
